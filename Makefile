@@ -1,0 +1,34 @@
+# mesaclk build and checks
+
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+export MPLBACKEND := Agg
+
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+.PHONY: all build loop plots test check clean
+
+all: build loop plots
+
+# Compile the behavioural model
+build: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Run the loop bench at the typical corner
+loop: build
+	signoff sim signoff/mesaclk.toml loop --corner tt
+
+plots:
+	$(PYTHON) doc/plots.py
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run signoff/mesaclk.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""mesaclk model and loop benches"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mesaclk import model, ring, spice, tencycle, wave  # noqa: E402
+
+N = 16
+STEP = 50e-12
+FREQUENCY_TOLERANCE = 2e-3
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def band_search(header, netlist, folder, target, vctrl):
+    """Binary search over the band code at one vctrl, nearest band to the target."""
+    low, high = 0, 15
+    seen = {}
+    while low <= high:
+        band = (low + high) // 2
+        seen[band] = ring.tuning(header, netlist, folder, band, [vctrl])[0]
+        say(f"model: band {band} runs at {seen[band] / 1e9:.3f} GHz at {vctrl:.3f} V")
+        if seen[band] > target:
+            low = band + 1
+        else:
+            high = band - 1
+    return min(seen, key=lambda band: abs(seen[band] - target))
+
+
+def fit_corner(header, netlist, folder, vdd, rspread, cspread):
+    target = N * model.FREF
+    points = ring.matching_points(vdd)
+    band = band_search(header, netlist, folder / "search", target, (min(points) + max(points)) / 2)
+    blocks = model.blocks_from_benches(header, netlist, folder / "blocks", band, N, points, vdd,
+                                       rspread=rspread, cspread=cspread)
+    params = model.fit(blocks)
+    say(f"model: band {band}, f0 {params.f0 / 1e9:.3f} GHz at {params.v0:.3f} V, "
+        f"Kvco {params.kv / 1e9:.2f} GHz/V, up {params.i_up * 1e6:.1f} uA, "
+        f"down {params.i_down * 1e6:.1f} uA, reset pulse {params.reset_pulse * 1e12:.0f} ps, "
+        f"divider delay {params.divider_delay * 1e12:.0f} ps")
+    return params
+
+
+def free_run(header, netlist, folder, params, vctrl, name):
+    """Core with the loop open: ring frequency and the feedback edges it gives."""
+    vdd = params.vdd
+    stop = tencycle.RELEASE + 2.6 * N / (N * model.FREF) + 1e-9
+    text = tencycle.deck(header, netlist, vdd, params.band, N, vctrl, stop)
+    data = tencycle.run_core(folder / name, name, text)
+    osc = tencycle.ring_edges(data, vdd, start=1e-9)
+    fb = wave.crossings(data["time"], data["v(fb)"], vdd / 2, +1)
+    fb = fb[fb > tencycle.RELEASE]
+    if osc.size < 10 or fb.size < 2:
+        raise tencycle.LockError(f"{name}: ring gave {osc.size} edges and divider {fb.size}")
+    frequency = (osc.size - 1) / (osc[-1] - osc[0])
+    say(f"loop: open loop at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz, first fb edge at {fb[0] * 1e9:.3f} ns")
+    return frequency, fb
+
+
+def ten_cycles(header, netlist, folder, params, offset=0.0):
+    """Whole transistor core from lock with a reference phase step.
+
+    offset is the static phase offset fb - ref in lock, taken from the settling run, so
+    that the reference lands where lock would hold it before the step moves it.
+    """
+    vdd = params.vdd
+    target = N * model.FREF
+    vctrl = model.lock_vctrl(params)
+    for attempt in range(3):
+        frequency, fb_open = free_run(header, netlist, folder, params, vctrl, f"open{attempt}")
+        error = frequency / target - 1
+        if abs(error) < FREQUENCY_TOLERANCE:
+            break
+        vctrl -= (frequency - target) / params.kvco(vctrl)
+    else:
+        raise tencycle.LockError(f"open loop stays {error * 100:.2f}% off {target / 1e9:.2f} GHz")
+
+    first_ref = fb_open[0] - offset + STEP
+    stop = first_ref + 10.25 * tencycle.TREF
+    text = tencycle.deck(header, netlist, vdd, params.band, N, vctrl, stop,
+                         ref_first=first_ref, loop_at=fb_open[0] - 1e-9)
+    started = time.monotonic()
+    data = tencycle.run_core(folder / "ten", "ten", text)
+    run_time = time.monotonic() - started
+
+    t = data["time"]
+    ref = wave.crossings(t, data["v(ref)"], vdd / 2, +1)
+    fb = wave.crossings(t, data["v(fb)"], vdd / 2, +1)
+    fb = fb[fb >= fb_open[0] - 0.25 * tencycle.TREF]
+    counts = tencycle.cycles_per_period(tencycle.ring_edges(data, vdd), fb)
+    errors = tencycle.phase_errors(ref, fb)
+    v_start = float(np.interp(first_ref, t, data["v(vctrl)"]))
+    v_end = float(np.interp(ref[-1], t, data["v(vctrl)"]))
+    window = t >= fb[0]
+    power = -np.trapezoid(data["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
+    say(f"loop: ten cycles took {run_time:.0f} s, {t.size} points, counts {list(counts)}")
+    say("loop: phase error per cycle (ps) " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    return {
+        "counts": counts, "errors": errors, "v_start": v_start, "v_end": v_end,
+        "power_mw": power * 1e3, "correction": tencycle.correction_ok(errors - offset, v_start, v_end),
+    }
+
+
+def main(mode):
+    header, netlist, folder = spice.signoff_env()
+    vdd = spice.vdd()
+    corner = spice.corner()
+    rspread = float(os.environ.get("SIGNOFF_RSPREAD", 1.0))
+    cspread = float(os.environ.get("SIGNOFF_CSPREAD", 1.0))
+    say(f"{mode}: corner {corner}, vdd {vdd} V, N = {N}")
+
+    # Fit the model from the block benches
+    params = fit_corner(header, netlist, folder, vdd, rspread, cspread)
+    figures = model.model_figures(params)
+    print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.3f} (model fitted at {corner}, N {N})")
+    print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f} (model fitted at {corner}, N {N})")
+    if mode == "model":
+        return 0
+
+    # Settle the loop with transistor detector, pump and filter
+    settle = model.settling_run(header, netlist, folder / "settle", params)
+    say(f"loop: settling run settled at cycle {settle['settled_cycle']} of {settle['cycles']}, "
+        f"lock vctrl {settle['lock_vctrl']:.4f} V, {settle['run_time_s']:.0f} s")
+    if settle["settled"]:
+        print(f"hold_pp_ps = {settle['hold_pp_ps']:.2f} (settling run, transistor detector, pump and filter)")
+
+    # Ten cycles of the whole core
+    offset = (settle["final_phase_ps"] or 0.0) * 1e-12
+    core = ten_cycles(header, netlist, folder, params, offset)
+    count_error = int(np.max(np.abs(core["counts"] - N)))
+    print(f"count_error = {count_error} (ten-cycle run, transistors)")
+    print(f"power_mw = {core['power_mw']:.3f} (ten-cycle run at {N * model.FREF / 1e9:.1f} GHz, transistors)")
+
+    # Compare the model with the transistors
+    predicted = model.model_phase_step(params, STEP, folder / "step", cycles=len(core["errors"]),
+                                       relative=True)
+    measured = core["errors"] - offset
+    size = min(len(predicted), len(measured))
+    deviation = np.max(np.abs(measured[:size] - predicted[:size])) / STEP * 100
+    print(f"model_error_pct = {deviation:.1f} (model against ten-cycle run)")
+
+    locked = settle["settled"] and count_error == 0 and core["correction"]
+    print(f"locked = {int(locked)} (settling run and ten-cycle run)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "loop"))

@@ -1,0 +1,125 @@
+* bias and filter preset
+.subckt bias en preset hold vctrl vc1 icp ivco itdc vdd vss
+
+* enable and preset controls
+Nenp enb en vdd vdd pmos_lvt nfin=1 $ minimum inverter, static input
+Nenn enb en vss vss nmos_lvt nfin=1 $ minimum inverter, static input
+Nap1 actb en vdd vdd pmos_lvt nfin=1 $ preset acts only while enabled
+Nap2 actb preset vdd vdd pmos_lvt nfin=1 $ nand pull-up
+Nan1 actb en nand vss nmos_lvt nfin=2 $ two in series, doubled
+Nan2 nand preset vss vss nmos_lvt nfin=2 $ two in series, doubled
+Nacp act actb vdd vdd pmos_lvt nfin=1 $ minimum inverter
+Nacn act actb vss vss nmos_lvt nfin=1 $ minimum inverter
+Nhdp holdb hold vdd vdd pmos_lvt nfin=1 $ minimum inverter, on in standby
+Nhdn holdb hold vss vss nmos_lvt nfin=1 $ minimum inverter, on in standby
+
+* beta multiplier
+* Every device that sets an output current is a stack of two with twice the fins. That
+* halves the threshold spread for the same current, which matters because these
+* mirrors run in weak inversion, where the current follows it exponentially.
+Nref1a vbn vbn nr1 vss nmos_lvt nfin=20 $ mirror reference, 10 uA
+Nref1b nr1 vbn vss vss nmos_lvt nfin=20 $ mirror reference, 10 uA
+Nref2a vbp vbn nr2 vss nmos_lvt nfin=80 $ four times the reference, sets the gm
+Nref2b nr2 vbn ns vss nmos_lvt nfin=80 $ four times the reference, sets the gm
+Rref ns vss {5.3k*rspread} $ sets 10 uA, same ideal type as the filter resistor
+Nrefp1a np1 vbp vdd vdd pmos_lvt nfin=20 $ 1:1 top mirror
+Nrefp1b vbn vbp np1 vdd pmos_lvt nfin=20 $ 1:1 top mirror
+Nrefp2a np2 vbp vdd vdd pmos_lvt nfin=20 $ 1:1 top mirror
+Nrefp2b vbp vbp np2 vdd pmos_lvt nfin=20 $ 1:1 top mirror
+
+* off state
+Noffn vbn enb vss vss nmos_lvt nfin=2 $ holds every NMOS mirror off
+Noffp vbp en vdd vdd pmos_lvt nfin=2 $ holds every PMOS mirror off
+
+* start-up
+* The start-up inverter reads vbn. Its pull-up is two weak regular-Vt devices, so that at
+* the working vbn of about 0.25 V the 8-fin pull-down wins and the kick device is off.
+Nsue sup1 enb vdd vdd pmos_lvt nfin=1 $ powers the detector only while enabled
+Nsup sup2 vbn sup1 vdd pmos_rvt nfin=1 $ weak pull-up
+Nsup2 su vbn sup2 vdd pmos_rvt nfin=1 $ weak pull-up, stacked
+Nsdn su vbn vss vss nmos_lvt nfin=8 $ 8 uA at the working point, beats the pull-up
+Nsoff su enb vss vss nmos_lvt nfin=1 $ holds the kick off in standby
+Nkick vbp su vbn vss nmos_lvt nfin=2 $ draws current through both mirrors from zero
+
+* output current sinks
+Nicpa icp vbn ncp vss nmos_lvt nfin=20 $ 10 uA into the pump diode
+Nicpb ncp vbn vss vss nmos_lvt nfin=20 $ 10 uA into the pump diode
+Nivcoa ivco vbn nvco vss nmos_lvt nfin=42 $ 20 uA into the ring's 2-fin diode, two fins more for its low drain voltage
+Nivcob nvco vbn vss vss nmos_lvt nfin=42 $ 20 uA into the ring's 2-fin diode, two fins more for its low drain voltage
+Nitdca itdc vbn ntdc vss nmos_lvt nfin=4 $ 2 uA, parked on vdd in the core
+Nitdcb ntdc vbn vss vss nmos_lvt nfin=4 $ 2 uA, parked on vdd in the core
+
+* preset level
+* vpre is the gate of a half-size replica of the ring's tuning V-to-I (super-low-Vt
+* input, degeneration and enable switch) carrying 13 uA, so at vpre the ring's own
+* stage carries 26 uA set by this bias. The preset comes out near 0.35 V at every
+* corner. The replica must follow any change to that stage.
+Nvpi vpre vbp vdd vdd pmos_lvt nfin=13 $ replica current, 13 uA
+Nvrep vpre vpre nvs vss nmos_slvt nfin=4 $ half of the ring's 8-fin input
+Rvrep nvs nvsw {7.7k*rspread} $ twice the ring's 3.85 kOhm degeneration
+Nvrsw nvsw en vss vss nmos_lvt nfin=8 $ half of the ring's 16-fin enable switch
+
+* class-AB level shifters, biased around vpre
+* The drivers run in weak inversion, where their idle current follows threshold
+* offsets exponentially. The shifters and their sources carry 16 fins (6 mV spread) to
+* keep the driver resistance under 360 Ohm over mismatch at ss and -40 C.
+Ngni gn vbp vdd vdd pmos_lvt nfin=16 $ 16 uA
+Ngnd gn gn vpre vss nmos_lvt nfin=16 $ 1/12 of each NMOS driver
+Ngpd gp gp vpre vdd pmos_lvt nfin=16 $ 1/12 of each PMOS driver
+Ngpi gp vbn vss vss nmos_lvt nfin=16 $ 16 uA
+
+* output gate switches
+Ngnon gno actb gn vdd pmos_lvt nfin=2 $ passes gn, near vdd
+Ngnof gno actb vss vss nmos_lvt nfin=4 $ output NMOS off
+Ngpon gpo act gp vss nmos_lvt nfin=2 $ passes gp, near vss
+Ngpof gpo act vdd vdd pmos_lvt nfin=4 $ output PMOS off
+
+* preset drivers
+* Each plate has its own push-pull pair, 12 times the shifter devices and about 150 uA
+* idle at tt.
+Npc1n vdd gno vc1 vss nmos_lvt nfin=192 $ sources into C1
+Npc1p vss gpo vc1 vdd pmos_lvt nfin=192 $ sinks from C1
+Npctn vdd gno vctrl vss nmos_lvt nfin=192 $ sources into vctrl
+Npctp vss gpo vctrl vdd pmos_lvt nfin=192 $ sinks from vctrl
+
+* standby hold dividers, about 5 uW each
+Nhtc hvt holdb vdd vdd pmos_lvt nfin=1 $ divider top switch
+Rhtc hvt vctrl {50k*rspread} $ 7 uA divider
+Rhbc vctrl hvb {50k*rspread} $ 7 uA divider
+Nhbc hvb hold vss vss nmos_lvt nfin=1 $ divider bottom switch
+Nht1 h1t holdb vdd vdd pmos_lvt nfin=1 $ divider top switch
+Rht1 h1t vc1 {50k*rspread} $ 7 uA divider
+Rhb1 vc1 h1b {50k*rspread} $ 7 uA divider
+Nhb1 h1b hold vss vss nmos_lvt nfin=1 $ divider bottom switch
+
+* wire load
+Cw_enb enb vss {cwire}
+Cw_actb actb vss {cwire}
+Cw_nand nand vss {cwire}
+Cw_act act vss {cwire}
+Cw_holdb holdb vss {cwire}
+Cw_vbn vbn vss {cwire}
+Cw_vbp vbp vss {cwire}
+Cw_ns ns vss {cwire}
+Cw_nr1 nr1 vss {cwire}
+Cw_nr2 nr2 vss {cwire}
+Cw_np1 np1 vss {cwire}
+Cw_np2 np2 vss {cwire}
+Cw_ncp ncp vss {cwire}
+Cw_nvco nvco vss {cwire}
+Cw_ntdc ntdc vss {cwire}
+Cw_sup1 sup1 vss {cwire}
+Cw_sup2 sup2 vss {cwire}
+Cw_su su vss {cwire}
+Cw_vpre vpre vss {cwire}
+Cw_nvs nvs vss {cwire}
+Cw_nvsw nvsw vss {cwire}
+Cw_gn gn vss {cwire}
+Cw_gp gp vss {cwire}
+Cw_gno gno vss {cwire}
+Cw_gpo gpo vss {cwire}
+Cw_hvt hvt vss {cwire}
+Cw_hvb hvb vss {cwire}
+Cw_h1t h1t vss {cwire}
+Cw_h1b h1b vss {cwire}
+.ends bias

@@ -1,0 +1,1 @@
+"""Measurement, fitting and simulation helpers of the mesaclk PLL."""

@@ -1,0 +1,207 @@
+"""Threshold mismatch for the benches"""
+
+import hashlib
+import math
+import re
+
+import numpy as np
+
+# The offset goes on every BSIM-CMG device as the instance parameter delvtrand.
+# Measured with the kit's tt models (nfin=2, Vgs=0.35 V, Vds=0.7 V): delvtrand=+50 mV
+# lowers |Vth| by 50 mV on nmos_lvt and pmos_lvt alike and raises the current
+# (12.8 to 21.7 uA, 9.6 to 16.5 uA). A bench that wants a higher threshold passes a
+# negative value.
+SIGMA_MV = 25.0
+
+SUBCKT = re.compile(r"^\s*\.subckt\s", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\b", re.IGNORECASE)
+COMMENT = re.compile(r"(^|\s)\$.*$")
+SPACED_EQUALS = re.compile(r"\s*=\s*")
+
+
+class MismatchError(ValueError):
+    pass
+
+
+def draw(seed, path, nfin, sigma_mv=SIGMA_MV):
+    """Offset in volts for one device, fixed by seed and path alone."""
+    if nfin <= 0:
+        raise MismatchError(f"{path}: nfin {nfin} is not positive")
+    key = hashlib.sha256(f"{int(seed)}:{path.lower()}".encode()).digest()
+    generator = np.random.default_rng(int.from_bytes(key[:16], "little"))
+    return float(generator.normal(0.0, sigma_mv * 1e-3 / math.sqrt(nfin)))
+
+
+def _logical_lines(text):
+    """Lines with their continuations joined, as (code, comment), code None on a comment line."""
+    entries = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if stripped.startswith("+"):
+            if not entries or entries[-1][0] is None:
+                raise MismatchError(f"continuation with nothing to continue: {raw!r}")
+            code, comment = _split_comment(stripped[1:])
+            entries[-1][0].append(code)
+            entries[-1][1].append(comment)
+        elif not stripped or stripped.startswith("*") or stripped.startswith("$"):
+            entries.append((None, raw))
+        else:
+            code, comment = _split_comment(raw)
+            entries.append(([code], [comment]))
+    for parts, comments in entries:
+        if parts is None:
+            yield None, comments
+        else:
+            code = " ".join(p.strip() for p in parts if p.strip())
+            yield SPACED_EQUALS.sub("=", code), " ".join(c for c in comments if c)
+
+
+def _split_comment(text):
+    match = COMMENT.search(text)
+    if not match:
+        return text, ""
+    return text[:match.start()], text[match.start():].strip()
+
+
+def _subckt_name(tokens):
+    """Last token of an X-line that is not a parameter."""
+    names = [t for t in tokens[1:] if "=" not in t and not t.endswith(":")]
+    if not names:
+        raise MismatchError(f"instance {tokens[0]} names no subcircuit")
+    return names[-1]
+
+
+def _nfin(tokens):
+    nfin = 1.0
+    for token in tokens[1:]:
+        if "=" not in token:
+            continue
+        key, value = token.split("=", 1)
+        key = key.lower()
+        if key == "delvtrand":
+            raise MismatchError(f"{tokens[0]} already has delvtrand")
+        if key == "m" and value != "1":
+            raise MismatchError(f"{tokens[0]} has m={value}; its copies need offsets of their own")
+        if key == "nfin":
+            try:
+                nfin = float(value)
+            except ValueError:
+                raise MismatchError(f"{tokens[0]}: nfin={value} is not a number") from None
+    return nfin
+
+
+def _parse(text):
+    """Subcircuit blocks of a netlist: name -> (header, [(code, comment)])."""
+    blocks = {}
+    current = None
+    for code, comment in _logical_lines(text):
+        if code is None:
+            if current is not None:
+                blocks[current][1].append((None, comment))
+            continue
+        if INCLUDE.match(code):
+            raise MismatchError(f"cannot see into {code.split()[0]}: {code!r}")
+        if SUBCKT.match(code):
+            if current is not None:
+                raise MismatchError(f".subckt inside .subckt {current}")
+            tokens = code.split()
+            if len(tokens) < 2:
+                raise MismatchError(f".subckt without a name: {code!r}")
+            current = tokens[1].lower()
+            if current in blocks:
+                raise MismatchError(f"subcircuit {current} defined twice")
+            blocks[current] = (code, [])
+            continue
+        if ENDS.match(code):
+            if current is None:
+                raise MismatchError(f".ends without .subckt: {code!r}")
+            current = None
+            continue
+        if current is not None:
+            blocks[current][1].append((code, comment))
+    if current is not None:
+        raise MismatchError(f".subckt {current} is not closed")
+    return blocks
+
+
+def _has_devices(blocks, name, trail=()):
+    if name in trail:
+        raise MismatchError(f"subcircuit {name} instantiates itself")
+    if name not in blocks:
+        raise MismatchError(f"unknown subcircuit {name}")
+    for code, _ in blocks[name][1]:
+        if code is None:
+            continue
+        first = code[0].lower()
+        if first == "n":
+            return True
+        if first == "x" and _has_devices(blocks, _subckt_name(code.split()).lower(), trail + (name,)):
+            return True
+    return False
+
+
+def _copy_name(name, path):
+    return f"{name}__{path.replace('.', '__')}"
+
+
+def _rewrite(code, blocks, path, seed, sigma_mv, copies):
+    """One line at a given path, with an offset or a renamed subcircuit."""
+    tokens = code.split()
+    first = tokens[0][0].lower()
+    if first == "n":
+        device = f"{path}.{tokens[0]}".lower().lstrip(".")
+        value = draw(seed, device, _nfin(tokens), sigma_mv)
+        return f"{code.rstrip()} delvtrand={value:.6e}"
+    if first == "x":
+        subckt = _subckt_name(tokens).lower()
+        if not _has_devices(blocks, subckt):
+            return code
+        inner = f"{path}.{tokens[0]}".lower().lstrip(".")
+        copy = _copy_name(subckt, inner)
+        _expand(blocks, subckt, inner, seed, sigma_mv, copies)
+        index = len(tokens) - 1 - [t.lower() for t in reversed(tokens)].index(subckt)
+        tokens[index] = copy
+        return " ".join(tokens)
+    return code
+
+
+def _expand(blocks, name, path, seed, sigma_mv, copies):
+    copy = _copy_name(name, path)
+    if copy in copies:
+        raise MismatchError(f"two instance paths give the subcircuit name {copy}")
+    copies[copy] = None
+    header, body = blocks[name]
+    header_tokens = header.split()
+    header_tokens[1] = copy
+    lines = [" ".join(header_tokens)]
+    for code, comment in body:
+        if code is None:
+            lines.append(comment)
+            continue
+        line = _rewrite(code, blocks, path, seed, sigma_mv, copies)
+        lines.append(f"{line} {comment}".rstrip())
+    lines.append(f".ends {copy}")
+    copies[copy] = "\n".join(lines)
+
+
+def apply(netlist_text, instances_text, seed, sigma_mv=SIGMA_MV):
+    """Netlist with per-instance copies carrying delvtrand, and the instance lines that use them."""
+    blocks = _parse(netlist_text)
+    copies = {}
+    out = []
+    for code, comment in _logical_lines(instances_text):
+        if code is None:
+            out.append(comment)
+            continue
+        if SUBCKT.match(code) or ENDS.match(code):
+            raise MismatchError(f"subcircuit definition among the instances: {code!r}")
+        line = _rewrite(code, blocks, "", seed, sigma_mv, copies)
+        out.append(f"{line} {comment}".rstrip())
+    if not copies and not any(
+        code and code[0].lower() == "n" for code, _ in _logical_lines(instances_text)
+    ):
+        raise MismatchError("no device found under the instances")
+    netlist = netlist_text.rstrip("\n") + "\n\n* mismatch copies, seed " + str(int(seed)) + "\n"
+    netlist += "\n\n".join(copies.values()) + "\n"
+    return netlist, "\n".join(out) + "\n"

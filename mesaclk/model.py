@@ -1,0 +1,563 @@
+"""Behavioural loop model and the settling run"""
+
+import os
+import re
+import subprocess
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from mesaclk import loopcalc, spice, wave
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ROOT / "model"
+BUILD = ROOT / "build" / "model"
+
+FREF = 250e6
+TREF = 1 / FREF
+TOLERANCE = 10e-12
+HOLD_CYCLES = 20
+FIRST_EDGE = 2e-9
+EDGE_RISE = 20e-12
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class ModelParams:
+    vdd: float = 0.70
+    band: int = 8
+    n: int = 16
+    fref: float = FREF
+    f0: float = 4.0e9
+    kv: float = 2.0e9
+    k2: float = 0.0
+    v0: float = 0.35
+    i_up: float = 100e-6
+    i_down: float = 100e-6
+    i_unit: float = 1e-6
+    reset_pulse: float = 165e-12
+    divider_delay: float = 0.0
+    r: float = 4.24e3
+    c1: float = 18.9e-12
+    c2: float = 1.18e-12
+    rspread: float = 1.0
+    cspread: float = 1.0
+
+    def check(self):
+        for name, value in asdict(self).items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+                raise ModelError(f"{name} = {value!r} is not a finite number")
+        for name in ("vdd", "n", "fref", "f0", "i_up", "i_down", "reset_pulse", "r", "c1", "c2",
+                     "rspread", "cspread"):
+            if getattr(self, name) <= 0:
+                raise ModelError(f"{name} must be positive")
+        if not 0 <= self.band <= 15:
+            raise ModelError(f"band {self.band} is outside 0 to 15")
+        if self.i_unit < 0 or self.divider_delay < 0:
+            raise ModelError("unit current and divider delay must not be negative")
+        return self
+
+    def frequency(self, vctrl):
+        x = np.asarray(vctrl, dtype=float) - self.v0
+        return self.f0 + self.kv * x + self.k2 * x * x
+
+    def kvco(self, vctrl):
+        return self.kv + 2 * self.k2 * (vctrl - self.v0)
+
+
+# Fit
+
+def fit_tuning(vctrl, frequency, v0=None):
+    """Quadratic f = f0 + kv x + k2 x^2 with x = vctrl - v0, from three or more points."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 3:
+        raise ModelError("the tuning fit needs three or more (vctrl, f) pairs")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+        raise ModelError("the tuning curve holds a non-finite value")
+    if np.unique(vctrl).size != vctrl.size or np.any(frequency <= 0):
+        raise ModelError("the tuning curve repeats a vctrl or holds a frequency of zero or less")
+    if v0 is None:
+        v0 = float(np.mean(vctrl))
+    k2, kv, f0 = np.polyfit(vctrl - v0, frequency, 2)
+    residual = frequency - (f0 + kv * (vctrl - v0) + k2 * (vctrl - v0) ** 2)
+    return float(f0), float(kv), float(k2), float(v0), float(np.max(np.abs(residual)))
+
+
+def fit(blocks):
+    """Model parameters from block measurements at one corner.
+
+    blocks holds vdd, band, n, rspread, cspread, the tuning curve (vctrl and
+    frequency lists), the pump's up, down and unit currents (A), the PFD's reset
+    pulse and the divider's delay (s).
+    """
+    try:
+        f0, kv, k2, v0, residual = fit_tuning(blocks["vctrl"], blocks["frequency"])
+        params = ModelParams(
+            vdd=float(blocks["vdd"]), band=int(blocks["band"]), n=int(blocks["n"]),
+            f0=f0, kv=kv, k2=k2, v0=v0,
+            i_up=float(blocks["i_up"]), i_down=float(blocks["i_down"]), i_unit=float(blocks["i_unit"]),
+            reset_pulse=float(blocks["reset_pulse"]), divider_delay=float(blocks["divider_delay"]),
+            rspread=float(blocks.get("rspread", 1.0)), cspread=float(blocks.get("cspread", 1.0)),
+        )
+    except KeyError as missing:
+        raise ModelError(f"block measurement {missing.args[0]} is missing") from None
+    except (TypeError, ValueError) as err:
+        raise ModelError(f"block measurement is garbled: {err}") from None
+    if residual > 0.01 * f0:
+        raise ModelError(f"the tuning curve is not quadratic (residual {residual / 1e6:.0f} MHz)")
+    if kvco_floor(params, blocks["vctrl"]) <= 0:
+        raise ModelError("the fitted tuning curve does not rise with vctrl")
+    return params.check()
+
+
+def kvco_floor(params, vctrl):
+    return min(params.kvco(v) for v in (min(vctrl), max(vctrl)))
+
+
+def lock_vctrl(params):
+    """vctrl at which the operating band runs at N fref."""
+    target = params.n * params.fref
+    a, b, c = params.k2, params.kv, params.f0 - target
+    if abs(a) * abs(c) < 1e-9 * b * b:
+        x = -c / b
+    else:
+        disc = b * b - 4 * a * c
+        if disc < 0:
+            raise ModelError(f"band {params.band} never reaches {target / 1e9:.3f} GHz")
+        x = (-b + np.sqrt(disc)) / (2 * a)
+        if params.kvco(params.v0 + x) <= 0:
+            x = (-b - np.sqrt(disc)) / (2 * a)
+    vctrl = params.v0 + x
+    if not 0 < vctrl < params.vdd:
+        raise ModelError(f"band {params.band} reaches {target / 1e9:.3f} GHz only at vctrl {vctrl:.3f} V")
+    return float(vctrl)
+
+
+def blocks_from_benches(header, netlist, folder, band, n, vctrl_list, vdd, rspread=1.0, cspread=1.0):
+    """Run the block benches at the corner and gather what fit() needs."""
+    from mesaclk import divider, pump, ring
+
+    folder = Path(folder)
+    frequency = ring.tuning(header, netlist, folder / "tuning", band, vctrl_list)
+    vlock = float(np.interp(n * FREF, frequency, vctrl_list))
+    currents = pump.currents(header, netlist, folder / "pump", vlock)
+    return {
+        "vdd": vdd, "band": band, "n": n, "rspread": rspread, "cspread": cspread,
+        "vctrl": list(vctrl_list), "frequency": list(frequency),
+        "i_up": currents["up"], "i_down": currents["down"], "i_unit": currents["unit"],
+        "reset_pulse": pump.reset_pulse(header, netlist, folder / "reset", vlock),
+        "divider_delay": divider.delay(header, netlist, folder / "divider", n, n * FREF),
+    }
+
+
+# Loop figures
+
+def loop_params(params):
+    """Loop calculation inputs at the lock point, with the corner's spread on R and C."""
+    vlock = lock_vctrl(params)
+    return loopcalc.LoopParams(
+        icp=(params.i_up + params.i_down) / 2, kvco=params.kvco(vlock), n=params.n,
+        r=params.r * params.rspread, c1=params.c1 * params.cspread, c2=params.c2 * params.cspread,
+        tref=1 / params.fref,
+    )
+
+
+def model_figures(params):
+    f_c, margin = loopcalc.crossover(loop_params(params.check()))
+    return {"bandwidth_mhz": float(f_c / 1e6), "phase_margin_deg": float(margin)}
+
+
+# Edges and settling
+
+def phase_errors(ref_edges, fb_edges, period=TREF):
+    """fb minus ref (s) at each ref edge, paired with the nearest fb edge."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.ndim != 1 or fb_edges.ndim != 1 or ref_edges.size == 0 or fb_edges.size == 0:
+        raise ModelError("no edges to pair")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise ModelError("an edge time is not finite")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise ModelError("edge times must rise")
+    errors = wave.pair_edges(ref_edges, fb_edges)
+    if np.any(np.abs(errors) > period / 2):
+        raise ModelError("a ref edge has no fb edge within half a period")
+    return errors
+
+
+def final_phase(errors, hold=HOLD_CYCLES):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < hold or not np.all(np.isfinite(errors)):
+        raise ModelError(f"fewer than {hold} finite phase errors")
+    return float(np.mean(errors[-hold:]))
+
+
+def settled_at(errors, tolerance=TOLERANCE, hold=HOLD_CYCLES):
+    """First cycle from which every error stays within tolerance of the final phase, or None.
+
+    The final phase is the mean of the last `hold` cycles, and the run must hold at
+    least that many cycles after the settling point to count. The static offset is
+    left to the offset calibration, so it does not count here.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ModelError("no finite phase errors")
+    if errors.size < hold:
+        return None
+    outside = np.flatnonzero(np.abs(errors - final_phase(errors, hold)) > tolerance)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if errors.size - first < hold:
+        return None
+    return first
+
+
+def hold_pp(errors, hold=HOLD_CYCLES):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < hold:
+        raise ModelError(f"fewer than {hold} cycles to judge the hold")
+    tail = errors[-hold:]
+    return float(tail.max() - tail.min())
+
+
+# Decks
+
+def compile_models(build=BUILD):
+    """Compile the Verilog-A sources into build/model and return the .osdi paths."""
+    build = Path(build)
+    build.mkdir(parents=True, exist_ok=True)
+    compiled = {}
+    for name in ("vco", "lpf"):
+        source = SOURCES / f"{name}.va"
+        target = build / f"{name}.osdi"
+        if not target.is_file() or target.stat().st_mtime < source.stat().st_mtime:
+            # compile beside the target and rename, so that a bench running alongside never loads half a file
+            partial = build / f"{name}.{os.getpid()}.osdi"
+            proc = subprocess.run(["openvaf", str(source), "-o", str(partial)],
+                                  capture_output=True, text=True)
+            if proc.returncode != 0 or not partial.is_file():
+                raise ModelError(f"openvaf failed on {source}: {proc.stdout}{proc.stderr}")
+            os.replace(partial, target)
+        compiled[name] = target
+    return compiled
+
+
+def start_phase(params, vctrl, first_fb):
+    """phase0 of the divided output so that its first rising edge falls near first_fb."""
+    f = float(params.frequency(vctrl))
+    return float(np.mod(-params.fref * first_fb + f * params.divider_delay / params.n, 1.0))
+
+
+def vco_card(params, phase0, polarity=1, sharp=40.0, rout=10.0, name="vcomodel"):
+    band = params.band
+    return (
+        f".model {name} vco_model (v0={params.v0:.6g} f0_{band}={params.f0:.9g} "
+        f"kv_{band}={params.kv:.6g} k2_{band}={params.k2:.6g} fnom={params.n * params.fref:.9g} "
+        f"n={params.n} phase0={phase0:.9f} delay={params.divider_delay:.6g} vhigh={params.vdd:.4f} "
+        f"vth={params.vdd / 2:.4f} sharp={sharp:g} rout={rout:g} polarity={polarity})"
+    )
+
+
+def band_sources(params, node_prefix="band"):
+    lines = []
+    for bit in range(4):
+        level = params.vdd if (params.band >> bit) & 1 else 0.0
+        lines.append(f"V{node_prefix}{bit} {node_prefix}{bit} 0 {level:.4f}")
+    return "\n".join(lines)
+
+
+def ref_source_file(edges, period, stop):
+    """d_source lines with a rising edge at each time in edges and a half-period high."""
+    lines = ["0 0s"]
+    for edge in edges:
+        if edge + period / 2 > stop:
+            lines.append(f"{edge:.6e} 1s")
+            break
+        lines.append(f"{edge:.6e} 1s")
+        lines.append(f"{edge + period / 2:.6e} 0s")
+    return "\n".join(lines) + "\n"
+
+
+def behavioural_deck(params, osdi, vctrl_start, phase0, stop, trim=0, tsign=1, max_step=50e-12,
+                     sharp=200.0, rout=3.0):
+    """The loop with XSPICE PFD, behavioural pump, lpf.va and vco.va."""
+    p = params
+    up_current = p.i_up + (trim * p.i_unit if tsign else 0.0)
+    down_current = p.i_down + (0.0 if tsign else trim * p.i_unit)
+
+    # share the reset path so that the later output stays high for the fitted reset pulse
+    gate_delay = 10e-12
+    reset_delay = 10e-12
+    buffer_delay = p.reset_pulse - gate_delay - reset_delay
+    if buffer_delay <= 0:
+        raise ModelError(f"reset pulse {p.reset_pulse * 1e12:.0f} ps is shorter than the gate delays")
+    return f"""* mesaclk behavioural loop
+.options method=trap
+.param vdd={p.vdd:.4f}
+
+* compiled models
+.control
+pre_osdi {osdi['vco']}
+pre_osdi {osdi['lpf']}
+.endc
+
+* oscillator and divider
+{vco_card(p, phase0, sharp=sharp, rout=rout)}
+Nvco vctrl band0 band1 band2 band3 out div 0 vcomodel
+{band_sources(p)}
+
+* filter
+.model filter lpf_model (r={p.r:.6g} c1={p.c1:.6g} c2={p.c2:.6g} rspread={p.rspread:.4g} cspread={p.cspread:.4g})
+Nlpf vctrl vc1 0 filter
+
+* reference edges and feedback threshold
+Aref [ref] refsource
+.model refsource d_source (input_file="ref.txt")
+Afb [div] [fb] threshold
+.model threshold adc_bridge (in_low={p.vdd / 2:.4f} in_high={p.vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)
+
+* detector
+Aone one high
+.model high d_pullup (load=0)
+Aup one ref NULL reset up upn flop
+Adn one fb NULL reset dn dnn flop
+.model flop d_dff (clk_delay=20e-12 set_delay=10e-12 reset_delay={reset_delay:.3e} rise_delay=1e-12 fall_delay=1e-12)
+Aboth [up dn] both gate
+.model gate d_and (rise_delay={gate_delay:.3e} fall_delay={gate_delay:.3e})
+Adelay both reset line
+.model line d_buffer (rise_delay={buffer_delay:.4e} fall_delay=1e-12)
+
+* pump with its fitted currents
+Aswitch [up dn] [upa dna] switch
+.model switch dac_bridge (out_low=0 out_high=1 t_rise={EDGE_RISE:.3e} t_fall={EDGE_RISE:.3e})
+Bpump 0 vctrl I = {up_current:.6e}*v(upa) - {down_current:.6e}*v(dna)
+
+.ic v(vctrl)={vctrl_start:.6f} v(vc1)={vctrl_start:.6f}
+.tran 1e-12 {stop:.6e} 0 {max_step:.3e}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.dat v(div) v(vctrl)
+.endc
+.end
+"""
+
+
+def run_behavioural(params, folder, name, ref_edges, vctrl_start, first_fb, stop, **options):
+    """Run the model loop and return its fb edges, time and vctrl."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = compile_models()
+    (folder / "ref.txt").write_text(ref_source_file(ref_edges, 1 / params.fref, stop))
+    phase0 = start_phase(params, vctrl_start, first_fb)
+    deck = behavioural_deck(params, osdi, vctrl_start, phase0, stop, **options)
+    (folder / "loop.dat").unlink(missing_ok=True)
+    spice.run(deck, folder, name)
+    data = spice.read_wrdata(folder / "loop.dat")
+    if data["time"][-1] < 0.999 * stop:
+        raise ModelError(f"{name} stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
+    fb_edges = wave.crossings(data["time"], data["v(div)"], params.vdd / 2, +1)
+    return fb_edges, data["time"], data["v(vctrl)"]
+
+
+def reference_edges(params, cycles, step=0.0, step_at=None):
+    edges = FIRST_EDGE + np.arange(cycles) / params.fref
+    if step_at is not None:
+        edges[step_at:] += step
+    return edges
+
+
+def model_lock(params, folder, cycles=400, preset_error=0.02, phase_error=0.3e-9):
+    """Model loop from a filter off the lock point and a phase error, run for a count of cycles."""
+    params = params.check()
+    vlock = lock_vctrl(params)
+    ref = reference_edges(params, cycles)
+    stop = ref[-1] + 0.5 / params.fref
+    fb, t, vctrl = run_behavioural(params, folder, "lock", ref, vlock + preset_error,
+                                   ref[0] + phase_error, stop)
+    errors = phase_errors(ref, fb)
+    return {"errors": errors, "settled_at": settled_at(errors), "time": t, "vctrl": vctrl,
+            "vlock": vlock}
+
+
+def model_phase_step(params, step_s, folder, cycles=10, lead_cycles=60, relative=False):
+    """Phase error fb - ref (s) at the cycles ref edges from the first stepped one.
+
+    The loop starts at the lock point and runs lead_cycles before the reference steps
+    later by step_s, so that any static offset of the pump is already in place.
+    relative=True subtracts the mean error of the ten edges before the step.
+    """
+    params = params.check()
+    vlock = lock_vctrl(params)
+    ref = reference_edges(params, lead_cycles + cycles, step_s, lead_cycles)
+    stop = ref[-1] + 0.5 / params.fref
+    fb, _, _ = run_behavioural(params, folder, "step", ref, vlock, ref[0], stop)
+    errors = phase_errors(ref, fb)
+    offset = np.mean(errors[lead_cycles - 10:lead_cycles]) if relative else 0.0
+    return errors[lead_cycles:lead_cycles + cycles] - offset
+
+
+# Settling run on transistors
+
+def settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, first_ref,
+                  trim=0, tsign=1, max_step=100e-12):
+    """PFD, pump, bias and filter on transistors around the oscillator and divider model."""
+    p = params
+    trims = " ".join("vdd" if unit < trim else "0" for unit in range(31))
+    enable = first_ref - 0.5 / p.fref + 100e-12
+
+    # give the divided output a 25 ps (10 to 90) edge
+    sharp = 2.2 / (2 * np.pi * 25e-12 * p.fref)
+    return f"""* mesaclk settling run
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+
+* Kit cell charges sit far below the default chgtol, so the truncation error never shortens the
+* step at an edge, and a Newton failure at a long step does not recover. Lower chgtol instead.
+.options method=trap chgtol=1e-18
+
+* compiled model, and the default trtol, which XSPICE bridges would cut to 1
+.control
+pre_osdi {osdi['vco']}
+set xtrtol=7
+.endc
+
+* supplies and static controls
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vpfden pfden 0 pwl(0 0 {enable:.4e} 0 {enable + 30e-12:.4e} {{vdd}})
+Vpreset preset 0 0
+Vhold hold 0 0
+Vtsign tsign 0 {p.vdd if tsign else 0:.4f}
+{band_sources(p)}
+
+* reference through a kit inverter, so the source is inverted
+Vsref sref 0 pulse({{vdd}} 0 {first_ref - EDGE_RISE / 2:.6e} {EDGE_RISE:.3e} {EDGE_RISE:.3e} {1 / p.fref / 2 - EDGE_RISE:.6e} {1 / p.fref:.6e})
+Xiref 0 vdd sref ref INVx1_ASAP7_75t_R
+
+* oscillator and divider model, inverted ahead of the fb inverter
+* Its edge reaches the inverter through a threshold and a 25 ps ramp. Driven straight from the
+* smooth output, the kit flip-flop behind the inverter stopped the run (time step too small),
+* while ramps with their own breakpoints run clean.
+{vco_card(p, phase0, polarity=-1, sharp=sharp, rout=3.0)}
+Nvco vctrl band0 band1 band2 band3 out div 0 vcomodel
+Afbcross [div] [fbcross] fbthreshold
+.model fbthreshold adc_bridge (in_low={p.vdd / 2:.4f} in_high={p.vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)
+Afbramp [fbcross] [fbramp] fbedge
+.model fbedge dac_bridge (out_low=0 out_high={p.vdd:.4f} t_rise=25e-12 t_fall=25e-12)
+Xifb 0 vdd fbramp fb INVx1_ASAP7_75t_R
+
+* detector, pump, bias and filter
+* The detector starts in reset, so that its flip-flops leave no bistable latch to the
+* operating point, and is enabled less than half a period ahead of the first ref edge, so
+* that no earlier fb edge counts.
+Xpfd ref fb pfden up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb en tsign {trims} icp vctrl vdd 0 cp
+Xbias en preset hold vctrl vc1 icp ivco vdd vdd 0 bias
+Nvload ivco ivco vdd vdd pmos_lvt nfin=20 $ ring input diode, 20 uA
+Xlpf vctrl vc1 0 lpf
+
+.ic v(vctrl)={vctrl_start:.6f} v(vc1)={vctrl_start:.6f}
+.tran 1e-12 {stop:.6e} 0 {max_step:.3e}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata settle.dat v(ref) v(fb) v(vctrl) v(vc1)
+.endc
+.end
+"""
+
+
+def count_devices(netlist, cells=("pfd", "cp", "bias", "lpf")):
+    """BSIM-CMG devices in the listed cells, kit cells expanded one level."""
+    text = re.sub(r"\$.*$", "", Path(netlist).read_text(), flags=re.MULTILINE)
+    text = re.sub(r"\n\s*\+", " ", text)
+    blocks = {}
+    for match in re.finditer(r"^\s*\.subckt\s+(\S+)(.*?)^\s*\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        blocks[match.group(1).lower()] = match.group(2)
+
+    def devices(name, depth=0):
+        body = blocks.get(name.lower())
+        if body is None or depth > 8:
+            raise ModelError(f"cell {name} is not in {netlist}")
+        total = len(re.findall(r"^\s*[Nn]\S*\s", body, re.MULTILINE))
+        for line in re.findall(r"^\s*[Xx]\S*\s.*$", body, re.MULTILINE):
+            total += devices(line.split()[-1], depth + 1)
+        return total
+
+    return {cell: devices(cell) for cell in cells}
+
+
+def settling_run(header, netlist, folder, params, preset_error=0.02, phase_error=0.3e-9,
+                 cycles=None, max_cycles=400, trim=0, tsign=1, max_step=100e-12):
+    """Settling run with transistor PFD, pump, bias and filter, and the fitted model oscillator.
+
+    The filter starts preset_error (V) off the lock point and the first fb edge
+    phase_error (s) after the first ref edge. Without a cycle count, the model loop
+    from the same start sets it: its settling cycle, times 1.2, plus the hold and ten.
+    """
+    params = params.check()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vlock = lock_vctrl(params)
+
+    # size the run from the model loop
+    if cycles is None:
+        trial = model_lock(params, folder / "model", cycles=max_cycles,
+                           preset_error=preset_error, phase_error=phase_error)
+        if trial["settled_at"] is None:
+            raise ModelError(f"the model loop does not settle within {max_cycles} cycles")
+        cycles = min(max_cycles, int(1.2 * trial["settled_at"]) + HOLD_CYCLES + 10)
+        print(f"settling: model settles at cycle {trial['settled_at']}, running {cycles} cycles")
+
+    first_ref = 3e-9
+    if not -0.5 / params.fref + 150e-12 < phase_error < 0.5 / params.fref - 150e-12:
+        raise ModelError(f"phase error {phase_error * 1e12:.0f} ps is not within half a period")
+    stop = first_ref + (cycles - 0.5) / params.fref
+    vctrl_start = vlock + preset_error
+    phase0 = start_phase(params, vctrl_start, first_ref + phase_error)
+    osdi = compile_models()
+    deck = settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, first_ref,
+                         trim=trim, tsign=tsign, max_step=max_step)
+
+    # run and read
+    (folder / "settle.dat").unlink(missing_ok=True)
+    started = time.monotonic()
+    log = spice.run(deck, folder, "settle", timeout=3600)
+    run_time = time.monotonic() - started
+    data = spice.read_wrdata(folder / "settle.dat")
+    t = data["time"]
+    if t[-1] < 0.999 * stop:
+        raise ModelError(f"settling run stopped at {t[-1]:.3e} s of {stop:.3e} s")
+    ref = wave.crossings(t, data["v(ref)"], params.vdd / 2, +1)
+    fb = wave.crossings(t, data["v(fb)"], params.vdd / 2, +1)
+    ref = ref[ref > first_ref - 0.25 / params.fref]
+    errors = phase_errors(ref, fb, 1 / params.fref)
+    first = settled_at(errors)
+
+    # lock vctrl as the mean over the held cycles; a short run gives no hold figures
+    held = errors.size >= HOLD_CYCLES
+    tail = t >= ref[-min(HOLD_CYCLES, ref.size)]
+    lock = float(np.trapezoid(data["v(vctrl)"][tail], t[tail]) / (t[tail][-1] - t[tail][0]))
+    return {
+        "errors": errors,
+        "settled": first is not None,
+        "settled_cycle": first,
+        "final_phase_ps": final_phase(errors) * 1e12 if held else None,
+        "hold_pp_ps": hold_pp(errors) * 1e12 if held else None,
+        "lock_vctrl": lock,
+        "model_lock_vctrl": vlock,
+        "run_time_s": run_time,
+        "cycles": cycles,
+        "time_points": int(t.size),
+        "log": log,
+    }

@@ -1,0 +1,108 @@
+"""ngspice runs for the benches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+# ngspice can give up on a tiny time step and still exit 0, so the log is read too.
+# A singular-matrix warning during gmin stepping is left out: the stepping that follows
+# either completes or ends in one of these messages.
+FATAL = re.compile(
+    r"(timestep too small|no convergence|simulation\(s\) aborted"
+    r"|error on line|unknown subckt|could not find|fatal error|^error|Error:)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def signoff_env():
+    """Header, netlist and run folder that signoff hands a command bench."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimError(f"{missing.args[0]} is not set; run the bench through signoff") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimError(f"{path} is missing")
+    return header, netlist, folder
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def vdd():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def write_spiceinit(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        f"osdi {OSDI}\n"
+    )
+
+
+def run(deck, folder, name, timeout=1800):
+    """Run one deck in batch mode in its own folder and return the log text."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=folder, env=env, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{name}: ngspice ran past {timeout} s") from None
+    log = proc.stdout + proc.stderr
+    log_path.write_text(log)
+    if proc.returncode != 0:
+        raise SimError(f"{name}: ngspice exit {proc.returncode}, see {log_path}")
+    bad = FATAL.search(log)
+    if bad:
+        raise SimError(f"{name}: '{bad.group(0).strip()}' in {log_path}")
+    return log
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"{path} is missing")
+    with path.open() as handle:
+        names = handle.readline().split()
+        if not names:
+            raise SimError(f"{path} is empty")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as err:
+            raise SimError(f"{path}: {err}") from None
+    if data.size == 0 or data.shape[1] != len(names):
+        raise SimError(f"{path}: {len(names)} names, data shape {data.shape}")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def measures(log, names):
+    """Values of .meas results printed in a log, each required."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise SimError(f"measure {name} failed or is missing")
+        found[name] = float(match.group(1))
+    return found

@@ -1,0 +1,413 @@
+// offset calibration
+
+module cal #(
+  parameter logic [9:0] CALK_RESET = 10'd224,
+  parameter int         WINDOWS = 64,
+  parameter int         SETTLE = 64,
+  parameter int         TRACK_PERIOD = 4096
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        locked,
+  input  logic        track_en,
+  input  logic [9:0]  calk,
+  input  logic [6:0]  tdc_cnt,
+  input  logic        tdc_ovf,
+  input  logic [7:0]  tdc_ph,
+  output logic        tdc_arm,
+  output logic        tdc_clr,
+  output logic        tdc_swap,
+  output logic [30:0] trim,
+  output logic        tsign,
+  output logic [4:0]  code,
+  output logic        busy,
+  output logic        cal_done,
+  output logic        cal_fail,
+  output logic        cal_range,
+  output logic [1:0]  cal_steps,
+  output logic [15:0] tdcn,
+  output logic [15:0] tdcs
+);
+
+  typedef enum logic [3:0] {
+    IDLE, ZERO, MEAS1, DIV1, SETTLING, MEAS2, DIV2, FIT, DONE, TRACK
+  } state_t;
+
+  typedef enum logic [2:0] {
+    M_IDLE, M_SWAP, M_CLEAR, M_BASE, M_ARM, M_READ
+  } meas_t;
+
+  state_t state;
+  meas_t  meas;
+
+  logic        start_q, go;
+  logic [12:0] timer;
+  logic        order;
+  logic        meas_go, meas_done, meas_ovf;
+  logic        arm_d, clr_d, swap_d;
+  logic signed [10:0] base;
+  logic signed [12:0] count_n, count_s;
+  logic signed [12:0] d1;
+  logic [10:0] mag1;
+  logic        sign1;
+  logic [4:0]  code1;
+  logic [9:0]  unit16;
+  logic [9:0]  k16;
+
+  // synchronise the TDC outputs
+  logic [6:0] cnt_m, cnt_s;
+  logic [7:0] ph_m, ph_s;
+  logic       ovf_m, ovf_s;
+  logic signed [10:0] reading;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      cnt_m <= '0; cnt_s <= '0;
+      ph_m  <= '0; ph_s  <= '0;
+      ovf_m <= 1'b0; ovf_s <= 1'b0;
+    end else begin
+      cnt_m <= tdc_cnt; cnt_s <= cnt_m;
+      ph_m  <= tdc_ph; ph_s <= ph_m;
+      ovf_m <= tdc_ovf; ovf_s <= ovf_m;
+    end
+  end
+
+  tdc_decode decode (.cnt(cnt_s), .ph(ph_s), .count(reading));
+
+  assign k16 = (calk == 10'd0) ? CALK_RESET : calk;
+  assign go = start & ~start_q;
+
+  // abort on loss of lock or counter overflow
+  logic abort;
+  assign abort = (busy || state == TRACK) && (!locked || (meas_done && meas_ovf));
+
+  // divider
+  logic        div_start, div_done;
+  logic [19:0] div_num, div_den, div_quo;
+
+  cal_divide #(.W(20)) divider (
+    .clk(clk), .rst_n(rst_n), .start(div_start),
+    .num(div_num), .den(div_den), .quo(div_quo), .done(div_done)
+  );
+
+  // signed difference of the two orders
+  logic signed [12:0] diff;
+  logic [12:0] diff_mag;
+  assign diff = count_n - count_s;
+  assign diff_mag = diff[12] ? 13'(-diff) : diff;
+
+  // change of the offset by the first step, in the sense of d1
+  logic signed [13:0] change;
+  logic [13:0] change_mag;
+  assign change = sign1 ? 14'(d1) - 14'(diff) : 14'(diff) - 14'(d1);
+  assign change_mag = change[13] ? 14'(-change) : change;
+
+  // measurement sequencer: normal then swapped, one window run each
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      meas <= M_IDLE;
+      order <= 1'b0;
+      timer <= '0;
+      arm_d <= 1'b0; clr_d <= 1'b0; swap_d <= 1'b0;
+      base <= '0;
+      count_n <= '0; count_s <= '0;
+      meas_done <= 1'b0; meas_ovf <= 1'b0;
+    end else begin
+      meas_done <= 1'b0;
+      if (abort) begin
+        meas <= M_IDLE;
+        arm_d <= 1'b0; clr_d <= 1'b0; swap_d <= 1'b0;
+      end else case (meas)
+        M_IDLE: if (meas_go) begin
+          meas <= M_SWAP;
+          order <= 1'b0;
+          swap_d <= 1'b0;
+          meas_ovf <= 1'b0;
+          timer <= 13'd2;
+        end
+        M_SWAP: if (timer == 0) begin
+          meas <= M_CLEAR;
+          clr_d <= 1'b1;
+          timer <= 13'd2;
+        end else timer <= timer - 1'b1;
+        M_CLEAR: if (timer == 0) begin
+          meas <= M_BASE;
+          clr_d <= 1'b0;
+          timer <= 13'd4;
+        end else timer <= timer - 1'b1;
+        M_BASE: if (timer == 0) begin
+          meas <= M_ARM;
+          base <= reading;
+          arm_d <= 1'b1;
+          timer <= 13'(WINDOWS - 1);
+        end else timer <= timer - 1'b1;
+        M_ARM: if (timer == 0) begin
+          meas <= M_READ;
+          arm_d <= 1'b0;
+          timer <= 13'd6;
+        end else timer <= timer - 1'b1;
+        M_READ: if (timer == 0) begin
+          if (order) count_s <= 13'(reading) - 13'(base);
+          else       count_n <= 13'(reading) - 13'(base);
+          if (ovf_s) meas_ovf <= 1'b1;
+          if (order) begin
+            meas <= M_IDLE;
+            swap_d <= 1'b0;
+            meas_done <= 1'b1;
+          end else begin
+            meas <= M_SWAP;
+            order <= 1'b1;
+            swap_d <= 1'b1;
+            timer <= 13'd2;
+          end
+        end else timer <= timer - 1'b1;
+        default: meas <= M_IDLE;
+      endcase
+    end
+  end
+
+  // Retime the TDC controls to the falling edge of the reference. In lock the
+  // ref and fb edges sit near the rising edge, so arm, clr and swap change
+  // half a period away from them and every run holds exactly WINDOWS windows.
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      tdc_arm <= 1'b0; tdc_clr <= 1'b0; tdc_swap <= 1'b0;
+    end else begin
+      tdc_arm <= arm_d; tdc_clr <= clr_d; tdc_swap <= swap_d;
+    end
+  end
+
+  // step sequencer
+  logic [12:0] track_timer;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      start_q <= 1'b0;
+      code <= '0; tsign <= 1'b0;
+      busy <= 1'b0;
+      cal_done <= 1'b0; cal_fail <= 1'b0; cal_range <= 1'b0;
+      cal_steps <= '0;
+      meas_go <= 1'b0;
+      div_start <= 1'b0; div_num <= '0; div_den <= '0;
+      d1 <= '0; mag1 <= '0; sign1 <= 1'b0; code1 <= '0;
+      unit16 <= '0;
+      track_timer <= '0;
+      tdcn <= '0; tdcs <= '0;
+    end else begin
+      start_q <= start;
+      meas_go <= 1'b0;
+      div_start <= 1'b0;
+
+      if (meas_done) begin
+        tdcn <= 16'(count_n);
+        tdcs <= 16'(count_s);
+      end
+
+      if (abort) begin
+        state <= IDLE;
+        busy <= 1'b0;
+        cal_fail <= 1'b1;
+        cal_done <= 1'b0;
+        if (state != TRACK) begin
+          code <= '0;
+          tsign <= 1'b0;
+        end
+      end else begin
+        case (state)
+          IDLE, DONE: if (go && locked) begin
+            if (code != 0) state <= ZERO;
+            else state <= MEAS1;
+            busy <= 1'b1;
+            cal_done <= 1'b0; cal_fail <= 1'b0; cal_range <= 1'b0;
+            cal_steps <= '0;
+            code <= '0; tsign <= 1'b0;
+            track_timer <= 13'(SETTLE - 1);
+            meas_go <= (code == 0);
+          end else if (state == DONE && track_en && !cal_fail) begin
+            if (track_timer == 0) begin
+              state <= TRACK;
+              meas_go <= 1'b1;
+              track_timer <= 13'(TRACK_PERIOD - 1);
+            end else track_timer <= track_timer - 1'b1;
+          end
+
+          // settle after the old code is removed
+          ZERO: if (track_timer == 0) begin
+            state <= MEAS1;
+            meas_go <= 1'b1;
+          end else track_timer <= track_timer - 1'b1;
+
+          // step one: M1 = round(16 |d1| / K16)
+          MEAS1: if (meas_done) begin
+            d1 <= diff;
+            mag1 <= diff_mag[10:0];
+            sign1 <= ~diff[12] && (diff != 0);
+            div_num <= 20'({diff_mag, 5'd0}) + 20'(k16);
+            div_den <= 20'({k16, 1'b0});
+            div_start <= 1'b1;
+            state <= DIV1;
+          end
+          DIV1: if (div_done) begin
+            cal_steps <= 2'd1;
+            if (div_quo == 0) begin
+              state <= DONE;
+              busy <= 1'b0;
+              cal_done <= 1'b1;
+              unit16 <= k16;
+              track_timer <= 13'(TRACK_PERIOD - 1);
+            end else begin
+              if (div_quo > 31) begin
+                code1 <= 5'd31;
+                code <= 5'd31;
+                cal_range <= 1'b1;
+              end else begin
+                code1 <= div_quo[4:0];
+                code <= div_quo[4:0];
+              end
+              tsign <= sign1;
+              track_timer <= 13'(SETTLE - 1);
+              state <= SETTLING;
+            end
+          end
+
+          SETTLING: if (track_timer == 0) begin
+            state <= MEAS2;
+            meas_go <= 1'b1;
+          end else track_timer <= track_timer - 1'b1;
+
+          // Step two fits the count per unit as (d1 - r) / M1, so
+          // M2 = round(M1 |d1| / |d1 - r|). A change below a quarter of the
+          // expected one counts as no change, because noise alone would
+          // otherwise send the code to full scale. On a failed fit M1 is kept
+          // only when it took more than half a unit off the offset.
+          MEAS2: if (meas_done) begin
+            cal_steps <= 2'd2;
+            if (change[13] || (20'(change_mag) << 6) < 20'(code1) * 20'(k16)) begin
+              state <= DONE;
+              busy <= 1'b0;
+              cal_done <= 1'b1;
+              cal_fail <= 1'b1;
+              unit16 <= k16;
+              track_timer <= 13'(TRACK_PERIOD - 1);
+              if ((20'(diff_mag) << 5) + 20'(k16) > (20'(mag1) << 5)) begin
+                code <= '0;
+                tsign <= 1'b0;
+              end
+            end else begin
+              div_num <= ((20'(code1) * 20'(mag1)) << 1) + 20'(change_mag);
+              div_den <= 20'({change_mag, 1'b0});
+              div_start <= 1'b1;
+              state <= DIV2;
+            end
+          end
+          DIV2: if (div_done) begin
+            if (div_quo > 31) begin
+              code <= 5'd31;
+              cal_range <= 1'b1;
+            end else begin
+              code <= div_quo[4:0];
+            end
+            div_num <= 20'({change_mag, 5'd0}) + 20'(code1);
+            div_den <= 20'({code1, 1'b0});
+            div_start <= 1'b1;
+            busy <= 1'b0;
+            cal_done <= 1'b1;
+            state <= FIT;
+          end
+
+          // fitted unit for tracking, in 1/16 counts, found after cal_done
+          FIT: if (div_done) begin
+            unit16 <= (div_quo > 20'd1023) ? 10'd1023 : div_quo[9:0];
+            state <= DONE;
+            track_timer <= 13'(TRACK_PERIOD - 1);
+          end
+
+          // Tracking moves the signed code one unit when the residual
+          // exceeds half a unit. The period runs from one measurement start
+          // to the next.
+          TRACK: if (meas_done) begin
+            state <= DONE;
+            track_timer <= track_timer - 1'b1;
+            if ((20'(diff_mag) << 5) > 20'(unit16) && unit16 != 0) begin
+              if (code == 0) begin
+                code <= 5'd1;
+                tsign <= ~diff[12];
+              end else if (tsign == ~diff[12]) begin
+                if (code == 31) cal_range <= 1'b1;
+                else code <= code + 1'b1;
+              end else begin
+                code <= code - 1'b1;
+              end
+            end
+          end else track_timer <= track_timer - 1'b1;
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+  // thermometer code to the pump
+  always_comb begin
+    for (int i = 0; i < 31; i++) trim[i] = (i < code);
+  end
+
+endmodule
+
+// restoring divider, one quotient bit a cycle
+/* verilator lint_off DECLFILENAME */
+module cal_divide #(
+  parameter int W = 20
+) (
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic         start,
+  input  logic [W-1:0] num,
+  input  logic [W-1:0] den,
+  output logic [W-1:0] quo,
+  output logic         done
+);
+
+  logic [W-1:0] rem;
+  logic [W-1:0] divisor;
+  logic [$clog2(W+1)-1:0] bits;
+  logic         running;
+  logic [W:0]   shifted;
+  logic [W+1:0] trial;
+
+  assign shifted = {rem, quo[W-1]};
+  assign trial = {1'b0, shifted} - {2'b0, divisor};
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      rem <= '0; quo <= '0; divisor <= '0;
+      bits <= '0; running <= 1'b0; done <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (start) begin
+        rem <= '0;
+        quo <= num;
+        divisor <= den;
+        bits <= ($clog2(W+1))'(W);
+        running <= 1'b1;
+      end else if (running) begin
+        if (trial[W+1]) begin
+          rem <= shifted[W-1:0];
+          quo <= {quo[W-2:0], 1'b0};
+        end else begin
+          rem <= trial[W-1:0];
+          quo <= {quo[W-2:0], 1'b1};
+        end
+        bits <= bits - 1'b1;
+        if (bits == 1) begin
+          running <= 1'b0;
+          done <= 1'b1;
+        end
+      end
+    end
+  end
+
+endmodule
+/* verilator lint_on DECLFILENAME */

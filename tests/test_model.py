@@ -1,0 +1,193 @@
+"""Model fit, phase errors and settling"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mesaclk import model
+from mesaclk.model import ModelError, ModelParams
+
+VCTRL = [0.20, 0.30, 0.40, 0.50]
+
+
+def blocks(**changes):
+    # stand-in block figures of the size the plan expects
+    v = np.array(VCTRL)
+    base = {
+        "vdd": 0.70, "band": 9, "n": 16, "rspread": 1.0, "cspread": 1.0,
+        "vctrl": list(v), "frequency": list(3.9e9 + 1.8e9 * (v - 0.35) - 0.9e9 * (v - 0.35) ** 2),
+        "i_up": 98e-6, "i_down": 102e-6, "i_unit": 1.0e-6,
+        "reset_pulse": 165e-12, "divider_delay": 120e-12,
+    }
+    base.update(changes)
+    return base
+
+
+def test_fit_known_quadratic():
+    params = model.fit(blocks())
+    print(f"fit: f0 {params.f0 / 1e9:.4f} GHz, kv {params.kv / 1e9:.4f} GHz/V, k2 {params.k2 / 1e9:.4f}")
+    assert params.v0 == pytest.approx(0.35)
+    assert params.f0 == pytest.approx(3.9e9, rel=1e-9)
+    assert params.kv == pytest.approx(1.8e9, rel=1e-9)
+    assert params.k2 == pytest.approx(-0.9e9, rel=1e-9)
+    assert (params.band, params.n, params.i_up, params.i_down) == (9, 16, 98e-6, 102e-6)
+
+
+def test_fit_tuning_reference_point():
+    f0, kv, k2, v0, residual = model.fit_tuning([0.1, 0.2, 0.3], [3.0e9, 3.2e9, 3.5e9], v0=0.2)
+    assert (f0, kv, k2, v0) == pytest.approx((3.2e9, 2.5e9, 5e9, 0.2), rel=1e-9)
+    assert residual < 1.0
+
+
+def test_lock_point_and_gain():
+    params = model.fit(blocks())
+    vlock = model.lock_vctrl(params)
+    assert params.frequency(vlock) == pytest.approx(4.0e9, rel=1e-12)
+    assert 0.40 < vlock < 0.45
+    assert params.kvco(vlock) == pytest.approx(1.8e9 - 1.8e9 * (vlock - 0.35), rel=1e-9)
+
+
+def test_lock_point_out_of_band_fails():
+    params = model.fit(blocks(frequency=[3.0e9, 3.1e9, 3.2e9, 3.3e9]))
+    with pytest.raises(ModelError):
+        model.lock_vctrl(params)
+
+
+@pytest.mark.parametrize("change", [
+    {"frequency": [3.9e9, 3.9e9]},
+    {"frequency": [3.9e9, float("nan"), 4.0e9, 4.1e9]},
+    {"vctrl": [0.2, 0.2, 0.4, 0.5]},
+    {"frequency": [4.4e9, 4.2e9, 4.0e9, 3.8e9]},
+    {"frequency": [3.5e9, 4.4e9, 3.6e9, 4.5e9]},
+    {"i_up": "98u"},
+    {"band": 16},
+    {"reset_pulse": -1e-12},
+])
+def test_garbled_blocks_fail(change):
+    with pytest.raises(ModelError):
+        model.fit(blocks(**change))
+
+
+def test_missing_block_fails():
+    partial = blocks()
+    del partial["divider_delay"]
+    with pytest.raises(ModelError):
+        model.fit(partial)
+
+
+def test_figures_at_plan_values():
+    figures = model.model_figures(ModelParams())
+    assert figures["bandwidth_mhz"] == pytest.approx(7.96, abs=0.05)
+    assert figures["phase_margin_deg"] == pytest.approx(57.0, abs=0.3)
+
+
+def test_figures_follow_spread():
+    slow = model.model_figures(ModelParams(rspread=1.2, cspread=1.2))
+    fast = model.model_figures(ModelParams(rspread=0.8, cspread=0.8))
+    # above the zero the gain follows Icp R Kvco, so a larger R crosses over higher
+    assert slow["bandwidth_mhz"] > 7.96 > fast["bandwidth_mhz"]
+
+
+def test_phase_errors_both_signs():
+    ref = 2e-9 + 4e-9 * np.arange(6)
+    late = np.array([30, 20, 10, 5, 0, -5]) * 1e-12
+    early = -late[::-1]
+    assert model.phase_errors(ref, ref + late) == pytest.approx(late, abs=1e-18)
+    assert model.phase_errors(ref, ref + early) == pytest.approx(early, abs=1e-18)
+
+
+def test_phase_errors_extra_fb_edge():
+    ref = 2e-9 + 4e-9 * np.arange(4)
+    fb = np.sort(np.append(ref + 15e-12, 0.5e-9))
+    assert model.phase_errors(ref, fb) == pytest.approx(np.full(4, 15e-12), abs=1e-18)
+
+
+@pytest.mark.parametrize("ref,fb", [
+    ([], [1e-9]),
+    ([2e-9, 6e-9], [2e-9, float("nan")]),
+    ([6e-9, 2e-9], [2e-9, 6e-9]),
+    ([2e-9, 6e-9, 10e-9], [2.1e-9, 8.5e-9]),
+])
+def test_phase_errors_garbled_fail(ref, fb):
+    with pytest.raises(ModelError):
+        model.phase_errors(ref, fb)
+
+
+def test_settled_at():
+    errors = np.concatenate([[300e-12, -120e-12, 40e-12, -12e-12], np.full(25, 3e-12)])
+    assert model.settled_at(errors) == 4
+    assert model.settled_at(errors[:20]) is None
+    assert model.settled_at(-errors) == 4
+    ringing = errors.copy()
+    ringing[-1] = -11e-12
+    assert model.settled_at(ringing) is None
+    with pytest.raises(ModelError):
+        model.settled_at([])
+
+
+def test_settled_about_static_offset():
+    tail = np.full(25, 25e-12)
+    errors = np.concatenate([[200e-12, 60e-12, 36e-12, 30e-12], tail])
+    assert model.settled_at(errors) == 3
+    assert model.settled_at(-errors) == 3
+    assert model.final_phase(errors) == pytest.approx(25e-12)
+    with pytest.raises(ModelError):
+        model.final_phase(errors[:10])
+
+
+def test_hold_pp():
+    errors = np.concatenate([np.full(5, 90e-12), np.linspace(-4e-12, 6e-12, 20)])
+    assert model.hold_pp(errors) == pytest.approx(10e-12)
+    assert model.hold_pp(errors[::-1]) == pytest.approx(94e-12)
+    with pytest.raises(ModelError):
+        model.hold_pp(errors[:10])
+
+
+def test_reference_edges_step():
+    params = ModelParams()
+    edges = model.reference_edges(params, 6, step=50e-12, step_at=3)
+    assert np.diff(edges) == pytest.approx([4e-9, 4e-9, 4.05e-9, 4e-9, 4e-9])
+
+
+def test_start_phase_places_first_edge():
+    params = ModelParams(divider_delay=100e-12)
+    phase0 = model.start_phase(params, 0.35, 2.3e-9)
+    # divided phase (fnom/n) t - f delay/n + phase0 is an integer at the requested edge
+    phase = params.fref * 2.3e-9 - 4.0e9 * 100e-12 / 16 + phase0
+    assert phase == pytest.approx(round(phase), abs=1e-9)
+
+
+def test_model_phase_step_sign(tmp_path):
+    later = model.model_phase_step(ModelParams(), 50e-12, tmp_path / "later")
+    earlier = model.model_phase_step(ModelParams(), -50e-12, tmp_path / "earlier")
+    print(f"model step: {np.round(later * 1e12, 1)} ps")
+    assert later[0] == pytest.approx(-50e-12, abs=6e-12)
+    assert earlier[0] == pytest.approx(50e-12, abs=6e-12)
+    assert abs(later[-1]) < 0.3 * abs(later[0])
+    assert abs(earlier[-1]) < 0.3 * abs(earlier[0])
+
+
+def test_count_devices():
+    counts = model.count_devices(Path(__file__).parent / "cases" / "model_netlist.sp")
+    assert counts == {"pfd": 5, "cp": 2, "bias": 2, "lpf": 0}
+
+
+def test_count_devices_missing_cell(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt pfd ref fb\nXa ref fb nocell\n.ends pfd\n")
+    with pytest.raises(ModelError):
+        model.count_devices(netlist, cells=("pfd",))
+
+
+def test_ref_source_file():
+    text = model.ref_source_file([2e-9, 6e-9], 4e-9, stop=9e-9)
+    lines = [line.split() for line in text.splitlines()]
+    assert lines == [["0", "0s"], ["2.000000e-09", "1s"], ["4.000000e-09", "0s"], ["6.000000e-09", "1s"],
+                     ["8.000000e-09", "0s"]]
+
+
+def test_behavioural_deck_rejects_short_reset():
+    params = ModelParams(reset_pulse=15e-12)
+    with pytest.raises(ModelError):
+        model.behavioural_deck(params, {"vco": "vco.osdi", "lpf": "lpf.osdi"}, 0.35, 0.0, 1e-7)

@@ -1,0 +1,91 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that is in the design now.
+
+## Bias
+
+**Meter currents rang under trap.** The bias bench read output currents that alternated between 9.6 and 10.5 uA from one time point to the next, against a true 10.07 uA. Trap integration rings on source branch currents. The bias bench integrates with gear.
+
+**Singular-matrix warnings with large off drivers.** The 192-fin preset drivers, when deeply off, left their internal drain node without conductance during gmin stepping, and ngspice warned of a singular matrix before it converged. The measurement code first read the warning as a failed run. The preset runs now start 1 mV inside the rails, and the run reader treats only an aborted run, a too-small time step or a non-convergence as a failure.
+
+**Reference current 46% high.** The first beta-multiplier gave 14.6 uA against 10 uA, because the reference runs in moderate inversion, not in the weak inversion of the hand estimate. Rref moved to 6.2 kOhm, then to 5.3 kOhm once the output sinks were stacked.
+
+**Preset driver too weak.** With 72-fin drivers and 2-fin level shifters the preset output resistance was about 350 Ohm at tt, and the two sides ran 138 and 51 uA. The drivers grew to 192 fins and the shifters to 16 fins, which also cut the worst seeded resistance at ss and -40 C from 435 Ohm.
+
+**Start-up device kept.** Without the kick device the reference stayed at 0.4 nA for 40 ns at ff and -40 C.
+
+## Charge pump and detector
+
+**Servo lost control at the low end.** The first servo drove the up-source gate straight from its input pairs' drains, so at vctrl = 0.20 V the gate could not rise above the PMOS pair's tail (0.43 V). At tt the pump showed 12.5% up/down mismatch, the dummy node sat 90 mV off and the offset reached -35 ps. Both input pairs now have mirrored outputs.
+
+**Weak up-side trim units.** The series NMOS enable of each up-side unit had only 0.2 V of gate drive at vdd - 0.20 V, which gave 0.56 uA a unit at tt. A 6-fin enable brings it to 0.82 uA. Gate-switched enables gave a singular operating point and were dropped. The unit at the top of the matching range is still 0.79 to 0.83 uA, not 1 uA.
+
+**No operating point for the kit flip-flop at ff.** DFFASRHQNx1 alone, with reset asserted, has no DC solution at ff and -40 C. Detector decks start from uic, with the pump's node voltages taken from a pump-only operating point and the detector's known logic states.
+
+**Trap gave up on the kit cells' RC sections.** Trap with steps above about 2 ps ended in "timestep too small" on the extracted sections of the kit cells (at ff with 3 ps, at tt with 5 ps). The pump decks use gear at a fixed 3 ps, which agrees with a 1 ps trap run within 0.02 ps on the balance at tt.
+
+**Servo loops and gmin stepping.** At ss, gmin stepping through the servo loops met a recovered singular matrix. The pump's operating point now comes from a 200 ns settling transient, which lands within 0.1 mV of the normal solution.
+
+**Reset pulse short.** Eight delay stages gave 152 ps at tt, which scales to about 111 ps at ff. Ten stages with gate loads give 166.8 ps at tt and 121.3 ps at ff.
+
+## Ring oscillator and loads
+
+**Band bank far too large.** A 2 fF bank unit on 4-fin stages put band 0 near 13 GHz and band 15 at 1.2 GHz at tt, because a ring node carries only about 3 fF of device capacitance in this kit. The unit was resized from the measured node capacitance to 1.36 fF.
+
+**V-to-I tuned 4%.** The first V-to-I mirrored its current 1:2 and left only a small fixed share from the bias. It is now a 1:1 mirror of a degenerated super-low-Vt input, with the fixed share near 0.8 of the reference.
+
+**Sampler latch stalled the time step.** A StrongARM sampler with equal inputs made the step collapse, and inputs tied to opposite rails left a floating node. The sampler cell is now the clock load of the latch without its cross-coupled pair.
+
+**Random step failures above 4 ps.** With buffers and samplers loaded, steps above about 4 ps failed at random under trap and gear alike. The ring benches cap the step at 3 ps, retry once at 1.5 ps, and agree with a 1 ps run within 0.04%.
+
+**Band 15 at ss.** A smaller 0.6 fF bank unit left band 15 at 3.018 GHz at ss, above the 3.0 GHz limit, because ss and ff do not track there. The 1.36 fF unit was restored.
+
+**The corner spread moved into Kvco.** With the beta-multiplier's share of the starving current, band 0 at ss runs as fast as at tt, and the corner spread appears in Kvco instead (3.2 GHz/V at ss, 5.3 GHz/V at ff, at 4 GHz).
+
+## Loop filter and model
+
+**Loop gain 2.5 times the plan's.** The fitted ring has a Kvco of 4.47 GHz/V at 4 GHz (tt), against 2.0 GHz/V in the plan, and the pump gives 112.5 uA. The plan's filter then crossed over at 17.7 MHz with 43 degrees of margin in the fitted model. R was divided and both capacitors multiplied by 2.51, which keeps the zero and pole where they were relative to an 8 MHz crossover.
+
+**Phase margin of the plan.** The plan's 62.7 degrees leaves out the half-period sampling delay of the detector. With it the plan's filter has 57.0 degrees at 7.96 MHz.
+
+**Operating point of the oscillator model.** ngspice reports the operating point as a transient analysis to OSDI models, so a static branch of the phase node never ran and the node was singular. The phase node is pinned while the time is zero.
+
+**Kit cells at long steps.** The settling run aborted with a too-small time step because the kit cells' charges sit below the default chgtol, so error control never shortened the step at an edge. The settling run sets chgtol to 1e-18.
+
+**Smooth feedback into a kit inverter.** Driving the kit inverter straight from the model's smooth divided output aborted the run. The model's output goes through a threshold and a 25 ps ramp first.
+
+**Feedback edges before the first reference edge.** They set dn and pulled vctrl to 0.08 V before the loop started. The detector is enabled less than half a period before the first reference edge.
+
+**Edges crossed unseen.** Steps of up to 100 ps crossed the divided edge and the phase error jumped by 60 ps. The oscillator model bounds the step to 1 ps at each divided edge.
+
+**XSPICE bridges and trtol.** Any XSPICE bridge cuts trtol to 1 for the whole circuit, which doubled the points a cycle. The model decks set xtrtol to 7.
+
+## Whole core
+
+**No operating point for the core.** The core deck failed its operating point (gmin and source stepping), because the dividers and the TDC's ring have no DC solution that Newton finds from scratch. The core starts from uic with the filter plates set by .ic.
+
+**uic start from a full supply.** With every node at zero and the supply already at vdd, the time step collapsed 4 ps into the run in a kit flip-flop of the detector. The supply and the logic's high levels now ramp up over 100 ps.
+
+**Twelve Newton iterations a time point.** The core took about 12 iterations a point at the default absolute current tolerance of 1 pA. With abstol at 1 nA it takes four, which cut a 3 ns run from 262 s to 60 s. The smallest current that matters here is a 1 uA trim unit.
+
+## TDC
+
+**Ring crept between windows.** With driver rails shared by all stages, the keepers of held stages fed the switching stage, and the gated ring ran on at a 256 ps period. Each stage now has its own rail switches.
+
+**Kit flip-flops too slow to simulate.** Each time point cost 76 ms with kit DFFASRHQNx1 cells, because each carries about 530 extracted resistors. The TDC uses its own flip-flops.
+
+**Time step collapsed above 1 ps.** Unloaded deck outputs and the default chgtol made the step collapse. Every deck net is loaded and chgtol is 1e-16, after which 5 ps steps match 1 ps runs.
+
+**Stage too slow.** With 3-fin switches a stage took 17.1 ps (K = 12.4). Switches of 5 fins give 15.3 ps (K = 13.8).
+
+**Fraction of a stage lost at each window end (open).** The keepers push a stage caught mid-transition to a rail, so the part-stage left at each window's end is lost instead of carried into the next window. Every window of a run then gives the same whole count, and the swap leaves up to one count a window. The tdc bench reads +5.75 ps against the 1 ps limit at tt. Keepers cut off while armed held the part-transitions but leaked about 0.5 V/ns through the switches. Stacked low-leakage rail switches, checked over the full 4 ns gap, are the next attempt.
+
+## Calibration logic
+
+**Tracking fell behind.** The 4096-cycle period was counted from the end of each measurement, so corrections came slower than a 0.1 ps/us drift, and the offset grew to 2.35 ps. The period now runs from one measurement start to the next, and the worst residual is 1.80 ps.
+
+**A trim doing nothing sent the code to full scale.** Noise gave a small fitted change per unit, and the second step saturated. A change below a quarter of M1 K now counts as no change and sets cal_fail.
+
+**Icarus 13 and $isunknown.** It returned 1 for a known concatenation, which failed the reset check. The testbench compares the XOR reduction with 1'bx instead.
+
+**Offset bench over its budget.** A seed costs about 7 core-minutes, not 1.5, because the TDC characterisation takes 85% of it. Not fixed.
