@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mesaclk import model, ring, spice, tencycle, wave  # noqa: E402
+from mesaclk import model, pump, ring, spice, tencycle, wave  # noqa: E402
 
 N = 16
 STEP = 50e-12
@@ -50,11 +50,20 @@ def fit_corner(header, netlist, folder, vdd, rspread, cspread):
     return params
 
 
+def pump_preset(header, netlist, folder, vctrl):
+    return tencycle.core_state(pump.pump_state(header, netlist, folder / "state", vctrl, 0, +1))
+
+
 def free_run(header, netlist, folder, params, vctrl, name):
-    """Core with the loop open: ring frequency and the feedback edges it gives."""
+    """Core with the loop open: ring frequency and the feedback edges it gives.
+
+    The pump and bias start from the same preset as in the closed run, because the bias
+    sets the ring's start-up and so the time of the first feedback edge.
+    """
     vdd = params.vdd
     stop = tencycle.RELEASE + 2.6 * N / (N * model.FREF) + 1e-9
-    text = tencycle.deck(header, netlist, vdd, params.band, N, vctrl, stop)
+    state = pump_preset(header, netlist, folder / name, vctrl)
+    text = tencycle.deck(header, netlist, vdd, params.band, N, vctrl, stop, state=state)
     data = tencycle.run_core(folder / name, name, text)
     osc = tencycle.ring_edges(data, vdd, start=1e-9)
     fb = wave.crossings(data["time"], data["v(fb)"], vdd / 2, +1)
@@ -66,7 +75,7 @@ def free_run(header, netlist, folder, params, vctrl, name):
     return frequency, fb
 
 
-def ten_cycles(header, netlist, folder, params, offset=0.0):
+def ten_cycles(header, netlist, folder, params, offset=0.0, cycles=10):
     """Whole transistor core from lock with a reference phase step.
 
     offset is the static phase offset fb - ref in lock, taken from the settling run, so
@@ -85,9 +94,10 @@ def ten_cycles(header, netlist, folder, params, offset=0.0):
         raise tencycle.LockError(f"open loop stays {error * 100:.2f}% off {target / 1e9:.2f} GHz")
 
     first_ref = fb_open[0] - offset + STEP
-    stop = first_ref + 10.25 * tencycle.TREF
+    stop = first_ref + (cycles + 0.25) * tencycle.TREF
+    state = pump_preset(header, netlist, folder / "ten", vctrl)
     text = tencycle.deck(header, netlist, vdd, params.band, N, vctrl, stop,
-                         ref_first=first_ref, loop_at=fb_open[0] - 1e-9)
+                         ref_first=first_ref, loop_at=fb_open[0] - 1e-9, state=state)
     started = time.monotonic()
     data = tencycle.run_core(folder / "ten", "ten", text)
     run_time = time.monotonic() - started

@@ -1,5 +1,6 @@
 """Ten reference cycles of the transistor core, started in lock with a phase step"""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -51,7 +52,8 @@ def edge(name, node, vdd, at, rise=20e-12):
     return f"V{name} {node} 0 PWL(0 0 {at:.4e} 0 {at + rise:.4e} {vdd:.4f})"
 
 
-def deck(header, netlist, vdd, band, n, vctrl, stop, ref_first=None, loop_at=None, step=1e-12, max_step=3e-12):
+def deck(header, netlist, vdd, band, n, vctrl, stop, ref_first=None, loop_at=None, state="", step=1e-12,
+         max_step=3e-12):
     """Core deck: ring started from rest at vctrl, divider released, reference and loop optional.
 
     abstol is 1 nA, against the 1 pA default: the run then takes four Newton iterations a
@@ -83,6 +85,7 @@ Vss vss 0 0
 {reference}
 {core_instance()}
 .ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}
+{state}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -91,6 +94,27 @@ wrdata core.txt {probes}
 .endc
 .end
 """
+
+
+def core_state(pump_lines):
+    """The pump's and bias's settled node voltages, moved into the core.
+
+    The pump's servo settles over tens of nanoseconds from a cold start, far longer than the
+    run, so its operating point from a pump-only deck is set by .ic.
+    """
+    lines = []
+    for line in pump_lines.splitlines():
+        match = re.match(r"\.ic v\(([^)]+)\)=(\S+)$", line.strip())
+        if not match:
+            raise LockError(f"unreadable pump state line: {line!r}")
+        name, value = match.groups()
+        if name.startswith(("xcp.", "xbias.")):
+            lines.append(f".ic v(xcore.{name})={value}")
+        elif name == "ibias":
+            lines.append(f".ic v(xcore.icp)={value}")
+    if not any(".xcp." in line for line in lines):
+        raise LockError("the pump state holds no node of the pump")
+    return "\n".join(lines)
 
 
 def run_core(folder, name, text):
