@@ -4,6 +4,7 @@
 import os
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -42,11 +43,13 @@ def fit_corner(header, netlist, folder, vdd, rspread, cspread):
     band = band_search(header, netlist, folder / "search", target, (min(points) + max(points)) / 2)
     blocks = model.blocks_from_benches(header, netlist, folder / "blocks", band, N, points, vdd,
                                        rspread=rspread, cspread=cspread)
-    params = model.fit(blocks)
+    r, c1, c2 = spice.filter_values(Path(netlist).read_text(), 1.0, 1.0)
+    params = replace(model.fit(blocks), r=r, c1=c1, c2=c2)
     say(f"model: band {band}, f0 {params.f0 / 1e9:.3f} GHz at {params.v0:.3f} V, "
         f"Kvco {params.kv / 1e9:.2f} GHz/V, up {params.i_up * 1e6:.1f} uA, "
         f"down {params.i_down * 1e6:.1f} uA, reset pulse {params.reset_pulse * 1e12:.0f} ps, "
-        f"divider delay {params.divider_delay * 1e12:.0f} ps")
+        f"divider delay {params.divider_delay * 1e12:.0f} ps, filter {r / 1e3:.2f} kOhm "
+        f"{c1 * 1e12:.1f} pF {c2 * 1e12:.2f} pF")
     return params
 
 

@@ -10,14 +10,16 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from mesaclk import cal, pump, spice, tdc, wave
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from mesaclk import cal, pump, spice, tdc, wave  # noqa: E402
+from mesaclk.spice import filter_values  # noqa: E402
 
 F_REF = 250e6
 RESET_PULSE = 165e-12
 # Kvco is not measured here. This is the range bench's figure at tt, from which the
 # filter was scaled.
 KVCO = 4.47e9
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
 SEEDS = 20
 WORKERS = 4
 MATCHING_EDGE = 0.20
@@ -51,42 +53,6 @@ def spur_dbc(offset_s, icp, kvco, r, c1, c2, reset_s=RESET_PULSE, f_ref=F_REF):
     ripple = current * abs(z1 * z2 / (z1 + z2))
     beta = kvco * ripple / f_ref
     return 20 * math.log10(beta / 2)
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIX[match.group(2) or ""]
-
-
-def filter_values(netlist_text, rspread, cspread):
-    """R, C1 and C2 of the lpf subcircuit, scaled to the corner."""
-    block = re.search(r"^\s*\.subckt\s+lpf\s+vctrl\s+vc1\s+vss\s*$(.*?)^\s*\.ends", netlist_text,
-                      re.MULTILINE | re.IGNORECASE | re.DOTALL)
-    if not block:
-        raise ValueError("the netlist holds no lpf vctrl vc1 vss subcircuit")
-    found = {}
-    for line in block.group(1).splitlines():
-        words = line.split("$")[0].split()
-        if len(words) < 4 or words[0][0].lower() not in "rc":
-            continue
-        nodes = tuple(w.lower() for w in words[1:3])
-        value = re.fullmatch(r"\{?\s*([^*}\s]+)\s*(?:\*\s*(rspread|cspread))?\s*\}?", words[3], re.IGNORECASE)
-        if not value:
-            raise ValueError(f"cannot read {line.strip()!r}")
-        number = spice_number(value.group(1))
-        spread = {"rspread": rspread, "cspread": cspread}.get((value.group(2) or "").lower(), 1.0)
-        part = {("vctrl", "vc1"): "r", ("vc1", "vctrl"): "r", ("vc1", "vss"): "c1", ("vss", "vc1"): "c1",
-                ("vctrl", "vss"): "c2", ("vss", "vctrl"): "c2"}.get(nodes)
-        if part is None or (part == "r") != (words[0][0].lower() == "r"):
-            raise ValueError(f"unexpected filter element {line.strip()!r}")
-        if part in found:
-            raise ValueError(f"the filter has two {part} elements")
-        found[part] = number * spread
-    if set(found) != {"r", "c1", "c2"}:
-        raise ValueError(f"the filter lacks {sorted({'r', 'c1', 'c2'} - set(found))}")
-    return found["r"], found["c1"], found["c2"]
 
 
 def dedupe_netlist(text):

@@ -9,8 +9,10 @@ Xbias bias_en preset hold vctrl vc1 icp ivco vdd vdd vss bias $ itdc parked on v
 Xlpf vctrl vc1 vss lpf
 
 * detector and pump
+* The pump stays on with the bias, so that its servo keeps its settled state, and loop_en
+* starts the loop by releasing the detector.
 Xpfd ref fb loop_en up upb dn dnb vdd vss pfd
-Xcp up upb dn dnb loop_en tsign
+Xcp up upb dn dnb bias_en tsign
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30
 + icp vctrl vdd vss cp
 

@@ -8,8 +8,6 @@ import numpy as np
 from mesaclk import mismatch, spice, wave
 
 PERIOD = 4e-9
-C1 = 18.9e-12
-C2 = 1.18e-12
 TRIMS = 31
 EDGE = 30e-12
 
@@ -332,8 +330,8 @@ def charge_run(header, netlist, folder, vctrl, code, sign, offsets, seed=None, n
     got = spice.measures(log, names)
     va = [got[f"va{k}"] for k in range(len(quiet))]
     vb = [got[f"vb{k}"] for k in range(len(quiet))]
-    scale = params["cspread"]
-    charges = cycle_charges(va, vb, C1 * scale, C2 * scale)
+    _, c1, c2 = spice.filter_values(Path(netlist).read_text(), params["rspread"], params["cspread"])
+    charges = cycle_charges(va, vb, c1, c2)
     return np.asarray(offsets), charges
 
 

@@ -19,6 +19,9 @@ FATAL = re.compile(
 )
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+
+
 class SimError(RuntimeError):
     pass
 
@@ -106,3 +109,39 @@ def measures(log, names):
             raise SimError(f"measure {name} failed or is missing")
         found[name] = float(match.group(1))
     return found
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIX[match.group(2) or ""]
+
+
+def filter_values(netlist_text, rspread, cspread):
+    """R, C1 and C2 of the lpf subcircuit, scaled to the corner."""
+    block = re.search(r"^\s*\.subckt\s+lpf\s+vctrl\s+vc1\s+vss\s*$(.*?)^\s*\.ends", netlist_text,
+                      re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not block:
+        raise ValueError("the netlist holds no lpf vctrl vc1 vss subcircuit")
+    found = {}
+    for line in block.group(1).splitlines():
+        words = line.split("$")[0].split()
+        if len(words) < 4 or words[0][0].lower() not in "rc":
+            continue
+        nodes = tuple(w.lower() for w in words[1:3])
+        value = re.fullmatch(r"\{?\s*([^*}\s]+)\s*(?:\*\s*(rspread|cspread))?\s*\}?", words[3], re.IGNORECASE)
+        if not value:
+            raise ValueError(f"cannot read {line.strip()!r}")
+        number = spice_number(value.group(1))
+        spread = {"rspread": rspread, "cspread": cspread}.get((value.group(2) or "").lower(), 1.0)
+        part = {("vctrl", "vc1"): "r", ("vc1", "vctrl"): "r", ("vc1", "vss"): "c1", ("vss", "vc1"): "c1",
+                ("vctrl", "vss"): "c2", ("vss", "vctrl"): "c2"}.get(nodes)
+        if part is None or (part == "r") != (words[0][0].lower() == "r"):
+            raise ValueError(f"unexpected filter element {line.strip()!r}")
+        if part in found:
+            raise ValueError(f"the filter has two {part} elements")
+        found[part] = number * spread
+    if set(found) != {"r", "c1", "c2"}:
+        raise ValueError(f"the filter lacks {sorted({'r', 'c1', 'c2'} - set(found))}")
+    return found["r"], found["c1"], found["c2"]
