@@ -6,9 +6,9 @@ export MPLBACKEND := Agg
 
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all build loop plots test check clean
+.PHONY: all build loop range plots test check clean
 
-all: build loop plots
+all: build loop range plots
 
 # Compile the behavioural model
 build: $(MODELS)
@@ -21,6 +21,11 @@ build/model/%.osdi: model/%.va
 loop: build
 	signoff sim signoff/mesaclk.toml loop --corner tt
 
+# Run the range bench at the typical corner, for the tuning plot
+range:
+	signoff sim signoff/mesaclk.toml range --corner tt
+
+# Draw the datasheet plots from the latest runs
 plots:
 	$(PYTHON) doc/plots.py
 

@@ -8,7 +8,7 @@ merging, then the cases of a second review of the plan. Each row gives the faili
 its severity, the fix, and the test or run that covers it, marked as run (with its
 result) or not yet run. Results name their run and whether they come from the model, the
 schematic or transistors. The benches' figures at the three corners are the ones of the
-signoff run recorded in the datasheet.
+signoff run of commit ad5cf4c recorded in the datasheet.
 
 Faults of the first review
 --------------------------
@@ -82,8 +82,9 @@ Faults of the first review
      - Td of 110 ps (80 ps or more at ff), saturating counter with ovf, abort on overflow
        or loss of lock.
      - Run: tdc bench at -60 ps (transistors): the short window stays positive and ovf
-       stays 0. An overflow run saturates at 1015 counts with ovf set. The logic bench
-       aborts with cal_fail on overflow and on a wrong-sign trim.
+       stays 0. The overflow run saturates with ovf set at tt and ff, but its 8 windows of
+       about 2 ns do not reach full scale at ss. The logic bench aborts with cal_fail on
+       overflow and on a wrong-sign trim.
    * - 8
      - Four 64-window TDC runs per seed on transistors put the offset bench at 5 hours.
      - breaks the CI limit
@@ -95,7 +96,10 @@ Faults of the first review
      - The CI budgets were too low for the loop bench and the whole run.
      - misses the CI aim
      - Budgets from counted devices and time points, the largest matching time step.
-     - Run: the CI log's time per bench, recorded in the datasheet.
+     - Run: the CI log's time per bench, recorded in the datasheet. The whole signoff run
+       took 48 minutes on 8 cores, with the loop bench at 46 minutes a corner, the tdc
+       bench at 26 to 30 and the offset bench at 17 to 20 for three seeds. Listed as over
+       the 30-minute aim.
    * - 10
      - The reset pulse spreads with the inverter delay, 110 ps at ff for 150 ps at tt.
      - costs offset margin

@@ -39,7 +39,7 @@ def lock_transient(out):
     top.plot(t * 1e9, data["v(vc1)"], label="vc1")
     top.set_ylabel("V")
     top.legend()
-    top.set_title("Settling run at tt: transistor PFD, pump and filter, model ring and divider")
+    top.set_title("Settling run at tt: transistor PFD, pump, filter", fontsize=10)
     bottom.plot(ref[: errors.size] * 1e9, errors * 1e12, ".-")
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")

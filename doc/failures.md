@@ -89,3 +89,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **Icarus 13 and $isunknown.** It returned 1 for a known concatenation, which failed the reset check. The testbench compares the XOR reduction with 1'bx instead.
 
 **Offset bench over its budget.** A seed costs about 7 core-minutes, not 1.5, because the TDC characterisation takes 85% of it. Not fixed.
+
+## Closed loop on the whole core (open)
+
+**The ten-cycle run does not correct the step.** On the whole transistor core the divider counts exactly 16 oscillator cycles in every reference cycle at tt and ss, and the first phase error is the applied -50 ps. After that fb drifts about 45 ps later every cycle. vctrl falls by about 7 mV at every reset overlap and does not rise while ref leads fb, so only the down current reaches the filter. The settling run, with the same detector, pump, bias and filter on transistors around the model oscillator, settles at cycle 64 with 1.98 ps of hold at tt. Three changes were tried, and each gave the same drift. The pump now stays on with the bias instead of starting cold with the loop, which is kept because it is the right way to start the servo. A start at full supply with the detector's state set, in place of the supply ramp, and gear in place of trap were tried in development runs only. A probe of the detector's outputs in the core shows up rising on the ref edge and dn on the fb edge, both reset together after about 170 ps, so the missing up current lies in the pump or its bias as the core connects them. One difference from the settling deck is the load on the bias's ivco output, the ring's 2-fin input diode in the core against a 20-fin diode in the settling deck, which leaves the ivco sink little headroom. The cause is still open.
