@@ -53,8 +53,8 @@ def fit_corner(header, netlist, folder, vdd, rspread, cspread):
     return params
 
 
-def pump_preset(header, netlist, folder, vctrl):
-    return tencycle.core_state(pump.pump_state(header, netlist, folder / "state", vctrl, 0, +1))
+def pump_preset(header, netlist, folder, vctrl, vdd):
+    return tencycle.core_state(pump.pump_state(header, netlist, folder / "state", vctrl, 0, +1), vdd)
 
 
 def free_run(header, netlist, folder, params, vctrl, name):
@@ -65,7 +65,7 @@ def free_run(header, netlist, folder, params, vctrl, name):
     """
     vdd = params.vdd
     stop = tencycle.RELEASE + 2.6 * N / (N * model.FREF) + 1e-9
-    state = pump_preset(header, netlist, folder / name, vctrl)
+    state = pump_preset(header, netlist, folder / name, vctrl, vdd)
     text = tencycle.deck(header, netlist, vdd, params.band, N, vctrl, stop, state=state)
     data = tencycle.run_core(folder / name, name, text)
     osc = tencycle.ring_edges(data, vdd, start=1e-9)
@@ -98,7 +98,7 @@ def ten_cycles(header, netlist, folder, params, offset=0.0, cycles=10):
 
     first_ref = fb_open[0] - offset + STEP
     stop = first_ref + (cycles + 0.25) * tencycle.TREF
-    state = pump_preset(header, netlist, folder / "ten", vctrl)
+    state = pump_preset(header, netlist, folder / "ten", vctrl, vdd)
     text = tencycle.deck(header, netlist, vdd, params.band, N, vctrl, stop,
                          ref_first=first_ref, loop_at=fb_open[0] - 1e-9, state=state)
     started = time.monotonic()

@@ -10,6 +10,7 @@ from mesaclk import spice, wave
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 4e-9
 RAMP = 100e-12
+SUPPLY_HELD = {"xcp.vbp"}
 RING_START = 200e-12
 RELEASE = 2.0e-9
 
@@ -96,11 +97,13 @@ wrdata core.txt {probes}
 """
 
 
-def core_state(pump_lines):
+def core_state(pump_lines, vdd):
     """The pump's and bias's settled node voltages, moved into the core.
 
     The pump's servo settles over tens of nanoseconds from a cold start, far longer than the
-    run, so its operating point from a pump-only deck is set by .ic.
+    run, so its operating point from a pump-only deck is set by .ic. The servo node hangs on a
+    capacitor to vdd, so it rides up with the supply ramp: its value is given less vdd, or it
+    would start above the supply with the up source off.
     """
     lines = []
     for line in pump_lines.splitlines():
@@ -108,7 +111,9 @@ def core_state(pump_lines):
         if not match:
             raise LockError(f"unreadable pump state line: {line!r}")
         name, value = match.groups()
-        if name.startswith(("xcp.", "xbias.")):
+        if name in SUPPLY_HELD:
+            lines.append(f".ic v(xcore.{name})={float(value) - vdd:.6e}")
+        elif name.startswith(("xcp.", "xbias.")):
             lines.append(f".ic v(xcore.{name})={value}")
         elif name == "ibias":
             lines.append(f".ic v(xcore.icp)={value}")
