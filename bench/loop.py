@@ -111,8 +111,9 @@ def ten_cycles(header, netlist, folder, params, offset=0.0, cycles=10):
     fb = fb[fb >= fb_open[0] - 0.25 * tencycle.TREF]
     counts = tencycle.cycles_per_period(tencycle.ring_edges(data, vdd), fb)
     errors = tencycle.phase_errors(ref, fb)
-    v_start = float(np.interp(first_ref, t, data["v(vctrl)"]))
-    v_end = float(np.interp(ref[-1], t, data["v(vctrl)"]))
+    # judge the first reaction on the integrating plate: a type II loop brings vctrl back
+    v_start = float(np.interp(first_ref - 0.5e-9, t, data["v(vc1)"]))
+    v_end = float(np.interp(ref[min(2, ref.size - 1)], t, data["v(vc1)"]))
     window = t >= fb[0]
     power = -np.trapezoid(data["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
     say(f"loop: ten cycles took {run_time:.0f} s, {t.size} points, counts {list(counts)}")

@@ -147,7 +147,12 @@ def phase_errors(ref_edges, fb_edges):
 
 
 def correction_ok(errors, vctrl_start, vctrl_end):
-    """The loop pulls fb toward ref: a lagging fb raises vctrl and the error shrinks."""
+    """The loop pulls fb toward ref: a lagging fb raises vctrl and the error shrinks.
+
+    vctrl_start and vctrl_end bracket the first reaction (the bench reads the integrating
+    plate before the step and two cycles after it), because a type II loop returns vctrl to
+    where it started once the phase error is gone.
+    """
     errors = np.asarray(errors, dtype=float)
     if errors.size < 3:
         raise LockError("too few phase errors to judge the correction")
