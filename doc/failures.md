@@ -90,6 +90,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Offset bench over its budget.** A seed costs about 7 core-minutes, not 1.5, because the TDC characterisation takes 85% of it. Not fixed.
 
-## Closed loop on the whole core (open)
+## Closed loop on the whole core
 
-**The ten-cycle run does not correct the step.** On the whole transistor core the divider counts exactly 16 oscillator cycles in every reference cycle at tt and ss, and the first phase error is the applied -50 ps. After that fb drifts about 45 ps later every cycle. vctrl falls by about 7 mV at every reset overlap and does not rise while ref leads fb, so only the down current reaches the filter. The settling run, with the same detector, pump, bias and filter on transistors around the model oscillator, settles at cycle 64 with 1.98 ps of hold at tt. Three changes were tried, and each gave the same drift. The pump now stays on with the bias instead of starting cold with the loop, which is kept because it is the right way to start the servo. A start at full supply with the detector's state set, in place of the supply ramp, and gear in place of trap were tried in development runs only. A probe of the detector's outputs in the core shows up rising on the ref edge and dn on the fb edge, both reset together after about 170 ps, so the missing up current lies in the pump or its bias as the core connects them. One difference from the settling deck is the load on the bias's ivco output, the ring's 2-fin input diode in the core against a 20-fin diode in the settling deck, which leaves the ivco sink little headroom. The cause is still open.
+**The ten-cycle run did not correct the step.** On the whole transistor core the divider counted exactly 16 ring cycles in every reference cycle, but after the applied -50 ps step fb drifted about 45 ps later every cycle. The detector's up and dn toggled as expected, but vctrl never rose during up: the pump's servo node vbp sat at 0.93 V, above the supply, with the up source off and the dummy node at ground. The servo node hangs on a 1 pF capacitor to vdd, so during the deck's 100 ps supply ramp it rode up from its preset 0.43 V, and the servo's 2 uA outputs slew it back at about 20 mV/ns, which took the whole run. Starting the pump with the loop instead of with the bias, a full-supply start and gear in place of trap were tried first and changed nothing. The core deck now presets vbp less vdd, so that it lands on its operating point as the ramp ends. The same slew sets the pump's start-up after power-up, about 15 to 35 ns.
+
+**Correction judged at the end of the run.** The bench first took the sign of the correction from vctrl at the end of the ten cycles. A type II loop returns vctrl to its lock value once the phase error is gone, so a loop that corrected a -50 ps step to +12.7 ps read as the wrong sign. The bench now compares the integrating plate before the step and two cycles after it.
