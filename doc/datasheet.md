@@ -42,16 +42,16 @@ Any write of NSEL, in lock or in standby, must start a full band search and cali
 
 ## Figures
 
-All figures in this table come from one `signoff run signoff/mesaclk.toml` of commit ad5cf4c on a clean clone (CI run, 8 cores), at the three corners of the specification, except the loop rows at tt, which come from the run of commit 26decb5 after the core deck's start was fixed (the ss loop figures of that run were not recorded here): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%).
+All figures in this table come from one `signoff run signoff/mesaclk.toml` of commit ad5cf4c on a clean clone (CI run, 8 cores), at the three corners of the specification, except the loop rows, which come from the run of commit 26decb5 after the core deck's start was fixed. The lock figures are that run's waveforms judged with the final correction test (the run itself printed 0 with the earlier test, which compared vctrl at the end): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%).
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lock (settling run and ten cycles) | 1 | 1 (26decb5) | not recorded | no figure | loop bench, transistors (the ff settling run fails its operating point) |
+| Lock (settling run and ten cycles) | 1 | 1 (26decb5) | 1 (26decb5) | no figure | loop bench, transistors (the ff settling run fails its operating point) |
 | Hold after settling, peak to peak | | 1.98 ps | 2.50 ps | | loop bench settling run, transistor detector, pump and filter |
 | Oscillator cycles per reference cycle, error | 0 | 0 | 0 | | loop bench ten-cycle run, transistors |
-| Phase error after ten cycles of a -50 ps step | | +12.7 ps (26decb5) | not recorded | | loop bench ten-cycle run, transistors |
-| Model against transistors, phase step | 20% | 27.7% (26decb5) | not recorded | | loop bench, model and transistors |
-| Active power at 4 GHz, all phases loaded | 35 mW | 1.58 mW (26decb5) | not recorded | | loop bench ten-cycle run, transistors |
+| Phase error after ten cycles of a -50 ps step | | +12.7 ps (26decb5) | +18.2 ps (26decb5) | | loop bench ten-cycle run, transistors |
+| Model against transistors, phase step | 20% | 27.7% (26decb5) | 46.7% (26decb5) | | loop bench, model and transistors |
+| Active power at 4 GHz, all phases loaded | 35 mW | 1.58 mW (26decb5) | 1.45 mW (26decb5) | | loop bench ten-cycle run, transistors |
 | Lowest frequency, band 15 at 0.20 V | 3.0 GHz | 2.451 GHz | 2.492 GHz | 2.549 GHz | range bench, transistors |
 | Highest frequency, band 0 at vdd - 0.20 V | 4.5 GHz | 7.036 GHz | 7.345 GHz | 6.888 GHz | range bench, transistors |
 | Least band overlap | 20% | 77.6% | 58.7% | 86.7% | range bench, transistors |
