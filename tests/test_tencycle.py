@@ -42,3 +42,20 @@ def test_controls_encode_band_divider_and_trim():
     assert "Vband2 band2 0 PWL(0 0 1.000e-10 0.7000)" in text and "Vband3 band3 0 0\n" in text
     assert "Vs2 s2 0 PWL(0 0 1.000e-10 0.7000)" in text and "Vs0 s0 0 0\n" in text
     assert "Vtrim2 trim2 0 PWL(0 0 1.000e-10 0.7000)" in text and "Vtrim3 trim3 0 0\n" in text
+
+
+def test_core_state_moves_pump_nodes_into_the_core():
+    lines = ".ic v(xcp.vbp)=4.26e-01\n.ic v(xcp.dummy)=3.42e-01\n.ic v(ibias)=4.32e-01\n.ic v(ref)=0\n"
+    state = tencycle.core_state(lines, 0.7).splitlines()
+    assert ".ic v(xcore.xcp.dummy)=3.42e-01" in state
+    assert ".ic v(xcore.icp)=4.32e-01" in state
+    assert not any("v(ref)" in line for line in state)
+    vbp = [line for line in state if "xcp.vbp" in line][0]
+    assert float(vbp.split("=")[1]) == pytest.approx(0.426 - 0.7)
+
+
+def test_core_state_refuses_garbled_lines():
+    with pytest.raises(tencycle.LockError):
+        tencycle.core_state(".ic v(xcp.vbp)=\n", 0.7)
+    with pytest.raises(tencycle.LockError):
+        tencycle.core_state(".ic v(ibias)=0.43\n", 0.7)
