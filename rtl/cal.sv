@@ -41,7 +41,7 @@ module cal #(
   state_t state;
   meas_t  meas;
 
-  logic        start_q, go;
+  logic        start_q, go, pending, request;
   logic [12:0] timer;
   logic        order;
   logic        meas_go, meas_done, meas_ovf;
@@ -77,6 +77,7 @@ module cal #(
 
   assign k16 = (calk == 10'd0) ? CALK_RESET : calk;
   assign go = start & ~start_q;
+  assign request = go | pending;
 
   // abort on loss of lock or counter overflow
   logic abort;
@@ -185,6 +186,7 @@ module cal #(
     if (!rst_n) begin
       state <= IDLE;
       start_q <= 1'b0;
+      pending <= 1'b0;
       code <= '0; tsign <= 1'b0;
       busy <= 1'b0;
       cal_done <= 1'b0; cal_fail <= 1'b0; cal_range <= 1'b0;
@@ -200,25 +202,35 @@ module cal #(
       meas_go <= 1'b0;
       div_start <= 1'b0;
 
+      // Hold a start until IDLE or DONE can take it in lock. The status
+      // register has no busy bit, so a start that arrives during FIT, a
+      // tracking run or a calibration must not be lost.
+      if (go) pending <= 1'b1;
+
       if (meas_done) begin
         tdcn <= 16'(count_n);
         tdcs <= 16'(count_s);
       end
 
-      if (abort) begin
+      if (abort && state == TRACK) begin
+        // A loss of lock only ends the tracking run, and the code and cal_done
+        // stay. An overflow in lock also sets cal_fail, which stops tracking.
+        state <= DONE;
+        track_timer <= 13'(TRACK_PERIOD - 1);
+        if (locked) cal_fail <= 1'b1;
+      end else if (abort) begin
         state <= IDLE;
         busy <= 1'b0;
         cal_fail <= 1'b1;
         cal_done <= 1'b0;
-        if (state != TRACK) begin
-          code <= '0;
-          tsign <= 1'b0;
-        end
+        code <= '0;
+        tsign <= 1'b0;
       end else begin
         case (state)
-          IDLE, DONE: if (go && locked) begin
+          IDLE, DONE: if (request && locked) begin
             if (code != 0) state <= ZERO;
             else state <= MEAS1;
+            pending <= 1'b0;
             busy <= 1'b1;
             cal_done <= 1'b0; cal_fail <= 1'b0; cal_range <= 1'b0;
             cal_steps <= '0;
@@ -226,11 +238,13 @@ module cal #(
             track_timer <= 13'(SETTLE - 1);
             meas_go <= (code == 0);
           end else if (state == DONE && track_en && !cal_fail) begin
-            if (track_timer == 0) begin
+            // start a tracking run only in lock
+            if (track_timer != 0) track_timer <= track_timer - 1'b1;
+            else if (locked) begin
               state <= TRACK;
               meas_go <= 1'b1;
               track_timer <= 13'(TRACK_PERIOD - 1);
-            end else track_timer <= track_timer - 1'b1;
+            end
           end
 
           // settle after the old code is removed
@@ -294,6 +308,7 @@ module cal #(
               if ((20'(diff_mag) << 5) + 20'(k16) > (20'(mag1) << 5)) begin
                 code <= '0;
                 tsign <= 1'b0;
+                cal_range <= 1'b0;
               end
             end else begin
               div_num <= ((20'(code1) * 20'(mag1)) << 1) + 20'(change_mag);
@@ -302,12 +317,14 @@ module cal #(
               state <= DIV2;
             end
           end
+          // cal_range follows the final code, not the first step
           DIV2: if (div_done) begin
             if (div_quo > 31) begin
               code <= 5'd31;
               cal_range <= 1'b1;
             end else begin
               code <= div_quo[4:0];
+              cal_range <= 1'b0;
             end
             div_num <= 20'({change_mag, 5'd0}) + 20'(code1);
             div_den <= 20'({code1, 1'b0});
@@ -330,6 +347,7 @@ module cal #(
           TRACK: if (meas_done) begin
             state <= DONE;
             track_timer <= track_timer - 1'b1;
+            cal_range <= 1'b0;
             if ((20'(diff_mag) << 5) > 20'(unit16) && unit16 != 0) begin
               if (code == 0) begin
                 code <= 5'd1;
