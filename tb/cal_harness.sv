@@ -33,7 +33,8 @@ module cal_harness;
     .cal_steps(cal_steps), .tdcn(tdcn), .tdcs(tdcs)
   );
 
-  cal_tdc_model tdc (
+  // Windows are given in stages, so the model's stage is 1.
+  cal_tdc_model #(.STAGE(1.0)) tdc (
     .ref_clk(clk), .arm(tdc_arm), .clr(tdc_clr), .swap(tdc_swap),
     .cnt(tdc_cnt), .ovf(tdc_ovf), .ph(tdc_ph)
   );

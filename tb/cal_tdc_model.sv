@@ -3,7 +3,11 @@
 `timescale 1ps/1ps
 
 module cal_tdc_model #(
-  parameter int SEED = 1
+  parameter int  SEED = 1,
+  parameter real PERIOD = 4000.0,
+  parameter real STAGE = 15.3,
+  parameter real DEAD = 0.0,
+  parameter bit  TRUNCATE = 1'b0
 ) (
   input  logic       ref_clk,
   input  logic       arm,
@@ -14,13 +18,18 @@ module cal_tdc_model #(
   output logic [7:0] ph
 );
 
-  // counts per window in each order, and per-window jitter in stages, set by the bench
-  real window_normal = 7.0;
-  real window_swapped = 7.0;
+  // window lengths (ps) in each order and rms jitter a window, set by the bench
+  real window_normal = 110.0;
+  real window_swapped = 110.0;
   real jitter = 0.0;
 
+  // stage delay, dead time a window and truncation, which a bench may change
+  real stage = STAGE;
+  real dead = DEAD;
+  bit  truncate = TRUNCATE;
+
   int  seed = SEED;
-  real ring = 0.0;
+  real phase = 0.0;
   int  steps_total = 0;
   int  windows = 0;
   int  state;
@@ -58,19 +67,31 @@ module cal_tdc_model #(
   // clear the ring and both counts
   always @(posedge clr) begin
     steps_total = 0;
-    ring = 0.0;
+    phase = 0.0;
   end
 
-  // advance the ring through one window on every armed reference edge
+  // run the ring through one window on every armed reference edge
   always @(posedge ref_clk) begin
     real width;
     int  steps;
     if (arm) begin
       width = swap ? window_swapped : window_normal;
       if (jitter > 0.0) width = width + jitter * $dist_normal(seed, 0, 1000) / 1000.0;
+
+      // A stop edge ahead of the start edge leaves the latch open until the
+      // next stop edge, a whole period later.
+      if (width < 0.0) width = width + PERIOD;
+      width = width - dead;
       if (width < 0.0) width = 0.0;
-      steps = $rtoi($floor(ring + width));
-      ring = ring + width - steps;
+
+      // The holding ring carries its part-stage into the next window, while
+      // the first TDC's keepers drop it at every window end.
+      if (truncate) begin
+        steps = $rtoi($floor(width / stage));
+      end else begin
+        steps = $rtoi($floor(phase + width / stage));
+        phase = phase + width / stage - steps;
+      end
       steps_total = steps_total + steps;
       windows = windows + 1;
     end
