@@ -1,6 +1,7 @@
 """Calibration logic run on counts from measured offsets"""
 
 import math
+import numbers
 import re
 import shutil
 import subprocess
@@ -80,6 +81,29 @@ def counts_from_fit(fit, windows=WINDOWS):
     return counts
 
 
+def handed(values):
+    """Counts (normal, swapped) for the harness from (normal, swapped) or (normal, swapped, ovf).
+
+    With ovf set both counts become OVERFLOW_COUNT. The logic aborts on an overflow
+    in either order, so which order overflowed does not change its result.
+    """
+    try:
+        values = tuple(values)
+    except TypeError:
+        raise CalError(f"counts {values!r} are not a tuple") from None
+    if len(values) not in (2, 3):
+        raise CalError(f"counts {values!r}: expected (normal, swapped) or (normal, swapped, ovf)")
+    for count in values[:2]:
+        if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 0:
+            raise CalError(f"count {count!r} is not a whole number of stages")
+    overflow = values[2] if len(values) == 3 else False
+    if overflow not in (0, 1):
+        raise CalError(f"overflow flag {overflow!r} is not a bit")
+    if overflow:
+        return OVERFLOW_COUNT, OVERFLOW_COUNT
+    return int(values[0]), int(values[1])
+
+
 def build(folder):
     """Compile the harness into folder and return the binary."""
     compiler = shutil.which("iverilog")
@@ -100,10 +124,11 @@ def build(folder):
 def calibrate(counts, offset, folder, calk=CALK_RESET, report=print):
     """Run the calibration logic against a plant.
 
-    counts(offset_s) gives the two window counts at an offset, and offset(code, sign) the
-    static phase offset (s) with that trim, sign +1 on the up side. The harness is rerun
-    from reset with one more pair of counts each time it asks for one, so every trim code
-    that the logic tries costs one call of offset().
+    counts(offset_s) gives the two window counts at an offset, with or without an overflow
+    flag after them, and offset(code, sign) the static phase offset (s) with that trim,
+    sign +1 on the up side. The harness is rerun from reset with one more pair of counts
+    each time it asks for one, so every trim code that the logic tries costs one call of
+    offset().
     """
     folder = Path(folder)
     binary = build(folder)
@@ -131,7 +156,7 @@ def calibrate(counts, offset, folder, calk=CALK_RESET, report=print):
         setting = key(code, sign)
         if setting not in offsets:
             offsets[setting] = offset(*setting)
-        normal, swapped = counts(offsets[setting])
+        normal, swapped = handed(counts(offsets[setting]))
         pairs.append((code, sign, normal, swapped))
         report(f"cal: pair {pair} code {code} sign {setting[1]:+d} offset {offsets[setting] * 1e12:+.2f} ps "
                f"counts {normal} {swapped}")
