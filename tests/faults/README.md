@@ -1,3 +1,9 @@
 # Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project. The four faults of the specification are listed in signoff/pending until each lands with the part it guards.
+
+The patches below are deliberate test bugs that a pytest test applies to a copy of the sources, never to the working tree.
+
+| Patch | Applied by | What must fail |
+|---|---|---|
+| cal_settle.patch | tests/test_cal.py, to a copy of rtl/ and tb/ | at least one named case of the calibration testbench that passes on the design, because SETTLE = 1 lets step two read a loop that still rings |
