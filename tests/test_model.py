@@ -89,6 +89,33 @@ def test_figures_follow_spread():
     assert slow["bandwidth_mhz"] > 7.96 > fast["bandwidth_mhz"]
 
 
+def test_loop_icp_is_mean_of_branches():
+    # 80 and 120 uA average to 100 uA in either order, so a sum, a single branch or a
+    # swapped pair all fail
+    for up, down in ((80e-6, 120e-6), (120e-6, 80e-6)):
+        loop = model.loop_params(ModelParams(i_up=up, i_down=down))
+        assert loop.icp == pytest.approx(100e-6, rel=1e-9)
+
+
+def test_loop_gain_at_lock_point():
+    # f = 3.76 GHz + 2 GHz/V (v - 0.35) + 4 GHz/V^2 (v - 0.35)^2 reaches 4 GHz at 0.45 V,
+    # where the slope is 2 + 2 x 4 x 0.1 = 2.8 GHz/V
+    params = ModelParams(f0=3.76e9, kv=2.0e9, k2=4.0e9, rspread=1.2, cspread=0.8)
+    loop = model.loop_params(params)
+    assert model.lock_vctrl(params) == pytest.approx(0.45, abs=1e-9)
+    assert loop.kvco == pytest.approx(2.8e9, rel=1e-9)
+    assert loop.r == pytest.approx(4.24e3 * 1.2)
+    assert (loop.c1, loop.c2) == pytest.approx((18.9e-12 * 0.8, 1.18e-12 * 0.8))
+
+
+def test_crossover_follows_icp():
+    # well above the zero the open-loop gain is Icp R Kvco / (2 pi N f), so the crossover
+    # moves nearly in proportion to Icp: half the current must not pass for the same loop
+    full = model.model_figures(ModelParams())["bandwidth_mhz"]
+    half = model.model_figures(ModelParams(i_up=50e-6, i_down=50e-6))["bandwidth_mhz"]
+    assert 0.45 < half / full < 0.62
+
+
 def test_phase_errors_both_signs():
     ref = 2e-9 + 4e-9 * np.arange(6)
     late = np.array([30, 20, 10, 5, 0, -5]) * 1e-12
