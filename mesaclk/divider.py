@@ -1,16 +1,26 @@
 """Feedback divider runs and counts"""
 
+import re
+import shutil
 from pathlib import Path
 
 import numpy as np
 
 from mesaclk import ring, spice, wave
 
-RELEASE = 0.4e-9
-MAX_STEP = 2e-12
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "bench" / "divider.sp"
+RING_DECK = ROOT / "bench" / "divider_ring.sp"
+RELEASE = 0.25e-9
 PERIODS = 1
-FIRST_FB_CYCLES = 12
-SUPPLY_RAMP = 100e-12
+RING_HEADROOM = 0.15
+CELLS = ["prescaler", "swallow", "tap"]
+RING_CELLS = ["vco", "bias", "phbuf", "sampler"]
+
+# Largest step and the tolerances of each deck, and the tighter run that holds them
+DRIVEN = {"maxstep": 4e-12, "abstol": 1e-9, "chgtol": 1e-17}
+RING = {"maxstep": 3e-12, "abstol": 1e-9, "chgtol": 1e-16}
+TIGHT = {"maxstep": 1e-12, "abstol": 1e-12, "chgtol": 1e-14}
 
 
 class CountError(ValueError):
@@ -24,17 +34,29 @@ def swallow_bits(n):
 
 
 def cycles_per_period(clock_edges, fb_edges):
-    """Input rising edges in each period between consecutive fb rising edges."""
+    """Input rising edges in each period between consecutive fb rising edges.
+
+    Each window is moved back so that it opens half a clock period after the last clock edge
+    before its first fb edge. A divider delay near a whole clock period then cannot add or
+    drop an edge at either end of the window.
+    """
     clock_edges = np.asarray(clock_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
-    if clock_edges.size == 0:
-        raise CountError("no clock edges")
+    if clock_edges.size < 2:
+        raise CountError(f"{clock_edges.size} clock edges, too few to count")
     if fb_edges.size < 2:
         raise CountError(f"{fb_edges.size} fb edges, a period needs two")
     if fb_edges[0] < clock_edges[0] or fb_edges[-1] > clock_edges[-1]:
         raise CountError("fb edges run outside the clock record")
-    counts = wave.count_between(clock_edges, fb_edges[:-1], fb_edges[1:])
-    return [int(count) for count in counts]
+    counts = []
+    for start, stop in zip(fb_edges[:-1], fb_edges[1:]):
+        index = int(np.searchsorted(clock_edges, start, "right")) - 1
+        if index + 1 >= clock_edges.size:
+            raise CountError("no clock edge after an fb edge")
+        period = clock_edges[index + 1] - clock_edges[index]
+        shift = start - clock_edges[index] - period / 2
+        counts.append(int(wave.count_between(clock_edges, [start - shift], [stop - shift])[0]))
+    return counts
 
 
 def wrong_periods(counts, n):
@@ -56,82 +78,15 @@ def edge_delay(cause_edges, effect_edges):
     return effect_edges - cause_edges[index]
 
 
-def clock_source(f_clock, vdd):
-    """Pulse source with 20 ps edges through two kit inverters and the ring tap."""
-    # Use kit cells that the counter already holds, because only those come
-    # with the netlist that signoff hands over.
-    period = 1.0 / f_clock
-    edge = 20e-12
-    width = period / 2 - edge
-    return "\n".join([
-        f"Vsrc src 0 PULSE(0 {vdd:.4f} 150p {edge:.3e} {edge:.3e} {width:.4e} {period:.4e})",
-        "Xdrv1 0 vdd src drv1 INVx3_ASAP7_75t_R",
-        "Xdrv2 0 vdd drv1 drv2 INVx3_ASAP7_75t_R",
-        "Xtap drv2 clk vdd 0 tap",
-    ])
-
-
-def ring_clock(vdd, band=0, headroom=0.15):
-    """Loaded ring with vctrl at the top of its compliance range; the tap on p0 is the clock."""
-    # The ring's 1.5 fF stand-in for the prescaler stays on tout0 beside the
-    # real prescaler, so the clock edge there is a little slower than in the core.
-    return "\n".join([ring.loaded_ring(band, f"{vdd - headroom:.4f}"), ring.kick()])
-
-
-def divider_stage(n, vdd, release=RELEASE, clock_node="clk"):
-    """Prescaler, counter, static swallow count, reset release and the fb load."""
-    bits = swallow_bits(n)
-    lines = [f"Vs{bit} s{bit} 0 {value * vdd:.4f}" for bit, value in enumerate(bits)]
-    lines += [
-        f"Vrst rstsrc 0 PWL(0 0 {release:.4e} 0 {release + 20e-12:.4e} {vdd:.4f})",
-        "Xrst1 0 vdd rstsrc rstb INVx1_ASAP7_75t_R",
-        "Xrst2 0 vdd rstb rst_n INVx1_ASAP7_75t_R",
-        f"Xpre {clock_node} mc pout vdd 0 prescaler",
-        "Xswl pout s0 s1 s2 rst_n fb mc vdd 0 swallow",
-        "* detector flip-flop clock and TDC input as the fb load",
-        "Xpfdload 0 vdd fb vdd vdd vdd pfdq DFFASRHQNx1_ASAP7_75t_R",
-        "Xtdcload1 0 vdd fb tdc1 INVx1_ASAP7_75t_R",
-        "Xtdcload2 0 vdd fb tdc2 INVx1_ASAP7_75t_R",
-    ]
-    return "\n".join(lines)
-
-
-def deck(header, netlist, n, f_clock, vdd, from_ring=False, periods=PERIODS,
-         max_step=MAX_STEP, release=RELEASE, wrdata="divider.txt"):
-    """Transient deck of one divider case, clocked from the kit driver or the loaded ring.
-
-    With the ring, f_clock is only the expected frequency that sets the run length.
-    """
-    step = max_step
-    stop = release + (FIRST_FB_CYCLES + periods * n + 2) / f_clock
-    if from_ring:
-        clock_node = "tout0"
-        source = ring_clock(vdd)
-    else:
-        clock_node = "clk"
-        source = f"""* ramp the supply from the all-zero uic state
-Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {vdd:.4f})
-{clock_source(f_clock, vdd)}"""
-    return f"""* divider N = {n} at {f_clock / 1e9:.3f} GHz
-.include {header}
-.include {netlist}
-{source}
-{divider_stage(n, vdd, release, clock_node)}
-* Nodes held only by leakage (an AND gate of the static swallow decode with an
-* input at 0, the ring's disabled bias paths) made the step collapse with the
-* default abstol of 1 pA. 100 pA is far below every switching current, and
-* rshunt of 1 TOhm gives such nodes a path. A Newton failure at a step of
-* 4 ps or more did not always recover in the kit cells (ff, ring cases).
-.options method=trap klu abstol=1e-10 rshunt=1e12
-.tran {step:.4e} {stop:.4e} 0 {step:.4e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {wrdata} v({clock_node}) v(pout) v(fb)
-.endc
-.end
-"""
+def set_params(text, values):
+    """The deck with each named .param line given a new value; every name must be there."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+        if len(pattern.findall(text)) != 1:
+            raise spice.SimError(f"the deck has no single .param {name}")
+        number = f"{value:.6g}" if isinstance(value, float) else str(value)
+        text = pattern.sub(f".param {name}={number}", text)
+    return text
 
 
 def require_cells(netlist, names):
@@ -141,28 +96,101 @@ def require_cells(netlist, names):
         raise spice.SimError(f"{netlist} lacks {' '.join(missing)}")
 
 
-def simulate(header, netlist, folder, n, f_clock, name=None, **options):
-    """Run one case and return its clock, prescaler and fb rising edges."""
-    needed = ["prescaler", "swallow", "tap", "INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_R"]
-    from_ring = options.get("from_ring", False)
-    if from_ring:
-        needed += ["vco", "bias", "phbuf", "sampler"]
-    require_cells(netlist, needed)
-    vdd = spice.vdd()
+def place_inputs(header, netlist, folder):
+    """Copy the header and cells into the run folder under the names that the decks include."""
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        target = folder / name
+        if not (target.exists() and target.resolve() == Path(source).resolve()):
+            shutil.copyfile(source, target)
+
+
+def ring_source(band=0, headroom=RING_HEADROOM):
+    """Loaded ring with vctrl at the top of its compliance range, kicked into oscillation."""
+    return "\n".join([ring.loaded_ring(band, f"{{vdd - {headroom}}}"), ring.kick(), ""])
+
+
+def rising(time, value, level, after):
+    found = wave.crossings(time, value, level, +1)
+    return found[found > after]
+
+
+def run_case(folder, name, template, params):
+    """Run one case, once more at half the step if ngspice gives up on its step."""
+    # At -40 C the models sometimes fail Newton on a fast edge taken in one long step,
+    # and ngspice then cuts the step to nothing, so one retry runs at half the step.
+    try:
+        return run_deck(folder, name, set_params(template, params))
+    except spice.SimError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    step = params["maxstep"] / 2
+    print(f"divider: {name} gave up on its step, run again at {step * 1e12:g} ps", flush=True)
+    return run_deck(folder, name, set_params(template, dict(params, maxstep=step)))
+
+
+def run_deck(folder, name, text):
+    """Run one case and return its columns; its waveform file is kept under the case name."""
+    spice.run(text, folder, name)
+    written = folder / "divider.txt"
+    if not written.is_file():
+        raise spice.SimError(f"{name}: no divider.txt written")
+    kept = folder / f"{name}.txt"
+    written.replace(kept)
+    return spice.read_wrdata(kept)
+
+
+def simulate(header, netlist, folder, n, f_clock, name=None, settings=None, release=RELEASE):
+    """One ratio from the sine source; returns the clock, prescaler and fb rising edges."""
+    swallow_bits(n)
+    require_cells(netlist, CELLS)
     name = name or f"divider_n{n}_{f_clock / 1e9:.2f}g".replace(".", "p")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(deck(header, netlist, n, f_clock, vdd, wrdata=f"{name}.txt", **options), folder, name)
-    data = spice.read_wrdata(folder / f"{name}.txt")
-    time = data["time"]
-    level = vdd / 2
-    release = options.get("release", RELEASE)
+    place_inputs(header, netlist, folder)
+    params = dict(DRIVEN, **(settings or {}))
+    params.update({"ratio": n, "fclock": float(f_clock), "release": float(release), "periods": PERIODS})
+    return driven_edges(run_case(folder, name, DECK.read_text(), params), spice.vdd(), release)
 
-    # drop the start-up glitches of the uic start
-    edges = {}
-    for key, node in (("clk", "tout0" if from_ring else "clk"), ("pout", "pout"), ("fb", "fb")):
-        found = wave.crossings(time, data[f"v({node})"], level, +1)
-        edges[key] = found[found > release]
+
+def driven_edges(data, vdd, release):
+    """Clock, prescaler and fb rising edges of the sine-driven divider, after release."""
+    return {key: rising(data["time"], data[f"v({key})"], vdd / 2, release) for key in ("clk", "pout", "fb")}
+
+
+def simulate_ring(header, netlist, folder, ratios, f_guess, name="band0_top", settings=None, release=RELEASE):
+    """Two ratios at once from the loaded ring in band 0, one divider on the tap of p0, one on p4.
+
+    f_guess only bounds the run length and must lie below the ring's frequency. Ring edges are the
+    rising crossings of p0 - p4 for the first divider and of p4 - p0 for the second, so that an
+    edge lost in a tap or the prescaler shows as a wrong count.
+    """
+    first, second = ratios
+    swallow_bits(first)
+    swallow_bits(second)
+    if first > second:
+        raise CountError(f"ratios {first} and {second}: the run stops on the second divider, so it must be the longer")
+    require_cells(netlist, CELLS + RING_CELLS)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    place_inputs(header, netlist, folder)
+    (folder / "ring.spice").write_text(ring_source())
+    params = dict(RING, **(settings or {}))
+    params.update({"ratio0": first, "ratio4": second, "fguess": float(f_guess), "release": float(release),
+                   "periods": PERIODS})
+    return ring_edges(run_case(folder, name, RING_DECK.read_text(), params), spice.vdd(), release)
+
+
+def ring_edges(data, vdd, release):
+    """Ring, prescaler and fb rising edges of the dividers on p0 and p4, after release."""
+    time = data["time"]
+    swing = data["v(p0)"] - data["v(p4)"]
+    edges = []
+    for phase, sign in ((0, +1), (4, -1)):
+        edges.append({
+            "clk": rising(time, sign * swing, 0.0, release),
+            "pout": rising(time, data[f"v(pout{phase})"], vdd / 2, release),
+            "fb": rising(time, data[f"v(fb{phase})"], vdd / 2, release),
+        })
     return edges
 
 
@@ -179,7 +207,7 @@ def fb_delay(edges):
 
 
 def ratio_run(header, netlist, folder, n, f_clock, **options):
-    """Measured input cycles per fb period over several periods."""
+    """Measured input cycles per fb period."""
     return ratios(simulate(header, netlist, folder, n, f_clock, **options))
 
 
