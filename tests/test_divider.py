@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -51,6 +53,20 @@ def test_wrong_ratio_first_and_last():
     assert divider.wrong_periods(counts, 16) == 1
 
 
+def test_delay_near_a_clock_period_counts_alike():
+    for delay in (PERIOD - 0.2e-12, PERIOD + 0.2e-12, 2 * PERIOD - 0.1e-12):
+        clock, fb = divided_edges([12, 12, 12], delay=delay)
+        fb = fb + np.array([0.0, 0.3e-12, -0.3e-12, 0.0])
+        assert divider.cycles_per_period(clock, fb) == [12, 12, 12]
+
+
+def test_a_dropped_or_extra_edge_counts_wrong_near_a_period():
+    clock, fb = divided_edges([12, 13, 11], delay=PERIOD - 0.2e-12)
+    assert divider.cycles_per_period(clock, fb) == [12, 13, 11]
+    clock, fb = divided_edges([13, 12], delay=PERIOD + 0.2e-12)
+    assert divider.cycles_per_period(clock, fb) == [13, 12]
+
+
 def test_missing_edges_fail():
     clock, fb = divided_edges([16, 16])
     with pytest.raises(divider.CountError):
@@ -90,11 +106,94 @@ def test_swallow_bits():
         divider.swallow_bits(11)
 
 
-def test_deck_sets_the_count_and_the_release():
-    text = divider.deck("header.spice", "cells.spice", 15, 3.75e9, 0.7)
-    assert "Vs0 s0 0 0.7000" in text and "Vs1 s1 0 0.7000" in text and "Vs2 s2 0 0.0000" in text
-    assert "Xswl pout s0 s1 s2 rst_n fb mc vdd 0 swallow" in text
-    assert " uic" in text and "wrdata" in text
+def deck_bits(deck_text, ratio_name, extra_name, bit_prefix, n):
+    """Swallow bits of a ratio as the deck's own .param expressions compute them."""
+    values = {ratio_name: float(n), "floor": np.floor}
+    for line in deck_text.splitlines():
+        match = re.match(r"\.param\s+(\w+)=\{(.*)\}$", line)
+        if match and (match.group(1) == extra_name or match.group(1).startswith(bit_prefix)):
+            values[match.group(1)] = eval(match.group(2), {"__builtins__": {}}, values)
+    return [int(values[f"{bit_prefix}{bit}"]) for bit in range(3)]
+
+
+def test_decks_compute_the_swallow_bits():
+    text = divider.DECK.read_text()
+    ring_text = divider.RING_DECK.read_text()
+    for n in range(12, 19):
+        assert deck_bits(text, "ratio", "extra", "bit", n) == divider.swallow_bits(n)
+        assert deck_bits(ring_text, "ratio0", "extra0", "bit0", n) == divider.swallow_bits(n)
+        assert deck_bits(ring_text, "ratio4", "extra4", "bit4", n) == divider.swallow_bits(n)
+    assert deck_bits(text, "ratio", "extra", "bit", 13) == [1, 0, 0]
+    assert deck_bits(text, "ratio", "extra", "bit", 16) == [0, 0, 1]
+
+
+def test_set_params_replaces_only_the_named_lines():
+    text = ".param ratio=16\n.param fclock={ratio*250meg}\n.param maxstep=2p\nVs0 s0 0 {bit0*vdd}\n"
+    changed = divider.set_params(text, {"ratio": 13, "maxstep": 3e-12})
+    assert ".param ratio=13\n" in changed
+    assert ".param maxstep=3e-12\n" in changed
+    assert ".param fclock={ratio*250meg}" in changed
+    assert "Vs0 s0 0 {bit0*vdd}" in changed
+
+
+def test_set_params_refuses_a_missing_or_doubled_name():
+    with pytest.raises(divider.spice.SimError):
+        divider.set_params(".param ratio=16\n", {"periods": 1})
+    with pytest.raises(divider.spice.SimError):
+        divider.set_params(".param ratio=16\n.param ratio=17\n", {"ratio": 12})
+
+
+def test_bench_decks_hold_their_parameters():
+    common = ["release", "maxstep", "abstol", "chgtol", "periods"]
+    for deck, names in ((divider.DECK, ["ratio", "fclock"] + common),
+                        (divider.RING_DECK, ["ratio0", "ratio4", "fguess"] + common)):
+        text = deck.read_text()
+        assert text.startswith("* ")
+        divider.set_params(text, {name: 1 for name in names})
+        assert ".include header.spice" in text and ".include cells.spice" in text
+        assert ".param abstol=1n" in text and "abstol={abstol} chgtol={chgtol}" in text and " uic" in text
+
+
+def test_driven_edges_follow_each_node():
+    tick = np.arange(2000)
+    time = tick * 1e-12
+    data = {
+        "time": time,
+        "v(clk)": np.where(tick % 250 < 125, 0.7, 0.0),
+        "v(pout)": np.where(tick % 500 < 250, 0.7, 0.0),
+        "v(fb)": np.where(tick % 1000 < 500, 0.7, 0.0),
+    }
+    edges = divider.driven_edges(data, 0.7, 0.1e-9)
+    assert edges["clk"].size == 7 and edges["pout"].size == 3 and edges["fb"].size == 1
+    assert edges["clk"][0] == pytest.approx(250e-12, abs=1e-12)
+    assert edges["fb"][0] == pytest.approx(1e-9, abs=1e-12)
+
+
+def test_ring_edges_take_opposite_phases():
+    tick = np.arange(8000)
+    time = tick * 0.5e-12
+    period = 200e-12
+    p0 = 0.35 + 0.3 * np.sin(2 * np.pi * time / period + 0.1)
+    p4 = 0.35 - 0.3 * np.sin(2 * np.pi * time / period + 0.1)
+    square = lambda delay, length: np.where((tick - delay) % length < length // 2, 0.7, 0.0)
+    data = {"time": time, "v(p0)": p0, "v(p4)": p4,
+            "v(pout0)": square(0, 800), "v(pout4)": square(200, 1200),
+            "v(fb0)": square(0, 4800), "v(fb4)": square(200, 7200)}
+    first, second = divider.ring_edges(data, 0.7, 0.05e-9)
+    lead = 0.1 / (2 * np.pi) * period
+    assert first["clk"][:3] == pytest.approx(np.array([1, 2, 3]) * period - lead, abs=1e-13)
+    assert second["clk"][:3] == pytest.approx(np.array([0.5, 1.5, 2.5]) * period - lead, abs=1e-13)
+    assert np.diff(first["pout"]) == pytest.approx(np.full(first["pout"].size - 1, 400e-12), abs=1e-13)
+    assert np.diff(second["pout"]) == pytest.approx(np.full(second["pout"].size - 1, 600e-12), abs=1e-13)
+    assert second["fb"] == pytest.approx([99.75e-12, 3699.75e-12], abs=1e-13)
+
+
+def test_ring_source_sets_band_0_at_the_top_of_the_range():
+    text = divider.ring_source()
+    assert "Vtune tune 0 {vdd - 0.15}" in text
+    assert "Vband0 band0 0 0" in text and "Vband3 band3 0 0" in text
+    assert "Xtap0 p0 tout0 vdd vss tap" in text and "Xtap4 p4 tout4 vdd vss tap" in text
+    assert text.count(".ic ") == 1
 
 
 def test_require_cells(tmp_path):
@@ -105,10 +204,51 @@ def test_require_cells(tmp_path):
         divider.require_cells(netlist, ["prescaler", "swallow"])
 
 
-def test_ring_deck_clocks_from_the_tap():
-    text = divider.deck("header.spice", "cells.spice", 18, 4e9, 0.7, from_ring=True)
-    assert "Xpre tout0 mc pout vdd 0 prescaler" in text
-    assert "Xvco vctrl band0 band1 band2 band3 en ivco" in text
-    assert "Vtune tune 0 0.5500" in text
-    assert "PWL(0 0 " not in text.split("Vtune")[0]
-    assert "v(tout0) v(pout) v(fb)" in text
+def test_run_deck_needs_its_waveform(tmp_path, monkeypatch):
+    monkeypatch.setattr(divider.spice, "run", lambda text, folder, name: "")
+    with pytest.raises(divider.spice.SimError):
+        divider.run_deck(tmp_path, "case", "* empty\n.end\n")
+
+
+def test_place_inputs_copies_under_the_included_names(tmp_path):
+    source = tmp_path / "source"
+    source.mkdir()
+    (source / "h.spice").write_text("* header\n")
+    (source / "c.spice").write_text("* cells\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    divider.place_inputs(source / "h.spice", source / "c.spice", run)
+    assert (run / "header.spice").read_text() == "* header\n"
+    assert (run / "cells.spice").read_text() == "* cells\n"
+    divider.place_inputs(run / "header.spice", run / "cells.spice", run)
+    assert (run / "cells.spice").read_text() == "* cells\n"
+
+
+def test_run_case_halves_the_step_once_on_a_collapsed_step(tmp_path, monkeypatch):
+    steps = []
+
+    def fake_run(folder, name, text):
+        steps.append(float(re.search(r"^\.param maxstep=(\S+)$", text, re.MULTILINE).group(1)))
+        if len(steps) == 1:
+            raise divider.spice.SimError(f"{name}: 'Timestep too small' in {name}.log")
+        return {"time": np.zeros(2)}
+
+    monkeypatch.setattr(divider, "run_deck", fake_run)
+    divider.run_case(tmp_path, "case", ".param maxstep=4p\n", {"maxstep": 4e-12})
+    assert steps == [4e-12, 2e-12]
+
+
+def test_run_case_passes_other_failures_and_a_second_collapse(tmp_path, monkeypatch):
+    def other(folder, name, text):
+        raise divider.spice.SimError(f"{name}: ngspice exit 1")
+
+    monkeypatch.setattr(divider, "run_deck", other)
+    with pytest.raises(divider.spice.SimError, match="exit 1"):
+        divider.run_case(tmp_path, "case", ".param maxstep=4p\n", {"maxstep": 4e-12})
+
+    def collapse(folder, name, text):
+        raise divider.spice.SimError(f"{name}: 'Timestep too small' in {name}.log")
+
+    monkeypatch.setattr(divider, "run_deck", collapse)
+    with pytest.raises(divider.spice.SimError, match="Timestep too small"):
+        divider.run_case(tmp_path, "case", ".param maxstep=4p\n", {"maxstep": 4e-12})
