@@ -252,3 +252,121 @@ def test_run_case_passes_other_failures_and_a_second_collapse(tmp_path, monkeypa
     monkeypatch.setattr(divider, "run_deck", collapse)
     with pytest.raises(divider.spice.SimError, match="Timestep too small"):
         divider.run_case(tmp_path, "case", ".param maxstep=4p\n", {"maxstep": 4e-12})
+
+
+# Switch-level model of the counter netlist
+
+def swallow_netlist():
+    """Devices outside the flip-flops, and each flip-flop's kind and nets."""
+    text = (divider.ROOT / "cells" / "swallow.sp").read_text()
+    body = re.search(r"^\.subckt swallow pin .*?$(.*?)^\.ends swallow", text, re.MULTILINE | re.DOTALL).group(1)
+    devices, flops = [], []
+    for line in body.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("N"):
+            drain, gate, source, _, model = words[1:6]
+            devices.append((drain, gate, source, model.startswith("pmos")))
+        elif words[0].startswith("X"):
+            kind, ports = words[-1], words[1:-1]
+            if kind == "swallow_dff":
+                flops.append({"kind": kind, "d": ports[2], "q": ports[3], "qb": None, "rst": None})
+            else:
+                flops.append({"kind": kind, "d": ports[2], "rst": ports[3], "q": ports[4], "qb": ports[5]})
+    return devices, flops
+
+
+def settle(devices, fixed):
+    """Levels of every gate output, from static CMOS pull-up and pull-down paths."""
+    levels = dict(fixed, vdd=1, vss=0)
+    outputs = {node for device in devices for node in (device[0], device[2])} - set(levels)
+    for _ in range(20):
+        changed = False
+        for node in sorted(outputs):
+            ends = set()
+            for rail, pmos in (("vdd", True), ("vss", False)):
+                seen, stack = {node}, [node]
+                while stack:
+                    here = stack.pop()
+                    for drain, gate, source, is_pmos in devices:
+                        if is_pmos != pmos or here not in (drain, source):
+                            continue
+                        if levels.get(gate) != (0 if pmos else 1):
+                            continue
+                        other = source if here == drain else drain
+                        if other == rail:
+                            ends.add(rail)
+                        elif other not in seen and other not in ("vdd", "vss"):
+                            seen.add(other)
+                            stack.append(other)
+            if len(ends) == 2:
+                raise AssertionError(f"{node} is driven both ways")
+            if len(ends) == 1 and levels.get(node) != int("vdd" in ends):
+                levels[node] = int("vdd" in ends)
+                changed = True
+        if not changed:
+            return levels
+    raise AssertionError("the gates do not settle")
+
+
+def fb_periods(swallow, periods=3):
+    """Input cycles between fb rising edges, from the netlist's logic and the prescaler's rule.
+
+    The mc loaded on one prescaler edge sets the length of the cycle after the next edge,
+    three input cycles if high and two if low.
+    """
+    devices, flops = swallow_netlist()
+    state = {flop["q"]: 0 for flop in flops}
+    inputs = {f"s{bit}": (swallow >> bit) & 1 for bit in range(3)}
+
+    def levels(rst_n):
+        fixed = dict(inputs, rst_n=rst_n, pin=0, vss=0)
+        for _ in range(2):
+            for flop in flops:
+                asserted = fixed.get(flop["rst"])
+                if flop["kind"] == "swallow_dffr" and asserted == 1:
+                    state[flop["q"]] = 0
+                if flop["kind"] == "swallow_dffs" and asserted == 0:
+                    state[flop["q"]] = 1
+                fixed[flop["q"]] = state[flop["q"]]
+                if flop["qb"]:
+                    fixed[flop["qb"]] = 1 - state[flop["q"]]
+        return settle(devices, fixed)
+
+    def clock(rst_n):
+        known = levels(rst_n)
+        for flop in flops:
+            assert flop["d"] in known, f"{flop['d']} floats"
+            state[flop["q"]] = known[flop["d"]]
+        return levels(rst_n)
+
+    for _ in range(3):
+        clock(0)
+    mc_loaded, fb_times, time, fb_before = [], [], 0, levels(1)["fb"]
+    while len(fb_times) < periods + 2:
+        known = clock(1)
+        if known["fb"] and not fb_before:
+            fb_times.append(time)
+        fb_before = known["fb"]
+        mc_loaded.append(known["mc"])
+        time += 3 if len(mc_loaded) >= 2 and mc_loaded[-2] else 2
+        assert time < 40 * (periods + 2), "fb stopped"
+    return [int(period) for period in np.diff(fb_times[1:])]
+
+
+def test_counter_netlist_divides_by_12_plus_s():
+    for swallow in range(7):
+        assert fb_periods(swallow) == [12 + swallow] * 3, f"S = {swallow}"
+
+
+def test_counter_netlist_takes_s_7_as_6():
+    assert fb_periods(7) == [18, 18, 18]
+
+
+def test_counter_netlist_fb_follows_y0():
+    devices, flops = swallow_netlist()
+    for y0 in (0, 1):
+        known = settle(devices, {"y0": y0, "pin": 1, "s0": 0, "s1": 0, "s2": 0})
+        assert known["y0n"] == 1 - y0 and known["fb"] == y0
+        assert known["ck"] == 1 and known["ckb"] == 0
