@@ -24,7 +24,7 @@ Nsp1 sp m2 vdd vdd pmos_rvt nfin=1 $ slave input, minimum
 Nsp2 qb ckb sp vdd pmos_rvt nfin=1 $ slave input, minimum
 Nsn2 qb ck sn vss nmos_rvt nfin=1 $ slave input, minimum
 Nsn1 sn m2 vss vss nmos_rvt nfin=1 $ slave input, minimum
-Nop1 op qb vdd vdd pmos_rvt nfin=3 $ output NOR, two in series drive the fb chain's first inverter
+Nop1 op qb vdd vdd pmos_rvt nfin=3 $ output NOR, two in series sized for the three-fin y0n inverter that f0 drives
 Nop2 q rst op vdd pmos_rvt nfin=3 $ output NOR, two in series
 Non1 q qb vss vss nmos_rvt nfin=2 $ output NOR, matches the stacked pull-up
 Non2 q rst vss vss nmos_rvt nfin=1 $ reset pull-down, not timed
@@ -137,12 +137,12 @@ Cw_gn gn vss {cwire}
 * not y1).
 
 * clock buffer
-Nckn_p ckn pin vdd vdd pmos_rvt nfin=2 $ input stage, the prescaler sees the load of the old kit buffer
-Nckn_n ckn pin vss vss nmos_rvt nfin=2 $ input stage, the prescaler sees the load of the old kit buffer
-Nck_p ck ckn vdd vdd pmos_rvt nfin=4 $ 22 one-fin clock gates and the ckb inverter
-Nck_n ck ckn vss vss nmos_rvt nfin=4 $ 22 one-fin clock gates and the ckb inverter
-Nckb_p ckb ck vdd vdd pmos_rvt nfin=4 $ 22 one-fin clock gates, kept fast because its lag is the hold window
-Nckb_n ckb ck vss vss nmos_rvt nfin=4 $ 22 one-fin clock gates, kept fast because its lag is the hold window
+Nckn_p ckn pin vdd vdd pmos_rvt nfin=2 $ input stage, two fins, the load that the prescaler output is sized for
+Nckn_n ckn pin vss vss nmos_rvt nfin=2 $ input stage, two fins, the load that the prescaler output is sized for
+Nck_p ck ckn vdd vdd pmos_rvt nfin=4 $ 20 one-fin clock gates and the ckb inverter
+Nck_n ck ckn vss vss nmos_rvt nfin=4 $ 20 one-fin clock gates and the ckb inverter
+Nckb_p ckb ck vdd vdd pmos_rvt nfin=4 $ 20 one-fin clock gates, kept fast because its lag is the hold window
+Nckb_n ckb ck vss vss nmos_rvt nfin=4 $ 20 one-fin clock gates, kept fast because its lag is the hold window
 
 * reset release
 * rst_n is taken in by a flip-flop on the counter clock, so the counter leaves
