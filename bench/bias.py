@@ -77,7 +77,7 @@ def loads():
         "Vmcp cp_diode icp 0",
         "Ncp cp_diode cp_diode vload vload pmos_lvt nfin=10 $ pump input diode, as in the pump",
         "Vmvco vco_diode ivco 0",
-        "Nvco vco_diode vco_diode vload vload pmos_lvt nfin=2 $ ring input diode, as in the ring",
+        "Nvco vco_diode vco_diode vload vload pmos_lvt nfin=4 $ ring input diode, as in the ring",
         "Vmtdc vload itdc 0 $ parked on vdd as in the core",
     ]
 

@@ -2,6 +2,8 @@
 """Band range of the loaded ring"""
 
 import json
+import resource
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -10,67 +12,186 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mesaclk import ring, spice  # noqa: E402
 
-FIRST_GUESS = 5.5e9
-NEXT_BAND = 0.95
+BENCH = Path(__file__).resolve().parent
 TARGET = 4e9
+GROUP = 8
+TEMPERATURES = (-40, 125)
+FIRST_GUESS = 4.5e9
+BAND_RATIO = 0.96
+OFFSET = 0.45
+FIRST_MARGIN = 0.08
+MARGIN = 0.08
+NEAR_MARGIN = 0.05
+RETRY = 0.8
+SAFETY = 0.97
+ATTEMPTS = 6
+
+
+def say(text):
+    print(f"range: {text}", flush=True)
+
+
+def place(folder, header_text, netlist):
+    """Run folder with the corner header and the cells under the names the decks include."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text)
+    shutil.copyfile(netlist, folder / "cells.spice")
+
+
+def preset_level(folder, header_text, netlist, temperature):
+    """vpre from the bias's operating point at one temperature."""
+    place(folder, ring.header_at(header_text, temperature), netlist)
+    log = spice.run((BENCH / "range_vpre.sp").read_text(), folder, "range_vpre")
+    return spice.measures(log, ["vpre"])["vpre"]
+
+
+def stepped(folder, levels, guesses, margin, vdd):
+    """Frequency and supply currents of each level, from one or more runs.
+
+    A run can end early where trap gives up on its step, or a level can run slower than
+    its window. The levels measured before that are kept, and the rest run again from a
+    fresh start, at a smaller step or with lower guesses.
+    """
+    results = []
+    levels, guesses = list(levels), list(guesses)
+    cap = ring.STEP_CAP
+    for attempt in range(1, ATTEMPTS + 1):
+        spans = ring.windows(guesses, margin, ring.settling(levels))
+        step = ring.time_step(guesses, margin, cap=cap)
+        (folder / "range_steps.txt").write_text(ring.steps_text(ring.step_rows(levels, spans, vdd)))
+        text = ring.with_params((BENCH / "range.sp").read_text(),
+                                {"tstop": f"{spans[-1][2]:.6e}", "tmax": f"{step:.4e}"})
+        name = f"range_{attempt}"
+        gave_up = False
+        try:
+            spice.run(text, folder, name)
+        except spice.SimError:
+            log = folder / f"{name}.log"
+            gave_up = log.is_file() and "timestep too small" in log.read_text().lower()
+            if not gave_up:
+                raise
+        data = spice.read_wrdata(folder / "range.txt")
+        done, reason = ring.measure_levels(data, spans, partial=True)
+        results += done
+        if reason is None:
+            return results
+        if gave_up:
+            cap = step * ring.STEP_CUT
+            say(f"{folder.name}: trap gave up after {len(results)} levels, the rest run again at "
+                f"{cap * 1e12:.2f} ps")
+        else:
+            seen = ring.observed(data, spans[len(done)])
+            scale = RETRY if seen is None else min(1.0, seen / guesses[len(done)]) * SAFETY
+            guesses = guesses[:len(done)] + [guess * scale for guess in guesses[len(done):]]
+            say(f"{folder.name}: {reason}, the rest run again with guesses {scale:.2f} times as high")
+        levels, guesses = levels[len(done):], guesses[len(done):]
+    raise ring.RangeError(f"{folder.name}: levels still missing after {ATTEMPTS} runs")
+
+
+def table_runs(folder, header_text, netlist, points, seen, seen_at, vdd):
+    """Every band at every point, a group of bands to a run.
+
+    The guesses scale each band's frequency seen at one vctrl by a rough tuning law.
+    """
+    measured = {}
+    supplies = {}
+    for first in range(0, ring.BANDS, GROUP):
+        bands = range(first, min(first + GROUP, ring.BANDS))
+        levels = []
+        for band in bands:
+            levels += [(band, vctrl) for vctrl in (points if band % 2 == 0 else points[::-1])]
+        guesses = [seen[band] * (vctrl + OFFSET) / (seen_at + OFFSET) for band, vctrl in levels]
+        group = folder / f"bands{first:02d}"
+        place(group, header_text, netlist)
+        for (band, vctrl), (frequency, currents) in zip(levels, stepped(group, levels, guesses, MARGIN, vdd)):
+            measured.setdefault(band, {})[vctrl] = frequency
+            supplies.setdefault(band, {})[vctrl] = currents
+        for band in bands:
+            say(f"band {band} runs {measured[band][points[0]] / 1e9:.3f} to "
+                f"{measured[band][points[-1]] / 1e9:.3f} GHz")
+    table = {band: (list(points), [row[vctrl] for vctrl in points]) for band, row in measured.items()}
+    currents = {band: [row[vctrl] for vctrl in points] for band, row in supplies.items()}
+    return table, currents
+
+
+def vpre_run(folder, header_text, netlist, temperature, vpre, guesses, margin, vdd):
+    """Every band at one temperature's vpre."""
+    place(folder, ring.header_at(header_text, temperature), netlist)
+    levels = [(band, vpre) for band in range(ring.BANDS)]
+    results = stepped(folder, levels, guesses, margin, vdd)
+    frequencies = {band: frequency for band, (frequency, _) in enumerate(results)}
+    say(f"at {temperature:g} C and vpre {vpre:.4f} V, bands run "
+        + " ".join(f"{frequencies[band] / 1e9:.3f}" for band in range(ring.BANDS)) + " GHz")
+    return frequencies
 
 
 def main():
     header, netlist, folder = spice.signoff_env()
     corner = spice.corner()
     vdd = spice.vdd()
-    run = f"range run at {corner}, transistors"
+    temperature = ring.header_temperature(Path(header).read_text())
+    run = f"range run at {corner}, {temperature:g} C, {vdd:g} V, transistors"
+    header_text = Path(header).read_text()
     points = ring.matching_points(vdd)
-    print(f"range: {corner}, vctrl points {' '.join(f'{v:.3f}' for v in points)} V", flush=True)
-
-    # sweep every band, fastest first
-    table = {}
-    supplies = {}
-    guesses = [FIRST_GUESS] * len(points)
+    say(f"{corner} at {temperature:g} C and {vdd:g} V, vctrl points {' '.join(f'{v:.3f}' for v in points)} V")
     started = time.time()
-    for band in range(ring.BANDS):
-        currents = []
-        frequencies = ring.tuning(header, netlist, folder, band, points, guesses, currents=currents)
-        table[band] = (points, frequencies)
-        supplies[band] = currents
-        guesses = [frequency * NEXT_BAND for frequency in frequencies]
-        print(
-            f"range: band {band} runs {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz"
-            f" ({time.time() - started:.0f} s so far)",
-            flush=True,
-        )
 
-    # keep the band table for the datasheet plots
+    # preset level at this temperature and at each end of the range
+    presets = {temperature: preset_level(folder / "vpre_here", header_text, netlist, temperature)}
+    for other in TEMPERATURES:
+        if other != temperature:
+            presets[other] = preset_level(folder / f"vpre_{other:g}", header_text, netlist, other)
+    vpre = presets[temperature]
+    say("vpre is " + ", ".join(f"{presets[t]:.4f} V at {t:g} C" for t in sorted(presets)))
+
+    # every band at vpre at the first other temperature, which also gives the table its guesses
+    others = [other for other in sorted(presets) if other != temperature]
+    guesses = [FIRST_GUESS * BAND_RATIO ** band for band in range(ring.BANDS)]
+    at_vpre = {others[0]: vpre_run(folder / f"at_{others[0]:g}", header_text, netlist, others[0],
+                                   presets[others[0]], guesses, FIRST_MARGIN, vdd)}
+
+    # band table here, and every band at vpre from its tuning curve
+    table, supplies = table_runs(folder / "table", header_text, netlist, points, at_vpre[others[0]],
+                                 presets[others[0]], vdd)
+    here = {band: ring.frequency_at(table, band, vpre) for band in table}
+    at_vpre[temperature] = here
+    say(f"at {temperature:g} C and vpre {vpre:.4f} V, bands run "
+        + " ".join(f"{here[band] / 1e9:.3f}" for band in range(ring.BANDS)) + " GHz, from the table")
     rows = {band: list(zip(vctrl, frequency)) for band, (vctrl, frequency) in table.items()}
     (folder / "range_table.json").write_text(json.dumps(rows, indent=1))
 
+    # every band at vpre at any other temperature
+    for other in others[1:]:
+        guesses = [here[band] for band in range(ring.BANDS)]
+        at_vpre[other] = vpre_run(folder / f"at_{other:g}", header_text, netlist, other, presets[other],
+                                  guesses, NEAR_MARGIN, vdd)
+
     # coverage and overlap
     f_low, f_high = ring.coverage(table)
-    overlaps = ring.overlaps(table)
-    worst_pair, worst_overlap = min(overlaps, key=lambda item: item[1])
-    print(f"range: least overlap between bands {worst_pair} and {worst_pair + 1}", flush=True)
+    worst_pair, worst_overlap = min(ring.overlaps(table), key=lambda item: item[1])
+    say(f"least overlap between bands {worst_pair} and {worst_pair + 1}")
     misordered = ring.misordered(table)
     if misordered:
-        print(f"range: bands out of order after codes {misordered}", flush=True)
+        say(f"bands out of order after codes {misordered}")
 
     # band span against the widest step
-    steps = ring.steps(table)
-    widest_band, widest = max(steps, key=lambda item: item[1])
+    widest_band, widest = max(ring.steps(table), key=lambda item: item[1])
     narrowest_band, narrowest = min(ring.spans(table), key=lambda item: item[1])
-    print(
-        f"range: widest step {widest * 100:.1f}% after band {widest_band},"
-        f" narrowest span {narrowest * 100:.1f}% in band {narrowest_band}",
-        flush=True,
-    )
+    say(f"widest step {widest * 100:.1f}% after band {widest_band}, "
+        f"narrowest span {narrowest * 100:.1f}% in band {narrowest_band}")
 
     # gain at the ends of the matching range and near 4 GHz
     ratio, ratio_band = ring.kvco_end_ratio(table)
     near = ring.band_near(table, TARGET)
-    print(f"range: end gain ratio set by band {ratio_band}, band {near} is centred nearest 4 GHz", flush=True)
+    say(f"end gain ratio set by band {ratio_band}, band {near} is centred nearest 4 GHz")
+
+    # movement over temperature and room about vpre
+    moved, moved_band = ring.movement(at_vpre)
+    (below, below_band), (above, above_band) = ring.room(table, here, moved, widest)
+    say(f"movement set by band {moved_band}, room below set by band {below_band}, above by band {above_band}")
 
     # supply power at the middle point of the band near 4 GHz
-    middle = len(points) // 2
-    ring_current, load_current = supplies[near][middle]
+    ring_current, load_current = supplies[near][len(points) // 2]
 
     figures = {
         "f_low_ghz": f_low / 1e9,
@@ -82,15 +203,20 @@ def main():
         "ring_power_mw": ring_current * vdd * 1e3,
         "load_power_mw": load_current * vdd * 1e3,
         "misordered_bands": len(misordered),
+        "vpre_v": vpre,
+        "movement_pct": moved * 100,
+        "room_below_pct": below * 100,
+        "room_above_pct": above * 100,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g} ({run})", flush=True)
-    print(f"range: done in {time.time() - started:.0f} s", flush=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    say(f"done in {time.time() - started:.0f} s, ngspice used {cpu:.0f} s of user CPU")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, ring.RangeError, ValueError) as error:
+    except (spice.SimError, ring.RangeError, ValueError, KeyError) as error:
         print(f"range: failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -44,20 +44,22 @@ Nkick vbp su vbn vss nmos_lvt nfin=2 $ draws current through both mirrors from z
 * output current sinks
 Nicpa icp vbn ncp vss nmos_lvt nfin=20 $ 10 uA into the pump diode
 Nicpb ncp vbn vss vss nmos_lvt nfin=20 $ 10 uA into the pump diode
-Nivcoa ivco vbn nvco vss nmos_lvt nfin=42 $ 20 uA into the ring's 2-fin diode, two fins more for its low drain voltage
-Nivcob nvco vbn vss vss nmos_lvt nfin=42 $ 20 uA into the ring's 2-fin diode, two fins more for its low drain voltage
+Nivcoa ivco vbn nvco vss nmos_lvt nfin=42 $ 20 uA from the ring's 4-fin diode, which starts its threshold share
+Nivcob nvco vbn vss vss nmos_lvt nfin=42 $ 20 uA from the ring's 4-fin diode, which starts its threshold share
 Nitdca itdc vbn ntdc vss nmos_lvt nfin=4 $ 2 uA, parked on vdd in the core
 Nitdcb ntdc vbn vss vss nmos_lvt nfin=4 $ 2 uA, parked on vdd in the core
 
 * preset level
-* vpre is the gate of a half-size replica of the ring's tuning V-to-I (super-low-Vt
-* input, degeneration and enable switch) carrying 13 uA, so at vpre the ring's own
-* stage carries 26 uA set by this bias. The preset comes out near 0.35 V at every
-* corner. The replica must follow any change to that stage.
-Nvpi vpre vbp vdd vdd pmos_lvt nfin=13 $ replica current, 13 uA
-Nvrep vpre vpre nvs vss nmos_slvt nfin=4 $ half of the ring's 8-fin input
-Rvrep nvs nvsw {7.7k*rspread} $ twice the ring's 3.85 kOhm degeneration
-Nvrsw nvsw en vss vss nmos_lvt nfin=8 $ half of the ring's 16-fin enable switch
+* vpre is the gate of a one-eighth replica of the ring's tuning input (super-low-Vt
+* device, degeneration and enable switch) carrying 19 uA, so at vpre the ring's input
+* carries eight times that, about 150 uA at tt, at the replica's current density. The
+* preset comes out between 0.33 and 0.38 V over the corners and temperatures. Its rise
+* with temperature is part of the ring's temperature balance, and the replica must
+* follow any change to the ring's input.
+Nvpi vpre vbp vdd vdd pmos_lvt nfin=19 $ replica current, 19 uA
+Nvrep vpre vpre nvs vss nmos_slvt nfin=13 $ one eighth of the ring's 104-fin input
+Rvrep nvs nvsw {6.61k*rspread} $ eight times the ring's 826 Ohm degeneration
+Nvrsw nvsw en vss vss nmos_lvt nfin=15 $ one eighth of the ring's 120-fin enable switch
 
 * class-AB level shifters, biased around vpre
 * The drivers run in weak inversion, where their idle current follows threshold

@@ -8,26 +8,50 @@ Cw_enb enb vss {cwire}
 
 * tuning V-to-I
 * Super-low-Vt input, so that at vctrl = 0.2 V its gm is still over half the mid-range value.
-Nvi psum vctrl vs vss nmos_slvt nfin=32 $ about 20 to 200 uA over the matching range at tt
-Rs vs vsw {962.5*rspread} $ degeneration, sets the gain near 1/Rs
-Nvsw vsw en vss vss nmos_lvt nfin=64 $ enable, about 37 Ohm in series with Rs
-Npd psum psum vdd vdd pmos_slvt nfin=64 $ low Vsg leaves the input drain headroom at the top of the range
-Npm vn psum vdd vdd pmos_slvt nfin=64 $ 1:1 copy of the tuning current into the starving reference
+Nvi psum vctrl vs vss nmos_slvt nfin=104 $ about 160 uA at mid range at tt, 1.5 uA a fin
+Rs vs vsw {826*rspread} $ degeneration, sets the gain near 1/Rs
+Nvsw vsw en vss vss nmos_lvt nfin=120 $ enable, about 20 Ohm in series with Rs
+Npd psum psum vdd vdd pmos_slvt nfin=80 $ low Vsg leaves the input drain headroom at the top of the range
+Npm vn psum vdd vdd pmos_slvt nfin=80 $ 1:1 copy of the tuning current into the starving reference
 
-* fixed share from the bias
-Nbd ibias ibias vdd vdd pmos_lvt nfin=2 $ diode for the 20 uA that the bias sinks
-Nbm vn ibias vdd vdd pmos_lvt nfin=40 $ 20 times, 400 uA, about 0.8 of the reference at mid range
-Nboff ibias en vdd vdd pmos_lvt nfin=1 $ cuts the fixed share when disabled
+* threshold share
+* The input's current at a fixed vctrl rises with temperature as its Vgs falls. This share is
+* Vgs/Rc of a device at about the input's current density, so it falls instead. It is made
+* large enough that the whole reference at vpre falls about 5% from -40 to 125 C, because the
+* ring itself runs about 5% faster hot at a fixed current. The share also sets how far the
+* tuning is offset from zero, and so Kvco (near 1.2 times f per volt).
+Ncr cy cx vss vss nmos_slvt nfin=50 $ its Vgs sits across Rc, 1.3 uA a fin
+Ncf cpc cy cx vss nmos_slvt nfin=20 $ follower that holds Rc at the Vgs of Ncr
+Rc cx csw {3410*rspread} $ about 60 uA at tt, one eighth of the share
+Ncsw csw en vss vss nmos_lvt nfin=40 $ enable, scaled like Nvsw
+Ncd cpc cpc vdd vdd pmos_slvt nfin=40 $ share mirror diode, 40 fins for matching
+Ncm cy cpc vdd vdd pmos_slvt nfin=40 $ 1:1 return into Ncr, closing the loop
+Ncv vn cpc vdd vdd pmos_slvt nfin=320 $ eight times into the starving reference
+Ncoff cpc en vdd vdd pmos_lvt nfin=2 $ holds the share mirror off when disabled
+Ncyoff cy enb vss vss nmos_lvt nfin=2 $ holds the follower off when disabled
+
+* start-up current from the bias
+* The threshold share also has a state with no current at all. A small current from the
+* bias into cy keeps it out of that state.
+Nbd ibias ibias vdd vdd pmos_lvt nfin=4 $ diode for the 20 uA that the bias sinks
+Nbs cy ibias vdd vdd pmos_lvt nfin=1 $ 5 uA into the loop
+Nboff ibias en vdd vdd pmos_lvt nfin=1 $ cuts the start-up current when disabled
 
 * starving reference
-Nnd vn vn vss vss nmos_lvt nfin=100 $ footer mirror diode, same Vt as the footers
+* The header gate line carries every header of the ring. Its diode runs at the full
+* reference, because at a quarter of it the line settled with a time constant near 100 ps.
+Nnd vn vn vss vss nmos_lvt nfin=194 $ footer mirror diode, same Vt as the footers
 Nnoff vn enb vss vss nmos_lvt nfin=2 $ turns every footer off when disabled
-Nhn vp vn vss vss nmos_lvt nfin=25 $ a quarter of the reference, to save power
-Nhd vp vp vdd vdd pmos_lvt nfin=25 $ header mirror diode at the footer diode's current a fin
+Nhn vp vn vss vss nmos_lvt nfin=194 $ the full reference, see above
+Nhd vp vp vdd vdd pmos_lvt nfin=194 $ header mirror diode at the footer diode's current a fin
 Nhoff vp en vdd vdd pmos_lvt nfin=2 $ turns every header off when disabled
 Cw_vs vs vss {cwire}
 Cw_vsw vsw vss {cwire}
 Cw_psum psum vss {cwire}
+Cw_cy cy vss {cwire}
+Cw_cx cx vss {cwire}
+Cw_csw csw vss {cwire}
+Cw_cpc cpc vss {cwire}
 Cw_vn vn vss {cwire}
 Cw_vp vp vss {cwire}
 
@@ -35,105 +59,105 @@ Cw_vp vp vss {cwire}
 * Node pk is driven from p(k+3) and held by a keeper from its complement p(k+4). The
 * keeper has its own starving devices at 0.4 of the main pair, so the main pair wins
 * at every starving current and band.
-Nhp0 h0 vp vdd vdd pmos_lvt nfin=80 $ header, 0.8 of the reference current
-Nmp0 p0 p3 h0 vdd pmos_slvt nfin=64 $ stronger than the header, so the header sets the delay
-Nmn0 p0 p3 f0 vss nmos_slvt nfin=64 $ stronger than the footer, so the footer sets the delay
-Nfn0 f0 vn vss vss nmos_lvt nfin=80 $ footer, 0.8 of the reference current
-Nkhp0 hk0 vp vdd vdd pmos_lvt nfin=32 $ keeper header, 0.4 of the main
-Nkp0 p0 p4 hk0 vdd pmos_slvt nfin=24 $ keeper
-Nkn0 p0 p4 fk0 vss nmos_slvt nfin=24 $ keeper
-Nkfn0 fk0 vn vss vss nmos_lvt nfin=32 $ keeper footer, 0.4 of the main
+Nhp0 h0 vp vdd vdd pmos_lvt nfin=428 $ header, 2.2 times the reference current
+Nmp0 p0 p3 h0 vdd pmos_slvt nfin=342 $ stronger than the header, so the header sets the delay
+Nmn0 p0 p3 f0 vss nmos_slvt nfin=342 $ stronger than the footer, so the footer sets the delay
+Nfn0 f0 vn vss vss nmos_lvt nfin=428 $ footer, 2.2 times the reference current
+Nkhp0 hk0 vp vdd vdd pmos_lvt nfin=171 $ keeper header, 0.4 of the main
+Nkp0 p0 p4 hk0 vdd pmos_slvt nfin=128 $ keeper
+Nkn0 p0 p4 fk0 vss nmos_slvt nfin=128 $ keeper
+Nkfn0 fk0 vn vss vss nmos_lvt nfin=171 $ keeper footer, 0.4 of the main
 Cw_h0 h0 vss {cwire}
 Cw_f0 f0 vss {cwire}
 Cw_hk0 hk0 vss {cwire}
 Cw_fk0 fk0 vss {cwire}
 
-Nhp1 h1 vp vdd vdd pmos_lvt nfin=80 $ header, 0.8 of the reference current
-Nmp1 p1 p4 h1 vdd pmos_slvt nfin=64 $ stronger than the header, so the header sets the delay
-Nmn1 p1 p4 f1 vss nmos_slvt nfin=64 $ stronger than the footer, so the footer sets the delay
-Nfn1 f1 vn vss vss nmos_lvt nfin=80 $ footer, 0.8 of the reference current
-Nkhp1 hk1 vp vdd vdd pmos_lvt nfin=32 $ keeper header, 0.4 of the main
-Nkp1 p1 p5 hk1 vdd pmos_slvt nfin=24 $ keeper
-Nkn1 p1 p5 fk1 vss nmos_slvt nfin=24 $ keeper
-Nkfn1 fk1 vn vss vss nmos_lvt nfin=32 $ keeper footer, 0.4 of the main
+Nhp1 h1 vp vdd vdd pmos_lvt nfin=428 $ header, 2.2 times the reference current
+Nmp1 p1 p4 h1 vdd pmos_slvt nfin=342 $ stronger than the header, so the header sets the delay
+Nmn1 p1 p4 f1 vss nmos_slvt nfin=342 $ stronger than the footer, so the footer sets the delay
+Nfn1 f1 vn vss vss nmos_lvt nfin=428 $ footer, 2.2 times the reference current
+Nkhp1 hk1 vp vdd vdd pmos_lvt nfin=171 $ keeper header, 0.4 of the main
+Nkp1 p1 p5 hk1 vdd pmos_slvt nfin=128 $ keeper
+Nkn1 p1 p5 fk1 vss nmos_slvt nfin=128 $ keeper
+Nkfn1 fk1 vn vss vss nmos_lvt nfin=171 $ keeper footer, 0.4 of the main
 Cw_h1 h1 vss {cwire}
 Cw_f1 f1 vss {cwire}
 Cw_hk1 hk1 vss {cwire}
 Cw_fk1 fk1 vss {cwire}
 
-Nhp2 h2 vp vdd vdd pmos_lvt nfin=80 $ header, 0.8 of the reference current
-Nmp2 p2 p5 h2 vdd pmos_slvt nfin=64 $ stronger than the header, so the header sets the delay
-Nmn2 p2 p5 f2 vss nmos_slvt nfin=64 $ stronger than the footer, so the footer sets the delay
-Nfn2 f2 vn vss vss nmos_lvt nfin=80 $ footer, 0.8 of the reference current
-Nkhp2 hk2 vp vdd vdd pmos_lvt nfin=32 $ keeper header, 0.4 of the main
-Nkp2 p2 p6 hk2 vdd pmos_slvt nfin=24 $ keeper
-Nkn2 p2 p6 fk2 vss nmos_slvt nfin=24 $ keeper
-Nkfn2 fk2 vn vss vss nmos_lvt nfin=32 $ keeper footer, 0.4 of the main
+Nhp2 h2 vp vdd vdd pmos_lvt nfin=428 $ header, 2.2 times the reference current
+Nmp2 p2 p5 h2 vdd pmos_slvt nfin=342 $ stronger than the header, so the header sets the delay
+Nmn2 p2 p5 f2 vss nmos_slvt nfin=342 $ stronger than the footer, so the footer sets the delay
+Nfn2 f2 vn vss vss nmos_lvt nfin=428 $ footer, 2.2 times the reference current
+Nkhp2 hk2 vp vdd vdd pmos_lvt nfin=171 $ keeper header, 0.4 of the main
+Nkp2 p2 p6 hk2 vdd pmos_slvt nfin=128 $ keeper
+Nkn2 p2 p6 fk2 vss nmos_slvt nfin=128 $ keeper
+Nkfn2 fk2 vn vss vss nmos_lvt nfin=171 $ keeper footer, 0.4 of the main
 Cw_h2 h2 vss {cwire}
 Cw_f2 f2 vss {cwire}
 Cw_hk2 hk2 vss {cwire}
 Cw_fk2 fk2 vss {cwire}
 
-Nhp3 h3 vp vdd vdd pmos_lvt nfin=80 $ header, 0.8 of the reference current
-Nmp3 p3 p6 h3 vdd pmos_slvt nfin=64 $ stronger than the header, so the header sets the delay
-Nmn3 p3 p6 f3 vss nmos_slvt nfin=64 $ stronger than the footer, so the footer sets the delay
-Nfn3 f3 vn vss vss nmos_lvt nfin=80 $ footer, 0.8 of the reference current
-Nkhp3 hk3 vp vdd vdd pmos_lvt nfin=32 $ keeper header, 0.4 of the main
-Nkp3 p3 p7 hk3 vdd pmos_slvt nfin=24 $ keeper
-Nkn3 p3 p7 fk3 vss nmos_slvt nfin=24 $ keeper
-Nkfn3 fk3 vn vss vss nmos_lvt nfin=32 $ keeper footer, 0.4 of the main
+Nhp3 h3 vp vdd vdd pmos_lvt nfin=428 $ header, 2.2 times the reference current
+Nmp3 p3 p6 h3 vdd pmos_slvt nfin=342 $ stronger than the header, so the header sets the delay
+Nmn3 p3 p6 f3 vss nmos_slvt nfin=342 $ stronger than the footer, so the footer sets the delay
+Nfn3 f3 vn vss vss nmos_lvt nfin=428 $ footer, 2.2 times the reference current
+Nkhp3 hk3 vp vdd vdd pmos_lvt nfin=171 $ keeper header, 0.4 of the main
+Nkp3 p3 p7 hk3 vdd pmos_slvt nfin=128 $ keeper
+Nkn3 p3 p7 fk3 vss nmos_slvt nfin=128 $ keeper
+Nkfn3 fk3 vn vss vss nmos_lvt nfin=171 $ keeper footer, 0.4 of the main
 Cw_h3 h3 vss {cwire}
 Cw_f3 f3 vss {cwire}
 Cw_hk3 hk3 vss {cwire}
 Cw_fk3 fk3 vss {cwire}
 
-Nhp4 h4 vp vdd vdd pmos_lvt nfin=80 $ header, 0.8 of the reference current
-Nmp4 p4 p7 h4 vdd pmos_slvt nfin=64 $ stronger than the header, so the header sets the delay
-Nmn4 p4 p7 f4 vss nmos_slvt nfin=64 $ stronger than the footer, so the footer sets the delay
-Nfn4 f4 vn vss vss nmos_lvt nfin=80 $ footer, 0.8 of the reference current
-Nkhp4 hk4 vp vdd vdd pmos_lvt nfin=32 $ keeper header, 0.4 of the main
-Nkp4 p4 p0 hk4 vdd pmos_slvt nfin=24 $ keeper
-Nkn4 p4 p0 fk4 vss nmos_slvt nfin=24 $ keeper
-Nkfn4 fk4 vn vss vss nmos_lvt nfin=32 $ keeper footer, 0.4 of the main
+Nhp4 h4 vp vdd vdd pmos_lvt nfin=428 $ header, 2.2 times the reference current
+Nmp4 p4 p7 h4 vdd pmos_slvt nfin=342 $ stronger than the header, so the header sets the delay
+Nmn4 p4 p7 f4 vss nmos_slvt nfin=342 $ stronger than the footer, so the footer sets the delay
+Nfn4 f4 vn vss vss nmos_lvt nfin=428 $ footer, 2.2 times the reference current
+Nkhp4 hk4 vp vdd vdd pmos_lvt nfin=171 $ keeper header, 0.4 of the main
+Nkp4 p4 p0 hk4 vdd pmos_slvt nfin=128 $ keeper
+Nkn4 p4 p0 fk4 vss nmos_slvt nfin=128 $ keeper
+Nkfn4 fk4 vn vss vss nmos_lvt nfin=171 $ keeper footer, 0.4 of the main
 Cw_h4 h4 vss {cwire}
 Cw_f4 f4 vss {cwire}
 Cw_hk4 hk4 vss {cwire}
 Cw_fk4 fk4 vss {cwire}
 
-Nhp5 h5 vp vdd vdd pmos_lvt nfin=80 $ header, 0.8 of the reference current
-Nmp5 p5 p0 h5 vdd pmos_slvt nfin=64 $ stronger than the header, so the header sets the delay
-Nmn5 p5 p0 f5 vss nmos_slvt nfin=64 $ stronger than the footer, so the footer sets the delay
-Nfn5 f5 vn vss vss nmos_lvt nfin=80 $ footer, 0.8 of the reference current
-Nkhp5 hk5 vp vdd vdd pmos_lvt nfin=32 $ keeper header, 0.4 of the main
-Nkp5 p5 p1 hk5 vdd pmos_slvt nfin=24 $ keeper
-Nkn5 p5 p1 fk5 vss nmos_slvt nfin=24 $ keeper
-Nkfn5 fk5 vn vss vss nmos_lvt nfin=32 $ keeper footer, 0.4 of the main
+Nhp5 h5 vp vdd vdd pmos_lvt nfin=428 $ header, 2.2 times the reference current
+Nmp5 p5 p0 h5 vdd pmos_slvt nfin=342 $ stronger than the header, so the header sets the delay
+Nmn5 p5 p0 f5 vss nmos_slvt nfin=342 $ stronger than the footer, so the footer sets the delay
+Nfn5 f5 vn vss vss nmos_lvt nfin=428 $ footer, 2.2 times the reference current
+Nkhp5 hk5 vp vdd vdd pmos_lvt nfin=171 $ keeper header, 0.4 of the main
+Nkp5 p5 p1 hk5 vdd pmos_slvt nfin=128 $ keeper
+Nkn5 p5 p1 fk5 vss nmos_slvt nfin=128 $ keeper
+Nkfn5 fk5 vn vss vss nmos_lvt nfin=171 $ keeper footer, 0.4 of the main
 Cw_h5 h5 vss {cwire}
 Cw_f5 f5 vss {cwire}
 Cw_hk5 hk5 vss {cwire}
 Cw_fk5 fk5 vss {cwire}
 
-Nhp6 h6 vp vdd vdd pmos_lvt nfin=80 $ header, 0.8 of the reference current
-Nmp6 p6 p1 h6 vdd pmos_slvt nfin=64 $ stronger than the header, so the header sets the delay
-Nmn6 p6 p1 f6 vss nmos_slvt nfin=64 $ stronger than the footer, so the footer sets the delay
-Nfn6 f6 vn vss vss nmos_lvt nfin=80 $ footer, 0.8 of the reference current
-Nkhp6 hk6 vp vdd vdd pmos_lvt nfin=32 $ keeper header, 0.4 of the main
-Nkp6 p6 p2 hk6 vdd pmos_slvt nfin=24 $ keeper
-Nkn6 p6 p2 fk6 vss nmos_slvt nfin=24 $ keeper
-Nkfn6 fk6 vn vss vss nmos_lvt nfin=32 $ keeper footer, 0.4 of the main
+Nhp6 h6 vp vdd vdd pmos_lvt nfin=428 $ header, 2.2 times the reference current
+Nmp6 p6 p1 h6 vdd pmos_slvt nfin=342 $ stronger than the header, so the header sets the delay
+Nmn6 p6 p1 f6 vss nmos_slvt nfin=342 $ stronger than the footer, so the footer sets the delay
+Nfn6 f6 vn vss vss nmos_lvt nfin=428 $ footer, 2.2 times the reference current
+Nkhp6 hk6 vp vdd vdd pmos_lvt nfin=171 $ keeper header, 0.4 of the main
+Nkp6 p6 p2 hk6 vdd pmos_slvt nfin=128 $ keeper
+Nkn6 p6 p2 fk6 vss nmos_slvt nfin=128 $ keeper
+Nkfn6 fk6 vn vss vss nmos_lvt nfin=171 $ keeper footer, 0.4 of the main
 Cw_h6 h6 vss {cwire}
 Cw_f6 f6 vss {cwire}
 Cw_hk6 hk6 vss {cwire}
 Cw_fk6 fk6 vss {cwire}
 
-Nhp7 h7 vp vdd vdd pmos_lvt nfin=80 $ header, 0.8 of the reference current
-Nmp7 p7 p2 h7 vdd pmos_slvt nfin=64 $ stronger than the header, so the header sets the delay
-Nmn7 p7 p2 f7 vss nmos_slvt nfin=64 $ stronger than the footer, so the footer sets the delay
-Nfn7 f7 vn vss vss nmos_lvt nfin=80 $ footer, 0.8 of the reference current
-Nkhp7 hk7 vp vdd vdd pmos_lvt nfin=32 $ keeper header, 0.4 of the main
-Nkp7 p7 p3 hk7 vdd pmos_slvt nfin=24 $ keeper
-Nkn7 p7 p3 fk7 vss nmos_slvt nfin=24 $ keeper
-Nkfn7 fk7 vn vss vss nmos_lvt nfin=32 $ keeper footer, 0.4 of the main
+Nhp7 h7 vp vdd vdd pmos_lvt nfin=428 $ header, 2.2 times the reference current
+Nmp7 p7 p2 h7 vdd pmos_slvt nfin=342 $ stronger than the header, so the header sets the delay
+Nmn7 p7 p2 f7 vss nmos_slvt nfin=342 $ stronger than the footer, so the footer sets the delay
+Nfn7 f7 vn vss vss nmos_lvt nfin=428 $ footer, 2.2 times the reference current
+Nkhp7 hk7 vp vdd vdd pmos_lvt nfin=171 $ keeper header, 0.4 of the main
+Nkp7 p7 p3 hk7 vdd pmos_slvt nfin=128 $ keeper
+Nkn7 p7 p3 fk7 vss nmos_slvt nfin=128 $ keeper
+Nkfn7 fk7 vn vss vss nmos_lvt nfin=171 $ keeper footer, 0.4 of the main
 Cw_h7 h7 vss {cwire}
 Cw_f7 f7 vss {cwire}
 Cw_hk7 hk7 vss {cwire}
@@ -142,101 +166,101 @@ Cw_fk7 fk7 vss {cwire}
 * band capacitors
 * Binary bank on every node, band3 the MSB. A switched-in capacitor slows the ring, so
 * code 0 is the fastest band. Regular-Vt switches keep the off leakage low.
-Cb0_0 p0 c0_0 {1.36f*cspread}
-Nsw0_0 c0_0 band0 vss vss nmos_rvt nfin=4 $ fins scale with the capacitor
+Cb0_0 p0 c0_0 {4.5f*cspread}
+Nsw0_0 c0_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
 Cw_c0_0 c0_0 vss {cwire}
-Cb0_1 p0 c0_1 {2.72f*cspread}
-Nsw0_1 c0_1 band1 vss vss nmos_rvt nfin=8 $ fins scale with the capacitor
+Cb0_1 p0 c0_1 {9f*cspread}
+Nsw0_1 c0_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
 Cw_c0_1 c0_1 vss {cwire}
-Cb0_2 p0 c0_2 {5.44f*cspread}
-Nsw0_2 c0_2 band2 vss vss nmos_rvt nfin=16 $ fins scale with the capacitor
+Cb0_2 p0 c0_2 {18f*cspread}
+Nsw0_2 c0_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
 Cw_c0_2 c0_2 vss {cwire}
-Cb0_3 p0 c0_3 {10.88f*cspread}
-Nsw0_3 c0_3 band3 vss vss nmos_rvt nfin=32 $ fins scale with the capacitor
+Cb0_3 p0 c0_3 {36f*cspread}
+Nsw0_3 c0_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
 Cw_c0_3 c0_3 vss {cwire}
-Cb1_0 p1 c1_0 {1.36f*cspread}
-Nsw1_0 c1_0 band0 vss vss nmos_rvt nfin=4 $ fins scale with the capacitor
+Cb1_0 p1 c1_0 {4.5f*cspread}
+Nsw1_0 c1_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
 Cw_c1_0 c1_0 vss {cwire}
-Cb1_1 p1 c1_1 {2.72f*cspread}
-Nsw1_1 c1_1 band1 vss vss nmos_rvt nfin=8 $ fins scale with the capacitor
+Cb1_1 p1 c1_1 {9f*cspread}
+Nsw1_1 c1_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
 Cw_c1_1 c1_1 vss {cwire}
-Cb1_2 p1 c1_2 {5.44f*cspread}
-Nsw1_2 c1_2 band2 vss vss nmos_rvt nfin=16 $ fins scale with the capacitor
+Cb1_2 p1 c1_2 {18f*cspread}
+Nsw1_2 c1_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
 Cw_c1_2 c1_2 vss {cwire}
-Cb1_3 p1 c1_3 {10.88f*cspread}
-Nsw1_3 c1_3 band3 vss vss nmos_rvt nfin=32 $ fins scale with the capacitor
+Cb1_3 p1 c1_3 {36f*cspread}
+Nsw1_3 c1_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
 Cw_c1_3 c1_3 vss {cwire}
-Cb2_0 p2 c2_0 {1.36f*cspread}
-Nsw2_0 c2_0 band0 vss vss nmos_rvt nfin=4 $ fins scale with the capacitor
+Cb2_0 p2 c2_0 {4.5f*cspread}
+Nsw2_0 c2_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
 Cw_c2_0 c2_0 vss {cwire}
-Cb2_1 p2 c2_1 {2.72f*cspread}
-Nsw2_1 c2_1 band1 vss vss nmos_rvt nfin=8 $ fins scale with the capacitor
+Cb2_1 p2 c2_1 {9f*cspread}
+Nsw2_1 c2_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
 Cw_c2_1 c2_1 vss {cwire}
-Cb2_2 p2 c2_2 {5.44f*cspread}
-Nsw2_2 c2_2 band2 vss vss nmos_rvt nfin=16 $ fins scale with the capacitor
+Cb2_2 p2 c2_2 {18f*cspread}
+Nsw2_2 c2_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
 Cw_c2_2 c2_2 vss {cwire}
-Cb2_3 p2 c2_3 {10.88f*cspread}
-Nsw2_3 c2_3 band3 vss vss nmos_rvt nfin=32 $ fins scale with the capacitor
+Cb2_3 p2 c2_3 {36f*cspread}
+Nsw2_3 c2_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
 Cw_c2_3 c2_3 vss {cwire}
-Cb3_0 p3 c3_0 {1.36f*cspread}
-Nsw3_0 c3_0 band0 vss vss nmos_rvt nfin=4 $ fins scale with the capacitor
+Cb3_0 p3 c3_0 {4.5f*cspread}
+Nsw3_0 c3_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
 Cw_c3_0 c3_0 vss {cwire}
-Cb3_1 p3 c3_1 {2.72f*cspread}
-Nsw3_1 c3_1 band1 vss vss nmos_rvt nfin=8 $ fins scale with the capacitor
+Cb3_1 p3 c3_1 {9f*cspread}
+Nsw3_1 c3_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
 Cw_c3_1 c3_1 vss {cwire}
-Cb3_2 p3 c3_2 {5.44f*cspread}
-Nsw3_2 c3_2 band2 vss vss nmos_rvt nfin=16 $ fins scale with the capacitor
+Cb3_2 p3 c3_2 {18f*cspread}
+Nsw3_2 c3_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
 Cw_c3_2 c3_2 vss {cwire}
-Cb3_3 p3 c3_3 {10.88f*cspread}
-Nsw3_3 c3_3 band3 vss vss nmos_rvt nfin=32 $ fins scale with the capacitor
+Cb3_3 p3 c3_3 {36f*cspread}
+Nsw3_3 c3_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
 Cw_c3_3 c3_3 vss {cwire}
-Cb4_0 p4 c4_0 {1.36f*cspread}
-Nsw4_0 c4_0 band0 vss vss nmos_rvt nfin=4 $ fins scale with the capacitor
+Cb4_0 p4 c4_0 {4.5f*cspread}
+Nsw4_0 c4_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
 Cw_c4_0 c4_0 vss {cwire}
-Cb4_1 p4 c4_1 {2.72f*cspread}
-Nsw4_1 c4_1 band1 vss vss nmos_rvt nfin=8 $ fins scale with the capacitor
+Cb4_1 p4 c4_1 {9f*cspread}
+Nsw4_1 c4_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
 Cw_c4_1 c4_1 vss {cwire}
-Cb4_2 p4 c4_2 {5.44f*cspread}
-Nsw4_2 c4_2 band2 vss vss nmos_rvt nfin=16 $ fins scale with the capacitor
+Cb4_2 p4 c4_2 {18f*cspread}
+Nsw4_2 c4_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
 Cw_c4_2 c4_2 vss {cwire}
-Cb4_3 p4 c4_3 {10.88f*cspread}
-Nsw4_3 c4_3 band3 vss vss nmos_rvt nfin=32 $ fins scale with the capacitor
+Cb4_3 p4 c4_3 {36f*cspread}
+Nsw4_3 c4_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
 Cw_c4_3 c4_3 vss {cwire}
-Cb5_0 p5 c5_0 {1.36f*cspread}
-Nsw5_0 c5_0 band0 vss vss nmos_rvt nfin=4 $ fins scale with the capacitor
+Cb5_0 p5 c5_0 {4.5f*cspread}
+Nsw5_0 c5_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
 Cw_c5_0 c5_0 vss {cwire}
-Cb5_1 p5 c5_1 {2.72f*cspread}
-Nsw5_1 c5_1 band1 vss vss nmos_rvt nfin=8 $ fins scale with the capacitor
+Cb5_1 p5 c5_1 {9f*cspread}
+Nsw5_1 c5_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
 Cw_c5_1 c5_1 vss {cwire}
-Cb5_2 p5 c5_2 {5.44f*cspread}
-Nsw5_2 c5_2 band2 vss vss nmos_rvt nfin=16 $ fins scale with the capacitor
+Cb5_2 p5 c5_2 {18f*cspread}
+Nsw5_2 c5_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
 Cw_c5_2 c5_2 vss {cwire}
-Cb5_3 p5 c5_3 {10.88f*cspread}
-Nsw5_3 c5_3 band3 vss vss nmos_rvt nfin=32 $ fins scale with the capacitor
+Cb5_3 p5 c5_3 {36f*cspread}
+Nsw5_3 c5_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
 Cw_c5_3 c5_3 vss {cwire}
-Cb6_0 p6 c6_0 {1.36f*cspread}
-Nsw6_0 c6_0 band0 vss vss nmos_rvt nfin=4 $ fins scale with the capacitor
+Cb6_0 p6 c6_0 {4.5f*cspread}
+Nsw6_0 c6_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
 Cw_c6_0 c6_0 vss {cwire}
-Cb6_1 p6 c6_1 {2.72f*cspread}
-Nsw6_1 c6_1 band1 vss vss nmos_rvt nfin=8 $ fins scale with the capacitor
+Cb6_1 p6 c6_1 {9f*cspread}
+Nsw6_1 c6_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
 Cw_c6_1 c6_1 vss {cwire}
-Cb6_2 p6 c6_2 {5.44f*cspread}
-Nsw6_2 c6_2 band2 vss vss nmos_rvt nfin=16 $ fins scale with the capacitor
+Cb6_2 p6 c6_2 {18f*cspread}
+Nsw6_2 c6_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
 Cw_c6_2 c6_2 vss {cwire}
-Cb6_3 p6 c6_3 {10.88f*cspread}
-Nsw6_3 c6_3 band3 vss vss nmos_rvt nfin=32 $ fins scale with the capacitor
+Cb6_3 p6 c6_3 {36f*cspread}
+Nsw6_3 c6_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
 Cw_c6_3 c6_3 vss {cwire}
-Cb7_0 p7 c7_0 {1.36f*cspread}
-Nsw7_0 c7_0 band0 vss vss nmos_rvt nfin=4 $ fins scale with the capacitor
+Cb7_0 p7 c7_0 {4.5f*cspread}
+Nsw7_0 c7_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
 Cw_c7_0 c7_0 vss {cwire}
-Cb7_1 p7 c7_1 {2.72f*cspread}
-Nsw7_1 c7_1 band1 vss vss nmos_rvt nfin=8 $ fins scale with the capacitor
+Cb7_1 p7 c7_1 {9f*cspread}
+Nsw7_1 c7_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
 Cw_c7_1 c7_1 vss {cwire}
-Cb7_2 p7 c7_2 {5.44f*cspread}
-Nsw7_2 c7_2 band2 vss vss nmos_rvt nfin=16 $ fins scale with the capacitor
+Cb7_2 p7 c7_2 {18f*cspread}
+Nsw7_2 c7_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
 Cw_c7_2 c7_2 vss {cwire}
-Cb7_3 p7 c7_3 {10.88f*cspread}
-Nsw7_3 c7_3 band3 vss vss nmos_rvt nfin=32 $ fins scale with the capacitor
+Cb7_3 p7 c7_3 {36f*cspread}
+Nsw7_3 c7_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
 Cw_c7_3 c7_3 vss {cwire}
 
 * stop state

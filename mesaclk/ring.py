@@ -1,5 +1,6 @@
 """Loaded ring runs and band-table figures"""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -189,6 +190,175 @@ def matching_points(vdd, margin=MARGIN, delta=DELTA):
     return [low, low + delta, mid - delta / 2, mid + delta / 2, high - delta, high]
 
 
+# Stepped runs: one transient walks through many levels, each a band code and a vctrl
+
+STEP_EDGE = 5e-12
+SETTLE = 0.5
+BAND_SETTLE = 0.4
+QUICK_SETTLE = 0.35
+SMALL_STEP = 0.03
+INTERVALS = 4
+SPARE = 0.03
+START = 1.0
+POINTS_PER_CYCLE = 35
+STEP_CAP = 8e-12
+STEP_CUT = 0.9
+ENDING = 1e-6
+PHASES = 8
+
+
+def with_params(text, values):
+    """Deck text with the named .param values replaced, each of which must be there."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\s.*\b{re.escape(name)}\s*=\s*)(\S+)(.*)$", re.IGNORECASE)
+        hits = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(hits) != 1:
+            raise RangeError(f"the deck sets .param {name} {len(hits)} times, not once")
+        lines[hits[0]] = pattern.sub(lambda match: f"{match.group(1)}{value}{match.group(3)}", lines[hits[0]])
+    return "\n".join(lines) + "\n"
+
+
+def header_at(text, temperature):
+    """Corner header with its temperature replaced."""
+    pattern = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise RangeError("the header does not set .temp exactly once")
+    return pattern.sub(f".temp {temperature:g}", text)
+
+
+def header_temperature(text):
+    """Temperature that a corner header sets."""
+    found = re.findall(r"^\.temp\s+(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise RangeError("the header does not set .temp exactly once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise RangeError(f"the header's temperature {found[0]!r} is not a number") from None
+
+
+def settling(levels, small=SMALL_STEP):
+    """Cycles to wait in each level, set by the change from the level before.
+
+    A large vctrl step moves the starving reference, which settles more slowly than the
+    ring does after a band change or a small step.
+    """
+    result = []
+    for index, (band, vctrl) in enumerate(levels):
+        if index == 0:
+            result.append(SETTLE)
+            continue
+        band_before, vctrl_before = levels[index - 1]
+        if vctrl is not None and vctrl_before is not None and abs(vctrl - vctrl_before) > small:
+            result.append(SETTLE)
+        elif band != band_before:
+            result.append(BAND_SETTLE)
+        else:
+            result.append(QUICK_SETTLE)
+    return result
+
+
+def windows(guesses, margin, settles=None, intervals=INTERVALS, spare=SPARE, start=START):
+    """Start, settled and end time of each level, sized for a frequency margin below its guess."""
+    settles = [SETTLE] * len(guesses) if settles is None else list(settles)
+    if len(settles) != len(guesses):
+        raise RangeError("each level needs one settling time")
+    result = []
+    begin = 0.0
+    for index, (guess, settle) in enumerate(zip(guesses, settles)):
+        if not guess > 0:
+            raise RangeError(f"level {index} has no frequency guess")
+        period = 1 / (guess * (1 - margin))
+        lead = settle + (start if index == 0 else 0)
+        settled = begin + lead * period
+        end = settled + ((intervals + 1) / PHASES + spare) * period
+        result.append((begin, settled, end))
+        begin = end
+    return result
+
+
+def step_rows(levels, spans, vdd, edge=STEP_EDGE):
+    """Rows of time and level for a steps file: vctrl (if given) and four band bits, in volts."""
+    if len(levels) != len(spans) or not levels:
+        raise RangeError("each level needs one window")
+    rows = []
+    for index, ((band, vctrl), (begin, _, end)) in enumerate(zip(levels, spans)):
+        value = ([vctrl] if vctrl is not None else []) + [level * vdd for level in band_levels(band)]
+        rows.append([begin + (edge if index else 0.0)] + value)
+        rows.append([end] + value)
+    return rows
+
+
+def steps_text(rows):
+    return "".join(" ".join(f"{value:.9g}" for value in row) + "\n" for row in rows)
+
+
+def phase_events(data):
+    """Zero crossings of every differential pair p(k) - p(k+4), both ways, in time order."""
+    time = data["time"]
+    found = [wave.crossings(time, data[f"v(p{k})"] - data[f"v(p{k + 4})"], 0.0, 0) for k in range(4)]
+    return np.sort(np.concatenate(found))
+
+
+def level_frequency(events, settled, end, intervals=INTERVALS):
+    """Frequency from whole groups of intervals between phase events inside a level.
+
+    Adjacent events of the eight phases lie an eighth of a period apart, so four intervals
+    make half a period.
+    """
+    inside = np.asarray(events, dtype=float)
+    inside = inside[(inside >= settled) & (inside <= end)]
+    count = (inside.size - 1) // intervals * intervals
+    if count < intervals:
+        raise RangeError(f"{max(inside.size, 0)} phase events after settling, too few to measure")
+    first, last = inside[0], inside[count]
+    return count / PHASES / (last - first), (first, last)
+
+
+def measure_levels(data, spans, partial=False):
+    """Frequency and mean ring and load supply currents of each level.
+
+    With partial set, the levels up to the first one that cannot be measured are returned
+    with the reason, for a run that ended early or ran slower than its windows.
+    """
+    time = data["time"]
+    events = phase_events(data)
+    results = []
+    for index, (_, settled, end) in enumerate(spans):
+        try:
+            if end > time[-1] * (1 + ENDING):
+                raise RangeError(f"the run ended at {time[-1] * 1e9:.3f} ns, before the level did")
+            frequency, (first, last) = level_frequency(events, settled, end)
+        except RangeError as error:
+            if partial:
+                return results, f"level {index}: {error}"
+            raise RangeError(f"level {index}: {error}") from None
+        window = (time >= first) & (time <= last)
+        if np.count_nonzero(window) < 2:
+            raise RangeError(f"level {index}: no time points between its events")
+        currents = tuple(
+            -np.trapezoid(data[supply][window], time[window]) / (time[window][-1] - time[window][0])
+            for supply in ("i(vring)", "i(vdd)")
+        )
+        results.append((frequency, currents))
+    return (results, None) if partial else results
+
+
+def observed(data, span):
+    """Rough frequency from whatever phase events a level holds, or None with fewer than two."""
+    begin, _, end = span
+    events = phase_events(data)
+    inside = events[(events >= begin) & (events <= end)]
+    if inside.size < 2:
+        return None
+    return (inside.size - 1) / PHASES / (inside[-1] - inside[0])
+
+
+def time_step(guesses, margin, points=POINTS_PER_CYCLE, cap=STEP_CAP):
+    return min(cap, 1 / (points * max(guesses) * (1 + margin)))
+
+
 # Band table: {band: (vctrl list, frequency list)}, vctrl rising
 
 
@@ -305,3 +475,71 @@ def band_near(table, frequency):
 def mean_kvco(table, band):
     vctrl, frequency = _curve(table, band)
     return (frequency[-1] - frequency[0]) / (vctrl[-1] - vctrl[0])
+
+
+# Movement over temperature and room about vpre
+# at_vpre: {temperature: {band: frequency with both plates preset to vpre}}
+
+COUNT = 1 / 64
+
+
+def _at_vpre(at_vpre):
+    temperatures = sorted(at_vpre)
+    if len(temperatures) < 2:
+        raise RangeError("movement needs runs at two or more temperatures")
+    bands = sorted(at_vpre[temperatures[0]])
+    if not bands:
+        raise RangeError("no band was run at vpre")
+    for temperature in temperatures:
+        if sorted(at_vpre[temperature]) != bands:
+            raise RangeError(f"the bands at {temperature} C differ from those at {temperatures[0]} C")
+        values = np.array([at_vpre[temperature][band] for band in bands], dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise RangeError(f"a frequency at {temperature} C is missing or not positive")
+    return temperatures, bands
+
+
+def movement(at_vpre):
+    """Worst spread over temperature of a band's frequency at vpre, as a fraction of its lowest."""
+    temperatures, bands = _at_vpre(at_vpre)
+    worst, worst_band = -np.inf, None
+    for band in bands:
+        values = [at_vpre[temperature][band] for temperature in temperatures]
+        spread = (max(values) - min(values)) / min(values)
+        if spread > worst:
+            worst, worst_band = spread, band
+    return float(worst), worst_band
+
+
+def frequency_at(table, band, vctrl):
+    """A band's frequency at a vctrl inside its points, from a parabola through the four nearest."""
+    points, frequency = _curve(table, band)
+    if not points[0] <= vctrl <= points[-1]:
+        raise RangeError(f"{vctrl:.4f} V lies outside band {band}'s points")
+    if points.size < 4:
+        raise RangeError(f"band {band} needs four or more points to interpolate")
+    nearest = np.sort(np.argsort(np.abs(points - vctrl))[:4])
+    fit = np.polyfit(points[nearest] - vctrl, frequency[nearest], 2)
+    return float(fit[-1])
+
+
+def room(table, here, moved, step):
+    """Least room below and above vpre over bands, each with its band.
+
+    here is {band: frequency at vpre} at the table's temperature. The room on a side is the
+    band's tuning from vpre to that end of the table, as a fraction of the frequency at vpre,
+    less the movement, half the widest step and one count in 64.
+    """
+    bands = codes(table)
+    if sorted(here) != bands:
+        raise RangeError("the bands at vpre differ from those of the table")
+    reserve = moved + step / 2 + COUNT
+    below, above = [], []
+    for band in bands:
+        centre = float(here[band])
+        if not np.isfinite(centre) or centre <= 0:
+            raise RangeError(f"band {band} has no frequency at vpre")
+        low, high = ends(table, band)
+        below.append(((centre - low) / centre - reserve, band))
+        above.append(((high - centre) / centre - reserve, band))
+    return min(below), min(above)

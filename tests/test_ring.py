@@ -172,3 +172,266 @@ def test_measure_flat_wave_fails():
     data = {"time": time, "v(p0)": flat, "v(p4)": flat, "i(vring)": flat, "i(vdd)": flat}
     with pytest.raises(ring.RangeError):
         ring.measure(data, windows)
+
+
+# Stepped runs
+
+def eight_phases(time, frequency):
+    """Eight ring nodes of a ring running at a known frequency (array or scalar), p(k) lagging by k/8."""
+    frequency = np.broadcast_to(frequency, time.shape)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    data = {"time": time}
+    for k in range(8):
+        data[f"v(p{k})"] = 0.35 + 0.35 * np.sin(phase - 2 * np.pi * k / 8)
+    data["i(vring)"] = np.full_like(time, -5e-3)
+    data["i(vdd)"] = np.full_like(time, -0.4e-3)
+    return data
+
+
+def test_with_params_sets_each_named_value():
+    print("ring: deck parameters replaced by name")
+    text = "* deck\n.param tstop=20n tmax=4p\n.include header.spice\n"
+    out = ring.with_params(text, {"tstop": "3.5e-09", "tmax": "5e-12"})
+    assert ".param tstop=3.5e-09 tmax=5e-12" in out
+    assert out.startswith("* deck\n")
+
+
+def test_with_params_missing_or_twice_fails():
+    print("ring: a parameter the deck lacks, or sets twice")
+    with pytest.raises(ring.RangeError):
+        ring.with_params("* deck\n.param tstop=20n\n", {"tmax": "5e-12"})
+    with pytest.raises(ring.RangeError):
+        ring.with_params("* deck\n.param tmax=1p\n.param tmax=2p\n", {"tmax": "5e-12"})
+
+
+def test_header_temperature_read_and_replaced():
+    print("ring: corner header temperature")
+    header = "* tt\n.include models.pm\n.temp 25\n.param vdd=0.7\n"
+    assert ring.header_temperature(header) == 25
+    moved = ring.header_at(header, -40)
+    assert ".temp -40" in moved and ".temp 25" not in moved
+    assert ring.header_temperature(moved) == -40
+
+
+def test_header_without_one_temperature_fails():
+    print("ring: header with no temperature, two, or a garbled one")
+    for header in ("* tt\n.param vdd=0.7\n", "* tt\n.temp 25\n.temp 125\n", "* tt\n.temp hot\n"):
+        with pytest.raises(ring.RangeError):
+            ring.header_temperature(header)
+    with pytest.raises(ring.RangeError):
+        ring.header_at("* tt\n.param vdd=0.7\n", 125)
+
+
+def test_settling_follows_the_change_before_each_level():
+    print("ring: settling after a band change, a large and a small vctrl step")
+    levels = [(0, 0.20), (0, 0.22), (0, 0.34), (1, 0.34), (1, 0.20), (2, 0.21)]
+    assert ring.settling(levels) == [
+        ring.SETTLE, ring.QUICK_SETTLE, ring.SETTLE, ring.BAND_SETTLE, ring.SETTLE, ring.BAND_SETTLE,
+    ]
+    assert ring.settling([(2, None), (3, None)]) == [ring.SETTLE, ring.BAND_SETTLE]
+
+
+def test_windows_known_lengths():
+    print("ring: level windows from guesses")
+    spans = ring.windows([4e9, 2e9], 0.2, settles=[0.5, 0.35], spare=0.1, start=1.0)
+    first = 1 / (4e9 * 0.8)
+    second = 1 / (2e9 * 0.8)
+    assert spans[0][0] == 0.0
+    assert spans[0][1] == pytest.approx(1.5 * first)
+    assert spans[0][2] == pytest.approx((1.5 + 5 / 8 + 0.1) * first)
+    assert spans[1][0] == pytest.approx(spans[0][2])
+    assert spans[1][1] - spans[1][0] == pytest.approx(0.35 * second)
+    assert spans[1][2] - spans[1][1] == pytest.approx((5 / 8 + 0.1) * second)
+
+
+def test_windows_bad_guess_fails():
+    print("ring: a missing or negative guess")
+    for guesses in ([4e9, 0.0], [4e9, -1e9], [float("nan")]):
+        with pytest.raises(ring.RangeError):
+            ring.windows(guesses, 0.1)
+    with pytest.raises(ring.RangeError):
+        ring.windows([4e9, 3e9], 0.1, settles=[0.5])
+
+
+def test_step_rows_levels_in_volts():
+    print("ring: steps file rows with vctrl and band bits")
+    spans = [(0.0, 0.1e-9, 1e-9), (1e-9, 1.2e-9, 2e-9)]
+    rows = ring.step_rows([(5, 0.2), (10, 0.25)], spans, 0.7, edge=5e-12)
+    assert rows[0] == [0.0, 0.2, 0.7, 0.0, 0.7, 0.0]
+    assert rows[1] == [1e-9, 0.2, 0.7, 0.0, 0.7, 0.0]
+    assert rows[2] == [pytest.approx(1.005e-9), 0.25, 0.0, 0.7, 0.0, 0.7]
+    assert rows[3][0] == 2e-9
+    text = ring.steps_text(rows)
+    assert text.splitlines()[2].split()[0] == "1.005e-09"
+    bands_only = ring.step_rows([(15, None)], spans[:1], 0.7)
+    assert bands_only[0] == [0.0, 0.7, 0.7, 0.7, 0.7]
+
+
+def test_step_rows_need_one_window_a_level():
+    print("ring: levels and windows of different counts")
+    with pytest.raises(ring.RangeError):
+        ring.step_rows([(0, 0.2), (1, 0.2)], [(0.0, 0.1e-9, 1e-9)], 0.7)
+    with pytest.raises(ring.RangeError):
+        ring.step_rows([(16, 0.2)], [(0.0, 0.1e-9, 1e-9)], 0.7)
+
+
+def test_phase_events_eight_a_period():
+    print("ring: eight phase events a period, evenly spaced")
+    time = np.arange(0, 2e-9, 0.5e-12)
+    events = ring.phase_events(eight_phases(time, 4e9))
+    spacing = np.diff(events)
+    assert spacing == pytest.approx(np.full(spacing.size, 1 / 32e9), rel=1e-3)
+
+
+def test_level_frequency_half_period():
+    print("ring: frequency from four intervals after settling")
+    time = np.arange(0, 2e-9, 0.5e-12)
+    events = ring.phase_events(eight_phases(time, 3e9))
+    frequency, (first, last) = ring.level_frequency(events, 0.3e-9, 1.0e-9)
+    assert frequency == pytest.approx(3e9, rel=1e-3)
+    assert first >= 0.3e-9 and last <= 1.0e-9
+    assert (last - first) * 3e9 == pytest.approx(0.5 * round((last - first) * 3e9 / 0.5), rel=1e-3)
+
+
+def test_level_frequency_too_few_events_fails():
+    print("ring: fewer than five events in a level")
+    time = np.arange(0, 2e-9, 0.5e-12)
+    events = ring.phase_events(eight_phases(time, 3e9))
+    with pytest.raises(ring.RangeError):
+        ring.level_frequency(events, 0.3e-9, 0.4e-9)
+    with pytest.raises(ring.RangeError):
+        ring.level_frequency([], 0.0, 1e-9)
+
+
+def test_measure_levels_staircase():
+    print("ring: two levels of known frequency and supply current")
+    spans = ring.windows([5e9, 2.5e9], 0.0, settles=[0.5, 0.5])
+    time = np.arange(0, spans[-1][2] + 1e-12, 0.25e-12)
+    frequency = np.where(time < spans[1][0], 5e9, 2.5e9)
+    results = ring.measure_levels(eight_phases(time, frequency), spans)
+    assert results[0][0] == pytest.approx(5e9, rel=2e-3)
+    assert results[1][0] == pytest.approx(2.5e9, rel=2e-3)
+    assert results[1][1] == pytest.approx((5e-3, 0.4e-3), rel=1e-6)
+
+
+def test_measure_levels_partial_keeps_levels_before_the_end():
+    print("ring: a run that ended in its second level")
+    spans = ring.windows([5e9, 2.5e9], 0.0, settles=[0.5, 0.5])
+    time = np.arange(0, spans[1][1] + 0.1e-9, 0.25e-12)
+    data = eight_phases(time, 5e9)
+    done, reason = ring.measure_levels(data, spans, partial=True)
+    assert len(done) == 1 and done[0][0] == pytest.approx(5e9, rel=2e-3)
+    assert reason.startswith("level 1")
+    with pytest.raises(ring.RangeError):
+        ring.measure_levels(data, spans)
+
+
+def test_measure_levels_slow_ring_stops_at_that_level():
+    print("ring: a level slower than its window")
+    spans = ring.windows([5e9, 5e9, 5e9], 0.0, settles=[0.5, 0.5, 0.5])
+    time = np.arange(0, spans[-1][2] + 1e-12, 0.25e-12)
+    frequency = np.where((time >= spans[1][0]) & (time < spans[2][0]), 2e9, 5e9)
+    done, reason = ring.measure_levels(eight_phases(time, frequency), spans, partial=True)
+    assert len(done) == 1
+    assert reason.startswith("level 1")
+    assert ring.observed(eight_phases(time, frequency), spans[1]) == pytest.approx(2e9, rel=0.05)
+
+
+def test_observed_needs_two_events():
+    print("ring: rough frequency of a level with too few events")
+    time = np.arange(0, 1e-9, 0.5e-12)
+    flat = {"time": time, **{f"v(p{k})": np.full_like(time, 0.35 + (0.1 if k < 4 else -0.1)) for k in range(8)}}
+    assert ring.observed(flat, (0.0, 0.0, 1e-9)) is None
+
+
+def test_time_step_from_fastest_guess():
+    print("ring: time step from the fastest level, capped")
+    assert ring.time_step([4e9, 5e9], 0.0, points=40, cap=1e-11) == pytest.approx(1 / (40 * 5e9))
+    assert ring.time_step([1e9], 0.0, points=40, cap=4e-12) == 4e-12
+
+
+# Movement and room
+
+def test_movement_known_spread():
+    print("ring: movement over temperature, worst band")
+    at_vpre = {-40: {0: 5.0e9, 1: 4.0e9}, 25: {0: 5.1e9, 1: 4.0e9}, 125: {0: 5.05e9, 1: 4.2e9}}
+    moved, band = ring.movement(at_vpre)
+    assert band == 1
+    assert moved == pytest.approx(0.05)
+
+
+def test_movement_worst_in_both_orders():
+    print("ring: worst movement picked with the large one first and last")
+    first = {-40: {0: 4.4e9, 1: 4.0e9}, 125: {0: 4.0e9, 1: 4.04e9}}
+    last = {-40: {0: 4.0e9, 1: 4.0e9}, 125: {0: 4.04e9, 1: 4.4e9}}
+    assert ring.movement(first) == (pytest.approx(0.1), 0)
+    assert ring.movement(last) == (pytest.approx(0.1), 1)
+
+
+def test_movement_falling_and_rising_read_the_same():
+    print("ring: a ring slower when hot moves as much as one faster when hot")
+    faster = ring.movement({-40: {0: 4.0e9}, 125: {0: 4.2e9}})[0]
+    slower = ring.movement({-40: {0: 4.2e9}, 125: {0: 4.0e9}})[0]
+    assert faster == pytest.approx(slower) == pytest.approx(0.05)
+
+
+def test_movement_garbled_fails():
+    print("ring: movement from one temperature, unequal bands or a missing value")
+    for at_vpre in (
+        {25: {0: 4e9}},
+        {-40: {0: 4e9, 1: 3e9}, 125: {0: 4e9}},
+        {-40: {0: 4e9}, 125: {0: float("nan")}},
+        {-40: {0: 4e9}, 125: {0: 0.0}},
+        {-40: {}, 125: {}},
+    ):
+        with pytest.raises(ring.RangeError):
+            ring.movement(at_vpre)
+
+
+def test_room_known_answer():
+    print("ring: room below and above vpre")
+    # band 0 runs 4.0 to 5.0 GHz and 4.4 GHz at vpre, band 1 3.6 to 4.5 GHz and 4.0 GHz
+    table = {0: linear_band(4.0, 5.0), 1: linear_band(3.6, 4.5)}
+    here = {0: 4.4e9, 1: 4.0e9}
+    reserve = 0.02 + 0.06 / 2 + 1 / 64
+    (below, below_band), (above, above_band) = ring.room(table, here, 0.02, 0.06)
+    assert (below_band, above_band) == (0, 1)
+    assert below == pytest.approx(0.4 / 4.4 - reserve)
+    assert above == pytest.approx(0.5 / 4.0 - reserve)
+
+
+def test_room_least_in_both_orders():
+    print("ring: least room picked with the tight band first and last")
+    tight, loose = linear_band(3.9, 4.2), linear_band(3.6, 4.5)
+    for order in ((0, 1), (1, 0)):
+        table = {order[0]: tight, order[1]: loose}
+        here = {order[0]: 4.0e9, order[1]: 4.0e9}
+        (below, below_band), (above, above_band) = ring.room(table, here, 0.0, 0.0)
+        assert below_band == order[0] and above_band == order[0]
+        assert below == pytest.approx(0.1 / 4.0 - 1 / 64)
+        assert above == pytest.approx(0.2 / 4.0 - 1 / 64)
+
+
+def test_room_garbled_fails():
+    print("ring: room with a missing band or frequency at vpre")
+    table = three_bands()
+    with pytest.raises(ring.RangeError):
+        ring.room(table, {0: 4.4e9, 1: 4.0e9}, 0.0, 0.05)
+    with pytest.raises(ring.RangeError):
+        ring.room(table, {0: 4.4e9, 1: 4.0e9, 2: float("nan")}, 0.0, 0.05)
+
+
+def test_frequency_at_parabola():
+    print("ring: frequency at vpre from the tuning curve")
+    frequencies = [4e9 + 4e9 * (v - 0.35) + 10e9 * (v - 0.35) ** 2 for v in VCTRL]
+    table = {0: (VCTRL, frequencies)}
+    assert ring.frequency_at(table, 0, 0.344) == pytest.approx(4e9 + 4e9 * -0.006 + 10e9 * 0.006 ** 2)
+    assert ring.frequency_at(table, 0, 0.20) == pytest.approx(frequencies[0])
+
+
+def test_frequency_at_outside_fails():
+    print("ring: vpre outside the table")
+    with pytest.raises(ring.RangeError):
+        ring.frequency_at(three_bands(), 0, 0.52)
+    with pytest.raises(ring.RangeError):
+        ring.frequency_at(three_bands(), 3, 0.35)
