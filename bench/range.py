@@ -129,9 +129,9 @@ def main():
     header, netlist, folder = spice.signoff_env()
     corner = spice.corner()
     vdd = spice.vdd()
-    temperature = ring.header_temperature(Path(header).read_text())
-    run = f"range run at {corner}, {temperature:g} C, {vdd:g} V, transistors"
     header_text = Path(header).read_text()
+    temperature = ring.header_temperature(header_text)
+    run = f"range run at {corner}, {temperature:g} C, {vdd:g} V, transistors"
     points = ring.matching_points(vdd)
     say(f"{corner} at {temperature:g} C and {vdd:g} V, vctrl points {' '.join(f'{v:.3f}' for v in points)} V")
     started = time.time()
@@ -151,6 +151,7 @@ def main():
                                    presets[others[0]], guesses, FIRST_MARGIN, vdd)}
 
     # band table here, and every band at vpre from its tuning curve
+    # Reading vpre off the table saves a run. It agreed with a run at vpre within 0.2% at tt.
     table, supplies = table_runs(folder / "table", header_text, netlist, points, at_vpre[others[0]],
                                  presets[others[0]], vdd)
     here = {band: ring.frequency_at(table, band, vpre) for band in table}
@@ -193,23 +194,25 @@ def main():
     # supply power at the middle point of the band near 4 GHz
     ring_current, load_current = supplies[near][len(points) // 2]
 
+    temperatures = ", ".join(f"{t:g}" for t in sorted(at_vpre))
+    moved_run = f"range runs at {corner}, every band at vpre at {temperatures} C, {vdd:g} V, transistors"
     figures = {
-        "f_low_ghz": f_low / 1e9,
-        "f_high_ghz": f_high / 1e9,
-        "overlap_min_pct": worst_overlap * 100,
-        "kvco_low_ratio": ratio,
-        "span_margin_pct": ring.span_margin(table) * 100,
-        "kvco_4ghz_ghz_per_v": ring.mean_kvco(table, near) / 1e9,
-        "ring_power_mw": ring_current * vdd * 1e3,
-        "load_power_mw": load_current * vdd * 1e3,
-        "misordered_bands": len(misordered),
-        "vpre_v": vpre,
-        "movement_pct": moved * 100,
-        "room_below_pct": below * 100,
-        "room_above_pct": above * 100,
+        "f_low_ghz": (f_low / 1e9, run),
+        "f_high_ghz": (f_high / 1e9, run),
+        "overlap_min_pct": (worst_overlap * 100, run),
+        "kvco_low_ratio": (ratio, run),
+        "span_margin_pct": (ring.span_margin(table) * 100, run),
+        "kvco_4ghz_ghz_per_v": (ring.mean_kvco(table, near) / 1e9, run),
+        "ring_power_mw": (ring_current * vdd * 1e3, run),
+        "load_power_mw": (load_current * vdd * 1e3, run),
+        "misordered_bands": (len(misordered), run),
+        "vpre_v": (vpre, f"bias operating point at {corner}, {temperature:g} C, {vdd:g} V, transistors"),
+        "movement_pct": (moved * 100, moved_run),
+        "room_below_pct": (below * 100, moved_run),
+        "room_above_pct": (above * 100, moved_run),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g} ({run})", flush=True)
+    for name, (value, label) in figures.items():
+        print(f"{name} = {value:.4g} ({label})", flush=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     say(f"done in {time.time() - started:.0f} s, ngspice used {cpu:.0f} s of user CPU")
 

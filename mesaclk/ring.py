@@ -203,7 +203,7 @@ START = 1.0
 POINTS_PER_CYCLE = 35
 STEP_CAP = 8e-12
 STEP_CUT = 0.9
-ENDING = 1e-6
+END_TOLERANCE = 1e-6
 PHASES = 8
 
 
@@ -311,7 +311,7 @@ def level_frequency(events, settled, end, intervals=INTERVALS):
     inside = inside[(inside >= settled) & (inside <= end)]
     count = (inside.size - 1) // intervals * intervals
     if count < intervals:
-        raise RangeError(f"{max(inside.size, 0)} phase events after settling, too few to measure")
+        raise RangeError(f"{inside.size} phase events after settling, too few to measure")
     first, last = inside[0], inside[count]
     return count / PHASES / (last - first), (first, last)
 
@@ -327,7 +327,7 @@ def measure_levels(data, spans, partial=False):
     results = []
     for index, (_, settled, end) in enumerate(spans):
         try:
-            if end > time[-1] * (1 + ENDING):
+            if end > time[-1] * (1 + END_TOLERANCE):
                 raise RangeError(f"the run ended at {time[-1] * 1e9:.3f} ns, before the level did")
             frequency, (first, last) = level_frequency(events, settled, end)
         except RangeError as error:

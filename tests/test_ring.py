@@ -435,3 +435,96 @@ def test_frequency_at_outside_fails():
         ring.frequency_at(three_bands(), 0, 0.52)
     with pytest.raises(ring.RangeError):
         ring.frequency_at(three_bands(), 3, 0.35)
+
+
+# Resumed runs of the range bench
+
+def range_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "bench" / "range.py"
+    spec = importlib.util.spec_from_file_location("range_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class FakeRuns:
+    """Stands in for ngspice: makes eight-phase waves from the steps file that each run wrote."""
+
+    def __init__(self, frequency, cut_first=None, slow_first=None):
+        self.frequency = frequency
+        self.cut_first = cut_first
+        self.slow_first = slow_first
+        self.decks = []
+        self.data = None
+
+    def run(self, text, folder, name):
+        self.decks.append(text)
+        rows = np.loadtxt(folder / "range_steps.txt", ndmin=2)
+        time = np.append(np.arange(0, rows[-1, 0], 0.25e-12), rows[-1, 0])
+        frequency = np.empty_like(time)
+        for index in range(0, len(rows), 2):
+            band = sum(int(level > 0.3) << bit for bit, level in enumerate(rows[index, 2:]))
+            inside = (time >= rows[index, 0] - 5e-12) & (time <= rows[index + 1, 0])
+            frequency[inside] = self.frequency(band, rows[index, 1])
+            if len(self.decks) == 1 and self.slow_first == index // 2:
+                frequency[inside] *= 0.5
+        self.data = eight_phases(time, frequency)
+        self.data["v(vctrl)"] = np.full_like(time, 0.35)
+        if len(self.decks) == 1 and self.cut_first is not None:
+            keep = time <= self.cut_first * time[-1]
+            self.data = {key: value[keep] for key, value in self.data.items()}
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node vctrl\n")
+            raise ring.spice.SimError(f"{name}: ngspice exit 1")
+        return ""
+
+    def read(self, path):
+        return self.data
+
+
+def fake_stepped(monkeypatch, tmp_path, fake, levels):
+    bench = range_bench()
+    monkeypatch.setattr(bench.spice, "run", fake.run)
+    monkeypatch.setattr(bench.spice, "read_wrdata", fake.read)
+    guesses = [fake.frequency(band, vctrl) for band, vctrl in levels]
+    return bench.stepped(tmp_path, levels, guesses, 0.05, 0.7)
+
+
+def test_stepped_resumes_after_trap_gives_up(monkeypatch, tmp_path):
+    print("range: a run cut short keeps its levels and runs the rest at a smaller step")
+    fake = FakeRuns(lambda band, vctrl: 4e9 * 0.96 ** band * (vctrl + 0.45) / 0.8, cut_first=0.5)
+    levels = [(band, vctrl) for band in range(3) for vctrl in (0.2, 0.35, 0.5)]
+    results = fake_stepped(monkeypatch, tmp_path, fake, levels)
+    assert len(fake.decks) == 2
+    assert [frequency for frequency, _ in results] == pytest.approx(
+        [fake.frequency(band, vctrl) for band, vctrl in levels], rel=2e-3)
+    steps = [float(ring.re.search(r"tmax=(\S+)", deck).group(1)) for deck in fake.decks]
+    assert steps[1] == pytest.approx(steps[0] * ring.STEP_CUT, rel=1e-3)
+    rest = np.loadtxt(tmp_path / "range_steps.txt", ndmin=2)
+    assert 0 < len(rest) // 2 < len(levels)
+
+
+def test_stepped_resumes_after_a_slow_level(monkeypatch, tmp_path):
+    print("range: a level slower than its window is run again with lower guesses")
+    fake = FakeRuns(lambda band, vctrl: 4e9 * 0.96 ** band, slow_first=2)
+    levels = [(band, 0.35) for band in range(5)]
+    results = fake_stepped(monkeypatch, tmp_path, fake, levels)
+    assert len(fake.decks) == 2
+    assert len(np.loadtxt(tmp_path / "range_steps.txt", ndmin=2)) == 2 * 3
+    assert [frequency for frequency, _ in results] == pytest.approx(
+        [fake.frequency(band, 0.35) for band, _ in levels], rel=2e-3)
+
+
+def test_stepped_other_failures_stop(monkeypatch, tmp_path):
+    print("range: a run that fails for another reason is not run again")
+    fake = FakeRuns(lambda band, vctrl: 4e9)
+
+    def broken(text, folder, name):
+        (folder / f"{name}.log").write_text("Error on line 12\n")
+        raise ring.spice.SimError(f"{name}: 'Error on line' in log")
+
+    fake.run = broken
+    with pytest.raises(ring.spice.SimError):
+        fake_stepped(monkeypatch, tmp_path, fake, [(0, 0.35), (1, 0.35)])
