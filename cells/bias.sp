@@ -53,7 +53,7 @@ Nitdcb ntdc vbn vss vss nmos_lvt nfin=4 $ 2 uA, parked on vdd in the core
 * vpre is the gate of a one-eighth replica of the ring's tuning input (super-low-Vt
 * device, degeneration and enable switch) carrying 19 uA, so at vpre the ring's input
 * carries eight times that, about 150 uA at tt, at the replica's current density. The
-* preset comes out between 0.33 and 0.38 V over the corners and temperatures. Its rise
+* preset comes out between 0.33 and 0.37 V over the corners and temperatures. Its rise
 * with temperature is part of the ring's temperature balance, and the replica must
 * follow any change to the ring's input.
 Nvpi vpre vbp vdd vdd pmos_lvt nfin=19 $ replica current, 19 uA

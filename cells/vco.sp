@@ -8,7 +8,7 @@ Cw_enb enb vss {cwire}
 
 * tuning V-to-I
 * Super-low-Vt input, so that at vctrl = 0.2 V its gm is still over half the mid-range value.
-Nvi psum vctrl vs vss nmos_slvt nfin=104 $ about 160 uA at mid range at tt, 1.5 uA a fin
+Nvi psum vctrl vs vss nmos_slvt nfin=104 $ about 150 uA at vpre at tt, 1.5 uA a fin
 Rs vs vsw {826*rspread} $ degeneration, sets the gain near 1/Rs
 Nvsw vsw en vss vss nmos_lvt nfin=120 $ enable, about 20 Ohm in series with Rs
 Npd psum psum vdd vdd pmos_slvt nfin=80 $ low Vsg leaves the input drain headroom at the top of the range
@@ -17,8 +17,8 @@ Npm vn psum vdd vdd pmos_slvt nfin=80 $ 1:1 copy of the tuning current into the 
 * threshold share
 * The input's current at a fixed vctrl rises with temperature as its Vgs falls. This share is
 * Vgs/Rc of a device at about the input's current density, so it falls instead. It is made
-* large enough that the whole reference at vpre falls about 5% from -40 to 125 C, because the
-* ring itself runs about 5% faster hot at a fixed current. The share also sets how far the
+* large enough that the whole reference at vpre falls about 4% from -40 to 125 C, because the
+* ring itself runs 3 to 6% faster hot at a fixed current. The share also sets how far the
 * tuning is offset from zero, and so Kvco (near 1.2 times f per volt).
 Ncr cy cx vss vss nmos_slvt nfin=50 $ its Vgs sits across Rc, 1.3 uA a fin
 Ncf cpc cy cx vss nmos_slvt nfin=20 $ follower that holds Rc at the Vgs of Ncr
