@@ -13,8 +13,7 @@ Ven en 0 {vdd}
 * vctrl and band code
 * range_steps.txt holds time, vctrl and the four band bits in volts, one level after another.
 * vctrl comes through 10 Ohm, about the impedance of the filter's shunt capacitor at the
-* ring frequency. With 100 Ohm the off preset drivers on vctrl made trap give up on its
-* step at ff and -40 C.
+* ring frequency.
 Asteps %vd([tune 0 band0 0 band1 0 band2 0 band3 0]) steps
 .model steps filesource (file="range_steps.txt" amploffset=[0 0 0 0 0] amplscale=[1 1 1 1 1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
