@@ -20,8 +20,8 @@ FIRST_GUESS = 4.5e9
 BAND_RATIO = 0.96
 OFFSET = 0.45
 FIRST_MARGIN = 0.08
-MARGIN = 0.08
-NEAR_MARGIN = 0.05
+MARGIN = 0.06
+NEAR_MARGIN = 0.04
 RETRY = 0.8
 SAFETY = 0.97
 ATTEMPTS = 6
@@ -45,19 +45,19 @@ def preset_level(folder, header_text, netlist, temperature):
     return spice.measures(log, ["vpre"])["vpre"]
 
 
-def stepped(folder, levels, guesses, margin, vdd):
+def stepped(folder, levels, guesses, margin, vdd, cap):
     """Frequency and supply currents of each level, from one or more runs.
 
     A run can end early where trap gives up on its step, or a level can run slower than
     its window. The levels measured before that are kept, and the rest run again from a
-    fresh start, at a smaller step or with lower guesses.
+    fresh start, at a smaller step or with lower guesses. cap holds the largest step and
+    keeps any cut for the runs that follow.
     """
     results = []
     levels, guesses = list(levels), list(guesses)
-    cap = ring.STEP_CAP
     for attempt in range(1, ATTEMPTS + 1):
         spans = ring.windows(guesses, margin, ring.settling(levels))
-        step = ring.time_step(guesses, margin, cap=cap)
+        step = ring.time_step(guesses, margin, cap=cap[0])
         (folder / "range_steps.txt").write_text(ring.steps_text(ring.step_rows(levels, spans, vdd)))
         text = ring.with_params((BENCH / "range.sp").read_text(),
                                 {"tstop": f"{spans[-1][2]:.6e}", "tmax": f"{step:.4e}"})
@@ -76,9 +76,9 @@ def stepped(folder, levels, guesses, margin, vdd):
         if reason is None:
             return results
         if gave_up:
-            cap = step * ring.STEP_CUT
+            cap[0] = step * ring.STEP_CUT
             say(f"{folder.name}: trap gave up after {len(results)} levels, the rest run again at "
-                f"{cap * 1e12:.2f} ps")
+                f"{cap[0] * 1e12:.2f} ps")
         else:
             seen = ring.observed(data, spans[len(done)])
             scale = RETRY if seen is None else min(1.0, seen / guesses[len(done)]) * SAFETY
@@ -88,7 +88,7 @@ def stepped(folder, levels, guesses, margin, vdd):
     raise ring.RangeError(f"{folder.name}: levels still missing after {ATTEMPTS} runs")
 
 
-def table_runs(folder, header_text, netlist, points, seen, seen_at, vdd):
+def table_runs(folder, header_text, netlist, points, seen, seen_at, vdd, cap):
     """Every band at every point, a group of bands to a run.
 
     The guesses scale each band's frequency seen at one vctrl by a rough tuning law.
@@ -103,7 +103,7 @@ def table_runs(folder, header_text, netlist, points, seen, seen_at, vdd):
         guesses = [seen[band] * (vctrl + OFFSET) / (seen_at + OFFSET) for band, vctrl in levels]
         group = folder / f"bands{first:02d}"
         place(group, header_text, netlist)
-        for (band, vctrl), (frequency, currents) in zip(levels, stepped(group, levels, guesses, MARGIN, vdd)):
+        for (band, vctrl), (frequency, currents) in zip(levels, stepped(group, levels, guesses, MARGIN, vdd, cap)):
             measured.setdefault(band, {})[vctrl] = frequency
             supplies.setdefault(band, {})[vctrl] = currents
         for band in bands:
@@ -114,11 +114,11 @@ def table_runs(folder, header_text, netlist, points, seen, seen_at, vdd):
     return table, currents
 
 
-def vpre_run(folder, header_text, netlist, temperature, vpre, guesses, margin, vdd):
+def vpre_run(folder, header_text, netlist, temperature, vpre, guesses, margin, vdd, cap):
     """Every band at one temperature's vpre."""
     place(folder, ring.header_at(header_text, temperature), netlist)
     levels = [(band, vpre) for band in range(ring.BANDS)]
-    results = stepped(folder, levels, guesses, margin, vdd)
+    results = stepped(folder, levels, guesses, margin, vdd, cap)
     frequencies = {band: frequency for band, (frequency, _) in enumerate(results)}
     say(f"at {temperature:g} C and vpre {vpre:.4f} V, bands run "
         + " ".join(f"{frequencies[band] / 1e9:.3f}" for band in range(ring.BANDS)) + " GHz")
@@ -147,13 +147,14 @@ def main():
     # every band at vpre at the first other temperature, which also gives the table its guesses
     others = [other for other in sorted(presets) if other != temperature]
     guesses = [FIRST_GUESS * BAND_RATIO ** band for band in range(ring.BANDS)]
+    cap = [ring.STEP_CAP]
     at_vpre = {others[0]: vpre_run(folder / f"at_{others[0]:g}", header_text, netlist, others[0],
-                                   presets[others[0]], guesses, FIRST_MARGIN, vdd)}
+                                   presets[others[0]], guesses, FIRST_MARGIN, vdd, cap)}
 
     # band table here, and every band at vpre from its tuning curve
     # Reading vpre off the table saves a run. It agreed with a run at vpre within 0.2% at tt.
     table, supplies = table_runs(folder / "table", header_text, netlist, points, at_vpre[others[0]],
-                                 presets[others[0]], vdd)
+                                 presets[others[0]], vdd, cap)
     here = {band: ring.frequency_at(table, band, vpre) for band in table}
     at_vpre[temperature] = here
     say(f"at {temperature:g} C and vpre {vpre:.4f} V, bands run "
@@ -165,7 +166,7 @@ def main():
     for other in others[1:]:
         guesses = [here[band] for band in range(ring.BANDS)]
         at_vpre[other] = vpre_run(folder / f"at_{other:g}", header_text, netlist, other, presets[other],
-                                  guesses, NEAR_MARGIN, vdd)
+                                  guesses, NEAR_MARGIN, vdd, cap)
 
     # coverage and overlap
     f_low, f_high = ring.coverage(table)

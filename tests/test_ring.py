@@ -489,7 +489,7 @@ def fake_stepped(monkeypatch, tmp_path, fake, levels):
     monkeypatch.setattr(bench.spice, "run", fake.run)
     monkeypatch.setattr(bench.spice, "read_wrdata", fake.read)
     guesses = [fake.frequency(band, vctrl) for band, vctrl in levels]
-    return bench.stepped(tmp_path, levels, guesses, 0.05, 0.7)
+    return bench.stepped(tmp_path, levels, guesses, 0.05, 0.7, [ring.STEP_CAP])
 
 
 def test_stepped_resumes_after_trap_gives_up(monkeypatch, tmp_path):
