@@ -25,6 +25,8 @@ NEAR_MARGIN = 0.04
 RETRY = 0.8
 SAFETY = 0.97
 ATTEMPTS = 6
+VPRE_INTERVALS = 3
+VPRE_SETTLE = 0.4
 
 
 def say(text):
@@ -45,7 +47,8 @@ def preset_level(folder, header_text, netlist, temperature):
     return spice.measures(log, ["vpre"])["vpre"]
 
 
-def stepped(folder, levels, guesses, margin, vdd, cap):
+def stepped(folder, levels, guesses, margin, vdd, cap, intervals=ring.INTERVALS,
+            band_settle=ring.BAND_SETTLE):
     """Frequency and supply currents of each level, from one or more runs.
 
     A run can end early where trap gives up on its step, or a level can run slower than
@@ -56,7 +59,7 @@ def stepped(folder, levels, guesses, margin, vdd, cap):
     results = []
     levels, guesses = list(levels), list(guesses)
     for attempt in range(1, ATTEMPTS + 1):
-        spans = ring.windows(guesses, margin, ring.settling(levels))
+        spans = ring.windows(guesses, margin, ring.settling(levels, band_settle=band_settle), intervals)
         step = ring.time_step(guesses, margin, cap=cap[0])
         (folder / "range_steps.txt").write_text(ring.steps_text(ring.step_rows(levels, spans, vdd)))
         text = ring.with_params((BENCH / "range.sp").read_text(),
@@ -71,7 +74,7 @@ def stepped(folder, levels, guesses, margin, vdd, cap):
             if not gave_up:
                 raise
         data = spice.read_wrdata(folder / "range.txt")
-        done, reason = ring.measure_levels(data, spans, partial=True)
+        done, reason = ring.measure_levels(data, spans, partial=True, intervals=intervals)
         results += done
         if reason is None:
             return results
@@ -115,10 +118,15 @@ def table_runs(folder, header_text, netlist, points, seen, seen_at, vdd, cap):
 
 
 def vpre_run(folder, header_text, netlist, temperature, vpre, guesses, margin, vdd, cap):
-    """Every band at one temperature's vpre."""
+    """Every band at one temperature's vpre.
+
+    Three intervals and a shorter wait after each band change are enough here, because
+    only the movement is read and every temperature walks the same band changes. The
+    table keeps four intervals for the gain from 20 mV steps.
+    """
     place(folder, ring.header_at(header_text, temperature), netlist)
     levels = [(band, vpre) for band in range(ring.BANDS)]
-    results = stepped(folder, levels, guesses, margin, vdd, cap)
+    results = stepped(folder, levels, guesses, margin, vdd, cap, VPRE_INTERVALS, VPRE_SETTLE)
     frequencies = {band: frequency for band, (frequency, _) in enumerate(results)}
     say(f"at {temperature:g} C and vpre {vpre:.4f} V, bands run "
         + " ".join(f"{frequencies[band] / 1e9:.3f}" for band in range(ring.BANDS)) + " GHz")

@@ -194,12 +194,12 @@ def matching_points(vdd, margin=MARGIN, delta=DELTA):
 
 STEP_EDGE = 5e-12
 SETTLE = 0.5
-BAND_SETTLE = 0.4
+BAND_SETTLE = 0.6
 QUICK_SETTLE = 0.35
 SMALL_STEP = 0.03
 INTERVALS = 4
-SPARE = 0.0
-START = 0.8
+SPARE = 0.02
+START = 1.0
 POINTS_PER_CYCLE = 35
 STEP_CAP = 8e-12
 STEP_CUT = 0.9
@@ -238,11 +238,11 @@ def header_temperature(text):
         raise RangeError(f"the header's temperature {found[0]!r} is not a number") from None
 
 
-def settling(levels, small=SMALL_STEP):
+def settling(levels, small=SMALL_STEP, band_settle=BAND_SETTLE):
     """Cycles to wait in each level, set by the change from the level before.
 
-    A large vctrl step moves the starving reference, which settles more slowly than the
-    ring does after a band change or a small step.
+    A large vctrl step moves the starving reference, and a band change moves the charge
+    on the switched capacitors, so both wait longer than a small step.
     """
     result = []
     for index, (band, vctrl) in enumerate(levels):
@@ -253,7 +253,7 @@ def settling(levels, small=SMALL_STEP):
         if vctrl is not None and vctrl_before is not None and abs(vctrl - vctrl_before) > small:
             result.append(SETTLE)
         elif band != band_before:
-            result.append(BAND_SETTLE)
+            result.append(band_settle)
         else:
             result.append(QUICK_SETTLE)
     return result
@@ -316,7 +316,7 @@ def level_frequency(events, settled, end, intervals=INTERVALS):
     return count / PHASES / (last - first), (first, last)
 
 
-def measure_levels(data, spans, partial=False):
+def measure_levels(data, spans, partial=False, intervals=INTERVALS):
     """Frequency and mean ring and load supply currents of each level.
 
     With partial set, the levels up to the first one that cannot be measured are returned
@@ -329,7 +329,7 @@ def measure_levels(data, spans, partial=False):
         try:
             if end > time[-1] * (1 + END_TOLERANCE):
                 raise RangeError(f"the run ended at {time[-1] * 1e9:.3f} ns, before the level did")
-            frequency, (first, last) = level_frequency(events, settled, end)
+            frequency, (first, last) = level_frequency(events, settled, end, intervals)
         except RangeError as error:
             if partial:
                 return results, f"level {index}: {error}"
