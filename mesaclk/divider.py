@@ -46,8 +46,8 @@ def cycles_per_period(clock_edges, fb_edges):
         raise CountError(f"{clock_edges.size} clock edges, too few to count")
     if fb_edges.size < 2:
         raise CountError(f"{fb_edges.size} fb edges, a period needs two")
-    if fb_edges[0] < clock_edges[0] or fb_edges[-1] > clock_edges[-1]:
-        raise CountError("fb edges run outside the clock record")
+    if fb_edges[0] < clock_edges[0]:
+        raise CountError("fb edges start before the clock record")
     counts = []
     for start, stop in zip(fb_edges[:-1], fb_edges[1:]):
         index = int(np.searchsorted(clock_edges, start, "right")) - 1
@@ -55,6 +55,11 @@ def cycles_per_period(clock_edges, fb_edges):
             raise CountError("no clock edge after an fb edge")
         period = clock_edges[index + 1] - clock_edges[index]
         shift = start - clock_edges[index] - period / 2
+
+        # The last fb edge may follow the last recorded clock edge by the divider delay, but
+        # its window must close before the clock edge after that one would have come.
+        if stop - shift > clock_edges[-1] + 0.75 * period:
+            raise CountError("fb edges run past the clock record")
         counts.append(int(wave.count_between(clock_edges, [start - shift], [stop - shift])[0]))
     return counts
 

@@ -67,6 +67,16 @@ def test_a_dropped_or_extra_edge_counts_wrong_near_a_period():
     assert divider.cycles_per_period(clock, fb) == [13, 12]
 
 
+def test_last_fb_edge_after_the_last_clock_edge():
+    # the record ends between the last clock edge and its fb edge plus a little
+    clock, fb = divided_edges([12, 12, 12], delay=0.45 * PERIOD)
+    last = np.searchsorted(clock, fb[-1]) - 1
+    assert divider.cycles_per_period(clock[:last + 1], fb) == [12, 12, 12]
+    clock, fb = divided_edges([12, 13], delay=0.45 * PERIOD)
+    last = np.searchsorted(clock, fb[-1]) - 1
+    assert divider.cycles_per_period(clock[:last + 1], fb) == [12, 13]
+
+
 def test_missing_edges_fail():
     clock, fb = divided_edges([16, 16])
     with pytest.raises(divider.CountError):
@@ -75,6 +85,8 @@ def test_missing_edges_fail():
         divider.cycles_per_period(clock, fb[:1])
     with pytest.raises(divider.CountError):
         divider.cycles_per_period(clock[5:], fb)
+    with pytest.raises(divider.CountError):
+        divider.cycles_per_period(clock[:-12], fb)
     with pytest.raises(divider.CountError):
         divider.wrong_periods([], 16)
 
