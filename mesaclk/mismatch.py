@@ -205,3 +205,42 @@ def apply(netlist_text, instances_text, seed, sigma_mv=SIGMA_MV):
     netlist = netlist_text.rstrip("\n") + "\n\n* mismatch copies, seed " + str(int(seed)) + "\n"
     netlist += "\n\n".join(copies.values()) + "\n"
     return netlist, "\n".join(out) + "\n"
+
+
+def _without_subckt(netlist_text, name):
+    """The netlist text with the definition of one subcircuit cut out."""
+    lines = netlist_text.splitlines()
+    start = None
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if start is None:
+            if SUBCKT.match(line) and len(tokens) > 1 and tokens[1].lower() == name:
+                start = index
+        elif ENDS.match(line):
+            return "\n".join(lines[:start] + lines[index + 1:]) + "\n"
+    raise MismatchError(f"subcircuit {name} is not in the netlist")
+
+
+def seeded(netlist_text, cell, path, seed, sigma_mv=SIGMA_MV):
+    """Netlist in which subcircuit cell carries the offsets that it has as instance path.
+
+    The cell keeps its name, so a deck that instantiates it (or a part of a larger
+    cell, given that part's full path) needs no other change, and two decks that
+    name the same path draw the same offsets.
+    """
+    blocks = _parse(netlist_text)
+    name = cell.lower()
+    path = path.lower()
+    if name not in blocks:
+        raise MismatchError(f"unknown subcircuit {name}")
+    if not path or " " in path:
+        raise MismatchError(f"{path!r} is not an instance path")
+    copies = {}
+    _expand(blocks, name, path, seed, sigma_mv, copies)
+    top = copies.pop(_copy_name(name, path)).splitlines()
+    top[0] = " ".join([top[0].split()[0], cell] + top[0].split()[2:])
+    top[-1] = f".ends {cell}"
+    netlist = _without_subckt(netlist_text, name).rstrip("\n")
+    netlist += f"\n\n* mismatch copies, seed {int(seed)}, {cell} as {path}\n"
+    netlist += "\n\n".join(list(copies.values()) + ["\n".join(top)]) + "\n"
+    return netlist
