@@ -1,11 +1,14 @@
 * gated-ring-oscillator TDC
 
-* The ring stage is the reference for the PFD's reset delay. Each half of a
-* stage is an inverter of one-fin regular-Vt devices (nmos_rvt, pmos_rvt nfin=1)
-* behind five-fin rail switches shared by the pair, loaded by the next stage, a
-* one-fin cross-coupled keeper pair, a one-fin buffer and a two-fin clear device.
-* The free-running stage delay is 15.5 ps at tt (transistors), so
-* K = 1.28 x 165 ps / 15.5 ps is 13.7.
+* The ring holds its phase between windows, so the part-stage left at each
+* window end carries into the next. Every half of a ring stage has rail
+* switches of its own, and its keeper sits on those gated rails, so that
+* nothing can finish or undo a transition while the ring is stopped. Each
+* ring node is read through a Schmitt trigger, which keeps the counters and
+* the phase outputs at logic levels while a node is held between the rails.
+* The free-running stage delay is 15.2 ps at tt, 20.9 ps at ss and 11.8 ps at
+* ff, and the stop delay 112.7, 158.5 and 83.7 ps (transistors, no mismatch).
+* With the 167 ps reset pulse at tt, K = 1.28 x 167 ps / 15.2 ps is 14.1.
 
 .subckt tdc_inv in out vdd vss
 Np out in vdd vdd pmos_rvt nfin=1 $ minimum, logic level only
@@ -25,6 +28,14 @@ Nnb mid other vss vss nmos_rvt nfin=2 $ static select at the bottom
 Cw_mid mid vss {cwire}
 .ends tdc_nand
 
+.subckt tdc_nor4 a b out vdd vss
+Npa mid a vdd vdd pmos_rvt nfin=4 $ stacked pull-up, as fast as the pull-down
+Npb out b mid vdd pmos_rvt nfin=4 $ stacked pull-up, as fast as the pull-down
+Nna out a vss vss nmos_rvt nfin=2 $ drives the enable buffers
+Nnb out b vss vss nmos_rvt nfin=2 $ drives the enable buffers
+Cw_mid mid vss {cwire}
+.ends tdc_nor4
+
 .subckt tdc_nor a b out vdd vss
 Npa mid a vdd vdd pmos_rvt nfin=2 $ stacked pull-up, two fins
 Npb out b mid vdd pmos_rvt nfin=2 $ stacked pull-up, two fins
@@ -43,23 +54,62 @@ Cw_pmid pmid vss {cwire}
 Cw_nmid nmid vss {cwire}
 .ends tdc_slow
 
-* pseudo-differential ring stage, drivers on gated rails, keepers on the supplies
-* Each stage has rail switches of its own. Shared gated rails would let the
-* keepers of the held stages feed the stage due to switch, and the ring would
-* creep on between windows.
-.subckt tdc_stage inp inn outp outn en enb vdd vss
-Nhead vh enb vdd vdd pmos_rvt nfin=5 $ rail switch, sets the stage near 15 ps
-Nfoot vl en vss vss nmos_rvt nfin=5 $ rail switch, sets the stage near 15 ps
-Npp outp inp vh vdd pmos_rvt nfin=1 $ ring stage, sets the 15 ps unit
-Nnp outp inp vl vss nmos_rvt nfin=1 $ ring stage, sets the 15 ps unit
-Npn outn inn vh vdd pmos_rvt nfin=1 $ ring stage, sets the 15 ps unit
-Nnn outn inn vl vss nmos_rvt nfin=1 $ ring stage, sets the 15 ps unit
-Nkpp outp outn vdd vdd pmos_rvt nfin=1 $ keeper, holds the state between windows
-Nknp outp outn vss vss nmos_rvt nfin=1 $ keeper, holds the state between windows
-Nkpn outn outp vdd vdd pmos_rvt nfin=1 $ keeper, holds the state between windows
-Nknn outn outp vss vss nmos_rvt nfin=1 $ keeper, holds the state between windows
+* ring node buffer
+.subckt tdc_nbuf in out vdd vss
+Np out in vdd vdd pmos_rvt nfin=1 $ minimum
+Nn out in vss vss nmos_rvt nfin=2 $ second fin loads the node, sets the stage near 15 ps at tt
+.ends tdc_nbuf
+
+* inverting Schmitt trigger
+* A held ring node can sit between the rails for the whole off-time. The
+* hysteresis keeps the output at its last level until the node moves on.
+.subckt tdc_schmitt in out vdd vss
+Np1 ps in vdd vdd pmos_rvt nfin=1 $ minimum, logic level only
+Np2 out in ps vdd pmos_rvt nfin=1 $ minimum, logic level only
+Nn1 ns in vss vss nmos_rvt nfin=1 $ minimum, logic level only
+Nn2 out in ns vss nmos_rvt nfin=1 $ minimum, logic level only
+Npf ps out vss vdd pmos_rvt nfin=1 $ feedback, about 0.28 V of hysteresis at tt
+Nnf ns out vdd vss nmos_rvt nfin=1 $ feedback, about 0.28 V of hysteresis at tt
+Cw_ps ps vss {cwire}
+Cw_ns ns vss {cwire}
+.ends tdc_schmitt
+
+* enable buffer stages with a cross-coupled pair between the two outputs
+.subckt tdc_xbuf in out other vdd vss
+Np out in vdd vdd pmos_rvt nfin=2 $ drives the last stage
+Nn out in vss vss nmos_rvt nfin=2 $ drives the last stage
+Nkp out other vdd vdd pmos_rvt nfin=2 $ pulls the pair together, cuts the one-inverter skew
+Nkn out other vss vss nmos_rvt nfin=2 $ pulls the pair together, cuts the one-inverter skew
+.ends tdc_xbuf
+
+.subckt tdc_xdrv in out other vdd vss
+Np out in vdd vdd pmos_rvt nfin=6 $ drives 40 fins of switch and dummy gates
+Nn out in vss vss nmos_rvt nfin=6 $ drives 40 fins of switch and dummy gates
+Nkp out other vdd vdd pmos_rvt nfin=2 $ holds en and enb within 1 ps of each other
+Nkn out other vss vss nmos_rvt nfin=2 $ holds en and enb within 1 ps of each other
+.ends tdc_xdrv
+
+* half of a ring stage, driver and keeper on rails of its own
+* A switch that opens kicks its floating rail by its gate overlap, and the
+* kick would push a held node along. The dummy beside each switch, gated by
+* the opposite enable, takes that charge back.
+.subckt tdc_half in out other en enb vdd vss
+Np out in vh vdd pmos_lvt nfin=1 $ ring driver, sets the stage delay
+Nn out in vl vss nmos_lvt nfin=1 $ ring driver, sets the stage delay
+Nkp out other vh vdd pmos_rvt nfin=1 $ keeper, makes the stage differential
+Nkn out other vl vss nmos_rvt nfin=1 $ keeper, makes the stage differential
+Nhead vh enb vdd vdd pmos_rvt nfin=3 $ rail switch, regular Vt for the hold
+Nfoot vl en vss vss nmos_rvt nfin=3 $ rail switch, regular Vt for the hold
+Ndh vh en vh vdd pmos_rvt nfin=2 $ dummy, cancels the head switch's kick
+Ndl vl enb vl vss nmos_rvt nfin=2 $ dummy, cancels the foot switch's kick
 Cw_vh vh vss {cwire}
 Cw_vl vl vss {cwire}
+.ends tdc_half
+
+* pseudo-differential ring stage
+.subckt tdc_stage inp inn outp outn en enb vdd vss
+Xp inp outp outn en enb vdd vss tdc_half
+Xn inn outn outp en enb vdd vss tdc_half
 .ends tdc_stage
 
 * TSPC toggle stage with clear, q toggles on each rising clk
@@ -166,7 +216,8 @@ Cw_p1 p1 vss {cwire}
 Cw_p2 p2 vss {cwire}
 .ends tdc_pick
 
-.subckt tdc ref fb swap arm clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ovf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+* start and stop, window latch and enable drivers
+.subckt tdc_front ref fb swap arm clr en enb vdd vss
 
 * swap crossbar
 * ref and fb each drive two timing inputs. In each order one path enters the
@@ -194,7 +245,6 @@ Xd8 d7 stopd vdd vss tdc_inv
 * Both flip-flops sample arm, so an unarmed cycle leaves neither set. The
 * reset runs through two stacked inverters so that it lasts until both
 * masters have flipped, else a flip-flop whose clock is still high sets again.
-Xclrb clr clrb vdd vss tdc_inv
 Xfa start arm rst rstb qa qna vdd vss tdc_dff
 Xfb stopd arm rst rstb qb qnb vdd vss tdc_dff
 Xboth qna qnb both vdd vss tdc_nor
@@ -202,71 +252,25 @@ Xboth1 both both1 vdd vss tdc_slow
 Xboth2 both1 both2 vdd vss tdc_slow
 Xrstb both2 clr rstb vdd vss tdc_nor
 Xrst rstb rst vdd vss tdc_inv
-Xwin qna qb win vdd vss tdc_nor
-Xenb win enb vdd vss tdc_inv2
-Xen enb en vdd vss tdc_inv2
 
-* gated ring
-Xs1 n7 n3 n0 n4 en enb vdd vss tdc_stage
-Xs2 n0 n4 n1 n5 en enb vdd vss tdc_stage
-Xs3 n1 n5 n2 n6 en enb vdd vss tdc_stage
-Xs4 n2 n6 n3 n7 en enb vdd vss tdc_stage
+* window gate
+* Each flip-flop output is buffered before the gate, and the gate is sized to
+* drive the enable path, because a slow rise of win cut short by its fall
+* shortened windows under about 80 ps by up to 2 ps more than long ones.
+Xqab qa qab vdd vss tdc_inv2
+Xqbb qb qbb vdd vss tdc_inv2
+Xqbc qbb qbc vdd vss tdc_inv2
+Xwin qab qbc win vdd vss tdc_nor4
 
-* ring clear to state 0 (n0 n2 n5 n7 low)
-* Each node carries one clear device, the unused four with their gates at vss,
-* so that every node sees the same load.
-Nc0 n0 clr vss vss nmos_rvt nfin=2 $ overrides a one-fin keeper
-Nc1 n1 vss vss vss nmos_rvt nfin=2 $ load dummy
-Nc2 n2 clr vss vss nmos_rvt nfin=2 $ overrides a one-fin keeper
-Nc3 n3 vss vss vss nmos_rvt nfin=2 $ load dummy
-Nc4 n4 vss vss vss nmos_rvt nfin=2 $ load dummy
-Nc5 n5 clr vss vss nmos_rvt nfin=2 $ overrides a one-fin keeper
-Nc6 n6 vss vss vss nmos_rvt nfin=2 $ load dummy
-Nc7 n7 clr vss vss nmos_rvt nfin=2 $ overrides a one-fin keeper
+* enable drivers
+* The dummies in the ring cancel the switches' kicks only if en and enb
+* switch together, so both come from one cross-coupled pair.
+Xwinb win winb vdd vss tdc_inv
+X1p winb s1p s1n vdd vss tdc_xbuf
+X1n win s1n s1p vdd vss tdc_xbuf
+X2p s1p enb en vdd vss tdc_xdrv
+X2n s1n en enb vdd vss tdc_xdrv
 
-* phase outputs, one buffer on every node
-Xm0 n0 m0 vdd vss tdc_inv
-Xm1 n1 m1 vdd vss tdc_inv
-Xm2 n2 m2 vdd vss tdc_inv
-Xm3 n3 m3 vdd vss tdc_inv
-Xm4 n4 m4 vdd vss tdc_inv
-Xm5 n5 m5 vdd vss tdc_inv
-Xm6 n6 m6 vdd vss tdc_inv
-Xm7 n7 m7 vdd vss tdc_inv
-Xp0 m0 ph0 vdd vss tdc_inv
-Xp1 m1 ph1 vdd vss tdc_inv
-Xp2 m2 ph2 vdd vss tdc_inv
-Xp3 m3 ph3 vdd vss tdc_inv
-Xp4 m4 ph4 vdd vss tdc_inv
-Xp5 m5 ph5 vdd vss tdc_inv
-Xp6 m6 ph6 vdd vss tdc_inv
-Xp7 m7 ph7 vdd vss tdc_inv
-
-* two counts half a ring period apart
-* Count A steps on state 7 to 0 (n3 rising) and count B on state 3 to 4
-* (n7 rising). A rests far from its edge in states 2 to 5 and B in 6, 7, 0
-* and 1, so m1 (high in states 2 to 5) picks A there and B elsewhere.
-Xclka m3 clka vdd vss tdc_inv2
-Xclkb m7 clkb vdd vss tdc_inv2
-Xca clka clr clrb na0 na1 na2 na3 na4 na5 na6 vdd vss tdc_count
-Xcb clkb clr clrb nb0 nb1 nb2 nb3 nb4 nb5 nb6 vdd vss tdc_count
-
-* overflow, set when count B wraps
-Xovf nb6 vdd clr clrb ovf ovfb vdd vss tdc_dff
-
-* count outputs, saturated at 127 by ovf
-* The logic reads the ring state s from the Johnson code (ph0, not ph1, ph2,
-* not ph3), counting 0 to 7 as the ring runs, and takes the total as
-* 8 x cnt + s, less 8 when s is 6 or 7 (cnt then holds B, one ahead of A).
-Xo0 m1 m5 na0 nb0 ovfb cnt0 vdd vss tdc_pick
-Xo1 m1 m5 na1 nb1 ovfb cnt1 vdd vss tdc_pick
-Xo2 m1 m5 na2 nb2 ovfb cnt2 vdd vss tdc_pick
-Xo3 m1 m5 na3 nb3 ovfb cnt3 vdd vss tdc_pick
-Xo4 m1 m5 na4 nb4 ovfb cnt4 vdd vss tdc_pick
-Xo5 m1 m5 na5 nb5 ovfb cnt5 vdd vss tdc_pick
-Xo6 m1 m5 na6 nb6 ovfb cnt6 vdd vss tdc_pick
-
-* wire loads
 Cw_swapb swapb vss {cwire}
 Cw_ref_start ref_start vss {cwire}
 Cw_fb_start fb_start vss {cwire}
@@ -282,7 +286,6 @@ Cw_d5 d5 vss {cwire}
 Cw_d6 d6 vss {cwire}
 Cw_d7 d7 vss {cwire}
 Cw_stopd stopd vss {cwire}
-Cw_clrb clrb vss {cwire}
 Cw_qa qa vss {cwire}
 Cw_qna qna vss {cwire}
 Cw_qb qb vss {cwire}
@@ -292,9 +295,53 @@ Cw_both1 both1 vss {cwire}
 Cw_both2 both2 vss {cwire}
 Cw_rstb rstb vss {cwire}
 Cw_rst rst vss {cwire}
+Cw_qab qab vss {cwire}
+Cw_qbb qbb vss {cwire}
+Cw_qbc qbc vss {cwire}
 Cw_win win vss {cwire}
-Cw_enb enb vss {cwire}
-Cw_en en vss {cwire}
+Cw_winb winb vss {cwire}
+Cw_s1p s1p vss {cwire}
+Cw_s1n s1n vss {cwire}
+.ends tdc_front
+
+* gated ring with its clear and node buffers
+.subckt tdc_ring en enb clr clrb b0 b1 b2 b3 b4 b5 b6 b7 vdd vss
+Xs1 n7 n3 n0 n4 en enb vdd vss tdc_stage
+Xs2 n0 n4 n1 n5 en enb vdd vss tdc_stage
+Xs3 n1 n5 n2 n6 en enb vdd vss tdc_stage
+Xs4 n2 n6 n3 n7 en enb vdd vss tdc_stage
+
+* clear to state 0 (n0 n2 n5 n7 low)
+* The rails are off while clr is high, so every node is set by a device of
+* its own. Each node carries one clear device of each type, the unused ones
+* with their gates off, so that every node sees the same load and leakage.
+Nc0 n0 clr vss vss nmos_sram nfin=1 $ clears a floating node, high Vt for the hold
+Nc1 n1 vss vss vss nmos_sram nfin=1 $ load and leakage dummy
+Nc2 n2 clr vss vss nmos_sram nfin=1 $ clears a floating node, high Vt for the hold
+Nc3 n3 vss vss vss nmos_sram nfin=1 $ load and leakage dummy
+Nc4 n4 vss vss vss nmos_sram nfin=1 $ load and leakage dummy
+Nc5 n5 clr vss vss nmos_sram nfin=1 $ clears a floating node, high Vt for the hold
+Nc6 n6 vss vss vss nmos_sram nfin=1 $ load and leakage dummy
+Nc7 n7 clr vss vss nmos_sram nfin=1 $ clears a floating node, high Vt for the hold
+Nd0 n0 vdd vdd vdd pmos_sram nfin=1 $ load and leakage dummy
+Nd1 n1 clrb vdd vdd pmos_sram nfin=1 $ sets a floating node, high Vt for the hold
+Nd2 n2 vdd vdd vdd pmos_sram nfin=1 $ load and leakage dummy
+Nd3 n3 clrb vdd vdd pmos_sram nfin=1 $ sets a floating node, high Vt for the hold
+Nd4 n4 clrb vdd vdd pmos_sram nfin=1 $ sets a floating node, high Vt for the hold
+Nd5 n5 vdd vdd vdd pmos_sram nfin=1 $ load and leakage dummy
+Nd6 n6 clrb vdd vdd pmos_sram nfin=1 $ sets a floating node, high Vt for the hold
+Nd7 n7 vdd vdd vdd pmos_sram nfin=1 $ load and leakage dummy
+
+* node buffers, a light inverter on each node
+Xb0 n0 b0 vdd vss tdc_nbuf
+Xb1 n1 b1 vdd vss tdc_nbuf
+Xb2 n2 b2 vdd vss tdc_nbuf
+Xb3 n3 b3 vdd vss tdc_nbuf
+Xb4 n4 b4 vdd vss tdc_nbuf
+Xb5 n5 b5 vdd vss tdc_nbuf
+Xb6 n6 b6 vdd vss tdc_nbuf
+Xb7 n7 b7 vdd vss tdc_nbuf
+
 Cw_n0 n0 vss {cwire}
 Cw_n1 n1 vss {cwire}
 Cw_n2 n2 vss {cwire}
@@ -303,14 +350,83 @@ Cw_n4 n4 vss {cwire}
 Cw_n5 n5 vss {cwire}
 Cw_n6 n6 vss {cwire}
 Cw_n7 n7 vss {cwire}
-Cw_m0 m0 vss {cwire}
-Cw_m1 m1 vss {cwire}
-Cw_m2 m2 vss {cwire}
-Cw_m3 m3 vss {cwire}
-Cw_m4 m4 vss {cwire}
-Cw_m5 m5 vss {cwire}
-Cw_m6 m6 vss {cwire}
-Cw_m7 m7 vss {cwire}
+.ends tdc_ring
+
+* Schmitt triggers on the node buffers
+.subckt tdc_sense b0 b1 b2 b3 b4 b5 b6 b7 s0 s1 s2 s3 s4 s5 s6 s7 vdd vss
+Xt0 b0 s0 vdd vss tdc_schmitt
+Xt1 b1 s1 vdd vss tdc_schmitt
+Xt2 b2 s2 vdd vss tdc_schmitt
+Xt3 b3 s3 vdd vss tdc_schmitt
+Xt4 b4 s4 vdd vss tdc_schmitt
+Xt5 b5 s5 vdd vss tdc_schmitt
+Xt6 b6 s6 vdd vss tdc_schmitt
+Xt7 b7 s7 vdd vss tdc_schmitt
+.ends tdc_sense
+
+.subckt tdc ref fb swap arm clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ovf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+Xclrb clr clrb vdd vss tdc_inv
+Xfront ref fb swap arm clr en enb vdd vss tdc_front
+Xring en enb clr clrb b0 b1 b2 b3 b4 b5 b6 b7 vdd vss tdc_ring
+Xsense b0 b1 b2 b3 b4 b5 b6 b7 s0 s1 s2 s3 s4 s5 s6 s7 vdd vss tdc_sense
+
+* phase outputs
+* s(k) follows node k, and node k + 4 is its complement, so ph(k) is taken
+* from s(k + 4) through one inverter.
+Xp0 s4 ph0 vdd vss tdc_inv
+Xp1 s5 ph1 vdd vss tdc_inv
+Xp2 s6 ph2 vdd vss tdc_inv
+Xp3 s7 ph3 vdd vss tdc_inv
+Xp4 s0 ph4 vdd vss tdc_inv
+Xp5 s1 ph5 vdd vss tdc_inv
+Xp6 s2 ph6 vdd vss tdc_inv
+Xp7 s3 ph7 vdd vss tdc_inv
+
+* two counts half a ring period apart
+* Count A steps on state 7 to 0 (node 3 rising) and count B on state 3 to 4
+* (node 7 rising). A rests far from its edge in states 2 to 5 and B in 6, 7, 0
+* and 1, so the select (high in states 2 to 5, node 5) picks A there and B
+* elsewhere.
+Xclka s7 clka vdd vss tdc_inv2
+Xclkb s3 clkb vdd vss tdc_inv2
+Xca clka clr clrb na0 na1 na2 na3 na4 na5 na6 vdd vss tdc_count
+Xcb clkb clr clrb nb0 nb1 nb2 nb3 nb4 nb5 nb6 vdd vss tdc_count
+
+* overflow, set when count B wraps
+Xovf nb6 vdd clr clrb ovf ovfb vdd vss tdc_dff
+
+* count outputs, saturated at 127 by ovf
+* The logic reads the ring state s from the Johnson code (ph0, not ph1, ph2,
+* not ph3), counting 0 to 7 as the ring runs, and takes the total as
+* 8 x cnt + s, less 8 when s is 6 or 7 (cnt then holds B, one ahead of A).
+Xo0 s5 s1 na0 nb0 ovfb cnt0 vdd vss tdc_pick
+Xo1 s5 s1 na1 nb1 ovfb cnt1 vdd vss tdc_pick
+Xo2 s5 s1 na2 nb2 ovfb cnt2 vdd vss tdc_pick
+Xo3 s5 s1 na3 nb3 ovfb cnt3 vdd vss tdc_pick
+Xo4 s5 s1 na4 nb4 ovfb cnt4 vdd vss tdc_pick
+Xo5 s5 s1 na5 nb5 ovfb cnt5 vdd vss tdc_pick
+Xo6 s5 s1 na6 nb6 ovfb cnt6 vdd vss tdc_pick
+
+* wire loads
+Cw_clrb clrb vss {cwire}
+Cw_en en vss {cwire}
+Cw_enb enb vss {cwire}
+Cw_b0 b0 vss {cwire}
+Cw_b1 b1 vss {cwire}
+Cw_b2 b2 vss {cwire}
+Cw_b3 b3 vss {cwire}
+Cw_b4 b4 vss {cwire}
+Cw_b5 b5 vss {cwire}
+Cw_b6 b6 vss {cwire}
+Cw_b7 b7 vss {cwire}
+Cw_s0 s0 vss {cwire}
+Cw_s1 s1 vss {cwire}
+Cw_s2 s2 vss {cwire}
+Cw_s3 s3 vss {cwire}
+Cw_s4 s4 vss {cwire}
+Cw_s5 s5 vss {cwire}
+Cw_s6 s6 vss {cwire}
+Cw_s7 s7 vss {cwire}
 Cw_clka clka vss {cwire}
 Cw_clkb clkb vss {cwire}
 Cw_na0 na0 vss {cwire}
