@@ -1,6 +1,7 @@
-"""Gated-ring-oscillator TDC: decoding, decks and characterisation"""
+"""Gated-ring-oscillator TDC: decoding, runs and per-seed characterisation"""
 
 import re
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,22 +11,34 @@ from mesaclk import mismatch, spice, wave
 
 BITS = 7
 PHASES = 8
-FULL_SCALE = 8 * (2**BITS) - 1
 PERIOD = 4e-9
-EDGE = 20e-12
-STEP = 5e-12
-LOAD = 0.5e-15
 
-# Runs keep only the windows: the reference period is cut to FAST_PERIOD, which
-# leaves the count and the ring settled before each edge. The tdc bench holds a
-# cut run to one at the full period.
-FAST_PERIOD = {"tt": 0.6e-9, "ff": 0.6e-9, "ss": 0.8e-9}.get(spice.corner(), 0.8e-9)
-INSTANCE = (
-    "Xtdc ref fb swap arm clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ovf "
-    "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 tdc"
-)
-OUTPUTS = [f"cnt{k}" for k in range(BITS)] + ["ovf"] + [f"ph{k}" for k in range(PHASES)]
-INNER = [f"na{k}" for k in range(BITS)] + [f"nb{k}" for k in range(BITS)]
+# Count B wraps, and sets ovf, when the total reaches 8 x 127 + 4.
+WRAP = 8 * (2**BITS - 1) + 4
+
+BENCH = Path(__file__).resolve().parents[1] / "bench"
+CELL_DECK = BENCH / "tdc.sp"
+RING_DECK = BENCH / "tdc_ring.sp"
+OVERFLOW_DECK = BENCH / "tdc_overflow.sp"
+
+# first reference edge of every deck
+FIRST = 0.7e-9
+
+# Runs keep only the windows: the reference period is cut so that it just holds
+# the longest window, the latch reset and the count's settling. The tdc bench
+# holds a cut run against one at the full period.
+CUT_PERIOD = {"tt": 0.4e-9, "ff": 0.4e-9, "ss": 0.5e-9}
+
+# characterisation: one long window, two windows in each order at SAMPLE_PS
+SAMPLE_PS = 0.0
+
+# Every deck's largest step. Runs at 3 ps match a 1 ps run to 0.25 ps of
+# window and 0.4% of stage delay, at a third of its cost.
+STEP = 3e-12
+
+# instance paths of the timing path inside the cell, for the same mismatch draws
+CELL_PATH = "xtdc"
+PARTS = {"tdc_front": "xtdc.xfront", "tdc_ring": "xtdc.xring"}
 
 
 class TdcError(ValueError):
@@ -45,19 +58,20 @@ def _bits(values, size, what):
 
 
 def ring_state(phases):
-    """Ring state 0 to 7 from ph0..ph7; the ring counts 0, 1, ... 7, 0 as it runs."""
+    """Ring state 0 to 7 from ph0..ph7; the ring counts 0, 1, ... 7, 0 as it runs.
+
+    Like the logic, only ph0..ph3 are decoded. Each phase output has a Schmitt
+    trigger of its own, so ph(k) and ph(k + 4) can both be low or both high
+    while the stage between them is held in transition.
+    """
     ph = _bits(phases, PHASES, "phases")
-    if any(ph[k + 4] != 1 - ph[k] for k in range(4)):
-        raise TdcError(f"phases {ph}: ph(k+4) is not the complement of ph(k)")
 
     # fold to a Johnson code, which must be 1..10..0 or 0..01..1
     johnson = [ph[0], 1 - ph[1], ph[2], 1 - ph[3]]
     ones = sum(johnson)
-    leading = johnson == [1] * ones + [0] * (4 - ones)
-    trailing = johnson == [0] * (4 - ones) + [1] * ones
-    if leading:
+    if johnson == [1] * ones + [0] * (4 - ones):
         return ones
-    if trailing:
+    if johnson == [0] * (4 - ones) + [1] * ones:
         return 8 - ones
     raise TdcError(f"phases {ph} are not a ring state")
 
@@ -104,10 +118,303 @@ def reading_ps(normal, swapped, windows, stage):
     return (normal - swapped) * stage / (2 * windows)
 
 
-# linear fit of count against offset
+def saturate(total):
+    """Count that the logic decodes and the ovf flag, for a total count of the ring."""
+    if total < 0:
+        raise TdcError(f"count {total} is negative")
+    if total < WRAP:
+        return int(total), 0
+    state = total % 8
+    return 8 * (2**BITS - 1) + state - (8 if state >= 6 else 0), 1
+
+
+# waveform measurements
+
+def edges(time, value, level):
+    """Rising and falling crossings of level, as (times, rising) in time order."""
+    rise = wave.crossings(time, value, level, +1)
+    fall = wave.crossings(time, value, level, -1)
+    times = np.concatenate([rise, fall])
+    rising = np.concatenate([np.ones(rise.size, bool), np.zeros(fall.size, bool)])
+    order = np.argsort(times, kind="stable")
+    return times[order], rising[order]
+
+
+def windows_open(time, enable, vdd):
+    """(open, close) times of each enable pulse, from its crossings of vdd/2."""
+    times, rising = edges(time, enable, vdd / 2)
+    if times.size == 0:
+        return np.zeros((0, 2))
+    if not rising[0]:
+        raise TdcError("the enable starts high")
+    if np.any(rising[1:] == rising[:-1]):
+        raise TdcError("the enable crossings do not alternate")
+    if rising[-1]:
+        raise TdcError("the enable is still high at the end of the run")
+    return np.column_stack([times[0::2], times[1::2]])
+
+
+def node_steps(time, node, vdd, low=0.3, high=0.7):
+    """Times at which one ring node completes a transition, taken at its last vdd/2 crossing.
+
+    A transition counts once the node has gone on to the far level (low or high
+    times vdd), like the Schmitt trigger behind it, so a node held near vdd/2
+    that creeps back and forth between windows gives no extra step.
+    """
+    middle = wave.crossings(time, node, vdd / 2, 0)
+    time = np.asarray(time, dtype=float)
+    node = np.asarray(node, dtype=float)
+    far = np.flatnonzero((node > high * vdd) | (node < low * vdd))
+    level = node[far] > high * vdd
+    reached = time[far[1:][level[1:] != level[:-1]]]
+    index = np.searchsorted(middle, reached, "right") - 1
+    if np.any(index < 0):
+        raise TdcError("a node reached its far level without crossing vdd/2")
+    return middle[index]
+
+
+def ring_events(time, nodes, vdd):
+    """Times at which the ring steps, from the transitions of n0..n3.
+
+    Each step of the ring moves one of n0..n3 (and its complement), so the
+    number of events before a time is the ring's count since it was cleared.
+    """
+    if len(nodes) != PHASES // 2:
+        raise TdcError(f"{len(nodes)} ring nodes, expected {PHASES // 2}")
+    return np.sort(np.concatenate([node_steps(time, node, vdd) for node in nodes]))
+
+
+def stage_delay(events, start, stop, skip=60e-12):
+    """Mean step time in ps of a ring running freely from start to stop, after skip."""
+    chosen = events[(events >= start + skip) & (events < stop)]
+    if chosen.size < 8:
+        raise TdcError(f"only {chosen.size} ring steps between {start:.3e} and {stop:.3e} s")
+
+    # fit whole ring periods, so that the steps of unequal halves average out
+    count = (chosen.size - 1) // 8 * 8
+    return (chosen[count] - chosen[0]) / count * 1e12
+
+
+def phases_before(events, windows, stage_ps, settle=40e-12):
+    """Ring phase before each window, in steps, less an offset common to every restart.
+
+    In window i the ring steps at t_j = open_i + (j - phase_i) x stage + a latency
+    that is the same for every window, with j counted from the first step of the
+    run. Steps in the first settle after the window opens, and windows without a
+    step after that, give no value (nan).
+    """
+    stage = stage_ps * 1e-12
+    found = []
+    for opened, closed in windows:
+        index = np.flatnonzero((events >= opened + settle) & (events < closed))
+        if index.size == 0:
+            found.append(np.nan)
+            continue
+        found.append(float(np.mean(index - (events[index] - opened) / stage)))
+    return np.asarray(found)
+
+
+# decks
+
+def set_params(text, values):
+    """The deck with each named .param line given a new value; every name must be there."""
+    for name, number in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+        if len(pattern.findall(text)) != 1:
+            raise TdcError(f"the deck has no single .param {name}")
+        text = pattern.sub(f".param {name}={float(number):.6e}", text)
+    return text
+
+
+def header_vdd(header_path):
+    text = Path(header_path).read_text()
+    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise TdcError(f"{header_path} sets no .param vdd")
+    return float(found.group(1))
+
+
+def place_inputs(header_path, netlist_path, folder, seed, cells):
+    """Write header.spice and cells.spice into the run folder, with mismatch if seeded."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(Path(header_path).read_text())
+    netlist = Path(netlist_path).read_text()
+    if seed is not None:
+        for cell in cells:
+            path = CELL_PATH if cell == "tdc" else PARTS[cell]
+            netlist = mismatch.seeded(netlist, cell, path, seed)
+    (folder / "cells.spice").write_text(netlist)
+
+
+def cut_period(corner=None):
+    return CUT_PERIOD.get(corner or spice.corner(), max(CUT_PERIOD.values()))
+
+
+def simulate(header_path, netlist_path, folder, name, deck, params, seed=None):
+    """Run one deck with its parameters set; returns the columns of its wrdata file and the CPU time."""
+    folder = Path(folder)
+    cells = list(PARTS) if deck == RING_DECK else ["tdc"]
+    place_inputs(header_path, netlist_path, folder, seed, cells)
+    output = folder / ("ring.txt" if deck == RING_DECK else "tdc.txt")
+    if output.exists():
+        output.unlink()
+    begin = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(set_params(deck.read_text(), params), folder, name)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begin
+    return spice.read_wrdata(output), cpu
+
+
+# runs of the timing path
+
+@dataclass
+class RingRun:
+    """Enable windows (open, close in s), ring steps (s) and CPU time of one run of the timing path."""
+    windows: np.ndarray
+    events: np.ndarray
+    vdd: float
+    cpu: float
+    end: float
+
+    def count(self, at):
+        """Ring count since the clear at time at."""
+        return int(np.searchsorted(self.events, at, "right"))
+
+    def widths_ps(self):
+        return (self.windows[:, 1] - self.windows[:, 0]) * 1e12
+
+
+def ring_run(header_path, netlist_path, folder, name, params, seed=None, expect=None):
+    """Run the timing-path deck; expect is the number of windows it must show."""
+    data, cpu = simulate(header_path, netlist_path, folder, name, RING_DECK, params, seed=seed)
+    vdd = header_vdd(header_path)
+    time = data["time"]
+    windows = windows_open(time, data["v(en)"], vdd)
+    if expect is not None and len(windows) != expect:
+        raise TdcError(f"{name}: {len(windows)} windows, expected {expect}")
+    events = ring_events(time, [data[f"v(xring.n{k})"] for k in range(PHASES // 2)], vdd)
+    return RingRun(windows, events, vdd, cpu, float(time[-1]))
+
+
+def _window_params(windows, period, offset_ps, swap, **extra):
+    params = {"windows": windows, "period": period, "offset": offset_ps * 1e-12,
+              "swap0": int(swap), "swap1": int(swap), "swapat": 1.0, "blank": 0, "first": FIRST}
+    params.update(extra)
+    return params
+
+
+def window_counts(header_path, netlist_path, folder, name, offset_ps, swap, windows=64, period=None,
+                  seed=None):
+    """Ring count after a run of windows in one order, and the run."""
+    period = period or cut_period()
+    run = ring_run(header_path, netlist_path, folder, name,
+                   _window_params(windows, period, offset_ps, swap), seed=seed, expect=windows)
+    return run.count(run.end), run
+
+
+# per-seed characterisation
+
+@dataclass
+class SeedTdc:
+    """Counts of one seed's TDC as built, from short transistor runs of its timing path.
+
+    A run from the clear gives the ring count floor(phase + gamma), where the phase
+    before window k + 1 is first + (W - loss) / stage for each later window and
+    first is the phase after the first window. W is the enable window in each
+    order, linear in the offset with unit slope, so only the quantisation and
+    the per-window loss are modelled, both as the transistors show them.
+    """
+    seed: int
+    stage_ps: float
+    sample_ps: float
+    window_normal_ps: float
+    window_swapped_ps: float
+    long_window_ps: float
+    first_phase: float
+    loss_ps: float
+    gamma: float
+    cpu_s: float
+
+    def window_ps(self, offset_ps, swap):
+        """Enable window at offset_ps (t_fb - t_ref) in one order."""
+        if swap:
+            return self.window_swapped_ps - (offset_ps - self.sample_ps)
+        return self.window_normal_ps + (offset_ps - self.sample_ps)
+
+    def total(self, offset_ps, swap, windows=64):
+        """Ring count after windows windows in one order, before saturation."""
+        if windows < 1:
+            raise TdcError("a run has at least one window")
+        width = self.window_ps(offset_ps, swap)
+        if width <= 0:
+            return 0
+        phase = (self.first_phase + (width - self.long_window_ps) / self.stage_ps
+                 + (windows - 1) * (width - self.loss_ps) / self.stage_ps)
+        return max(0, int(np.floor(phase + self.gamma)))
+
+    def counts(self, offset_ps, windows=64):
+        """Counts in the normal and swapped order as the logic decodes them, and ovf."""
+        normal, ovf_normal = saturate(self.total(offset_ps, False, windows))
+        swapped, ovf_swapped = saturate(self.total(offset_ps, True, windows))
+        return normal, swapped, max(ovf_normal, ovf_swapped)
+
+
+def fit_seed(seed, run, sample_ps, settle=100e-12):
+    """SeedTdc from a characterisation run: one long window, two normal, then two swapped windows."""
+    if len(run.windows) != 5:
+        raise TdcError(f"seed {seed}: {len(run.windows)} windows in the characterisation, expected 5")
+    widths = run.widths_ps()
+    stage = stage_delay(run.events, *run.windows[0])
+    phases = phases_before(run.events, run.windows, stage)
+    if not np.all(np.isfinite(phases[1:])):
+        raise TdcError(f"seed {seed}: a window shows no ring step to phase it by")
+
+    # per-window loss, from the windows that another window follows
+    steps = np.diff(phases[1:])
+    loss = widths[1:4] - stage * steps
+
+    # gamma from the counts read once each window has settled
+    low, high = -np.inf, np.inf
+    for index in range(4):
+        count = run.count(run.windows[index, 1] + settle)
+        low = max(low, count - phases[index + 1])
+        high = min(high, count + 1 - phases[index + 1])
+    if not low < high:
+        raise TdcError(f"seed {seed}: the counts after each window do not fit one offset")
+    return SeedTdc(seed=seed, stage_ps=float(stage), sample_ps=float(sample_ps),
+                   window_normal_ps=float(np.mean(widths[1:3])),
+                   window_swapped_ps=float(np.mean(widths[3:5])),
+                   long_window_ps=float(widths[0]), first_phase=float(phases[1]),
+                   loss_ps=float(np.mean(loss)), gamma=float((low + high) / 2), cpu_s=run.cpu)
+
+
+def characterise_seed(header_path, netlist_path, folder, seed, report=print, sample_ps=SAMPLE_PS,
+                      step=STEP):
+    """Characterise one seed's TDC from one short transistor run of its timing path.
+
+    The run holds the crossbar, stop delay, window latch, enable drivers and ring
+    of the cell with that seed's mismatch: a long first window gives the stage
+    delay, two windows in each order at sample_ps give the enable windows and the
+    ring's loss in each window, and the counts read after each window fix the
+    quantisation offset.
+    """
+    period = cut_period()
+    params = _window_params(6, period, sample_ps, False, blank=1, swap1=1,
+                            swapat=FIRST + 3.75 * period, maxstep=step)
+    run = ring_run(header_path, netlist_path, Path(folder), f"characterise_seed{seed}", params,
+                   seed=seed, expect=5)
+    model = fit_seed(seed, run, sample_ps)
+    report(f"characterise: seed {seed} stage {model.stage_ps:.3f} ps, windows "
+           f"{model.window_normal_ps:.2f} and {model.window_swapped_ps:.2f} ps at "
+           f"{sample_ps:+.0f} ps, loss {model.loss_ps:.2f} ps a window, {run.cpu:.1f} s CPU")
+    return model
+
+
+# straight-line view
 
 @dataclass
 class Fit:
+    """Counts of a TDC whose ring holds its phase, as straight lines in the offset."""
     stage_ps: float
     intercept_normal: float
     intercept_swapped: float
@@ -123,8 +430,8 @@ class Fit:
         normal = int(np.floor(self.count(offset_ps, False, windows)))
         swapped = int(np.floor(self.count(offset_ps, True, windows)))
         for count in (normal, swapped):
-            if not 0 <= count <= FULL_SCALE:
-                raise TdcError(f"fitted count {count} is outside 0 to {FULL_SCALE}")
+            if not 0 <= count < WRAP:
+                raise TdcError(f"fitted count {count} is outside 0 to {WRAP - 1}")
         return normal, swapped
 
 
@@ -148,188 +455,124 @@ def fit(stage_ps, samples):
     return Fit(stage_ps, float(np.mean(window[False])), float(np.mean(window[True])))
 
 
-# decks
-
-def _params(header):
-    text = Path(header).read_text()
-    found = {k.lower(): float(v) for k, v in re.findall(
-        r"^\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE | re.IGNORECASE)}
-    if "vdd" not in found:
-        raise TdcError(f"{header} sets no .param vdd")
-    return found
+def straight_line(model):
+    """Fit of a characterised seed: each order's window less the ring's loss in a window."""
+    return Fit(model.stage_ps, model.window_ps(0.0, False) - model.loss_ps,
+               model.window_ps(0.0, True) - model.loss_ps)
 
 
-def _netlist(netlist_path, folder, seed, instance):
-    """Path of the netlist to include and the instance line, with mismatch if seeded."""
-    if seed is None:
-        return Path(netlist_path).resolve(), instance
-    text = Path(netlist_path).read_text()
-    netlist, lines = mismatch.apply(text, instance, seed)
-    path = Path(folder) / f"netlist_seed{seed}.sp"
-    path.write_text(netlist)
-    return path.resolve(), lines.strip()
+def characterise(header_path, netlist_path, folder, offsets_ps=(), seed=None, windows=16, step=STEP,
+                 report=print):
+    """Fit of one seed from characterise_seed, for the callers of the first TDC's fit.
 
-
-def deck(header_path, netlist_path, folder, offset_ps, swap, windows, period=PERIOD,
-         seed=None, step=STEP, instance=INSTANCE, reads=None, probe_ring=False):
-    """Deck of `windows` armed reference cycles at offset_ps (t_fb - t_ref).
-
-    The last count is read after arm falls. Earlier reads in reads are taken
-    0.1 ns before the next reference edge, while armed, and see a ring stage
-    that is held mid-transition as an invalid state.
+    One run now gives both orders at zero offset, so offsets_ps and windows are
+    not used. The fit keeps no quantisation; SeedTdc.counts does.
     """
-    vdd = _params(header_path)["vdd"]
-    netlist, line = _netlist(netlist_path, folder, seed, instance)
-    reads = sorted(set(reads or [windows]))
-    if reads[0] < 1 or reads[-1] > windows:
-        raise TdcError(f"reads {reads} outside 1 to {windows} windows")
-    first = 1.0e-9
-    release = first - 0.5e-9
-    arm_up = first - 0.4e-9
-    # Drop arm after the last stop edge and before the next start edge, and read
-    # the last count once the keepers have settled the ring.
-    arm_down = first + windows * period - 0.12e-9
-    stop = first + windows * period + 0.3e-9
-    width = period / 2 - EDGE
-    fb_start = first + offset_ps * 1e-12
-    swap_level = vdd if swap else 0.0
+    del offsets_ps, windows
+    model = characterise_seed(header_path, netlist_path, folder, seed, report=report, step=step)
+    return straight_line(model), []
 
-    # every bench net has its wire, and every output the input of a logic gate
-    loads = [f"Cw_{net} {net} 0 {{cwire}}" for net in
-             ("ref_mid", "fb_mid", "ref", "fb", "swap", "arm", "clr")]
-    loads += [f"Cl_{net} {net} 0 {LOAD:.3e}" for net in OUTPUTS]
 
-    meas = []
-    for count in reads:
-        at = (first + count * period - 0.1e-9) * 1e9 if count < windows else (stop - 0.05e-9) * 1e9
-        meas += [f".meas tran {name}_{count} find v({name}) at={at:.4f}n" for name in OUTPUTS]
-        meas += [f".meas tran {name}_{count} find v(xtdc.{name}) at={at:.4f}n" for name in INNER]
-    meas += [
-        f".meas tran tref when v(ref)={vdd / 2} rise=1 td=0.5n",
-        f".meas tran tfb when v(fb)={vdd / 2} rise=1 td=0.5n",
-        f".meas tran tdelay trig v(xtdc.stop) val={vdd / 2} rise=1 td=0.5n "
-        f"targ v(xtdc.stopd) val={vdd / 2} rise=1 td=0.5n",
-    ]
-    save = "v(ref) v(fb)"
-    if probe_ring:
-        save += " " + " ".join(f"v(xtdc.n{k})" for k in range(PHASES)) + " v(xtdc.en)"
+def whole_count_error(model, offset_ps):
+    """Reading error of a TDC that keeps only whole stages of each window, given the seed's windows."""
+    stage = model.stage_ps
+    normal = model.window_ps(offset_ps, False)
+    swapped = model.window_ps(offset_ps, True)
+    whole = (np.floor(normal / stage) - np.floor(swapped / stage)) * stage / 2
+    return float(whole - (normal - swapped) / 2)
 
-    text = f"""* tdc bench, {windows} windows, offset {offset_ps:+.2f} ps, swap {int(swap)}
-.include {Path(header_path).resolve()}
-.include {netlist}
-.options method=trap chgtol=1e-16 klu
-Vdd vdd 0 pwl(0 0 100p {{vdd}})
-Vref ref_src 0 pulse(0 {vdd} {first - EDGE / 2:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})
-Vfb fb_src 0 pulse(0 {vdd} {fb_start - EDGE / 2:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})
-Xr1 ref_src ref_mid vdd 0 tdc_inv2
-Xr2 ref_mid ref vdd 0 tdc_inv2
-Xf1 fb_src fb_mid vdd 0 tdc_inv2
-Xf2 fb_mid fb vdd 0 tdc_inv2
-Vswap swap_src 0 {vdd - swap_level}
-Varm arm_src 0 pwl(0 {vdd} {arm_up:.6e} {vdd} {arm_up + EDGE:.6e} 0 {arm_down:.6e} 0 {arm_down + EDGE:.6e} {vdd})
-Vclr clr_src 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})
-Xs swap_src swap vdd 0 tdc_inv
-Xa arm_src arm vdd 0 tdc_inv
-Xc clr_src clr vdd 0 tdc_inv
-{line}
-{chr(10).join(loads)}
-.tran 1e-13 {stop:.6e} 0 {step:.3e} uic
-{chr(10).join(meas)}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata ring.txt {save}
-.endc
-.end
-"""
-    return text, reads
 
+def worst_whole_count_offset(model, near_ps, inside=0.05):
+    """Offset near near_ps where a TDC that keeps only whole stages of each window reads most wrong.
+
+    Such a TDC's difference steps where either order's window crosses a whole
+    stage, and between steps its error falls by 1 ps per ps, so it is largest
+    just inside a step. The offset chosen is inside*stage past the step that
+    gives the largest error within a stage of near_ps (the lower one of a tie).
+    """
+    stage = model.stage_ps
+    candidates = []
+    for swap, sign in ((False, 1.0), (True, -1.0)):
+        at_zero = model.window_ps(0.0, swap)
+        for whole in range(1, 200):
+            step = sign * (whole * stage - at_zero)
+            if abs(step - near_ps) <= stage:
+                candidates += [step - inside * stage, step + inside * stage]
+    if not candidates:
+        raise TdcError(f"no whole-count step within a stage of {near_ps} ps")
+    candidates.sort()
+    return max(candidates, key=lambda x: (round(abs(whole_count_error(model, x)), 6), round(-abs(x - near_ps), 6), -x))
+
+
+def step_misses(counts):
+    """Steps between successive counts that fall or jump.
+
+    Windows of one length advance a ring that holds its phase by the whole or
+    the next whole number of stages, so a step more than one away from those
+    two (such as the 8 of a count caught at its edge) is a miss.
+    """
+    counts = np.asarray(counts, dtype=float)
+    if counts.ndim != 1 or counts.size < 3:
+        raise TdcError("a sweep needs three or more counts")
+    steps = np.diff(counts)
+    typical = np.median(steps)
+    low, high = np.floor(typical) - 1, np.ceil(typical) + 1
+    return int(np.sum((steps < low) | (steps > high) | (steps < 0)))
+
+
+def losses(widths_ps, phases, stage_ps):
+    """Loss of each window that another window follows, in ps: its width less the ring's progress."""
+    widths_ps = np.asarray(widths_ps, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if widths_ps.shape != phases.shape or widths_ps.size < 2 or not stage_ps > 0:
+        raise TdcError("widths and phases must match, with two or more windows")
+    return widths_ps[:-1] - stage_ps * np.diff(phases)
+
+
+def period_change(cut, full):
+    """Largest change of one window's loss between two runs, in ps, by window."""
+    cut = np.asarray(cut, dtype=float)
+    full = np.asarray(full, dtype=float)
+    if cut.shape != full.shape or cut.size == 0 or not np.all(np.isfinite(cut + full)):
+        raise TdcError("period change needs the same windows in both runs")
+    return wave.worst(full - cut)
+
+
+# reads of the whole cell
 
 @dataclass
-class Run:
+class CellRead:
     count: int
-    ovf: int
+    inner: int
     state: int
-    count_a: int
-    offset_ps: float
-    delay_ps: float
-    swap: bool
-    windows: int
+    ovf: int
+    at: float
 
 
-def read_run(log, vdd, swap, windows, reads=None):
-    """Decoded count, flags and measured pin offset at each read."""
-    reads = sorted(set(reads or [windows]))
-    names = [f"{name}_{count}" for count in reads for name in OUTPUTS + INNER]
-    found = spice.measures(log, names + ["tref", "tfb", "tdelay"])
-    offset_ps = (found["tfb"] - found["tref"]) * 1e12
-    delay_ps = found["tdelay"] * 1e12
-    runs = {}
-    for count in reads:
-        def bits(prefix, size):
-            return levels([found[f"{prefix}{k}_{count}"] for k in range(size)], vdd)
-
-        cnt = bits("cnt", BITS)
-        phases = bits("ph", PHASES)
-        (ovf,) = levels([found[f"ovf_{count}"]], vdd)
-        inner_a = [1 - b for b in bits("na", BITS)]
-        inner_b = [1 - b for b in bits("nb", BITS)]
-        total = decode(cnt, phases)
-        state = ring_state(phases)
-        if not ovf and decode(inner_a, phases, inner_b) != total:
-            raise TdcError(f"after {count} windows the cnt pins {cnt} disagree with "
-                           f"the inner counts {inner_a} {inner_b}")
-        runs[count] = Run(total, ovf, state, 8 * value(inner_a) + state, offset_ps, delay_ps,
-                          swap, count)
-    return runs
+def read_cell(data, vdd, at, tries=(0.0, -15e-12, -30e-12, -45e-12)):
+    """Decoded pins and inner counts at time at, or a little earlier if a level is still moving."""
+    time = data["time"]
+    problem = None
+    for shift in tries:
+        moment = at + shift
+        def volts(names):
+            return [float(np.interp(moment, time, data[f"v({name})"])) for name in names]
+        try:
+            cnt = levels(volts([f"cnt{k}" for k in range(BITS)]), vdd)
+            phases = levels(volts([f"ph{k}" for k in range(PHASES)]), vdd)
+            (ovf,) = levels(volts(["ovf"]), vdd)
+            inner_a = [1 - bit for bit in levels(volts([f"xtdc.na{k}" for k in range(BITS)]), vdd)]
+            inner_b = [1 - bit for bit in levels(volts([f"xtdc.nb{k}" for k in range(BITS)]), vdd)]
+            return CellRead(decode(cnt, phases), decode(inner_a, phases, inner_b), ring_state(phases),
+                            ovf, moment)
+        except TdcError as err:
+            problem = err
+    raise TdcError(f"no clean read near {at:.4e} s: {problem}")
 
 
-def run_windows(header_path, netlist_path, folder, name, offset_ps, swap, windows,
-                period=PERIOD, seed=None, step=STEP, reads=None):
-    """Simulate one armed run and decode it at each read; returns {windows: Run}."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text, reads = deck(header_path, netlist_path, folder, offset_ps, swap, windows,
-                       period=period, seed=seed, step=step, reads=reads)
-    log = spice.run(text, folder, name)
-    return read_run(log, _params(header_path)["vdd"], swap, windows, reads)
-
-
-def stage_delay(header_path, netlist_path, folder, name, seed=None, step=STEP):
-    """Free-running stage delay in ps: one window held open for about 0.9 ns, period over eight."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text, _ = deck(header_path, netlist_path, folder, 800.0, False, 1, period=2e-9,
-                   seed=seed, step=step, probe_ring=True)
-    spice.run(text, folder, name)
-    data = spice.read_wrdata(folder / "ring.txt")
-    vdd = _params(header_path)["vdd"]
-    edges = wave.crossings(data["time"], data["v(xtdc.n0)"], vdd / 2, +1)
-
-    # skip the start of the window, keep its middle
-    edges = edges[(edges > 1.3e-9) & (edges < 1.8e-9)]
-    if edges.size < 3:
-        raise TdcError(f"{name}: only {edges.size} ring edges in the open window")
-    return float(np.mean(wave.periods(edges))) / 8 * 1e12
-
-
-def characterise(header_path, netlist_path, folder, offsets_ps, seed=None, windows=16,
-                 period=FAST_PERIOD, step=STEP, report=print):
-    """Stage delay and windows in each order at the given offsets, and their fit."""
-    folder = Path(folder)
-    stage = stage_delay(header_path, netlist_path, folder / "free", "free", seed=seed, step=step)
-    report(f"characterise: seed {seed} free-running stage {stage:.3f} ps")
-    samples = []
-    for index, offset in enumerate(offsets_ps):
-        for swap in (False, True):
-            result = run_windows(header_path, netlist_path, folder / f"fit{index}{int(swap)}",
-                                 "fit", offset, swap, windows, period=period, seed=seed,
-                                 step=step)[windows]
-            if result.ovf:
-                raise TdcError(f"overflow in a {windows}-window fit run")
-            # the source offset is exact, the crossing at the pins is read to 0.2 ps
-            samples.append((offset, swap, windows, result.count))
-            report(f"characterise: seed {seed} offset {offset:+.2f} ps swap {int(swap)} "
-                   f"count {result.count}")
-    return fit(stage, samples), samples
+def cell_run(header_path, netlist_path, folder, name, params, deck=CELL_DECK, seed=None):
+    """Run the whole cell; returns its columns, the enable windows and the CPU time."""
+    data, cpu = simulate(header_path, netlist_path, folder, name, deck, params, seed=seed)
+    vdd = header_vdd(header_path)
+    windows = windows_open(data["time"], data["v(xtdc.en)"], vdd)
+    return data, windows, vdd, cpu

@@ -1,10 +1,11 @@
-"""TDC decoding and fit"""
+"""TDC decoding, waveform measurements and per-seed characterisation"""
 
 import math
 
+import numpy as np
 import pytest
 
-from mesaclk import spice, tdc
+from mesaclk import mismatch, spice, tdc
 
 # ph0..ph7 of each ring state, from the Johnson code (ph0, not ph1, ph2, not ph3)
 STATES = {
@@ -17,16 +18,26 @@ STATES = {
     6: [0, 1, 1, 0, 1, 0, 0, 1],
     7: [0, 1, 0, 0, 1, 0, 1, 1],
 }
+VDD = 0.7
 
 
 def bits(number):
     return [(number >> k) & 1 for k in range(tdc.BITS)]
 
 
+# decoding
+
 def test_ring_states_in_order():
     print("checking the eight ring states")
     for state, phases in STATES.items():
         assert tdc.ring_state(phases) == state
+
+
+def test_ring_state_reads_ph0_to_ph3_only():
+    print("checking that a held stage's phase pair does not upset the state")
+    held = STATES[2][:4] + [1, 1, 1, 0]
+    assert tdc.ring_state(held) == 2
+    assert tdc.ring_state(STATES[5][:4] + [0, 0, 0, 0]) == 5
 
 
 def test_decode_known_counts():
@@ -64,7 +75,7 @@ def test_wrong_bit_order_is_caught():
 def test_garbled_inputs_fail():
     print("checking garbled inputs")
     with pytest.raises(tdc.TdcError):
-        tdc.ring_state([0, 1, 0, 1, 1, 0, 1, 1])
+        tdc.ring_state([1, 0, 0, 0, 0, 1, 1, 1])
     with pytest.raises(tdc.TdcError):
         tdc.ring_state([1, 0, 1, 1, 0, 1, 0, 0][:7])
     with pytest.raises(tdc.TdcError):
@@ -74,10 +85,10 @@ def test_garbled_inputs_fail():
     with pytest.raises(tdc.TdcError):
         tdc.decode([1, 0, 0, 0, 0, 0], STATES[0])
     with pytest.raises(tdc.TdcError):
-        tdc.levels([0.69, 0.35], 0.7)
+        tdc.levels([0.69, 0.35], VDD)
     with pytest.raises(tdc.TdcError):
-        tdc.levels([float("nan")], 0.7)
-    assert tdc.levels([0.69, 0.01], 0.7) == [1, 0]
+        tdc.levels([float("nan")], VDD)
+    assert tdc.levels([0.69, 0.01], VDD) == [1, 0]
 
 
 def test_reading_sign_and_scale():
@@ -88,6 +99,328 @@ def test_reading_sign_and_scale():
         tdc.reading_ps(554, 298, 0, 15.0)
 
 
+def test_saturation():
+    print("checking the count held at full scale with ovf")
+    assert tdc.saturate(1019) == (1019, 0)
+    assert tdc.saturate(1020) == (1020, 1)
+    assert tdc.saturate(1022) == (1014, 1)
+    assert tdc.saturate(1024 + 3) == (1019, 1)
+    with pytest.raises(tdc.TdcError):
+        tdc.saturate(-1)
+
+
+# waveforms
+
+def pulses(times, width, edge=5e-12, step=0.5e-12, stop=None):
+    """Time axis and a 0/VDD waveform with a pulse of width at each time."""
+    stop = stop or times[-1] + width + 100e-12
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for start in times:
+        rise = np.clip((time - start) / edge + 0.5, 0, 1)
+        fall = np.clip((time - start - width) / edge + 0.5, 0, 1)
+        value += VDD * (rise - fall)
+    return time, value
+
+
+def test_windows_open_known_widths():
+    print("checking enable windows")
+    time, enable = pulses([100e-12, 400e-12], 120e-12)
+    windows = tdc.windows_open(time, enable, VDD)
+    assert windows.shape == (2, 2)
+    assert windows[:, 0] == pytest.approx([100e-12, 400e-12], abs=0.1e-12)
+    assert windows[:, 1] - windows[:, 0] == pytest.approx([120e-12, 120e-12], abs=0.1e-12)
+
+
+def test_windows_open_refuses_garbled_enables():
+    print("checking refused enables")
+    time, enable = pulses([100e-12], 120e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.windows_open(time, VDD - enable, VDD)
+    with pytest.raises(tdc.TdcError):
+        tdc.windows_open(time[:300], enable[:300], VDD)
+
+
+def test_node_steps_ignore_a_held_node_creeping():
+    print("checking that a held node near vdd/2 gives one step, at its last crossing")
+    time = np.arange(0, 400e-12, 0.5e-12)
+    node = np.interp(time, [0, 50e-12, 70e-12, 150e-12, 200e-12, 250e-12, 270e-12],
+                     [0.0, 0.0, 0.34, 0.36, 0.34, 0.36, VDD])
+    steps = tdc.node_steps(time, node, VDD)
+    assert steps.size == 1
+    assert steps[0] == pytest.approx(225e-12, abs=0.5e-12)
+
+    # a node that falls back without reaching the far level gives none
+    back = np.interp(time, [0, 50e-12, 70e-12, 150e-12], [0.0, 0.0, 0.45, 0.0])
+    assert tdc.node_steps(time, back, VDD).size == 0
+
+
+def ring_waveforms(step_times, stop):
+    """n0..n3 of a ring that steps at the given times, each step moving the next node."""
+    time = np.arange(0.0, stop, 0.25e-12)
+    nodes = [np.zeros_like(time) for _ in range(4)]
+    levels = [0, 1, 0, 1]
+    for k, moment in enumerate(step_times):
+        node = k % 4
+        start, end = levels[node] * VDD, (1 - levels[node]) * VDD
+        ramp = np.clip((time - moment) / 6e-12 + 0.5, 0, 1)
+        nodes[node] = np.where(time < moment - 3e-12, nodes[node] if k >= 4 else start,
+                               start + (end - start) * ramp)
+        levels[node] = 1 - levels[node]
+    for node, level in zip(nodes, [0, 1, 0, 1]):
+        node[time < step_times[0] - 3e-12] = level * VDD
+    return time, nodes
+
+
+def test_ring_events_count_every_step():
+    print("checking ring steps from the four nodes")
+    moments = 100e-12 + 15e-12 * np.arange(12)
+    time, nodes = ring_waveforms(moments, 400e-12)
+    events = tdc.ring_events(time, nodes, VDD)
+    assert events == pytest.approx(moments, abs=0.3e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.ring_events(time, nodes[:3], VDD)
+
+
+def test_stage_delay_known_answer():
+    print("checking the stage delay of unequal halves")
+    events = 100e-12 + np.cumsum(np.tile([14e-12, 16e-12], 20))
+    assert tdc.stage_delay(events, 0.0, 1e-9) == pytest.approx(15.0, abs=1e-6)
+    assert tdc.stage_delay(events * 2, 0.0, 2e-9) == pytest.approx(30.0, abs=1e-6)
+    with pytest.raises(tdc.TdcError):
+        tdc.stage_delay(events[:6], 0.0, 1e-9)
+
+
+# a ring that holds its phase, as the model describes it
+
+STAGE = 15.0
+LATENCY = 1.5
+LOSS = 2.0
+
+
+def held_ring(widths_ps, gap_ps=250.0, first_loss=4.0):
+    """Windows and ring steps of an ideal ring that holds its phase between windows.
+
+    In each window the ring runs for the width less its loss, starting LATENCY
+    after the window opens (the first window, from the clear, first_loss and
+    first_loss), and steps each time its phase passes a whole number.
+    """
+    windows, events = [], []
+    phase = 0.0
+    closed = 750.0
+    for index, width in enumerate(widths_ps):
+        opened = closed + gap_ps
+        closed = opened + width
+        latency, loss = (first_loss, first_loss) if index == 0 else (LATENCY, LOSS)
+        end = phase + (width - loss) / STAGE
+        for step in range(math.floor(phase) + 1, math.floor(end) + 1):
+            events.append(opened + latency + (step - phase) * STAGE)
+        phase = end
+        windows.append((opened, closed))
+    windows = np.asarray(windows) * 1e-12
+    events = np.asarray(events) * 1e-12
+    return tdc.RingRun(windows, events, VDD, 1.0, windows[-1, 1] + 300e-12)
+
+
+def test_phases_before_recover_the_held_phase():
+    print("checking the phase before each window")
+    run = held_ring([500.0, 130.0, 130.0, 130.0])
+    phases = tdc.phases_before(run.events, run.windows, STAGE)
+    steps = np.diff(phases[1:])
+    assert steps == pytest.approx([(130.0 - LOSS) / STAGE] * 2, abs=1e-9)
+    assert tdc.losses([130.0] * 3, phases[1:], STAGE) == pytest.approx([LOSS, LOSS], abs=1e-9)
+    with pytest.raises(tdc.TdcError):
+        tdc.losses([130.0] * 2, phases[1:], STAGE)
+
+
+def characterised(normal_ps=120.0, swapped_ps=110.0):
+    run = held_ring([520.0, normal_ps, normal_ps, swapped_ps, swapped_ps])
+    return tdc.fit_seed(1, run, 0.0)
+
+
+def test_fit_seed_known_answer():
+    print("checking the characterisation of an ideal held ring")
+    model = characterised()
+    assert model.stage_ps == pytest.approx(STAGE, abs=1e-6)
+    assert model.window_normal_ps == pytest.approx(120.0, abs=1e-6)
+    assert model.window_swapped_ps == pytest.approx(110.0, abs=1e-6)
+    assert model.loss_ps == pytest.approx(LOSS, abs=1e-6)
+
+    # the counts of full runs of the same ring, in both orders and at other offsets
+    for offset in (-37.3, 0.0, 12.9, 31.6):
+        for swap in (False, True):
+            width = model.window_ps(offset, swap)
+            run = held_ring([width] * 64)
+            # the quantisation offset is known to within the spread of four reads
+            assert abs(model.total(offset, swap) - run.count(run.end)) <= 1
+
+
+def test_seed_counts_sign_order_and_saturation():
+    print("checking the characterised seed's counts")
+    model = characterised()
+    normal, swapped, ovf = model.counts(20.0)
+    assert normal > swapped and ovf == 0
+    assert model.window_ps(20.0, False) == pytest.approx(140.0)
+    assert model.window_ps(20.0, True) == pytest.approx(90.0)
+    reading = tdc.reading_ps(normal, swapped, 64, model.stage_ps)
+    assert reading == pytest.approx(20.0 + (120.0 - 110.0) / 2, abs=0.3)
+
+    # a window that fills the count sets ovf, and a window that never opens counts nothing
+    assert model.counts(900.0)[2] == 1
+    assert model.counts(900.0)[0] <= tdc.WRAP
+    assert model.total(-200.0, False) == 0
+    with pytest.raises(tdc.TdcError):
+        model.total(0.0, False, windows=0)
+
+
+def test_fit_seed_refuses_bad_runs():
+    print("checking refused characterisations")
+    with pytest.raises(tdc.TdcError):
+        tdc.fit_seed(1, held_ring([520.0, 120.0, 120.0, 110.0]), 0.0)
+    run = held_ring([520.0, 120.0, 120.0, 110.0, 110.0])
+    jumbled = tdc.RingRun(run.windows, np.sort(np.concatenate([run.events, run.events[-3:] + 1e-13])),
+                          VDD, 1.0, run.end)
+    with pytest.raises(tdc.TdcError):
+        tdc.fit_seed(1, jumbled, 0.0)
+
+
+def test_worst_whole_count_offset_known_answer():
+    print("checking the offset where a whole-count TDC reads most wrong")
+    model = characterised(115.0, 115.0)
+
+    # windows of 115 +- x cross whole stages of 15 ps at x = +-5, +-10, 20, 25, ...
+    # in gaps of 5 and 10 ps, so the error reaches 4.25 ps 0.75 ps inside a wide gap
+    assert tdc.whole_count_error(model, 4.25) == pytest.approx(-4.25)
+    assert tdc.whole_count_error(model, 5.75) == pytest.approx(1.75)
+    assert tdc.whole_count_error(model, -4.25) == pytest.approx(4.25)
+    assert tdc.worst_whole_count_offset(model, 0.0) == pytest.approx(-4.25)
+    assert tdc.worst_whole_count_offset(model, -30.0) == pytest.approx(-34.25)
+    assert tdc.worst_whole_count_offset(model, 21.0) == pytest.approx(19.25)
+
+    # steps of both orders together leave gaps of a whole stage
+    even = characterised(112.5, 112.5)
+    assert abs(tdc.whole_count_error(even, tdc.worst_whole_count_offset(even, 0.0))) == pytest.approx(6.75)
+
+
+def test_step_misses():
+    print("checking counts that fall or jump")
+    assert tdc.step_misses([4, 8, 11, 15, 18, 22]) == 0
+    assert tdc.step_misses([4, 8, 11, 23, 26, 30]) == 1
+    assert tdc.step_misses([4, 8, 11, 7, 11, 15]) >= 1
+    with pytest.raises(tdc.TdcError):
+        tdc.step_misses([4, 8])
+
+
+def test_period_change_keeps_the_worst_in_both_orders():
+    print("checking the largest change of a window's loss")
+    assert tdc.period_change([2.0, 2.0], [2.3, 1.5]) == pytest.approx(-0.5)
+    assert tdc.period_change([2.0, 2.0], [1.5, 2.3]) == pytest.approx(-0.5)
+    assert tdc.period_change([2.0, 2.0], [2.6, 1.9]) == pytest.approx(0.6)
+    with pytest.raises(tdc.TdcError):
+        tdc.period_change([2.0], [2.0, 2.0])
+    with pytest.raises(tdc.TdcError):
+        tdc.period_change([2.0, float("nan")], [2.0, 2.0])
+
+
+# reads of the whole cell
+
+def cell_data(count_a, count_b, pins, state, ovf=0, moving=None, at=1e-9):
+    """Columns of a whole-cell run that hold one reading, with one pin still moving near at."""
+    time = np.array([0.0, at - 60e-12, at - 20e-12, at + 20e-12])
+    data = {"time": time}
+    values = {}
+    for k in range(tdc.BITS):
+        values[f"cnt{k}"] = VDD * ((pins >> k) & 1)
+        values[f"xtdc.na{k}"] = VDD * (1 - ((count_a >> k) & 1))
+        values[f"xtdc.nb{k}"] = VDD * (1 - ((count_b >> k) & 1))
+    for k, bit in enumerate(STATES[state]):
+        values[f"ph{k}"] = VDD * bit
+    values["ovf"] = VDD * ovf
+    for name, volt in values.items():
+        column = np.full(time.size, volt)
+        if name == moving:
+            column[-1] = VDD / 2
+        data[f"v({name})"] = column
+    return data
+
+
+def test_read_cell_known_answer():
+    print("checking a read of the whole cell")
+    read = tdc.read_cell(cell_data(58, 59, 59, 6), VDD, 1e-9)
+    assert read.count == 8 * 59 + 6 - 8 and read.inner == read.count
+    assert read.state == 6 and read.ovf == 0
+
+    # a phase output still moving at the read is read 15 ps earlier
+    read = tdc.read_cell(cell_data(58, 59, 59, 6, moving="ph2"), VDD, 1e-9 + 15e-12)
+    assert read.count == 470 and read.at == pytest.approx(1e-9)
+
+
+def test_read_cell_refuses_gaps_and_shows_disagreement():
+    print("checking refused reads")
+    assert tdc.read_cell(cell_data(58, 59, 58, 6), VDD, 1e-9).inner != \
+        tdc.read_cell(cell_data(58, 59, 58, 6), VDD, 1e-9).count
+    data = cell_data(58, 59, 59, 6)
+    del data["v(ph3)"]
+    with pytest.raises(KeyError):
+        tdc.read_cell(data, VDD, 1e-9)
+    data = cell_data(58, 59, 59, 6)
+    data["v(cnt0)"] = np.full(4, VDD / 2)
+    with pytest.raises(tdc.TdcError):
+        tdc.read_cell(data, VDD, 1e-9)
+
+
+# decks and netlists
+
+def test_decks_take_every_parameter_the_bench_sets():
+    print("checking the parameters of the TDC decks")
+    names = {"windows": 4, "period": 0.4e-9, "offset": 0.0, "swap0": 0, "swap1": 1, "swapat": 1e-9,
+             "blank": 1, "first": 0.7e-9, "maxstep": 3e-12}
+    for deck in (tdc.CELL_DECK, tdc.RING_DECK, tdc.OVERFLOW_DECK):
+        text = tdc.set_params(deck.read_text(), names)
+        assert ".param offset=0.000000e+00" in text
+        assert text.splitlines()[0].startswith("* ")
+    with pytest.raises(tdc.TdcError):
+        tdc.set_params(tdc.RING_DECK.read_text(), {"nosuchparam": 1})
+
+
+def test_seeded_part_draws_as_in_the_whole_cell():
+    print("checking the mismatch of a part of the cell")
+    netlist = (
+        ".subckt leaf a b vdd vss\nNa b a vdd vdd pmos_rvt nfin=2\n.ends leaf\n"
+        ".subckt part a b vdd vss\nX1 a m vdd vss leaf\nX2 m b vdd vss leaf\nCw m vss 1f\n.ends part\n"
+        ".subckt top a b vdd vss\nXp a b vdd vss part\n.ends top\n"
+    )
+    whole = mismatch.seeded(netlist, "top", "xtdc", 5)
+    part = mismatch.seeded(netlist, "part", "xtdc.xp", 5)
+
+    def draws(text):
+        return sorted(line.split("delvtrand=")[1] for line in text.splitlines() if "delvtrand" in line)
+
+    assert draws(whole) == draws(part) and len(draws(part)) == 2
+    assert draws(mismatch.seeded(netlist, "part", "xtdc.xp", 6)) != draws(part)
+    assert ".subckt part " in part and part.count(".subckt part ") == 1
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.seeded(netlist, "nosuch", "xtdc", 5)
+
+
+def test_header_vdd_required(tmp_path):
+    print("checking the header's supply")
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=0.665\n")
+    assert tdc.header_vdd(header) == pytest.approx(0.665)
+    header.write_text(".param cwire=0.15f\n")
+    with pytest.raises(tdc.TdcError):
+        tdc.header_vdd(header)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    print("checking a run that wrote nothing")
+    with pytest.raises(spice.SimError):
+        spice.read_wrdata(tmp_path / "ring.txt")
+
+
+# straight-line view for the first TDC's callers
+
 def synthetic(stage, normal, swapped, offsets, windows):
     samples = []
     for offset in offsets:
@@ -97,69 +430,25 @@ def synthetic(stage, normal, swapped, offsets, windows):
 
 
 def test_fit_known_answer():
-    print("checking the fit of a synthetic TDC")
+    print("checking the straight-line fit of a synthetic TDC")
     model = tdc.fit(15.0, synthetic(15.0, 110.0, 114.0, [25.0, -15.0], 16))
     assert model.intercept_normal == pytest.approx(110.0, abs=0.5)
     assert model.intercept_swapped == pytest.approx(114.0, abs=0.5)
-    for offset in (-20.0, 0.0, 12.0, 30.0):
-        normal, swapped = model.counts(offset)
-        assert normal == pytest.approx(64 * (110.0 + offset) / 15.0, abs=2.5)
-        assert swapped == pytest.approx(64 * (114.0 - offset) / 15.0, abs=2.5)
-
-        # the unequal zero-offset windows stand for path skew, which the swap leaves in
-        assert tdc.reading_ps(normal, swapped, 64, 15.0) == pytest.approx(offset - 2.0, abs=0.5)
-
-
-def test_fit_swapped_order_sign():
-    print("checking the order of the fit")
-    model = tdc.fit(15.0, synthetic(15.0, 110.0, 114.0, [25.0, -15.0], 16))
-    assert model.count(20.0, False) > model.count(0.0, False)
-    assert model.count(20.0, True) < model.count(0.0, True)
     normal, swapped = model.counts(20.0)
     assert normal > swapped
-
-
-def test_fit_refuses_bad_samples():
-    print("checking refused fits")
     with pytest.raises(tdc.TdcError):
         tdc.fit(15.0, [(10.0, False, 16, 120)])
     with pytest.raises(tdc.TdcError):
-        tdc.fit(0.0, synthetic(15.0, 110.0, 114.0, [25.0], 16))
-    with pytest.raises(tdc.TdcError):
-        tdc.fit(15.0, [(float("nan"), False, 16, 120), (0.0, True, 16, 120)])
-    model = tdc.fit(15.0, synthetic(15.0, 110.0, 114.0, [25.0], 16))
-    with pytest.raises(tdc.TdcError):
-        model.counts(200.0)
+        model.counts(900.0)
 
 
-def fake_log(count_a, count_b, port, state, ovf=0, vdd=0.7, drop=None):
-    values = {}
-    for k in range(tdc.BITS):
-        values[f"cnt{k}"] = vdd * ((port >> k) & 1)
-        values[f"na{k}"] = vdd * (1 - ((count_a >> k) & 1))
-        values[f"nb{k}"] = vdd * (1 - ((count_b >> k) & 1))
-    for k, bit in enumerate(STATES[state]):
-        values[f"ph{k}"] = vdd * bit
-    values["ovf"] = vdd * ovf
-    lines = [f"{name}_64 = {volt:.4e}" for name, volt in values.items() if name != drop]
-    lines += ["tref = 1.01e-09", "tfb = 1.035e-09", "tdelay = 1.27e-10"]
-    return "\n".join(lines) + "\n"
-
-
-def test_read_run_known_answer():
-    print("checking a simulated reading")
-    runs = tdc.read_run(fake_log(58, 59, 59, 6), 0.7, False, 64)
-    assert runs[64].count == 8 * 59 + 6 - 8
-    assert runs[64].state == 6
-    assert runs[64].offset_ps == pytest.approx(25.0)
-    assert runs[64].delay_ps == pytest.approx(127.0)
-
-
-def test_read_run_refuses_disagreement_and_gaps():
-    print("checking refused readings")
-    with pytest.raises(tdc.TdcError):
-        tdc.read_run(fake_log(58, 59, 58, 6), 0.7, False, 64)
-    with pytest.raises(spice.SimError):
-        tdc.read_run(fake_log(58, 59, 59, 6, drop="ph3"), 0.7, False, 64)
-    runs = tdc.read_run(fake_log(3, 0, 127, 4, ovf=1), 0.7, False, 64)
-    assert runs[64].ovf == 1
+def test_straight_line_of_a_characterised_seed():
+    print("checking the straight line taken from a characterised seed")
+    model = characterised()
+    line = tdc.straight_line(model)
+    assert line.intercept_normal == pytest.approx(120.0 - LOSS, abs=1e-6)
+    assert line.intercept_swapped == pytest.approx(110.0 - LOSS, abs=1e-6)
+    for offset in (-30.0, 10.0):
+        counts = model.counts(offset)
+        assert abs(line.counts(offset)[0] - counts[0]) <= 2
+        assert abs(line.counts(offset)[1] - counts[1]) <= 2
