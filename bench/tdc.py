@@ -6,146 +6,189 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from mesaclk import spice, tdc, wave  # noqa: E402
 
-# full-run offset of each seed (t_fb - t_ref, ps); seed 3 lies beyond the trim range
-FULL = {1: 25.0, 2: -20.0, 3: -60.0}
-
-# second offset of each seed's fit, run for 16 windows
-SECOND = {1: -20.0, 2: 25.0, 3: 25.0}
-
+SEED = 1
 WINDOWS = 64
-FIT_WINDOWS = 16
-SWEEP = [0.0, 20.0, 40.0, 60.0, 80.0, 100.0]
+WORKERS = 2
 
-# windows long enough to fill the counter in eight cycles
-OVERFLOW = 1900.0
+# The full runs sit near NEAR_PS, inside the trim range, where a TDC that
+# keeps only whole stages of each window reads most wrong. BEYOND_PS is a
+# wrong-sign step past the trim range.
+NEAR_PS = -30.0
+BEYOND_PS = -60.0
+
+# sweep: windows of 3.6 stages, so that the ends of twelve windows fall in two
+# interleaved walks 0.8 stage a step apart, all round one ring period
+SWEEP_WINDOWS = 12
+SWEEP_STAGES = 3.6
+
+# overflow: 48 stages past the preset count of 992, so that count B wraps at 1020
+OVERFLOW_STAGES = 48
+PRESET = 8 * 124
+
+# hold check: three windows followed by a fourth that reads the phase
+HOLD_WINDOWS = 4
 
 
 def say(text):
     print(text, flush=True)
 
 
-def seed_case(header, netlist, folder, seed, period):
-    """Reading error, fit error and counts of one seed at its full-run offset."""
-    offset = FULL[seed]
-    base = folder / f"seed{seed}"
-    stage = tdc.stage_delay(header, netlist, base / "free", "free", seed=seed)
-    say(f"seed {seed}: free-running stage {stage:.3f} ps")
-
-    # full runs, read after 16 and 64 windows
-    full = {}
-    for swap in (False, True):
-        full[swap] = tdc.run_windows(header, netlist, base / f"full{int(swap)}", "full", offset,
-                                     swap, WINDOWS, period=period, seed=seed,
-                                     reads=(FIT_WINDOWS, WINDOWS))
-        last = full[swap][WINDOWS]
-        say(f"seed {seed}: offset {offset:+.2f} ps swap {int(swap)} count {last.count} "
-            f"(ripple {last.count // 8}, state {last.state}) ovf {last.ovf}, "
-            f"stop delay {last.delay_ps:.1f} ps")
-    normal, swapped = full[False][WINDOWS], full[True][WINDOWS]
-    if normal.ovf or swapped.ovf:
-        raise tdc.TdcError(f"seed {seed}: counter overflow at {offset:+.1f} ps")
-
-    # Take the applied offset from the sources: both drivers are alike and carry
-    # no mismatch, and a crossing read at a 5 ps step is 0.2 ps off.
-    pins = (normal.offset_ps + swapped.offset_ps) / 2
-    reading = tdc.reading_ps(normal.count, swapped.count, WINDOWS, stage)
-    error = reading - offset
-    say(f"seed {seed}: reading {reading:+.3f} ps at {offset:+.3f} ps (pins {pins:+.3f} ps), "
-        f"error {error:+.3f} ps")
-
-    # fit from 16 windows at two offsets, against the 64-window counts
-    samples = [(offset, swap, FIT_WINDOWS, full[swap][FIT_WINDOWS].count) for swap in (False, True)]
-    for swap in (False, True):
-        second = tdc.run_windows(header, netlist, base / f"second{int(swap)}", "second",
-                                 SECOND[seed], swap, FIT_WINDOWS, period=period,
-                                 seed=seed)[FIT_WINDOWS]
-        samples.append((SECOND[seed], swap, FIT_WINDOWS, second.count))
-        say(f"seed {seed}: second offset {SECOND[seed]:+.2f} ps swap {int(swap)} "
-            f"count {second.count}")
-    model = tdc.fit(stage, samples)
-    fitted = model.counts(offset, WINDOWS)
-    fit_reading = tdc.reading_ps(fitted[0], fitted[1], WINDOWS, stage)
-    say(f"seed {seed}: fit counts {fitted[0]} {fitted[1]} against {normal.count} "
-        f"{swapped.count}, fit reading {fit_reading:+.3f} ps")
-    return {
-        "error": error,
-        "fit_error": fit_reading - reading,
-        "stage": stage,
-        "delay": min(normal.delay_ps, swapped.delay_ps),
-        "runs": (normal, swapped),
-    }
+def full_run(header, netlist, folder, offset, swap):
+    count, run = tdc.window_counts(header, netlist, folder / f"full{int(swap)}", "full", offset, swap,
+                                   WINDOWS, seed=SEED)
+    say(f"full: seed {SEED} offset {offset:+.3f} ps swap {int(swap)} count {count}, windows "
+        f"{run.widths_ps().min():.2f} to {run.widths_ps().max():.2f} ps, {run.cpu:.0f} s CPU")
+    return count, run.cpu
 
 
-def period_change(header, netlist, folder, period):
-    """Count change when two windows run at the full reference period, seed 1."""
-    counts = {}
-    for cut in (period, tdc.PERIOD):
-        counts[cut] = tdc.run_windows(header, netlist, folder / f"period{cut * 1e9:.1f}",
-                                      "period", FULL[1], False, 2, period=cut, seed=1)[2].count
-        say(f"period: {cut * 1e9:.1f} ns gives count {counts[cut]} after 2 windows")
-    return counts[tdc.PERIOD] - counts[period]
+def beyond_case(header, netlist, folder):
+    model = tdc.characterise_seed(header, netlist, folder / "beyond", SEED, report=say,
+                                  sample_ps=BEYOND_PS)
+    normal, swapped, ovf = model.counts(BEYOND_PS, WINDOWS)
+    shortest = min(model.window_normal_ps, model.window_swapped_ps)
+    say(f"beyond: windows {model.window_normal_ps:.2f} and {model.window_swapped_ps:.2f} ps at "
+        f"{BEYOND_PS:+.0f} ps, 64-window counts {normal} and {swapped}, ovf {ovf}")
+    return {"ovf": ovf, "shortest": shortest, "normal": normal, "swapped": swapped,
+            "reading": tdc.reading_ps(normal, swapped, WINDOWS, model.stage_ps), "cpu": model.cpu_s}
 
 
-def sweep_misses(header, netlist, folder, period):
-    """Steps that fall or jump as the window end crosses one ring period, seed 1."""
-    counts = []
-    for offset in SWEEP:
-        result = tdc.run_windows(header, netlist, folder / f"sweep{offset:.0f}", "sweep", offset,
-                                 False, 1, period=period, seed=1)[1]
-        counts.append(result.count)
-        alone = "agrees" if result.count_a == result.count else "differs"
-        say(f"sweep: offset {offset:+.1f} ps count {result.count} state {result.state}, "
-            f"count A alone {alone}")
-    return sum(1 for before, after in zip(counts, counts[1:]) if not 0 <= after - before <= 2)
+def sweep_case(header, netlist, folder, model):
+    """Counts after each window while the window's end walks across one ring period."""
+    width = SWEEP_STAGES * model.stage_ps + model.loss_ps
+    offset = width - model.window_ps(0.0, False)
+    period = tdc.cut_period()
+    params = {"windows": SWEEP_WINDOWS, "period": period, "offset": offset * 1e-12, "swap0": 0,
+              "swap1": 0, "swapat": 1.0, "blank": 0, "first": tdc.FIRST}
+    data, windows, vdd, cpu = tdc.cell_run(header, netlist, folder / "sweep", "sweep", params, seed=SEED)
+    if len(windows) != SWEEP_WINDOWS:
+        raise tdc.TdcError(f"sweep: {len(windows)} windows, expected {SWEEP_WINDOWS}")
+
+    # read each count just before the next window opens
+    ends = list(windows[1:, 0] - 5e-12) + [data["time"][-1] - 10e-12]
+    reads = [tdc.read_cell(data, vdd, at) for at in ends]
+    counts = [read.count for read in reads]
+    disagree = sum(1 for read in reads if read.count != read.inner)
+    states = sorted({read.state for read in reads})
+    say(f"sweep: offset {offset:+.2f} ps, counts {counts}, states {states}, "
+        f"{disagree} reads where the pins and inner counts disagree, {cpu:.0f} s CPU")
+    if len(states) < tdc.PHASES:
+        raise tdc.TdcError(f"sweep: the window ends reached only ring states {states}")
+
+    # loss of each window, from the ring nodes of the same run
+    events = tdc.ring_events(data["time"], [data[f"v(xtdc.xring.n{k})"] for k in range(4)], vdd)
+    phases = tdc.phases_before(events, windows, model.stage_ps, settle=20e-12)
+    widths = (windows[:, 1] - windows[:, 0]) * 1e12
+    loss = tdc.losses(widths[1:], phases[1:], model.stage_ps)
+    loss = loss[np.isfinite(loss)]
+    if loss.size < 3:
+        raise tdc.TdcError(f"sweep: only {loss.size} windows show their loss")
+    say(f"sweep: losses {np.round(loss, 2)} ps")
+    return {"misses": tdc.step_misses(counts) + disagree, "loss_spread": float(np.ptp(loss)),
+            "cpu": cpu}
 
 
-def overflow_saturates(header, netlist, folder):
-    """Eight windows of about 2 ns, seed 1: ovf set and the count held at full scale."""
-    flood = tdc.run_windows(header, netlist, folder / "overflow", "overflow", OVERFLOW, False, 8,
-                            period=2.5e-9, seed=1)[8]
-    say(f"overflow: offset {OVERFLOW:+.0f} ps gives count {flood.count} ovf {flood.ovf}")
-    return int(flood.ovf == 1 and flood.count // 8 >= 126)
+def overflow_case(header, netlist, folder, model):
+    """One long window from a preset count near full scale, sized from the stage delay."""
+    width = OVERFLOW_STAGES * model.stage_ps + model.loss_ps
+    offset = width - model.window_ps(0.0, False)
+    period = (offset + 450.0) * 1e-12
+    params = {"windows": 1, "period": period, "offset": offset * 1e-12, "swap0": 0, "swap1": 0,
+              "swapat": 1.0, "blank": 0, "first": tdc.FIRST}
+    data, windows, vdd, cpu = tdc.cell_run(header, netlist, folder / "overflow", "overflow", params,
+                                           deck=tdc.OVERFLOW_DECK, seed=SEED)
+    if len(windows) != 1:
+        raise tdc.TdcError(f"overflow: {len(windows)} windows, expected 1")
+    before = tdc.read_cell(data, vdd, windows[0, 0] - 20e-12)
+    after = tdc.read_cell(data, vdd, data["time"][-1] - 10e-12)
+    say(f"overflow: preset reads {before.count} (ovf {before.ovf}), a window of {width:.0f} ps "
+        f"leaves {after.count} (ovf {after.ovf}), {cpu:.0f} s CPU")
+    if before.count != PRESET or before.ovf:
+        raise tdc.TdcError(f"overflow: the preset reads {before.count}, expected {PRESET}")
+    full = after.count == tdc.saturate(tdc.WRAP + (after.state - tdc.WRAP) % 8)[0]
+    return {"saturated": int(after.ovf == 1 and full), "cpu": cpu}
 
 
-def run_checks(header, netlist, folder, period):
-    return (period_change(header, netlist, folder, period), sweep_misses(header, netlist, folder, period),
-            overflow_saturates(header, netlist, folder))
+def hold_case(header, netlist, folder, model, period):
+    """Loss of the same windows with the cut and with the full reference period."""
+    params = {"windows": HOLD_WINDOWS, "period": period, "offset": 0.0, "swap0": 0, "swap1": 0,
+              "swapat": 1.0, "blank": 0, "first": tdc.FIRST}
+    name = f"hold{period * 1e9:.1f}"
+    run = tdc.ring_run(header, netlist, folder / name, name, params, seed=SEED, expect=HOLD_WINDOWS)
+    phases = tdc.phases_before(run.events, run.windows, model.stage_ps)
+    loss = tdc.losses(run.widths_ps()[1:], phases[1:], model.stage_ps)
+    say(f"hold: period {period * 1e9:.1f} ns, losses {np.round(loss, 3)} ps, {run.cpu:.0f} s CPU")
+    return loss, run.cpu
 
 
 def main():
     header, netlist, folder = spice.signoff_env()
     corner = spice.corner()
-    period = tdc.FAST_PERIOD
+    period = tdc.cut_period(corner)
     begin = time.time()
-    say(f"tdc: corner {corner}, reference period cut to {period * 1e9:.2f} ns, "
-        f"step {tdc.STEP * 1e12:.0f} ps")
+    say(f"tdc: corner {corner}, reference period cut to {period * 1e9:.2f} ns, seed {SEED}, "
+        f"{WORKERS} workers")
 
-    # run the seeds and the checks side by side, each in its own folder
-    with ProcessPoolExecutor(max_workers=len(FULL) + 1) as pool:
-        seeds = {seed: pool.submit(seed_case, header, netlist, folder, seed, period) for seed in FULL}
-        checks = pool.submit(run_checks, header, netlist, folder, period)
-        cases = {seed: job.result() for seed, job in seeds.items()}
-        change, misses, saturated = checks.result()
+    # characterise the seed, then every run that depends on it side by side
+    model = tdc.characterise_seed(header, netlist, folder / "characterise", SEED, report=say)
+    offset = tdc.worst_whole_count_offset(model, NEAR_PS)
+    whole = tdc.whole_count_error(model, offset)
+    say(f"tdc: full runs at {offset:+.3f} ps, which a TDC that keeps only whole stages reads "
+        f"{whole:+.2f} ps wrong")
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        normal = pool.submit(full_run, header, netlist, folder, offset, False)
+        swapped = pool.submit(full_run, header, netlist, folder, offset, True)
+        beyond = pool.submit(beyond_case, header, netlist, folder)
+        sweep = pool.submit(sweep_case, header, netlist, folder, model)
+        overflow = pool.submit(overflow_case, header, netlist, folder, model)
+        cut = pool.submit(hold_case, header, netlist, folder, model, period)
+        full = pool.submit(hold_case, header, netlist, folder, model, tdc.PERIOD)
+        (count_n, cpu_n), (count_s, cpu_s) = normal.result(), swapped.result()
+        beyond, sweep, overflow = beyond.result(), sweep.result(), overflow.result()
+        (loss_cut, cpu_cut), (loss_full, cpu_full) = cut.result(), full.result()
 
+    # readings of the transistors and of the characterised seed
+    reading = tdc.reading_ps(count_n, count_s, WINDOWS, model.stage_ps)
+    model_n, model_s, model_ovf = model.counts(offset, WINDOWS)
+    fitted = tdc.reading_ps(model_n, model_s, WINDOWS, model.stage_ps)
+    say(f"tdc: counts {count_n} and {count_s} read {reading:+.3f} ps; the characterised seed gives "
+        f"{model_n} and {model_s} (ovf {model_ovf}), {fitted:+.3f} ps")
+    change = tdc.period_change(loss_cut, loss_full)
+    cpu = (model.cpu_s + cpu_n + cpu_s + beyond["cpu"] + sweep["cpu"] + overflow["cpu"]
+           + cpu_cut + cpu_full)
+    say(f"tdc: finished in {(time.time() - begin) / 60:.1f} min, ngspice {cpu / 60:.2f} core-min")
+
+    timing = f"transistors: crossbar, stop delay, window latch and ring, seed {SEED}"
+    cell = f"transistors: whole cell, seed {SEED}"
     run = f"tdc bench {corner}"
-    beyond = cases[3]["runs"]
-    say(f"tdc: finished in {(time.time() - begin) / 60:.1f} min")
-    print(f"error_ps = {wave.worst([c['error'] for c in cases.values()]):.3f} ({run}, transistors)")
-    print(f"fit_error_ps = {wave.worst([c['fit_error'] for c in cases.values()]):.3f} "
-          f"({run}, transistors)")
-    print(f"stage_ps = {sum(c['stage'] for c in cases.values()) / len(cases):.3f} "
-          f"({run}, transistors)")
-    print(f"stop_delay_ps = {min(c['delay'] for c in cases.values()):.1f} ({run}, transistors)")
-    print(f"beyond_count_normal = {beyond[0].count} ({run}, transistors)")
-    print(f"beyond_count_swapped = {beyond[1].count} ({run}, transistors)")
-    print(f"beyond_ovf = {max(beyond[0].ovf, beyond[1].ovf)} ({run}, transistors)")
-    print(f"period_change = {change} ({run}, transistors)")
-    print(f"sweep_misses = {misses} ({run}, transistors)")
-    print(f"overflow_saturated = {saturated} ({run}, transistors)")
+    print(f"error_ps = {reading - offset:.3f} ({run}, 64-window runs at {offset:+.2f} ps in both "
+          f"orders, read {whole:+.2f} ps wrong by whole counts; {timing})")
+    print(f"fit_error_ps = {fitted - reading:.3f} ({run}, characterised seed against its 64-window "
+          f"runs at {offset:+.2f} ps; model from a short run, {timing})")
+    print(f"stage_ps = {model.stage_ps:.3f} ({run}, free-running ring; {timing})")
+    print(f"window_zero_ps = {(model.window_ps(0, False) + model.window_ps(0, True)) / 2:.2f} "
+          f"({run}, enable window at zero offset; {timing})")
+    print(f"characterise_cpu_s = {model.cpu_s:.1f} ({run}, one characterisation run; {timing})")
+    print(f"beyond_ovf = {beyond['ovf']} ({run}, 64-window counts at {BEYOND_PS:+.0f} ps from the "
+          f"seed characterised there; {timing})")
+    print(f"beyond_window_ps = {beyond['shortest']:.2f} ({run}, shorter enable window at "
+          f"{BEYOND_PS:+.0f} ps; {timing})")
+    print(f"beyond_reading_ps = {beyond['reading']:.2f} ({run}, reading at {BEYOND_PS:+.0f} ps from "
+          f"the seed characterised there; {timing})")
+    print(f"period_change_ps = {change:.3f} ({run}, largest change of a window's loss from the cut "
+          f"to the full 4 ns period; {timing})")
+    print(f"sweep_misses = {sweep['misses']} ({run}, {SWEEP_WINDOWS} windows whose ends cross one "
+          f"ring period; {cell})")
+    print(f"loss_spread_ps = {sweep['loss_spread']:.3f} ({run}, spread of the ring's loss over the "
+          f"sweep's windows; {cell})")
+    print(f"overflow_saturated = {overflow['saturated']} ({run}, one window of {OVERFLOW_STAGES} "
+          f"stages from a preset count of {PRESET}; {cell})")
+    print(f"cpu_min = {cpu / 60:.2f} ({run}, ngspice CPU of all runs)")
 
 
 if __name__ == "__main__":
