@@ -31,8 +31,10 @@ SWEEP_STAGES = 3.6
 OVERFLOW_STAGES = 48
 PRESET = 8 * 124
 
-# hold check: three windows followed by a fourth that reads the phase
-HOLD_WINDOWS = 4
+# hold check: six windows, each followed by one that reads the phase, 0.3 of
+# a stage apart in phase
+HOLD_WINDOWS = 7
+HOLD_PHASE = 0.3
 
 
 def say(text):
@@ -47,15 +49,13 @@ def full_run(header, netlist, folder, offset, swap):
     return count, run.cpu
 
 
-def beyond_case(header, netlist, folder):
-    model = tdc.characterise_seed(header, netlist, folder / "beyond", SEED, report=say,
-                                  sample_ps=BEYOND_PS)
-    normal, swapped, ovf = model.counts(BEYOND_PS, WINDOWS)
-    shortest = min(model.window_normal_ps, model.window_swapped_ps)
-    say(f"beyond: windows {model.window_normal_ps:.2f} and {model.window_swapped_ps:.2f} ps at "
-        f"{BEYOND_PS:+.0f} ps, 64-window counts {normal} and {swapped}, ovf {ovf}")
+def beyond_case(header, netlist, folder, model):
+    beyond, cpu = tdc.at_offset(header, netlist, folder / "beyond", model, BEYOND_PS, report=say)
+    normal, swapped, ovf = beyond.counts(BEYOND_PS, WINDOWS)
+    shortest = min(beyond.window_normal_ps, beyond.window_swapped_ps)
+    say(f"beyond: 64-window counts {normal} and {swapped} at {BEYOND_PS:+.0f} ps, ovf {ovf}")
     return {"ovf": ovf, "shortest": shortest, "normal": normal, "swapped": swapped,
-            "reading": tdc.reading_ps(normal, swapped, WINDOWS, model.stage_ps), "cpu": model.cpu_s}
+            "reading": tdc.reading_ps(normal, swapped, WINDOWS, beyond.stage_ps), "cpu": cpu}
 
 
 def sweep_case(header, netlist, folder, model):
@@ -114,10 +114,17 @@ def overflow_case(header, netlist, folder, model):
     return {"saturated": int(after.ovf == 1 and full), "cpu": cpu}
 
 
+def hold_offset(model):
+    """Small offset at which each window moves the ring on by a whole number and HOLD_PHASE stages."""
+    moved = model.window_ps(0.0, False) - model.loss_ps
+    whole = np.floor(moved / model.stage_ps)
+    return (whole + HOLD_PHASE) * model.stage_ps - moved
+
+
 def hold_case(header, netlist, folder, model, period):
     """Loss of the same windows with the cut and with the full reference period."""
-    params = {"windows": HOLD_WINDOWS, "period": period, "offset": 0.0, "swap0": 0, "swap1": 0,
-              "swapat": 1.0, "blank": 0, "first": tdc.FIRST}
+    params = {"windows": HOLD_WINDOWS, "period": period, "offset": hold_offset(model) * 1e-12,
+              "swap0": 0, "swap1": 0, "swapat": 1.0, "blank": 0, "first": tdc.FIRST}
     name = f"hold{period * 1e9:.1f}"
     run = tdc.ring_run(header, netlist, folder / name, name, params, seed=SEED, expect=HOLD_WINDOWS)
     phases = tdc.phases_before(run.events, run.windows, model.stage_ps)
@@ -143,7 +150,7 @@ def main():
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         normal = pool.submit(full_run, header, netlist, folder, offset, False)
         swapped = pool.submit(full_run, header, netlist, folder, offset, True)
-        beyond = pool.submit(beyond_case, header, netlist, folder)
+        beyond = pool.submit(beyond_case, header, netlist, folder, model)
         sweep = pool.submit(sweep_case, header, netlist, folder, model)
         overflow = pool.submit(overflow_case, header, netlist, folder, model)
         cut = pool.submit(hold_case, header, netlist, folder, model, period)
@@ -159,6 +166,7 @@ def main():
     say(f"tdc: counts {count_n} and {count_s} read {reading:+.3f} ps; the characterised seed gives "
         f"{model_n} and {model_s} (ovf {model_ovf}), {fitted:+.3f} ps")
     change = tdc.period_change(loss_cut, loss_full)
+    shift = float(np.mean(loss_full - loss_cut))
     cpu = (model.cpu_s + cpu_n + cpu_s + beyond["cpu"] + sweep["cpu"] + overflow["cpu"]
            + cpu_cut + cpu_full)
     say(f"tdc: finished in {(time.time() - begin) / 60:.1f} min, ngspice {cpu / 60:.2f} core-min")
@@ -175,13 +183,17 @@ def main():
           f"({run}, enable window at zero offset; {timing})")
     print(f"characterise_cpu_s = {model.cpu_s:.1f} ({run}, one characterisation run; {timing})")
     print(f"beyond_ovf = {beyond['ovf']} ({run}, 64-window counts at {BEYOND_PS:+.0f} ps from the "
-          f"seed characterised there; {timing})")
+          f"characterised seed with its windows measured there; {timing})")
     print(f"beyond_window_ps = {beyond['shortest']:.2f} ({run}, shorter enable window at "
           f"{BEYOND_PS:+.0f} ps; {timing})")
     print(f"beyond_reading_ps = {beyond['reading']:.2f} ({run}, reading at {BEYOND_PS:+.0f} ps from "
-          f"the seed characterised there; {timing})")
-    print(f"period_change_ps = {change:.3f} ({run}, largest change of a window's loss from the cut "
-          f"to the full 4 ns period; {timing})")
+          f"the characterised seed with its windows measured there; {timing})")
+    print(f"period_change_ps = {change:.3f} ({run}, largest reading shift from the change of the "
+          f"windows' loss between the cut and the full 4 ns period; {timing})")
+    print(f"period_loss_change_ps = {shift:.3f} ({run}, mean change of a window's loss from the cut "
+          f"to the full period, common to both orders; {timing})")
+    print(f"period_count_change = {WINDOWS * shift / model.stage_ps:.2f} ({run}, change of a "
+          f"64-window count from the cut to the full period, in either order; {timing})")
     print(f"sweep_misses = {sweep['misses']} ({run}, {SWEEP_WINDOWS} windows whose ends cross one "
           f"ring period; {cell})")
     print(f"loss_spread_ps = {sweep['loss_spread']:.3f} ({run}, spread of the ring's loss over the "

@@ -2,7 +2,7 @@
 
 import re
 import resource
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -410,6 +410,26 @@ def characterise_seed(header_path, netlist_path, folder, seed, report=print, sam
     return model
 
 
+def at_offset(header_path, netlist_path, folder, model, offset_ps, report=print):
+    """The characterised seed with its enable windows measured again at offset_ps.
+
+    Windows too short for the ring to settle in give no loss of their own, so
+    the stage delay, loss and quantisation stay those of the characterisation.
+    """
+    period = cut_period()
+    params = _window_params(4, period, offset_ps, False, swap1=1, swapat=FIRST + 1.75 * period)
+    run = ring_run(header_path, netlist_path, Path(folder), f"windows_seed{model.seed}", params,
+                   seed=model.seed, expect=4)
+    widths = run.widths_ps()
+
+    # the first window after arm rises runs a little long, so it is left out
+    moved = replace(model, sample_ps=float(offset_ps), window_normal_ps=float(widths[1]),
+                    window_swapped_ps=float(np.mean(widths[2:])), cpu_s=model.cpu_s + run.cpu)
+    report(f"windows: seed {model.seed} at {offset_ps:+.0f} ps, {moved.window_normal_ps:.2f} and "
+           f"{moved.window_swapped_ps:.2f} ps, {run.cpu:.1f} s CPU")
+    return moved, run.cpu
+
+
 # straight-line view
 
 @dataclass
@@ -530,12 +550,18 @@ def losses(widths_ps, phases, stage_ps):
 
 
 def period_change(cut, full):
-    """Largest change of one window's loss between two runs, in ps, by window."""
+    """Largest shift of a reading that the change of the windows' loss between two runs can give, in ps.
+
+    A change common to every window shifts both orders' counts alike and
+    leaves the reading, so only the spread of the change over the windows
+    counts. Half that spread bounds the shift, since the two orders' windows
+    can at worst sit at the two ends of it.
+    """
     cut = np.asarray(cut, dtype=float)
     full = np.asarray(full, dtype=float)
-    if cut.shape != full.shape or cut.size == 0 or not np.all(np.isfinite(cut + full)):
-        raise TdcError("period change needs the same windows in both runs")
-    return wave.worst(full - cut)
+    if cut.shape != full.shape or cut.size < 2 or not np.all(np.isfinite(cut + full)):
+        raise TdcError("period change needs the same two or more windows in both runs")
+    return float(np.ptp(full - cut) / 2)
 
 
 # reads of the whole cell

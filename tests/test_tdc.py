@@ -311,13 +311,16 @@ def test_step_misses():
         tdc.step_misses([4, 8])
 
 
-def test_period_change_keeps_the_worst_in_both_orders():
-    print("checking the largest change of a window's loss")
-    assert tdc.period_change([2.0, 2.0], [2.3, 1.5]) == pytest.approx(-0.5)
-    assert tdc.period_change([2.0, 2.0], [1.5, 2.3]) == pytest.approx(-0.5)
-    assert tdc.period_change([2.0, 2.0], [2.6, 1.9]) == pytest.approx(0.6)
+def test_period_change_counts_only_the_spread():
+    print("checking the reading shift from a change of the windows' loss")
+    assert tdc.period_change([2.0, 2.0, 2.0], [2.3, 1.5, 2.0]) == pytest.approx(0.4)
+    assert tdc.period_change([2.0, 2.0, 2.0], [1.5, 2.3, 2.0]) == pytest.approx(0.4)
+    assert tdc.period_change([2.0, 2.0], [2.6, 2.6]) == pytest.approx(0.0)
+    assert tdc.period_change([1.0, 3.0], [1.2, 2.4]) == pytest.approx(0.4)
     with pytest.raises(tdc.TdcError):
-        tdc.period_change([2.0], [2.0, 2.0])
+        tdc.period_change([2.0], [2.0])
+    with pytest.raises(tdc.TdcError):
+        tdc.period_change([2.0, 2.0], [2.0, 2.0, 2.0])
     with pytest.raises(tdc.TdcError):
         tdc.period_change([2.0, float("nan")], [2.0, 2.0])
 
