@@ -23,18 +23,20 @@ NEAR_PS = -30.0
 BEYOND_PS = -60.0
 
 # sweep: windows of 3.6 stages, so that the ends of twelve windows fall in two
-# interleaved walks 0.8 stage a step apart, all round one ring period
+# interleaved walks 0.8 stage a step apart, all round one ring period. The
+# windows are short, so the period is cut by a further 0.1 ns.
 SWEEP_WINDOWS = 12
 SWEEP_STAGES = 3.6
+SWEEP_SHORTER = 0.1e-9
 
 # overflow: 48 stages past the preset count of 992, so that count B wraps at 1020
 OVERFLOW_STAGES = 48
 PRESET = 8 * 124
 
-# hold check: six windows, each followed by one that reads the phase, 0.3 of
-# a stage apart in phase
-HOLD_WINDOWS = 7
-HOLD_PHASE = 0.3
+# hold check: four windows, each followed by one that reads the phase, a
+# quarter of a stage apart in phase
+HOLD_WINDOWS = 6
+HOLD_PHASE = 0.25
 
 
 def say(text):
@@ -62,7 +64,7 @@ def sweep_case(header, netlist, folder, model):
     """Counts after each window while the window's end walks across one ring period."""
     width = SWEEP_STAGES * model.stage_ps + model.loss_ps
     offset = width - model.window_ps(0.0, False)
-    period = tdc.cut_period()
+    period = tdc.cut_period() - SWEEP_SHORTER
     params = {"windows": SWEEP_WINDOWS, "period": period, "offset": offset * 1e-12, "swap0": 0,
               "swap1": 0, "swapat": 1.0, "blank": 0, "first": tdc.FIRST}
     data, windows, vdd, cpu = tdc.cell_run(header, netlist, folder / "sweep", "sweep", params, seed=SEED)
@@ -190,6 +192,8 @@ def main():
           f"the characterised seed with its windows measured there; {timing})")
     print(f"period_change_ps = {change:.3f} ({run}, largest reading shift from the change of the "
           f"windows' loss between the cut and the full 4 ns period; {timing})")
+    print(f"period_error_bound_ps = {abs(reading - offset) + change:.3f} ({run}, largest error of "
+          f"the 64-window reading at the full period: the cut period's error and that shift; {timing})")
     print(f"period_loss_change_ps = {shift:.3f} ({run}, mean change of a window's loss from the cut "
           f"to the full period, common to both orders; {timing})")
     print(f"period_count_change = {WINDOWS * shift / model.stage_ps:.2f} ({run}, change of a "

@@ -32,8 +32,9 @@ CUT_PERIOD = {"tt": 0.4e-9, "ff": 0.4e-9, "ss": 0.5e-9}
 # characterisation: one long window, two windows in each order at SAMPLE_PS
 SAMPLE_PS = 0.0
 
-# Every deck's largest step. Runs at 3 ps match a 1 ps run to 0.25 ps of
-# window and 0.4% of stage delay, at a third of its cost.
+# Every deck's largest step. A characterisation at 3 ps matches one at 1 ps to
+# 0.5 ps of window, 0.3% of stage delay and 0.03 ps of reading, at less than
+# half the cost, while 4 ps moves the two orders' windows 0.4 ps apart.
 STEP = 3e-12
 
 # instance paths of the timing path inside the cell, for the same mismatch draws
