@@ -24,10 +24,10 @@ BEYOND_PS = -60.0
 
 # sweep: windows of 3.6 stages, so that the ends of twelve windows fall in two
 # interleaved walks 0.8 stage a step apart, all round one ring period. The
-# windows are short, so the period is cut by a further 0.1 ns.
+# period is not cut further, because a count read 0.2 ns after its window
+# can still be rippling.
 SWEEP_WINDOWS = 12
 SWEEP_STAGES = 3.6
-SWEEP_SHORTER = 0.1e-9
 
 # overflow: 48 stages past the preset count of 992, so that count B wraps at 1020
 OVERFLOW_STAGES = 48
@@ -64,7 +64,7 @@ def sweep_case(header, netlist, folder, model):
     """Counts after each window while the window's end walks across one ring period."""
     width = SWEEP_STAGES * model.stage_ps + model.loss_ps
     offset = width - model.window_ps(0.0, False)
-    period = tdc.cut_period() - SWEEP_SHORTER
+    period = tdc.cut_period()
     params = {"windows": SWEEP_WINDOWS, "period": period, "offset": offset * 1e-12, "swap0": 0,
               "swap1": 0, "swapat": 1.0, "blank": 0, "first": tdc.FIRST}
     data, windows, vdd, cpu = tdc.cell_run(header, netlist, folder / "sweep", "sweep", params, seed=SEED)
