@@ -101,7 +101,7 @@ def overflow_case(header, netlist, folder, model):
     offset = width - model.window_ps(0.0, False)
     period = (offset + 450.0) * 1e-12
     params = {"windows": 1, "period": period, "offset": offset * 1e-12, "swap0": 0, "swap1": 0,
-              "swapat": 1.0, "blank": 0, "first": tdc.FIRST}
+              "swapat": 1.0, "blank": 0, "first": tdc.FIRST, "tail": period}
     data, windows, vdd, cpu = tdc.cell_run(header, netlist, folder / "overflow", "overflow", params,
                                            deck=tdc.OVERFLOW_DECK, seed=SEED)
     if len(windows) != 1:

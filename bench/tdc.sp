@@ -11,14 +11,16 @@
 * timing
 * The first reference edge starts the first window. arm rises before it and
 * falls halfway between the last stop edge and the next start edge, in either
-* order, and the run ends once the counts have settled. With blank=1 the first fb pulse is left out, so the first window
+* order, and the run ends tail after the last window's reference edge, once
+* the counts have settled. With blank=1 the first fb pulse is left out, so the first window
 * lasts one more period. swap goes from swap0 to swap1 at swapat.
 .param first=0.7n
 .param edge=20p
 .param release={first - 0.5n}
 .param armup={first - 0.4n}
 .param armdown={first + (windows - 1)*period + (period + offset + 130p)/2}
-.param tstop={first + windows*period + 0.3n}
+.param tail=0.5n
+.param tstop={first + (windows - 1)*period + tail}
 .param width={period/2 - edge}
 .param load=0.5f
 

@@ -377,7 +377,7 @@ def test_read_cell_refuses_gaps_and_shows_disagreement():
 def test_decks_take_every_parameter_the_bench_sets():
     print("checking the parameters of the TDC decks")
     names = {"windows": 4, "period": 0.4e-9, "offset": 0.0, "swap0": 0, "swap1": 1, "swapat": 1e-9,
-             "blank": 1, "first": 0.7e-9, "maxstep": 3e-12}
+             "blank": 1, "first": 0.7e-9, "maxstep": 3e-12, "tail": 0.5e-9}
     for deck in (tdc.CELL_DECK, tdc.RING_DECK, tdc.OVERFLOW_DECK):
         text = tdc.set_params(deck.read_text(), names)
         assert ".param offset=0.000000e+00" in text
