@@ -29,8 +29,11 @@ BEYOND_PS = -60.0
 SWEEP_WINDOWS = 12
 SWEEP_STAGES = 3.6
 
-# overflow: 48 stages past the preset count of 992, so that count B wraps at 1020
+# overflow: 48 stages past the preset count of 992, so that count B wraps at 1020.
+# The wrap ripples through all seven bits and the ovf flip-flop, which takes
+# more than 0.2 ns at ss, so the read waits a further OVERFLOW_SETTLE.
 OVERFLOW_STAGES = 48
+OVERFLOW_SETTLE = 0.3e-9
 PRESET = 8 * 124
 
 # hold check: four windows, each followed by one that reads the phase, a
@@ -101,7 +104,7 @@ def overflow_case(header, netlist, folder, model):
     offset = width - model.window_ps(0.0, False)
     period = (offset + 450.0) * 1e-12
     params = {"windows": 1, "period": period, "offset": offset * 1e-12, "swap0": 0, "swap1": 0,
-              "swapat": 1.0, "blank": 0, "first": tdc.FIRST, "tail": period}
+              "swapat": 1.0, "blank": 0, "first": tdc.FIRST, "tail": period + OVERFLOW_SETTLE}
     data, windows, vdd, cpu = tdc.cell_run(header, netlist, folder / "overflow", "overflow", params,
                                            deck=tdc.OVERFLOW_DECK, seed=SEED)
     if len(windows) != 1:
