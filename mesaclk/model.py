@@ -438,13 +438,14 @@ Vhold hold 0 0
 Vtsign tsign 0 {p.vdd if tsign else 0:.4f}
 {band_sources(p)}
 
-* reference through a kit inverter, so the source is inverted
+* reference through an inverter, so the source is inverted
 Vsref sref 0 pulse({{vdd}} 0 {first_ref - EDGE_RISE / 2:.6e} {EDGE_RISE:.3e} {EDGE_RISE:.3e} {1 / p.fref / 2 - EDGE_RISE:.6e} {1 / p.fref:.6e})
-Xiref 0 vdd sref ref INVx1_ASAP7_75t_R
+Nirefp ref sref vdd vdd pmos_rvt nfin=3 $ small inverter, a gate's edge into the detector
+Nirefn ref sref 0 0 nmos_rvt nfin=3 $ small inverter, a gate's edge into the detector
 
 * oscillator and divider model, inverted ahead of the fb inverter
 * Its edge reaches the inverter through a threshold and a 25 ps ramp. Driven straight from the
-* smooth output, the kit flip-flop behind the inverter stopped the run (time step too small),
+* smooth output, the flip-flop behind the inverter stopped the run (time step too small),
 * while ramps with their own breakpoints run clean.
 {vco_card(p, phase0, polarity=-1, sharp=sharp, rout=3.0)}
 Nvco vctrl band0 band1 band2 band3 out div 0 vcomodel
@@ -452,7 +453,8 @@ Afbcross [div] [fbcross] fbthreshold
 .model fbthreshold adc_bridge (in_low={p.vdd / 2:.4f} in_high={p.vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)
 Afbramp [fbcross] [fbramp] fbedge
 .model fbedge dac_bridge (out_low=0 out_high={p.vdd:.4f} t_rise=25e-12 t_fall=25e-12)
-Xifb 0 vdd fbramp fb INVx1_ASAP7_75t_R
+Nifbp fb fbramp vdd vdd pmos_rvt nfin=3 $ as the ref inverter
+Nifbn fb fbramp 0 0 nmos_rvt nfin=3 $ as the ref inverter
 
 * detector, pump, bias and filter
 * The detector starts in reset, so that its flip-flops leave no bistable latch to the
@@ -461,7 +463,7 @@ Xifb 0 vdd fbramp fb INVx1_ASAP7_75t_R
 Xpfd ref fb pfden up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb en tsign {trims} icp vctrl vdd 0 cp
 Xbias en preset hold vctrl vc1 icp ivco vdd vdd 0 bias
-Nvload ivco ivco vdd vdd pmos_lvt nfin=20 $ ring input diode, 20 uA
+Nvload ivco ivco vdd vdd pmos_lvt nfin=4 $ as the ring's input diode, 20 uA
 Xlpf vctrl vc1 0 lpf
 
 .ic v(vctrl)={vctrl_start:.6f} v(vc1)={vctrl_start:.6f}
