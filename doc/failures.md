@@ -28,6 +28,18 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Reset pulse short.** Eight delay stages gave 152 ps at tt, which scales to about 111 ps at ff. Ten stages with gate loads give 166.8 ps at tt and 121.3 ps at ff.
 
+**Reset pulse out of range at ss.** Ten inverter stages gave 166.8, 233.3 and 121.3 ps at tt, ss and ff, a spread of 1.92 over the corners, and ss broke the 230 ps ceiling. A third of the delay is now ideal resistors into gate loads, which spread less than inverters, and the pulse is 163.2, 200.7 and 133.7 ps (pump bench of commit a523ae0, transistors), a spread of 1.50.
+
+**Always-on pass gates in the detector's output stage.** They left the operating point without a solution at some temperatures. The short path is now three inverters against two.
+
+**Trim units spread over seeds.** One-fin trim units moved between 0.5 and 0.85 of a unit under a 25 mV threshold shift, and with both signs enabled tdummy carried the difference. Each unit is now a four-high stack of 32-fin devices in weak inversion with its own diode per sign, the units of the unused sign are cut off at their reference, and a servo with a bulk sink and source holds tdummy on vctrl.
+
+**Icp spread through weak-inversion mirrors.** The chain from the beta multiplier through a PMOS fold into 10-fin diodes gave a spread of ln(Icp) near 0.33 at tt. Icp now comes from an amplifier that holds vdd/2 across a resistor, and a degenerated PMOS copy four times larger is sourced straight into the pump's NMOS diode, an eight-high stack of 128 fins. The spread over 20 seeds at tt is 3.17% of the mean (seed figures of commit a523ae0, transistors). Icp now follows the resistor over the corners (111.8, 84.0 and 147.6 uA at tt, ss and ff), so Icp times the filter's R stays nearly constant.
+
+**Trap stalled on vctrl at ff.** Trap stalled at the first edge in two of three balance runs at ff, and damping it moved the balance by 0.4 ps. The pump's transients use gear at a charge tolerance of 1e-17, which gives the 1 ps run's balance within 0.12 ps at tt, and a failed run is repeated at 1e-18. A Newton failure at an edge does not recover at any step with these models, so a failed run is first repeated with gear before a shorter step.
+
+**Operating point of each balance run.** Each alterparam, reset and run of the balance session solves its operating point from scratch by gmin stepping, about 1,000 Newton iterations and 11 of a balance's 25 to 37 core-seconds at tt. Nodesets from the code-0 solution solve code 0 in 4 iterations but not code 12, and alter followed by op in one process also gmin-steps.
+
 ## Ring oscillator and loads
 
 **Band bank far too large.** A 2 fF bank unit on 4-fin stages put band 0 near 13 GHz and band 15 at 1.2 GHz at tt, because a ring node carries only about 3 fF of device capacitance in this kit. The unit was resized from the measured node capacitance to 1.36 fF.
