@@ -18,7 +18,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Servo lost control at the low end.** The first servo drove the up-source gate straight from its input pairs' drains, so at vctrl = 0.20 V the gate could not rise above the PMOS pair's tail (0.43 V). At tt the pump showed 12.5% up/down mismatch, the dummy node sat 90 mV off and the offset reached -35 ps. Both input pairs now have mirrored outputs.
 
-**Weak up-side trim units.** The series NMOS enable of each up-side unit had only 0.2 V of gate drive at vdd - 0.20 V, which gave 0.56 uA a unit at tt. A 6-fin enable brings it to 0.82 uA. Gate-switched enables gave a singular operating point and were dropped. The unit at the top of the matching range is still 0.79 to 0.83 uA, not 1 uA.
+**Weak up-side trim units.** The series NMOS enable of each up-side unit had only 0.2 V of gate drive at vdd - 0.20 V, which gave 0.56 uA a unit at tt. A 6-fin enable brings it to 0.82 uA. Gate-switched enables gave a singular operating point and were dropped. The unit at the top of the matching range stayed at 0.79 to 0.83 uA until the stacked units below replaced them.
 
 **No operating point for the kit flip-flop at ff.** DFFASRHQNx1 alone, with reset asserted, has no DC solution at ff and -40 C. Detector decks start from uic, with the pump's node voltages taken from a pump-only operating point and the detector's known logic states.
 
