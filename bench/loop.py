@@ -2,6 +2,7 @@
 """mesaclk model and loop benches"""
 
 import os
+import resource
 import sys
 import time
 from dataclasses import replace
@@ -124,6 +125,13 @@ def ten_cycles(header, netlist, folder, params, offset=0.0, cycles=10):
     }
 
 
+def cpu_minutes():
+    """User CPU of this process and every finished ngspice run, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    return (own + children) / 60
+
+
 def main(mode):
     header, netlist, folder = spice.signoff_env()
     vdd = spice.vdd()
@@ -138,6 +146,7 @@ def main(mode):
     print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.3f} (model fitted at {corner}, N {N})")
     print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f} (model fitted at {corner}, N {N})")
     if mode == "model":
+        say(f"model: {cpu_minutes():.1f} core-minutes of user CPU")
         return 0
 
     # Settle the loop with transistor detector, pump and filter
@@ -164,6 +173,7 @@ def main(mode):
 
     locked = settle["settled"] and count_error == 0 and core["correction"]
     print(f"locked = {int(locked)} (settling run and ten-cycle run)")
+    say(f"loop: {cpu_minutes():.1f} core-minutes of user CPU")
     return 0
 
 
