@@ -137,17 +137,25 @@ def measure(data, windows):
 
 
 def simulate(header, netlist, run_folder, name, band, vctrl_list, guesses):
-    """One staircase run, repeated once at half the step if ngspice gives up on its step."""
+    """One staircase run, repeated at half the step and then at a tighter reltol if ngspice gives up."""
     # Steps above about 4 ps make ngspice collapse its step on the buffer and sampler
-    # nodes at some corners, so the step is capped and halved once on that failure.
-    for max_step in (MAX_STEP, MAX_STEP / 2):
+    # nodes at some corners, so the step is capped and halved once on that failure. At ss
+    # and vdd/2 a tap node stops the run at its first time point at any step, and a
+    # tighter reltol gets it past.
+    attempts = [(MAX_STEP, ""), (MAX_STEP / 2, ""), (MAX_STEP / 2, ".options reltol=1e-4\n")]
+    for index, (max_step, options) in enumerate(attempts):
         text, windows = deck(header, netlist, band, vctrl_list, guesses, max_step)
+        text = text.replace(".control\n", options + ".control\n", 1)
         try:
             spice.run(text, run_folder, name)
         except spice.SimError as error:
-            if "timestep too small" not in str(error).lower() or max_step < MAX_STEP:
+            log = run_folder / f"{name}.log"
+            said = str(error) + (log.read_text() if log.is_file() else "")
+            if "timestep too small" not in said.lower() or index == len(attempts) - 1:
                 raise
-            print(f"ring: {name} gave up on its step, run again at {max_step / 2 * 1e12:.1f} ps", flush=True)
+            print(f"ring: {name} gave up on its step, run again "
+                  f"{'with reltol 1e-4' if attempts[index + 1][1] else f'at {attempts[index + 1][0] * 1e12:.1f} ps'}",
+                  flush=True)
             continue
         return spice.read_wrdata(run_folder / "ring.txt"), windows
     raise RangeError(f"{name}: no run")

@@ -528,3 +528,44 @@ def test_stepped_other_failures_stop(monkeypatch, tmp_path):
     fake.run = broken
     with pytest.raises(ring.spice.SimError):
         fake_stepped(monkeypatch, tmp_path, fake, [(0, 0.35), (1, 0.35)])
+
+
+def fake_ring_runs(monkeypatch, failures):
+    """Stand-in for ngspice that stops the first runs with an exit code and a log."""
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        if len(decks) <= failures:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise ring.spice.SimError(f"{name}: ngspice exit 1, see {folder / name}.log")
+        return ""
+
+    monkeypatch.setattr(ring.spice, "run", run)
+    monkeypatch.setattr(ring.spice, "read_wrdata", lambda path: {"time": np.zeros(1)})
+    return decks
+
+
+def test_simulate_reads_the_log_and_tightens_reltol_last(monkeypatch, tmp_path):
+    decks = fake_ring_runs(monkeypatch, failures=2)
+    ring.simulate("h.sp", "n.sp", tmp_path / "band07", "band07", 7, [0.3, 0.4], [4e9, 4e9])
+    assert len(decks) == 3
+    assert "reltol" not in decks[0] and "reltol" not in decks[1]
+    assert ".options reltol=1e-4\n.control" in decks[2]
+
+
+def test_simulate_gives_up_after_its_last_attempt(monkeypatch, tmp_path):
+    decks = fake_ring_runs(monkeypatch, failures=3)
+    with pytest.raises(ring.spice.SimError):
+        ring.simulate("h.sp", "n.sp", tmp_path / "band07", "band07", 7, [0.3, 0.4], [4e9, 4e9])
+    assert len(decks) == 3
+
+
+def test_simulate_does_not_retry_other_failures(monkeypatch, tmp_path):
+    def run(text, folder, name):
+        raise ring.spice.SimError(f"{name}: ngspice exit 1")
+
+    monkeypatch.setattr(ring.spice, "run", run)
+    with pytest.raises(ring.spice.SimError):
+        ring.simulate("h.sp", "n.sp", tmp_path / "band07", "band07", 7, [0.3, 0.4], [4e9, 4e9])
