@@ -7,11 +7,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mesaclk import pump, spice  # noqa: E402
+from mesaclk import pump, spice, wave  # noqa: E402
 
 
-def figure(name, value, run):
-    print(f"{name} = {value:.4g} ({run}, transistors)", flush=True)
+def figure(name, value, run, parts="transistors"):
+    print(f"{name} = {value:.4g} ({run}, {parts})", flush=True)
 
 
 def main():
@@ -28,23 +28,30 @@ def main():
     figure("reset_pulse_ps", width * 1e12, "reset")
 
     # currents over the matching range and at the compliance edges
-    worst_mismatch = 0.0
-    worst_tracking = 0.0
+    mismatches, trackings, unit_errors = [], [], []
     for label, vctrl in matching + compliance:
-        print(f"currents: vctrl {vctrl:.3f} V", flush=True)
+        print(f"currents: vctrl {vctrl:.3f} V, code 31 on each side in turn", flush=True)
         run = f"currents_{label}"
         got = pump.currents(header, netlist, folder / run, vctrl)
-        mismatch = (got["up"] - got["down"]) / (0.5 * (got["up"] + got["down"]))
+        icp = 0.5 * (got["up"] + got["down"])
+        mismatch = (got["up"] - got["down"]) / icp
         figure(f"up_ua_{label}", got["up"] * 1e6, run)
         figure(f"down_ua_{label}", got["down"] * 1e6, run)
         figure(f"mismatch_pct_{label}", mismatch * 100, run)
-        figure(f"unit_ua_{label}", got["unit"] * 1e6, run)
+        figure(f"unit_up_ua_{label}", got["unit_up"] * 1e6, run)
+        figure(f"unit_down_ua_{label}", got["unit_down"] * 1e6, run)
         figure(f"tracking_mv_{label}", got["tracking"] * 1e3, run)
+        figure(f"tdummy_mv_{label}", got["tdummy"] * 1e3, run)
+        if label == "mid":
+            figure("icp_ua", icp * 1e6, run)
         if (label, vctrl) in matching:
-            worst_mismatch = max(worst_mismatch, abs(mismatch))
-            worst_tracking = max(worst_tracking, abs(got["tracking"]))
-    figure("mismatch_pct_worst", worst_mismatch * 100, "currents_low, _mid, _high")
-    figure("tracking_mv_worst", worst_tracking * 1e3, "currents_low, _mid, _high")
+            mismatches.append(mismatch)
+            trackings.append(got["tracking"])
+            unit_errors += [pump.unit_error(got["unit_up"], icp), pump.unit_error(got["unit_down"], icp)]
+    runs = "currents_low, _mid, _high"
+    figure("mismatch_pct_worst", wave.worst(mismatches) * 100, runs)
+    figure("tracking_mv_worst", wave.worst(trackings) * 1e3, runs)
+    figure("unit_error_pct", wave.worst(unit_errors) * 100, runs)
 
     # pump disabled
     print("off: en low, every unit on, up and dn low", flush=True)
@@ -63,6 +70,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, pump.PumpError) as error:
+    except (spice.SimError, pump.PumpError, wave.WaveError) as error:
         print(f"failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,24 +1,40 @@
 """Phase detector and charge pump benches"""
 
+import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from mesaclk import mismatch, spice, wave
+from mesaclk import mismatch, spice
 
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "bench"
 PERIOD = 4e-9
 TRIMS = 31
-EDGE = 30e-12
 
-# Kit flip-flops stall ngspice's step control when the step may grow past a few ps, so every
-# run here holds the step at STEP. Trapezoidal integration rings on the kit cells' tiny
-# extracted RC sections above 2 ps and then gives up at the fast corner, so these runs use gear.
-STEP = 3e-12
-METHOD = "gear"
+# A balance run samples two cycles this far either side of the expected zero.
+SPAN = 8e-12
 
-# The reset pulse reads 3 ps long at STEP, so its own run takes 1 ps steps.
-RESET_STEP = 1e-12
+# The plan's trim unit, used to place a balance run until two codes have been measured.
+UNIT_GUESS = 1.65e-12
+
+# Largest time steps tried in turn. ngspice with these OSDI models cannot recover from a
+# Newton failure at a long step, so a run that aborts is repeated with a shorter one.
+MAX_STEPS = (50e-12, 10e-12, 2e-12)
+
+# Detector in reset with both clocks low, as the bench decks start it (1 is vdd).
+PFD_START = {
+    "up": 0, "upb": 1, "dn": 0, "dnb": 1,
+    "xpfd.rst": 1, "xpfd.qu": 0, "xpfd.qd": 0, "xpfd.both": 1,
+    "xpfd.xffu.ckb": 1, "xpfd.xffu.m1": 0, "xpfd.xffu.m2": 0, "xpfd.xffu.s1": 1,
+    "xpfd.xffd.ckb": 1, "xpfd.xffd.m1": 0, "xpfd.xffd.m2": 0, "xpfd.xffd.s1": 1,
+    "xpfd.d1": 0, "xpfd.r1": 0, "xpfd.l1": 1, "xpfd.d2": 1, "xpfd.d3": 0,
+    "xpfd.d4": 1, "xpfd.r4": 1, "xpfd.l4": 0, "xpfd.d5": 0, "xpfd.d6": 1,
+    "xpfd.d7": 0, "xpfd.r7": 0, "xpfd.l7": 1, "xpfd.d8": 1, "xpfd.d9": 0, "xpfd.d10": 1,
+    "xpfd.ub1": 1, "xpfd.uc1": 1, "xpfd.uc2": 0, "xpfd.db1": 1, "xpfd.dc1": 1, "xpfd.dc2": 0,
+}
 
 
 class PumpError(ValueError):
@@ -76,279 +92,409 @@ def zero_offset(offsets, charges, reach=1.0):
     return float(root), float(slope)
 
 
-def overlaps(time, up, dn, level):
-    """Width of each interval in which up and dn are both above level."""
-    both = np.minimum(np.asarray(up, dtype=float), np.asarray(dn, dtype=float))
-    rises = wave.crossings(time, both, level, +1)
-    falls = wave.crossings(time, both, level, -1)
-    if rises.size == 0:
-        raise PumpError("up and dn never overlap")
-    widths = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size == 0:
-            break
-        widths.append(later[0] - rise)
-    if not widths:
-        raise PumpError("no overlap ends inside the run")
-    return np.asarray(widths)
+def pulse_width(up_rise, up_fall, dn_rise, dn_fall):
+    """Time (s) in which one up pulse and one dn pulse are both high."""
+    times = np.array([up_rise, up_fall, dn_rise, dn_fall], dtype=float)
+    if not np.all(np.isfinite(times)):
+        raise PumpError("a pulse edge is not finite")
+    if up_fall <= up_rise or dn_fall <= dn_rise:
+        raise PumpError("a pulse falls before it rises")
+    width = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    if width <= 0:
+        raise PumpError("up and dn do not overlap")
+    return float(width)
+
+
+def unit_step(up_units, down_units):
+    """Largest difference of one unit from its branch's mean unit, as a share of that mean.
+
+    The sign is kept, so -0.2 is a unit 20% below the mean of its branch. Each branch has
+    its own mean because the calibration fits the unit of the branch that it uses.
+    """
+    worst = 0.0
+    for name, units in (("up", up_units), ("down", down_units)):
+        units = np.asarray(units, dtype=float)
+        if units.shape != (TRIMS,):
+            raise PumpError(f"expected {TRIMS} {name} units, got shape {units.shape}")
+        if not np.all(np.isfinite(units)) or np.any(units <= 0):
+            raise PumpError(f"{name} units must be finite and positive")
+        share = units / units.mean() - 1.0
+        biggest = share[np.argmax(np.abs(share))]
+        if abs(biggest) > abs(worst):
+            worst = float(biggest)
+    return worst
+
+
+def unit_error(unit, icp):
+    """Mean unit less 1% of Icp, as a share of that 1%."""
+    if not (math.isfinite(unit) and math.isfinite(icp) and unit > 0 and icp > 0):
+        raise PumpError(f"unit {unit} A and Icp {icp} A must be finite and positive")
+    return unit / (0.01 * icp) - 1.0
+
+
+def excursion(levels, vctrl):
+    """Level furthest from vctrl, less vctrl (V), sign kept."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size == 0 or not np.all(np.isfinite(levels)) or not math.isfinite(vctrl):
+        raise PumpError("levels must be finite and given")
+    error = levels - vctrl
+    return float(error[np.argmax(np.abs(error))])
+
+
+def predict_offset(known, code, sign, unit=UNIT_GUESS):
+    """Expected offset (s) at a trim setting from the settings already balanced.
+
+    known maps (code, sign) to its offset. Units on the up side move the offset negative, so
+    the offset is a line in the signed code sign * code. One point gives the line with the plan's
+    unit; two or more give it by a least-squares fit.
+    """
+    if not known:
+        return 0.0
+    signed = np.array([c * s for c, s in known], dtype=float)
+    offsets = np.array(list(known.values()), dtype=float)
+    if not np.all(np.isfinite(offsets)):
+        raise PumpError("a known offset is not finite")
+    target = code * sign
+    if np.unique(signed).size < 2:
+        return float(offsets.mean() - unit * (target - signed[0]))
+    slope, intercept = np.polyfit(signed, offsets, 1)
+    return float(intercept + slope * target)
 
 
 # decks
 
-def _bias(netlist_text):
-    """Bias lines for the pump's ibias pin, and the bias instance if the netlist has the block."""
+PARAM = re.compile(r"^(\s*\.param\s+(\w+)\s*=\s*)(\S+)(.*)$", re.MULTILINE | re.IGNORECASE)
+
+
+def set_params(text, values):
+    """Deck text with the named .param lines set; each name must have exactly one such line."""
+    counts = {name.lower(): 0 for name in values}
+    lowered = {name.lower(): value for name, value in values.items()}
+
+    def swap(match):
+        name = match.group(2).lower()
+        if name not in lowered:
+            return match.group(0)
+        counts[name] += 1
+        value = lowered[name]
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise PumpError(f"parameter {name} = {value!r} is not a finite number")
+        return f"{match.group(1)}{value:.9g}{match.group(4)}"
+
+    result = PARAM.sub(swap, text)
+    wrong = {name: count for name, count in counts.items() if count != 1}
+    if wrong:
+        raise PumpError(f"deck has {wrong} .param lines for these names, one each expected")
+    return result
+
+
+def _instances(deck_text):
+    """Top-level subcircuit instances of a deck, continuation lines joined."""
+    lines = []
+    for raw in deck_text.splitlines():
+        stripped = raw.strip()
+        if stripped.startswith("+") and lines and lines[-1] is not None:
+            lines[-1] += " " + stripped[1:].strip()
+        elif stripped[:1].lower() == "x":
+            lines.append(stripped.split("$")[0].strip())
+        else:
+            lines.append(None)
+    return [line for line in lines if line]
+
+
+def _drop_subckt(text, name):
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends\b[^\n]*\n?",
+                         re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    result, count = pattern.subn("", text)
+    if count != 1:
+        raise PumpError(f"netlist defines subcircuit {name} {count} times")
+    return result
+
+
+def seeded_cells(netlist_text, deck_text, seed):
+    """Netlist in which each block that the deck instantiates carries the seed's offsets.
+
+    The seeded copy of each block takes the block's own name, so the deck runs unchanged. The
+    offsets depend on the seed and the instance path alone, so two decks that name their
+    instances alike see the same part.
+    """
+    instances = _instances(deck_text)
+    blocks = [line.split()[-1].lower() for line in instances]
+    if len(set(blocks)) != len(blocks):
+        raise PumpError("a block instantiated twice cannot take its seeded copy's place")
+    cells, renamed = mismatch.apply(netlist_text, "\n".join(instances), seed)
+    for block, line in zip(blocks, renamed.strip().splitlines()):
+        copy = line.split()[-1]
+        if copy.lower() == block:
+            continue
+        cells = _drop_subckt(cells, block)
+        cells = re.sub(rf"^(\s*\.(?:subckt|ends)\s+){re.escape(copy)}\b", rf"\g<1>{block}", cells,
+                       flags=re.MULTILINE | re.IGNORECASE)
+    return cells
+
+
+def with_bias(netlist_text):
+    """The netlist, with the project's bias block added when the bench did not list it."""
     if re.search(r"^\s*\.subckt\s+bias\s", netlist_text, re.MULTILINE | re.IGNORECASE):
-        dut = "Xbias vdd 0 0 vctrl vc1 ibias ivco vdd vdd 0 bias\n"
-        fixed = "Nvload ivco ivco vdd vdd pmos_lvt nfin=20\n"
-        return fixed, dut
-    # Until the bias block is listed, a resistor from vdd into a diode stands in for it.
-    fixed = (
-        "Rbias vdd nbias {43k*rspread}\n"
-        "Nbdio nbias nbias 0 0 nmos_lvt nfin=4\n"
-        "Nbout ibias nbias 0 0 nmos_lvt nfin=4\n"
-    )
-    return fixed, ""
+        return netlist_text
+    return netlist_text.rstrip("\n") + "\n\n" + (ROOT / "cells" / "bias.sp").read_text()
 
 
-def _trim_pins(code, on="vdd"):
-    if not 0 <= code <= TRIMS:
-        raise PumpError(f"trim code {code} is outside 0 to {TRIMS}")
-    return " ".join(on if k < code else "0" for k in range(TRIMS))
-
-
-def _driver(name, source, out):
-    return (
-        f"X{name}1 0 vdd {source} {name}_m INVx1_ASAP7_75t_R\n"
-        f"X{name}2 0 vdd {name}_m {out} INVx1_ASAP7_75t_R\n"
-    )
-
-
-def _deck(title, header, netlist, folder, name, fixed, dut, control, seed):
+def stage(deck, folder, header, netlist, params=None, seed=None):
+    """Deck text with its parameters set, and header.sp and cells.sp placed beside it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist_text = Path(netlist).read_text()
-    bias_fixed, bias_dut = _bias(netlist_text)
-    dut = dut + bias_dut
-    include = Path(netlist).resolve()
+    text = (DECKS / deck).read_text()
+    if params:
+        text = set_params(text, params)
+    (folder / "header.sp").write_text(Path(header).read_text())
+    cells = with_bias(Path(netlist).read_text())
     if seed is not None:
-        netlist_text, dut = mismatch.apply(netlist_text, dut, seed)
-        include = folder / f"{name}.netlist.sp"
-        include.write_text(netlist_text)
-    return (
-        f"* {title}\n"
-        f".include {Path(header).resolve()}\n"
-        f".include {include}\n"
-        "Vdd vdd 0 {vdd}\n"
-        + bias_fixed + fixed + dut
-        + f".options method={METHOD}\n"
-        + ".control\nset wr_singlescale\nset wr_vecnames\n" + control + "quit\n.endc\n.end\n"
-    )
+        cells = seeded_cells(cells, text, seed)
+    (folder / "cells.sp").write_text(cells)
+    return text
 
 
-# The servo and the two followers are high-gain loops, and ngspice's gmin stepping through them
-# meets a singular matrix at some corners before it finds the solution. Decks that need an
-# operating point therefore take it from a 200 ns settling transient (optran), which left vbp
-# within 0.1 mV of the gmin-stepped result where both worked. Such a deck must hold no slow node
-# of its own (the filter's R C1 is 80 ns), so the filter is left out and vctrl is held by a source.
-OPTRAN = "optran 0 0 0 100p 200n 0\n"
+def _values(text, names):
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+|-?nan|-?inf)\s*$", text,
+                          re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise PumpError(f"{name} is missing from the run's output")
+        value = float(match.group(1))
+        if not math.isfinite(value):
+            raise PumpError(f"{name} is not finite")
+        found[name] = value
+    return found
 
-# Decks without the filter hold the bias block's vc1 pin at vctrl.
-PLATE = "Rplate vc1 vctrl 1k\n"
+
+# operating point
+
+UP_UNITS = [f"@n.xcp.nup{k}b[ids]" for k in range(TRIMS)]
+DOWN_UNITS = [f"@n.xcp.ndn{k}b[ids]" for k in range(TRIMS)]
+COMMON = ["v(vctrl)", "v(xcp.dummy)", "v(xcp.tdummy)", "i(vout)", "@n.xcp.npsrc[ids]", "@n.xcp.nsk8[ids]"]
+
+
+def read_operating_point(log):
+    """Figures of the two operating points (up units selected, then down units) in a pump_dc log."""
+    parts = re.split(r"^sign ([01])\s*$", log, flags=re.MULTILINE)
+    sections = {parts[k]: parts[k + 1] for k in range(1, len(parts) - 1, 2)}
+    if set(sections) != {"1", "0"}:
+        raise PumpError(f"expected the sign 1 and sign 0 sections, found {sorted(sections)}")
+    up = _values(sections["1"], COMMON + UP_UNITS)
+    down = _values(sections["0"], COMMON + DOWN_UNITS)
+    vctrl = up["v(vctrl)"]
+    return {
+        "vctrl": vctrl,
+        "up": abs(up["@n.xcp.npsrc[ids]"]),
+        "down": abs(up["@n.xcp.nsk8[ids]"]),
+        "up_units": np.abs([up[name] for name in UP_UNITS]),
+        "down_units": np.abs([down[name] for name in DOWN_UNITS]),
+        "tracking": up["v(xcp.dummy)"] - vctrl,
+        "tdummy": np.array([up["v(xcp.tdummy)"], down["v(xcp.tdummy)"]]),
+        "out": np.array([up["i(vout)"], down["i(vout)"]]),
+    }
+
+
+def operating_point(header, netlist, folder, vctrl, seed=None, code=TRIMS, enable=True):
+    """Idle pump at a held vctrl, first with the code on the up units, then on the down units.
+
+    Currents are those of the devices at the operating point: the main source and sink, and the
+    lower device of each unit's stack. The servo and the trim servo are in their settled state.
+    """
+    if not 0 <= code <= TRIMS:
+        raise PumpError(f"trim code {code} is outside 0 to {TRIMS}")
+    params = {"vset": vctrl, "code": code, "enable": int(bool(enable)), "sign": 1}
+    text = stage("pump_dc.sp", folder, header, netlist, params, seed)
+    return read_operating_point(spice.run(text, folder, "pump_dc"))
 
 
 def currents(header, netlist, folder, vctrl, seed=None):
-    """Up, down and unit current (A) at a held vctrl, and the idle dummy-node error (V).
-
-    The pump idles with both currents in the dummy branch. Both switches are then closed
-    together (as in the reset pulse) to read up - down, the trims are enabled on the up side and
-    both switches closed again to read 31 units, and last up alone is closed to read up.
-    """
-    params = header_params(header)
-    fixed = (
-        f"Vout vctrl 0 {vctrl}\n" + PLATE
-        + "Vsu su 0 pwl(0 0 0.2n 0 0.23n {vdd} 0.6n {vdd} 0.63n 0 2.5n 0 2.53n {vdd} 2.9n {vdd} 2.93n 0"
-        " 3.5n 0 3.53n {vdd} 3.85n {vdd} 3.88n 0)\n"
-        "Vsd sd 0 pwl(0 0 0.2n 0 0.23n {vdd} 0.6n {vdd} 0.63n 0 2.5n 0 2.53n {vdd} 2.9n {vdd} 2.93n 0"
-        " 4.5n 0 4.53n {vdd} 4.85n {vdd} 4.88n 0)\n"
-        "Vtrim tall 0 pwl(0 0 1.0n 0 1.05n {vdd})\n"
-        + "Xdu1 0 vdd su upb INVx1_ASAP7_75t_R\nXdu2 0 vdd upb up INVx1_ASAP7_75t_R\n"
-        + "Xdd1 0 vdd sd dnb INVx1_ASAP7_75t_R\nXdd2 0 vdd dnb dn INVx1_ASAP7_75t_R\n"
-    )
-    dut = f"Xcp up upb dn dnb vdd vdd {_trim_pins(TRIMS, 'tall')} ibias vctrl vdd 0 cp\n"
-    control = (
-        f"tran {STEP:.3e} 5n 0 {STEP:.3e}\n"
-        "meas tran dummy_err avg v(xcp.dummy) from=0.05n to=0.18n\n"
-        "meas tran net0 avg i(vout) from=0.4n to=0.6n\n"
-        "meas tran net31 avg i(vout) from=2.7n to=2.9n\n"
-        "meas tran up31 avg i(vout) from=3.7n to=3.85n\n"
-        "meas tran dn31 avg i(vout) from=4.7n to=4.85n\n"
-    )
-    name = f"currents_{vctrl:.3f}"
-    deck = _deck(f"pump currents at {vctrl:.3f} V", header, netlist, folder, name, fixed, dut, OPTRAN + control, seed)
-    log = spice.run(deck, folder, name)
-    got = spice.measures(log, ["dummy_err", "net0", "net31", "up31", "dn31"])
-    unit = (got["net31"] - got["net0"]) / TRIMS
-    up = got["up31"] - TRIMS * unit
-    down = up - got["net0"]
-    if not (up > 0 and got["dn31"] < 0 and unit > 0):
-        raise PumpError(f"pump currents have the wrong sign at {vctrl} V: {got}")
+    """Up, down and mean unit currents (A) at a held vctrl, and the idle dummy-node error (V)."""
+    point = operating_point(header, netlist, folder, vctrl, seed)
+    if not (point["up"] > 0 and point["down"] > 0):
+        raise PumpError(f"pump currents are not positive at {vctrl} V")
     return {
-        "up": up,
-        "down": down,
-        "down_alone": -got["dn31"],
-        "unit": unit,
-        "tracking": got["dummy_err"] - vctrl,
-        "vdd": params["vdd"],
+        "up": point["up"],
+        "down": point["down"],
+        "unit": float(point["up_units"].mean()),
+        "unit_up": float(point["up_units"].mean()),
+        "unit_down": float(point["down_units"].mean()),
+        "tracking": point["tracking"],
+        "tdummy": excursion(point["tdummy"], point["vctrl"]),
+        "vdd": header_params(header)["vdd"],
+    }
+
+
+def seed_figures(header, netlist, folder, vctrl, seed):
+    """Icp (A), worst unit step (share of a unit) and tdummy excursion at code 31 (V) of one seed."""
+    point = operating_point(header, netlist, folder, vctrl, seed)
+    return {
+        "icp": 0.5 * (point["up"] + point["down"]),
+        "unit_step": unit_step(point["up_units"], point["down_units"]),
+        "tdummy": excursion(point["tdummy"], point["vctrl"]),
     }
 
 
 def off_current(header, netlist, folder, vctrl, seed=None):
-    """Current (A) into vctrl with en low, every unit on and up and dn low, as the PFD holds them."""
-    fixed = (
-        f"Vout vctrl 0 {vctrl}\n" + PLATE
-        + "Xdu1 0 vdd 0 upb INVx1_ASAP7_75t_R\nXdu2 0 vdd upb up INVx1_ASAP7_75t_R\n"
-        "Xdd1 0 vdd 0 dnb INVx1_ASAP7_75t_R\nXdd2 0 vdd dnb dn INVx1_ASAP7_75t_R\n"
-    )
-    dut = f"Xcp up upb dn dnb 0 vdd {_trim_pins(TRIMS)} ibias vctrl vdd 0 cp\n"
-    control = f"tran {STEP:.3e} 1n 0 {STEP:.3e}\nmeas tran off avg i(vout) from=0.5n to=1n\n"
-    deck = _deck(f"pump off at {vctrl:.3f} V", header, netlist, folder, "off", fixed, dut, OPTRAN + control, seed)
-    return abs(spice.measures(spice.run(deck, folder, "off"), ["off"])["off"])
-
-
-def _loop_parts(code, sign):
-    trims = _trim_pins(code)
-    tsign = "vdd" if sign > 0 else "0"
-    fixed = (
-        _driver("dr", "sref", "ref") + _driver("df", "sfb", "fb")
-        + "Ven pen 0 pwl(0 0 0.3n 0 0.33n {vdd})\n"
-    )
-    dut = (
-        "Xpfd ref fb pen up upb dn dnb vdd 0 pfd\n"
-        f"Xcp up upb dn dnb vdd {tsign} {trims} ibias vctrl vdd 0 cp\n"
-        "Xlpf vctrl vc1 0 lpf\n"
-    )
-    return fixed, dut
-
-
-# Reset held, clocks low: the state that the PFD and its drivers start from.
-PFD_START = {
-    "up": 0, "dn": 0, "upb": 1, "dnb": 1, "ref": 0, "fb": 0, "dr_m": 1, "df_m": 1,
-    "xpfd.qnu": 1, "xpfd.qnd": 1, "xpfd.qu": 0, "xpfd.qd": 0, "xpfd.both": 1, "xpfd.rstn": 0,
-    "xpfd.ub1": 0, "xpfd.db1": 0, "xpfd.ut": 1, "xpfd.dt": 1,
-    **{f"xpfd.d{k}": k % 2 == 0 for k in range(1, 11)},
-}
+    """Largest current (A) into vctrl with en low and every unit on, either sign."""
+    point = operating_point(header, netlist, folder, vctrl, seed, enable=False)
+    return float(np.max(np.abs(point["out"])))
 
 
 def pump_state(header, netlist, folder, vctrl, code, sign, seed=None):
     """Node voltages of the idle pump (with its bias) held at vctrl, as .ic lines.
 
-    The kit flip-flop has no operating point at the fast corner, so runs with the PFD start
-    from uic, and this operating point of the pump alone supplies its settled servo and bias.
+    Detector nodes are given their state in reset with both clocks low.
     """
-    params = header_params(header)
-    tsign = "vdd" if sign > 0 else "0"
-    fixed = f"Vout vctrl 0 {vctrl}\n" + PLATE
-    dut = f"Xcp 0 vdd 0 vdd vdd {tsign} {_trim_pins(code)} ibias vctrl vdd 0 cp\n"
-    control = "op\nwrdata state.txt all\n"
-    deck = _deck(f"pump state at {vctrl:.3f} V", header, netlist, folder, "state", fixed, dut, OPTRAN + control, seed)
-    spice.run(deck, folder, "state")
+    if not 0 <= code <= TRIMS:
+        raise PumpError(f"trim code {code} is outside 0 to {TRIMS}")
+    vdd = header_params(header)["vdd"]
+    params = {"vset": vctrl, "code": code, "sign": int(sign > 0)}
+    text = stage("pump_state.sp", folder, header, netlist, params, seed)
+    spice.run(text, folder, "pump_state")
     data = spice.read_wrdata(Path(folder) / "state.txt")
     nodes = {name: float(value[0]) for name, value in data.items() if "#" not in name and name != "time"}
-    for name in ("xcp.vbp", "xcp.vbn", "xcp.dummy", "ibias"):
+    for name in ("xcp.vbp", "ibias", "xcp.dummy", "xcp.tg"):
         if name not in nodes:
             raise PumpError(f"pump state lacks node {name}")
-    nodes["vdd"] = params["vdd"]
-    nodes["vctrl"] = vctrl
-    nodes["vc1"] = vctrl
-    nodes.update({name: params["vdd"] * float(high) for name, high in PFD_START.items()})
-    lines = [f".ic v({name})={value:.6e}" for name, value in nodes.items()]
+    nodes.update({"vdd": vdd, "vctrl": vctrl, "vc1": vctrl})
+    nodes.update({name: vdd * high for name, high in PFD_START.items()})
+    return "\n".join(f".ic v({name})={value:.6e}" for name, value in nodes.items()) + "\n"
+
+
+def detector_ic(prefix, vdd):
+    """.ic lines that hold a detector instance in reset with both clocks low."""
+    lines = []
+    for name, high in PFD_START.items():
+        if name.startswith("xpfd."):
+            lines.append(f".ic v({prefix}.{name[5:]})={vdd * high:.4f}")
     return "\n".join(lines) + "\n"
 
 
+def _run_stepped(text, folder, name):
+    """Run a deck at each largest step in turn until one finishes; returns the log."""
+    error = None
+    for step in MAX_STEPS:
+        try:
+            return spice.run(set_params(text, {"maxstep": step}), folder, name)
+        except spice.SimError as failed:
+            error = failed
+    raise PumpError(f"{name} failed at every step down to {MAX_STEPS[-1] * 1e12:g} ps: {error}")
+
+
 def reset_pulse(header, netlist, folder, vctrl=None, seed=None):
-    """Overlap of up and dn (s) with ref and fb coincident, the PFD driving the pump."""
-    params = header_params(header)
-    vctrl = params["vdd"] / 2 if vctrl is None else vctrl
-    fixed, dut = _loop_parts(0, +1)
-    fixed += (
-        f"Vref sref 0 pulse(0 {{vdd}} 1n {EDGE} {EDGE} 2n {PERIOD})\n"
-        f"Vfb sfb 0 pulse(0 {{vdd}} 1n {EDGE} {EDGE} 2n {PERIOD})\n"
-        + pump_state(header, netlist, folder, vctrl, 0, +1, seed)
-    )
-    control = f"tran {RESET_STEP:.3e} 6n 0 {RESET_STEP:.3e} uic\nwrdata reset.txt v(up) v(dn)\n"
-    deck = _deck("reset pulse", header, netlist, folder, "reset", fixed, dut, control, seed)
-    spice.run(deck, folder, "reset")
-    data = spice.read_wrdata(Path(folder) / "reset.txt")
-    widths = overlaps(data["time"], data["v(up)"], data["v(dn)"], params["vdd"] / 2)
-    if widths.size < 2:
-        raise PumpError(f"expected two reset pulses, found {widths.size}")
-    return float(widths[-1])
+    """Overlap (s) of up and dn with ref and fb coincident, the detector driving the pump."""
+    vctrl = header_params(header)["vdd"] / 2 if vctrl is None else vctrl
+    text = stage("pump_reset.sp", folder, header, netlist, {"vset": vctrl}, seed)
+    got = _values(_run_stepped(text, folder, "pump_reset"), ["uprise", "upfall", "dnrise", "dnfall"])
+    return pulse_width(got["uprise"], got["upfall"], got["dnrise"], got["dnfall"])
 
 
-def charge_run(header, netlist, folder, vctrl, code, sign, offsets, seed=None, name="balance", state=None):
-    """Net charge (C) of one reference cycle at each fb - ref offset, in one run.
+# balance
 
-    The PFD leaves reset 0.7 ns before the first edge. The plates are read 0.1 ns before the
-    first reference edge and 1 ns before each later one.
+QUIET = ("0", "1", "2")
+
+
+class BalanceSession:
+    """One ngspice process that balances one part at one vctrl for each trim code asked of it.
+
+    The deck is bench/balance.sp. Each run sets the code, sign and the two cycles' fb offsets
+    with alterparam, resets and runs. offset() returns the fb - ref offset (s) at which the
+    pump delivers no net charge: positive means fb lags ref in lock, and units on the up side
+    (sign +1) move it negative.
     """
-    params = header_params(header)
-    offsets = [float(o) for o in offsets]
-    if not offsets or any(abs(o) > PERIOD / 4 for o in offsets):
-        raise PumpError("offsets must be given and lie within a quarter period")
-    fixed, dut = _loop_parts(code, sign)
-    start = 1e-9
-    edges = [start + PERIOD * k for k in range(len(offsets))]
-    delays = offsets
-    ref_pwl = []
-    fb_pwl = []
-    for edge, delay in zip(edges, delays):
-        ref_pwl.append((edge, edge + EDGE, edge + PERIOD / 2, edge + PERIOD / 2 + EDGE))
-        fb_pwl.append((edge + delay, edge + delay + EDGE, edge + delay + PERIOD / 2, edge + delay + PERIOD / 2 + EDGE))
 
-    def pwl(points):
-        text = ["0 0"]
-        for rise, top, fall, bottom in points:
-            text.append(f"{rise:.6e} 0 {top:.6e} {{vdd}} {fall:.6e} {{vdd}} {bottom:.6e} 0")
-        return " ".join(text)
+    def __init__(self, header, netlist, folder, vctrl, seed=None):
+        self.folder = Path(folder)
+        self.vctrl = float(vctrl)
+        params = header_params(header)
+        text = stage("balance.sp", self.folder, header, netlist, {"vset": self.vctrl}, seed)
+        _, self.c1, self.c2 = spice.filter_values((self.folder / "cells.sp").read_text(),
+                                                  params["rspread"], params["cspread"])
+        spice.write_spiceinit(self.folder)
+        (self.folder / "balance.sp").write_text(text)
+        self.log = (self.folder / "balance.log").open("w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", "balance.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+        )
+        self.runs = 0
+        self.known = {}
+        self.step = MAX_STEPS[0]
 
-    fixed += (
-        f"Vref sref 0 pwl({pwl(ref_pwl)})\n"
-        f"Vfb sfb 0 pwl({pwl(fb_pwl)})\n"
-        + (state or pump_state(header, netlist, folder, vctrl, code, sign, seed))
-    )
-    quiet = [start - 0.1e-9] + [edge + PERIOD - 1e-9 for edge in edges]
-    stop = quiet[-1] + 0.05e-9
-    control = f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e} uic\n"
-    names = []
-    for k, instant in enumerate(quiet):
-        control += f"meas tran va{k} find v(vctrl) at={instant:.6e}\n"
-        control += f"meas tran vb{k} find v(vc1) at={instant:.6e}\n"
-        names += [f"va{k}", f"vb{k}"]
-    deck = _deck(f"pump balance at {vctrl:.3f} V", header, netlist, folder, name, fixed, dut, control, seed)
-    log = spice.run(deck, folder, name)
-    got = spice.measures(log, names)
-    va = [got[f"va{k}"] for k in range(len(quiet))]
-    vb = [got[f"vb{k}"] for k in range(len(quiet))]
-    _, c1, c2 = spice.filter_values(Path(netlist).read_text(), params["rspread"], params["cspread"])
-    charges = cycle_charges(va, vb, c1, c2)
-    return np.asarray(offsets), charges
+    def __enter__(self):
+        return self
 
+    def __exit__(self, *exc):
+        self.close()
 
-def balance(header, netlist, folder, vctrl, code, sign, seed=None, offsets=(-20e-12, 20e-12)):
-    """Static phase offset (s): the fb - ref edge time at which the pump delivers no net charge.
+    def _command(self, lines):
+        self.runs += 1
+        marker = f"balance run {self.runs} ends"
+        self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                self.log.flush()
+                return "".join(output)
+            output.append(line)
+        raise PumpError(f"ngspice stopped during balance run {self.runs}, see {self.log.name}")
 
-    Positive means the fb edge arrives after the ref edge in lock. A larger up current, or trim
-    units on the up side (sign +1), moves it negative. A crossing outside the first span gets
-    one more run centred on it.
-    """
-    offsets = np.asarray(offsets, dtype=float)
-    state = pump_state(header, netlist, folder, vctrl, code, sign, seed)
-    sampled, charges = charge_run(header, netlist, folder, vctrl, code, sign, offsets, seed, "balance", state)
-    root, _ = zero_offset(sampled, charges, reach=4.0)
-    if offsets.min() <= root <= offsets.max():
+    def charges(self, code, sign, early, late):
+        """Net charge (C) of the two cycles, whose fb edges lag ref by early and late."""
+        params = {"code": code, "sign": int(sign > 0), "early": early, "late": late}
+        names = [f"v{plate}{k}" for k in QUIET for plate in "ab"]
+        problem = None
+        for step in [s for s in MAX_STEPS if s <= self.step]:
+            lines = [f"alterparam {name}={value:.9g}" for name, value in params.items()]
+            lines += [f"alterparam maxstep={step:.9g}", "reset", "run"]
+            output = self._command(lines)
+            bad = spice.FATAL.search(output)
+            try:
+                if bad:
+                    raise PumpError(f"'{bad.group(0).strip()}'")
+                got = _values(output, names)
+            except PumpError as error:
+                problem = error
+                continue
+            self.step = step
+            vctrl = [got[f"va{k}"] for k in QUIET]
+            vc1 = [got[f"vb{k}"] for k in QUIET]
+            return cycle_charges(vctrl, vc1, self.c1, self.c2)
+        raise PumpError(f"balance run at code {code} sign {sign:+d} failed at every step: {problem}")
+
+    def offset(self, code, sign):
+        if not (isinstance(code, (int, np.integer)) and 0 <= code <= TRIMS) or sign not in (-1, +1):
+            raise PumpError(f"trim code {code!r} sign {sign!r} is not a setting of the pump")
+        code = int(code)
+        setting = (code, sign) if code else (0, +1)
+        if setting in self.known:
+            return self.known[setting]
+        centre = predict_offset(self.known, code, sign)
+        samples = np.array([centre - SPAN, centre + SPAN])
+        root, _ = zero_offset(samples, self.charges(code, sign, *samples), reach=4.0)
+        if not samples.min() <= root <= samples.max():
+            samples = np.array([root - SPAN, root + SPAN])
+            root, _ = zero_offset(samples, self.charges(code, sign, *samples), reach=1.0)
+        self.known[setting] = root
         return root
-    moved = offsets - offsets.mean() + root
-    sampled, charges = charge_run(header, netlist, folder, vctrl, code, sign, moved, seed, "balance2", state)
-    root, _ = zero_offset(sampled, charges, reach=1.0)
-    return root
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+
+def balance(header, netlist, folder, vctrl, code, sign, seed=None):
+    """Static phase offset (s) at one trim setting, from a session of its own."""
+    with BalanceSession(header, netlist, folder, vctrl, seed) as session:
+        return session.offset(code, sign)

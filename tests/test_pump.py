@@ -1,8 +1,13 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from mesaclk import pump
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 ICP = 100e-6
 RESET = 165e-12
 
@@ -81,61 +86,270 @@ def test_zero_offset_refuses_garbled_input(offsets, charges):
         pump.zero_offset(offsets, charges)
 
 
-# reset pulse from waveforms
+# reset pulse from edge times
 
-def pulse(time, rise, fall, vdd=0.7, edge=10e-12):
-    up_ramp = np.clip((time - rise) / edge, 0, 1)
-    down_ramp = np.clip((time - fall) / edge, 0, 1)
-    return vdd * (up_ramp - down_ramp)
+def test_pulse_width_of_known_edges():
+    assert pump.pulse_width(1.00e-9, 1.20e-9, 1.05e-9, 1.17e-9) == pytest.approx(120e-12, abs=1e-18)
 
 
-def test_overlap_of_known_pulses():
-    time = np.arange(0, 3e-9, 1e-12)
-    up = pulse(time, 1.00e-9, 1.20e-9)
-    dn = pulse(time, 1.05e-9, 1.17e-9)
-    widths = pump.overlaps(time, up, dn, 0.35)
-    assert widths == pytest.approx([120e-12], abs=0.5e-12)
-    swapped = pump.overlaps(time, dn, up, 0.35)
-    assert swapped == pytest.approx(widths, abs=1e-15)
+def test_pulse_width_takes_the_later_rise_and_earlier_fall():
+    # up and dn swapped must give the same overlap, and a late dn rise shortens it
+    assert pump.pulse_width(1.05e-9, 1.17e-9, 1.00e-9, 1.20e-9) == pytest.approx(120e-12, abs=1e-18)
+    assert pump.pulse_width(1.00e-9, 1.165e-9, 1.02e-9, 1.30e-9) == pytest.approx(145e-12, abs=1e-18)
 
 
-def test_overlap_of_each_cycle():
-    time = np.arange(0, 9e-9, 1e-12)
-    up = pulse(time, 1e-9, 1.165e-9) + pulse(time, 5e-9, 5.150e-9)
-    dn = pulse(time, 1e-9, 1.165e-9) + pulse(time, 5.02e-9, 5.150e-9)
-    widths = pump.overlaps(time, up, dn, 0.35)
-    assert widths == pytest.approx([165e-12, 130e-12], abs=0.5e-12)
-
-
-def test_overlap_refuses_missing_pulses():
-    time = np.arange(0, 3e-9, 1e-12)
-    up = pulse(time, 1.0e-9, 1.1e-9)
-    dn = pulse(time, 1.2e-9, 1.3e-9)
+@pytest.mark.parametrize("edges", [
+    (1.0e-9, 1.1e-9, 1.2e-9, 1.3e-9),
+    (1.2e-9, 1.1e-9, 1.0e-9, 1.3e-9),
+    (1.0e-9, np.nan, 1.0e-9, 1.2e-9),
+])
+def test_pulse_width_refuses_bad_edges(edges):
     with pytest.raises(pump.PumpError):
-        pump.overlaps(time, up, dn, 0.35)
-    open_end = pulse(time, 2.9e-9, 4e-9)
+        pump.pulse_width(*edges)
+
+
+# unit steps
+
+def units(value=1.0e-6, **changes):
+    values = np.full(pump.TRIMS, value)
+    for index, factor in changes.items():
+        values[int(index[1:])] *= factor
+    return values
+
+
+def test_unit_step_of_one_large_unit():
+    # one unit at 1.31 of the others: the mean moves by 0.01, so the step is 0.297 of the mean
+    step = pump.unit_step(units(u3=1.31), units())
+    assert step == pytest.approx(1.31 / 1.01 - 1, rel=1e-9)
+
+
+def test_unit_step_keeps_sign_and_takes_either_branch():
+    low = pump.unit_step(units(), units(u7=0.4))
+    assert low == pytest.approx(0.4 / (1 - 0.6 / 31) - 1, rel=1e-9)
+    # the bigger deviation wins in both orders of the branches
+    high = pump.unit_step(units(u1=1.1), units(u2=1.5))
+    other = pump.unit_step(units(u2=1.5), units(u1=1.1))
+    assert high == pytest.approx(other, rel=1e-12)
+    assert high == pytest.approx(1.5 / (1 + 0.5 / 31) - 1, rel=1e-9)
+
+
+def test_unit_step_of_a_scaled_branch_is_zero():
+    # a branch whose units are all half size has no step of its own
+    assert pump.unit_step(units(0.5e-6), units(2e-6)) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("up, down", [
+    (np.full(30, 1e-6), units()),
+    (units(), units(u0=np.nan)),
+    (units(), units(u0=-1.0)),
+    (units(), units(0.0)),
+])
+def test_unit_step_refuses_garbled_units(up, down):
     with pytest.raises(pump.PumpError):
-        pump.overlaps(time, open_end, open_end, 0.35)
-    with pytest.raises(ValueError):
-        pump.overlaps(time[:-1], up, dn, 0.35)
+        pump.unit_step(up, down)
 
 
-# deck inputs
-
-def test_header_params(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 125\n.param vdd=0.665\n.param rspread=1.2\n.param cspread=1.2\n")
-    assert pump.header_params(header) == {"vdd": 0.665, "rspread": 1.2, "cspread": 1.2}
-    header.write_text(".param vdd=0.665\n.param rspread=1.2\n")
+def test_unit_error_known_answers():
+    assert pump.unit_error(1.0e-6, 100e-6) == pytest.approx(0.0, abs=1e-12)
+    assert pump.unit_error(0.5e-6, 100e-6) == pytest.approx(-0.5, rel=1e-9)
+    assert pump.unit_error(1.3e-6, 100e-6) == pytest.approx(0.3, rel=1e-9)
     with pytest.raises(pump.PumpError):
-        pump.header_params(header)
+        pump.unit_error(0.0, 100e-6)
+    with pytest.raises(pump.PumpError):
+        pump.unit_error(1e-6, np.nan)
 
 
-def test_trim_pins():
-    pins = pump._trim_pins(3).split()
-    assert len(pins) == 31
-    assert pins[:4] == ["vdd", "vdd", "vdd", "0"]
+def test_excursion_keeps_the_worst_with_sign():
+    assert pump.excursion([0.34, 0.37], 0.35) == pytest.approx(0.02, abs=1e-12)
+    assert pump.excursion([0.37, 0.34], 0.35) == pytest.approx(0.02, abs=1e-12)
+    assert pump.excursion([0.36, 0.32], 0.35) == pytest.approx(-0.03, abs=1e-12)
     with pytest.raises(pump.PumpError):
-        pump._trim_pins(32)
+        pump.excursion([], 0.35)
     with pytest.raises(pump.PumpError):
-        pump._trim_pins(-1)
+        pump.excursion([0.3, np.inf], 0.35)
+
+
+# where the balance session places its runs
+
+def test_prediction_from_nothing_and_from_one_setting():
+    assert pump.predict_offset({}, 5, +1) == 0.0
+    # up units move the offset down by one plan unit each, down units up
+    assert pump.predict_offset({(0, 1): -3e-12}, 4, +1) == pytest.approx(-3e-12 - 4 * 1.65e-12)
+    assert pump.predict_offset({(0, 1): -3e-12}, 4, -1) == pytest.approx(-3e-12 + 4 * 1.65e-12)
+
+
+def test_prediction_fits_the_measured_unit():
+    known = {(0, 1): 2e-12, (10, 1): -18e-12}
+    assert pump.predict_offset(known, 5, -1) == pytest.approx(12e-12, rel=1e-9)
+    assert pump.predict_offset(dict(reversed(list(known.items()))), 5, -1) == pytest.approx(12e-12, rel=1e-9)
+    with pytest.raises(pump.PumpError):
+        pump.predict_offset({(0, 1): np.nan}, 1, 1)
+
+
+class LineSession(pump.BalanceSession):
+    """A session whose pump is a straight line of charge against offset, with no ngspice."""
+
+    def __init__(self, root_at_zero, unit, slope=ICP):
+        self.root_at_zero, self.unit, self.slope = root_at_zero, unit, slope
+        self.known = {}
+        self.calls = []
+
+    def charges(self, code, sign, early, late):
+        self.calls.append((code, sign, early, late))
+        root = self.root_at_zero - sign * code * self.unit
+        return self.slope * (np.array([early, late]) - root)
+
+    def close(self):
+        pass
+
+
+def test_session_finds_known_zeros_in_one_run_each():
+    session = LineSession(-12e-12, 1.5e-12)
+    assert session.offset(0, +1) == pytest.approx(-12e-12, abs=1e-16)
+    assert session.offset(3, -1) == pytest.approx(-7.5e-12, abs=1e-16)
+    assert session.offset(6, +1) == pytest.approx(-21e-12, abs=1e-16)
+    # the first run needs a second, centred one, because -12 ps lies outside +-8 ps
+    assert len(session.calls) == 4
+    assert session.offset(6, +1) == pytest.approx(-21e-12, abs=1e-16)
+    assert len(session.calls) == 4
+
+
+def test_session_treats_code_zero_alike_for_both_signs():
+    session = LineSession(2e-12, 1.6e-12)
+    first = session.offset(0, -1)
+    assert session.offset(0, +1) == first
+    assert len(session.calls) == 1
+
+
+@pytest.mark.parametrize("code, sign", [(32, 1), (-1, 1), (3, 0), (2.5, 1)])
+def test_session_refuses_settings_that_do_not_exist(code, sign):
+    with pytest.raises(pump.PumpError):
+        LineSession(0.0, 1.6e-12).offset(code, sign)
+
+
+# deck parameters and seeded cells
+
+def test_set_params_replaces_each_named_line():
+    text = "* t\n.param vset=0.35\n.param code=0\n.param other=1\n"
+    result = pump.set_params(text, {"vset": 0.2, "code": 31})
+    assert ".param vset=0.2\n" in result and ".param code=31\n" in result and ".param other=1" in result
+
+
+@pytest.mark.parametrize("values", [{"missing": 1}, {"vset": np.nan}, {"vset": "0.2"}])
+def test_set_params_refuses_bad_values(values):
+    with pytest.raises(pump.PumpError):
+        pump.set_params("* t\n.param vset=0.35\n", values)
+
+
+def test_set_params_refuses_a_doubled_line():
+    with pytest.raises(pump.PumpError):
+        pump.set_params("* t\n.param vset=0.35\n.param vset=0.4\n", {"vset": 0.2})
+
+
+NETLIST = """.subckt inner a b vss
+Nn a b vss vss nmos_lvt nfin=4
+.ends inner
+.subckt outer a b vdd vss
+Xone a b vss inner
+Xtwo b a vss inner
+Np a b vdd vdd pmos_lvt nfin=2
+.ends outer
+.subckt plain a b
+R1 a b 1k
+.ends plain
+"""
+DECK = "* deck\nXdut a b vdd 0\n+ outer\nXr a b plain\nVdd vdd 0 0.7\n"
+
+
+def offsets(text):
+    return sorted(float(value) for value in re.findall(r"^N\w+ .*delvtrand=(\S+)", text, re.MULTILINE))
+
+
+def test_seeded_cells_keep_the_block_names():
+    cells = pump.seeded_cells(NETLIST, DECK, seed=7)
+    assert len(re.findall(r"^\.subckt outer ", cells, re.MULTILINE)) == 1
+    assert len(re.findall(r"^\.subckt plain ", cells, re.MULTILINE)) == 1
+    outer = re.search(r"^\.subckt outer .*?^\.ends outer", cells, re.MULTILINE | re.DOTALL).group(0)
+    assert "delvtrand" in outer
+    # the two inner instances have copies of their own, with different offsets
+    assert len(set(offsets(cells))) == 3
+
+
+def test_seeded_cells_repeat_for_the_same_seed_and_path():
+    first = offsets(pump.seeded_cells(NETLIST, DECK, seed=7))
+    again = offsets(pump.seeded_cells(NETLIST, "* other deck\nXr a b plain\nXdut a b vdd 0 outer\n", seed=7))
+    other = offsets(pump.seeded_cells(NETLIST, DECK, seed=8))
+    assert first == again
+    assert first != other
+
+
+def test_seeded_cells_refuse_a_block_used_twice():
+    with pytest.raises(pump.PumpError):
+        pump.seeded_cells(NETLIST, DECK + "Xdut2 b a vdd 0 outer\n", seed=1)
+
+
+def test_bias_is_added_only_when_missing():
+    added = pump.with_bias(NETLIST)
+    assert re.search(r"^\.subckt bias ", added, re.MULTILINE)
+    assert pump.with_bias(added) == added
+
+
+# operating point log
+
+def test_operating_point_log_read():
+    point = pump.read_operating_point((CASES / "pump_dc.log").read_text())
+    assert point["vctrl"] == pytest.approx(0.35)
+    assert point["up"] == pytest.approx(111.5e-6, rel=1e-6)
+    assert point["down"] == pytest.approx(110.9e-6, rel=1e-6)
+    assert point["up_units"][4] == pytest.approx(1.5e-6, rel=1e-6)
+    assert point["down_units"][0] == pytest.approx(0.9e-6, rel=1e-6)
+    assert point["up_units"].mean() == pytest.approx(1.1e-6 + 0.4e-6 / 31, rel=1e-6)
+    assert point["tracking"] == pytest.approx(3.0e-3, rel=1e-6)
+    assert point["tdummy"] == pytest.approx([0.345, 0.358], rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("sign 0\n", ""),
+    lambda text: text.replace("@n.xcp.nup30b[ids] = -1.100000e-06\n", ""),
+    lambda text: text.replace("@n.xcp.nsk8[ids] = 1.109000e-04", "@n.xcp.nsk8[ids] = nan", 1),
+])
+def test_operating_point_log_refuses_garbled_output(change):
+    with pytest.raises(pump.PumpError):
+        pump.read_operating_point(change((CASES / "pump_dc.log").read_text()))
+
+
+# decks and states agree with the cells
+
+def test_detector_start_names_nodes_of_the_detector():
+    text = (ROOT / "cells" / "pfd.sp").read_text()
+    nodes = set(re.findall(r"\b(\w+)\b", text))
+    for name in pump.PFD_START:
+        if name.startswith("xpfd."):
+            assert name.split(".")[-1] in nodes, name
+
+
+@pytest.mark.parametrize("deck", ["pump_reset.sp", "balance.sp"])
+def test_deck_starts_the_detector_as_the_python_does(deck):
+    text = (ROOT / "bench" / deck).read_text()
+    found = dict(re.findall(r"v\(([\w.]+)\)=(\{vdd\}|0)(?=\s|$)", text))
+    expected = {name: ("{vdd}" if high else "0") for name, high in pump.PFD_START.items()}
+    assert found == expected
+
+
+def test_detector_ic_lines():
+    lines = pump.detector_ic("xcore.xpfd", 0.7).splitlines()
+    assert ".ic v(xcore.xpfd.rst)=0.7000" in lines
+    assert ".ic v(xcore.xpfd.d1)=0.0000" in lines
+    assert not any("v(xcore.up)" in line for line in lines)
+
+
+@pytest.mark.parametrize("deck, names", [
+    ("pump_dc.sp", ["vset", "code", "enable", "sign"]),
+    ("pump_state.sp", ["vset", "code", "sign"]),
+    ("pump_reset.sp", ["vset", "maxstep"]),
+    ("balance.sp", ["vset", "code", "sign", "early", "late", "maxstep"]),
+])
+def test_decks_carry_the_parameters_the_python_sets(deck, names):
+    text = (ROOT / "bench" / deck).read_text()
+    pump.set_params(text, {name: 1 for name in names})
+    assert text.splitlines()[0].startswith("* ")

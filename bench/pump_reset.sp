@@ -1,0 +1,69 @@
+* detector reset pulse with ref and fb coincident
+.param vset=0.35
+.param half={vdd/2}
+.param maxstep=5p
+.include header.sp
+.include cells.sp
+
+* supply and held output
+Vdd vdd 0 {vdd}
+Vout vctrl 0 {vset}
+Rplate vc1 vctrl 1k
+
+* bias, enabled, with the ring's input diode on ivco
+Xbias vdd 0 0 vctrl vc1 ibias ivco vdd vdd 0 bias
+Nvload ivco ivco vdd vdd pmos_lvt nfin=20 $ ring input diode
+Cw_ibias ibias 0 {cwire}
+Cw_ivco ivco 0 {cwire}
+
+* detector leaves reset 0.7 ns ahead of the first edge
+Vpen pen 0 pwl(0 0 0.3n 0 0.33n {vdd})
+Vsref sref 0 pulse(0 {vdd} 1n 30p 30p 0.97n 2n)
+Vsfb sfb 0 pulse(0 {vdd} 1n 30p 30p 0.97n 2n)
+* reference and feedback through two inverters each, for real edges
+Nr1p rm sref vdd vdd pmos_lvt nfin=2 $ driver
+Nr1n rm sref 0 0 nmos_lvt nfin=2 $ driver
+Nr2p ref rm vdd vdd pmos_lvt nfin=4 $ driver
+Nr2n ref rm 0 0 nmos_lvt nfin=4 $ driver
+Nf1p fm sfb vdd vdd pmos_lvt nfin=2 $ driver
+Nf1n fm sfb 0 0 nmos_lvt nfin=2 $ driver
+Nf2p fb fm vdd vdd pmos_lvt nfin=4 $ driver
+Nf2n fb fm 0 0 nmos_lvt nfin=4 $ driver
+Cw_rm rm 0 {cwire}
+Cw_fm fm 0 {cwire}
+Cw_ref ref 0 {cwire}
+Cw_fb fb 0 {cwire}
+
+* detector and pump, trims off
+Ven en 0 {vdd}
+Vsign tsign 0 {vdd}
+Vtrim trim 0 0
+Xpfd ref fb pen up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb en tsign
++ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
++ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
++ ibias vctrl vdd 0 cp
+Cw_up up 0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dnb dnb 0 {cwire}
+
+* detector held in reset with its clocks low, so the operating point has one solution
+.ic v(xpfd.rst)={vdd} v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.both)={vdd}
+.ic v(xpfd.xffu.ckb)={vdd} v(xpfd.xffu.m1)=0 v(xpfd.xffu.m2)=0 v(xpfd.xffu.s1)={vdd}
+.ic v(xpfd.xffd.ckb)={vdd} v(xpfd.xffd.m1)=0 v(xpfd.xffd.m2)=0 v(xpfd.xffd.s1)={vdd}
+.ic v(xpfd.d1)=0 v(xpfd.r1)=0 v(xpfd.l1)={vdd} v(xpfd.d2)={vdd} v(xpfd.d3)=0
+.ic v(xpfd.d4)={vdd} v(xpfd.r4)={vdd} v(xpfd.l4)=0 v(xpfd.d5)=0 v(xpfd.d6)={vdd}
+.ic v(xpfd.d7)=0 v(xpfd.r7)=0 v(xpfd.l7)={vdd} v(xpfd.d8)={vdd} v(xpfd.d9)=0 v(xpfd.d10)={vdd}
+.ic v(xpfd.ub1)={vdd} v(xpfd.uc1)={vdd} v(xpfd.uc2)=0 v(xpfd.db1)={vdd} v(xpfd.dc1)={vdd} v(xpfd.dc2)=0
+.ic v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
+
+.options method=gear abstol=1e-9 chgtol=1e-18
+.tran 1p 3.6n 0 {maxstep}
+
+* the second pair of edges, after the detector has left reset
+.meas tran uprise when v(up)=half rise=2
+.meas tran upfall when v(up)=half fall=2
+.meas tran dnrise when v(dn)=half rise=2
+.meas tran dnfall when v(dn)=half fall=2
+.end
