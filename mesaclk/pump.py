@@ -20,9 +20,10 @@ SPAN = 8e-12
 # The plan's trim unit, used to place a balance run until two codes have been measured.
 UNIT_GUESS = 1.65e-12
 
-# Largest time steps tried in turn. ngspice with these OSDI models cannot recover from a
-# Newton failure at a long step, so a run that aborts is repeated with a shorter one.
-MAX_STEPS = (50e-12, 10e-12, 2e-12)
+# Settings tried in turn for a transient deck: its own options and largest step first, then
+# gear, then gear with short steps. ngspice with these OSDI models cannot recover from a
+# Newton failure, and which edge trips it moves with the method and the step.
+ATTEMPTS = ((50e-12, None), (50e-12, "method=gear chgtol=1e-18"), (5e-12, "method=gear chgtol=1e-18"))
 
 # Detector in reset with both clocks low, as the bench decks start it (1 is vdd).
 PFD_START = {
@@ -373,22 +374,76 @@ def detector_ic(prefix, vdd):
     return "\n".join(lines) + "\n"
 
 
-def _run_stepped(text, folder, name):
-    """Run a deck at each largest step in turn until one finishes; returns the log."""
-    error = None
-    for step in MAX_STEPS:
-        try:
-            return spice.run(set_params(text, {"maxstep": step}), folder, name)
-        except spice.SimError as failed:
-            error = failed
-    raise PumpError(f"{name} failed at every step down to {MAX_STEPS[-1] * 1e12:g} ps: {error}")
+class DeckSession:
+    """One ngspice process on a bench deck, run once for each setting with alterparam and reset."""
+
+    def __init__(self, text, folder, name):
+        self.folder = Path(folder)
+        self.name = name
+        spice.write_spiceinit(self.folder)
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = (self.folder / f"{name}.log").open("w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+        )
+        self.runs = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def _command(self, lines):
+        self.runs += 1
+        marker = f"{self.name} run {self.runs} ends"
+        self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                self.log.flush()
+                return "".join(output)
+            output.append(line)
+        raise PumpError(f"ngspice stopped during {self.name} run {self.runs}, see {self.log.name}")
+
+    def run(self, params, names):
+        """Measures named by names after a run at params, trying each entry of ATTEMPTS in turn."""
+        problem = None
+        for step, options in ATTEMPTS:
+            lines = [f"alterparam {name}={value:.9g}" for name, value in params.items()]
+            lines += [f"alterparam maxstep={step:.9g}", "reset"]
+            if options:
+                lines.append(f"option {options}")
+            output = self._command(lines + ["run"])
+            bad = spice.FATAL.search(output)
+            try:
+                if bad:
+                    raise PumpError(f"'{bad.group(0).strip()}'")
+                return _values(output, names)
+            except PumpError as error:
+                problem = error
+        raise PumpError(f"{self.name} failed with every setting tried: {problem}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
 
 
 def reset_pulse(header, netlist, folder, vctrl=None, seed=None):
     """Overlap (s) of up and dn with ref and fb coincident, the detector driving the pump."""
     vctrl = header_params(header)["vdd"] / 2 if vctrl is None else vctrl
-    text = stage("pump_reset.sp", folder, header, netlist, {"vset": vctrl}, seed)
-    got = _values(_run_stepped(text, folder, "pump_reset"), ["uprise", "upfall", "dnrise", "dnfall"])
+    text = stage("pump_reset.sp", folder, header, netlist, seed=seed)
+    with DeckSession(text, folder, "pump_reset") as session:
+        got = session.run({"vset": vctrl}, ["uprise", "upfall", "dnrise", "dnfall"])
     return pulse_width(got["uprise"], got["upfall"], got["dnrise"], got["dnfall"])
 
 
@@ -407,22 +462,13 @@ class BalanceSession:
     """
 
     def __init__(self, header, netlist, folder, vctrl, seed=None):
-        self.folder = Path(folder)
         self.vctrl = float(vctrl)
         params = header_params(header)
-        text = stage("balance.sp", self.folder, header, netlist, {"vset": self.vctrl}, seed)
-        _, self.c1, self.c2 = spice.filter_values((self.folder / "cells.sp").read_text(),
+        text = stage("balance.sp", folder, header, netlist, {"vset": self.vctrl}, seed)
+        _, self.c1, self.c2 = spice.filter_values((Path(folder) / "cells.sp").read_text(),
                                                   params["rspread"], params["cspread"])
-        spice.write_spiceinit(self.folder)
-        (self.folder / "balance.sp").write_text(text)
-        self.log = (self.folder / "balance.log").open("w")
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", "balance.sp"], cwd=self.folder, stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
-        )
-        self.runs = 0
+        self.session = DeckSession(text, folder, "balance")
         self.known = {}
-        self.step = MAX_STEPS[0]
 
     def __enter__(self):
         return self
@@ -430,42 +476,17 @@ class BalanceSession:
     def __exit__(self, *exc):
         self.close()
 
-    def _command(self, lines):
-        self.runs += 1
-        marker = f"balance run {self.runs} ends"
-        self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
-        self.process.stdin.flush()
-        output = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                self.log.flush()
-                return "".join(output)
-            output.append(line)
-        raise PumpError(f"ngspice stopped during balance run {self.runs}, see {self.log.name}")
+    @property
+    def runs(self):
+        return self.session.runs
 
     def charges(self, code, sign, early, late):
         """Net charge (C) of the two cycles, whose fb edges lag ref by early and late."""
         params = {"code": code, "sign": int(sign > 0), "early": early, "late": late}
-        names = [f"v{plate}{k}" for k in QUIET for plate in "ab"]
-        problem = None
-        for step in [s for s in MAX_STEPS if s <= self.step]:
-            lines = [f"alterparam {name}={value:.9g}" for name, value in params.items()]
-            lines += [f"alterparam maxstep={step:.9g}", "reset", "run"]
-            output = self._command(lines)
-            bad = spice.FATAL.search(output)
-            try:
-                if bad:
-                    raise PumpError(f"'{bad.group(0).strip()}'")
-                got = _values(output, names)
-            except PumpError as error:
-                problem = error
-                continue
-            self.step = step
-            vctrl = [got[f"va{k}"] for k in QUIET]
-            vc1 = [got[f"vb{k}"] for k in QUIET]
-            return cycle_charges(vctrl, vc1, self.c1, self.c2)
-        raise PumpError(f"balance run at code {code} sign {sign:+d} failed at every step: {problem}")
+        got = self.session.run(params, [f"v{plate}{k}" for k in QUIET for plate in "ab"])
+        vctrl = [got[f"va{k}"] for k in QUIET]
+        vc1 = [got[f"vb{k}"] for k in QUIET]
+        return cycle_charges(vctrl, vc1, self.c1, self.c2)
 
     def offset(self, code, sign):
         if not (isinstance(code, (int, np.integer)) and 0 <= code <= TRIMS) or sign not in (-1, +1):
@@ -484,14 +505,7 @@ class BalanceSession:
         return root
 
     def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-            except BrokenPipeError:
-                pass
-            self.process.wait()
-        self.log.close()
+        self.session.close()
 
 
 def balance(header, netlist, folder, vctrl, code, sign, seed=None):

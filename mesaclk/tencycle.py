@@ -10,7 +10,7 @@ from mesaclk import spice, wave
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 4e-9
 RAMP = 100e-12
-SUPPLY_HELD = {"xcp.vbp"}
+SUPPLY_HELD = {"xcp.vbp", "xbias.cpg"}
 RING_START = 200e-12
 RELEASE = 2.0e-9
 
@@ -101,9 +101,10 @@ def core_state(pump_lines, vdd):
     """The pump's and bias's settled node voltages, moved into the core.
 
     The pump's servo settles over tens of nanoseconds from a cold start, far longer than the
-    run, so its operating point from a pump-only deck is set by .ic. The servo node hangs on a
-    capacitor to vdd, so it rides up with the supply ramp: its value is given less vdd, or it
-    would start above the supply with the up source off.
+    run, so its operating point from a pump-only deck is set by .ic. The servo node and the
+    gate of the bias's pump current source hang on capacitors to vdd, so they ride up with the
+    supply ramp: their values are given less vdd, or they would start above the supply with
+    their sources off.
     """
     lines = []
     for line in pump_lines.splitlines():
