@@ -30,31 +30,33 @@ def main():
     # currents over the matching range and at the compliance edges
     mismatches, trackings, unit_errors = [], [], []
     for label, vctrl in matching + compliance:
-        print(f"currents: vctrl {vctrl:.3f} V, code 31 on each side in turn", flush=True)
+        edge = (label, vctrl) in compliance
+        print(f"currents: vctrl {vctrl:.3f} V" + ("" if edge else ", code 31 on each side in turn"), flush=True)
         run = f"currents_{label}"
-        got = pump.currents(header, netlist, folder / run, vctrl)
+        got = pump.currents(header, netlist, folder / run, vctrl, units=not edge)
         icp = 0.5 * (got["up"] + got["down"])
         mismatch = (got["up"] - got["down"]) / icp
         figure(f"up_ua_{label}", got["up"] * 1e6, run)
         figure(f"down_ua_{label}", got["down"] * 1e6, run)
         figure(f"mismatch_pct_{label}", mismatch * 100, run)
+        figure(f"tracking_mv_{label}", got["tracking"] * 1e3, run)
+        if edge:
+            continue
         figure(f"unit_up_ua_{label}", got["unit_up"] * 1e6, run)
         figure(f"unit_down_ua_{label}", got["unit_down"] * 1e6, run)
-        figure(f"tracking_mv_{label}", got["tracking"] * 1e3, run)
         figure(f"tdummy_mv_{label}", got["tdummy"] * 1e3, run)
         if label == "mid":
             figure("icp_ua", icp * 1e6, run)
-        if (label, vctrl) in matching:
-            mismatches.append(mismatch)
-            trackings.append(got["tracking"])
-            unit_errors += [pump.unit_error(got["unit_up"], icp), pump.unit_error(got["unit_down"], icp)]
+        mismatches.append(mismatch)
+        trackings.append(got["tracking"])
+        unit_errors += [pump.unit_error(got["unit_up"], icp), pump.unit_error(got["unit_down"], icp)]
     runs = "currents_low, _mid, _high"
     figure("mismatch_pct_worst", wave.worst(mismatches) * 100, runs)
     figure("tracking_mv_worst", wave.worst(trackings) * 1e3, runs)
     figure("unit_error_pct", wave.worst(unit_errors) * 100, runs)
 
     # pump disabled
-    print("off: en low, every unit on, up and dn low", flush=True)
+    print("off: en low, every up unit enabled, up and dn low", flush=True)
     figure("off_na", pump.off_current(header, netlist, folder / "off", vdd / 2) * 1e9, "off")
 
     # balance at code 0 over the matching range

@@ -68,16 +68,10 @@ Xcp up upb dn dnb en tsign
 .options abstol=1e-9 rshunt=1e10
 
 .control
-* operating point with the code on the up units, then on the down units
+* operating point with the code on the units of the selected sign
 op
-echo sign 1
 print v(vctrl) v(xcp.dummy) v(xcp.tdummy) i(vout) @n.xcp.npsrc[ids] @n.xcp.nsk8[ids]
 print @n.xcp.nup0b[ids] @n.xcp.nup1b[ids] @n.xcp.nup2b[ids] @n.xcp.nup3b[ids] @n.xcp.nup4b[ids] @n.xcp.nup5b[ids] @n.xcp.nup6b[ids] @n.xcp.nup7b[ids] @n.xcp.nup8b[ids] @n.xcp.nup9b[ids] @n.xcp.nup10b[ids] @n.xcp.nup11b[ids] @n.xcp.nup12b[ids] @n.xcp.nup13b[ids] @n.xcp.nup14b[ids] @n.xcp.nup15b[ids] @n.xcp.nup16b[ids] @n.xcp.nup17b[ids] @n.xcp.nup18b[ids] @n.xcp.nup19b[ids] @n.xcp.nup20b[ids] @n.xcp.nup21b[ids] @n.xcp.nup22b[ids] @n.xcp.nup23b[ids] @n.xcp.nup24b[ids] @n.xcp.nup25b[ids] @n.xcp.nup26b[ids] @n.xcp.nup27b[ids] @n.xcp.nup28b[ids] @n.xcp.nup29b[ids] @n.xcp.nup30b[ids]
-alterparam sign=0
-reset
-op
-echo sign 0
-print v(vctrl) v(xcp.dummy) v(xcp.tdummy) i(vout) @n.xcp.npsrc[ids] @n.xcp.nsk8[ids]
 print @n.xcp.ndn0b[ids] @n.xcp.ndn1b[ids] @n.xcp.ndn2b[ids] @n.xcp.ndn3b[ids] @n.xcp.ndn4b[ids] @n.xcp.ndn5b[ids] @n.xcp.ndn6b[ids] @n.xcp.ndn7b[ids] @n.xcp.ndn8b[ids] @n.xcp.ndn9b[ids] @n.xcp.ndn10b[ids] @n.xcp.ndn11b[ids] @n.xcp.ndn12b[ids] @n.xcp.ndn13b[ids] @n.xcp.ndn14b[ids] @n.xcp.ndn15b[ids] @n.xcp.ndn16b[ids] @n.xcp.ndn17b[ids] @n.xcp.ndn18b[ids] @n.xcp.ndn19b[ids] @n.xcp.ndn20b[ids] @n.xcp.ndn21b[ids] @n.xcp.ndn22b[ids] @n.xcp.ndn23b[ids] @n.xcp.ndn24b[ids] @n.xcp.ndn25b[ids] @n.xcp.ndn26b[ids] @n.xcp.ndn27b[ids] @n.xcp.ndn28b[ids] @n.xcp.ndn29b[ids] @n.xcp.ndn30b[ids]
 .endc
 .end

@@ -16,10 +16,10 @@ Nvload ivco ivco vdd vdd pmos_lvt nfin=20 $ ring input diode
 Cw_ibias ibias 0 {cwire}
 Cw_ivco ivco 0 {cwire}
 
-* detector leaves reset 0.7 ns ahead of the first edge
-Vpen pen 0 pwl(0 0 0.3n 0 0.33n {vdd})
-Vsref sref 0 pulse(0 {vdd} 1n 30p 30p 0.97n 2n)
-Vsfb sfb 0 pulse(0 {vdd} 1n 30p 30p 0.97n 2n)
+* detector leaves reset 0.35 ns ahead of the edges
+Vpen pen 0 pwl(0 0 0.1n 0 0.13n {vdd})
+Vsref sref 0 pwl(0 0 0.485n 0 0.515n {vdd})
+Vsfb sfb 0 pwl(0 0 0.485n 0 0.515n {vdd})
 * reference and feedback through two inverters each, for real edges
 Nr1p rm sref vdd vdd pmos_lvt nfin=2 $ driver
 Nr1n rm sref 0 0 nmos_lvt nfin=2 $ driver
@@ -59,11 +59,11 @@ Cw_dnb dnb 0 {cwire}
 .ic v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
 
 .options method=gear abstol=1e-9 chgtol=1e-18
-.tran 1p 3.6n 0 {maxstep}
+.tran 1p 1n 0 {maxstep}
 
-* the second pair of edges, after the detector has left reset
-.meas tran uprise when v(up)=half rise=2
-.meas tran upfall when v(up)=half fall=2
-.meas tran dnrise when v(dn)=half rise=2
-.meas tran dnfall when v(dn)=half fall=2
+* crossings of the one pulse
+.meas tran uprise when v(up)=half rise=1
+.meas tran upfall when v(up)=half fall=1
+.meas tran dnrise when v(dn)=half rise=1
+.meas tran dnfall when v(dn)=half fall=1
 .end

@@ -278,70 +278,75 @@ COMMON = ["v(vctrl)", "v(xcp.dummy)", "v(xcp.tdummy)", "i(vout)", "@n.xcp.npsrc[
 
 
 def read_operating_point(log):
-    """Figures of the two operating points (up units selected, then down units) in a pump_dc log."""
-    parts = re.split(r"^sign ([01])\s*$", log, flags=re.MULTILINE)
-    sections = {parts[k]: parts[k + 1] for k in range(1, len(parts) - 1, 2)}
-    if set(sections) != {"1", "0"}:
-        raise PumpError(f"expected the sign 1 and sign 0 sections, found {sorted(sections)}")
-    up = _values(sections["1"], COMMON + UP_UNITS)
-    down = _values(sections["0"], COMMON + DOWN_UNITS)
-    vctrl = up["v(vctrl)"]
+    """Figures of the operating point in a pump_dc log."""
+    got = _values(log, COMMON + UP_UNITS + DOWN_UNITS)
+    vctrl = got["v(vctrl)"]
     return {
         "vctrl": vctrl,
-        "up": abs(up["@n.xcp.npsrc[ids]"]),
-        "down": abs(up["@n.xcp.nsk8[ids]"]),
-        "up_units": np.abs([up[name] for name in UP_UNITS]),
-        "down_units": np.abs([down[name] for name in DOWN_UNITS]),
-        "tracking": up["v(xcp.dummy)"] - vctrl,
-        "tdummy": np.array([up["v(xcp.tdummy)"], down["v(xcp.tdummy)"]]),
-        "out": np.array([up["i(vout)"], down["i(vout)"]]),
+        "up": abs(got["@n.xcp.npsrc[ids]"]),
+        "down": abs(got["@n.xcp.nsk8[ids]"]),
+        "up_units": np.abs([got[name] for name in UP_UNITS]),
+        "down_units": np.abs([got[name] for name in DOWN_UNITS]),
+        "tracking": got["v(xcp.dummy)"] - vctrl,
+        "tdummy": got["v(xcp.tdummy)"] - vctrl,
+        "out": got["i(vout)"],
     }
 
 
-def operating_point(header, netlist, folder, vctrl, seed=None, code=TRIMS, enable=True):
-    """Idle pump at a held vctrl, first with the code on the up units, then on the down units.
+def operating_point(header, netlist, folder, vctrl, sign, seed=None, code=TRIMS, enable=True):
+    """Idle pump at a held vctrl, with the code on the units of one sign.
 
     Currents are those of the devices at the operating point: the main source and sink, and the
-    lower device of each unit's stack. The servo and the trim servo are in their settled state.
+    second device of each unit's stack. The servo and the trim servo are in their settled state.
     """
-    if not 0 <= code <= TRIMS:
-        raise PumpError(f"trim code {code} is outside 0 to {TRIMS}")
-    params = {"vset": vctrl, "code": code, "enable": int(bool(enable)), "sign": 1}
+    if not 0 <= code <= TRIMS or sign not in (-1, +1):
+        raise PumpError(f"trim code {code} sign {sign} is not a setting of the pump")
+    params = {"vset": vctrl, "code": code, "enable": int(bool(enable)), "sign": int(sign > 0)}
     text = stage("pump_dc.sp", folder, header, netlist, params, seed)
-    return read_operating_point(spice.run(text, folder, "pump_dc"))
+    return read_operating_point(spice.run(text, folder, f"pump_dc_{'up' if sign > 0 else 'down'}"))
 
 
-def currents(header, netlist, folder, vctrl, seed=None):
-    """Up, down and mean unit currents (A) at a held vctrl, and the idle dummy-node error (V)."""
-    point = operating_point(header, netlist, folder, vctrl, seed)
-    if not (point["up"] > 0 and point["down"] > 0):
+def both_signs(header, netlist, folder, vctrl, seed=None):
+    """Operating points with the code on the up units, then on the down units."""
+    return [operating_point(header, netlist, folder, vctrl, sign, seed) for sign in (+1, -1)]
+
+
+def currents(header, netlist, folder, vctrl, seed=None, units=True):
+    """Up, down and mean unit currents (A) at a held vctrl, and the idle dummy-node errors (V).
+
+    Without units, one operating point gives the main currents alone.
+    """
+    points = both_signs(header, netlist, folder, vctrl, seed) if units else [
+        operating_point(header, netlist, folder, vctrl, +1, seed)]
+    up, down = points[0], points[-1]
+    if not (up["up"] > 0 and up["down"] > 0):
         raise PumpError(f"pump currents are not positive at {vctrl} V")
-    return {
-        "up": point["up"],
-        "down": point["down"],
-        "unit": float(point["up_units"].mean()),
-        "unit_up": float(point["up_units"].mean()),
-        "unit_down": float(point["down_units"].mean()),
-        "tracking": point["tracking"],
-        "tdummy": excursion(point["tdummy"], point["vctrl"]),
-        "vdd": header_params(header)["vdd"],
-    }
+    result = {"up": up["up"], "down": up["down"], "tracking": up["tracking"],
+              "vdd": header_params(header)["vdd"]}
+    if units:
+        result.update({
+            "unit": float(up["up_units"].mean()),
+            "unit_up": float(up["up_units"].mean()),
+            "unit_down": float(down["down_units"].mean()),
+            "tdummy": excursion([up["tdummy"] + vctrl, down["tdummy"] + vctrl], vctrl),
+        })
+    return result
 
 
 def seed_figures(header, netlist, folder, vctrl, seed):
     """Icp (A), worst unit step (share of a unit) and tdummy excursion at code 31 (V) of one seed."""
-    point = operating_point(header, netlist, folder, vctrl, seed)
+    up, down = both_signs(header, netlist, folder, vctrl, seed)
     return {
-        "icp": 0.5 * (point["up"] + point["down"]),
-        "unit_step": unit_step(point["up_units"], point["down_units"]),
-        "tdummy": excursion(point["tdummy"], point["vctrl"]),
+        "icp": 0.5 * (up["up"] + up["down"]),
+        "unit_step": unit_step(up["up_units"], down["down_units"]),
+        "tdummy": excursion([up["tdummy"] + vctrl, down["tdummy"] + vctrl], vctrl),
     }
 
 
 def off_current(header, netlist, folder, vctrl, seed=None):
-    """Largest current (A) into vctrl with en low and every unit on, either sign."""
-    point = operating_point(header, netlist, folder, vctrl, seed, enable=False)
-    return float(np.max(np.abs(point["out"])))
+    """Current (A) into vctrl with en low and every up unit on."""
+    point = operating_point(header, netlist, folder, vctrl, +1, seed, enable=False)
+    return abs(point["out"])
 
 
 def pump_state(header, netlist, folder, vctrl, code, sign, seed=None):

@@ -302,20 +302,25 @@ def test_operating_point_log_read():
     assert point["up"] == pytest.approx(111.5e-6, rel=1e-6)
     assert point["down"] == pytest.approx(110.9e-6, rel=1e-6)
     assert point["up_units"][4] == pytest.approx(1.5e-6, rel=1e-6)
-    assert point["down_units"][0] == pytest.approx(0.9e-6, rel=1e-6)
     assert point["up_units"].mean() == pytest.approx(1.1e-6 + 0.4e-6 / 31, rel=1e-6)
+    assert point["down_units"][1] == pytest.approx(0.9e-6, rel=1e-6)
+    assert point["down_units"][0] == pytest.approx(0.21e-9, rel=1e-6)
     assert point["tracking"] == pytest.approx(3.0e-3, rel=1e-6)
-    assert point["tdummy"] == pytest.approx([0.345, 0.358], rel=1e-9)
+    assert point["tdummy"] == pytest.approx(-5.0e-3, rel=1e-6)
+    assert point["out"] == pytest.approx(-15e-9, rel=1e-6)
 
 
 @pytest.mark.parametrize("change", [
-    lambda text: text.replace("sign 0\n", ""),
+    lambda text: text.replace("v(xcp.dummy) = 3.530000e-01\n", ""),
     lambda text: text.replace("@n.xcp.nup30b[ids] = -1.100000e-06\n", ""),
-    lambda text: text.replace("@n.xcp.nsk8[ids] = 1.109000e-04", "@n.xcp.nsk8[ids] = nan", 1),
+    lambda text: text.replace("@n.xcp.nsk8[ids] = 1.109000e-04", "@n.xcp.nsk8[ids] = nan"),
+    lambda text: text.replace("@n.xcp.ndn3b[ids] = 9.000000e-07", "@n.xcp.ndn3b[ids] = 9.0e-07xyz"),
 ])
 def test_operating_point_log_refuses_garbled_output(change):
+    text = change((CASES / "pump_dc.log").read_text())
+    assert text != (CASES / "pump_dc.log").read_text()
     with pytest.raises(pump.PumpError):
-        pump.read_operating_point(change((CASES / "pump_dc.log").read_text()))
+        pump.read_operating_point(text)
 
 
 # decks and states agree with the cells
@@ -353,3 +358,14 @@ def test_decks_carry_the_parameters_the_python_sets(deck, names):
     text = (ROOT / "bench" / deck).read_text()
     pump.set_params(text, {name: 1 for name in names})
     assert text.splitlines()[0].startswith("* ")
+
+
+def test_core_start_gives_the_supply_held_gates_less_vdd():
+    from mesaclk import tencycle
+
+    lines = ".ic v(xcp.vbp)=4.2e-01\n.ic v(xbias.cpg)=2.4e-01\n.ic v(xcp.tg)=3.0e-01\n.ic v(ibias)=3.7e-01\n"
+    state = tencycle.core_state(lines, 0.7).splitlines()
+    assert ".ic v(xcore.xbias.cpg)=-4.600000e-01" in state
+    assert ".ic v(xcore.xcp.vbp)=-2.800000e-01" in state
+    assert ".ic v(xcore.xcp.tg)=3.0e-01" in state
+    assert ".ic v(xcore.icp)=3.7e-01" in state
