@@ -1,10 +1,11 @@
-* pump balance: net charge of two reference cycles at two fb offsets
+* pump balance: net charge of one or two reference cycles at given fb offsets
 .param vset=0.35
 .param code=0
 .param sign=1
 .param early=-10p
 .param late=10p
-.param maxstep=5p
+.param cycles=2
+.param maxstep=50p
 .include header.sp
 .include cells.sp
 
@@ -22,9 +23,9 @@ Cw_ivco ivco 0 {cwire}
 * detector leaves reset 0.35 ns ahead of the first edge
 * Each cycle's fb edge lags its ref edge by early, then late (negative leads).
 Vpen pen 0 pwl(0 0 0.1n 0 0.13n {vdd})
-Vsref sref 0 pwl(0 0 0.485n 0 0.515n {vdd} 2.485n {vdd} 2.515n 0 4.485n 0 4.515n {vdd} 6.485n {vdd} 6.515n 0)
+Vsref sref 0 pwl(0 0 0.485n 0 0.515n {vdd} 2.485n {vdd} 2.515n 0 4.485n 0 4.515n {vdd})
 Vsfb sfb 0 pwl(0 0 {0.485n+early} 0 {0.515n+early} {vdd} {2.485n+early} {vdd} {2.515n+early} 0
-+ {4.485n+late} 0 {4.515n+late} {vdd} {6.485n+late} {vdd} {6.515n+late} 0)
++ {4.485n+late} 0 {4.515n+late} {vdd})
 * reference and feedback through two inverters each, for real edges
 Nr1p rm sref vdd vdd pmos_lvt nfin=2 $ driver
 Nr1n rm sref 0 0 nmos_lvt nfin=2 $ driver
@@ -94,14 +95,20 @@ Cw_dnb dnb 0 {cwire}
 .ic v(xpfd.ub1)={vdd} v(xpfd.uc1)={vdd} v(xpfd.uc2)=0 v(xpfd.db1)={vdd} v(xpfd.dc1)={vdd} v(xpfd.dc2)=0
 .ic v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
 
-.options method=trap abstol=1e-9 chgtol=1e-17
-.tran 1p 7.55n 0 {maxstep}
+.options method=trap abstol=1e-9 chgtol=1e-18
+.param tlast={cycles > 1 ? 6.4n : 3.5n}
+.tran 1p {tlast+50p} 0 {maxstep}
 
-* both plates at quiet instants: before the first edge and 1 ns before each later one
+* marks the last quiet instant for the measures below
+Vmark mark 0 pwl(0 0 {tlast-1p} 0 {tlast} 1)
+
+* both plates at quiet instants: before the first edge, 1 ns before the second, and 1.9 ns
+* after it, once the pump has settled and before the clocks fall. With one cycle the last
+* instant is the second, so the second cycle's charge reads zero.
 .meas tran va0 find v(vctrl) at=0.4n
 .meas tran vb0 find v(vc1) at=0.4n
 .meas tran va1 find v(vctrl) at=3.5n
 .meas tran vb1 find v(vc1) at=3.5n
-.meas tran va2 find v(vctrl) at=7.5n
-.meas tran vb2 find v(vc1) at=7.5n
+.meas tran va2 find v(vctrl) when v(mark)=0.5 rise=1
+.meas tran vb2 find v(vc1) when v(mark)=0.5 rise=1
 .end

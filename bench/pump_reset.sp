@@ -1,7 +1,7 @@
 * detector reset pulse with ref and fb coincident
 .param vset=0.35
 .param half={vdd/2}
-.param maxstep=5p
+.param maxstep=50p
 .include header.sp
 .include cells.sp
 

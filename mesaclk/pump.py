@@ -20,6 +20,9 @@ SPAN = 8e-12
 # The plan's trim unit, used to place a balance run until two codes have been measured.
 UNIT_GUESS = 1.65e-12
 
+# A one-cycle balance run is trusted when its zero lies this close to where it was run.
+TRUST = 3e-12
+
 # Settings tried in turn for a transient deck: its own options and largest step first, then
 # gear, then gear with short steps. ngspice with these OSDI models cannot recover from a
 # Newton failure, and which edge trips it moves with the method and the step.
@@ -460,10 +463,13 @@ QUIET = ("0", "1", "2")
 class BalanceSession:
     """One ngspice process that balances one part at one vctrl for each trim code asked of it.
 
-    The deck is bench/balance.sp. Each run sets the code, sign and the two cycles' fb offsets
-    with alterparam, resets and runs. offset() returns the fb - ref offset (s) at which the
-    pump delivers no net charge: positive means fb lags ref in lock, and units on the up side
-    (sign +1) move it negative.
+    The deck is bench/balance.sp. Each run sets the code, sign and fb offsets with alterparam,
+    resets and runs. The first setting is balanced
+    from two cycles either side of its expected zero, which also gives the charge per second
+    of offset. Later settings take one cycle at the expected zero each, and a second only when
+    the zero lies more than TRUST away from it. offset() returns the fb - ref offset (s) at
+    which the pump delivers no net charge: positive means fb lags ref in lock, and units on the
+    up side (sign +1) move it negative.
     """
 
     def __init__(self, header, netlist, folder, vctrl, seed=None):
@@ -474,6 +480,7 @@ class BalanceSession:
                                                   params["rspread"], params["cspread"])
         self.session = DeckSession(text, folder, "balance")
         self.known = {}
+        self.base_slope = None
 
     def __enter__(self):
         return self
@@ -485,13 +492,27 @@ class BalanceSession:
     def runs(self):
         return self.session.runs
 
-    def charges(self, code, sign, early, late):
-        """Net charge (C) of the two cycles, whose fb edges lag ref by early and late."""
-        params = {"code": code, "sign": int(sign > 0), "early": early, "late": late}
+    def charges(self, code, sign, early, late=None):
+        """Net charge (C) of each cycle, whose fb edges lag ref by early and late.
+
+        Without late, one cycle is run and one charge returned.
+        """
+        cycles = 1 if late is None else 2
+        params = {"code": code, "sign": int(sign > 0), "early": early,
+                  "late": early if late is None else late, "cycles": cycles}
         got = self.session.run(params, [f"v{plate}{k}" for k in QUIET for plate in "ab"])
-        vctrl = [got[f"va{k}"] for k in QUIET]
-        vc1 = [got[f"vb{k}"] for k in QUIET]
+        vctrl = [got[f"va{k}"] for k in QUIET[:cycles + 1]]
+        vc1 = [got[f"vb{k}"] for k in QUIET[:cycles + 1]]
         return cycle_charges(vctrl, vc1, self.c1, self.c2)
+
+    def slope(self, code, sign, offset):
+        """Expected charge per second of offset near a zero at offset.
+
+        A lagging fb adds up-only time, a leading one down-only time, and the units of the
+        selected sign add their current on their own side.
+        """
+        lagging = offset > 0
+        return self.base_slope * (1 + 0.01 * code * (lagging == (sign > 0)))
 
     def offset(self, code, sign):
         if not (isinstance(code, (int, np.integer)) and 0 <= code <= TRIMS) or sign not in (-1, +1):
@@ -501,11 +522,22 @@ class BalanceSession:
         if setting in self.known:
             return self.known[setting]
         centre = predict_offset(self.known, code, sign)
-        samples = np.array([centre - SPAN, centre + SPAN])
-        root, _ = zero_offset(samples, self.charges(code, sign, *samples), reach=4.0)
-        if not samples.min() <= root <= samples.max():
-            samples = np.array([root - SPAN, root + SPAN])
-            root, _ = zero_offset(samples, self.charges(code, sign, *samples), reach=1.0)
+        if self.base_slope is None:
+            samples = np.array([centre - SPAN, centre + SPAN])
+            root, slope = zero_offset(samples, self.charges(code, sign, *samples), reach=4.0)
+            if not samples.min() <= root <= samples.max():
+                samples = np.array([root - SPAN, root + SPAN])
+                root, slope = zero_offset(samples, self.charges(code, sign, *samples), reach=1.0)
+            self.base_slope = slope / (1 + 0.005 * code)
+        else:
+            for _ in range(3):
+                charge = self.charges(code, sign, centre)[0]
+                root = centre - charge / self.slope(code, sign, centre)
+                if abs(root - centre) <= TRUST:
+                    break
+                centre = root
+            else:
+                raise PumpError(f"balance at code {code} sign {sign:+d} did not settle near one offset")
         self.known[setting] = root
         return root
 

@@ -187,17 +187,29 @@ def test_prediction_fits_the_measured_unit():
 
 
 class LineSession(pump.BalanceSession):
-    """A session whose pump is a straight line of charge against offset, with no ngspice."""
+    """A session whose pump is a known charge against offset, with no ngspice.
+
+    The charge per second of offset is Icp, and the selected units add 1% of Icp a unit on
+    their own side of zero (up units while fb lags, down units while it leads).
+    """
 
     def __init__(self, root_at_zero, unit, slope=ICP):
-        self.root_at_zero, self.unit, self.slope = root_at_zero, unit, slope
+        self.root_at_zero, self.unit, self.icp = root_at_zero, unit, slope
         self.known = {}
+        self.base_slope = None
         self.calls = []
 
-    def charges(self, code, sign, early, late):
-        self.calls.append((code, sign, early, late))
+    def line(self, code, sign, offset):
+        lagging = offset > 0
+        slope = self.icp * (1 + 0.01 * code * (lagging == (sign > 0)))
         root = self.root_at_zero - sign * code * self.unit
-        return self.slope * (np.array([early, late]) - root)
+        root_slope = self.icp * (1 + 0.01 * code * ((root > 0) == (sign > 0)))
+        return slope * offset - root_slope * root
+
+    def charges(self, code, sign, early, late=None):
+        self.calls.append((code, sign, early, late))
+        offsets = [early] if late is None else [early, late]
+        return np.array([self.line(code, sign, offset) for offset in offsets])
 
     def close(self):
         pass
@@ -208,8 +220,10 @@ def test_session_finds_known_zeros_in_one_run_each():
     assert session.offset(0, +1) == pytest.approx(-12e-12, abs=1e-16)
     assert session.offset(3, -1) == pytest.approx(-7.5e-12, abs=1e-16)
     assert session.offset(6, +1) == pytest.approx(-21e-12, abs=1e-16)
-    # the first run needs a second, centred one, because -12 ps lies outside +-8 ps
+    # the first run needs a second, centred one, because -12 ps lies outside +-8 ps, and the
+    # later settings take one single-cycle run each
     assert len(session.calls) == 4
+    assert [late is None for *_, late in session.calls] == [False, False, True, True]
     assert session.offset(6, +1) == pytest.approx(-21e-12, abs=1e-16)
     assert len(session.calls) == 4
 
@@ -352,7 +366,7 @@ def test_detector_ic_lines():
     ("pump_dc.sp", ["vset", "code", "enable", "sign"]),
     ("pump_state.sp", ["vset", "code", "sign"]),
     ("pump_reset.sp", ["vset", "maxstep"]),
-    ("balance.sp", ["vset", "code", "sign", "early", "late", "maxstep"]),
+    ("balance.sp", ["vset", "code", "sign", "early", "late", "cycles", "maxstep"]),
 ])
 def test_decks_carry_the_parameters_the_python_sets(deck, names):
     text = (ROOT / "bench" / deck).read_text()
@@ -369,3 +383,11 @@ def test_core_start_gives_the_supply_held_gates_less_vdd():
     assert ".ic v(xcore.xcp.vbp)=-2.800000e-01" in state
     assert ".ic v(xcore.xcp.tg)=3.0e-01" in state
     assert ".ic v(xcore.icp)=3.7e-01" in state
+
+
+def test_session_runs_again_when_the_zero_is_far_from_its_guess():
+    # a unit of 4 ps against the plan's 1.65 ps puts code 10 far from its guess
+    session = LineSession(1e-12, 4e-12)
+    assert session.offset(0, +1) == pytest.approx(1e-12, abs=1e-16)
+    assert session.offset(10, +1) == pytest.approx(-39e-12, abs=1e-16)
+    assert len(session.calls) == 3
