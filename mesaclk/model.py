@@ -409,6 +409,8 @@ def model_phase_step(params, step_s, folder, cycles=10, lead_cycles=60, relative
 def settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, first_ref,
                   trim=0, tsign=1, max_step=100e-12):
     """PFD, pump, bias and filter on transistors around the oscillator and divider model."""
+    from mesaclk.pump import detector_ic
+
     p = params
     trims = " ".join("vdd" if unit < trim else "0" for unit in range(31))
     enable = first_ref - 0.5 / p.fref + 100e-12
@@ -465,7 +467,7 @@ Nvload ivco ivco vdd vdd pmos_lvt nfin=20 $ ring input diode, 20 uA
 Xlpf vctrl vc1 0 lpf
 
 .ic v(vctrl)={vctrl_start:.6f} v(vc1)={vctrl_start:.6f}
-.tran 1e-12 {stop:.6e} 0 {max_step:.3e}
+{detector_ic("xpfd", p.vdd)}.tran 1e-12 {stop:.6e} 0 {max_step:.3e}
 
 .control
 set wr_singlescale

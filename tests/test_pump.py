@@ -391,3 +391,15 @@ def test_session_runs_again_when_the_zero_is_far_from_its_guess():
     assert session.offset(0, +1) == pytest.approx(1e-12, abs=1e-16)
     assert session.offset(10, +1) == pytest.approx(-39e-12, abs=1e-16)
     assert len(session.calls) == 3
+
+
+def test_settling_deck_holds_the_detector_in_reset_for_its_operating_point():
+    from mesaclk import model
+
+    params = model.ModelParams(vdd=0.735)
+    text = model.settling_deck("header.spice", "cells.spice", params, {"vco": "vco.osdi"}, 0.35, 0.0,
+                               20e-9, 3e-9)
+    lines = text.splitlines()
+    assert ".ic v(xpfd.rst)=0.7350" in lines
+    assert ".ic v(xpfd.xffu.m1)=0.0000" in lines
+    assert lines.index(".ic v(xpfd.rst)=0.7350") < next(k for k, line in enumerate(lines) if line.startswith(".tran"))
