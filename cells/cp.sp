@@ -3,10 +3,11 @@
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
 + trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30
 + ibias vctrl vdd vss
+
 * sink bias
 * The bias sources Icp into this diode. Eight-high stacks of 128 fins run at about 7 uA a
 * fin-length, above weak inversion, and their size keeps the copy's spread small.
-Ndi1 ibias ibias di1 vss nmos_lvt nfin=128 $ 1:1 with the main sink, spread of Icp under 2% at tt
+Ndi1 ibias ibias di1 vss nmos_lvt nfin=128 $ 1:1 with the main sink, which copies it within about 2% over seeds at tt
 Ndi2 di1 ibias di2 vss nmos_lvt nfin=128 $ diode stack
 Ndi3 di2 ibias di3 vss nmos_lvt nfin=128 $ diode stack
 Ndi4 di3 ibias di4 vss nmos_lvt nfin=128 $ diode stack

@@ -1,8 +1,8 @@
 * phase detector
 
 * edge flip-flop with D tied high and asynchronous clear
-* A master-slave pair whose clocked inverters and NOR gates are the TDC's, less the master's
-* data pull-up, which a tied-high D never turns on. Clear wins over the clock in both latches.
+* A master-slave pair of clocked inverters and NOR gates like the TDC's flip-flop, less the
+* master's data pull-up, which a tied-high D never turns on. Clear wins over the clock.
 .subckt pfd_dff clk rst q vdd vss
 Nckp ckb clk vdd vdd pmos_lvt nfin=1 $ local clock inverter, minimum
 Nckn ckb clk vss vss nmos_lvt nfin=1 $ local clock inverter, minimum
@@ -54,11 +54,11 @@ Nbn1 both qu bx vss nmos_lvt nfin=2 $ nand, two in series, doubled
 Nbn2 bx qd vss vss nmos_lvt nfin=2 $ nand, two in series, doubled
 
 * reset delay
-* Ideal resistors into gate loads carry about half of the delay. Their part spreads far less
+* Three ideal resistors into gate loads carry part of the delay. Their part spreads far less
 * over the corners than the inverters' part, which keeps the pulse inside its range at ss and ff.
-Nd1n d1 both vss vss nmos_rvt nfin=2 $ regular Vt like the TDC ring stage, so the pulse and its unit spread alike
+Nd1n d1 both vss vss nmos_rvt nfin=2 $ regular Vt like the TDC ring stage, so this part spreads as the TDC unit does
 Nd1p d1 both vdd vdd pmos_rvt nfin=2 $ regular Vt like the TDC ring stage
-Rd1 d1 r1 {34k*rspread} $ with the load below, near 13 ps at every corner
+Rd1 d1 r1 {34k*rspread} $ with the load below, a delay that hardly moves over the corners
 Nl1n l1 r1 vss vss nmos_rvt nfin=4 $ gate load, an inverter so the node has a DC path
 Nl1p l1 r1 vdd vdd pmos_rvt nfin=4 $ gate load
 Nd2n d2 r1 vss vss nmos_rvt nfin=2 $ delay stage
