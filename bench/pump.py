@@ -59,12 +59,13 @@ def main():
     print("off: en low, every up unit enabled, up and dn low", flush=True)
     figure("off_na", pump.off_current(header, netlist, folder / "off", vdd / 2) * 1e9, "off")
 
-    # balance at code 0 over the matching range
-    for label, vctrl in matching:
-        print(f"balance: vctrl {vctrl:.3f} V, code 0", flush=True)
-        run = f"balance_{label}"
-        offset = pump.balance(header, netlist, folder / run, vctrl, 0, +1)
-        figure(f"offset_ps_{label}", offset * 1e12, run)
+    # balance at code 0 over the matching range, one session for all three
+    with pump.BalanceSession(header, netlist, folder / "balance", matching[0][1]) as session:
+        for label, vctrl in matching:
+            print(f"balance: vctrl {vctrl:.3f} V, code 0", flush=True)
+            session.move(vctrl)
+            offset = session.offset(0, +1)
+            figure(f"offset_ps_{label}", offset * 1e12, f"balance at {vctrl:.3f} V")
 
     print(f"done: {corner} in {time.time() - start:.0f} s", flush=True)
 

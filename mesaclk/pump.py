@@ -480,6 +480,7 @@ class BalanceSession:
                                                   params["rspread"], params["cspread"])
         self.session = DeckSession(text, folder, "balance")
         self.known = {}
+        self.previous = {}
         self.base_slope = None
 
     def __enter__(self):
@@ -498,7 +499,7 @@ class BalanceSession:
         Without late, one cycle is run and one charge returned.
         """
         cycles = 1 if late is None else 2
-        params = {"code": code, "sign": int(sign > 0), "early": early,
+        params = {"vset": self.vctrl, "code": code, "sign": int(sign > 0), "early": early,
                   "late": early if late is None else late, "cycles": cycles}
         got = self.session.run(params, [f"v{plate}{k}" for k in QUIET for plate in "ab"])
         vctrl = [got[f"va{k}"] for k in QUIET[:cycles + 1]]
@@ -521,7 +522,7 @@ class BalanceSession:
         setting = (code, sign) if code else (0, +1)
         if setting in self.known:
             return self.known[setting]
-        centre = predict_offset(self.known, code, sign)
+        centre = predict_offset(self.known or self.previous, code, sign)
         if self.base_slope is None:
             samples = np.array([centre - SPAN, centre + SPAN])
             root, slope = zero_offset(samples, self.charges(code, sign, *samples), reach=4.0)
@@ -540,6 +541,12 @@ class BalanceSession:
                 raise PumpError(f"balance at code {code} sign {sign:+d} did not settle near one offset")
         self.known[setting] = root
         return root
+
+    def move(self, vctrl):
+        """Balance at another vctrl from here on, placing the first run where the last zeros were."""
+        self.previous = dict(self.known) or self.previous
+        self.known = {}
+        self.vctrl = float(vctrl)
 
     def close(self):
         self.session.close()

@@ -196,7 +196,9 @@ class LineSession(pump.BalanceSession):
     def __init__(self, root_at_zero, unit, slope=ICP):
         self.root_at_zero, self.unit, self.icp = root_at_zero, unit, slope
         self.known = {}
+        self.previous = {}
         self.base_slope = None
+        self.vctrl = 0.35
         self.calls = []
 
     def line(self, code, sign, offset):
@@ -403,3 +405,15 @@ def test_settling_deck_holds_the_detector_in_reset_for_its_operating_point():
     assert ".ic v(xpfd.rst)=0.7350" in lines
     assert ".ic v(xpfd.xffu.m1)=0.0000" in lines
     assert lines.index(".ic v(xpfd.rst)=0.7350") < next(k for k, line in enumerate(lines) if line.startswith(".tran"))
+
+
+def test_session_moved_to_another_vctrl_starts_from_the_last_zero():
+    session = LineSession(-5e-12, 1.6e-12)
+    assert session.offset(0, +1) == pytest.approx(-5e-12, abs=1e-16)
+    session.move(0.5)
+    session.root_at_zero = -6e-12
+    assert session.vctrl == 0.5
+    # one single-cycle run, placed at the last zero, 1 ps from the new one
+    assert session.offset(0, +1) == pytest.approx(-6e-12, abs=1e-16)
+    assert session.calls[-1][3] is None and session.calls[-1][2] == pytest.approx(-5e-12, abs=1e-16)
+    assert len(session.calls) == 2
