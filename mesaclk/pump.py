@@ -23,10 +23,10 @@ UNIT_GUESS = 1.65e-12
 # A one-cycle balance run is trusted when its zero lies this close to where it was run.
 TRUST = 3e-12
 
-# Settings tried in turn for a transient deck: its own options and largest step first, then
-# gear, then gear with short steps. ngspice with these OSDI models cannot recover from a
-# Newton failure, and which edge trips it moves with the method and the step.
-ATTEMPTS = ((50e-12, None), (50e-12, "method=gear chgtol=1e-18"), (5e-12, "method=gear chgtol=1e-18"))
+# Settings tried in turn for a transient deck: its own options and largest step first, then a
+# tighter charge tolerance, then short steps as well. ngspice with these OSDI models cannot
+# recover from a Newton failure, and which edge trips it moves with the step sequence.
+ATTEMPTS = ((50e-12, None), (50e-12, "chgtol=1e-18"), (5e-12, "chgtol=1e-18"))
 
 # Detector in reset with both clocks low, as the bench decks start it (1 is vdd).
 PFD_START = {
