@@ -3,31 +3,34 @@
 import argparse
 import cmath
 import math
-import re
+import resource
 import sys
 import time
 import traceback
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from mesaclk import cal, pump, spice, tdc, wave  # noqa: E402
+from mesaclk import cal, model, pump, ring, spice, tdc, wave  # noqa: E402
 from mesaclk.spice import filter_values  # noqa: E402
 
 F_REF = 250e6
-RESET_PULSE = 165e-12
-# Kvco is not measured here. This is the range bench's figure at tt, from which the
-# filter was scaled.
-KVCO = 4.47e9
+N = 16
 SEEDS = 20
 WORKERS = 4
 MATCHING_EDGE = 0.20
-TDC_OFFSETS_PS = (-20.0, 20.0)
-TDC_WINDOWS = 16
+
+# Kvco points about vdd/2, where the band nearest the target runs; the band step is
+# about 40 mV of vctrl, so the lock point lies well inside them.
+KVCO_SPAN = (-0.06, -0.02, 0.02, 0.06)
+
+PARTS = "detector and pump balances on transistors, TDC counts from each seed's transistor characterisation, logic in Icarus"
 
 
-def spur_dbc(offset_s, icp, kvco, r, c1, c2, reset_s=RESET_PULSE, f_ref=F_REF):
+def spur_dbc(offset_s, icp, kvco, r, c1, c2, reset_s, f_ref=F_REF):
     """Reference spur (dBc) from a residual static phase offset, narrowband FM.
 
     In lock the pump sources Icp alone for the offset t and takes the same charge
@@ -53,6 +56,72 @@ def spur_dbc(offset_s, icp, kvco, r, c1, c2, reset_s=RESET_PULSE, f_ref=F_REF):
     ripple = current * abs(z1 * z2 / (z1 + z2))
     beta = kvco * ripple / f_ref
     return 20 * math.log10(beta / 2)
+
+
+def spread_pct(values):
+    """Sample standard deviation over the mean, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"a spread needs two or more finite positive values, got {values}")
+    return float(np.std(values, ddof=1) / np.mean(values) * 100)
+
+
+def lock_gain(vctrl_list, frequencies, target):
+    """vctrl at which a band runs at target, and its gain (Hz/V) there, from a quadratic fit."""
+    f0, kv, k2, v0, residual = model.fit_tuning(vctrl_list, frequencies)
+    if residual > 0.01 * f0:
+        raise ValueError(f"the tuning points do not lie on a parabola (residual {residual / 1e6:.0f} MHz)")
+    roots = np.roots([k2, kv, f0 - target]) if k2 else np.array([(target - f0) / kv])
+    lows, highs = min(vctrl_list), max(vctrl_list)
+    span = highs - lows
+    found = [float(x.real) + v0 for x in np.atleast_1d(roots) if abs(x.imag) < 1e-12
+             and lows - span <= float(x.real) + v0 <= highs + span and kv + 2 * k2 * float(x.real) > 0]
+    if len(found) != 1:
+        raise ValueError(f"the band reaches {target / 1e9:.3f} GHz at {len(found)} points near its samples")
+    vlock = found[0]
+    return vlock, kv + 2 * k2 * (vlock - v0)
+
+
+def band_search(header, netlist, folder, target, vctrl, report):
+    """Band nearest the target at one vctrl, by a binary search over the band code."""
+    low, high = 0, ring.BANDS - 1
+    seen = {}
+    while low <= high:
+        band = (low + high) // 2
+        seen[band] = ring.tuning(header, netlist, folder, band, [vctrl])[0]
+        report(f"band {band} runs at {seen[band] / 1e9:.3f} GHz at {vctrl:.3f} V")
+        if seen[band] > target:
+            low = band + 1
+        else:
+            high = band - 1
+    return min(seen, key=lambda band: abs(seen[band] - target))
+
+
+def corner_run(header, netlist, folder, vdd):
+    """Kvco at the lock point of the band nearest N fref, and the reset pulse there, no mismatch."""
+    start = time.time()
+    begin = cpu_seconds()
+    folder = Path(folder)
+
+    def report(line):
+        print(f"corner: {line}", flush=True)
+
+    try:
+        target = N * F_REF
+        band = band_search(header, netlist, folder / "search", target, vdd / 2, report)
+        points = [vdd / 2 + delta for delta in KVCO_SPAN]
+        frequencies = ring.tuning(header, netlist, folder / "tuning", band, points)
+        report(f"band {band} runs " + " ".join(f"{f / 1e9:.3f}" for f in frequencies) + " GHz at "
+               + " ".join(f"{v:.3f}" for v in points) + " V")
+        vlock, kvco = lock_gain(points, frequencies, target)
+        reset = pump.reset_pulse(header, netlist, folder / "reset", vlock)
+    except Exception as error:
+        report(f"failed, {type(error).__name__}: {error}")
+        return {"error": f"{type(error).__name__}: {error}", "trace": traceback.format_exc()}
+    cpu = cpu_seconds() - begin
+    report(f"band {band}, lock at {vlock:.3f} V, Kvco {kvco / 1e9:.2f} GHz/V, reset pulse "
+           f"{reset * 1e12:.1f} ps, {cpu:.0f} s CPU, {time.time() - start:.0f} s")
+    return {"band": band, "vlock": vlock, "kvco": kvco, "reset": reset, "cpu": cpu}
 
 
 def dedupe_netlist(text):
@@ -100,69 +169,86 @@ def plan(seeds, vdd, first=1):
     return [(seed, points[(seed - 1) % len(points)]) for seed in range(first, first + seeds)]
 
 
-def run_seed(seed, vctrl, header, netlist, folder, tdc_windows=TDC_WINDOWS, tdc_step=None):
-    """Offset before trim, TDC fit, calibration and offset after trim of one seed."""
+def cpu_seconds():
+    """User CPU of this process and of every child it has waited for."""
+    return (resource.getrusage(resource.RUSAGE_SELF).ru_utime
+            + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+def run_seed(seed, vctrl, header, netlist, folder):
+    """Offset before trim, TDC characterisation, calibration, offset after trim and pump figures of one seed."""
     start = time.time()
+    begin = cpu_seconds()
     folder = Path(folder) / f"seed{seed}"
-    lines = []
 
     def report(line):
-        lines.append(line)
         print(f"seed {seed}: {line}", flush=True)
 
-    def balance(code, sign):
-        tag = f"{code}{'p' if sign > 0 else 'm'}"
-        value = pump.balance(header, netlist, folder / f"balance_{tag}", vctrl, code, sign, seed=seed)
-        report(f"balance code {code} sign {sign:+d} at {vctrl:.3f} V gives {value * 1e12:+.2f} ps")
-        return value
-
     try:
-        before = balance(0, +1)
-        options = {} if tdc_step is None else {"step": tdc_step}
-        fit, _ = tdc.characterise(header, netlist, folder / "tdc", TDC_OFFSETS_PS, seed=seed,
-                                  windows=tdc_windows, report=report, **options)
-        report(f"tdc fit stage {fit.stage_ps:.3f} ps, windows {fit.intercept_normal:.2f} and "
-               f"{fit.intercept_swapped:.2f} ps")
-        known = {cal.key(0, +1): before}
+        # balances at code 0 and at every code the logic asks for, one ngspice process
+        with pump.BalanceSession(header, netlist, folder / "balance", vctrl, seed) as session:
+            before = session.offset(0, +1)
+            report(f"balance at {vctrl:.3f} V, code 0 gives {before * 1e12:+.2f} ps")
+            part = tdc.characterise_seed(header, netlist, folder / "tdc", seed, report=report)
 
-        def offset(code, sign):
-            setting = cal.key(code, sign)
-            if setting not in known:
-                known[setting] = balance(*setting)
-            return known[setting]
+            def counts(offset_s):
+                return part.counts(offset_s * 1e12, cal.WINDOWS)
 
-        result = cal.calibrate(cal.counts_from_fit(fit), offset, folder / "cal", report=report)
-        after = offset(result.code, result.sign)
+            result = cal.calibrate(counts, session.offset, folder / "cal", report=report)
+            after = session.offset(result.code, result.sign)
+            balances = len(session.known)
+            runs = session.runs
+        figures = pump.seed_figures(header, netlist, folder / "pump", vctrl, seed)
     except Exception as error:
         report(f"failed, {type(error).__name__}: {error}")
         return {"seed": seed, "vctrl": vctrl, "error": f"{type(error).__name__}: {error}",
                 "trace": traceback.format_exc(), "seconds": time.time() - start}
     seconds = time.time() - start
-    report(f"vctrl {vctrl:.3f} V before {before * 1e12:+.2f} ps, code {result.code} sign {result.sign:+d}, "
-           f"after {after * 1e12:+.2f} ps, steps {result.steps}, fail {int(result.fail)}, "
-           f"range {int(result.out_of_range)}, balances {len(known)}, {seconds:.0f} s")
+    cpu = cpu_seconds() - begin
+    report(f"vctrl {vctrl:.3f} V, before {before * 1e12:+.2f} ps, code {result.code} sign {result.sign:+d}, "
+           f"after {after * 1e12:+.2f} ps, steps {result.steps}, cal_fail {int(result.fail)}, "
+           f"cal_range {int(result.out_of_range)}, Icp {figures['icp'] * 1e6:.2f} uA, unit step "
+           f"{figures['unit_step'] * 100:+.1f}%, tdummy {figures['tdummy'] * 1e3:+.1f} mV, "
+           f"{balances} codes in {runs} balance runs, {cpu:.0f} s CPU, {seconds:.0f} s")
     return {"seed": seed, "vctrl": vctrl, "before": before, "after": after, "steps": result.steps,
             "code": result.code, "sign": result.sign, "fail": result.fail,
-            "out_of_range": result.out_of_range, "balances": len(known), "seconds": seconds}
+            "out_of_range": result.out_of_range, "icp": figures["icp"], "unit_step": figures["unit_step"],
+            "tdummy": figures["tdummy"], "balances": balances, "runs": runs, "cpu": cpu, "seconds": seconds}
 
 
 def summarise(results):
-    """Worst offsets with their sign, most steps, and the seed count; refuses failed seeds."""
+    """Worst offsets with their sign, most steps, pump figures and the seed count; refuses failed seeds."""
     if not results:
         raise ValueError("no seed results")
     failed = [r for r in results if "error" in r]
     if failed:
         raise ValueError(f"seeds {', '.join(str(r['seed']) for r in failed)} failed")
+    names = ("before", "after", "icp", "unit_step", "tdummy")
     for r in results:
-        for name in ("before", "after"):
-            if not math.isfinite(r[name]):
-                raise ValueError(f"seed {r['seed']}: {name} offset is not finite")
+        for name in names:
+            if name not in r or not math.isfinite(r[name]):
+                raise ValueError(f"seed {r['seed']}: {name} is missing or not finite")
+        if not isinstance(r.get("steps"), int) or not 0 <= r["steps"] <= 3:
+            raise ValueError(f"seed {r['seed']}: steps {r.get('steps')!r} is not a step count")
+    seeds = [r["seed"] for r in results]
+    if len(set(seeds)) != len(seeds):
+        raise ValueError("a seed appears twice")
     return {
         "before_trim_ps": wave.worst([r["before"] for r in results]) * 1e12,
         "after_trim_ps": wave.worst([r["after"] for r in results]) * 1e12,
         "cal_steps": max(r["steps"] for r in results),
+        "icp_spread_pct": spread_pct([r["icp"] for r in results]),
+        "unit_step_pct": wave.worst([r["unit_step"] for r in results]) * 100,
+        "tdummy_mv": wave.worst([r["tdummy"] for r in results]) * 1e3,
         "seeds": len(results),
     }
+
+
+def worst_spur(results, kvco, r, c1, c2, reset_s):
+    """Largest spur over the seeds, each from its own offset after trim and Icp, with its seed."""
+    spurs = [(spur_dbc(item["after"], icp=item["icp"], kvco=kvco, r=r, c1=c1, c2=c2, reset_s=reset_s),
+              item["seed"]) for item in results]
+    return max(spurs)
 
 
 def main(argv=None):
@@ -170,13 +256,11 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=SEEDS)
     parser.add_argument("--first-seed", type=int, default=1)
     parser.add_argument("--workers", type=int, default=WORKERS)
-    parser.add_argument("--tdc-windows", type=int, default=TDC_WINDOWS)
-    parser.add_argument("--tdc-step", type=float, default=None)
     args = parser.parse_args(argv)
-    if (not 1 <= args.workers <= WORKERS or args.seeds < 1 or args.tdc_windows < 1
-            or args.tdc_step is not None and not args.tdc_step > 0):
-        parser.error(f"seeds and TDC windows must be 1 or more, workers 1 to {WORKERS}, step positive")
+    if not 1 <= args.workers <= WORKERS or args.seeds < 2 or args.first_seed < 1:
+        parser.error(f"seeds must be 2 or more, the first 1 or more, workers 1 to {WORKERS}")
 
+    started = time.time()
     header, netlist, folder = spice.signoff_env()
     corner = spice.corner()
     folder.mkdir(parents=True, exist_ok=True)
@@ -184,52 +268,79 @@ def main(argv=None):
     merged.write_text(dedupe_netlist(netlist.read_text()))
     netlist = merged
     params = pump.header_params(header)
-    jobs = plan(args.seeds, params["vdd"], args.first_seed)
-    print(f"offset: corner {corner}, {len(jobs)} seeds, {args.workers} workers, vctrl "
-          f"{' '.join(f'{v:.3f}' for v in vctrl_points(params['vdd']))} V, TDC fit from "
-          f"{args.tdc_windows} windows at {(args.tdc_step or tdc.STEP) * 1e12:g} ps steps", flush=True)
+    vdd = params["vdd"]
+    jobs = plan(args.seeds, vdd, args.first_seed)
+    print(f"offset: corner {corner}, seeds {jobs[0][0]} to {jobs[-1][0]}, {args.workers} workers, vctrl "
+          f"{' '.join(f'{v:.3f}' for v in vctrl_points(vdd))} V", flush=True)
 
-    start = time.time()
-    with ProcessPoolExecutor(max_workers=min(args.workers, len(jobs))) as pool:
-        futures = [pool.submit(run_seed, seed, vctrl, header, netlist, folder, args.tdc_windows, args.tdc_step)
-                   for seed, vctrl in jobs]
-        results = [future.result() for future in futures]
-    elapsed = time.time() - start
+    # corner figures first, as the longest job, then the seeds
+    results = {}
+    with ProcessPoolExecutor(max_workers=min(args.workers, len(jobs) + 1)) as pool:
+        corner_job = pool.submit(corner_run, header, netlist, folder / "corner", vdd)
+        futures = {pool.submit(run_seed, seed, vctrl, header, netlist, folder): seed for seed, vctrl in jobs}
+        for future in as_completed(futures):
+            results[futures[future]] = future.result()
+        corner_figures = corner_job.result()
+    results = [results[seed] for seed, _ in jobs]
+    elapsed = time.time() - started
+    cpu = cpu_seconds()
 
     failed = [r for r in results if "error" in r]
     for r in failed:
         print(f"offset: seed {r['seed']} failed\n{r['trace']}", file=sys.stderr)
-    if failed:
+    if "error" in corner_figures:
+        print(f"offset: the corner run failed\n{corner_figures['trace']}", file=sys.stderr)
+    if failed or "error" in corner_figures:
         print(f"offset: {len(failed)} of {len(results)} seeds failed", file=sys.stderr)
         return 1
 
-    seconds = [r["seconds"] for r in results]
-    print(f"offset: {elapsed:.0f} s wall, {sum(seconds):.0f} s in seeds, "
-          f"{max(seconds):.0f} s for the slowest seed", flush=True)
+    # cost
+    seed_cpu = [r["cpu"] for r in results]
+    print(f"offset: {elapsed:.0f} s wall, {cpu / 60:.1f} core-minutes of user CPU, "
+          f"{corner_figures['cpu'] / 60:.1f} of them in the corner run; a seed took {np.mean(seed_cpu) / 60:.2f} "
+          f"core-minutes on average and {max(seed_cpu) / 60:.2f} at most (seed "
+          f"{results[int(np.argmax(seed_cpu))]['seed']})", flush=True)
     for r in results:
         if r["fail"] or r["out_of_range"]:
             print(f"offset: seed {r['seed']} ended with cal_fail {int(r['fail'])} "
                   f"cal_range {int(r['out_of_range'])}", flush=True)
 
     figures = summarise(results)
+    worst_before = max(results, key=lambda r: abs(r["before"]))["seed"]
+    worst_after = max(results, key=lambda r: abs(r["after"]))["seed"]
+    print(f"offset: worst before trim is seed {worst_before}, worst after trim is seed {worst_after}", flush=True)
 
-    # pump current at mid-range, no mismatch
-    try:
-        icp = pump.currents(header, netlist, folder / "icp", params["vdd"] / 2)["up"]
-    except Exception as error:
-        print(f"offset: pump current run failed, {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
+    # spur with this run's filter, Kvco and reset pulse
     r, c1, c2 = filter_values(netlist.read_text(), params["rspread"], params["cspread"])
-    print(f"offset: spur from Icp {icp * 1e6:.1f} uA, filter {r:.0f} Ohm {c1 * 1e12:.2f} pF "
-          f"{c2 * 1e12:.2f} pF, Kvco {KVCO / 1e9:.2f} GHz/V", flush=True)
-    spur = spur_dbc(figures["after_trim_ps"] * 1e-12, icp=icp, kvco=KVCO, r=r, c1=c1, c2=c2)
-    run = f"offset bench at {corner}, {figures['seeds']} seeds, TDC fit from {args.tdc_windows} windows"
-    print(f"before_trim_ps = {figures['before_trim_ps']:.2f} ({run}, transistors)")
-    print(f"after_trim_ps = {figures['after_trim_ps']:.2f} ({run}, transistors with the logic)")
-    print(f"cal_steps = {figures['cal_steps']} ({run}, logic on transistor offsets)")
-    print(f"spur_dbc = {spur:.1f} ({run}, worst offset after trim on transistors, "
-          f"Icp and filter of this run, plan reset pulse, Kvco of the range bench at tt)")
-    print(f"seeds = {figures['seeds']} ({run})")
+    kvco, reset = corner_figures["kvco"], corner_figures["reset"]
+    spur, spur_seed = worst_spur(results, kvco, r, c1, c2, reset)
+    print(f"offset: spur from filter {r:.0f} Ohm {c1 * 1e12:.2f} pF {c2 * 1e12:.2f} pF, Kvco "
+          f"{kvco / 1e9:.2f} GHz/V of band {corner_figures['band']} at {corner_figures['vlock']:.3f} V, "
+          f"reset pulse {reset * 1e12:.1f} ps, largest for seed {spur_seed}", flush=True)
+
+    run = f"offset bench at {corner}, seeds {jobs[0][0]} to {jobs[-1][0]}"
+    lines = [
+        ("before_trim_ps", f"{figures['before_trim_ps']:.2f}", f"{run}, worst with sign; {PARTS}"),
+        ("after_trim_ps", f"{figures['after_trim_ps']:.2f}", f"{run}, worst with sign; {PARTS}"),
+        ("cal_steps", f"{figures['cal_steps']}", f"{run}, most; {PARTS}"),
+        ("spur_dbc", f"{spur:.1f}", f"{run}, largest over seeds from each seed's offset after trim and "
+                                    f"Icp on transistors, with this run's filter values, and Kvco and "
+                                    f"reset pulse from its own transistor runs"),
+        ("icp_spread_pct", f"{figures['icp_spread_pct']:.2f}", f"{run}, standard deviation of Icp over its "
+                                                               f"mean, pump operating points on transistors"),
+        ("unit_step_pct", f"{figures['unit_step_pct']:.1f}", f"{run}, worst trim unit against its branch's "
+                                                             f"mean, pump operating points on transistors"),
+        ("tdummy_mv", f"{figures['tdummy_mv']:.1f}", f"{run}, worst tdummy excursion at code 31, pump "
+                                                     f"operating points on transistors"),
+        ("kvco_ghz_per_v", f"{kvco / 1e9:.3f}", f"offset bench's tuning run at {corner}, band "
+                                                f"{corner_figures['band']}, transistors"),
+        ("reset_pulse_ps", f"{reset * 1e12:.1f}", f"offset bench's reset run at {corner}, transistors"),
+        ("seeds", f"{figures['seeds']}", run),
+        ("core_minutes", f"{cpu / 60:.1f}", f"{run}, user CPU of the bench and its simulators"),
+        ("seed_core_minutes", f"{np.mean(seed_cpu) / 60:.2f}", f"{run}, mean user CPU a seed"),
+    ]
+    for name, value, label in lines:
+        print(f"{name} = {value} ({label})", flush=True)
     return 0
 
 
