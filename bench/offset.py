@@ -3,6 +3,7 @@
 import argparse
 import cmath
 import math
+import re
 import resource
 import sys
 import time
@@ -68,7 +69,10 @@ def spread_pct(values):
 
 def lock_gain(vctrl_list, frequencies, target):
     """vctrl at which a band runs at target, and its gain (Hz/V) there, from a quadratic fit."""
-    f0, kv, k2, v0, residual = model.fit_tuning(vctrl_list, frequencies)
+    try:
+        f0, kv, k2, v0, residual = model.fit_tuning(vctrl_list, frequencies)
+    except model.ModelError as error:
+        raise ValueError(str(error)) from None
     if residual > 0.01 * f0:
         raise ValueError(f"the tuning points do not lie on a parabola (residual {residual / 1e6:.0f} MHz)")
     roots = np.roots([k2, kv, f0 - target]) if k2 else np.array([(target - f0) / kv])
@@ -169,13 +173,62 @@ def plan(seeds, vdd, first=1):
     return [(seed, points[(seed - 1) % len(points)]) for seed in range(first, first + seeds)]
 
 
+def nodeset_lines(log):
+    """.nodeset lines for every node voltage that an operating point's print all gave."""
+    found = {}
+    for name, value in re.findall(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if any(mark in name for mark in "@#[()"):
+            continue
+        found[name.lower()] = float(value)
+    if not found:
+        raise ValueError("the operating point printed no node voltages")
+    return "".join(f".nodeset v({name})={value:.6e}\n" for name, value in found.items())
+
+
+def operating_point(header, netlist, folder, vctrl, sign, seed=None, nodesets=None):
+    """Idle pump at a held vctrl with code 31 on the units of one sign, and its log."""
+    params = {"vset": vctrl, "code": pump.TRIMS, "enable": 1, "sign": int(sign > 0)}
+    text = pump.stage("offset_dc.sp", folder, header, netlist, params, seed)
+    (Path(folder) / "nodeset.sp").write_text(nodesets or "* no nodesets\n")
+    log = spice.run(text, folder, f"offset_dc_{'up' if sign > 0 else 'down'}")
+    return pump.read_operating_point(log), log
+
+
+def nominal_nodesets(header, netlist, folder, vctrl, sign):
+    """Nodesets at one vctrl and sign, from the operating point of the part without mismatch.
+
+    A seeded part's operating point then solves directly in a fraction of a second, where from
+    no nodeset ngspice needs gmin or source stepping for 5 to 20 s.
+    """
+    _, log = operating_point(header, netlist, Path(folder) / f"nodeset_{vctrl:.3f}_{sign:+d}", vctrl, sign)
+    return (vctrl, sign), nodeset_lines(log)
+
+
+def pump_figures(up, down, vctrl):
+    """Icp (A), worst unit step (share of a unit) and tdummy excursion at code 31 (V) of one part."""
+    return {
+        "icp": 0.5 * (up["up"] + up["down"]),
+        "unit_step": pump.unit_step(up["up_units"], down["down_units"]),
+        "tdummy": pump.excursion([up["tdummy"] + vctrl, down["tdummy"] + vctrl], vctrl),
+    }
+
+
+def seed_pump_figures(header, netlist, folder, vctrl, seed, nodesets):
+    """The seed's pump figures, as pump.seed_figures gives them, from operating points started at nodesets."""
+    points = [operating_point(header, netlist, folder, vctrl, sign, seed, nodesets[(vctrl, sign)])[0]
+              for sign in (+1, -1)]
+    return pump_figures(*points, vctrl)
+
+
 def cpu_seconds():
     """User CPU of this process and of every child it has waited for."""
     return (resource.getrusage(resource.RUSAGE_SELF).ru_utime
             + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 
-def run_seed(seed, vctrl, header, netlist, folder):
+def run_seed(seed, vctrl, header, netlist, folder, nodesets):
     """Offset before trim, TDC characterisation, calibration, offset after trim and pump figures of one seed."""
     start = time.time()
     begin = cpu_seconds()
@@ -198,7 +251,7 @@ def run_seed(seed, vctrl, header, netlist, folder):
             after = session.offset(result.code, result.sign)
             balances = len(session.known)
             runs = session.runs
-        figures = pump.seed_figures(header, netlist, folder / "pump", vctrl, seed)
+        figures = seed_pump_figures(header, netlist, folder / "pump", vctrl, seed, nodesets)
     except Exception as error:
         report(f"failed, {type(error).__name__}: {error}")
         return {"seed": seed, "vctrl": vctrl, "error": f"{type(error).__name__}: {error}",
@@ -273,11 +326,21 @@ def main(argv=None):
     print(f"offset: corner {corner}, seeds {jobs[0][0]} to {jobs[-1][0]}, {args.workers} workers, vctrl "
           f"{' '.join(f'{v:.3f}' for v in vctrl_points(vdd))} V", flush=True)
 
-    # corner figures first, as the longest job, then the seeds
     results = {}
     with ProcessPoolExecutor(max_workers=min(args.workers, len(jobs) + 1)) as pool:
+        # nodesets of the part without mismatch, at each vctrl and sign
+        starts = [pool.submit(nominal_nodesets, header, netlist, folder / "nominal", vctrl, sign)
+                  for vctrl in sorted({vctrl for _, vctrl in jobs}) for sign in (+1, -1)]
+        try:
+            nodesets = dict(future.result() for future in starts)
+        except Exception as error:
+            print(f"offset: a nominal operating point failed, {type(error).__name__}: {error}", file=sys.stderr)
+            return 1
+
+        # corner figures first, as the longest job, then the seeds
         corner_job = pool.submit(corner_run, header, netlist, folder / "corner", vdd)
-        futures = {pool.submit(run_seed, seed, vctrl, header, netlist, folder): seed for seed, vctrl in jobs}
+        futures = {pool.submit(run_seed, seed, vctrl, header, netlist, folder, nodesets): seed
+                   for seed, vctrl in jobs}
         for future in as_completed(futures):
             results[futures[future]] = future.result()
         corner_figures = corner_job.result()
@@ -305,7 +368,11 @@ def main(argv=None):
             print(f"offset: seed {r['seed']} ended with cal_fail {int(r['fail'])} "
                   f"cal_range {int(r['out_of_range'])}", flush=True)
 
-    figures = summarise(results)
+    try:
+        figures = summarise(results)
+    except ValueError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
     worst_before = max(results, key=lambda r: abs(r["before"]))["seed"]
     worst_after = max(results, key=lambda r: abs(r["after"]))["seed"]
     print(f"offset: worst before trim is seed {worst_before}, worst after trim is seed {worst_after}", flush=True)
@@ -313,7 +380,11 @@ def main(argv=None):
     # spur with this run's filter, Kvco and reset pulse
     r, c1, c2 = filter_values(netlist.read_text(), params["rspread"], params["cspread"])
     kvco, reset = corner_figures["kvco"], corner_figures["reset"]
-    spur, spur_seed = worst_spur(results, kvco, r, c1, c2, reset)
+    try:
+        spur, spur_seed = worst_spur(results, kvco, r, c1, c2, reset)
+    except ValueError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
     print(f"offset: spur from filter {r:.0f} Ohm {c1 * 1e12:.2f} pF {c2 * 1e12:.2f} pF, Kvco "
           f"{kvco / 1e9:.2f} GHz/V of band {corner_figures['band']} at {corner_figures['vlock']:.3f} V, "
           f"reset pulse {reset * 1e12:.1f} ps, largest for seed {spur_seed}", flush=True)

@@ -3,6 +3,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from mesaclk import cal, tdc
@@ -24,7 +25,7 @@ bench = load_bench()
 
 # spur
 
-PLAN = {"icp": 100e-6, "kvco": 2e9, "r": 4.24e3, "c1": 18.9e-12, "c2": 1.18e-12}
+PLAN = {"icp": 100e-6, "kvco": 2e9, "r": 4.24e3, "c1": 18.9e-12, "c2": 1.18e-12, "reset_s": 165e-12}
 
 
 def test_spur_known_answer():
@@ -47,32 +48,80 @@ def test_spur_refuses_bad_input():
         bench.spur_dbc(3e-12, **dict(PLAN, icp=-100e-6))
     with pytest.raises(ValueError):
         bench.spur_dbc(3e-12, **dict(PLAN, kvco=0.0))
+    with pytest.raises(ValueError):
+        bench.spur_dbc(3e-12, **dict(PLAN, reset_s=math.inf))
+
+
+def test_worst_spur_in_both_orders():
+    # a larger offset with a smaller Icp still wins while the product is larger
+    first = {"seed": 1, "after": 2e-12, "icp": 120e-6}
+    second = {"seed": 2, "after": -3e-12, "icp": 100e-6}
+    values = {key: PLAN[key] for key in ("kvco", "r", "c1", "c2", "reset_s")}
+    for results in ([first, second], [second, first]):
+        spur, seed = bench.worst_spur(results, **values)
+        assert seed == 2
+        assert spur == pytest.approx(-87.48, abs=0.05)
 
 
 # seed summary
 
-def seed(number, before, after, steps):
-    return {"seed": number, "before": before, "after": after, "steps": steps}
+def seed(number, before, after, steps, icp=110e-6, unit_step=0.1, tdummy=-0.004):
+    return {"seed": number, "before": before, "after": after, "steps": steps, "icp": icp,
+            "unit_step": unit_step, "tdummy": tdummy}
 
 
 def test_worst_keeps_sign_in_both_orders():
-    first = seed(1, 12e-12, -3.1e-12, 2)
-    second = seed(2, -25e-12, 1.2e-12, 1)
+    first = seed(1, 12e-12, -3.1e-12, 2, unit_step=-0.31, tdummy=0.012)
+    second = seed(2, -25e-12, 1.2e-12, 1, unit_step=0.22, tdummy=-0.030)
     for results in ([first, second], [second, first]):
         figures = bench.summarise(results)
         assert figures["before_trim_ps"] == pytest.approx(-25.0)
         assert figures["after_trim_ps"] == pytest.approx(-3.1)
         assert figures["cal_steps"] == 2
+        assert figures["unit_step_pct"] == pytest.approx(-31.0)
+        assert figures["tdummy_mv"] == pytest.approx(-30.0)
         assert figures["seeds"] == 2
+    other = (seed(1, -5e-12, 4.0e-12, 1, unit_step=0.4, tdummy=0.02), seed(2, 9e-12, -0.5e-12, 2))
+    for results in (list(other), list(other[::-1])):
+        figures = bench.summarise(results)
+        assert figures["before_trim_ps"] == pytest.approx(9.0)
+        assert figures["after_trim_ps"] == pytest.approx(4.0)
+        assert figures["unit_step_pct"] == pytest.approx(40.0)
+        assert figures["tdummy_mv"] == pytest.approx(20.0)
 
 
-def test_summary_refuses_failed_or_missing_seeds():
+def test_icp_spread_known_answer():
+    # 90, 100 and 110 uA: sample deviation 10 uA on a mean of 100 uA
+    assert bench.spread_pct([90e-6, 100e-6, 110e-6]) == pytest.approx(10.0)
+    assert bench.spread_pct([110e-6, 90e-6, 100e-6]) == pytest.approx(10.0)
+    assert bench.spread_pct([100e-6, 100e-6]) == 0.0
+    results = [seed(k, 1e-12, 0.1e-12, 2, icp=icp) for k, icp in enumerate((45e-6, 50e-6, 55e-6), 1)]
+    assert bench.summarise(results)["icp_spread_pct"] == pytest.approx(10.0)
+
+
+def test_icp_spread_refuses_bad_input():
+    for values in ([], [100e-6], [100e-6, math.nan], [100e-6, -100e-6], [[100e-6, 90e-6]]):
+        with pytest.raises(ValueError):
+            bench.spread_pct(values)
+
+
+def test_summary_refuses_failed_or_garbled_seeds():
     with pytest.raises(ValueError):
         bench.summarise([])
     with pytest.raises(ValueError):
         bench.summarise([seed(1, 1e-12, 0.5e-12, 2), {"seed": 2, "error": "SimError: aborted"}])
     with pytest.raises(ValueError):
-        bench.summarise([seed(1, math.nan, 0.5e-12, 2)])
+        bench.summarise([seed(1, math.nan, 0.5e-12, 2), seed(2, 1e-12, 0.5e-12, 2)])
+    with pytest.raises(ValueError):
+        bench.summarise([seed(1, 1e-12, 0.5e-12, 2, icp=math.inf), seed(2, 1e-12, 0.5e-12, 2)])
+    with pytest.raises(ValueError):
+        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), seed(1, 2e-12, 0.5e-12, 2)])
+    garbled = seed(2, 1e-12, 0.5e-12, 2)
+    del garbled["tdummy"]
+    with pytest.raises(ValueError):
+        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), garbled])
+    with pytest.raises(ValueError):
+        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), seed(2, 1e-12, 0.5e-12, "2")])
 
 
 def test_plan_spreads_vctrl():
@@ -80,6 +129,106 @@ def test_plan_spreads_vctrl():
     assert [seed for seed, _ in jobs] == [1, 2, 3, 4, 5, 6]
     assert [v for _, v in jobs[:3]] == pytest.approx([0.20, 0.35, 0.50])
     assert [v for _, v in jobs[3:]] == pytest.approx([0.20, 0.35, 0.50])
+    assert len(bench.plan(bench.SEEDS, 0.7)) == 20
+
+
+# Kvco at the lock point
+
+def tuning_curve(band, vctrl):
+    """A band 0.2 GHz below the one before it, 4.5 GHz/V and bending down at 2 GHz/V^2."""
+    x = vctrl - 0.35
+    return 5.0e9 - 0.2e9 * band + 4.5e9 * x - 2e9 * x * x
+
+
+def test_lock_gain_known_answer():
+    # band 5 runs at 4.0 GHz at 0.35 V, so the lock is there and the gain is 4.5 GHz/V
+    points = [0.29, 0.33, 0.37, 0.41]
+    vlock, gain = bench.lock_gain(points, [tuning_curve(5, v) for v in points], 4e9)
+    assert vlock == pytest.approx(0.35, abs=1e-6)
+    assert gain == pytest.approx(4.5e9, rel=1e-6)
+    # band 4 runs at 4.2 GHz there: -2e9 x^2 + 4.5e9 x + 0.2e9 = 0 at x = -43.6 mV
+    vlock, gain = bench.lock_gain(points, [tuning_curve(4, v) for v in points], 4e9)
+    x = (4.5e9 - math.sqrt(4.5e9**2 + 4 * 2e9 * 0.2e9)) / (2 * 2e9)
+    assert x == pytest.approx(-0.0436, abs=1e-4)
+    assert vlock == pytest.approx(0.35 + x, abs=1e-6)
+    assert gain == pytest.approx(4.5e9 - 4e9 * x, rel=1e-6)
+
+
+def test_lock_gain_refuses_out_of_reach_or_garbled():
+    points = [0.29, 0.33, 0.37, 0.41]
+    with pytest.raises(ValueError):
+        bench.lock_gain(points, [tuning_curve(0, v) for v in points], 4e9)
+    with pytest.raises(ValueError):
+        bench.lock_gain(points, [tuning_curve(5, v) for v in points[:3]] + [math.nan], 4e9)
+    with pytest.raises(ValueError):
+        bench.lock_gain(points, [4.0e9, 3.0e9, 4.5e9, 3.5e9], 4e9)
+
+
+def test_band_search_finds_nearest_band(tmp_path, monkeypatch):
+    calls = []
+
+    def tuning(header, netlist, folder, band, vctrl_list):
+        calls.append(band)
+        return [tuning_curve(band, v) for v in vctrl_list]
+
+    monkeypatch.setattr(bench.ring, "tuning", tuning)
+    assert bench.band_search("h", "n", tmp_path, 4.05e9, 0.35, report=lambda line: None) == 5
+    assert bench.band_search("h", "n", tmp_path, 4.15e9, 0.35, report=lambda line: None) == 4
+    assert len(calls) <= 10
+
+
+# nodesets and pump figures
+
+OP_LOG = """Note: Simulation executed from .control section
+v(vctrl) = 3.500000e-01
+@n.xcp.npsrc[ids] = -1.22203e-04
+vctrl = 3.500000e-01
+xcp.dummy = 3.497000e-01
+xbias.n1 = 4.100000e-01
+vout#branch = -7.33962e-10
+"""
+
+
+def test_nodeset_lines():
+    lines = bench.nodeset_lines(OP_LOG).splitlines()
+    assert lines == [".nodeset v(vctrl)=3.500000e-01", ".nodeset v(xcp.dummy)=3.497000e-01",
+                     ".nodeset v(xbias.n1)=4.100000e-01"]
+
+
+def test_nodeset_lines_refuse_empty_log():
+    with pytest.raises(ValueError):
+        bench.nodeset_lines("Note: no operating point\n@n.xcp.npsrc[ids] = 1e-4\n")
+
+
+def point(up, down, tdummy, up_units, down_units):
+    return {"up": up, "down": down, "tdummy": tdummy, "up_units": np.asarray(up_units),
+            "down_units": np.asarray(down_units)}
+
+
+def test_pump_figures_known_answer():
+    units = np.full(31, 1.0e-6)
+    low = units.copy()
+    low[7] = 0.7e-6
+    high = units.copy()
+    high[3] = 1.2e-6
+    up = point(110e-6, 106e-6, -0.004, low, units)
+    down = point(110e-6, 106e-6, 0.009, units, high)
+    figures = bench.pump_figures(up, down, 0.35)
+    assert figures["icp"] == pytest.approx(108e-6)
+    assert figures["unit_step"] == pytest.approx(0.7 / (1 - 0.3 / 31) - 1)
+    assert figures["tdummy"] == pytest.approx(0.009)
+    swapped = bench.pump_figures(point(110e-6, 106e-6, 0.009, low, units),
+                                 point(110e-6, 106e-6, -0.004, units, high), 0.35)
+    assert swapped["tdummy"] == pytest.approx(0.009)
+
+
+def test_pump_figures_refuse_garbled():
+    with pytest.raises(ValueError):
+        bench.pump_figures(point(110e-6, 106e-6, 0.0, np.full(30, 1e-6), np.full(31, 1e-6)),
+                           point(110e-6, 106e-6, 0.0, np.full(31, 1e-6), np.full(31, 1e-6)), 0.35)
+    with pytest.raises(ValueError):
+        bench.pump_figures(point(110e-6, 106e-6, math.nan, np.full(31, 1e-6), np.full(31, 1e-6)),
+                           point(110e-6, 106e-6, 0.0, np.full(31, 1e-6), np.full(31, 1e-6)), 0.35)
 
 
 # harness output
@@ -162,22 +311,59 @@ def test_dedupe_refuses_differing_repeats():
         bench.dedupe_netlist(".subckt open a\nR1 a 0 1k\n")
 
 
-# whole bench on stand-ins for the pump balance and the TDC fit
+# whole bench on stand-ins for the transistor runs
 
 UNIT = 1.8e-12
 START = {1: 22e-12, 2: -13e-12, 3: 4e-12}
+ICP = {1: 104e-6, 2: 110e-6, 3: 116e-6}
 
 
-def standin_balance(header, netlist, folder, vctrl, code, sign, seed=None):
-    return START[seed] - sign * code * UNIT + 0.01e-12 * code**2
+class StandinSession:
+    """Balances of a part whose offset moves by UNIT a code, with a little bow."""
+
+    fail_seed = None
+
+    def __init__(self, header, netlist, folder, vctrl, seed=None):
+        if seed == self.fail_seed:
+            raise bench.spice.SimError("balance: 'timestep too small' in balance.log")
+        self.seed = seed
+        self.known = {}
+        self.runs = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        pass
+
+    def offset(self, code, sign):
+        setting = (code, sign) if code else (0, +1)
+        if setting not in self.known:
+            self.runs += 1
+            self.known[setting] = START[self.seed] - sign * code * UNIT + 0.01e-12 * code**2
+        return self.known[setting]
 
 
-def standin_characterise(header, netlist, folder, offsets_ps, seed=None, windows=16, step=1e-12, report=print):
+def standin_characterise(header, netlist, folder, seed, report=print, **options):
     report(f"characterise: stand-in for seed {seed}")
-    return tdc.Fit(15.4, 110.3, 109.8), []
+    return tdc.SeedTdc(seed=seed, stage_ps=15.4, sample_ps=0.0, window_normal_ps=110.3,
+                       window_swapped_ps=109.8, long_window_ps=440.0, first_phase=28.0, loss_ps=1.8,
+                       gamma=0.5, cpu_s=0.0)
 
 
-def bench_env(tmp_path, monkeypatch):
+def standin_reset(header, netlist, folder, vctrl=None, seed=None):
+    return 165e-12
+
+
+def standin_nodesets(header, netlist, folder, vctrl, sign):
+    return (vctrl, sign), "* stand-in\n"
+
+
+def standin_figures(header, netlist, folder, vctrl, seed, nodesets):
+    return {"icp": ICP[seed], "unit_step": 0.1 * seed, "tdummy": -0.002 * seed}
+
+
+def bench_env(tmp_path, monkeypatch, figures=None):
     header = tmp_path / "header.sp"
     header.write_text(".param vdd=0.7\n.param rspread=1.0\n.param cspread=1.0\n.param cwire=0.15f\n")
     netlist = tmp_path / "cells.sp"
@@ -186,8 +372,13 @@ def bench_env(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setattr(bench.tdc, "characterise", standin_characterise)
-    monkeypatch.setattr(bench.pump, "currents", lambda header, netlist, folder, vctrl: {"up": 110e-6})
+    monkeypatch.setattr(bench.pump, "BalanceSession", StandinSession)
+    monkeypatch.setattr(bench.tdc, "characterise_seed", standin_characterise)
+    monkeypatch.setattr(bench.ring, "tuning", lambda header, netlist, folder, band, vctrl_list:
+                        [tuning_curve(band, v) for v in vctrl_list])
+    monkeypatch.setattr(bench.pump, "reset_pulse", standin_reset)
+    monkeypatch.setattr(bench, "nominal_nodesets", standin_nodesets)
+    monkeypatch.setattr(bench, "seed_pump_figures", figures or standin_figures)
 
 
 def figures(text):
@@ -201,27 +392,45 @@ def figures(text):
 
 def test_bench_on_standins(tmp_path, monkeypatch, capsys):
     bench_env(tmp_path, monkeypatch)
-    monkeypatch.setattr(bench.pump, "balance", standin_balance)
     assert bench.main(["--seeds", "3", "--workers", "2"]) == 0
     found = figures(capsys.readouterr().out)
     assert found["before_trim_ps"] == pytest.approx(22.0)
     assert abs(found["after_trim_ps"]) <= UNIT * 1e12 / 2 + 0.3
     assert found["cal_steps"] == 2
     assert found["seeds"] == 3
-    assert found["spur_dbc"] < -70
+    assert found["icp_spread_pct"] == pytest.approx(bench.spread_pct(list(ICP.values())), abs=0.01)
+    assert found["unit_step_pct"] == pytest.approx(30.0)
+    assert found["tdummy_mv"] == pytest.approx(-6.0)
+    assert found["kvco_ghz_per_v"] == pytest.approx(4.5, abs=0.01)
+    assert found["reset_pulse_ps"] == pytest.approx(165.0)
+    assert -110 < found["spur_dbc"] < -70
 
 
 def test_bench_fails_when_a_seed_fails(tmp_path, monkeypatch, capsys):
     bench_env(tmp_path, monkeypatch)
-
-    def balance(header, netlist, folder, vctrl, code, sign, seed=None):
-        if seed == 2:
-            raise bench.spice.SimError("balance: 'timestep too small' in balance.log")
-        return standin_balance(header, netlist, folder, vctrl, code, sign, seed)
-
-    monkeypatch.setattr(bench.pump, "balance", balance)
+    monkeypatch.setattr(StandinSession, "fail_seed", 2)
     assert bench.main(["--seeds", "3", "--workers", "1"]) == 1
     assert "after_trim_ps" not in figures(capsys.readouterr().out)
+
+
+def test_bench_fails_on_a_garbled_seed(tmp_path, monkeypatch, capsys):
+    def garbled(header, netlist, folder, vctrl, seed, nodesets):
+        return {"icp": math.nan if seed == 3 else ICP[seed], "unit_step": 0.1, "tdummy": 0.0}
+
+    bench_env(tmp_path, monkeypatch, figures=garbled)
+    assert bench.main(["--seeds", "3", "--workers", "2"]) == 1
+    assert "seeds" not in figures(capsys.readouterr().out)
+
+
+def test_bench_fails_when_the_corner_run_fails(tmp_path, monkeypatch, capsys):
+    bench_env(tmp_path, monkeypatch)
+
+    def no_reset(header, netlist, folder, vctrl=None, seed=None):
+        raise bench.pump.PumpError("up and dn do not overlap")
+
+    monkeypatch.setattr(bench.pump, "reset_pulse", no_reset)
+    assert bench.main(["--seeds", "2", "--workers", "2"]) == 1
+    assert "spur_dbc" not in figures(capsys.readouterr().out)
 
 
 # filter values from the netlist
