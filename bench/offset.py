@@ -28,6 +28,10 @@ MATCHING_EDGE = 0.20
 # about 40 mV of vctrl, so the lock point lies well inside them.
 KVCO_SPAN = (-0.06, -0.02, 0.02, 0.06)
 
+# ngspice can stop at the first time point of the loaded ring at some band and vctrl (band 7
+# at vdd/2 at ss), and runs 10 mV away, so such a run is repeated once there.
+NUDGE = 0.01
+
 PARTS = "detector and pump balances on transistors, TDC counts from each seed's transistor characterisation, logic in Icarus"
 
 
@@ -86,14 +90,27 @@ def lock_gain(vctrl_list, frequencies, target):
     return vlock, kv + 2 * k2 * (vlock - v0)
 
 
+def tuning(header, netlist, folder, band, points, report):
+    """vctrl points and a band's frequencies there, the points moved up by NUDGE if the run stops at its start."""
+    try:
+        return list(points), ring.tuning(header, netlist, folder, band, points)
+    except spice.SimError:
+        log = Path(folder) / f"band{band:02d}" / f"band{band:02d}.log"
+        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+            raise
+    moved = [vctrl + NUDGE for vctrl in points]
+    report(f"band {band} stopped on its time step, run again {NUDGE * 1e3:.0f} mV higher")
+    return moved, ring.tuning(header, netlist, Path(folder) / "moved", band, moved)
+
+
 def band_search(header, netlist, folder, target, vctrl, report):
     """Band nearest the target at one vctrl, by a binary search over the band code."""
     low, high = 0, ring.BANDS - 1
     seen = {}
     while low <= high:
         band = (low + high) // 2
-        seen[band] = ring.tuning(header, netlist, folder, band, [vctrl])[0]
-        report(f"band {band} runs at {seen[band] / 1e9:.3f} GHz at {vctrl:.3f} V")
+        (where,), (seen[band],) = tuning(header, netlist, folder, band, [vctrl], report)
+        report(f"band {band} runs at {seen[band] / 1e9:.3f} GHz at {where:.3f} V")
         if seen[band] > target:
             low = band + 1
         else:
@@ -113,8 +130,8 @@ def corner_run(header, netlist, folder, vdd):
     try:
         target = N * F_REF
         band = band_search(header, netlist, folder / "search", target, vdd / 2, report)
-        points = [vdd / 2 + delta for delta in KVCO_SPAN]
-        frequencies = ring.tuning(header, netlist, folder / "tuning", band, points)
+        points, frequencies = tuning(header, netlist, folder / "tuning", band,
+                                     [vdd / 2 + delta for delta in KVCO_SPAN], report)
         report(f"band {band} runs " + " ".join(f"{f / 1e9:.3f}" for f in frequencies) + " GHz at "
                + " ".join(f"{v:.3f}" for v in points) + " V")
         vlock, kvco = lock_gain(points, frequencies, target)

@@ -177,6 +177,34 @@ def test_band_search_finds_nearest_band(tmp_path, monkeypatch):
     assert len(calls) <= 10
 
 
+def test_tuning_moves_up_once_when_the_run_stops(tmp_path, monkeypatch):
+    calls = []
+
+    def tuning(header, netlist, folder, band, vctrl_list):
+        calls.append(list(vctrl_list))
+        if len(calls) == 1:
+            run = Path(folder) / f"band{band:02d}"
+            run.mkdir(parents=True)
+            (run / f"band{band:02d}.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+            raise bench.spice.SimError(f"band{band:02d}: ngspice exit 1")
+        return [tuning_curve(band, v) for v in vctrl_list]
+
+    monkeypatch.setattr(bench.ring, "tuning", tuning)
+    points, frequencies = bench.tuning("h", "n", tmp_path, 7, [0.3325], report=lambda line: None)
+    assert points == pytest.approx([0.3425])
+    assert frequencies == pytest.approx([tuning_curve(7, 0.3425)])
+    assert len(calls) == 2
+
+
+def test_tuning_passes_other_failures_on(tmp_path, monkeypatch):
+    def tuning(header, netlist, folder, band, vctrl_list):
+        raise bench.spice.SimError(f"band{band:02d}: ngspice exit 1")
+
+    monkeypatch.setattr(bench.ring, "tuning", tuning)
+    with pytest.raises(bench.spice.SimError):
+        bench.tuning("h", "n", tmp_path, 7, [0.3325], report=lambda line: None)
+
+
 # nodesets and pump figures
 
 OP_LOG = """Note: Simulation executed from .control section
