@@ -95,7 +95,9 @@ Cw_dnb dnb 0 {cwire}
 .ic v(xpfd.ub1)={vdd} v(xpfd.uc1)={vdd} v(xpfd.uc2)=0 v(xpfd.db1)={vdd} v(xpfd.dc1)={vdd} v(xpfd.dc2)=0
 .ic v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
 
-.options method=gear abstol=1e-9 chgtol=1e-17
+* Every node has 10 GOhm to ground, as in the operating-point deck. At ff and -40 C the idle
+* nodes of enabled trim units otherwise leave no operating point for any code above 0.
+.options method=gear abstol=1e-9 chgtol=1e-17 rshunt=1e10
 .param tlast={cycles > 1 ? 6.4n : 3.5n}
 .tran 1p {tlast+50p} 0 {maxstep}
 
