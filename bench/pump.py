@@ -27,13 +27,19 @@ def main():
     width = pump.reset_pulse(header, netlist, folder / "reset")
     figure("reset_pulse_ps", width * 1e12, "reset")
 
-    # currents over the matching range and at the compliance edges
+    # currents over the matching range and at the compliance edges, along one walk
+    print("currents: code 31 on the up units from vctrl 0.15 V up to vdd - 0.15 V, "
+          "then on the down units back down to 0.20 V", flush=True)
+    knots = [(compliance[0][1], +1)] + [(vctrl, +1) for _, vctrl in matching]
+    knots += [(compliance[1][1], +1), (matching[-1][1], +1)] + [(vctrl, -1) for _, vctrl in reversed(matching)]
+    points = pump.walk(header, netlist, folder / "currents", knots)
+    up_points = dict(zip([label for label, _ in compliance[:1] + matching + compliance[1:]], points[:5]))
+    down_points = dict(zip([label for label, _ in reversed(matching)], points[6:]))
     mismatches, trackings, unit_errors = [], [], []
     for label, vctrl in matching + compliance:
         edge = (label, vctrl) in compliance
-        print(f"currents: vctrl {vctrl:.3f} V" + ("" if edge else ", code 31 on each side in turn"), flush=True)
-        run = f"currents_{label}"
-        got = pump.currents(header, netlist, folder / run, vctrl, units=not edge)
+        run = f"currents at {vctrl:.3f} V"
+        got = pump.pump_figures(up_points[label], None if edge else down_points[label], vctrl, vdd)
         icp = 0.5 * (got["up"] + got["down"])
         mismatch = (got["up"] - got["down"]) / icp
         figure(f"up_ua_{label}", got["up"] * 1e6, run)
@@ -50,7 +56,7 @@ def main():
         mismatches.append(mismatch)
         trackings.append(got["tracking"])
         unit_errors += [pump.unit_error(got["unit_up"], icp), pump.unit_error(got["unit_down"], icp)]
-    runs = "currents_low, _mid, _high"
+    runs = "currents at 0.20 V, vdd/2, vdd - 0.20 V"
     figure("mismatch_pct_worst", wave.worst(mismatches) * 100, runs)
     figure("tracking_mv_worst", wave.worst(trackings) * 1e3, runs)
     figure("unit_error_pct", wave.worst(unit_errors) * 100, runs)

@@ -282,7 +282,10 @@ COMMON = ["v(vctrl)", "v(xcp.dummy)", "v(xcp.tdummy)", "i(vout)", "@n.xcp.npsrc[
 
 def read_operating_point(log):
     """Figures of the operating point in a pump_dc log."""
-    got = _values(log, COMMON + UP_UNITS + DOWN_UNITS)
+    return _point(_values(log, COMMON + UP_UNITS + DOWN_UNITS))
+
+
+def _point(got):
     vctrl = got["v(vctrl)"]
     return {
         "vctrl": vctrl,
@@ -309,9 +312,80 @@ def operating_point(header, netlist, folder, vctrl, sign, seed=None, code=TRIMS,
     return read_operating_point(spice.run(text, folder, f"pump_dc_{'up' if sign > 0 else 'down'}"))
 
 
+# Columns of walk.txt that hold the figures of an operating point.
+WALK_COLUMNS = {"v(vctrl)": "vctrl", "v(xcp.dummy)": "xcp.dummy", "v(xcp.tdummy)": "xcp.tdummy",
+                "i(vout)": "vout#branch"}
+KNOTS = 9
+
+
+def read_walk(path, count):
+    """Operating points at knots 0 to count - 1 of a pump_walk sweep, from its walk.txt."""
+    data = spice.read_wrdata(path)
+    if "along" not in data:
+        raise PumpError(f"{path} has no column along")
+    along = data["along"]
+    points = []
+    for knot in range(count):
+        rows = np.flatnonzero(np.abs(along - knot) < 1e-6)
+        if rows.size == 0:
+            raise PumpError(f"{path} has no row at knot {knot}")
+        got = {}
+        for name in COMMON + UP_UNITS + DOWN_UNITS:
+            column = WALK_COLUMNS.get(name, name)
+            if column not in data:
+                raise PumpError(f"{path} has no column {column}")
+            value = float(data[column][rows[-1]])
+            if not math.isfinite(value):
+                raise PumpError(f"{column} at knot {knot} is not finite")
+            got[name] = value
+        points.append(_point(got))
+    return points
+
+
+def walk(header, netlist, folder, knots, seed=None, code=TRIMS, steps=20):
+    """Operating points of the idle pump at each (vctrl, sign) knot of one continuous sweep.
+
+    One ngspice run solves the first knot from nothing and each later point from the one
+    before, so a path through several settings costs one full operating point.
+    """
+    knots = list(knots)
+    if not 1 <= len(knots) <= KNOTS:
+        raise PumpError(f"a walk takes 1 to {KNOTS} knots, not {len(knots)}")
+    if not 0 <= code <= TRIMS:
+        raise PumpError(f"trim code {code} is outside 0 to {TRIMS}")
+    params = {"code": code, "final": len(knots) - 1, "steps": steps}
+    padded = knots + [knots[-1]] * (KNOTS - len(knots))
+    for index, (vctrl, sign) in enumerate(padded):
+        if sign not in (-1, +1):
+            raise PumpError(f"sign {sign!r} at knot {index} is not +1 or -1")
+        params[f"v{index}"] = float(vctrl)
+        params[f"s{index}"] = int(sign > 0)
+    text = stage("pump_walk.sp", folder, header, netlist, params, seed)
+    spice.run(text, folder, "pump_walk")
+    return read_walk(Path(folder) / "walk.txt", len(knots))
+
+
 def both_signs(header, netlist, folder, vctrl, seed=None):
     """Operating points with the code on the up units, then on the down units."""
-    return [operating_point(header, netlist, folder, vctrl, sign, seed) for sign in (+1, -1)]
+    return walk(header, netlist, folder, [(vctrl, +1), (vctrl, -1)], seed)
+
+
+def pump_figures(up, down, vctrl, vdd):
+    """Currents (A) and dummy-node errors (V) from the points with the code up, then down.
+
+    Without a down point, the main currents alone are given.
+    """
+    if not (up["up"] > 0 and up["down"] > 0):
+        raise PumpError(f"pump currents are not positive at {vctrl} V")
+    result = {"up": up["up"], "down": up["down"], "tracking": up["tracking"], "vdd": vdd}
+    if down is not None:
+        result.update({
+            "unit": float(up["up_units"].mean()),
+            "unit_up": float(up["up_units"].mean()),
+            "unit_down": float(down["down_units"].mean()),
+            "tdummy": excursion([up["tdummy"] + vctrl, down["tdummy"] + vctrl], vctrl),
+        })
+    return result
 
 
 def currents(header, netlist, folder, vctrl, seed=None, units=True):
@@ -322,18 +396,7 @@ def currents(header, netlist, folder, vctrl, seed=None, units=True):
     points = both_signs(header, netlist, folder, vctrl, seed) if units else [
         operating_point(header, netlist, folder, vctrl, +1, seed)]
     up, down = points[0], points[-1]
-    if not (up["up"] > 0 and up["down"] > 0):
-        raise PumpError(f"pump currents are not positive at {vctrl} V")
-    result = {"up": up["up"], "down": up["down"], "tracking": up["tracking"],
-              "vdd": header_params(header)["vdd"]}
-    if units:
-        result.update({
-            "unit": float(up["up_units"].mean()),
-            "unit_up": float(up["up_units"].mean()),
-            "unit_down": float(down["down_units"].mean()),
-            "tdummy": excursion([up["tdummy"] + vctrl, down["tdummy"] + vctrl], vctrl),
-        })
-    return result
+    return pump_figures(up, down if units else None, vctrl, header_params(header)["vdd"])
 
 
 def seed_figures(header, netlist, folder, vctrl, seed):

@@ -367,6 +367,7 @@ def test_detector_ic_lines():
 @pytest.mark.parametrize("deck, names", [
     ("pump_dc.sp", ["vset", "code", "enable", "sign"]),
     ("pump_state.sp", ["vset", "code", "sign"]),
+    ("pump_walk.sp", ["code", "enable", "final", "steps"] + [f"{axis}{k}" for axis in "vs" for k in range(pump.KNOTS)]),
     ("pump_reset.sp", ["vset", "maxstep"]),
     ("balance.sp", ["vset", "code", "sign", "early", "late", "cycles", "maxstep"]),
 ])
@@ -417,3 +418,102 @@ def test_session_moved_to_another_vctrl_starts_from_the_last_zero():
     assert session.offset(0, +1) == pytest.approx(-6e-12, abs=1e-16)
     assert session.calls[-1][3] is None and session.calls[-1][2] == pytest.approx(-5e-12, abs=1e-16)
     assert len(session.calls) == 2
+
+
+# operating points along a walk
+
+def walk_rows(path, knots, skip=(), change=None):
+    """walk.txt with a half-way row between knots; knot k has vctrl 0.2 + 0.1 k and unit k + 1 doubled."""
+    names = ["along", "vctrl", "xcp.dummy", "xcp.tdummy", "vout#branch", "@n.xcp.npsrc[ids]", "@n.xcp.nsk8[ids]"]
+    names += pump.UP_UNITS + pump.DOWN_UNITS
+    rows = []
+    for along in np.arange(0, knots - 0.99, 0.5):
+        vctrl = 0.2 + 0.1 * along
+        units = np.full(2 * pump.TRIMS, -1.0e-6)
+        if along == int(along):
+            units[int(along) + 1] *= 2
+        values = {"along": along, "vctrl": vctrl, "xcp.dummy": vctrl + 3e-3 * (1 + along),
+                  "xcp.tdummy": vctrl - 1e-3 * (1 + along), "vout#branch": -1e-9,
+                  "@n.xcp.npsrc[ids]": -(110e-6 + 1e-6 * along), "@n.xcp.nsk8[ids]": 108e-6}
+        values.update(zip(pump.UP_UNITS + pump.DOWN_UNITS, units))
+        if along in skip:
+            continue
+        rows.append(" ".join(f"{values[name]:.9e}" for name in names))
+    text = " ".join(names) + "\n" + "\n".join(rows) + "\n"
+    if change:
+        text = change(text)
+    path.write_text(text)
+    return path
+
+
+def test_walk_reads_each_knot_and_not_the_points_between(tmp_path):
+    points = pump.read_walk(walk_rows(tmp_path / "walk.txt", 3), 3)
+    assert [point["vctrl"] for point in points] == pytest.approx([0.2, 0.3, 0.4], abs=1e-12)
+    assert [point["up"] for point in points] == pytest.approx([110e-6, 111e-6, 112e-6], rel=1e-9)
+    assert points[2]["down"] == pytest.approx(108e-6, rel=1e-9)
+    assert points[1]["tracking"] == pytest.approx(6e-3, rel=1e-6)
+    assert points[1]["tdummy"] == pytest.approx(-2e-3, rel=1e-6)
+    assert points[0]["up_units"][1] == pytest.approx(2e-6, rel=1e-9)
+    assert points[1]["up_units"][2] == pytest.approx(2e-6, rel=1e-9)
+    assert points[1]["up_units"][1] == pytest.approx(1e-6, rel=1e-9)
+    assert points[2]["down_units"][2] == pytest.approx(1e-6, rel=1e-9)
+    assert points[2]["up_units"][3] == pytest.approx(2e-6, rel=1e-9)
+    assert points[0]["out"] == pytest.approx(-1e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("skip, change", [
+    ((1.0,), None),
+    ((), lambda text: text.replace("@n.xcp.nsk8[ids] ", "@n.xcp.nsk7[ids] ", 1)),
+    ((), lambda text: text.replace("along ", "sweep ", 1)),
+    ((), lambda text: text.replace("1.080000000e-04", "nan", 2)),
+    ((), lambda text: text.replace("1.080000000e-04", "1.08e-04x", 1)),
+    ((), lambda text: text.split("\n")[0] + "\n"),
+    ((), lambda text: ""),
+])
+def test_walk_refuses_a_garbled_file(tmp_path, skip, change):
+    path = walk_rows(tmp_path / "walk.txt", 3, skip, change)
+    with pytest.raises((pump.PumpError, pump.spice.SimError)):
+        pump.read_walk(path, 3)
+
+
+def test_walk_refuses_a_missing_file(tmp_path):
+    with pytest.raises((pump.PumpError, pump.spice.SimError)):
+        pump.read_walk(tmp_path / "walk.txt", 1)
+
+
+@pytest.mark.parametrize("knots, code", [
+    ([], 31),
+    ([(0.35, +1)] * (pump.KNOTS + 1), 31),
+    ([(0.35, +1), (0.35, 0)], 31),
+    ([(0.35, +1)], 32),
+    ([(0.35, +1)], -1),
+])
+def test_walk_refuses_paths_that_are_not_settings(tmp_path, knots, code):
+    with pytest.raises(pump.PumpError):
+        pump.walk(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, knots, code=code)
+
+
+def walk_point(up, down, tracking, tdummy, up_units=1.0e-6, down_units=1.1e-6):
+    return {"up": up, "down": down, "tracking": tracking, "tdummy": tdummy,
+            "up_units": np.full(pump.TRIMS, up_units), "down_units": np.full(pump.TRIMS, down_units)}
+
+
+def test_pump_figures_take_units_from_their_own_side():
+    up = walk_point(112e-6, 110e-6, 3e-3, -2e-3, up_units=1.2e-6, down_units=1e-9)
+    down = walk_point(112e-6, 110e-6, 3e-3, 4e-3, up_units=1e-9, down_units=0.9e-6)
+    got = pump.pump_figures(up, down, 0.35, 0.7)
+    assert got["up"] == pytest.approx(112e-6) and got["down"] == pytest.approx(110e-6)
+    assert got["unit_up"] == pytest.approx(1.2e-6) and got["unit_down"] == pytest.approx(0.9e-6)
+    assert got["tdummy"] == pytest.approx(4e-3, rel=1e-9)
+    # the worst tdummy keeps its sign in either order
+    assert pump.pump_figures(down | {"tdummy": -5e-3}, up, 0.35, 0.7)["tdummy"] == pytest.approx(-5e-3, rel=1e-9)
+
+
+def test_pump_figures_without_a_down_point_give_the_main_currents_alone():
+    got = pump.pump_figures(walk_point(112e-6, 110e-6, 3e-3, -2e-3), None, 0.35, 0.7)
+    assert set(got) == {"up", "down", "tracking", "vdd"}
+
+
+def test_pump_figures_refuse_a_dead_pump():
+    with pytest.raises(pump.PumpError):
+        pump.pump_figures(walk_point(0.0, 110e-6, 3e-3, -2e-3), None, 0.35, 0.7)

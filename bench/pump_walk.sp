@@ -1,0 +1,105 @@
+* charge pump operating points along a path of control voltages and trim signs
+.param code=31
+.param enable=1
+.param final=1
+.param steps=20
+.param v0=0.35
+.param v1=0.35
+.param v2=0.35
+.param v3=0.35
+.param v4=0.35
+.param v5=0.35
+.param v6=0.35
+.param v7=0.35
+.param v8=0.35
+.param s0=1
+.param s1=1
+.param s2=1
+.param s3=1
+.param s4=1
+.param s5=1
+.param s6=1
+.param s7=1
+.param s8=1
+.include header.sp
+.include cells.sp
+
+* The sweep runs along from knot 0 to knot final. Knot k holds vctrl at vk and the trim sign
+* at sk (1 up, 0 down), and both move in straight lines between knots, so each point starts
+* from the last. A jump in the trim code does not converge this way, so the code stays fixed.
+Vwalk along 0 0
+.dc vwalk 0 {final} {1/steps}
+
+* supply and held output
+Vdd vdd 0 {vdd}
+Bhold hold 0 v=pwl(v(along), 0,{v0}, 1,{v1}, 2,{v2}, 3,{v3}, 4,{v4}, 5,{v5}, 6,{v6}, 7,{v7}, 8,{v8})
+Vout vctrl hold 0
+Rplate vc1 vctrl 1k
+
+* bias, enabled, with the ring's input diode on ivco
+Xbias vdd 0 0 vctrl vc1 ibias ivco vdd vdd 0 bias
+Nvload ivco ivco vdd vdd pmos_lvt nfin=20 $ ring input diode
+Cw_ibias ibias 0 {cwire}
+Cw_ivco ivco 0 {cwire}
+
+* pump enable, trim code and sign
+Ven en 0 {vdd*enable}
+Bsign tsign 0 v={vdd}*pwl(v(along), 0,{s0}, 1,{s1}, 2,{s2}, 3,{s3}, 4,{s4}, 5,{s5}, 6,{s6}, 7,{s7}, 8,{s8})
+Vt0 trim0 0 {vdd*(code>0)}
+Vt1 trim1 0 {vdd*(code>1)}
+Vt2 trim2 0 {vdd*(code>2)}
+Vt3 trim3 0 {vdd*(code>3)}
+Vt4 trim4 0 {vdd*(code>4)}
+Vt5 trim5 0 {vdd*(code>5)}
+Vt6 trim6 0 {vdd*(code>6)}
+Vt7 trim7 0 {vdd*(code>7)}
+Vt8 trim8 0 {vdd*(code>8)}
+Vt9 trim9 0 {vdd*(code>9)}
+Vt10 trim10 0 {vdd*(code>10)}
+Vt11 trim11 0 {vdd*(code>11)}
+Vt12 trim12 0 {vdd*(code>12)}
+Vt13 trim13 0 {vdd*(code>13)}
+Vt14 trim14 0 {vdd*(code>14)}
+Vt15 trim15 0 {vdd*(code>15)}
+Vt16 trim16 0 {vdd*(code>16)}
+Vt17 trim17 0 {vdd*(code>17)}
+Vt18 trim18 0 {vdd*(code>18)}
+Vt19 trim19 0 {vdd*(code>19)}
+Vt20 trim20 0 {vdd*(code>20)}
+Vt21 trim21 0 {vdd*(code>21)}
+Vt22 trim22 0 {vdd*(code>22)}
+Vt23 trim23 0 {vdd*(code>23)}
+Vt24 trim24 0 {vdd*(code>24)}
+Vt25 trim25 0 {vdd*(code>25)}
+Vt26 trim26 0 {vdd*(code>26)}
+Vt27 trim27 0 {vdd*(code>27)}
+Vt28 trim28 0 {vdd*(code>28)}
+Vt29 trim29 0 {vdd*(code>29)}
+Vt30 trim30 0 {vdd*(code>30)}
+
+* detector outputs idle, as the detector holds them between edges
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+
+Xcp up upb dn dnb en tsign
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
++ trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30
++ ibias vctrl vdd 0 cp
+
+* Every node has 10 GOhm to ground, as in the single operating point. The first point skips
+* the plain Newton attempt, which does not converge here, and steps gmin by 3 rather than 10,
+* which took 608 iterations in place of 996 at code 31 and tt.
+.options abstol=1e-9 rshunt=1e10 noopiter gminfactor=3
+
+.control
+set wr_singlescale
+set wr_vecnames
+save all @n.xcp.npsrc[ids] @n.xcp.nsk8[ids]
++ @n.xcp.nup0b[ids] @n.xcp.nup1b[ids] @n.xcp.nup2b[ids] @n.xcp.nup3b[ids] @n.xcp.nup4b[ids] @n.xcp.nup5b[ids] @n.xcp.nup6b[ids] @n.xcp.nup7b[ids] @n.xcp.nup8b[ids] @n.xcp.nup9b[ids] @n.xcp.nup10b[ids] @n.xcp.nup11b[ids] @n.xcp.nup12b[ids] @n.xcp.nup13b[ids] @n.xcp.nup14b[ids] @n.xcp.nup15b[ids] @n.xcp.nup16b[ids] @n.xcp.nup17b[ids] @n.xcp.nup18b[ids] @n.xcp.nup19b[ids] @n.xcp.nup20b[ids] @n.xcp.nup21b[ids] @n.xcp.nup22b[ids] @n.xcp.nup23b[ids] @n.xcp.nup24b[ids] @n.xcp.nup25b[ids] @n.xcp.nup26b[ids] @n.xcp.nup27b[ids] @n.xcp.nup28b[ids] @n.xcp.nup29b[ids] @n.xcp.nup30b[ids]
++ @n.xcp.ndn0b[ids] @n.xcp.ndn1b[ids] @n.xcp.ndn2b[ids] @n.xcp.ndn3b[ids] @n.xcp.ndn4b[ids] @n.xcp.ndn5b[ids] @n.xcp.ndn6b[ids] @n.xcp.ndn7b[ids] @n.xcp.ndn8b[ids] @n.xcp.ndn9b[ids] @n.xcp.ndn10b[ids] @n.xcp.ndn11b[ids] @n.xcp.ndn12b[ids] @n.xcp.ndn13b[ids] @n.xcp.ndn14b[ids] @n.xcp.ndn15b[ids] @n.xcp.ndn16b[ids] @n.xcp.ndn17b[ids] @n.xcp.ndn18b[ids] @n.xcp.ndn19b[ids] @n.xcp.ndn20b[ids] @n.xcp.ndn21b[ids] @n.xcp.ndn22b[ids] @n.xcp.ndn23b[ids] @n.xcp.ndn24b[ids] @n.xcp.ndn25b[ids] @n.xcp.ndn26b[ids] @n.xcp.ndn27b[ids] @n.xcp.ndn28b[ids] @n.xcp.ndn29b[ids] @n.xcp.ndn30b[ids]
+run
+wrdata walk.txt all
+.endc
+.end
