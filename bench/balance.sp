@@ -95,7 +95,9 @@ Cw_dnb dnb 0 {cwire}
 .ic v(xpfd.ub1)={vdd} v(xpfd.uc1)={vdd} v(xpfd.uc2)=0 v(xpfd.db1)={vdd} v(xpfd.dc1)={vdd} v(xpfd.dc2)=0
 .ic v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
 
-.options method=gear abstol=1e-9 chgtol=1e-17
+* The operating point skips the plain Newton attempt, which does not converge here, and steps
+* gmin by 3 rather than 10, which took 646 iterations in place of 943 at code 12 and tt.
+.options method=gear abstol=1e-9 chgtol=1e-17 noopiter gminfactor=3
 .param tlast={cycles > 1 ? 6.4n : 3.5n}
 .tran 1p {tlast+50p} 0 {maxstep}
 

@@ -65,7 +65,8 @@ Xcp up upb dn dnb en tsign
 
 * Every node has 10 GOhm to ground. With the pump off, leakage alone defines the idle nodes,
 * and at ff and -40 C that left no operating point. It adds under 1 nA to the off current.
-.options abstol=1e-9 rshunt=1e10
+* gmin stepped by 3, as in the walk
+.options abstol=1e-9 rshunt=1e10 noopiter gminfactor=3
 
 .control
 * operating point with the code on the units of the selected sign

@@ -58,7 +58,8 @@ Cw_dnb dnb 0 {cwire}
 .ic v(xpfd.ub1)={vdd} v(xpfd.uc1)={vdd} v(xpfd.uc2)=0 v(xpfd.db1)={vdd} v(xpfd.dc1)={vdd} v(xpfd.dc2)=0
 .ic v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
 
-.options method=gear abstol=1e-9 chgtol=1e-17
+* gmin stepped by 3 for the operating point, as in the balance deck
+.options method=gear abstol=1e-9 chgtol=1e-17 noopiter gminfactor=3
 .tran 1p 1n 0 {maxstep}
 
 * crossings of the one pulse
