@@ -27,14 +27,15 @@ def main():
     width = pump.reset_pulse(header, netlist, folder / "reset")
     figure("reset_pulse_ps", width * 1e12, "reset")
 
-    # currents over the matching range and at the compliance edges, along one walk
-    print("currents: code 31 on the up units from vctrl 0.15 V up to vdd - 0.15 V, "
-          "then on the down units back down to 0.20 V", flush=True)
-    knots = [(compliance[0][1], +1)] + [(vctrl, +1) for _, vctrl in matching]
-    knots += [(compliance[1][1], +1), (matching[-1][1], +1)] + [(vctrl, -1) for _, vctrl in reversed(matching)]
-    points = pump.walk(header, netlist, folder / "currents", knots)
-    up_points = dict(zip([label for label, _ in compliance[:1] + matching + compliance[1:]], points[:5]))
-    down_points = dict(zip([label for label, _ in reversed(matching)], points[6:]))
+    # currents over the matching range and at the compliance edges, one walk a sign
+    print("currents: code 31 on the up units from vctrl 0.15 V to vdd - 0.15 V, then on the "
+          "down units from vdd - 0.20 V to 0.20 V", flush=True)
+    rising = compliance[:1] + matching + compliance[1:]
+    falling = matching[::-1]
+    up_points = dict(zip([label for label, _ in rising],
+                         pump.walk(header, netlist, folder / "currents", [v for _, v in rising], +1)))
+    down_points = dict(zip([label for label, _ in falling],
+                           pump.walk(header, netlist, folder / "currents", [v for _, v in falling], -1)))
     mismatches, trackings, unit_errors = [], [], []
     for label, vctrl in matching + compliance:
         edge = (label, vctrl) in compliance

@@ -1,5 +1,6 @@
-* charge pump operating points along a path of control voltages and trim signs
+* charge pump operating points along a path of control voltages
 .param code=31
+.param sign=1
 .param enable=1
 .param final=1
 .param steps=20
@@ -12,21 +13,13 @@
 .param v6=0.35
 .param v7=0.35
 .param v8=0.35
-.param s0=1
-.param s1=1
-.param s2=1
-.param s3=1
-.param s4=1
-.param s5=1
-.param s6=1
-.param s7=1
-.param s8=1
 .include header.sp
 .include cells.sp
 
-* The sweep runs along from knot 0 to knot final. Knot k holds vctrl at vk and the trim sign
-* at sk (1 up, 0 down), and both move in straight lines between knots, so each point starts
-* from the last. A jump in the trim code does not converge this way, so the code stays fixed.
+* The sweep runs along from knot 0 to knot final, and vctrl moves in straight lines through
+* the knots v0 to v8, so each point starts from the last. The trim code and sign stay fixed,
+* because a sweep of either fell back to gmin stepping at its midpoints, and at ff a sign
+* swing at vdd/2 found no operating point there at all.
 Vwalk along 0 0
 .dc vwalk 0 {final} {1/steps}
 
@@ -44,7 +37,7 @@ Cw_ivco ivco 0 {cwire}
 
 * pump enable, trim code and sign
 Ven en 0 {vdd*enable}
-Bsign tsign 0 v={vdd}*pwl(v(along), 0,{s0}, 1,{s1}, 2,{s2}, 3,{s3}, 4,{s4}, 5,{s5}, 6,{s6}, 7,{s7}, 8,{s8})
+Vsign tsign 0 {vdd*sign}
 Vt0 trim0 0 {vdd*(code>0)}
 Vt1 trim1 0 {vdd*(code>1)}
 Vt2 trim2 0 {vdd*(code>2)}

@@ -342,32 +342,29 @@ def read_walk(path, count):
     return points
 
 
-def walk(header, netlist, folder, knots, seed=None, code=TRIMS, steps=20):
-    """Operating points of the idle pump at each (vctrl, sign) knot of one continuous sweep.
+def walk(header, netlist, folder, vctrls, sign, seed=None, code=TRIMS, steps=20):
+    """Operating points of the idle pump at each vctrl of one continuous sweep, at one setting.
 
-    One ngspice run solves the first knot from nothing and each later point from the one
-    before, so a path through several settings costs one full operating point.
+    One ngspice run solves the first vctrl from nothing and each later point from the one
+    before, so a path through several control voltages costs one full operating point.
     """
-    knots = list(knots)
-    if not 1 <= len(knots) <= KNOTS:
-        raise PumpError(f"a walk takes 1 to {KNOTS} knots, not {len(knots)}")
-    if not 0 <= code <= TRIMS:
-        raise PumpError(f"trim code {code} is outside 0 to {TRIMS}")
-    params = {"code": code, "final": len(knots) - 1, "steps": steps}
-    padded = knots + [knots[-1]] * (KNOTS - len(knots))
-    for index, (vctrl, sign) in enumerate(padded):
-        if sign not in (-1, +1):
-            raise PumpError(f"sign {sign!r} at knot {index} is not +1 or -1")
-        params[f"v{index}"] = float(vctrl)
-        params[f"s{index}"] = int(sign > 0)
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    if not 1 <= len(vctrls) <= KNOTS:
+        raise PumpError(f"a walk takes 1 to {KNOTS} control voltages, not {len(vctrls)}")
+    if not 0 <= code <= TRIMS or sign not in (-1, +1):
+        raise PumpError(f"trim code {code!r} sign {sign!r} is not a setting of the pump")
+    params = {"code": code, "sign": int(sign > 0), "final": len(vctrls) - 1, "steps": steps}
+    padded = vctrls + [vctrls[-1]] * (KNOTS - len(vctrls))
+    params.update({f"v{index}": vctrl for index, vctrl in enumerate(padded)})
+    name = f"pump_walk_{'up' if sign > 0 else 'down'}"
     text = stage("pump_walk.sp", folder, header, netlist, params, seed)
-    spice.run(text, folder, "pump_walk")
-    return read_walk(Path(folder) / "walk.txt", len(knots))
+    spice.run(text, folder, name)
+    return read_walk(Path(folder) / "walk.txt", len(vctrls))
 
 
 def both_signs(header, netlist, folder, vctrl, seed=None):
     """Operating points with the code on the up units, then on the down units."""
-    return walk(header, netlist, folder, [(vctrl, +1), (vctrl, -1)], seed)
+    return [operating_point(header, netlist, folder, vctrl, sign, seed) for sign in (+1, -1)]
 
 
 def pump_figures(up, down, vctrl, vdd):

@@ -367,7 +367,7 @@ def test_detector_ic_lines():
 @pytest.mark.parametrize("deck, names", [
     ("pump_dc.sp", ["vset", "code", "enable", "sign"]),
     ("pump_state.sp", ["vset", "code", "sign"]),
-    ("pump_walk.sp", ["code", "enable", "final", "steps"] + [f"{axis}{k}" for axis in "vs" for k in range(pump.KNOTS)]),
+    ("pump_walk.sp", ["code", "sign", "enable", "final", "steps"] + [f"v{k}" for k in range(pump.KNOTS)]),
     ("pump_reset.sp", ["vset", "maxstep"]),
     ("balance.sp", ["vset", "code", "sign", "early", "late", "cycles", "maxstep"]),
 ])
@@ -481,16 +481,16 @@ def test_walk_refuses_a_missing_file(tmp_path):
         pump.read_walk(tmp_path / "walk.txt", 1)
 
 
-@pytest.mark.parametrize("knots, code", [
-    ([], 31),
-    ([(0.35, +1)] * (pump.KNOTS + 1), 31),
-    ([(0.35, +1), (0.35, 0)], 31),
-    ([(0.35, +1)], 32),
-    ([(0.35, +1)], -1),
+@pytest.mark.parametrize("vctrls, sign, code", [
+    ([], +1, 31),
+    ([0.35] * (pump.KNOTS + 1), +1, 31),
+    ([0.35], 0, 31),
+    ([0.35], +1, 32),
+    ([0.35], -1, -1),
 ])
-def test_walk_refuses_paths_that_are_not_settings(tmp_path, knots, code):
+def test_walk_refuses_paths_that_are_not_settings(tmp_path, vctrls, sign, code):
     with pytest.raises(pump.PumpError):
-        pump.walk(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, knots, code=code)
+        pump.walk(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, vctrls, sign, code=code)
 
 
 def walk_point(up, down, tracking, tdummy, up_units=1.0e-6, down_units=1.1e-6):
