@@ -40,6 +40,14 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Operating point of each balance run.** Each alterparam, reset and run of the balance session solves its operating point from scratch by gmin stepping, about 1,000 Newton iterations and 11 of a balance's 25 to 37 core-seconds at tt. Nodesets from the code-0 solution solve code 0 in 4 iterations but not code 12, and alter followed by op in one process also gmin-steps.
 
+**Operating points of the pump bench.** Nine separate operating points took about 55 s of the ff run. The bench now walks vctrl in a .dc sweep at one code and sign (bench/pump_walk.sp), each point starting from the last, with one walk a sign. A walk that also swung the sign found no operating point at ff at vdd/2, and a walk that started on the down side of seed 2 failed where the single-point deck solved, so the seed figures keep single operating points, started from the nominal part's nodesets. Walking the trim code through one swept voltage fell back to gmin stepping at 6 to 13 points a run and was dropped. The continued points agree with separate operating points within 0.05% (the up current at 0.5 V on the rising walk) and mostly within 0.008%.
+
+**Balance cost.** The balance deck's operating point solves by gmin stepping (noopiter and a gmin factor of 3 cut it from 1040 to 745 iterations at tt), and one reference cycle takes about 630 time points. Clamping every node with .ic or .nodeset from a solved state did not stop the gmin stepping, a uic start let vctrl drift 120 uV before the first edge and gave a wrong cycle charge, and a looser charge tolerance moved the zero by 0.10 to 0.25 ps. A balance costs about 14 to 23 core-seconds at tt and about 40 at ff, so the offset bench stays over its share.
+
+**No operating point for a trim code above 0 at ff.** At ff and -40 C every balance at a code above 0 failed its operating point through gmin and source stepping, even for the part without mismatch, because only leakage holds the idle nodes of the enabled trim units. The balance deck gives every node 10 GOhm to ground, as the operating-point deck does, which moves tt balances by 0.05 ps or less.
+
+**A trim unit that barely moved the balance.** For seed 19 at tt and 0.20 V, one down-side unit moved the balance by 0.08 ps against about 1.5 ps for seed 1 at the same vctrl, so the logic set cal_fail and kept code 0 at -1.68 ps. The unit's operating-point current looks normal. Not explained yet.
+
 ## Ring oscillator and loads
 
 **Band bank far too large.** A 2 fF bank unit on 4-fin stages put band 0 near 13 GHz and band 15 at 1.2 GHz at tt, because a ring node carries only about 3 fF of device capacitance in this kit. The unit was resized from the measured node capacitance to 1.36 fF.
@@ -65,6 +73,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **Random step failures at ff.** The range runs at ff gave up on their time step at random. The cause was the lane sampler's tail node, not the preset drivers on vctrl as the deck first said. Where trap gives up, every later run of the bench starts from the cut step, and the bench keeps the levels measured before a run ends early and runs only the rest again.
 
 **Range bench over its share.** The temperature runs added to the range bench's time. Levels are now read in a few long runs that step band codes and vctrl, the level windows lost their spare 0.03 of a cycle, the first level of a run waits 0.8 cycles for the ring to start instead of 1.0, and a tt run fell from about 39,000 to 37,400 Newton iterations.
+
+**A tap node stopped the loaded ring at ss and vdd/2.** At ss every band's run at 0.3325 V stopped at its first time point on a tap node, at any step and with gear. The half-step retry never fired, because the run reader raised on ngspice's exit code before the log was read. The retry now reads the log, and a last attempt runs at reltol 1e-4, which gets past it. The offset bench's Kvco run also moves a level 10 mV higher when a run stops at its first time point.
 
 ## Loop filter and model
 
@@ -126,6 +136,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Abstol of 1 nA gave no gain in the TDC decks.** The core deck's abstol was tried in the TDC decks and held against default-tolerance runs at tt. It did not cut the run time, so the TDC decks keep the default.
 
+**Crossbar mismatch that the swap does not cancel.** For seed 16 the two orders' windows differ by 3.07 ps at tt and 4.67 ps at ss, so the TDC reads +1.5 and +2.3 ps at zero offset, and at tt the logic trimmed from -0.55 to -1.97 ps, the wrong way. The swap cancels a mismatch that both orders share, not one between the crossbar's two paths. The offset after trim stays inside its limit, and the tdc bench runs seed 1 only.
+
 ## Calibration logic
 
 **Tracking fell behind.** The 4096-cycle period was counted from the end of each measurement, so corrections came slower than a 0.1 ps/us drift, and the offset grew to 2.35 ps. The period now runs from one measurement start to the next, and the worst residual is 1.80 ps.
@@ -138,7 +150,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **The calibration testbench passed with SETTLE = 1.** Its plant settled at once and had one unit size for both branches. The plant now has the loop's phase response (7.98 MHz, 55 degrees), a unit per branch (1.34 and 1.65 ps) and a TDC that holds its phase with a dead time, and the deliberate test bug that sets SETTLE to 1 fails two named cases.
 
-**Offset bench over its budget.** A seed costs about 7 core-minutes, not 1.5, because the TDC characterisation takes 85% of it. Not fixed.
+**Offset bench over its budget.** A seed cost about 7 core-minutes, not 1.5, because the TDC characterisation took 85% of it. Each seed's TDC now comes from one short transistor run of 7 to 18 core-seconds, and the balances of a seed run in one ngspice process, which brought the bench to 93.4 core-minutes for 20 seeds at three corners (offset bench runs of d29df29), still over its 70.
 
 ## Closed loop on the whole core
 
