@@ -34,7 +34,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Trim units spread over seeds.** One-fin trim units moved between 0.5 and 0.85 of a unit under a 25 mV threshold shift, and with both signs enabled tdummy carried the difference. Each unit is now a four-high stack of 32-fin devices in weak inversion with its own diode per sign, the units of the unused sign are cut off at their reference, and a servo with a bulk sink and source holds tdummy on vctrl.
 
-**Icp spread through weak-inversion mirrors.** The chain from the beta multiplier through a PMOS fold into 10-fin diodes gave a spread of ln(Icp) near 0.33 at tt. Icp now comes from an amplifier that holds vdd/2 across a resistor, and a degenerated PMOS copy four times larger is sourced straight into the pump's NMOS diode, an eight-high stack of 128 fins. The spread over 20 seeds at tt is 3.17% of the mean (seed figures of commit a523ae0, transistors). Icp now follows the resistor over the corners (111.8, 84.0 and 147.6 uA at tt, ss and ff), so Icp times the filter's R stays nearly constant.
+**Icp spread through weak-inversion mirrors.** The chain from the beta multiplier through a PMOS fold into 10-fin diodes gave a spread of ln(Icp) near 0.33 at tt. Icp now comes from an amplifier that holds vdd/2 across a resistor, and a degenerated PMOS copy four times larger is sourced straight into the pump's NMOS diode, an eight-high stack of 128 fins. The spread over 20 seeds at tt is 3.17% of the mean (seed figures of commit a523ae0, transistors), and 3.94%, 5.18% and 3.78% at tt, ss and ff in the offset bench runs of d29df29, so ss still misses the 5% of its own row. That is the second attempt, and the row stays pending. Icp now follows the resistor over the corners (111.8, 84.0 and 147.6 uA at tt, ss and ff), so Icp times the filter's R stays nearly constant.
 
 **Trap stalled on vctrl at ff.** Trap stalled at the first edge in two of three balance runs at ff, and damping it moved the balance by 0.4 ps. The pump's transients use gear at a charge tolerance of 1e-17, which gives the 1 ps run's balance within 0.12 ps at tt, and a failed run is repeated at 1e-18. A Newton failure at an edge does not recover at any step with these models, so a failed run is first repeated with gear before a shorter step.
 
