@@ -74,8 +74,15 @@ def loads():
     """Consumer diodes on their own supply, each through an ammeter."""
     return [
         "Vload vload 0 {vdd}",
-        "Vmcp cp_diode icp 0",
-        "Ncp cp_diode cp_diode vload vload pmos_lvt nfin=10 $ pump input diode, as in the pump",
+        "Vmcp icp cp_diode 0",
+        "Ncp1 cp_diode cp_diode cps1 0 nmos_lvt nfin=128 $ pump input diode, eight high as in the pump",
+        "Ncp2 cps1 cp_diode cps2 0 nmos_lvt nfin=128",
+        "Ncp3 cps2 cp_diode cps3 0 nmos_lvt nfin=128",
+        "Ncp4 cps3 cp_diode cps4 0 nmos_lvt nfin=128",
+        "Ncp5 cps4 cp_diode cps5 0 nmos_lvt nfin=128",
+        "Ncp6 cps5 cp_diode cps6 0 nmos_lvt nfin=128",
+        "Ncp7 cps6 cp_diode cps7 0 nmos_lvt nfin=128",
+        "Ncp8 cps7 cp_diode 0 0 nmos_lvt nfin=128",
         "Vmvco vco_diode ivco 0",
         "Nvco vco_diode vco_diode vload vload pmos_lvt nfin=4 $ ring input diode, as in the ring",
         "Vmtdc vload itdc 0 $ parked on vdd as in the core",

@@ -3,6 +3,7 @@
 import argparse
 import cmath
 import math
+import os
 import re
 import resource
 import sys
@@ -433,4 +434,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # Yield the cores to the loop bench, a single long chain that sets the run's wall time.
+    os.nice(10)
     sys.exit(main())

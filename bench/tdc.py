@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """TDC bench"""
 
+import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -211,6 +212,8 @@ def main():
 
 
 if __name__ == "__main__":
+    # Yield the cores to the loop bench, a single long chain that sets the run's wall time.
+    os.nice(10)
     try:
         main()
     except (spice.SimError, tdc.TdcError, wave.WaveError) as err:
