@@ -59,7 +59,9 @@ Cw_dnb dnb 0 {cwire}
 .ic v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
 
 * gmin stepped by 3 for the operating point, as in the balance deck
-.options method=gear abstol=1e-9 chgtol=1e-17 noopiter gminfactor=3
+* Every node has 10 GOhm to ground, as in the other pump decks, so that a node that only
+* leakage holds cannot leave the operating point without a solution.
+.options method=gear abstol=1e-9 chgtol=1e-17 rshunt=1e10 noopiter gminfactor=3
 .tran 1p 1n 0 {maxstep}
 
 * crossings of the one pulse

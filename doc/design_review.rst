@@ -4,11 +4,13 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and with short runs of kit devices, and reported only
 faults that they could show. The table holds the fifteen faults that remained after
-merging, then the cases of a second review of the plan. Each row gives the failing case,
+merging, then the cases of a second review of the plan, the faults of a review of the
+plan as changed after the first loop, and the findings of a review of the first loop
+itself (R1 to R19). Each row gives the failing case,
 its severity, the fix, and the test or run that covers it, marked as run (with its
 result) or not yet run. Results name their run and whether they come from the model, the
-schematic or transistors. The benches' figures at the three corners are the ones of the
-signoff run of commit ad5cf4c recorded in the datasheet.
+schematic or transistors. The benches' figures at the three corners are the ones of
+the whole signoff run of commit 9a2fcd8 (.ci/run on a clean clone, 8 cores) recorded in the datasheet.
 
 Faults of the first review
 --------------------------
@@ -28,8 +30,8 @@ Faults of the first review
      - breaks offset_after_trim
      - Servo that matches up to down at the actual vctrl, a matching range of 0.20 V to
        vdd - 0.20 V for the offset budget.
-     - Run: pump bench at tt, ss and ff (transistors). Mismatch is within 1.22%, 1.51%
-       and 0.95% over the matching range, and within 2.5% at the compliance edges. The
+     - Run: pump bench at tt, ss and ff (transistors). Mismatch is within 0.87%, 0.83% and 1.03% at tt, ss and ff over the
+       matching range (own row pump_mismatch). The
        offset bench balances its seeds at 0.20 V, vdd/2 and vdd - 0.20 V. Not yet run:
        model cold start for N = 12 to 18 with its lock vctrl (no sequencer yet).
    * - 2
@@ -54,7 +56,8 @@ Faults of the first review
      - breaks lock at a corner, and relock
      - A band spans its widest step plus 8% of f, 64-cycle counts, one retry on the
        neighbouring band, a band check on wake.
-     - Run: range bench (transistors), own row band_span_margin. Not yet run: model cold
+     - Run: range bench (transistors), own row band_span_margin, at least 15.4% (ss at -40 C) over
+       the corners and crossings. Not yet run: model cold
        start at every corner and the wake case of the logic bench (sequencer not built).
    * - 5
      - The preset reached C1 only through R, and vctrl floated in standby, so the loop
@@ -81,59 +84,59 @@ Faults of the first review
      - breaks the cal_fail path
      - Td of 110 ps (80 ps or more at ff), saturating counter with ovf, abort on overflow
        or loss of lock.
-     - Run: tdc bench at -60 ps (transistors): the short window stays positive and ovf
-       stays 0. The overflow run saturates with ovf set at tt and ff, but its 8 windows of
-       about 2 ns do not reach full scale at ss. The logic bench aborts with cal_fail on
-       overflow and on a wrong-sign trim.
+     - Run: tdc bench at -60 ps (transistors): the short window stays positive (at least
+       31.2 ps, own row tdc_beyond_window) and ovf stays 0 (tdc_beyond_ovf). The overflow
+       run, sized from the measured stage delay, saturates with ovf set at every corner
+       (tdc_overflow). The calibration testbench aborts with cal_fail on overflow and on a
+       wrong-sign trim.
    * - 8
      - Four 64-window TDC runs per seed on transistors put the offset bench at 5 hours.
      - breaks the CI limit
-     - Balance runs give the true offset per code, a linear TDC fit from short runs gives
-       the counts, four workers.
-     - Run: offset bench at tt, three seeds. A seed costs about 7 core-minutes, not the
-       planned 1.5, because the TDC characterisation takes 85% of it. Listed.
+     - Balance runs give the true offset per code, each seed's TDC characterised from one
+       short transistor run gives its whole counts, four workers.
+     - Run: offset bench, 20 seeds at each corner. A seed costs 1.57, 1.32 and 1.48
+       core-minutes on average at tt, ss and ff against the 1.5 planned, most of it in the
+       balance runs, and the bench is over its share (see finding 16). Listed.
    * - 9
      - The CI budgets were too low for the loop bench and the whole run.
      - misses the CI aim
      - Budgets from counted devices and time points, the largest matching time step.
-     - Run: the CI log's time per bench, recorded in the datasheet. The whole signoff run
-       took 48 minutes on 8 cores, with the loop bench at 46 minutes a corner, the tdc
-       bench at 26 to 30 and the offset bench at 17 to 20 for three seeds. Listed as over
-       the 30-minute aim.
+     - Run: the time per bench, recorded in the datasheet. @CIRUN@ Listed as over the
+       30-minute aim.
    * - 10
      - The reset pulse spreads with the inverter delay, 110 ps at ff for 150 ps at tt.
      - costs offset margin
      - 165 ps at tt, 120 ps or more at ff.
-     - Run: pump bench, own row reset_pulse (transistors). 166.8 ps at tt, 121.3 ps at ff,
-       233.3 ps at ss against the plan's 230 ps ceiling. Listed.
+     - Run: pump bench, own row reset_pulse (transistors). 163.2, 200.7 and 133.7 ps at
+       tt, ss and ff, all met.
    * - 11
      - Regular-Vt V-to-I inputs are nearly off at 0.19 V, so Kvco falls to a tenth.
      - breaks phase_margin and lock
      - Low or super-low-Vt V-to-I so that Kvco stays at least half its mid value.
      - Run: range bench, own row kvco_end_ratio (transistors). The least ratio over bands
-       is 0.72, 0.80 and 0.68 at tt, ss and ff.
+       is 0.75, 0.75 and 0.72 at tt, ss and ff, and 0.63 at ss and -40 C.
    * - 12
      - The TDC's decoded ring state and its ripple counter can disagree when a window
        closes mid-edge, an error of 8 counts.
      - breaks tdc_error
      - A second count on the opposite phase, chosen by the ring state.
-     - Run: tdc bench window-end sweep across one ring period at tt (transistors): no
-       miss. The tdc_error row itself is unmet for another cause (see doc/failures.md).
+     - Run: tdc bench window-end sweep across one ring period (transistors): no miss at
+       any corner (own row tdc_sweep_misses).
    * - 13
      - The dummy-branch amplifier cannot follow vctrl over the matching range with
        regular-Vt or low-Vt complementary pairs.
      - breaks pump matching
      - An input stage whose range covers the matching range at every corner.
      - Run: pump bench (transistors), super-low-Vt complementary pairs. The dummy node
-       tracks vctrl within 3.0, 4.1 and 3.3 mV at tt, ss and ff.
+       tracks vctrl within 3.1, 4.7 and 3.1 mV at tt, ss and ff.
    * - 14
      - Band search probes band 0, which reaches 5.0 to 5.3 GHz at ss, beyond the stated
        prescaler limit.
      - breaks band search at ss
      - The prescaler works to the top of band 0 at every corner.
-     - Run: divider bench, N = 12 and 18 at the top of band 0 from the ring itself
-       (transistors). Band 0 reaches 7.37, 7.57 and 5.75 GHz at tt, ss and ff, and no
-       ratio is wrong.
+     - Run: divider bench, N = 12 and 18 at the top of band 0 from the ring itself,
+       counted in ring edges (transistors). Band 0 reaches 5.728, 5.224 and 6.285 GHz at
+       tt, ss and ff, and no ratio is wrong (own row band0_top).
    * - 15
      - NSEL = 7 gives S > P, and CALK = 0 divides by zero.
      - breaks bad-input handling
@@ -159,9 +162,9 @@ Cases of the second review
      - breaks lock in use
      - One band must hold lock over the full temperature and supply ranges, checked by a
        model run that ramps both while locked.
-     - Not yet run. The measured tuning of one band (span margin 17%, 3.5% and 30% at
-       tt, ss and ff above the widest step plus 8%) is wider than the plan's, but the
-       ramp run is not built. Listed.
+     - Run: range bench at the corners and crossings (transistors). One band moves at
+       most 2.70% over temperature and keeps at least 6.37% of room on each side of vpre
+       (see R19). Not yet run: the model's ramp of temperature and supply. Listed.
    * - B
      - No bench ran the prescaler at the frequencies band search uses, so a cold-start
        lock-up passed every row.
@@ -176,7 +179,7 @@ Cases of the second review
      - Kvco of at least 2.75 GHz/V at 4 GHz, Icp or R rescaled, a row that fails when a
        band's tuning is below its widest step plus 8%.
      - Run: range bench, own rows kvco_4ghz and band_span_margin (transistors). Kvco at
-       4 GHz is 4.44, 3.22 and 5.26 GHz/V at tt, ss and ff, and the filter is rescaled
+       4 GHz is 4.775, 4.86 and 4.496 GHz/V at tt, ss and ff, and the filter is rescaled
        from the measured gain.
    * - D
      - The offset bench balanced every seed at one vctrl, while lock can sit anywhere in
@@ -184,8 +187,9 @@ Cases of the second review
      - breaks offset_after_trim
      - Spread the seeds over both ends and the middle of the matching range, and report
        the worst.
-     - Run: offset bench at tt, seeds at 0.20 V, vdd/2 and vdd - 0.20 V (transistors
-       with the logic). The offset rows stay listed until 20 seeds run at every corner.
+     - Run: offset bench, 20 seeds at each corner spread over 0.20 V, vdd/2 and
+       vdd - 0.20 V (transistors with the logic). The worst after trim is -1.97, -2.64 and -1.54 ps at tt, ss and ff, from -16.3, -24.2 and +12.7 ps
+       before trim.
    * - E
      - An NSEL write in standby or in lock leaves the loop unlocked, with no new search.
      - breaks relock
@@ -193,3 +197,238 @@ Cases of the second review
        search and calibration.
      - Not yet run: the sequencer and register block are not built. The rule is part of
        their description in the datasheet, and the case is listed.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 16
+     - The offset bench's share cannot hold: three balance runs a seed cost about 1.05
+       core-minutes, and a 64-window transistor TDC run 5 to 6.7 core-minutes.
+     - breaks the CI limit
+     - Offset 70 core-minutes for three corners, a seed's balance runs in one ngspice
+       process, a seed's TDC from one short transistor run held against full runs in the
+       tdc bench.
+     - Run: whole signoff run of 9a2fcd8, offset bench: 33.4, 28.3 and 32.0
+       core-minutes at tt, ss and ff, 93.7 for the three corners against 70, with 20 seeds
+       a corner. A one-cycle balance costs about 14 to 23 core-seconds at tt and about 40
+       at ff, most of it the transient. Listed.
+   * - 17
+     - The other shares cannot all hold either, and their floors add to about 295
+       core-minutes.
+     - breaks the CI limit on a 2-core machine
+     - The budget table rebuilt, faults aimed at short benches, own flip-flops in the
+       detector and counter.
+     - Run: @CI_COST@
+   * - 18
+     - A movement of 10% over temperature loses lock at ss, where half the widest step
+       and one count leave about 3% for drift.
+     - breaks lock in service
+     - One band chosen at any temperature keeps the target inside the matching range at
+       both ends of the temperature range.
+     - Run: whole signoff run of 9a2fcd8, range bench (transistors). The movement is at most
+       2.70% and the room on the tighter side at least 6.37%, both at ss and -40 C, and
+       range_low_hot and range_high_cold are met at the crossings (see R19). Not yet run:
+       the model's temperature ramp.
+   * - 19
+     - A compensating share thins Kvco, and a share large enough for 10% breaks band
+       overlap at ss.
+     - breaks band_overlap
+     - Compensation, band step and Kvco designed together.
+     - Run: whole signoff run of 9a2fcd8, range bench (transistors). The least band overlap
+       is 85.1%, 79.7% and 90.2% at tt, ss and ff (76.9% at ss and -40 C), and Kvco at 4 GHz
+       stays 4.5 to 5.0 GHz/V, because the compensating share sits in the V-to-I path.
+   * - 20
+     - The ring's 1.2 mW breaks the jitter budget, about 2.2 ps against 1.5 ps.
+     - costs jitter margin
+     - A ring budget of about 4 mW.
+     - The ring now runs at about 4 mW at 4 GHz (range bench, transistors). Not yet run:
+       the jitter bench is not written.
+
+Findings of the review of the first loop
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - The TDC's keepers resolve a stage caught mid-transition at each window end, so 64
+       windows give 64 equal whole counts and any offset within half a stage reads as
+       zero.
+     - blocks offset_after_trim and tdc_error
+     - Each half of a ring stage has its own rail switches, with its keeper on the gated
+       rails, so the ring holds its phase between windows.
+     - Run: whole signoff run of 9a2fcd8, tdc bench, seed 1 (transistors). 64 windows in
+       each order at the offset where a whole-count TDC errs most (a half-step offset near
+       -30 ps, where whole counts would err by +6.0, -5.4 and +4.8 ps) read -0.142, -0.182
+       and -0.266 ps off at tt, ss and ff, against 1 ps (row tdc_error met). The reading's
+       bound over the full 4 ns period is 0.823, 0.827 and 0.448 ps (own row
+       tdc_period_change, 1 ps). Full 4 ns runs at ss and at ff and -40 C outside CI during
+       design gave -0.014 and +0.016 ps.
+   * - R2
+     - The offset bench gave the logic a continuous straight-line TDC fit, about 30 times
+       finer than the transistors.
+     - blocks offset_after_trim and cal_steps
+     - Each seed's TDC characterised from one short transistor run of that seed, giving
+       whole counts a window with the held part-stage and overflow, and held against full
+       64-window transistor runs in the tdc bench.
+     - Run: whole signoff run of 9a2fcd8. The tdc bench holds seed 1's characterisation
+       against its full 64-window transistor runs within +0.245, +0.168 and +0.472 ps at tt,
+       ss and ff (own row tdc_fit_error, 1 ps), at an offset that was not one of its
+       samples. The offset bench gives the logic each seed's whole counts with overflow from
+       that seed's characterisation, 20 seeds a corner.
+   * - R3
+     - One-fin trim units spread 0.5 to 0.85 of a unit over seeds, and both signs stay
+       enabled, so tdummy carries their difference.
+     - degrades offset_after_trim over seeds
+     - Stacked trim units of four or more fins at a lower current density, the unused
+       sign switched off.
+     - Run: whole signoff run of 9a2fcd8, offset bench, 20 seeds a corner (pump operating
+       points on transistors). The worst unit step is +28.0%, +20.8% and -38.6% of a unit at
+       tt, ss and ff, and the tdummy excursion at code 31 is -25.0, -28.2 and -24.9 mV, both
+       printed without a row because the plan states no bound. The mean unit of either sign
+       is within 5.4%, 11.2% and -6.7% of 1% of Icp (own row trim_unit, pump bench), and the
+       planted fault trim_idle_path_phase fails that row.
+   * - R4
+     - The Icp mirror chain runs in weak inversion, a spread of ln(Icp) near 0.33.
+     - degrades bandwidth over parts
+     - Icp from a regulated half-supply over a resistor, sourced straight into the pump's
+       diode.
+     - Run: whole signoff run of 9a2fcd8, offset bench. The spread of Icp over 20 seeds is
+       3.94%, 5.18% and 3.78% of the mean at tt, ss and ff (own row icp_spread, 5%), so ss
+       misses and the row is listed.
+   * - R5
+     - rtl/cal.sv drops a start during FIT or tracking, ends tracking for good on a loss
+       of lock, and keeps cal_range from step one.
+     - blocks the logic bench
+     - A latched pending start, TRACK only while locked, DONE with the code kept on a loss
+       of lock, cal_range from the final step.
+     - Run: tb/cal_tb.sv in Icarus (logic with a plant model), a named case for each
+       repair, all passing.
+   * - R6
+     - The calibration testbench passes with SETTLE = 1, has one unit size and a TDC that
+       keeps the part-stage.
+     - blocks the logic bench
+     - A plant with the loop's phase response, a unit per branch and the holding TDC with
+       its dead time.
+     - Run: the deliberate test bug tests/faults/cal_settle.patch, applied to a copy,
+       fails two named cases. The plant's units are 1.34 and 1.65 ps (up, down), from the
+       first pump, and have not been refitted to the stacked units.
+   * - R7
+     - The spur used the tt Kvco and the plan's reset pulse at every corner.
+     - honesty
+     - Kvco and the reset pulse measured in the offset bench's own run at its corner.
+     - Run: whole signoff run of 9a2fcd8, offset bench. Kvco at the lock point of the band
+       nearest 4 GHz is 4.905, 4.981 and 4.674 GHz/V, and the reset pulse 163.2, 200.8 and
+       133.7 ps at tt, ss and ff, each measured in the bench's own run at its corner
+       (transistors). The spur is -91.7, -91.7 and -91.6 dBc.
+   * - R8
+     - model_agreement measures the ten-cycle run's start, not the model.
+     - blocks model_agreement
+     - Trim the free-running ring to 1e-4, start the model from the same state.
+     - Not yet run: the ten-cycle run's trim and the model's start are unchanged.
+       model_agreement stays listed.
+   * - R9
+     - The ff settling run fails its operating point.
+     - blocks lock
+     - Start from uic with .ic on the detector's known states.
+     - Run: whole signoff run of 9a2fcd8, loop bench at ff (transistors). With the
+       detector held in reset by .ic, the settling run's operating point solves and the
+       loop settles at cycle 38 of 74. The core's open-loop run then stops at 4.2 ns with a
+       too-small time step on the bias's enable node, so lock at ff has no figure and stays
+       listed.
+   * - R10
+     - The model cannot cold start or relock.
+     - blocks relock and cold start
+     - All 16 bands fitted, an enable, an XSPICE divider with reset and N.
+     - Not yet run: the model is unchanged. relock stays listed.
+   * - R11
+     - The divider bench counts at the tap output.
+     - blocks divider_ratios at the top of band 0
+     - Count ring edges per fb period, an own row on the top of band 0.
+     - Run: whole signoff run of 9a2fcd8, divider bench (transistors). Ring edges are
+       counted in each fb period, no ratio is wrong at any corner, and band 0 runs at 5.728,
+       5.224 and 6.285 GHz at tt, ss and ff where the divider is clocked at its top (own row
+       band0_top, at least 4.5 GHz).
+   * - R12
+     - Figures that close review faults have no row.
+     - the fixes are unverified
+     - An own row or a pending line for each.
+     - Run: whole signoff run of 9a2fcd8. Own rows tdc_sweep_misses (0 at every corner),
+       tdc_overflow (saturated with ovf at every corner, the run sized from the measured
+       stage delay), tdc_beyond_ovf (0), tdc_period_change (at most 0.827 ps), tdc_fit_error
+       (at most 0.472 ps), band0_top and misordered_bands (0) are all met.
+   * - R13
+     - The phase buffer's 2-fin input stack takes the spacing budget.
+     - blocks phase_spacing
+     - 6 to 8-fin inputs and the enable out of the series stack.
+     - Not yet run: the phase buffer is unchanged and the spacing bench is not written.
+   * - R14
+     - The lane sampler has no latch, and the tap dummies are fixed capacitors.
+     - degrades spacing and power
+     - A full StrongARM sampler and transistor dummies.
+     - Not yet run: the sampler and the dummies are unchanged.
+   * - R15
+     - Comments in cells/bias.sp and cells/tdc.sp no longer match the devices.
+     - records
+     - Restate them.
+     - Done: the bias's vpre replica comment states one eighth of the ring's new input
+       (104 fins, 826 Ohm), and the TDC header states the measured stage and stop delays
+       and K.
+   * - R16
+     - The pending list and documents stated figures that no run printed.
+     - records
+     - A row leaves the pending list only after a whole signoff run of that commit
+       printed it met, and each figure names its run.
+     - Run: the pending list of this commit holds only rows that the whole signoff run of
+       9a2fcd8 printed unmet, and the datasheet and README name that run for each figure.
+   * - R17
+     - Measurements without a known-answer test.
+     - records
+     - Known-answer tests.
+     - Run: tests/test_model.py holds known answers for the Icp arithmetic (mean of both
+       orders, Kvco at the lock point, crossover in proportion to Icp) and the spur
+       (-87.48 dBc at 3 ps, +6.02 dB for twice the Kvco). Not yet run: known answers for
+       bench/loop.py's reference placement, model_error_pct, power_mw and count_error.
+   * - R18
+     - CI took 558 core-minutes.
+     - breaks the CI limit
+     - Own flip-flops in the detector and counter, balance runs in one process, a seed's
+       TDC from short runs, the core's abstol where it helps.
+     - Run: whole signoff run of 9a2fcd8 (see the datasheet's bench time). The detector and
+       the counter have own flip-flops, a seed's balances run in one ngspice process, and
+       each seed's TDC comes from one short transistor run. The tdc bench took 19.2
+       core-minutes and the offset bench 93.7 for the three corners, against 25 and 70,
+       and the whole run @CICOST@ core-minutes against 240. The core's abstol of 1 nA is in
+       the pump decks, and was tried in the TDC decks without a gain. Listed.
+   * - R19
+     - The ring ran more than half as fast again at 125 C as at -40 C, and the corners
+       hid it.
+     - blocks range at the crossings and lock in service
+     - A Vgs/R share at the V-to-I input's current density in place of the bias's
+       beta-multiplier share, sized so that the reference at vpre falls about 5% from -40
+       to 125 C, with the band bank rescaled and the filter rescaled from the measured
+       Kvco.
+     - Run: whole signoff run of 9a2fcd8, range bench (transistors). A band's frequency at
+       vpre moves at most 2.70% (ss at -40 C; 2.05%, 2.56% and 1.98% at tt, ss and ff) over
+       -40 C, 125 C and the corner's own temperature (own row ring_movement, 5%), and the
+       room left on each side of vpre after the movement, half the widest step and one count
+       in 64 is at least 6.37% (below vpre at ss and -40 C) (own rows room_below_vpre and
+       room_above_vpre). At the crossings, range_low_hot is 2.784 and 2.663 GHz at ff, 125 C
+       and both supply ends, and range_high_cold 5.070 GHz at ss and -40 C. Kvco at 4 GHz is
+       4.775, 4.86 and 4.496 GHz/V at tt, ss and ff, and the filter was rescaled to 1.57
+       kOhm, 51.0 pF and 3.19 pF from it. Not yet run: the model's temperature ramp.

@@ -76,6 +76,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **A tap node stopped the loaded ring at ss and vdd/2.** At ss every band's run at 0.3325 V stopped at its first time point on a tap node, at any step and with gear. The half-step retry never fired, because the run reader raised on ngspice's exit code before the log was read. The retry now reads the log, and a last attempt runs at reltol 1e-4, which gets past it. The offset bench's Kvco run also moves a level 10 mV higher when a run stops at its first time point.
 
+**The ring and bias decks loaded icp the old way.** When the bias began to source Icp into the pump's NMOS diode, the range, vpre and bias decks still loaded its icp pin with a PMOS diode to vdd. At ss and 125 C the operating point of the range deck then landed on a false solution with about 6e17 A in the supply, and the run stopped at its first time point on vctrl. The decks now load icp with the pump's eight-high NMOS diode.
+
 ## Loop filter and model
 
 **Loop gain 2.5 times the plan's.** The fitted ring has a Kvco of 4.47 GHz/V at 4 GHz (tt), against 2.0 GHz/V in the plan, and the pump gives 112.5 uA. The plan's filter then crossed over at 17.7 MHz with 43 degrees of margin in the fitted model. R was divided and both capacitors multiplied by 2.51, which keeps the zero and pole where they were relative to an 8 MHz crossover.
@@ -153,6 +155,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **Offset bench over its budget.** A seed cost about 7 core-minutes, not 1.5, because the TDC characterisation took 85% of it. Each seed's TDC now comes from one short transistor run of 7 to 18 core-seconds, and the balances of a seed run in one ngspice process, which brought the bench to 93.4 core-minutes for 20 seeds at three corners (offset bench runs of d29df29), still over its 70.
 
 ## Closed loop on the whole core
+
+**The core stops at ff (open).** At ff and -40 C the settling run now solves its operating point with the detector held in reset and settles at cycle 38 of 74, but the core's open-loop run stops at 4.2 ns with a too-small time step on the bias's enable node (whole signoff run of 9a2fcd8), so the loop bench gives no lock figure at ff.
 
 **The ten-cycle run did not correct the step.** On the whole transistor core the divider counted exactly 16 ring cycles in every reference cycle, but after the applied -50 ps step fb drifted about 45 ps later every cycle. The detector's up and dn toggled as expected, but vctrl never rose during up: the pump's servo node vbp sat at 0.93 V, above the supply, with the up source off and the dummy node at ground. The servo node hangs on a 1 pF capacitor to vdd, so during the deck's 100 ps supply ramp it rode up from its preset 0.43 V, and the servo's 2 uA outputs slew it back at about 20 mV/ns, which took the whole run. Starting the pump with the loop instead of with the bias, a full-supply start and gear in place of trap were tried first and changed nothing. The core deck now presets vbp less vdd, so that it lands on its operating point as the ramp ends. The same slew sets the pump's start-up after power-up, about 15 to 35 ns.
 
