@@ -6,11 +6,11 @@ concrete cases through it by hand and with short runs of kit devices, and report
 faults that they could show. The table holds the fifteen faults that remained after
 merging, then the cases of a second review of the plan, the faults of a review of the
 plan as changed after the first loop, and the findings of a review of the first loop
-itself (R1 to R19). Each row gives the failing case,
-its severity, the fix, and the test or run that covers it, marked as run (with its
-result) or not yet run. Results name their run and whether they come from the model, the
-schematic or transistors. The benches' figures at the three corners are the ones of
-the whole signoff run of commit 9a2fcd8 (.ci/run on a clean clone, 8 cores) recorded in the datasheet.
+itself (R1 to R19). Each row gives the failing case, its severity, the fix, and the test
+or run that covers it, marked as run (with its result) or not yet run. Results name
+their run and whether they come from the model, the schematic or transistors. The
+benches' figures at the three corners are the ones of the whole signoff run of commit
+9a2fcd8 (.ci/run on a clean clone, 8 cores) recorded in the datasheet.
 
 Faults of the first review
 --------------------------
@@ -101,7 +101,9 @@ Faults of the first review
      - The CI budgets were too low for the loop bench and the whole run.
      - misses the CI aim
      - Budgets from counted devices and time points, the largest matching time step.
-     - Run: the time per bench, recorded in the datasheet. @CIRUN@ Listed as over the
+     - Run: the time per bench, recorded in the datasheet. The whole signoff run of 9a2fcd8 took 62 minutes on 8
+       cores and 291 core-minutes, with the loop bench at 53.2 and 58.4 core-minutes at tt
+       and ss. Listed as over the
        30-minute aim.
    * - 10
      - The reset pulse spreads with the inverter delay, 110 ps at ff for 150 ps at tt.
@@ -227,7 +229,11 @@ Findings of the review of the changed plan
      - breaks the CI limit on a 2-core machine
      - The budget table rebuilt, faults aimed at short benches, own flip-flops in the
        detector and counter.
-     - Run: @CI_COST@
+     - Run: whole signoff run of 9a2fcd8: 291 core-minutes against 240, of which the
+       loop bench took 53.2 and 58.4 at tt and ss (its ff run stopped early), the offset
+       bench 93.7, the tdc bench 19.2, the range bench 15.1 with its crossings and the
+       model bench 6.5. The kit flip-flops are gone from the detector and the counter.
+       Listed.
    * - 18
      - A movement of 10% over temperature loses lock at ss, where half the widest step
        and one count leave about 3% for drift.
@@ -250,8 +256,9 @@ Findings of the review of the changed plan
      - The ring's 1.2 mW breaks the jitter budget, about 2.2 ps against 1.5 ps.
      - costs jitter margin
      - A ring budget of about 4 mW.
-     - The ring now runs at about 4 mW at 4 GHz (range bench, transistors). Not yet run:
-       the jitter bench is not written.
+     - Run: whole signoff run of 9a2fcd8, range bench (transistors). The ring draws 3.93,
+       3.10 and 5.44 mW near 4 GHz at tt, ss and ff. Not yet run: the jitter bench is not
+       written.
 
 Findings of the review of the first loop
 ----------------------------------------
@@ -413,7 +420,7 @@ Findings of the review of the first loop
        the counter have own flip-flops, a seed's balances run in one ngspice process, and
        each seed's TDC comes from one short transistor run. The tdc bench took 19.2
        core-minutes and the offset bench 93.7 for the three corners, against 25 and 70,
-       and the whole run @CICOST@ core-minutes against 240. The core's abstol of 1 nA is in
+       and the whole run 291 core-minutes against 240. The core's abstol of 1 nA is in
        the pump decks, and was tried in the TDC decks without a gain. Listed.
    * - R19
      - The ring ran more than half as fast again at 125 C as at -40 C, and the corners

@@ -2,11 +2,11 @@
 
 mesaclk multiplies a 250 MHz reference by N = 12 to 18 and gives eight clock phases, 45 degrees apart, from 3.0 to 4.5 GHz. It is a type II, third-order charge-pump loop with a four-stage pseudo-differential current-starved ring. A gated-ring-oscillator TDC reads the static phase offset at the detector pins, and the calibration logic trims the pump with 31 units of 1% of Icp in two steps.
 
-This is a first cut. Every analog block is transistors on the ASAP7 BSIM-CMG models at schematic level, with ideal resistors and capacitors scaled by the corner's spread and 0.15 fF of wire on every local net. Nothing is laid out. Each figure below names its run and says whether it comes from the model, the schematic or transistors.
+Every analog block is transistors on the ASAP7 BSIM-CMG models at schematic level, with ideal resistors and capacitors scaled by the corner's spread and 0.15 fF of wire on every local net. Nothing is laid out. Each figure below names its run and says whether it comes from the model, the schematic or transistors.
 
 ## Operation
 
-After power-up the bias starts, the bias presets both filter plates to vpre, and the ring starts in the band that band search picks. The divider is released on a reference edge, so the loop starts with a small phase error and settles in about 55 reference cycles at tt. In lock the calibration logic arms the TDC for 64 reference cycles in each order, sets the trim code M1 from the difference of the counts, measures the residual after 64 cycles of settling, and sets M2 from the fitted count per unit. After that it can track, one unit at a time every 4096 cycles.
+After power-up the bias starts, presets both filter plates to vpre, and the ring starts in the band that band search picks. The divider is released on a reference edge, so the loop starts with a small phase error and settles in about 65 reference cycles at tt. In lock the calibration logic arms the TDC for 64 reference cycles in each order, sets the trim code M1 from the difference of the counts, measures the residual after 64 cycles of settling, and sets M2 from the fitted count per unit. After that it can track, one unit at a time every 4096 cycles.
 
 Standby stops the pump, TDC, divider and ring and keeps every code, and the bias holds both filter plates near vpre with a divider of about 9 uW.
 
@@ -30,71 +30,100 @@ Any write of NSEL, in lock or in standby, must start a full band search and cali
 | ck0..ck7 | out | eight phases at the lane samplers |
 | vdd, vss | supply | 0.70 V nominal |
 
+## Blocks
+
+| Block | Design |
+|---|---|
+| Detector | two own static flip-flops with asynchronous reset, a reset delay of inverters and resistor-loaded gates |
+| Pump | Icp from an amplifier that holds vdd/2 across a resistor, sourced into an eight-high NMOS diode; 31 trim units a sign, each a four-high stack of 32-fin devices, the unused sign cut off; a servo that holds the dummy node on vctrl |
+| Ring | four pseudo-differential current-starved stages, a degenerated super-low-Vt V-to-I (826 Ohm) with a Vgs/R share for temperature, a 16-band bank of 4.5, 9, 18 and 36 fF units |
+| Divider | TSPC 2/3 prescaler and a swallow counter of own static flip-flops (158 devices) |
+| TDC | gated ring whose every half-stage has its own rail switches and a keeper on the gated rails, so it holds its phase between windows; 7-bit count with overflow, a swap crossbar |
+| Filter | R 1.57 kOhm, C1 51.0 pF, C2 3.19 pF at tt, scaled from the plan's filter by the measured loop gain |
+
 ## Loop parameters
 
-| Parameter | Value | Source |
-|---|---|---|
-| Icp (up, down) | 112.7, 112.4 uA at tt | transistors, model bench's pump run at the lock vctrl |
-| Kvco at 4 GHz | 4.47 GHz/V at tt (band 7) | transistors, model bench's tuning run |
-| R, C1, C2 | 1.69 kOhm, 47.5 pF, 2.97 pF | the plan's filter scaled by the measured loop gain |
-| Reset pulse | 167 ps at tt | transistors, model bench's reset run |
-| Bandwidth, phase margin at 4 GHz | 7.92 MHz, 57.0 degrees at tt | model fitted at tt |
+| Parameter | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Icp (up, down) at the lock point | 111.9, 111.6 uA | 84.1, 83.8 uA | 148.0, 147.3 uA | transistors, model bench's pump run |
+| Kvco of the band nearest 4 GHz | 4.80 GHz/V (band 3) | 4.89 GHz/V (band 1) | 4.53 GHz/V (band 8) | transistors, model bench's tuning run |
+| Reset pulse | 163 ps | 201 ps | 134 ps | transistors, model bench's reset run |
+| Divider delay, N = 16 | 75 ps | 101 ps | 56 ps | transistors, model bench |
+| Bandwidth at 4 GHz | 7.867 MHz | 7.050 MHz | 8.323 MHz | model fitted at the corner |
+| Phase margin with the sampling delay | 57.04 degrees | 57.11 degrees | 54.58 degrees | model fitted at the corner |
+
+Icp is half the supply over a resistor, so it follows the resistor's spread over the corners, and Icp times R stays nearly constant. The filter is R = 1.57 kOhm, C1 = 51.0 pF and C2 = 3.19 pF at tt, scaled by the corner's spread.
 
 ## Figures
 
-All figures in this table come from one `signoff run signoff/mesaclk.toml` of commit ad5cf4c on a clean clone (CI run, 8 cores), at the three corners of the specification, except the loop rows, which come from the run of commit 26decb5 after the core deck's start was fixed. The lock figures are that run's waveforms judged with the final correction test (the run itself printed 0 with the earlier test, which compared vctrl at the end): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%).
+All figures in this table come from the whole signoff run of commit 9a2fcd8 (.ci/run on a clean clone, 8 cores): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%), with the range rows also at the crossings ff at 125 C (0.665 and 0.735 V) and ss at -40 C (0.665 V).
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lock (settling run and ten cycles) | 1 | 1 (26decb5) | 1 (26decb5) | no figure | loop bench, transistors (the ff settling run fails its operating point) |
-| Hold after settling, peak to peak | | 1.98 ps | 2.50 ps | | loop bench settling run, transistor detector, pump and filter |
+| Lock (settling run and ten cycles) | 1 | 1 | 1 | no figure | loop bench, transistors (at ff the core's open-loop run stops at 4.2 ns) |
+| Settling, cycle settled of cycles run | | 65 of 108 | 98 of 150 | 38 of 74 | loop bench settling run, transistor detector, pump and filter |
+| Hold after settling, peak to peak | | 2.31 ps | 2.91 ps | 2.82 ps | loop bench settling run |
 | Oscillator cycles per reference cycle, error | 0 | 0 | 0 | | loop bench ten-cycle run, transistors |
-| Phase error after ten cycles of a -50 ps step | | +12.7 ps (26decb5) | +18.2 ps (26decb5) | | loop bench ten-cycle run, transistors |
-| Model against transistors, phase step | 20% | 27.7% (26decb5) | 46.7% (26decb5) | | loop bench, model and transistors |
-| Active power at 4 GHz, all phases loaded | 35 mW | 1.58 mW (26decb5) | 1.45 mW (26decb5) | | loop bench ten-cycle run, transistors |
-| Lowest frequency, band 15 at 0.20 V | 3.0 GHz | 2.451 GHz | 2.492 GHz | 2.549 GHz | range bench, transistors |
-| Highest frequency, band 0 at vdd - 0.20 V | 4.5 GHz | 7.036 GHz | 7.345 GHz | 6.888 GHz | range bench, transistors |
-| Least band overlap | 20% | 77.6% | 58.7% | 86.7% | range bench, transistors |
-| Band span less widest step and 8% | 0% | 17.2% | 3.5% | 30.0% | range bench, transistors |
-| Kvco at the ends against mid range, least | 0.5 | 0.72 | 0.80 | 0.68 | range bench, transistors |
-| Kvco of the band nearest 4 GHz | 2.75 GHz/V | 4.44 GHz/V | 3.22 GHz/V | 5.26 GHz/V | range bench, transistors |
-| Ring and V-to-I power near 4 GHz | | 1.21 mW | 1.10 mW | 1.47 mW | range bench, transistors |
+| Model against transistors, phase step | 20% | 17.7% | 23.5% | | loop bench, model and transistors |
+| Active power at 4 GHz, all phases loaded | 35 mW | 4.34 mW | | | loop bench ten-cycle run, transistors |
+| Lowest frequency, band 15 at 0.20 V | 3.0 GHz | 2.217 GHz | 1.840 GHz | 2.735 GHz | range bench, transistors |
+| Lowest frequency at ff, 125 C (0.665 V, 0.735 V) | 3.0 GHz | | | 2.784, 2.663 GHz | range bench, transistors |
+| Highest frequency, band 0 at vdd - 0.20 V | 4.5 GHz | 5.454 GHz | 4.965 GHz | 6.003 GHz | range bench, transistors |
+| Highest frequency at ss, -40 C | 4.5 GHz | | 5.070 GHz | | range bench, transistors |
+| Least band overlap | 20% | 85.1% | 79.7% | 90.2% | range bench, transistors |
+| Band span less widest step and 8% | 0% | 21.9% | 17.2% | 26.1% | range bench, transistors |
+| Movement of a band at vpre over -40 to 125 C | 5% | 2.05% | 2.56% | 1.98% | range bench, transistors (2.70% at ss and -40 C) |
+| Room below vpre, least | 0% | 10.1% | 8.8% | 10.3% | range bench, transistors (6.4% at ss and -40 C) |
+| Room above vpre, least | 0% | 13.1% | 7.7% | 18.1% | range bench, transistors (9.1% at ff, 125 C, 0.665 V) |
+| Kvco at the ends against mid range, least | 0.5 | 0.75 | 0.75 | 0.72 | range bench, transistors (0.63 at ss and -40 C) |
+| Kvco of the band nearest 4 GHz | 2.75 GHz/V | 4.78 GHz/V | 4.86 GHz/V | 4.50 GHz/V | range bench, transistors |
+| Ring power near 4 GHz | | 3.93 mW | 3.10 mW | 5.44 mW | range bench, transistors |
 | Wrong divider ratios | 0 | 0 | 0 | 0 | divider bench, transistors |
-| Divider delay, N = 16 at 4 GHz | | 129.8 ps | 179.9 ps | 95.1 ps | divider bench, transistors |
-| Bandwidth at 4 GHz | 7.2 to 8.8 MHz (tt), 20 MHz | 7.92 MHz | 6.90 MHz | 8.87 MHz | model bench, model fitted at the corner |
-| Phase margin with the sampling delay | 45 degrees | 57.0 | 57.3 | 54.8 | model bench, model fitted at the corner |
-| Reset pulse | 120 to 230 ps (own row) | 166.8 ps | 233.3 ps | 121.3 ps | pump bench, transistors |
-| Up/down mismatch over the matching range, worst | | 1.22% | 1.51% | 0.95% | pump bench, transistors |
-| Dummy-node tracking error, worst | | 3.0 mV | 4.1 mV | 3.3 mV | pump bench, transistors |
-| Offset before trim, worst of 3 seeds | reported | -18.02 ps | -24.44 ps | -15.14 ps | offset bench, transistors |
-| Offset after trim, worst of 3 seeds | +-10 ps | -2.02 ps | -6.84 ps | -2.63 ps | offset bench, transistors with the logic |
-| Calibration steps | 2 | 2 | 2 | 2 | offset bench, logic on transistor offsets |
-| Reference spur after trim | -35 dBc | -91.0 dBc | -83.6 dBc | -84.0 dBc | offset bench, pump on transistors with the tt Kvco of the range bench |
-| TDC error, swapped and averaged | +-1 ps | +5.75 ps | +9.44 ps | -2.96 ps | tdc bench, transistors |
-| TDC fit against full runs | 1 ps | +3.71 ps | -1.49 ps | -0.45 ps | tdc bench, transistors |
-| GRO stage delay | | 15.34 ps | 21.24 ps | 11.48 ps | tdc bench, transistors |
-| TDC stop delay Td | 110 ps (80 ps at ff) | 110.8 ps | 155.5 ps | 82.6 ps | tdc bench, transistors |
+| Band 0 at the top of vctrl, divider clocked there | 4.5 GHz | 5.728 GHz | 5.224 GHz | 6.285 GHz | divider bench, transistors |
+| Divider delay, N = 16 at 4 GHz | | 74.5 ps | 101.4 ps | 56.4 ps | divider bench, transistors |
+| Reset pulse | 120 to 230 ps | 163.2 ps | 200.7 ps | 133.7 ps | pump bench, transistors |
+| Up/down mismatch over the matching range, worst | 10% | 0.87% | 0.83% | 1.03% | pump bench, transistors |
+| Mean trim unit against 1% of Icp, worst | 30% | 5.4% | 11.2% | -6.7% | pump bench, transistors |
+| Dummy-node tracking error, worst | | 3.1 mV | 4.7 mV | 3.1 mV | pump bench, transistors |
+| Offset before trim, worst of 20 seeds | reported | -16.30 ps | -24.24 ps | +12.65 ps | offset bench, detector and pump on transistors |
+| Offset after trim, worst of 20 seeds | +-10 ps | -1.97 ps | -2.64 ps | -1.54 ps | offset bench, transistors with each seed's TDC counts and the logic |
+| Calibration steps, most | 2 | 2 | 2 | 2 | offset bench, logic in Icarus |
+| Reference spur after trim, worst seed | -35 dBc | -91.7 dBc | -91.7 dBc | -91.6 dBc | offset bench, with Kvco and the reset pulse of its own run |
+| Spread of Icp over 20 seeds | 5% | 3.94% | 5.18% | 3.78% | offset bench, transistors (unmet at ss) |
+| Trim unit step against its branch's mean, worst | | +28.0% | +20.8% | -38.6% | offset bench, transistors |
+| tdummy excursion at code 31, worst | | -25.0 mV | -28.2 mV | -24.9 mV | offset bench, transistors |
+| Kvco at the lock point, offset bench | | 4.905 GHz/V | 4.981 GHz/V | 4.674 GHz/V | offset bench's tuning run, transistors |
+| TDC error, 64 windows in each order at a half-step offset | +-1 ps | -0.142 ps | -0.182 ps | -0.266 ps | tdc bench, transistors |
+| TDC characterisation against full runs | 1 ps | +0.245 ps | +0.168 ps | +0.472 ps | tdc bench, transistors |
+| TDC error bound over the full 4 ns period | 1 ps | 0.823 ps | 0.827 ps | 0.448 ps | tdc bench, transistors |
+| Window-end sweep misses, overflow saturated, ovf beyond -60 ps | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | tdc bench, transistors |
+| Shortest window at -60 ps | 10 ps | 64.2 ps | 115.6 ps | 31.2 ps | tdc bench, transistors |
+| GRO stage delay | | 15.67 ps | 21.49 ps | 12.07 ps | tdc bench, transistors, seed 1 |
 
-The offset rows cover three mismatch seeds a corner, spread over 0.20 V, vdd/2 and vdd - 0.20 V, with delvtrand of 25 mV over the root of the fin count on every device. Twenty seeds a corner are still to run. The TDC's overflow run saturates with ovf set at tt and ff, but not at ss, where 8 windows of about 2 ns do not reach full scale with the slower ring.
+The offset rows cover seeds 1 to 20 at each corner, spread over vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, with delvtrand of 25 mV over the root of the fin count on every device. For each seed the detector and pump balance on transistors at code 0 and at each code the logic asks for, the seed's TDC is characterised from one short transistor run and gives the logic whole counts a window with its held part-stage and overflow, and rtl/cal.sv runs in Icarus. Only seed 19 at tt ended with cal_fail, keeping code 0 at -1.68 ps, and no seed ended with cal_range. The worst after trim at tt and ss is seed 16, whose two TDC orders differ by 3 to 5 ps in its crossbar, an error that the swap does not cancel.
 
-Rows that no bench measures yet (jitter, standby power, wake, phase spacing, relock, cold start and the logic's rows) stand in `signoff/pending` with their reasons.
+Rows that no bench measures yet (jitter, standby power, wake, phase spacing, relock, cold start and the logic's rows), lock and model agreement where the loop bench gives no figure, and the spread of Icp at ss stand in `signoff/pending` with their reasons.
 
 ## Bench time
 
-Minutes of each bench in the CI run of commit ad5cf4c (8 cores shared by all runs, so a bench ran up to about twice as long as alone):
+User CPU of each bench a corner, in core-minutes, from the whole signoff run of commit 9a2fcd8 (.ci/run on a clean clone, 8 cores). The run's wall time was 62 minutes on 8 cores, and its whole user CPU 291 core-minutes, against the 240 that CI must fit. Benches ran side by side, so a figure can include some slowing from sharing the cores.
 
-| Bench | tt | ss | ff | minutes set |
-|---|---|---|---|---|
-| loop | 46.0 | 47.1 | 2.9 (failed) | 90 |
-| offset, 3 seeds in 3 workers | 16.8 | 19.0 | 19.9 | 60 |
-| tdc, 3 seeds and checks in 4 workers | 28.8 | 30.3 | 25.8 | 90 |
-| divider | 10.3 | 10.2 | 15.1 | 25 |
-| pump | 7.1 | 6.5 | 5.7 | 12 |
-| range | 5.6 | 5.4 | 5.8 | 20 |
-| model | 2.5 | 2.5 | 2.8 | 30 |
+| Bench | tt | ss | ff | Share, three corners | Source of the figure |
+|---|---|---|---|---|---|
+| loop | 53.2 | 58.4 | about 25 (stopped early; the run's total less the other benches) | 45 | bench's own count of its user CPU |
+| offset, 20 seeds in 4 workers | 33.4 | 28.3 | 32.0 | 70 | bench's own count |
+| tdc, seed 1 and checks in 4 workers | 5.6 | 6.5 | 7.1 | 25 | ngspice CPU counted by the bench |
+| model | 2.2 | 2.0 | 2.3 | 20 | bench's own count |
+| range (and three crossing runs) | 2.6 | 2.3 (and 2.1 at -40 C) | 3.1 (and 2.6, 2.4 at 125 C) | 30 with the small benches | ngspice CPU counted by the bench |
+| divider | 2.9 | 2.6 | 3.1 | | wall time of the run |
+| pump | 1.6 | 1.5 | 2.1 | | wall time of the run |
 
-The bias bench has no row of its own, so signoff does not run it in CI. Its figures (preset resistance 115, 146 and 88 Ohm, standby power of the bias 8.7, 6.5 and 12.1 uW at tt, ss and ff) come from `signoff sim` runs of the bias bench on transistors during design.
+The planted fault tests/faults/trim_idle_path_phase.patch, which switches the up trim units' idle path on up instead of upb, reruns the pump bench at every corner, about 1.5 to 3.5 core-minutes each. In the run of 9a2fcd8 it drove trim_unit to -99.88% at tt and -97.82% at ss, but its ff run stopped in the reset deck's operating point, so signoff did not count the fault as caught. The reset deck now gives every node 10 GOhm to ground, as the other pump decks do, and a `signoff sim` run of the patched copy at ff then read -99.96% (trim_unit missed), with the clean design's ff figures unchanged (reset pulse 133.7 ps, trim_unit -6.681%).
+
+The tdc and offset benches together took 112.9 core-minutes against the 95 planned for this step. The balance runs are most of a seed's cost: a one-cycle balance costs about 14 to 23 core-seconds at tt and about 40 at ff, most of it the transient, and the levers tried are listed in `doc/failures.md`. The loop bench is one chain of fit, settling run, open-loop trim and ten-cycle run, and sets the run's wall time, so the offset and tdc benches run at a lower priority.
+
+The bias bench has no row of its own, so signoff does not run it in CI. Its figures (preset resistance 115, 146 and 88 Ohm, standby power of the bias 8.7, 6.5 and 12.1 uW at tt, ss and ff) come from `signoff sim` runs of the bias bench on transistors before the pump's bias was reworked, and have not been run again.
 
 ## Plots
 
-`doc/tuning.png` and `doc/lock_transient.png` are drawn by `doc/plots.py` from the range bench and the loop bench at tt.
+`doc/tuning.png` and `doc/lock_transient.png` are drawn by `doc/plots.py` from the range bench and the loop bench at tt of the whole signoff run of commit 9a2fcd8 (.ci/run on a clean clone, 8 cores).
