@@ -24,18 +24,13 @@ def say(text):
 
 
 def band_search(header, netlist, folder, target, vctrl):
-    """Binary search over the band code at one vctrl, nearest band to the target."""
-    low, high = 0, 15
-    seen = {}
-    while low <= high:
-        band = (low + high) // 2
-        seen[band] = ring.tuning(header, netlist, folder, band, [vctrl])[0]
-        say(f"model: band {band} runs at {seen[band] / 1e9:.3f} GHz at {vctrl:.3f} V")
-        if seen[band] > target:
-            low = band + 1
-        else:
-            high = band - 1
-    return min(seen, key=lambda band: abs(seen[band] - target))
+    """Band nearest the target at one vctrl."""
+    def frequency_of(band):
+        frequency = ring.tuning(header, netlist, folder, band, [vctrl])[0]
+        say(f"model: band {band} runs at {frequency / 1e9:.3f} GHz at {vctrl:.3f} V")
+        return frequency
+
+    return ring.band_search(frequency_of, target)
 
 
 def fit_corner(header, netlist, folder, vdd, rspread, cspread):

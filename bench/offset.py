@@ -105,18 +105,13 @@ def tuning(header, netlist, folder, band, points, report):
 
 
 def band_search(header, netlist, folder, target, vctrl, report):
-    """Band nearest the target at one vctrl, by a binary search over the band code."""
-    low, high = 0, ring.BANDS - 1
-    seen = {}
-    while low <= high:
-        band = (low + high) // 2
-        (where,), (seen[band],) = tuning(header, netlist, folder, band, [vctrl], report)
-        report(f"band {band} runs at {seen[band] / 1e9:.3f} GHz at {where:.3f} V")
-        if seen[band] > target:
-            low = band + 1
-        else:
-            high = band - 1
-    return min(seen, key=lambda band: abs(seen[band] - target))
+    """Band nearest the target at one vctrl."""
+    def frequency_of(band):
+        (where,), (frequency,) = tuning(header, netlist, folder, band, [vctrl], report)
+        report(f"band {band} runs at {frequency / 1e9:.3f} GHz at {where:.3f} V")
+        return frequency
+
+    return ring.band_search(frequency_of, target)
 
 
 def corner_run(header, netlist, folder, vdd):

@@ -198,6 +198,23 @@ def tuning(header, netlist, folder, band, vctrl_list, guesses=None, currents=Non
     return [frequency for frequency, _ in results]
 
 
+def band_search(frequency_of, target):
+    """Band nearest the target, by a binary search over the band code.
+
+    frequency_of(band) runs one band and returns its frequency (Hz). Band 0 is the fastest.
+    """
+    low, high = 0, BANDS - 1
+    seen = {}
+    while low <= high:
+        band = (low + high) // 2
+        seen[band] = frequency_of(band)
+        if seen[band] > target:
+            low = band + 1
+        else:
+            high = band - 1
+    return min(seen, key=lambda band: abs(seen[band] - target))
+
+
 def matching_points(vdd, margin=MARGIN, delta=DELTA):
     """Both ends of the matching range, a point inside each, and two about the middle."""
     low, high = margin, vdd - margin

@@ -569,3 +569,17 @@ def test_simulate_does_not_retry_other_failures(monkeypatch, tmp_path):
     monkeypatch.setattr(ring.spice, "run", run)
     with pytest.raises(ring.spice.SimError):
         ring.simulate("h.sp", "n.sp", tmp_path / "band07", "band07", 7, [0.3, 0.4], [4e9, 4e9])
+
+
+def test_band_search_finds_the_nearest_band_from_either_side():
+    runs = []
+
+    def frequency_of(band):
+        runs.append(band)
+        return 5.0e9 - 0.1e9 * band
+
+    assert ring.band_search(frequency_of, 4.03e9) == 10
+    assert ring.band_search(frequency_of, 4.07e9) == 9
+    assert ring.band_search(frequency_of, 9e9) == 0
+    assert ring.band_search(frequency_of, 1e9) == ring.BANDS - 1
+    assert len(runs) <= 4 * 5
