@@ -156,6 +156,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 ## Closed loop on the whole core
 
+**Whole run over 240 core-minutes (open).** The whole signoff run of 9a2fcd8 used 291 core-minutes, against 240, and 62 minutes on 8 cores. The loop bench took 53.2 and 58.4 core-minutes at tt and ss, against 45 for three corners, most of it the settling run and the ten-cycle chain on the reworked pump, and the tdc and offset benches together 112.9 against 95. Tried so far: own flip-flops in the detector and counter in place of kit cells, a seed's balances in one ngspice process with later codes from one cycle, each seed's TDC from one short transistor run, operating points from nodesets and .dc walks, and the offset and tdc benches below the loop bench's priority, which shortens the wall time but not the CPU.
+
 **The core stops at ff (open).** At ff and -40 C the settling run now solves its operating point with the detector held in reset and settles at cycle 38 of 74, but the core's open-loop run stops at 4.2 ns with a too-small time step on the bias's enable node (whole signoff run of 9a2fcd8), so the loop bench gives no lock figure at ff.
 
 **The ten-cycle run did not correct the step.** On the whole transistor core the divider counted exactly 16 ring cycles in every reference cycle, but after the applied -50 ps step fb drifted about 45 ps later every cycle. The detector's up and dn toggled as expected, but vctrl never rose during up: the pump's servo node vbp sat at 0.93 V, above the supply, with the up source off and the dummy node at ground. The servo node hangs on a 1 pF capacitor to vdd, so during the deck's 100 ps supply ramp it rode up from its preset 0.43 V, and the servo's 2 uA outputs slew it back at about 20 mV/ns, which took the whole run. Starting the pump with the loop instead of with the bias, a full-supply start and gear in place of trap were tried first and changed nothing. The core deck now presets vbp less vdd, so that it lands on its operating point as the ramp ends. The same slew sets the pump's start-up after power-up, about 15 to 35 ns.
