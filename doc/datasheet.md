@@ -43,6 +43,8 @@ Any write of NSEL, in lock or in standby, must start a full band search and cali
 
 ## Loop parameters
 
+The loop parameters come from the model bench of the whole signoff run of commit 9a2fcd8, which fits the behavioural loop to block runs at each corner.
+
 | Parameter | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Icp (up, down) at the lock point | 111.9, 111.6 uA | 84.1, 83.8 uA | 148.0, 147.3 uA | transistors, model bench's pump run |
@@ -52,7 +54,7 @@ Any write of NSEL, in lock or in standby, must start a full band search and cali
 | Bandwidth at 4 GHz | 7.867 MHz | 7.050 MHz | 8.323 MHz | model fitted at the corner |
 | Phase margin with the sampling delay | 57.04 degrees | 57.11 degrees | 54.58 degrees | model fitted at the corner |
 
-Icp is half the supply over a resistor, so it follows the resistor's spread over the corners, and Icp times R stays nearly constant. The filter is R = 1.57 kOhm, C1 = 51.0 pF and C2 = 3.19 pF at tt, scaled by the corner's spread.
+Icp is a copy, four times larger, of half the supply over a resistor, so it follows the supply and the resistor's spread over the corners, and Icp times the filter's R stays nearly constant. The filter is R = 1.57 kOhm, C1 = 51.0 pF and C2 = 3.19 pF at tt, scaled by the corner's spread.
 
 ## Figures
 
