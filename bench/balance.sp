@@ -8,6 +8,8 @@
 .param maxstep=50p
 .include header.sp
 .include cells.sp
+* nodesets that follow the code and sign, or a line that skips the plain Newton attempt
+.include balance_start.sp
 
 * supply, filter plates start at vset
 Vdd vdd 0 {vdd}
@@ -97,9 +99,9 @@ Cw_dnb dnb 0 {cwire}
 
 * Every node has 10 GOhm to ground, as in the operating-point deck. At ff and -40 C the idle
 * nodes of enabled trim units otherwise leave no operating point for any code above 0.
-* The operating point skips the plain Newton attempt, which does not converge here, and steps
-* gmin by 3 rather than 10, which took 646 iterations in place of 943 at code 12 and tt.
-.options method=gear abstol=1e-9 chgtol=1e-17 rshunt=1e10 noopiter gminfactor=3
+* Where the plain Newton attempt fails, gmin steps by 3 rather than 10, which took 646
+* iterations in place of 943 at code 12 and tt.
+.options method=gear abstol=1e-9 chgtol=1e-17 rshunt=1e10 gminfactor=3
 .param tlast={cycles > 1 ? 6.4n : 3.5n}
 .tran 1p {tlast+50p} 0 {maxstep}
 

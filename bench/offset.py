@@ -4,7 +4,6 @@ import argparse
 import cmath
 import math
 import os
-import re
 import resource
 import sys
 import time
@@ -188,35 +187,43 @@ def plan(seeds, vdd, first=1):
 
 def nodeset_lines(log):
     """.nodeset lines for every node voltage that an operating point's print all gave."""
-    found = {}
-    for name, value in re.findall(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        if any(mark in name for mark in "@#[()"):
-            continue
-        found[name.lower()] = float(value)
-    if not found:
-        raise ValueError("the operating point printed no node voltages")
+    try:
+        found = pump.node_voltages(log)
+    except pump.PumpError as error:
+        raise ValueError(str(error)) from None
     return "".join(f".nodeset v({name})={value:.6e}\n" for name, value in found.items())
 
 
-def operating_point(header, netlist, folder, vctrl, sign, seed=None, nodesets=None):
-    """Idle pump at a held vctrl with code 31 on the units of one sign, and its log."""
-    params = {"vset": vctrl, "code": pump.TRIMS, "enable": 1, "sign": int(sign > 0)}
+def operating_point(header, netlist, folder, vctrl, sign, seed=None, nodesets=None, code=pump.TRIMS):
+    """Idle pump at a held vctrl with the code on the units of one sign, and its log."""
+    params = {"vset": vctrl, "code": code, "enable": 1, "sign": int(sign > 0)}
     text = pump.stage("offset_dc.sp", folder, header, netlist, params, seed)
     (Path(folder) / "nodeset.sp").write_text(nodesets or "* no nodesets\n")
     log = spice.run(text, folder, f"offset_dc_{'up' if sign > 0 else 'down'}")
     return pump.read_operating_point(log), log
 
 
-def nominal_nodesets(header, netlist, folder, vctrl, sign):
-    """Nodesets at one vctrl and sign, from the operating point of the part without mismatch.
+def nominal_point(header, netlist, folder, vctrl, code, sign):
+    """Log of the idle operating point of the part without mismatch at one vctrl, code and sign.
 
-    A seeded part's operating point then solves directly in a fraction of a second, where from
-    no nodeset ngspice needs gmin or source stepping for 5 to 20 s.
+    At code 31 its nodesets let a seeded part's operating point solve directly in a fraction
+    of a second, where from no nodeset ngspice needs gmin or source stepping for 5 to 20 s; the
+    four of START_REFERENCES give each seed's balance runs their starts.
     """
-    _, log = operating_point(header, netlist, Path(folder) / f"nodeset_{vctrl:.3f}_{sign:+d}", vctrl, sign)
-    return (vctrl, sign), nodeset_lines(log)
+    folder = Path(folder) / f"nodeset_{vctrl:.3f}_{code}_{sign:+d}"
+    return (vctrl, code, sign), operating_point(header, netlist, folder, vctrl, sign, code=code)[1]
+
+
+def starting_points(logs):
+    """Nodesets for the pump operating points by (vctrl, sign), and balance starts by vctrl."""
+    nodesets = {(vctrl, sign): nodeset_lines(log)
+                for (vctrl, code, sign), log in logs.items() if code == pump.TRIMS}
+    starts = {}
+    for vctrl in sorted({key[0] for key in logs}):
+        references = {(code, sign): pump.node_voltages(logs[(vctrl, code, sign)])
+                      for code, sign in pump.START_REFERENCES}
+        starts[vctrl] = pump.balance_starts(references)
+    return nodesets, starts
 
 
 def pump_figures(up, down, vctrl):
@@ -241,7 +248,7 @@ def cpu_seconds():
             + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 
-def run_seed(seed, vctrl, header, netlist, folder, nodesets):
+def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None):
     """Offset before trim, TDC characterisation, calibration, offset after trim and pump figures of one seed."""
     start = time.time()
     begin = cpu_seconds()
@@ -252,7 +259,7 @@ def run_seed(seed, vctrl, header, netlist, folder, nodesets):
 
     try:
         # balances at code 0 and at every code the logic asks for, one ngspice process
-        with pump.BalanceSession(header, netlist, folder / "balance", vctrl, seed) as session:
+        with pump.BalanceSession(header, netlist, folder / "balance", vctrl, seed, starts) as session:
             before = session.offset(0, +1)
             report(f"balance at {vctrl:.3f} V, code 0 gives {before * 1e12:+.2f} ps")
             part = tdc.characterise_seed(header, netlist, folder / "tdc", seed, report=report)
@@ -341,18 +348,18 @@ def main(argv=None):
 
     results = {}
     with ProcessPoolExecutor(max_workers=min(args.workers, len(jobs) + 1)) as pool:
-        # nodesets of the part without mismatch, at each vctrl and sign
-        starts = [pool.submit(nominal_nodesets, header, netlist, folder / "nominal", vctrl, sign)
-                  for vctrl in sorted({vctrl for _, vctrl in jobs}) for sign in (+1, -1)]
+        # idle operating points of the part without mismatch, at each vctrl, code 0 and 31 and sign
+        points = [pool.submit(nominal_point, header, netlist, folder / "nominal", vctrl, code, sign)
+                  for vctrl in sorted({vctrl for _, vctrl in jobs}) for code, sign in pump.START_REFERENCES]
         try:
-            nodesets = dict(future.result() for future in starts)
+            nodesets, starts = starting_points(dict(future.result() for future in points))
         except Exception as error:
             print(f"offset: a nominal operating point failed, {type(error).__name__}: {error}", file=sys.stderr)
             return 1
 
         # corner figures first, as the longest job, then the seeds
         corner_job = pool.submit(corner_run, header, netlist, folder / "corner", vdd)
-        futures = {pool.submit(run_seed, seed, vctrl, header, netlist, folder, nodesets): seed
+        futures = {pool.submit(run_seed, seed, vctrl, header, netlist, folder, nodesets, starts[vctrl]): seed
                    for seed, vctrl in jobs}
         for future in as_completed(futures):
             results[futures[future]] = future.result()

@@ -40,6 +40,16 @@ PFD_START = {
     "xpfd.ub1": 1, "xpfd.uc1": 1, "xpfd.uc2": 0, "xpfd.db1": 1, "xpfd.dc1": 1, "xpfd.dc2": 0,
 }
 
+# The detector's other nodes and the balance deck's edge drivers in that state, as starting
+# guesses (1 is vdd). Without them the first Newton step of the balance deck meets a singular
+# matrix in the detector's flip-flops and falls back to gmin stepping.
+PFD_REST = {
+    "ref": 0, "fb": 0, "rm": 1, "fm": 1, "xpfd.bx": 0, "xpfd.rx": 1,
+    **{f"xpfd.xff{side}.{node}": level for side in "ud"
+       for node, level in (("en", 0), ("ep", 1), ("fn", 0), ("fp", 1), ("gn", 1), ("gp", 1),
+                           ("mp", 1), ("sp", 1))},
+}
+
 
 class PumpError(ValueError):
     pass
@@ -519,12 +529,67 @@ def reset_pulse(header, netlist, folder, vctrl=None, seed=None):
 
 QUIET = ("0", "1", "2")
 
+# A trim unit's internal nodes: its stack and its output, on the up (tp) or down (tn) side.
+UNIT_NODE = re.compile(r"^xcp\.t[pn]m?(\d+)(_\d+)?$")
+
+# The references a balance start is built from: (code, sign) of the part's idle operating point.
+START_REFERENCES = ((TRIMS, +1), (TRIMS, -1), (0, +1), (0, -1))
+
+
+def node_voltages(log):
+    """Node voltages (V) that an operating point's print all gave, by lower-case node name."""
+    found = {}
+    for name, value in re.findall(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if any(mark in name for mark in "@#[()"):
+            continue
+        found[name.lower()] = float(value)
+    if not found:
+        raise PumpError("the operating point printed no node voltages")
+    return found
+
+
+def balance_starts(references):
+    """.nodeset lines for bench/balance.sp that follow its code and sign parameters.
+
+    references maps each (code, sign) of START_REFERENCES to the node voltages of the idle
+    pump there. Trim unit k takes its voltages from the reference at code 31 while code > k,
+    and from code 0 otherwise, on the side that sign selects; every other node of the pump and
+    bias moves from the code 0 reference to the code 31 one in proportion to the code. These
+    are only starting guesses: the operating point still solves the seeded part, but from here
+    its plain Newton iteration converges in a few steps, where from nothing it needs 600 to 1900
+    iterations of gmin stepping.
+    """
+    missing = [key for key in START_REFERENCES if key not in references]
+    if missing:
+        raise PumpError(f"balance starts need operating points at (code, sign) {missing}")
+    on_up, on_down, off_up, off_down = (references[key] for key in START_REFERENCES)
+    names = sorted(set(on_up) & set(on_down) & set(off_up) & set(off_down))
+    lines = ["* nodesets that follow the code and sign, from idle operating points at code 0 and 31"]
+    for name in names:
+        if not (name.startswith(("xcp.", "xbias.")) or name in ("ibias", "ivco")) or name in PFD_START:
+            continue
+        unit = UNIT_NODE.match(name)
+        weight = f"(code>{unit.group(1)})" if unit else f"(code/{TRIMS})"
+        up = f"{off_up[name]:.6e}+{weight}*({on_up[name] - off_up[name]:.6e})"
+        down = f"{off_down[name]:.6e}+{weight}*({on_down[name] - off_down[name]:.6e})"
+        lines.append(f".nodeset v({name})={{sign*({up})+(1-sign)*({down})}}")
+    lines.append("* the detector at rest with both clocks low, and the edge drivers")
+    lines += [f".nodeset v({name})={{vdd*{level}}}" for name, level in PFD_REST.items()]
+    return "\n".join(lines) + "\n"
+
+
+# Without nodesets, the plain Newton attempt of the operating point does not converge here.
+NO_STARTS = "* no nodesets: the operating point starts with gmin stepping\n.options noopiter\n"
+
 
 class BalanceSession:
     """One ngspice process that balances one part at one vctrl for each trim code asked of it.
 
     The deck is bench/balance.sp. Each run sets the code, sign and fb offsets with alterparam,
-    resets and runs. The first setting is balanced
+    resets and runs. starts, from balance_starts, are the nodesets of its operating point at
+    this vctrl; without them the operating point begins with gmin stepping. The first setting is balanced
     from two cycles either side of its expected zero, which also gives the charge per second
     of offset. Later settings take one cycle at the expected zero each, and a second only when
     the zero lies more than TRUST away from it. offset() returns the fb - ref offset (s) at
@@ -532,10 +597,11 @@ class BalanceSession:
     up side (sign +1) move it negative.
     """
 
-    def __init__(self, header, netlist, folder, vctrl, seed=None):
+    def __init__(self, header, netlist, folder, vctrl, seed=None, starts=None):
         self.vctrl = float(vctrl)
         params = header_params(header)
         text = stage("balance.sp", folder, header, netlist, {"vset": self.vctrl}, seed)
+        (Path(folder) / "balance_start.sp").write_text(starts or NO_STARTS)
         _, self.c1, self.c2 = spice.filter_values((Path(folder) / "cells.sp").read_text(),
                                                   params["rspread"], params["cspread"])
         self.session = DeckSession(text, folder, "balance")

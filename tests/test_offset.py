@@ -228,6 +228,23 @@ def test_nodeset_lines_refuse_empty_log():
         bench.nodeset_lines("Note: no operating point\n@n.xcp.npsrc[ids] = 1e-4\n")
 
 
+def test_starting_points_by_vctrl_and_sign():
+    logs = {(vctrl, code, sign): standin_point(None, None, None, vctrl, code, sign)[1]
+            for vctrl in (0.2, 0.35) for code, sign in bench.pump.START_REFERENCES}
+    nodesets, starts = bench.starting_points(logs)
+    assert sorted(nodesets) == [(0.2, -1), (0.2, 1), (0.35, -1), (0.35, 1)]
+    assert nodesets[(0.35, 1)] == ".nodeset v(xcp.tp0)=3.310000e-01\n.nodeset v(xcp.dummy)=3.500000e-01\n"
+    assert sorted(starts) == [0.2, 0.35]
+    assert "v(xcp.dummy)={sign*(2.000000e-01+" in starts[0.2]
+
+
+def test_starting_points_need_every_reference():
+    logs = {(0.2, code, sign): standin_point(None, None, None, 0.2, code, sign)[1]
+            for code, sign in bench.pump.START_REFERENCES[:3]}
+    with pytest.raises(KeyError):
+        bench.starting_points(logs)
+
+
 def point(up, down, tdummy, up_units, down_units):
     return {"up": up, "down": down, "tdummy": tdummy, "up_units": np.asarray(up_units),
             "down_units": np.asarray(down_units)}
@@ -351,7 +368,8 @@ class StandinSession:
 
     fail_seed = None
 
-    def __init__(self, header, netlist, folder, vctrl, seed=None):
+    def __init__(self, header, netlist, folder, vctrl, seed=None, starts=None):
+        assert starts.startswith("* nodesets")
         if seed == self.fail_seed:
             raise bench.spice.SimError("balance: 'timestep too small' in balance.log")
         self.seed = seed
@@ -383,8 +401,8 @@ def standin_reset(header, netlist, folder, vctrl=None, seed=None):
     return 165e-12
 
 
-def standin_nodesets(header, netlist, folder, vctrl, sign):
-    return (vctrl, sign), "* stand-in\n"
+def standin_point(header, netlist, folder, vctrl, code, sign):
+    return (vctrl, code, sign), f"xcp.tp0 = {0.3 + 0.001 * code}\nxcp.dummy = {vctrl}\n"
 
 
 def standin_figures(header, netlist, folder, vctrl, seed, nodesets):
@@ -405,7 +423,7 @@ def bench_env(tmp_path, monkeypatch, figures=None):
     monkeypatch.setattr(bench.ring, "tuning", lambda header, netlist, folder, band, vctrl_list:
                         [tuning_curve(band, v) for v in vctrl_list])
     monkeypatch.setattr(bench.pump, "reset_pulse", standin_reset)
-    monkeypatch.setattr(bench, "nominal_nodesets", standin_nodesets)
+    monkeypatch.setattr(bench, "nominal_point", standin_point)
     monkeypatch.setattr(bench, "seed_pump_figures", figures or standin_figures)
 
 

@@ -517,3 +517,51 @@ def test_pump_figures_without_a_down_point_give_the_main_currents_alone():
 def test_pump_figures_refuse_a_dead_pump():
     with pytest.raises(pump.PumpError):
         pump.pump_figures(walk_point(0.0, 110e-6, 3e-3, -2e-3), None, 0.35, 0.7)
+
+
+# balance starts
+
+def reference(code, sign):
+    """Idle node voltages of a made-up pump with two trim units on each side."""
+    on = 0.001 * code
+    return {"xcp.tp0": 0.30 + sign * on, "xcp.tpm1_2": 0.60 + on, "xcp.tn1": 0.05 - sign * on,
+            "xcp.dummy": 0.35 + sign * on, "xbias.n1": 0.41, "ivco": 0.43, "vctrl": 0.35,
+            "xpfd.qu": 0.0}
+
+
+def nodeset_value(starts, node, code, sign, vdd=0.7):
+    """The value the nodeset of node takes at code and sign (sign 1 selects the up units)."""
+    line = re.search(rf"^\.nodeset v\({re.escape(node)}\)=\{{(.*)\}}$", starts, re.MULTILINE).group(1)
+    return eval(line, {}, {"code": code, "sign": int(sign > 0), "vdd": vdd})
+
+
+def test_balance_starts_follow_code_and_sign():
+    references = {key: reference(*key) for key in pump.START_REFERENCES}
+    starts = pump.balance_starts(references)
+    # unit 0 is on from code 1, unit 1 from code 2; each takes its side's reference at code 31
+    assert nodeset_value(starts, "xcp.tp0", 0, +1) == pytest.approx(0.30)
+    assert nodeset_value(starts, "xcp.tp0", 1, +1) == pytest.approx(0.331)
+    assert nodeset_value(starts, "xcp.tp0", 1, -1) == pytest.approx(0.269)
+    assert nodeset_value(starts, "xcp.tpm1_2", 1, +1) == pytest.approx(0.60)
+    assert nodeset_value(starts, "xcp.tpm1_2", 2, -1) == pytest.approx(0.631)
+    assert nodeset_value(starts, "xcp.tn1", 5, -1) == pytest.approx(0.081)
+    # other pump and bias nodes move with the code in proportion
+    assert nodeset_value(starts, "xcp.dummy", 0, +1) == pytest.approx(0.35)
+    assert nodeset_value(starts, "xcp.dummy", 31, +1) == pytest.approx(0.381)
+    assert nodeset_value(starts, "xcp.dummy", 10, -1) == pytest.approx(0.35 - 0.031 * 10 / 31)
+    assert nodeset_value(starts, "ivco", 7, +1) == pytest.approx(0.43)
+    # nodes held by the deck's .ic are left alone, and the detector's rest gets its levels
+    assert "v(vctrl)" not in starts and "v(xpfd.qu)" not in starts
+    assert nodeset_value(starts, "xpfd.rx", 0, +1) == pytest.approx(0.7)
+    assert nodeset_value(starts, "fb", 0, +1) == 0
+
+
+def test_balance_starts_need_every_reference():
+    references = {key: reference(*key) for key in pump.START_REFERENCES[:3]}
+    with pytest.raises(pump.PumpError):
+        pump.balance_starts(references)
+
+
+def test_node_voltages_refuse_a_log_without_them():
+    with pytest.raises(pump.PumpError):
+        pump.node_voltages("@n.xcp.npsrc[ids] = 1e-4\n")
