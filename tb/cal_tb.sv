@@ -7,17 +7,17 @@ module cal_tb;
   // reference and TDC at tt (ps), jitter rms a window
   localparam real PERIOD = 4000.0;
   localparam real TD = 110.0;
-  localparam real STAGE = 15.3;
+  localparam real STAGE = 15.7;
   localparam real JITTER = 0.5;
   localparam logic [9:0] K16 = 10'd219;
 
-  // trim units of each branch (ps)
-  parameter real UNIT_DOWN = 1.65;
-  parameter real UNIT_UP = 1.34;
+  // trim units of each branch (ps), medians over the seeds of the offset bench at tt
+  parameter real UNIT_DOWN = 1.43;
+  parameter real UNIT_UP = 1.50;
 
   // loop crossover (Hz) and phase margin (degrees)
-  parameter real BANDWIDTH = 8.0e6;
-  parameter real MARGIN = 55.0;
+  parameter real BANDWIDTH = 7.87e6;
+  parameter real MARGIN = 57.0;
 
   // Allow two counts of cn - cs beyond half a unit, the TDC's own resolution.
   localparam real SLACK = 2.0 * STAGE / 128.0;
