@@ -333,8 +333,8 @@ Findings of the review of the first loop
      - A plant with the loop's phase response, a unit per branch and the holding TDC with
        its dead time.
      - Run: the deliberate test bug tests/faults/cal_settle.patch, applied to a copy,
-       fails two named cases. The plant's units are 1.34 and 1.65 ps (up, down), from the
-       first pump, and have not been refitted to the stacked units.
+       fails five named cases. The plant's units are 1.50 and 1.43 ps (up, down), the
+       medians of the 20-seed offset bench at tt in the whole signoff run of 9a2fcd8.
    * - R7
      - The spur used the tt Kvco and the plan's reset pulse at every corner.
      - honesty

@@ -38,15 +38,15 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Trap stalled on vctrl at ff.** Trap stalled at the first edge in two of three balance runs at ff, and damping it moved the balance by 0.4 ps. The pump's transients use gear at a charge tolerance of 1e-17, which gives the 1 ps run's balance within 0.12 ps at tt, and a failed run is repeated at 1e-18. A Newton failure at an edge does not recover at any step with these models, so a failed run is first repeated with gear before a shorter step.
 
-**Operating point of each balance run.** Each alterparam, reset and run of the balance session solves its operating point from scratch by gmin stepping, about 1,000 Newton iterations and 11 of a balance's 25 to 37 core-seconds at tt. Nodesets from the code-0 solution solve code 0 in 4 iterations but not code 12, and alter followed by op in one process also gmin-steps.
+**Operating point of each balance run.** Each alterparam, reset and run of the balance session solved its operating point from scratch by gmin stepping, 600 to 1,900 Newton iterations and up to two thirds of a balance's CPU. Nodesets from the code-0 solution solved code 0 in 4 iterations but not code 12, because the deck skipped the plain Newton attempt (noopiter) and the detector's flip-flops had no nodeset, so the first step met a singular matrix. The deck now includes nodesets that follow the code and sign parameters, built from the nominal part's idle operating points at code 0 and 31 of each sign (a trim unit takes the code-31 voltages while the code enables it, and every other pump and bias node moves in proportion to the code), with the detector's other nodes at their reset levels, and it tries Newton first. Every balance of the offset bench at tt and ff then solved its operating point in about ten iterations, with no gmin stepping, and seed 4 at tt gave the same offsets (-16.30 ps before, +0.55 ps after trim) in 67 core-seconds in place of 204. The offset bench took 24.1 and 26.3 core-minutes at tt and ff (`signoff sim` runs of commit 99401d4, every figure unchanged), against 36.6 and 32.0 in the whole runs before.
 
 **Operating points of the pump bench.** Nine separate operating points took about 55 s of the ff run. The bench now walks vctrl in a .dc sweep at one code and sign (bench/pump_walk.sp), each point starting from the last, with one walk a sign. A walk that also swung the sign found no operating point at ff at vdd/2, and a walk that started on the down side of seed 2 failed where the single-point deck solved, so the seed figures keep single operating points, started from the nominal part's nodesets. Walking the trim code through one swept voltage fell back to gmin stepping at 6 to 13 points a run and was dropped. The continued points agree with separate operating points within 0.05% (the up current at 0.5 V on the rising walk) and mostly within 0.008%.
 
-**Balance cost.** The balance deck's operating point solves by gmin stepping (noopiter and a gmin factor of 3 cut it from 1040 to 745 iterations at tt), and one reference cycle takes about 630 time points. Clamping every node with .ic or .nodeset from a solved state did not stop the gmin stepping, a uic start let vctrl drift 120 uV before the first edge and gave a wrong cycle charge, and a looser charge tolerance moved the zero by 0.10 to 0.25 ps. A balance costs about 14 to 23 core-seconds at tt and about 40 at ff, so the offset bench stays over its share.
+**Balance cost.** Before the nodesets above, a uic start let vctrl drift 120 uV before the first edge and gave a wrong cycle charge, and a looser charge tolerance moved the zero by 0.10 to 0.25 ps. Ending a one-cycle run 1.9 ns after its edge, before the clocks fall, saved only 12% of the run and moved seed 4's zero by 0.04 ps, so the runs still end after the clocks fall. One reference cycle takes about 500 time points, most of them in the 500 ps after the edge.
 
 **No operating point for a trim code above 0 at ff.** At ff and -40 C every balance at a code above 0 failed its operating point through gmin and source stepping, even for the part without mismatch, because only leakage holds the idle nodes of the enabled trim units. The balance deck gives every node 10 GOhm to ground, as the operating-point deck does, which moves tt balances by 0.05 ps or less.
 
-**A trim unit that barely moved the balance.** For seed 19 at tt and 0.20 V, one down-side unit moved the balance by 0.08 ps against about 1.5 ps for seed 1 at the same vctrl, so the logic set cal_fail and kept code 0 at -1.68 ps. The unit's operating-point current looks normal. Not explained yet.
+**A trim unit that barely moved the balance (open).** For seed 19 at tt and 0.20 V, code 1 on the down side moved the balance by 0.08 ps against about 1.5 ps for seed 1 at the same vctrl, so the logic set cal_fail and kept code 0 at -1.68 ps. The unit itself is normal (codes 2 and 4 add 1.37 and 1.45 ps a unit). The sign switch alone moves the balance: at code 0, the down sign reads 1.57 ps lower than the up sign for seed 19, and -1.75 to +0.50 ps for seeds 1, 2, 3, 12 and 16 (balance runs at tt, transistors). The trim servo holds tdummy 8.7 mV below vctrl with the up sign selected and 10.8 mV above it with the down sign (nominal part at 0.20 V and code 0), and the enable drains on tpc and tnc carry that difference into vctrl at each up and dn pulse. The fix is a servo that holds tdummy on vctrl within a few millivolts for both signs at code 0. Until then the logic's second step absorbs most of the step (seed 19 alone ended in cal_fail), and the offset after trim stays inside its limits.
 
 ## Ring oscillator and loads
 
@@ -150,7 +150,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Start dropped and tracking ended for good.** A start during FIT or a tracking run was ignored while busy was low, and a loss of lock in TRACK set cal_fail and returned to IDLE. A start is now latched, TRACK is entered only while locked, a loss of lock in TRACK returns to DONE with the code and cal_done kept, and cal_range comes from the final step.
 
-**The calibration testbench passed with SETTLE = 1.** Its plant settled at once and had one unit size for both branches. The plant now has the loop's phase response (7.98 MHz, 55 degrees), a unit per branch (1.34 and 1.65 ps) and a TDC that holds its phase with a dead time, and the deliberate test bug that sets SETTLE to 1 fails two named cases.
+**The calibration testbench passed with SETTLE = 1.** Its plant settled at once and had one unit size for both branches. The plant now has the loop's phase response (7.98 MHz, 55 degrees), a unit per branch and a TDC that holds its phase with a dead time, and the deliberate test bug that sets SETTLE to 1 fails named cases (five with the present plant). The units were first those of the first pump (1.34 and 1.65 ps, up and down), which put a +45 ps offset beyond the trim range. They are now the medians of the 20-seed offset bench at tt (1.50 and 1.43 ps), with the loop at 7.87 MHz and 57 degrees and a stage of 15.7 ps, and that case passes.
 
 **Offset bench over its budget.** A seed cost about 7 core-minutes, not 1.5, because the TDC characterisation took 85% of it. Each seed's TDC now comes from one short transistor run of 7 to 18 core-seconds, and the balances of a seed run in one ngspice process, which brought the bench to 93.4 core-minutes for 20 seeds at three corners (offset bench runs of d29df29), still over its 70.
 
