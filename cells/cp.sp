@@ -5,16 +5,24 @@
 + ibias vctrl vdd vss
 
 * sink bias
-* The bias sources Icp into this diode. Eight-high stacks of 128 fins run at about 7 uA a
-* fin-length, above weak inversion, and their size keeps the copy's spread small.
-Ndi1 ibias ibias di1 vss nmos_lvt nfin=128 $ 1:1 with the main sink, which copies it within about 2% over seeds at tt
-Ndi2 di1 ibias di2 vss nmos_lvt nfin=128 $ diode stack
-Ndi3 di2 ibias di3 vss nmos_lvt nfin=128 $ diode stack
-Ndi4 di3 ibias di4 vss nmos_lvt nfin=128 $ diode stack
-Ndi5 di4 ibias di5 vss nmos_lvt nfin=128 $ diode stack
-Ndi6 di5 ibias di6 vss nmos_lvt nfin=128 $ diode stack
-Ndi7 di6 ibias di7 vss nmos_lvt nfin=128 $ diode stack
-Ndi8 di7 ibias vss vss nmos_lvt nfin=128 $ diode stack
+* The bias sources Icp into this diode and the main sink copies it. Both are the same
+* composite stack: eight lvt devices of 288 fins set the current, and four regular-Vt
+* devices of 512 fins above them run at a lower inversion level and act as their cascode.
+* The sink keeps 96% of its current at 0.155 V at ss, where an all-lvt eight-high 128-fin
+* stack kept 92%. The gate voltage stays within 9 mV of that stack's at tt, ss and ff,
+* because the unit references and tails below are lvt devices sized against it.
+Ndi1 ibias ibias di1 vss nmos_rvt nfin=512 $ diode, regular-Vt top, low inversion for the sink's headroom
+Ndi2 di1 ibias di2 vss nmos_rvt nfin=512 $ diode top
+Ndi3 di2 ibias di3 vss nmos_rvt nfin=512 $ diode top
+Ndi4 di3 ibias di4 vss nmos_rvt nfin=512 $ diode top
+Ndi5 di4 ibias di5 vss nmos_lvt nfin=288 $ diode bottom, 2304 fins set the current
+Ndi6 di5 ibias di6 vss nmos_lvt nfin=288 $ diode bottom
+Ndi7 di6 ibias di7 vss nmos_lvt nfin=288 $ diode bottom
+Ndi8 di7 ibias di8 vss nmos_lvt nfin=288 $ diode bottom
+Ndi9 di8 ibias di9 vss nmos_lvt nfin=288 $ diode bottom
+Ndi10 di9 ibias di10 vss nmos_lvt nfin=288 $ diode bottom
+Ndi11 di10 ibias di11 vss nmos_lvt nfin=288 $ diode bottom
+Ndi12 di11 ibias vss vss nmos_lvt nfin=288 $ diode bottom
 Ntl1 vbt ibias tl1 vss nmos_lvt nfin=2 $ 3.5 uA for the PMOS tail line, 1/32 of the diode's width over length
 Ntl2 tl1 ibias tl2 vss nmos_lvt nfin=2 $ tail stack
 Ntl3 tl2 ibias tl3 vss nmos_lvt nfin=2 $ tail stack
@@ -67,14 +75,18 @@ Nofft tg enb vss vss nmos_lvt nfin=1 $ trim servo output to a known level
 Npsrc pu vbp vdd vdd pmos_lvt nfin=100 $ 112 uA at about 1 uA a fin, the servo sets its gate
 Npon pu upb vctrl vdd pmos_lvt nfin=16 $ about 20 mV drop at 112 uA, keeps the source saturated at vdd - 0.15 V
 Npoff pu up dummy vdd pmos_lvt nfin=16 $ twin of the output switch
-Nsk1 nd ibias sk1 vss nmos_lvt nfin=128 $ main sink, copy of the diode stack
-Nsk2 sk1 ibias sk2 vss nmos_lvt nfin=128 $ main sink stack
-Nsk3 sk2 ibias sk3 vss nmos_lvt nfin=128 $ main sink stack
-Nsk4 sk3 ibias sk4 vss nmos_lvt nfin=128 $ main sink stack
-Nsk5 sk4 ibias sk5 vss nmos_lvt nfin=128 $ main sink stack
-Nsk6 sk5 ibias sk6 vss nmos_lvt nfin=128 $ main sink stack
-Nsk7 sk6 ibias sk7 vss nmos_lvt nfin=128 $ main sink stack
-Nsk8 sk7 ibias vss vss nmos_lvt nfin=128 $ main sink stack, 94% of its current left at 0.14 V
+Nsk1 nd ibias sk1 vss nmos_rvt nfin=512 $ main sink, copy of the diode stack
+Nsk2 sk1 ibias sk2 vss nmos_rvt nfin=512 $ sink top
+Nsk3 sk2 ibias sk3 vss nmos_rvt nfin=512 $ sink top
+Nsk4 sk3 ibias sk4 vss nmos_rvt nfin=512 $ sink top
+Nsk5 sk4 ibias sk5 vss nmos_lvt nfin=288 $ sink bottom
+Nsk6 sk5 ibias sk6 vss nmos_lvt nfin=288 $ sink bottom
+Nsk7 sk6 ibias sk7 vss nmos_lvt nfin=288 $ sink bottom
+Nsk8 sk7 ibias sk8 vss nmos_lvt nfin=288 $ sink bottom
+Nsk9 sk8 ibias sk9 vss nmos_lvt nfin=288 $ sink bottom
+Nsk10 sk9 ibias sk10 vss nmos_lvt nfin=288 $ sink bottom
+Nsk11 sk10 ibias sk11 vss nmos_lvt nfin=288 $ sink bottom
+Nsk12 sk11 ibias vss vss nmos_lvt nfin=288 $ sink bottom, 97% of its current left at 0.14 V at tt
 Nnon vctrl dn nd vss nmos_lvt nfin=16 $ about 15 mV drop at 112 uA, for the stack's headroom at 0.15 V
 Nnoff dummy dnb nd vss nmos_lvt nfin=16 $ twin of the output switch
 
@@ -524,6 +536,10 @@ Cw_di4 di4 vss {cwire}
 Cw_di5 di5 vss {cwire}
 Cw_di6 di6 vss {cwire}
 Cw_di7 di7 vss {cwire}
+Cw_di8 di8 vss {cwire}
+Cw_di9 di9 vss {cwire}
+Cw_di10 di10 vss {cwire}
+Cw_di11 di11 vss {cwire}
 Cw_vbt vbt vss {cwire}
 Cw_tl1 tl1 vss {cwire}
 Cw_tl2 tl2 vss {cwire}
@@ -559,6 +575,10 @@ Cw_sk4 sk4 vss {cwire}
 Cw_sk5 sk5 vss {cwire}
 Cw_sk6 sk6 vss {cwire}
 Cw_sk7 sk7 vss {cwire}
+Cw_sk8 sk8 vss {cwire}
+Cw_sk9 sk9 vss {cwire}
+Cw_sk10 sk10 vss {cwire}
+Cw_sk11 sk11 vss {cwire}
 Cw_dummy dummy vss {cwire}
 Cw_fna fna vss {cwire}
 Cw_fnt fnt vss {cwire}
