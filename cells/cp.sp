@@ -1,29 +1,47 @@
 * charge pump
+
+* pump input diode
+* The bias sources Icp into this stack, and the benches that run the bias without the pump
+* load its output with it. Eight lvt devices of 288 fins set the current, and four regular-Vt
+* devices of 512 fins above them run at a lower inversion level and act as their cascode.
+.subckt cp_diode d vss
+Ndi1 d d di1 vss nmos_rvt nfin=512 $ diode, regular-Vt top, low inversion for the sink's headroom
+Ndi2 di1 d di2 vss nmos_rvt nfin=512 $ diode top
+Ndi3 di2 d di3 vss nmos_rvt nfin=512 $ diode top
+Ndi4 di3 d di4 vss nmos_rvt nfin=512 $ diode top
+Ndi5 di4 d di5 vss nmos_lvt nfin=288 $ diode bottom, 2304 fins set the current
+Ndi6 di5 d di6 vss nmos_lvt nfin=288 $ diode bottom
+Ndi7 di6 d di7 vss nmos_lvt nfin=288 $ diode bottom
+Ndi8 di7 d di8 vss nmos_lvt nfin=288 $ diode bottom
+Ndi9 di8 d di9 vss nmos_lvt nfin=288 $ diode bottom
+Ndi10 di9 d di10 vss nmos_lvt nfin=288 $ diode bottom
+Ndi11 di10 d di11 vss nmos_lvt nfin=288 $ diode bottom
+Ndi12 di11 d vss vss nmos_lvt nfin=288 $ diode bottom
+Cw_di1 di1 vss {cwire}
+Cw_di2 di2 vss {cwire}
+Cw_di3 di3 vss {cwire}
+Cw_di4 di4 vss {cwire}
+Cw_di5 di5 vss {cwire}
+Cw_di6 di6 vss {cwire}
+Cw_di7 di7 vss {cwire}
+Cw_di8 di8 vss {cwire}
+Cw_di9 di9 vss {cwire}
+Cw_di10 di10 vss {cwire}
+Cw_di11 di11 vss {cwire}
+.ends cp_diode
+
 .subckt cp up upb dn dnb en tsign
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
 + trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30
 + ibias vctrl vdd vss
 
 * sink bias
-* The bias sources Icp into this diode and the main sink copies it. Both are the same
-* composite stack: eight lvt devices of 288 fins set the current, and four regular-Vt
-* devices of 512 fins above them run at a lower inversion level and act as their cascode.
-* The sink keeps 96% of its current at 0.155 V at ss, where an all-lvt eight-high 128-fin
-* stack kept 92%. The gate voltage stays within 9 mV of that stack's at tt, ss and ff,
-* because the unit references and tails below are lvt devices sized against it.
-Ndi1 ibias ibias di1 vss nmos_rvt nfin=512 $ diode, regular-Vt top, low inversion for the sink's headroom
-Ndi2 di1 ibias di2 vss nmos_rvt nfin=512 $ diode top
-Ndi3 di2 ibias di3 vss nmos_rvt nfin=512 $ diode top
-Ndi4 di3 ibias di4 vss nmos_rvt nfin=512 $ diode top
-Ndi5 di4 ibias di5 vss nmos_lvt nfin=288 $ diode bottom, 2304 fins set the current
-Ndi6 di5 ibias di6 vss nmos_lvt nfin=288 $ diode bottom
-Ndi7 di6 ibias di7 vss nmos_lvt nfin=288 $ diode bottom
-Ndi8 di7 ibias di8 vss nmos_lvt nfin=288 $ diode bottom
-Ndi9 di8 ibias di9 vss nmos_lvt nfin=288 $ diode bottom
-Ndi10 di9 ibias di10 vss nmos_lvt nfin=288 $ diode bottom
-Ndi11 di10 ibias di11 vss nmos_lvt nfin=288 $ diode bottom
-Ndi12 di11 ibias vss vss nmos_lvt nfin=288 $ diode bottom
-Ntl1 vbt ibias tl1 vss nmos_lvt nfin=2 $ 3.5 uA for the PMOS tail line, 1/32 of the diode's width over length
+* The bias sources Icp into the input diode and the main sink copies it. Both are the same
+* composite stack. The sink keeps 96% of its current at 0.155 V at ss, where an all-lvt
+* eight-high 128-fin stack kept 92%. The gate voltage stays within 9 mV of that stack's at
+* tt, ss and ff, because the unit references and tails below are lvt devices sized against it.
+Xdi ibias vss cp_diode $ input diode, the main sink's twin
+Ntl1 vbt ibias tl1 vss nmos_lvt nfin=2 $ 3.5 uA for the PMOS tail line from ibias
 Ntl2 tl1 ibias tl2 vss nmos_lvt nfin=2 $ tail stack
 Ntl3 tl2 ibias tl3 vss nmos_lvt nfin=2 $ tail stack
 Ntl4 tl3 ibias vss vss nmos_lvt nfin=2 $ tail stack
@@ -529,17 +547,6 @@ Ndn30d tnm30_2 vbnu vss vss nmos_lvt nfin=32 $ down unit stack
 Nde30 tnc trim30 tn30 vss nmos_lvt nfin=2 $ enable
 
 * wire load of local nets
-Cw_di1 di1 vss {cwire}
-Cw_di2 di2 vss {cwire}
-Cw_di3 di3 vss {cwire}
-Cw_di4 di4 vss {cwire}
-Cw_di5 di5 vss {cwire}
-Cw_di6 di6 vss {cwire}
-Cw_di7 di7 vss {cwire}
-Cw_di8 di8 vss {cwire}
-Cw_di9 di9 vss {cwire}
-Cw_di10 di10 vss {cwire}
-Cw_di11 di11 vss {cwire}
 Cw_vbt vbt vss {cwire}
 Cw_tl1 tl1 vss {cwire}
 Cw_tl2 tl2 vss {cwire}

@@ -45,17 +45,10 @@ def loaded_ring(band, tuning_source):
     lines.append(f"Vtune tune 0 {tuning_source}")
     lines.append(f"Rtune tune vctrl {VCTRL_SOURCE_OHMS}")
 
-    # bias, with vc1 on vctrl and the pump's eight-high input diode, into which it sources Icp
+    # bias, with vc1 on vctrl and the pump's input diode, into which it sources Icp
     lines += [
         "Xbias en 0 0 vctrl vctrl icp ivco vdd vdd vss bias",
-        "Nicp1 icp icp icps1 vss nmos_lvt nfin=128",
-        "Nicp2 icps1 icp icps2 vss nmos_lvt nfin=128",
-        "Nicp3 icps2 icp icps3 vss nmos_lvt nfin=128",
-        "Nicp4 icps3 icp icps4 vss nmos_lvt nfin=128",
-        "Nicp5 icps4 icp icps5 vss nmos_lvt nfin=128",
-        "Nicp6 icps5 icp icps6 vss nmos_lvt nfin=128",
-        "Nicp7 icps6 icp icps7 vss nmos_lvt nfin=128",
-        "Nicp8 icps7 icp vss vss nmos_lvt nfin=128",
+        "Xicp icp vss cp_diode",
         "Cw_ivco ivco vss {cwire}",
         "Cw_icp icp vss {cwire}",
     ]

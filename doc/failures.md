@@ -76,7 +76,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **A tap node stopped the loaded ring at ss and vdd/2.** At ss every band's run at 0.3325 V stopped at its first time point on a tap node, at any step and with gear. The half-step retry never fired, because the run reader raised on ngspice's exit code before the log was read. The retry now reads the log, and a last attempt runs at reltol 1e-4, which gets past it. The offset bench's Kvco run also moves a level 10 mV higher when a run stops at its first time point.
 
-**The ring and bias decks loaded icp the old way.** When the bias began to source Icp into the pump's NMOS diode, the range, vpre and bias decks still loaded its icp pin with a PMOS diode to vdd. At ss and 125 C the operating point of the range deck then landed on a false solution with about 6e17 A in the supply, and the run stopped at its first time point on vctrl. The decks now load icp with the pump's eight-high NMOS diode.
+**The ring and bias decks loaded icp the old way.** When the bias began to source Icp into the pump's NMOS diode, the range, vpre and bias decks still loaded its icp pin with a PMOS diode to vdd. At ss and 125 C the operating point of the range deck then landed on a false solution with about 6e17 A in the supply, and the run stopped at its first time point on vctrl. The decks now load icp with the pump's own input diode, a subcircuit of the pump cell that the pump and every such deck instantiate, so that a change of the diode reaches them all.
 
 ## Loop filter and model
 
