@@ -172,28 +172,66 @@ Ctdummy tdummy vss {400f*cspread} $ 15 mV when 31 units leave for a reset pulse
 * trim dummy servo
 * The selected units' whole current enters or leaves tdummy while the pump idles. The servo
 * drives one bulk device, a sink for the up units and a source for the down units, until
-* tdummy sits on vctrl. Its input stage is the up/down servo's, with wider devices.
+* tdummy sits on vctrl. Its input stage is the up/down servo's, with wider devices. Its mirrors
+* are four-high stacks for a gain near 100, because the bulk device's gate moves about 0.3 V
+* between the signs at code 0 and single devices left 14 mV of that at tdummy.
 Nqna qna tdummy qnt vss nmos_slvt nfin=32 $ wide pair for low offset
 Nqnb qnb vctrl qnt vss nmos_slvt nfin=32 $ pair twin
 Nqt1 qnt ibias qt1 vss nmos_lvt nfin=1 $ 1.8 uA tail
 Nqt2 qt1 ibias qt2 vss nmos_lvt nfin=1 $ tail stack
 Nqt3 qt2 ibias qt3 vss nmos_lvt nfin=1 $ tail stack
 Nqt4 qt3 ibias vss vss nmos_lvt nfin=1 $ tail stack
-Nqla qna qna vdd vdd pmos_lvt nfin=16 $ diode load, 16 fins for a small offset
-Nqlb qnb qnb vdd vdd pmos_lvt nfin=16 $ diode load, 16 fins for a small offset
-Nqoa tg qna vdd vdd pmos_lvt nfin=16 $ output copy
-Nqob qnm qnb vdd vdd pmos_lvt nfin=16 $ copy into the qnm mirror
-Nqmd qnm qnm vss vss nmos_lvt nfin=16 $ diode
-Nqmo tg qnm vss vss nmos_lvt nfin=16 $ output copy
+Nqla qna qna qla1 vdd pmos_lvt nfin=16 $ diode load, 16 fins for a small offset, 4-high with its copies for gain
+Nqla2 qla1 qna qla2 vdd pmos_lvt nfin=16 $ stack
+Nqla3 qla2 qna qla3 vdd pmos_lvt nfin=16 $ stack
+Nqla4 qla3 qna vdd vdd pmos_lvt nfin=16 $ stack
+Nqlb qnb qnb qlb1 vdd pmos_lvt nfin=16 $ diode load, as its twin
+Nqlb2 qlb1 qnb qlb2 vdd pmos_lvt nfin=16 $ stack
+Nqlb3 qlb2 qnb qlb3 vdd pmos_lvt nfin=16 $ stack
+Nqlb4 qlb3 qnb vdd vdd pmos_lvt nfin=16 $ stack
+Nqoa tg qna qoa1 vdd pmos_lvt nfin=16 $ output copy
+Nqoa2 qoa1 qna qoa2 vdd pmos_lvt nfin=16 $ stack
+Nqoa3 qoa2 qna qoa3 vdd pmos_lvt nfin=16 $ stack
+Nqoa4 qoa3 qna vdd vdd pmos_lvt nfin=16 $ stack
+Nqob qnm qnb qob1 vdd pmos_lvt nfin=16 $ copy into the qnm mirror
+Nqob2 qob1 qnb qob2 vdd pmos_lvt nfin=16 $ stack
+Nqob3 qob2 qnb qob3 vdd pmos_lvt nfin=16 $ stack
+Nqob4 qob3 qnb vdd vdd pmos_lvt nfin=16 $ stack
+Nqmd qnm qnm qmd1 vss nmos_lvt nfin=16 $ diode
+Nqmd2 qmd1 qnm qmd2 vss nmos_lvt nfin=16 $ stack
+Nqmd3 qmd2 qnm qmd3 vss nmos_lvt nfin=16 $ stack
+Nqmd4 qmd3 qnm vss vss nmos_lvt nfin=16 $ stack
+Nqmo tg qnm qmo1 vss nmos_lvt nfin=16 $ output copy
+Nqmo2 qmo1 qnm qmo2 vss nmos_lvt nfin=16 $ stack
+Nqmo3 qmo2 qnm qmo3 vss nmos_lvt nfin=16 $ stack
+Nqmo4 qmo3 qnm vss vss nmos_lvt nfin=16 $ stack
 Nqpa qpa tdummy qpt vdd pmos_slvt nfin=32 $ wide pair for low offset
 Nqpb qpb vctrl qpt vdd pmos_slvt nfin=32 $ pair twin
 Nqpt qpt vbt vdd vdd pmos_lvt nfin=2 $ 1.8 uA tail
-Nqqa qpa qpa vss vss nmos_lvt nfin=16 $ diode load, 16 fins for a small offset
-Nqqb qpb qpb vss vss nmos_lvt nfin=16 $ diode load, 16 fins for a small offset
-Nqra tg qpa vss vss nmos_lvt nfin=16 $ output copy
-Nqrb qpm qpb vss vss nmos_lvt nfin=16 $ copy into the qpm mirror
-Nqpd qpm qpm vdd vdd pmos_lvt nfin=16 $ diode
-Nqpo tg qpm vdd vdd pmos_lvt nfin=16 $ output copy
+Nqqa qpa qpa qqa1 vss nmos_lvt nfin=16 $ diode load, 16 fins for a small offset, 4-high with its copies for gain
+Nqqa2 qqa1 qpa qqa2 vss nmos_lvt nfin=16 $ stack
+Nqqa3 qqa2 qpa qqa3 vss nmos_lvt nfin=16 $ stack
+Nqqa4 qqa3 qpa vss vss nmos_lvt nfin=16 $ stack
+Nqqb qpb qpb qqb1 vss nmos_lvt nfin=16 $ diode load, as its twin
+Nqqb2 qqb1 qpb qqb2 vss nmos_lvt nfin=16 $ stack
+Nqqb3 qqb2 qpb qqb3 vss nmos_lvt nfin=16 $ stack
+Nqqb4 qqb3 qpb vss vss nmos_lvt nfin=16 $ stack
+Nqra tg qpa qra1 vss nmos_lvt nfin=16 $ output copy
+Nqra2 qra1 qpa qra2 vss nmos_lvt nfin=16 $ stack
+Nqra3 qra2 qpa qra3 vss nmos_lvt nfin=16 $ stack
+Nqra4 qra3 qpa vss vss nmos_lvt nfin=16 $ stack
+Nqrb qpm qpb qrb1 vss nmos_lvt nfin=16 $ copy into the qpm mirror
+Nqrb2 qrb1 qpb qrb2 vss nmos_lvt nfin=16 $ stack
+Nqrb3 qrb2 qpb qrb3 vss nmos_lvt nfin=16 $ stack
+Nqrb4 qrb3 qpb vss vss nmos_lvt nfin=16 $ stack
+Nqpd qpm qpm qpd1 vdd pmos_lvt nfin=16 $ diode
+Nqpd2 qpd1 qpm qpd2 vdd pmos_lvt nfin=16 $ stack
+Nqpd3 qpd2 qpm qpd3 vdd pmos_lvt nfin=16 $ stack
+Nqpd4 qpd3 qpm vdd vdd pmos_lvt nfin=16 $ stack
+Nqpo tg qpm qpo1 vdd pmos_lvt nfin=16 $ output copy
+Nqpo2 qpo1 qpm qpo2 vdd pmos_lvt nfin=16 $ stack
+Nqpo3 qpo2 qpm qpo3 vdd pmos_lvt nfin=16 $ stack
+Nqpo4 qpo3 qpm vdd vdd pmos_lvt nfin=16 $ stack
 Ctg tg vss {2p*cspread} $ dominant pole, below the follower's pole at tdummy
 Nbks tdummy tg bks vss nmos_lvt nfin=16 $ bulk sink for the up units, to 50 uA
 Nbksw bks tsign vss vss nmos_lvt nfin=16 $ selects the sink with tsign high
@@ -215,6 +253,42 @@ Cw_bl1 bl1 vss {cwire}
 Cw_bl2 bl2 vss {cwire}
 Cw_bl3 bl3 vss {cwire}
 Cw_bls bls vss {cwire}
+Cw_qla1 qla1 vss {cwire}
+Cw_qla2 qla2 vss {cwire}
+Cw_qla3 qla3 vss {cwire}
+Cw_qlb1 qlb1 vss {cwire}
+Cw_qlb2 qlb2 vss {cwire}
+Cw_qlb3 qlb3 vss {cwire}
+Cw_qoa1 qoa1 vss {cwire}
+Cw_qoa2 qoa2 vss {cwire}
+Cw_qoa3 qoa3 vss {cwire}
+Cw_qob1 qob1 vss {cwire}
+Cw_qob2 qob2 vss {cwire}
+Cw_qob3 qob3 vss {cwire}
+Cw_qmd1 qmd1 vss {cwire}
+Cw_qmd2 qmd2 vss {cwire}
+Cw_qmd3 qmd3 vss {cwire}
+Cw_qmo1 qmo1 vss {cwire}
+Cw_qmo2 qmo2 vss {cwire}
+Cw_qmo3 qmo3 vss {cwire}
+Cw_qqa1 qqa1 vss {cwire}
+Cw_qqa2 qqa2 vss {cwire}
+Cw_qqa3 qqa3 vss {cwire}
+Cw_qqb1 qqb1 vss {cwire}
+Cw_qqb2 qqb2 vss {cwire}
+Cw_qqb3 qqb3 vss {cwire}
+Cw_qra1 qra1 vss {cwire}
+Cw_qra2 qra2 vss {cwire}
+Cw_qra3 qra3 vss {cwire}
+Cw_qrb1 qrb1 vss {cwire}
+Cw_qrb2 qrb2 vss {cwire}
+Cw_qrb3 qrb3 vss {cwire}
+Cw_qpd1 qpd1 vss {cwire}
+Cw_qpd2 qpd2 vss {cwire}
+Cw_qpd3 qpd3 vss {cwire}
+Cw_qpo1 qpo1 vss {cwire}
+Cw_qpo2 qpo2 vss {cwire}
+Cw_qpo3 qpo3 vss {cwire}
 
 * trim units
 * Each unit is a four-high stack of 32-fin devices at 1.1 uA, in weak inversion. Its size
