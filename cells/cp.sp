@@ -242,7 +242,8 @@ Nbkpe bke enb vdd vdd pmos_lvt nfin=32 $ and only while enabled
 * tdummy on the follower's offset, which differs between the signs. A standing current of the
 * other polarity keeps the selected bulk device conducting and the loop closed at every code.
 * It must exceed the follower's output, which reached 3.5 uA on a seeded part at tt.
-Nbhsw bhs tsignb vdd vdd pmos_lvt nfin=8 $ source on with tsign high, beside the bulk sink
+Nbhsw bhs tsignb bhe vdd pmos_lvt nfin=8 $ source on with tsign high, beside the bulk sink
+Nbhse bhe enb vdd vdd pmos_lvt nfin=8 $ and only while enabled, because vbt drifts up to leakage level when off
 Nbhs tdummy vbt bhs vdd pmos_lvt nfin=8 $ 7 uA from the tail line, the follower's whole output range
 Nbl1 tdummy ibias bl1 vss nmos_lvt nfin=4 $ 7 uA sink beside the bulk source, twice the tail stack
 Nbl2 bl1 ibias bl2 vss nmos_lvt nfin=4 $ sink stack
@@ -250,6 +251,7 @@ Nbl3 bl2 ibias bl3 vss nmos_lvt nfin=4 $ sink stack
 Nbl4 bl3 ibias bls vss nmos_lvt nfin=4 $ sink stack
 Nblsw bls tsignb vss vss nmos_lvt nfin=4 $ sink on with tsign low
 Cw_bhs bhs vss {cwire}
+Cw_bhe bhe vss {cwire}
 Cw_bl1 bl1 vss {cwire}
 Cw_bl2 bl2 vss {cwire}
 Cw_bl3 bl3 vss {cwire}
