@@ -233,9 +233,9 @@ Nqpo2 qpo1 qpm qpo2 vdd pmos_lvt nfin=16 $ stack
 Nqpo3 qpo2 qpm qpo3 vdd pmos_lvt nfin=16 $ stack
 Nqpo4 qpo3 qpm vdd vdd pmos_lvt nfin=16 $ stack
 Ctg tg vss {2p*cspread} $ dominant pole, below the follower's pole at tdummy
-Nbks tdummy tg bks vss nmos_lvt nfin=16 $ bulk sink for the up units, to 50 uA
+Nbks tdummy tg bks vss nmos_lvt nfin=8 $ bulk sink for the up units, to 50 uA, narrow to keep tg off the servo's bottom rail
 Nbksw bks tsign vss vss nmos_lvt nfin=16 $ selects the sink with tsign high
-Nbkp tdummy tg bkp vdd pmos_lvt nfin=32 $ bulk source for the down units, to 50 uA
+Nbkp tdummy tg bkp vdd pmos_lvt nfin=16 $ bulk source for the down units, to 50 uA, narrow to keep tg off the top rail
 Nbkpw bkp tsign bke vdd pmos_lvt nfin=32 $ selects the source with tsign low
 Nbkpe bke enb vdd vdd pmos_lvt nfin=32 $ and only while enabled
 * At code 0 no unit current reaches tdummy, so a bulk device alone would be cut off and leave
