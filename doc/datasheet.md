@@ -35,7 +35,7 @@ Any write of NSEL, in lock or in standby, must start a full band search and cali
 | Block | Design |
 |---|---|
 | Detector | two own static flip-flops with asynchronous reset, a reset delay of inverters and resistor-loaded gates |
-| Pump | Icp from an amplifier that holds vdd/2 across a resistor, sourced into a twelve-high NMOS diode with a regular-Vt cascode top; 31 trim units a sign, each a four-high stack of 32-fin devices, the unused sign cut off; a servo that holds the dummy node on vctrl |
+| Pump | Icp from an amplifier that holds vdd/2 across a resistor, sourced into a twelve-high NMOS diode with a regular-Vt cascode top; 31 trim units a sign, each a four-high stack of 32-fin devices, the unused sign cut off; servos that hold the dummy nodes on vctrl, the trim dummy's with a 7 uA standing current so that it regulates at code 0 |
 | Ring | four pseudo-differential current-starved stages, a degenerated super-low-Vt V-to-I (826 Ohm) with a Vgs/R share for temperature, a 16-band bank of 4.5, 9, 18 and 36 fF units |
 | Divider | TSPC 2/3 prescaler and a swallow counter of own static flip-flops (158 devices) |
 | TDC | gated ring whose every half-stage has its own rail switches and a keeper on the gated rails, so it holds its phase between windows; 7-bit count with overflow, a swap crossbar |

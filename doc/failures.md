@@ -34,7 +34,13 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Trim units spread over seeds.** One-fin trim units moved between 0.5 and 0.85 of a unit under a 25 mV threshold shift, and with both signs enabled tdummy carried the difference. Each unit is now a four-high stack of 32-fin devices in weak inversion with its own diode per sign, the units of the unused sign are cut off at their reference, and a servo with a bulk sink and source holds tdummy on vctrl.
 
-**Icp spread through weak-inversion mirrors.** The chain from the beta multiplier through a PMOS fold into 10-fin diodes gave a spread of ln(Icp) near 0.33 at tt. Icp now comes from an amplifier that holds vdd/2 across a resistor, and a degenerated PMOS copy four times larger is sourced straight into the pump's NMOS diode, an eight-high stack of 128 fins. The spread over 20 seeds at tt is 3.17% of the mean (seed figures of commit a523ae0, transistors), and 3.94%, 5.18% and 3.78% at tt, ss and ff in the offset bench runs of d29df29, so ss still misses the 5% of its own row. That is the second attempt, and the row stays pending. Icp now follows the resistor over the corners (111.8, 84.0 and 147.6 uA at tt, ss and ff), so Icp times the filter's R stays nearly constant.
+**Icp spread through weak-inversion mirrors.** The chain from the beta multiplier through a PMOS fold into 10-fin diodes gave a spread of ln(Icp) near 0.33 at tt. Icp now comes from an amplifier that holds vdd/2 across a resistor, and a degenerated PMOS copy four times larger is sourced straight into the pump's NMOS diode, an eight-high stack of 128 fins. The spread over 20 seeds at tt is 3.17% of the mean (seed figures of commit a523ae0, transistors), and 3.94%, 5.18% and 3.78% at tt, ss and ff in the offset bench runs of d29df29, so ss still misses the 5% of its own row. That was the second attempt. Icp followed the resistor over the corners (111.8, 84.0 and 147.6 uA at tt, ss and ff), so Icp times the filter's R stayed nearly constant.
+
+**Icp spread at ss, third attempt.** Seeding one group of devices at a time showed where the 5.18% at ss came from (offset bench's own seed figures, transistors). Half of it was not mismatch at all: Icp at vctrl = 0.20 V was 7% below mid-range, because the eight-high 128-fin lvt sink kept only 92.5% of its current at 0.155 V at ss. The amplifier was out of regulation at ss, since its lvt diode loads left the input pair 70 mV, so cpn sat 15 mV below vdd/2, Icp was 4.6% low and the error followed the tail current, which brought the beta multiplier's mismatch in (1.7%). The sink and the input diode are now eight lvt devices of 288 fins under four regular-Vt devices of 512 fins, which keep 96% of the current at 0.155 V. The amplifier has super-low-Vt loads on 25 kOhm, a 4 uA tail, and an eight-high 128-fin pair, and the PMOS copies are eight high. The spread over seeds 1 to 20 fell to 2.49%, 2.90% and 2.67% at tt, ss and ff (the bench's seed figures run alone on the new cells, transistors). Icp at ss rose from 84.0 to 89.1 uA, because the amplifier now regulates, so Icp times Rcp over vdd is 161.0, 160.8 and 161.3 at tt, ss and ff. Of what is left at ss, half is the change of Icp over vctrl and 39% the pump's own servo and dummy follower.
+
+**Trim servo open at code 0.** With the up sign selected the trim servo drives only a bulk sink on tdummy, and with the down sign only a bulk source. At code 0 no unit current enters tdummy, so the selected bulk device carried nothing, the loop was open, and tdummy sat where the follower's offsets left it (8.7 mV below vctrl with the up sign and 10.8 mV above with the down sign, nominal part at tt and 0.20 V). A standing current of 7 uA of the other polarity, selected with the sign and off with the pump, now keeps the bulk device conducting, and four-high mirrors raise the servo's gain from about 20 to 95. A standing current of 3.5 uA was too small, because seed 5's follower offset took all of it, and the bulk devices are half their former width so that the servo's output stays off its rails at ss. The difference of tdummy between the signs at code 0, worst over seeds 1 to 6 and the matching range, fell from 48 to 2.7 mV at tt (52 to 5.6 mV at ss), and the worst tdummy excursion at code 31 from 25.0 to 12.8 mV (operating points of bench/offset_dc.sp, transistors).
+
+**Sign step at code 0 (open).** The balance at code 0 with the down sign less the up sign is still -1.06 to +0.96 ps for seeds 1, 2, 3, 12, 16 and 19 at tt (it was -1.75 to +0.50 ps), and -1.08 ps at 0.20 V and +0.77 ps at vdd - 0.20 V on the nominal part. With the four 16-fin steering switches at one fin, the nominal part's step falls to +0.11 and +0.21 ps, so most of it is the switches' channel charge, which differs between the PMOS and NMOS pairs. Dummy switches on the complementary gates, or narrower switches that still pass the unit currents at the range ends, are the next step.
 
 **Trap stalled on vctrl at ff.** Trap stalled at the first edge in two of three balance runs at ff, and damping it moved the balance by 0.4 ps. The pump's transients use gear at a charge tolerance of 1e-17, which gives the 1 ps run's balance within 0.12 ps at tt, and a failed run is repeated at 1e-18. A Newton failure at an edge does not recover at any step with these models, so a failed run is first repeated with gear before a shorter step.
 
@@ -46,7 +52,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **No operating point for a trim code above 0 at ff.** At ff and -40 C every balance at a code above 0 failed its operating point through gmin and source stepping, even for the part without mismatch, because only leakage holds the idle nodes of the enabled trim units. The balance deck gives every node 10 GOhm to ground, as the operating-point deck does, which moves tt balances by 0.05 ps or less.
 
-**A trim unit that barely moved the balance (open).** For seed 19 at tt and 0.20 V, code 1 on the down side moved the balance by 0.08 ps against about 1.5 ps for seed 1 at the same vctrl, so the logic set cal_fail and kept code 0 at -1.68 ps. The unit itself is normal (codes 2 and 4 add 1.37 and 1.45 ps a unit). The sign switch alone moves the balance: at code 0, the down sign reads 1.57 ps lower than the up sign for seed 19, and -1.75 to +0.50 ps for seeds 1, 2, 3, 12 and 16 (balance runs at tt, transistors). The trim servo holds tdummy 8.7 mV below vctrl with the up sign selected and 10.8 mV above it with the down sign (nominal part at 0.20 V and code 0), and the enable drains on tpc and tnc carry that difference into vctrl at each up and dn pulse. The fix is a servo that holds tdummy on vctrl within a few millivolts for both signs at code 0. Until then the logic's second step absorbs most of the step (seed 19 alone ended in cal_fail), and the offset after trim stays inside its limits.
+**A trim unit that barely moved the balance.** For seed 19 at tt and 0.20 V, code 1 on the down side moved the balance by 0.08 ps against about 1.5 ps for seed 1 at the same vctrl, so the logic set cal_fail and kept code 0 at -1.68 ps (whole signoff run of 9a2fcd8). The unit itself is normal (codes 2 and 4 add 1.37 and 1.45 ps a unit). The sign switch alone moved the balance: at code 0, the down sign read 1.57 ps lower than the up sign for seed 19, and -1.75 to +0.50 ps lower for seeds 1, 2, 3, 12 and 16 (balance runs at tt, transistors). Part of that was the trim servo, open at code 0, and the rest is the steering switches' charge (see the trim servo and the sign step above).
 
 ## Ring oscillator and loads
 
