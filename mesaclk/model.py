@@ -421,9 +421,11 @@ def settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, firs
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
 
-* Kit cell charges sit far below the default chgtol, so the truncation error never shortens the
+* Cell charges sit far below the default chgtol, so the truncation error never shortens the
 * step at an edge, and a Newton failure at a long step does not recover. Lower chgtol instead.
-.options method=trap chgtol=1e-18
+* Every node has 10 GOhm to ground, as in the pump's own decks: at ff and -40 C the pump's idle
+* nodes otherwise left no operating point.
+.options method=trap chgtol=1e-18 rshunt=1e10
 
 * compiled model, and the default trtol, which XSPICE bridges would cut to 1
 .control
