@@ -10,7 +10,7 @@ itself (R1 to R19). Each row gives the failing case, its severity, the fix, and 
 or run that covers it, marked as run (with its result) or not yet run. Results name
 their run and whether they come from the model, the schematic or transistors. The
 benches' figures at the three corners are the ones of the whole signoff run of commit
-9a2fcd8 (.ci/run on a clean clone, 8 cores) recorded in the datasheet.
+64e67ce (.ci/run on a clean clone, 8 cores) recorded in the datasheet.
 
 Faults of the first review
 --------------------------
@@ -94,15 +94,15 @@ Faults of the first review
      - breaks the CI limit
      - Balance runs give the true offset per code, each seed's TDC characterised from one
        short transistor run gives its whole counts, four workers.
-     - Run: offset bench, 20 seeds at each corner. A seed costs 1.57, 1.32 and 1.48
+     - Run: offset bench, 20 seeds at each corner. A seed costs 1.18, 1.28 and 1.37
        core-minutes on average at tt, ss and ff against the 1.5 planned, most of it in the
        balance runs, and the bench is over its share (see finding 16). Listed.
    * - 9
      - The CI budgets were too low for the loop bench and the whole run.
      - misses the CI aim
      - Budgets from counted devices and time points, the largest matching time step.
-     - Run: the time per bench, recorded in the datasheet. The whole signoff run of 9a2fcd8 took 62 minutes on 8
-       cores and 291 core-minutes, with the loop bench at 53.2 and 58.4 core-minutes at tt
+     - Run: the time per bench, recorded in the datasheet. The whole signoff run of 64e67ce took 69 minutes on 8
+       cores and 302 core-minutes, with the loop bench at 59.8 and 65.1 core-minutes at tt
        and ss. Listed as over the
        30-minute aim.
    * - 10
@@ -181,7 +181,7 @@ Cases of the second review
      - Kvco of at least 2.75 GHz/V at 4 GHz, Icp or R rescaled, a row that fails when a
        band's tuning is below its widest step plus 8%.
      - Run: range bench, own rows kvco_4ghz and band_span_margin (transistors). Kvco at
-       4 GHz is 4.775, 4.86 and 4.496 GHz/V at tt, ss and ff, and the filter is rescaled
+       4 GHz is 4.775, 4.86 and 4.506 GHz/V at tt, ss and ff, and the filter is rescaled
        from the measured gain.
    * - D
      - The offset bench balanced every seed at one vctrl, while lock can sit anywhere in
@@ -219,20 +219,21 @@ Findings of the review of the changed plan
      - Offset 70 core-minutes for three corners, a seed's balance runs in one ngspice
        process, a seed's TDC from one short transistor run held against full runs in the
        tdc bench.
-     - Run: whole signoff run of 9a2fcd8, offset bench: 33.4, 28.3 and 32.0
-       core-minutes at tt, ss and ff, 93.7 for the three corners against 70, with 20 seeds
-       a corner. A one-cycle balance costs about 14 to 23 core-seconds at tt and about 40
-       at ff, most of it the transient. Listed.
+     - Run: whole signoff run of 64e67ce, offset bench: 27.6, 29.1 and 31.8
+       core-minutes at tt, ss and ff, 88.5 for the three corners against 70, with 20 seeds
+       a corner. Each balance's operating point now starts from nodesets and solves in
+       about ten iterations, and a one-cycle balance costs about 15 core-seconds at tt,
+       most of it the transient. Listed.
    * - 17
      - The other shares cannot all hold either, and their floors add to about 295
        core-minutes.
      - breaks the CI limit on a 2-core machine
      - The budget table rebuilt, faults aimed at short benches, own flip-flops in the
        detector and counter.
-     - Run: whole signoff run of 9a2fcd8: 291 core-minutes against 240, of which the
-       loop bench took 53.2 and 58.4 at tt and ss (its ff run stopped early), the offset
-       bench 93.7, the tdc bench 19.2, the range bench 15.1 with its crossings and the
-       model bench 6.5. The kit flip-flops are gone from the detector and the counter.
+     - Run: whole signoff run of 64e67ce: 302 core-minutes against 240, of which the
+       loop bench took 59.8 and 65.1 at tt and ss (its ff run stopped early), the offset
+       bench 88.5, the tdc bench 21.3, the range bench 12.7 with its crossings and the
+       model bench 8.1. The kit flip-flops are gone from the detector and the counter.
        Listed.
    * - 18
      - A movement of 10% over temperature loses lock at ss, where half the widest step
@@ -240,8 +241,8 @@ Findings of the review of the changed plan
      - breaks lock in service
      - One band chosen at any temperature keeps the target inside the matching range at
        both ends of the temperature range.
-     - Run: whole signoff run of 9a2fcd8, range bench (transistors). The movement is at most
-       2.70% and the room on the tighter side at least 6.37%, both at ss and -40 C, and
+     - Run: whole signoff run of 64e67ce, range bench (transistors). The movement is at most
+       2.74% and the room on the tighter side at least 6.34%, both at ss and -40 C, and
        range_low_hot and range_high_cold are met at the crossings (see R19). Not yet run:
        the model's temperature ramp.
    * - 19
@@ -249,14 +250,14 @@ Findings of the review of the changed plan
        overlap at ss.
      - breaks band_overlap
      - Compensation, band step and Kvco designed together.
-     - Run: whole signoff run of 9a2fcd8, range bench (transistors). The least band overlap
-       is 85.1%, 79.7% and 90.2% at tt, ss and ff (76.9% at ss and -40 C), and Kvco at 4 GHz
+     - Run: whole signoff run of 64e67ce, range bench (transistors). The least band overlap
+       is 85.1%, 79.7% and 90.3% at tt, ss and ff (76.9% at ss and -40 C), and Kvco at 4 GHz
        stays 4.5 to 5.0 GHz/V, because the compensating share sits in the V-to-I path.
    * - 20
      - The ring's 1.2 mW breaks the jitter budget, about 2.2 ps against 1.5 ps.
      - costs jitter margin
      - A ring budget of about 4 mW.
-     - Run: whole signoff run of 9a2fcd8, range bench (transistors). The ring draws 3.93,
+     - Run: whole signoff run of 64e67ce, range bench (transistors). The ring draws 3.93,
        3.10 and 5.44 mW near 4 GHz at tt, ss and ff. Not yet run: the jitter bench is not
        written.
 
@@ -279,7 +280,7 @@ Findings of the review of the first loop
      - blocks offset_after_trim and tdc_error
      - Each half of a ring stage has its own rail switches, with its keeper on the gated
        rails, so the ring holds its phase between windows.
-     - Run: whole signoff run of 9a2fcd8, tdc bench, seed 1 (transistors). 64 windows in
+     - Run: whole signoff run of 64e67ce, tdc bench, seed 1 (transistors). 64 windows in
        each order at the offset where a whole-count TDC errs most (a half-step offset near
        -30 ps, where whole counts would err by +6.0, -5.4 and +4.8 ps) read -0.142, -0.182
        and -0.266 ps off at tt, ss and ff, against 1 ps (row tdc_error met). The reading's
@@ -293,7 +294,7 @@ Findings of the review of the first loop
      - Each seed's TDC characterised from one short transistor run of that seed, giving
        whole counts a window with the held part-stage and overflow, and held against full
        64-window transistor runs in the tdc bench.
-     - Run: whole signoff run of 9a2fcd8. The tdc bench holds seed 1's characterisation
+     - Run: whole signoff run of 64e67ce. The tdc bench holds seed 1's characterisation
        against its full 64-window transistor runs within +0.245, +0.168 and +0.472 ps at tt,
        ss and ff (own row tdc_fit_error, 1 ps), at an offset that was not one of its
        samples. The offset bench gives the logic each seed's whole counts with overflow from
@@ -304,20 +305,21 @@ Findings of the review of the first loop
      - degrades offset_after_trim over seeds
      - Stacked trim units of four or more fins at a lower current density, the unused
        sign switched off.
-     - Run: whole signoff run of 9a2fcd8, offset bench, 20 seeds a corner (pump operating
-       points on transistors). The worst unit step is +28.0%, +20.8% and -38.6% of a unit at
-       tt, ss and ff, and the tdummy excursion at code 31 is -25.0, -28.2 and -24.9 mV, both
+     - Run: whole signoff run of 64e67ce, offset bench, 20 seeds a corner (pump operating
+       points on transistors). The worst unit step is +28.0%, +20.8% and +35.5% of a unit at
+       tt, ss and ff, and the tdummy excursion at code 31 is -12.4, -13.7 and -11.8 mV, both
        printed without a row because the plan states no bound. The mean unit of either sign
-       is within 5.4%, 11.2% and -6.7% of 1% of Icp (own row trim_unit, pump bench), and the
+       is within -6.5%, -11.6% and 9.6% of 1% of Icp (own row trim_unit, pump bench), and the
        planted fault trim_idle_path_phase fails that row.
    * - R4
      - The Icp mirror chain runs in weak inversion, a spread of ln(Icp) near 0.33.
      - degrades bandwidth over parts
      - Icp from a regulated half-supply over a resistor, sourced straight into the pump's
        diode.
-     - Run: whole signoff run of 9a2fcd8, offset bench. The spread of Icp over 20 seeds is
-       3.94%, 5.18% and 3.78% of the mean at tt, ss and ff (own row icp_spread, 5%), so ss
-       misses and the row is listed.
+     - Run: whole signoff run of 64e67ce, offset bench. The spread of Icp over 20 seeds is
+       2.23%, 2.59% and 2.45% of the mean at tt, ss and ff (own row icp_spread, 5%), all
+       met, after the sink's headroom at the matching edge and the amplifier's regulation
+       at ss were fixed.
    * - R5
      - rtl/cal.sv drops a start during FIT or tracking, ends tracking for good on a loss
        of lock, and keeps cal_range from step one.
@@ -339,23 +341,25 @@ Findings of the review of the first loop
      - The spur used the tt Kvco and the plan's reset pulse at every corner.
      - honesty
      - Kvco and the reset pulse measured in the offset bench's own run at its corner.
-     - Run: whole signoff run of 9a2fcd8, offset bench. Kvco at the lock point of the band
+     - Run: whole signoff run of 64e67ce, offset bench. Kvco at the lock point of the band
        nearest 4 GHz is 4.905, 4.981 and 4.674 GHz/V, and the reset pulse 163.2, 200.8 and
        133.7 ps at tt, ss and ff, each measured in the bench's own run at its corner
-       (transistors). The spur is -91.7, -91.7 and -91.6 dBc.
+       (transistors). The spur is -95.0, -91.2 and -91.9 dBc.
    * - R8
      - model_agreement measures the ten-cycle run's start, not the model.
      - blocks model_agreement
      - Trim the free-running ring to 1e-4, start the model from the same state.
      - Not yet run: the ten-cycle run's trim and the model's start are unchanged.
-       model_agreement stays listed.
+       model_agreement stays listed. In the whole signoff run of 64e67ce it is 43.7% at
+       tt and 57.4% at ss, because the ten-cycle run now closes the loop before the
+       enlarged Icp regulation has settled (see the failure notes).
    * - R9
      - The ff settling run fails its operating point.
      - blocks lock
      - Start from uic with .ic on the detector's known states.
-     - Run: whole signoff run of 9a2fcd8, loop bench at ff (transistors). With the
+     - Run: whole signoff run of 64e67ce, loop bench at ff (transistors). With the
        detector held in reset by .ic, the settling run's operating point solves and the
-       loop settles at cycle 38 of 74. The core's open-loop run then stops at 4.2 ns with a
+       loop settles at cycle 38 of 74. The core's open-loop run then stops at 1.19 ns with a
        too-small time step on the bias's enable node, so lock at ff has no figure and stays
        listed.
    * - R10
@@ -367,15 +371,15 @@ Findings of the review of the first loop
      - The divider bench counts at the tap output.
      - blocks divider_ratios at the top of band 0
      - Count ring edges per fb period, an own row on the top of band 0.
-     - Run: whole signoff run of 9a2fcd8, divider bench (transistors). Ring edges are
-       counted in each fb period, no ratio is wrong at any corner, and band 0 runs at 5.728,
-       5.224 and 6.285 GHz at tt, ss and ff where the divider is clocked at its top (own row
+     - Run: whole signoff run of 64e67ce, divider bench (transistors). Ring edges are
+       counted in each fb period, no ratio is wrong at any corner, and band 0 runs at 5.729,
+       5.223 and 6.287 GHz at tt, ss and ff where the divider is clocked at its top (own row
        band0_top, at least 4.5 GHz).
    * - R12
      - Figures that close review faults have no row.
      - the fixes are unverified
      - An own row or a pending line for each.
-     - Run: whole signoff run of 9a2fcd8. Own rows tdc_sweep_misses (0 at every corner),
+     - Run: whole signoff run of 64e67ce. Own rows tdc_sweep_misses (0 at every corner),
        tdc_overflow (saturated with ovf at every corner, the run sized from the measured
        stage delay), tdc_beyond_ovf (0), tdc_period_change (at most 0.827 ps), tdc_fit_error
        (at most 0.472 ps), band0_top and misordered_bands (0) are all met.
@@ -402,7 +406,7 @@ Findings of the review of the first loop
      - A row leaves the pending list only after a whole signoff run of that commit
        printed it met, and each figure names its run.
      - Run: the pending list of this commit holds only rows that the whole signoff run of
-       9a2fcd8 printed unmet, and the datasheet and README name that run for each figure.
+       64e67ce printed unmet, and the datasheet and README name that run for each figure.
    * - R17
      - Measurements without a known-answer test.
      - records
@@ -416,11 +420,11 @@ Findings of the review of the first loop
      - breaks the CI limit
      - Own flip-flops in the detector and counter, balance runs in one process, a seed's
        TDC from short runs, the core's abstol where it helps.
-     - Run: whole signoff run of 9a2fcd8 (see the datasheet's bench time). The detector and
+     - Run: whole signoff run of 64e67ce (see the datasheet's bench time). The detector and
        the counter have own flip-flops, a seed's balances run in one ngspice process, and
-       each seed's TDC comes from one short transistor run. The tdc bench took 19.2
-       core-minutes and the offset bench 93.7 for the three corners, against 25 and 70,
-       and the whole run 291 core-minutes against 240. The core's abstol of 1 nA is in
+       each seed's TDC comes from one short transistor run. The tdc bench took 21.3
+       core-minutes and the offset bench 88.5 for the three corners, against 25 and 70,
+       and the whole run 302 core-minutes against 240. The core's abstol of 1 nA is in
        the pump decks, and was tried in the TDC decks without a gain. Listed.
    * - R19
      - The ring ran more than half as fast again at 125 C as at -40 C, and the corners
@@ -430,12 +434,12 @@ Findings of the review of the first loop
        beta-multiplier share, sized so that the reference at vpre falls about 5% from -40
        to 125 C, with the band bank rescaled and the filter rescaled from the measured
        Kvco.
-     - Run: whole signoff run of 9a2fcd8, range bench (transistors). A band's frequency at
-       vpre moves at most 2.70% (ss at -40 C; 2.05%, 2.56% and 1.98% at tt, ss and ff) over
+     - Run: whole signoff run of 64e67ce, range bench (transistors). A band's frequency at
+       vpre moves at most 2.74% (ss at -40 C; 2.05%, 2.56% and 2.00% at tt, ss and ff) over
        -40 C, 125 C and the corner's own temperature (own row ring_movement, 5%), and the
        room left on each side of vpre after the movement, half the widest step and one count
-       in 64 is at least 6.37% (below vpre at ss and -40 C) (own rows room_below_vpre and
-       room_above_vpre). At the crossings, range_low_hot is 2.784 and 2.663 GHz at ff, 125 C
+       in 64 is at least 6.34% (below vpre at ss and -40 C) (own rows room_below_vpre and
+       room_above_vpre). At the crossings, range_low_hot is 2.783 and 2.662 GHz at ff, 125 C
        and both supply ends, and range_high_cold 5.070 GHz at ss and -40 C. Kvco at 4 GHz is
-       4.775, 4.86 and 4.496 GHz/V at tt, ss and ff, and the filter was rescaled to 1.57
+       4.775, 4.86 and 4.506 GHz/V at tt, ss and ff, and the filter was rescaled to 1.57
        kOhm, 51.0 pF and 3.19 pF from it. Not yet run: the model's temperature ramp.

@@ -13,29 +13,29 @@ mesaclk is the receive-clock PLL of a SoC with four serial lanes at 16 Gb/s. It 
 
 ## Results
 
-The figures come from `signoff run signoff/mesaclk.toml` of commit 9a2fcd8 on a clean clone (`.ci/run`, 62 minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner. That run ended SIGNOFF FAIL on one item: the planted trim fault's run at ff stopped in the pump's reset deck before its row could fail, so the fault was not counted as caught (it failed the row at tt and ss). The reset deck now gives every node 10 GOhm to ground, and the patched copy's ff run then fails the row. Every other item passed or is listed in `signoff/pending`. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
+The figures come from `signoff run signoff/mesaclk.toml` of commit 64e67ce on a clean clone (`.ci/run` with an empty HOME, 69 minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner. That run ended SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and the planted trim fault was caught. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
 | lock_typical | 1 at tt | 1 (tt) | transistors: loop bench, settling run and ten-cycle run |
 | lock | 1 | 1 at tt and ss, no figure at ff (listed) | transistors: loop bench |
-| model_agreement | 20% | 17.7% (tt), 23.5% (ss, listed), no figure at ff | model against the ten-cycle run |
-| range_low, range_high | 3.0 GHz, 4.5 GHz | 2.735 GHz (ff), 4.965 GHz (ss) | transistors: range bench |
-| range_low_hot, range_high_cold | 3.0 GHz, 4.5 GHz | 2.784 GHz (ff, 125 C, 0.665 V), 5.070 GHz (ss, -40 C) | transistors: range bench at the crossings |
+| model_agreement | 20% | 43.7% (tt), 57.4% (ss), no figure at ff (listed) | model against the ten-cycle run |
+| range_low, range_high | 3.0 GHz, 4.5 GHz | 2.736 GHz (ff), 4.965 GHz (ss) | transistors: range bench |
+| range_low_hot, range_high_cold | 3.0 GHz, 4.5 GHz | 2.783 GHz (ff, 125 C, 0.665 V), 5.070 GHz (ss, -40 C) | transistors: range bench at the crossings |
 | band_overlap | 20% | 79.7% (ss), and 76.9% at ss and -40 C | transistors: range bench |
 | divider_ratios | 0 | 0 | transistors: divider bench, ring edges counted, N = 12 and 18 also at the top of band 0 |
-| bandwidth_typical | 7.2 to 8.8 MHz | 7.867 MHz (tt) | model: model bench |
-| bandwidth | 20 MHz | 8.323 MHz (ff) | model: model bench |
-| phase_margin | 45 degrees | 54.58 degrees (ff) | model: model bench, with the detector's sampling delay |
-| active_power | 35 mW | 4.34 mW (tt) | transistors: loop bench, ten-cycle run at 4 GHz |
-| offset_after_trim | +-10 ps | -2.64 ps (ss) | transistors with the logic: offset bench, 20 seeds a corner |
-| offset_before_trim | reported | -24.24 ps (ss) | transistors: offset bench |
+| bandwidth_typical | 7.2 to 8.8 MHz | 7.925 MHz (tt) | model: model bench |
+| bandwidth | 20 MHz | 8.353 MHz (ff) | model: model bench |
+| phase_margin | 45 degrees | 54.59 degrees (ff) | model: model bench, with the detector's sampling delay |
+| active_power | 35 mW | 4.38 mW (tt) | transistors: loop bench, ten-cycle run at 4 GHz |
+| offset_after_trim | +-10 ps | -2.50 ps (ss) | transistors with the logic: offset bench, 20 seeds a corner |
+| offset_before_trim | reported | -22.49 ps (ss) | transistors: offset bench |
 | offset_seeds | 20 | 20 | offset bench |
 | cal_steps | 2 | 2 | logic on transistor offsets and each seed's TDC counts: offset bench |
-| ref_spur | -35 dBc | -91.6 dBc (ff) | transistors, with Kvco and the reset pulse of the bench's own run |
+| ref_spur | -35 dBc | -91.2 dBc (ss) | transistors, with Kvco and the reset pulse of the bench's own run |
 | tdc_error | +-1 ps | -0.266 ps (ff) | transistors: tdc bench, 64 windows in each order at a half-step offset |
 
-The calibration ran at every corner on transistors with the logic: for 20 mismatch seeds a corner, spread over 0.20 V, vdd/2 and vdd - 0.20 V, the pump's balance runs gave offsets before trim of -16.3, -24.2 and +12.7 ps (worst at tt, ss and ff), each seed's own TDC gave the logic its whole counts, rtl/cal.sv took at most two steps, and the final balance runs left -1.97, -2.64 and -1.54 ps. The own rows of the blocks (TDC, pump, ring over temperature, divider) are met except the spread of Icp over seeds at ss (5.18% against 5%). The rows for jitter, standby power, wake, relock, cold start, phase spacing and the logic's bench and flow have no bench yet and are listed in `signoff/pending`, as are the planned faults not yet planted. `doc/datasheet.md` has every figure by corner and the time of each bench, and `doc/failures.md` has the design failures met.
+The calibration ran at every corner on transistors with the logic: for 20 mismatch seeds a corner, spread over 0.20 V, vdd/2 and vdd - 0.20 V, the pump's balance runs gave offsets before trim of -16.0, -22.5 and +15.2 ps (worst at tt, ss and ff), each seed's own TDC gave the logic its whole counts, rtl/cal.sv took at most two steps, and the final balance runs left +1.26, -2.50 and +1.43 ps. The own rows of the blocks (TDC, pump, ring over temperature, divider) are all met, the spread of Icp over seeds among them (2.23%, 2.59% and 2.45% against 5%). The rows for jitter, standby power, wake, relock, cold start, phase spacing and the logic's bench and flow have no bench yet and are listed in `signoff/pending`, as are the planned faults not yet planted. `doc/datasheet.md` has every figure by corner and the time of each bench, and `doc/failures.md` has the design failures met.
 
 ## Using it
 
@@ -48,7 +48,7 @@ On a fresh machine, two commands cover the work:
 | `make` | compiles the Verilog-A model, runs the loop bench at the typical corner (`signoff sim signoff/mesaclk.toml loop --corner tt`) and draws `doc/lock_transient.png` and `doc/tuning.png` |
 | `make check` | runs the pytest tests and `signoff run signoff/mesaclk.toml`, and fails when either fails |
 
-`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run takes about an hour on 8 cores and about 290 core-minutes of CPU. The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks.
+`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run takes about 70 minutes on 8 cores and about 300 core-minutes of CPU. The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks.
 
 ## Layout
 

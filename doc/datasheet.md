@@ -43,57 +43,57 @@ Any write of NSEL, in lock or in standby, must start a full band search and cali
 
 ## Loop parameters
 
-The loop parameters come from the model bench of the whole signoff run of commit 9a2fcd8, which fits the behavioural loop to block runs at each corner.
+The loop parameters come from the model bench of the whole signoff run of commit 64e67ce, which fits the behavioural loop to block runs at each corner.
 
 | Parameter | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Icp (up, down) at the lock point | 111.9, 111.6 uA | 84.1, 83.8 uA | 148.0, 147.3 uA | transistors, model bench's pump run |
+| Icp (up, down) at the lock point | 112.8, 112.5 uA | 89.2, 88.9 uA | 148.6, 147.9 uA | transistors, model bench's pump run |
 | Kvco of the band nearest 4 GHz | 4.80 GHz/V (band 3) | 4.89 GHz/V (band 1) | 4.53 GHz/V (band 8) | transistors, model bench's tuning run |
 | Reset pulse | 163 ps | 201 ps | 134 ps | transistors, model bench's reset run |
 | Divider delay, N = 16 | 75 ps | 101 ps | 56 ps | transistors, model bench |
-| Bandwidth at 4 GHz | 7.867 MHz | 7.050 MHz | 8.323 MHz | model fitted at the corner |
-| Phase margin with the sampling delay | 57.04 degrees | 57.11 degrees | 54.58 degrees | model fitted at the corner |
+| Bandwidth at 4 GHz | 7.925 MHz | 7.429 MHz | 8.353 MHz | model fitted at the corner |
+| Phase margin with the sampling delay | 57.01 degrees | 56.55 degrees | 54.59 degrees | model fitted at the corner |
 
 Icp is a copy, four times larger, of half the supply over a resistor, so it follows the supply and the resistor's spread over the corners, and Icp times the filter's R stays nearly constant. The filter is R = 1.57 kOhm, C1 = 51.0 pF and C2 = 3.19 pF at tt, scaled by the corner's spread.
 
 ## Figures
 
-All figures in this table come from the whole signoff run of commit 9a2fcd8 (.ci/run on a clean clone, 8 cores): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%), with the range rows also at the crossings ff at 125 C (0.665 and 0.735 V) and ss at -40 C (0.665 V).
+All figures in this table come from the whole signoff run of commit 64e67ce (.ci/run on a clean clone, 8 cores): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%), with the range rows also at the crossings ff at 125 C (0.665 and 0.735 V) and ss at -40 C (0.665 V).
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lock (settling run and ten cycles) | 1 | 1 | 1 | no figure | loop bench, transistors (at ff the core's open-loop run stops at 4.2 ns) |
-| Settling, cycle settled of cycles run | | 65 of 108 | 98 of 150 | 38 of 74 | loop bench settling run, transistor detector, pump and filter |
-| Hold after settling, peak to peak | | 2.31 ps | 2.91 ps | 2.82 ps | loop bench settling run |
+| Lock (settling run and ten cycles) | 1 | 1 | 1 | no figure | loop bench, transistors (at ff the core's open-loop run stops at 1.19 ns) |
+| Settling, cycle settled of cycles run | | 65 of 106 | 97 of 150 | 38 of 74 | loop bench settling run, transistor detector, pump and filter |
+| Hold after settling, peak to peak | | 2.06 ps | 1.59 ps | 2.46 ps | loop bench settling run |
 | Oscillator cycles per reference cycle, error | 0 | 0 | 0 | | loop bench ten-cycle run, transistors |
-| Model against transistors, phase step | 20% | 17.7% | 23.5% | | loop bench, model and transistors |
-| Active power at 4 GHz, all phases loaded | 35 mW | 4.34 mW | | | loop bench ten-cycle run, transistors |
-| Lowest frequency, band 15 at 0.20 V | 3.0 GHz | 2.217 GHz | 1.840 GHz | 2.735 GHz | range bench, transistors |
-| Lowest frequency at ff, 125 C (0.665 V, 0.735 V) | 3.0 GHz | | | 2.784, 2.663 GHz | range bench, transistors |
-| Highest frequency, band 0 at vdd - 0.20 V | 4.5 GHz | 5.454 GHz | 4.965 GHz | 6.003 GHz | range bench, transistors |
+| Model against transistors, phase step | 20% | 43.7% | 57.4% | | loop bench, model and transistors |
+| Active power at 4 GHz, all phases loaded | 35 mW | 4.38 mW | | | loop bench ten-cycle run, transistors |
+| Lowest frequency, band 15 at 0.20 V | 3.0 GHz | 2.217 GHz | 1.840 GHz | 2.736 GHz | range bench, transistors |
+| Lowest frequency at ff, 125 C (0.665 V, 0.735 V) | 3.0 GHz | | | 2.783, 2.662 GHz | range bench, transistors |
+| Highest frequency, band 0 at vdd - 0.20 V | 4.5 GHz | 5.454 GHz | 4.965 GHz | 5.993 GHz | range bench, transistors |
 | Highest frequency at ss, -40 C | 4.5 GHz | | 5.070 GHz | | range bench, transistors |
-| Least band overlap | 20% | 85.1% | 79.7% | 90.2% | range bench, transistors |
-| Band span less widest step and 8% | 0% | 21.9% | 17.2% | 26.1% | range bench, transistors |
-| Movement of a band at vpre over -40 to 125 C | 5% | 2.05% | 2.56% | 1.98% | range bench, transistors (2.70% at ss and -40 C) |
-| Room below vpre, least | 0% | 10.1% | 8.8% | 10.3% | range bench, transistors (6.4% at ss and -40 C) |
-| Room above vpre, least | 0% | 13.1% | 7.7% | 18.1% | range bench, transistors (9.1% at ff, 125 C, 0.665 V) |
-| Kvco at the ends against mid range, least | 0.5 | 0.75 | 0.75 | 0.72 | range bench, transistors (0.63 at ss and -40 C) |
-| Kvco of the band nearest 4 GHz | 2.75 GHz/V | 4.78 GHz/V | 4.86 GHz/V | 4.50 GHz/V | range bench, transistors |
+| Least band overlap | 20% | 85.1% | 79.7% | 90.3% | range bench, transistors |
+| Band span less widest step and 8% | 0% | 21.9% | 17.2% | 25.9% | range bench, transistors |
+| Movement of a band at vpre over -40 to 125 C | 5% | 2.05% | 2.56% | 2.00% | range bench, transistors (2.74% at ss and -40 C) |
+| Room below vpre, least | 0% | 10.1% | 8.8% | 10.3% | range bench, transistors (6.3% at ss and -40 C) |
+| Room above vpre, least | 0% | 13.1% | 7.7% | 17.9% | range bench, transistors (9.1% at ff, 125 C, 0.665 V) |
+| Kvco at the ends against mid range, least | 0.5 | 0.75 | 0.75 | 0.73 | range bench, transistors (0.63 at ss and -40 C) |
+| Kvco of the band nearest 4 GHz | 2.75 GHz/V | 4.78 GHz/V | 4.86 GHz/V | 4.51 GHz/V | range bench, transistors |
 | Ring power near 4 GHz | | 3.93 mW | 3.10 mW | 5.44 mW | range bench, transistors |
 | Wrong divider ratios | 0 | 0 | 0 | 0 | divider bench, transistors |
-| Band 0 at the top of vctrl, divider clocked there | 4.5 GHz | 5.728 GHz | 5.224 GHz | 6.285 GHz | divider bench, transistors |
+| Band 0 at the top of vctrl, divider clocked there | 4.5 GHz | 5.729 GHz | 5.223 GHz | 6.287 GHz | divider bench, transistors |
 | Divider delay, N = 16 at 4 GHz | | 74.5 ps | 101.4 ps | 56.4 ps | divider bench, transistors |
-| Reset pulse | 120 to 230 ps | 163.2 ps | 200.7 ps | 133.7 ps | pump bench, transistors |
-| Up/down mismatch over the matching range, worst | 10% | 0.87% | 0.83% | 1.03% | pump bench, transistors |
-| Mean trim unit against 1% of Icp, worst | 30% | 5.4% | 11.2% | -6.7% | pump bench, transistors |
-| Dummy-node tracking error, worst | | 3.1 mV | 4.7 mV | 3.1 mV | pump bench, transistors |
-| Offset before trim, worst of 20 seeds | reported | -16.30 ps | -24.24 ps | +12.65 ps | offset bench, detector and pump on transistors |
-| Offset after trim, worst of 20 seeds | +-10 ps | -1.97 ps | -2.64 ps | -1.54 ps | offset bench, transistors with each seed's TDC counts and the logic |
+| Reset pulse | 120 to 230 ps | 163.2 ps | 200.8 ps | 133.7 ps | pump bench, transistors |
+| Up/down mismatch over the matching range, worst | 10% | 0.86% | 0.72% | 1.07% | pump bench, transistors |
+| Mean trim unit against 1% of Icp, worst | 30% | -6.5% | -11.6% | 9.6% | pump bench, transistors |
+| Dummy-node tracking error, worst | | 3.1 mV | 4.3 mV | 3.1 mV | pump bench, transistors |
+| Offset before trim, worst of 20 seeds | reported | -16.00 ps | -22.49 ps | +15.16 ps | offset bench, detector and pump on transistors |
+| Offset after trim, worst of 20 seeds | +-10 ps | +1.26 ps | -2.50 ps | +1.43 ps | offset bench, transistors with each seed's TDC counts and the logic |
 | Calibration steps, most | 2 | 2 | 2 | 2 | offset bench, logic in Icarus |
-| Reference spur after trim, worst seed | -35 dBc | -91.7 dBc | -91.7 dBc | -91.6 dBc | offset bench, with Kvco and the reset pulse of its own run |
-| Spread of Icp over 20 seeds | 5% | 3.94% | 5.18% | 3.78% | offset bench, transistors (unmet at ss) |
-| Trim unit step against its branch's mean, worst | | +28.0% | +20.8% | -38.6% | offset bench, transistors |
-| tdummy excursion at code 31, worst | | -25.0 mV | -28.2 mV | -24.9 mV | offset bench, transistors |
+| Reference spur after trim, worst seed | -35 dBc | -95.0 dBc | -91.2 dBc | -91.9 dBc | offset bench, with Kvco and the reset pulse of its own run |
+| Spread of Icp over 20 seeds | 5% | 2.23% | 2.59% | 2.45% | offset bench, transistors |
+| Trim unit step against its branch's mean, worst | | +28.0% | +20.8% | +35.5% | offset bench, transistors |
+| tdummy excursion at code 31, worst | | -12.4 mV | -13.7 mV | -11.8 mV | offset bench, transistors |
 | Kvco at the lock point, offset bench | | 4.905 GHz/V | 4.981 GHz/V | 4.674 GHz/V | offset bench's tuning run, transistors |
 | TDC error, 64 windows in each order at a half-step offset | +-1 ps | -0.142 ps | -0.182 ps | -0.266 ps | tdc bench, transistors |
 | TDC characterisation against full runs | 1 ps | +0.245 ps | +0.168 ps | +0.472 ps | tdc bench, transistors |
@@ -102,30 +102,30 @@ All figures in this table come from the whole signoff run of commit 9a2fcd8 (.ci
 | Shortest window at -60 ps | 10 ps | 64.2 ps | 115.6 ps | 31.2 ps | tdc bench, transistors |
 | GRO stage delay | | 15.67 ps | 21.49 ps | 12.07 ps | tdc bench, transistors, seed 1 |
 
-The offset rows cover seeds 1 to 20 at each corner, spread over vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, with delvtrand of 25 mV over the root of the fin count on every device. For each seed the detector and pump balance on transistors at code 0 and at each code the logic asks for, the seed's TDC is characterised from one short transistor run and gives the logic whole counts a window with its held part-stage and overflow, and rtl/cal.sv runs in Icarus. Only seed 19 at tt ended with cal_fail, keeping code 0 at -1.68 ps, and no seed ended with cal_range. The worst after trim at tt and ss is seed 16, whose two TDC orders differ by 3 to 5 ps in its crossbar, an error that the swap does not cancel.
+The offset rows cover seeds 1 to 20 at each corner, spread over vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, with delvtrand of 25 mV over the root of the fin count on every device. For each seed the detector and pump balance on transistors at code 0 and at each code the logic asks for, the seed's TDC is characterised from one short transistor run and gives the logic whole counts a window with its held part-stage and overflow, and rtl/cal.sv runs in Icarus. Only seed 19 at ff ended with cal_fail, keeping code 0 at -1.11 ps, and no seed ended with cal_range. Its first step asks for one down unit, which the sign step at code 0 (about two thirds of a unit, listed as trim_sign_step) nearly cancels. The worst after trim at ss and ff is seed 16, whose two TDC orders differ by 3 to 5 ps in its crossbar, an error that the swap does not cancel, and at tt seed 3, whose +1.26 ps is within one unit of its untrimmed -1.02 ps.
 
-Rows that no bench measures yet (jitter, standby power, wake, phase spacing, relock, cold start and the logic's rows), lock and model agreement where the loop bench gives no figure, and the spread of Icp at ss stand in `signoff/pending` with their reasons.
+Rows that no bench measures yet (jitter, standby power, wake, phase spacing, relock, cold start and the logic's rows), lock where the loop bench gives no figure, and model agreement stand in `signoff/pending` with their reasons.
 
 ## Bench time
 
-User CPU of each bench a corner, in core-minutes, from the whole signoff run of commit 9a2fcd8 (.ci/run on a clean clone, 8 cores). The run's wall time was 62 minutes on 8 cores, and its whole user CPU 291 core-minutes, against the 240 that CI must fit. Benches ran side by side, so a figure can include some slowing from sharing the cores.
+User CPU of each bench a corner, in core-minutes, from the whole signoff run of commit 64e67ce (.ci/run on a clean clone with an empty HOME, 8 cores). The run's wall time was 69 minutes on 8 cores, and its whole user CPU 302 core-minutes, against the 240 that CI must fit. Benches ran side by side, so a figure can include some slowing from sharing the cores.
 
 | Bench | tt | ss | ff | Share, three corners | Source of the figure |
 |---|---|---|---|---|---|
-| loop | 53.2 | 58.4 | about 25 (stopped early; the run's total less the other benches) | 45 | bench's own count of its user CPU |
-| offset, 20 seeds in 4 workers | 33.4 | 28.3 | 32.0 | 70 | bench's own count |
-| tdc, seed 1 and checks in 4 workers | 5.6 | 6.5 | 7.1 | 25 | ngspice CPU counted by the bench |
-| model | 2.2 | 2.0 | 2.3 | 20 | bench's own count |
-| range (and three crossing runs) | 2.6 | 2.3 (and 2.1 at -40 C) | 3.1 (and 2.6, 2.4 at 125 C) | 30 with the small benches | ngspice CPU counted by the bench |
-| divider | 2.9 | 2.6 | 3.1 | | wall time of the run |
-| pump | 1.6 | 1.5 | 2.1 | | wall time of the run |
+| loop | 59.8 | 65.1 | about 25 (stopped early; its wall time, one chain) | 45 | bench's own count of its user CPU |
+| offset, 20 seeds in 4 workers | 27.6 | 29.1 | 31.8 | 70 | bench's own count |
+| tdc, seed 1 and checks in 4 workers | 7.1 | 7.8 | 6.4 | 25 | ngspice CPU counted by the bench |
+| model | 2.4 | 2.4 | 3.3 | 20 | bench's own count |
+| range (and three crossing runs) | 2.3 | 2.2 (and 1.7 at -40 C) | 2.3 (and 2.1, 2.0 at 125 C) | 30 with the small benches | ngspice CPU counted by the bench |
+| divider | 2.5 | 2.2 | 3.2 | | wall time of the run |
+| pump | 1.7 | 1.2 | 2.3 | | wall time of the run |
 
-The planted fault tests/faults/trim_idle_path_phase.patch, which switches the up trim units' idle path on up instead of upb, reruns the pump bench at every corner, about 1.5 to 3.5 core-minutes each. In the run of 9a2fcd8 it drove trim_unit to -99.88% at tt and -97.82% at ss, but its ff run stopped in the reset deck's operating point, so signoff did not count the fault as caught. The reset deck now gives every node 10 GOhm to ground, as the other pump decks do, and a `signoff sim` run of the patched copy at ff then read -99.96% (trim_unit missed), with the clean design's ff figures unchanged (reset pulse 133.7 ps, trim_unit -6.681%).
+The planted fault tests/faults/trim_idle_path_phase.patch, which switches the up trim units' idle path on up instead of upb, reruns the pump bench at every corner, about 1.5 to 3.5 core-minutes each, and the run of 64e67ce counted it caught (faults check passed in 204 s).
 
-The tdc and offset benches together took 112.9 core-minutes against the 95 planned for this step. The balance runs are most of a seed's cost: a one-cycle balance costs about 14 to 23 core-seconds at tt and about 40 at ff, most of it the transient, and the levers tried are listed in `doc/failures.md`. The loop bench is one chain of fit, settling run, open-loop trim and ten-cycle run, and sets the run's wall time, so the offset and tdc benches run at a lower priority.
+The tdc and offset benches together took 109.8 core-minutes against the 95 planned for this step (112.9 in the run of 9a2fcd8). Each balance run now starts its operating point from nodesets, which solve in about ten Newton iterations where gmin stepping took 600 to 1,900, but the pump gained 48 devices (the trim servo's standing current and the composite input diode), and a one-cycle balance still costs about 15 core-seconds at tt, most of it the 500 time points after the edge. The levers tried are listed in `doc/failures.md`. The loop bench is one chain of fit, settling run, open-loop trim and ten-cycle run, and sets the run's wall time, so the offset and tdc benches run at a lower priority.
 
 The bias bench has no row of its own, so signoff does not run it in CI. Its figures (preset resistance 115, 146 and 88 Ohm, standby power of the bias 8.7, 6.5 and 12.1 uW at tt, ss and ff) come from `signoff sim` runs of the bias bench on transistors before the pump's bias was reworked, and have not been run again.
 
 ## Plots
 
-`doc/tuning.png` and `doc/lock_transient.png` are drawn by `doc/plots.py` from the range bench and the loop bench at tt of the whole signoff run of commit 9a2fcd8 (.ci/run on a clean clone, 8 cores).
+`doc/tuning.png` and `doc/lock_transient.png` are drawn by `doc/plots.py` from the range bench and the loop bench at tt of the whole signoff run of commit 64e67ce (.ci/run on a clean clone, 8 cores).

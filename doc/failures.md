@@ -36,9 +36,9 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Icp spread through weak-inversion mirrors.** The chain from the beta multiplier through a PMOS fold into 10-fin diodes gave a spread of ln(Icp) near 0.33 at tt. Icp now comes from an amplifier that holds vdd/2 across a resistor, and a degenerated PMOS copy four times larger is sourced straight into the pump's NMOS diode, an eight-high stack of 128 fins. The spread over 20 seeds at tt is 3.17% of the mean (seed figures of commit a523ae0, transistors), and 3.94%, 5.18% and 3.78% at tt, ss and ff in the offset bench runs of d29df29, so ss still misses the 5% of its own row. That was the second attempt. Icp followed the resistor over the corners (111.8, 84.0 and 147.6 uA at tt, ss and ff), so Icp times the filter's R stayed nearly constant.
 
-**Icp spread at ss, third attempt.** Seeding one group of devices at a time showed where the 5.18% at ss came from (offset bench's own seed figures, transistors). Half of it was not mismatch at all: Icp at vctrl = 0.20 V was 7% below mid-range, because the eight-high 128-fin lvt sink kept only 92.5% of its current at 0.155 V at ss. The amplifier was out of regulation at ss, since its lvt diode loads left the input pair 70 mV, so cpn sat 15 mV below vdd/2, Icp was 4.6% low and the error followed the tail current, which brought the beta multiplier's mismatch in (1.7%). The sink and the input diode are now eight lvt devices of 288 fins under four regular-Vt devices of 512 fins, which keep 96% of the current at 0.155 V. The amplifier has super-low-Vt loads on 25 kOhm, a 4 uA tail, and an eight-high 128-fin pair, and the PMOS copies are eight high. The spread over seeds 1 to 20 fell to 2.49%, 2.90% and 2.67% at tt, ss and ff (the bench's seed figures run alone on the new cells, transistors). Icp at ss rose from 84.0 to 89.1 uA, because the amplifier now regulates, so Icp times Rcp over vdd is 161.0, 160.8 and 161.3 at tt, ss and ff. Of what is left at ss, half is the change of Icp over vctrl and 39% the pump's own servo and dummy follower.
+**Icp spread at ss, third attempt.** Seeding one group of devices at a time showed where the 5.18% at ss came from (offset bench's own seed figures, transistors). Half of it was not mismatch at all: Icp at vctrl = 0.20 V was 7% below mid-range, because the eight-high 128-fin lvt sink kept only 92.5% of its current at 0.155 V at ss. The amplifier was out of regulation at ss, since its lvt diode loads left the input pair 70 mV, so cpn sat 15 mV below vdd/2, Icp was 4.6% low and the error followed the tail current, which brought the beta multiplier's mismatch in (1.7%). The sink and the input diode are now eight lvt devices of 288 fins under four regular-Vt devices of 512 fins, which keep 96% of the current at 0.155 V. The amplifier has super-low-Vt loads on 25 kOhm, a 4 uA tail, and an eight-high 128-fin pair, and the PMOS copies are eight high. The spread over seeds 1 to 20 fell to 2.49%, 2.90% and 2.67% at tt, ss and ff (the bench's seed figures run alone on the new cells, transistors), and to 2.23%, 2.59% and 2.45% in the whole signoff run of 64e67ce, with the trim servo below also changed. Icp at ss rose from 84.0 to 89.1 uA, because the amplifier now regulates, so Icp times Rcp over vdd is 161.0, 160.8 and 161.3 at tt, ss and ff. Of what is left at ss, half is the change of Icp over vctrl and 39% the pump's own servo and dummy follower.
 
-**Trim servo open at code 0.** With the up sign selected the trim servo drives only a bulk sink on tdummy, and with the down sign only a bulk source. At code 0 no unit current enters tdummy, so the selected bulk device carried nothing, the loop was open, and tdummy sat where the follower's offsets left it (8.7 mV below vctrl with the up sign and 10.8 mV above with the down sign, nominal part at tt and 0.20 V). A standing current of 7 uA of the other polarity, selected with the sign and off with the pump, now keeps the bulk device conducting, and four-high mirrors raise the servo's gain from about 20 to 95. A standing current of 3.5 uA was too small, because seed 5's follower offset took all of it, and the bulk devices are half their former width so that the servo's output stays off its rails at ss. The difference of tdummy between the signs at code 0, worst over seeds 1 to 6 and the matching range, fell from 48 to 2.7 mV at tt (52 to 5.6 mV at ss), and the worst tdummy excursion at code 31 from 25.0 to 12.8 mV (operating points of bench/offset_dc.sp, transistors).
+**Trim servo open at code 0.** With the up sign selected the trim servo drives only a bulk sink on tdummy, and with the down sign only a bulk source. At code 0 no unit current enters tdummy, so the selected bulk device carried nothing, the loop was open, and tdummy sat where the follower's offsets left it (8.7 mV below vctrl with the up sign and 10.8 mV above with the down sign, nominal part at tt and 0.20 V). A standing current of 7 uA of the other polarity, selected with the sign and off with the pump, now keeps the bulk device conducting, and four-high mirrors raise the servo's gain from about 20 to 95. A standing current of 3.5 uA was too small, because seed 5's follower offset took all of it, and the bulk devices are half their former width so that the servo's output stays off its rails at ss. The difference of tdummy between the signs at code 0, worst over seeds 1 to 6 and the matching range, fell from 48 to 2.7 mV at tt (52 to 5.6 mV at ss), and the worst tdummy excursion at code 31 from 25.0 to 12.8 mV (operating points of bench/offset_dc.sp, transistors). Over 20 seeds the offset bench of the whole signoff run of 64e67ce printed -12.4, -13.7 and -11.8 mV at tt, ss and ff, against -25.0, -28.2 and -24.9 mV before. The pump's off current at ss rose from 34.4 to 41.5 nA.
 
 **Sign step at code 0 (open).** The balance at code 0 with the down sign less the up sign is still -1.06 to +0.96 ps for seeds 1, 2, 3, 12, 16 and 19 at tt (it was -1.75 to +0.50 ps), and -1.08 ps at 0.20 V and +0.77 ps at vdd - 0.20 V on the nominal part. With the four 16-fin steering switches at one fin, the nominal part's step falls to +0.11 and +0.21 ps, so most of it is the switches' channel charge, which differs between the PMOS and NMOS pairs. Dummy switches on the complementary gates, or narrower switches that still pass the unit currents at the range ends, are the next step.
 
@@ -162,9 +162,11 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 ## Closed loop on the whole core
 
-**Whole run over 240 core-minutes (open).** The whole signoff run of 9a2fcd8 used 291 core-minutes, against 240, and 62 minutes on 8 cores. The loop bench took 53.2 and 58.4 core-minutes at tt and ss, against 45 for three corners, most of it the settling run and the ten-cycle chain on the reworked pump, and the tdc and offset benches together 112.9 against 95. Tried so far: own flip-flops in the detector and counter in place of kit cells, a seed's balances in one ngspice process with later codes from one cycle, each seed's TDC from one short transistor run, operating points from nodesets and .dc walks, and the offset and tdc benches below the loop bench's priority, which shortens the wall time but not the CPU.
+**Whole run over 240 core-minutes (open).** The whole signoff run of 64e67ce used 302 core-minutes, against 240, and 69 minutes on 8 cores. The loop bench took 59.8 and 65.1 core-minutes at tt and ss and about 25 at ff before its open-loop run stopped, against 45 for three corners, most of it the settling run and the ten-cycle chain. The tdc and offset benches together took 109.8 against 95 (112.9 in the run of 9a2fcd8). Tried so far: own flip-flops in the detector and counter in place of kit cells, a seed's balances in one ngspice process with later codes from one cycle, each seed's TDC from one short transistor run, operating points from nodesets and .dc walks, balance operating points from nodesets that follow the code and sign (the offset bench fell from 93.7 to 88.5 core-minutes although the pump gained 48 devices), and the offset and tdc benches below the loop bench's priority, which shortens the wall time but not the CPU. A one-cycle balance that ends before the clocks fall saved 12% and moved the zero, a maximum step of 8 ps in the core's open-loop run stopped it at 0.59 ns on the bias's enable node, and gear in place of trap in the settling run took as many points and longer.
 
-**The core stops at ff (open).** At ff and -40 C the settling run now solves its operating point with the detector held in reset and settles at cycle 38 of 74, but the core's open-loop run stops at 4.2 ns with a too-small time step on the bias's enable node (whole signoff run of 9a2fcd8), so the loop bench gives no lock figure at ff.
+**The core stops at ff (open).** At ff and -40 C the core's open-loop run stops with a too-small time step on the bias's enable node, at 4.2 ns in the whole signoff run of 9a2fcd8 and at 1.19 ns in that of 64e67ce, so the loop bench gives no lock figure at ff. The settling run at ff settles (cycle 38 of 74). After the pump's input diode and trim servo changed, its operating point failed through gmin and source stepping, until the deck gave every node 10 GOhm to ground, as the pump's own decks do.
+
+**Model agreement fell with the new Icp regulation (open).** In the whole signoff run of 64e67ce the ten-cycle run differs from the model by 43.7% at tt and 57.4% at ss, against 18.1% and 22.4% before. Its supply current carries about 150 uA more than in lock for the first 20 ns, and vctrl dips 2 mV lower at the first edges, because the enlarged amplifier and copies of the Icp regulation (start-up to 1% in about 21 ns) are not preset with the pump and start from zero. The transistor errors then fall from -57.6 ps to zero in five cycles, where the model takes about ten. The preset state of the core must cover the bias's Icp regulation, or the loop must close once it has settled.
 
 **The ten-cycle run did not correct the step.** On the whole transistor core the divider counted exactly 16 ring cycles in every reference cycle, but after the applied -50 ps step fb drifted about 45 ps later every cycle. The detector's up and dn toggled as expected, but vctrl never rose during up: the pump's servo node vbp sat at 0.93 V, above the supply, with the up source off and the dummy node at ground. The servo node hangs on a 1 pF capacitor to vdd, so during the deck's 100 ps supply ramp it rode up from its preset 0.43 V, and the servo's 2 uA outputs slew it back at about 20 mV/ns, which took the whole run. Starting the pump with the loop instead of with the bias, a full-supply start and gear in place of trap were tried first and changed nothing. The core deck now presets vbp less vdd, so that it lands on its operating point as the ramp ends. The same slew sets the pump's start-up after power-up, about 15 to 35 ns.
 
