@@ -351,8 +351,8 @@ Findings of the review of the first loop
      - Trim the free-running ring to 1e-4, start the model from the same state.
      - Not yet run: the ten-cycle run's trim and the model's start are unchanged.
        model_agreement stays listed. In the whole signoff run of 64e67ce it is 43.7% at
-       tt and 57.4% at ss, because the ten-cycle run now closes the loop before the
-       enlarged Icp regulation has settled (see the failure notes).
+       tt and 57.4% at ss, because the core's start leaves the enlarged Icp regulation
+       at 181 uA against 112 uA through the ten-cycle run (see the failure notes).
    * - R9
      - The ff settling run fails its operating point.
      - blocks lock
