@@ -166,7 +166,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **The core stops at ff (open).** At ff and -40 C the core's open-loop run stops with a too-small time step on the bias's enable node, at 4.2 ns in the whole signoff run of 9a2fcd8 and at 1.19 ns in that of 64e67ce, so the loop bench gives no lock figure at ff. The settling run at ff settles (cycle 38 of 74). After the pump's input diode and trim servo changed, its operating point failed through gmin and source stepping, until the deck gave every node 10 GOhm to ground, as the pump's own decks do.
 
-**Model agreement fell with the new Icp regulation (open).** In the whole signoff run of 64e67ce the ten-cycle run differs from the model by 43.7% at tt and 57.4% at ss, against 18.1% and 22.4% before. The core starts by uic from the pump's operating point under a 100 ps supply ramp, and the regulation's gate cpg is given relative to the supply, because it hangs on a capacitor to vdd. With the new regulation's eight-high copies of 128 and 512 fins, most of cpg's capacitance is gate capacitance to the stacks, so that start is wrong: Icp starts at 181 uA against 112 uA and stays there for the whole open-loop run, and the pump's main source follows it, where the former regulation recovered within about 4 ns (open-loop core runs at tt to 8 ns, device currents saved, transistors). Given cpg absolute, Icp starts at zero and has reached only 27 uA at 8 ns. Giving the regulation's stack nodes relative to the supply as well changed nothing. The transistor errors then fall from -57.6 ps to zero in five cycles, where the model takes about ten, and the run's active power (4.378 mW at tt) includes about 0.05 mW of that excess. The core must start with the regulation settled, for example from the full supply with every node set, or with a ramp that is slow against the regulation.
+**Model agreement fell with the new Icp regulation (open).** In the whole signoff run of 64e67ce the ten-cycle run differs from the model by 43.7% at tt and 57.4% at ss, against 18.1% and 22.4% before. The core starts by uic from the pump's operating point under a 100 ps supply ramp, and the regulation's gate cpg is given relative to the supply, because it hangs on a capacitor to vdd. With the new regulation's eight-high copies of 128 and 512 fins, most of cpg's capacitance is gate capacitance to the stacks, so that start is wrong: Icp starts at 181 uA against 112 uA and stays there for the whole open-loop run, and the pump's main source follows it, where the former regulation recovered within about 4 ns (open-loop core runs at tt to 8 ns, device currents saved, transistors). Given cpg absolute, Icp starts at zero and has reached only 27 uA at 8 ns. Giving the regulation's stack nodes relative to the supply as well changed nothing, and a start from the full supply with every node at its operating-point value also left Icp near zero for 6 ns, so the start state itself does not hold the regulation's operating point, and why is not found yet. The transistor errors then fall from -57.6 ps to zero in five cycles, where the model takes about ten, and the run's active power (4.378 mW at tt) includes about 0.05 mW of that excess. The core must start with the regulation settled.
 
 **The ten-cycle run did not correct the step.** On the whole transistor core the divider counted exactly 16 ring cycles in every reference cycle, but after the applied -50 ps step fb drifted about 45 ps later every cycle. The detector's up and dn toggled as expected, but vctrl never rose during up: the pump's servo node vbp sat at 0.93 V, above the supply, with the up source off and the dummy node at ground. The servo node hangs on a 1 pF capacitor to vdd, so during the deck's 100 ps supply ramp it rode up from its preset 0.43 V, and the servo's 2 uA outputs slew it back at about 20 mV/ns, which took the whole run. Starting the pump with the loop instead of with the bias, a full-supply start and gear in place of trap were tried first and changed nothing. The core deck now presets vbp less vdd, so that it lands on its operating point as the ramp ends. The same slew sets the pump's start-up after power-up, about 15 to 35 ns.
 
