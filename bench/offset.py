@@ -185,13 +185,14 @@ def plan(seeds, vdd, first=1):
     return [(seed, points[(seed - 1) % len(points)]) for seed in range(first, first + seeds)]
 
 
+def nodeset_text(voltages):
+    """.nodeset lines for node voltages by name."""
+    return "".join(f".nodeset v({name})={value:.6e}\n" for name, value in voltages.items())
+
+
 def nodeset_lines(log):
     """.nodeset lines for every node voltage that an operating point's print all gave."""
-    try:
-        found = pump.node_voltages(log)
-    except pump.PumpError as error:
-        raise ValueError(str(error)) from None
-    return "".join(f".nodeset v({name})={value:.6e}\n" for name, value in found.items())
+    return nodeset_text(pump.node_voltages(log))
 
 
 def operating_point(header, netlist, folder, vctrl, sign, seed=None, nodesets=None, code=pump.TRIMS):
@@ -216,12 +217,12 @@ def nominal_point(header, netlist, folder, vctrl, code, sign):
 
 def starting_points(logs):
     """Nodesets for the pump operating points by (vctrl, sign), and balance starts by vctrl."""
-    nodesets = {(vctrl, sign): nodeset_lines(log)
-                for (vctrl, code, sign), log in logs.items() if code == pump.TRIMS}
+    voltages = {key: pump.node_voltages(log) for key, log in logs.items()}
+    nodesets = {(vctrl, sign): nodeset_text(found)
+                for (vctrl, code, sign), found in voltages.items() if code == pump.TRIMS}
     starts = {}
-    for vctrl in sorted({key[0] for key in logs}):
-        references = {(code, sign): pump.node_voltages(logs[(vctrl, code, sign)])
-                      for code, sign in pump.START_REFERENCES}
+    for vctrl in sorted({key[0] for key in voltages}):
+        references = {(code, sign): voltages[(vctrl, code, sign)] for code, sign in pump.START_REFERENCES}
         starts[vctrl] = pump.balance_starts(references)
     return nodesets, starts
 

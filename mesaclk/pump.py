@@ -589,9 +589,9 @@ class BalanceSession:
 
     The deck is bench/balance.sp. Each run sets the code, sign and fb offsets with alterparam,
     resets and runs. starts, from balance_starts, are the nodesets of its operating point at
-    this vctrl; without them the operating point begins with gmin stepping. The first setting is balanced
-    from two cycles either side of its expected zero, which also gives the charge per second
-    of offset. Later settings take one cycle at the expected zero each, and a second only when
+    this vctrl; without them the operating point begins with gmin stepping. The first setting
+    is balanced from two cycles either side of its expected zero, which also gives the charge
+    per second of offset. Later settings take one cycle at the expected zero each, and a second only when
     the zero lies more than TRUST away from it. offset() returns the fb - ref offset (s) at
     which the pump delivers no net charge: positive means fb lags ref in lock, and units on the
     up side (sign +1) move it negative.
