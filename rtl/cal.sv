@@ -317,7 +317,8 @@ module cal #(
               state <= DIV2;
             end
           end
-          // cal_range follows the final code, not the first step
+          // cal_range follows the final code, not the first step. Code 0 is
+          // held on tsign low, the sign on which the offset was measured.
           DIV2: if (div_done) begin
             if (div_quo > 31) begin
               code <= 5'd31;
@@ -326,6 +327,7 @@ module cal #(
               code <= div_quo[4:0];
               cal_range <= 1'b0;
             end
+            if (div_quo == 0) tsign <= 1'b0;
             div_num <= 20'({change_mag, 5'd0}) + 20'(code1);
             div_den <= 20'({code1, 1'b0});
             div_start <= 1'b1;
@@ -357,6 +359,7 @@ module cal #(
                 else code <= code + 1'b1;
               end else begin
                 code <= code - 1'b1;
+                if (code == 1) tsign <= 1'b0;
               end
             end
           end else track_timer <= track_timer - 1'b1;
