@@ -69,7 +69,8 @@ module cal_tb;
   );
   tdc_decode probe_decode (.cnt(probe_cnt), .ph(probe_ph), .count(probe_count));
 
-  // plant offsets in ps, fb - ref at the detector pins
+  // plant offsets in ps, fb - ref at the detector pins, with offset0 the
+  // untrimmed offset at code 0 and tsign low
   real offset0 = 0.0;
   real drift = 0.0;
   real polarity = 1.0;
@@ -90,19 +91,81 @@ module cal_tb;
   localparam real OMEGA_P = OMEGA_C * SPREAD;
   localparam real GAIN = OMEGA_C * OMEGA_C / SPREAD;
 
+  // Pump and TDC faults of the transistor benches, set per case. The sign
+  // step is the code-0 balance with tsign low less that with tsign high, and
+  // it stays on the up branch above code 0. The crossbar is the TDC's reading
+  // at zero offset, added twice to the normal order's window because the
+  // swap cannot cancel it. Each unit of the thermometer trim has its own size.
+  real sign_step = 0.0;
+  real crossbar = 0.0;
+  real units_up [0:30];
+  real units_down [0:30];
+  bit  uneven = 1'b0;
+
+  task automatic equal_units();
+    uneven = 1'b0;
+    for (int i = 0; i < 31; i++) begin
+      units_up[i] = UNIT_UP;
+      units_down[i] = UNIT_DOWN;
+    end
+  endtask
+
+  // static offset with the given trim bits and sign
+  function automatic real offset_with(input real untrimmed, input logic [30:0] bits, input bit up);
+    real value;
+    value = up ? untrimmed - sign_step : untrimmed;
+    for (int i = 0; i < 31; i++) if (bits[i]) value = value - polarity * (up ? units_up[i] : -units_down[i]);
+    return value;
+  endfunction
+
+  // static offset at a thermometer code
+  function automatic real offset_at(input real untrimmed, input int n, input bit up);
+    return offset_with(untrimmed, 31'((64'd1 << n) - 1), up);
+  endfunction
+
   // static offset with the present trim
   function automatic real trimmed(input real untrimmed);
-    real shift;
-    shift = tsign ? UNIT_UP * code : -UNIT_DOWN * code;
-    return untrimmed - polarity * shift;
+    return offset_with(untrimmed, trim, tsign);
   endfunction
 
+  function automatic real mean_unit(input bit up);
+    real sum;
+    sum = 0.0;
+    for (int i = 0; i < 31; i++) sum = sum + (up ? units_up[i] : units_down[i]);
+    return sum / 31.0;
+  endfunction
+
+  // branch that the first reading picks
   function automatic real unit_for(input real untrimmed);
-    return untrimmed > 0.0 ? UNIT_UP : UNIT_DOWN;
+    return mean_unit(untrimmed + crossbar > 0.0);
   endfunction
 
+  // Find the smallest reading over every state the logic can drive, with code
+  // 0 on tsign low only.
+  function automatic real best_reading(input real untrimmed);
+    real best;
+    real value;
+    best = offset_at(untrimmed, 0, 1'b0) + crossbar;
+    if (best < 0.0) best = -best;
+    for (int n = 1; n < 32; n++) begin
+      for (int up = 0; up < 2; up++) begin
+        value = offset_at(untrimmed, n, up[0]) + crossbar;
+        if (value < 0.0) value = -value;
+        if (value < best) best = value;
+      end
+    end
+    return best;
+  endfunction
+
+  // Bound the reading after trim by half a unit or the best reachable reading,
+  // whichever is larger, and two counts. The offset itself may then be off by
+  // the crossbar on top, which the logic cannot see.
   function automatic real tolerance(input real untrimmed);
-    return 0.5 * unit_for(untrimmed) + SLACK;
+    real half;
+    real best;
+    half = 0.5 * unit_for(untrimmed);
+    best = best_reading(untrimmed);
+    return (best > half ? best : half) + SLACK;
   endfunction
 
   function automatic bit near_zero(input real value, input real limit);
@@ -152,7 +215,7 @@ module cal_tb;
       integral = integral + transition[k][1] * state[k];
       lowpass = lowpass + transition[k][2] * state[k];
     end
-    tdc.window_normal = td + offset;
+    tdc.window_normal = td + offset + 2.0 * crossbar;
     tdc.window_swapped = td - offset;
   end
 
@@ -160,7 +223,7 @@ module cal_tb;
     offset = trimmed(offset0);
     integral = 0.0;
     lowpass = 0.0;
-    tdc.window_normal = td + offset;
+    tdc.window_normal = td + offset + 2.0 * crossbar;
     tdc.window_swapped = td - offset;
   endtask
 
@@ -204,7 +267,7 @@ module cal_tb;
   always @(negedge clk) if (rst_n && dut.meas_done) begin
     if (dut.state == dut.MEAS2) begin
       step_two_read = dut.diff * tdc.stage / 128.0;
-      step_two_settled = trimmed(offset0);
+      step_two_settled = trimmed(offset0) + crossbar;
     end
     if (dut.state == dut.TRACK) track_runs = track_runs + 1;
   end
@@ -237,6 +300,9 @@ module cal_tb;
     track_en = 1'b0;
     drift = 0.0;
     polarity = 1.0;
+    sign_step = 0.0;
+    crossbar = 0.0;
+    equal_units();
     calk = K16;
     td = TD;
     tdc.stage = STAGE;
@@ -287,17 +353,67 @@ module cal_tb;
   function automatic string result();
     real after;
     string side;
+    string faults;
     after = trimmed(offset0);
     if (tsign) side = "up";
     else side = "down";
-    return $sformatf("offset0 %+0.2f ps, code %0d %s, after %+0.2f ps (%0.2f units), steps %0d, done %0d fail %0d range %0d",
-                     offset0, code, side, after, after / unit_for(offset0), cal_steps, cal_done, cal_fail, cal_range);
+    faults = "";
+    if (crossbar != 0.0) faults = $sformatf(", reading %+0.2f ps", after + crossbar);
+    if (crossbar != 0.0 || sign_step != 0.0 || uneven) faults = $sformatf("%s, bound %0.2f ps", faults, tolerance(offset0));
+    return $sformatf("offset0 %+0.2f ps, code %0d %s, after %+0.2f ps (%0.2f units)%s, steps %0d, done %0d fail %0d range %0d",
+                     offset0, code, side, after, after / unit_for(offset0), faults, cal_steps, cal_done, cal_fail,
+                     cal_range);
   endfunction
 
   function automatic bit converged(input bit started);
     return started && cal_done && !cal_fail && !cal_range && cal_steps == 2
-           && near_zero(trimmed(offset0), tolerance(offset0));
+           && near_zero(trimmed(offset0) + crossbar, tolerance(offset0));
   endfunction
+
+  // cycles with code 0 on tsign high
+  int high_at_zero = 0;
+  always @(posedge clk) if (rst_n && code == 0 && tsign) high_at_zero = high_at_zero + 1;
+
+  // calibration with plant faults, ending in the given steps with code 0 on tsign low
+  task automatic case_faults(input string name, input real untrimmed, input real step, input real error,
+                             input int steps);
+    int cycles;
+    bit started;
+    begin_case(name);
+    reset_dut(untrimmed);
+    sign_step = step;
+    crossbar = error;
+    settle_plant();
+    calibrate(cycles, started);
+    check(started && cal_done && !cal_fail && !cal_range && cal_steps == steps && (code != 0 || !tsign)
+          && near_zero(trimmed(offset0) + crossbar, tolerance(offset0)), result());
+  endtask
+
+  // Place a unit 28% large and one 38.6% small among the first three of
+  // each branch and keep each branch's mean.
+  task automatic uneven_units();
+    equal_units();
+    units_up[0] = 1.28 * UNIT_UP;
+    units_up[2] = 0.614 * UNIT_UP;
+    units_down[0] = 1.28 * UNIT_DOWN;
+    units_down[2] = 0.614 * UNIT_DOWN;
+    uneven = 1'b1;
+    for (int i = 3; i < 31; i++) begin
+      units_up[i] = UNIT_UP * (31.0 - 1.28 - 0.614 - 1.0) / 28.0;
+      units_down[i] = UNIT_DOWN * (31.0 - 1.28 - 0.614 - 1.0) / 28.0;
+    end
+  endtask
+
+  task automatic case_units(input string name, input real untrimmed);
+    int cycles;
+    bit started;
+    begin_case(name);
+    reset_dut(untrimmed);
+    uneven_units();
+    settle_plant();
+    calibrate(cycles, started);
+    check(converged(started) && dut.code1 >= 3, $sformatf("M1 %0d, %s", dut.code1, result()));
+  endtask
 
   // normal two-step convergence
   task automatic case_converge(input real untrimmed);
@@ -313,10 +429,12 @@ module cal_tb;
   task automatic case_tracking(input string name, input real untrimmed, input real change);
     int cycles;
     bit started;
+    int high_before;
     real value;
     real worst;
     begin_case(name);
     reset_dut(untrimmed);
+    high_before = high_at_zero;
     track_en = 1'b1;
     calibrate(cycles, started);
     drift = change / 50000.0;
@@ -328,9 +446,9 @@ module cal_tb;
       if (value > worst) worst = value;
     end
     drift = 0.0;
-    check(started && cal_done && !cal_fail && worst < unit_for(untrimmed),
-          $sformatf("worst %0.2f ps, %0.2f units, offset0 now %+0.2f ps, code %0d", worst,
-                    worst / unit_for(untrimmed), offset0, code));
+    check(started && cal_done && !cal_fail && worst < unit_for(untrimmed) && high_at_zero == high_before,
+          $sformatf("worst %0.2f ps, %0.2f units, offset0 now %+0.2f ps, code %0d, %0d cycles at code 0 on tsign high",
+                    worst, worst / unit_for(untrimmed), offset0, code, high_at_zero - high_before));
   endtask
 
   // stop at a bound on simulated cycles
@@ -352,6 +470,7 @@ module cal_tb;
     real half_step;
 
     tdc.jitter = JITTER;
+    equal_units();
     $display("cal_tb: units %0.2f ps up and %0.2f ps down, loop %0.1f MHz and %0.0f degrees, stage %0.1f ps, Td %0.0f ps",
              UNIT_UP, UNIT_DOWN, BANDWIDTH / 1.0e6, MARGIN, STAGE, TD);
 
@@ -622,8 +741,28 @@ module cal_tb;
     calibrate(cycles, started);
     check(started && cycles < 480, $sformatf("%0d cycles", cycles));
 
+    // sign step at code 0, which only the up branch carries
+    case_faults("sign step +1.0 ps, M1 = 0", -0.6, 1.0, 0.0, 1);
+    case_faults("sign step -1.0 ps, M1 = 0", 0.6, -1.0, 0.0, 1);
+    case_faults("sign step +1.0 ps, M1 = 1", 1.5, 1.0, 0.0, 2);
+    case_faults("sign step -1.0 ps, M1 = 1", 1.5, -1.0, 0.0, 2);
+    case_faults("sign step +1.0 ps, M1 = 12", 20.0, 1.0, 0.0, 2);
+    case_faults("sign step -1.0 ps, M1 = 12", 20.0, -1.0, 0.0, 2);
+    case_faults("sign step +1.0 ps, step two back to code 0", 1.2, 1.0, 0.0, 2);
+
+    // crossbar difference between the TDC's orders
+    case_faults("crossbar +2.3 ps near zero", 0.3, 0.0, 2.3, 2);
+    case_faults("crossbar -2.3 ps near zero", 0.3, 0.0, -2.3, 2);
+    case_faults("crossbar +2.3 ps at -20 ps", -20.0, 0.0, 2.3, 2);
+    case_faults("crossbar -2.3 ps at -20 ps", -20.0, 0.0, -2.3, 2);
+
+    // unequal units
+    case_units("units of +28% and -38.6% in step one, up", 5.0);
+    case_units("units of +28% and -38.6% in step one, down", -20.0);
+
     case_tracking("tracking holds a drifting offset within one unit", 10.0, 20.0);
     case_tracking("tracking holds a falling offset within one unit", -10.0, -20.0);
+    case_tracking("tracking back through code 0", 3.0, -6.0);
 
     begin_case("64 windows a run");
     check(bad_runs == 0 && runs > 20, $sformatf("%0d runs, %0d wrong", runs, bad_runs));
@@ -633,6 +772,9 @@ module cal_tb;
 
     begin_case("thermometer code");
     check(bad_trim == 0, $sformatf("%0d cycles wrong", bad_trim));
+
+    begin_case("tsign low at code 0");
+    check(high_at_zero == 0, $sformatf("%0d cycles with tsign high", high_at_zero));
 
     $display("cal_tb: %0d cases, %0d passed, %0d failed", passed + failed, passed, failed);
     $finish;

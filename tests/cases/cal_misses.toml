@@ -14,3 +14,12 @@ figure = "4.00 ps worst (2.79 down-side units) over 180 us of a 20 ps fall"
 reason = """Tracking moves at most one unit every 4096 cycles (16.4 us). One down-side unit of \
 1.43 ps a period corrects 0.087 ps/us, below the drift of 0.1 ps/us, so the residual grows \
 through the run."""
+
+[[miss]]
+case = "sign step -1.0 ps, M1 = 1"
+figure = "-2.00 ps (1.33 up-side units) at code 3 up, against a bound of 1.00 ps, from +1.50 ps untrimmed"
+reason = """Step one measures the offset at code 0 on tsign low, while the code it sets sits on the up \
+branch, whose balance at code 0 is 1 ps higher. The first up unit then looks like 0.50 ps instead of \
+1.50 ps, and the fit through code 0 takes three units for one. The logic cannot see the step. The \
+pump repair that toggles both switch pairs on every pulse leaves a step below 0.2 ps, where this \
+case would end at code 1 with +0.20 ps."""
