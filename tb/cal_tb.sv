@@ -102,20 +102,40 @@ module cal_tb;
   real units_down [0:30];
   bit  uneven = 1'b0;
 
+  // last sum of units, for the table version it came from
+  int          table_version = 0;
+  int          summed_version = -1;
+  logic [30:0] summed_bits;
+  bit          summed_up;
+  real         summed = 0.0;
+
   task automatic equal_units();
     uneven = 1'b0;
+    table_version = table_version + 1;
     for (int i = 0; i < 31; i++) begin
       units_up[i] = UNIT_UP;
       units_down[i] = UNIT_DOWN;
     end
   endtask
 
+  // Sum the units of the given trim bits. The last sum is kept because the
+  // plant asks for it every cycle.
+  function automatic real unit_sum(input logic [30:0] bits, input bit up);
+    real sum;
+    if (summed_version == table_version && summed_bits === bits && summed_up == up) return summed;
+    sum = 0.0;
+    for (int i = 0; i < 31; i++) if (bits[i]) sum = sum + (up ? units_up[i] : units_down[i]);
+    summed_version = table_version;
+    summed_bits = bits;
+    summed_up = up;
+    summed = sum;
+    return sum;
+  endfunction
+
   // static offset with the given trim bits and sign
   function automatic real offset_with(input real untrimmed, input logic [30:0] bits, input bit up);
-    real value;
-    value = up ? untrimmed - sign_step : untrimmed;
-    for (int i = 0; i < 31; i++) if (bits[i]) value = value - polarity * (up ? units_up[i] : -units_down[i]);
-    return value;
+    if (up) return untrimmed - sign_step - polarity * unit_sum(bits, up);
+    else return untrimmed + polarity * unit_sum(bits, up);
   endfunction
 
   // static offset at a thermometer code
@@ -389,19 +409,20 @@ module cal_tb;
           && near_zero(trimmed(offset0) + crossbar, tolerance(offset0)), result());
   endtask
 
-  // Place a unit 28% large and one 38.6% small among the first three of
-  // each branch and keep each branch's mean.
+  // Make the first unit of each branch 28% large and the second 38.6% small,
+  // and keep each branch's mean.
   task automatic uneven_units();
     equal_units();
     units_up[0] = 1.28 * UNIT_UP;
-    units_up[2] = 0.614 * UNIT_UP;
+    units_up[1] = 0.614 * UNIT_UP;
     units_down[0] = 1.28 * UNIT_DOWN;
-    units_down[2] = 0.614 * UNIT_DOWN;
-    uneven = 1'b1;
-    for (int i = 3; i < 31; i++) begin
-      units_up[i] = UNIT_UP * (31.0 - 1.28 - 0.614 - 1.0) / 28.0;
-      units_down[i] = UNIT_DOWN * (31.0 - 1.28 - 0.614 - 1.0) / 28.0;
+    units_down[1] = 0.614 * UNIT_DOWN;
+    for (int i = 2; i < 31; i++) begin
+      units_up[i] = UNIT_UP * (31.0 - 1.28 - 0.614) / 29.0;
+      units_down[i] = UNIT_DOWN * (31.0 - 1.28 - 0.614) / 29.0;
     end
+    uneven = 1'b1;
+    table_version = table_version + 1;
   endtask
 
   task automatic case_units(input string name, input real untrimmed);
@@ -412,7 +433,7 @@ module cal_tb;
     uneven_units();
     settle_plant();
     calibrate(cycles, started);
-    check(converged(started) && dut.code1 >= 3, $sformatf("M1 %0d, %s", dut.code1, result()));
+    check(converged(started) && dut.code1 >= 2, $sformatf("M1 %0d, %s", dut.code1, result()));
   endtask
 
   // normal two-step convergence
@@ -746,6 +767,7 @@ module cal_tb;
     case_faults("sign step -1.0 ps, M1 = 0", 0.6, -1.0, 0.0, 1);
     case_faults("sign step +1.0 ps, M1 = 1", 1.5, 1.0, 0.0, 2);
     case_faults("sign step -1.0 ps, M1 = 1", 1.5, -1.0, 0.0, 2);
+    case_faults("sign step -1.0 ps, M1 = 1 from +2.2 ps", 2.2, -1.0, 0.0, 2);
     case_faults("sign step +1.0 ps, M1 = 12", 20.0, 1.0, 0.0, 2);
     case_faults("sign step -1.0 ps, M1 = 12", 20.0, -1.0, 0.0, 2);
     case_faults("sign step +1.0 ps, step two back to code 0", 1.2, 1.0, 0.0, 2);
@@ -757,7 +779,7 @@ module cal_tb;
     case_faults("crossbar -2.3 ps at -20 ps", -20.0, 0.0, -2.3, 2);
 
     // unequal units
-    case_units("units of +28% and -38.6% in step one, up", 5.0);
+    case_units("units of +28% and -38.6% in step one, up", 4.0);
     case_units("units of +28% and -38.6% in step one, down", -20.0);
 
     case_tracking("tracking holds a drifting offset within one unit", 10.0, 20.0);
