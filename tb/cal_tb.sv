@@ -774,7 +774,7 @@ module cal_tb;
 
     // crossbar difference between the TDC's orders
     case_faults("crossbar +2.3 ps near zero", 0.3, 0.0, 2.3, 2);
-    case_faults("crossbar -2.3 ps near zero", 0.3, 0.0, -2.3, 2);
+    case_faults("crossbar -2.3 ps near zero", -0.3, 0.0, -2.3, 2);
     case_faults("crossbar +2.3 ps at -20 ps", -20.0, 0.0, 2.3, 2);
     case_faults("crossbar -2.3 ps at -20 ps", -20.0, 0.0, -2.3, 2);
 
