@@ -171,3 +171,11 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **The ten-cycle run did not correct the step.** On the whole transistor core the divider counted exactly 16 ring cycles in every reference cycle, but after the applied -50 ps step fb drifted about 45 ps later every cycle. The detector's up and dn toggled as expected, but vctrl never rose during up: the pump's servo node vbp sat at 0.93 V, above the supply, with the up source off and the dummy node at ground. The servo node hangs on a 1 pF capacitor to vdd, so during the deck's 100 ps supply ramp it rode up from its preset 0.43 V, and the servo's 2 uA outputs slew it back at about 20 mV/ns, which took the whole run. Starting the pump with the loop instead of with the bias, a full-supply start and gear in place of trap were tried first and changed nothing. The core deck now presets vbp less vdd, so that it lands on its operating point as the ramp ends. The same slew sets the pump's start-up after power-up, about 15 to 35 ns.
 
 **Correction judged at the end of the run.** The bench first took the sign of the correction from vctrl at the end of the ten cycles. A type II loop returns vctrl to its lock value once the phase error is gone, so a loop that corrected a -50 ps step to +12.7 ps read as the wrong sign. The bench now compares the integrating plate before the step and two cycles after it.
+
+## Calibration logic against the blocks' own faults
+
+**Code 0 held on tsign high.** When step two rounded M2 to 0, and when tracking stepped from code 1 to 0, the logic kept tsign from the branch it came from. Code 0 then sat on the up sign, whose code-0 balance differs from the down sign's by up to about 1 ps (trim_sign_step) and which no bench measures. Both paths now drive tsign low, as reset, a start, an abort and a failed fit already did. In the calibration testbench (plant model) of 49a6e21, run on the former rtl/cal.sv, a +1.0 ps sign step from +1.20 ps ended at code 0 up, and tracking back through code 0 held code 0 up for 12,288 cycles. With the fix they end at code 0 down (+1.20 ps against a bound of 1.45 ps) and with no cycle on tsign high.
+
+**A sign step at code 0 misleads the fit (open).** Step one measures at code 0 on tsign low, while a positive offset is trimmed on the up branch, so the first up unit carries the sign step. With the up branch 1.0 ps above the down sign at code 0, a first unit of 1.50 ps looks like 0.50 ps, and the fit through code 0 asks for too many units. From +1.50 ps the testbench ends at -2.00 ps and from +2.20 ps at -4.30 ps, against 1.00 ps (testbench of 49a6e21, plant model). A sweep from -44 to +44 ps in 0.1 ps steps on a copy of that testbench missed at 31 of 881 offsets with -1.0 ps, at one with +1.0 ps and at none with +0.2 or -0.2 ps. The logic cannot see the step, so the fix is the pump's, and both cases stay listed misses until then.
+
+**The crossbar passes through the trim.** The logic trims the TDC's reading, so a crossbar error that the swap cannot cancel ends in the offset whole. With +2.3 and -2.3 ps of crossbar the testbench leaves readings within their bounds and offsets of -2.70, +2.56, -2.84 and +2.88 ps (testbench of 49a6e21, plant model).
