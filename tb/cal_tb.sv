@@ -188,6 +188,10 @@ module cal_tb;
     return (best > half ? best : half) + SLACK;
   endfunction
 
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   function automatic bit near_zero(input real value, input real limit);
     return value < limit && value > -limit;
   endfunction
@@ -378,8 +382,10 @@ module cal_tb;
     if (tsign) side = "up";
     else side = "down";
     faults = "";
-    if (crossbar != 0.0) faults = $sformatf(", reading %+0.2f ps", after + crossbar);
-    if (crossbar != 0.0 || sign_step != 0.0 || uneven) faults = $sformatf("%s, bound %0.2f ps", faults, tolerance(offset0));
+    if (crossbar != 0.0)
+      faults = $sformatf(", reading %+0.2f ps, bound %0.2f ps on the reading and %0.2f ps on the offset",
+                         after + crossbar, tolerance(offset0), tolerance(offset0) + magnitude(crossbar));
+    else if (sign_step != 0.0 || uneven) faults = $sformatf(", bound %0.2f ps", tolerance(offset0));
     return $sformatf("offset0 %+0.2f ps, code %0d %s, after %+0.2f ps (%0.2f units)%s, steps %0d, done %0d fail %0d range %0d",
                      offset0, code, side, after, after / unit_for(offset0), faults, cal_steps, cal_done, cal_fail,
                      cal_range);
@@ -406,7 +412,9 @@ module cal_tb;
     settle_plant();
     calibrate(cycles, started);
     check(started && cal_done && !cal_fail && !cal_range && cal_steps == steps && (code != 0 || !tsign)
-          && near_zero(trimmed(offset0) + crossbar, tolerance(offset0)), result());
+          && near_zero(trimmed(offset0) + crossbar, tolerance(offset0))
+          && near_zero(trimmed(offset0), tolerance(offset0) + magnitude(crossbar)),
+          $sformatf("M1 %0d, %s", dut.code1, result()));
   endtask
 
   // Make the first unit of each branch 28% large and the second 38.6% small,
