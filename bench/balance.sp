@@ -6,6 +6,7 @@
 .param late=10p
 .param cycles=2
 .param maxstep=50p
+.param tone=3.5n
 .include header.sp
 .include cells.sp
 * nodesets that follow the code and sign, or a line that skips the plain Newton attempt
@@ -102,7 +103,7 @@ Cw_dnb dnb 0 {cwire}
 * Where the plain Newton attempt fails, gmin steps by 3 rather than 10, which took 646
 * iterations in place of 943 at code 12 and tt.
 .options method=gear abstol=1e-9 chgtol=1e-17 rshunt=1e10 gminfactor=3
-.param tlast={cycles > 1 ? 6.4n : 3.5n}
+.param tlast={cycles > 1 ? 6.4n : tone}
 .tran 1p {tlast+50p} 0 {maxstep}
 
 * marks the last quiet instant for the measures below
@@ -110,11 +111,16 @@ Vmark mark 0 pwl(0 0 {tlast-1p} 0 {tlast} 1)
 
 * both plates at quiet instants: before the first edge, 1 ns before the second, and 1.9 ns
 * after it, once the pump has settled and before the clocks fall. With one cycle the last
-* instant is the second, so the second cycle's charge reads zero.
+* instant is at tone, and the second cycle's charge reads zero.
 .meas tran va0 find v(vctrl) at=0.4n
 .meas tran vb0 find v(vc1) at=0.4n
-.meas tran va1 find v(vctrl) at=3.5n
-.meas tran vb1 find v(vc1) at=3.5n
+.meas tran va1 find v(vctrl) at={cycles > 1 ? 3.5n : tlast}
+.meas tran vb1 find v(vc1) at={cycles > 1 ? 3.5n : tlast}
 .meas tran va2 find v(vctrl) when v(mark)=0.5 rise=1
 .meas tran vb2 find v(vc1) when v(mark)=0.5 rise=1
+
+* Fourier sums of vctrl at the reference frequency from the quiet instant before the first
+* edge to the last one. vset is taken out first, so the sums carry only the ripple and drift.
+.meas tran ripple_cos integ par('(v(vctrl)-vset)*cos(6.283185307e9/4*(time-0.4n))') from=0.4n to={tlast}
+.meas tran ripple_sin integ par('(v(vctrl)-vset)*sin(6.283185307e9/4*(time-0.4n))') from=0.4n to={tlast}
 .end

@@ -63,6 +63,79 @@ def spur_dbc(offset_s, icp, kvco, r, c1, c2, reset_s, f_ref=F_REF):
     return 20 * math.log10(beta / 2)
 
 
+def ripple_amplitude(cos_sum, sin_sum, first, last, start, end, period=1 / F_REF):
+    """Amplitude (V) of vctrl's fundamental over one reference period from a one-cycle run.
+
+    cos_sum and sin_sum are the integrals of vctrl - vset times cos and sin of w (t - start)
+    from start to end, and first and last are vctrl - vset at those two quiet instants. The
+    run is near, not at, its zero, so its residual net charge leaves last off first; that is
+    taken as a linear ramp through both instants and removed. The pump is idle from end to the
+    period's end, where the ramp-free vctrl stays at its start level.
+    """
+    values = (cos_sum, sin_sum, first, last, start, end, period)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise ValueError(f"ripple sums and levels must be finite numbers: {values}")
+    span = end - start
+    if not (period > 0 and 0 < span <= period * (1 + 1e-9)):
+        raise ValueError(f"a run of {span:.3g} s does not fit one period of {period:.3g} s")
+    w = 2 * math.pi / period
+    k = -1j * w
+    level = (1 - cmath.exp(k * span)) / -k
+    ramp = cmath.exp(k * span) * (span / k - 1 / k**2) + 1 / k**2
+    total = complex(cos_sum, -sin_sum) - first * level - (last - first) / span * ramp
+    return 2 / period * abs(total)
+
+
+def ripple_spur_dbc(amplitude, kvco, f_ref=F_REF):
+    """Reference spur (dBc) of a vctrl ripple amplitude (V) at f_ref through the ring's Kvco (Hz/V).
+
+    The ripple frequency-modulates the ring with index Kvco V1 / f_ref, and for a small index
+    each sideband is half of it.
+    """
+    if not all(math.isfinite(v) and v > 0 for v in (amplitude, kvco, f_ref)):
+        raise ValueError(f"ripple {amplitude} V, Kvco {kvco} Hz/V and f_ref {f_ref} Hz must be positive")
+    return 20 * math.log10(kvco * amplitude / (2 * f_ref))
+
+
+def tdc_zero_ps(part, windows=cal.WINDOWS):
+    """Reading (ps) of a characterised TDC at zero offset, as the logic reads it.
+
+    The counts of both orders over windows windows are what the logic subtracts, so the
+    reading takes their quantisation and per-window loss along with the crossbar's windows.
+    """
+    normal, swapped, overflow = part.counts(0.0, windows)
+    if overflow:
+        raise ValueError(f"seed {part.seed}: the TDC overflows at zero offset")
+    return tdc.reading_ps(normal, swapped, windows, part.stage_ps)
+
+
+def seed_unit(before, after, code, reset_s):
+    """Trim unit (s) that a seed's result is judged by.
+
+    With a code above 0 it is the seed's own, the offset moved over the code; at code 0 the
+    specification's t_unit, 1% of the reset pulse.
+    """
+    if not all(math.isfinite(v) for v in (before, after, reset_s)) or not reset_s > 0:
+        raise ValueError(f"offsets {before}, {after} and reset pulse {reset_s} must be finite")
+    if not (isinstance(code, int) and 0 <= code <= pump.TRIMS):
+        raise ValueError(f"code {code!r} is not a trim code")
+    return abs(after - before) / code if code else 0.01 * reset_s
+
+
+def calibration_miss(result, reset_s):
+    """Why a seed's calibration failed, or an empty string; such a seed counts as 3 steps."""
+    reasons = []
+    if result["fail"]:
+        reasons.append("cal_fail")
+    if result["out_of_range"]:
+        reasons.append("cal_range")
+    unit = seed_unit(result["before"], result["after"], result["code"], reset_s)
+    if abs(result["after"]) > unit / 2:
+        reasons.append(f"{result['after'] * 1e12:+.2f} ps is more than half of its unit "
+                       f"{unit * 1e12:.2f} ps from zero")
+    return ", ".join(reasons)
+
+
 def spread_pct(values):
     """Sample standard deviation over the mean, in percent."""
     values = np.asarray(values, dtype=float)
@@ -227,6 +300,22 @@ def starting_points(logs):
     return nodesets, starts
 
 
+def nominal_slopes(logs):
+    """Charge per second of offset (C/s) by vctrl: the mean of the nominal part's main currents at code 0.
+
+    A lagging fb adds up-only time and a leading one down-only time, so near a zero the balance
+    charge moves at the main currents' mean.
+    """
+    slopes = {}
+    for (vctrl, code, sign), log in logs.items():
+        if (code, sign) == (0, pump.CODE0_SIGN):
+            point = pump.read_operating_point(log)
+            slopes[vctrl] = 0.5 * (point["up"] + point["down"])
+    if set(slopes) != {key[0] for key in logs}:
+        raise ValueError(f"code 0 on the down sign is missing at some vctrl: {sorted(slopes)}")
+    return slopes
+
+
 def pump_figures(up, down, vctrl):
     """Icp (A), worst unit step (share of a unit) and tdummy excursion at code 31 (V) of one part."""
     return {
@@ -249,8 +338,11 @@ def cpu_seconds():
             + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 
-def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None):
-    """Offset before trim, TDC characterisation, calibration, offset after trim and pump figures of one seed."""
+def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None, slope=None, one_cycle_end=None):
+    """Offset before trim, TDC characterisation, calibration, offset after trim and pump figures of one seed.
+
+    With slope, the nominal part's, the seed's first balance takes one-cycle runs; without it, two cycles.
+    """
     start = time.time()
     begin = cpu_seconds()
     folder = Path(folder) / f"seed{seed}"
@@ -260,16 +352,39 @@ def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None):
 
     try:
         # balances at code 0 and at every code the logic asks for, one ngspice process
-        with pump.BalanceSession(header, netlist, folder / "balance", vctrl, seed, starts) as session:
-            before = session.offset(0, +1)
-            report(f"balance at {vctrl:.3f} V, code 0 gives {before * 1e12:+.2f} ps")
+        with pump.BalanceSession(header, netlist, folder / "balance", vctrl, seed, starts, slope,
+                                 one_cycle_end) as session:
+            before = session.offset(0, pump.CODE0_SIGN)
+            report(f"balance at {vctrl:.3f} V, code 0 gives {before * 1e12:+.2f} ps in {session.runs} runs, "
+                   f"{session.cpu_seconds():.1f} s CPU")
+
+            # code 0 on the sign that the logic does not drive there
+            used = session.cpu_seconds()
+            runs = session.runs
+            sign_step = session.sign_step()
+            report(f"sign step at code 0, down less up, {sign_step * 1e12:+.2f} ps in {session.runs - runs} "
+                   f"one-cycle run, {session.cpu_seconds() - used:.1f} s CPU")
+
             part = tdc.characterise_seed(header, netlist, folder / "tdc", seed, report=report)
+            tdc_zero = tdc_zero_ps(part)
+            report(f"TDC reads {tdc_zero:+.2f} ps at zero offset")
 
             def counts(offset_s):
                 return part.counts(offset_s * 1e12, cal.WINDOWS)
 
             result = cal.calibrate(counts, session.offset, folder / "cal", report=report)
             after = session.offset(result.code, result.sign)
+
+            # vctrl over the final setting's one-cycle run
+            used = session.cpu_seconds()
+            runs = session.runs
+            measures = session.ripple(result.code, result.sign)
+            amplitude = ripple_amplitude(measures["ripple_cos"], measures["ripple_sin"],
+                                         measures["va0"] - measures["vset"], measures["va2"] - measures["vset"],
+                                         measures["start"], measures["end"])
+            report(f"ripple {amplitude * 1e6:.2f} uV at {F_REF / 1e6:.0f} MHz from the run at "
+                   f"{measures['at'] * 1e12:+.2f} ps (zero {measures['zero'] * 1e12:+.2f} ps), "
+                   f"{session.runs - runs} more runs, {session.cpu_seconds() - used:.1f} s CPU")
             balances = len(session.known)
             runs = session.runs
         figures = seed_pump_figures(header, netlist, folder / "pump", vctrl, seed, nodesets)
@@ -287,35 +402,54 @@ def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None):
     return {"seed": seed, "vctrl": vctrl, "before": before, "after": after, "steps": result.steps,
             "code": result.code, "sign": result.sign, "fail": result.fail,
             "out_of_range": result.out_of_range, "icp": figures["icp"], "unit_step": figures["unit_step"],
-            "tdummy": figures["tdummy"], "balances": balances, "runs": runs, "cpu": cpu, "seconds": seconds}
+            "tdummy": figures["tdummy"], "sign_step": sign_step, "tdc_zero": tdc_zero, "ripple": amplitude,
+            "balances": balances, "runs": runs, "cpu": cpu, "seconds": seconds}
 
 
-def summarise(results):
-    """Worst offsets with their sign, most steps, pump figures and the seed count; refuses failed seeds."""
+def summarise(results, reset_s):
+    """Worst offsets with their sign, steps with failed seeds at 3, pump figures and the seed count.
+
+    Refuses failed or garbled seeds.
+    """
     if not results:
         raise ValueError("no seed results")
     failed = [r for r in results if "error" in r]
     if failed:
         raise ValueError(f"seeds {', '.join(str(r['seed']) for r in failed)} failed")
-    names = ("before", "after", "icp", "unit_step", "tdummy")
+    names = ("before", "after", "icp", "unit_step", "tdummy", "sign_step", "tdc_zero")
     for r in results:
         for name in names:
             if name not in r or not math.isfinite(r[name]):
                 raise ValueError(f"seed {r['seed']}: {name} is missing or not finite")
-        if not isinstance(r.get("steps"), int) or not 0 <= r["steps"] <= 3:
-            raise ValueError(f"seed {r['seed']}: steps {r.get('steps')!r} is not a step count")
+        if not isinstance(r.get("steps"), int) or not 1 <= r["steps"] <= 2:
+            raise ValueError(f"seed {r['seed']}: steps {r.get('steps')!r} is not a step count of the logic")
     seeds = [r["seed"] for r in results]
     if len(set(seeds)) != len(seeds):
         raise ValueError("a seed appears twice")
+    misses = {r["seed"]: calibration_miss(r, reset_s) for r in results}
     return {
         "before_trim_ps": wave.worst([r["before"] for r in results]) * 1e12,
         "after_trim_ps": wave.worst([r["after"] for r in results]) * 1e12,
-        "cal_steps": max(r["steps"] for r in results),
+        "cal_steps": max(3 if misses[r["seed"]] else r["steps"] for r in results),
+        "failed_seeds": sum(1 for reason in misses.values() if reason),
+        "misses": {seed: reason for seed, reason in misses.items() if reason},
+        "sign_step_ps": wave.worst([r["sign_step"] for r in results]) * 1e12,
+        "tdc_zero_ps": wave.worst([r["tdc_zero"] for r in results]),
         "icp_spread_pct": spread_pct([r["icp"] for r in results]),
         "unit_step_pct": wave.worst([r["unit_step"] for r in results]) * 100,
         "tdummy_mv": wave.worst([r["tdummy"] for r in results]) * 1e3,
         "seeds": len(results),
     }
+
+
+def worst_seed(results, name):
+    """Seed whose figure has the largest magnitude."""
+    return max(results, key=lambda r: abs(r[name]))["seed"]
+
+
+def worst_ripple_spur(results, kvco):
+    """Largest spur over the seeds from each seed's vctrl ripple, with its seed."""
+    return max((ripple_spur_dbc(item["ripple"], kvco), item["seed"]) for item in results)
 
 
 def worst_spur(results, kvco, r, c1, c2, reset_s):
@@ -330,9 +464,15 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=SEEDS)
     parser.add_argument("--first-seed", type=int, default=1)
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--two-cycle-start", action="store_true",
+                        help="balance each seed's first setting from two cycles, not with the nominal slope")
+    parser.add_argument("--one-cycle-end", type=float, default=pump.ONE_CYCLE_END,
+                        help="last quiet instant of a one-cycle balance run (s)")
     args = parser.parse_args(argv)
     if not 1 <= args.workers <= WORKERS or args.seeds < 2 or args.first_seed < 1:
         parser.error(f"seeds must be 2 or more, the first 1 or more, workers 1 to {WORKERS}")
+    if not 2.0e-9 <= args.one_cycle_end <= 3.5e-9:
+        parser.error("a one-cycle run ends 2.0 to 3.5 ns after its start")
 
     started = time.time()
     header, netlist, folder = spice.signoff_env()
@@ -345,7 +485,9 @@ def main(argv=None):
     vdd = params["vdd"]
     jobs = plan(args.seeds, vdd, args.first_seed)
     print(f"offset: corner {corner}, seeds {jobs[0][0]} to {jobs[-1][0]}, {args.workers} workers, vctrl "
-          f"{' '.join(f'{v:.3f}' for v in vctrl_points(vdd))} V", flush=True)
+          f"{' '.join(f'{v:.3f}' for v in vctrl_points(vdd))} V, first balance "
+          f"{'from two cycles' if args.two_cycle_start else 'one cycle with the nominal slope'}, one-cycle "
+          f"runs end at {args.one_cycle_end * 1e9:.2f} ns", flush=True)
 
     results = {}
     with ProcessPoolExecutor(max_workers=min(args.workers, len(jobs) + 1)) as pool:
@@ -353,14 +495,21 @@ def main(argv=None):
         points = [pool.submit(nominal_point, header, netlist, folder / "nominal", vctrl, code, sign)
                   for vctrl in sorted({vctrl for _, vctrl in jobs}) for code, sign in pump.START_REFERENCES]
         try:
-            nodesets, starts = starting_points(dict(future.result() for future in points))
+            logs = dict(future.result() for future in points)
+            nodesets, starts = starting_points(logs)
+            slopes = nominal_slopes(logs)
         except Exception as error:
             print(f"offset: a nominal operating point failed, {type(error).__name__}: {error}", file=sys.stderr)
             return 1
+        print("offset: nominal balance slope " + ", ".join(f"{slope * 1e6:.2f} uA at {vctrl:.3f} V"
+                                                          for vctrl, slope in sorted(slopes.items())), flush=True)
+        if args.two_cycle_start:
+            slopes = {vctrl: None for vctrl in slopes}
 
         # corner figures first, as the longest job, then the seeds
         corner_job = pool.submit(corner_run, header, netlist, folder / "corner", vdd)
-        futures = {pool.submit(run_seed, seed, vctrl, header, netlist, folder, nodesets, starts[vctrl]): seed
+        futures = {pool.submit(run_seed, seed, vctrl, header, netlist, folder, nodesets, starts[vctrl],
+                               slopes[vctrl], args.one_cycle_end): seed
                    for seed, vctrl in jobs}
         for future in as_completed(futures):
             results[futures[future]] = future.result()
@@ -384,40 +533,50 @@ def main(argv=None):
           f"{corner_figures['cpu'] / 60:.1f} of them in the corner run; a seed took {np.mean(seed_cpu) / 60:.2f} "
           f"core-minutes on average and {max(seed_cpu) / 60:.2f} at most (seed "
           f"{results[int(np.argmax(seed_cpu))]['seed']})", flush=True)
-    for r in results:
-        if r["fail"] or r["out_of_range"]:
-            print(f"offset: seed {r['seed']} ended with cal_fail {int(r['fail'])} "
-                  f"cal_range {int(r['out_of_range'])}", flush=True)
-
-    try:
-        figures = summarise(results)
-    except ValueError as error:
-        print(f"offset: {error}", file=sys.stderr)
-        return 1
-    worst_before = max(results, key=lambda r: abs(r["before"]))["seed"]
-    worst_after = max(results, key=lambda r: abs(r["after"]))["seed"]
-    print(f"offset: worst before trim is seed {worst_before}, worst after trim is seed {worst_after}", flush=True)
-
-    # spur with this run's filter, Kvco and reset pulse
-    r, c1, c2 = filter_values(netlist.read_text(), params["rspread"], params["cspread"])
     kvco, reset = corner_figures["kvco"], corner_figures["reset"]
     try:
-        spur, spur_seed = worst_spur(results, kvco, r, c1, c2, reset)
+        figures = summarise(results, reset)
     except ValueError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    print(f"offset: spur from filter {r:.0f} Ohm {c1 * 1e12:.2f} pF {c2 * 1e12:.2f} pF, Kvco "
-          f"{kvco / 1e9:.2f} GHz/V of band {corner_figures['band']} at {corner_figures['vlock']:.3f} V, "
-          f"reset pulse {reset * 1e12:.1f} ps, largest for seed {spur_seed}", flush=True)
+    for seed, reason in figures["misses"].items():
+        print(f"offset: seed {seed} failed its calibration ({reason}) and counts as 3 steps", flush=True)
+    print(f"offset: worst before trim is seed {worst_seed(results, 'before')}, worst after trim is seed "
+          f"{worst_seed(results, 'after')}, worst sign step is seed {worst_seed(results, 'sign_step')}, "
+          f"worst TDC reading at zero offset is seed {worst_seed(results, 'tdc_zero')}", flush=True)
+
+    # spur from each seed's ripple, and from its offset with this run's filter as a cross-check
+    r, c1, c2 = filter_values(netlist.read_text(), params["rspread"], params["cspread"])
+    try:
+        spur, spur_seed = worst_ripple_spur(results, kvco)
+        static, static_seed = worst_spur(results, kvco, r, c1, c2, reset)
+    except ValueError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    print(f"offset: spur with Kvco {kvco / 1e9:.2f} GHz/V of band {corner_figures['band']} at "
+          f"{corner_figures['vlock']:.3f} V, largest for seed {spur_seed}; the static formula with filter "
+          f"{r:.0f} Ohm {c1 * 1e12:.2f} pF {c2 * 1e12:.2f} pF and reset pulse {reset * 1e12:.1f} ps is "
+          f"largest for seed {static_seed}", flush=True)
 
     run = f"offset bench at {corner}, seeds {jobs[0][0]} to {jobs[-1][0]}"
     lines = [
         ("before_trim_ps", f"{figures['before_trim_ps']:.2f}", f"{run}, worst with sign; {PARTS}"),
         ("after_trim_ps", f"{figures['after_trim_ps']:.2f}", f"{run}, worst with sign; {PARTS}"),
-        ("cal_steps", f"{figures['cal_steps']}", f"{run}, most; {PARTS}"),
-        ("spur_dbc", f"{spur:.1f}", f"{run}, largest over seeds from each seed's offset after trim and "
-                                    f"Icp on transistors, with this run's filter values, and Kvco and "
-                                    f"reset pulse from its own transistor runs"),
+        ("cal_steps", f"{figures['cal_steps']}", f"{run}, most, a seed that failed its calibration "
+                                                 f"counted as 3; {PARTS}"),
+        ("failed_seeds", f"{figures['failed_seeds']}", f"{run}, seeds ending in cal_fail or cal_range or "
+                                                       f"more than half a unit from zero; {PARTS}"),
+        ("sign_step_ps", f"{figures['sign_step_ps']:.2f}", f"{run}, worst code-0 balance of the down sign "
+                                                           f"less the up sign, detector and pump on transistors"),
+        ("tdc_zero_ps", f"{figures['tdc_zero_ps']:.2f}", f"{run}, worst reading at zero offset, counts of "
+                                                         f"{cal.WINDOWS} windows in each order from each "
+                                                         f"seed's transistor characterisation"),
+        ("spur_dbc", f"{spur:.1f}", f"{run}, largest over seeds from vctrl's {F_REF / 1e6:.0f} MHz "
+                                    f"ripple in each seed's final one-cycle balance on transistors, "
+                                    f"with Kvco from the bench's transistor tuning run"),
+        ("spur_static_dbc", f"{static:.1f}", f"{run}, largest over seeds from each seed's offset after "
+                                             f"trim and Icp on transistors by formula, with this run's "
+                                             f"filter values, Kvco and reset pulse"),
         ("icp_spread_pct", f"{figures['icp_spread_pct']:.2f}", f"{run}, standard deviation of Icp over its "
                                                                f"mean, pump operating points on transistors"),
         ("unit_step_pct", f"{figures['unit_step_pct']:.1f}", f"{run}, worst trim unit against its branch's "

@@ -39,9 +39,13 @@ class Result:
     offsets: dict = field(default_factory=dict)
 
 
+# The logic holds tsign low (the down sign) at code 0.
+CODE0_SIGN = -1
+
+
 def key(code, sign):
-    """Balance key of a trim setting; with no unit on, the sign steers nothing."""
-    return (code, sign if code else +1)
+    """Balance key of a trim setting; at code 0 the sign is the one the logic drives."""
+    return (code, sign if code else CODE0_SIGN)
 
 
 def parse(text):

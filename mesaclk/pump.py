@@ -1,6 +1,7 @@
 """Phase detector and charge pump benches"""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from mesaclk import mismatch, spice
+from mesaclk.cal import CODE0_SIGN
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench"
@@ -22,6 +24,14 @@ UNIT_GUESS = 1.65e-12
 
 # A one-cycle balance run is trusted when its zero lies this close to where it was run.
 TRUST = 3e-12
+
+# Two one-cycle runs of the first setting this far apart give the part's own slope.
+SECANT_SPAN = 1e-12
+
+# quiet instants of a one-cycle balance run: before its edge, where the Fourier sums of vctrl
+# start, and its last one, once the pump and tdummy have settled
+RIPPLE_START = 0.4e-9
+ONE_CYCLE_END = 3.5e-9
 
 # Settings tried in turn for a transient deck: its own options and largest step first, then a
 # tighter charge tolerance, then short steps as well. ngspice with these OSDI models cannot
@@ -272,8 +282,9 @@ def stage(deck, folder, header, netlist, params=None, seed=None):
 def _values(text, names):
     found = {}
     for name in names:
-        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+|-?nan|-?inf)\s*$", text,
-                          re.MULTILINE | re.IGNORECASE)
+        # an integral's measure prints its interval after the value
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+|-?nan|-?inf)(\s+from=\s*\S+\s+to=\s*\S+)?\s*$",
+                          text, re.MULTILINE | re.IGNORECASE)
         if not match:
             raise PumpError(f"{name} is missing from the run's output")
         value = float(match.group(1))
@@ -487,6 +498,11 @@ class DeckSession:
             output.append(line)
         raise PumpError(f"ngspice stopped during {self.name} run {self.runs}, see {self.log.name}")
 
+    def cpu_seconds(self):
+        """User CPU (s) of the ngspice process so far, from /proc."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return int(fields[11]) / os.sysconf("SC_CLK_TCK")
+
     def run(self, params, names):
         """Measures named by names after a run at params, trying each entry of ATTEMPTS in turn."""
         problem = None
@@ -589,15 +605,26 @@ class BalanceSession:
 
     The deck is bench/balance.sp. Each run sets the code, sign and fb offsets with alterparam,
     resets and runs. starts, from balance_starts, are the nodesets of its operating point at
-    this vctrl; without them the operating point begins with gmin stepping. The first setting
-    is balanced from two cycles either side of its expected zero, which also gives the charge
-    per second of offset. Later settings take one cycle at the expected zero each, and a second only when
-    the zero lies more than TRUST away from it. offset() returns the fb - ref offset (s) at
-    which the pump delivers no net charge: positive means fb lags ref in lock, and units on the
-    up side (sign +1) move it negative.
+    this vctrl; without them the operating point begins with gmin stepping. offset() returns
+    the fb - ref offset (s) at which the pump delivers no net charge: positive means fb lags ref
+    in lock, and units on the up side (sign +1) move it negative. Code 0 is balanced on
+    CODE0_SIGN, whichever sign is asked for.
+
+    Without slope, the first setting is balanced from two cycles either side of its expected
+    zero, which also gives the part's charge per second of offset. With slope (C/s, the nominal
+    part's), every setting takes one cycle at its expected zero, and a second only when the
+    zero lies more than TRUST away from it; two runs of the first setting replace slope with
+    the part's own.
     """
 
-    def __init__(self, header, netlist, folder, vctrl, seed=None, starts=None):
+    nominal_slope = None
+    one_cycle_end = ONE_CYCLE_END
+    measures = None
+    last_runs = None
+    opposite = None
+
+    def __init__(self, header, netlist, folder, vctrl, seed=None, starts=None, slope=None,
+                 one_cycle_end=None):
         self.vctrl = float(vctrl)
         params = header_params(header)
         text = stage("balance.sp", folder, header, netlist, {"vset": self.vctrl}, seed)
@@ -608,6 +635,14 @@ class BalanceSession:
         self.known = {}
         self.previous = {}
         self.base_slope = None
+        self.last_runs = {}
+        self.opposite = None
+        if slope is not None:
+            if not (math.isfinite(slope) and slope > 0):
+                raise PumpError(f"a balance slope of {slope!r} C/s is not finite and positive")
+            self.nominal_slope = float(slope)
+        if one_cycle_end is not None:
+            self.one_cycle_end = float(one_cycle_end)
 
     def __enter__(self):
         return self
@@ -619,15 +654,28 @@ class BalanceSession:
     def runs(self):
         return self.session.runs
 
+    def cpu_seconds(self):
+        return self.session.cpu_seconds()
+
+    @staticmethod
+    def setting(code, sign):
+        """(code, sign) as the pump sees it; at code 0 the sign is the logic's."""
+        if not (isinstance(code, (int, np.integer)) and 0 <= code <= TRIMS) or sign not in (-1, +1):
+            raise PumpError(f"trim code {code!r} sign {sign!r} is not a setting of the pump")
+        return (int(code), sign) if code else (0, CODE0_SIGN)
+
     def charges(self, code, sign, early, late=None):
         """Net charge (C) of each cycle, whose fb edges lag ref by early and late.
 
-        Without late, one cycle is run and one charge returned.
+        Without late, one cycle is run and one charge returned, and the run's measures are
+        kept in self.measures.
         """
         cycles = 1 if late is None else 2
         params = {"vset": self.vctrl, "code": code, "sign": int(sign > 0), "early": early,
-                  "late": early if late is None else late, "cycles": cycles}
-        got = self.session.run(params, [f"v{plate}{k}" for k in QUIET for plate in "ab"])
+                  "late": early if late is None else late, "cycles": cycles, "tone": self.one_cycle_end}
+        names = [f"v{plate}{k}" for k in QUIET for plate in "ab"] + ["ripple_cos", "ripple_sin"]
+        got = self.session.run(params, names)
+        self.measures = dict(got, start=RIPPLE_START, end=self.one_cycle_end, vset=self.vctrl)
         vctrl = [got[f"va{k}"] for k in QUIET[:cycles + 1]]
         vc1 = [got[f"vb{k}"] for k in QUIET[:cycles + 1]]
         return cycle_charges(vctrl, vc1, self.c1, self.c2)
@@ -639,39 +687,92 @@ class BalanceSession:
         selected sign add their current on their own side.
         """
         lagging = offset > 0
-        return self.base_slope * (1 + 0.01 * code * (lagging == (sign > 0)))
+        base = self.nominal_slope if self.base_slope is None else self.base_slope
+        return base * (1 + 0.01 * code * (lagging == (sign > 0)))
+
+    def _two_cycles(self, code, sign, centre):
+        samples = np.array([centre - SPAN, centre + SPAN])
+        root, slope = zero_offset(samples, self.charges(code, sign, *samples), reach=4.0)
+        if not samples.min() <= root <= samples.max():
+            samples = np.array([root - SPAN, root + SPAN])
+            root, slope = zero_offset(samples, self.charges(code, sign, *samples), reach=1.0)
+        self.base_slope = slope / (1 + 0.005 * code)
+        return root
+
+    def _one_cycle(self, code, sign, centre):
+        """Zero from one-cycle runs, the first at centre, each later one at the last zero.
+
+        Returns the zero, the offset of the last run and its measures.
+        """
+        runs = []
+        for _ in range(3):
+            charge = self.charges(code, sign, centre)[0]
+            runs.append((centre, charge))
+            if self.base_slope is None and len(runs) == 2 and abs(runs[1][0] - runs[0][0]) >= SECANT_SPAN:
+                # two runs of the part's first setting give its own slope
+                (first, q_first), (second, q_second) = runs
+                secant = (q_second - q_first) / (second - first)
+                if not secant > 0:
+                    raise PumpError(f"charge falls as fb lags at code {code} sign {sign:+d}")
+                self.base_slope = secant / (1 + 0.005 * code)
+                root = second - q_second / secant
+            else:
+                root = centre - charge / self.slope(code, sign, centre)
+            if abs(root - centre) <= TRUST:
+                return root, centre, self.measures
+            centre = root
+        raise PumpError(f"balance at code {code} sign {sign:+d} did not settle near one offset")
 
     def offset(self, code, sign):
-        if not (isinstance(code, (int, np.integer)) and 0 <= code <= TRIMS) or sign not in (-1, +1):
-            raise PumpError(f"trim code {code!r} sign {sign!r} is not a setting of the pump")
-        code = int(code)
-        setting = (code, sign) if code else (0, +1)
+        setting = self.setting(code, sign)
         if setting in self.known:
             return self.known[setting]
+        code, sign = setting
         centre = predict_offset(self.known or self.previous, code, sign)
-        if self.base_slope is None:
-            samples = np.array([centre - SPAN, centre + SPAN])
-            root, slope = zero_offset(samples, self.charges(code, sign, *samples), reach=4.0)
-            if not samples.min() <= root <= samples.max():
-                samples = np.array([root - SPAN, root + SPAN])
-                root, slope = zero_offset(samples, self.charges(code, sign, *samples), reach=1.0)
-            self.base_slope = slope / (1 + 0.005 * code)
+        if self.base_slope is None and self.nominal_slope is None:
+            root = self._two_cycles(code, sign, centre)
         else:
-            for _ in range(3):
-                charge = self.charges(code, sign, centre)[0]
-                root = centre - charge / self.slope(code, sign, centre)
-                if abs(root - centre) <= TRUST:
-                    break
-                centre = root
-            else:
-                raise PumpError(f"balance at code {code} sign {sign:+d} did not settle near one offset")
+            root, at, measures = self._one_cycle(code, sign, centre)
+            self.last_runs = self.last_runs or {}
+            self.last_runs[setting] = (at, measures)
         self.known[setting] = root
         return root
+
+    def sign_step(self):
+        """Zero at code 0 on the sign that the logic does not drive there, less that on its own.
+
+        The other sign's zero comes from one-cycle runs placed at code 0's zero with the slope
+        the session already has; it is kept apart from the settings that place later runs.
+        """
+        own = self.offset(0, CODE0_SIGN)
+        other = -CODE0_SIGN
+        if self.opposite is None:
+            if self.base_slope is None and self.nominal_slope is None:
+                raise PumpError("a sign step needs the slope of a balance first")
+            self.opposite, _, _ = self._one_cycle(0, other, own)
+        return own - self.opposite if CODE0_SIGN < 0 else self.opposite - own
+
+    def ripple(self, code, sign):
+        """Measures of a one-cycle run at a setting near its zero, for its reference spur.
+
+        The setting's last one-cycle run is taken where it has one; a setting balanced from two
+        cycles gets one run at its zero.
+        """
+        setting = self.setting(code, sign)
+        root = self.offset(*setting)
+        self.last_runs = self.last_runs or {}
+        if setting not in self.last_runs:
+            self.charges(*setting, root)
+            self.last_runs[setting] = (root, self.measures)
+        at, measures = self.last_runs[setting]
+        return dict(measures, at=at, zero=root)
 
     def move(self, vctrl):
         """Balance at another vctrl from here on, placing the first run where the last zeros were."""
         self.previous = dict(self.known) or self.previous
         self.known = {}
+        self.last_runs = {}
+        self.opposite = None
         self.vctrl = float(vctrl)
 
     def close(self):

@@ -234,3 +234,17 @@ def test_calibrate_takes_counts_with_a_flag(tmp_path):
                            tmp_path / "ovf", report=print)
     assert result.fail and not result.done and result.code == 0
     assert result.pairs[0][2:] == (cal.OVERFLOW_COUNT, cal.OVERFLOW_COUNT)
+
+
+def test_code_zero_takes_the_sign_the_logic_drives(tmp_path):
+    assert cal.key(0, +1) == cal.key(0, -1) == (0, -1)
+    assert cal.key(5, +1) == (5, +1)
+    asked = []
+
+    def offset(code, sign):
+        asked.append((code, sign))
+        return 0.3e-12
+
+    result = cal.calibrate(lambda offset_s: (469, 469), offset, tmp_path, report=lambda line: None)
+    assert result.code == 0
+    assert asked == [(0, -1)]

@@ -63,18 +63,195 @@ def test_worst_spur_in_both_orders():
         assert spur == pytest.approx(-87.48, abs=0.05)
 
 
+# spur from the ripple of a one-cycle run
+
+KVCO = 4.9e9
+PERIOD = 4e-9
+
+
+def sums(wave, end, start=0.4e-9, points=20001):
+    """Fourier sums and end levels of wave(t) - vset from start to end, as the balance deck gives them."""
+    times = np.linspace(start, end, points)
+    values = wave(times)
+    w = 2 * math.pi / PERIOD
+    return (np.trapezoid(values * np.cos(w * (times - start)), times),
+            np.trapezoid(values * np.sin(w * (times - start)), times),
+            float(values[0]), float(values[-1]), start, end)
+
+
+def sine(amplitude, phase=0.7):
+    return lambda t: amplitude * np.sin(2 * math.pi * (t - 0.4e-9) / PERIOD + phase)
+
+
+def bump(area, centre=0.6e-9, width=20e-12):
+    return lambda t: area / (width * math.sqrt(2 * math.pi)) * np.exp(-0.5 * ((t - centre) / width) ** 2)
+
+
+def ramp(step, start=0.4e-9):
+    return lambda t: step * (t - start) / 3.1e-9
+
+
+def test_ripple_of_a_known_sine():
+    # 20 uV over the whole period: spur 20 log10(4.9e9 * 20e-6 / 5e8) = -74.15 dBc
+    amplitude = bench.ripple_amplitude(*sums(sine(20e-6), 4.4e-9), period=PERIOD)
+    assert amplitude == pytest.approx(20e-6, rel=1e-3)
+    assert bench.ripple_spur_dbc(amplitude, KVCO) == pytest.approx(-74.15, abs=0.1)
+
+
+def test_ripple_of_a_bump_before_the_idle_pump():
+    # a narrow bump of area A has a fundamental of 2 A / T exp(-(w sigma)^2 / 2); the run ends at
+    # 3.5 ns and the idle pump holds the rest of the period
+    area = 1e-14
+    expected = 2 * area / PERIOD * math.exp(-0.5 * (2 * math.pi / PERIOD * 20e-12) ** 2)
+    assert expected == pytest.approx(5e-6, rel=1e-3)
+    amplitude = bench.ripple_amplitude(*sums(bump(area), 3.5e-9), period=PERIOD)
+    assert amplitude == pytest.approx(expected, rel=1e-3)
+    spur = bench.ripple_spur_dbc(amplitude, KVCO)
+    assert spur == pytest.approx(20 * math.log10(KVCO * expected / 5e8), abs=0.1)
+
+
+def test_ripple_ignores_a_ramp_and_an_offset():
+    for wave, end in ((bump(1e-14), 3.5e-9), (sine(20e-6), 4.4e-9)):
+        plain = bench.ripple_amplitude(*sums(wave, end), period=PERIOD)
+        for step, level in ((30e-6, 0.0), (-1e-3, 2e-3)):
+            ramped = bench.ripple_amplitude(*sums(lambda t: wave(t) + ramp(step)(t) + level, end),
+                                            period=PERIOD)
+            assert ramped == pytest.approx(plain, rel=1e-4)
+    # a ramp alone leaves no ripple
+    assert bench.ripple_amplitude(*sums(ramp(1e-3), 3.5e-9), period=PERIOD) < 1e-9
+
+
+def test_ripple_spur_moves_6_db_with_twice_the_amplitude():
+    one = bench.ripple_spur_dbc(bench.ripple_amplitude(*sums(bump(1e-14), 3.5e-9), period=PERIOD), KVCO)
+    two = bench.ripple_spur_dbc(bench.ripple_amplitude(*sums(bump(2e-14), 3.5e-9), period=PERIOD), KVCO)
+    assert two - one == pytest.approx(6.02, abs=0.01)
+    assert bench.ripple_spur_dbc(10e-6, 2 * KVCO) - bench.ripple_spur_dbc(10e-6, KVCO) == pytest.approx(6.02, abs=0.01)
+
+
+def test_ripple_refuses_a_missing_or_garbled_waveform():
+    good = sums(bump(1e-14), 3.5e-9)
+    for index, bad in ((0, math.nan), (1, math.inf), (2, None), (3, "0.1"), (5, 0.4e-9), (5, 4.5e-9)):
+        values = list(good)
+        values[index] = bad
+        with pytest.raises(ValueError):
+            bench.ripple_amplitude(*values, period=PERIOD)
+    with pytest.raises(ValueError):
+        bench.ripple_spur_dbc(0.0, KVCO)
+    with pytest.raises(ValueError):
+        bench.ripple_spur_dbc(math.nan, KVCO)
+
+
+def test_worst_ripple_spur_in_both_orders():
+    first = {"seed": 1, "ripple": 5e-6}
+    second = {"seed": 2, "ripple": 7e-6}
+    for results in ([first, second], [second, first]):
+        spur, number = bench.worst_ripple_spur(results, KVCO)
+        assert number == 2
+        assert spur == pytest.approx(20 * math.log10(KVCO * 7e-6 / 5e8), abs=1e-9)
+
+
+def test_balance_measures_read_with_their_interval():
+    text = ("va0                 =  2.000000e-01\n"
+            "ripple_cos          =   -1.20387e-13 from=  4.00000e-10 to=  3.50000e-09\n")
+    assert bench.pump._values(text, ["va0", "ripple_cos"]) == {"va0": 0.2, "ripple_cos": -1.20387e-13}
+    for garbled in ("ripple_cos = failed\n", "ripple_cos = -1.2e-13 from= 4e-10 to=\n", "va0 = 0.2\n"):
+        with pytest.raises(bench.pump.PumpError):
+            bench.pump._values(garbled, ["ripple_cos"])
+
+
+# TDC reading at zero offset
+
+def seed_tdc(normal_ps, swapped_ps, stage_ps=15.4):
+    return tdc.SeedTdc(seed=16, stage_ps=stage_ps, sample_ps=0.0, window_normal_ps=normal_ps,
+                       window_swapped_ps=swapped_ps, long_window_ps=440.0, first_phase=28.0, loss_ps=1.8,
+                       gamma=0.5, cpu_s=0.0)
+
+
+def test_tdc_zero_reads_half_the_window_difference():
+    # windows of 116.19 and 113.12 ps read about +1.53 ps, to within the counts' quantisation
+    # of 15.4 / 128 = 0.12 ps; swapped, the reading changes sign
+    assert bench.tdc_zero_ps(seed_tdc(116.19, 113.12)) == pytest.approx(1.535, abs=0.13)
+    assert bench.tdc_zero_ps(seed_tdc(113.12, 116.19)) == pytest.approx(-1.535, abs=0.13)
+    assert bench.tdc_zero_ps(seed_tdc(110.0, 110.0)) == pytest.approx(0.0, abs=1e-12)
+    # a stage twice as long keeps the reading in ps
+    assert bench.tdc_zero_ps(seed_tdc(116.19, 113.12, stage_ps=30.8)) == pytest.approx(1.535, abs=0.25)
+
+
+def test_tdc_zero_refuses_an_overflow():
+    with pytest.raises(ValueError):
+        bench.tdc_zero_ps(seed_tdc(2000.0, 110.0))
+
+
+# failed calibrations
+
+def test_seed_unit_from_the_seed_or_the_reset_pulse():
+    assert bench.seed_unit(-16e-12, 0.4e-12, 10, 165e-12) == pytest.approx(1.64e-12)
+    assert bench.seed_unit(16e-12, -0.4e-12, 10, 165e-12) == pytest.approx(1.64e-12)
+    assert bench.seed_unit(0.6e-12, 0.6e-12, 0, 165e-12) == pytest.approx(1.65e-12)
+    for bad in ((math.nan, 0.0, 1, 165e-12), (0.0, 0.0, 32, 165e-12), (0.0, 0.0, 0, 0.0), (0.0, 0.0, 1.5, 165e-12)):
+        with pytest.raises(ValueError):
+            bench.seed_unit(*bad)
+
+
+def outcome(before, after, code, fail=False, out_of_range=False):
+    return {"before": before, "after": after, "code": code, "fail": fail, "out_of_range": out_of_range}
+
+
+def test_calibration_miss_cases():
+    reset = 165e-12
+    # cal_fail and cal_range fail whatever the offset
+    assert "cal_fail" in bench.calibration_miss(outcome(-1.11e-12, -1.11e-12, 0, fail=True), reset)
+    assert "cal_range" in bench.calibration_miss(outcome(60e-12, 9e-12, 31, out_of_range=True), reset)
+    # unit 1.6 ps from the seed's own codes: 0.79 ps is inside half of it, 0.81 ps outside
+    assert bench.calibration_miss(outcome(-15.21e-12, 0.79e-12, 10), reset) == ""
+    assert "half" in bench.calibration_miss(outcome(-15.19e-12, 0.81e-12, 10), reset)
+    assert bench.calibration_miss(outcome(16.79e-12, 0.79e-12, 10), reset) == ""
+    assert "half" in bench.calibration_miss(outcome(15.19e-12, -0.81e-12, 10), reset)
+    # at code 0 the unit is 1% of the reset pulse, 1.65 ps
+    assert bench.calibration_miss(outcome(0.82e-12, 0.82e-12, 0), reset) == ""
+    assert "half" in bench.calibration_miss(outcome(-0.83e-12, -0.83e-12, 0), reset)
+
+
+def test_failed_seeds_count_as_three_steps_in_both_orders():
+    good = seed(1, -16e-12, 0.4e-12, 2, code=10)
+    bad = seed(2, 2e-12, -0.9e-12, 1, code=0)
+    for results in ([good, bad], [bad, good]):
+        figures = bench.summarise(results, 165e-12)
+        assert figures["cal_steps"] == 3
+        assert figures["failed_seeds"] == 1
+        assert list(figures["misses"]) == [2]
+    ranged = seed(2, 60e-12, 9e-12, 2, code=31, out_of_range=True)
+    failed = seed(3, -1.1e-12, -1.1e-12, 2, code=0, fail=True)
+    figures = bench.summarise([good, ranged, failed], 165e-12)
+    assert (figures["cal_steps"], figures["failed_seeds"]) == (3, 2)
+    assert bench.summarise([good, seed(2, 1e-12, 0.3e-12, 1, code=0)], 165e-12)["cal_steps"] == 2
+
+
 # seed summary
 
-def seed(number, before, after, steps, icp=110e-6, unit_step=0.1, tdummy=-0.004):
+def seed(number, before, after, steps, icp=110e-6, unit_step=0.1, tdummy=-0.004, code=1, fail=False,
+         out_of_range=False, sign_step=0.1e-12, tdc_zero=0.2):
     return {"seed": number, "before": before, "after": after, "steps": steps, "icp": icp,
-            "unit_step": unit_step, "tdummy": tdummy}
+            "unit_step": unit_step, "tdummy": tdummy, "code": code, "fail": fail,
+            "out_of_range": out_of_range, "sign_step": sign_step, "tdc_zero": tdc_zero}
+
+
+def test_sign_step_and_tdc_zero_keep_their_sign_in_both_orders():
+    first = seed(1, 5e-12, 0.1e-12, 2, sign_step=-0.9e-12, tdc_zero=1.56)
+    second = seed(2, 5e-12, 0.1e-12, 2, sign_step=0.5e-12, tdc_zero=-1.7)
+    for results in ([first, second], [second, first]):
+        figures = bench.summarise(results, 165e-12)
+        assert figures["sign_step_ps"] == pytest.approx(-0.9)
+        assert figures["tdc_zero_ps"] == pytest.approx(-1.7)
+        assert bench.worst_seed(results, "sign_step") == 1
+        assert bench.worst_seed(results, "tdc_zero") == 2
 
 
 def test_worst_keeps_sign_in_both_orders():
     first = seed(1, 12e-12, -3.1e-12, 2, unit_step=-0.31, tdummy=0.012)
     second = seed(2, -25e-12, 1.2e-12, 1, unit_step=0.22, tdummy=-0.030)
     for results in ([first, second], [second, first]):
-        figures = bench.summarise(results)
+        figures = bench.summarise(results, 165e-12)
         assert figures["before_trim_ps"] == pytest.approx(-25.0)
         assert figures["after_trim_ps"] == pytest.approx(-3.1)
         assert figures["cal_steps"] == 2
@@ -83,7 +260,7 @@ def test_worst_keeps_sign_in_both_orders():
         assert figures["seeds"] == 2
     other = (seed(1, -5e-12, 4.0e-12, 1, unit_step=0.4, tdummy=0.02), seed(2, 9e-12, -0.5e-12, 2))
     for results in (list(other), list(other[::-1])):
-        figures = bench.summarise(results)
+        figures = bench.summarise(results, 165e-12)
         assert figures["before_trim_ps"] == pytest.approx(9.0)
         assert figures["after_trim_ps"] == pytest.approx(4.0)
         assert figures["unit_step_pct"] == pytest.approx(40.0)
@@ -96,7 +273,7 @@ def test_icp_spread_known_answer():
     assert bench.spread_pct([110e-6, 90e-6, 100e-6]) == pytest.approx(10.0)
     assert bench.spread_pct([100e-6, 100e-6]) == 0.0
     results = [seed(k, 1e-12, 0.1e-12, 2, icp=icp) for k, icp in enumerate((45e-6, 50e-6, 55e-6), 1)]
-    assert bench.summarise(results)["icp_spread_pct"] == pytest.approx(10.0)
+    assert bench.summarise(results, 165e-12)["icp_spread_pct"] == pytest.approx(10.0)
 
 
 def test_icp_spread_refuses_bad_input():
@@ -107,21 +284,21 @@ def test_icp_spread_refuses_bad_input():
 
 def test_summary_refuses_failed_or_garbled_seeds():
     with pytest.raises(ValueError):
-        bench.summarise([])
+        bench.summarise([], 165e-12)
     with pytest.raises(ValueError):
-        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), {"seed": 2, "error": "SimError: aborted"}])
+        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), {"seed": 2, "error": "SimError: aborted"}], 165e-12)
     with pytest.raises(ValueError):
-        bench.summarise([seed(1, math.nan, 0.5e-12, 2), seed(2, 1e-12, 0.5e-12, 2)])
+        bench.summarise([seed(1, math.nan, 0.5e-12, 2), seed(2, 1e-12, 0.5e-12, 2)], 165e-12)
     with pytest.raises(ValueError):
-        bench.summarise([seed(1, 1e-12, 0.5e-12, 2, icp=math.inf), seed(2, 1e-12, 0.5e-12, 2)])
+        bench.summarise([seed(1, 1e-12, 0.5e-12, 2, icp=math.inf), seed(2, 1e-12, 0.5e-12, 2)], 165e-12)
     with pytest.raises(ValueError):
-        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), seed(1, 2e-12, 0.5e-12, 2)])
+        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), seed(1, 2e-12, 0.5e-12, 2)], 165e-12)
     garbled = seed(2, 1e-12, 0.5e-12, 2)
     del garbled["tdummy"]
     with pytest.raises(ValueError):
-        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), garbled])
+        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), garbled], 165e-12)
     with pytest.raises(ValueError):
-        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), seed(2, 1e-12, 0.5e-12, "2")])
+        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), seed(2, 1e-12, 0.5e-12, "2")], 165e-12)
 
 
 def test_plan_spreads_vctrl():
@@ -229,7 +406,7 @@ def test_nodeset_lines_refuse_empty_log():
 
 
 def test_starting_points_by_vctrl_and_sign():
-    logs = {(vctrl, code, sign): standin_point(None, None, None, vctrl, code, sign)[1]
+    logs = {(vctrl, code, sign): node_log(vctrl, code)
             for vctrl in (0.2, 0.35) for code, sign in bench.pump.START_REFERENCES}
     nodesets, starts = bench.starting_points(logs)
     assert sorted(nodesets) == [(0.2, -1), (0.2, 1), (0.35, -1), (0.35, 1)]
@@ -239,8 +416,7 @@ def test_starting_points_by_vctrl_and_sign():
 
 
 def test_starting_points_need_every_reference():
-    logs = {(0.2, code, sign): standin_point(None, None, None, 0.2, code, sign)[1]
-            for code, sign in bench.pump.START_REFERENCES[:3]}
+    logs = {(0.2, code, sign): node_log(0.2, code) for code, sign in bench.pump.START_REFERENCES[:3]}
     with pytest.raises(KeyError):
         bench.starting_points(logs)
 
@@ -361,6 +537,9 @@ def test_dedupe_refuses_differing_repeats():
 UNIT = 1.8e-12
 START = {1: 22e-12, 2: -13e-12, 3: 4e-12}
 ICP = {1: 104e-6, 2: 110e-6, 3: 116e-6}
+SIGN_STEP = {1: 0.3e-12, 2: -0.7e-12, 3: 0.5e-12}
+# ripple amplitudes (V) before the bump's width takes its small share
+RIPPLE = {1: 20e-6, 2: 40e-6, 3: 10e-6}
 
 
 class StandinSession:
@@ -368,8 +547,10 @@ class StandinSession:
 
     fail_seed = None
 
-    def __init__(self, header, netlist, folder, vctrl, seed=None, starts=None):
+    def __init__(self, header, netlist, folder, vctrl, seed=None, starts=None, slope=None, one_cycle_end=None):
         assert starts.startswith("* nodesets")
+        assert slope == pytest.approx(108e-6)
+        assert one_cycle_end == bench.pump.ONE_CYCLE_END
         if seed == self.fail_seed:
             raise bench.spice.SimError("balance: 'timestep too small' in balance.log")
         self.seed = seed
@@ -382,12 +563,27 @@ class StandinSession:
     def __exit__(self, *exc):
         pass
 
+    def cpu_seconds(self):
+        return 15.0 * self.runs
+
     def offset(self, code, sign):
-        setting = (code, sign) if code else (0, +1)
+        setting = (code, sign) if code else (0, -1)
         if setting not in self.known:
             self.runs += 1
             self.known[setting] = START[self.seed] - sign * code * UNIT + 0.01e-12 * code**2
         return self.known[setting]
+
+    def sign_step(self):
+        self.runs += 1
+        return SIGN_STEP[self.seed]
+
+    def ripple(self, code, sign):
+        # a 1 mV bump of 20 ps on vctrl and the run's residual as a ramp
+        zero = self.offset(code, sign)
+        wave = lambda t: bump(RIPPLE[self.seed] * PERIOD / 2)(t) + ramp(5e-6)(t)
+        cos_sum, sin_sum, first, last, start, end = sums(wave, 3.5e-9)
+        return {"ripple_cos": cos_sum, "ripple_sin": sin_sum, "va0": 0.35 + first, "va2": 0.35 + last,
+                "vset": 0.35, "start": start, "end": end, "at": zero + 0.1e-12, "zero": zero}
 
 
 def standin_characterise(header, netlist, folder, seed, report=print, **options):
@@ -401,8 +597,15 @@ def standin_reset(header, netlist, folder, vctrl=None, seed=None):
     return 165e-12
 
 
+def node_log(vctrl, code):
+    return f"xcp.tp0 = {0.3 + 0.001 * code}\nxcp.dummy = {vctrl}\n"
+
+
 def standin_point(header, netlist, folder, vctrl, code, sign):
-    return (vctrl, code, sign), f"xcp.tp0 = {0.3 + 0.001 * code}\nxcp.dummy = {vctrl}\n"
+    currents = {"v(vctrl)": vctrl, "v(xcp.dummy)": vctrl, "v(xcp.tdummy)": vctrl, "i(vout)": 1e-9,
+                "@n.xcp.npsrc[ids]": -110e-6, "@n.xcp.nsk8[ids]": 106e-6 - 0.01e-6 * code,
+                **{name: 1e-6 for name in bench.pump.UP_UNITS + bench.pump.DOWN_UNITS}}
+    return (vctrl, code, sign), node_log(vctrl, code) + "".join(f"{name} = {value}\n" for name, value in currents.items())
 
 
 def standin_figures(header, netlist, folder, vctrl, seed, nodesets):
@@ -449,7 +652,13 @@ def test_bench_on_standins(tmp_path, monkeypatch, capsys):
     assert found["tdummy_mv"] == pytest.approx(-6.0)
     assert found["kvco_ghz_per_v"] == pytest.approx(4.5, abs=0.01)
     assert found["reset_pulse_ps"] == pytest.approx(165.0)
-    assert -110 < found["spur_dbc"] < -70
+    # seed 2: 40 uV, less its bump's width of 20 ps, at 4.5 GHz/V
+    ripple = 40e-6 * math.exp(-0.5 * (2 * math.pi / PERIOD * 20e-12) ** 2)
+    assert found["spur_dbc"] == pytest.approx(20 * math.log10(4.5e9 * ripple / 5e8), abs=0.1)
+    assert -110 < found["spur_static_dbc"] < -70
+    assert found["sign_step_ps"] == pytest.approx(-0.7)
+    assert found["tdc_zero_ps"] == pytest.approx(bench.tdc_zero_ps(standin_characterise(0, 0, 0, 1)), abs=0.005)
+    assert found["failed_seeds"] == 0
 
 
 def test_bench_fails_when_a_seed_fails(tmp_path, monkeypatch, capsys):
