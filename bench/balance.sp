@@ -109,15 +109,16 @@ Cw_dnb dnb 0 {cwire}
 * marks the last quiet instant for the measures below
 Vmark mark 0 pwl(0 0 {tlast-1p} 0 {tlast} 1)
 
-* both plates at quiet instants: before the first edge, 1 ns before the second, and 1.9 ns
-* after it, once the pump has settled and before the clocks fall. With one cycle the last
-* instant is at tone, and the second cycle's charge reads zero.
-.meas tran va0 find v(vctrl) at=0.4n
-.meas tran vb0 find v(vc1) at=0.4n
-.meas tran va1 find v(vctrl) at={cycles > 1 ? 3.5n : tlast}
-.meas tran vb1 find v(vc1) at={cycles > 1 ? 3.5n : tlast}
-.meas tran va2 find v(vctrl) when v(mark)=0.5 rise=1
-.meas tran vb2 find v(vc1) when v(mark)=0.5 rise=1
+* both plates at quiet instants, less vset so that the printed digits resolve 0.01 ps of
+* charge: before the first edge, 1 ns before the second, and 1.9 ns after it, once the pump
+* has settled and before the clocks fall. With one cycle the last instant is at tone, and the
+* second cycle's charge reads zero.
+.meas tran va0 find par('v(vctrl)-vset') at=0.4n
+.meas tran vb0 find par('v(vc1)-vset') at=0.4n
+.meas tran va1 find par('v(vctrl)-vset') at={cycles > 1 ? 3.5n : tlast}
+.meas tran vb1 find par('v(vc1)-vset') at={cycles > 1 ? 3.5n : tlast}
+.meas tran va2 find par('v(vctrl)-vset') when v(mark)=0.5 rise=1
+.meas tran vb2 find par('v(vc1)-vset') when v(mark)=0.5 rise=1
 
 * Fourier sums of vctrl at the reference frequency from the quiet instant before the first
 * edge to the last one. vset is taken out first, so the sums carry only the ripple and drift.

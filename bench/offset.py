@@ -67,10 +67,10 @@ def ripple_amplitude(cos_sum, sin_sum, first, last, start, end, period=1 / F_REF
     """Amplitude (V) of vctrl's fundamental over one reference period from a one-cycle run.
 
     cos_sum and sin_sum are the integrals of vctrl - vset times cos and sin of w (t - start)
-    from start to end, and first and last are vctrl - vset at those two quiet instants. The
-    run is near, not at, its zero, so its residual net charge leaves last off first; that is
-    taken as a linear ramp through both instants and removed. The pump is idle from end to the
-    period's end, where the ramp-free vctrl stays at its start level.
+    from start to end, and first and last are vctrl - vset at those two quiet instants. Any net
+    charge that is left, and the plates' drift, leave last off first; that is taken as a linear
+    ramp through both instants and removed. The pump is idle from end to the period's end,
+    where the ramp-free vctrl stays at its start level.
     """
     values = (cos_sum, sin_sum, first, last, start, end, period)
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
@@ -380,11 +380,11 @@ def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None, slope=
             runs = session.runs
             measures = session.ripple(result.code, result.sign)
             amplitude = ripple_amplitude(measures["ripple_cos"], measures["ripple_sin"],
-                                         measures["va0"] - measures["vset"], measures["va2"] - measures["vset"],
+                                         measures["va0"], measures["va2"],
                                          measures["start"], measures["end"])
-            report(f"ripple {amplitude * 1e6:.2f} uV at {F_REF / 1e6:.0f} MHz from the run at "
-                   f"{measures['at'] * 1e12:+.2f} ps (zero {measures['zero'] * 1e12:+.2f} ps), "
-                   f"{session.runs - runs} more runs, {session.cpu_seconds() - used:.1f} s CPU")
+            report(f"ripple {amplitude * 1e6:.2f} uV at {F_REF / 1e6:.0f} MHz at code {result.code}'s zero "
+                   f"{measures['zero'] * 1e12:+.2f} ps from {measures['runs']} one-cycle runs, "
+                   f"{session.runs - runs} of them new, {session.cpu_seconds() - used:.1f} s CPU")
             balances = len(session.known)
             runs = session.runs
         figures = seed_pump_figures(header, netlist, folder / "pump", vctrl, seed, nodesets)

@@ -28,6 +28,12 @@ TRUST = 3e-12
 # Two one-cycle runs of the first setting this far apart give the part's own slope.
 SECANT_SPAN = 1e-12
 
+# A run this close to its zero gives the ripple there without a second run.
+RIPPLE_TRUST = 0.02e-12
+
+# Fourier sums and levels of a one-cycle run, each linear in the run's waveform
+RIPPLE_MEASURES = ("ripple_cos", "ripple_sin", "va0", "va2")
+
 # quiet instants of a one-cycle balance run: before its edge, where the Fourier sums of vctrl
 # start, and its last one, once the pump and tdummy have settled
 RIPPLE_START = 0.4e-9
@@ -675,7 +681,7 @@ class BalanceSession:
                   "late": early if late is None else late, "cycles": cycles, "tone": self.one_cycle_end}
         names = [f"v{plate}{k}" for k in QUIET for plate in "ab"] + ["ripple_cos", "ripple_sin"]
         got = self.session.run(params, names)
-        self.measures = dict(got, start=RIPPLE_START, end=self.one_cycle_end, vset=self.vctrl)
+        self.measures = dict(got, start=RIPPLE_START, end=self.one_cycle_end)
         vctrl = [got[f"va{k}"] for k in QUIET[:cycles + 1]]
         vc1 = [got[f"vb{k}"] for k in QUIET[:cycles + 1]]
         return cycle_charges(vctrl, vc1, self.c1, self.c2)
@@ -702,7 +708,7 @@ class BalanceSession:
     def _one_cycle(self, code, sign, centre):
         """Zero from one-cycle runs, the first at centre, each later one at the last zero.
 
-        Returns the zero, the offset of the last run and its measures.
+        Returns the zero and the last run's offset, charge and measures.
         """
         runs = []
         for _ in range(3):
@@ -719,7 +725,7 @@ class BalanceSession:
             else:
                 root = centre - charge / self.slope(code, sign, centre)
             if abs(root - centre) <= TRUST:
-                return root, centre, self.measures
+                return root, (centre, charge, self.measures)
             centre = root
         raise PumpError(f"balance at code {code} sign {sign:+d} did not settle near one offset")
 
@@ -732,40 +738,55 @@ class BalanceSession:
         if self.base_slope is None and self.nominal_slope is None:
             root = self._two_cycles(code, sign, centre)
         else:
-            root, at, measures = self._one_cycle(code, sign, centre)
+            root, last = self._one_cycle(code, sign, centre)
             self.last_runs = self.last_runs or {}
-            self.last_runs[setting] = (at, measures)
+            self.last_runs[setting] = last
         self.known[setting] = root
         return root
 
     def sign_step(self):
-        """Zero at code 0 on the sign that the logic does not drive there, less that on its own.
+        """Zero at code 0 on the sign that the logic drives there, less that on the other sign (s).
 
-        The other sign's zero comes from one-cycle runs placed at code 0's zero with the slope
-        the session already has; it is kept apart from the settings that place later runs.
+        The other sign takes one one-cycle run at the offset of the last run on the logic's sign,
+        so the step comes from the two charges at one offset, and an error in placing code 0's
+        zero drops out.
         """
         own = self.offset(0, CODE0_SIGN)
-        other = -CODE0_SIGN
         if self.opposite is None:
             if self.base_slope is None and self.nominal_slope is None:
                 raise PumpError("a sign step needs the slope of a balance first")
-            self.opposite, _, _ = self._one_cycle(0, other, own)
-        return own - self.opposite if CODE0_SIGN < 0 else self.opposite - own
+            at, charge, _ = (self.last_runs or {}).get((0, CODE0_SIGN), (own, 0.0, None))
+            other = self.charges(0, -CODE0_SIGN, at)[0]
+            self.opposite = (other - charge) / self.slope(0, -CODE0_SIGN, at)
+        return self.opposite if CODE0_SIGN < 0 else -self.opposite
 
     def ripple(self, code, sign):
-        """Measures of a one-cycle run at a setting near its zero, for its reference spur.
+        """Fourier sums and levels of vctrl over a one-cycle run at a setting's zero.
 
-        The setting's last one-cycle run is taken where it has one; a setting balanced from two
-        cycles gets one run at its zero.
+        In lock the pump delivers no net charge. A run near its zero leaves a residual charge on
+        the ripple shunt, which relaxes into the integrating plate over the period and adds a
+        ripple of its own (10 uV for 1 ps of offset, seed 1 at 0.20 V and tt). The sums of the setting's last run
+        and of a run at its zero are therefore interpolated to zero net charge. A setting
+        balanced from two cycles, or whose last run lay within RIPPLE_TRUST of its zero, takes
+        one run as it is.
         """
         setting = self.setting(code, sign)
         root = self.offset(*setting)
         self.last_runs = self.last_runs or {}
-        if setting not in self.last_runs:
-            self.charges(*setting, root)
-            self.last_runs[setting] = (root, self.measures)
-        at, measures = self.last_runs[setting]
-        return dict(measures, at=at, zero=root)
+        last = self.last_runs.get(setting)
+        if last is not None and abs(last[0] - root) <= RIPPLE_TRUST:
+            return dict(last[2], at=last[0], zero=root, runs=1)
+        charge = self.charges(*setting, root)[0]
+        measures = self.measures
+        if last is None:
+            self.last_runs[setting] = (root, charge, measures)
+            return dict(measures, at=root, zero=root, runs=1)
+        at, previous, earlier = last
+        if charge == previous:
+            raise PumpError(f"two runs at code {code} sign {sign:+d} gave one charge")
+        weight = previous / (previous - charge)
+        found = {name: earlier[name] + weight * (measures[name] - earlier[name]) for name in RIPPLE_MEASURES}
+        return dict(measures, **found, at=at + weight * (root - at), zero=root, runs=2)
 
     def move(self, vctrl):
         """Balance at another vctrl from here on, placing the first run where the last zeros were."""

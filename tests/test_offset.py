@@ -159,6 +159,89 @@ def test_balance_measures_read_with_their_interval():
             bench.pump._values(garbled, ["ripple_cos"])
 
 
+# balance session: code 0's sign, the sign step and the ripple at a zero
+
+class LinePart(bench.pump.BalanceSession):
+    """A part whose charge is a known line in offset, with Fourier sums that follow the charge.
+
+    Code 0 has its zero at zero_ps on the down sign and step_ps less on the up sign, and a unit
+    moves it by unit_ps. The slope is 5% above the nominal one that the session is given.
+    """
+
+    def __init__(self, zero_ps, step_ps, unit_ps=1.6, slope=110e-6):
+        self.zero, self.step, self.unit = zero_ps * 1e-12, step_ps * 1e-12, unit_ps * 1e-12
+        self.true_slope = 1.05 * slope
+        self.nominal_slope = slope
+        self.known, self.previous, self.base_slope = {}, {}, None
+        self.vctrl = 0.35
+        self.calls = []
+
+    def zero_of(self, code, sign):
+        if code == 0:
+            return self.zero - (self.step if sign > 0 else 0.0)
+        return self.zero - sign * code * self.unit
+
+    def charges(self, code, sign, early, late=None):
+        assert late is None
+        self.calls.append((code, sign, early))
+        # units of the selected sign add 1% each on their own side, as the session expects
+        charge = self.true_slope * (1 + 0.01 * code * ((early > 0) == (sign > 0))) * (early - self.zero_of(code, sign))
+        # sums and levels of a 6 uV ripple, with 3 uV more for each 0.1 ps of residual offset
+        residual = charge / self.true_slope / 1e-13
+        self.measures = {"ripple_cos": 1e-15 + 0.5e-15 * residual, "ripple_sin": -2e-15 + 0.2e-15 * residual,
+                         "va0": 0.0, "va2": 1e-6 * residual, "start": 0.4e-9,
+                         "end": 3.5e-9}
+        return np.array([charge])
+
+
+def test_session_balances_code_zero_on_the_down_sign_in_one_cycle_runs():
+    session = LinePart(-12.0, 0.8)
+    assert session.offset(0, +1) == pytest.approx(-12e-12, abs=1e-17)
+    assert session.offset(0, -1) == session.offset(0, +1)
+    # the first run at 0 lands 0.6 ps off with the nominal slope, the second gives the own slope
+    assert [(code, sign) for code, sign, _ in session.calls] == [(0, -1), (0, -1)]
+    assert session.base_slope == pytest.approx(session.true_slope)
+    assert session.offset(7, -1) == pytest.approx(-0.8e-12, abs=1e-17)
+    assert len(session.calls) == 3
+
+
+@pytest.mark.parametrize("step_ps", [0.8, -0.15, 0.0])
+def test_session_sign_step_from_one_run_at_the_last_offset(step_ps):
+    session = LinePart(-3.0, step_ps)
+    session.offset(0, -1)
+    runs = len(session.calls)
+    assert session.sign_step() == pytest.approx(step_ps * 1e-12, abs=1e-16)
+    assert len(session.calls) == runs + 1
+    assert session.calls[-1][:2] == (0, +1)
+    assert session.calls[-1][2] == session.calls[-2][2]
+    assert session.sign_step() == pytest.approx(step_ps * 1e-12, abs=1e-16)
+    assert len(session.calls) == runs + 1
+
+
+def test_session_ripple_is_interpolated_to_zero_charge():
+    session = LinePart(-5.0, 0.3)
+    session.offset(0, -1)
+    # the last run of code 4 lies 0.6 ps off its zero, so one run at the zero follows
+    session.offset(4, -1)
+    runs = len(session.calls)
+    found = session.ripple(4, -1)
+    assert len(session.calls) == runs + 1 and found["runs"] == 2
+    assert found["zero"] == pytest.approx(1.4e-12, abs=1e-17)
+    assert found["ripple_cos"] == pytest.approx(1e-15, rel=1e-6)
+    assert found["ripple_sin"] == pytest.approx(-2e-15, rel=1e-6)
+    assert found["va2"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_session_ripple_takes_a_run_at_its_zero_as_it_is():
+    session = LinePart(-1.0, 0.3)
+    zero = session.offset(0, -1)
+    session.last_runs[(0, -1)] = (zero + 0.01e-12, 0.0, dict(session.measures, ripple_cos=7e-15))
+    runs = len(session.calls)
+    found = session.ripple(0, +1)
+    assert len(session.calls) == runs and found["runs"] == 1
+    assert found["ripple_cos"] == 7e-15
+
+
 # TDC reading at zero offset
 
 def seed_tdc(normal_ps, swapped_ps, stage_ps=15.4):
@@ -582,8 +665,7 @@ class StandinSession:
         zero = self.offset(code, sign)
         wave = lambda t: bump(RIPPLE[self.seed] * PERIOD / 2)(t) + ramp(5e-6)(t)
         cos_sum, sin_sum, first, last, start, end = sums(wave, 3.5e-9)
-        return {"ripple_cos": cos_sum, "ripple_sin": sin_sum, "va0": 0.35 + first, "va2": 0.35 + last,
-                "vset": 0.35, "start": start, "end": end, "at": zero + 0.1e-12, "zero": zero}
+        return {"ripple_cos": cos_sum, "ripple_sin": sin_sum, "va0": first, "va2": last, "start": start, "end": end, "at": zero + 0.1e-12, "zero": zero, "runs": 2}
 
 
 def standin_characterise(header, netlist, folder, seed, report=print, **options):
