@@ -28,8 +28,9 @@ TRUST = 3e-12
 # Two one-cycle runs of the first setting this far apart give the part's own slope.
 SECANT_SPAN = 1e-12
 
-# A run this close to its zero gives the ripple there without a second run.
-RIPPLE_TRUST = 0.02e-12
+# A run this close to its zero gives the ripple there without a second run; its residual
+# charge then adds about 0.5 uV to a ripple of 3 to 30 uV.
+RIPPLE_TRUST = 0.05e-12
 
 # Fourier sums and levels of a one-cycle run, each linear in the run's waveform
 RIPPLE_MEASURES = ("ripple_cos", "ripple_sin", "va0", "va2")
@@ -765,10 +766,10 @@ class BalanceSession:
 
         In lock the pump delivers no net charge. A run near its zero leaves a residual charge on
         the ripple shunt, which relaxes into the integrating plate over the period and adds a
-        ripple of its own (10 uV for 1 ps of offset, seed 1 at 0.20 V and tt). The sums of the setting's last run
-        and of a run at its zero are therefore interpolated to zero net charge. A setting
-        balanced from two cycles, or whose last run lay within RIPPLE_TRUST of its zero, takes
-        one run as it is.
+        ripple of its own (about 10 uV for 1 ps of offset, seed 1 at 0.20 V and tt), so it is
+        not a ramp. The sums of the setting's last run and of a run at its zero are therefore
+        interpolated to zero net charge. A setting balanced from two cycles, or whose last run
+        lay within RIPPLE_TRUST of its zero, takes one run as it is.
         """
         setting = self.setting(code, sign)
         root = self.offset(*setting)
