@@ -290,8 +290,10 @@ def _values(text, names):
     found = {}
     for name in names:
         # an integral's measure prints its interval after the value
-        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+|-?nan|-?inf)(\s+from=\s*\S+\s+to=\s*\S+)?\s*$",
-                          text, re.MULTILINE | re.IGNORECASE)
+        number = r"([-+0-9.eE]+|-?nan|-?inf)"
+        interval = r"(\s+from=\s*\S+\s+to=\s*\S+)?"
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*{number}{interval}\s*$", text,
+                          re.MULTILINE | re.IGNORECASE)
         if not match:
             raise PumpError(f"{name} is missing from the run's output")
         value = float(match.group(1))

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -240,6 +241,17 @@ def test_session_ripple_takes_a_run_at_its_zero_as_it_is():
     found = session.ripple(0, +1)
     assert len(session.calls) == runs and found["runs"] == 1
     assert found["ripple_cos"] == 7e-15
+
+
+def test_session_cpu_reads_its_process():
+    class Own:
+        pid = os.getpid()
+
+    session = bench.pump.DeckSession.__new__(bench.pump.DeckSession)
+    session.process = Own()
+    total = sum(range(3_000_000))
+    assert total > 0
+    assert session.cpu_seconds() == pytest.approx(os.times().user, abs=0.05)
 
 
 # TDC reading at zero offset

@@ -171,3 +171,19 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **The ten-cycle run did not correct the step.** On the whole transistor core the divider counted exactly 16 ring cycles in every reference cycle, but after the applied -50 ps step fb drifted about 45 ps later every cycle. The detector's up and dn toggled as expected, but vctrl never rose during up: the pump's servo node vbp sat at 0.93 V, above the supply, with the up source off and the dummy node at ground. The servo node hangs on a 1 pF capacitor to vdd, so during the deck's 100 ps supply ramp it rode up from its preset 0.43 V, and the servo's 2 uA outputs slew it back at about 20 mV/ns, which took the whole run. Starting the pump with the loop instead of with the bias, a full-supply start and gear in place of trap were tried first and changed nothing. The core deck now presets vbp less vdd, so that it lands on its operating point as the ramp ends. The same slew sets the pump's start-up after power-up, about 15 to 35 ns.
 
 **Correction judged at the end of the run.** The bench first took the sign of the correction from vctrl at the end of the ten cycles. A type II loop returns vctrl to its lock value once the phase error is gone, so a loop that corrected a -50 ps step to +12.7 ps read as the wrong sign. The bench now compares the integrating plate before the step and two cycles after it.
+
+## Offset bench
+
+**Code 0 balanced on the sign that the logic does not drive.** The logic holds tsign low (down) at code 0, but the bench and the calibration plant balanced code 0 on the up sign, so the first step, the offset before trim and every result that stayed at code 0 were measured on the other sign's steering. Code 0 now takes the down sign in both. The step between the signs at code 0 is printed as sign_step_ps over every seed. On today's pump it is -0.58, -0.06 and +0.96 ps for seeds 1, 2 and 3 at tt (offset bench on seeds 1 to 3 of commit 46caf0f, transistors), against 0.2 ps, because only the selected sign's steering switches toggle.
+
+**Sign step placed at the code-0 zero.** The first sign step took the up sign's zero from one run placed at the down sign's zero, so any error in that zero and the slope error over the 1 ps between them went into the step. Seeds 2 and 3 read -0.10 and +0.97 ps with the first balance from one cycle and +0.01 and +0.88 ps with it from two cycles (offset bench on seeds 1 to 3 of commit 61375aa, both ways). The up sign now runs at the same offset as the down sign's last run, and the step is the difference of the two charges over the slope, which leaves only the slope's error on the step itself.
+
+**Plates read to 0.045 ps.** The balance deck printed both plates to seven digits, which at 0.2 V and 51 pF resolve 5e-18 C, or 0.045 ps of offset. They are now printed less vset and resolve under 0.01 ps.
+
+**A spur that follows the run's distance from its zero.** A one-cycle run 1 ps from its zero raised the ripple of vctrl at 250 MHz from 3.2 to 12.8 and 13.5 uV (seed 1 at 0.20 V, code 0, tt, one balance session on transistors). Its residual charge lands on the ripple shunt and relaxes into the integrating plate over the period, so it is not the linear ramp that the Fourier sum removes. Seed 2 read 5.26 uV from a run 0.38 ps from its zero and 2.36 uV from one 0.19 ps away. The sums of the final setting's last run and of a run at its zero are now interpolated to zero net charge, and seed 2 then reads 0.55 uV. A last run within 0.05 ps of its zero is taken as it is.
+
+**Measures with an interval were not read.** The Fourier sums print their interval after the value, the reader refused the line, and each balance run was retried with every setting in turn. The reader now takes the interval.
+
+**Shorter one-cycle runs.** Ending the one-cycle run at 2.4 ns, before the clocks fall, in place of 3.5 ns saved about 3% of a run's CPU, because the idle pump takes large steps. It moved the charge at code 10 by 0.035 and 0.046 ps of offset (seeds 1 and 2 at tt) and lowered the ripple by up to 0.6 dB, so the run still ends at 3.5 ns.
+
+**First balance from one cycle.** Each seed's first balance now starts from one-cycle runs with the nominal part's Icp as the slope, and two of its runs give the seed's own slope. On seeds 1 to 3 at tt the offsets before trim moved by 0.02 to 0.06 ps and after trim by up to 0.03 ps against two-cycle runs, and the bench took 6.4 core-minutes in place of 7.3 (offset bench of commit 61375aa, 2 workers, both ways). Seed 1 ends 0.86 or 0.83 ps from zero with a unit of 1.65 ps, so whether it counts as a failed calibration turns on those hundredths.
