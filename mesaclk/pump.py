@@ -28,6 +28,11 @@ TRUST = 3e-12
 # Two one-cycle runs of the first setting this far apart give the part's own slope.
 SECANT_SPAN = 1e-12
 
+# A one-cycle run at exactly zero offset puts the ref and fb edges on one time point, where
+# ngspice can stop on its time step (5 of 20 seeds at tt), so a zero not yet known is guessed
+# this far from it.
+FIRST_GUESS = 0.5e-12
+
 # A run this close to its zero gives the ripple there without a second run; its residual
 # charge then adds about 0.5 uV to a ripple of 3 to 30 uV.
 RIPPLE_TRUST = 0.05e-12
@@ -741,6 +746,8 @@ class BalanceSession:
         if self.base_slope is None and self.nominal_slope is None:
             root = self._two_cycles(code, sign, centre)
         else:
+            if not (self.known or self.previous):
+                centre = FIRST_GUESS
             root, last = self._one_cycle(code, sign, centre)
             self.last_runs = self.last_runs or {}
             self.last_runs[setting] = last

@@ -199,8 +199,10 @@ def test_session_balances_code_zero_on_the_down_sign_in_one_cycle_runs():
     session = LinePart(-12.0, 0.8)
     assert session.offset(0, +1) == pytest.approx(-12e-12, abs=1e-17)
     assert session.offset(0, -1) == session.offset(0, +1)
-    # the first run at 0 lands 0.6 ps off with the nominal slope, the second gives the own slope
+    # the first run, off zero so that the edges do not coincide, lands 0.6 ps off with the
+    # nominal slope, and the second gives the part's own slope
     assert [(code, sign) for code, sign, _ in session.calls] == [(0, -1), (0, -1)]
+    assert session.calls[0][2] == bench.pump.FIRST_GUESS != 0
     assert session.base_slope == pytest.approx(session.true_slope)
     assert session.offset(7, -1) == pytest.approx(-0.8e-12, abs=1e-17)
     assert len(session.calls) == 3

@@ -187,3 +187,5 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **Shorter one-cycle runs.** Ending the one-cycle run at 2.4 ns, before the clocks fall, in place of 3.5 ns saved about 3% of a run's CPU, because the idle pump takes large steps. It moved the charge at code 10 by 0.035 and 0.046 ps of offset (seeds 1 and 2 at tt) and lowered the ripple by up to 0.6 dB, so the run still ends at 3.5 ns.
 
 **First balance from one cycle.** Each seed's first balance now starts from one-cycle runs with the nominal part's Icp as the slope, and two of its runs give the seed's own slope. On seeds 1 to 3 at tt the offsets before trim moved by 0.02 to 0.06 ps and after trim by up to 0.03 ps against two-cycle runs, and the bench took 6.4 core-minutes in place of 7.3 (offset bench of commit 61375aa, 2 workers, both ways). Seed 1 ends 0.86 or 0.83 ps from zero with a unit of 1.65 ps, so whether it counts as a failed calibration turns on those hundredths.
+
+**Edges on one time point.** The first one-cycle run of a seed was placed at exactly zero offset, where the ref and fb edges fall on one time point, and in 5 of 20 seeds at tt ngspice stopped on its time step at 0.494 ns, so the run was repeated with a tighter charge tolerance. A zero not yet known is now guessed 0.5 ps off zero.
