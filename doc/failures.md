@@ -174,7 +174,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 ## Offset bench
 
-**Code 0 balanced on the sign that the logic does not drive.** The logic holds tsign low (down) at code 0, but the bench and the calibration plant balanced code 0 on the up sign, so the first step, the offset before trim and every result that stayed at code 0 were measured on the other sign's steering. Code 0 now takes the down sign in both. The step between the signs at code 0 is printed as sign_step_ps over every seed. On today's pump it is -0.58, -0.06 and +0.96 ps for seeds 1, 2 and 3 at tt (offset bench on seeds 1 to 3 of commit 46caf0f, transistors), against 0.2 ps, because only the selected sign's steering switches toggle.
+**Code 0 balanced on the sign that the logic does not drive.** The logic holds tsign low (down) at code 0, but the bench and the calibration plant balanced code 0 on the up sign, so the first step, the offset before trim and every result that stayed at code 0 were measured on the other sign's steering. Code 0 now takes the down sign in both. The step between the signs at code 0 is printed as sign_step_ps over every seed. On today's pump it spans -1.39 ps (seed 13) to +1.15 ps (seed 6) over seeds 1 to 20 at tt (`signoff sim` of the offset bench at commit afb0a9e, transistors), against 0.2 ps, because only the selected sign's steering switches toggle.
 
 **Sign step placed at the code-0 zero.** The first sign step took the up sign's zero from one run placed at the down sign's zero, so any error in that zero and the slope error over the 1 ps between them went into the step. Seeds 2 and 3 read -0.10 and +0.97 ps with the first balance from one cycle and +0.01 and +0.88 ps with it from two cycles (offset bench on seeds 1 to 3 of commit 61375aa, both ways). The up sign now runs at the same offset as the down sign's last run, and the step is the difference of the two charges over the slope, which leaves only the slope's error on the step itself.
 
@@ -189,3 +189,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **First balance from one cycle.** Each seed's first balance now starts from one-cycle runs with the nominal part's Icp as the slope, and two of its runs give the seed's own slope. On seeds 1 to 3 at tt the offsets before trim moved by 0.02 to 0.06 ps and after trim by up to 0.03 ps against two-cycle runs, and the bench took 6.4 core-minutes in place of 7.3 (offset bench of commit 61375aa, 2 workers, both ways). Seed 1 ends 0.86 or 0.83 ps from zero with a unit of 1.65 ps, so whether it counts as a failed calibration turns on those hundredths.
 
 **Edges on one time point.** The first one-cycle run of a seed was placed at exactly zero offset, where the ref and fb edges fall on one time point, and in 5 of 20 seeds at tt ngspice stopped on its time step at 0.494 ns, so the run was repeated with a tighter charge tolerance. A zero not yet known is now guessed 0.5 ps off zero.
+
+**Calibrations that end more than half a unit out (open).** With cal_steps counting a failed calibration as 3 steps, 6 of 20 seeds fail at tt (`signoff sim` of the offset bench at commit afb0a9e). Seed 16 stays at code 0 at -2.26 ps, because its TDC reads +1.56 ps at zero offset (the crossbar mismatch above). Seeds 1, 5, 10, 17 and 20 end 0.85 to 1.03 ps from zero after two steps, against half of their own units of 1.46 to 1.74 ps, so the second step stops 0.5 to 0.7 of a unit short or long. Their TDCs read within 0.5 ps at zero offset, and seeds 5 and 17 trim with down units on the sign that code 0 is measured on, so neither the crossbar nor the sign step explains them, and the second step's rounding in the logic is not examined yet.
+
+**Cost with the additions.** The sign step adds one one-cycle run to every seed and the ripple one more to 14 of 20 seeds, 34 of the 99 balance runs at tt. The first balance from one cycle and the guess off zero saved most of it: the bench took 31.2 core-minutes at tt (`signoff sim` at commit afb0a9e, 20 seeds in 4 workers, 597 s, with the machine's load near 9 on 8 cores), against 27.6 in the whole signoff run of 64e67ce and 34.7 in the same run at commit 9c93b7c, where 5 seeds repeated a first run that stopped on its time step.
