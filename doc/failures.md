@@ -190,6 +190,6 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Edges on one time point.** The first one-cycle run of a seed was placed at exactly zero offset, where the ref and fb edges fall on one time point, and in 5 of 20 seeds at tt ngspice stopped on its time step at 0.494 ns, so the run was repeated with a tighter charge tolerance. A zero not yet known is now guessed 0.5 ps off zero.
 
-**Calibrations that end more than half a unit out (open).** With cal_steps counting a failed calibration as 3 steps, 6 of 20 seeds fail at tt (`signoff sim` of the offset bench at commit afb0a9e). Seed 16 stays at code 0 at -2.26 ps, because its TDC reads +1.56 ps at zero offset (the crossbar mismatch above). Seeds 1, 5, 10, 17 and 20 end 0.85 to 1.03 ps from zero after two steps, against half of their own units of 1.46 to 1.74 ps, so the second step stops 0.5 to 0.7 of a unit short or long. Their TDCs read within 0.5 ps at zero offset, and seeds 5 and 17 trim with down units on the sign that code 0 is measured on, so neither the crossbar nor the sign step explains them, and the second step's rounding in the logic is not examined yet.
+**Calibrations that end more than half a unit out (open).** With cal_steps counting a failed calibration as 3 steps, 6 of 20 seeds fail at tt (`signoff sim` of the offset bench at commit afb0a9e). Seed 16 stays at code 0 at -2.26 ps, because its TDC reads +1.56 ps at zero offset (the crossbar mismatch above). Seeds 1, 5, 10, 17 and 20 end 0.85 to 1.03 ps from zero after two steps, against half of their own units of 1.46 to 1.74 ps. All five trim with down units, the sign that code 0 is measured on, so the sign step plays no part. The logic's second step takes M1 |d1| / |d1 - r| from counts, and the TDC read the residual after the first step 0.1 to 0.6 ps away from its balance (the seed's zero error plus up to one count of 0.12 ps). That moved seeds 5, 10 and 17 from a residual of 0.36 to 0.45 of a unit to the next code, while seeds 1 and 20 lie within 0.05 of a unit of the midpoint between two codes, where either code ends about half a unit out.
 
 **Cost with the additions.** The sign step adds one one-cycle run to every seed and the ripple one more to 14 of 20 seeds, 34 of the 99 balance runs at tt. The first balance from one cycle and the guess off zero saved most of it: the bench took 31.2 core-minutes at tt (`signoff sim` at commit afb0a9e, 20 seeds in 4 workers, 597 s, with the machine's load near 9 on 8 cores), against 27.6 in the whole signoff run of 64e67ce and 34.7 in the same run at commit 9c93b7c, where 5 seeds repeated a first run that stopped on its time step.
