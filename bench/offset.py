@@ -421,7 +421,8 @@ def summarise(results, reset_s):
         for name in names:
             if name not in r or not math.isfinite(r[name]):
                 raise ValueError(f"seed {r['seed']}: {name} is missing or not finite")
-        if not isinstance(r.get("steps"), int) or not 1 <= r["steps"] <= 2:
+        # the logic writes 1 or 2, and 0 when it aborts
+        if not isinstance(r.get("steps"), int) or not 0 <= r["steps"] <= 2:
             raise ValueError(f"seed {r['seed']}: steps {r.get('steps')!r} is not a step count of the logic")
     seeds = [r["seed"] for r in results]
     if len(set(seeds)) != len(seeds):

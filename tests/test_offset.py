@@ -318,7 +318,8 @@ def test_failed_seeds_count_as_three_steps_in_both_orders():
         assert figures["failed_seeds"] == 1
         assert list(figures["misses"]) == [2]
     ranged = seed(2, 60e-12, 9e-12, 2, code=31, out_of_range=True)
-    failed = seed(3, -1.1e-12, -1.1e-12, 2, code=0, fail=True)
+    # an aborted calibration reports no step at all
+    failed = seed(3, -1.1e-12, -1.1e-12, 0, code=0, fail=True)
     figures = bench.summarise([good, ranged, failed], 165e-12)
     assert (figures["cal_steps"], figures["failed_seeds"]) == (3, 2)
     assert bench.summarise([good, seed(2, 1e-12, 0.3e-12, 1, code=0)], 165e-12)["cal_steps"] == 2
@@ -396,6 +397,8 @@ def test_summary_refuses_failed_or_garbled_seeds():
         bench.summarise([seed(1, 1e-12, 0.5e-12, 2), garbled], 165e-12)
     with pytest.raises(ValueError):
         bench.summarise([seed(1, 1e-12, 0.5e-12, 2), seed(2, 1e-12, 0.5e-12, "2")], 165e-12)
+    with pytest.raises(ValueError):
+        bench.summarise([seed(1, 1e-12, 0.5e-12, 2), seed(2, 1e-12, 0.5e-12, 3)], 165e-12)
 
 
 def test_plan_spreads_vctrl():
