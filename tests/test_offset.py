@@ -129,6 +129,13 @@ def test_ripple_spur_moves_6_db_with_twice_the_amplitude():
     assert bench.ripple_spur_dbc(10e-6, 2 * KVCO) - bench.ripple_spur_dbc(10e-6, KVCO) == pytest.approx(6.02, abs=0.01)
 
 
+def test_ripple_spur_can_miss_its_limit():
+    # a bump of 2 mV ripple reads -34.2 dBc at 4.9 GHz/V, above the -35 dBc of ref_spur
+    area = 2e-3 * PERIOD / 2 / math.exp(-0.5 * (2 * math.pi / PERIOD * 20e-12) ** 2)
+    spur = bench.ripple_spur_dbc(bench.ripple_amplitude(*sums(bump(area), 3.5e-9), period=PERIOD), KVCO)
+    assert spur == pytest.approx(-34.15, abs=0.1)
+
+
 def test_ripple_refuses_a_missing_or_garbled_waveform():
     good = sums(bump(1e-14), 3.5e-9)
     for index, bad in ((0, math.nan), (1, math.inf), (2, None), (3, "0.1"), (5, 0.4e-9), (5, 4.5e-9)):
