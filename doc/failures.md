@@ -179,3 +179,25 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **A sign step at code 0 misleads the fit (open).** Step one measures at code 0 on tsign low, while a positive offset is trimmed on the up branch, so the first up unit carries the sign step. With the up branch 1.0 ps above the down sign at code 0, a first unit of 1.50 ps looks like 0.50 ps, and the fit through code 0 asks for too many units. From +1.50 ps the testbench ends at -2.00 ps and from +2.20 ps at -4.30 ps, against 1.00 ps (testbench of 49a6e21, plant model). A sweep from -44 to +44 ps in 0.1 ps steps on a copy of that testbench missed at 31 of 881 offsets with -1.0 ps, at one with +1.0 ps and at none with +0.2 or -0.2 ps. The logic cannot see the step, so the fix is the pump's, and both cases stay listed misses until then.
 
 **The crossbar passes through the trim.** The logic trims the TDC's reading, so a crossbar error that the swap cannot cancel ends in the offset whole. With +2.3 and -2.3 ps of crossbar the testbench leaves readings within their bounds and offsets of -2.70, +2.56, -2.84 and +2.88 ps (testbench of 49a6e21, plant model).
+
+## Offset bench
+
+**Code 0 balanced on the sign that the logic does not drive.** The logic holds tsign low (down) at code 0, but the bench and the calibration plant balanced code 0 on the up sign, so the first step, the offset before trim and every result that stayed at code 0 were measured on the other sign's steering. Code 0 now takes the down sign in both. The step between the signs at code 0 is printed as sign_step_ps over every seed. On today's pump it spans -1.39 ps (seed 13) to +1.15 ps (seed 6) over seeds 1 to 20 at tt (`signoff sim` of the offset bench at commit afb0a9e, transistors), against 0.2 ps, because only the selected sign's steering switches toggle.
+
+**Sign step placed at the code-0 zero.** The first sign step took the up sign's zero from one run placed at the down sign's zero, so any error in that zero and the slope error over the 1 ps between them went into the step. Seeds 2 and 3 read -0.10 and +0.97 ps with the first balance from one cycle and +0.01 and +0.88 ps with it from two cycles (offset bench on seeds 1 to 3 of commit 61375aa, both ways). The up sign now runs at the same offset as the down sign's last run, and the step is the difference of the two charges over the slope, which leaves only the slope's error on the step itself.
+
+**Plates read to 0.045 ps.** The balance deck printed both plates to seven digits, which at 0.2 V and 51 pF resolve 5e-18 C, or 0.045 ps of offset. They are now printed less vset and resolve under 0.01 ps.
+
+**A spur that follows the run's distance from its zero.** A one-cycle run 1 ps from its zero raised the ripple of vctrl at 250 MHz from 3.2 to 12.8 and 13.5 uV (seed 1 at 0.20 V, code 0, tt, one balance session on transistors). Its residual charge lands on the ripple shunt and relaxes into the integrating plate over the period, so it is not the linear ramp that the Fourier sum removes. Seed 2 read 5.26 uV from a run 0.38 ps from its zero and 2.36 uV from one 0.19 ps away. The sums of the final setting's last run and of a run at its zero are now interpolated to zero net charge, and seed 2 then reads 0.55 uV. A last run within 0.05 ps of its zero is taken as it is.
+
+**Measures with an interval were not read.** The Fourier sums print their interval after the value, the reader refused the line, and each balance run was retried with every setting in turn. The reader now takes the interval.
+
+**Shorter one-cycle runs.** Ending the one-cycle run at 2.4 ns, before the clocks fall, in place of 3.5 ns saved about 3% of a run's CPU, because the idle pump takes large steps. It moved the charge at code 10 by 0.035 and 0.046 ps of offset (seeds 1 and 2 at tt) and lowered the ripple by up to 0.6 dB, so the run still ends at 3.5 ns.
+
+**First balance from one cycle.** Each seed's first balance now starts from one-cycle runs with the nominal part's Icp as the slope, and two of its runs give the seed's own slope. On seeds 1 to 3 at tt the offsets before trim moved by 0.02 to 0.06 ps and after trim by up to 0.03 ps against two-cycle runs, and the bench took 6.4 core-minutes in place of 7.3 (offset bench of commit 61375aa, 2 workers, both ways). Seed 1 ends 0.86 or 0.83 ps from zero with a unit of 1.65 ps, so whether it counts as a failed calibration turns on those hundredths.
+
+**Edges on one time point.** The first one-cycle run of a seed was placed at exactly zero offset, where the ref and fb edges fall on one time point, and in 5 of 20 seeds at tt ngspice stopped on its time step at 0.494 ns, so the run was repeated with a tighter charge tolerance. A zero not yet known is now guessed 0.5 ps off zero.
+
+**Calibrations that end more than half a unit out (open).** With cal_steps counting a failed calibration as 3 steps, 6 of 20 seeds fail at tt (`signoff sim` of the offset bench at commit afb0a9e). Seed 16 stays at code 0 at -2.26 ps, because its TDC reads +1.56 ps at zero offset (the crossbar mismatch above). Seeds 1, 5, 10, 17 and 20 end 0.85 to 1.03 ps from zero after two steps, against half of their own units of 1.46 to 1.74 ps. All five trim with down units, the sign that code 0 is measured on, so the sign step plays no part. The logic's second step takes M1 |d1| / |d1 - r| from counts, and the TDC read the residual after the first step 0.1 to 0.6 ps away from its balance (the seed's zero error plus up to one count of 0.12 ps). That moved seeds 5, 10 and 17 from a residual of 0.36 to 0.45 of a unit to the next code, while seeds 1 and 20 lie within 0.05 of a unit of the midpoint between two codes, where either code ends about half a unit out.
+
+**Cost with the additions.** The sign step adds one one-cycle run to every seed and the ripple one more to 14 of 20 seeds, 34 of the 99 balance runs at tt. The first balance from one cycle and the guess off zero saved most of it: the bench took 31.2 core-minutes at tt (`signoff sim` at commit afb0a9e, 20 seeds in 4 workers, 597 s, with the machine's load near 9 on 8 cores), against 27.6 in the whole signoff run of 64e67ce and 34.7 in the same run at commit 9c93b7c, where 5 seeds repeated a first run that stopped on its time step.
