@@ -27,6 +27,7 @@ SAFETY = 0.97
 ATTEMPTS = 6
 VPRE_INTERVALS = 3
 VPRE_SETTLE = 0.4
+RESTART_BANDS = (0, 15)
 
 
 def say(text):
@@ -91,6 +92,35 @@ def stepped(folder, levels, guesses, margin, vdd, cap, intervals=ring.INTERVALS,
     raise ring.RangeError(f"{folder.name}: levels still missing after {ATTEMPTS} runs")
 
 
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def restart_runs(folder, header_text, netlist, points, vdd):
+    """Restart time (s) from the latched state, worst of band 0 at the top of vctrl and band 15 at the bottom.
+
+    These are the strongest and the weakest starving currents the ring sees. A run in which
+    the ring never runs reads the run's length.
+    """
+    worst = 0.0
+    for band, vctrl in ((RESTART_BANDS[0], points[-1]), (RESTART_BANDS[1], points[0])):
+        run_folder = folder / f"restart_b{band:02d}"
+        place(run_folder, header_text, netlist)
+        values = {"vtune": f"{vctrl:.4f}"}
+        values.update({f"bit{bit}": level for bit, level in enumerate(ring.band_levels(band))})
+        text = ring.with_params((BENCH / "ring_restart.sp").read_text(), values)
+        before = cpu_seconds()
+        spice.run(text, run_folder, "ring_restart")
+        used = cpu_seconds() - before
+        data = spice.read_wrdata(run_folder / "ring_restart.txt")
+        restart, running = ring.restart_time(data, vdd)
+        state = "runs" if running else "does not run by the end"
+        say(f"restart from the latched state in band {band} at {vctrl:.3f} V {state}, "
+            f"{restart * 1e9:.3f} ns, ngspice used {used:.1f} s of user CPU")
+        worst = max(worst, restart)
+    return worst
+
+
 def table_runs(folder, header_text, netlist, points, seen, seen_at, vdd, cap):
     """Every band at every point, a group of bands to a run.
 
@@ -118,7 +148,7 @@ def table_runs(folder, header_text, netlist, points, seen, seen_at, vdd, cap):
 
 
 def vpre_run(folder, header_text, netlist, temperature, vpre, guesses, margin, vdd, cap):
-    """Every band at one temperature's vpre.
+    """Every band at one temperature, with vctrl held at a given vpre.
 
     Three intervals and a shorter wait after each band change are enough here, because
     only the movement is read and every temperature walks the same band changes. The
@@ -126,9 +156,11 @@ def vpre_run(folder, header_text, netlist, temperature, vpre, guesses, margin, v
     """
     place(folder, ring.header_at(header_text, temperature), netlist)
     levels = [(band, vpre) for band in range(ring.BANDS)]
+    before = cpu_seconds()
     results = stepped(folder, levels, guesses, margin, vdd, cap, VPRE_INTERVALS, VPRE_SETTLE)
+    say(f"{folder.name}: ngspice used {cpu_seconds() - before:.1f} s of user CPU")
     frequencies = {band: frequency for band, (frequency, _) in enumerate(results)}
-    say(f"at {temperature:g} C and vpre {vpre:.4f} V, bands run "
+    say(f"at {temperature:g} C and vctrl {vpre:.4f} V, bands run "
         + " ".join(f"{frequencies[band] / 1e9:.3f}" for band in range(ring.BANDS)) + " GHz")
     return frequencies
 
@@ -144,25 +176,23 @@ def main():
     say(f"{corner} at {temperature:g} C and {vdd:g} V, vctrl points {' '.join(f'{v:.3f}' for v in points)} V")
     started = time.time()
 
-    # preset level at this temperature and at each end of the range
-    presets = {temperature: preset_level(folder / "vpre_here", header_text, netlist, temperature)}
-    for other in TEMPERATURES:
-        if other != temperature:
-            presets[other] = preset_level(folder / f"vpre_{other:g}", header_text, netlist, other)
-    vpre = presets[temperature]
-    say("vpre is " + ", ".join(f"{presets[t]:.4f} V at {t:g} C" for t in sorted(presets)))
+    # preset level at this temperature, held at every temperature for the movement
+    vpre = preset_level(folder / "vpre_here", header_text, netlist, temperature)
+    say(f"vpre is {vpre:.4f} V at {temperature:g} C")
 
-    # every band at vpre at the first other temperature, which also gives the table its guesses
-    others = [other for other in sorted(presets) if other != temperature]
+    # every band at this vpre at the first other temperature, which also gives the table its guesses
+    others = [other for other in TEMPERATURES if other != temperature]
     guesses = [FIRST_GUESS * BAND_RATIO ** band for band in range(ring.BANDS)]
     cap = [ring.STEP_CAP]
     at_vpre = {others[0]: vpre_run(folder / f"at_{others[0]:g}", header_text, netlist, others[0],
-                                   presets[others[0]], guesses, FIRST_MARGIN, vdd, cap)}
+                                   vpre, guesses, FIRST_MARGIN, vdd, cap)}
 
     # band table here, and every band at vpre from its tuning curve
     # Reading vpre off the table saves a run. It agreed with a run at vpre within 0.2% at tt.
+    before = cpu_seconds()
     table, supplies = table_runs(folder / "table", header_text, netlist, points, at_vpre[others[0]],
-                                 presets[others[0]], vdd, cap)
+                                 vpre, vdd, cap)
+    say(f"table: ngspice used {cpu_seconds() - before:.1f} s of user CPU")
     here = {band: ring.frequency_at(table, band, vpre) for band in table}
     at_vpre[temperature] = here
     say(f"at {temperature:g} C and vpre {vpre:.4f} V, bands run "
@@ -170,11 +200,14 @@ def main():
     rows = {band: list(zip(vctrl, frequency)) for band, (vctrl, frequency) in table.items()}
     (folder / "range_table.json").write_text(json.dumps(rows, indent=1))
 
-    # every band at vpre at any other temperature
+    # every band at this vpre at any other temperature
     for other in others[1:]:
         guesses = [here[band] for band in range(ring.BANDS)]
-        at_vpre[other] = vpre_run(folder / f"at_{other:g}", header_text, netlist, other, presets[other],
+        at_vpre[other] = vpre_run(folder / f"at_{other:g}", header_text, netlist, other, vpre,
                                   guesses, NEAR_MARGIN, vdd, cap)
+
+    # restart from the latched state
+    restart = restart_runs(folder, header_text, netlist, points, vdd)
 
     # coverage and overlap
     f_low, f_high = ring.coverage(table)
@@ -195,7 +228,7 @@ def main():
     near = ring.band_near(table, TARGET)
     say(f"end gain ratio set by band {ratio_band}, band {near} is centred nearest 4 GHz")
 
-    # movement over temperature and room about vpre
+    # movement over temperature at a fixed vctrl and room about vpre
     moved, moved_band = ring.movement(at_vpre)
     (below, below_band), (above, above_band) = ring.room(table, here, moved, widest)
     say(f"movement set by band {moved_band}, room below set by band {below_band}, above by band {above_band}")
@@ -204,7 +237,10 @@ def main():
     ring_current, load_current = supplies[near][len(points) // 2]
 
     temperatures = ", ".join(f"{t:g}" for t in sorted(at_vpre))
-    moved_run = f"range runs at {corner}, every band at vpre at {temperatures} C, {vdd:g} V, transistors"
+    moved_run = (f"range runs at {corner}, every band at {temperatures} C with vctrl at {vpre:.4f} V, "
+                 f"the vpre of {temperature:g} C, {vdd:g} V, transistors")
+    restart_run = (f"restart runs at {corner}, {temperature:g} C, {vdd:g} V, bands {RESTART_BANDS[0]} and "
+                   f"{RESTART_BANDS[1]} from the latched state, transistors")
     figures = {
         "f_low_ghz": (f_low / 1e9, run),
         "f_high_ghz": (f_high / 1e9, run),
@@ -219,10 +255,11 @@ def main():
         "movement_pct": (moved * 100, moved_run),
         "room_below_pct": (below * 100, moved_run),
         "room_above_pct": (above * 100, moved_run),
+        "restart_ns": (restart * 1e9, restart_run),
     }
     for name, (value, label) in figures.items():
         print(f"{name} = {value:.4g} ({label})", flush=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu = cpu_seconds()
     say(f"done in {time.time() - started:.0f} s, ngspice used {cpu:.0f} s of user CPU")
 
 

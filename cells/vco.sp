@@ -263,6 +263,63 @@ Cb7_3 p7 c7_3 {36f*cspread}
 Nsw7_3 c7_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
 Cw_c7_3 c7_3 vss {cwire}
 
+* restart from a latched ring
+* The eight main drivers also form one loop of eight inverters, which can rest with the even
+* nodes high and the odd nodes low, or the reverse, where the losing keepers hold nothing.
+* In running, some even and some odd node is always low, and holds even or odd high. In the
+* latched state one of them is discharged by its footer, and trip then bypasses the starving
+* devices of the keepers of p0 and p4. Those keepers win and pull the ring into its stop
+* state, dl recovers and the ring starts as it does from a disable.
+Nd0 even p0 vdd vdd pmos_lvt nfin=1 $ one gate on every node, any low node holds even high
+Nd2 even p2 vdd vdd pmos_lvt nfin=1 $ one gate on every node, any low node holds even high
+Nd4 even p4 vdd vdd pmos_lvt nfin=1 $ one gate on every node, any low node holds even high
+Nd6 even p6 vdd vdd pmos_lvt nfin=1 $ one gate on every node, any low node holds even high
+Nd1 odd p1 vdd vdd pmos_lvt nfin=1 $ one gate on every node, any low node holds odd high
+Nd3 odd p3 vdd vdd pmos_lvt nfin=1 $ one gate on every node, any low node holds odd high
+Nd5 odd p5 vdd vdd pmos_lvt nfin=1 $ one gate on every node, any low node holds odd high
+Nd7 odd p7 vdd vdd pmos_lvt nfin=1 $ one gate on every node, any low node holds odd high
+Nde even vn vss vss nmos_lvt nfin=1 $ about 3 uA, discharges even some 100 ps into a latch
+Ndo odd vn vss vss nmos_lvt nfin=1 $ about 3 uA, discharges odd some 100 ps into a latch
+Nxp1 latch even vdd vdd pmos_lvt nfin=1 $ minimum NAND
+Nxp2 latch odd vdd vdd pmos_lvt nfin=1 $ minimum NAND
+Nxn1 latch even xn vss nmos_lvt nfin=1 $ minimum NAND
+Nxn2 xn odd vss vss nmos_lvt nfin=1 $ minimum NAND
+Ndd dl latch vss vss nmos_lvt nfin=2 $ several times the pull-up, so dl falls within about 30 ps
+Ndu dl vp vdd vdd pmos_lvt nfin=4 $ pull-up at about 13 uA, holds trip some 150 ps after the latch clears
+Ndoff dl en vdd vdd pmos_lvt nfin=1 $ holds dl high when disabled
+Cd dl vss {4f*cspread} $ sets the hold time with the pull-up
+Nti trip dl vss vss nmos_lvt nfin=1 $ minimum inverter
+Ntp trip dl vdd vdd pmos_lvt nfin=1 $ minimum inverter
+Nbi tripb trip vss vss nmos_lvt nfin=2 $ drives the keeper bypass gates
+Nbp tripb trip vdd vdd pmos_lvt nfin=2 $ drives the keeper bypass gates
+Cw_even even vss {cwire}
+Cw_odd odd vss {cwire}
+Cw_latch latch vss {cwire}
+Cw_xn xn vss {cwire}
+Cw_dl dl vss {cwire}
+Cw_trip trip vss {cwire}
+Cw_tripb tripb vss {cwire}
+
+* keeper bypass
+* Only the keepers of p0 and p4 are bypassed. The same devices sit on every other keeper
+* with their gates off, so every stage carries the same load.
+Nrn0 fk0 trip vss vss nmos_lvt nfin=48 $ bypasses the keeper footer, so the keeper outruns the main pair
+Nrp0 hk0 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
+Nrn1 fk1 vss vss vss nmos_lvt nfin=48 $ load balance, always off
+Nrp1 hk1 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
+Nrn2 fk2 vss vss vss nmos_lvt nfin=48 $ load balance, always off
+Nrp2 hk2 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
+Nrn3 fk3 vss vss vss nmos_lvt nfin=48 $ load balance, always off
+Nrp3 hk3 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
+Nrn4 fk4 vss vss vss nmos_lvt nfin=48 $ load balance, always off
+Nrp4 hk4 tripb vdd vdd pmos_lvt nfin=48 $ bypasses the keeper header, so the keeper outruns the main pair
+Nrn5 fk5 vss vss vss nmos_lvt nfin=48 $ load balance, always off
+Nrp5 hk5 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
+Nrn6 fk6 vss vss vss nmos_lvt nfin=48 $ load balance, always off
+Nrp6 hk6 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
+Nrn7 fk7 vss vss vss nmos_lvt nfin=48 $ load balance, always off
+Nrp7 hk7 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
+
 * stop state
 * Disabled, p0..p3 are held low and p4..p7 high. The same devices sit on the other nodes
 * with their gates off, so every node carries the same load.

@@ -503,7 +503,8 @@ def mean_kvco(table, band):
 
 
 # Movement over temperature and room about vpre
-# at_vpre: {temperature: {band: frequency with both plates preset to vpre}}
+# at_vpre: {temperature: {band: frequency}}, with vctrl held at the vpre of the table's
+# temperature at every temperature, so the movement is the ring's own at a fixed vctrl
 
 COUNT = 1 / 64
 
@@ -525,7 +526,7 @@ def _at_vpre(at_vpre):
 
 
 def movement(at_vpre):
-    """Worst spread over temperature of a band's frequency at vpre, as a fraction of its lowest."""
+    """Worst spread over temperature of a band's frequency at one vctrl, as a fraction of its lowest."""
     temperatures, bands = _at_vpre(at_vpre)
     worst, worst_band = -np.inf, None
     for band in bands:
@@ -568,3 +569,68 @@ def room(table, here, moved, step):
         below.append(((centre - low) / centre - reserve, band))
         above.append(((high - centre) / centre - reserve, band))
     return min(below), min(above)
+
+
+# Restart from the latched ring
+# A full swing is a node passing from below 20% of vdd to above 80%, or from above 80% to
+# below 20%. The ring runs from the first full swing after which every node swings fully at
+# least once in every 0.4 ns until the run ends, more than a half period of the slowest band.
+
+SWING_LOW = 0.2
+SWING_HIGH = 0.8
+RESTART_GAP = 0.4e-9
+
+
+def full_swings(time, wave, vdd, low=SWING_LOW, high=SWING_HIGH):
+    """Times (s) at which a node completes a full swing either way, interpolated at the far level."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    bottom, top = low * vdd, high * vdd
+    state = None
+    found = []
+    for index, value in enumerate(wave):
+        if value < bottom and state != "low":
+            if state == "high":
+                found.append(_crossing(time, wave, index, bottom))
+            state = "low"
+        elif value > top and state != "high":
+            if state == "low":
+                found.append(_crossing(time, wave, index, top))
+            state = "high"
+    return np.array(found)
+
+
+def _crossing(time, wave, index, level):
+    before, after = wave[index - 1], wave[index]
+    return float(time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1]))
+
+
+def restart_time(data, vdd, gap=RESTART_GAP):
+    """Time (s) from which every ring node swings fully at least once every gap to the run's end.
+
+    Returns the time and whether the ring runs. A ring with a node that stops, or never
+    swings, returns the run's length and False.
+    """
+    if not vdd > 0:
+        raise RangeError(f"vdd {vdd} is not positive")
+    try:
+        time = np.asarray(data["time"], dtype=float)
+        waves = [np.asarray(data[f"v(p{k})"], dtype=float) for k in range(PHASES)]
+    except KeyError as missing:
+        raise RangeError(f"the restart run lacks {missing.args[0]}") from None
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise RangeError("the restart run's time does not rise")
+    for k, wave in enumerate(waves):
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise RangeError(f"v(p{k}) is missing values")
+    end = time[-1]
+    starts = []
+    for wave in waves:
+        swings = full_swings(time, wave, vdd)
+        if swings.size == 0 or end - swings[-1] > gap:
+            return float(end), False
+        first = swings.size - 1
+        while first > 0 and swings[first] - swings[first - 1] <= gap:
+            first -= 1
+        starts.append(swings[first])
+    return float(max(starts)), True

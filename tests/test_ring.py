@@ -583,3 +583,142 @@ def test_band_search_finds_the_nearest_band_from_either_side():
     assert ring.band_search(frequency_of, 9e9) == 0
     assert ring.band_search(frequency_of, 1e9) == ring.BANDS - 1
     assert len(runs) <= 4 * 5
+
+
+# Restart from the latched state
+
+PERIOD = 0.25e-9
+RAMP = 10e-12
+
+
+def toggling_ring(starts, stops=None, end=3e-9, vdd=0.7, step=1e-12):
+    """Latched ring (even nodes high) whose node k toggles every half period from starts[k] to stops[k].
+
+    Each edge is a 10 ps ramp, so a full swing completes 8 ps after the edge begins.
+    """
+    time = np.arange(0, end + step / 2, step)
+    data = {"time": time}
+    for k in range(8):
+        stop = end if stops is None else stops[k]
+        edges = np.arange(starts[k], stop, PERIOD / 2)
+        level = np.full_like(time, 1.0 if k % 2 == 0 else 0.0)
+        for index, edge in enumerate(edges):
+            target = (1.0 if k % 2 == 0 else 0.0) if index % 2 else (0.0 if k % 2 == 0 else 1.0)
+            ramp = np.clip((time - edge) / RAMP, 0.0, 1.0)
+            level = np.where(time >= edge, level * (1 - ramp) + target * ramp, level)
+        data[f"v(p{k})"] = level * vdd
+    return data
+
+
+def test_full_swings_known_edges():
+    print("ring: full swings of a node toggling every 125 ps")
+    data = toggling_ring([1e-9 + k * PERIOD / 8 for k in range(8)], end=1.6e-9)
+    swings = ring.full_swings(data["time"], data["v(p0)"], 0.7)
+    assert swings == pytest.approx([1.008e-9, 1.133e-9, 1.258e-9, 1.383e-9, 1.508e-9], abs=0.5e-12)
+
+
+def test_full_swings_need_both_levels():
+    print("ring: a node that reaches 80% but not 20% makes no swing")
+    time = np.linspace(0, 1e-9, 1001)
+    wave = 0.35 + 0.18 * np.sin(2 * np.pi * 4e9 * time)
+    assert ring.full_swings(time, wave, 0.7).size == 0
+
+
+def test_restart_time_known_answer():
+    print("ring: restart of a ring that starts at 1 ns, last node 7/8 of a period later")
+    data = toggling_ring([1e-9 + k * PERIOD / 8 for k in range(8)])
+    restart, running = ring.restart_time(data, 0.7)
+    assert running
+    assert restart == pytest.approx(1e-9 + 7 * PERIOD / 8 + 8e-12, abs=0.5e-12)
+
+
+def test_restart_time_last_node_in_both_orders():
+    print("ring: the latest node sets the restart, first in the list and last")
+    late_first = [1.5e-9] + [1e-9] * 7
+    late_last = [1e-9] * 7 + [1.5e-9]
+    for starts in (late_first, late_last):
+        restart, running = ring.restart_time(toggling_ring(starts), 0.7)
+        assert running
+        assert restart == pytest.approx(1.508e-9, abs=0.5e-12)
+
+
+def test_restart_time_counts_from_after_a_pause():
+    print("ring: swings before a pause longer than 0.4 ns do not count")
+    early = toggling_ring([0.2e-9] * 8, stops=[0.6e-9] * 8)
+    late = toggling_ring([1.2e-9] * 8)
+    data = {"time": early["time"]}
+    for k in range(8):
+        # the early burst, then the later start from the level the burst left
+        name = f"v(p{k})"
+        data[name] = np.where(early["time"] < 1.1e-9, early[name], late[name])
+    restart, running = ring.restart_time(data, 0.7)
+    assert running
+    assert restart == pytest.approx(1.208e-9, abs=0.5e-12)
+
+
+def test_restart_time_stopped_or_latched_reads_the_run_length():
+    print("ring: a ring that stops, a latched ring and one stuck node read the run's length")
+    stopped = toggling_ring([1e-9] * 8, stops=[2e-9] * 8)
+    latched = toggling_ring([4e-9] * 8)
+    stuck = toggling_ring([1e-9] * 7 + [4e-9])
+    for data in (stopped, latched, stuck):
+        assert ring.restart_time(data, 0.7) == (pytest.approx(3e-9), False)
+
+
+def test_restart_time_garbled_fails():
+    print("ring: restart from a missing node, missing values, time that does not rise or no vdd")
+    good = toggling_ring([1e-9] * 8)
+    missing = {key: value for key, value in good.items() if key != "v(p5)"}
+    holes = dict(good, **{"v(p2)": np.where(good["time"] > 2e-9, np.nan, good["v(p2)"])})
+    short = dict(good, **{"v(p3)": good["v(p3)"][:-1]})
+    backwards = dict(good, time=good["time"][::-1])
+    for data in (missing, holes, short, backwards):
+        with pytest.raises(ring.RangeError):
+            ring.restart_time(data, 0.7)
+    with pytest.raises(ring.RangeError):
+        ring.restart_time(good, 0.0)
+
+
+class FakeRestart:
+    """Stands in for ngspice in the restart runs: one known restart time for each band."""
+
+    def __init__(self, starts):
+        self.starts = starts
+        self.decks = []
+
+    def run(self, text, folder, name):
+        self.decks.append(text)
+        return ""
+
+    def read(self, path):
+        bits = [int(line.split("=")[1]) for line in self.decks[-1].splitlines() if line.startswith(".param bit")]
+        band = sum(bit << index for index, bit in enumerate(bits))
+        return toggling_ring([self.starts[band]] * 8)
+
+
+def test_restart_runs_take_the_worse_band_in_both_orders(monkeypatch, tmp_path):
+    print("range: restart runs in bands 0 and 15, the later one read")
+    bench = range_bench()
+    for starts, expected in (({0: 1.5e-9, 15: 1e-9}, 1.508e-9), ({0: 1e-9, 15: 1.2e-9}, 1.208e-9)):
+        fake = FakeRestart(starts)
+        monkeypatch.setattr(bench.spice, "run", fake.run)
+        monkeypatch.setattr(bench.spice, "read_wrdata", fake.read)
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text("* cells\n")
+        restart = bench.restart_runs(tmp_path, "* header\n", netlist, ring.matching_points(0.7), 0.7)
+        assert restart == pytest.approx(expected, abs=0.5e-12)
+        assert ".param vtune=0.5000" in fake.decks[0] and ".param vtune=0.2000" in fake.decks[1]
+
+
+def test_restart_runs_fail_when_a_run_fails(monkeypatch, tmp_path):
+    print("range: a restart run that ngspice fails stops the bench")
+    bench = range_bench()
+
+    def failing(text, folder, name):
+        raise ring.spice.SimError(f"{name}: ngspice exit 1")
+
+    monkeypatch.setattr(bench.spice, "run", failing)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    with pytest.raises(ring.spice.SimError):
+        bench.restart_runs(tmp_path, "* header\n", netlist, ring.matching_points(0.7), 0.7)
