@@ -171,3 +171,13 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **The ten-cycle run did not correct the step.** On the whole transistor core the divider counted exactly 16 ring cycles in every reference cycle, but after the applied -50 ps step fb drifted about 45 ps later every cycle. The detector's up and dn toggled as expected, but vctrl never rose during up: the pump's servo node vbp sat at 0.93 V, above the supply, with the up source off and the dummy node at ground. The servo node hangs on a 1 pF capacitor to vdd, so during the deck's 100 ps supply ramp it rode up from its preset 0.43 V, and the servo's 2 uA outputs slew it back at about 20 mV/ns, which took the whole run. Starting the pump with the loop instead of with the bias, a full-supply start and gear in place of trap were tried first and changed nothing. The core deck now presets vbp less vdd, so that it lands on its operating point as the ramp ends. The same slew sets the pump's start-up after power-up, about 15 to 35 ns.
 
 **Correction judged at the end of the run.** The bench first took the sign of the correction from vctrl at the end of the ten cycles. A type II loop returns vctrl to its lock value once the phase error is gone, so a loop that corrected a -50 ps step to +12.7 ps read as the wrong sign. The bench now compares the integrating plate before the step and two cycles after it.
+
+## Ring restart and movement
+
+**The ring stayed in its latched state (attempt 0, the original fault).** In the ring of 485c315 node pk is driven from p(k+3), so the main drivers form one loop of eight inverters, and the keepers from p(k+4) are sized at 0.4 of the main pair, to lose. With the even nodes high and the odd nodes low every main driver agrees with its input and every keeper loses, so the ring holds there for good once a disturbance puts it there. The restart deck (bench/ring_restart.sp) run on that ring at tt (0.70 V, 25 C), with the detector's .ic line taken out of a copy because that ring has no detector, read restart_ns = 3 ns, the run's length, which fails ring_restart: no node swung in band 0 at 0.50 V or in band 15 at 0.20 V (transistors, 12.2 and 17.4 s of CPU).
+
+**Fix: a latch detector that restarts the ring.** In running, some even and some odd node is always low, and any low node holds one of two detector nodes (even, odd) high through a one-fin pull-up. In the latched state all four nodes of one set are high, a 3 uA footer from the starving reference discharges that detector node in about 100 ps, and trip bypasses the starving devices of the keepers of p0 and p4. Those keepers then win, the ring falls into its stop state (p0 to p3 low, p4 to p7 high), trip clears about 150 ps later and the ring starts as it does from a disable. Every ring node carries one detector gate and every keeper one bypass device, live or tied off, so the load and the phase spacing stay equal. In the range bench runs of 73e01d5 (transistors) the restart took 0.61 ns at tt, 0.74 ns at ss, 0.49 ns at ff, 0.74 ns at ss and -40 C, and 0.48 and 0.49 ns at ff and 125 C (0.665 and 0.735 V), every range row was met, and the band ends and the Kvco near 4 GHz moved by 0.3% or less against the whole signoff run of 64e67ce (4.777 GHz/V at tt against 4.78). The two restart runs cost 38 to 67 s of CPU in each run of the bench, which took 168 to 283 s in all.
+
+**A stacked detector stopped the range deck's operating point.** The first detector discharged one node through four-high stacks of the even and of the odd nodes. In the stop state the stacks' inner nodes float between off devices, and the range deck's operating point failed through gmin and source stepping at tt and -40 C. The detector now has no series stack but its NAND, and every range deck solves again.
+
+**Movement read at each temperature's own vpre.** The movement rows compared each temperature at its own vpre, 2.05% at tt, while the room on each side of vpre must cover the ring's movement at a fixed vctrl, because the loop keeps the band and moves vctrl. The range bench now holds vctrl at the vpre of the run's temperature at -40 and 125 C as well, which reads 2.33% at tt (range bench run of 73e01d5, transistors).
