@@ -97,27 +97,28 @@ def cpu_seconds():
 
 
 def restart_runs(folder, header_text, netlist, points, vdd):
-    """Restart time (s) from the latched state, worst of band 0 at the top of vctrl and band 15 at the bottom.
+    """Restart time (s) from either latched state, worst of band 0 at the top of vctrl and band 15 at the bottom.
 
     These are the strongest and the weakest starving currents the ring sees. A run in which
     the ring never runs reads the run's length.
     """
     worst = 0.0
     for band, vctrl in ((RESTART_BANDS[0], points[-1]), (RESTART_BANDS[1], points[0])):
-        run_folder = folder / f"restart_b{band:02d}"
-        place(run_folder, header_text, netlist)
-        values = {"vtune": f"{vctrl:.4f}"}
-        values.update({f"bit{bit}": level for bit, level in enumerate(ring.band_levels(band))})
-        text = ring.with_params((BENCH / "ring_restart.sp").read_text(), values)
-        before = cpu_seconds()
-        spice.run(text, run_folder, "ring_restart")
-        used = cpu_seconds() - before
-        data = spice.read_wrdata(run_folder / "ring_restart.txt")
-        restart, running = ring.restart_time(data, vdd)
-        state = "runs" if running else "does not run by the end"
-        say(f"restart from the latched state in band {band} at {vctrl:.3f} V {state}, "
-            f"{restart * 1e9:.3f} ns, ngspice used {used:.1f} s of user CPU")
-        worst = max(worst, restart)
+        for odd, state in ((0, "even"), (1, "odd")):
+            run_folder = folder / f"restart_b{band:02d}_{state}"
+            place(run_folder, header_text, netlist)
+            values = {"vtune": f"{vctrl:.4f}", "odd": odd}
+            values.update({f"bit{bit}": level for bit, level in enumerate(ring.band_levels(band))})
+            text = ring.with_params((BENCH / "ring_restart.sp").read_text(), values)
+            before = cpu_seconds()
+            spice.run(text, run_folder, "ring_restart")
+            used = cpu_seconds() - before
+            data = spice.read_wrdata(run_folder / "ring_restart.txt")
+            restart, running = ring.restart_time(data, vdd)
+            result = "runs" if running else "does not run by the end"
+            say(f"restart from the {state}-high latch in band {band} at {vctrl:.3f} V {result}, "
+                f"{restart * 1e9:.3f} ns, ngspice used {used:.1f} s of user CPU")
+            worst = max(worst, restart)
     return worst
 
 
@@ -240,7 +241,7 @@ def main():
     moved_run = (f"range runs at {corner}, every band at {temperatures} C with vctrl at {vpre:.4f} V, "
                  f"the vpre of {temperature:g} C, {vdd:g} V, transistors")
     restart_run = (f"restart runs at {corner}, {temperature:g} C, {vdd:g} V, bands {RESTART_BANDS[0]} and "
-                   f"{RESTART_BANDS[1]} from the latched state, transistors")
+                   f"{RESTART_BANDS[1]} from either latched state, transistors")
     figures = {
         "f_low_ghz": (f_low / 1e9, run),
         "f_high_ghz": (f_high / 1e9, run),

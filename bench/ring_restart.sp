@@ -1,6 +1,7 @@
 * ring restart, loaded ring started in its latched state
-.param tstop=3n tmax=2p
+.param tstop=2.5n tmax=2p
 .param vtune=0.35
+.param odd=0
 .param bit0=0
 .param bit1=0
 .param bit2=0
@@ -97,9 +98,10 @@ Cw_tout7 tout7 vss {cwire}
 
 * latched state, with the restart detector as it stands in running
 * Even nodes high and odd nodes low, so the eight main drivers agree and every keeper loses.
-* The detector's nodes start high, as they stand when a disturbance has just latched a
-* running ring, so the run includes the detector's delay.
-.ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(p4)={vdd} v(p5)=0 v(p6)={vdd} v(p7)=0
+* odd=1 starts the reverse state. The detector's nodes start high, as they stand when a
+* disturbance has just latched a running ring, so the run includes the detector's delay.
+.ic v(p0)={vdd*(1-odd)} v(p1)={vdd*odd} v(p2)={vdd*(1-odd)} v(p3)={vdd*odd}
+.ic v(p4)={vdd*(1-odd)} v(p5)={vdd*odd} v(p6)={vdd*(1-odd)} v(p7)={vdd*odd}
 .ic v(xvco.even)={vdd} v(xvco.odd)={vdd} v(xvco.dl)={vdd}
 
 .tran {tmax} {tstop} 0 {tmax}

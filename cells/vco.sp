@@ -302,23 +302,24 @@ Cw_tripb tripb vss {cwire}
 
 * keeper bypass
 * Only the keepers of p0 and p4 are bypassed. The same devices sit on every other keeper
-* with their gates off, so every stage carries the same load.
-Nrn0 fk0 trip vss vss nmos_lvt nfin=48 $ bypasses the keeper footer, so the keeper outruns the main pair
-Nrp0 hk0 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
-Nrn1 fk1 vss vss vss nmos_lvt nfin=48 $ load balance, always off
-Nrp1 hk1 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
-Nrn2 fk2 vss vss vss nmos_lvt nfin=48 $ load balance, always off
-Nrp2 hk2 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
-Nrn3 fk3 vss vss vss nmos_lvt nfin=48 $ load balance, always off
-Nrp3 hk3 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
-Nrn4 fk4 vss vss vss nmos_lvt nfin=48 $ load balance, always off
-Nrp4 hk4 tripb vdd vdd pmos_lvt nfin=48 $ bypasses the keeper header, so the keeper outruns the main pair
-Nrn5 fk5 vss vss vss nmos_lvt nfin=48 $ load balance, always off
-Nrp5 hk5 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
-Nrn6 fk6 vss vss vss nmos_lvt nfin=48 $ load balance, always off
-Nrp6 hk6 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
-Nrn7 fk7 vss vss vss nmos_lvt nfin=48 $ load balance, always off
-Nrp7 hk7 vdd vdd vdd pmos_lvt nfin=48 $ load balance, always off
+* with their gates off, so every stage carries the same load. The odd-high latch needs the
+* header bypass to beat p4's main footer at the top of vctrl, the hardest case.
+Nrn0 fk0 trip vss vss nmos_slvt nfin=96 $ bypasses the keeper footer, so the keeper outruns the main pair
+Nrp0 hk0 vdd vdd vdd pmos_slvt nfin=96 $ load balance, always off
+Nrn1 fk1 vss vss vss nmos_slvt nfin=96 $ load balance, always off
+Nrp1 hk1 vdd vdd vdd pmos_slvt nfin=96 $ load balance, always off
+Nrn2 fk2 vss vss vss nmos_slvt nfin=96 $ load balance, always off
+Nrp2 hk2 vdd vdd vdd pmos_slvt nfin=96 $ load balance, always off
+Nrn3 fk3 vss vss vss nmos_slvt nfin=96 $ load balance, always off
+Nrp3 hk3 vdd vdd vdd pmos_slvt nfin=96 $ load balance, always off
+Nrn4 fk4 vss vss vss nmos_slvt nfin=96 $ load balance, always off
+Nrp4 hk4 tripb vdd vdd pmos_slvt nfin=96 $ bypasses the keeper header; 48 lvt fins lost to the main footer at 0.665 V
+Nrn5 fk5 vss vss vss nmos_slvt nfin=96 $ load balance, always off
+Nrp5 hk5 vdd vdd vdd pmos_slvt nfin=96 $ load balance, always off
+Nrn6 fk6 vss vss vss nmos_slvt nfin=96 $ load balance, always off
+Nrp6 hk6 vdd vdd vdd pmos_slvt nfin=96 $ load balance, always off
+Nrn7 fk7 vss vss vss nmos_slvt nfin=96 $ load balance, always off
+Nrp7 hk7 vdd vdd vdd pmos_slvt nfin=96 $ load balance, always off
 
 * stop state
 * Disabled, p0..p3 are held low and p4..p7 high. The same devices sit on the other nodes

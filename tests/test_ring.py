@@ -680,7 +680,7 @@ def test_restart_time_garbled_fails():
 
 
 class FakeRestart:
-    """Stands in for ngspice in the restart runs: one known restart time for each band."""
+    """Stands in for ngspice in the restart runs: one known restart time for each band and latched state."""
 
     def __init__(self, starts):
         self.starts = starts
@@ -691,15 +691,18 @@ class FakeRestart:
         return ""
 
     def read(self, path):
-        bits = [int(line.split("=")[1]) for line in self.decks[-1].splitlines() if line.startswith(".param bit")]
-        band = sum(bit << index for index, bit in enumerate(bits))
-        return toggling_ring([self.starts[band]] * 8)
+        values = dict(line[len(".param "):].split("=") for line in self.decks[-1].splitlines()
+                      if line.startswith((".param bit", ".param odd")))
+        band = sum(int(values[f"bit{bit}"]) << bit for bit in range(4))
+        return toggling_ring([self.starts[(band, int(values["odd"]))]] * 8)
 
 
-def test_restart_runs_take_the_worse_band_in_both_orders(monkeypatch, tmp_path):
-    print("range: restart runs in bands 0 and 15, the later one read")
+def test_restart_runs_take_the_worst_run_in_both_orders(monkeypatch, tmp_path):
+    print("range: restart runs in bands 0 and 15 from both latched states, the latest one read")
     bench = range_bench()
-    for starts, expected in (({0: 1.5e-9, 15: 1e-9}, 1.508e-9), ({0: 1e-9, 15: 1.2e-9}, 1.208e-9)):
+    late_first = {(0, 0): 1.5e-9, (0, 1): 1e-9, (15, 0): 1e-9, (15, 1): 1.1e-9}
+    late_last = {(0, 0): 1e-9, (0, 1): 1.1e-9, (15, 0): 1e-9, (15, 1): 1.2e-9}
+    for starts, expected in ((late_first, 1.508e-9), (late_last, 1.208e-9)):
         fake = FakeRestart(starts)
         monkeypatch.setattr(bench.spice, "run", fake.run)
         monkeypatch.setattr(bench.spice, "read_wrdata", fake.read)
@@ -707,7 +710,21 @@ def test_restart_runs_take_the_worse_band_in_both_orders(monkeypatch, tmp_path):
         netlist.write_text("* cells\n")
         restart = bench.restart_runs(tmp_path, "* header\n", netlist, ring.matching_points(0.7), 0.7)
         assert restart == pytest.approx(expected, abs=0.5e-12)
-        assert ".param vtune=0.5000" in fake.decks[0] and ".param vtune=0.2000" in fake.decks[1]
+        assert len(fake.decks) == 4
+        assert all(".param vtune=0.5000" in deck for deck in fake.decks[:2])
+        assert all(".param vtune=0.2000" in deck for deck in fake.decks[2:])
+        assert [".param odd=1" in deck for deck in fake.decks] == [False, True, False, True]
+
+
+def test_restart_runs_read_a_latched_run_as_the_run_length(monkeypatch, tmp_path):
+    print("range: one run that never restarts sets the figure to the run's length")
+    bench = range_bench()
+    fake = FakeRestart({(0, 0): 1e-9, (0, 1): 4e-9, (15, 0): 1e-9, (15, 1): 1e-9})
+    monkeypatch.setattr(bench.spice, "run", fake.run)
+    monkeypatch.setattr(bench.spice, "read_wrdata", fake.read)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    assert bench.restart_runs(tmp_path, "* header\n", netlist, ring.matching_points(0.7), 0.7) == pytest.approx(3e-9)
 
 
 def test_restart_runs_fail_when_a_run_fails(monkeypatch, tmp_path):
@@ -722,3 +739,14 @@ def test_restart_runs_fail_when_a_run_fails(monkeypatch, tmp_path):
     netlist.write_text("* cells\n")
     with pytest.raises(ring.spice.SimError):
         bench.restart_runs(tmp_path, "* header\n", netlist, ring.matching_points(0.7), 0.7)
+
+
+def test_restart_deck_sets_each_parameter_once():
+    print("range: the restart deck holds every parameter the bench sets")
+    from pathlib import Path
+
+    deck = (Path(__file__).resolve().parent.parent / "bench" / "ring_restart.sp").read_text()
+    values = {"vtune": "0.5", "odd": 1, "tstop": "2.5n", "tmax": "2p"}
+    values.update({f"bit{bit}": 1 for bit in range(4)})
+    text = ring.with_params(deck, values)
+    assert ".param odd=1" in text and ".param bit3=1" in text
