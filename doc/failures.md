@@ -176,7 +176,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **The ring stayed in its latched state (attempt 0, the original fault).** In the ring of 485c315 node pk is driven from p(k+3), so the main drivers form one loop of eight inverters, and the keepers from p(k+4) are sized at 0.4 of the main pair, to lose. With the even nodes high and the odd nodes low, or the reverse, every main driver agrees with its input and every keeper loses, so the ring holds there for good once a disturbance puts it there. The restart deck (bench/ring_restart.sp) run on that ring at tt (0.70 V, 25 C), with the detector's .ic line taken out of a copy because that ring has no detector, read restart_ns = 2.5 ns, the run's length, which fails ring_restart: no node swung in band 0 at 0.50 V or in band 15 at 0.20 V, from either state (transistors, 9.0 to 9.9 s of CPU a run).
 
-**Fix: a latch detector that restarts the ring.** In running, some even and some odd node is always low, and any low node holds one of two detector nodes (even, odd) high through a one-fin pull-up. In a latched state all four nodes of one set are high, a 3 uA footer from the starving reference discharges that detector node in about 100 ps, and trip bypasses the starving devices of the keepers of p0 and p4. Those keepers then win, the ring falls into its stop state (p0 to p3 low, p4 to p7 high), trip clears about 150 ps later and the ring starts as it does from a disable. Every ring node carries one detector gate and every keeper one bypass device, live or tied off, so the load and the phase spacing stay equal.
+**Fix: a latch detector that restarts the ring.** In running, some even and some odd node is always low, and any low node holds one of two detector nodes (even, odd) high through a one-fin pull-up. In a latched state all four nodes of one set are high, a 3 uA footer from the starving reference discharges that detector node in about 100 ps, and trip bypasses the starving devices of the keepers of p0 and p4. Those keepers then win, the ring falls into its stop state (p0 to p3 low, p4 to p7 high), trip clears about 150 ps later and the ring starts as it does from a disable. Every ring node carries one detector gate and every keeper one bypass device, live or tied off, so the load and the phase spacing stay equal. The super-low-Vt bypass devices raise the ring's leakage with en low from 1.24 to 1.63 uA at tt and from 80 to 93 uA at ff, 125 C and 0.735 V (operating points of the loaded ring in band 3 with en low, from scratch decks built like the range deck, transistors).
 
 **A stacked detector stopped the range deck's operating point.** The first detector discharged one node through four-high stacks of the even and of the odd nodes. In the stop state the stacks' inner nodes float between off devices, and the range deck's operating point failed through gmin and source stepping at tt and -40 C. The detector now has no series stack but its NAND, and every range deck solves again.
 
