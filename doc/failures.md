@@ -176,12 +176,12 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **The ring stayed in its latched state (attempt 0, the original fault).** In the ring of 485c315 node pk is driven from p(k+3), so the main drivers form one loop of eight inverters, and the keepers from p(k+4) are sized at 0.4 of the main pair, to lose. With the even nodes high and the odd nodes low, or the reverse, every main driver agrees with its input and every keeper loses, so the ring holds there for good once a disturbance puts it there. The restart deck (bench/ring_restart.sp) run on that ring at tt (0.70 V, 25 C), with the detector's .ic line taken out of a copy because that ring has no detector, read restart_ns = 2.5 ns, the run's length, which fails ring_restart: no node swung in band 0 at 0.50 V or in band 15 at 0.20 V, from either state (transistors, 9.0 to 9.9 s of CPU a run).
 
-**Fix: a latch detector that restarts the ring.** In running, some even and some odd node is always low, and any low node holds one of two detector nodes (even, odd) high through a one-fin pull-up. In a latched state all four nodes of one set are high, a 3 uA footer from the starving reference discharges that detector node in about 100 ps, and trip bypasses the starving devices of the keepers of p0 and p4. Those keepers then win, the ring falls into its stop state (p0 to p3 low, p4 to p7 high), trip clears about 150 ps later and the ring starts as it does from a disable. Every ring node carries one detector gate and every keeper one bypass device, live or tied off, so the load and the phase spacing stay equal. The super-low-Vt bypass devices raise the ring's leakage with en low from 1.24 to 1.63 uA at tt and from 80 to 93 uA at ff, 125 C and 0.735 V (operating points of the loaded ring in band 3 with en low, from scratch decks built like the range deck, transistors).
+**Fix: a latch detector that restarts the ring.** In running, some even and some odd node is always low, and any low node holds one of two detector nodes (even, odd) high through a one-fin pull-up. In a latched state all four nodes of one set are high, a 3 uA footer from the starving reference discharges that detector node in about 100 ps, and trip bypasses the starving devices of the keepers of p0 and p4. Those keepers then win, the ring falls into its stop state (p0 to p3 low, p4 to p7 high), trip clears about 150 ps later and the ring starts as it does from a disable. Every ring node carries one detector gate and every keeper one bypass device, live or tied off, so the load and the phase spacing stay equal.
 
 **A stacked detector stopped the range deck's operating point.** The first detector discharged one node through four-high stacks of the even and of the odd nodes. In the stop state the stacks' inner nodes float between off devices, and the range deck's operating point failed through gmin and source stepping at tt and -40 C. The detector now has no series stack but its NAND, and every range deck solves again.
 
 **The keeper bypass lost in the odd-high state (attempt 1).** With 48-fin low-Vt bypass devices the range bench runs of 73e01d5 restarted from the even-high state in 0.48 to 0.74 ns at every corner and crossing, but those runs started the even-high state only. Started odd-high by hand (the deck of 7982e3b with odd=1, on the ring of 73e01d5), band 0 at 0.465 V stayed latched at ss (0.665 V, 125 C) and at ff (0.665 V, 125 C): trip was set, but the header bypass held the keeper's header node at only 0.456 V against p4's main footer, so p4 rose to 0.19 V and stopped. Both bypasses are now 96-fin super-low-Vt devices, and the bench starts both states in both bands.
 
-**Restart with the wider bypass.** In the range bench runs of 7982e3b (transistors) the worst restart of the four runs was 0.79 ns at tt, 0.87 ns at ss, 0.56 ns at ff, 0.98 ns at ss and -40 C, and 0.59 and 0.62 ns at ff and 125 C (0.665 and 0.735 V), with the odd-high state in band 15 the slowest everywhere. Every range row was met, and the band ends and the Kvco near 4 GHz moved by 0.7% or less against the whole signoff run of 64e67ce (4.750 GHz/V at tt against 4.78). The four restart runs cost 64 to 100 s of CPU in each run of the bench, which took 192 to 293 s in all, 23.9 core-minutes for the six runs.
+**Restart with the wider bypass.** In the range bench runs of 7982e3b (transistors) the worst restart of the four runs was 0.79 ns at tt, 0.87 ns at ss, 0.56 ns at ff, 0.98 ns at ss and -40 C, and 0.59 and 0.62 ns at ff and 125 C (0.665 and 0.735 V), with the odd-high state in band 15 the slowest everywhere. Every range row was met, and the band ends and the Kvco near 4 GHz moved by 0.7% or less against the whole signoff run of 64e67ce (4.750 GHz/V at tt against 4.78). The four restart runs cost 64 to 100 s of CPU in each run of the bench, which took 192 to 293 s in all, 23.9 core-minutes for the six runs. The super-low-Vt bypass devices raise the ring's leakage with en low from 1.24 to 1.63 uA at tt and from 80 to 93 uA at ff, 125 C and 0.735 V (operating points of the loaded ring in band 3 with en low, from scratch decks built like the range deck, transistors).
 
 **Movement read at each temperature's own vpre.** The movement rows compared each temperature at its own vpre, 2.05% at tt, while the room on each side of vpre must cover the ring's movement at a fixed vctrl, because the loop keeps the band and moves vctrl. The range bench now holds vctrl at the vpre of the run's temperature at -40 and 125 C as well, which read 2.33% at tt in the range bench run of 73e01d5 and 2.14% in that of 7982e3b (transistors), the difference coming mostly from band 0 at -40 C (4.596 against 4.589 GHz).
