@@ -14,8 +14,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from mesaclk import spice, tdc, wave  # noqa: E402
 
 SEED = 1
+SEEDS = range(1, 21)
 WINDOWS = 64
 WORKERS = 2
+
+# The hot hold is checked at ff, where leakage is largest, at the top of the range.
+HOT_CORNER = "ff"
+HOT_TEMP = 125
+
+# Each order's crossbar delay is taken from the second reference edge after the
+# supply ramp. Two edges an order gave the same figures as three at tt.
+CROSSBAR_EDGES = 2
 
 # The full runs sit near NEAR_PS, inside the trim range, where a TDC that
 # keeps only whole stages of each window reads most wrong. BEYOND_PS is a
@@ -37,22 +46,35 @@ OVERFLOW_STAGES = 48
 OVERFLOW_SETTLE = 0.3e-9
 PRESET = 8 * 124
 
-# hold check: four windows, each followed by one that reads the phase, a
-# quarter of a stage apart in phase
-HOLD_WINDOWS = 6
-HOLD_PHASE = 0.25
+# hold check: twelve windows, each followed by one that reads the phase. Each
+# moves the ring on by a whole number of stages that is 7 modulo 8, and a fifth,
+# so the window ends step back round the ring and fall on every one of its
+# eight stages, at phases a fifth of a stage apart.
+HOLD_WINDOWS = 14
+HOLD_PHASE = 0.2
+HOLD_TURN = 7
 
 
 def say(text):
     print(text, flush=True)
 
 
-def full_run(header, netlist, folder, offset, swap):
-    count, run = tdc.window_counts(header, netlist, folder / f"full{int(swap)}", "full", offset, swap,
-                                   WINDOWS, seed=SEED)
-    say(f"full: seed {SEED} offset {offset:+.3f} ps swap {int(swap)} count {count}, windows "
+def full_run(header, netlist, folder, seed, offset, swap):
+    count, run = tdc.window_counts(header, netlist, folder / f"full{int(swap)}_seed{seed}", "full",
+                                   offset, swap, WINDOWS, seed=seed)
+    say(f"full: seed {seed} offset {offset:+.3f} ps swap {int(swap)} count {count}, windows "
         f"{run.widths_ps().min():.2f} to {run.widths_ps().max():.2f} ps, {run.cpu:.0f} s CPU")
     return count, run.cpu
+
+
+def crossbar_case(header, netlist, folder, seed):
+    skew, cpu = tdc.crossbar_run(header, netlist, folder / f"crossbar{seed}", seed, CROSSBAR_EDGES)
+    say(f"crossbar: seed {seed} reads {skew:+.3f} ps at zero offset, {cpu:.1f} s CPU")
+    return skew, cpu
+
+
+def characterise_case(header, netlist, folder, seed):
+    return tdc.characterise_seed(header, netlist, folder / f"characterise{seed}", seed, report=say)
 
 
 def beyond_case(header, netlist, folder, model):
@@ -121,22 +143,39 @@ def overflow_case(header, netlist, folder, model):
 
 
 def hold_offset(model):
-    """Small offset at which each window moves the ring on by a whole number and HOLD_PHASE stages."""
+    """Small offset at which each window moves the ring on by HOLD_TURN modulo 8 and HOLD_PHASE stages."""
     moved = model.window_ps(0.0, False) - model.loss_ps
     whole = np.floor(moved / model.stage_ps)
+    whole += (HOLD_TURN - whole) % tdc.PHASES
     return (whole + HOLD_PHASE) * model.stage_ps - moved
 
 
-def hold_case(header, netlist, folder, model, period):
+def hold_case(header, netlist, folder, model, period, label=""):
     """Loss of the same windows with the cut and with the full reference period."""
     params = {"windows": HOLD_WINDOWS, "period": period, "offset": hold_offset(model) * 1e-12,
               "swap0": 0, "swap1": 0, "swapat": 1.0, "blank": 0, "first": tdc.FIRST}
-    name = f"hold{period * 1e9:.1f}"
+    name = f"hold{label}{period * 1e9:.1f}"
     run = tdc.ring_run(header, netlist, folder / name, name, params, seed=SEED, expect=HOLD_WINDOWS)
     phases = tdc.phases_before(run.events, run.windows, model.stage_ps)
     loss = tdc.losses(run.widths_ps()[1:], phases[1:], model.stage_ps)
-    say(f"hold: period {period * 1e9:.1f} ns, losses {np.round(loss, 3)} ps, {run.cpu:.0f} s CPU")
+    stages = tdc.end_stages(run)[1:]
+    say(f"hold{label}: period {period * 1e9:.1f} ns, losses {np.round(loss, 3)} ps, window ends "
+        f"at stages {stages}, {run.cpu:.0f} s CPU")
+    if sorted(set(stages)) != list(range(tdc.PHASES)):
+        raise tdc.TdcError(f"hold{label}: the window ends fall on stages {stages}, not on each of "
+                           f"the {tdc.PHASES}")
     return loss, run.cpu
+
+
+def seed_check(model, count_n, count_s, offset):
+    """Error of the 64-window reading and of the characterised seed against it, in ps."""
+    reading = tdc.reading_ps(count_n, count_s, WINDOWS, model.stage_ps)
+    model_n, model_s, model_ovf = model.counts(offset, WINDOWS)
+    fitted = tdc.reading_ps(model_n, model_s, WINDOWS, model.stage_ps)
+    say(f"tdc: seed {model.seed} counts {count_n} and {count_s} read {reading:+.3f} ps at "
+        f"{offset:+.3f} ps; the characterised seed gives {model_n} and {model_s} (ovf {model_ovf}), "
+        f"{fitted:+.3f} ps")
+    return reading - offset, fitted - reading
 
 
 def main():
@@ -144,49 +183,109 @@ def main():
     corner = spice.corner()
     period = tdc.cut_period(corner)
     begin = time.time()
-    say(f"tdc: corner {corner}, reference period cut to {period * 1e9:.2f} ns, seed {SEED}, "
-        f"{WORKERS} workers")
+    say(f"tdc: corner {corner}, reference period cut to {period * 1e9:.2f} ns, seeds {SEED} and the "
+        f"worst crossbar of {SEEDS[0]} to {SEEDS[-1]}, {WORKERS} workers")
+    cpu = {}
 
-    # characterise the seed, then every run that depends on it side by side
-    model = tdc.characterise_seed(header, netlist, folder / "characterise", SEED, report=say)
-    offset = tdc.worst_whole_count_offset(model, NEAR_PS)
-    whole = tdc.whole_count_error(model, offset)
-    say(f"tdc: full runs at {offset:+.3f} ps, which a TDC that keeps only whole stages reads "
-        f"{whole:+.2f} ps wrong")
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        normal = pool.submit(full_run, header, netlist, folder, offset, False)
-        swapped = pool.submit(full_run, header, netlist, folder, offset, True)
+        # characterise seed 1 and run every seed's crossbar
+        first = pool.submit(characterise_case, header, netlist, folder, SEED)
+        crossbars = {seed: pool.submit(crossbar_case, header, netlist, folder, seed) for seed in SEEDS}
+        hot = None
+        if corner == HOT_CORNER:
+            hot_path = tdc.hot_header(header, folder / "hot", HOT_TEMP)
+            hot = pool.submit(tdc.characterise_seed, hot_path, netlist, folder / "hot" / "characterise",
+                              SEED, say)
+
+        # the worst crossbar's seed, characterised ahead of the long runs unless it is seed 1
+        model = first.result()
+        cpu["characterise"] = model.cpu_s
+        skews = {}
+        for seed, future in crossbars.items():
+            skews[seed], cpu[f"crossbar{seed}"] = future.result()
+        worst, worst_skew = tdc.worst_seed(skews)
+        spread = float(np.std(list(skews.values()), ddof=1))
+        say(f"tdc: worst crossbar is seed {worst} at {worst_skew:+.3f} ps, sigma {spread:.3f} ps over "
+            f"{len(skews)} seeds")
+        if worst != SEED:
+            second = pool.submit(characterise_case, header, netlist, folder, worst)
+
+        # runs of seed 1, side by side
+        offset = tdc.worst_whole_count_offset(model, NEAR_PS)
+        whole = tdc.whole_count_error(model, offset)
+        say(f"tdc: seed {SEED} full runs at {offset:+.3f} ps, which a TDC that keeps only whole "
+            f"stages reads {whole:+.2f} ps wrong")
+        normal = pool.submit(full_run, header, netlist, folder, SEED, offset, False)
+        swapped = pool.submit(full_run, header, netlist, folder, SEED, offset, True)
         beyond = pool.submit(beyond_case, header, netlist, folder, model)
         sweep = pool.submit(sweep_case, header, netlist, folder, model)
         overflow = pool.submit(overflow_case, header, netlist, folder, model)
         cut = pool.submit(hold_case, header, netlist, folder, model, period)
         full = pool.submit(hold_case, header, netlist, folder, model, tdc.PERIOD)
-        (count_n, cpu_n), (count_s, cpu_s) = normal.result(), swapped.result()
-        beyond, sweep, overflow = beyond.result(), sweep.result(), overflow.result()
-        (loss_cut, cpu_cut), (loss_full, cpu_full) = cut.result(), full.result()
 
-    # readings of the transistors and of the characterised seed
-    reading = tdc.reading_ps(count_n, count_s, WINDOWS, model.stage_ps)
-    model_n, model_s, model_ovf = model.counts(offset, WINDOWS)
-    fitted = tdc.reading_ps(model_n, model_s, WINDOWS, model.stage_ps)
-    say(f"tdc: counts {count_n} and {count_s} read {reading:+.3f} ps; the characterised seed gives "
-        f"{model_n} and {model_s} (ovf {model_ovf}), {fitted:+.3f} ps")
+        # full runs of the worst seed, unless seed 1 is the worst
+        checks = [(model, offset, normal, swapped)]
+        if worst != SEED:
+            other = second.result()
+            cpu[f"characterise{worst}"] = other.cpu_s
+            other_offset = tdc.worst_whole_count_offset(other, NEAR_PS)
+            say(f"tdc: seed {worst} full runs at {other_offset:+.3f} ps")
+            checks.append((other, other_offset,
+                           pool.submit(full_run, header, netlist, folder, worst, other_offset, False),
+                           pool.submit(full_run, header, netlist, folder, worst, other_offset, True)))
+        else:
+            say(f"tdc: seed {SEED} has the worst crossbar, so its full runs serve both")
+
+        # the hold at the top of the temperature range
+        if hot is not None:
+            hot_model = hot.result()
+            cpu["characterise_hot"] = hot_model.cpu_s
+            hot_cut = pool.submit(hold_case, hot_path, netlist, folder / "hot", hot_model, period, "_hot")
+            hot_full = pool.submit(hold_case, hot_path, netlist, folder / "hot", hot_model, tdc.PERIOD,
+                                   "_hot")
+
+        errors, fit_errors = [], []
+        for check_model, check_offset, check_normal, check_swapped in checks:
+            (count_n, cpu_n), (count_s, cpu_s) = check_normal.result(), check_swapped.result()
+            cpu[f"full0_seed{check_model.seed}"], cpu[f"full1_seed{check_model.seed}"] = cpu_n, cpu_s
+            error, fit_error = seed_check(check_model, count_n, count_s, check_offset)
+            errors.append(error)
+            fit_errors.append(fit_error)
+        beyond, sweep, overflow = beyond.result(), sweep.result(), overflow.result()
+        (loss_cut, cpu["hold_cut"]), (loss_full, cpu["hold_full"]) = cut.result(), full.result()
+        if hot is not None:
+            (hot_loss_cut, cpu["hold_hot_cut"]), (hot_loss_full, cpu["hold_hot_full"]) = (
+                hot_cut.result(), hot_full.result())
+    cpu["beyond"], cpu["sweep"], cpu["overflow"] = beyond["cpu"], sweep["cpu"], overflow["cpu"]
+
+    error = wave.worst(errors)
+    fit_error = wave.worst(fit_errors)
     change = tdc.period_change(loss_cut, loss_full)
     shift = float(np.mean(loss_full - loss_cut))
-    cpu = (model.cpu_s + cpu_n + cpu_s + beyond["cpu"] + sweep["cpu"] + overflow["cpu"]
-           + cpu_cut + cpu_full)
-    say(f"tdc: finished in {(time.time() - begin) / 60:.1f} min, ngspice {cpu / 60:.2f} core-min")
+    total = sum(cpu.values())
+    say("tdc: CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items()))
+    say(f"tdc: finished in {(time.time() - begin) / 60:.1f} min, ngspice {total / 60:.2f} core-min")
 
+    seeds = f"seeds {SEED} and {worst}" if worst != SEED else f"seed {SEED}"
     timing = f"transistors: crossbar, stop delay, window latch and ring, seed {SEED}"
+    both = f"transistors: crossbar, stop delay, window latch and ring, {seeds}"
     cell = f"transistors: whole cell, seed {SEED}"
     run = f"tdc bench {corner}"
-    print(f"error_ps = {reading - offset:.3f} ({run}, 64-window runs at {offset:+.2f} ps in both "
-          f"orders, read {whole:+.2f} ps wrong by whole counts; {timing})")
-    print(f"fit_error_ps = {fitted - reading:.3f} ({run}, characterised seed against its 64-window "
-          f"runs at {offset:+.2f} ps; model from a short run, {timing})")
+    print(f"error_ps = {error:.3f} ({run}, worst of {seeds}: 64-window runs in both orders near "
+          f"{NEAR_PS:+.0f} ps at each seed's worst offset for whole counts; {both})")
+    print(f"fit_error_ps = {fit_error:.3f} ({run}, worst of {seeds}: characterised seed against its "
+          f"64-window runs; model from a short run, {both})")
+    print(f"crossbar_worst_ps = {worst_skew:.3f} ({run}, zero-offset reading of the crossbar and "
+          f"merge gates, worst of seeds {SEEDS[0]} to {SEEDS[-1]}, seed {worst}; transistors: "
+          f"crossbar and merge gates)")
+    print(f"crossbar_sigma_ps = {spread:.3f} ({run}, sigma of that reading over seeds {SEEDS[0]} to "
+          f"{SEEDS[-1]}; transistors: crossbar and merge gates)")
+    print(f"crossbar_seed = {worst} ({run}, seed of the worst crossbar, checked with 64-window runs)")
     print(f"stage_ps = {model.stage_ps:.3f} ({run}, free-running ring; {timing})")
     print(f"window_zero_ps = {(model.window_ps(0, False) + model.window_ps(0, True)) / 2:.2f} "
           f"({run}, enable window at zero offset; {timing})")
+    print(f"zero_reading_ps = {model.zero_ps(WINDOWS):.3f} ({run}, characterised seed's 64-window "
+          f"reading at zero offset; {timing})")
     print(f"characterise_cpu_s = {model.cpu_s:.1f} ({run}, one characterisation run; {timing})")
     print(f"beyond_ovf = {beyond['ovf']} ({run}, 64-window counts at {BEYOND_PS:+.0f} ps from the "
           f"characterised seed with its windows measured there; {timing})")
@@ -194,10 +293,13 @@ def main():
           f"{BEYOND_PS:+.0f} ps; {timing})")
     print(f"beyond_reading_ps = {beyond['reading']:.2f} ({run}, reading at {BEYOND_PS:+.0f} ps from "
           f"the characterised seed with its windows measured there; {timing})")
-    print(f"period_change_ps = {change:.3f} ({run}, largest reading shift from the change of the "
-          f"windows' loss between the cut and the full 4 ns period; {timing})")
-    print(f"period_error_bound_ps = {abs(reading - offset) + change:.3f} ({run}, largest error of "
-          f"the 64-window reading at the full period: the cut period's error and that shift; {timing})")
+    print(f"hold_ps = {change:.3f} ({run}, half the spread over {len(loss_cut)} windows ending on every "
+          f"stage of the change of a window's loss from the cut to the full 4 ns period; {timing})")
+    if hot is not None:
+        print(f"hold_hot_ps = {tdc.period_change(hot_loss_cut, hot_loss_full):.3f} ({run} at "
+              f"{HOT_TEMP} C, the same over {len(hot_loss_cut)} windows; {timing})")
+    print(f"period_error_bound_ps = {abs(error) + change:.3f} ({run}, largest error of the 64-window "
+          f"reading at the full period: the cut period's worst error and that shift; {both})")
     print(f"period_loss_change_ps = {shift:.3f} ({run}, mean change of a window's loss from the cut "
           f"to the full period, common to both orders; {timing})")
     print(f"period_count_change = {WINDOWS * shift / model.stage_ps:.2f} ({run}, change of a "
@@ -208,7 +310,7 @@ def main():
           f"sweep's windows; {cell})")
     print(f"overflow_saturated = {overflow['saturated']} ({run}, one window of {OVERFLOW_STAGES} "
           f"stages from a preset count of {PRESET}; {cell})")
-    print(f"cpu_min = {cpu / 60:.2f} ({run}, ngspice CPU of all runs)")
+    print(f"cpu_min = {total / 60:.2f} ({run}, ngspice CPU of all runs)")
 
 
 if __name__ == "__main__":

@@ -33,13 +33,17 @@
 * supply, ramped from the all-zero uic state
 Vdd vdd 0 pwl(0 0 100p {vdd})
 
-* reference and feedback through two two-fin inverters each
+* reference and feedback through copies of the divider's output stages
 Vref ref_src 0 pulse(0 {vdd} {first - edge/2} {edge} {edge} {width} {period})
 Vfb fb_src 0 pulse(0 {vdd} {first + blank*period + offset - edge/2} {edge} {edge} {width} {period})
-Xr1 ref_src ref_mid vdd 0 tdc_inv2
-Xr2 ref_mid ref vdd 0 tdc_inv2
-Xf1 fb_src fb_mid vdd 0 tdc_inv2
-Xf2 fb_mid fb vdd 0 tdc_inv2
+Nr1p ref_mid ref_src vdd vdd pmos_rvt nfin=3 $ as the divider's y0n
+Nr1n ref_mid ref_src 0 0 nmos_rvt nfin=3 $ as the divider's y0n
+Nr2p ref ref_mid vdd vdd pmos_rvt nfin=9 $ as the divider's fb driver
+Nr2n ref ref_mid 0 0 nmos_rvt nfin=9 $ as the divider's fb driver
+Nf1p fb_mid fb_src vdd vdd pmos_rvt nfin=3 $ as the divider's y0n
+Nf1n fb_mid fb_src 0 0 nmos_rvt nfin=3 $ as the divider's y0n
+Nf2p fb fb_mid vdd vdd pmos_rvt nfin=9 $ as the divider's fb driver
+Nf2n fb fb_mid 0 0 nmos_rvt nfin=9 $ as the divider's fb driver
 
 * controls, each through one inverter
 Vswap swap_src 0 pwl(0 {(1 - swap0)*vdd} {swapat} {(1 - swap0)*vdd} {swapat + edge} {(1 - swap1)*vdd})

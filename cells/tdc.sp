@@ -20,14 +20,6 @@ Np out in vdd vdd pmos_rvt nfin=2 $ drives a wide gate or a clock
 Nn out in vss vss nmos_rvt nfin=2 $ drives a wide gate or a clock
 .ends tdc_inv2
 
-.subckt tdc_nand in other out vdd vss
-Npa out in vdd vdd pmos_rvt nfin=2 $ two fins to cut the crossbar's mismatch
-Npb out other vdd vdd pmos_rvt nfin=2 $ two fins to cut the crossbar's mismatch
-Nna out in mid vss nmos_rvt nfin=2 $ timing input at the top of the stack
-Nnb mid other vss vss nmos_rvt nfin=2 $ static select at the bottom
-Cw_mid mid vss {cwire}
-.ends tdc_nand
-
 .subckt tdc_nor4 a b out vdd vss
 Npa mid a vdd vdd pmos_rvt nfin=4 $ stacked pull-up, as fast as the pull-down
 Npb out b mid vdd pmos_rvt nfin=4 $ stacked pull-up, as fast as the pull-down
@@ -216,20 +208,67 @@ Cw_p1 p1 vss {cwire}
 Cw_p2 p2 vss {cwire}
 .ends tdc_pick
 
+* crossbar gate, timing input at the top of the stack
+.subckt tdc_xnand in sel out vdd vss
+Npa out in vdd vdd pmos_rvt nfin=8 $ idle edge only, half the pull-down to save input load
+Npb out sel vdd vdd pmos_rvt nfin=4 $ holds the unselected output high
+Nna out in mid vss nmos_rvt nfin=16 $ timing edge, eight times the first gate's fins for its mismatch
+Nnb mid sel vss vss nmos_rvt nfin=16 $ static select, in the timing path's stack so sized alike
+Cw_mid mid vss {cwire}
+.ends tdc_xnand
+
+* merge gate, whose pull-ups carry the timing edge
+.subckt tdc_mnand a b out vdd vss
+Npa out a vdd vdd pmos_rvt nfin=16 $ timing edge of one order, sized for its mismatch
+Npb out b vdd vdd pmos_rvt nfin=16 $ timing edge of the other order, sized for its mismatch
+Nna out a mid vss nmos_rvt nfin=8 $ idle edge only
+Nnb mid b vss vss nmos_rvt nfin=8 $ idle edge only
+Cw_mid mid vss {cwire}
+.ends tdc_mnand
+
+* select driver
+.subckt tdc_inv6 in out vdd vss
+Np out in vdd vdd pmos_rvt nfin=6 $ drives the crossbar's selects, set before the next edge
+Nn out in vss vss nmos_rvt nfin=6 $ drives the crossbar's selects, set before the next edge
+.ends tdc_inv6
+
+* swap crossbar and merge gates
+* With swap low, ref starts the window through Xg1 and fb stops it through Xg3,
+* and both enter their merge gates on the upper input (a). With swap high, fb
+* starts it through Xg2 and ref stops it through Xg4, both on the lower input
+* (b). The merge gates' input skew is therefore common to start and stop in
+* each order and cancels in the window, and the swap cancels the rest of what
+* start and stop have in common. The mismatch between the four paths stays,
+* so the gates are large. With the divider's nine-fin output stage driving ref
+* and fb, 20 seeds gave a zero-offset reading of 0.81 ps sigma with two-fin
+* gates and 0.17 ps with these (crossbar deck at ss, transistors).
+* Each of ref and fb sees 48 fins of gate here against 8 with two-fin gates,
+* 1.75 fF against 0.31 fF (small signal at 1 GHz, tt, either input level), so
+* the TDC adds 1.44 fF more to each of the detector's inputs, the same on both.
+.subckt tdc_xbar ref fb swap start stop vdd vss
+Xswapn swap swapn vdd vss tdc_inv2
+Xswapt swapn swapt vdd vss tdc_inv6
+Xswapb swapt swapb vdd vss tdc_inv6
+Xg1 ref swapb ref_start vdd vss tdc_xnand
+Xg2 fb swapt fb_start vdd vss tdc_xnand
+Xg3 fb swapb fb_stop vdd vss tdc_xnand
+Xg4 ref swapt ref_stop vdd vss tdc_xnand
+Xstart ref_start fb_start start vdd vss tdc_mnand
+Xstop fb_stop ref_stop stop vdd vss tdc_mnand
+Cw_swapn swapn vss {cwire}
+Cw_swapt swapt vss {cwire}
+Cw_swapb swapb vss {cwire}
+Cw_ref_start ref_start vss {cwire}
+Cw_fb_start fb_start vss {cwire}
+Cw_fb_stop fb_stop vss {cwire}
+Cw_ref_stop ref_stop vss {cwire}
+.ends tdc_xbar
+
 * start and stop, window latch and enable drivers
 .subckt tdc_front ref fb swap arm clr en enb vdd vss
 
-* swap crossbar
-* ref and fb each drive two timing inputs. In each order one path enters the
-* output gate on its upper input and the other on its lower, so the swapped
-* difference also cancels the gates' input skew.
-Xswapb swap swapb vdd vss tdc_inv
-Xg1 ref swapb ref_start vdd vss tdc_nand
-Xg2 fb swap fb_start vdd vss tdc_nand
-Xg3 fb swapb fb_stop vdd vss tdc_nand
-Xg4 ref swap ref_stop vdd vss tdc_nand
-Xstart ref_start fb_start start vdd vss tdc_nand
-Xstop fb_stop ref_stop stop vdd vss tdc_nand
+* swap crossbar and merge gates
+Xxbar ref fb swap start stop vdd vss tdc_xbar
 
 * stop delay, seven stacked inverters and one plain
 Xd1 stop d1 vdd vss tdc_slow
@@ -271,11 +310,6 @@ X1n win s1n s1p vdd vss tdc_xbuf
 X2p s1p enb en vdd vss tdc_xdrv
 X2n s1n en enb vdd vss tdc_xdrv
 
-Cw_swapb swapb vss {cwire}
-Cw_ref_start ref_start vss {cwire}
-Cw_fb_start fb_start vss {cwire}
-Cw_fb_stop fb_stop vss {cwire}
-Cw_ref_stop ref_stop vss {cwire}
 Cw_start start vss {cwire}
 Cw_stop stop vss {cwire}
 Cw_d1 d1 vss {cwire}

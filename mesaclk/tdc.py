@@ -20,6 +20,7 @@ BENCH = Path(__file__).resolve().parents[1] / "bench"
 CELL_DECK = BENCH / "tdc.sp"
 RING_DECK = BENCH / "tdc_ring.sp"
 OVERFLOW_DECK = BENCH / "tdc_overflow.sp"
+CROSSBAR_DECK = BENCH / "tdc_xbar.sp"
 
 # first reference edge of every deck
 FIRST = 0.7e-9
@@ -40,6 +41,7 @@ STEP = 3e-12
 # instance paths of the timing path inside the cell, for the same mismatch draws
 CELL_PATH = "xtdc"
 PARTS = {"tdc_front": "xtdc.xfront", "tdc_ring": "xtdc.xring"}
+CROSSBAR = {"tdc_xbar": "xtdc.xfront.xxbar"}
 
 
 class TdcError(ValueError):
@@ -243,7 +245,7 @@ def place_inputs(header_path, netlist_path, folder, seed, cells):
     netlist = Path(netlist_path).read_text()
     if seed is not None:
         for cell in cells:
-            path = CELL_PATH if cell == "tdc" else PARTS[cell]
+            path = CELL_PATH if cell == "tdc" else {**PARTS, **CROSSBAR}[cell]
             netlist = mismatch.seeded(netlist, cell, path, seed)
     (folder / "cells.spice").write_text(netlist)
 
@@ -255,9 +257,9 @@ def cut_period(corner=None):
 def simulate(header_path, netlist_path, folder, name, deck, params, seed=None):
     """Run one deck with its parameters set; returns the columns of its wrdata file and the CPU time."""
     folder = Path(folder)
-    cells = list(PARTS) if deck == RING_DECK else ["tdc"]
+    cells = {RING_DECK: list(PARTS), CROSSBAR_DECK: list(CROSSBAR)}.get(deck, ["tdc"])
     place_inputs(header_path, netlist_path, folder, seed, cells)
-    output = folder / ("ring.txt" if deck == RING_DECK else "tdc.txt")
+    output = folder / {RING_DECK: "ring.txt", CROSSBAR_DECK: "xbar.txt"}.get(deck, "tdc.txt")
     if output.exists():
         output.unlink()
     begin = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -313,6 +315,78 @@ def window_counts(header_path, netlist_path, folder, name, offset_ps, swap, wind
     return run.count(run.end), run
 
 
+# crossbar alone
+
+def crossbar_skew(time, ref, start, stop, swap_at, vdd, edges):
+    """Zero reading of the crossbar in ps: half of (stop - start) in the normal order less that in the swapped order.
+
+    Each order's stop - start is averaged over its reference edges after the
+    first, which follows the supply ramp. The sign is that of the TDC's
+    reading (t_fb - t_ref), so a positive value reads as fb late.
+    """
+    ref_edges = wave.crossings(time, ref, vdd / 2, +1)
+    if ref_edges.size == 0:
+        raise TdcError("crossbar: no reference edge")
+
+    # start and stop follow the supply up, so crossings before the first edge are left out
+    since = ref_edges[0] - 100e-12
+    starts = wave.crossings(time, start, vdd / 2, +1)
+    stops = wave.crossings(time, stop, vdd / 2, +1)
+    starts, stops = starts[starts > since], stops[stops > since]
+    if ref_edges.size != 2 * edges or starts.size != 2 * edges or stops.size != 2 * edges:
+        raise TdcError(f"crossbar: {ref_edges.size} ref, {starts.size} start and {stops.size} stop "
+                       f"edges, expected {2 * edges} of each")
+    if np.any(np.abs(starts - ref_edges) > 100e-12) or np.any(np.abs(stops - ref_edges) > 100e-12):
+        raise TdcError("crossbar: a start or stop edge is more than 100 ps from its reference edge")
+    difference = (stops - starts) * 1e12
+    normal = ref_edges < swap_at
+    if normal.sum() != edges:
+        raise TdcError(f"crossbar: {normal.sum()} edges before the swap, expected {edges}")
+    return float((np.mean(difference[normal][1:]) - np.mean(difference[~normal][1:])) / 2)
+
+
+def crossbar_run(header_path, netlist_path, folder, seed, edges=3):
+    """Zero reading of one seed's crossbar and merge gates from a short transistor run; (ps, CPU s)."""
+    period = cut_period()
+    params = {"edges": edges, "period": period, "first": FIRST}
+    data, cpu = simulate(header_path, netlist_path, folder, f"crossbar_seed{seed}", CROSSBAR_DECK,
+                         params, seed=seed)
+    vdd = header_vdd(header_path)
+    swap_at = FIRST + (edges - 0.5) * period
+    skew = crossbar_skew(data["time"], data["v(ref)"], data["v(start)"], data["v(stop)"], swap_at,
+                         vdd, edges)
+    return skew, cpu
+
+
+def worst_seed(values):
+    """(seed, value) of the largest magnitude among {seed: value}, sign kept, lower seed on a tie."""
+    if not values:
+        raise TdcError("no seeds to pick from")
+    for seed, number in values.items():
+        if not np.isfinite(number):
+            raise TdcError(f"seed {seed}: {number} is not finite")
+    seed = min(values, key=lambda s: (-round(abs(values[s]), 9), s))
+    return seed, float(values[seed])
+
+
+def hot_header(header_path, folder, temp):
+    """Copy of the corner's header at another temperature; its .temp line must be there."""
+    text = Path(header_path).read_text()
+    pattern = re.compile(r"^\.temp\s+\S+\s*$", re.MULTILINE | re.IGNORECASE)
+    if len(pattern.findall(text)) != 1:
+        raise TdcError(f"{header_path} has no single .temp line")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"header_{temp:g}C.spice"
+    path.write_text(pattern.sub(f".temp {temp:g}", text))
+    return path
+
+
+def end_stages(run):
+    """Ring state (count mod 8) after each window that another follows, read just before the next opens."""
+    return [run.count(opened - 1e-12) % PHASES for opened in run.windows[1:, 0]]
+
+
 # per-seed characterisation
 
 @dataclass
@@ -358,6 +432,15 @@ class SeedTdc:
         normal, ovf_normal = saturate(self.total(offset_ps, False, windows))
         swapped, ovf_swapped = saturate(self.total(offset_ps, True, windows))
         return normal, swapped, max(ovf_normal, ovf_swapped)
+
+    def zero_ps(self, windows=64):
+        """Reading at zero offset in ps, t_fb - t_ref, so a positive value reads fb late.
+
+        It is reading_ps of the two orders' counts at zero offset after windows
+        windows each, as the logic reads them, quantisation included.
+        """
+        normal, swapped, _ = self.counts(0.0, windows)
+        return reading_ps(normal, swapped, windows, self.stage_ps)
 
 
 def fit_seed(seed, run, sample_ps, settle=100e-12):

@@ -384,6 +384,8 @@ def test_decks_take_every_parameter_the_bench_sets():
         assert text.splitlines()[0].startswith("* ")
     with pytest.raises(tdc.TdcError):
         tdc.set_params(tdc.RING_DECK.read_text(), {"nosuchparam": 1})
+    text = tdc.set_params(tdc.CROSSBAR_DECK.read_text(), {"edges": 2, "period": 0.4e-9, "first": 0.7e-9})
+    assert ".param edges=2.000000e+00" in text and text.splitlines()[0].startswith("* ")
 
 
 def test_seeded_part_draws_as_in_the_whole_cell():
@@ -455,3 +457,117 @@ def test_straight_line_of_a_characterised_seed():
         counts = model.counts(offset)
         assert abs(line.counts(offset)[0] - counts[0]) <= 2
         assert abs(line.counts(offset)[1] - counts[1]) <= 2
+
+
+# zero-offset reading and the crossbar
+
+def test_zero_reading_sign_and_scale():
+    print("checking the characterised seed's reading at zero offset")
+    late = characterised(116.19, 113.12)
+    early = characterised(113.12, 116.19)
+    stage_step = STAGE / (2 * 64)
+
+    # half the difference of the two orders' windows, within a count of each order
+    assert late.zero_ps() == pytest.approx(1.535, abs=2 * stage_step)
+    assert early.zero_ps() == pytest.approx(-1.535, abs=2 * stage_step)
+    assert late.zero_ps() == pytest.approx(tdc.reading_ps(*late.counts(0.0)[:2], 64, STAGE))
+    assert characterised(120.0, 120.0).zero_ps() == pytest.approx(0.0, abs=2 * stage_step)
+    with pytest.raises(tdc.TdcError):
+        late.zero_ps(windows=0)
+
+
+def test_worst_seed_keeps_sign_in_both_orders():
+    print("checking the pick of the worst seed")
+    assert tdc.worst_seed({1: 0.2, 2: -0.5, 3: 0.4}) == (2, -0.5)
+    assert tdc.worst_seed({1: -0.2, 2: 0.5, 3: -0.4}) == (2, 0.5)
+    assert tdc.worst_seed({3: 0.4, 1: -0.4}) == (1, -0.4)
+    with pytest.raises(tdc.TdcError):
+        tdc.worst_seed({})
+    with pytest.raises(tdc.TdcError):
+        tdc.worst_seed({1: 0.1, 2: float("nan")})
+
+
+def crossbar_waves(normal, swapped, edges=3, period=400e-12, first=700e-12):
+    """ref, start and stop as ramps; (start, stop) delays after each ref edge in each order."""
+    time = np.arange(0.0, first + 2 * edges * period, 0.1e-12)
+    ref = np.zeros_like(time)
+    start = np.zeros_like(time)
+    stop = np.zeros_like(time)
+
+    def pulse(wave, at):
+        wave += np.clip((time - at) / 10e-12, 0, 1) - np.clip((time - at - period / 2) / 10e-12, 0, 1)
+
+    for index in range(2 * edges):
+        at = first + index * period
+        delay_start, delay_stop = normal if index < edges else swapped
+        pulse(ref, at)
+        pulse(start, at + delay_start)
+        pulse(stop, at + delay_stop)
+    return time, ref * VDD, start * VDD, stop * VDD, first + (edges - 0.5) * period
+
+
+def test_crossbar_skew_known_answer():
+    print("checking the crossbar's zero reading")
+    time, ref, start, stop, swap_at = crossbar_waves((20e-12, 23e-12), (21e-12, 22e-12))
+    assert tdc.crossbar_skew(time, ref, start, stop, swap_at, VDD, 3) == pytest.approx(1.0, abs=0.01)
+    time, ref, start, stop, swap_at = crossbar_waves((21e-12, 22e-12), (20e-12, 23e-12))
+    assert tdc.crossbar_skew(time, ref, start, stop, swap_at, VDD, 3) == pytest.approx(-1.0, abs=0.01)
+
+    # start and stop swapped read the other sign
+    assert tdc.crossbar_skew(time, ref, stop, start, swap_at, VDD, 3) == pytest.approx(1.0, abs=0.01)
+
+
+def test_crossbar_skew_refuses_missing_and_garbled_edges():
+    print("checking refused crossbar runs")
+    time, ref, start, stop, swap_at = crossbar_waves((20e-12, 23e-12), (21e-12, 22e-12))
+    with pytest.raises(tdc.TdcError):
+        tdc.crossbar_skew(time, ref, start, np.zeros_like(stop), swap_at, VDD, 3)
+    with pytest.raises(tdc.TdcError):
+        tdc.crossbar_skew(time, ref, start, stop, swap_at, VDD, 2)
+    late = np.interp(time - 300e-12, time, stop)
+    with pytest.raises(tdc.TdcError):
+        tdc.crossbar_skew(time, ref, start, late, swap_at, VDD, 3)
+    garbled = stop.copy()
+    garbled[100] = np.nan
+    with pytest.raises(Exception):
+        tdc.crossbar_skew(time, ref, start, garbled, swap_at, VDD, 3)
+
+
+def test_crossbar_part_draws_as_in_the_whole_cell():
+    print("checking the crossbar deck's mismatch against the whole cell's")
+    netlist = (tdc.BENCH.parent / "cells" / "tdc.sp").read_text()
+    whole = mismatch.seeded(netlist, "tdc", tdc.CELL_PATH, 16)
+    part = mismatch.seeded(netlist, "tdc_xbar", tdc.CROSSBAR["tdc_xbar"], 16)
+
+    def draws(text):
+        found, inside = [], False
+        for line in text.splitlines():
+            if line.lower().startswith(".subckt"):
+                inside = "__xtdc__xfront__xxbar" in line.lower()
+            elif inside and "delvtrand" in line:
+                found.append(line.split()[0] + " " + line.split("delvtrand=")[1])
+        return sorted(found)
+
+    assert draws(whole) == draws(part)
+    assert len(draws(part)) == 4 * 4 + 2 * 4 + 3 * 2
+    assert draws(mismatch.seeded(netlist, "tdc_xbar", tdc.CROSSBAR["tdc_xbar"], 17)) != draws(part)
+
+
+def test_hot_header_and_end_stages(tmp_path):
+    print("checking the hot header and the stages at the window ends")
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.temp -40\n.param vdd=0.735\n")
+    hot = tdc.hot_header(header, tmp_path / "hot", 125)
+    assert ".temp 125" in hot.read_text() and "-40" not in hot.read_text()
+    header.write_text("* ff\n.param vdd=0.735\n")
+    with pytest.raises(tdc.TdcError):
+        tdc.hot_header(header, tmp_path / "hot", 125)
+
+    # windows that move the ring on by 15.2 stages end on every stage, and by 16.2 on few
+    run = held_ring([525.0] + [(15.2 * STAGE + LOSS)] * 13)
+    stages = tdc.end_stages(run)
+    first = (525.0 - 4.0) / STAGE
+    assert stages == [math.floor(first + 15.2 * k) % 8 for k in range(13)]
+    assert stages[:3] == [2, 1, 1] and sorted(set(stages)) == list(range(8))
+    run = held_ring([520.0] + [(16.2 * STAGE + LOSS)] * 13)
+    assert len(set(tdc.end_stages(run))) < 8
