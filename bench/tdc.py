@@ -48,8 +48,8 @@ PRESET = 8 * 124
 
 # hold check: twelve windows, each followed by one that reads the phase. Each
 # moves the ring on by a whole number of stages that is 7 modulo 8, and a fifth,
-# so the window ends step back round the ring and fall on every one of its
-# eight stages, at phases a fifth of a stage apart.
+# so the window ends step back round the ring by 0.8 stage a window and fall on
+# every one of its eight stages, even with the stage delay 5% off.
 HOLD_WINDOWS = 14
 HOLD_PHASE = 0.2
 HOLD_TURN = 7
@@ -143,10 +143,11 @@ def overflow_case(header, netlist, folder, model):
 
 
 def hold_offset(model):
-    """Small offset at which each window moves the ring on by HOLD_TURN modulo 8 and HOLD_PHASE stages."""
+    """Offset nearest zero at which each window moves the ring on by HOLD_TURN modulo 8 and HOLD_PHASE stages."""
     moved = model.window_ps(0.0, False) - model.loss_ps
-    whole = np.floor(moved / model.stage_ps)
-    whole += (HOLD_TURN - whole) % tdc.PHASES
+    below = np.floor(moved / model.stage_ps)
+    below -= (below - HOLD_TURN) % tdc.PHASES
+    whole = min((below, below + tdc.PHASES), key=lambda x: abs(x + HOLD_PHASE - moved / model.stage_ps))
     return (whole + HOLD_PHASE) * model.stage_ps - moved
 
 

@@ -171,3 +171,15 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **The ten-cycle run did not correct the step.** On the whole transistor core the divider counted exactly 16 ring cycles in every reference cycle, but after the applied -50 ps step fb drifted about 45 ps later every cycle. The detector's up and dn toggled as expected, but vctrl never rose during up: the pump's servo node vbp sat at 0.93 V, above the supply, with the up source off and the dummy node at ground. The servo node hangs on a 1 pF capacitor to vdd, so during the deck's 100 ps supply ramp it rode up from its preset 0.43 V, and the servo's 2 uA outputs slew it back at about 20 mV/ns, which took the whole run. Starting the pump with the loop instead of with the bias, a full-supply start and gear in place of trap were tried first and changed nothing. The core deck now presets vbp less vdd, so that it lands on its operating point as the ramp ends. The same slew sets the pump's start-up after power-up, about 15 to 35 ns.
 
 **Correction judged at the end of the run.** The bench first took the sign of the correction from vctrl at the end of the ten cycles. A type II loop returns vctrl to its lock value once the phase error is gone, so a loop that corrected a -50 ps step to +12.7 ps read as the wrong sign. The bench now compares the integrating plate before the step and two cycles after it.
+
+## TDC crossbar and hold
+
+**The crossbar's four paths did not match.** The swap cancels what the start and stop paths share, not the mismatch between the four paths through the crossbar and merge gates, and the tdc bench judged seed 1 only. A deck of the crossbar and merge gates alone, with the same device paths and so the same mismatch draws as the whole cell, reads each seed's zero-offset error in about 3 core-seconds. With two-fin gates it read 0.63 ps sigma and +1.20 ps worst over seeds 1 to 20 at tt. Larger gates behind the decks' former two-fin drivers helped little, because the heavier input slowed the ref and fb edges: at ss gates of eight times the fins read 0.37 ps sigma and of sixteen times 0.41 ps. With copies of the divider's nine-fin output stage as the drivers, as fb is driven in the core, the two-fin gates read 0.81 ps sigma at ss, four times the fins 0.23 ps, eight times 0.17 ps and sixteen times 0.15 ps. The cell now has gates of eight times the fins, which add 1.44 fF to each of ref and fb, and the TDC decks drive ref and fb as the divider does. In the tdc bench at tt the crossbar reads 0.115 ps sigma and +0.25 ps worst (seed 17), and the 64-window runs of seeds 1 and 17 read -0.128 and +0.097 ps wrong (transistors).
+
+**The 3 ps step reads the crossbar larger.** With eight-times gates and two-fin drivers, seed 17 with only its crossbar seeded read +0.87 ps at zero offset from the characterisation at the 3 ps maximum step, and +0.69 ps at 1 ps, where the crossbar deck read +0.71 ps. Seed 7 read -0.55 and -0.39 ps. The crossbar deck runs at 1 ps, so its figure is the smaller one.
+
+**A 64-window run at a 0.3 ns period lost windows.** To save CPU the 64-window runs were tried at 0.3 ns in place of 0.4 ns at tt. The normal order's count rose from 380 to 382 (seed 1) and from 388 to 389 (seed 17), and the swapped order of seed 1, with windows near 157 ps, showed 22 windows of 64, because the latch had not reset before the next start. The 64-window runs keep the cut period.
+
+**The sweep caught a held node crossing its Schmitt threshold late (open).** In the tdc bench at tt after the crossbar change, the sweep's sixth window left a ring node held near mid-supply. The phase output ph5 changed 237 ps after the window closed and cnt1 43 ps later, so the pins read 5 against 21 in the inner counts just before the next window, and sweep_misses reads 3. The ring, its Schmitt triggers and the read-out are unchanged, and the window ends now fall at a slightly different phase, so the hazard is older than the change. It is not fixed.
+
+**The hold's own part misses 0.5 ps over eight stages (open).** The hold row is judged again on its own, as half the spread of the change of a window's loss from the cut to the full 4 ns period, now over twelve windows whose ends fall on every stage of the ring (four windows a quarter of a stage apart before). In the tdc bench at tt it reads 0.809 ps against 0.5 ps, where four windows read 0.681 ps in the bench before the change, and two of the windows end one stage later at the full period than at the cut period, so the held phase moves over the off-time. No design change to the hold has been tried yet.
