@@ -174,12 +174,16 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 ## TDC crossbar and hold
 
-**The crossbar's four paths did not match.** The swap cancels what the start and stop paths share, not the mismatch between the four paths through the crossbar and merge gates, and the tdc bench judged seed 1 only. A deck of the crossbar and merge gates alone, with the same device paths and so the same mismatch draws as the whole cell, reads each seed's zero-offset error in about 3 core-seconds. With two-fin gates it read 0.63 ps sigma and +1.20 ps worst over seeds 1 to 20 at tt. Larger gates behind the decks' former two-fin drivers helped little, because the heavier input slowed the ref and fb edges: at ss gates of eight times the fins read 0.37 ps sigma and of sixteen times 0.41 ps. With copies of the divider's nine-fin output stage as the drivers, as fb is driven in the core, the two-fin gates read 0.81 ps sigma at ss, four times the fins 0.23 ps, eight times 0.17 ps and sixteen times 0.15 ps. The cell now has gates of eight times the fins, which add 1.44 fF to each of ref and fb, and the TDC decks drive ref and fb as the divider does. In the tdc bench at tt the crossbar reads 0.115 ps sigma and +0.25 ps worst (seed 17), and the 64-window runs of seeds 1 and 17 read -0.128 and +0.097 ps wrong (transistors).
+**The crossbar's four paths did not match.** The swap cancels what the start and stop paths share, not the mismatch between the four paths through the crossbar and merge gates, and the tdc bench judged seed 1 only. A deck of the crossbar and merge gates alone, with the same device paths and so the same mismatch draws as the whole cell, reads each seed's zero-offset error in about 3 core-seconds. With two-fin gates, and ref and fb driven by two-fin inverters as the TDC decks then did, it read 0.63 ps sigma and +1.20 ps worst over seeds 1 to 20 at tt. Larger gates behind the decks' former two-fin drivers helped little, because the heavier input slowed the ref and fb edges: at ss gates of eight times the fins read 0.37 ps sigma and of sixteen times 0.41 ps. With copies of the divider's nine-fin output stage as the drivers, as fb is driven in the core, the two-fin gates read 0.81 ps sigma at ss, four times the fins 0.23 ps, eight times 0.17 ps and sixteen times 0.15 ps. The cell now has gates of eight times the fins, which add 1.44 fF to each of ref and fb, and the TDC decks drive ref and fb as the divider does. In the tdc bench at tt the crossbar reads 0.115 ps sigma and +0.25 ps worst (seed 17), and the 64-window runs of seeds 1 and 17 read -0.128 and +0.097 ps wrong (transistors).
 
 **The 3 ps step reads the crossbar larger.** With eight-times gates and two-fin drivers, seed 17 with only its crossbar seeded read +0.87 ps at zero offset from the characterisation at the 3 ps maximum step, and +0.69 ps at 1 ps, where the crossbar deck read +0.71 ps. Seed 7 read -0.55 and -0.39 ps. The crossbar deck runs at 1 ps, so its figure is the smaller one.
 
 **A 64-window run at a 0.3 ns period lost windows.** To save CPU the 64-window runs were tried at 0.3 ns in place of 0.4 ns at tt. The normal order's count rose from 380 to 382 (seed 1) and from 388 to 389 (seed 17), and the swapped order of seed 1, with windows near 157 ps, showed 22 windows of 64, because the latch had not reset before the next start. The 64-window runs keep the cut period.
 
-**The sweep caught a held node crossing its Schmitt threshold late (open).** In the tdc bench at tt after the crossbar change, the sweep's sixth window left a ring node held near mid-supply. The phase output ph5 changed 237 ps after the window closed and cnt1 43 ps later, so the pins read 5 against 21 in the inner counts just before the next window, and sweep_misses reads 3. The ring, its Schmitt triggers and the read-out are unchanged, and the window ends now fall at a slightly different phase, so the hazard is older than the change. It is not fixed.
+**The sweep caught a held node crossing its Schmitt threshold late (open).** In the tdc bench at tt after the crossbar change, the sweep's sixth window left a ring node held near mid-supply. The phase output ph5 changed 237 ps after the window closed and cnt1 43 ps later, so the pins read 5 against 21 in the inner counts just before the next window, and sweep_misses reads 3 (0 at ss and ff). The new crossbar makes each sweep window 0.18 ps longer (58.20 against 58.02 ps), which moves the sixth window's end by about 1 ps of ring phase. The cell before the change, run with windows of the same 58.20 ps (offset -66.00 ps), reads the same 5 against 21, and the new cell with windows of 58.02 ps (offset -66.36 ps) reads no miss (sweep deck alone, seed 1, tt, transistors), so the hazard lies in the ring's read-out at that phase and is older than the change. It is not fixed.
 
-**The hold's own part misses 0.5 ps over eight stages (open).** The hold row is judged again on its own, as half the spread of the change of a window's loss from the cut to the full 4 ns period, now over twelve windows whose ends fall on every stage of the ring (four windows a quarter of a stage apart before). In the tdc bench at tt it reads 0.809 ps against 0.5 ps, where four windows read 0.681 ps in the bench before the change, and two of the windows end one stage later at the full period than at the cut period, so the held phase moves over the off-time. No design change to the hold has been tried yet.
+**The hold's own part misses 0.5 ps over eight stages (open).** The hold row is judged again on its own, as half the spread of the change of a window's loss from the cut to the full 4 ns period, now over twelve windows whose ends fall on every stage of the ring (four windows a quarter of a stage apart before). In the tdc bench it reads 0.809 ps at tt, 0.577 ps at ss, 0.254 ps at ff and 1.250 ps at ff and 125 C, against 0.5 ps, where four windows read 0.681 ps at tt before the change. At tt two of the windows end one stage later at the full period than at the cut period, so the held phase moves over the off-time. No design change to the hold has been tried yet.
+
+**The hold runs cannot take a longer step.** To save CPU the full-period hold run was tried at maximum steps of 6 and 10 ps at tt. Both stopped at the first reference edge with a too-small time step on the driver's node ref_mid, so the hold runs keep 3 ps.
+
+**The bench costs more than its share.** With seed 17's 64-window runs, the 20 crossbar runs and the hold over twelve windows, the tdc bench took 13.85, 12.77 and 14.08 core-minutes at tt, ss and ff (40.7 against 25 for three corners), the ff figure including 137 core-seconds for the hold at 125 C. Two reference edges an order in the crossbar deck read the same as three for all 20 seeds at tt and cost about 30% less, and a 0.3 ns period for the 64-window runs failed as described above.
