@@ -529,7 +529,7 @@ def test_crossbar_skew_refuses_missing_and_garbled_edges():
         tdc.crossbar_skew(time, ref, start, late, swap_at, VDD, 3)
     garbled = stop.copy()
     garbled[100] = np.nan
-    with pytest.raises(Exception):
+    with pytest.raises(tdc.wave.WaveError):
         tdc.crossbar_skew(time, ref, start, garbled, swap_at, VDD, 3)
 
 
