@@ -154,28 +154,27 @@ Nspd spm spm vdd vdd pmos_lvt nfin=2 $ diode
 Nspo vbp spm vdd vdd pmos_lvt nfin=2 $ output copy
 Cservo vbp vdd {1p*cspread} $ dominant pole, servo crossover near 40 MHz
 
-* trim steering, gated by tsign
-* The units of each sign go to vctrl during their own pulses when their sign is selected,
-* and to tdummy at all other times. The unused side's units are off, and its common node
-* then sits on tdummy, so its output switch sees no voltage to leak across.
-Ntsn tsignb tsign vss vss nmos_lvt nfin=1 $ static logic, minimum
-Ntsp tsignb tsign vdd vdd pmos_lvt nfin=1 $ static logic, minimum
-Nugn1 ug up ugx vss nmos_lvt nfin=2 $ nand of up and tsign
-Nugn2 ugx tsign vss vss nmos_lvt nfin=2 $ nand
+* trim steering
+* Both signs' switch pairs toggle on every pulse, whatever tsign is. The sign not selected has
+* its unit references cut, so its pair carries no current, and the charge that the switches
+* put on vctrl is the same for either sign. Each gate keeps its second input, tied to the rail,
+* so that the pulse edges reach the switches with the delay that sets the unit.
+Nugn1 ug up ugx vss nmos_lvt nfin=2 $ nand of up and a tied-high input
+Nugn2 ugx vdd vss vss nmos_lvt nfin=2 $ nand, input tied high
 Nugp1 ug up vdd vdd pmos_lvt nfin=2 $ nand
-Nugp2 ug tsign vdd vdd pmos_lvt nfin=2 $ nand
-Nuhp1 uhx upb vdd vdd pmos_lvt nfin=2 $ nor of upb and tsignb
-Nuhp2 uh tsignb uhx vdd pmos_lvt nfin=2 $ nor
+Nugp2 ug vdd vdd vdd pmos_lvt nfin=2 $ nand, off, for the same load on ug
+Nuhp1 uhx upb vdd vdd pmos_lvt nfin=2 $ nor of upb and a tied-low input
+Nuhp2 uh vss uhx vdd pmos_lvt nfin=2 $ nor, input tied low
 Nuhn1 uh upb vss vss nmos_lvt nfin=1 $ nor
-Nuhn2 uh tsignb vss vss nmos_lvt nfin=1 $ nor
-Ndgp1 dgx dnb vdd vdd pmos_lvt nfin=2 $ nor of dnb and tsign
-Ndgp2 dg tsign dgx vdd pmos_lvt nfin=2 $ nor
+Nuhn2 uh vss vss vss nmos_lvt nfin=1 $ nor, off, for the same load on uh
+Ndgp1 dgx dnb vdd vdd pmos_lvt nfin=2 $ nor of dnb and a tied-low input
+Ndgp2 dg vss dgx vdd pmos_lvt nfin=2 $ nor, input tied low
 Ndgn1 dg dnb vss vss nmos_lvt nfin=1 $ nor
-Ndgn2 dg tsign vss vss nmos_lvt nfin=1 $ nor
-Ndhn1 dh dn dhx vss nmos_lvt nfin=2 $ nand of dn and tsignb
-Ndhn2 dhx tsignb vss vss nmos_lvt nfin=2 $ nand
+Ndgn2 dg vss vss vss nmos_lvt nfin=1 $ nor, off, for the same load on dg
+Ndhn1 dh dn dhx vss nmos_lvt nfin=2 $ nand of dn and a tied-high input
+Ndhn2 dhx vdd vss vss nmos_lvt nfin=2 $ nand, input tied high
 Ndhp1 dh dn vdd vdd pmos_lvt nfin=2 $ nand
-Ndhp2 dh tsignb vdd vdd pmos_lvt nfin=2 $ nand
+Ndhp2 dh vdd vdd vdd pmos_lvt nfin=2 $ nand, off, for the same load on dh
 Ntpon tpc ug vctrl vdd pmos_slvt nfin=16 $ super-low Vt, its gate drive is only vctrl at the bottom of the range
 Ntpoff tpc uh tdummy vdd pmos_slvt nfin=16 $ twin
 Ntnon vctrl dg tnc vss nmos_slvt nfin=16 $ super-low Vt, its gate drive is only vdd - vctrl at the top
@@ -200,11 +199,12 @@ Ngpt gpt vbt vdd vdd pmos_lvt nfin=4 $ 3.5 uA tail
 Ctdummy tdummy vss {400f*cspread} $ 15 mV when 31 units leave for a reset pulse
 
 * trim dummy servo
-* The selected units' whole current enters or leaves tdummy while the pump idles. The servo
-* drives one bulk device, a sink for the up units and a source for the down units, until
-* tdummy sits on vctrl. Its input stage is the up/down servo's, with wider devices. Its mirrors
-* are four-high stacks for a gain near 100, because the bulk device's gate moves about 0.3 V
-* between the signs at code 0 and single devices left 14 mV of that at tdummy.
+* The selected units' whole current enters or leaves tdummy while the pump idles. A standing
+* source larger than all 31 units feeds tdummy whatever the sign, and the servo drives one
+* bulk sink until tdummy sits on vctrl. The sink carries the standing current at code 0 on
+* either sign, so tdummy does not step when the sign changes. Its input stage is the up/down
+* servo's, with wider devices. Its mirrors are four-high stacks for a gain near 100, because
+* the sink's gate moves about 0.2 V from code 31 up to code 31 down.
 Nqna qna tdummy qnt vss nmos_slvt nfin=32 $ wide pair for low offset
 Nqnb qnb vctrl qnt vss nmos_slvt nfin=32 $ pair twin
 Nqt1 qnt ibias qt1 vss nmos_lvt nfin=1 $ 1.8 uA tail
@@ -263,29 +263,10 @@ Nqpo2 qpo1 qpm qpo2 vdd pmos_lvt nfin=16 $ stack
 Nqpo3 qpo2 qpm qpo3 vdd pmos_lvt nfin=16 $ stack
 Nqpo4 qpo3 qpm vdd vdd pmos_lvt nfin=16 $ stack
 Ctg tg vss {2p*cspread} $ dominant pole, below the follower's pole at tdummy
-Nbks tdummy tg bks vss nmos_lvt nfin=8 $ bulk sink for the up units, to 50 uA, narrow to keep tg off the servo's bottom rail
-Nbksw bks tsign vss vss nmos_lvt nfin=16 $ selects the sink with tsign high
-Nbkp tdummy tg bkp vdd pmos_lvt nfin=16 $ bulk source for the down units, to 50 uA, narrow to keep tg off the top rail
-Nbkpw bkp tsign bke vdd pmos_lvt nfin=32 $ selects the source with tsign low
-Nbkpe bke enb vdd vdd pmos_lvt nfin=32 $ and only while enabled
-* At code 0 no unit current reaches tdummy, so a bulk device alone would be cut off and leave
-* tdummy on the follower's offset, which differs between the signs. A standing current of the
-* other polarity keeps the selected bulk device conducting and the loop closed at every code.
-* It must exceed the follower's output, which reached 3.5 uA on a seeded part at tt.
-Nbhsw bhs tsignb bhe vdd pmos_lvt nfin=8 $ source on with tsign high, beside the bulk sink
-Nbhse bhe enb vdd vdd pmos_lvt nfin=8 $ and only while enabled, because vbt drifts up to leakage level when off
-Nbhs tdummy vbt bhs vdd pmos_lvt nfin=8 $ 7 uA from the tail line, the follower's whole output range
-Nbl1 tdummy ibias bl1 vss nmos_lvt nfin=4 $ 7 uA sink beside the bulk source, twice the tail stack
-Nbl2 bl1 ibias bl2 vss nmos_lvt nfin=4 $ sink stack
-Nbl3 bl2 ibias bl3 vss nmos_lvt nfin=4 $ sink stack
-Nbl4 bl3 ibias bls vss nmos_lvt nfin=4 $ sink stack
-Nblsw bls tsignb vss vss nmos_lvt nfin=4 $ sink on with tsign low
-Cw_bhs bhs vss {cwire}
+Nbks tdummy tg vss vss nmos_lvt nfin=8 $ bulk sink, 15 to 100 uA, narrow to hold tg near mid-rail, where the servo's offset is least
+Nbhse bhe enb vdd vdd pmos_lvt nfin=64 $ standing source on only while enabled, because vbt drifts up to leakage level when off
+Nbhs tdummy vbt bhe vdd pmos_lvt nfin=64 $ 56 uA, above 31 units and the follower's output at ff and on a seeded part
 Cw_bhe bhe vss {cwire}
-Cw_bl1 bl1 vss {cwire}
-Cw_bl2 bl2 vss {cwire}
-Cw_bl3 bl3 vss {cwire}
-Cw_bls bls vss {cwire}
 Cw_qla1 qla1 vss {cwire}
 Cw_qla2 qla2 vss {cwire}
 Cw_qla3 qla3 vss {cwire}
@@ -653,8 +634,6 @@ Cw_pd1 pd1 vss {cwire}
 Cw_pd2 pd2 vss {cwire}
 Cw_pd3 pd3 vss {cwire}
 Cw_pc0 pc0 vss {cwire}
-Cw_tsignb tsignb vss {cwire}
-Cw_bke bke vss {cwire}
 Cw_us0 us0 vss {cwire}
 Cw_ur1 ur1 vss {cwire}
 Cw_ur2 ur2 vss {cwire}
@@ -726,8 +705,6 @@ Cw_qpa qpa vss {cwire}
 Cw_qpb qpb vss {cwire}
 Cw_qpt qpt vss {cwire}
 Cw_qpm qpm vss {cwire}
-Cw_bks bks vss {cwire}
-Cw_bkp bkp vss {cwire}
 Cw_tp0 tp0 vss {cwire}
 Cw_tp1 tp1 vss {cwire}
 Cw_tp2 tp2 vss {cwire}

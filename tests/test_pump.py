@@ -565,3 +565,47 @@ def test_balance_starts_need_every_reference():
 def test_node_voltages_refuse_a_log_without_them():
     with pytest.raises(pump.PumpError):
         pump.node_voltages("@n.xcp.npsrc[ids] = 1e-4\n")
+
+
+# sign at code 0
+
+SIGN_GATES = {"nusw": [1], "nupu": [1], "npcsw": [1], "nndn": [1]}
+
+
+def terminals_on(text, net):
+    """Devices of subcircuit cp with a terminal on net, each with the terminals' places (1 is the gate)."""
+    body = re.search(r"^\.subckt\s+cp\s.*?^\.ends\s+cp\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise ValueError("no subcircuit cp")
+    found = {}
+    for line in body.group(0).splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][:1].lower() == "n":
+            places = [place for place, node in enumerate(words[1:5]) if node.lower() == net]
+            if places:
+                found[words[0].lower()] = places
+    return found
+
+
+def test_sign_reaches_only_the_unit_references():
+    # steering gated by tsign toggles one sign's switches alone, which steps the code-0 balance
+    print("checking which devices of cells/cp.sp see tsign")
+    assert terminals_on((ROOT / "cells" / "cp.sp").read_text(), "tsign") == SIGN_GATES
+
+
+def test_sign_search_finds_a_gated_switch_and_skips_comments():
+    text = "\n".join([
+        ".subckt cp up tsign",
+        "Nusw vbpu tsign us0 vss nmos_lvt nfin=4 $ reference",
+        "Nugn2 ugx tsign vss vss nmos_lvt nfin=2 $ gated steering",
+        "Nugp1 ug up vdd vdd pmos_lvt nfin=2 $ not on tsign",
+        "Ntsn tsignb tsign vss vss nmos_lvt nfin=1",
+        ".ends cp",
+        "Nout x tsign y z nmos_lvt nfin=1",
+    ])
+    assert terminals_on(text, "tsign") == {"nusw": [1], "nugn2": [1], "ntsn": [1]}
+
+
+def test_sign_search_refuses_a_netlist_without_the_pump():
+    with pytest.raises(ValueError):
+        terminals_on(".subckt cp_diode d vss\n.ends cp_diode\n", "tsign")
