@@ -204,7 +204,7 @@ Ctdummy tdummy vss {400f*cspread} $ 15 mV when 31 units leave for a reset pulse
 * bulk sink until tdummy sits on vctrl. The sink carries the standing current at code 0 on
 * either sign, so tdummy does not step when the sign changes. Its input stage is the up/down
 * servo's, with wider devices. Its mirrors are four-high stacks for a gain near 100, because
-* the sink's gate moves about 0.2 V from code 31 up to code 31 down.
+* the sink's gate moves about 0.1 V between code 31 up and code 31 down.
 Nqna qna tdummy qnt vss nmos_slvt nfin=32 $ wide pair for low offset
 Nqnb qnb vctrl qnt vss nmos_slvt nfin=32 $ pair twin
 Nqt1 qnt ibias qt1 vss nmos_lvt nfin=1 $ 1.8 uA tail
@@ -263,9 +263,9 @@ Nqpo2 qpo1 qpm qpo2 vdd pmos_lvt nfin=16 $ stack
 Nqpo3 qpo2 qpm qpo3 vdd pmos_lvt nfin=16 $ stack
 Nqpo4 qpo3 qpm vdd vdd pmos_lvt nfin=16 $ stack
 Ctg tg vss {2p*cspread} $ dominant pole, below the follower's pole at tdummy
-Nbks tdummy tg vss vss nmos_lvt nfin=8 $ bulk sink, 15 to 100 uA, narrow to hold tg near mid-rail, where the servo's offset is least
-Nbhse bhe enb vdd vdd pmos_lvt nfin=64 $ standing source on only while enabled, because vbt drifts up to leakage level when off
-Nbhs tdummy vbt bhe vdd pmos_lvt nfin=64 $ 56 uA, above 31 units and the follower's output at ff and on a seeded part
+Nbks tdummy tg vss vss nmos_lvt nfin=12 $ bulk sink, 19 to 150 uA over the corners, sized to hold tg near mid-rail, where the servo's offset is least
+Nbhse bhe enb vdd vdd pmos_lvt nfin=32 $ standing source on only while enabled, because vbt drifts up to leakage level when off, no wider for its leakage then
+Nbhs tdummy vbt bhe vdd pmos_lvt nfin=96 $ 64 uA at tt, 45 uA at ss at vdd - 0.20 V, where 31 down units take 26 uA
 Cw_bhe bhe vss {cwire}
 Cw_qla1 qla1 vss {cwire}
 Cw_qla2 qla2 vss {cwire}
