@@ -202,9 +202,11 @@ Ctdummy tdummy vss {400f*cspread} $ 15 mV when 31 units leave for a reset pulse
 * The selected units' whole current enters or leaves tdummy while the pump idles. A standing
 * source larger than all 31 units feeds tdummy whatever the sign, and the servo drives one
 * bulk sink until tdummy sits on vctrl. The sink carries the standing current at code 0 on
-* either sign, so tdummy does not step when the sign changes. Its input stage is the up/down
-* servo's, with wider devices. Its mirrors are four-high stacks for a gain near 100, because
-* the sink's gate moves about 0.1 V between code 31 up and code 31 down.
+* either sign, so tdummy does not step when the sign changes. The sink must carry more than
+* the follower's output (3.5 uA on a seeded part at tt) at every code, or the follower holds
+* tdummy on its own offset. The input stage is the up/down servo's, with wider devices. The
+* mirrors are four-high stacks for a gain near 100, because the sink's gate moves about 0.1 V
+* between code 31 up and code 31 down.
 Nqna qna tdummy qnt vss nmos_slvt nfin=32 $ wide pair for low offset
 Nqnb qnb vctrl qnt vss nmos_slvt nfin=32 $ pair twin
 Nqt1 qnt ibias qt1 vss nmos_lvt nfin=1 $ 1.8 uA tail
@@ -265,7 +267,7 @@ Nqpo4 qpo3 qpm vdd vdd pmos_lvt nfin=16 $ stack
 Ctg tg vss {2p*cspread} $ dominant pole, below the follower's pole at tdummy
 Nbks tdummy tg vss vss nmos_lvt nfin=12 $ bulk sink, 19 to 150 uA over the corners, sized to hold tg near mid-rail, where the servo's offset is least
 Nbhse bhe enb vdd vdd pmos_lvt nfin=32 $ standing source on only while enabled, because vbt drifts up to leakage level when off, no wider for its leakage then
-Nbhs tdummy vbt bhe vdd pmos_lvt nfin=96 $ 64 uA at tt, 45 uA at ss at vdd - 0.20 V, where 31 down units take 26 uA
+Nbhs tdummy vbt bhe vdd pmos_lvt nfin=96 $ 64 uA at tt mid-range, 45 uA at ss at vdd - 0.20 V, where 31 down units take 26 uA
 Cw_bhe bhe vss {cwire}
 Cw_qla1 qla1 vss {cwire}
 Cw_qla2 qla2 vss {cwire}

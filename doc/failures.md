@@ -171,3 +171,15 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **The ten-cycle run did not correct the step.** On the whole transistor core the divider counted exactly 16 ring cycles in every reference cycle, but after the applied -50 ps step fb drifted about 45 ps later every cycle. The detector's up and dn toggled as expected, but vctrl never rose during up: the pump's servo node vbp sat at 0.93 V, above the supply, with the up source off and the dummy node at ground. The servo node hangs on a 1 pF capacitor to vdd, so during the deck's 100 ps supply ramp it rode up from its preset 0.43 V, and the servo's 2 uA outputs slew it back at about 20 mV/ns, which took the whole run. Starting the pump with the loop instead of with the bias, a full-supply start and gear in place of trap were tried first and changed nothing. The core deck now presets vbp less vdd, so that it lands on its operating point as the ramp ends. The same slew sets the pump's start-up after power-up, about 15 to 35 ns.
 
 **Correction judged at the end of the run.** The bench first took the sign of the correction from vctrl at the end of the ten cycles. A type II loop returns vctrl to its lock value once the phase error is gone, so a loop that corrected a -50 ps step to +12.7 ps read as the wrong sign. The bench now compares the integrating plate before the step and two cycles after it.
+
+## Charge pump sign at code 0
+
+These notes close the open sign step above. Each figure comes from balance runs of bench/balance.sp on transistors at tt, two cycles at fb offsets of -12 and +8 ps for each sign at code 0, on the nominal part and seeds 1, 2, 3, 12, 16 and 19 at 0.20 V, vdd/2 and vdd - 0.20 V. The sign step is the balance with tsign low less the balance with tsign high, and it must stay within 0.2 ps. Before the change it was -1.03 to +1.09 ps (-1.02, -0.27 and +0.82 ps on the nominal part, netlist of commit 485c315).
+
+**Steering gated by tsign, first attempt.** Only the selected sign's switch pair toggled, so code 0 carried the PMOS pair's channel charge on one sign and the NMOS pair's on the other. Both pairs now toggle on every pulse, through gates whose second input is tied to the rail, so that the edges keep their delay, and the unselected pair carries no current because its units are cut at their reference. The step fell to -0.06 to -0.24 ps on six parts but grew to -0.46, -0.81 and -1.68 ps on seed 19 (working copy with the steering alone changed). The rest came from the trim dummy servo. With the sink for the up sign and the source for the down sign, tdummy sat 1.05 mV below vctrl on the up sign and 1.22 mV above it on the down sign (nominal part), and both common nodes now share that difference with vctrl on every pulse. On seed 19 the servo's offset of about 12 mV drove the bulk sink's gate to 0.02 V on the up sign, so the follower, not the servo, held tdummy, 5.8 mV above to 14.5 mV below vctrl, against 11.6 to 12.2 mV above on the down sign (operating points of bench/offset_dc.sp).
+
+**One servo configuration for both signs, second attempt.** The bulk source, the sign switches and both 7 uA standing currents are replaced by a 56 uA standing source from the tail line, larger than 31 units and the follower's output, and one bulk sink that the servo drives. At code 0 the sink carries the standing current on either sign, so tsign now reaches only the four devices of the unit references. The step was 0.000 to +0.015 ps. With a 32-fin sink the servo's output sat at 0.22 to 0.31 V, and tdummy at code 31 was 1.1 to 1.3 mV off vctrl in the pump bench at tt, against 0.13 to 0.15 mV before.
+
+**Bulk sink width.** An 8-fin sink held the servo's output at 0.35 to 0.38 V at code 0, nearer the point where its mirrors balance, and tdummy at code 0 sat 0.05 to 0.15 mV above vctrl on either sign (commit 642ee22). The sign step over the seven parts was -0.002 to +0.020 ps on that netlist.
+
+**Standing source short at ss.** At ss and vdd - 0.20 V the 64-fin standing source gave only 36 uA, because its drain has 0.18 V there, against 26 uA for 31 down units, so on a seeded part the bulk sink could again be cut off at code 31 down. A 16-fin enable, tried to cut the off current, left 28 uA. The source is now 96 fins with a 32-fin enable, which gives 64 uA at tt and 45 uA at ss at vdd - 0.20 V, and the bulk sink is 12 fins, which keeps its gate at 0.26 to 0.48 V over the corners (operating points of bench/pump_dc.sp, transistors). The off current at ss, 125 C, rose from 41.1 to 45.0 nA, because the wider source leaks into tdummy with the pump off (pump bench runs of commits 485c315 and a377876).
