@@ -174,7 +174,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 ## Charge pump sign at code 0
 
-These notes close the open sign step above. Each figure comes from balance runs of bench/balance.sp on transistors at tt, two cycles at fb offsets of -12 and +8 ps for each sign at code 0, on the nominal part and seeds 1, 2, 3, 12, 16 and 19 at 0.20 V, vdd/2 and vdd - 0.20 V. The sign step is the balance with tsign low less the balance with tsign high, and it must stay within 0.2 ps. Before the change it was -1.03 to +1.09 ps (-1.02, -0.27 and +0.82 ps on the nominal part, netlist of commit 485c315).
+These notes close the open sign step above. Each figure comes from balance runs of bench/balance.sp on transistors, at tt unless another corner is named, two cycles at fb offsets of -12 and +8 ps for each sign at code 0, on the nominal part and seeds 1, 2, 3, 12, 16 and 19 at 0.20 V, vdd/2 and vdd - 0.20 V. The sign step is the balance with tsign low less the balance with tsign high, and it must stay within 0.2 ps. Before the change it was -1.03 to +1.09 ps (-1.02, -0.27 and +0.82 ps on the nominal part, netlist of commit 485c315).
 
 **Steering gated by tsign, first attempt.** Only the selected sign's switch pair toggled, so code 0 carried the PMOS pair's channel charge on one sign and the NMOS pair's on the other. Both pairs now toggle on every pulse, through gates whose second input is tied to the rail, so that the edges keep their delay, and the unselected pair carries no current because its units are cut at their reference. The step fell to -0.06 to -0.24 ps on six parts but grew to -0.46, -0.81 and -1.68 ps on seed 19 (working copy with the steering alone changed). The rest came from the trim dummy servo. With the sink for the up sign and the source for the down sign, tdummy sat 1.05 mV below vctrl on the up sign and 1.22 mV above it on the down sign (nominal part), and both common nodes now share that difference with vctrl on every pulse. On seed 19 the servo's offset of about 12 mV drove the bulk sink's gate to 0.02 V on the up sign, so the follower, not the servo, held tdummy, 5.8 mV above to 14.5 mV below vctrl, against 11.6 to 12.2 mV above on the down sign (operating points of bench/offset_dc.sp).
 
@@ -183,3 +183,7 @@ These notes close the open sign step above. Each figure comes from balance runs 
 **Bulk sink width.** An 8-fin sink held the servo's output at 0.35 to 0.38 V at code 0, nearer the point where its mirrors balance, and tdummy at code 0 sat 0.05 to 0.15 mV above vctrl on either sign (commit 642ee22). The sign step over the seven parts was -0.002 to +0.020 ps on that netlist.
 
 **Standing source short at ss.** At ss and vdd - 0.20 V the 64-fin standing source gave only 36 uA, because its drain has 0.18 V there, against 26 uA for 31 down units, so on a seeded part the bulk sink could again be cut off at code 31 down. A 16-fin enable, tried to cut the off current, left 28 uA. The source is now 96 fins with a 32-fin enable, which gives 64 uA at tt and 45 uA at ss at vdd - 0.20 V, and the bulk sink is 12 fins, which keeps its gate at 0.26 to 0.48 V over the corners (operating points of bench/pump_dc.sp, transistors). The off current at ss, 125 C, rose from 41.1 to 45.0 nA, because the wider source leaks into tdummy with the pump off (pump bench runs of commits 485c315 and a377876).
+
+**Unit leakage at ss, third attempt.** On commit a377876 the step was 0.000 to +0.019 ps at tt over the seven parts and 0.000 to +0.001 ps on the nominal part at ff, but +0.052, +0.055 and +0.090 ps on the nominal part at ss (125 C). The selected sign's reference stayed on at code 0, so its 31 units leaked through their off enables into their common node, which reaches vctrl on every pulse. The reference select now takes trim0 with tsign, so at code 0 both references are cut and the two signs leave the same circuit. On commit 2aa7779 the step is 0.000 ps on the nominal part and seeds 1 and 19 at ss, at all three control voltages, 0.000 ps on the nominal part at ff, and under 0.001 ps over the seven parts at tt. Because the two signs leave the same circuit at code 0, the balance runs of one part follow the same steps for either sign, so what is left is numerical.
+
+**Balance cost.** The pump's device count is unchanged (506 in the cp subcircuit), because the reference select's twelve devices replace the tsign gates and bulk devices that were removed. A one-cycle balance of the nominal part at tt took 10.9 to 17.8 core-seconds before (commit 485c315) and 10.2 to 10.9 after (commit a377876), 13.2 to 18.1 on commit 2aa7779 under a heavier load, and a two-cycle run 19.4 to 31.3 and 18.0 to 33.4 core-seconds over the seven parts. These runs shared the machine with other jobs, and the same pump bench at tt took 80 to 230 core-seconds at different loads, so the CPU figures only show that the cost has not grown.
