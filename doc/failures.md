@@ -40,7 +40,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Trim servo open at code 0.** With the up sign selected the trim servo drives only a bulk sink on tdummy, and with the down sign only a bulk source. At code 0 no unit current enters tdummy, so the selected bulk device carried nothing, the loop was open, and tdummy sat where the follower's offsets left it (8.7 mV below vctrl with the up sign and 10.8 mV above with the down sign, nominal part at tt and 0.20 V). A standing current of 7 uA of the other polarity, selected with the sign and off with the pump, now keeps the bulk device conducting, and four-high mirrors raise the servo's gain from about 20 to 95. A standing current of 3.5 uA was too small, because seed 5's follower offset took all of it, and the bulk devices are half their former width so that the servo's output stays off its rails at ss. The difference of tdummy between the signs at code 0, worst over seeds 1 to 6 and the matching range, fell from 48 to 2.7 mV at tt (52 to 5.6 mV at ss), and the worst tdummy excursion at code 31 from 25.0 to 12.8 mV (operating points of bench/offset_dc.sp, transistors). Over 20 seeds the offset bench of the whole signoff run of 64e67ce printed -12.4, -13.7 and -11.8 mV at tt, ss and ff, against -25.0, -28.2 and -24.9 mV before. The pump's off current at ss rose from 34.4 to 41.5 nA.
 
-**Sign step at code 0 (open).** The balance at code 0 with the down sign less the up sign is still -1.06 to +0.96 ps for seeds 1, 2, 3, 12, 16 and 19 at tt (it was -1.75 to +0.50 ps), and -1.08 ps at 0.20 V and +0.77 ps at vdd - 0.20 V on the nominal part. With the four 16-fin steering switches at one fin, the nominal part's step falls to +0.11 and +0.21 ps, so most of it is the switches' channel charge, which differs between the PMOS and NMOS pairs. Dummy switches on the complementary gates, or narrower switches that still pass the unit currents at the range ends, are the next step.
+**Sign step at code 0 (closed later, see Charge pump sign at code 0).** The balance at code 0 with the down sign less the up sign is still -1.06 to +0.96 ps for seeds 1, 2, 3, 12, 16 and 19 at tt (it was -1.75 to +0.50 ps), and -1.08 ps at 0.20 V and +0.77 ps at vdd - 0.20 V on the nominal part. With the four 16-fin steering switches at one fin, the nominal part's step falls to +0.11 and +0.21 ps, so most of it is the switches' channel charge, which differs between the PMOS and NMOS pairs. Dummy switches on the complementary gates, or narrower switches that still pass the unit currents at the range ends, are the next step.
 
 **Trap stalled on vctrl at ff.** Trap stalled at the first edge in two of three balance runs at ff, and damping it moved the balance by 0.4 ps. The pump's transients use gear at a charge tolerance of 1e-17, which gives the 1 ps run's balance within 0.12 ps at tt, and a failed run is repeated at 1e-18. A Newton failure at an edge does not recover at any step with these models, so a failed run is first repeated with gear before a shorter step.
 
