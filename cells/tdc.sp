@@ -433,13 +433,17 @@ Xovf nb6 vdd clr clrb ovf ovfb vdd vss tdc_dff
 * The logic reads the ring state s from the Johnson code (ph0, not ph1, ph2,
 * not ph3), counting 0 to 7 as the ring runs, and takes the total as
 * 8 x cnt + s, less 8 when s is 6 or 7 (cnt then holds B, one ahead of A).
-Xo0 s5 s1 na0 nb0 ovfb cnt0 vdd vss tdc_pick
-Xo1 s5 s1 na1 nb1 ovfb cnt1 vdd vss tdc_pick
-Xo2 s5 s1 na2 nb2 ovfb cnt2 vdd vss tdc_pick
-Xo3 s5 s1 na3 nb3 ovfb cnt3 vdd vss tdc_pick
-Xo4 s5 s1 na4 nb4 ovfb cnt4 vdd vss tdc_pick
-Xo5 s5 s1 na5 nb5 ovfb cnt5 vdd vss tdc_pick
-Xo6 s5 s1 na6 nb6 ovfb cnt6 vdd vss tdc_pick
+* Both select lines come from s5, the trigger that also gives ph1. With s1 as
+* the other line, a pair of nodes held mid-transition could leave one trigger
+* flipped and not the other, and with both lines high every count bit read 0.
+Xselb s5 selb vdd vss tdc_inv2
+Xo0 s5 selb na0 nb0 ovfb cnt0 vdd vss tdc_pick
+Xo1 s5 selb na1 nb1 ovfb cnt1 vdd vss tdc_pick
+Xo2 s5 selb na2 nb2 ovfb cnt2 vdd vss tdc_pick
+Xo3 s5 selb na3 nb3 ovfb cnt3 vdd vss tdc_pick
+Xo4 s5 selb na4 nb4 ovfb cnt4 vdd vss tdc_pick
+Xo5 s5 selb na5 nb5 ovfb cnt5 vdd vss tdc_pick
+Xo6 s5 selb na6 nb6 ovfb cnt6 vdd vss tdc_pick
 
 * wire loads
 Cw_clrb clrb vss {cwire}
@@ -478,4 +482,5 @@ Cw_nb4 nb4 vss {cwire}
 Cw_nb5 nb5 vss {cwire}
 Cw_nb6 nb6 vss {cwire}
 Cw_ovfb ovfb vss {cwire}
+Cw_selb selb vss {cwire}
 .ends tdc
