@@ -6,9 +6,10 @@
 * nothing can finish or undo a transition while the ring is stopped. Each
 * ring node is read through a Schmitt trigger, which keeps the counters and
 * the phase outputs at logic levels while a node is held between the rails.
-* The free-running stage delay is 15.2 ps at tt, 20.9 ps at ss and 11.8 ps at
-* ff, and the stop delay 112.7, 158.5 and 83.7 ps (transistors, no mismatch).
-* With the 167 ps reset pulse at tt, K = 1.28 x 167 ps / 15.2 ps is 14.1.
+* The free-running stage delay is 15.66 ps at tt, 21.48 ps at ss and 12.07 ps
+* at ff, and the enable window at zero offset, the stop delay less the start
+* path, 124.4, 176.1 and 91.6 ps (tdc bench, seed 1, transistors). With the
+* 167 ps reset pulse at tt, K = 1.28 x 167 ps / 15.66 ps is 13.7.
 
 .subckt tdc_inv in out vdd vss
 Np out in vdd vdd pmos_rvt nfin=1 $ minimum, logic level only

@@ -231,3 +231,20 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **The hold runs cannot take a longer step.** To save CPU the full-period hold run was tried at maximum steps of 6 and 10 ps at tt. Both stopped at the first reference edge with a too-small time step on the driver's node ref_mid, so the hold runs keep 3 ps.
 
 **The bench costs more than its share.** With seed 17's 64-window runs, the 20 crossbar runs and the hold over twelve windows, the tdc bench took 13.85, 12.77 and 14.08 core-minutes at tt, ss and ff (40.7 against 25 for three corners), the ff figure including 137 core-seconds for the hold at 125 C. Two reference edges an order in the crossbar deck read the same as three for all 20 seeds at tt and cost about 30% less, and a 0.3 ns period for the 64-window runs failed as described above.
+
+## TDC read-out and hold
+
+**Both select lines high after a held pair read alike.** The count outputs took their select from s5 and its complement from s1, the triggers of nodes 5 and 1. In the sweep's sixth window at tt the ring stopped with nodes 1 and 5 both held near 0.34 V. The node buffers, whose pull-down has two fins, read both nodes as high, so over the off-time b1 fell to 0.05 V and s1 flipped about 100 ps after the window closed, while s5 stayed high. With both select lines high the pick gates pulled every count bit low, and the pins read 5 against 21. The complement of the select now comes from s5 through an inverter, so the select always agrees with ph1, the bit of the state that the logic decodes from the same trigger. The sweep deck alone read no miss at offsets of -66.1, -66.0 and -65.9 ps (seed 1, tt, transistors), where -66.1 ps read 5 against 21 before. The sweep in the tdc bench reads the figures given under the last entry below.
+
+**What moves a held node over the off-time.** A run of the whole cell at tt with the 4 ns period (sweep windows, seed 1, transistors) shows the held pair of each window moving by 10 to 40 mV between 0.3 and 3.5 ns after the window closed, and the other nodes by a few mV. A held pair sits on the steep part of its transition, where 30 mV is about 0.4 ps of ring phase. The rails of the held stage float, and they keep settling towards the held nodes through the keepers and drivers, which are partly on at a node near mid-supply. Three changes were tried against the hold rows, each with the hold runs of the tdc bench alone (seed 1, cut and full period, transistors):
+
+| attempt | tt | ff at 125 C |
+|---|---|---|
+| cell before these attempts | 0.809 ps | 1.250 ps |
+| 1: rail switches of SRAM threshold, four fins | | 1.330 ps |
+| 2: keepers of SRAM threshold | 0.583 ps | 1.076 ps |
+| 3: both | | 1.098 ps |
+
+The switches' leakage is not what moves the held nodes, since attempt 1 made no difference. Attempt 2 weakened the path through the keepers and cut the figure, but at ss and 125 C the weaker keepers no longer held the two halves of each stage together. The ring's steps then ran unevenly, from 15.9 to 22.9 ps, and the characterisation in the tdc bench stopped because the counts after its windows fit no single offset. Attempt 3 kept that weakness. The keepers stay at regular threshold, and the hold rows stay missed, with the figures under the last entry below.
+
+**The period error bound is not given at 125 C.** The bound adds the worst error of the 64-window runs in both orders to the hold figure, and the bench runs those only at 25 C. Four more 64-window runs at 125 C would cost about 7 core-minutes, so the bench prints no bound there.
