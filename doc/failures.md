@@ -248,3 +248,20 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 The switches' leakage is not what moves the held nodes, since attempt 1 made no difference. Attempt 2 weakened the path through the keepers and cut the figure, but at ss and 125 C the weaker keepers no longer held the two halves of each stage together. The ring's steps then ran unevenly, from 15.9 to 22.9 ps, and the characterisation in the tdc bench stopped because the counts after its windows fit no single offset. Attempt 3 kept that weakness. The keepers stay at regular threshold, and the hold rows stay missed, with the figures under the last entry below.
 
 **The period error bound is not given at 125 C.** The bound adds the worst error of the 64-window runs in both orders to the hold figure, and the bench runs those only at 25 C. Four more 64-window runs at 125 C would cost about 7 core-minutes, so the bench prints no bound there.
+
+**The hold figure is not an artefact of the time step.** The hold runs of the tdc bench alone at tt (seed 1, transistors) read 0.846 ps at a maximum step of 1 ps against 0.809 ps at the bench's 3 ps, with each window's change of loss within 0.4 ps of the 3 ps run. The full-period run cost 349 core-seconds at 1 ps.
+
+**The hold runs cannot take a 4.5 ps step either.** At a maximum step of 4.5 ps the hold runs at tt finished and saved 35% of their CPU (21 and 90 core-seconds), but the cut period's losses moved by up to 0.5 ps and the hold figure read 0.567 ps against 0.809 ps at 3 ps, so the runs keep 3 ps.
+
+**Figures of the cell with the read-out fix.** The tdc bench (transistors, seeds 1 and 17) gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| sweep_misses | 0 | 0 | 0 |
+| hold_ps | 0.809 | 0.577 | 0.254 |
+| hold_hot_ps (125 C) | | | 1.250 |
+| period_error_bound_ps | 0.937 | 0.713 | 0.631 |
+| error_ps | -0.128 | +0.135 | -0.378 |
+| bench CPU, core-minutes | 13.50 | 13.92 | 17.82 |
+
+The read-out fix leaves the ring and its timing path as they were, so every figure but the sweep's is the same as before it. The ff run shared the machine with other runs and its CPU is higher for it, with every part slower than at 14.08 core-minutes before. The hold rows stay missed at tt, at ss and at ff and 125 C, and the bench still costs more than its share, since no shorter run held against the longer one.
