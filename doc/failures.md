@@ -264,4 +264,4 @@ The switches' leakage is not what moves the held nodes, since attempt 1 made no 
 | error_ps | -0.128 | +0.135 | -0.378 |
 | bench CPU, core-minutes | 13.50 | 13.92 | 17.82 |
 
-The read-out fix leaves the ring and its timing path as they were, so every figure but the sweep's is the same as before it. The ff run shared the machine with other runs and its CPU is higher for it, with every part slower than at 14.08 core-minutes before. The hold rows stay missed at tt, at ss and at ff and 125 C, and the bench still costs more than its share, since no shorter run held against the longer one.
+The read-out fix leaves the ring and its timing path as they were, so every figure but the sweep's is the same as before it. The ff run shared the machine with other runs, and its CPU is higher for it (14.08 core-minutes before), with the seed 1 runs and the sweep taking 40 to 60% more with the same figures. The hold rows stay missed at tt, at ss and at ff and 125 C, and the bench still costs more than its share, since no shorter run held against the longer one.
