@@ -247,3 +247,37 @@ These notes close the open sign step above. Each figure comes from balance runs 
 **Unit leakage at ss, third attempt.** On commit a377876 the step was 0.000 to +0.019 ps at tt over the seven parts and 0.000 to +0.001 ps on the nominal part at ff, but +0.052, +0.055 and +0.090 ps on the nominal part at ss (125 C). The selected sign's reference stayed on at code 0, so its 31 units leaked through their off enables into their common node, which reaches vctrl on every pulse. The reference select now takes trim0 with tsign, so at code 0 both references are cut and the two signs leave the same circuit. On commit 2aa7779 the step is 0.000 ps on the nominal part and seeds 1 and 19 at ss, at all three control voltages, 0.000 ps on the nominal part at ff, and under 0.001 ps over the seven parts at tt. Because the two signs leave the same circuit at code 0, the balance runs of one part follow the same steps for either sign, so what is left is numerical.
 
 **Balance cost.** The pump's device count is unchanged (506 in the cp subcircuit), because the reference select's twelve devices replace the tsign gates and bulk devices that were removed. A one-cycle balance of the nominal part at tt took 10.9 to 17.8 core-seconds before (commit 485c315) and 10.2 to 10.9 after (commit a377876), 13.2 to 18.1 on commit 2aa7779 under a heavier load, and a two-cycle run 19.4 to 31.3 and 18.0 to 33.4 core-seconds over the seven parts. These runs shared the machine with other jobs, and the same pump bench at tt took 80 to 230 core-seconds at different loads, so the CPU figures only show that the cost has not grown.
+
+## TDC read-out and hold
+
+**Both select lines high after a held pair read alike.** The count outputs took their select from s5 and its complement from s1, the triggers of nodes 5 and 1. In the sweep's sixth window at tt the ring stopped with nodes 1 and 5 both held near 0.34 V. The node buffers, whose pull-down has two fins, read both nodes as high, so over the off-time b1 fell to 0.05 V and s1 flipped about 100 ps after the window closed, while s5 stayed high. With both select lines high the pick gates pulled every count bit low, and the pins read 5 against 21. The complement of the select now comes from s5 through an inverter, so the select always agrees with ph1, the bit of the state that the logic decodes from the same trigger. The sweep deck alone read no miss at offsets of -66.1, -66.0 and -65.9 ps (seed 1, tt, transistors), where -66.1 ps read 5 against 21 before. The sweep in the tdc bench reads the figures given under the last entry below.
+
+**What moves a held node over the off-time.** A run of the whole cell at tt with the 4 ns period (sweep windows, seed 1, transistors) shows the held pair of each window moving by 10 to 40 mV between 0.3 and 3.5 ns after the window closed, and the other nodes by a few mV. A held pair sits on the steep part of its transition, where 30 mV is about 0.4 ps of ring phase. The rails of the held stage float, and they keep settling towards the held nodes through the keepers and drivers, which are partly on at a node near mid-supply. Three changes were tried against the hold rows, each with the hold runs of the tdc bench alone (seed 1, cut and full period, transistors):
+
+| attempt | tt | ff at 125 C |
+|---|---|---|
+| cell before these attempts | 0.809 ps | 1.250 ps |
+| 1: rail switches of SRAM threshold, four fins | | 1.330 ps |
+| 2: keepers of SRAM threshold | 0.583 ps | 1.076 ps |
+| 3: both | | 1.098 ps |
+
+The switches' leakage is not what moves the held nodes, since attempt 1 made no difference. Attempt 2 weakened the path through the keepers and cut the figure, but at ss and 125 C the weaker keepers no longer held the two halves of each stage together. The ring's steps then ran unevenly, from 15.9 to 22.9 ps, and the characterisation in the tdc bench stopped because the counts after its windows fit no single offset. Attempt 3 kept that weakness. The keepers stay at regular threshold, and the hold rows stay missed, with the figures under the last entry below.
+
+**The period error bound is not given at 125 C.** The bound adds the worst error of the 64-window runs in both orders to the hold figure, and the bench runs those only at 25 C. Four more 64-window runs at 125 C would cost about 7 core-minutes, so the bench prints no bound there.
+
+**The hold figure is not an artefact of the time step.** The hold runs of the tdc bench alone at tt (seed 1, transistors) read 0.846 ps at a maximum step of 1 ps against 0.809 ps at the bench's 3 ps, with each window's change of loss within 0.4 ps of the 3 ps run. The full-period run cost 349 core-seconds at 1 ps.
+
+**The hold runs cannot take a 4.5 ps step either.** At a maximum step of 4.5 ps the hold runs at tt finished and saved 35% of their CPU (21 and 90 core-seconds), but the cut period's losses moved by up to 0.5 ps and the hold figure read 0.567 ps against 0.809 ps at 3 ps, so the runs keep 3 ps.
+
+**Figures of the cell with the read-out fix.** The tdc bench (transistors, seeds 1 and 17) gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| sweep_misses | 0 | 0 | 0 |
+| hold_ps | 0.809 | 0.577 | 0.254 |
+| hold_hot_ps (125 C) | | | 1.250 |
+| period_error_bound_ps | 0.937 | 0.713 | 0.631 |
+| error_ps | -0.128 | +0.135 | -0.378 |
+| bench CPU, core-minutes | 13.50 | 13.92 | 17.82 |
+
+The read-out fix leaves the ring and its timing path as they were, so every figure but the sweep's is the same as before it. The ff run shared the machine with other runs, and its CPU is higher for it (14.08 core-minutes before), with the seed 1 runs and the sweep taking 40 to 60% more with the same figures. The hold rows stay missed at tt, at ss and at ff and 125 C, and the bench still costs more than its share, since no shorter run held against the longer one.
