@@ -224,7 +224,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **A 64-window run at a 0.3 ns period lost windows.** To save CPU the 64-window runs were tried at 0.3 ns in place of 0.4 ns at tt. The normal order's count rose from 380 to 382 (seed 1) and from 388 to 389 (seed 17), and the swapped order of seed 1, with windows near 157 ps, showed 22 windows of 64, because the latch had not reset before the next start. The 64-window runs keep the cut period.
 
-**The sweep caught a held node crossing its Schmitt threshold late (open).** In the tdc bench at tt after the crossbar change, the sweep's sixth window left a ring node held near mid-supply. The phase output ph5 changed 237 ps after the window closed and cnt1 43 ps later, so the pins read 5 against 21 in the inner counts just before the next window, and sweep_misses reads 3 (0 at ss and ff). The new crossbar makes each sweep window 0.18 ps longer (58.20 against 58.02 ps), which moves the sixth window's end by about 1 ps of ring phase. The cell before the change, run with windows of the same 58.20 ps (offset -66.00 ps), reads the same 5 against 21, and the new cell with windows of 58.02 ps (offset -66.36 ps) reads no miss (sweep deck alone, seed 1, tt, transistors), so the hazard lies in the ring's read-out at that phase and is older than the change. It is not fixed.
+**The sweep caught a held node crossing its Schmitt threshold late (closed later, see TDC read-out and hold).** In the tdc bench at tt after the crossbar change, the sweep's sixth window left a ring node held near mid-supply. The phase output ph5 changed 237 ps after the window closed and cnt1 43 ps later, so the pins read 5 against 21 in the inner counts just before the next window, and sweep_misses reads 3 (0 at ss and ff). The new crossbar makes each sweep window 0.18 ps longer (58.20 against 58.02 ps), which moves the sixth window's end by about 1 ps of ring phase. The cell before the change, run with windows of the same 58.20 ps (offset -66.00 ps), reads the same 5 against 21, and the new cell with windows of 58.02 ps (offset -66.36 ps) reads no miss (sweep deck alone, seed 1, tt, transistors), so the hazard lies in the ring's read-out at that phase and is older than the change. It is not fixed.
 
 **The hold's own part misses 0.5 ps over eight stages (open).** The hold row is judged again on its own, as half the spread of the change of a window's loss from the cut to the full 4 ns period, now over twelve windows whose ends fall on every stage of the ring (four windows a quarter of a stage apart before). In the tdc bench it reads 0.809 ps at tt, 0.577 ps at ss, 0.254 ps at ff and 1.250 ps at ff and 125 C, against 0.5 ps, where four windows read 0.681 ps at tt before the change. At tt two of the windows end one stage later at the full period than at the cut period, so the held phase moves over the off-time. No design change to the hold has been tried yet.
 
