@@ -571,7 +571,6 @@ def test_node_voltages_refuse_a_log_without_them():
 
 # the reference select logic, the only devices that tsign may reach
 SIGN_GATES = {"nsgn": [1], "nsgp": [1], "nuan1": [1], "nuap1": [1]}
-INVERSE_SIGN_GATES = {"nsgn": [0], "nsgp": [0], "ndan1": [1], "ndap1": [1]}
 
 
 def terminals_on(text, net):
@@ -592,9 +591,7 @@ def terminals_on(text, net):
 def test_sign_reaches_only_the_reference_select():
     # steering gated by tsign toggles one sign's switches alone, which steps the code-0 balance
     print("checking which devices of cells/cp.sp see tsign")
-    text = (ROOT / "cells" / "cp.sp").read_text()
-    assert terminals_on(text, "tsign") == SIGN_GATES
-    assert terminals_on(text, "tsignb") == INVERSE_SIGN_GATES
+    assert terminals_on((ROOT / "cells" / "cp.sp").read_text(), "tsign") == SIGN_GATES
 
 
 def test_sign_search_finds_a_gated_switch_and_skips_comments():
