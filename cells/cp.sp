@@ -47,34 +47,16 @@ Ntl3 tl2 ibias tl3 vss nmos_lvt nfin=2 $ tail stack
 Ntl4 tl3 ibias vss vss nmos_lvt nfin=2 $ tail stack
 Nptio vbt vbt vdd vdd pmos_lvt nfin=4 $ PMOS tail diode
 
-* reference select
-* Only the selected sign's reference is on, and at code 0 neither is, so that the two signs
-* leave the same circuit there. A reference that is on lets its units leak through their off
-* enables into the common node, which reaches vctrl on every pulse, and at ss and 125 C that
-* gave the code-0 balance a sign step of 0.05 to 0.09 ps.
-Nsgn tsignb tsign vss vss nmos_lvt nfin=1 $ static logic, minimum
-Nsgp tsignb tsign vdd vdd pmos_lvt nfin=1 $ static logic, minimum
-Nuan1 upoffb tsign uan vss nmos_lvt nfin=1 $ nand of tsign and trim0, low for the up reference
-Nuan2 uan trim0 vss vss nmos_lvt nfin=1 $ nand
-Nuap1 upoffb tsign vdd vdd pmos_lvt nfin=1 $ nand
-Nuap2 upoffb trim0 vdd vdd pmos_lvt nfin=1 $ nand
-Nuin upsel upoffb vss vss nmos_lvt nfin=1 $ inverter, up reference on with upsel high
-Nuip upsel upoffb vdd vdd pmos_lvt nfin=1 $ inverter
-Ndan1 dnoff tsignb dan vss nmos_lvt nfin=1 $ nand of tsignb and trim0, low for the down reference
-Ndan2 dan trim0 vss vss nmos_lvt nfin=1 $ nand
-Ndap1 dnoff tsignb vdd vdd pmos_lvt nfin=1 $ nand
-Ndap2 dnoff trim0 vdd vdd pmos_lvt nfin=1 $ nand
-
 * unit bias
 * The units run in weak inversion, so their gates come from their own diodes of the same
-* stack at the same current a fin, one reference a sign. A reference that is not selected is
-* cut and its gate line held at the rail, which switches its units off.
-Nusw vbpu upsel us0 vss nmos_lvt nfin=4 $ up reference switch
+* stack at the same current a fin, one reference a sign. The sign not selected has its
+* reference cut and its gate line at the rail, which switches its units off.
+Nusw vbpu tsign us0 vss nmos_lvt nfin=4 $ up reference on with tsign high
 Nur1 us0 ibias ur1 vss nmos_lvt nfin=8 $ 14 uA, 1/8 of the diode's width over length
 Nur2 ur1 ibias ur2 vss nmos_lvt nfin=8 $ reference stack
 Nur3 ur2 ibias ur3 vss nmos_lvt nfin=8 $ reference stack
 Nur4 ur3 ibias vss vss nmos_lvt nfin=8 $ reference stack
-Nupu vbpu upsel vdd vdd pmos_lvt nfin=2 $ up units off while their reference is cut
+Nupu vbpu tsign vdd vdd pmos_lvt nfin=2 $ up units off with tsign low
 Npu1 vbpu vbpu pu1 vdd pmos_lvt nfin=424 $ up unit diode, fins set for 1% of Icp at mid-range
 Npu2 pu1 vbpu pu2 vdd pmos_lvt nfin=424 $ up unit diode stack
 Npu3 pu2 vbpu pu3 vdd pmos_lvt nfin=424 $ up unit diode stack
@@ -87,12 +69,12 @@ Npd1 vbpd vbpd pd1 vdd pmos_lvt nfin=424 $ PMOS diode of the down reference
 Npd2 pd1 vbpd pd2 vdd pmos_lvt nfin=424 $ diode stack
 Npd3 pd2 vbpd pd3 vdd pmos_lvt nfin=424 $ diode stack
 Npd4 pd3 vbpd vdd vdd pmos_lvt nfin=424 $ diode stack
-Npcsw pc0 dnoff vdd vdd pmos_lvt nfin=32 $ down reference switch
+Npcsw pc0 tsign vdd vdd pmos_lvt nfin=32 $ down reference on with tsign low
 Npc1 vbnu vbpd pc1 vdd pmos_lvt nfin=424 $ copy of the PMOS diode into the down diode
 Npc2 pc1 vbpd pc2 vdd pmos_lvt nfin=424 $ copy stack
 Npc3 pc2 vbpd pc3 vdd pmos_lvt nfin=424 $ copy stack
 Npc4 pc3 vbpd pc0 vdd pmos_lvt nfin=424 $ copy stack
-Nndn vbnu dnoff vss vss nmos_lvt nfin=2 $ down units off while their reference is cut
+Nndn vbnu tsign vss vss nmos_lvt nfin=2 $ down units off with tsign high
 Nnu1 vbnu vbnu nu1 vss nmos_lvt nfin=408 $ down unit diode, fins set for 1% of Icp at mid-range
 Nnu2 nu1 vbnu nu2 vss nmos_lvt nfin=408 $ down unit diode stack
 Nnu3 nu2 vbnu nu3 vss nmos_lvt nfin=408 $ down unit diode stack
@@ -654,12 +636,6 @@ Cw_pd1 pd1 vss {cwire}
 Cw_pd2 pd2 vss {cwire}
 Cw_pd3 pd3 vss {cwire}
 Cw_pc0 pc0 vss {cwire}
-Cw_tsignb tsignb vss {cwire}
-Cw_upoffb upoffb vss {cwire}
-Cw_uan uan vss {cwire}
-Cw_upsel upsel vss {cwire}
-Cw_dnoff dnoff vss {cwire}
-Cw_dan dan vss {cwire}
 Cw_us0 us0 vss {cwire}
 Cw_ur1 ur1 vss {cwire}
 Cw_ur2 ur2 vss {cwire}

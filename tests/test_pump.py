@@ -569,8 +569,7 @@ def test_node_voltages_refuse_a_log_without_them():
 
 # sign at code 0
 
-# the reference select logic, the only devices that tsign may reach
-SIGN_GATES = {"nsgn": [1], "nsgp": [1], "nuan1": [1], "nuap1": [1]}
+SIGN_GATES = {"nusw": [1], "nupu": [1], "npcsw": [1], "nndn": [1]}
 
 
 def terminals_on(text, net):
@@ -588,7 +587,7 @@ def terminals_on(text, net):
     return found
 
 
-def test_sign_reaches_only_the_reference_select():
+def test_sign_reaches_only_the_unit_references():
     # steering gated by tsign toggles one sign's switches alone, which steps the code-0 balance
     print("checking which devices of cells/cp.sp see tsign")
     assert terminals_on((ROOT / "cells" / "cp.sp").read_text(), "tsign") == SIGN_GATES
