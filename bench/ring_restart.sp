@@ -1,7 +1,5 @@
 * ring restart, loaded ring started in its latched state
-* A 6 ps step gives the restart within 1 ps of a 2 ps step at half the CPU (band 15 at
-* 0.20 V, ss and -40 C, 0.984 ns both; band 0 at the top, ff and -40 C, 0.323 and 0.324 ns).
-.param tstop=2.5n tmax=6p
+.param tstop=2.5n tmax=2p
 .param vtune=0.35
 .param odd=0
 .param bit0=0
