@@ -283,3 +283,5 @@ The switches' leakage is not what moves the held nodes, since attempt 1 made no 
 The read-out fix leaves the ring and its timing path as they were, so every figure but the sweep's is the same as before it. The ff run shared the machine with other runs, and its CPU is higher for it (14.08 core-minutes before), with the seed 1 runs and the sweep taking 40 to 60% more with the same figures. The hold rows stay missed at tt, at ss and at ff and 125 C, and the bench still costs more than its share, since no shorter run held against the longer one.
 
 **Reference cut at code 0 undone for cost.** Cutting both unit references at code 0 took the leakage step at ss out of the sign step (0.05 to 0.09 ps to 0.000 ps), but it doubled the cost of every balance run above code 0. Seed 5 of the offset bench at tt took 237 core-seconds with the cut and 114 without it, with the same offsets (offset bench by hand on seeds 5 and 6, transistors), because the balance starts interpolate the reference nodes between the idle points at code 0, where the references are now cut, and code 31, where they are on. The cut is undone, and the sign step at ss stays at up to 0.09 ps against the 0.2 ps row. Starts taken from an idle point at code 1 as well as 0 and 31 would let the cut return at no cost.
+
+**A longer step for the restart runs.** A 6 ps maximum step gave the restart within 1 ps of a 2 ps step at half the CPU from the odd-high latch (band 15 at 0.20 V, ss and -40 C, and band 0 at the top, ff and -40 C), but from the even-high latch in band 0 at ff and -40 C the run stopped at 0.47 ns on a too-small time step at vctrl (the whole run of commit a7af8d4, stopped for it). The restart runs are back at 2 ps, where all four of them ran at every condition.
