@@ -6,11 +6,11 @@ concrete cases through it by hand and with short runs of kit devices, and report
 faults that they could show. The table holds the fifteen faults that remained after
 merging, then the cases of a second review of the plan, the faults of a review of the
 plan as changed after the first loop, and the findings of a review of the first loop
-itself (R1 to R19). Each row gives the failing case, its severity, the fix, and the test
+itself (R1 to R19) and of a review of the calibration on the TDC as built (R20 to R32). Each row gives the failing case, its severity, the fix, and the test
 or run that covers it, marked as run (with its result) or not yet run. Results name
 their run and whether they come from the model, the schematic or transistors. The
-benches' figures at the three corners are the ones of the whole signoff run of commit
-64e67ce (.ci/run on a clean clone, 8 cores) recorded in the datasheet.
+figures of R1 to R19 are the ones of the whole signoff run of commit 64e67ce, and those of
+R20 to R32 of commit 076dc92 (.ci/run on a clean clone, 8 cores), as recorded in the datasheet.
 
 Faults of the first review
 --------------------------
@@ -443,3 +443,151 @@ Findings of the review of the first loop
        and both supply ends, and range_high_cold 5.070 GHz at ss and -40 C. Kvco at 4 GHz is
        4.775, 4.86 and 4.506 GHz/V at tt, ss and ff, and the filter was rescaled to 1.57
        kOhm, 51.0 pF and 3.19 pF from it. Not yet run: the model's temperature ramp.
+
+Findings of the review of the calibration
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R20
+     - The main drivers form one loop of eight inverters and the keepers lose, so the
+       state with the even nodes high and the odd nodes low solves as an operating point
+       and small kicks decay back to it.
+     - blocks lock in service
+     - A detector restarts the ring: every node pulls one of two shared nodes (even, odd)
+       high while it is low, so a set whose four nodes are all high lets its node fall, and a
+       NAND and a pulse stretcher then bypass the starving devices of the keepers of p0 and p4,
+       which pull the ring into its stop state, from which it starts as after a disable.
+       Every node and keeper carries the same devices.
+     - Run: whole signoff run of 076dc92, range bench (transistors). From either latched state
+       (nodes held by .ic) in band 0 at vdd - 0.20 V and band 15 at 0.20 V, every node swings
+       fully within 0.792, 0.870 and 0.559 ns at tt, ss and ff, 0.586 and 0.620 ns at ff,
+       125 C and 0.665 and 0.735 V, and 0.984 ns at ss and -40 C (own rows ring_restart,
+       ring_restart_hot and ring_restart_cold, 2 ns). The same deck on the ring before the
+       detector read 2.5 ns, the run's length, in both bands (signoff sim at tt). Every range
+       row stays met, and Kvco at 4 GHz moved by under 0.7%.
+   * - R21
+     - The TDC's two orders run through different two-fin crossbar gates, so about 0.9 ps
+       sigma of path mismatch stays after the swap (seed 16 reads +1.56 ps at zero offset
+       at tt), and tdc_error was judged on seed 1 only.
+     - blocks tdc_error, degrades offset_after_trim
+     - One crossbar and merge subcircuit with 16-fin gates, the TDC decks driven as the divider
+       drives fb, the comment corrected; the tdc bench finds the worst crossbar seed of 1 to
+       20 from a short run of that subcircuit and holds the 64-window check on it as well as
+       seed 1, the offset bench prints the worst zero-offset reading over its seeds (own row
+       tdc_zero), and the hold is judged again on its own part over every stage (own rows
+       tdc_hold and tdc_hold_hot).
+     - Run: whole signoff run of 076dc92 (transistors). The crossbar's worst zero-offset
+       reading over seeds 1 to 20 is 0.250, 0.356 and 0.191 ps at tt, ss and ff (sigma 0.115,
+       0.168 and 0.082 ps; own row tdc_crossbar, 1 ps), against 1.20 ps at tt with the former
+       gates. tdc_error over seed 1 and the worst crossbar seed (17) is -0.128, +0.135 and
+       -0.378 ps. The offset bench's worst zero-offset reading over its 20 seeds is 0.36, 0.34
+       and 0.19 ps (own row tdc_zero, 1 ps). The hold's own part, over twelve windows ending on
+       every stage, reads 0.809, 0.577 and 0.254 ps and 1.250 ps at ff and 125 C against 0.5
+       ps (own rows tdc_hold and tdc_hold_hot), after three recorded attempts, and is listed.
+   * - R22
+     - Only the selected sign's steering pair toggles, so code 0 balances differently on
+       the two signs (-1.06 to +0.96 ps over seeds at tt), and the logic and the bench
+       balanced code 0 on different signs.
+     - degrades offset_after_trim
+     - Both signs' steering pairs toggle on every pulse, and the trim dummy has one servo
+       configuration for both signs (a standing source and one bulk sink). rtl/cal.sv holds
+       tsign low at code 0 in every path, and the offset bench and the calibration plant
+       balance code 0 on that sign; the bench prints the worst sign step over its seeds (own
+       row trim_sign_step, 0.2 ps).
+     - Run: whole signoff run of 076dc92, offset bench (transistors). The code-0 sign step over
+       20 seeds is at most +0.03, +0.09 and -0.03 ps at tt, ss and ff, against 0.2 ps; on the
+       former pump the same row read -1.39 ps at tt (signoff sim). The calibration testbench's
+       plant has a sign step, a crossbar error and a size for every unit, each with named
+       cases; two cases with a -1.0 ps step are listed misses.
+   * - R23
+     - The ten-cycle deck gives the Icp regulation's gate relative to the supply, so Icp
+       sits near 181 uA for most of the run against 112 uA from a real power-up.
+     - blocks model_agreement
+     - Start the core with the regulation settled (bias and pump at full supply for 40 ns
+       or more before loop_en, or every bias node absolute from a settled start).
+     - Not yet run: the ten-cycle run's start is unchanged. model_agreement stays listed.
+   * - R24
+     - The model and the ten-cycle transistor run still start differently (R8): the model
+       after 60 lead cycles in exact lock, the ring trimmed only to 0.2%, and a missing
+       final phase taken as 0.
+     - blocks model_agreement
+     - One open-loop run anchors the model's tuning curve, the model starts from the
+       transistor run's vctrl, vc1, Icp and first phase error, and a missing baseline fails.
+     - Not yet run: the comparison is unchanged. model_agreement stays listed.
+   * - R25
+     - The model's static offset depends on its time step (fb passes a 1 ps bridge, ref
+       none), and its trim is fixed for a run.
+     - blocks calibration in the model's cold start
+     - Identical bridges on ref and fb, a fitted offset as a charge a cycle, a unit per
+       branch, and the trim driven live by the logic.
+     - Not yet run: the model is unchanged.
+   * - R26
+     - cal_steps cannot exceed 2 and the spur follows the static residual by formula, so
+       neither row can fail.
+     - the rows judge nothing
+     - A seed that ends in cal_fail or cal_range, or more than half its unit from zero, counts
+       as 3 steps, and the bench prints the failed seeds (own row cal_failed_seeds). The spur
+       comes from the 250 MHz component of vctrl in each seed's final one-cycle balance, its
+       net charge interpolated to zero, times the bench's own Kvco, with the static formula
+       printed beside it.
+     - Run: tests/test_offset.py (known answers: a synthetic ripple, a ramp added, twice the
+       amplitude, a 2 mV ripple that misses -35 dBc, failed and range seeds, seeds just inside
+       and outside half a unit). Whole signoff run of 076dc92: cal_steps 3, 2 and 3 at tt, ss
+       and ff, with 6, 0 and 2 seeds ending 0.50 to 0.70 of their units from zero, so
+       cal_steps and cal_failed_seeds are listed. The spur from vctrl's ripple is -76.2,
+       -75.3 and -76.2 dBc, and the static formula beside it -96.9, -100.3 and -97.8 dBc.
+   * - R27
+     - The tracking cases can never pass at 0.1 ps/us and hide a reversed tracker.
+     - blocks logic_bench
+     - A tracking case at 0.03 ps/us within one unit, listed misses that fail when they
+       grow 10% past their figure, the slew stated in the datasheet.
+     - Not yet run: the tracking cases are unchanged and stay listed (offset_tracking).
+   * - R28
+     - rtl/cal.sv loses the trim when standby is entered during a calibration, has no path
+       for a forced TRIM, and keeps cal_range after an abort.
+     - blocks standby and the register block
+     - Pause on standby or a forced trim, a mux outside cal with read-back, a d_cosim
+       wrapper, fb as a second clock in the constraints.
+     - Not yet run: the sequencer and register block are not built.
+   * - R29
+     - An XSPICE divider needs every ring edge as an event, about 15 ms of CPU a reference
+       cycle, so a long temperature ramp costs about 19 core-minutes a corner.
+     - budget
+     - A ramp of 50 us or less, the tracker's slew shown in the logic bench, the band's
+       tuning fitted at -40 and 125 C in the model bench's own run.
+     - Not yet run: the model has no divider or ramp yet.
+   * - R30
+     - Records that no run showed: the standby power reason, cold start said to be
+       listed, the CI time reason, the README's TDC rows, the model agreement reason, an
+       eased hold row, and movement measured at vpre(T).
+     - records
+     - The reasons of standby_power, model_agreement and ci_time restated, cold_start listed,
+       the README's TDC statement corrected, the hold row restored at 0.5 ps on its own part
+       over every stage, and the movement rows measured at the run temperature's vpre held
+       fixed over temperature.
+     - Done: the pending reasons, the README and the datasheet are restated from the whole
+       signoff run of 076dc92. Run: the movement at a fixed vctrl is 2.14%, 2.38% and 2.36%
+       at tt, ss and ff and 1.36% to 2.25% at the crossings, against 5% (range bench,
+       transistors).
+   * - R31
+     - The whole run used 302 core-minutes against 240, and the loop bench 150 of them
+       against 45.
+     - breaks the CI limit
+     - One open-loop run of about 7 ns, the ten-cycle run's largest step held against a 1 ps
+       run, a shorter settling run, each seed's first balance at one cycle.
+     - Not yet run: the loop bench's levers. The whole signoff run of 076dc92 took 345
+       core-minutes; the repairs of this round added about 45 (see the datasheet's bench time).
+   * - R32
+     - The ring's frequency follows the supply at about 0.55 of Kvco, so 1 mV of supply
+       tone at 50 MHz gives a -31.6 dBc spur.
+     - degrades jitter and spurs in service
+     - State the accepted supply noise and report the supply sensitivity at every corner.
+     - Not yet run: the jitter bench is not written.

@@ -13,29 +13,30 @@ mesaclk is the receive-clock PLL of a SoC with four serial lanes at 16 Gb/s. It 
 
 ## Results
 
-The figures come from `signoff run signoff/mesaclk.toml` of commit 64e67ce on a clean clone (`.ci/run` with an empty HOME, 69 minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner. That run ended SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and the planted trim fault was caught. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
+The figures come from `signoff run signoff/mesaclk.toml` of commit 076dc92 on a clean clone (`.ci/run` with an empty HOME, 66 minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner. That run ended SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and the planted trim fault was caught. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
 | lock_typical | 1 at tt | 1 (tt) | transistors: loop bench, settling run and ten-cycle run |
 | lock | 1 | 1 at tt and ss, no figure at ff (listed) | transistors: loop bench |
-| model_agreement | 20% | 43.7% (tt), 57.4% (ss), no figure at ff (listed) | model against the ten-cycle run |
-| range_low, range_high | 3.0 GHz, 4.5 GHz | 2.736 GHz (ff), 4.965 GHz (ss) | transistors: range bench |
-| range_low_hot, range_high_cold | 3.0 GHz, 4.5 GHz | 2.783 GHz (ff, 125 C, 0.665 V), 5.070 GHz (ss, -40 C) | transistors: range bench at the crossings |
-| band_overlap | 20% | 79.7% (ss), and 76.9% at ss and -40 C | transistors: range bench |
+| model_agreement | 20% | 40.7% (tt), 50.1% (ss), no figure at ff (listed) | model against the ten-cycle run |
+| range_low, range_high | 3.0 GHz, 4.5 GHz | 2.735 GHz (ff), 4.954 GHz (ss) | transistors: range bench |
+| range_low_hot, range_high_cold | 3.0 GHz, 4.5 GHz | 2.781 GHz (ff, 125 C, 0.665 V), 5.063 GHz (ss, -40 C) | transistors: range bench at the crossings |
+| band_overlap | 20% | 79.85% (ss), and 77.12% at ss and -40 C | transistors: range bench |
+| ring_restart (own row) | 2 ns | 0.870 ns (ss), and 0.984 ns at ss and -40 C | transistors: range bench, bands 0 and 15 from either latched state |
 | divider_ratios | 0 | 0 | transistors: divider bench, ring edges counted, N = 12 and 18 also at the top of band 0 |
-| bandwidth_typical | 7.2 to 8.8 MHz | 7.925 MHz (tt) | model: model bench |
-| bandwidth | 20 MHz | 8.353 MHz (ff) | model: model bench |
+| bandwidth_typical | 7.2 to 8.8 MHz | 7.917 MHz (tt) | model: model bench |
+| bandwidth | 20 MHz | 8.345 MHz (ff) | model: model bench |
 | phase_margin | 45 degrees | 54.59 degrees (ff) | model: model bench, with the detector's sampling delay |
-| active_power | 35 mW | 4.38 mW (tt) | transistors: loop bench, ten-cycle run at 4 GHz |
-| offset_after_trim | +-10 ps | -2.50 ps (ss) | transistors with the logic: offset bench, 20 seeds a corner |
-| offset_before_trim | reported | -22.49 ps (ss) | transistors: offset bench |
+| active_power | 35 mW | 4.43 mW (tt) | transistors: loop bench, ten-cycle run at 4 GHz |
+| offset_after_trim | +-10 ps | +0.99 ps (tt) | transistors with the logic: offset bench, 20 seeds a corner |
+| offset_before_trim | reported | -23.87 ps (ss) | transistors: offset bench |
 | offset_seeds | 20 | 20 | offset bench |
-| cal_steps | 2 | 2 | logic on transistor offsets and each seed's TDC counts: offset bench |
-| ref_spur | -35 dBc | -91.2 dBc (ss) | transistors, with Kvco and the reset pulse of the bench's own run |
-| tdc_error | +-1 ps | -0.266 ps (ff) | transistors: tdc bench, 64 windows in each order at a half-step offset |
+| cal_steps | 2 | 3 at tt and ff, 2 at ss (listed) | logic on transistor offsets and each seed's TDC counts: offset bench, a failed calibration counted as 3 |
+| ref_spur | -35 dBc | -75.3 dBc (ss) | transistors: 250 MHz ripple of vctrl in each seed's final balance run, with the bench's own Kvco |
+| tdc_error | +-1 ps | -0.378 ps (ff) | transistors: tdc bench, 64 windows in each order at a half-step offset, seed 1 and the worst crossbar seed (17) |
 
-The calibration ran at every corner on transistors with the logic: for 20 mismatch seeds a corner, spread over 0.20 V, vdd/2 and vdd - 0.20 V, the pump's balance runs gave offsets before trim of -16.0, -22.5 and +15.2 ps (worst at tt, ss and ff), each seed's own TDC gave the logic its whole counts, rtl/cal.sv took at most two steps, and the final balance runs left +1.26, -2.50 and +1.43 ps. The own rows of the blocks (TDC, pump, ring over temperature, divider) are all met, the spread of Icp over seeds among them (2.23%, 2.59% and 2.45% against 5%). The rows for jitter, standby power, wake, relock, cold start, phase spacing and the logic's bench and flow have no bench yet and are listed in `signoff/pending`, as are the planned faults not yet planted. `doc/datasheet.md` has every figure by corner and the time of each bench, and `doc/failures.md` has the design failures met.
+The calibration ran at every corner on transistors with the logic. For 20 mismatch seeds a corner, spread over 0.20 V, vdd/2 and vdd - 0.20 V, the pump's balance runs gave offsets before trim of -17.35, -23.87 and +14.04 ps (worst at tt, ss and ff), each seed's own TDC gave the logic its whole counts, and the final balance runs left +0.99, -0.83 and -0.71 ps. Code 0 now balances alike on both trim signs (at most 0.09 ps apart, at ss) and the TDC reads at most 0.36 ps at zero offset over the seeds. Six seeds at tt and two at ff still end more than half a unit from zero, which counts as a failed calibration, so cal_steps and cal_failed_seeds are listed in `signoff/pending`. The TDC's hold over the off-time misses its own 0.5 ps row at tt, ss and at ff and 125 C, and is listed too. The rows for jitter, standby power, wake, relock, cold start, phase spacing and the logic's bench and flow have no bench yet and are listed, as are the planned faults not yet planted. `doc/datasheet.md` has every figure by corner and the time of each bench, and `doc/failures.md` has the design failures met.
 
 ## Using it
 
@@ -48,7 +49,7 @@ On a fresh machine, two commands cover the work:
 | `make` | compiles the Verilog-A model, runs the loop bench at the typical corner (`signoff sim signoff/mesaclk.toml loop --corner tt`) and draws `doc/lock_transient.png` and `doc/tuning.png` |
 | `make check` | runs the pytest tests and `signoff run signoff/mesaclk.toml`, and fails when either fails |
 
-`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run takes about 70 minutes on 8 cores and about 300 core-minutes of CPU. The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks.
+`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run takes about 66 minutes on 8 cores and about 345 core-minutes of CPU, more than the 240 that CI must fit (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks.
 
 ## Layout
 

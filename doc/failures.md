@@ -162,7 +162,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 ## Closed loop on the whole core
 
-**Whole run over 240 core-minutes (open).** The whole signoff run of 64e67ce used 302 core-minutes, against 240, and 69 minutes on 8 cores. The loop bench took 59.8 and 65.1 core-minutes at tt and ss and about 25 at ff before its open-loop run stopped, against 45 for three corners, most of it the settling run and the ten-cycle chain. The tdc and offset benches together took 109.8 against 95 (112.9 in the run of 9a2fcd8). Tried so far: own flip-flops in the detector and counter in place of kit cells, a seed's balances in one ngspice process with later codes from one cycle, each seed's TDC from one short transistor run, operating points from nodesets and .dc walks, balance operating points from nodesets that follow the code and sign (the offset bench fell from 93.7 to 88.5 core-minutes although the pump gained 48 devices), and the offset and tdc benches below the loop bench's priority, which shortens the wall time but not the CPU. A one-cycle balance that ends before the clocks fall saved 12% and moved the zero, a maximum step of 8 ps in the core's open-loop run stopped it at 0.59 ns on the bias's enable node, and gear in place of trap in the settling run took as many points and longer.
+**Whole run over 240 core-minutes (open).** The whole signoff run of 64e67ce used 302 core-minutes, against 240, and 69 minutes on 8 cores. The whole signoff run of 076dc92 used 345, after the restart runs, the sign step and ripple runs, the worst crossbar seed and the hold over every stage were added (the datasheet's bench time gives each bench's share). The loop bench took 59.8 and 65.1 core-minutes at tt and ss and about 25 at ff before its open-loop run stopped, against 45 for three corners, most of it the settling run and the ten-cycle chain. The tdc and offset benches together took 109.8 against 95 (112.9 in the run of 9a2fcd8). Tried so far: own flip-flops in the detector and counter in place of kit cells, a seed's balances in one ngspice process with later codes from one cycle, each seed's TDC from one short transistor run, operating points from nodesets and .dc walks, balance operating points from nodesets that follow the code and sign (the offset bench fell from 93.7 to 88.5 core-minutes although the pump gained 48 devices), and the offset and tdc benches below the loop bench's priority, which shortens the wall time but not the CPU. A one-cycle balance that ends before the clocks fall saved 12% and moved the zero, a maximum step of 8 ps in the core's open-loop run stopped it at 0.59 ns on the bias's enable node, and gear in place of trap in the settling run took as many points and longer.
 
 **The core stops at ff (open).** At ff and -40 C the core's open-loop run stops with a too-small time step on the bias's enable node, at 4.2 ns in the whole signoff run of 9a2fcd8 and at 1.19 ns in that of 64e67ce, so the loop bench gives no lock figure at ff. The settling run at ff settles (cycle 38 of 74). After the pump's input diode and trim servo changed, its operating point failed through gmin and source stepping, until the deck gave every node 10 GOhm to ground, as the pump's own decks do.
 
