@@ -103,10 +103,7 @@ def tdc_zero_ps(part, windows=cal.WINDOWS):
     The counts of both orders over windows windows are what the logic subtracts, so the
     reading takes their quantisation and per-window loss along with the crossbar's windows.
     """
-    normal, swapped, overflow = part.counts(0.0, windows)
-    if overflow:
-        raise ValueError(f"seed {part.seed}: the TDC overflows at zero offset")
-    return tdc.reading_ps(normal, swapped, windows, part.stage_ps)
+    return part.zero_ps(windows)
 
 
 def seed_unit(before, after, code, reset_s):

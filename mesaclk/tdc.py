@@ -437,9 +437,12 @@ class SeedTdc:
         """Reading at zero offset in ps, t_fb - t_ref, so a positive value reads fb late.
 
         It is reading_ps of the two orders' counts at zero offset after windows
-        windows each, as the logic reads them, quantisation included.
+        windows each, as the logic reads them, quantisation included. An overflow is refused,
+        because the logic reads no offset from it.
         """
-        normal, swapped, _ = self.counts(0.0, windows)
+        normal, swapped, overflow = self.counts(0.0, windows)
+        if overflow:
+            raise TdcError(f"seed {self.seed}: the TDC overflows at zero offset")
         return reading_ps(normal, swapped, windows, self.stage_ps)
 
 
