@@ -2,7 +2,9 @@
 
 import os
 import re
+import signal
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +22,9 @@ FATAL = re.compile(
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+
+# CPU of the latest run in this process, in seconds
+last_cpu_s = float("nan")
 
 
 class SimError(RuntimeError):
@@ -59,21 +64,31 @@ def write_spiceinit(folder):
 
 def run(deck, folder, name, timeout=1800):
     """Run one deck in batch mode in its own folder and return the log text."""
+    global last_cpu_s
     folder = Path(folder)
     write_spiceinit(folder)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        proc = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=folder, env=env, capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{name}: ngspice ran past {timeout} s") from None
-    log = proc.stdout + proc.stderr
+    proc = subprocess.Popen(
+        ["ngspice", "-b", deck_path.name],
+        cwd=folder, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+    )
+    timer = threading.Timer(timeout, proc.kill)
+    timer.start()
+    log = proc.stdout.read()
+    proc.stdout.close()
+
+    # reap the run here to read its own CPU, which stays right when runs share a process
+    _, status, usage = os.wait4(proc.pid, 0)
+    timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
     log_path.write_text(log)
+    if proc.returncode == -signal.SIGKILL:
+        raise SimError(f"{name}: ngspice ran past {timeout} s")
+    last_cpu_s = usage.ru_utime + usage.ru_stime
+    print(f"spice: {name} took {last_cpu_s:.1f} s of CPU", flush=True)
     if proc.returncode != 0:
         raise SimError(f"{name}: ngspice exit {proc.returncode}, see {log_path}")
     bad = FATAL.search(log)
