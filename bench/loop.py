@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mesaclk import model, pump, ring, spice, tencycle, wave  # noqa: E402
+from mesaclk import compare, model, pump, ring, spice, tencycle, wave  # noqa: E402
 
 N = 16
 STEP = 50e-12
@@ -47,6 +47,36 @@ def fit_corner(header, netlist, folder, vdd, rspread, cspread):
         f"divider delay {params.divider_delay * 1e12:.0f} ps, filter {r / 1e3:.2f} kOhm "
         f"{c1 * 1e12:.1f} pF {c2 * 1e12:.2f} pF")
     return params
+
+
+def first_reference(first_fb, offset, step=STEP):
+    """First ref edge: where lock would hold it against the first fb edge, then stepped later."""
+    return first_fb - offset + step
+
+
+def supply_power_mw(time, current, vdd, start):
+    """Mean power (mW) drawn from the supply from start to the end, from the source's current."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    window = time >= start
+    if time.shape != current.shape or np.count_nonzero(window) < 2:
+        raise tencycle.LockError("fewer than two supply points to average")
+    if not np.all(np.isfinite(current[window])):
+        raise tencycle.LockError("the supply current is not finite")
+    span = time[window][-1] - time[window][0]
+    if span <= 0:
+        raise tencycle.LockError("the power window has no length")
+
+    # ngspice gives a source's current flowing into its positive node, so a load reads negative
+    return float(-np.trapezoid(current[window], time[window]) / span * vdd * 1e3)
+
+
+def count_error(counts, n=N):
+    """Largest miscount of ring edges in a feedback period."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise tencycle.LockError("no feedback periods counted")
+    return int(np.max(np.abs(counts - n)))
 
 
 def pump_preset(header, netlist, folder, vctrl, vdd):
@@ -92,7 +122,7 @@ def ten_cycles(header, netlist, folder, params, offset=0.0, cycles=10):
     else:
         raise tencycle.LockError(f"open loop stays {error * 100:.2f}% off {target / 1e9:.2f} GHz")
 
-    first_ref = fb_open[0] - offset + STEP
+    first_ref = first_reference(fb_open[0], offset)
     stop = first_ref + (cycles + 0.25) * tencycle.TREF
     state = pump_preset(header, netlist, folder / "ten", vctrl, vdd)
     text = tencycle.deck(header, netlist, vdd, params.band, N, vctrl, stop,
@@ -110,13 +140,12 @@ def ten_cycles(header, netlist, folder, params, offset=0.0, cycles=10):
     # judge the first reaction on the integrating plate: a type II loop brings vctrl back
     v_start = float(np.interp(first_ref - 0.5e-9, t, data["v(vc1)"]))
     v_end = float(np.interp(ref[min(2, ref.size - 1)], t, data["v(vc1)"]))
-    window = t >= fb[0]
-    power = -np.trapezoid(data["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
+    power_mw = supply_power_mw(t, data["i(vdd)"], vdd, fb[0])
     say(f"loop: ten cycles took {run_time:.0f} s, {t.size} points, counts {list(counts)}")
     say("loop: phase error per cycle (ps) " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     return {
         "counts": counts, "errors": errors, "v_start": v_start, "v_end": v_end,
-        "power_mw": power * 1e3, "correction": tencycle.correction_ok(errors - offset, v_start, v_end),
+        "power_mw": power_mw, "correction": tencycle.correction_ok(errors - offset, v_start, v_end),
     }
 
 
@@ -154,20 +183,24 @@ def main(mode):
     # Ten cycles of the whole core
     offset = (settle["final_phase_ps"] or 0.0) * 1e-12
     core = ten_cycles(header, netlist, folder, params, offset)
-    count_error = int(np.max(np.abs(core["counts"] - N)))
-    print(f"count_error = {count_error} (ten-cycle run, transistors)")
+    miscount = count_error(core["counts"])
+    print(f"count_error = {miscount} (ten-cycle run, transistors)")
     print(f"power_mw = {core['power_mw']:.3f} (ten-cycle run at {N * model.FREF / 1e9:.1f} GHz, transistors)")
-
-    # Compare the model with the transistors
-    predicted = model.model_phase_step(params, STEP, folder / "step", cycles=len(core["errors"]),
-                                       relative=True)
-    measured = core["errors"] - offset
-    size = min(len(predicted), len(measured))
-    deviation = np.max(np.abs(measured[:size] - predicted[:size])) / STEP * 100
-    print(f"model_error_pct = {deviation:.1f} (model against ten-cycle run)")
-
-    locked = settle["settled"] and count_error == 0 and core["correction"]
+    locked = settle["settled"] and miscount == 0 and core["correction"]
     print(f"locked = {int(locked)} (settling run and ten-cycle run)")
+
+    # Compare the model with the transistors, started alike
+    # A missing baseline ends the bench with an error and no figure.
+    before = cpu_minutes()
+    try:
+        predicted = compare.model_from_core(params, core, folder / "compare", say=say)["errors"]
+    except model.ModelError as error:
+        say(f"loop: no model comparison: {error}")
+        return 1
+    say("loop: model phase error per cycle (ps) " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
+    deviation = compare.model_error_pct(core["errors"], predicted, STEP)
+    print(f"model_error_pct = {deviation:.1f} (model against ten-cycle run, same start)")
+    say(f"loop: comparison took {(cpu_minutes() - before) * 60:.1f} s of CPU")
     say(f"loop: {cpu_minutes():.1f} core-minutes of user CPU")
     return 0
 

@@ -21,6 +21,7 @@ TOLERANCE = 10e-12
 HOLD_CYCLES = 20
 FIRST_EDGE = 2e-9
 EDGE_RISE = 20e-12
+CLOCK_DELAY = 20e-12
 
 
 class ModelError(RuntimeError):
@@ -284,9 +285,14 @@ def ref_source_file(edges, period, stop):
 
 
 def behavioural_deck(params, osdi, vctrl_start, phase0, stop, trim=0, tsign=1, max_step=50e-12,
-                     sharp=200.0, rout=3.0):
-    """The loop with XSPICE PFD, behavioural pump, lpf.va and vco.va."""
+                     sharp=200.0, rout=3.0, vc1_start=None):
+    """The loop with XSPICE PFD, behavioural pump, lpf.va and vco.va.
+
+    The filter's plates start at vctrl_start, or vc1 at vc1_start where that is given.
+    """
     p = params
+    if vc1_start is None:
+        vc1_start = vctrl_start
     up_current = p.i_up + (trim * p.i_unit if tsign else 0.0)
     down_current = p.i_down + (0.0 if tsign else trim * p.i_unit)
 
@@ -326,7 +332,7 @@ Aone one high
 .model high d_pullup (load=0)
 Aup one ref NULL reset up upn flop
 Adn one fb NULL reset dn dnn flop
-.model flop d_dff (clk_delay=20e-12 set_delay=10e-12 reset_delay={reset_delay:.3e} rise_delay=1e-12 fall_delay=1e-12)
+.model flop d_dff (clk_delay={CLOCK_DELAY:.3e} set_delay=10e-12 reset_delay={reset_delay:.3e} rise_delay=1e-12 fall_delay=1e-12)
 Aboth [up dn] both gate
 .model gate d_and (rise_delay={gate_delay:.3e} fall_delay={gate_delay:.3e})
 Adelay both reset line
@@ -337,14 +343,14 @@ Aswitch [up dn] [upa dna] switch
 .model switch dac_bridge (out_low=0 out_high=1 t_rise={EDGE_RISE:.3e} t_fall={EDGE_RISE:.3e})
 Bpump 0 vctrl I = {up_current:.6e}*v(upa) - {down_current:.6e}*v(dna)
 
-.ic v(vctrl)={vctrl_start:.6f} v(vc1)={vctrl_start:.6f}
+.ic v(vctrl)={vctrl_start:.6f} v(vc1)={vc1_start:.6f}
 .tran 1e-12 {stop:.6e} 0 {max_step:.3e}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.dat v(div) v(vctrl)
+wrdata loop.dat v(div) v(vctrl) v(vc1)
 .endc
 .end
 """

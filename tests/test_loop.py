@@ -1,0 +1,101 @@
+"""Loop bench measurements"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mesaclk import tencycle
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "bench/loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+
+# Reference placement
+
+def test_first_reference_steps_past_the_lock_offset():
+    # fb at 4.037 ns; lock holds fb 7 ps after ref, so ref would sit at 4.030 ns and the step
+    # moves it 50 ps later
+    first_ref = bench.first_reference(4.037e-9, 7e-12, 50e-12)
+    assert first_ref == pytest.approx(4.080e-9, abs=1e-16)
+    assert 4.037e-9 - first_ref == pytest.approx(7e-12 - 50e-12, abs=1e-16)
+
+
+def test_first_reference_follows_the_offset_sign():
+    early = bench.first_reference(4.037e-9, -7e-12, 50e-12)
+    late = bench.first_reference(4.037e-9, 7e-12, 50e-12)
+    assert early - late == pytest.approx(14e-12, abs=1e-16)
+    assert bench.first_reference(4.037e-9, 0.0) == pytest.approx(4.037e-9 + bench.STEP, abs=1e-16)
+
+
+# Power
+
+def test_power_over_the_window_only():
+    # 20 mA before the window and 6 mA in it, drawn from 0.7 V: 4.2 mW
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.where(t < 2e-9, -20e-3, -6e-3)
+    assert bench.supply_power_mw(t, current, 0.7, 2e-9) == pytest.approx(4.2, rel=1e-9)
+
+
+def test_power_averages_a_ramp():
+    # drawn current rising from 2 to 10 mA: mean 6 mA, 4.2 mW at 0.7 V; a source that returns
+    # current reads negative
+    t = np.linspace(0, 8e-9, 801)
+    current = -(2e-3 + 8e-3 * t / 8e-9)
+    assert bench.supply_power_mw(t, current, 0.7, 0.0) == pytest.approx(4.2, rel=1e-9)
+    assert bench.supply_power_mw(t, -current, 0.7, 0.0) == pytest.approx(-4.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("time,current,start", [
+    ([0.0, 1e-9], [-1e-3, -1e-3], 2e-9),
+    ([0.0, 1e-9, 2e-9], [-1e-3, float("nan"), -1e-3], 0.0),
+    ([0.0, 1e-9, 2e-9], [-1e-3, -1e-3], 0.0),
+    ([1e-9, 1e-9], [-1e-3, -1e-3], 0.0),
+])
+def test_power_garbled_fails(time, current, start):
+    with pytest.raises(tencycle.LockError):
+        bench.supply_power_mw(time, current, 0.7, start)
+
+
+# Counts
+
+def test_count_error_known_answers():
+    assert bench.count_error([16] * 10) == 0
+    assert bench.count_error([16, 16, 15, 17, 16]) == 1
+    assert bench.count_error([16, 18, 15]) == 2
+    assert bench.count_error([15, 18, 16]) == 2
+    assert bench.count_error([8] * 10) == 8
+    assert bench.count_error([12, 12], n=12) == 0
+
+
+def test_count_error_of_nothing_fails():
+    with pytest.raises(tencycle.LockError):
+        bench.count_error([])
+
+
+# Correction
+
+def test_drift_without_correction_reads_false():
+    # a ring 0.05% slow with the loop open: fb slides later by 2 ps a cycle from 50 ps early,
+    # and the integrating plate does not move
+    drift = -50e-12 + 2e-12 * np.arange(11)
+    assert not tencycle.correction_ok(drift, 0.3410, 0.3410)
+    assert not tencycle.correction_ok(-drift, 0.3410, 0.3410)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: correction_ok reads only the first and last errors and "
+                                       "the sign of the plate's move, so a straight drift with a plate that "
+                                       "moved by a microvolt passes as a correction")
+def test_drift_with_a_stray_plate_move_reads_false():
+    drift = -50e-12 + 2e-12 * np.arange(11)
+    assert not tencycle.correction_ok(drift, 0.3410, 0.3410 - 1e-6)
