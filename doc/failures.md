@@ -285,3 +285,15 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 **Reference cut at code 0 undone for cost.** Cutting both unit references at code 0 took the leakage step at ss out of the sign step (0.05 to 0.09 ps to 0.000 ps), but it doubled the cost of every balance run above code 0. Seed 5 of the offset bench at tt took 237 core-seconds with the cut and 114 without it, with the same offsets (offset bench by hand on seeds 5 and 6, transistors), because the balance starts interpolate the reference nodes between the idle points at code 0, where the references are now cut, and code 31, where they are on. The cut is undone, and the sign step at ss stays at up to 0.09 ps against the 0.2 ps row. Starts taken from an idle point at code 1 as well as 0 and 31 would let the cut return at no cost.
 
 **A longer step for the restart runs.** A 6 ps maximum step gave the restart within 1 ps of a 2 ps step at half the CPU from the odd-high latch (band 15 at 0.20 V, ss and -40 C, and band 0 at the top, ff and -40 C), but from the even-high latch in band 0 at ff and -40 C the run stopped at 0.47 ns on a too-small time step at vctrl (the whole run of commit a7af8d4, stopped for it). The restart runs are back at 2 ps, where all four of them ran at every condition.
+
+## Model comparison
+
+**A halved up source does not move the model.** With the pump's up source Npsrc at 50 fins in place of 100, the model bench at tt (a patched copy, transistors for the blocks, 3.1 core-minutes) fitted an up current of 112.6 uA and down 112.5 uA, and the bandwidth read 7.912 MHz against 7.917 MHz in the whole signoff run of 076dc92. The servo moves the source's gate until the up current equals the sink's, so a slip in the up source's size is corrected by design and cannot fail bandwidth_typical. The circuit fault of the model bench halves the main sink instead (every device of its stack at half the diode's fins). The model bench at tt on that copy fitted 56.9 and 56.4 uA and read 4.327 MHz with 54.91 degrees (3.0 core-minutes), outside 7.2 to 8.8 MHz.
+
+**The XSPICE detector missed its first reference edge.** With the first edges 20 ps into the model run, the dn flop set on the fb edge but the up flop never set on the ref edge at 70 ps, nor on a test edge at 207 ps, so dn stayed on and the loop ran away. From 100 ps on the model ran as expected, so the model starts 100 ps before the earlier first edge. Why the first tens of picoseconds lose an edge is not found.
+
+**The model's pump turns on 30 ps after an edge.** The start state that the ten-cycle run gives can lie after the first fb edge, with dn already on, so the comparison carries the filter back to its start with the model's own pump and filter. Carried back from the edge times alone, vctrl stood 1.1 mV off, and a model record read 11.3% against the same model started from its own state at the first ref edge. The detector's clock delay (20 ps) and half the switch's ramp (10 ps) now delay each branch, and the same case reads under 2% (tests/test_compare.py).
+
+**The fb threshold lags the divided phase.** A first fb edge placed 50 ps ahead of the first ref edge read 47.4 ps ahead, and one placed 20 ps behind read 22.6 ps behind, because the divided output reaches the threshold through its 3 Ohm and 1 pF. The comparison runs the model twice and places the first edge again by what the first run missed, which leaves it within 0.01 ps.
+
+**The known answer for Icp times 1.6 reads 25.1%.** Started in lock with fb 50 ps ahead, the tt fit against a copy with 1.6 times its pump currents reads 25.11% at the model's 50 ps maximum step and 24.91% at 10 ps. The former comparison, with 60 lead cycles and each run's own static offset subtracted, reads 26.93% for the same pair (27.10% at 181 uA), because the model locks about 1.7 ps early and so meets a first error near 51.7 ps, and because the two copies lock at different offsets. The test holds the comparison to 27 +- 2% and passes with 0.11% to spare.
