@@ -91,8 +91,9 @@ def baseline(core, vdd, cycles=CYCLES):
     if abs(errors[0] - first_error) > EDGE_MATCH:
         raise ModelError(f"first error {first_error * 1e12:.2f} ps is not the first of the errors "
                          f"({errors[0] * 1e12:.2f} ps)")
-    if np.min(np.abs(fb - (ref[0] + first_error))) > EDGE_MATCH:
-        raise ModelError("no fb edge lies at the first ref edge plus the first error")
+    paired = model.phase_errors(ref[:errors.size], fb, model.TREF)
+    if np.max(np.abs(paired - errors)) > EDGE_MATCH:
+        raise ModelError("the errors are not those of the ref and fb edges, cycle by cycle")
     return found
 
 

@@ -130,6 +130,8 @@ def test_model_against_itself_reads_zero(tt_core, tmp_path):
 
 
 def test_icp_times_1_6_reads_27_pct(tt_core, tmp_path):
+    # This start reads 25.1%. The 27.0% of the former in-lock step also held each copy's own
+    # static offset, which adds about 1.7 ps to the first error.
     fast = replace(TT, i_up=1.6 * TT.i_up, i_down=1.6 * TT.i_down)
     errors = compare.run_from(fast, tmp_path, REF, tt_core["vctrl0"], tt_core["vc1_0"],
                               tt_core["start_time"], tt_core["first_error"])
@@ -194,9 +196,21 @@ def test_missing_baseline_fails(tt_core, tmp_path, name):
     {"first_error": -30e-12},
     {"first_error": 3e-9},
     {"ref_edges": REF[::-1]},
+    {"errors": np.append(np.full(1, -STEP), np.full(10, -10e-12))},
     {"start_time": FIRST_REF + 1e-9},
     {"open_vctrl": "0.34"},
 ])
 def test_garbled_baseline_fails(tt_core, tmp_path, change):
     with pytest.raises(ModelError):
         compare.model_from_core(TT, dict(tt_core, **change), tmp_path)
+
+
+def test_errors_not_from_the_edges_fail(tt_core, tmp_path):
+    # one fb edge 5 ps off its error, or the errors one cycle out of step with the edges
+    moved = tt_core["fb_edges"].copy()
+    moved[4] += 5e-12
+    with pytest.raises(ModelError):
+        compare.model_from_core(TT, dict(tt_core, fb_edges=moved), tmp_path)
+    shifted = np.append(tt_core["errors"][:1], tt_core["errors"][:-1])
+    with pytest.raises(ModelError):
+        compare.model_from_core(TT, dict(tt_core, errors=shifted), tmp_path)

@@ -288,7 +288,7 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 
 ## Model comparison
 
-**A halved up source does not move the model.** With the pump's up source Npsrc at 50 fins in place of 100, the model bench at tt (a patched copy, transistors for the blocks, 3.1 core-minutes) fitted an up current of 112.6 uA and down 112.5 uA, and the bandwidth read 7.912 MHz against 7.917 MHz in the whole signoff run of 076dc92. The servo moves the source's gate until the up current equals the sink's, so a slip in the up source's size is corrected by design and cannot fail bandwidth_typical. The circuit fault of the model bench halves the main sink instead (every device of its stack at half the diode's fins). The model bench at tt on that copy fitted 56.9 and 56.4 uA and read 4.327 MHz with 54.91 degrees (3.0 core-minutes), outside 7.2 to 8.8 MHz.
+**A halved up source does not move the model.** With the pump's up source Npsrc at 50 fins in place of 100, the model bench at tt (a patched copy, the blocks on transistors and the bandwidth from the fitted model, 3.1 core-minutes) fitted an up current of 112.6 uA and down 112.5 uA, and the bandwidth read 7.912 MHz against 7.917 MHz in the whole signoff run of 076dc92. The servo moves the source's gate until the up current equals the sink's, so a slip in the up source's size is corrected by design and cannot fail bandwidth_typical. The circuit fault of the model bench halves the main sink instead (every device of its stack at half the diode's fins). The model bench at tt on that copy fitted 56.9 and 56.4 uA and read 4.327 MHz with 54.91 degrees (3.0 core-minutes), outside 7.2 to 8.8 MHz.
 
 **The XSPICE detector missed its first reference edge.** With the first edges 20 ps into the model run, the dn flop set on the fb edge but the up flop never set on the ref edge at 70 ps, nor on a test edge at 207 ps, so dn stayed on and the loop ran away. From 100 ps on the model ran as expected, so the model starts 100 ps before the earlier first edge. Why the first tens of picoseconds lose an edge is not found.
 
