@@ -149,6 +149,16 @@ def ten_cycles(header, netlist, folder, params, offset=0.0, cycles=10):
     }
 
 
+def model_agreement(params, core, folder):
+    """Model started as the ten-cycle run starts, and its largest deviation as a share of the step (%)."""
+    before = cpu_minutes()
+    predicted = compare.model_from_core(params, core, folder, say=say)["errors"]
+    say("loop: model phase error per cycle (ps) " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
+    deviation = compare.model_error_pct(core["errors"], predicted, STEP)
+    say(f"loop: comparison took {(cpu_minutes() - before) * 60:.1f} s of CPU")
+    return deviation
+
+
 def cpu_minutes():
     """User CPU of this process and every finished ngspice run, in minutes."""
     own = resource.getrusage(resource.RUSAGE_SELF).ru_utime
@@ -190,17 +200,12 @@ def main(mode):
     print(f"locked = {int(locked)} (settling run and ten-cycle run)")
 
     # Compare the model with the transistors, started alike
-    # A missing baseline ends the bench with an error and no figure.
-    before = cpu_minutes()
     try:
-        predicted = compare.model_from_core(params, core, folder / "compare", say=say)["errors"]
+        deviation = model_agreement(params, core, folder / "compare")
     except model.ModelError as error:
         say(f"loop: no model comparison: {error}")
         return 1
-    say("loop: model phase error per cycle (ps) " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
-    deviation = compare.model_error_pct(core["errors"], predicted, STEP)
     print(f"model_error_pct = {deviation:.1f} (model against ten-cycle run, same start)")
-    say(f"loop: comparison took {(cpu_minutes() - before) * 60:.1f} s of CPU")
     say(f"loop: {cpu_minutes():.1f} core-minutes of user CPU")
     return 0
 

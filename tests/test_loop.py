@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mesaclk import tencycle
+from mesaclk import compare, model, tencycle
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -99,3 +99,36 @@ def test_drift_without_correction_reads_false():
 def test_drift_with_a_stray_plate_move_reads_false():
     drift = -50e-12 + 2e-12 * np.arange(11)
     assert not tencycle.correction_ok(drift, 0.3410, 0.3410 - 1e-6)
+
+
+# Model agreement
+
+def model_record(params, folder):
+    """A ten-cycle record made by the model, in lock with fb one step ahead of ref."""
+    lock = model.lock_vctrl(params)
+    ref = 3e-9 + np.arange(11) * model.TREF
+    errors = compare.run_from(params, folder, ref, lock, lock, 2.8e-9, -bench.STEP)
+    icp = (params.i_up + params.i_down) / 2
+    return {
+        "open_vctrl": lock, "open_frequency": float(params.frequency(lock)), "start_time": 2.8e-9,
+        "vctrl0": lock, "vc1_0": lock, "icp0": icp, "icp_end": icp, "first_error": -bench.STEP,
+        "ref_edges": ref, "fb_edges": ref + errors, "errors": errors,
+    }
+
+
+def test_model_agreement_of_the_model_itself(tmp_path):
+    params = model.ModelParams()
+    core = model_record(params, tmp_path / "record")
+    assert bench.model_agreement(params, core, tmp_path / "compare") == pytest.approx(0.0, abs=1e-9)
+
+    # twice the run's Icp must show
+    core["icp0"] *= 2
+    assert bench.model_agreement(params, core, tmp_path / "twice") > 20.0
+
+
+def test_model_agreement_without_a_baseline_fails(tmp_path):
+    params = model.ModelParams()
+    core = model_record(params, tmp_path / "record")
+    for name in ("open_frequency", "vctrl0", "icp0", "ref_edges"):
+        with pytest.raises(model.ModelError):
+            bench.model_agreement(params, {k: v for k, v in core.items() if k != name}, tmp_path / name)
