@@ -12,7 +12,8 @@ SCALARS = ("open_vctrl", "open_frequency", "start_time", "vctrl0", "vc1_0", "icp
 EDGES = ("ref_edges", "fb_edges")
 CYCLES = 10
 
-# The model starts this long before the first edge of either input, so that its detector sees both.
+# The model starts this long before the earlier first edge. With 20 ps, the XSPICE detector lost
+# its first ref edge and dn stayed on.
 LEAD = 100e-12
 
 # The model's first fb edge must land this close to the run's after it is placed again.
