@@ -297,3 +297,50 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 **The fb threshold lags the divided phase.** A first fb edge placed 50 ps ahead of the first ref edge read 47.4 ps ahead, and one placed 20 ps behind read 22.6 ps behind, because the divided output reaches the threshold through its 3 Ohm and 1 pF. The comparison runs the model twice and places the first edge again by what the first run missed, which leaves it within 0.01 ps.
 
 **The known answer for Icp times 1.6 reads 25.1%.** Started in lock with fb 50 ps ahead, the tt fit against a copy with 1.6 times its pump currents reads 25.11% at the model's 50 ps maximum step and 24.91% at 10 ps. The former comparison, with 60 lead cycles and each run's own static offset subtracted, reads 26.93% for the same pair (27.10% at 181 uA), because the model locks about 1.7 ps early and so meets a first error near 51.7 ps, and because the two copies lock at different offsets. The test holds the comparison to 27 +- 2% and passes with 0.11% to spare.
+
+## TDC zero measurement
+
+This is the third attempt at the calibrations that end more than half a unit from zero (see Offset bench above). The crossbar's fb gates take ref through a pass gate of their own in the zero mode, so one edge runs through all four paths, and rtl/cal.sv subtracts the zero that it reads there from every later reading. The figures below on the crossbar alone come from the crossbar deck (bench/tdc_xbar.sp) run by hand at tt on seeds 1 to 20, once in use and once in the zero mode, on transistors. The residual is the reading in use less the reading in the zero mode, which is what the logic is left with. The crossbar before this change read 0.115 ps sigma in use (tdc bench at tt).
+
+**Pass gates on shared gate drivers.** With the four pass gates' gates on two shared two-fin drivers, the passing edges kick the drivers' outputs, and how much depends on which pass gates hang on each. The nominal part read -0.05 ps in use and -0.11 ps in the zero mode, and with load dummies added on the same drivers -1.10 and -0.32 ps. Each pass gate was then given its own pair of six-fin drivers, and the nominal part read under 0.01 ps in either mode.
+
+**A slower edge in the zero mode.** In the zero mode ref drives both sets of gates, so its edge is slower than in use, and the gates' own mismatch reads differently. Seed 19 with only the crossbar and merge gates seeded read +0.26 ps in use and +0.42 ps in the zero mode with 16-fin pass gates. A pass gate and a copy of the gate load on each input, on in use and off in the zero mode, kept the load the same in both modes and cut that difference to 0.02 ps, but doubled each input's load and raised the reading in use to 0.32 ps sigma (16-fin pass gates) and 0.39 ps (32 fins). The load dummies were left out.
+
+**Mismatch of the pass gates.** What the zero cannot see is the mismatch between the two pass gates on fbx. The residual's sigma over the 20 seeds was 0.235 ps with 8-fin pass gates, 0.144 ps with 16 fins, 0.131 ps with 24 and 0.139 ps with 32, where the slower edge grows with the pass gates' diffusion, and 0.112 ps with 16-fin low-threshold pass gates, the variant that was run in the benches (worst -0.27 ps, seed 19). A pass gate into a small two-inverter buffer in front of each set of gates read 0.157 and 0.179 ps (6 and 18, 4 and 12 fins), with up to 1.25 ps in use from the buffers' own mismatch. The pass gates also add their mismatch to the reading in use, now 0.191 ps sigma and +0.45 ps worst (seed 17) against 0.115 ps and +0.25 ps before, inside the tdc_crossbar row's 1 ps.
+
+**Nine windows did not fit one quantisation offset.** The characterisation run adds two windows in each order in the zero mode. With nine windows, the ring phase taken from the long window's stage fell about 0.13 of a stage a window behind the count, and seeds 5 and 11 at tt left no offset that fit every count (offset bench at tt, transistors). The offset was then fitted to the first four windows, as it was before.
+
+**Third attempt at the calibrations that end more than half a unit out (open).** With the zero subtracted, the offset bench (`signoff sim` at commit e0696ee at tt and f52ab9e at ff, 20 seeds each, detector and pump on transistors, each seed's TDC from its transistor characterisation, logic in Icarus) gives:
+
+| figure | tt before | tt | ff before | ff |
+|---|---|---|---|---|
+| failed_seeds | 6 | 2 (seeds 4, 18) | 2 | 3 (seeds 7, 15, 19) |
+| cal_steps | 3 | 3 | 3 | 3 |
+| after_trim_ps | | -1.07 | | +0.83 |
+| tdc_zero_ps | 0.36 | +0.60 | 0.19 | -0.46 |
+| zero_measured_ps | | +0.71 | | +0.37 |
+| zero_residual_counts | | -3 (seed 19) | | -4 (seeds 2, 4) |
+| core_minutes | | 36.4 | | 45.0 |
+
+The "before" figures are those of the whole signoff run of 076dc92. The zero that the logic subtracts leaves up to 3 counts at tt and 4 at ff, 0.37 ps, against the quantisation of two readings, less than 2 counts, so the tdc_zero_residual row misses. At ff the residual leans one way (11 of 20 seeds read the zero mode higher than the reading at zero offset, by up to 4 counts, and two lower by one count), which the slower edge on ref in the zero mode would give, while at tt it spreads from -3 to +2 counts about zero. At ff 8 of the 20 characterisations ran again at 2 ps, which is most of the bench's rise in CPU. Seed 4 at tt shows how a residual near half a unit still lands on the worse code: its first reading less the zero was 149 counts and its second 7 counts, so step two asked for 11 x 149 / 156 = 10.506 units and rounded to 11, where the balance says 10.41, and the second reading carried the seed's residual of -2 counts. The zero measurement took failed_seeds at tt from 6 to 2 but not to 0, and at ff from 2 to 3. Three recorded attempts have not met cal_steps and cal_failed_seeds. The pass gates' mismatch and the changed edge in the zero mode set what is left, and the next step would be a zero mode whose input edge matches the edge in use without doubling the load on ref and fb, which none of the variants above did.
+
+**The zero's own count error.** In the tdc bench at tt (`signoff sim` at commit f52ab9e, transistors), the worst crossbar seed is 17, and its 64-window runs in the zero mode held windows of 123.54 and 121.90 ps after the first, which read +0.82 ps, as the characterisation's 123.51 and 121.92 ps do. Their counts, 514 and 505, read +1.07 ps, 2 counts more than the windows give, and the characterised seed's counts differ from them by -3 counts, so tdc_zero_fit misses its 2 counts. The ring's loss in a window depends on the phase at which the window ends (the sweep's losses spread over 2.4 ps), and a run of 64 windows of one length walks its own set of phases, so each run's count carries its own error of a count or two, which a zero measured from two more runs adds to rather than removes. Seed 17's reading near -29.6 ps was +0.45 ps off without the zero and -0.62 ps off with the zero of its own zero-mode runs subtracted. The zero mode therefore helps only where the crossbar's error is larger than that count error, and the hold of the ring's phase (tdc_hold, 0.731 ps at tt in the same run) is where the rest lies. The zero-mode runs cost 119 and 121 core-seconds, and the bench 18.9 core-minutes at tt against 13.5 before.
+
+**The same at ff, and what the pass gates cost the TDC's own rows.** In the tdc bench at ff (`signoff sim` at commit f52ab9e, transistors) seed 17's zero-mode counts, 489 and 484, read +0.46 ps and lie 1 count from the characterised seed's, and its reading near -32.3 ps was -0.14 ps off without the zero and -0.32 ps off with it. The characterisation of seed 17 and one of its full runs stopped on the time step at 3 ps and ran again at 2 ps. The pass gates' mismatch raised the TDC's own errors, so tdc_period_change, met before at tt (0.937 ps) and ff (0.631 ps), now misses at both:
+
+| figure | tt before | tt | ff before | ff |
+|---|---|---|---|---|
+| crossbar_worst_ps | +0.250 | +0.446 | +0.191 | +0.318 |
+| crossbar_sigma_ps | 0.115 | 0.191 | 0.082 | 0.139 |
+| error_ps | -0.128 | +0.451 | -0.378 | -0.611 |
+| fit_error_ps | | +0.245 | | +0.754 |
+| hold_ps | 0.809 | 0.731 | 0.254 | 0.667 |
+| hold_hot_ps | | | 1.250 | 1.392 |
+| period_error_bound_ps | 0.937 | 1.183 | 0.631 | 1.278 |
+| zero_fit_counts | | -3 | | -1 |
+| error_after_zero_ps | | -0.621 | | -0.322 |
+| bench CPU, core-minutes | 13.50 | 18.87 | 17.82 | 21.96 |
+
+The "before" figures are those under TDC read-out and hold above.
+
+**The zero mode was undone.** It met neither cal_steps nor cal_failed_seeds, it took tdc_period_change from met to missed at tt and ff and tdc_hold from met to missed at ff, and it cost the offset and tdc benches 4 to 9 core-minutes a corner. The cell, the logic and the benches are as they were before it. cal_steps and cal_failed_seeds stay listed with the figures of the last whole signoff run and three recorded attempts: the crossbar sized for its mismatch, one balance at code 0, and this zero measurement.
