@@ -406,81 +406,84 @@ def model_phase_step(params, step_s, folder, cycles=10, lead_cycles=60, relative
 
 # Settling run on transistors
 
+SETTLE_DECK = ROOT / "bench" / "settle.sp"
+
+# Start of the settling run, off lock in both vctrl and phase. A fast ring and an early fb
+# pull the pump the same way, so the loop acquires from here in about half the cycles of a
+# start with the signs the other way round.
+PRESET_ERROR = 0.005
+PHASE_ERROR = -0.25e-9
+FIRST_REF = 3e-9
+CHUNK = 5
+
+
+def deck_params(text, values):
+    """Deck text with each named .param line set; each name must have exactly one such line."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+        if len(pattern.findall(text)) != 1:
+            raise ModelError(f"the settling deck has no single .param {name}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ModelError(f"parameter {name} = {value!r} is not a finite number")
+        number = str(value) if isinstance(value, int) else f"{value:.9g}"
+        text = pattern.sub(f".param {name}={number}", text)
+    return text
+
+
 def settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, first_ref,
-                  trim=0, tsign=1, max_step=100e-12):
-    """PFD, pump, bias and filter on transistors around the oscillator and divider model."""
+                  trim=0, tsign=1, max_step=100e-12, chunk=CHUNK, chgtol=1e-18, abstol=1e-9):
+    """bench/settle.sp set for one run: PFD, pump, bias and filter on transistors around the model.
+
+    The run checks its settling every chunk cycles from the hold on, and stops at the
+    first check that finds the held cycles settled, or at stop.
+    """
     from mesaclk.pump import detector_ic
 
     p = params
-    trims = " ".join("vdd" if unit < trim else "0" for unit in range(31))
-    enable = first_ref - 0.5 / p.fref + 100e-12
+    if not 0 <= trim <= 31:
+        raise ModelError(f"trim code {trim} is outside 0 to 31")
+    cycles = int(round((stop - first_ref) * p.fref + 0.3))
+    text = deck_params(SETTLE_DECK.read_text(), {
+        "fref": p.fref, "ratio": p.n, "first": first_ref, "vstart": vctrl_start,
+        "trim": int(trim), "tsign": 1 if tsign else 0,
+        "v0": p.v0, "f0": p.f0, "kv": p.kv, "k2": p.k2, "phase0": phase0, "delay": p.divider_delay,
+        "cycles": cycles, "held": HOLD_CYCLES, "chunk": int(chunk), "tolerance": TOLERANCE,
+        "maxstep": max_step, "chgtol": chgtol, "abstol": abstol,
+    })
 
-    # give the divided output a 25 ps (10 to 90) edge
-    sharp = 2.2 / (2 * np.pi * 25e-12 * p.fref)
-    return f"""* mesaclk settling run
-.include {Path(header).resolve()}
-.include {Path(netlist).resolve()}
+    # point the includes at this corner's files
+    for line, path in ((".include header.spice", header), (".include cells.spice", netlist),
+                       ("pre_osdi vco.osdi", osdi["vco"])):
+        pattern = re.compile(rf"^{re.escape(line)}$", re.MULTILINE)
+        if len(pattern.findall(text)) != 1:
+            raise ModelError(f"the settling deck has no single line '{line}'")
+        text = pattern.sub(f"{line.rsplit(' ', 1)[0]} {Path(path).resolve()}", text)
 
-* Cell charges sit far below the default chgtol, so the truncation error never shortens the
-* step at an edge, and a Newton failure at a long step does not recover. Lower chgtol instead.
-* Every node has 10 GOhm to ground, as in the pump's own decks: at ff and -40 C the pump's idle
-* nodes otherwise left no operating point.
-.options method=trap chgtol=1e-18 rshunt=1e10
+    # write the detector's reset state at this supply
+    block = re.search(r"^\* detector held in reset with both clocks low\n(?:\.ic .*\n)+", text, re.MULTILINE)
+    if block is None:
+        raise ModelError("the settling deck has no detector start block")
+    text = text[:block.start()] + "* detector held in reset with both clocks low\n" + \
+        detector_ic("xpfd", p.vdd) + text[block.end():]
+    return text
 
-* compiled model, and the default trtol, which XSPICE bridges would cut to 1
-.control
-pre_osdi {osdi['vco']}
-set xtrtol=7
-.endc
 
-* supplies and static controls
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vpfden pfden 0 pwl(0 0 {enable:.4e} 0 {enable + 30e-12:.4e} {{vdd}})
-Vpreset preset 0 0
-Vhold hold 0 0
-Vtsign tsign 0 {p.vdd if tsign else 0:.4f}
-{band_sources(p)}
-
-* reference through an inverter, so the source is inverted
-Vsref sref 0 pulse({{vdd}} 0 {first_ref - EDGE_RISE / 2:.6e} {EDGE_RISE:.3e} {EDGE_RISE:.3e} {1 / p.fref / 2 - EDGE_RISE:.6e} {1 / p.fref:.6e})
-Nirefp ref sref vdd vdd pmos_rvt nfin=3 $ small inverter, a gate's edge into the detector
-Nirefn ref sref 0 0 nmos_rvt nfin=3 $ small inverter, a gate's edge into the detector
-
-* oscillator and divider model, inverted ahead of the fb inverter
-* Its edge reaches the inverter through a threshold and a 25 ps ramp. Driven straight from the
-* smooth output, the flip-flop behind the inverter stopped the run (time step too small),
-* while ramps with their own breakpoints run clean.
-{vco_card(p, phase0, polarity=-1, sharp=sharp, rout=3.0)}
-Nvco vctrl band0 band1 band2 band3 out div 0 vcomodel
-Afbcross [div] [fbcross] fbthreshold
-.model fbthreshold adc_bridge (in_low={p.vdd / 2:.4f} in_high={p.vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)
-Afbramp [fbcross] [fbramp] fbedge
-.model fbedge dac_bridge (out_low=0 out_high={p.vdd:.4f} t_rise=25e-12 t_fall=25e-12)
-Nifbp fb fbramp vdd vdd pmos_rvt nfin=3 $ as the ref inverter
-Nifbn fb fbramp 0 0 nmos_rvt nfin=3 $ as the ref inverter
-
-* detector, pump, bias and filter
-* The detector starts in reset, so that its flip-flops leave no bistable latch to the
-* operating point, and is enabled less than half a period ahead of the first ref edge, so
-* that no earlier fb edge counts.
-Xpfd ref fb pfden up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb en tsign {trims} icp vctrl vdd 0 cp
-Xbias en preset hold vctrl vc1 icp ivco vdd vdd 0 bias
-Nvload ivco ivco vdd vdd pmos_lvt nfin=4 $ as the ring's input diode, 20 uA
-Xlpf vctrl vc1 0 lpf
-
-.ic v(vctrl)={vctrl_start:.6f} v(vc1)={vctrl_start:.6f}
-{detector_ic("xpfd", p.vdd)}.tran 1e-12 {stop:.6e} 0 {max_step:.3e}
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata settle.dat v(ref) v(fb) v(vctrl) v(vc1)
-.endc
-.end
-"""
+def settle_log(log):
+    """Cycles run, settling flag, end time and checks that the settling deck printed."""
+    found = {}
+    for name in ("settle_cycles", "settle_flag", "settle_end"):
+        values = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise ModelError(f"the settling run printed {len(values)} lines '{name} = number'")
+        found[name] = float(values[0])
+    checks = re.findall(r"^settle_check \d+ cycle (\d+) mean (\S+) spread (\S+)\s*$", log, re.MULTILINE)
+    if not checks:
+        raise ModelError("the settling run printed no settling check")
+    if int(checks[-1][0]) != found["settle_cycles"] or found["settle_flag"] not in (0, 1):
+        raise ModelError("the settling run's last check and its summary disagree")
+    return {"cycles": int(found["settle_cycles"]), "settled": found["settle_flag"] == 1,
+            "end": found["settle_end"],
+            "checks": [(int(cycle), float(mean), float(spread)) for cycle, mean, spread in checks]}
 
 
 def count_devices(netlist, cells=("pfd", "cp", "bias", "lpf")):
@@ -503,13 +506,16 @@ def count_devices(netlist, cells=("pfd", "cp", "bias", "lpf")):
     return {cell: devices(cell) for cell in cells}
 
 
-def settling_run(header, netlist, folder, params, preset_error=0.02, phase_error=0.3e-9,
-                 cycles=None, max_cycles=400, trim=0, tsign=1, max_step=100e-12):
+def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, phase_error=PHASE_ERROR,
+                 cycles=None, max_cycles=400, trim=0, tsign=1, max_step=100e-12, chunk=CHUNK,
+                 abstol=1e-9):
     """Settling run with transistor PFD, pump, bias and filter, and the fitted model oscillator.
 
     The filter starts preset_error (V) off the lock point and the first fb edge
     phase_error (s) after the first ref edge. Without a cycle count, the model loop
-    from the same start sets it: its settling cycle, times 1.2, plus the hold and ten.
+    from the same start sets the most cycles: its settling cycle, times 1.2, plus the
+    hold and ten. The deck stops sooner, at the first check that finds the last hold
+    cycles within tolerance of their mean.
     """
     params = params.check()
     folder = Path(folder)
@@ -523,37 +529,83 @@ def settling_run(header, netlist, folder, params, preset_error=0.02, phase_error
         if trial["settled_at"] is None:
             raise ModelError(f"the model loop does not settle within {max_cycles} cycles")
         cycles = min(max_cycles, int(1.2 * trial["settled_at"]) + HOLD_CYCLES + 10)
-        print(f"settling: model settles at cycle {trial['settled_at']}, running {cycles} cycles")
+        print(f"settling: model settles at cycle {trial['settled_at']}, running {cycles} cycles at most", flush=True)
 
-    first_ref = 3e-9
+    if cycles < HOLD_CYCLES:
+        raise ModelError(f"a settling run of {cycles} cycles is shorter than the hold")
+    first_ref = FIRST_REF
     if not -0.5 / params.fref + 150e-12 < phase_error < 0.5 / params.fref - 150e-12:
         raise ModelError(f"phase error {phase_error * 1e12:.0f} ps is not within half a period")
-    stop = first_ref + (cycles - 0.5) / params.fref
+    stop = first_ref + (cycles - 0.3) / params.fref
     vctrl_start = vlock + preset_error
     phase0 = start_phase(params, vctrl_start, first_ref + phase_error)
     osdi = compile_models()
     deck = settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, first_ref,
-                         trim=trim, tsign=tsign, max_step=max_step)
+                         trim=trim, tsign=tsign, max_step=max_step, chunk=chunk, abstol=abstol)
 
     # run and read
     (folder / "settle.dat").unlink(missing_ok=True)
     started = time.monotonic()
     log = spice.run(deck, folder, "settle", timeout=3600)
     run_time = time.monotonic() - started
+    cpu = spice.last_cpu_s
+    printed = settle_log(log)
     data = spice.read_wrdata(folder / "settle.dat")
     t = data["time"]
-    if t[-1] < 0.999 * stop:
-        raise ModelError(f"settling run stopped at {t[-1]:.3e} s of {stop:.3e} s")
-    ref = wave.crossings(t, data["v(ref)"], params.vdd / 2, +1)
-    fb = wave.crossings(t, data["v(fb)"], params.vdd / 2, +1)
-    ref = ref[ref > first_ref - 0.25 / params.fref]
-    errors = phase_errors(ref, fb, 1 / params.fref)
+    check = first_ref + (printed["cycles"] - 0.3) / params.fref
+    if t[-1] < check - 1e-12 or abs(t[-1] - printed["end"]) > 1e-12:
+        raise ModelError(f"settling run stopped at {t[-1]:.4e} s, short of its check at {check:.4e} s")
+    if not printed["settled"] and t[-1] < 0.999 * stop:
+        raise ModelError(f"settling run stopped unsettled at {t[-1]:.3e} s of {stop:.3e} s")
+    figures = settle_figures(data, params.vdd, first_ref, params.fref)
+    stats = run_stats(log)
+    print(f"settling: stopped {'settled' if printed['settled'] else 'at its end'} after "
+          f"{printed['cycles']} of {cycles} cycles, {len(printed['checks'])} checks, {t.size} points, "
+          f"{stats['iterations']} Newton iterations, {stats['rejected']} rejected steps, {cpu:.0f} s of CPU",
+          flush=True)
+    return dict(figures, model_lock_vctrl=vlock, run_time_s=run_time, cpu_s=cpu, cycles=printed["cycles"],
+                time_points=int(t.size), log=log)
+
+
+def run_stats(log):
+    """Transient iterations and rejected time points from ngspice's rusage report."""
+    found = {}
+    for key, label in (("iterations", "Transient iterations"), ("rejected", "Rejected timepoints")):
+        values = re.findall(rf"^{label} = (\d+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise ModelError(f"the run's log has {len(values)} lines '{label} = number'")
+        found[key] = int(values[0])
+    return found
+
+
+def settle_figures(data, vdd, first_ref, fref=FREF):
+    """Phase errors, settling and hold of a settling run's waveforms.
+
+    lock_vctrl is the mean vctrl over the held cycles. A run shorter than the hold
+    gives no final phase and no hold.
+    """
+    try:
+        t, ref_wave, fb_wave, vctrl = (np.asarray(data[name], dtype=float)
+                                       for name in ("time", "v(ref)", "v(fb)", "v(vctrl)"))
+    except KeyError as missing:
+        raise ModelError(f"the settling run wrote no {missing.args[0]}") from None
+    if not (t.shape == ref_wave.shape == fb_wave.shape == vctrl.shape) or t.size < 2:
+        raise ModelError("the settling run's columns differ in length or are empty")
+    try:
+        ref = wave.crossings(t, ref_wave, vdd / 2, +1)
+        fb = wave.crossings(t, fb_wave, vdd / 2, +1)
+    except wave.WaveError as err:
+        raise ModelError(f"settling run: {err}") from None
+    ref = ref[ref > first_ref - 0.25 / fref]
+    errors = phase_errors(ref, fb, 1 / fref)
     first = settled_at(errors)
 
-    # lock vctrl as the mean over the held cycles; a short run gives no hold figures
+    # lock vctrl over the held cycles
     held = errors.size >= HOLD_CYCLES
     tail = t >= ref[-min(HOLD_CYCLES, ref.size)]
-    lock = float(np.trapezoid(data["v(vctrl)"][tail], t[tail]) / (t[tail][-1] - t[tail][0]))
+    if np.count_nonzero(tail) < 2:
+        raise ModelError("the settling run ends at its last ref edge")
+    lock = float(np.trapezoid(vctrl[tail], t[tail]) / (t[tail][-1] - t[tail][0]))
     return {
         "errors": errors,
         "settled": first is not None,
@@ -561,9 +613,4 @@ def settling_run(header, netlist, folder, params, preset_error=0.02, phase_error
         "final_phase_ps": final_phase(errors) * 1e12 if held else None,
         "hold_pp_ps": hold_pp(errors) * 1e12 if held else None,
         "lock_vctrl": lock,
-        "model_lock_vctrl": vlock,
-        "run_time_s": run_time,
-        "cycles": cycles,
-        "time_points": int(t.size),
-        "log": log,
     }

@@ -1,5 +1,6 @@
 """Model fit, phase errors and settling"""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -218,3 +219,147 @@ def test_behavioural_deck_rejects_short_reset():
     params = ModelParams(reset_pulse=15e-12)
     with pytest.raises(ModelError):
         model.behavioural_deck(params, {"vco": "vco.osdi", "lpf": "lpf.osdi"}, 0.35, 0.0, 1e-7)
+
+
+# Settling run
+
+def square(t, edges, width, vdd=0.7, rise=20e-12):
+    """Rising edges at the given times, high for width, with straight ramps."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        v = np.maximum(v, vdd * np.clip((t - edge) / rise + 0.5, 0, 1) * np.clip((edge + width - t) / rise + 0.5, 0, 1))
+    return v
+
+
+def settle_waves(errors, first=3e-9, period=4e-9, vctrl_tail=0.34):
+    ref_edges = first + np.arange(len(errors)) * period
+    stop = ref_edges[-1] + 0.7 * period
+    t = np.arange(0, stop, 1e-12)
+    vctrl = np.where(t < ref_edges[-min(20, ref_edges.size)], 0.36, vctrl_tail)
+    return {"time": t, "v(ref)": square(t, ref_edges, period / 2),
+            "v(fb)": square(t, ref_edges + np.asarray(errors), period / 2), "v(vctrl)": vctrl}
+
+
+def test_settle_figures_known_errors():
+    errors = np.concatenate([[-250e-12, -120e-12, -40e-12, 15e-12], np.full(22, 4e-12)])
+    errors[-20:] += np.linspace(-1e-12, 1e-12, 20)
+    figures = model.settle_figures(settle_waves(errors), 0.7, 3e-9)
+    print(f"settle figures: {np.round(figures['errors'] * 1e12, 2)} ps")
+    assert figures["errors"] == pytest.approx(errors, abs=0.05e-12)
+    assert figures["settled"] and figures["settled_cycle"] == 4
+    assert figures["final_phase_ps"] == pytest.approx(4.0, abs=0.05)
+    assert figures["hold_pp_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["lock_vctrl"] == pytest.approx(0.34, abs=1e-6)
+
+
+def test_settle_figures_sign_and_late_settling():
+    errors = np.concatenate([[-250e-12, -120e-12, -40e-12, 15e-12], np.full(22, 4e-12)])
+    swapped = settle_waves(errors)
+    swapped["v(ref)"], swapped["v(fb)"] = swapped["v(fb)"], swapped["v(ref)"]
+    figures = model.settle_figures(swapped, 0.7, 3e-9 + errors[0])
+    assert figures["errors"][1:] == pytest.approx(-errors[1:], abs=0.05e-12)
+
+    # the error leaves the band within the last 20 cycles, so the run has not settled
+    late = errors.copy()
+    late[-19] = 30e-12
+    figures = model.settle_figures(settle_waves(late), 0.7, 3e-9)
+    assert not figures["settled"] and figures["settled_cycle"] is None
+
+
+def test_settle_figures_missing_or_short():
+    waves = settle_waves(np.full(25, 4e-12))
+    for name in ("v(ref)", "v(fb)", "v(vctrl)"):
+        with pytest.raises(ModelError):
+            model.settle_figures({key: value for key, value in waves.items() if key != name}, 0.7, 3e-9)
+    with pytest.raises(ModelError):
+        model.settle_figures(dict(waves, **{"v(fb)": waves["v(fb)"][:-5]}), 0.7, 3e-9)
+    with pytest.raises(ModelError):
+        model.settle_figures(dict(waves, **{"v(ref)": np.zeros_like(waves["time"])}), 0.7, 3e-9)
+    short = model.settle_figures(settle_waves(np.full(12, 4e-12)), 0.7, 3e-9)
+    assert short["final_phase_ps"] is None and short["hold_pp_ps"] is None and not short["settled"]
+
+
+SETTLE_LOG = """settle_check 1 cycle 20 mean -1.2E-10 spread 8.5E-11
+settle_check 2 cycle 25 mean -4.1E-12 spread 9.2E-12
+settle_cycles = 25
+settle_flag = 1
+settle_end = 1.017E-07
+Transient iterations = 41234
+Accepted timepoints = 9000
+Rejected timepoints = 2100
+"""
+
+
+def test_settle_log():
+    printed = model.settle_log(SETTLE_LOG)
+    assert printed["cycles"] == 25 and printed["settled"]
+    assert printed["end"] == pytest.approx(1.017e-7)
+    assert printed["checks"] == [(20, -1.2e-10, 8.5e-11), (25, -4.1e-12, 9.2e-12)]
+    unsettled = model.settle_log(SETTLE_LOG.replace("settle_flag = 1", "settle_flag = 0"))
+    assert not unsettled["settled"]
+
+
+def test_settle_log_garbled():
+    for log in (SETTLE_LOG.replace("settle_end = 1.017E-07\n", ""),
+                SETTLE_LOG + "settle_cycles = 30\n",
+                SETTLE_LOG.replace("settle_flag = 1", "settle_flag = soon"),
+                SETTLE_LOG.replace("settle_flag = 1", "settle_flag = 2"),
+                SETTLE_LOG.replace("cycle 25 mean", "cycle 30 mean"),
+                "\n".join(SETTLE_LOG.splitlines()[2:])):
+        with pytest.raises(ModelError):
+            model.settle_log(log)
+
+
+def test_run_stats():
+    assert model.run_stats(SETTLE_LOG) == {"iterations": 41234, "rejected": 2100}
+    with pytest.raises(ModelError):
+        model.run_stats(SETTLE_LOG.replace("Rejected timepoints = 2100", "Rejected timepoints = many"))
+
+
+def test_deck_params():
+    text = ".param a=1\n.param b=2n\n* a=3\n"
+    assert model.deck_params(text, {"a": 5, "b": 2.5e-9}) == ".param a=5\n.param b=2.5e-09\n* a=3\n"
+    for values in ({"c": 1}, {"a": float("nan")}, {"a": "x"}):
+        with pytest.raises(ModelError):
+            model.deck_params(text, values)
+    with pytest.raises(ModelError):
+        model.deck_params(text + ".param a=4\n", {"a": 1})
+
+
+def settle_text(**options):
+    params = ModelParams(vdd=0.665)
+    stop = 3e-9 + (40 - 0.3) / params.fref
+    return model.settling_deck("header.spice", "cells.spice", params, {"vco": "vco.osdi"}, 0.36, 0.25,
+                               stop, 3e-9, **options)
+
+
+def test_settling_deck_sets_its_parameters():
+    text = settle_text(trim=7, tsign=0)
+    lines = text.splitlines()
+    for line in (".param cycles=40", ".param trim=7", ".param tsign=0", ".param vstart=0.36",
+                 ".param phase0=0.25", ".param first=3e-09", ".param abstol=1e-09", ".param held=20",
+                 ".param chunk=5", ".param tolerance=1e-11"):
+        assert line in lines
+    assert f".include {Path('header.spice').resolve()}" in lines
+    assert f"pre_osdi {Path('vco.osdi').resolve()}" in lines
+    with pytest.raises(ModelError):
+        settle_text(trim=32)
+
+
+def test_settling_deck_trim_thermometer():
+    text = model.SETTLE_DECK.read_text()
+    for unit in range(31):
+        assert f"Vtrim{unit} trim{unit} 0 {{vdd*(trim > {unit})}}" in text
+    pump_line = re.search(r"^Xcp .*(?:\n\+.*)*", text, re.MULTILINE).group(0).replace("\n+", " ").split()
+    assert pump_line[7:38] == [f"trim{unit}" for unit in range(31)]
+
+
+def test_settling_deck_detector_start_matches_pump():
+    from mesaclk.pump import PFD_START
+
+    text = model.SETTLE_DECK.read_text()
+    own = dict(re.findall(r"v\((xpfd\.[\w.]+)\)=(\{vdd\}|0)(?=\s)", text))
+    wanted = {name: ("{vdd}" if high else "0") for name, high in PFD_START.items() if name.startswith("xpfd.")}
+    assert own == wanted
+    set_lines = [line for line in settle_text().splitlines() if line.startswith(".ic v(xpfd.")]
+    assert ".ic v(xpfd.rst)=0.6650" in set_lines and len(set_lines) == len(wanted)
