@@ -16,11 +16,14 @@
 
 * run length and settling check
 * The run stops at the first check at which the last held cycles all lie within tolerance
-* of their mean, and after cycles reference cycles at the latest.
+* of their mean and the means of their two halves differ by creep at most, and after cycles
+* reference cycles at the latest. The creep limit holds the final phase to about a
+* picosecond while the filter's slow mode dies away.
 .param cycles=60
 .param held=20
 .param chunk=5
 .param tolerance=10p
+.param creep=1p
 
 * step control
 .param maxstep=100p
@@ -140,6 +143,7 @@ Xlpf vctrl vc1 0 lpf
 .csparam held={held}
 .csparam chunk={chunk}
 .csparam tolerance={tolerance}
+.csparam creep={creep}
 .csparam tstop={tstop}
 .csparam half={half}
 
@@ -151,6 +155,9 @@ set wr_singlescale
 set wr_vecnames
 
 * run to the first check
+let last = held - 1
+let split = floor(held/2)
+let split1 = split - 1
 let done = held
 let checks = 0
 let settled = 0
@@ -174,8 +181,9 @@ while done <= cycles
   end
   let centre = mean(errors)
   let spread = vecmax(abs(errors - centre))
-  echo "settle_check $&checks cycle $&done mean $&centre spread $&spread"
-  if spread <= tolerance
+  let shift = abs(mean(errors[$&split,$&last]) - mean(errors[0,$&split1]))
+  echo "settle_check $&checks cycle $&done mean $&centre spread $&spread shift $&shift"
+  if spread <= tolerance & shift <= creep
     let settled = 1
     break
   end

@@ -408,13 +408,15 @@ def model_phase_step(params, step_s, folder, cycles=10, lead_cycles=60, relative
 
 SETTLE_DECK = ROOT / "bench" / "settle.sp"
 
-# Start of the settling run, off lock in both vctrl and phase. A fast ring and an early fb
-# pull the pump the same way, so the loop acquires from here in about half the cycles of a
-# start with the signs the other way round.
+# Start of the settling run: both filter plates at least PRESET_ERROR above lock, and a
+# phase error of at least LEAST_PHASE_ERROR that puts the model loop on its fast path, so
+# that the filter's slow mode is barely excited. Off that path the slow mode takes 60 to
+# 100 cycles to die away.
 PRESET_ERROR = 0.005
-PHASE_ERROR = -0.25e-9
+LEAST_PHASE_ERROR = 200e-12
 FIRST_REF = 3e-9
 CHUNK = 5
+CREEP = 1e-12
 
 
 def deck_params(text, values):
@@ -448,7 +450,7 @@ def settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, firs
         "trim": int(trim), "tsign": 1 if tsign else 0,
         "v0": p.v0, "f0": p.f0, "kv": p.kv, "k2": p.k2, "phase0": phase0, "delay": p.divider_delay,
         "cycles": cycles, "held": HOLD_CYCLES, "chunk": int(chunk), "tolerance": TOLERANCE,
-        "maxstep": max_step, "chgtol": chgtol, "abstol": abstol,
+        "creep": CREEP, "maxstep": max_step, "chgtol": chgtol, "abstol": abstol,
     })
 
     # point the includes at this corner's files
@@ -476,14 +478,14 @@ def settle_log(log):
         if len(values) != 1:
             raise ModelError(f"the settling run printed {len(values)} lines '{name} = number'")
         found[name] = float(values[0])
-    checks = re.findall(r"^settle_check \d+ cycle (\d+) mean (\S+) spread (\S+)\s*$", log, re.MULTILINE)
+    checks = re.findall(r"^settle_check \d+ cycle (\d+) mean (\S+) spread (\S+) shift (\S+)\s*$", log, re.MULTILINE)
     if not checks:
         raise ModelError("the settling run printed no settling check")
     if int(checks[-1][0]) != found["settle_cycles"] or found["settle_flag"] not in (0, 1):
         raise ModelError("the settling run's last check and its summary disagree")
     return {"cycles": int(found["settle_cycles"]), "settled": found["settle_flag"] == 1,
             "end": found["settle_end"],
-            "checks": [(int(cycle), float(mean), float(spread)) for cycle, mean, spread in checks]}
+            "checks": [(int(cycle), float(mean), float(spread), float(shift)) for cycle, mean, spread, shift in checks]}
 
 
 def count_devices(netlist, cells=("pfd", "cp", "bias", "lpf")):
@@ -506,30 +508,96 @@ def count_devices(netlist, cells=("pfd", "cp", "bias", "lpf")):
     return {cell: devices(cell) for cell in cells}
 
 
-def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, phase_error=PHASE_ERROR,
+def settle_stop(errors, hold=HOLD_CYCLES, chunk=CHUNK, tolerance=TOLERANCE, creep=CREEP):
+    """Cycle at which the settling deck would stop on these phase errors, or None.
+
+    The deck checks after hold cycles and every chunk cycles after that, and stops when
+    the last hold errors lie within tolerance of their mean and the means of their two
+    halves differ by creep at most.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ModelError("phase errors must be finite and one-dimensional")
+    split = hold // 2
+    for done in range(hold, errors.size + 1, chunk):
+        window = errors[done - hold:done]
+        if (np.max(np.abs(window - window.mean())) <= tolerance
+                and abs(window[split:].mean() - window[:split].mean()) <= creep):
+            return done
+    return None
+
+
+def slow_mode(errors, after=30, span=10, hold=HOLD_CYCLES):
+    """What is left of the filter's slow mode: mean error over cycles after to after + span, less the final phase."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < after + span + hold:
+        raise ModelError(f"{errors.size} cycles are too few to read the slow mode")
+    return float(np.mean(errors[after:after + span]) - final_phase(errors, hold))
+
+
+def fast_start(params, folder, preset_error=PRESET_ERROR, guesses=(-0.2e-9, -0.5e-9), cycles=200, steps=5):
+    """Preset and phase error that start the model loop on its fast path.
+
+    The slow mode left at cycle 30 is nearly linear in the starting errors, so a secant
+    search finds the phase error that cancels it for preset_error, and both are scaled
+    up together where that phase error is under LEAST_PHASE_ERROR. Returns the preset,
+    the phase error and the model's own run from them.
+    """
+    limit = 0.5 / params.fref - 150e-12
+
+    def tail(phase, preset=preset_error):
+        run = model_lock(params, Path(folder) / "start", cycles=cycles, preset_error=preset,
+                         phase_error=phase)
+        return slow_mode(run["errors"]), run
+
+    (x0, (y0, _)), x1 = (guesses[0], tail(guesses[0])), guesses[1]
+    y1, run = tail(x1)
+    for _ in range(steps):
+        if y1 == y0:
+            break
+        x0, x1, y0 = x1, float(np.clip(x1 - y1 * (x1 - x0) / (y1 - y0), -limit, limit)), y1
+        y1, run = tail(x1)
+        if abs(y1) < 0.2e-12:
+            break
+    if x1 == 0:
+        raise ModelError("the model's fast path starts in phase lock")
+    if abs(x1) < LEAST_PHASE_ERROR:
+        scale = LEAST_PHASE_ERROR / abs(x1)
+        preset_error, x1 = preset_error * scale, x1 * scale
+        _, run = tail(x1, preset_error)
+    return preset_error, x1, run
+
+
+def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, phase_error=None,
                  cycles=None, max_cycles=400, trim=0, tsign=1, max_step=100e-12, chunk=CHUNK,
                  abstol=1e-9):
     """Settling run with transistor PFD, pump, bias and filter, and the fitted model oscillator.
 
     The filter starts preset_error (V) off the lock point and the first fb edge
-    phase_error (s) after the first ref edge. Without a cycle count, the model loop
-    from the same start sets the most cycles: its settling cycle, times 1.2, plus the
-    hold and ten. The deck stops sooner, at the first check that finds the last hold
-    cycles within tolerance of their mean.
+    phase_error (s) after the first ref edge, by default on the model loop's fast path.
+    Without a cycle count, the model loop from the same start sets the most cycles:
+    the cycle at which the deck's rule stops it, times 1.2, plus ten. The deck stops
+    sooner when the transistor loop meets that rule first.
     """
     params = params.check()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vlock = lock_vctrl(params)
 
-    # size the run from the model loop
-    if cycles is None:
+    # place the start and size the run from the model loop
+    if phase_error is None:
+        preset_error, phase_error, trial = fast_start(params, folder / "model", preset_error)
+    elif cycles is None:
         trial = model_lock(params, folder / "model", cycles=max_cycles,
                            preset_error=preset_error, phase_error=phase_error)
-        if trial["settled_at"] is None:
-            raise ModelError(f"the model loop does not settle within {max_cycles} cycles")
-        cycles = min(max_cycles, int(1.2 * trial["settled_at"]) + HOLD_CYCLES + 10)
-        print(f"settling: model settles at cycle {trial['settled_at']}, running {cycles} cycles at most", flush=True)
+    if cycles is None:
+        stop_at = settle_stop(trial["errors"], chunk=chunk)
+        if stop_at is None or trial["settled_at"] is None:
+            raise ModelError(f"the model loop does not settle within {trial['errors'].size} cycles")
+        cycles = min(max_cycles, int(1.2 * stop_at) + 10)
+        print(f"settling: start {preset_error * 1e3:.1f} mV and {phase_error * 1e12:.0f} ps off lock, "
+              f"model settles at cycle {trial['settled_at']} and stops at {stop_at}, "
+              f"running {cycles} cycles at most", flush=True)
 
     if cycles < HOLD_CYCLES:
         raise ModelError(f"a settling run of {cycles} cycles is shorter than the hold")

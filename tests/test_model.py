@@ -279,8 +279,8 @@ def test_settle_figures_missing_or_short():
     assert short["final_phase_ps"] is None and short["hold_pp_ps"] is None and not short["settled"]
 
 
-SETTLE_LOG = """settle_check 1 cycle 20 mean -1.2E-10 spread 8.5E-11
-settle_check 2 cycle 25 mean -4.1E-12 spread 9.2E-12
+SETTLE_LOG = """settle_check 1 cycle 20 mean -1.2E-10 spread 8.5E-11 shift 6.1E-11
+settle_check 2 cycle 25 mean -4.1E-12 spread 9.2E-12 shift 4E-13
 settle_cycles = 25
 settle_flag = 1
 settle_end = 1.017E-07
@@ -294,7 +294,7 @@ def test_settle_log():
     printed = model.settle_log(SETTLE_LOG)
     assert printed["cycles"] == 25 and printed["settled"]
     assert printed["end"] == pytest.approx(1.017e-7)
-    assert printed["checks"] == [(20, -1.2e-10, 8.5e-11), (25, -4.1e-12, 9.2e-12)]
+    assert printed["checks"] == [(20, -1.2e-10, 8.5e-11, 6.1e-11), (25, -4.1e-12, 9.2e-12, 4e-13)]
     unsettled = model.settle_log(SETTLE_LOG.replace("settle_flag = 1", "settle_flag = 0"))
     assert not unsettled["settled"]
 
@@ -338,7 +338,7 @@ def test_settling_deck_sets_its_parameters():
     lines = text.splitlines()
     for line in (".param cycles=40", ".param trim=7", ".param tsign=0", ".param vstart=0.36",
                  ".param phase0=0.25", ".param first=3e-09", ".param abstol=1e-09", ".param held=20",
-                 ".param chunk=5", ".param tolerance=1e-11"):
+                 ".param chunk=5", ".param tolerance=1e-11", ".param creep=1e-12"):
         assert line in lines
     assert f".include {Path('header.spice').resolve()}" in lines
     assert f"pre_osdi {Path('vco.osdi').resolve()}" in lines
@@ -363,3 +363,49 @@ def test_settling_deck_detector_start_matches_pump():
     assert own == wanted
     set_lines = [line for line in settle_text().splitlines() if line.startswith(".ic v(xpfd.")]
     assert ".ic v(xpfd.rst)=0.6650" in set_lines and len(set_lines) == len(wanted)
+
+
+def test_settle_stop_known_cycle():
+    # 12 ps off at cycle 30, then flat: the first whole window after it ends at cycle 51
+    errors = np.concatenate([np.linspace(-200e-12, -20e-12, 30), [12e-12], np.zeros(40)])
+    assert model.settle_stop(errors) == 55
+    assert model.settle_stop(errors, chunk=1) == 51
+    assert model.settle_stop(errors[:54]) is None
+    assert model.settle_stop(-errors) == 55
+
+
+def test_settle_stop_creep_both_halves():
+    start = np.linspace(-200e-12, -20e-12, 20)
+    for sign in (+1, -1):
+        # the last window's halves differ by 2 ps, more than the 1 ps creep
+        ramp = np.concatenate([start, sign * np.linspace(0, 4e-12, 20)])
+        assert model.settle_stop(ramp) is None
+        assert model.settle_stop(ramp, creep=2.5e-12) == 40
+        spike = np.concatenate([start, np.zeros(20)])
+        spike[25 if sign > 0 else 35] = sign * 11e-12
+        assert model.settle_stop(spike, creep=5e-12) is None
+        assert model.settle_stop(spike, tolerance=11e-12, creep=5e-12) == 40
+    with pytest.raises(ModelError):
+        model.settle_stop(np.array([0.0, np.nan] * 20))
+
+
+def test_slow_mode():
+    errors = np.concatenate([np.full(30, -50e-12), np.full(10, -9e-12), np.full(30, -5e-12)])
+    assert model.slow_mode(errors) == pytest.approx(-4e-12)
+    assert model.slow_mode(-errors) == pytest.approx(4e-12)
+    with pytest.raises(ModelError):
+        model.slow_mode(errors[:55])
+
+
+def test_fast_start_cancels_the_slow_mode(tmp_path):
+    params = ModelParams()
+    preset, phase, run = model.fast_start(params, tmp_path)
+    print(f"fast start: {preset * 1e3:.2f} mV, {phase * 1e12:.1f} ps, slow mode "
+          f"{model.slow_mode(run['errors']) * 1e12:.2f} ps, stops at {model.settle_stop(run['errors'])}")
+    assert abs(phase) >= model.LEAST_PHASE_ERROR and preset >= model.PRESET_ERROR
+    assert abs(model.slow_mode(run["errors"])) < 0.5e-12
+    assert run["errors"][0] == pytest.approx(phase, abs=30e-12)
+
+    # the same preset with no phase error leaves a slow mode
+    off = model.model_lock(params, tmp_path / "off", cycles=200, preset_error=preset, phase_error=0.0)
+    assert abs(model.slow_mode(off["errors"])) > 5e-12
