@@ -32,7 +32,7 @@
 
 * derived
 .param tref={1/fref}
-.param tstop={first + (cycles - 0.3)*tref}
+.param tstop={first + (cycles - 0.5)*tref + 100p}
 .param enable={first - tref/2 + 100p}
 .param half={vdd/2}
 
@@ -161,9 +161,16 @@ let split1 = split - 1
 let done = held
 let checks = 0
 let settled = 0
-let tcheck = first + (done - 0.3)*tref
-stop when time > $&tcheck
+* Each check stops the run on the breakpoint where the ref source starts to fall, half a
+* period after the last held ref edge. A resume from a stop between breakpoints, with a
+* 400 ps step, stopped on a too-small time step. The first stop breaks off run in the
+* middle of a Newton step (too many iterations), so it is taken 10 ps in.
+stop when time > 10p
 run
+let tcheck = first + (done - 0.5)*tref - 11p
+delete all
+stop when time > $&tcheck
+resume
 
 * check the last held cycles, then run on by chunk cycles
 * Every resume is checked, because a resume after tstop would start a new run.
@@ -194,7 +201,7 @@ while done <= cycles
   if done > cycles
     let done = cycles
   end
-  let tcheck = first + (done - 0.3)*tref
+  let tcheck = first + (done - 0.5)*tref - 11p
   delete all
   stop when time > $&tcheck
   resume

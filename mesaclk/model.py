@@ -444,7 +444,7 @@ def settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, firs
     p = params
     if not 0 <= trim <= 31:
         raise ModelError(f"trim code {trim} is outside 0 to 31")
-    cycles = int(round((stop - first_ref) * p.fref + 0.3))
+    cycles = int(round((stop - first_ref) * p.fref + 0.5))
     text = deck_params(SETTLE_DECK.read_text(), {
         "fref": p.fref, "ratio": p.n, "first": first_ref, "vstart": vctrl_start,
         "trim": int(trim), "tsign": 1 if tsign else 0,
@@ -604,7 +604,7 @@ def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, pha
     first_ref = FIRST_REF
     if not -0.5 / params.fref + 150e-12 < phase_error < 0.5 / params.fref - 150e-12:
         raise ModelError(f"phase error {phase_error * 1e12:.0f} ps is not within half a period")
-    stop = first_ref + (cycles - 0.3) / params.fref
+    stop = first_ref + (cycles - 0.5) / params.fref
     vctrl_start = vlock + preset_error
     phase0 = start_phase(params, vctrl_start, first_ref + phase_error)
     osdi = compile_models()
@@ -620,11 +620,11 @@ def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, pha
     printed = settle_log(log)
     data = spice.read_wrdata(folder / "settle.dat")
     t = data["time"]
-    check = first_ref + (printed["cycles"] - 0.3) / params.fref
-    if t[-1] < check - 1e-12 or abs(t[-1] - printed["end"]) > 1e-12:
+    check = first_ref + (printed["cycles"] - 0.5) / params.fref - 11e-12
+    if t[-1] < check or abs(t[-1] - printed["end"]) > 1e-12:
         raise ModelError(f"settling run stopped at {t[-1]:.4e} s, short of its check at {check:.4e} s")
-    if not printed["settled"] and t[-1] < 0.999 * stop:
-        raise ModelError(f"settling run stopped unsettled at {t[-1]:.3e} s of {stop:.3e} s")
+    if not printed["settled"] and printed["cycles"] != cycles:
+        raise ModelError(f"settling run stopped unsettled after {printed['cycles']} of {cycles} cycles")
     figures = settle_figures(data, params.vdd, first_ref, params.fref)
     stats = run_stats(log)
     print(f"settling: stopped {'settled' if printed['settled'] else 'at its end'} after "

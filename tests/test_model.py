@@ -328,7 +328,7 @@ def test_deck_params():
 
 def settle_text(**options):
     params = ModelParams(vdd=0.665)
-    stop = 3e-9 + (40 - 0.3) / params.fref
+    stop = 3e-9 + (40 - 0.5) / params.fref
     return model.settling_deck("header.spice", "cells.spice", params, {"vco": "vco.osdi"}, 0.36, 0.25,
                                stop, 3e-9, **options)
 
