@@ -15,9 +15,9 @@
 .param delay=75p
 
 * run length and settling check
-* The run stops at the first check at which the last held cycles all lie within tolerance
-* of their mean and the means of their two halves differ by creep at most, and after cycles
-* reference cycles at the latest. The creep limit holds the final phase to about a
+* The run stops at the first check at which the last held cycles span tolerance at most,
+* peak to peak, and the means of their two halves differ by creep at most, and after
+* cycles reference cycles at the latest. The creep limit holds the final phase to about a
 * picosecond while the filter's slow mode dies away.
 .param cycles=60
 .param held=20
@@ -187,7 +187,7 @@ while done <= cycles
     let edge = edge + 1
   end
   let centre = mean(errors)
-  let spread = vecmax(abs(errors - centre))
+  let spread = vecmax(errors) - vecmin(errors)
   let shift = abs(mean(errors[$&split,$&last]) - mean(errors[0,$&split1]))
   echo "settle_check $&checks cycle $&done mean $&centre spread $&spread shift $&shift"
   if spread <= tolerance & shift <= creep

@@ -512,8 +512,8 @@ def settle_stop(errors, hold=HOLD_CYCLES, chunk=CHUNK, tolerance=TOLERANCE, cree
     """Cycle at which the settling deck would stop on these phase errors, or None.
 
     The deck checks after hold cycles and every chunk cycles after that, and stops when
-    the last hold errors lie within tolerance of their mean and the means of their two
-    halves differ by creep at most.
+    the last hold errors span tolerance at most, peak to peak, and the means of their
+    two halves differ by creep at most.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or not np.all(np.isfinite(errors)):
@@ -521,7 +521,7 @@ def settle_stop(errors, hold=HOLD_CYCLES, chunk=CHUNK, tolerance=TOLERANCE, cree
     split = hold // 2
     for done in range(hold, errors.size + 1, chunk):
         window = errors[done - hold:done]
-        if (np.max(np.abs(window - window.mean())) <= tolerance
+        if (window.max() - window.min() <= tolerance
                 and abs(window[split:].mean() - window[:split].mean()) <= creep):
             return done
     return None

@@ -385,6 +385,10 @@ def test_settle_stop_creep_both_halves():
         spike[25 if sign > 0 else 35] = sign * 11e-12
         assert model.settle_stop(spike, creep=5e-12) is None
         assert model.settle_stop(spike, tolerance=11e-12, creep=5e-12) == 40
+    # 12 ps peak to peak about a steady mean is not settled
+    alternating = np.concatenate([start, np.tile([-6e-12, 6e-12], 10)])
+    assert model.settle_stop(alternating) is None
+    assert model.settle_stop(alternating, tolerance=12.5e-12) == 40
     with pytest.raises(ModelError):
         model.settle_stop(np.array([0.0, np.nan] * 20))
 
