@@ -285,3 +285,21 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 **Reference cut at code 0 undone for cost.** Cutting both unit references at code 0 took the leakage step at ss out of the sign step (0.05 to 0.09 ps to 0.000 ps), but it doubled the cost of every balance run above code 0. Seed 5 of the offset bench at tt took 237 core-seconds with the cut and 114 without it, with the same offsets (offset bench by hand on seeds 5 and 6, transistors), because the balance starts interpolate the reference nodes between the idle points at code 0, where the references are now cut, and code 31, where they are on. The cut is undone, and the sign step at ss stays at up to 0.09 ps against the 0.2 ps row. Starts taken from an idle point at code 1 as well as 0 and 31 would let the cut return at no cost.
 
 **A longer step for the restart runs.** A 6 ps maximum step gave the restart within 1 ps of a 2 ps step at half the CPU from the odd-high latch (band 15 at 0.20 V, ss and -40 C, and band 0 at the top, ff and -40 C), but from the even-high latch in band 0 at ff and -40 C the run stopped at 0.47 ns on a too-small time step at vctrl (the whole run of commit a7af8d4, stopped for it). The restart runs are back at 2 ps, where all four of them ran at every condition.
+
+## Settling run
+
+**Where the time went.** The settling run of the whole signoff run of 076dc92 took 1715 s at tt for 106 cycles and 49,163 time points, about 460 a cycle. A 12-cycle run of that deck from its own start (tt, `rusage all`) took 6,042 accepted and 2,259 rejected points and 26,064 Newton iterations, about 4.3 a point, at 8.1 ms an iteration, 93% of it in the device load. The detector, pump and bias hold about 690 BSIM-CMG devices, 506 of them in the pump. About 270 points a cycle fall in the 400 ps after the ref edge, where the reset chain and the pump switch at steps near 1 ps that the truncation error sets with chgtol at 1e-18, about 75 on the approach to the fb edge, where the oscillator model halves the step, and about 70 at the falling edges of ref and fb. Between the edges the step reaches its 100 ps maximum within a few points, so the quiet part of a cycle costs about 30 points.
+
+**Threshold delay of 1 ps stopped the run.** With abstol at 1 nA, the run from the new start stopped at 14.80 ns on a time step of 1e-22 s at an fb edge ("cause unrecorded"), and so did a run stopped and resumed at 13.2 ns. The fb threshold's delay of 1 ps equals the least step that the oscillator model allows at its edge. At 5 ps the same run went through. The threshold's delay does not move the settled phase, because the phase error is read at the detector's fb input after it.
+
+**Chgtol 1e-16, reltol 3e-3 and trtol 25.** Each stopped the 12-cycle run on a time step of 1e-22 s at an fb ramp, at 1.31, 3.24 and 1.29 ns, with the threshold's delay still at 1 ps. Chgtol 1e-16 stopped again at 4.84 ns with the delay at 5 ps.
+
+**Smooth fb without the bridges.** Driving the fb inverter straight from the model's divided output, with no threshold and ramp, stopped the run at 0.74 ns on a too-small time step. The model bounds the step only at the divided output's rising edges, not at its falling ones.
+
+**Stopping on the 10 ps band alone.** A run from 5 mV and -0.25 ns that stopped at the first check whose last 20 cycles lay within 10 ps of their mean ended at cycle 45 with a final phase of -12.19 ps and a hold of 11.54 ps peak to peak (511 s of CPU). The same start run for 61 cycles without checks gave -7.18 ps and 3.24 ps (629 s). The filter's slow mode (the zero's time constant is about 20 cycles) was still moving the phase, and the ten-cycle run takes the final phase as its static offset. The deck now also requires the means of the two halves of the held cycles to agree within 1 ps, and the start is placed where the model loop excites the slow mode least (the next note). At ss a run that stopped on 10 ps about the mean still held the end of the transient in its window (stopped after 35 cycles, 9.97 ps peak to peak), so the held cycles must now span 10 ps at most, peak to peak.
+
+**The slow mode sets the cycles.** From the former start (20 mV, +0.3 ns) the model loop comes within 1 ps of its final phase after 90 cycles at tt, and from any 5 mV start between -0.3 and +0.3 ns after 34 to 79. The slow mode left after the fast transient is nearly linear in the preset and the phase error, so one ratio of the two cancels it: 5 mV with -324 ps at tt (the model settles at cycle 20 and the deck's rule stops it at 45) and with -556 ps at ss. Where the phase error for 5 mV is under 200 ps (about -82 ps at ff with the fit of 076dc92), both are scaled up until it is 200 ps. The run is sized from the model as 1.2 times the cycle at which the deck's rule stops the model loop, plus ten.
+
+**Resume between breakpoints.** A 16-cycle run with a maximum step of 400 ps stopped on a time step of 5e-22 s 40 ps after a resume at 41.80 ns, a point between breakpoints. With every stop placed on the ref source's falling-edge breakpoint the same run went through five resumes. The first stop breaks off `run` inside a Newton step ("too many iterations without convergence"), so it is taken 10 ps into the run.
+
+**Longer steps between the edges.** Held against the 1e-18 run from 5 mV and -0.25 ns over the first 14 to 16 cycles (tt): chgtol 1e-17 took 4,796 points against 6,239 (23% fewer) at 4.5 iterations a point against 4.2, and 168 s of CPU, where the 1e-18 run's own cost a point gives about 176 s, with the phase errors within 1.3 ps and vctrl within 0.015 mV; a 400 ps maximum step took 5,135 points against 5,427 (5% fewer), within 1.3 ps and 0.025 mV. The quiet part of a cycle is already cheap, and the points at the edges are set by the kit cells' charges, so neither is kept. The run stays at chgtol 1e-18 and 100 ps, where it ran at every corner.
