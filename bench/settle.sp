@@ -1,25 +1,26 @@
 * settling run, transistor detector, pump, bias and filter around the oscillator model
+* The defaults are the loop bench's fit at tt, started 5 mV and -324 ps off lock.
 .param fref=250meg
 .param ratio=16
 .param first=3n
-.param vstart=0.3609
+.param vstart=0.345899
 .param trim=0
 .param tsign=1
 
 * oscillator model, the fitted operating band
 .param v0=0.35
-.param f0=4.0435e9
-.param kv=4.788e9
-.param k2=1.349e9
-.param phase0=0.2
-.param delay=75p
+.param f0=4.04347e9
+.param kv=4.78845e9
+.param k2=1.34881e9
+.param phase0=0.349632
+.param delay=74.51p
 
 * run length and settling check
 * The run stops at the first check at which the last held cycles span tolerance at most,
 * peak to peak, and the means of their two halves differ by creep at most, and after
 * cycles reference cycles at the latest. The creep limit holds the final phase to about a
 * picosecond while the filter's slow mode dies away.
-.param cycles=60
+.param cycles=64
 .param held=20
 .param chunk=5
 .param tolerance=10p
@@ -173,7 +174,8 @@ stop when time > $&tcheck
 resume
 
 * check the last held cycles, then run on by chunk cycles
-* Every resume is checked, because a resume after tstop would start a new run.
+* Every resume is checked, because a resume after tstop would start a new run. A missing fb
+* edge fails its measure, and the bench reads that as an error.
 while done <= cycles
   let checks = checks + 1
   let errors = vector(held)
