@@ -303,3 +303,5 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 **Resume between breakpoints.** A 16-cycle run with a maximum step of 400 ps stopped on a time step of 5e-22 s 40 ps after a resume at 41.80 ns, a point between breakpoints. With every stop placed on the ref source's falling-edge breakpoint the same run went through five resumes. The first stop breaks off `run` inside a Newton step ("too many iterations without convergence"), so it is taken 10 ps into the run.
 
 **Longer steps between the edges.** Held against the 1e-18 run from 5 mV and -0.25 ns over the first 14 to 16 cycles (tt): chgtol 1e-17 took 4,796 points against 6,239 (23% fewer) at 4.5 iterations a point against 4.2, and 168 s of CPU, where the 1e-18 run's own cost a point gives about 176 s, with the phase errors within 1.3 ps and vctrl within 0.015 mV; a 400 ps maximum step took 5,135 points against 5,427 (5% fewer), within 1.3 ps and 0.025 mV. The quiet part of a cycle is already cheap, and the points at the edges are set by the kit cells' charges, so neither is kept. The run stays at chgtol 1e-18 and 100 ps, where it ran at every corner.
+
+**The fb ramp at ff.** At ff (fit of the model bench at ff, 12.6 mV and -200 ps off lock) the run stopped at 26.77 ns, on the fb ramp of the sixth cycle, with a time step of 1e-22 s ("cause unrecorded"), after 645 s of CPU. A 25 ps RC in place of the threshold and ramp, with no XSPICE in the fb path, stopped at 0.76 ns on the ref node at ff, as the straight drive had at tt.
