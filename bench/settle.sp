@@ -172,10 +172,13 @@ let tcheck = first + (done - 0.5)*tref - 11p
 delete all
 stop when time > $&tcheck
 resume
+if time[length(time) - 1] < tcheck
+  let done = cycles + 1
+end
 
 * check the last held cycles, then run on by chunk cycles
-* Every resume is checked, because a resume after tstop would start a new run. A missing fb
-* edge fails its measure, and the bench reads that as an error.
+* Every resume is checked, because a resume after tstop or after an aborted run would start
+* a new run. A missing fb edge fails its measure, and the bench reads that as an error.
 while done <= cycles
   let checks = checks + 1
   let errors = vector(held)
@@ -207,6 +210,9 @@ while done <= cycles
   delete all
   stop when time > $&tcheck
   resume
+  if time[length(time) - 1] < tcheck
+    break
+  end
   if time[length(time) - 1] > tstop - 1e-15
     let done = cycles
   end
