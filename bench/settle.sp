@@ -16,20 +16,21 @@
 .param delay=74.51p
 
 * run length and settling check
-* The run stops at the first check at which the last held cycles span tolerance at most,
-* peak to peak, and the means of their two halves differ by creep at most, and after
-* cycles reference cycles at the latest. The creep limit holds the final phase to about a
-* picosecond while the filter's slow mode dies away.
+* The run stops at the first check at which the last held cycles span `span` at most, peak
+* to peak, and the means of their two halves differ by creep at most, and after cycles
+* reference cycles at the latest. The span, half the 10 ps band of the settling figure,
+* keeps the end of the transient out of the held cycles, and the creep limit holds the
+* final phase to a few picoseconds while the filter's slow mode dies away.
 .param cycles=64
 .param held=20
 .param chunk=5
-.param tolerance=10p
+.param span=5p
 .param creep=1p
 
 * step control
 .param maxstep=100p
 .param chgtol=1e-18
-.param abstol=1n
+.param abstol=1p
 
 * derived
 .param tref={1/fref}
@@ -143,7 +144,7 @@ Xlpf vctrl vc1 0 lpf
 .csparam cycles={cycles}
 .csparam held={held}
 .csparam chunk={chunk}
-.csparam tolerance={tolerance}
+.csparam span={span}
 .csparam creep={creep}
 .csparam tstop={tstop}
 .csparam half={half}
@@ -195,7 +196,7 @@ while done <= cycles
   let spread = vecmax(errors) - vecmin(errors)
   let shift = abs(mean(errors[$&split,$&last]) - mean(errors[0,$&split1]))
   echo "settle_check $&checks cycle $&done mean $&centre spread $&spread shift $&shift"
-  if spread <= tolerance & shift <= creep
+  if spread <= span & shift <= creep
     let settled = 1
     break
   end

@@ -416,6 +416,7 @@ PRESET_ERROR = 0.005
 LEAST_PHASE_ERROR = 200e-12
 FIRST_REF = 3e-9
 CHUNK = 5
+SPAN = 5e-12
 CREEP = 1e-12
 
 
@@ -433,7 +434,7 @@ def deck_params(text, values):
 
 
 def settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, first_ref,
-                  trim=0, tsign=1, max_step=100e-12, chunk=CHUNK, chgtol=1e-18, abstol=1e-9):
+                  trim=0, tsign=1, max_step=100e-12, chunk=CHUNK, chgtol=1e-18, abstol=1e-12):
     """bench/settle.sp set for one run: PFD, pump, bias and filter on transistors around the model.
 
     The run checks its settling every chunk cycles from the hold on, and stops at the
@@ -449,8 +450,7 @@ def settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, firs
         "fref": p.fref, "ratio": p.n, "first": first_ref, "vstart": vctrl_start,
         "trim": int(trim), "tsign": 1 if tsign else 0,
         "v0": p.v0, "f0": p.f0, "kv": p.kv, "k2": p.k2, "phase0": phase0, "delay": p.divider_delay,
-        "cycles": cycles, "held": HOLD_CYCLES, "chunk": int(chunk), "tolerance": TOLERANCE,
-        "creep": CREEP, "maxstep": max_step, "chgtol": chgtol, "abstol": abstol,
+        "cycles": cycles, "held": HOLD_CYCLES, "chunk": int(chunk), "span": SPAN, "creep": CREEP, "maxstep": max_step, "chgtol": chgtol, "abstol": abstol,
     })
 
     # point the includes at this corner's files
@@ -508,12 +508,12 @@ def count_devices(netlist, cells=("pfd", "cp", "bias", "lpf")):
     return {cell: devices(cell) for cell in cells}
 
 
-def settle_stop(errors, hold=HOLD_CYCLES, chunk=CHUNK, tolerance=TOLERANCE, creep=CREEP):
+def settle_stop(errors, hold=HOLD_CYCLES, chunk=CHUNK, span=SPAN, creep=CREEP):
     """Cycle at which the settling deck would stop on these phase errors, or None.
 
     The deck checks after hold cycles and every chunk cycles after that, and stops when
-    the last hold errors span tolerance at most, peak to peak, and the means of their
-    two halves differ by creep at most.
+    the last hold errors span `span` at most, peak to peak, and the means of their two
+    halves differ by creep at most.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or not np.all(np.isfinite(errors)):
@@ -521,7 +521,7 @@ def settle_stop(errors, hold=HOLD_CYCLES, chunk=CHUNK, tolerance=TOLERANCE, cree
     split = hold // 2
     for done in range(hold, errors.size + 1, chunk):
         window = errors[done - hold:done]
-        if (window.max() - window.min() <= tolerance
+        if (window.max() - window.min() <= span
                 and abs(window[split:].mean() - window[:split].mean()) <= creep):
             return done
     return None
@@ -570,7 +570,7 @@ def fast_start(params, folder, preset_error=PRESET_ERROR, guesses=(-0.2e-9, -0.5
 
 def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, phase_error=None,
                  cycles=None, max_cycles=400, trim=0, tsign=1, max_step=100e-12, chunk=CHUNK,
-                 abstol=1e-9):
+                 abstol=1e-12):
     """Settling run with transistor PFD, pump, bias and filter, and the fitted model oscillator.
 
     The filter starts preset_error (V) off the lock point and the first fb edge

@@ -337,8 +337,8 @@ def test_settling_deck_sets_its_parameters():
     text = settle_text(trim=7, tsign=0)
     lines = text.splitlines()
     for line in (".param cycles=40", ".param trim=7", ".param tsign=0", ".param vstart=0.36",
-                 ".param phase0=0.25", ".param first=3e-09", ".param abstol=1e-09", ".param held=20",
-                 ".param chunk=5", ".param tolerance=1e-11", ".param creep=1e-12"):
+                 ".param phase0=0.25", ".param first=3e-09", ".param abstol=1e-12", ".param held=20",
+                 ".param chunk=5", ".param span=5e-12", ".param creep=1e-12"):
         assert line in lines
     assert f".include {Path('header.spice').resolve()}" in lines
     assert f"pre_osdi {Path('vco.osdi').resolve()}" in lines
@@ -384,11 +384,16 @@ def test_settle_stop_creep_both_halves():
         spike = np.concatenate([start, np.zeros(20)])
         spike[25 if sign > 0 else 35] = sign * 11e-12
         assert model.settle_stop(spike, creep=5e-12) is None
-        assert model.settle_stop(spike, tolerance=11e-12, creep=5e-12) == 40
-    # 12 ps peak to peak about a steady mean is not settled
+        assert model.settle_stop(spike, span=11e-12, creep=5e-12) == 40
+    # 12 ps peak to peak about a steady mean does not stop the run
     alternating = np.concatenate([start, np.tile([-6e-12, 6e-12], 10)])
     assert model.settle_stop(alternating) is None
-    assert model.settle_stop(alternating, tolerance=12.5e-12) == 40
+    assert model.settle_stop(alternating, span=12.5e-12) == 40
+
+    # 7 ps peak to peak is within the 10 ps settling band but not the 5 ps span
+    wide = np.concatenate([start, np.tile([-3.5e-12, 3.5e-12], 10)])
+    assert model.settle_stop(wide) is None
+    assert model.settle_stop(wide, span=7.5e-12) == 40
     with pytest.raises(ModelError):
         model.settle_stop(np.array([0.0, np.nan] * 20))
 
