@@ -296,7 +296,7 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 
 **Smooth fb without the bridges.** Driving the fb inverter straight from the model's divided output, with no threshold and ramp, stopped the run at 0.74 ns on a too-small time step. The model bounds the step only at the divided output's rising edges, not at its falling ones.
 
-**Stopping on the 10 ps band alone.** A run from 5 mV and -0.25 ns that stopped at the first check whose last 20 cycles lay within 10 ps of their mean ended at cycle 45 with a final phase of -12.19 ps and a hold of 11.54 ps peak to peak (511 s of CPU). The same start run for 61 cycles without checks gave -7.18 ps and 3.24 ps (629 s). The filter's slow mode (the zero's time constant is about 20 cycles) was still moving the phase, and the ten-cycle run takes the final phase as its static offset. The deck now also requires the means of the two halves of the held cycles to agree within 1 ps, and the start is placed where the model loop excites the slow mode least (the next note). At ss a run that stopped on 10 ps about the mean still held the end of the transient in its window (stopped after 35 cycles, 9.97 ps peak to peak), so the held cycles must now span 10 ps at most, peak to peak.
+**Stopping on the 10 ps band alone.** A run from 5 mV and -0.25 ns that stopped at the first check whose last 20 cycles lay within 10 ps of their mean ended at cycle 45 with a final phase of -12.19 ps and a hold of 11.54 ps peak to peak (511 s of CPU). The same start run for 61 cycles without checks gave -7.18 ps and 3.24 ps (629 s). The filter's slow mode (the zero's time constant is about 20 cycles) was still moving the phase, and the ten-cycle run takes the final phase as its static offset. The deck now also requires the means of the two halves of the held cycles to agree within 1 ps, and the start is placed where the model loop excites the slow mode least (the next note). At ss a run that stopped on 10 ps about the mean still held the end of the transient in its window (stopped after 35 cycles, 9.97 ps peak to peak), and so did a run that required 10 ps peak to peak. The held cycles must now span 5 ps at most, half the settling band.
 
 **The slow mode sets the cycles.** From the former start (20 mV, +0.3 ns) the model loop comes within 1 ps of its final phase after 90 cycles at tt, and from any 5 mV start between -0.3 and +0.3 ns after 34 to 79. The slow mode left after the fast transient is nearly linear in the preset and the phase error, so one ratio of the two cancels it: 5 mV with -324 ps at tt (the model settles at cycle 20 and the deck's rule stops it at 45) and with -556 ps at ss. Where the phase error for 5 mV is under 200 ps (about -82 ps at ff with the fit of 076dc92), both are scaled up until it is 200 ps. The run is sized from the model as 1.2 times the cycle at which the deck's rule stops the model loop, plus ten.
 
@@ -304,4 +304,4 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 
 **Longer steps between the edges.** Held against the 1e-18 run from 5 mV and -0.25 ns over the first 14 to 16 cycles (tt): chgtol 1e-17 took 4,796 points against 6,239 (23% fewer) at 4.5 iterations a point against 4.2, and 168 s of CPU, where the 1e-18 run's own cost a point gives about 176 s, with the phase errors within 1.3 ps and vctrl within 0.015 mV; a 400 ps maximum step took 5,135 points against 5,427 (5% fewer), within 1.3 ps and 0.025 mV. The quiet part of a cycle is already cheap, and the points at the edges are set by the kit cells' charges, so neither is kept. The run stays at chgtol 1e-18 and 100 ps, where it ran at every corner.
 
-**The fb ramp at ff.** At ff (fit of the model bench at ff, 12.6 mV and -200 ps off lock) the run stopped at 26.77 ns, on the fb ramp of the sixth cycle, with a time step of 1e-22 s ("cause unrecorded"), after 645 s of CPU. A 25 ps RC in place of the threshold and ramp, with no XSPICE in the fb path, stopped at 0.76 ns on the ref node at ff, as the straight drive had at tt.
+**The fb ramp at ff.** At ff (fit of the model bench at ff, 12.6 mV and -200 ps off lock) the run stopped at 26.77 ns, on the fb ramp of the sixth cycle, with a time step of 1e-22 s ("cause unrecorded"), after 645 s of CPU. The run had abstol at 1 nA. With abstol at its default of 1 pA, as in the deck of 076dc92, the same run went through (966 s of CPU), so the deck keeps 1 pA. The 1 nA setting was never held alone against 1 pA: over the runs at tt it took 4.2 Newton iterations a point against 4.3 for the former deck, which also differed in start. A 25 ps RC in place of the threshold and ramp, with no XSPICE in the fb path, stopped at 0.76 ns on the ref node at ff, as the straight drive had at tt.
