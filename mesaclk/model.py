@@ -418,6 +418,7 @@ FIRST_REF = 3e-9
 CHUNK = 5
 SPAN = 5e-12
 CREEP = 1e-12
+RETRY_ABSTOL = 1e-12
 
 
 def deck_params(text, values):
@@ -570,7 +571,7 @@ def fast_start(params, folder, preset_error=PRESET_ERROR, guesses=(-0.2e-9, -0.5
 
 def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, phase_error=None,
                  cycles=None, max_cycles=400, trim=0, tsign=1, max_step=100e-12, chunk=CHUNK,
-                 abstol=1e-12):
+                 abstol=1e-9):
     """Settling run with transistor PFD, pump, bias and filter, and the fitted model oscillator.
 
     The filter starts preset_error (V) off the lock point and the first fb edge
@@ -611,12 +612,26 @@ def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, pha
     deck = settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, first_ref,
                          trim=trim, tsign=tsign, max_step=max_step, chunk=chunk, abstol=abstol)
 
-    # run and read
-    (folder / "settle.dat").unlink(missing_ok=True)
+    # run, once more at 1 pA if ngspice gives up on its step, and read
+    # An abstol of 1 nA cuts the points a cycle by about a quarter, but at ff one run stopped on
+    # an fb ramp with a time step of 1e-22 s, and the same run at 1 pA went through.
     started = time.monotonic()
-    log = spice.run(deck, folder, "settle", timeout=3600)
+    cpu = 0.0
+    while True:
+        (folder / "settle.dat").unlink(missing_ok=True)
+        try:
+            log = spice.run(deck, folder, "settle", timeout=3600)
+            cpu += spice.last_cpu_s
+            break
+        except spice.SimError as error:
+            cpu += spice.last_cpu_s
+            if "timestep too small" not in str(error).lower() or abstol <= RETRY_ABSTOL:
+                raise
+        print(f"settling: the run gave up on its step at abstol {abstol:g} A, run again at {RETRY_ABSTOL:g} A",
+              flush=True)
+        abstol = RETRY_ABSTOL
+        deck = deck_params(deck, {"abstol": abstol})
     run_time = time.monotonic() - started
-    cpu = spice.last_cpu_s
     printed = settle_log(log)
     data = spice.read_wrdata(folder / "settle.dat")
     t = data["time"]

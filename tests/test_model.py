@@ -418,3 +418,38 @@ def test_fast_start_cancels_the_slow_mode(tmp_path):
     # the same preset with no phase error leaves a slow mode
     off = model.model_lock(params, tmp_path / "off", cycles=200, preset_error=preset, phase_error=0.0)
     assert abs(model.slow_mode(off["errors"])) > 5e-12
+
+
+def test_settling_run_retries_at_1pa(tmp_path, monkeypatch):
+    from mesaclk import spice
+
+    params = ModelParams()
+    errors = np.concatenate([np.linspace(-300e-12, -20e-12, 20), np.full(20, -4e-12)])
+    waves = settle_waves(errors)
+    keep = waves["time"] <= 3e-9 + (40 - 0.5) * 4e-9 - 11e-12 + 0.5e-12
+    waves = {key: value[keep] for key, value in waves.items()}
+    decks = []
+
+    def run(deck, folder, name, timeout=1800):
+        decks.append(deck)
+        spice.last_cpu_s = 10.0
+        if len(decks) == 1:
+            raise spice.SimError(f"{name}: 'Timestep too small' in {folder}/{name}.log")
+        columns = np.column_stack([waves[key] for key in ("time", "v(ref)", "v(fb)", "v(vctrl)")])
+        header = "time v(ref) v(fb) v(vctrl)\n"
+        (Path(folder) / "settle.dat").write_text(header + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in columns))
+        return (SETTLE_LOG.replace("cycle 25", "cycle 40").replace("settle_cycles = 25", "settle_cycles = 40")
+                .replace("settle_end = 1.017E-07", f"settle_end = {waves['time'][-1]:.6e}"))
+
+    monkeypatch.setattr(spice, "run", run)
+    result = model.settling_run("header.spice", "cells.spice", tmp_path, params, phase_error=-300e-12, cycles=40)
+    assert len(decks) == 2
+    assert ".param abstol=1e-09" in decks[0].splitlines() and ".param abstol=1e-12" in decks[1].splitlines()
+    assert result["settled"] and result["cycles"] == 40 and result["cpu_s"] == pytest.approx(20.0)
+
+    # any other failure, or a second one at 1 pA, is not run again
+    decks.clear()
+    monkeypatch.setattr(model, "RETRY_ABSTOL", 1e-9)
+    with pytest.raises(spice.SimError):
+        model.settling_run("header.spice", "cells.spice", tmp_path, params, phase_error=-300e-12, cycles=40)
+    assert len(decks) == 1
