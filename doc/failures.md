@@ -304,4 +304,4 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 
 **Longer steps between the edges.** Held against the 1e-18 run from 5 mV and -0.25 ns over the first 14 to 16 cycles (tt): chgtol 1e-17 took 4,796 points against 6,239 (23% fewer) at 4.5 iterations a point against 4.2, and 168 s of CPU, where the 1e-18 run's own cost a point gives about 176 s, with the phase errors within 1.3 ps and vctrl within 0.015 mV; a 400 ps maximum step took 5,135 points against 5,427 (5% fewer), within 1.3 ps and 0.025 mV. The quiet part of a cycle is already cheap, and the points at the edges are set by the kit cells' charges, so neither is kept. The run stays at chgtol 1e-18 and 100 ps, where it ran at every corner.
 
-**The fb ramp at ff.** At ff (fit of the model bench at ff, 12.6 mV and -200 ps off lock) the run stopped at 26.77 ns, on the fb ramp of the sixth cycle, with a time step of 1e-22 s ("cause unrecorded"), after 645 s of CPU. The run had abstol at 1 nA. With abstol at its default of 1 pA, as in the deck of 076dc92, the same run went through (966 s of CPU), so the deck keeps 1 pA. The 1 nA setting was never held alone against 1 pA: over the runs at tt it took 4.2 Newton iterations a point against 4.3 for the former deck, which also differed in start. A 25 ps RC in place of the threshold and ramp, with no XSPICE in the fb path, stopped at 0.76 ns on the ref node at ff, as the straight drive had at tt.
+**The fb ramp at ff.** At ff (fit of the model bench at ff, 12.6 mV and -200 ps off lock) the run stopped at 26.77 ns, on the fb ramp of the sixth cycle, with a time step of 1e-22 s ("cause unrecorded"), after 645 s of CPU. The run had abstol at 1 nA. With abstol at its default of 1 pA, as in the deck of 076dc92, the same run went through (966 s of CPU). At 1 nA the truncation error allows longer steps, since abstol enters its tolerance. At tt the loop bench's run at 1 nA took 540 s of CPU and 18,143 points against 787 s and 22,822 points at 1 pA (driver run), with the same checks passed and failed and the same figures within 0.2 ps and 0.01 mV. The run therefore starts at 1 nA and runs once more at 1 pA when ngspice gives up on its step, as the divider bench does with its step. A 25 ps RC in place of the threshold and ramp, with no XSPICE in the fb path, stopped at 0.76 ns on the ref node at ff, as the straight drive had at tt.
