@@ -288,7 +288,7 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 
 ## Settling run
 
-**Where the time went.** The settling run of the whole signoff run of 076dc92 took 1715 s at tt for 106 cycles and 49,163 time points, about 460 a cycle. A 12-cycle run of that deck from its own start (tt, `rusage all`) took 6,042 accepted and 2,259 rejected points and 26,064 Newton iterations, about 4.3 a point, at 8.1 ms an iteration, 93% of it in the device load. The detector, pump and bias hold about 690 BSIM-CMG devices, 506 of them in the pump. About 270 points a cycle fall in the 400 ps after the ref edge, where the reset chain and the pump switch at steps near 1 ps that the truncation error sets with chgtol at 1e-18, about 75 on the approach to the fb edge, where the oscillator model halves the step, and about 70 at the falling edges of ref and fb. Between the edges the step reaches its 100 ps maximum within a few points, so the quiet part of a cycle costs about 30 points.
+**Where the time went.** The settling run of the whole signoff run of 076dc92 took 1715 s at tt for 106 cycles and 49,163 time points, about 460 a cycle. A 12-cycle run of that deck from its own start (tt, `rusage all`) took 6,042 accepted and 2,259 rejected points and 26,064 Newton iterations, about 4.3 a point, at 8.1 ms an iteration, 88% of it in the device load. The detector, pump and bias hold 707 BSIM-CMG devices, 506 of them in the pump. About 270 points a cycle fall in the 400 ps after the ref edge, where the reset chain and the pump switch at steps near 1 ps that the truncation error sets with chgtol at 1e-18, about 75 on the approach to the fb edge, where the oscillator model halves the step, and about 70 at the falling edges of ref and fb. Between the edges the step reaches its 100 ps maximum within a few points, so the quiet part of a cycle costs about 30 points.
 
 **Threshold delay of 1 ps stopped the run.** With abstol at 1 nA, the run from the new start stopped at 14.80 ns on a time step of 1e-22 s at an fb edge ("cause unrecorded"), and so did a run stopped and resumed at 13.2 ns. The fb threshold's delay of 1 ps equals the least step that the oscillator model allows at its edge. At 5 ps the same run went through. The threshold's delay does not move the settled phase, because the phase error is read at the detector's fb input after it.
 
@@ -305,3 +305,19 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 **Longer steps between the edges.** Held against the 1e-18 run from 5 mV and -0.25 ns over the first 14 to 16 cycles (tt): chgtol 1e-17 took 4,796 points against 6,239 (23% fewer) at 4.5 iterations a point against 4.2, and 168 s of CPU, where the 1e-18 run's own cost a point gives about 176 s, with the phase errors within 1.3 ps and vctrl within 0.015 mV; a 400 ps maximum step took 5,135 points against 5,427 (5% fewer), within 1.3 ps and 0.025 mV. The quiet part of a cycle is already cheap, and the points at the edges are set by the kit cells' charges, so neither is kept. The run stays at chgtol 1e-18 and 100 ps, where it ran at every corner.
 
 **The fb ramp at ff.** At ff (fit of the model bench at ff, 12.6 mV and -200 ps off lock) the run stopped at 26.77 ns, on the fb ramp of the sixth cycle, with a time step of 1e-22 s ("cause unrecorded"), after 645 s of CPU. The run had abstol at 1 nA. With abstol at its default of 1 pA, as in the deck of 076dc92, the same run went through (966 s of CPU). At 1 nA the truncation error allows longer steps, since abstol enters its tolerance. At tt the loop bench's run at 1 nA took 540 s of CPU and 18,143 points against 787 s and 22,822 points at 1 pA (driver run), with the same checks passed and failed and the same figures within 0.2 ps and 0.01 mV. The run therefore starts at 1 nA and runs once more at 1 pA when ngspice gives up on its step, as the divider bench does with its step. A 25 ps RC in place of the threshold and ramp, with no XSPICE in the fb path, stopped at 0.76 ns on the ref node at ff, as the straight drive had at tt.
+
+**Figures of the settling run.** Each run starts on the model loop's fast path and stops on its own checks (transistor detector, pump, bias and filter around the fitted oscillator and divider model). The tt run is the loop bench's (`signoff sim` at tt, before the span was cut from 10 to 5 ps, which leaves its checks as they were), and the ss and ff runs come from a driver under each corner's signoff header and fit. The figures in parentheses are those of the whole signoff run of 076dc92.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| start off lock, vctrl and phase | 5.0 mV, -324 ps | 5.0 mV, -556 ps | 12.6 mV, -200 ps |
+| cycles run, of at most | 50 of 64 (106) | 40 of 58 (150) | 55 of 76 (74) |
+| settled at cycle | 20 (65) | 15 (98) | 30 (38) |
+| final phase | -6.17 ps (-6.34) | -8.37 ps (-8.44) | -2.84 ps (-3.15) |
+| hold, peak to peak | 2.68 ps (2.15) | 2.85 ps (1.66) | 2.28 ps (2.82) |
+| lock vctrl, model's | 0.34088 V, 0.34090 V | 0.32546 V, 0.32545 V | 0.37700 V, 0.37700 V |
+| CPU | 540 s (1715 s) | 420 s (1965 s) | FFCPU (1271 s) |
+
+The figures of 076dc92 are run times, which for one ngspice run match its CPU within a few percent. The loop bench at tt took 40.7 core-minutes in all against 57.1, with locked = 1 and model_error_pct 40.5%. A driver run at tt held to 25 cycles read not settled (settled_cycle none, 330 s), so the lock row still fails on a run that ends before it settles.
+
+**About 5 core-minutes a corner is not reached.** The settling run takes 7 to 9 core-minutes at tt and ss and about FFMIN at ff. Three attempts are recorded above: the fast-path start with the stop on settling (the run of 106 cycles became 50 at tt), chgtol at 1e-17 (about 5% less CPU, not kept) and a 400 ps maximum step (5% fewer points, not kept), besides abstol at 1 nA, which is kept with its retry at 1 pA. About 88% of each iteration loads the 707 devices of the detector (100), pump (506) and bias (101), and the points at each edge are set by the truncation error on their charges, so what is left is the device count and the 20 held cycles, which this run does not change.
