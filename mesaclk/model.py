@@ -451,7 +451,8 @@ def settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, firs
         "fref": p.fref, "ratio": p.n, "first": first_ref, "vstart": vctrl_start,
         "trim": int(trim), "tsign": 1 if tsign else 0,
         "v0": p.v0, "f0": p.f0, "kv": p.kv, "k2": p.k2, "phase0": phase0, "delay": p.divider_delay,
-        "cycles": cycles, "held": HOLD_CYCLES, "chunk": int(chunk), "span": SPAN, "creep": CREEP, "maxstep": max_step, "chgtol": chgtol, "abstol": abstol,
+        "cycles": cycles, "held": HOLD_CYCLES, "chunk": int(chunk), "span": SPAN, "creep": CREEP,
+        "maxstep": max_step, "chgtol": chgtol, "abstol": abstol,
     })
 
     # point the includes at this corner's files
@@ -479,14 +480,18 @@ def settle_log(log):
         if len(values) != 1:
             raise ModelError(f"the settling run printed {len(values)} lines '{name} = number'")
         found[name] = float(values[0])
-    checks = re.findall(r"^settle_check \d+ cycle (\d+) mean (\S+) spread (\S+) shift (\S+)\s*$", log, re.MULTILINE)
+    checks = re.findall(r"^settle_check \d+ cycle (\S+) mean (\S+) spread (\S+) shift (\S+)\s*$", log, re.MULTILINE)
     if not checks:
         raise ModelError("the settling run printed no settling check")
-    if int(checks[-1][0]) != found["settle_cycles"] or found["settle_flag"] not in (0, 1):
+    number = re.compile(r"[-+]?[0-9.]+(?:[eE][-+]?\d+)?")
+    if not all(number.fullmatch(value) for check in checks for value in check):
+        raise ModelError("a settling check holds a value that is not a number")
+    if float(checks[-1][0]) != found["settle_cycles"] or found["settle_flag"] not in (0, 1):
         raise ModelError("the settling run's last check and its summary disagree")
     return {"cycles": int(found["settle_cycles"]), "settled": found["settle_flag"] == 1,
             "end": found["settle_end"],
-            "checks": [(int(cycle), float(mean), float(spread), float(shift)) for cycle, mean, spread, shift in checks]}
+            "checks": [(int(float(cycle)), float(mean), float(spread), float(shift))
+                       for cycle, mean, spread, shift in checks]}
 
 
 def count_devices(netlist, cells=("pfd", "cp", "bias", "lpf")):

@@ -305,6 +305,7 @@ def test_settle_log_garbled():
                 SETTLE_LOG.replace("settle_flag = 1", "settle_flag = soon"),
                 SETTLE_LOG.replace("settle_flag = 1", "settle_flag = 2"),
                 SETTLE_LOG.replace("cycle 25 mean", "cycle 30 mean"),
+                SETTLE_LOG.replace("spread 9.2E-12", "spread nan"),
                 "\n".join(SETTLE_LOG.splitlines()[2:])):
         with pytest.raises(ModelError):
             model.settle_log(log)
