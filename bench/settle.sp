@@ -28,6 +28,8 @@
 .param creep=1p
 
 * step control
+* The bench starts at an abstol of 1n, which takes about a quarter fewer points, and runs
+* again at 1p, where every corner ran, when ngspice gives up on its step.
 .param maxstep=100p
 .param chgtol=1e-18
 .param abstol=1p
