@@ -316,8 +316,8 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 | final phase | -6.17 ps (-6.34) | -8.37 ps (-8.44) | -2.84 ps (-3.15) |
 | hold, peak to peak | 2.68 ps (2.15) | 2.85 ps (1.66) | 2.28 ps (2.82) |
 | lock vctrl, model's | 0.34088 V, 0.34090 V | 0.32546 V, 0.32545 V | 0.37700 V, 0.37700 V |
-| CPU | 540 s (1715 s) | 420 s (1965 s) | FFCPU (1271 s) |
+| CPU | 540 s (1715 s) | 420 s (1965 s) | 1148 s, 113 s of it at 1 nA before the retry (1271 s) |
 
 The figures of 076dc92 are run times, which for one ngspice run match its CPU within a few percent. The loop bench at tt took 40.7 core-minutes in all against 57.1, with locked = 1 and model_error_pct 40.5%. A driver run at tt held to 25 cycles read not settled (settled_cycle none, 330 s), so the lock row still fails on a run that ends before it settles.
 
-**About 5 core-minutes a corner is not reached.** The settling run takes 7 to 9 core-minutes at tt and ss and about FFMIN at ff. Three attempts are recorded above: the fast-path start with the stop on settling (the run of 106 cycles became 50 at tt), chgtol at 1e-17 (about 5% less CPU, not kept) and a 400 ps maximum step (5% fewer points, not kept), besides abstol at 1 nA, which is kept with its retry at 1 pA. About 88% of each iteration loads the 707 devices of the detector (100), pump (506) and bias (101), and the points at each edge are set by the truncation error on their charges, so what is left is the device count and the 20 held cycles, which this run does not change.
+**About 5 core-minutes a corner is not reached.** The settling run takes 7 to 9 core-minutes at tt and ss and 19 at ff, where the run at 1 nA gives up on its step and runs again at 1 pA. Three attempts are recorded above: the fast-path start with the stop on settling (the run of 106 cycles became 50 at tt), chgtol at 1e-17 (about 5% less CPU, not kept) and a 400 ps maximum step (5% fewer points, not kept), besides abstol at 1 nA, which is kept with its retry at 1 pA. About 88% of each iteration loads the 707 devices of the detector (100), pump (506) and bias (101), and the points at each edge are set by the truncation error on their charges, so what is left is the device count and the 20 held cycles, which this run does not change.
