@@ -294,7 +294,7 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 
 **Chgtol 1e-16, reltol 3e-3 and trtol 25.** Each stopped the 12-cycle run on a time step of 1e-22 s at an fb ramp, at 1.31, 3.24 and 1.29 ns, with the threshold's delay still at 1 ps. Chgtol 1e-16 stopped again at 4.84 ns with the delay at 5 ps.
 
-**Smooth fb without the bridges.** Driving the fb inverter straight from the model's divided output, with no threshold and ramp, stopped the run at 0.74 ns on a too-small time step. The model bounds the step only at the divided output's rising edges, not at its falling ones.
+**Smooth fb without the bridges.** Driving the fb inverter straight from the model's divided output, with no threshold and ramp, stopped the run at 0.74 ns on a too-small time step. The model bounds the step only where the divided phase passes a whole cycle, not at the half cycles, where the output's other edge lies.
 
 **Stopping on the 10 ps band alone.** A run from 5 mV and -0.25 ns that stopped at the first check whose last 20 cycles lay within 10 ps of their mean ended at cycle 45 with a final phase of -12.19 ps and a hold of 11.54 ps peak to peak (511 s of CPU). The same start run for 61 cycles without checks gave -7.18 ps and 3.24 ps (629 s). The filter's slow mode (the zero's time constant is about 20 cycles) was still moving the phase, and the ten-cycle run takes the final phase as its static offset. The deck now also requires the means of the two halves of the held cycles to agree within 1 ps, and the start is placed where the model loop excites the slow mode least (the next note). At ss a run that stopped on 10 ps about the mean still held the end of the transient in its window (stopped after 35 cycles, 9.97 ps peak to peak), and so did a run that required 10 ps peak to peak. The held cycles must now span 5 ps at most, half the settling band.
 
@@ -318,6 +318,6 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 | lock vctrl, model's | 0.34088 V, 0.34090 V | 0.32546 V, 0.32545 V | 0.37700 V, 0.37700 V |
 | CPU | 540 s (1715 s) | 420 s (1965 s) | 1148 s, 113 s of it at 1 nA before the retry (1271 s) |
 
-The figures of 076dc92 are run times, which for one ngspice run match its CPU within a few percent. The loop bench at tt took 40.7 core-minutes in all against 57.1, with locked = 1 and model_error_pct 40.5%. A driver run at tt held to 25 cycles read not settled (settled_cycle none, 330 s), so the lock row still fails on a run that ends before it settles.
+The figures of 076dc92 are run times. In the runs here a settling run's run time and CPU differed by under 1%. The loop bench at tt took 40.7 core-minutes in all against 57.1, with locked = 1 and model_error_pct 40.5%. A driver run at tt held to 25 cycles read not settled (settled_cycle none, 330 s), so the lock row still fails on a run that ends before it settles.
 
 **About 5 core-minutes a corner is not reached.** The settling run takes 7 to 9 core-minutes at tt and ss and 19 at ff, where the run at 1 nA gives up on its step and runs again at 1 pA. Three attempts are recorded above: the fast-path start with the stop on settling (the run of 106 cycles became 50 at tt), chgtol at 1e-17 (about 5% less CPU, not kept) and a 400 ps maximum step (5% fewer points, not kept), besides abstol at 1 nA, which is kept with its retry at 1 pA. About 88% of each iteration loads the 707 devices of the detector (100), pump (506) and bias (101), and the points at each edge are set by the truncation error on their charges, so what is left is the device count and the 20 held cycles, which this run does not change.
