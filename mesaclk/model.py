@@ -412,81 +412,92 @@ def model_phase_step(params, step_s, folder, cycles=10, lead_cycles=60, relative
 
 # Settling run on transistors
 
+SETTLE_DECK = ROOT / "bench" / "settle.sp"
+
+# Start of the settling run: both filter plates at least PRESET_ERROR above lock, and a
+# phase error of at least LEAST_PHASE_ERROR that puts the model loop on its fast path, so
+# that the filter's slow mode is barely excited. Off that path the slow mode takes 60 to
+# 100 cycles to die away.
+PRESET_ERROR = 0.005
+LEAST_PHASE_ERROR = 200e-12
+FIRST_REF = 3e-9
+CHUNK = 5
+SPAN = 5e-12
+CREEP = 1e-12
+RETRY_ABSTOL = 1e-12
+
+
+def deck_params(text, values):
+    """Deck text with each named .param line set; each name must have exactly one such line."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+        if len(pattern.findall(text)) != 1:
+            raise ModelError(f"the settling deck has no single .param {name}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ModelError(f"parameter {name} = {value!r} is not a finite number")
+        number = str(value) if isinstance(value, int) else f"{value:.9g}"
+        text = pattern.sub(f".param {name}={number}", text)
+    return text
+
+
 def settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, first_ref,
-                  trim=0, tsign=1, max_step=100e-12):
-    """PFD, pump, bias and filter on transistors around the oscillator and divider model."""
+                  trim=0, tsign=1, max_step=100e-12, chunk=CHUNK, chgtol=1e-18, abstol=1e-12):
+    """bench/settle.sp set for one run: PFD, pump, bias and filter on transistors around the model.
+
+    The run checks its settling every chunk cycles from the hold on, and stops at the
+    first check that finds the held cycles settled, or at stop.
+    """
     from mesaclk.pump import detector_ic
 
     p = params
-    trims = " ".join("vdd" if unit < trim else "0" for unit in range(31))
-    enable = first_ref - 0.5 / p.fref + 100e-12
+    if not 0 <= trim <= 31:
+        raise ModelError(f"trim code {trim} is outside 0 to 31")
+    cycles = int(round((stop - first_ref) * p.fref + 0.5))
+    text = deck_params(SETTLE_DECK.read_text(), {
+        "fref": p.fref, "ratio": p.n, "first": first_ref, "vstart": vctrl_start,
+        "trim": int(trim), "tsign": 1 if tsign else 0,
+        "v0": p.v0, "f0": p.f0, "kv": p.kv, "k2": p.k2, "phase0": phase0, "delay": p.divider_delay,
+        "cycles": cycles, "held": HOLD_CYCLES, "chunk": int(chunk), "span": SPAN, "creep": CREEP,
+        "maxstep": max_step, "chgtol": chgtol, "abstol": abstol,
+    })
 
-    # give the divided output a 25 ps (10 to 90) edge
-    sharp = 2.2 / (2 * np.pi * 25e-12 * p.fref)
-    return f"""* mesaclk settling run
-.include {Path(header).resolve()}
-.include {Path(netlist).resolve()}
+    # point the includes at this corner's files
+    for line, path in ((".include header.spice", header), (".include cells.spice", netlist),
+                       ("pre_osdi vco.osdi", osdi["vco"])):
+        pattern = re.compile(rf"^{re.escape(line)}$", re.MULTILINE)
+        if len(pattern.findall(text)) != 1:
+            raise ModelError(f"the settling deck has no single line '{line}'")
+        text = pattern.sub(f"{line.rsplit(' ', 1)[0]} {Path(path).resolve()}", text)
 
-* Cell charges sit far below the default chgtol, so the truncation error never shortens the
-* step at an edge, and a Newton failure at a long step does not recover. Lower chgtol instead.
-* Every node has 10 GOhm to ground, as in the pump's own decks: at ff and -40 C the pump's idle
-* nodes otherwise left no operating point.
-.options method=trap chgtol=1e-18 rshunt=1e10
+    # write the detector's reset state at this supply
+    block = re.search(r"^\* detector held in reset with both clocks low\n(?:\.ic .*\n)+", text, re.MULTILINE)
+    if block is None:
+        raise ModelError("the settling deck has no detector start block")
+    text = text[:block.start()] + "* detector held in reset with both clocks low\n" + \
+        detector_ic("xpfd", p.vdd) + text[block.end():]
+    return text
 
-* compiled model, and the default trtol, which XSPICE bridges would cut to 1
-.control
-pre_osdi {osdi['vco']}
-set xtrtol=7
-.endc
 
-* supplies and static controls
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vpfden pfden 0 pwl(0 0 {enable:.4e} 0 {enable + 30e-12:.4e} {{vdd}})
-Vpreset preset 0 0
-Vhold hold 0 0
-Vtsign tsign 0 {p.vdd if tsign else 0:.4f}
-{band_sources(p)}
-
-* reference through an inverter, so the source is inverted
-Vsref sref 0 pulse({{vdd}} 0 {first_ref - EDGE_RISE / 2:.6e} {EDGE_RISE:.3e} {EDGE_RISE:.3e} {1 / p.fref / 2 - EDGE_RISE:.6e} {1 / p.fref:.6e})
-Nirefp ref sref vdd vdd pmos_rvt nfin=3 $ small inverter, a gate's edge into the detector
-Nirefn ref sref 0 0 nmos_rvt nfin=3 $ small inverter, a gate's edge into the detector
-
-* oscillator and divider model, inverted ahead of the fb inverter
-* Its edge reaches the inverter through a threshold and a 25 ps ramp. Driven straight from the
-* smooth output, the flip-flop behind the inverter stopped the run (time step too small),
-* while ramps with their own breakpoints run clean.
-{vco_card(p, phase0, polarity=-1, sharp=sharp, rout=3.0)}
-Nvco vctrl band0 band1 band2 band3 out div 0 vcomodel
-Afbcross [div] [fbcross] fbthreshold
-.model fbthreshold adc_bridge (in_low={p.vdd / 2:.4f} in_high={p.vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)
-Afbramp [fbcross] [fbramp] fbedge
-.model fbedge dac_bridge (out_low=0 out_high={p.vdd:.4f} t_rise=25e-12 t_fall=25e-12)
-Nifbp fb fbramp vdd vdd pmos_rvt nfin=3 $ as the ref inverter
-Nifbn fb fbramp 0 0 nmos_rvt nfin=3 $ as the ref inverter
-
-* detector, pump, bias and filter
-* The detector starts in reset, so that its flip-flops leave no bistable latch to the
-* operating point, and is enabled less than half a period ahead of the first ref edge, so
-* that no earlier fb edge counts.
-Xpfd ref fb pfden up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb en tsign {trims} icp vctrl vdd 0 cp
-Xbias en preset hold vctrl vc1 icp ivco vdd vdd 0 bias
-Nvload ivco ivco vdd vdd pmos_lvt nfin=4 $ as the ring's input diode, 20 uA
-Xlpf vctrl vc1 0 lpf
-
-.ic v(vctrl)={vctrl_start:.6f} v(vc1)={vctrl_start:.6f}
-{detector_ic("xpfd", p.vdd)}.tran 1e-12 {stop:.6e} 0 {max_step:.3e}
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata settle.dat v(ref) v(fb) v(vctrl) v(vc1)
-.endc
-.end
-"""
+def settle_log(log):
+    """Cycles run, settling flag, end time and checks that the settling deck printed."""
+    found = {}
+    for name in ("settle_cycles", "settle_flag", "settle_end"):
+        values = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise ModelError(f"the settling run printed {len(values)} lines '{name} = number'")
+        found[name] = float(values[0])
+    checks = re.findall(r"^settle_check \d+ cycle (\S+) mean (\S+) spread (\S+) shift (\S+)\s*$", log, re.MULTILINE)
+    if not checks:
+        raise ModelError("the settling run printed no settling check")
+    number = re.compile(r"[-+]?[0-9.]+(?:[eE][-+]?\d+)?")
+    if not all(number.fullmatch(value) for check in checks for value in check):
+        raise ModelError("a settling check holds a value that is not a number")
+    if float(checks[-1][0]) != found["settle_cycles"] or found["settle_flag"] not in (0, 1):
+        raise ModelError("the settling run's last check and its summary disagree")
+    return {"cycles": int(found["settle_cycles"]), "settled": found["settle_flag"] == 1,
+            "end": found["settle_end"],
+            "checks": [(int(float(cycle)), float(mean), float(spread), float(shift))
+                       for cycle, mean, spread, shift in checks]}
 
 
 def count_devices(netlist, cells=("pfd", "cp", "bias", "lpf")):
@@ -509,29 +520,100 @@ def count_devices(netlist, cells=("pfd", "cp", "bias", "lpf")):
     return {cell: devices(cell) for cell in cells}
 
 
-def settling_run(header, netlist, folder, params, preset_error=0.02, phase_error=0.3e-9,
-                 cycles=None, max_cycles=400, trim=0, tsign=1, max_step=100e-12):
+def settle_stop(errors, hold=HOLD_CYCLES, chunk=CHUNK, span=SPAN, creep=CREEP):
+    """Cycle at which the settling deck would stop on these phase errors, or None.
+
+    The deck checks after hold cycles and every chunk cycles after that, and stops when
+    the last hold errors span `span` at most, peak to peak, and the means of their two
+    halves differ by creep at most.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ModelError("phase errors must be finite and one-dimensional")
+    split = hold // 2
+    for done in range(hold, errors.size + 1, chunk):
+        window = errors[done - hold:done]
+        if (window.max() - window.min() <= span
+                and abs(window[split:].mean() - window[:split].mean()) <= creep):
+            return done
+    return None
+
+
+def slow_mode(errors, after=30, span=10, hold=HOLD_CYCLES):
+    """What is left of the filter's slow mode: mean error over cycles after to after + span, less the final phase."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < after + span + hold:
+        raise ModelError(f"{errors.size} cycles are too few to read the slow mode")
+    return float(np.mean(errors[after:after + span]) - final_phase(errors, hold))
+
+
+def fast_start(params, folder, preset_error=PRESET_ERROR, guesses=(-0.2e-9, -0.5e-9), cycles=200, steps=5):
+    """Preset and phase error that start the model loop on its fast path.
+
+    The slow mode left at cycle 30 is nearly linear in the starting errors, so a secant
+    search finds the phase error that cancels it for preset_error, and both are scaled
+    up together where that phase error is under LEAST_PHASE_ERROR. Returns the preset,
+    the phase error and the model's own run from them.
+    """
+    limit = 0.5 / params.fref - 150e-12
+
+    def tail(phase, preset=preset_error):
+        run = model_lock(params, Path(folder) / "start", cycles=cycles, preset_error=preset,
+                         phase_error=phase)
+        return slow_mode(run["errors"]), run
+
+    (x0, (y0, _)), x1 = (guesses[0], tail(guesses[0])), guesses[1]
+    y1, run = tail(x1)
+    for _ in range(steps):
+        if y1 == y0:
+            break
+        x0, x1, y0 = x1, float(np.clip(x1 - y1 * (x1 - x0) / (y1 - y0), -limit, limit)), y1
+        y1, run = tail(x1)
+        if abs(y1) < 0.2e-12:
+            break
+    if x1 == 0:
+        raise ModelError("the model's fast path starts in phase lock")
+    if abs(x1) < LEAST_PHASE_ERROR:
+        scale = LEAST_PHASE_ERROR / abs(x1)
+        preset_error, x1 = preset_error * scale, x1 * scale
+        _, run = tail(x1, preset_error)
+    return preset_error, x1, run
+
+
+def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, phase_error=None,
+                 cycles=None, max_cycles=400, trim=0, tsign=1, max_step=100e-12, chunk=CHUNK,
+                 abstol=1e-9):
     """Settling run with transistor PFD, pump, bias and filter, and the fitted model oscillator.
 
     The filter starts preset_error (V) off the lock point and the first fb edge
-    phase_error (s) after the first ref edge. Without a cycle count, the model loop
-    from the same start sets it: its settling cycle, times 1.2, plus the hold and ten.
+    phase_error (s) after the first ref edge, by default on the model loop's fast path.
+    Without a cycle count, the model loop from the same start sets the most cycles:
+    the cycle at which the deck's rule stops it, times 1.2, plus ten. The deck stops
+    sooner when the transistor loop meets that rule first.
     """
     params = params.check()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vlock = lock_vctrl(params)
 
-    # size the run from the model loop
-    if cycles is None:
+    # place the start and size the run from the model loop
+    if phase_error is None:
+        preset_error, phase_error, trial = fast_start(params, folder / "model", preset_error)
+    elif cycles is None:
         trial = model_lock(params, folder / "model", cycles=max_cycles,
                            preset_error=preset_error, phase_error=phase_error)
-        if trial["settled_at"] is None:
-            raise ModelError(f"the model loop does not settle within {max_cycles} cycles")
-        cycles = min(max_cycles, int(1.2 * trial["settled_at"]) + HOLD_CYCLES + 10)
-        print(f"settling: model settles at cycle {trial['settled_at']}, running {cycles} cycles")
+    if cycles is None:
+        stop_at = settle_stop(trial["errors"], chunk=chunk)
+        if stop_at is None or trial["settled_at"] is None:
+            raise ModelError(f"the model loop does not settle within {trial['errors'].size} cycles")
+        cycles = min(max_cycles, int(1.2 * stop_at) + 10)
+        print(f"settling: start {preset_error * 1e3:.1f} mV and {phase_error * 1e12:.0f} ps off lock, "
+              f"model settles at cycle {trial['settled_at']} and stops at {stop_at}, "
+              f"running {cycles} cycles at most", flush=True)
 
-    first_ref = 3e-9
+    if cycles < HOLD_CYCLES:
+        raise ModelError(f"a settling run of {cycles} cycles is shorter than the hold")
+    first_ref = FIRST_REF
     if not -0.5 / params.fref + 150e-12 < phase_error < 0.5 / params.fref - 150e-12:
         raise ModelError(f"phase error {phase_error * 1e12:.0f} ps is not within half a period")
     stop = first_ref + (cycles - 0.5) / params.fref
@@ -539,27 +621,85 @@ def settling_run(header, netlist, folder, params, preset_error=0.02, phase_error
     phase0 = start_phase(params, vctrl_start, first_ref + phase_error)
     osdi = compile_models()
     deck = settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, first_ref,
-                         trim=trim, tsign=tsign, max_step=max_step)
+                         trim=trim, tsign=tsign, max_step=max_step, chunk=chunk, abstol=abstol)
 
-    # run and read
-    (folder / "settle.dat").unlink(missing_ok=True)
+    # run, once more at 1 pA if ngspice gives up on its step, and read
+    # An abstol of 1 nA cuts the points a cycle by about a quarter, but at ff one run stopped on
+    # an fb ramp with a time step of 1e-22 s, and the same run at 1 pA went through.
     started = time.monotonic()
-    log = spice.run(deck, folder, "settle", timeout=3600)
+    cpu = 0.0
+    while True:
+        (folder / "settle.dat").unlink(missing_ok=True)
+        try:
+            log = spice.run(deck, folder, "settle", timeout=3600)
+            cpu += spice.last_cpu_s
+            break
+        except spice.SimError as error:
+            cpu += spice.last_cpu_s
+            if "timestep too small" not in str(error).lower() or abstol <= RETRY_ABSTOL:
+                raise
+        print(f"settling: the run gave up on its step at abstol {abstol:g} A, run again at {RETRY_ABSTOL:g} A",
+              flush=True)
+        abstol = RETRY_ABSTOL
+        deck = deck_params(deck, {"abstol": abstol})
     run_time = time.monotonic() - started
+    printed = settle_log(log)
     data = spice.read_wrdata(folder / "settle.dat")
     t = data["time"]
-    if t[-1] < 0.999 * stop:
-        raise ModelError(f"settling run stopped at {t[-1]:.3e} s of {stop:.3e} s")
-    ref = wave.crossings(t, data["v(ref)"], params.vdd / 2, +1)
-    fb = wave.crossings(t, data["v(fb)"], params.vdd / 2, +1)
-    ref = ref[ref > first_ref - 0.25 / params.fref]
-    errors = phase_errors(ref, fb, 1 / params.fref)
+    check = first_ref + (printed["cycles"] - 0.5) / params.fref - 11e-12
+    if t[-1] < check or abs(t[-1] - printed["end"]) > 1e-12:
+        raise ModelError(f"settling run stopped at {t[-1]:.4e} s, short of its check at {check:.4e} s")
+    if not printed["settled"] and printed["cycles"] != cycles:
+        raise ModelError(f"settling run stopped unsettled after {printed['cycles']} of {cycles} cycles")
+    figures = settle_figures(data, params.vdd, first_ref, params.fref)
+    stats = run_stats(log)
+    print(f"settling: stopped {'settled' if printed['settled'] else 'at its end'} after "
+          f"{printed['cycles']} of {cycles} cycles, {len(printed['checks'])} checks, {t.size} points, "
+          f"{stats['iterations']} Newton iterations, {stats['rejected']} rejected steps, {cpu:.0f} s of CPU",
+          flush=True)
+    return dict(figures, model_lock_vctrl=vlock, run_time_s=run_time, cpu_s=cpu, cycles=printed["cycles"],
+                time_points=int(t.size), log=log)
+
+
+def run_stats(log):
+    """Transient iterations and rejected time points from ngspice's rusage report."""
+    found = {}
+    for key, label in (("iterations", "Transient iterations"), ("rejected", "Rejected timepoints")):
+        values = re.findall(rf"^{label} = (\d+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise ModelError(f"the run's log has {len(values)} lines '{label} = number'")
+        found[key] = int(values[0])
+    return found
+
+
+def settle_figures(data, vdd, first_ref, fref=FREF):
+    """Phase errors, settling and hold of a settling run's waveforms.
+
+    lock_vctrl is the mean vctrl over the held cycles. A run shorter than the hold
+    gives no final phase and no hold.
+    """
+    try:
+        t, ref_wave, fb_wave, vctrl = (np.asarray(data[name], dtype=float)
+                                       for name in ("time", "v(ref)", "v(fb)", "v(vctrl)"))
+    except KeyError as missing:
+        raise ModelError(f"the settling run wrote no {missing.args[0]}") from None
+    if not (t.shape == ref_wave.shape == fb_wave.shape == vctrl.shape) or t.size < 2:
+        raise ModelError("the settling run's columns differ in length or are empty")
+    try:
+        ref = wave.crossings(t, ref_wave, vdd / 2, +1)
+        fb = wave.crossings(t, fb_wave, vdd / 2, +1)
+    except wave.WaveError as err:
+        raise ModelError(f"settling run: {err}") from None
+    ref = ref[ref > first_ref - 0.25 / fref]
+    errors = phase_errors(ref, fb, 1 / fref)
     first = settled_at(errors)
 
-    # lock vctrl as the mean over the held cycles; a short run gives no hold figures
+    # lock vctrl over the held cycles
     held = errors.size >= HOLD_CYCLES
     tail = t >= ref[-min(HOLD_CYCLES, ref.size)]
-    lock = float(np.trapezoid(data["v(vctrl)"][tail], t[tail]) / (t[tail][-1] - t[tail][0]))
+    if np.count_nonzero(tail) < 2:
+        raise ModelError("the settling run ends at its last ref edge")
+    lock = float(np.trapezoid(vctrl[tail], t[tail]) / (t[tail][-1] - t[tail][0]))
     return {
         "errors": errors,
         "settled": first is not None,
@@ -567,9 +707,4 @@ def settling_run(header, netlist, folder, params, preset_error=0.02, phase_error
         "final_phase_ps": final_phase(errors) * 1e12 if held else None,
         "hold_pp_ps": hold_pp(errors) * 1e12 if held else None,
         "lock_vctrl": lock,
-        "model_lock_vctrl": vlock,
-        "run_time_s": run_time,
-        "cycles": cycles,
-        "time_points": int(t.size),
-        "log": log,
     }
