@@ -4,7 +4,7 @@
 import os
 import resource
 import sys
-import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -13,10 +13,26 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mesaclk import model, pump, ring, spice, tencycle, wave  # noqa: E402
+from mesaclk.cal import CODE0_SIGN  # noqa: E402
 
 N = 16
 STEP = 50e-12
-FREQUENCY_TOLERANCE = 2e-3
+
+# Maximum steps of the core runs, longest first. At ff and -40 C a 5 ps step stops the run on
+# its time step once the ring starts, so a run that stops is run again at the next one.
+MAX_STEPS = (5e-12, 3e-12)
+
+# The core runs code 0 on the up sign: the pump's state deck finds no operating point on the
+# down sign at ff and -40 C. The balance takes code 0 on the logic's sign, 0.1 ps or less away.
+CORE_SIGN = +1
+
+# open-loop run after the ring starts, and the part of it left out of the frequency
+OPEN_RUN = 7e-9
+RING_SETTLE = 1e-9
+
+# loop enable ahead of the first feedback edge, and Icp samples ahead of an edge or the end
+LOOP_LEAD = 1e-9
+ICP_LEAD = 0.2e-9
 
 
 def say(text):
@@ -49,74 +65,133 @@ def fit_corner(header, netlist, folder, vdd, rspread, cspread):
     return params
 
 
-def pump_preset(header, netlist, folder, vctrl, vdd):
-    return tencycle.core_state(pump.pump_state(header, netlist, folder / "state", vctrl, 0, +1), vdd)
+def pump_icp(header, netlist, folder, vctrl):
+    """Icp (A) of the pump bench's operating point at vctrl, at the core's code and sign."""
+    point = pump.operating_point(header, netlist, folder, vctrl, CORE_SIGN, code=0)
+    return 0.5 * (point["up"] + point["down"])
 
 
-def free_run(header, netlist, folder, params, vctrl, name):
-    """Core with the loop open: ring frequency and the feedback edges it gives.
+def core_state(header, netlist, folder, vctrl):
+    """.ic lines of the bias, pump and detector from the pump-only state deck at vctrl."""
+    return tencycle.core_state(pump.pump_state(header, netlist, folder, vctrl, 0, CORE_SIGN))
 
-    The pump and bias start from the same preset as in the closed run, because the bias
-    sets the ring's start-up and so the time of the first feedback edge.
+
+def static_offset(header, netlist, folder, vctrl, icp):
+    """fb - ref (s) at which the nominal pump balances at code 0, from one-cycle runs."""
+    with pump.BalanceSession(header, netlist, folder, vctrl, slope=icp) as session:
+        offset = session.offset(0, CODE0_SIGN)
+        say(f"spice: balance took {session.cpu_seconds():.1f} s of CPU in {session.runs} runs")
+    say(f"loop: static offset {offset * 1e12:+.2f} ps at {vctrl:.4f} V, code 0")
+    return offset
+
+
+def run_stepped(folder, name, steps, stage):
+    """Run a core deck at the first maximum step that does not stop it; returns data, CPU, step."""
+    for step in steps:
+        try:
+            data, cpu = tencycle.run_core(folder, name, stage(step))
+            return data, cpu, step
+        except tencycle.StepError as error:
+            say(f"loop: {error} at a {step * 1e12:.0f} ps maximum step")
+    raise tencycle.LockError(f"{name} stopped on its time step at every maximum step of {steps}")
+
+
+def free_run(header, netlist, folder, params, vctrl, state):
+    """Core with the loop open: ring frequency after its start, and the first feedback edge's
+    delay from the ring's start.
+
+    Only the ring's own bias has to settle before the ring starts, so this run starts its
+    ring early. The ring and divider do not depend on the Icp regulation, so the closed run,
+    whose ring starts later, gives its first feedback edge the same delay.
     """
     vdd = params.vdd
-    stop = tencycle.RELEASE + 2.6 * N / (N * model.FREF) + 1e-9
-    state = pump_preset(header, netlist, folder / name, vctrl, vdd)
-    text = tencycle.deck(header, netlist, vdd, params.band, N, vctrl, stop, state=state)
-    data = tencycle.run_core(folder / name, name, text)
-    osc = tencycle.ring_edges(data, vdd, start=1e-9)
+    ring_start = tencycle.OPEN_RING_START
+    stop = ring_start + OPEN_RUN
+
+    def stage(step):
+        values = tencycle.deck_params(params.band, N, vctrl, stop, step, CORE_SIGN, ring_start=ring_start)
+        return tencycle.stage(folder, header, netlist, values, state)
+
+    data, cpu, step = run_stepped(folder, "open", MAX_STEPS, stage)
+    osc = tencycle.ring_edges(data, vdd)
+    frequency = tencycle.ring_frequency(osc, ring_start + RING_SETTLE)
     fb = wave.crossings(data["time"], data["v(fb)"], vdd / 2, +1)
-    fb = fb[fb > tencycle.RELEASE]
-    if osc.size < 10 or fb.size < 2:
-        raise tencycle.LockError(f"{name}: ring gave {osc.size} edges and divider {fb.size}")
-    frequency = (osc.size - 1) / (osc[-1] - osc[0])
-    say(f"loop: open loop at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz, first fb edge at {fb[0] * 1e9:.3f} ns")
-    return frequency, fb
+    fb = fb[fb > ring_start + tencycle.RELEASE_DELAY]
+    if fb.size < 1:
+        raise tencycle.LockError(f"open loop: the divider gave no edge by {stop * 1e9:.1f} ns")
+    icp = tencycle.icp(data, [ring_start, stop])
+    residual = frequency / params.frequency(vctrl) - 1
+    say(f"loop: open loop at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz, {residual * 100:+.3f}% "
+        f"off the model's tuning curve, first fb edge {(fb[0] - ring_start) * 1e9:.4f} ns after the "
+        f"ring's start, Icp "
+        f"{icp[0] * 1e6:.2f} uA at the ring's start and {icp[1] * 1e6:.2f} uA at the end, "
+        f"{data['time'].size} points at a {step * 1e12:.0f} ps maximum step, {cpu:.0f} s of CPU")
+    return frequency, fb[0] - ring_start, step
 
 
-def ten_cycles(header, netlist, folder, params, offset=0.0, cycles=10):
-    """Whole transistor core from lock with a reference phase step.
+def ten_cycles(header, netlist, folder, params, cycles=10, max_step=None):
+    """Whole transistor core in lock with a reference phase step.
 
-    offset is the static phase offset fb - ref in lock, taken from the settling run, so
-    that the reference lands where lock would hold it before the step moves it.
+    The reference lands where the nominal pump's static offset would hold it in lock, less
+    the step, and vctrl starts where the open-loop run puts the ring at N fref.
     """
     vdd = params.vdd
     target = N * model.FREF
-    vctrl = model.lock_vctrl(params)
-    for attempt in range(3):
-        frequency, fb_open = free_run(header, netlist, folder, params, vctrl, f"open{attempt}")
-        error = frequency / target - 1
-        if abs(error) < FREQUENCY_TOLERANCE:
-            break
-        vctrl -= (frequency - target) / params.kvco(vctrl)
-    else:
-        raise tencycle.LockError(f"open loop stays {error * 100:.2f}% off {target / 1e9:.2f} GHz")
+    open_vctrl = model.lock_vctrl(params)
+    expected = pump_icp(header, netlist, folder / "icp", open_vctrl)
+    say(f"loop: pump bench Icp {expected * 1e6:.2f} uA at {open_vctrl:.4f} V, code 0")
+    offset = static_offset(header, netlist, folder / "balance", open_vctrl, expected)
+    state = core_state(header, netlist, folder / "state", open_vctrl)
+    frequency, fb_delay, open_step = free_run(header, netlist, folder / "open", params, open_vctrl, state)
+    steps = [step for step in MAX_STEPS if step <= open_step] if max_step is None else [max_step]
+    first_fb = tencycle.RING_START + fb_delay
+    vctrl = open_vctrl - (frequency - target) / params.kvco(open_vctrl)
+    say(f"loop: ten cycles start at {vctrl:.4f} V, {(vctrl - open_vctrl) * 1e3:+.2f} mV from the open loop")
 
-    first_ref = fb_open[0] - offset + STEP
+    first_ref = first_fb - offset + STEP
     stop = first_ref + (cycles + 0.25) * tencycle.TREF
-    state = pump_preset(header, netlist, folder / "ten", vctrl, vdd)
-    text = tencycle.deck(header, netlist, vdd, params.band, N, vctrl, stop,
-                         ref_first=first_ref, loop_at=fb_open[0] - 1e-9, state=state)
-    started = time.monotonic()
-    data = tencycle.run_core(folder / "ten", "ten", text)
-    run_time = time.monotonic() - started
+
+    def stage(step):
+        values = tencycle.deck_params(params.band, N, vctrl, stop, step, CORE_SIGN,
+                                      reference=first_ref, loop_at=first_fb - LOOP_LEAD)
+        return tencycle.stage(folder / "ten", header, netlist, values, state)
+
+    data, cpu, step = run_stepped(folder / "ten", "ten", steps, stage)
 
     t = data["time"]
     ref = wave.crossings(t, data["v(ref)"], vdd / 2, +1)
     fb = wave.crossings(t, data["v(fb)"], vdd / 2, +1)
-    fb = fb[fb >= fb_open[0] - 0.25 * tencycle.TREF]
+    ref = ref[ref > first_ref - 0.25 * tencycle.TREF]
+    fb = fb[fb >= first_fb - 0.25 * tencycle.TREF]
+    if ref.size < cycles + 1 or fb.size < 2:
+        raise tencycle.LockError(f"ten cycles: {ref.size} reference and {fb.size} feedback edges")
+    say(f"loop: first fb edge {(fb[0] - first_fb) * 1e12:+.2f} ps from where the open-loop run put it")
     counts = tencycle.cycles_per_period(tencycle.ring_edges(data, vdd), fb)
     errors = tencycle.phase_errors(ref, fb)
+    start = float(ref[0])
+
+    # judge Icp where the pump idles, before the first edge and after the last pulse
+    icp_start, icp_end = tencycle.icp(data, [start - ICP_LEAD, stop - ICP_LEAD])
+    say(f"loop: Icp {icp_start * 1e6:.2f} uA at the start and {icp_end * 1e6:.2f} uA at the end, "
+        f"pump bench {expected * 1e6:.2f} uA")
+    tencycle.icp_off(icp_start, expected)
+    tencycle.icp_off(icp_end, expected)
+
     # judge the first reaction on the integrating plate: a type II loop brings vctrl back
-    v_start = float(np.interp(first_ref - 0.5e-9, t, data["v(vc1)"]))
+    v_start = float(np.interp(start - 0.5e-9, t, data["v(vc1)"]))
     v_end = float(np.interp(ref[min(2, ref.size - 1)], t, data["v(vc1)"]))
-    window = t >= fb[0]
-    power = -np.trapezoid(data["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
-    say(f"loop: ten cycles took {run_time:.0f} s, {t.size} points, counts {list(counts)}")
+    power = tencycle.mean_power(data, vdd, fb[0])
+    say(f"loop: ten cycles took {cpu:.0f} s of CPU, {t.size} points at a {step * 1e12:.0f} ps maximum step, "
+        f"counts {[int(c) for c in counts]}")
     say("loop: phase error per cycle (ps) " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     return {
         "counts": counts, "errors": errors, "v_start": v_start, "v_end": v_end,
         "power_mw": power * 1e3, "correction": tencycle.correction_ok(errors - offset, v_start, v_end),
+        "offset": offset, "open_vctrl": open_vctrl, "open_frequency": frequency,
+        "start_time": start, "vctrl0": float(np.interp(start, t, data["v(vctrl)"])),
+        "vc1_0": float(np.interp(start, t, data["v(vc1)"])), "icp0": float(icp_start),
+        "icp_end": float(icp_end), "first_error": float(wave.pair_edges(ref[:1], fb)[0]),
+        "ref_edges": ref, "fb_edges": fb, "max_step": step,
     }
 
 
@@ -144,19 +219,20 @@ def main(mode):
         say(f"model: {cpu_minutes():.1f} core-minutes of user CPU")
         return 0
 
-    # Settle the loop with transistor detector, pump and filter
-    settle = model.settling_run(header, netlist, folder / "settle", params)
+    # Settle the loop beside the whole core's runs; the two share no result
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(model.settling_run, header, netlist, folder / "settle", params)
+        core = ten_cycles(header, netlist, folder, params)
+        settle = settling.result()
     say(f"loop: settling run settled at cycle {settle['settled_cycle']} of {settle['cycles']}, "
         f"lock vctrl {settle['lock_vctrl']:.4f} V, {settle['run_time_s']:.0f} s")
     if settle["settled"]:
         print(f"hold_pp_ps = {settle['hold_pp_ps']:.2f} (settling run, transistor detector, pump and filter)")
 
-    # Ten cycles of the whole core
-    offset = (settle["final_phase_ps"] or 0.0) * 1e-12
-    core = ten_cycles(header, netlist, folder, params, offset)
     count_error = int(np.max(np.abs(core["counts"] - N)))
     print(f"count_error = {count_error} (ten-cycle run, transistors)")
     print(f"power_mw = {core['power_mw']:.3f} (ten-cycle run at {N * model.FREF / 1e9:.1f} GHz, transistors)")
+    offset = core["offset"]
 
     # Compare the model with the transistors
     predicted = model.model_phase_step(params, STEP, folder / "step", cycles=len(core["errors"]),

@@ -1,110 +1,46 @@
-"""Ten reference cycles of the transistor core, started in lock with a phase step"""
+"""Whole transistor core, open loop and ten reference cycles"""
 
 import re
 from pathlib import Path
 
 import numpy as np
 
-from mesaclk import spice, wave
+from mesaclk import pump, spice, wave
 
 ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "bench" / "core.sp"
 TREF = 4e-9
-RAMP = 100e-12
-SUPPLY_HELD = {"xcp.vbp", "xbias.cpg"}
-RING_START = 200e-12
-RELEASE = 2.0e-9
+ICP_TOLERANCE = 0.01
+
+# In a closed run the ring starts once Icp has settled from the power-up (16 ns at tt and
+# 22 ns at ff to 1%). The open-loop run needs only the ring's own bias, so its ring starts
+# early. Each run releases the divider half a nanosecond after its ring starts.
+RING_START = 26e-9
+OPEN_RING_START = 3e-9
+RELEASE_DELAY = 0.5e-9
+
+# wrdata columns of bench/core.sp
+OSC = "v(xcore.p0)"
+SUPPLY = "vdd#branch"
+SOURCE = "@n.xcore.xcp.npsrc[ids]"
+SINK = "@n.xcore.xcp.nsk8[ids]"
+COLUMNS = ("time", OSC, "v(fb)", "v(ref)", "v(vctrl)", "v(vc1)", SUPPLY, SOURCE, SINK)
+
+
+# Nodes of the pump-only state deck that the core holds under other names
+RENAMED = {"ibias": "icp"}
+OWN_NODES = ("xcp.", "xbias.", "xpfd.")
+DETECTOR_PINS = ("up", "upb", "dn", "dnb")
 
 
 class LockError(RuntimeError):
     pass
 
 
-def code_bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
+def core_state(pump_lines):
+    """The pump's, bias's and detector's node voltages from a pump-only deck, moved into the core.
 
-
-def controls(vdd, band, n, trim=0, tsign=1):
-    """Static levels of the logic's outputs, as DC sources."""
-    levels = {"bias_en": 1, "preset": 0, "hold": 0, "tsign": tsign, "swap": 0, "arm": 0, "clr": 1}
-    for bit, value in enumerate(code_bits(band, 4)):
-        levels[f"band{bit}"] = value
-    for bit, value in enumerate(code_bits(n - 12, 3)):
-        levels[f"s{bit}"] = value
-    for unit in range(31):
-        levels[f"trim{unit}"] = int(unit < trim)
-    return "\n".join(f"V{name} {name} 0 {'PWL(0 0 %.3e %.4f)' % (RAMP, vdd) if value else 0}"
-                     for name, value in levels.items())
-
-
-def core_instance():
-    trims = " ".join(f"trim{i}" for i in range(31))
-    counts = " ".join(f"cnt{i}" for i in range(7))
-    phases = " ".join(f"tph{i}" for i in range(8))
-    clocks = " ".join(f"ck{i}" for i in range(8))
-    return (
-        "Xcore ref fb en loop_en bias_en preset hold band0 band1 band2 band3 tsign\n"
-        f"+ {trims}\n+ s0 s1 s2 rst_n swap arm clr {counts} ovf {phases}\n"
-        f"+ vctrl vc1 {clocks} vdd vss core"
-    )
-
-
-def edge(name, node, vdd, at, rise=20e-12):
-    """A logic output stepping high at a given time."""
-    return f"V{name} {node} 0 PWL(0 0 {at:.4e} 0 {at + rise:.4e} {vdd:.4f})"
-
-
-def deck(header, netlist, vdd, band, n, vctrl, stop, ref_first=None, loop_at=None, state="", step=1e-12,
-         max_step=3e-12):
-    """Core deck: ring started from rest at vctrl, divider released, reference and loop optional.
-
-    abstol is 1 nA, against the 1 pA default: the run then takes four Newton iterations a
-    time point instead of twelve, and the smallest current that matters is a 1 uA trim unit.
-    The core starts from uic with only the filter plates set, because the dividers and the
-    GRO have no operating point that Newton finds from scratch. The supply and the logic's
-    high levels ramp up from zero, so that every node starts where uic puts it.
-    """
-    if ref_first is None:
-        reference = f"Vref ref 0 0"
-    else:
-        reference = (
-            f"Vrefsrc refsrc 0 PULSE(0 {vdd:.4f} {ref_first - 15e-12:.5e} 30p 30p {TREF / 2 - 30e-12:.4e} {TREF:.4e})\n"
-            "Rref refsrc ref 200"
-        )
-    loop = "Vloop_en loop_en 0 0" if loop_at is None else edge("loop_en", "loop_en", vdd, loop_at)
-    probes = "v(xcore.p0) v(fb) v(ref) v(vctrl) v(vc1) i(vdd)"
-    return f"""* mesaclk core, ten reference cycles
-.include {header}
-.include {netlist}
-.include {ROOT / 'cells' / 'core.sp'}
-.options method=trap reltol=1e-3 abstol=1e-9 rshunt=1e12 klu
-Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd:.4f})
-Vss vss 0 0
-{controls(vdd, band, n)}
-{edge("en", "en", vdd, RING_START)}
-{edge("rst_n", "rst_n", vdd, RELEASE)}
-{loop}
-{reference}
-{core_instance()}
-.ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}
-{state}
-.control
-set wr_singlescale
-set wr_vecnames
-tran {step:.3e} {stop:.4e} 0 {max_step:.3e} uic
-wrdata core.txt {probes}
-.endc
-.end
-"""
-
-
-def core_state(pump_lines, vdd):
-    """The pump's and bias's settled node voltages, moved into the core.
-
-    The pump's servo settles over tens of nanoseconds from a cold start, far longer than the
-    run, so its operating point from a pump-only deck is set by .ic. The servo node and the
-    gate of the bias's pump current source hang on capacitors to vdd, so they ride up with the
-    supply ramp: their values are given less vdd, or they would start above the supply with
-    their sources off.
+    Every value is absolute, because the core's supply is at vdd from the start.
     """
     lines = []
     for line in pump_lines.splitlines():
@@ -112,25 +48,109 @@ def core_state(pump_lines, vdd):
         if not match:
             raise LockError(f"unreadable pump state line: {line!r}")
         name, value = match.groups()
-        if name in SUPPLY_HELD:
-            lines.append(f".ic v(xcore.{name})={float(value) - vdd:.6e}")
-        elif name.startswith(("xcp.", "xbias.")):
-            lines.append(f".ic v(xcore.{name})={value}")
-        elif name == "ibias":
-            lines.append(f".ic v(xcore.icp)={value}")
-    if not any(".xcp." in line for line in lines):
-        raise LockError("the pump state holds no node of the pump")
-    return "\n".join(lines)
+        try:
+            value = float(value)
+        except ValueError:
+            raise LockError(f"unreadable pump state line: {line!r}") from None
+        if name.startswith(OWN_NODES) or name in DETECTOR_PINS:
+            lines.append(f".ic v(xcore.{name})={value:.6e}")
+        elif name in RENAMED:
+            lines.append(f".ic v(xcore.{RENAMED[name]})={value:.6e}")
+    for prefix in OWN_NODES:
+        if not any(f"(xcore.{prefix}" in line for line in lines):
+            raise LockError(f"the pump state holds no node of {prefix[1:-1]}")
+    if not any("(xcore.icp)" in line for line in lines):
+        raise LockError("the pump state holds no Icp node")
+    return "\n".join(lines) + "\n"
+
+
+def deck_params(band, ratio, vstart, tstop, max_step, sign, reference=None, loop_at=None,
+                ring_start=RING_START):
+    """Parameters of bench/core.sp; the loop and reference stay off unless given."""
+    values = {
+        "band": band, "ratio": ratio, "sign": int(sign > 0), "vstart": vstart,
+        "ringon": ring_start, "release": ring_start + RELEASE_DELAY, "period": TREF, "tstop": tstop,
+        "maxstep": max_step, "refon": 0, "reffirst": TREF, "loopon": 0, "loopat": tstop,
+    }
+    if reference is not None:
+        values.update(refon=1, reffirst=reference)
+    if loop_at is not None:
+        values.update(loopon=1, loopat=loop_at)
+    if not 0 <= band <= 15 or not 12 <= ratio <= 19:
+        raise LockError(f"band {band} or ratio {ratio} is not a setting of the core")
+    return values
+
+
+def stage(folder, header, netlist, values, state):
+    """bench/core.sp with its parameters set, and its includes placed beside it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.sp").write_text(Path(header).read_text())
+    cells = pump.with_bias(Path(netlist).read_text())
+    (folder / "cells.sp").write_text(cells.rstrip("\n") + "\n\n" + (ROOT / "cells" / "core.sp").read_text())
+    (folder / "core_state.sp").write_text(state)
+    return pump.set_params(DECK.read_text(), values)
+
+
+class StepError(LockError):
+    pass
 
 
 def run_core(folder, name, text):
-    spice.run(text, folder, name)
-    return spice.read_wrdata(Path(folder) / "core.txt")
+    """Run a staged core deck and return its columns and its CPU (s).
+
+    A run that stops on its time step raises StepError, so that the bench can run it again
+    at a shorter maximum step.
+    """
+    (Path(folder) / "core.txt").unlink(missing_ok=True)
+    try:
+        spice.run(text, folder, name, timeout=3600)
+    except spice.SimError as error:
+        log = Path(folder) / f"{name}.log"
+        if log.is_file() and "timestep too small" in log.read_text().lower():
+            raise StepError(f"{name} stopped on its time step ({spice.last_cpu_s:.0f} s of CPU)") from error
+        raise
+    data = spice.read_wrdata(Path(folder) / "core.txt")
+    missing = [column for column in COLUMNS if column not in data]
+    if missing:
+        raise LockError(f"{name}: core.txt lacks {missing}")
+    return data, spice.last_cpu_s
+
+
+def icp(data, at):
+    """Mean of the pump's main source and sink currents (A) at the given times."""
+    t = data["time"]
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if np.any(at < t[0]) or np.any(at > t[-1]):
+        raise LockError("an Icp sample lies outside the run")
+    source = np.abs(np.interp(at, t, data[SOURCE]))
+    sink = np.abs(np.interp(at, t, data[SINK]))
+    return 0.5 * (source + sink)
+
+
+def icp_off(measured, expected, tolerance=ICP_TOLERANCE):
+    """Share by which measured Icp is off expected; raises when it is more than tolerance."""
+    if not (np.isfinite(measured) and np.isfinite(expected) and expected > 0):
+        raise LockError(f"Icp {measured!r} against {expected!r} A cannot be judged")
+    off = measured / expected - 1
+    if abs(off) > tolerance:
+        raise LockError(f"Icp {measured * 1e6:.2f} uA is {off * 100:+.2f}% off the pump bench's "
+                        f"{expected * 1e6:.2f} uA")
+    return float(off)
 
 
 def ring_edges(data, vdd, start=0.0):
-    edges = wave.crossings(data["time"], data["v(xcore.p0)"], vdd / 2, +1)
+    edges = wave.crossings(data["time"], data[OSC], vdd / 2, +1)
     return edges[edges >= start]
+
+
+def ring_frequency(edges, start):
+    """Mean frequency of the ring edges after start."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= start]
+    if edges.size < 10:
+        raise LockError(f"only {edges.size} ring edges after {start * 1e9:.2f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def cycles_per_period(osc_edges, fb_edges):
@@ -160,3 +180,13 @@ def correction_ok(errors, vctrl_start, vctrl_end):
     if abs(errors[-1]) >= abs(errors[0]):
         return False
     return np.sign(vctrl_end - vctrl_start) == np.sign(errors[0])
+
+
+def mean_power(data, vdd, start):
+    """Supply power (W) averaged from start to the end of the run."""
+    t = data["time"]
+    window = t >= start
+    if np.count_nonzero(window) < 2:
+        raise LockError("no supply current after the start")
+    current = -data[SUPPLY][window]
+    return float(np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]) * vdd)

@@ -36,26 +36,119 @@ def test_correction_sign():
         tencycle.correction_ok([1e-12], 0.35, 0.36)
 
 
-def test_controls_encode_band_divider_and_trim():
-    text = tencycle.controls(0.7, band=5, n=16, trim=3)
-    assert "Vband0 band0 0 PWL(0 0 1.000e-10 0.7000)" in text and "Vband1 band1 0 0\n" in text
-    assert "Vband2 band2 0 PWL(0 0 1.000e-10 0.7000)" in text and "Vband3 band3 0 0\n" in text
-    assert "Vs2 s2 0 PWL(0 0 1.000e-10 0.7000)" in text and "Vs0 s0 0 0\n" in text
-    assert "Vtrim2 trim2 0 PWL(0 0 1.000e-10 0.7000)" in text and "Vtrim3 trim3 0 0\n" in text
+def deck_bits(name, value):
+    """Evaluate the deck's bit parameters for one setting, as ngspice would."""
+    import math
+    import re
+    text = tencycle.DECK.read_text()
+    scope = {"floor": math.floor, name: value}
+    if name == "ratio":
+        scope["extra"] = value - 12
+    prefix = "band_bit" if name == "band" else "count_bit"
+    bits = {}
+    for bit, expression in re.findall(rf"^\.param {prefix}(\d)=\{{(.*)\}}$", text, re.MULTILINE):
+        bits[int(bit)] = eval(expression, {}, scope)
+    return [bits[bit] for bit in sorted(bits)]
+
+
+def test_deck_encodes_band_and_divider_bits():
+    assert deck_bits("band", 5) == [1, 0, 1, 0]
+    assert deck_bits("band", 10) == [0, 1, 0, 1]
+    assert deck_bits("band", 15) == [1, 1, 1, 1]
+    assert deck_bits("ratio", 16) == [0, 0, 1]
+    assert deck_bits("ratio", 13) == [1, 0, 0]
+    assert deck_bits("ratio", 18) == [0, 1, 1]
+
+
+def test_deck_params_switch_reference_and_loop():
+    values = tencycle.deck_params(5, 16, 0.34, 7e-9, 5e-12, -1)
+    assert values["refon"] == 0 and values["loopon"] == 0 and values["sign"] == 0
+    values = tencycle.deck_params(5, 16, 0.34, 44e-9, 5e-12, +1, reference=3.1e-9, loop_at=2e-9)
+    assert values["refon"] == 1 and values["reffirst"] == 3.1e-9
+    assert values["loopon"] == 1 and values["loopat"] == 2e-9 and values["sign"] == 1
+    with pytest.raises(tencycle.LockError):
+        tencycle.deck_params(16, 16, 0.34, 7e-9, 5e-12, -1)
+    with pytest.raises(tencycle.LockError):
+        tencycle.deck_params(3, 20, 0.34, 7e-9, 5e-12, -1)
+
+
+def test_deck_params_fill_every_deck_parameter():
+    text = tencycle.pump.set_params(tencycle.DECK.read_text(),
+                                    tencycle.deck_params(3, 16, 0.34, 7e-9, 5e-12, -1))
+    assert ".param vstart=0.34\n" in text and ".param tstop=7e-09\n" in text
 
 
 def test_core_state_moves_pump_nodes_into_the_core():
-    lines = ".ic v(xcp.vbp)=4.26e-01\n.ic v(xcp.dummy)=3.42e-01\n.ic v(ibias)=4.32e-01\n.ic v(ref)=0\n"
-    state = tencycle.core_state(lines, 0.7).splitlines()
-    assert ".ic v(xcore.xcp.dummy)=3.42e-01" in state
-    assert ".ic v(xcore.icp)=4.32e-01" in state
-    assert not any("v(ref)" in line for line in state)
+    lines = (".ic v(xcp.vbp)=4.26e-01\n.ic v(xcp.dummy)=3.42e-01\n.ic v(ibias)=4.32e-01\n.ic v(ref)=0\n"
+             ".ic v(xbias.cpg)=2.41e-01\n.ic v(xpfd.rst)=7.0e-01\n.ic v(up)=0\n.ic v(vdd)=0.7\n")
+    state = tencycle.core_state(lines).splitlines()
+    assert ".ic v(xcore.xcp.dummy)=3.420000e-01" in state
+    assert ".ic v(xcore.icp)=4.320000e-01" in state
+    assert ".ic v(xcore.xpfd.rst)=7.000000e-01" in state and ".ic v(xcore.up)=0.000000e+00" in state
+    assert not any("v(ref)" in line or "vdd" in line for line in state)
     vbp = [line for line in state if "xcp.vbp" in line][0]
-    assert float(vbp.split("=")[1]) == pytest.approx(0.426 - 0.7)
+    assert float(vbp.split("=")[1]) == pytest.approx(0.426)
+    cpg = [line for line in state if "xbias.cpg" in line][0]
+    assert float(cpg.split("=")[1]) == pytest.approx(0.241)
 
 
 def test_core_state_refuses_garbled_lines():
+    full = ".ic v(xcp.vbp)=0.43\n.ic v(xbias.cpg)=0.24\n.ic v(xpfd.rst)=0.7\n.ic v(ibias)=0.43\n"
+    assert tencycle.core_state(full)
     with pytest.raises(tencycle.LockError):
-        tencycle.core_state(".ic v(xcp.vbp)=\n", 0.7)
+        tencycle.core_state(".ic v(xcp.vbp)=\n" + full)
     with pytest.raises(tencycle.LockError):
-        tencycle.core_state(".ic v(ibias)=0.43\n", 0.7)
+        tencycle.core_state(".ic v(xcp.vbp)=abc\n" + full)
+    with pytest.raises(tencycle.LockError):
+        tencycle.core_state(".ic v(ibias)=0.43\n")
+    with pytest.raises(tencycle.LockError):
+        tencycle.core_state(full.replace("ibias", "other"))
+
+
+def run_columns(t, **columns):
+    data = {"time": np.asarray(t, dtype=float)}
+    data.update({name: np.asarray(value, dtype=float) for name, value in columns.items()})
+    return data
+
+
+def test_icp_reads_source_and_sink_at_the_asked_times():
+    t = np.linspace(0.0, 10e-9, 101)
+    source = -(100e-6 + 1e-6 * t / 1e-9)
+    sink = np.full_like(t, 120e-6)
+    data = run_columns(t, **{tencycle.SOURCE: source, tencycle.SINK: sink})
+    assert tencycle.icp(data, [0.0, 10e-9]) == pytest.approx([110e-6, 115e-6])
+    with pytest.raises(tencycle.LockError):
+        tencycle.icp(data, 11e-9)
+
+
+def test_icp_off_judges_both_ways():
+    assert tencycle.icp_off(112.5e-6, 112.0e-6) == pytest.approx(0.5 / 112.0)
+    assert tencycle.icp_off(111.5e-6, 112.0e-6) == pytest.approx(-0.5 / 112.0)
+    with pytest.raises(tencycle.LockError):
+        tencycle.icp_off(181.6e-6, 112.0e-6)
+    with pytest.raises(tencycle.LockError):
+        tencycle.icp_off(110.8e-6, 112.0e-6)
+    with pytest.raises(tencycle.LockError):
+        tencycle.icp_off(float("nan"), 112.0e-6)
+    with pytest.raises(tencycle.LockError):
+        tencycle.icp_off(112e-6, 0.0)
+
+
+def test_ring_frequency_skips_the_start():
+    start_up = np.array([0.1e-9, 0.5e-9, 0.8e-9])
+    steady = 1.0e-9 + np.arange(30) * 250e-12
+    edges = np.concatenate([start_up, steady])
+    assert tencycle.ring_frequency(edges, 1.0e-9) == pytest.approx(4.0e9)
+    assert tencycle.ring_frequency(edges, 0.0) != pytest.approx(4.0e9, rel=1e-3)
+    with pytest.raises(tencycle.LockError):
+        tencycle.ring_frequency(edges, 8.0e-9)
+
+
+def test_mean_power_of_a_known_current():
+    t = np.linspace(0.0, 10e-9, 1001)
+    current = np.where(t < 5e-9, -1e-3, -6e-3)
+    data = run_columns(t, **{tencycle.SUPPLY: current})
+    assert tencycle.mean_power(data, 0.7, 5e-9) == pytest.approx(6e-3 * 0.7, rel=1e-3)
+    assert tencycle.mean_power(data, 0.7, 0.0) == pytest.approx(3.5e-3 * 0.7, rel=2e-3)
+    with pytest.raises(tencycle.LockError):
+        tencycle.mean_power(data, 0.7, 20e-9)
