@@ -11,7 +11,7 @@
 .param loopat=10n
 .param period=4n
 .param tstop=10n
-.param maxstep=5p
+.param maxstep=3p
 
 * band and swallow count bits
 .param extra={ratio - 12}
@@ -34,7 +34,7 @@
 * abstol of 1 nA cuts the Newton iterations a point from twelve to four; the smallest
 * current that matters is a 1 uA trim unit. xmu=0.4 damps trap's point-to-point ringing,
 * which reversed fb's step-to-step change at nine points in ten and stopped the run on its
-* time step at ff and -40 C. At ff the run also needs a maxstep of 3 ps once the ring runs.
+* time step at ff and -40 C. At a maxstep of 4 or 5 ps the run still stops once the ring runs.
 .options method=trap reltol=1e-3 abstol=1e-9 rshunt=1e12 klu xmu=0.4
 
 * supply and static logic levels, trim code 0
