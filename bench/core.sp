@@ -32,10 +32,10 @@
 .include core_state.sp
 
 * abstol of 1 nA cuts the Newton iterations a point from twelve to four; the smallest
-* current that matters is a 1 uA trim unit. xmu=0.4 damps trap's point-to-point ringing,
-* which reversed fb's step-to-step change at nine points in ten and stopped the run on its
-* time step at ff and -40 C. At a maxstep of 4 or 5 ps the run still stops once the ring runs.
-.options method=trap reltol=1e-3 abstol=1e-9 rshunt=1e12 klu xmu=0.4
+* current that matters is a 1 uA trim unit. Gear in place of trap, because trap's
+* point-to-point ringing stopped the run on its time step at ff and -40 C. Trap with
+* xmu=0.4 ran through but put the ring 0.7% fast, where gear puts it 0.1% slow (tt).
+.options method=gear reltol=1e-3 abstol=1e-9 rshunt=1e12 klu
 
 * supply and static logic levels, trim code 0
 * The supply is at vdd from the start, so that the bias and pump start near their .ic state.

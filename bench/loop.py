@@ -18,8 +18,8 @@ from mesaclk.cal import CODE0_SIGN  # noqa: E402
 N = 16
 STEP = 50e-12
 
-# Maximum step of the core runs. At 4 and 5 ps the runs stop on their time step within a
-# nanosecond of the ring's start (tt and ff).
+# Maximum step of the core runs. At ff and -40 C a 5 ps step stops the run on its time step
+# 8 ps after the start.
 MAX_STEP = 3e-12
 
 # The core runs code 0 on the up sign: the pump's state deck finds no operating point on the
