@@ -285,3 +285,19 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 **Reference cut at code 0 undone for cost.** Cutting both unit references at code 0 took the leakage step at ss out of the sign step (0.05 to 0.09 ps to 0.000 ps), but it doubled the cost of every balance run above code 0. Seed 5 of the offset bench at tt took 237 core-seconds with the cut and 114 without it, with the same offsets (offset bench by hand on seeds 5 and 6, transistors), because the balance starts interpolate the reference nodes between the idle points at code 0, where the references are now cut, and code 31, where they are on. The cut is undone, and the sign step at ss stays at up to 0.09 ps against the 0.2 ps row. Starts taken from an idle point at code 1 as well as 0 and 31 would let the cut return at no cost.
 
 **A longer step for the restart runs.** A 6 ps maximum step gave the restart within 1 ps of a 2 ps step at half the CPU from the odd-high latch (band 15 at 0.20 V, ss and -40 C, and band 0 at the top, ff and -40 C), but from the even-high latch in band 0 at ff and -40 C the run stopped at 0.47 ns on a too-small time step at vctrl (the whole run of commit a7af8d4, stopped for it). The restart runs are back at 2 ps, where all four of them ran at every condition.
+
+## Loop core
+
+**The ff stop was trap's ringing, not the bias.** The core's open-loop run at ff and -40 C stopped at 1.94 ns with a too-small time step named on xcore.xbias.enb (the whole signoff run of 076dc92, and the same deck run again by hand in 86 core-seconds). ngspice names the first node in its list that fails to converge, and the bias's enable inverter output is the first node of the core that no source drives, so the name carries no information; in the new deck the stops are named on ref for the same reason. In the 40 steps before the stop, fb's step-to-step change reversed its sign at 92% of the points and the prescaler output's at 82%, which is trapezoidal ringing. The new deck with plain trap stopped the same way at tt (5 ps step, 1.12 ns, ref reversing at every point). Trap with xmu=0.4 damped it (fb reversing at 29% of the points) and ran the old ff deck to 3 ns, but it put the ring at 248.23 ps against 250.07 ps with plain trap (tt, 3 ps step), 0.74% fast, so it was dropped. From a full-supply start at ff, plain trap and trap with xmu=0.48 stopped 22 ps in at a 3 ps step, and at 5 ps so did trap with xmu 0.2 to 0.45, with chgtol 1e-16, rshunt 1e10 or trtol 3, and gear. Gear at a 3 ps maximum step runs the ff core through its start and its ring (250.08 ps at ff) and puts the tt ring at 250.31 ps, 0.1% slow, so the core deck runs gear. No cell changed.
+
+**No longer step for the core runs.** Gear at 5 ps stops 8 ps into the ff run, and trap with xmu=0.4 stopped within a nanosecond of the ring's start at 4 and 5 ps (ff) and at 5 ps (tt). The core runs keep 3 ps, and the 5 ps step of the cost plan is not taken, so it saves nothing.
+
+**An .ic state does not hold in the core.** The ten-cycle deck gave the Icp regulation's gate relative to a ramped supply, and Icp sat near 181 uA. Three starts were tried at tt:
+
+| start | result |
+|---|---|
+| supply at vdd, .ic on every bias, pump and detector node from the pump-only operating point, absolute, and on every source node | the first step kicks cpr from 0.351 to 0.64 V and the regulation's tail node cpt from 0.48 to 0.22 V; Icp falls to 2 uA at 5 ns and is within 1% from about 24 ns (112.24 uA at 26 ns against 112.64 uA in the pump bench) |
+| the same, with each node's first-step kick taken off its .ic | cpr starts near its value, but cpn and cpt do not, and Icp falls as before |
+| power-up, every node at zero and a 100 ps supply ramp | the regulation settles in about 12 ns, but the pump's servo leaves the main source off, and Icp is 4 to 6 uA after 30 ns at tt and at ff |
+
+The kick comes from the devices' internal drain nodes. ngspice reads .ic before the devices make those nodes, so they take no .ic and start at zero. An operating point of the whole core from nodesets on every node, as a way round uic, failed through gmin and source stepping. The core therefore starts from the first row, and the ring of the closed run starts at 26 ns. The open-loop run starts its ring at 3 ns: the ring's period held at 248.23 ps from its second cycle to the end of a 7 ns run while Icp rose from 2.8 to 32 uA, so the ring does not wait on the regulation.
