@@ -18,16 +18,17 @@ from mesaclk.cal import CODE0_SIGN  # noqa: E402
 N = 16
 STEP = 50e-12
 
-# Maximum step of the core runs. At ff and -40 C a 5 ps step stops the run on its time step
-# 8 ps after the start.
-MAX_STEP = 3e-12
+# Maximum steps of the core runs, longest first. A run that stops on its time step is run
+# again at the next step, and the closed run starts at the open-loop run's step. At ff and
+# -40 C a 5 ps step stopped the run 8 ps after its start and 3 ps stopped it at 7.5 ns.
+MAX_STEPS = (3e-12, 2e-12)
 
 # The core runs code 0 on the up sign: the pump's state deck finds no operating point on the
 # down sign at ff and -40 C. The balance takes code 0 on the logic's sign, 0.1 ps or less away.
 CORE_SIGN = +1
 
 # open-loop run after the ring starts, and the part of it left out of the frequency
-OPEN_RUN = 7e-9
+OPEN_RUN = 4e-9
 RING_SETTLE = 1e-9
 
 # loop enable ahead of the first feedback edge, and Icp samples ahead of an edge or the end
@@ -85,6 +86,17 @@ def static_offset(header, netlist, folder, vctrl, icp):
     return offset
 
 
+def run_stepped(folder, name, steps, stage):
+    """Run a core deck at the first maximum step that does not stop it; returns data, CPU, step."""
+    for step in steps:
+        try:
+            data, cpu = tencycle.run_core(folder, name, stage(step))
+            return data, cpu, step
+        except tencycle.StepError as error:
+            say(f"loop: {error} at a {step * 1e12:.0f} ps maximum step")
+    raise tencycle.LockError(f"{name} stopped on its time step at every maximum step of {steps}")
+
+
 def free_run(header, netlist, folder, params, vctrl, state):
     """Core with the loop open: ring frequency after its start, and the first feedback edge's
     delay from the ring's start.
@@ -96,8 +108,12 @@ def free_run(header, netlist, folder, params, vctrl, state):
     vdd = params.vdd
     ring_start = tencycle.OPEN_RING_START
     stop = ring_start + OPEN_RUN
-    values = tencycle.deck_params(params.band, N, vctrl, stop, MAX_STEP, CORE_SIGN, ring_start=ring_start)
-    data, cpu = tencycle.run_core(folder, "open", tencycle.stage(folder, header, netlist, values, state))
+
+    def stage(step):
+        values = tencycle.deck_params(params.band, N, vctrl, stop, step, CORE_SIGN, ring_start=ring_start)
+        return tencycle.stage(folder, header, netlist, values, state)
+
+    data, cpu, step = run_stepped(folder, "open", MAX_STEPS, stage)
     osc = tencycle.ring_edges(data, vdd)
     frequency = tencycle.ring_frequency(osc, ring_start + RING_SETTLE)
     fb = wave.crossings(data["time"], data["v(fb)"], vdd / 2, +1)
@@ -110,8 +126,8 @@ def free_run(header, netlist, folder, params, vctrl, state):
         f"off the model's tuning curve, first fb edge {(fb[0] - ring_start) * 1e9:.4f} ns after the "
         f"ring's start, Icp "
         f"{icp[0] * 1e6:.2f} uA at the ring's start and {icp[1] * 1e6:.2f} uA at the end, "
-        f"{data['time'].size} points, {cpu:.0f} s of CPU")
-    return frequency, fb[0] - ring_start
+        f"{data['time'].size} points at a {step * 1e12:.0f} ps maximum step, {cpu:.0f} s of CPU")
+    return frequency, fb[0] - ring_start, step
 
 
 def ten_cycles(header, netlist, folder, params, cycles=10):
@@ -127,16 +143,20 @@ def ten_cycles(header, netlist, folder, params, cycles=10):
     say(f"loop: pump bench Icp {expected * 1e6:.2f} uA at {open_vctrl:.4f} V, code 0")
     offset = static_offset(header, netlist, folder / "balance", open_vctrl, expected)
     state = core_state(header, netlist, folder / "state", open_vctrl)
-    frequency, fb_delay = free_run(header, netlist, folder / "open", params, open_vctrl, state)
+    frequency, fb_delay, open_step = free_run(header, netlist, folder / "open", params, open_vctrl, state)
     first_fb = tencycle.RING_START + fb_delay
     vctrl = open_vctrl - (frequency - target) / params.kvco(open_vctrl)
     say(f"loop: ten cycles start at {vctrl:.4f} V, {(vctrl - open_vctrl) * 1e3:+.2f} mV from the open loop")
 
     first_ref = first_fb - offset + STEP
     stop = first_ref + (cycles + 0.25) * tencycle.TREF
-    values = tencycle.deck_params(params.band, N, vctrl, stop, MAX_STEP, CORE_SIGN,
-                                  reference=first_ref, loop_at=first_fb - LOOP_LEAD)
-    data, cpu = tencycle.run_core(folder / "ten", "ten", tencycle.stage(folder / "ten", header, netlist, values, state))
+
+    def stage(step):
+        values = tencycle.deck_params(params.band, N, vctrl, stop, step, CORE_SIGN,
+                                      reference=first_ref, loop_at=first_fb - LOOP_LEAD)
+        return tencycle.stage(folder / "ten", header, netlist, values, state)
+
+    data, cpu, step = run_stepped(folder / "ten", "ten", [s for s in MAX_STEPS if s <= open_step], stage)
 
     t = data["time"]
     ref = wave.crossings(t, data["v(ref)"], vdd / 2, +1)
@@ -161,7 +181,8 @@ def ten_cycles(header, netlist, folder, params, cycles=10):
     v_start = float(np.interp(start - 0.5e-9, t, data["v(vc1)"]))
     v_end = float(np.interp(ref[min(2, ref.size - 1)], t, data["v(vc1)"]))
     power = tencycle.mean_power(data, vdd, fb[0])
-    say(f"loop: ten cycles took {cpu:.0f} s of CPU, {t.size} points, counts {[int(c) for c in counts]}")
+    say(f"loop: ten cycles took {cpu:.0f} s of CPU, {t.size} points at a {step * 1e12:.0f} ps maximum step, "
+        f"counts {[int(c) for c in counts]}")
     say("loop: phase error per cycle (ps) " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     return {
         "counts": counts, "errors": errors, "v_start": v_start, "v_end": v_end,
@@ -170,7 +191,7 @@ def ten_cycles(header, netlist, folder, params, cycles=10):
         "start_time": start, "vctrl0": float(np.interp(start, t, data["v(vctrl)"])),
         "vc1_0": float(np.interp(start, t, data["v(vc1)"])), "icp0": float(icp_start),
         "icp_end": float(icp_end), "first_error": float(wave.pair_edges(ref[:1], fb)[0]),
-        "ref_edges": ref, "fb_edges": fb,
+        "ref_edges": ref, "fb_edges": fb, "max_step": step,
     }
 
 

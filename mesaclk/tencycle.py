@@ -92,10 +92,24 @@ def stage(folder, header, netlist, values, state):
     return pump.set_params(DECK.read_text(), values)
 
 
+class StepError(LockError):
+    pass
+
+
 def run_core(folder, name, text):
-    """Run a staged core deck and return its columns and its CPU (s)."""
+    """Run a staged core deck and return its columns and its CPU (s).
+
+    A run that stops on its time step raises StepError, so that the bench can run it again
+    at a shorter maximum step.
+    """
     (Path(folder) / "core.txt").unlink(missing_ok=True)
-    spice.run(text, folder, name, timeout=3600)
+    try:
+        spice.run(text, folder, name, timeout=3600)
+    except spice.SimError as error:
+        log = Path(folder) / f"{name}.log"
+        if log.is_file() and "timestep too small" in log.read_text().lower():
+            raise StepError(f"{name} stopped on its time step after {spice.last_cpu_s:.0f} s of CPU") from error
+        raise
     data = spice.read_wrdata(Path(folder) / "core.txt")
     missing = [column for column in COLUMNS if column not in data]
     if missing:

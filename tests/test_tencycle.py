@@ -152,3 +152,27 @@ def test_mean_power_of_a_known_current():
     assert tencycle.mean_power(data, 0.7, 0.0) == pytest.approx(3.5e-3 * 0.7, rel=2e-3)
     with pytest.raises(tencycle.LockError):
         tencycle.mean_power(data, 0.7, 20e-9)
+
+
+def test_run_core_tells_a_time_step_stop_from_other_failures(tmp_path, monkeypatch):
+    def failing(log_text):
+        def run(text, folder, name, timeout=None):
+            (tmp_path / f"{name}.log").write_text(log_text)
+            raise tencycle.spice.SimError(f"{name}: ngspice exit 1")
+        return run
+
+    monkeypatch.setattr(tencycle.spice, "run", failing("doAnalyses: TRAN:  Timestep too small; time = 7.5e-09"))
+    with pytest.raises(tencycle.StepError):
+        tencycle.run_core(tmp_path, "open", "")
+    monkeypatch.setattr(tencycle.spice, "run", failing("Error on line 12"))
+    with pytest.raises(tencycle.spice.SimError) as caught:
+        tencycle.run_core(tmp_path, "open", "")
+    assert not isinstance(caught.value, tencycle.StepError)
+
+
+def test_run_core_refuses_a_run_without_its_columns(tmp_path, monkeypatch):
+    def run(text, folder, name, timeout=None):
+        (tmp_path / "core.txt").write_text(" time v(fb)\n 0 0\n 1e-12 0.1\n")
+    monkeypatch.setattr(tencycle.spice, "run", run)
+    with pytest.raises(tencycle.LockError):
+        tencycle.run_core(tmp_path, "open", "")
