@@ -12,9 +12,10 @@ DECK = ROOT / "bench" / "core.sp"
 TREF = 4e-9
 ICP_TOLERANCE = 0.01
 
-# In a closed run the ring starts once Icp has settled from the power-up (16 ns at tt and
-# 22 ns at ff to 1%). The open-loop run needs only the ring's own bias, so its ring starts
-# early. Each run releases the divider half a nanosecond after its ring starts.
+# The first step of a run kicks the Icp regulation (see bench/core.sp), and the closed run
+# starts its ring once Icp is back, within 1% from about 24 ns at tt. The open-loop run
+# needs only the ring's own bias, so its ring starts early. Each run releases the divider
+# half a nanosecond after its ring starts.
 RING_START = 26e-9
 OPEN_RING_START = 3e-9
 RELEASE_DELAY = 0.5e-9
@@ -25,7 +26,6 @@ SUPPLY = "vdd#branch"
 SOURCE = "@n.xcore.xcp.npsrc[ids]"
 SINK = "@n.xcore.xcp.nsk8[ids]"
 COLUMNS = ("time", OSC, "v(fb)", "v(ref)", "v(vctrl)", "v(vc1)", SUPPLY, SOURCE, SINK)
-
 
 # Nodes of the pump-only state deck that the core holds under other names
 RENAMED = {"ibias": "icp"}
