@@ -302,13 +302,13 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 
 The kick comes from the devices' internal drain nodes. ngspice reads .ic before the devices make those nodes, so they take no .ic and start at zero. An operating point of the whole core from nodesets on every node, as a way round uic, failed through gmin and source stepping. The core therefore starts from the first row, and the ring of the closed run starts at 26 ns. The open-loop run starts its ring at 3 ns: the ring's period held at 248.23 ps from its second cycle to the end of a 7 ns run while Icp rose from 2.8 to 32 uA, so the ring does not wait on the regulation.
 
-**Icp now starts settled, and the cost went up.** The tt loop bench at commit fa91603 (`signoff sim`, transistors) gave Icp of 112.66 uA at the first reference edge and 112.84 uA at the end of the ten-cycle run, against 112.64 uA from the pump bench's operating point at 0.3409 V, with count_error 0, locked 1 and power_mw 4.393. It took 62.2 core-minutes, against 57.1 in the whole signoff run of 076dc92, and 40 minutes of wall time with the settling run beside the core chain, where the runs one after another took about 60. Each lever against the slower way, at tt:
+**Icp now starts settled, and the cost went up.** The tt loop bench at commit fa91603 (`signoff sim`, transistors) gave Icp of 112.66 uA at the first reference edge and 112.84 uA at the end of the ten-cycle run, against 112.64 uA from the pump bench's operating point at 0.3409 V, with count_error 0, locked 1 and power_mw 4.393. It took 62.2 core-minutes, against 57.1 in the whole signoff run of 076dc92, and 40 minutes of wall time with the settling run beside the core chain, where the same runs one after another would take about 62. Each lever against the slower way, at tt:
 
 | lever | before | after |
 |---|---|---|
 | one open-loop run, ring 7 ns | one run of 13.4 ns, 350 s | 254 s (10 ns, ring from 3 ns) |
 | 5 ps maximum step | 3 ps | not taken, 5 ps stops the run |
 | reference from a one-cycle balance, settling run in its own thread | settling run then core chain, about 60 minutes of wall time | balance 53 s, 40 minutes of wall time, same CPU |
-| ring started at 26 ns for a settled Icp | ten-cycle run 1263 s, 15,200 points | 1612 s, 23,237 points, 8,700 of them before the ring starts |
+| ring started at 26 ns for a settled Icp | ten-cycle run 1263 s, 15,200 points | 1612 s, 23,237 points, 8,682 of them before the ring starts |
 
 The settling run took 1649 s of the 62.2 core-minutes. The open-loop run now stops 4 ns after its ring starts.
