@@ -8,7 +8,7 @@
 .param refon=0
 .param reffirst=4n
 .param loopon=0
-.param loopat=10n
+.param loopat=20n
 .param period=4n
 .param tstop=10n
 .param maxstep=3p

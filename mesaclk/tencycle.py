@@ -70,7 +70,7 @@ def deck_params(band, ratio, vstart, tstop, max_step, sign, reference=None, loop
     values = {
         "band": band, "ratio": ratio, "sign": int(sign > 0), "vstart": vstart,
         "ringon": ring_start, "release": ring_start + RELEASE_DELAY, "period": TREF, "tstop": tstop,
-        "maxstep": max_step, "refon": 0, "reffirst": TREF, "loopon": 0, "loopat": tstop,
+        "maxstep": max_step, "refon": 0, "reffirst": TREF, "loopon": 0, "loopat": tstop + TREF,
     }
     if reference is not None:
         values.update(refon=1, reffirst=reference)

@@ -63,6 +63,7 @@ def test_deck_encodes_band_and_divider_bits():
 def test_deck_params_switch_reference_and_loop():
     values = tencycle.deck_params(5, 16, 0.34, 7e-9, 5e-12, -1)
     assert values["refon"] == 0 and values["loopon"] == 0 and values["sign"] == 0
+    assert values["loopat"] > values["tstop"]
     values = tencycle.deck_params(5, 16, 0.34, 44e-9, 5e-12, +1, reference=3.1e-9, loop_at=2e-9)
     assert values["refon"] == 1 and values["reffirst"] == 3.1e-9
     assert values["loopon"] == 1 and values["loopat"] == 2e-9 and values["sign"] == 1
