@@ -102,8 +102,10 @@ def free_run(header, netlist, folder, params, vctrl, state):
     delay from the ring's start.
 
     Only the ring's own bias has to settle before the ring starts, so this run starts its
-    ring early. The ring and divider do not depend on the Icp regulation, so the closed run,
-    whose ring starts later, gives its first feedback edge the same delay.
+    ring early. The ring and divider do not wait on the Icp regulation, so the closed run,
+    whose ring starts later, gives its first feedback edge nearly the same delay (6 ps less
+    at tt, about half of it from the closed run's trimmed vctrl). The closed run prints the
+    difference, and the phase errors are measured, not assumed.
     """
     vdd = params.vdd
     ring_start = tencycle.OPEN_RING_START
