@@ -86,11 +86,11 @@ def static_offset(header, netlist, folder, vctrl, icp):
     return offset
 
 
-def run_stepped(folder, name, steps, stage):
+def run_stepped(folder, name, steps, stage, needed):
     """Run a core deck at the first maximum step that does not stop it; returns data, CPU, step."""
     for step in steps:
         try:
-            data, cpu = tencycle.run_core(folder, name, stage(step))
+            data, cpu = tencycle.run_core(folder, name, stage(step), needed)
             return data, cpu, step
         except tencycle.StepError as error:
             say(f"loop: {error} at a {step * 1e12:.0f} ps maximum step")
@@ -112,17 +112,18 @@ def free_run(header, netlist, folder, params, vctrl, state):
     stop = ring_start + OPEN_RUN
 
     def stage(step):
-        values = tencycle.deck_params(params.band, N, vctrl, stop, step, CORE_SIGN, ring_start=ring_start)
+        values = tencycle.deck_params(params.band, N, vctrl, stop + tencycle.RUN_ON, step, CORE_SIGN,
+                                      ring_start=ring_start)
         return tencycle.stage(folder, header, netlist, values, state)
 
-    data, cpu, step = run_stepped(folder, "open", MAX_STEPS, stage)
+    data, cpu, step = run_stepped(folder, "open", MAX_STEPS, stage, stop)
     osc = tencycle.ring_edges(data, vdd)
     frequency = tencycle.ring_frequency(osc, ring_start + RING_SETTLE)
     fb = wave.crossings(data["time"], data["v(fb)"], vdd / 2, +1)
     fb = fb[fb > ring_start + tencycle.RELEASE_DELAY]
     if fb.size < 1:
         raise tencycle.LockError(f"open loop: the divider gave no edge by {stop * 1e9:.1f} ns")
-    icp = tencycle.icp(data, [ring_start, stop])
+    icp = tencycle.icp(data, [ring_start, stop - ICP_LEAD])
     residual = frequency / params.frequency(vctrl) - 1
     say(f"loop: open loop at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz, {residual * 100:+.3f}% "
         f"off the model's tuning curve, first fb edge {(fb[0] - ring_start) * 1e9:.4f} ns after the "
@@ -154,11 +155,12 @@ def ten_cycles(header, netlist, folder, params, cycles=10):
     stop = first_ref + (cycles + 0.25) * tencycle.TREF
 
     def stage(step):
-        values = tencycle.deck_params(params.band, N, vctrl, stop, step, CORE_SIGN,
+        values = tencycle.deck_params(params.band, N, vctrl, stop + tencycle.RUN_ON, step, CORE_SIGN,
                                       reference=first_ref, loop_at=first_fb - LOOP_LEAD)
         return tencycle.stage(folder / "ten", header, netlist, values, state)
 
-    data, cpu, step = run_stepped(folder / "ten", "ten", [s for s in MAX_STEPS if s <= open_step], stage)
+    steps = [s for s in MAX_STEPS if s <= open_step]
+    data, cpu, step = run_stepped(folder / "ten", "ten", steps, stage, stop)
 
     t = data["time"]
     ref = wave.crossings(t, data["v(ref)"], vdd / 2, +1)

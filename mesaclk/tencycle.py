@@ -20,6 +20,9 @@ RING_START = 26e-9
 OPEN_RING_START = 3e-9
 RELEASE_DELAY = 0.5e-9
 
+# A core run goes this far past the time that it is measured over
+RUN_ON = 0.1e-9
+
 # wrdata columns of bench/core.sp
 OSC = "v(xcore.p0)"
 SUPPLY = "vdd#branch"
@@ -96,25 +99,42 @@ class StepError(LockError):
     pass
 
 
-def run_core(folder, name, text):
-    """Run a staged core deck and return its columns and its CPU (s).
+def run_core(folder, name, text, needed):
+    """Run a staged core deck and return its columns up to needed (s) and its CPU (s).
 
-    A run that stops on its time step raises StepError, so that the bench can run it again
-    at a shorter maximum step.
+    A run that stops on its time step before needed raises StepError, so that the bench can
+    run it again at a shorter maximum step. ngspice can also stop on its last step, with every
+    point already in place, so the deck runs a little past needed and a stop after needed
+    keeps the run.
     """
     (Path(folder) / "core.txt").unlink(missing_ok=True)
     try:
         spice.run(text, folder, name, timeout=3600)
     except spice.SimError as error:
         log = Path(folder) / f"{name}.log"
-        if log.is_file() and "timestep too small" in log.read_text().lower():
-            raise StepError(f"{name} stopped on its time step after {spice.last_cpu_s:.0f} s of CPU") from error
-        raise
+        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+            raise
+        reached = _last_time(Path(folder) / "core.txt")
+        if reached < needed:
+            raise StepError(f"{name} stopped on its time step at {reached * 1e9:.3f} ns after "
+                            f"{spice.last_cpu_s:.0f} s of CPU") from error
+        print(f"spice: {name} stopped on its time step at {reached * 1e9:.3f} ns, after the "
+              f"{needed * 1e9:.3f} ns that it is measured over", flush=True)
     data = spice.read_wrdata(Path(folder) / "core.txt")
     missing = [column for column in COLUMNS if column not in data]
     if missing:
         raise LockError(f"{name}: core.txt lacks {missing}")
-    return data, spice.last_cpu_s
+    if data["time"][-1] < needed:
+        raise LockError(f"{name} ended at {data['time'][-1] * 1e9:.3f} ns, before {needed * 1e9:.3f} ns")
+    keep = data["time"] <= needed
+    return {column: values[keep] for column, values in data.items()}, spice.last_cpu_s
+
+
+def _last_time(path):
+    try:
+        return float(spice.read_wrdata(path)["time"][-1])
+    except (spice.SimError, KeyError):
+        return 0.0
 
 
 def icp(data, at):

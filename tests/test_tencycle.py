@@ -155,25 +155,45 @@ def test_mean_power_of_a_known_current():
         tencycle.mean_power(data, 0.7, 20e-9)
 
 
+COLUMN_HEADER = " time v(xcore.p0) v(fb) v(ref) v(vctrl) v(vc1) vdd#branch @n.xcore.xcp.npsrc[ids] @n.xcore.xcp.nsk8[ids]\n"
+
+
+def core_rows(times):
+    return "".join(f" {t:.6e}" + " 0.1" * 8 + "\n" for t in times)
+
+
 def test_run_core_tells_a_time_step_stop_from_other_failures(tmp_path, monkeypatch):
-    def failing(log_text):
+    def failing(log_text, reached):
         def run(text, folder, name, timeout=None):
             (tmp_path / f"{name}.log").write_text(log_text)
+            (tmp_path / "core.txt").write_text(COLUMN_HEADER + core_rows([0.0, 1e-9, reached]))
             raise tencycle.spice.SimError(f"{name}: ngspice exit 1")
         return run
 
-    monkeypatch.setattr(tencycle.spice, "run", failing("doAnalyses: TRAN:  Timestep too small; time = 7.5e-09"))
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 7e-09"
+    monkeypatch.setattr(tencycle.spice, "run", failing(stop, 5e-9))
     with pytest.raises(tencycle.StepError):
-        tencycle.run_core(tmp_path, "open", "")
-    monkeypatch.setattr(tencycle.spice, "run", failing("Error on line 12"))
+        tencycle.run_core(tmp_path, "open", "", 7e-9)
+    monkeypatch.setattr(tencycle.spice, "run", failing(stop, 7.1e-9))
+    data, _ = tencycle.run_core(tmp_path, "open", "", 7e-9)
+    assert data["time"][-1] == pytest.approx(1e-9)
+    monkeypatch.setattr(tencycle.spice, "run", failing("Error on line 12", 7.1e-9))
     with pytest.raises(tencycle.spice.SimError) as caught:
-        tencycle.run_core(tmp_path, "open", "")
+        tencycle.run_core(tmp_path, "open", "", 7e-9)
     assert not isinstance(caught.value, tencycle.StepError)
 
 
-def test_run_core_refuses_a_run_without_its_columns(tmp_path, monkeypatch):
-    def run(text, folder, name, timeout=None):
-        (tmp_path / "core.txt").write_text(" time v(fb)\n 0 0\n 1e-12 0.1\n")
-    monkeypatch.setattr(tencycle.spice, "run", run)
+def test_run_core_refuses_a_short_or_garbled_run(tmp_path, monkeypatch):
+    def writes(text_out):
+        def run(text, folder, name, timeout=None):
+            (tmp_path / "core.txt").write_text(text_out)
+        return run
+
+    monkeypatch.setattr(tencycle.spice, "run", writes(" time v(fb)\n 0 0\n 1e-12 0.1\n"))
     with pytest.raises(tencycle.LockError):
-        tencycle.run_core(tmp_path, "open", "")
+        tencycle.run_core(tmp_path, "open", "", 1e-12)
+    monkeypatch.setattr(tencycle.spice, "run", writes(COLUMN_HEADER + core_rows([0.0, 2e-9])))
+    with pytest.raises(tencycle.LockError):
+        tencycle.run_core(tmp_path, "open", "", 7e-9)
+    data, _ = tencycle.run_core(tmp_path, "open", "", 1e-9)
+    assert list(data["time"]) == [0.0]
