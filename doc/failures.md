@@ -290,7 +290,7 @@ The read-out fix leaves the ring and its timing path as they were, so every figu
 
 **The ff stop was trap's ringing, not the bias.** The core's open-loop run at ff and -40 C stopped at 1.94 ns with a too-small time step named on xcore.xbias.enb (the whole signoff run of 076dc92, and the same deck run again by hand in 86 core-seconds). ngspice names the first node in its list that fails to converge, and the bias's enable inverter output is the first node of the core that no source drives, so the name carries no information; in the new deck the stops are named on ref for the same reason. In the 40 steps before the stop, fb's step-to-step change reversed its sign at 92% of the points and the prescaler output's at 82%, which is trapezoidal ringing. The new deck with plain trap stopped the same way at tt (5 ps step, 1.12 ns, ref reversing at every point). Trap with xmu=0.4 damped it (fb reversing at 29% of the points) and ran the old ff deck to 3 ns, but it put the ring at 248.23 ps against 250.07 ps with plain trap (tt, 3 ps step), 0.74% fast, so it was dropped. From a full-supply start at ff, plain trap and trap with xmu=0.48 stopped 22 ps in at a 3 ps step, and at 5 ps so did trap with xmu 0.2 to 0.45, with chgtol 1e-16, rshunt 1e10 or trtol 3, and gear. Gear at a 3 ps maximum step runs the ff core through its start and its ring (250.08 ps at ff) and puts the tt ring at 250.31 ps, 0.1% slow, so the core deck runs gear. No cell changed.
 
-**No longer step for the core runs.** Gear at 5 ps stops 8 ps into the ff run, and trap with xmu=0.4 stopped within a nanosecond of the ring's start at 4 and 5 ps (ff) and at 5 ps (tt). The core runs keep 3 ps, and the 5 ps step of the cost plan is not taken, so it saves nothing. At ff, gear at 3 ps also stopped the open-loop run at 7.5 ns, where 2 ps ran through with the same ring period (250.08 ps, 341 core-seconds for 10 ns), so a core run that stops on its time step is run again at 2 ps, and the closed run starts at the open-loop run's step. In the first two ff loop benches with this fallback, the 2 ps open-loop run still stopped on its time step at exactly its end time, with every point in place, once with the loop-enable source's corner there and once with it moved a reference period past the end. Each core run now goes 0.1 ns past the time it is measured over and is cut back to it, and only a stop before that time counts as a stop. Against a 1 ps run, gear at 3 ps puts the tt ring 0.12% slow (250.31 against 250.02 ps a period) and the first feedback edge 3.9 ps late out of 2.148 ns (the open-loop deck of the tt loop bench at commit fa91603, run by hand at 1 ps, 534 against 254 core-seconds). No ten-cycle run at 1 ps was made, because it would take about 90 core-minutes; the open-loop run anchors the ring's frequency at the run's own step, so the closed run starts within about 0.1% of N fref whichever step it takes.
+**No longer step for the core runs.** Gear at 5 ps stops 8 ps into the ff run, and trap with xmu=0.4 stopped within a nanosecond of the ring's start at 4 and 5 ps (ff) and at 5 ps (tt). The core runs keep 3 ps, and the 5 ps step of the cost plan is not taken, so it saves nothing. At ff, gear at 3 ps also stopped the open-loop run at 7.5 ns, where 2 ps ran through with the same ring period (250.08 ps, 341 core-seconds for 10 ns), so a core run that stops on its time step is run again at 2 ps, and the closed run starts at the open-loop run's step. In the first two ff loop benches with this fallback, the 2 ps open-loop run still stopped on its time step at exactly its end time, with every point in place, once with the loop-enable source's corner there and once with it moved a reference period past the end. Each core run now goes 0.1 ns past the time it is measured over and is cut back to it, and only a stop before that time counts as a stop. Against a 1 ps run, gear at 3 ps puts the tt ring 0.12% slow (250.31 against 250.02 ps a period) and the first feedback edge 3.9 ps late out of 2.148 ns (the open-loop deck of the tt loop bench at commit fa91603, run by hand at 1 ps, 534 against 254 core-seconds). No ten-cycle run at 1 ps was made, because it would take about 90 core-minutes. The ten-cycle deck of that tt bench, run again by hand at 2 ps for five reference cycles with the same vctrl and reference (1516 core-seconds), gave phase errors of -63.5, -59.4, -52.5, -44.6, -37.1 and -30.3 ps against -61.5, -54.8, -45.6, -36.1, -27.2 and -19.4 ps at 3 ps, with 16 counts a period in both. The gap grows by about 2 ps a cycle, which is the ring about 0.05% faster at 2 ps than at the 3 ps that trimmed its vctrl, so the 3 ps run does not agree with a shorter step on its own. The open-loop run measures the ring at the closed run's own step, and the model comparison is anchored to it, so only the loop's response, not the step's frequency error, enters that comparison; a comparison of both steps each from its own open-loop trim was not run.
 
 **An .ic state does not hold in the core.** The ten-cycle deck gave the Icp regulation's gate relative to a ramped supply, and Icp sat near 181 uA. Three starts were tried at tt:
 
