@@ -312,3 +312,5 @@ The kick comes from the devices' internal drain nodes. ngspice reads .ic before 
 | ring started at 26 ns for a settled Icp | ten-cycle run 1263 s, 15,200 points | 1612 s, 23,237 points, 8,682 of them before the ring starts |
 
 The settling run took 1649 s of the 62.2 core-minutes. The open-loop run now stops 4 ns after its ring starts.
+
+**ff and ss chains outside the bench.** The ff loop bench could not finish by the time the runs had to stop, so the core chain (`ten_cycles` of bench/loop.py at commit 47251c9) was run by hand at ff and ss on the whole signoff run's netlists, with the model's lock vctrl taken from the bench logs (0.3770 V at ff, 0.3255 V at ss) and no fit. At ss (3 ps), Icp was 89.03 uA at the first reference edge and 89.14 uA at the end against 89.03 uA from the pump bench, every period held 16 counts, the loop corrected the step, power was 3.503 mW, and the chain took 29.2 core-minutes (ten-cycle run 1541 s, open-loop run 167 s). These runs give no locked figure, because the bench's settling run and figures were not part of them.
