@@ -313,4 +313,4 @@ The kick comes from the devices' internal drain nodes. ngspice reads .ic before 
 
 The settling run took 1649 s of the 62.2 core-minutes. The open-loop run now stops 4 ns after its ring starts.
 
-**ff and ss chains outside the bench.** The ff loop bench could not finish by the time the runs had to stop, so the core chain (`ten_cycles` of bench/loop.py at commit 47251c9) was run by hand at ff and ss on the whole signoff run's netlists, with the model's lock vctrl taken from the bench logs (0.3770 V at ff, 0.3255 V at ss) and no fit. At ss (3 ps), Icp was 89.03 uA at the first reference edge and 89.14 uA at the end against 89.03 uA from the pump bench, every period held 16 counts, the loop corrected the step, power was 3.503 mW, and the chain took 29.2 core-minutes (ten-cycle run 1541 s, open-loop run 167 s). These runs give no locked figure, because the bench's settling run and figures were not part of them.
+**ff and ss chains outside the bench.** The ff loop bench could not finish by the time the runs had to stop, so the core chain (`ten_cycles` of bench/loop.py at commit 47251c9) was run by hand at ff and ss on the whole signoff run's netlists, with the model's lock vctrl taken from the bench logs (0.3770 V at ff, 0.3255 V at ss) and no fit. At ss (3 ps), Icp was 89.03 uA at the first reference edge and 89.14 uA at the end against 89.03 uA from the pump bench, every period held 16 counts, the loop corrected the step, power was 3.503 mW, and the chain took 29.2 core-minutes (ten-cycle run 1541 s, open-loop run 167 s). At ff (2 ps, after 3 ps stopped the open-loop run at 6.0 ns in the bench), Icp was 146.85 uA at the first reference edge, 0.97% under the pump bench's 148.29 uA and so only just inside the 1% check, and 148.95 uA at the end; every period held 16 counts, the loop corrected the step, power was 6.116 mW, and the chain took 46.1 core-minutes (ten-cycle run 2454 s for 34,731 points). At ff, vctrl fell from 0.3768 V to 0.3751 V between the start and the first reference edge, against 0.3267 to 0.3263 V at ss. These runs give no locked figure, because the bench's settling run and figures were not part of them.
