@@ -380,3 +380,32 @@ The "before" figures are those under TDC read-out and hold above.
 The figures of 076dc92 are run times. In the runs here a settling run's run time and CPU differed by under 1%. The loop bench at tt took 40.7 core-minutes in all against 57.1, with locked = 1 and model_error_pct 40.5%. A driver run at tt held to 25 cycles read not settled (settled_cycle none, 330 s), so the lock row still fails on a run that ends before it settles.
 
 **About 5 core-minutes a corner is not reached.** The settling run takes 7 to 9 core-minutes at tt and ss and 19 at ff, where the run at 1 nA gives up on its step and runs again at 1 pA. Three attempts are recorded above: the fast-path start with the stop on settling (the run of 106 cycles became 50 at tt), chgtol at 1e-17 (about 5% less CPU, not kept) and a 400 ps maximum step (5% fewer points, not kept), besides abstol at 1 nA, which is kept with its retry at 1 pA. About 88% of each iteration loads the 707 devices of the detector (100), pump (506) and bias (101), and the points at each edge are set by the truncation error on their charges, so what is left is the device count and the 20 held cycles, which this run does not change.
+
+## Loop core
+
+**The ff stop was trap's ringing, not the bias.** The core's open-loop run at ff and -40 C stopped at 1.94 ns with a too-small time step named on xcore.xbias.enb (the whole signoff run of 076dc92, and the same deck run again by hand in 86 core-seconds). ngspice names the first node in its list that fails to converge, and the bias's enable inverter output is the first node of the core that no source drives, so the name carries no information; in the new deck the stops are named on ref for the same reason. In the 40 steps before the stop, fb's step-to-step change reversed its sign at 92% of the points and the prescaler output's at 82%, which is trapezoidal ringing. The new deck with plain trap stopped the same way at tt (5 ps step, 1.12 ns, ref reversing at every point). Trap with xmu=0.4 damped it (fb reversing at 29% of the points) and ran the old ff deck to 3 ns, but it put the ring at 248.23 ps against 250.07 ps with plain trap (tt, 3 ps step), 0.74% fast, so it was dropped. From a full-supply start at ff, plain trap and trap with xmu=0.48 stopped 22 ps in at a 3 ps step, and at 5 ps so did trap with xmu 0.2 to 0.45, with chgtol 1e-16, rshunt 1e10 or trtol 3, and gear. Gear at a 3 ps maximum step runs the ff core through its start and its ring (250.08 ps at ff) and puts the tt ring at 250.31 ps, 0.1% slow, so the core deck runs gear. No cell changed.
+
+**No longer step for the core runs.** Gear at 5 ps stops 8 ps into the ff run, and trap with xmu=0.4 stopped within a nanosecond of the ring's start at 4 and 5 ps (ff) and at 5 ps (tt). The core runs keep 3 ps, and the 5 ps step of the cost plan is not taken, so it saves nothing. At ff, gear at 3 ps also stopped the open-loop run at 7.5 ns, where 2 ps ran through with the same ring period (250.08 ps, 341 core-seconds for 10 ns), so a core run that stops on its time step is run again at 2 ps, and the closed run starts at the open-loop run's step. In the first two ff loop benches with this fallback, the 2 ps open-loop run still stopped on its time step at exactly its end time, with every point in place, once with the loop-enable source's corner there and once with it moved a reference period past the end. Each core run now goes 0.1 ns past the time it is measured over and is cut back to it, and only a stop before that time counts as a stop. Against a 1 ps run, gear at 3 ps puts the tt ring 0.12% slow (250.31 against 250.02 ps a period) and the first feedback edge 3.9 ps late out of 2.148 ns (the open-loop deck of the tt loop bench at commit fa91603, run by hand at 1 ps, 534 against 254 core-seconds). No ten-cycle run at 1 ps was made, because it would take about 90 core-minutes. The ten-cycle deck of that tt bench, run again by hand at 2 ps for five reference cycles with the same vctrl and reference (1516 core-seconds), gave phase errors of -63.5, -59.4, -52.5, -44.6, -37.1 and -30.3 ps against -61.5, -54.8, -45.6, -36.1, -27.2 and -19.4 ps at 3 ps, with 16 counts a period in both. The gap grows by about 2 ps a cycle, which is the ring about 0.05% faster at 2 ps than at the 3 ps that trimmed its vctrl, so the 3 ps run does not agree with a shorter step on its own. The open-loop run measures the ring at the closed run's own step, and the model comparison is anchored to it, so only the loop's response, not the step's frequency error, enters that comparison; a comparison of both steps each from its own open-loop trim was not run.
+
+**An .ic state does not hold in the core.** The ten-cycle deck gave the Icp regulation's gate relative to a ramped supply, and Icp sat near 181 uA. Three starts were tried at tt:
+
+| start | result |
+|---|---|
+| supply at vdd, .ic on every bias, pump and detector node from the pump-only operating point, absolute, and on every source node | the first step kicks cpr from 0.351 to 0.64 V and the regulation's tail node cpt from 0.48 to 0.22 V; Icp falls to 2 uA at 5 ns and is within 1% from about 24 ns (112.24 uA at 26 ns against 112.64 uA in the pump bench) |
+| the same, with each node's first-step kick taken off its .ic | cpr starts near its value, but cpn and cpt do not, and Icp falls as before |
+| power-up, every node at zero and a 100 ps supply ramp | the regulation settles in about 12 ns, but the pump's servo leaves the main source off, and Icp is 4 to 6 uA after 30 ns at tt and at ff |
+
+The kick comes from the devices' internal drain nodes. ngspice reads .ic before the devices make those nodes, so they take no .ic and start at zero. An operating point of the whole core from nodesets on every node, as a way round uic, failed through gmin and source stepping. The core therefore starts from the first row, and the ring of the closed run starts at 26 ns. The open-loop run starts its ring at 3 ns: the ring's period held at 248.23 ps from its second cycle to the end of a 7 ns run while Icp rose from 2.8 to 32 uA, so the ring does not wait on the regulation.
+
+**Icp now starts settled, and the cost went up.** The tt loop bench at commit fa91603 (`signoff sim`, transistors) gave Icp of 112.66 uA at the first reference edge and 112.84 uA at the end of the ten-cycle run, against 112.64 uA from the pump bench's operating point at 0.3409 V, with count_error 0, locked 1 and power_mw 4.393. It took 62.2 core-minutes, against 57.1 in the whole signoff run of 076dc92, and 40 minutes of wall time with the settling run beside the core chain, where the same runs one after another would take about 62. Each lever against the slower way, at tt:
+
+| lever | before | after |
+|---|---|---|
+| one open-loop run, ring 7 ns | one run of 13.4 ns, 350 s | 254 s (10 ns, ring from 3 ns) |
+| 5 ps maximum step | 3 ps | not taken, 5 ps stops the run |
+| reference from a one-cycle balance, settling run in its own thread | settling run then core chain, about 60 minutes of wall time | balance 53 s, 40 minutes of wall time, same CPU |
+| ring started at 26 ns for a settled Icp | ten-cycle run 1263 s, 15,200 points | 1612 s, 23,237 points, 8,682 of them before the ring starts |
+
+The settling run took 1649 s of the 62.2 core-minutes. The open-loop run now stops 4 ns after its ring starts.
+
+**ff and ss chains outside the bench.** The ff loop bench could not finish by the time the runs had to stop, so the core chain (`ten_cycles` of bench/loop.py at commit 47251c9) was run by hand at ff and ss on the whole signoff run's netlists, with the model's lock vctrl taken from the bench logs (0.3770 V at ff, 0.3255 V at ss) and no fit. At ss (3 ps), Icp was 89.03 uA at the first reference edge and 89.14 uA at the end against 89.03 uA from the pump bench, every period held 16 counts, the loop corrected the step, power was 3.503 mW, and the chain took 29.2 core-minutes (ten-cycle run 1541 s, open-loop run 167 s). At ff (2 ps, after 3 ps stopped the open-loop run at 6.0 ns in the bench), Icp was 146.85 uA at the first reference edge, 0.97% under the pump bench's 148.29 uA and so only just inside the 1% check, and 148.95 uA at the end; every period held 16 counts, the loop corrected the step, power was 6.116 mW, and the chain took 46.1 core-minutes (ten-cycle run 2454 s for 34,731 points). At ff, vctrl fell from 0.3768 V to 0.3751 V between the start and the first reference edge, against 0.3267 to 0.3263 V at ss. These runs give no locked figure, because the bench's settling run and figures were not part of them.
