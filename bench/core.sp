@@ -12,6 +12,8 @@
 .param period=4n
 .param tstop=10n
 .param maxstep=3p
+.param prerun=0
+.param tstart=0
 
 * band and swallow count bits
 .param extra={ratio - 12}
@@ -23,10 +25,11 @@
 .param count_bit1={floor(extra/2) - 2*floor(extra/4)}
 .param count_bit2={floor(extra/4)}
 
-* cells.sp holds the leaf cells and the core. core_state.sp holds .ic lines for every node of
-* the bias, pump and detector, from an operating point of the pump and bias alone at vstart
-* with the detector in reset (bench/pump_state.sp). The loop bench writes all three into
-* each run's folder, beside its copy of this deck.
+* cells.sp holds the leaf cells and the core. core_state.sp holds .ic lines: for the short
+* run from uic, every node of the bias, pump and detector from an operating point of the pump
+* and bias alone at vstart with the detector in reset (bench/pump_state.sp), and for the run
+* proper every node of the core (see the start state below). The loop bench writes all three
+* into each run's folder, beside its copy of this deck.
 .include header.sp
 .include cells.sp
 .include core_state.sp
@@ -103,23 +106,32 @@ Xcore ref fb en loop_en bias_en preset hold band0 band1 band2 band3 tsign
 + vctrl vc1 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss core
 
 * start state
-* The core has no operating point that Newton finds from scratch (dividers and GRO), so the
-* run starts from uic. A source's node takes its level from an .ic too, or it starts at zero
-* and its first step kicks every node hung on a capacitor to it. The ring's bias input sits
-* at vdd while the ring is off. The devices' internal drain nodes take no .ic and start at
-* zero, and their first step still kicks the Icp regulation, which settles again before the
-* ring starts.
+* The core has no operating point that Newton finds from scratch (dividers and GRO), so a
+* short run from uic comes first (prerun=1), with the ring off and only the sources' nodes
+* and the bias, pump and detector set. Its end state, with the bias, pump and detector nodes
+* taken from their own operating point, goes into core_state.sp as .ic on every node, and
+* the run proper solves its operating point with those nodes held. The devices' internal
+* drain nodes take no .ic, so a run from uic alone kicks the Icp regulation at its first
+* step, and it takes about 24 ns to settle again.
 .ic v(vdd)={vdd} v(bias_en)={vdd} v(clr)={vdd} v(tsign)={vdd*sign}
 .ic v(band0)={vdd*band_bit0} v(band1)={vdd*band_bit1} v(band2)={vdd*band_bit2} v(band3)={vdd*band_bit3}
 .ic v(s0)={vdd*count_bit0} v(s1)={vdd*count_bit1} v(s2)={vdd*count_bit2}
 .ic v(vctrl)={vstart} v(vc1)={vstart} v(xcore.ivco)={vdd}
-.tran 1p {tstop} 0 {maxstep} uic
+.csparam prerun={prerun}
+.csparam tstop={tstop}
+.csparam tstart={tstart}
+.csparam maxstep={maxstep}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcore.p0) v(fb) v(ref) v(vctrl) v(vc1) vdd#branch @n.xcore.xcp.npsrc[ids] @n.xcore.xcp.nsk8[ids]
-run
-wrdata core.txt v(xcore.p0) v(fb) v(ref) v(vctrl) v(vc1) vdd#branch @n.xcore.xcp.npsrc[ids] @n.xcore.xcp.nsk8[ids]
+if prerun
+  tran 1p $&tstop $&tstart $&maxstep uic
+  wrdata start.txt all
+else
+  save v(xcore.p0) v(fb) v(ref) v(vctrl) v(vc1) vdd#branch @n.xcore.xcp.npsrc[ids] @n.xcore.xcp.nsk8[ids]
+  tran 1p $&tstop 0 $&maxstep
+  wrdata core.txt v(xcore.p0) v(fb) v(ref) v(vctrl) v(vc1) vdd#branch @n.xcore.xcp.npsrc[ids] @n.xcore.xcp.nsk8[ids]
+end
 .endc
 .end

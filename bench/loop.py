@@ -72,9 +72,20 @@ def pump_icp(header, netlist, folder, vctrl):
     return 0.5 * (point["up"] + point["down"])
 
 
-def core_state(header, netlist, folder, vctrl):
-    """.ic lines of the bias, pump and detector from the pump-only state deck at vctrl."""
-    return tencycle.core_state(pump.pump_state(header, netlist, folder, vctrl, 0, CORE_SIGN))
+def core_state(header, netlist, folder, band, vctrl):
+    """.ic lines of every node of the core: the bias, pump and detector from the pump-only
+    state deck at vctrl, the rest from a short run of the core from uic with the ring off."""
+    pump_ic = tencycle.core_state(pump.pump_state(header, netlist, folder / "pump", vctrl, 0, CORE_SIGN))
+    for step in MAX_STEPS:
+        try:
+            state = tencycle.start_state(folder / "start", header, netlist, band, N, vctrl, step,
+                                         CORE_SIGN, pump_ic)
+            say(f"loop: start state of {state.count(chr(10))} nodes at a {step * 1e12:.0f} ps maximum step, "
+                f"{spice.last_cpu_s:.1f} s of CPU")
+            return state
+        except spice.SimError as error:
+            say(f"loop: start run stopped at a {step * 1e12:.0f} ps maximum step: {error}")
+    raise tencycle.LockError("the start run stopped at every maximum step")
 
 
 def static_offset(header, netlist, folder, vctrl, icp):
@@ -145,7 +156,7 @@ def ten_cycles(header, netlist, folder, params, cycles=10):
     expected = pump_icp(header, netlist, folder / "icp", open_vctrl)
     say(f"loop: pump bench Icp {expected * 1e6:.2f} uA at {open_vctrl:.4f} V, code 0")
     offset = static_offset(header, netlist, folder / "balance", open_vctrl, expected)
-    state = core_state(header, netlist, folder / "state", open_vctrl)
+    state = core_state(header, netlist, folder / "state", params.band, open_vctrl)
     frequency, fb_delay, open_step = free_run(header, netlist, folder / "open", params, open_vctrl, state)
     first_fb = tencycle.RING_START + fb_delay
     vctrl = open_vctrl - (frequency - target) / params.kvco(open_vctrl)

@@ -12,13 +12,17 @@ DECK = ROOT / "bench" / "core.sp"
 TREF = 4e-9
 ICP_TOLERANCE = 0.01
 
-# The first step of a run kicks the Icp regulation (see bench/core.sp), and the closed run
-# starts its ring once Icp is back, within 1% from about 24 ns at tt. The open-loop run
-# needs only the ring's own bias, so its ring starts early. Each run releases the divider
-# half a nanosecond after its ring starts.
-RING_START = 26e-9
-OPEN_RING_START = 3e-9
+# Each run starts from the end of a short run from uic with the ring off, with every node
+# held for its operating point (see bench/core.sp), so Icp is settled at once. Each run
+# releases the divider half a nanosecond after its ring starts.
+RING_START = 0.3e-9
+OPEN_RING_START = 0.3e-9
 RELEASE_DELAY = 0.5e-9
+START_RUN = 0.5e-9
+
+# Nodes that the deck sets itself, left out of the start state
+DECK_NODES = {"vdd", "bias_en", "clr", "tsign", "band0", "band1", "band2", "band3",
+              "s0", "s1", "s2", "vctrl", "vc1", "xcore.ivco"}
 
 # A core run goes this far past the time that it is measured over
 RUN_ON = 0.1e-9
@@ -74,6 +78,7 @@ def deck_params(band, ratio, vstart, tstop, max_step, sign, reference=None, loop
         "band": band, "ratio": ratio, "sign": int(sign > 0), "vstart": vstart,
         "ringon": ring_start, "release": ring_start + RELEASE_DELAY, "period": TREF, "tstop": tstop,
         "maxstep": max_step, "refon": 0, "reffirst": TREF, "loopon": 0, "loopat": tstop + TREF,
+        "prerun": 0, "tstart": 0,
     }
     if reference is not None:
         values.update(refon=1, reffirst=reference)
@@ -97,6 +102,44 @@ def stage(folder, header, netlist, values, state):
 
 class StepError(LockError):
     pass
+
+
+def start_lines(end_state, pump_ic):
+    """.ic on every node of the core from a run's end state, the pump's own nodes from pump_ic.
+
+    end_state maps wrdata names to values. Internal device nodes (a '#' in the name) and the
+    nodes the deck sets itself are left out.
+    """
+    held = {}
+    for line in pump_ic.splitlines():
+        match = re.match(r"\.ic v\(([^)]+)\)=(\S+)$", line.strip())
+        if not match:
+            raise LockError(f"unreadable state line: {line!r}")
+        held[match.group(1)] = float(match.group(2))
+    nodes = {name: value for name, value in end_state.items()
+             if name != "time" and "#" not in name and not name.startswith("@")
+             and name not in DECK_NODES}
+    missing = [name for name in held if name not in nodes]
+    if missing:
+        raise LockError(f"the start run has no node {missing[0]}")
+    if not all(np.isfinite(value) for value in nodes.values()):
+        raise LockError("the start run ends on a value that is not finite")
+    nodes.update(held)
+    return "".join(f".ic v({name})={value:.6e}\n" for name, value in sorted(nodes.items()))
+
+
+def start_state(folder, header, netlist, band, ratio, vstart, max_step, sign, pump_ic):
+    """Every node of the core at the end of a short run from uic with the ring off."""
+    folder = Path(folder)
+    values = deck_params(band, ratio, vstart, START_RUN, max_step, sign, ring_start=1.0)
+    values.update(prerun=1, tstart=0.98 * START_RUN)
+    text = stage(folder, header, netlist, values, pump_ic)
+    (folder / "start.txt").unlink(missing_ok=True)
+    spice.run(text, folder, "start", timeout=600)
+    data = spice.read_wrdata(folder / "start.txt")
+    if data["time"][-1] < 0.999 * START_RUN:
+        raise LockError(f"the start run stopped at {data['time'][-1] * 1e9:.3f} ns")
+    return start_lines({name: float(column[-1]) for name, column in data.items()}, pump_ic)
 
 
 def run_core(folder, name, text, needed):

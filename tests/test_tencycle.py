@@ -197,3 +197,25 @@ def test_run_core_refuses_a_short_or_garbled_run(tmp_path, monkeypatch):
         tencycle.run_core(tmp_path, "open", "", 7e-9)
     data, _ = tencycle.run_core(tmp_path, "open", "", 1e-9)
     assert list(data["time"]) == [0.0]
+
+
+def test_start_lines_hold_every_core_node_and_the_pump_state():
+    end = {"time": 5e-10, "xcore.p0": 0.7, "xcore.xcp.vbp": 0.2, "fb": 0.0, "vctrl": 0.34,
+           "n.xcore.xbias.nan1#di": 0.1, "vdd#branch": -1e-3, "xcore.xbias.cpr": 0.64}
+    pump_ic = ".ic v(xcore.xcp.vbp)=4.26e-01\n.ic v(xcore.xbias.cpr)=3.51e-01\n"
+    lines = tencycle.start_lines(end, pump_ic).splitlines()
+    assert ".ic v(xcore.p0)=7.000000e-01" in lines and ".ic v(fb)=0.000000e+00" in lines
+    assert ".ic v(xcore.xcp.vbp)=4.260000e-01" in lines
+    assert ".ic v(xcore.xbias.cpr)=3.510000e-01" in lines
+    assert len(lines) == 4
+    assert not any("#" in line or "vctrl" in line or "time" in line for line in lines)
+
+
+def test_start_lines_refuse_a_missing_or_broken_state():
+    pump_ic = ".ic v(xcore.xcp.vbp)=4.26e-01\n"
+    with pytest.raises(tencycle.LockError):
+        tencycle.start_lines({"time": 5e-10, "xcore.p0": 0.7}, pump_ic)
+    with pytest.raises(tencycle.LockError):
+        tencycle.start_lines({"xcore.xcp.vbp": 0.2, "xcore.p0": float("nan")}, pump_ic)
+    with pytest.raises(tencycle.LockError):
+        tencycle.start_lines({"xcore.xcp.vbp": 0.2}, ".ic v(xcore.xcp.vbp)=\n")
