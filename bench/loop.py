@@ -111,7 +111,7 @@ def core_state(header, netlist, folder, band, vctrl):
             state = tencycle.start_state(folder / "start", header, netlist, band, N, vctrl, step,
                                          CORE_SIGN, pump_ic)
             say(f"loop: start state of {state.count(chr(10))} nodes at a {step * 1e12:.0f} ps maximum step, "
-                f"{spice.last_cpu_s:.1f} s of CPU")
+                f"{spice.last_cpu():.1f} s of CPU")
             return state
         except spice.SimError as error:
             say(f"loop: start run stopped at a {step * 1e12:.0f} ps maximum step: {error}")
@@ -280,7 +280,7 @@ def main(mode):
         core = ten_cycles(header, netlist, folder, params)
         settle = settling.result()
     say(f"loop: settling run settled at cycle {settle['settled_cycle']} of {settle['cycles']}, "
-        f"lock vctrl {settle['lock_vctrl']:.4f} V, {settle['run_time_s']:.0f} s")
+        f"lock vctrl {settle['lock_vctrl']:.4f} V, {settle['cpu_s']:.0f} s of CPU")
     if settle["settled"]:
         print(f"hold_pp_ps = {settle['hold_pp_ps']:.2f} (settling run, transistor detector, pump and filter)")
 

@@ -632,10 +632,10 @@ def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, pha
         (folder / "settle.dat").unlink(missing_ok=True)
         try:
             log = spice.run(deck, folder, "settle", timeout=3600)
-            cpu += spice.last_cpu_s
+            cpu += spice.last_cpu()
             break
         except spice.SimError as error:
-            cpu += spice.last_cpu_s
+            cpu += spice.last_cpu()
             if "timestep too small" not in str(error).lower() or abstol <= RETRY_ABSTOL:
                 raise
         print(f"settling: the run gave up on its step at abstol {abstol:g} A, run again at {RETRY_ABSTOL:g} A",

@@ -23,8 +23,10 @@ FATAL = re.compile(
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
 
-# CPU of the latest run in this process, in seconds
+# CPU of the latest run, in seconds, kept for each thread because the loop bench runs two
+# decks at once
 last_cpu_s = float("nan")
+_this_thread = threading.local()
 
 
 class SimError(RuntimeError):
@@ -87,7 +89,7 @@ def run(deck, folder, name, timeout=1800):
     log_path.write_text(log)
     if proc.returncode == -signal.SIGKILL:
         raise SimError(f"{name}: ngspice ran past {timeout} s")
-    last_cpu_s = usage.ru_utime + usage.ru_stime
+    last_cpu_s = _this_thread.cpu_s = usage.ru_utime + usage.ru_stime
     print(f"spice: {name} took {last_cpu_s:.1f} s of CPU", flush=True)
     if proc.returncode != 0:
         raise SimError(f"{name}: ngspice exit {proc.returncode}, see {log_path}")
@@ -95,6 +97,11 @@ def run(deck, folder, name, timeout=1800):
     if bad:
         raise SimError(f"{name}: '{bad.group(0).strip()}' in {log_path}")
     return log
+
+
+def last_cpu():
+    """CPU (s) of the latest run started from this thread."""
+    return getattr(_this_thread, "cpu_s", last_cpu_s)
 
 
 def read_wrdata(path):

@@ -160,7 +160,7 @@ def run_core(folder, name, text, needed):
         reached = _last_time(Path(folder) / "core.txt")
         if reached < needed:
             raise StepError(f"{name} stopped on its time step at {reached * 1e9:.3f} ns after "
-                            f"{spice.last_cpu_s:.0f} s of CPU") from error
+                            f"{spice.last_cpu():.0f} s of CPU") from error
         print(f"spice: {name} stopped on its time step at {reached * 1e9:.3f} ns, after the "
               f"{needed * 1e9:.3f} ns that it is measured over", flush=True)
     data = spice.read_wrdata(Path(folder) / "core.txt")
@@ -170,7 +170,7 @@ def run_core(folder, name, text, needed):
     if data["time"][-1] < needed:
         raise LockError(f"{name} ended at {data['time'][-1] * 1e9:.3f} ns, before {needed * 1e9:.3f} ns")
     keep = data["time"] <= needed
-    return {column: values[keep] for column, values in data.items()}, spice.last_cpu_s
+    return {column: values[keep] for column, values in data.items()}, spice.last_cpu()
 
 
 def _last_time(path):

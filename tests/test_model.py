@@ -433,7 +433,6 @@ def test_settling_run_retries_at_1pa(tmp_path, monkeypatch):
 
     def run(deck, folder, name, timeout=1800):
         decks.append(deck)
-        spice.last_cpu_s = 10.0
         if len(decks) == 1:
             raise spice.SimError(f"{name}: 'Timestep too small' in {folder}/{name}.log")
         columns = np.column_stack([waves[key] for key in ("time", "v(ref)", "v(fb)", "v(vctrl)")])
@@ -443,6 +442,7 @@ def test_settling_run_retries_at_1pa(tmp_path, monkeypatch):
                 .replace("settle_end = 1.017E-07", f"settle_end = {waves['time'][-1]:.6e}"))
 
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "last_cpu", lambda: 10.0)
     result = model.settling_run("header.spice", "cells.spice", tmp_path, params, phase_error=-300e-12, cycles=40)
     assert len(decks) == 2
     assert ".param abstol=1e-09" in decks[0].splitlines() and ".param abstol=1e-12" in decks[1].splitlines()
