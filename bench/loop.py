@@ -138,16 +138,9 @@ def run_stepped(folder, name, steps, stage, needed):
     raise tencycle.LockError(f"{name} stopped on its time step at every maximum step of {steps}")
 
 
-def free_run(header, netlist, folder, params, vctrl, state):
+def free_run(header, netlist, folder, params, vctrl, state, steps=MAX_STEPS):
     """Core with the loop open: ring frequency after its start, and the first feedback edge's
-    delay from the ring's start.
-
-    Only the ring's own bias has to settle before the ring starts, so this run starts its
-    ring early. The ring and divider do not wait on the Icp regulation, so the closed run,
-    whose ring starts later, gives its first feedback edge nearly the same delay (6 ps less
-    at tt, about half of it from the closed run's trimmed vctrl). The closed run prints the
-    difference, and the phase errors are measured, not assumed.
-    """
+    delay from the ring's start."""
     vdd = params.vdd
     ring_start = tencycle.OPEN_RING_START
     stop = ring_start + OPEN_RUN
@@ -157,7 +150,7 @@ def free_run(header, netlist, folder, params, vctrl, state):
                                       ring_start=ring_start)
         return tencycle.stage(folder, header, netlist, values, state)
 
-    data, cpu, step = run_stepped(folder, "open", MAX_STEPS, stage, stop)
+    data, cpu, step = run_stepped(folder, "open", steps, stage, stop)
     osc = tencycle.ring_edges(data, vdd)
     frequency = tencycle.ring_frequency(osc, ring_start + RING_SETTLE)
     fb = wave.crossings(data["time"], data["v(fb)"], vdd / 2, +1)
@@ -187,21 +180,28 @@ def ten_cycles(header, netlist, folder, params, cycles=10):
     say(f"loop: pump bench Icp {expected * 1e6:.2f} uA at {open_vctrl:.4f} V, code 0")
     offset = static_offset(header, netlist, folder / "balance", open_vctrl, expected)
     state = core_state(header, netlist, folder / "state", params.band, open_vctrl)
-    frequency, fb_delay, open_step = free_run(header, netlist, folder / "open", params, open_vctrl, state)
-    first_fb = tencycle.RING_START + fb_delay
-    vctrl = open_vctrl - (frequency - target) / params.kvco(open_vctrl)
-    say(f"loop: ten cycles start at {vctrl:.4f} V, {(vctrl - open_vctrl) * 1e3:+.2f} mV from the open loop")
 
-    first_ref = first_reference(first_fb, offset)
-    stop = first_ref + (cycles + 0.25) * tencycle.TREF
-
-    def stage(step):
+    # Run the closed loop at the open-loop run's own step, because the ring's frequency moves
+    # by 0.05 to 0.1% a picosecond of step and the open-loop run sets vctrl.
+    steps = list(MAX_STEPS)
+    while True:
+        frequency, fb_delay, step = free_run(header, netlist, folder / "open", params, open_vctrl, state, steps)
+        first_fb = tencycle.RING_START + fb_delay
+        vctrl = open_vctrl - (frequency - target) / params.kvco(open_vctrl)
+        say(f"loop: ten cycles start at {vctrl:.4f} V, {(vctrl - open_vctrl) * 1e3:+.2f} mV from the open loop")
+        first_ref = first_reference(first_fb, offset)
+        stop = first_ref + (cycles + 0.25) * tencycle.TREF
         values = tencycle.deck_params(params.band, N, vctrl, stop + tencycle.RUN_ON, step, CORE_SIGN,
                                       reference=first_ref, loop_at=first_fb - LOOP_LEAD)
-        return tencycle.stage(folder / "ten", header, netlist, values, state)
-
-    steps = [s for s in MAX_STEPS if s <= open_step]
-    data, cpu, step = run_stepped(folder / "ten", "ten", steps, stage, stop)
+        try:
+            data, cpu = tencycle.run_core(folder / "ten", "ten",
+                                          tencycle.stage(folder / "ten", header, netlist, values, state), stop)
+            break
+        except tencycle.StepError as error:
+            say(f"loop: {error} at a {step * 1e12:.0f} ps maximum step")
+            steps = [s for s in steps if s < step]
+            if not steps:
+                raise tencycle.LockError(f"ten cycles stopped on the time step at every step of {MAX_STEPS}") from error
 
     t = data["time"]
     ref = wave.crossings(t, data["v(ref)"], vdd / 2, +1)
