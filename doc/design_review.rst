@@ -10,7 +10,8 @@ itself (R1 to R19) and of a review of the calibration on the TDC as built (R20 t
 or run that covers it, marked as run (with its result) or not yet run. Results name
 their run and whether they come from the model, the schematic or transistors. The
 figures of R1 to R19 are the ones of the whole signoff run of commit 64e67ce, and those of
-R20 to R32 of commit 076dc92 (.ci/run on a clean clone, 8 cores), as recorded in the datasheet.
+R20 to R32 of commit 076dc92, except where a later run is named (.ci/run on a clean clone,
+8 cores), as recorded in the datasheet.
 
 Faults of the first review
 --------------------------
@@ -349,19 +350,18 @@ Findings of the review of the first loop
      - model_agreement measures the ten-cycle run's start, not the model.
      - blocks model_agreement
      - Trim the free-running ring to 1e-4, start the model from the same state.
-     - Not yet run: the ten-cycle run's trim and the model's start are unchanged.
-       model_agreement stays listed. In the whole signoff run of 64e67ce it is 43.7% at
-       tt and 57.4% at ss, because the core's start leaves the enlarged Icp regulation
-       at 181 uA against 112 uA through the ten-cycle run (see the failure notes).
+     - Run: whole signoff run of 5769ed6, loop bench (transistors against the model). The
+       model now starts from the ten-cycle run's own state (R24), and model_agreement reads
+       8.0% at tt, 7.3% at ss and 3.9% at ff.
    * - R9
      - The ff settling run fails its operating point.
      - blocks lock
      - Start from uic with .ic on the detector's known states.
-     - Run: whole signoff run of 64e67ce, loop bench at ff (transistors). With the
-       detector held in reset by .ic, the settling run's operating point solves and the
-       loop settles at cycle 38 of 74. The core's open-loop run then stops at 1.19 ns with a
-       too-small time step on the bias's enable node, so lock at ff has no figure and stays
-       listed.
+     - Run: whole signoff run of 5769ed6, loop bench at ff (transistors). The stop was the
+       trapezoidal rule's point-to-point ringing (fb's step changed sign at 92% of the points
+       before it), not the bias. The core runs integrate with gear, and a run that stops on
+       its time step at 3 ps runs again at 2 ps with its own open-loop trim. Lock reads 1 at
+       tt, ss and ff, the ff ten-cycle run at 2 ps (21,874 points).
    * - R10
      - The model cannot cold start or relock.
      - blocks relock and cold start
@@ -413,8 +413,11 @@ Findings of the review of the first loop
      - Known-answer tests.
      - Run: tests/test_model.py holds known answers for the Icp arithmetic (mean of both
        orders, Kvco at the lock point, crossover in proportion to Icp) and the spur
-       (-87.48 dBc at 3 ps, +6.02 dB for twice the Kvco). Not yet run: known answers for
-       bench/loop.py's reference placement, model_error_pct, power_mw and count_error.
+       (-87.48 dBc at 3 ps, +6.02 dB for twice the Kvco). tests/test_loop.py holds known
+       answers for the reference placement (both signs of the offset), model_error_pct,
+       power_mw (window, sign, garbled input) and count_error (both orders, empty), and a
+       drift-only input to the correction test, which reads False. A straight drift with the
+       plate moved 1 uV the right way still reads as a correction, a listed miss (xfail).
    * - R18
      - CI took 558 core-minutes.
      - breaks the CI limit
@@ -513,7 +516,13 @@ Findings of the review of the calibration
      - blocks model_agreement
      - Start the core with the regulation settled (bias and pump at full supply for 40 ns
        or more before loop_en, or every bias node absolute from a settled start).
-     - Not yet run: the ten-cycle run's start is unchanged. model_agreement stays listed.
+     - Run: whole signoff run of 5769ed6, loop bench (transistors). A short run from uic with
+       the ring off gives every node, the bias, pump and detector take their own operating
+       point, and the core runs start from the operating point with all 1,221 nodes held, so
+       no internal node kicks the regulation. Icp at the ten-cycle run's first reference edge
+       and end: 112.65 and 112.76 uA at tt against 112.64 uA in the pump bench, 89.04 and
+       89.09 against 89.03 uA at ss, 148.26 and 148.83 against 148.29 uA at ff. The bench fails when either is more than
+       1% off (tests/test_tencycle.py holds the check at 181.6 uA and at -1.1%).
    * - R24
      - The model and the ten-cycle transistor run still start differently (R8): the model
        after 60 lead cycles in exact lock, the ring trimmed only to 0.2%, and a missing
@@ -521,7 +530,12 @@ Findings of the review of the calibration
      - blocks model_agreement
      - One open-loop run anchors the model's tuning curve, the model starts from the
        transistor run's vctrl, vc1, Icp and first phase error, and a missing baseline fails.
-     - Not yet run: the comparison is unchanged. model_agreement stays listed.
+     - Run: whole signoff run of 5769ed6, loop bench. The model starts at the ten-cycle run's
+       first reference edge from its vctrl, vc1, Icp and first phase error, with its tuning
+       curve shifted through the open-loop run (-0.138%, -0.170% and +0.018% off before the
+       shift at tt, ss and ff) and no lead cycles. model_agreement reads 8.0%, 7.3% and 3.9%.
+       tests/test_compare.py: the model against itself reads 0%, against a copy with Icp
+       times 1.6 it reads 25.1% (held to 27 +- 2%), and a missing or garbled baseline fails.
    * - R25
      - The model's static offset depends on its time step (fb passes a 1 ps bridge, ref
        none), and its trim is fixed for a run.
@@ -542,7 +556,10 @@ Findings of the review of the calibration
        amplitude, a 2 mV ripple that misses -35 dBc, failed and range seeds, seeds just inside
        and outside half a unit). Whole signoff run of 076dc92: cal_steps 3, 2 and 3 at tt, ss
        and ff, with 6, 0 and 2 seeds ending 0.50 to 0.70 of their units from zero, so
-       cal_steps and cal_failed_seeds are listed. The spur from vctrl's ripple is -76.2,
+       cal_steps and cal_failed_seeds are listed. A third attempt, a zero measurement of
+       the TDC that the logic subtracts, left 2 and 3 such seeds at tt and ff (`signoff sim`
+       of the offset bench), raised the TDC's own errors past tdc_period_change, and was
+       undone (see the failure notes). The spur from vctrl's ripple is -76.2,
        -75.3 and -76.2 dBc, and the static formula beside it -96.9, -100.3 and -97.8 dBc.
    * - R27
      - The tracking cases can never pass at 0.1 ps/us and hide a reversed tracker.
@@ -583,8 +600,14 @@ Findings of the review of the calibration
      - breaks the CI limit
      - One open-loop run of about 7 ns, the ten-cycle run's largest step held against a 1 ps
        run, a shorter settling run, each seed's first balance at one cycle.
-     - Not yet run: the loop bench's levers. The whole signoff run of 076dc92 took 345
-       core-minutes; the repairs of this round added about 45 (see the datasheet's bench time).
+     - Run: whole signoff run of 5769ed6. The loop bench took 38.2, 33.1 and 59.7 core-minutes at
+       tt, ss and ff against 45 for three corners, so the row stays listed under ci_time. The
+       settling run starts 5 mV and -324 ps off lock at tt (on the model loop's fast path)
+       and stops when its last 20 cycles span 5 ps (624, 421 and 1,117 s of CPU against
+       1,715, 1,965 and 1,271 s). One open-loop run of 4 ns of ring took 126 s at tt
+       against 350 s for one of 13.4 ns. The 5 ps step stops the core runs, so they keep
+       3 ps (2 ps at ff). The held start cut the ten-cycle run to 14,661 points. The whole
+       run took 342 core-minutes.
    * - R32
      - The ring's frequency follows the supply at about 0.55 of Kvco, so 1 mV of supply
        tone at 50 MHz gives a -31.6 dBc spur.

@@ -377,18 +377,6 @@ def test_decks_carry_the_parameters_the_python_sets(deck, names):
     assert text.splitlines()[0].startswith("* ")
 
 
-def test_core_start_gives_the_pump_state_absolute():
-    from mesaclk import tencycle
-
-    lines = (".ic v(xcp.vbp)=4.2e-01\n.ic v(xbias.cpg)=2.4e-01\n.ic v(xcp.tg)=3.0e-01\n.ic v(ibias)=3.7e-01\n"
-             ".ic v(xpfd.rst)=0\n")
-    state = tencycle.core_state(lines).splitlines()
-    assert ".ic v(xcore.xbias.cpg)=2.400000e-01" in state
-    assert ".ic v(xcore.xcp.vbp)=4.200000e-01" in state
-    assert ".ic v(xcore.xcp.tg)=3.000000e-01" in state
-    assert ".ic v(xcore.icp)=3.700000e-01" in state
-
-
 def test_session_runs_again_when_the_zero_is_far_from_its_guess():
     # a unit of 4 ps against the plan's 1.65 ps puts code 10 far from its guess
     session = LineSession(1e-12, 4e-12)

@@ -13,13 +13,13 @@ mesaclk is the receive-clock PLL of a SoC with four serial lanes at 16 Gb/s. It 
 
 ## Results
 
-The figures come from `signoff run signoff/mesaclk.toml` of commit 076dc92 on a clean clone (`.ci/run` with an empty HOME, 66 minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner. That run ended SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and the planted trim fault was caught. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
+The figures come from `signoff run signoff/mesaclk.toml` of commit 5769ed6 on a clean clone (`.ci/run` with an empty HOME, 48 minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner. That run ended SIGNOFF FAIL only because two rows still on the pending list, lock and model_agreement, were met at every corner; every other item that failed is listed in `signoff/pending`, and both planted faults were caught. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
 | lock_typical | 1 at tt | 1 (tt) | transistors: loop bench, settling run and ten-cycle run |
-| lock | 1 | 1 at tt and ss, no figure at ff (listed) | transistors: loop bench |
-| model_agreement | 20% | 40.7% (tt), 50.1% (ss), no figure at ff (listed) | model against the ten-cycle run |
+| lock | 1 | 1 at tt, ss and ff | transistors: loop bench |
+| model_agreement | 20% | 8.0% (tt), 7.3% (ss), 3.9% (ff) | model against the ten-cycle run, started from its state, Icp and open-loop frequency |
 | range_low, range_high | 3.0 GHz, 4.5 GHz | 2.735 GHz (ff), 4.954 GHz (ss) | transistors: range bench |
 | range_low_hot, range_high_cold | 3.0 GHz, 4.5 GHz | 2.781 GHz (ff, 125 C, 0.665 V), 5.063 GHz (ss, -40 C) | transistors: range bench at the crossings |
 | band_overlap | 20% | 79.85% (ss), and 77.12% at ss and -40 C | transistors: range bench |
@@ -28,7 +28,7 @@ The figures come from `signoff run signoff/mesaclk.toml` of commit 076dc92 on a 
 | bandwidth_typical | 7.2 to 8.8 MHz | 7.917 MHz (tt) | model: model bench |
 | bandwidth | 20 MHz | 8.345 MHz (ff) | model: model bench |
 | phase_margin | 45 degrees | 54.59 degrees (ff) | model: model bench, with the detector's sampling delay |
-| active_power | 35 mW | 4.43 mW (tt) | transistors: loop bench, ten-cycle run at 4 GHz |
+| active_power | 35 mW | 4.393 mW (tt) | transistors: loop bench, ten-cycle run at 4 GHz |
 | offset_after_trim | +-10 ps | +0.99 ps (tt) | transistors with the logic: offset bench, 20 seeds a corner |
 | offset_before_trim | reported | -23.87 ps (ss) | transistors: offset bench |
 | offset_seeds | 20 | 20 | offset bench |
@@ -49,7 +49,7 @@ On a fresh machine, two commands cover the work:
 | `make` | compiles the Verilog-A model, runs the loop bench at the typical corner (`signoff sim signoff/mesaclk.toml loop --corner tt`) and draws `doc/lock_transient.png` and `doc/tuning.png` |
 | `make check` | runs the pytest tests and `signoff run signoff/mesaclk.toml`, and fails when either fails |
 
-`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run takes about 66 minutes on 8 cores and about 345 core-minutes of CPU, more than the 240 that CI must fit (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks.
+`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run takes about 48 minutes on 8 cores and about 342 core-minutes of CPU, more than the 240 that CI must fit (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks.
 
 ## Layout
 

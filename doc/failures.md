@@ -409,3 +409,7 @@ The kick comes from the devices' internal drain nodes. ngspice reads .ic before 
 The settling run took 1649 s of the 62.2 core-minutes. The open-loop run now stops 4 ns after its ring starts.
 
 **ff and ss chains outside the bench.** The ff loop bench could not finish by the time the runs had to stop, so the core chain (`ten_cycles` of bench/loop.py at commit 47251c9) was run by hand at ff and ss on the whole signoff run's netlists, with the model's lock vctrl taken from the bench logs (0.3770 V at ff, 0.3255 V at ss) and no fit. At ss (3 ps), Icp was 89.03 uA at the first reference edge and 89.14 uA at the end against 89.03 uA from the pump bench, every period held 16 counts, the loop corrected the step, power was 3.503 mW, and the chain took 29.2 core-minutes (ten-cycle run 1541 s, open-loop run 167 s). At ff (2 ps, after 3 ps stopped the open-loop run at 6.0 ns in the bench), Icp was 146.85 uA at the first reference edge, 0.97% under the pump bench's 148.29 uA and so only just inside the 1% check, and 148.95 uA at the end; every period held 16 counts, the loop corrected the step, power was 6.116 mW, and the chain took 46.1 core-minutes (ten-cycle run 2454 s for 34,731 points). At ff, vctrl fell from 0.3768 V to 0.3751 V between the start and the first reference edge, against 0.3267 to 0.3263 V at ss. These runs give no locked figure, because the bench's settling run and figures were not part of them.
+
+**A start from a held operating point.** The fourth start removes the 26 ns wait. A short run of the core from uic with the ring off (0.5 ns, 11.2 s of CPU at tt) gives every node's voltage, the bias, pump and detector nodes are replaced by their own operating point, and the run proper starts without uic, with .ic on all 1,221 nodes. ngspice then solves the operating point with those nodes held, so the internal drain nodes start where they belong and nothing kicks the regulation. In the tt loop bench at commit 02dbfa8 (`signoff sim`, transistors, before the shorter settling run and the new comparison were merged) Icp read 112.65 uA at the open-loop run's ring start and at its end, and 112.65 and 112.76 uA at the ten-cycle run's first reference edge and end, against 112.64 uA in the pump bench. The ring now starts at 0.3 ns in both runs. The open-loop run took 135 s (1,461 points) against 254 s, and the ten-cycle run 1,298 s (14,661 points) against 1,612 s (23,237). The bench read count_error 0, power_mw 4.393, locked 1 and 56.4 core-minutes, 28.4 of them in the former settling run. At ff the open-loop run went through at 3 ps with Icp at 148.29 and 148.31 uA, but the ten-cycle run stopped on its time step at 2.59 ns, just after the first pump pulse, so the bench runs the open-loop run again at 2 ps and the closed run at the same step.
+
+**The step with the held start.** Against the open-loop run at 1 ps from the same start at tt (4,426 points), the ring runs 0.12% slow at 3 ps (1,495 points), 0.21% slow at 4 ps (1,127) and 0.31% slow at 5 ps (908), and the first fb edge comes 3.5, 5.9 and 8.4 ps late. At 6 ps the open-loop run stops. The ten-cycle run at 5 ps stopped at 2.0 ns. At 4 ps it went through (11,201 points against 14,696 at 3 ps), but with vctrl trimmed at 3 ps its errors drift 13.6 ps from the 3 ps run's over ten cycles, which the ring's slower frequency at 4 ps gives, so 4 ps would need its own open-loop trim and a hold against a 1 ps closed run (about 90 core-minutes), which was not run. The core runs stay at 3 ps.
