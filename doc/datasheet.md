@@ -6,7 +6,7 @@ Every analog block is transistors on the ASAP7 BSIM-CMG models at schematic leve
 
 ## Operation
 
-After power-up the bias starts, presets both filter plates to vpre, and the ring starts in the band that band search picks. The divider is released on a reference edge, so the loop starts with a small phase error and settles in about 65 reference cycles at tt. In lock the calibration logic arms the TDC for 64 reference cycles in each order, sets the trim code M1 from the difference of the counts, measures the residual after 64 cycles of settling, and sets M2 from the fitted count per unit. After that it can track, one unit at a time every 4096 cycles.
+After power-up the bias starts, presets both filter plates to vpre, and the ring starts in the band that band search picks. The divider is released on a reference edge, so the loop starts with a small phase error and settles within about 20 to 30 reference cycles from a start near lock (loop bench). In lock the calibration logic arms the TDC for 64 reference cycles in each order, sets the trim code M1 from the difference of the counts, measures the residual after 64 cycles of settling, and sets M2 from the fitted count per unit. After that it can track, one unit at a time every 4096 cycles.
 
 Standby stops the pump, TDC, divider and ring and keeps every code, and the bias holds both filter plates near vpre with a low-power divider. Its power has not been measured on the present bias and core, because the standby bench is not written.
 
@@ -43,7 +43,7 @@ Any write of NSEL, in lock or in standby, must start a full band search and cali
 
 ## Loop parameters
 
-The loop parameters come from the model bench of the whole signoff run of commit 076dc92, which fits the behavioural loop to block runs at each corner.
+The loop parameters come from the model bench of the whole signoff run of commit 5769ed6, which fits the behavioural loop to block runs at each corner.
 
 | Parameter | tt | ss | ff | Source |
 |---|---|---|---|---|
@@ -58,16 +58,17 @@ Icp is a copy, four times larger, of half the supply over a resistor, so it foll
 
 ## Figures
 
-All figures in this table come from the whole signoff run of commit 076dc92 (.ci/run on a clean clone, 8 cores): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%), with the range rows also at the crossings ff at 125 C (0.665 and 0.735 V) and ss at -40 C (0.665 V).
+All figures in this table come from the whole signoff run of commit 5769ed6 (.ci/run on a clean clone, 8 cores): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%), with the range rows also at the crossings ff at 125 C (0.665 and 0.735 V) and ss at -40 C (0.665 V).
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lock (settling run and ten cycles) | 1 | 1 | 1 | no figure | loop bench, transistors (at ff the core's open-loop run stops) |
-| Settling, cycle settled of cycles run | | 65 of 106 | 98 of 150 | 38 of 74 | loop bench settling run, transistor detector, pump and filter |
-| Hold after settling, peak to peak | | 2.15 ps | 1.66 ps | 2.82 ps | loop bench settling run |
-| Oscillator cycles per reference cycle, error | 0 | 0 | 0 | | loop bench ten-cycle run, transistors |
-| Model against transistors, phase step | 20% | 40.7% | 50.1% | | loop bench, model and transistors |
-| Active power at 4 GHz, all phases loaded | 35 mW | 4.43 mW | | | loop bench ten-cycle run, transistors |
+| Lock (settling run and ten cycles) | 1 | 1 | 1 | 1 | loop bench, transistors (the ff core runs at a 2 ps step) |
+| Settling, cycle settled of cycles run | | 20 of 50 | 15 of 40 | 30 of 55 | loop bench settling run, transistor detector, pump and filter, from 5 mV and -324 ps (tt), -556 ps (ss), 12.6 mV and -200 ps (ff) off lock |
+| Hold after settling, peak to peak | | 2.68 ps | 2.85 ps | 2.28 ps | loop bench settling run |
+| Oscillator cycles per reference cycle, error | 0 | 0 | 0 | 0 | loop bench ten-cycle run, transistors |
+| Icp at the ten-cycle run's start and end, against the pump bench | 1% | 112.65, 112.76 uA (112.64) | 89.04, 89.09 uA (89.03) | 148.26, 148.83 uA (148.29) | loop bench, transistors |
+| Model against transistors, phase step | 20% | 8.0% | 7.3% | 3.9% | loop bench, model started from the ten-cycle run's state, Icp and open-loop frequency |
+| Active power at 4 GHz, all phases loaded | 35 mW | 4.393 mW | 3.504 mW | 6.116 mW | loop bench ten-cycle run, transistors (the row is judged at tt) |
 | Lowest frequency, band 15 at 0.20 V | 3.0 GHz | 2.216 GHz | 1.837 GHz | 2.735 GHz | range bench, transistors |
 | Lowest frequency at ff, 125 C (0.665 V, 0.735 V) | 3.0 GHz | | | 2.781, 2.660 GHz | range bench, transistors |
 | Highest frequency, band 0 at vdd - 0.20 V | 4.5 GHz | 5.445 GHz | 4.954 GHz | 5.999 GHz | range bench, transistors |
@@ -114,28 +115,30 @@ The offset rows cover seeds 1 to 20 at each corner, spread over vctrl = 0.20 V, 
 
 The spur is the 250 MHz component of vctrl over each seed's final one-cycle balance run, its net charge interpolated to zero, times the Kvco of the bench's own tuning run. It includes the switches' charge and the unit transients, so it lies about 20 dB above the static formula of the residual offset.
 
-Rows that no bench measures yet (jitter, standby power, wake, phase spacing, relock, cold start and the logic's rows), lock where the loop bench gives no figure, model agreement, the calibrations that end more than half a unit out, and the TDC's hold stand in `signoff/pending` with their reasons.
+Rows that no bench measures yet (jitter, standby power, wake, phase spacing, relock, cold start and the logic's rows), the calibrations that end more than half a unit out, and the TDC's hold stand in `signoff/pending` with their reasons.
 
 ## Bench time
 
-User CPU of each bench a corner, in core-minutes, from the whole signoff run of commit 076dc92 (.ci/run on a clean clone with an empty HOME, 8 cores). The run's wall time was 66 minutes, and its whole user CPU 345 core-minutes (20,684 s), against the 240 that CI must fit. Benches ran side by side, so a figure can include some slowing from sharing the cores.
+User CPU of each bench a corner, in core-minutes, from the whole signoff run of commit 5769ed6 (.ci/run on a clean clone with an empty HOME, 8 cores). The run's wall time was 48 minutes, and its whole user CPU 342 core-minutes (20,523 s), against the 240 that CI must fit. Benches ran side by side, so a figure can include some slowing from sharing the cores.
 
 | Bench | tt | ss | ff | Share, three corners | Source of the figure |
 |---|---|---|---|---|---|
-| loop | 57.1 | 60.7 | about 21 (settling run only; its open-loop run stopped) | 45 | bench's own count of its user CPU, at ff the settling run's wall time |
-| offset, 20 seeds in 4 workers | 33.1 | 32.0 | 36.3 | 70 | bench's own count |
-| tdc, seeds 1 and 17, 20 crossbar runs and the checks | 13.2 | 14.6 | 12.6 (with the hold at 125 C) | 25 | ngspice CPU counted by the bench |
+| loop | 38.2 | 33.1 | 59.7 | 45 | bench's own count of its user CPU |
+| offset, 20 seeds in 4 workers | 34.1 | 32.9 | 38.9 | 70 | bench's own count |
+| tdc, seeds 1 and 17, 20 crossbar runs and the checks | 13.5 | 14.9 | 13.7 (with the hold at 125 C) | 25 | ngspice CPU counted by the bench |
 | model | 3.1 | 2.5 | 3.3 | 20 | bench's own count |
-| range (and three crossing runs), four restart runs in each | 4.6 | 3.3 (and 4.1 at -40 C) | 4.8 (and 4.2, 4.5 at 125 C) | 30 with the small benches | ngspice CPU counted by the bench |
-| divider | 3.4 | 2.8 | 3.6 | | wall time of the run |
-| pump | 1.7 | 0.9 | 1.6 | | wall time of the run |
+| range (and three crossing runs), four restart runs in each | 4.5 | 3.9 (and 4.3 at -40 C) | 5.7 (and 4.6, 4.7 at 125 C) | 30 with the small benches | ngspice CPU counted by the bench |
+| divider | 4.2 | 3.9 | 5.1 | | wall time of the run |
+| pump | 2.1 | 1.3 | 2.5 | | wall time of the run |
 
-The planted fault tests/faults/trim_idle_path_phase.patch, which switches the up trim units' idle path on up instead of upb, reruns the pump bench at every corner, and the run of 076dc92 counted it caught (faults check passed in 247 s).
+The loop bench's runs at tt: the model fit, the settling run (624 s of CPU, 50 cycles), a one-cycle balance that places the reference (about 50 s), a 0.5 ns start run (12 s), the open-loop run (126 s) and the ten-cycle run (1,272 s, 14,661 points at 3 ps). The settling run runs beside the core chain in its own thread. At ff the ten-cycle run stops on its time step at 3 ps, so the bench runs the open-loop run again at 2 ps (189 s) and the ten-cycle run at 2 ps (1,745 s, 21,874 points), and the settling run gives up at an abstol of 1 nA and runs again at 1 pA (1,117 s in all).
 
-Against the run of 64e67ce (302 core-minutes) the repairs of this round added about 45. The offset bench grew by 13 (27.6, 29.1 and 31.8 before): each seed now has one more one-cycle balance for the sign step at code 0 and, for most seeds, one for the ripple at the final code's zero, and its first balance now starts from one cycle with the nominal part's slope, which saved part of that. The tdc bench grew by 19 (7.1, 7.8 and 6.4 before): the worst crossbar seed's two 64-window runs add about 4 a corner, the 20 crossbar runs about 1, the hold over twelve windows about 2 and the hot hold at ff 2.3. The range bench grew by 13 (12.6 for six runs before), 8.8 of it the restart runs at a 2 ps step; a 6 ps step halved them but stopped at ff from one latched state. A one-cycle balance costs about 15 to 20 core-seconds at tt, most of it the 500 time points after the edge. The levers tried are listed in `doc/failures.md`, and the loop bench (118 of the 345 without its ff open-loop run) is where most of the excess is.
+The two planted faults were caught in 176 s: tests/faults/trim_idle_path_phase.patch, which switches the up trim units' idle path on up instead of upb, fails trim_unit at every corner (pump bench), and tests/faults/circuit_model.patch, which halves the pump's main sink so that the servoed up source follows it, takes the model bench's bandwidth to 4.327 MHz at tt and fails bandwidth_typical. Halving the up source alone moves nothing, because the pump's servo restores the up current.
+
+Against the run of 076dc92 (345 core-minutes, with the ff loop stopped after its settling run) the loop bench fell from 57.1 and 60.7 to 38.2 and 33.1 at tt and ss and now completes at ff. The settling run starts on the model loop's fast path and stops 20 held cycles after it settles, and the core runs start from a held operating point instead of waiting 26 ns for Icp to settle. The other benches are as before. The levers tried are listed in `doc/failures.md`. The ten-cycle run of the whole core is what remains of the loop bench's excess: about 21 core-minutes at 3 ps at tt and ss and 29 at 2 ps at ff, where 4 and 5 ps steps either stop or move the ring's frequency.
 
 The bias bench has no row of its own, so signoff does not run it in CI. Its figures (preset resistance 115, 146 and 88 Ohm, standby power of the bias 8.7, 6.5 and 12.1 uW at tt, ss and ff) come from `signoff sim` runs of the bias bench on transistors before the pump's bias was reworked, and have not been run again.
 
 ## Plots
 
-`doc/tuning.png` and `doc/lock_transient.png` are drawn by `doc/plots.py` from the range bench and the loop bench at tt of the whole signoff run of commit 076dc92 (.ci/run on a clean clone, 8 cores).
+`doc/tuning.png` and `doc/lock_transient.png` are drawn by `doc/plots.py` from the range bench and the loop bench at tt of the whole signoff run of commit 5769ed6 (.ci/run on a clean clone, 8 cores).
