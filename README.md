@@ -13,7 +13,7 @@ mesaclk is the receive-clock PLL of a SoC with four serial lanes at 16 Gb/s. It 
 
 ## Results
 
-The figures come from `signoff run signoff/mesaclk.toml` of commit 5769ed6 on a clean clone (`.ci/run` with an empty HOME, 48 minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner. That run ended SIGNOFF FAIL only because two rows still on the pending list, lock and model_agreement, were met at every corner; every other item that failed is listed in `signoff/pending`, and both planted faults were caught. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
+The figures come from `signoff run signoff/mesaclk.toml` of commit 5769ed6 on a clean clone (`.ci/run` with an empty HOME, 48 minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner. That run ended SIGNOFF FAIL only because two rows still on the pending list, lock and model_agreement, were met at every corner. With those rows taken off the list, the whole run of commit 7f6d2fd (`.ci/run` on a clean clone, 45 minutes on 8 cores, 322 core-minutes) ended SIGNOFF OPEN with the same figures: every item that failed is listed in `signoff/pending`, and both planted faults were caught. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
@@ -49,7 +49,7 @@ On a fresh machine, two commands cover the work:
 | `make` | compiles the Verilog-A model, runs the loop bench at the typical corner (`signoff sim signoff/mesaclk.toml loop --corner tt`) and draws `doc/lock_transient.png` and `doc/tuning.png` |
 | `make check` | runs the pytest tests and `signoff run signoff/mesaclk.toml`, and fails when either fails |
 
-`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run takes about 48 minutes on 8 cores and about 342 core-minutes of CPU, more than the 240 that CI must fit (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks.
+`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run takes about 45 to 48 minutes on 8 cores and 322 to 342 core-minutes of CPU, more than the 240 that CI must fit (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks.
 
 ## Layout
 

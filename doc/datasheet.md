@@ -119,7 +119,7 @@ Rows that no bench measures yet (jitter, standby power, wake, phase spacing, rel
 
 ## Bench time
 
-User CPU of each bench a corner, in core-minutes, from the whole signoff run of commit 5769ed6 (.ci/run on a clean clone with an empty HOME, 8 cores). The run's wall time was 48 minutes, and its whole user CPU 342 core-minutes (20,523 s), against the 240 that CI must fit. Benches ran side by side, so a figure can include some slowing from sharing the cores.
+User CPU of each bench a corner, in core-minutes, from the whole signoff run of commit 5769ed6 (.ci/run on a clean clone with an empty HOME, 8 cores). The run's wall time was 48 minutes, and its whole user CPU 342 core-minutes (20,523 s), against the 240 that CI must fit. Benches ran side by side, so a figure can include some slowing from sharing the cores. The whole run of commit 7f6d2fd, which changed only the pending list and the records, took 45 minutes and 322 core-minutes (19,303 s), with the loop bench at 36.4, 31.3 and 56.3, the offset bench at 31.9, 30.6 and 36.6 and the tdc bench at 12.7, 13.9 and 13.6 core-minutes at tt, ss and ff, and ended SIGNOFF OPEN.
 
 | Bench | tt | ss | ff | Share, three corners | Source of the figure |
 |---|---|---|---|---|---|
