@@ -20,7 +20,7 @@ STEP = 50e-12
 
 # Maximum steps of the core runs, longest first. A run that stops on its time step is run
 # again at the next step, and the closed run starts at the open-loop run's step. At ff and
-# -40 C a 5 ps step stopped the run 8 ps after its start and 3 ps stopped it at 7.5 ns.
+# -40 C the closed run stops on its time step at 3 ps just after the first pump pulse.
 MAX_STEPS = (3e-12, 2e-12)
 
 # The core runs code 0 on the up sign: the pump's state deck finds no operating point on the
@@ -142,7 +142,7 @@ def free_run(header, netlist, folder, params, vctrl, state, steps=MAX_STEPS):
     """Core with the loop open: ring frequency after its start, and the first feedback edge's
     delay from the ring's start."""
     vdd = params.vdd
-    ring_start = tencycle.OPEN_RING_START
+    ring_start = tencycle.RING_START
     stop = ring_start + OPEN_RUN
 
     def stage(step):

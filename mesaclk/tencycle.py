@@ -16,7 +16,6 @@ ICP_TOLERANCE = 0.01
 # held for its operating point (see bench/core.sp), so Icp is settled at once. Each run
 # releases the divider half a nanosecond after its ring starts.
 RING_START = 0.3e-9
-OPEN_RING_START = 0.3e-9
 RELEASE_DELAY = 0.5e-9
 START_RUN = 0.5e-9
 
