@@ -25,9 +25,12 @@ Cw_ivco ivco 0 {cwire}
 
 * detector leaves reset 0.35 ns ahead of the first edge
 * Each cycle's fb edge lags its ref edge by early, then late (negative leads).
+* The clocks fall only ahead of a second cycle. A one-cycle run places its falls after its end,
+* because they moved no charge and cost about a seventh of the run.
+.param fall={cycles > 1 ? 2.485n : 4n}
 Vpen pen 0 pwl(0 0 0.1n 0 0.13n {vdd})
-Vsref sref 0 pwl(0 0 0.485n 0 0.515n {vdd} 2.485n {vdd} 2.515n 0 4.485n 0 4.515n {vdd})
-Vsfb sfb 0 pwl(0 0 {0.485n+early} 0 {0.515n+early} {vdd} {2.485n+early} {vdd} {2.515n+early} 0
+Vsref sref 0 pwl(0 0 0.485n 0 0.515n {vdd} {fall} {vdd} {fall+30p} 0 4.485n 0 4.515n {vdd})
+Vsfb sfb 0 pwl(0 0 {0.485n+early} 0 {0.515n+early} {vdd} {fall+early} {vdd} {fall+30p+early} 0
 + {4.485n+late} 0 {4.515n+late} {vdd})
 * reference and feedback through two inverters each, for real edges
 Nr1p rm sref vdd vdd pmos_lvt nfin=2 $ driver
@@ -111,8 +114,8 @@ Vmark mark 0 pwl(0 0 {tlast-1p} 0 {tlast} 1)
 
 * both plates at quiet instants, less vset so that the printed digits resolve 0.01 ps of
 * charge: before the first edge, 1 ns before the second, and 1.9 ns after it, once the pump
-* has settled and before the clocks fall. With one cycle the last instant is at tone, and the
-* second cycle's charge reads zero.
+* has settled and before the clocks fall. With one cycle the last instant is at tone, before
+* the clocks fall, and the second cycle's charge reads zero.
 .meas tran va0 find par('v(vctrl)-vset') at=0.4n
 .meas tran vb0 find par('v(vc1)-vset') at=0.4n
 .meas tran va1 find par('v(vctrl)-vset') at={cycles > 1 ? 3.5n : tlast}

@@ -28,6 +28,10 @@ MATCHING_EDGE = 0.20
 # about 40 mV of vctrl, so the lock point lies well inside them.
 KVCO_SPAN = (-0.06, -0.02, 0.02, 0.06)
 
+# Frequency of one band over the next slower one at vdd/2, about 1.04 at tt, for the band
+# search's second run.
+BAND_STEP = 1.04
+
 # ngspice can stop at the first time point of the loaded ring at some band and vctrl (band 7
 # at vdd/2 at ss), and runs 10 mV away, so such a run is repeated once there.
 NUDGE = 0.01
@@ -173,6 +177,36 @@ def tuning(header, netlist, folder, band, points, report):
     return moved, ring.tuning(header, netlist, Path(folder) / "moved", band, moved)
 
 
+def nearest_band(frequency_of, target, bands=ring.BANDS, step=BAND_STEP):
+    """Band whose frequency lies nearest the target, band 0 the fastest.
+
+    Each run goes to the band where the frequencies seen so far put the target, with the
+    logarithm of frequency taken as straight in the band and one band step times slower than
+    the next faster one, until two neighbouring bands bracket the target. It finds the band of
+    a binary search, in three runs where that takes four at tt.
+    """
+    seen = {}
+    band = (bands - 1) // 2
+    while True:
+        frequency = frequency_of(band)
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"band {band} gave a frequency of {frequency!r} Hz")
+        seen[band] = frequency
+        low = max((b for b, f in seen.items() if f >= target), default=-1)
+        high = min((b for b, f in seen.items() if f < target), default=bands)
+        if high == low + 1 or low == bands - 1 or high == 0:
+            return min((b for b in (low, high) if b in seen), key=lambda b: abs(seen[b] - target))
+
+        # the target's place between the nearest bands seen, or one band's step from the only one
+        if low in seen and high in seen:
+            share = math.log(seen[low] / target) / math.log(seen[low] / seen[high])
+            guess = low + share * (high - low)
+        else:
+            known = low if low in seen else high
+            guess = known + math.log(seen[known] / target) / math.log(step)
+        band = min(max(round(guess), low + 1), high - 1)
+
+
 def band_search(header, netlist, folder, target, vctrl, report):
     """Band nearest the target at one vctrl."""
     def frequency_of(band):
@@ -180,7 +214,7 @@ def band_search(header, netlist, folder, target, vctrl, report):
         report(f"band {band} runs at {frequency / 1e9:.3f} GHz at {where:.3f} V")
         return frequency
 
-    return ring.band_search(frequency_of, target)
+    return nearest_band(frequency_of, target)
 
 
 def corner_run(header, netlist, folder, vdd):
@@ -274,7 +308,7 @@ def operating_point(header, netlist, folder, vctrl, sign, seed=None, nodesets=No
     return pump.read_operating_point(log), log
 
 
-def nominal_point(header, netlist, folder, vctrl, code, sign):
+def nominal_point(header, netlist, folder, vctrl, code, sign, nodesets=None):
     """Log of the idle operating point of the part without mismatch at one vctrl, code and sign.
 
     At code 31 its nodesets let a seeded part's operating point solve directly in a fraction
@@ -282,7 +316,27 @@ def nominal_point(header, netlist, folder, vctrl, code, sign):
     four of START_REFERENCES give each seed's balance runs their starts.
     """
     folder = Path(folder) / f"nodeset_{vctrl:.3f}_{code}_{sign:+d}"
-    return (vctrl, code, sign), operating_point(header, netlist, folder, vctrl, sign, code=code)[1]
+    return (vctrl, code, sign), operating_point(header, netlist, folder, vctrl, sign, nodesets=nodesets,
+                                                code=code)[1]
+
+
+def nominal_points(pool, header, netlist, folder, vctrls):
+    """Logs of the nominal part's idle operating points at every vctrl and START_REFERENCES setting.
+
+    The middle vctrl's four start from nothing. Every other vctrl starts each setting from the
+    middle one's nodesets, which solves in a fraction of a second, where a start from another
+    code or sign falls back to gmin stepping as a start from nothing does.
+    """
+    vctrls = sorted(vctrls)
+    middle = vctrls[len(vctrls) // 2]
+    first = [pool.submit(nominal_point, header, netlist, folder, middle, code, sign)
+             for code, sign in pump.START_REFERENCES]
+    logs = dict(future.result() for future in first)
+    rest = [pool.submit(nominal_point, header, netlist, folder, vctrl, code, sign,
+                        nodeset_lines(logs[(middle, code, sign)]))
+            for vctrl in vctrls if vctrl != middle for code, sign in pump.START_REFERENCES]
+    logs.update(future.result() for future in rest)
+    return logs
 
 
 def starting_points(logs):
@@ -490,10 +544,8 @@ def main(argv=None):
     results = {}
     with ProcessPoolExecutor(max_workers=min(args.workers, len(jobs) + 1)) as pool:
         # idle operating points of the part without mismatch, at each vctrl, code 0 and 31 and sign
-        points = [pool.submit(nominal_point, header, netlist, folder / "nominal", vctrl, code, sign)
-                  for vctrl in sorted({vctrl for _, vctrl in jobs}) for code, sign in pump.START_REFERENCES]
         try:
-            logs = dict(future.result() for future in points)
+            logs = nominal_points(pool, header, netlist, folder / "nominal", {vctrl for _, vctrl in jobs})
             nodesets, starts = starting_points(logs)
             slopes = nominal_slopes(logs)
         except Exception as error:

@@ -2,6 +2,7 @@ import importlib.util
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -461,6 +462,50 @@ def test_band_search_finds_nearest_band(tmp_path, monkeypatch):
     assert len(calls) <= 10
 
 
+def counted(frequencies):
+    calls = []
+
+    def frequency_of(band):
+        calls.append(band)
+        return frequencies(band)
+    return frequency_of, calls
+
+
+@pytest.mark.parametrize("target", [2.05e9, 3.0e9, 3.33e9, 3.9e9, 4.01e9, 4.49e9, 4.95e9])
+def test_nearest_band_agrees_with_the_binary_search(target):
+    frequency_of, calls = counted(lambda band: tuning_curve(band, 0.35))
+    binary, binary_calls = counted(lambda band: tuning_curve(band, 0.35))
+    assert bench.nearest_band(frequency_of, target) == bench.ring.band_search(binary, target)
+    assert len(calls) <= len(binary_calls)
+
+
+def test_nearest_band_in_three_runs_on_steps_of_four_percent():
+    # bands 3 and 4 at 4.044 and 3.875 GHz, as at tt
+    frequency_of, calls = counted(lambda band: 4.044e9 * 1.0436 ** (3 - band))
+    assert bench.nearest_band(frequency_of, 4.0e9) == 3
+    assert calls == [7, 3, 4]
+
+
+def test_nearest_band_either_side_of_the_midpoint():
+    # bands 4 and 5 run at 4.2 and 4.0 GHz
+    assert bench.nearest_band(lambda band: tuning_curve(band, 0.35), 4.1e9 + 1e6) == 4
+    assert bench.nearest_band(lambda band: tuning_curve(band, 0.35), 4.1e9 - 1e6) == 5
+
+
+def test_nearest_band_at_either_end():
+    assert bench.nearest_band(lambda band: tuning_curve(band, 0.35), 6e9) == 0
+    assert bench.nearest_band(lambda band: tuning_curve(band, 0.35), 1e9) == 15
+
+
+def test_nearest_band_refuses_garbled_frequencies():
+    with pytest.raises(ValueError):
+        bench.nearest_band(lambda band: math.nan, 4e9)
+    with pytest.raises(ValueError):
+        bench.nearest_band(lambda band: -1e9, 4e9)
+    with pytest.raises(ValueError):
+        bench.nearest_band(lambda band: 4.2e9 if band == 7 else math.inf, 4e9)
+
+
 def test_tuning_moves_up_once_when_the_run_stops(tmp_path, monkeypatch):
     calls = []
 
@@ -520,6 +565,37 @@ def test_starting_points_by_vctrl_and_sign():
     assert nodesets[(0.35, 1)] == ".nodeset v(xcp.tp0)=3.310000e-01\n.nodeset v(xcp.dummy)=3.500000e-01\n"
     assert sorted(starts) == [0.2, 0.35]
     assert "v(xcp.dummy)={sign*(2.000000e-01+" in starts[0.2]
+
+
+def test_nominal_points_start_from_the_middle_vctrl(tmp_path, monkeypatch):
+    calls = []
+
+    def point(header, netlist, folder, vctrl, code, sign, nodesets=None):
+        calls.append((vctrl, code, sign, nodesets))
+        return (vctrl, code, sign), node_log(vctrl, code)
+
+    monkeypatch.setattr(bench, "nominal_point", point)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logs = bench.nominal_points(pool, "h", "n", tmp_path, {0.5, 0.2, 0.35})
+    assert sorted(logs) == sorted((vctrl, code, sign) for vctrl in (0.2, 0.35, 0.5)
+                                  for code, sign in bench.pump.START_REFERENCES)
+    assert len(calls) == 12
+    # the middle vctrl's four first, from nothing
+    assert [(vctrl, nodesets) for vctrl, _, _, nodesets in calls[:4]] == [(0.35, None)] * 4
+    for vctrl, code, sign, nodesets in calls[4:]:
+        assert vctrl in (0.2, 0.5)
+        assert nodesets == bench.nodeset_lines(node_log(0.35, code))
+
+
+def test_nominal_points_refuse_a_failed_point(tmp_path, monkeypatch):
+    def point(header, netlist, folder, vctrl, code, sign, nodesets=None):
+        if vctrl == 0.5 and code == 0:
+            raise bench.spice.SimError("offset_dc_up: 'no convergence'")
+        return (vctrl, code, sign), node_log(vctrl, code)
+
+    monkeypatch.setattr(bench, "nominal_point", point)
+    with ThreadPoolExecutor(max_workers=2) as pool, pytest.raises(bench.spice.SimError):
+        bench.nominal_points(pool, "h", "n", tmp_path, {0.2, 0.35, 0.5})
 
 
 def test_starting_points_need_every_reference():
@@ -707,7 +783,7 @@ def node_log(vctrl, code):
     return f"xcp.tp0 = {0.3 + 0.001 * code}\nxcp.dummy = {vctrl}\n"
 
 
-def standin_point(header, netlist, folder, vctrl, code, sign):
+def standin_point(header, netlist, folder, vctrl, code, sign, nodesets=None):
     currents = {"v(vctrl)": vctrl, "v(xcp.dummy)": vctrl, "v(xcp.tdummy)": vctrl, "i(vout)": 1e-9,
                 "@n.xcp.npsrc[ids]": -110e-6, "@n.xcp.nsk8[ids]": 106e-6 - 0.01e-6 * code,
                 **{name: 1e-6 for name in bench.pump.UP_UNITS + bench.pump.DOWN_UNITS}}
