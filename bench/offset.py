@@ -101,6 +101,52 @@ def ripple_spur_dbc(amplitude, kvco, f_ref=F_REF):
     return 20 * math.log10(kvco * amplitude / (2 * f_ref))
 
 
+def record_runs(session):
+    """List that collects (code, sign, offset, charge, measures) for each one-cycle run of a session."""
+    runs = []
+    charges = session.charges
+
+    def recorded(code, sign, early, late=None):
+        found = charges(code, sign, early, late)
+        if late is None:
+            runs.append((code, sign, early, float(found[0]), dict(session.measures)))
+        return found
+
+    session.charges = recorded
+    return runs
+
+
+def ripple_from_runs(runs, setting, zero, trust=pump.RIPPLE_TRUST):
+    """Fourier sums and levels of vctrl at a setting's zero from one-cycle runs already made, or None.
+
+    runs lists (code, sign, offset, charge, measures) as record_runs gives them. The setting's
+    last run is taken as it is within trust of its zero. Otherwise its residual charge is taken
+    out of each measure at the measure's change per coulomb between the last two runs of one
+    setting: the setting's own if it has two, else code 0's on the logic's sign. The residual
+    lands on the filter the same way at every code, so code 0's pair serves for the others.
+    Without two such runs of different charge the result is None, and a run at the zero is needed.
+    """
+    own = [run for run in runs if run[:2] == tuple(setting)]
+    if not own:
+        raise ValueError(f"no one-cycle run of code {setting[0]} sign {setting[1]:+d}")
+    for run in runs:
+        values = [run[2], run[3]] + [run[4][name] for name in pump.RIPPLE_MEASURES]
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"a run of code {run[0]} sign {run[1]:+d} has a value that is not finite")
+    _, _, at, charge, measures = own[-1]
+    if abs(at - zero) <= trust:
+        return dict(measures, at=at, zero=zero, runs=1, slope_from=None)
+    code0 = [run for run in runs if run[:2] == (0, pump.CODE0_SIGN)]
+    for pair in (own, code0):
+        if len(pair) < 2 or pair[-1][3] == pair[-2][3]:
+            continue
+        (_, _, _, first, earlier), (_, _, _, second, later) = pair[-2:]
+        found = {name: measures[name] - charge * (later[name] - earlier[name]) / (second - first)
+                 for name in pump.RIPPLE_MEASURES}
+        return dict(measures, **found, at=zero, zero=zero, runs=1, slope_from=pair[-1][:2])
+    return None
+
+
 def tdc_zero_ps(part, windows=cal.WINDOWS):
     """Reading (ps) of a characterised TDC at zero offset, as the logic reads it.
 
@@ -405,6 +451,7 @@ def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None, slope=
         # balances at code 0 and at every code the logic asks for, one ngspice process
         with pump.BalanceSession(header, netlist, folder / "balance", vctrl, seed, starts, slope,
                                  one_cycle_end) as session:
+            history = record_runs(session)
             before = session.offset(0, pump.CODE0_SIGN)
             report(f"balance at {vctrl:.3f} V, code 0 gives {before * 1e12:+.2f} ps in {session.runs} runs, "
                    f"{session.cpu_seconds():.1f} s CPU")
@@ -426,16 +473,21 @@ def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None, slope=
             result = cal.calibrate(counts, session.offset, folder / "cal", report=report)
             after = session.offset(result.code, result.sign)
 
-            # vctrl over the final setting's one-cycle run
+            # vctrl over the final setting's one-cycle run, from the runs made if they serve
             used = session.cpu_seconds()
             runs = session.runs
-            measures = session.ripple(result.code, result.sign)
+            setting = cal.key(result.code, result.sign)
+            measures = ripple_from_runs(history, setting, session.offset(*setting)) if history else None
+            if measures is None:
+                measures = session.ripple(result.code, result.sign)
             amplitude = ripple_amplitude(measures["ripple_cos"], measures["ripple_sin"],
                                          measures["va0"], measures["va2"],
                                          measures["start"], measures["end"])
+            how = (f"with the residual charge taken out at code {measures['slope_from'][0]}'s slope"
+                   if measures.get("slope_from") else f"from {measures['runs']} one-cycle runs")
             report(f"ripple {amplitude * 1e6:.2f} uV at {F_REF / 1e6:.0f} MHz at code {result.code}'s zero "
-                   f"{measures['zero'] * 1e12:+.2f} ps from {measures['runs']} one-cycle runs, "
-                   f"{session.runs - runs} of them new, {session.cpu_seconds() - used:.1f} s CPU")
+                   f"{measures['zero'] * 1e12:+.2f} ps {how}, {session.runs - runs} new runs, "
+                   f"{session.cpu_seconds() - used:.1f} s CPU")
             balances = len(session.known)
             runs = session.runs
         figures = seed_pump_figures(header, netlist, folder / "pump", vctrl, seed, nodesets)

@@ -253,6 +253,63 @@ def test_session_ripple_takes_a_run_at_its_zero_as_it_is():
     assert found["ripple_cos"] == 7e-15
 
 
+def test_ripple_from_the_last_run_with_code_zeros_slope():
+    session = LinePart(-5.0, 0.3)
+    runs = bench.record_runs(session)
+    session.offset(0, -1)
+    # code 4's one run lies 0.6 ps off its zero, and code 0's two runs give the sums' slope
+    zero = session.offset(4, -1)
+    calls = len(session.calls)
+    found = bench.ripple_from_runs(runs, (4, -1), zero)
+    assert len(session.calls) == calls == 3 and len(runs) == 3
+    assert found["slope_from"] == (0, -1) and found["zero"] == found["at"] == zero
+    assert found["ripple_cos"] == pytest.approx(1e-15, rel=1e-6)
+    assert found["ripple_sin"] == pytest.approx(-2e-15, rel=1e-6)
+    assert found["va2"] == pytest.approx(0.0, abs=1e-12)
+    # the same as a run at the zero interpolated with the last one
+    again = session.ripple(4, -1)
+    for name in bench.pump.RIPPLE_MEASURES:
+        assert found[name] == pytest.approx(again[name], rel=1e-6, abs=1e-18)
+
+
+def run(code, sign, offset_ps, charge, cos_sum, va2=0.0):
+    measures = {"ripple_cos": cos_sum, "ripple_sin": 0.0, "va0": 0.0, "va2": va2, "start": 0.4e-9, "end": 3.5e-9}
+    return (code, sign, offset_ps * 1e-12, charge, measures)
+
+
+def test_ripple_from_runs_prefers_the_settings_own_pair():
+    # code 0's sums move 1e-15 a femtocoulomb, code 3's own runs 2e-15, with 5e-15 at zero charge
+    code0 = [run(0, -1, 0.5, 4e-15, 4e-15), run(0, -1, -3.0, 1e-15, 1e-15)]
+    own = [run(3, +1, 2.0, 3e-15, 11e-15), run(3, +1, 1.0, -1e-15, 3e-15)]
+    found = bench.ripple_from_runs(code0 + own, (3, +1), 1.2e-12)
+    assert found["slope_from"] == (3, +1)
+    assert found["ripple_cos"] == pytest.approx(5e-15, rel=1e-9)
+    found = bench.ripple_from_runs(code0 + own[1:], (3, +1), 1.2e-12)
+    assert found["slope_from"] == (0, -1)
+    assert found["ripple_cos"] == pytest.approx(4e-15, rel=1e-9)
+
+
+def test_ripple_from_runs_takes_a_run_at_its_zero_or_gives_none():
+    runs = [run(0, -1, 0.5, 4e-15, 4e-15), run(5, -1, 2.0, 3e-15, 9e-15, va2=1e-6)]
+    found = bench.ripple_from_runs(runs, (5, -1), 2.03e-12)
+    assert found["runs"] == 1 and found["slope_from"] is None and found["ripple_cos"] == 9e-15
+    assert found["va2"] == 1e-6
+    # one run of code 0 gives no slope, so a run at the zero is needed
+    assert bench.ripple_from_runs(runs, (5, -1), 1.5e-12) is None
+    # two code 0 runs of one charge give none either
+    assert bench.ripple_from_runs(runs[:1] * 2 + runs[1:], (5, -1), 1.5e-12) is None
+
+
+def test_ripple_from_runs_refuses_a_missing_or_garbled_run():
+    runs = [run(0, -1, 0.5, 4e-15, 4e-15), run(0, -1, -3.0, 1e-15, 1e-15)]
+    with pytest.raises(ValueError):
+        bench.ripple_from_runs(runs, (2, -1), 0.0)
+    with pytest.raises(ValueError):
+        bench.ripple_from_runs(runs + [run(2, -1, 1.0, math.nan, 1e-15)], (2, -1), 0.0)
+    with pytest.raises(ValueError):
+        bench.ripple_from_runs(runs + [run(2, -1, 1.0, 1e-15, math.inf)], (2, -1), 0.0)
+
+
 def test_session_cpu_reads_its_process():
     class Own:
         pid = os.getpid()
@@ -748,6 +805,9 @@ class StandinSession:
 
     def cpu_seconds(self):
         return 15.0 * self.runs
+
+    def charges(self, code, sign, early, late=None):
+        raise AssertionError("the stand-in balances without runs")
 
     def offset(self, code, sign):
         setting = (code, sign) if code else (0, -1)
