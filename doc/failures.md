@@ -413,3 +413,54 @@ The settling run took 1649 s of the 62.2 core-minutes. The open-loop run now sto
 **A start from a held operating point.** The fourth start removes the 26 ns wait. A short run of the core from uic with the ring off (0.5 ns, 11.2 s of CPU at tt) gives every node's voltage, the bias, pump and detector nodes are replaced by their own operating point, and the run proper starts without uic, with .ic on all 1,221 nodes. ngspice then solves the operating point with those nodes held, so the internal drain nodes start where they belong and nothing kicks the regulation. In the tt loop bench at commit 02dbfa8 (`signoff sim`, transistors, before the shorter settling run and the new comparison were merged) Icp read 112.65 uA at the open-loop run's ring start and at its end, and 112.65 and 112.76 uA at the ten-cycle run's first reference edge and end, against 112.64 uA in the pump bench. The ring now starts at 0.3 ns in both runs. The open-loop run took 135 s (1,461 points) against 254 s, and the ten-cycle run 1,298 s (14,661 points) against 1,612 s (23,237). The bench read count_error 0, power_mw 4.393, locked 1 and 56.4 core-minutes, 28.4 of them in the former settling run. At ff the open-loop run went through at 3 ps with Icp at 148.29 and 148.31 uA, but the ten-cycle run stopped on its time step at 2.59 ns, just after the first pump pulse, so the bench runs the open-loop run again at 2 ps and the closed run at the same step.
 
 **The step with the held start.** Against the open-loop run at 1 ps from the same start at tt (4,426 points), the ring runs 0.12% slow at 3 ps (1,495 points), 0.21% slow at 4 ps (1,127) and 0.31% slow at 5 ps (908), and the first fb edge comes 3.5, 5.9 and 8.4 ps late. At 6 ps the open-loop run stops. The ten-cycle run at 5 ps stopped at 2.0 ns. At 4 ps it went through (11,201 points against 14,696 at 3 ps), but with vctrl trimmed at 3 ps its errors drift 13.6 ps from the 3 ps run's over ten cycles, which the ring's slower frequency at 4 ps gives, so 4 ps would need its own open-loop trim and a hold against a 1 ps closed run (about 90 core-minutes), which was not run. The core runs stay at 3 ps.
+
+## Offset bench cost
+
+The budget gives the offset bench 70 core-minutes for three corners. The whole signoff run of 5769ed6 took 31.9, 30.6 and 36.6 core-minutes at tt, ss and ff. At tt, 101 one-cycle balance runs of 13 to 15 s each took about 1,360 core-seconds of the 1,914, the 20 TDC characterisations 238 s, the twelve idle operating points of the part without mismatch 84 s, the corner's band search, tuning and reset runs 132 s, and the 40 operating points of the seeds 10 s.
+
+**Parse and setup are not where the time goes.** One balance run of seed 1 at 0.20 V, code 0 and an fb offset of 0.5 ps, by hand on that run's netlist at tt (bench/balance.sp in a pipe session with `rusage`, transistors): loading, expanding and parsing the deck took 0.05 s, the operating point 9 Newton iterations, and the transient 1,826 iterations over 595 time points (133 of them rejected), 8.8 s of the run's 9.0 s, of which 8.0 s evaluated the devices. The bench already runs one ngspice process for each seed and moves between codes with alterparam and reset, so the lever of one process a seed is in place and has nothing left to save.
+
+**Each run's numerics move the charge.** The same deck at an fb offset of -7.58 ps, where it gave a charge of -0.380 ps of offset in 1,919 iterations, with one option changed (by hand as above, transistors):
+
+| option | charge moved by | iterations |
+|---|---|---|
+| chgtol 1e-18 | +0.039 ps | 2,658 |
+| chgtol 1e-16 | -0.321 ps | 1,220 |
+| trap in place of gear | +0.538 ps | 1,276 |
+| abstol 1e-8 | -0.210 ps | 1,462 |
+| reltol 2e-3 | -0.139 ps | 1,484 |
+| maximum step 100 ps | -0.001 ps | 1,888 |
+
+Only the longer maximum step keeps the charge, and it saves 3% of the iterations while moving the Fourier sums by up to 2.5%, so every option stays as it was. Moving the detector's enable from 0.1 ns to 1 ps or 0.3 ns saved no iterations (1,610 and 1,603 against 1,609) and moved the charge by up to 0.005 ps, and measuring the last plates at tone in place of the mark's crossing saved 1.6%. Neither was taken.
+
+**The clocks' falls cost a seventh of a one-cycle run.** A one-cycle run ends before the second cycle, but the clocks fell at 2.5 ns in it. With the falls placed after the run's end, six runs (seeds 1 to 3 at their code-0 zeros and at their first codes, tt, by hand as above) took 1,595 to 1,685 iterations in place of 1,858 to 1,994, and every charge and Fourier sum agreed to four significant digits. Two-cycle runs still fall at 2.5 ns, and the loop bench's static offset, which takes one-cycle runs of the same deck, gets the shorter run with the same charge.
+
+**The part's own operating points started from nothing.** The twelve idle operating points of the part without mismatch each took 6 to 8 s of gmin stepping. Started from the nodesets of the same code and sign at another vctrl, one solves in 0.2 s with the same currents to their six printed digits and node voltages within 0.07 mV. From another code or sign it falls back to gmin stepping (6.6 to 8.4 s). The four settings at the middle vctrl now start from nothing and the other eight from them, and the nominal slopes read the same to 0.01 uA. The seeds' own 40 operating points already start from these nodesets and take 0.2 to 0.3 s each, so holding a seed's two in one process would save under 10 s a corner, and they stay as they are.
+
+**Band search.** Each search run now goes to the band where the bands already run put the target, with one band taken as 4% slower than the next for the first step. It finds the band of the binary search. At tt it ran bands 7, 3 and 4 in place of 7, 3, 5 and 4, and at ss 7, 0, 1 and 2 in place of 7, 3, 1 and 2.
+
+**Ripple from the runs already made.** The final setting took one more run at its zero, whose Fourier sums were interpolated with the last run's to zero net charge. The sums are linear in the run's residual charge, with nearly the same slope at every code, so the last run's sums, less its residual charge times the slope between the seed's two code-0 runs, give the same. Over the seeds of the whole signoff run of 5769ed6 that had both (15 at tt, 15 at ss, 14 at ff, from the runs in its logs), the slope of code 0 lay within 3% of the final setting's own for the cosine sum and within 0.4% for the others, and the ripple read within 0.06 uV of the interpolated one at tt, 0.09 uV at ss and 0.34 uV at ff (seed 18, 12.31 against 11.97 uV, 2.6 ps from its zero). A run within 0.05 ps of its zero is still taken as it is, a setting with two runs of its own takes their slope, and a seed with one run at code 0 still takes a run at the zero (3 seeds at tt).
+
+**Held against the bench before the change.** The offset bench on seeds 1 to 3 at tt (3 workers, the netlist of the whole signoff run of 5769ed6, detector and pump on transistors) gave the same offsets before and after trim, codes, steps, sign steps and TDC readings before and after each change. Seed 1 ended at -0.18 ps in place of -0.17 ps after the clocks' change, its code-4 charge 0.007 ps apart, and the ripples read 3.04 and 1.60 uV in place of 3.04 and 1.58 uV from the runs already made. The bench took 6.7 core-minutes before, 4.8 with the falls, the nominal starts and the search, and 5.6 with the ripple as well, with 13 balance runs in place of 15. The last figure is higher only because the machine was busier: the same balance run took 9.0 to 14.1 s of CPU over the morning, and the same 20 characterisations took 238 s in the whole signoff run and 184 s in the second tt run below. Count runs and iterations to compare two ways, not CPU.
+
+**Whole corners.** `signoff sim` of the offset bench (4 workers, transistors, 20 seeds):
+
+| figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| before_trim_ps | -17.35 | -17.35 | -23.87 | -23.87 | 14.04 | 14.04 |
+| after_trim_ps | 0.99 | 0.99 | -0.83 | -0.83 | -0.71 | -0.71 |
+| cal_steps | 3 | 3 | 2 | 2 | 3 | 3 |
+| failed_seeds | 6 | 6 | 0 | 0 | 2 | 2 |
+| sign_step_ps | 0.03 | 0.02 | 0.09 | 0.09 | -0.03 | 0.01 |
+| tdc_zero_ps | 0.36 | 0.36 | 0.34 | 0.34 | 0.19 | 0.19 |
+| spur_dbc | -76.2 | -76.2 | -75.3 | -75.3 | -76.2 | -76.2 |
+| balance runs | 101 | 86 | 109 | 94 | 104 | 90 |
+| band search runs | 4 | 3 | 4 | 4 | 4 | 2 |
+| core-minutes | 31.9 | 20.5 | 30.6 | 20.9 | 36.6 | 26.5 |
+| wall, s | 1735 | 374 | 1692 | 337 | 1730 | 457 |
+
+The "before" columns are the whole signoff run of 5769ed6, and the others `signoff sim` at commit 67624a9 (tt, ss and ff one after another). Every other row printed the same, and no seed changed its codes or steps. Seeds moved their offsets by 0.01 ps at most and their ripples by up to 0.34 uV (ff, seed 18). The three corners took 67.9 core-minutes against 70. The machine was quieter than in a whole signoff run, where 4 workers share it with the other benches. The same characterisations took 184 to 214 s here against 237 to 258 s there, so expect the whole run to show 10 to 30% more than these figures.
+
+**A balance run's charge depends on the run before it.** At ff, seed 10's second code-0 run (at -9.72 ps) gave -8.2165e-17 C in the whole signoff run, -8.4375e-17 C here after the same first run, and -8.3715e-17 C in a fresh ngspice process with either deck. The cause was not traced. A fresh process gave the same charge, to five digits, with and without the clocks' falls. The charges therefore carry about 0.015 ps of noise from the run before, which moved seed 10's sign step from -0.03 to -0.01 ps and the worst sign step at ff from -0.03 to +0.01 ps.
+
+**What is left.** A seed now takes four or five balance runs (two for code 0, one for the sign step, one for each code that the logic asks for, and one more where the ripple cannot be taken from the runs already made) and one TDC characterisation. The trim unit that places the first run at a new code is the 1.65 ps of tt at every corner, against about 1.8 ps at ss and 1.3 ps at ff (the seeds' own units in the whole signoff run of 5769ed6). At ff four seeds whose first code lay seven to eleven units out therefore needed a second run there, and one seed at ss. A unit guess for each corner in the balance session would save those runs.
