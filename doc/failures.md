@@ -433,7 +433,7 @@ The budget gives the offset bench 70 core-minutes for three corners. The whole s
 
 Only the longer maximum step keeps the charge, and it saves 3% of the iterations while moving the Fourier sums by up to 2.5%, so every option stays as it was. Moving the detector's enable from 0.1 ns to 1 ps or 0.3 ns saved no iterations (1,610 and 1,603 against 1,609) and moved the charge by up to 0.005 ps, and measuring the last plates at tone in place of the mark's crossing saved 1.6%. Neither was taken.
 
-**The clocks' falls cost a seventh of a one-cycle run.** A one-cycle run ends before the second cycle, but the clocks fell at 2.5 ns in it. With the falls placed after the run's end, six runs (seeds 1 to 3 at their code-0 zeros and at their first codes, tt, by hand as above) took 1,595 to 1,685 iterations in place of 1,858 to 1,994, and every charge and Fourier sum agreed to four significant digits. Two-cycle runs still fall at 2.5 ns, and the loop bench's static offset, which takes one-cycle runs of the same deck, gets the shorter run with the same charge.
+**The clocks' falls cost a seventh of a one-cycle run.** A one-cycle run ends before the second cycle, but the clocks fell at 2.5 ns in it. With the falls placed after the run's end, six runs (seeds 1 to 3 at their code-0 zeros and at their first codes, tt, by hand as above) took 1,595 to 1,685 iterations in place of 1,858 to 1,994, and every charge and Fourier sum agreed to four significant digits. Two-cycle runs still fall at 2.5 ns, and the loop bench's static offset, which takes one-cycle runs of the same deck, gets the shorter run. Its balance of the part without mismatch at 0.3409 V and tt, run by hand through the balance session with either deck, reads -4.7831 ps.
 
 **The part's own operating points started from nothing.** The twelve idle operating points of the part without mismatch each took 6 to 8 s of gmin stepping. Started from the nodesets of the same code and sign at another vctrl, one solves in 0.2 s with the same currents to their six printed digits and node voltages within 0.07 mV. From another code or sign it falls back to gmin stepping (6.6 to 8.4 s). The four settings at the middle vctrl now start from nothing and the other eight from them, and the nominal slopes read the same to 0.01 uA. The seeds' own 40 operating points already start from these nodesets and take 0.2 to 0.3 s each, so holding a seed's two in one process would save under 10 s a corner, and they stay as they are.
 
