@@ -29,6 +29,12 @@ VPRE_INTERVALS = 3
 VPRE_SETTLE = 0.4
 RESTART_BANDS = (0, 15)
 
+# The restart runs take a 4 ps step and read within 1 ps of 2 ps runs at every condition the
+# bench runs. At ff the even-high runs stop at vctrl on a too-small step at 4 ps (and at 3 ps
+# cost as much as at 2 ps), so a run that stops is run again at 2 ps.
+RESTART_STEP = 4e-12
+RESTART_RETRY_STEP = 2e-12
+
 
 def say(text):
     print(f"range: {text}", flush=True)
@@ -96,6 +102,21 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
+def restart_run(folder, values):
+    """One restart run at RESTART_STEP, or at RESTART_RETRY_STEP if ngspice gives up on its step."""
+    deck = (BENCH / "ring_restart.sp").read_text()
+    try:
+        return spice.run(ring.with_params(deck, dict(values, tmax=f"{RESTART_STEP:.3e}")), folder,
+                         "ring_restart")
+    except spice.SimError as error:
+        if "timestep too small" not in (folder / "ring_restart.log").read_text().lower():
+            raise
+        say(f"{folder.name}: ngspice gave up on its step at {RESTART_STEP * 1e12:g} ps ({error}), "
+            f"run again at {RESTART_RETRY_STEP * 1e12:g} ps")
+    return spice.run(ring.with_params(deck, dict(values, tmax=f"{RESTART_RETRY_STEP:.3e}")), folder,
+                     "ring_restart")
+
+
 def restart_runs(folder, header_text, netlist, points, vdd):
     """Restart time (s) from either latched state, worst of band 0 at the top of vctrl and band 15 at the bottom.
 
@@ -109,9 +130,8 @@ def restart_runs(folder, header_text, netlist, points, vdd):
             place(run_folder, header_text, netlist)
             values = {"vtune": f"{vctrl:.4f}", "odd": odd}
             values.update({f"bit{bit}": level for bit, level in enumerate(ring.band_levels(band))})
-            text = ring.with_params((BENCH / "ring_restart.sp").read_text(), values)
             before = cpu_seconds()
-            spice.run(text, run_folder, "ring_restart")
+            restart_run(run_folder, values)
             used = cpu_seconds() - before
             data = spice.read_wrdata(run_folder / "ring_restart.txt")
             restart, running = ring.restart_time(data, vdd)

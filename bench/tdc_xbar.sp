@@ -1,13 +1,13 @@
 * TDC swap crossbar and merge gates, start and stop in both orders
 .param edges=3
-.param period=0.4n
+.param period=0.2n
 .param offset=0
 .param maxstep=1p
 
 * timing
 * edges reference edges in the normal order, swap, then edges in the swapped
 * order. swap changes halfway between two reference edges.
-.param first=0.7n
+.param first=0.3n
 .param edge=20p
 .param swapat={first + (edges - 0.5)*period}
 .param tstop={first + (2*edges - 0.5)*period}
