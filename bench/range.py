@@ -109,7 +109,8 @@ def restart_run(folder, values):
         return spice.run(ring.with_params(deck, dict(values, tmax=f"{RESTART_STEP:.3e}")), folder,
                          "ring_restart")
     except spice.SimError as error:
-        if "timestep too small" not in (folder / "ring_restart.log").read_text().lower():
+        log = folder / "ring_restart.log"
+        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
             raise
         say(f"{folder.name}: ngspice gave up on its step at {RESTART_STEP * 1e12:g} ps ({error}), "
             f"run again at {RESTART_RETRY_STEP * 1e12:g} ps")

@@ -741,6 +741,40 @@ def test_restart_runs_fail_when_a_run_fails(monkeypatch, tmp_path):
         bench.restart_runs(tmp_path, "* header\n", netlist, ring.matching_points(0.7), 0.7)
 
 
+def stopping_run(steps, stops):
+    """Stand-in for spice.run that records each run's step and stops the first `stops` runs on it."""
+    import re
+
+    def run(text, folder, name):
+        steps.append(float(re.search(r"tmax=(\S+)", text).group(1)))
+        if len(steps) <= stops:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-10\n")
+            raise ring.spice.SimError(f"{name}: 'Timestep too small' in {name}.log")
+        (folder / f"{name}.log").write_text("ok\n")
+        return "ok"
+    return run
+
+
+def test_restart_run_retries_at_the_shorter_step(monkeypatch, tmp_path):
+    print("range: a restart run that stops on its step runs again at 2 ps")
+    bench = range_bench()
+    steps = []
+    monkeypatch.setattr(bench.spice, "run", stopping_run(steps, 1))
+    bench.restart_run(tmp_path, {"vtune": "0.5", "odd": 0, "bit0": 0, "bit1": 0, "bit2": 0, "bit3": 0})
+    assert steps == [pytest.approx(4e-12), pytest.approx(2e-12)]
+
+
+def test_restart_run_fails_when_the_rerun_stops(monkeypatch, tmp_path):
+    print("range: a restart run that stops at 2 ps as well stops the bench")
+    bench = range_bench()
+    steps = []
+    monkeypatch.setattr(bench.spice, "run", stopping_run(steps, 2))
+    with pytest.raises(ring.spice.SimError):
+        bench.restart_run(tmp_path, {"vtune": "0.5", "odd": 1, "bit0": 0, "bit1": 0, "bit2": 0,
+                                     "bit3": 0})
+    assert len(steps) == 2
+
+
 def test_restart_deck_sets_each_parameter_once():
     print("range: the restart deck holds every parameter the bench sets")
     from pathlib import Path
