@@ -413,3 +413,52 @@ The settling run took 1649 s of the 62.2 core-minutes. The open-loop run now sto
 **A start from a held operating point.** The fourth start removes the 26 ns wait. A short run of the core from uic with the ring off (0.5 ns, 11.2 s of CPU at tt) gives every node's voltage, the bias, pump and detector nodes are replaced by their own operating point, and the run proper starts without uic, with .ic on all 1,221 nodes. ngspice then solves the operating point with those nodes held, so the internal drain nodes start where they belong and nothing kicks the regulation. In the tt loop bench at commit 02dbfa8 (`signoff sim`, transistors, before the shorter settling run and the new comparison were merged) Icp read 112.65 uA at the open-loop run's ring start and at its end, and 112.65 and 112.76 uA at the ten-cycle run's first reference edge and end, against 112.64 uA in the pump bench. The ring now starts at 0.3 ns in both runs. The open-loop run took 135 s (1,461 points) against 254 s, and the ten-cycle run 1,298 s (14,661 points) against 1,612 s (23,237). The bench read count_error 0, power_mw 4.393, locked 1 and 56.4 core-minutes, 28.4 of them in the former settling run. At ff the open-loop run went through at 3 ps with Icp at 148.29 and 148.31 uA, but the ten-cycle run stopped on its time step at 2.59 ns, just after the first pump pulse, so the bench runs the open-loop run again at 2 ps and the closed run at the same step.
 
 **The step with the held start.** Against the open-loop run at 1 ps from the same start at tt (4,426 points), the ring runs 0.12% slow at 3 ps (1,495 points), 0.21% slow at 4 ps (1,127) and 0.31% slow at 5 ps (908), and the first fb edge comes 3.5, 5.9 and 8.4 ps late. At 6 ps the open-loop run stops. The ten-cycle run at 5 ps stopped at 2.0 ns. At 4 ps it went through (11,201 points against 14,696 at 3 ps), but with vctrl trimmed at 3 ps its errors drift 13.6 ps from the 3 ps run's over ten cycles, which the ring's slower frequency at 4 ps gives, so 4 ps would need its own open-loop trim and a hold against a 1 ps closed run (about 90 core-minutes), which was not run. The core runs stay at 3 ps.
+
+## TDC and small benches cost
+
+The runs in this section were made by hand on the corner headers and netlists of the whole signoff run of 7f6d2fd, and with `signoff sim` at commit 3884ce1, all on transistors and at tt unless a corner is named. CPU time depends on what else the machine runs. The runs of the tdc bench that did not change took 619 core-seconds at tt against 697 in the whole signoff run, so point counts are given where they show a change better than CPU time does.
+
+**The restart runs are set by their step.** A restart run of 2.5 ns takes 1,258 points at 2 ps, 633 at 4 ps and 508 at 5 ps. The points at 5 ps need more iterations, and the four tt runs cost 47 core-seconds at either step. At 4 ps every run at the conditions that the bench runs reads within 1 ps of its 2 ps run in the whole signoff run, which prints each run to 1 ps, and restart_ns moves by 0.6 ps at most (restart runs alone):
+
+| condition | restart_ns at 2 ps | four runs at 4 ps | restart_ns at 4 ps |
+|---|---|---|---|
+| tt | 0.7919 ns | 0.3157, 0.3811, 0.6363, 0.7921 ns | 0.7921 ns |
+| ss | 0.8699 ns | 0.3842, 0.5045, 0.7159, 0.8700 ns | 0.8700 ns |
+| ss, -40 C | 0.9835 ns | 0.3619, 0.4378, 0.8136, 0.9839 ns | 0.9839 ns |
+| ff, 125 C, 0.665 V | 0.5864 ns | 0.2877, 0.3569, 0.5097, 0.5867 ns | 0.5867 ns |
+| ff, 125 C, 0.735 V | 0.6196 ns | 0.2764, 0.3372, 0.4804, 0.6200 ns | 0.6200 ns |
+| ff | 0.5594 ns | stops, 0.3237, stops, 0.5600 ns | |
+
+The runs are listed as band 0 even-high, band 0 odd-high, band 15 even-high and band 15 odd-high. At ff the two even-high runs stop on a too-small step at vctrl (0.14 and 0.49 ns). At 3 ps, and with gear at 4 ps, those two run through and read 0.273 and 0.482 ns, but they cost 17 to 22 core-seconds, as much as at 2 ps. The restart runs now take 4 ps, and a run whose log shows a too-small step is run again at 2 ps. In the range bench at tt the four runs took 46 core-seconds against 89, restart_ns read 0.7921 ns against 0.7919 ns, and every other figure was unchanged. At ff (-40 C, 0.735 V) the two even-high runs stopped and ran again, so the four took 101 core-seconds against 93, and restart_ns read 0.560 ns against 0.5594 ns. A run shorter than 2.5 ns would cost less in proportion, but the ring_restart row's description gives a 2.5 ns run, so the length is kept.
+
+**The crossbar deck at a 0.2 ns period.** The crossbar deck placed its reference edges 0.4 ns apart (0.5 ns at ss) from 0.7 ns. Its gates settle well inside 0.2 ns, so the edges now come 0.2 ns apart from 0.3 ns, which cuts a run from 2,169 points to 1,069 (2,519 at ss). Run alone for the 20 seeds at tt, ss and ff, every seed read within 0.0006 ps of its reading in the whole signoff run, which prints 0.001 ps, the worst stayed seed 17 (+0.2499, +0.3560 and +0.1905 ps against +0.250, +0.356 and +0.191 ps) and sigma stayed 0.115, 0.168 and 0.082 ps. In the tdc bench at tt the 20 runs took 25 core-seconds against 66, with the same figures in every row.
+
+**No other step for the 64-window runs.** The 64-window run at 3 ps has 10,429 points, 7,866 of them with the window closed, and the full-period hold run has 18,071, of which 17,537 are closed. A step that grows only between windows would halve these runs, but ngspice has one largest step for a whole run, so a longer step was tried for the whole run (seed 1 at its offset of -29.720 ps, where the 3 ps runs count 380 and 624):
+
+| setting | normal order | swapped order |
+|---|---|---|
+| trap, 3 ps (whole signoff run) | 380, mean window 94.61 ps | 624, mean window 154.27 ps |
+| trap, 3.5 ps | 379, 94.48 ps, 9,240 points | 624, 154.51 ps |
+| trap, 4.5 ps | 379, 94.80 ps, 7,266 points | stops at 0.89 ns (ref_mid) |
+| trap, 6 ps | 377, 94.39 ps, 5,943 points | stops at 7.3 ns (clr) |
+| trap, 20 ps, trtol 1 or chgtol 1e-16, rshunt 1e12 | stops at 66 and 72 ps (ref_mid) | not run |
+| gear, 6 ps | stops at 2.04 ns (clr) | not run |
+| trap or gear, 10 or 20 ps, rshunt 1e12, breakpoints every 3 ps over the supply ramp | stops at 0.717 ns, on the first reference edge (ref_mid) | stops there too (trap, 20 ps) |
+
+The windows move by up to 0.2 ps either way with the step, about one count in 64 windows, so no other step gives the same counts except by chance. Every setting with a step of 4.5 ps or more stopped in at least one run. The node that ngspice names (ref_mid or clr) is only the first of its list that fails to converge, so it tells little. The 64-window runs keep 3 ps. The hold runs keep 3 ps for the reasons given under TDC crossbar and hold (6 and 10 ps stop, and 4.5 ps moves hold_ps from 0.809 to 0.567 ps).
+
+**Runs in one process save nothing.** ngspice starts a run with the kit models in 0.01 s of CPU, and the cost of a run grows with its devices times its points, so joining runs into one process or one deck saves only start-up. The two hold runs must each start from the clear, so that their windows end on the same stages, and fewer hold windows would change the stages that hold_ps spreads over. The hold runs are unchanged.
+
+**The divider runs are set by their charge tolerance.** The divider's own-N runs at a 6 ps largest step cost 12.4 to 15.1 core-seconds against 11 to 15 at 4 ps, N 14 stopped on its step and ran again at 3 ps (38 core-seconds), and the N 16 delay read 74.34 ps against 74.5 ps. At chgtol 1e-16 and 1e-15 several runs took 6.6 to 8 core-seconds, but the N 16 delay read 75.67 and 75.79 ps, and at 1e-16 three of the seven runs stopped and ran again at 2 ps. The band 0 run at 4 ps read 5.718 GHz against 5.720 GHz and cost 85 core-seconds against 75. Seven dividers in one deck would carry each divider through the others' edges. The divider bench is unchanged, and its tt run at 3884ce1 read wrong_ratios 0, band0_top_ghz 5.720 and divider_delay_ps 74.5 in 148 core-seconds (166 in the whole signoff run).
+
+**What the benches cost now.** Each figure of the tdc, range and divider benches is the same as in the whole signoff run of 7f6d2fd, except restart_ns, which moved by 0.2 and 0.6 ps at tt and ff, and crossbar_worst_ps at ff, which read 0.190 against 0.191 ps (`signoff sim` at 3884ce1, transistors):
+
+| bench and corner | before | after | of which changed |
+|---|---|---|---|
+| tdc, tt | 12.72 core-minutes | 10.73 | crossbar runs 66 to 25 s |
+| tdc, ff | 13.56 | 13.25 | crossbar runs 63 to 29 s |
+| range, tt | 252 core-seconds | 179 | restart runs 89 to 46 s |
+| range, ff | 319 | 267 | restart runs 93 to 101 s |
+| divider, tt | 166 | 148 | none |
+
+The tdc runs that did not change cost 11% less at tt and 2% more at ff than in the whole signoff run, because the machine carried a different load. From the runs above, the two changes save 34 to 41 core-seconds at each corner of the tdc bench and 31 to 50 at each condition of the range bench but ff, where the restart runs cost 8 core-seconds more, about 5 core-minutes of a whole signoff run. The tdc bench still takes about 37 core-minutes for three corners against its 25 (tt and ff from these runs, ss from the whole signoff run less its crossbar saving), because its 64-window and hold runs keep the 3 ps step. The pump bench was not changed or run.
