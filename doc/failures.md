@@ -447,7 +447,7 @@ The runs are listed as band 0 even-high, band 0 odd-high, band 15 even-high and 
 
 The windows move by up to 0.2 ps either way with the step, about one count in 64 windows, so no other step gives the same counts except by chance. Every setting with a step of 4.5 ps or more stopped in at least one run. The node that ngspice names (ref_mid or clr) is only the first of its list that fails to converge, so it tells little. The 64-window runs keep 3 ps. The hold runs keep 3 ps for the reasons given under TDC crossbar and hold (6 and 10 ps stop, and 4.5 ps moves hold_ps from 0.809 to 0.567 ps).
 
-**Runs in one process save nothing.** ngspice starts a run with the kit models in 0.01 s of CPU, and the cost of a run grows with its devices times its points, so joining runs into one process or one deck saves only start-up. The two hold runs must each start from the clear, so that their windows end on the same stages, and fewer hold windows would change the stages that hold_ps spreads over. The hold runs are unchanged.
+**Runs in one process save nothing.** ngspice starts a run with the kit models in 0.01 s of CPU, and the cost of a run grows with its devices times its points, so joining runs into one process or one deck saves only start-up. The two hold runs must each start from the clear, so that their windows end on the same stages. A shorter hold run with fewer windows gives the same losses for the windows it keeps, since a transient does not depend on what follows it. Over the first eleven of the twelve windows the whole signoff run's hold_ps and hold_hot_ps would be unchanged at every corner (0.809, 0.577, 0.254 and 1.250 ps), and over the first ten as well, but ten ends that step back 0.8 stage a window cover all eight stages only while the step stays above 0.78 stage, and the windows' loss moves it by about 0.06 stage. One window fewer would save about 7% of the hold runs, about 36 core-seconds of a whole signoff run, so the hold runs are unchanged.
 
 **The divider runs are set by their charge tolerance.** The divider's own-N runs at a 6 ps largest step cost 12.4 to 15.1 core-seconds against 11 to 15 at 4 ps, N 14 stopped on its step and ran again at 3 ps (38 core-seconds), and the N 16 delay read 74.34 ps against 74.5 ps. At chgtol 1e-16 and 1e-15 several runs took 6.6 to 8 core-seconds, but the N 16 delay read 75.67 and 75.79 ps, and at 1e-16 three of the seven runs stopped and ran again at 2 ps. The band 0 run at 4 ps read 5.718 GHz against 5.720 GHz and cost 85 core-seconds against 75. Seven dividers in one deck would carry each divider through the others' edges. The divider bench is unchanged, and its tt run at 3884ce1 read wrong_ratios 0, band0_top_ghz 5.720 and divider_delay_ps 74.5 in 148 core-seconds (166 in the whole signoff run).
 
