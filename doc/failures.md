@@ -451,15 +451,16 @@ The windows move by up to 0.2 ps either way with the step, about one count in 64
 
 **The divider runs are set by their charge tolerance.** The divider's own-N runs at a 6 ps largest step cost 12.4 to 15.1 core-seconds against 11 to 15 at 4 ps, N 14 stopped on its step and ran again at 3 ps (38 core-seconds), and the N 16 delay read 74.34 ps against 74.5 ps. At chgtol 1e-16 and 1e-15 several runs took 6.6 to 8 core-seconds, but the N 16 delay read 75.67 and 75.79 ps, and at 1e-16 three of the seven runs stopped and ran again at 2 ps. The band 0 run at 4 ps read 5.718 GHz against 5.720 GHz and cost 85 core-seconds against 75. Seven dividers in one deck would carry each divider through the others' edges. The divider bench is unchanged, and its tt run at 3884ce1 read wrong_ratios 0, band0_top_ghz 5.720 and divider_delay_ps 74.5 in 148 core-seconds (166 in the whole signoff run).
 
-**What the benches cost now.** Each figure of the tdc, range and divider benches at tt and ff is the same as in the whole signoff run of 7f6d2fd, except restart_ns, which moved by 0.2 and 0.6 ps at tt and ff, and crossbar_worst_ps at ff, which read 0.190 against 0.191 ps (`signoff sim` at 3884ce1, transistors):
+**What the benches cost now.** Each figure of the tdc bench at tt, ss and ff and of the range and divider benches at tt and ff is the same as in the whole signoff run of 7f6d2fd, except restart_ns, which moved by 0.2 and 0.6 ps at tt and ff, and crossbar_worst_ps at ff, which read 0.190 against 0.191 ps (`signoff sim` at 3884ce1, transistors):
 
 | bench and corner | before | after | of which changed |
 |---|---|---|---|
 | tdc, tt | 12.72 core-minutes | 10.73 | crossbar runs 66 to 25 s |
+| tdc, ss | 13.92 | 12.67 | crossbar runs 71 to 40 s |
 | tdc, ff | 13.56 | 13.25 | crossbar runs 63 to 29 s |
 | range, tt | 252 core-seconds | 179 | restart runs 89 to 46 s |
 | range, ff | 319 | 267 | restart runs 93 to 101 s |
 | divider, tt | 166 | 148 | none |
 | divider, ff | 202 | 181 | none |
 
-The tdc runs that did not change cost 11% less at tt and 2% more at ff than in the whole signoff run, because the machine carried a different load. From the runs above, the two changes save 34 to 41 core-seconds at each corner of the tdc bench and 31 to 50 at each condition of the range bench but ff, where the restart runs cost 8 core-seconds more, about 5 core-minutes of a whole signoff run. The tdc bench still takes about 37 core-minutes for three corners against its 25 (tt and ff from these runs, ss from the whole signoff run less its crossbar saving), because its 64-window and hold runs keep the 3 ps step. The pump bench was not changed or run.
+The tdc runs that did not change cost 11% and 6% less at tt and ss and 2% more at ff than in the whole signoff run, because the machine carried a different load. From the runs above, the two changes save 31 to 41 core-seconds at each corner of the tdc bench and 31 to 50 at each condition of the range bench but ff, where the restart runs cost 8 core-seconds more, about 5 core-minutes of a whole signoff run. The tdc bench still took 36.65 core-minutes for three corners in these runs against its 25, because its 64-window and hold runs keep the 3 ps step. The pump bench was not changed or run.
