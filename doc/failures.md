@@ -464,3 +464,54 @@ The "before" columns are the whole signoff run of 5769ed6, and the others `signo
 **A balance run's charge depends on the run before it.** At ff, seed 10's second code-0 run (at -9.72 ps) gave -8.2165e-17 C in the whole signoff run, -8.4375e-17 C here after the same first run, and -8.3715e-17 C in a fresh ngspice process with either deck. The cause was not traced. A fresh process gave the same charge, to five digits, with and without the clocks' falls. The charges therefore carry about 0.015 ps of noise from the run before, which moved seed 10's sign step from -0.03 to -0.01 ps and the worst sign step at ff from -0.03 to +0.01 ps.
 
 **What is left.** A seed now takes four or five balance runs (two for code 0, one for the sign step, one for each code that the logic asks for, and one more where the ripple cannot be taken from the runs already made) and one TDC characterisation. The trim unit that places the first run at a new code is the 1.65 ps of tt at every corner, against about 1.8 ps at ss and 1.3 ps at ff (the seeds' own units in the whole signoff run of 5769ed6). At ff four seeds whose first code lay seven to eleven units out therefore needed a second run there, and one seed at ss. A unit guess for each corner in the balance session would save those runs.
+
+## TDC and small benches cost
+
+The runs in this section were made by hand on the corner headers and netlists of the whole signoff run of 7f6d2fd, and with `signoff sim` at commit 3884ce1, all on transistors and at tt unless a corner is named. CPU time depends on what else the machine runs. The runs of the tdc bench that did not change took 619 core-seconds at tt against 697 in the whole signoff run, so point counts are given where they show a change better than CPU time does.
+
+**The restart runs are set by their step.** A restart run of 2.5 ns takes 1,258 points at 2 ps, 633 at 4 ps and 508 at 5 ps. The points at 5 ps need more iterations, and the four tt runs cost 47 core-seconds at either step. At 4 ps every run at the conditions that the bench runs reads within 1 ps of its 2 ps run in the whole signoff run, which prints each run to 1 ps, and restart_ns moves by 0.6 ps at most (restart runs alone):
+
+| condition | restart_ns at 2 ps | four runs at 4 ps | restart_ns at 4 ps |
+|---|---|---|---|
+| tt | 0.7919 ns | 0.3157, 0.3811, 0.6363, 0.7921 ns | 0.7921 ns |
+| ss | 0.8699 ns | 0.3842, 0.5045, 0.7159, 0.8700 ns | 0.8700 ns |
+| ss, -40 C | 0.9835 ns | 0.3619, 0.4378, 0.8136, 0.9839 ns | 0.9839 ns |
+| ff, 125 C, 0.665 V | 0.5864 ns | 0.2877, 0.3569, 0.5097, 0.5867 ns | 0.5867 ns |
+| ff, 125 C, 0.735 V | 0.6196 ns | 0.2764, 0.3372, 0.4804, 0.6200 ns | 0.6200 ns |
+| ff | 0.5594 ns | stops, 0.3237, stops, 0.5600 ns | |
+
+The runs are listed as band 0 even-high, band 0 odd-high, band 15 even-high and band 15 odd-high. At ff the two even-high runs stop on a too-small step at vctrl (0.14 and 0.49 ns). At 3 ps, and with gear at 4 ps, those two run through and read 0.273 and 0.482 ns, but they cost 17 to 22 core-seconds, as much as at 2 ps. The restart runs now take 4 ps, and a run whose log shows a too-small step is run again at 2 ps. In the range bench at tt the four runs took 46 core-seconds against 89, restart_ns read 0.7921 ns against 0.7919 ns, and every other figure was unchanged. At ff (-40 C, 0.735 V) the two even-high runs stopped and ran again, so the four took 101 core-seconds against 93, and restart_ns read 0.560 ns against 0.5594 ns. A run shorter than 2.5 ns would cost less in proportion, but the ring_restart row's description gives a 2.5 ns run, so the length is kept.
+
+**The crossbar deck at a 0.2 ns period.** The crossbar deck placed its reference edges 0.4 ns apart (0.5 ns at ss) from 0.7 ns. Its gates settle well inside 0.2 ns, so the edges now come 0.2 ns apart from 0.3 ns, which cuts a run from 2,169 points to 1,069 (2,519 at ss). Run alone for the 20 seeds at tt, ss and ff, every seed read within 0.0006 ps of its reading in the whole signoff run, which prints 0.001 ps, the worst stayed seed 17 (+0.2499, +0.3560 and +0.1905 ps against +0.250, +0.356 and +0.191 ps) and sigma stayed 0.115, 0.168 and 0.082 ps. In the tdc bench at tt the 20 runs took 25 core-seconds against 66, with the same figures in every row.
+
+**No other step for the 64-window runs.** The 64-window run at 3 ps has 10,429 points, 7,866 of them with the window closed, and the full-period hold run has 18,071, of which 17,537 are closed. A step that grows only between windows would halve these runs, but ngspice has one largest step for a whole run, so a longer step was tried for the whole run (seed 1 at its offset of -29.720 ps, where the 3 ps runs count 380 and 624):
+
+| setting | normal order | swapped order |
+|---|---|---|
+| trap, 3 ps (whole signoff run) | 380, mean window 94.61 ps | 624, mean window 154.27 ps |
+| trap, 3.5 ps | 379, 94.48 ps, 9,240 points | 624, 154.51 ps |
+| trap, 4.5 ps | 379, 94.80 ps, 7,266 points | stops at 0.89 ns (ref_mid) |
+| trap, 6 ps | 377, 94.39 ps, 5,943 points | stops at 7.3 ns (clr) |
+| trap, 20 ps, trtol 1 or chgtol 1e-16, rshunt 1e12 | stops at 66 and 72 ps (ref_mid) | not run |
+| gear, 6 ps | stops at 2.04 ns (clr) | not run |
+| trap or gear, 10 or 20 ps, rshunt 1e12, breakpoints every 3 ps over the supply ramp | stops at 0.717 ns, on the first reference edge (ref_mid) | stops there too (trap, 20 ps) |
+
+The windows move by up to 0.2 ps either way with the step, about one count in 64 windows, so no other step gives the same counts except by chance. Every setting with a step of 4.5 ps or more stopped in at least one run. The node that ngspice names (ref_mid or clr) is only the first of its list that fails to converge, so it tells little. The 64-window runs keep 3 ps. The hold runs keep 3 ps for the reasons given under TDC crossbar and hold (6 and 10 ps stop, and 4.5 ps moves hold_ps from 0.809 to 0.567 ps).
+
+**Runs in one process save nothing.** ngspice starts a run with the kit models in 0.01 s of CPU, and the cost of a run grows with its devices times its points, so joining runs into one process or one deck saves only start-up. The two hold runs must each start from the clear, so that their windows end on the same stages. A shorter hold run with fewer windows gives the same losses for the windows it keeps, since a transient does not depend on what follows it. Over the first eleven of the twelve windows the whole signoff run's hold_ps and hold_hot_ps would be unchanged at every corner (0.809, 0.577, 0.254 and 1.250 ps), and over the first ten as well, but ten ends that step back 0.8 stage a window cover all eight stages only while the step stays above 0.78 stage, and the windows' loss moves it by about 0.06 stage. One window fewer would save about 7% of the hold runs, about 36 core-seconds of a whole signoff run, so the hold runs are unchanged.
+
+**The divider runs are set by their charge tolerance.** The divider's own-N runs at a 6 ps largest step cost 12.4 to 15.1 core-seconds against 11 to 15 at 4 ps, N 14 stopped on its step and ran again at 3 ps (38 core-seconds), and the N 16 delay read 74.34 ps against 74.5 ps. At chgtol 1e-16 and 1e-15 several runs took 6.6 to 8 core-seconds, but the N 16 delay read 75.67 and 75.79 ps, and at 1e-16 three of the seven runs stopped and ran again at 2 ps. The band 0 run at 4 ps read 5.718 GHz against 5.720 GHz and cost 85 core-seconds against 75. Seven dividers in one deck would carry each divider through the others' edges. The divider bench is unchanged, and its tt run at 3884ce1 read wrong_ratios 0, band0_top_ghz 5.720 and divider_delay_ps 74.5 in 148 core-seconds (166 in the whole signoff run).
+
+**What the benches cost now.** Each figure of the tdc bench at tt, ss and ff and of the range and divider benches at tt and ff is the same as in the whole signoff run of 7f6d2fd, except restart_ns, which moved by 0.2 and 0.6 ps at tt and ff, and crossbar_worst_ps at ff, which read 0.190 against 0.191 ps (`signoff sim` at 3884ce1, transistors):
+
+| bench and corner | before | after | of which changed |
+|---|---|---|---|
+| tdc, tt | 12.72 core-minutes | 10.73 | crossbar runs 66 to 25 s |
+| tdc, ss | 13.92 | 12.67 | crossbar runs 71 to 40 s |
+| tdc, ff | 13.56 | 13.25 | crossbar runs 63 to 29 s |
+| range, tt | 252 core-seconds | 179 | restart runs 89 to 46 s |
+| range, ff | 319 | 267 | restart runs 93 to 101 s |
+| divider, tt | 166 | 148 | none |
+| divider, ff | 202 | 181 | none |
+
+The tdc runs that did not change cost 11% and 6% less at tt and ss and 2% more at ff than in the whole signoff run, because the machine carried a different load. From the runs above, the two changes save 31 to 41 core-seconds at each corner of the tdc bench and 31 to 50 at each condition of the range bench but ff, where the restart runs cost 8 core-seconds more, about 5 core-minutes of a whole signoff run. The tdc bench still took 36.65 core-minutes for three corners in these runs against its 25, because its 64-window and hold runs keep the 3 ps step. The pump bench was not changed or run.
