@@ -1,0 +1,166 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from mesaclk import fold, pump, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("pfd", "cp", "lpf", "bias", "tdc")
+HEADER = """* tt
+.include {pdk}/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd=0.7
+.param rspread=1.0
+.param cspread=1.0
+.param cwire=1.5e-16
+"""
+
+
+def cells_text(names=CELLS):
+    return "\n".join((ROOT / "cells" / f"{name}.sp").read_text() for name in names)
+
+
+# trim fold on the real pump
+
+@pytest.mark.parametrize("code, groups", [(0, [31]), (7, [7, 24]), (30, [30, 1]), (31, [31])])
+def test_fold_groups_follow_the_code(code, groups):
+    result = fold.fold_trim(cells_text(), code)
+    assert [len(group) for group in result.groups] == groups
+    assert result.before == 506
+    assert result.after == 506 - 10 * 31 + 10 * len(groups)
+    lines = fold.logical_lines(result.text)
+    assert fold.count_devices(lines, "cp") == 506
+    assert f"m={groups[0]}" in result.text or groups[0] == 1
+
+
+def test_fold_scales_wire_capacitors_and_keeps_the_rest():
+    text = fold.fold_trim(cells_text(), 7).text
+    assert "Cw_tpm0_1 tpm0_1 vss {7*(cwire)}" in text
+    assert "Cw_tnm7_2 tnm7_2 vss {24*(cwire)}" in text
+    assert not re.search(r"^Nup3a ", text, re.MULTILINE)
+    assert re.search(r"^Npsrc pu vbp vdd vdd pmos_lvt nfin=100\b", text, re.MULTILINE)
+    assert ".subckt tdc " in text and ".subckt pfd " in text
+
+
+def test_fold_reads_the_signoff_form():
+    # signoff joins the port lines and drops the comments
+    text = "\n".join(line.split(" $")[0] for line in fold.logical_lines(cells_text()))
+    assert fold.fold_trim(text, 0).after == 206
+
+
+def unit_line(text, name, change):
+    return re.sub(rf"^({re.escape(name)} [^$\n]*?)\s*(\$.*)?$", change, text, count=1, flags=re.MULTILINE)
+
+
+@pytest.mark.parametrize("name, change", [
+    ("Nup5b", r"\1 delvtrand=0.01"),                   # a seeded device
+    ("Ndn12a", lambda m: m.group(1).replace("nfin=32", "nfin=31")),
+    ("Nue3", lambda m: m.group(1).replace("tpc", "tnc")),
+    ("Nde30", lambda m: m.group(1).replace("trim30", "trim29")),
+    ("Cw_tp4", lambda m: m.group(1).replace("{cwire}", "{2*cwire}")),
+    ("Nup9a", r"\1 m=2"),
+])
+def test_fold_refuses_units_that_are_not_copies(name, change):
+    with pytest.raises(fold.FoldError):
+        fold.fold_trim(unit_line(cells_text(), name, change), 0)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.replace(".subckt cp up", ".subckt cq up"),
+    lambda t: t.replace(".ends cp\n", "\n", 1),
+    lambda t: t + "\n.subckt cp a b\nR1 a b 1\n.ends\n",
+    lambda t: t.replace(" trim5 ", " trimx ", 1),
+    lambda t: t.replace("Nup0a tp0", "Qup0a tp0", 1),
+    lambda t: "",
+])
+def test_fold_refuses_garbled_netlists(garble):
+    with pytest.raises(fold.FoldError):
+        fold.fold_trim(garble(cells_text()), 0)
+
+
+def test_fold_refuses_a_code_out_of_range():
+    for code in (-1, 32, 1.5):
+        with pytest.raises(fold.FoldError):
+            fold.fold_trim(cells_text(), code)
+
+
+# fold against the unfolded pump, ngspice at tt
+
+def pump_point(folder, cells, code, sign):
+    folder.mkdir(parents=True)
+    (folder / "header.sp").write_text(HEADER.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
+    (folder / "cells.sp").write_text(cells)
+    deck = pump.set_params((ROOT / "bench" / "pump_state.sp").read_text(),
+                           {"vset": 0.34, "code": code, "sign": sign})
+    spice.run(deck, folder, "pump_state", timeout=300)
+    data = spice.read_wrdata(folder / "state.txt")
+    return {name: float(values[0]) for name, values in data.items() if name != "time"}
+
+
+@pytest.mark.parametrize("code, sign", [(0, 1), (7, 1), (7, 0)])
+def test_folded_pump_matches_unfolded(tmp_path, code, sign):
+    whole = cells_text(("cp", "bias"))
+    print(f"pump at code {code}, sign {sign}: unfolded and folded operating points")
+    plain = pump_point(tmp_path / "plain", whole, code, sign)
+    folded = pump_point(tmp_path / "folded", fold.fold_trim(whole, code).text, code, sign)
+    shared = sorted(set(plain) & set(folded))
+    assert len(shared) > 150 and len(plain) > len(folded)
+
+    # Newton stops within reltol of a node's voltage, and tighter tolerances leave the deck
+    # without an operating point, so voltages are held to 10 uV, about 1e-5 of vdd
+    voltages = [name for name in shared if "#" not in name]
+    for name in voltages:
+        assert folded[name] == pytest.approx(plain[name], abs=1e-5), name
+    assert folded["vdd#branch"] == pytest.approx(plain["vdd#branch"], rel=1e-6)
+    assert folded["vsign#branch"] == pytest.approx(plain["vsign#branch"], rel=1e-6)
+    assert folded["vout#branch"] == pytest.approx(plain["vout#branch"], abs=1e-12)
+
+    # a folded group's gates all hang on its first trim line
+    gates = [sum(point[name] for name in point if re.fullmatch(r"vt\d+#branch", name)) for point in (plain, folded)]
+    assert gates[1] == pytest.approx(gates[0], rel=1e-6)
+    print(f"  {len(voltages)} node voltages within 10 uV; supply {plain['vdd#branch'] * 1e6:.4f} against "
+          f"{folded['vdd#branch'] * 1e6:.4f} uA, vctrl {plain['vout#branch'] * 1e9:.4f} against "
+          f"{folded['vout#branch'] * 1e9:.4f} nA")
+
+
+# idle TDC
+
+def test_idle_tdc_keeps_the_front_end():
+    result = fold.idle_tdc(cells_text(), {"rst": 0.699, "rstb": 0.001}, 0.7, 2.5e-7)
+    assert result.whole_devices == 764
+    assert result.kept_devices == 116
+    assert result.kept == ["Xxbar", "Xd1", "Xd2", "Xd3", "Xd4", "Xd5", "Xd6", "Xd7", "Xd8", "Xfa", "Xfb"]
+    assert result.ties == {"rst": "vdd", "rstb": "vss"}
+    assert "Itdc_rest vdd vss 2.500000e-07" in result.text
+    assert "Xfa start arm vdd vss qa qna vdd vss tdc_dff" in result.text
+    assert not re.search(r"^Xring ", result.text, re.MULTILINE)
+
+
+def test_idle_tdc_ties_by_level():
+    # a reset held the other way round ties the other way round
+    result = fold.idle_tdc(cells_text(), {"rst": 0.0, "rstb": 0.7}, 0.7, 0.0)
+    assert result.ties == {"rst": "vss", "rstb": "vdd"}
+
+
+@pytest.mark.parametrize("levels, current", [
+    ({"rst": 0.35, "rstb": 0.0}, 1e-7),            # a level off both rails
+    ({"rst": 0.7}, 1e-7),                          # a level missing
+    ({"rst": 0.7, "rstb": 0.0}, -1e-7),            # a current out of the supply
+    ({"rst": 0.7, "rstb": 0.0}, float("nan")),
+])
+def test_idle_tdc_refuses_bad_levels(levels, current):
+    with pytest.raises(fold.FoldError):
+        fold.idle_tdc(cells_text(), levels, 0.7, current)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.replace("tdc_dff\n", "tdc_dfq\n"),
+    lambda t: t.replace("Xfront ref fb", "Xfront ref0 fb0"),
+    lambda t: t.replace(".subckt tdc_front", ".subckt tdc_frnt"),
+    lambda t: t.replace("Xxbar ref fb swap start stop", "Xxbar ref fb swap start stop stop"),
+])
+def test_idle_tdc_refuses_garbled_netlists(garble):
+    with pytest.raises(fold.FoldError):
+        fold.idle_tdc(garble(cells_text()), {"rst": 0.7, "rstb": 0.0}, 0.7, 1e-7)
