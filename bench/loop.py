@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mesaclk import compare, model, pump, ring, spice, tencycle, wave  # noqa: E402
+from mesaclk import compare, fold, model, pump, ring, spice, tencycle, wave  # noqa: E402
 from mesaclk.cal import CODE0_SIGN  # noqa: E402
 
 N = 16
@@ -102,14 +102,49 @@ def pump_icp(header, netlist, folder, vctrl):
     return 0.5 * (point["up"] + point["down"])
 
 
-def core_state(header, netlist, folder, band, vctrl):
+def folded_cells(netlist, folder, code=0):
+    """The netlist with the pump's trim units folded for one code, written into folder."""
+    result = fold.fold_trim(Path(netlist).read_text(), code)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"cells_code{code}.sp"
+    path.write_text(result.text)
+    say(f"loop: {result.describe()}")
+    return path
+
+
+def core_cells(header, netlist, folder, vdd, idle_tdc=True):
+    """Cells of the core runs: the TDC's front end on transistors and a supply current for
+    the rest of it, which is static in reset, measured from two short runs of the TDC alone."""
+    cells = pump.with_bias(Path(netlist).read_text())
+    if not idle_tdc:
+        say("loop: the core runs hold the whole TDC on transistors")
+        return cells
+    whole, levels = tencycle.tdc_reset_point(Path(folder) / "whole", header, cells, "tdc_whole")
+    whole_cpu = spice.last_cpu()
+    front_levels = {name.rsplit(".", 1)[1]: value for name, value in levels.items()
+                    if name.startswith("xtdc.xfront.")}
+    front_only = fold.idle_tdc(cells, front_levels, vdd, 0.0)
+    front, _ = tencycle.tdc_reset_point(Path(folder) / "front", header, front_only.text, "tdc_front")
+    if front > whole:
+        raise tencycle.LockError(f"the TDC's front end draws {front * 1e6:.3f} uA in reset, more than "
+                                 f"the whole TDC's {whole * 1e6:.3f} uA")
+    result = fold.idle_tdc(cells, front_levels, vdd, whole - front)
+    say(f"loop: TDC in reset draws {whole * 1e6:.3f} uA whole and {front * 1e6:.3f} uA in its front end "
+        f"(end of a {tencycle.TDC_RUN * 1e9:.0f} ns run from uic, transistors, {whole_cpu + spice.last_cpu():.1f} s of CPU)")
+    say(f"loop: the core runs' transistors are the bias, filter, detector, pump, ring, phase buffers, "
+        f"samplers, taps, divider and the TDC's front end; {result.describe()}")
+    return result.text
+
+
+def core_state(header, netlist, folder, band, vctrl, cells=None):
     """.ic lines of every node of the core: the bias, pump and detector from the pump-only
     state deck at vctrl, the rest from a short run of the core from uic with the ring off."""
     pump_ic = tencycle.core_state(pump.pump_state(header, netlist, folder / "pump", vctrl, 0, CORE_SIGN))
     for step in MAX_STEPS:
         try:
             state = tencycle.start_state(folder / "start", header, netlist, band, N, vctrl, step,
-                                         CORE_SIGN, pump_ic)
+                                         CORE_SIGN, pump_ic, cells)
             say(f"loop: start state of {state.count(chr(10))} nodes at a {step * 1e12:.0f} ps maximum step, "
                 f"{spice.last_cpu():.1f} s of CPU")
             return state
@@ -138,7 +173,7 @@ def run_stepped(folder, name, steps, stage, needed):
     raise tencycle.LockError(f"{name} stopped on its time step at every maximum step of {steps}")
 
 
-def free_run(header, netlist, folder, params, vctrl, state, steps=MAX_STEPS):
+def free_run(header, netlist, folder, params, vctrl, state, steps=MAX_STEPS, cells=None):
     """Core with the loop open: ring frequency after its start, and the first feedback edge's
     delay from the ring's start."""
     vdd = params.vdd
@@ -148,7 +183,7 @@ def free_run(header, netlist, folder, params, vctrl, state, steps=MAX_STEPS):
     def stage(step):
         values = tencycle.deck_params(params.band, N, vctrl, stop + tencycle.RUN_ON, step, CORE_SIGN,
                                       ring_start=ring_start)
-        return tencycle.stage(folder, header, netlist, values, state)
+        return tencycle.stage(folder, header, netlist, values, state, cells)
 
     data, cpu, step = run_stepped(folder, "open", steps, stage, stop)
     osc = tencycle.ring_edges(data, vdd)
@@ -159,15 +194,16 @@ def free_run(header, netlist, folder, params, vctrl, state, steps=MAX_STEPS):
         raise tencycle.LockError(f"open loop: the divider gave no edge by {stop * 1e9:.1f} ns")
     icp = tencycle.icp(data, [ring_start, stop - ICP_LEAD])
     residual = frequency / params.frequency(vctrl) - 1
+    supply = tencycle.mean_supply(data, ring_start + RING_SETTLE)
     say(f"loop: open loop at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz, {residual * 100:+.3f}% "
         f"off the model's tuning curve, first fb edge {(fb[0] - ring_start) * 1e9:.4f} ns after the "
         f"ring's start, Icp "
         f"{icp[0] * 1e6:.2f} uA at the ring's start and {icp[1] * 1e6:.2f} uA at the end, "
-        f"{data['time'].size} points at a {step * 1e12:.0f} ps maximum step, {cpu:.0f} s of CPU")
+        f"supply {supply * 1e3:.4f} mA, {data['time'].size} points at a {step * 1e12:.0f} ps maximum step, {cpu:.0f} s of CPU")
     return frequency, fb[0] - ring_start, step
 
 
-def ten_cycles(header, netlist, folder, params, cycles=10):
+def ten_cycles(header, netlist, folder, params, cycles=10, fold_units=True, idle_tdc=True):
     """Whole transistor core in lock with a reference phase step.
 
     The reference lands where the nominal pump's static offset would hold it in lock, less
@@ -176,16 +212,22 @@ def ten_cycles(header, netlist, folder, params, cycles=10):
     vdd = params.vdd
     target = N * model.FREF
     open_vctrl = model.lock_vctrl(params)
+
+    # The pump bench's deck reads every unit's current, so it runs on the unfolded pump.
     expected = pump_icp(header, netlist, folder / "icp", open_vctrl)
     say(f"loop: pump bench Icp {expected * 1e6:.2f} uA at {open_vctrl:.4f} V, code 0")
+    if fold_units:
+        netlist = folded_cells(netlist, folder, 0)
     offset = static_offset(header, netlist, folder / "balance", open_vctrl, expected)
-    state = core_state(header, netlist, folder / "state", params.band, open_vctrl)
+    cells = core_cells(header, netlist, folder / "tdc", vdd, idle_tdc)
+    state = core_state(header, netlist, folder / "state", params.band, open_vctrl, cells)
 
     # Run the closed loop at the open-loop run's own step, because the ring's frequency moves
     # by 0.05 to 0.1% a picosecond of step and the open-loop run sets vctrl.
     steps = list(MAX_STEPS)
     while True:
-        frequency, fb_delay, step = free_run(header, netlist, folder / "open", params, open_vctrl, state, steps)
+        frequency, fb_delay, step = free_run(header, netlist, folder / "open", params, open_vctrl, state,
+                                             steps, cells)
         first_fb = tencycle.RING_START + fb_delay
         vctrl = open_vctrl - (frequency - target) / params.kvco(open_vctrl)
         say(f"loop: ten cycles start at {vctrl:.4f} V, {(vctrl - open_vctrl) * 1e3:+.2f} mV from the open loop")
@@ -195,7 +237,8 @@ def ten_cycles(header, netlist, folder, params, cycles=10):
                                       reference=first_ref, loop_at=first_fb - LOOP_LEAD)
         try:
             data, cpu = tencycle.run_core(folder / "ten", "ten",
-                                          tencycle.stage(folder / "ten", header, netlist, values, state), stop)
+                                          tencycle.stage(folder / "ten", header, netlist, values, state, cells),
+                                          stop)
             break
         except tencycle.StepError as error:
             say(f"loop: {error} at a {step * 1e12:.0f} ps maximum step")

@@ -341,6 +341,10 @@ def front_end(lines, front="tdc_front"):
                 if other not in fixed and other not in seen:
                     seen.add(other)
                     queue.append(other)
+    for position in kept:
+        element = elements[position]
+        if len(element.nodes) != len(subckt_ports(lines, element.cell)):
+            raise FoldError(f"{element.name} does not match the ports of {element.cell}")
     flops = [p for p in kept if elements[p].cell == FLIP_FLOP]
     if len(flops) < 2 or len(kept) == len([e for e in elements if e.kind == "x"]):
         raise FoldError(f"{front} has no window flip-flops behind ref and fb")
@@ -404,7 +408,12 @@ def idle_tdc(text, levels, vdd, current, tdc="tdc", front="tdc_front"):
     _, instance = fronts[0]
     if "vdd" not in top.ports or "vss" not in top.ports:
         raise FoldError(f"{tdc} has no vdd and vss ports")
+    if len(instance.nodes) != len(block.ports):
+        raise FoldError(f"{instance.name} does not match the ports of {front}")
     front_ports = dict(zip(block.ports, instance.nodes))
+    for port in ("ref", "fb", "vdd", "vss"):
+        if front_ports[port] != port or port not in top.ports:
+            raise FoldError(f"{front}'s {port} is not {tdc}'s {port}")
     used = {front_ports[port] for port in block.ports if any(
         port in elements[p].nodes for p in kept)} | set(RAILS)
     top_lines = [instance.line, f"Itdc_rest vdd vss {current:.6e}"]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mesaclk import loopcalc, spice, wave
+from mesaclk import fold, loopcalc, spice, wave
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ROOT / "model"
@@ -582,7 +582,7 @@ def fast_start(params, folder, preset_error=PRESET_ERROR, guesses=(-0.2e-9, -0.5
 
 def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, phase_error=None,
                  cycles=None, max_cycles=400, trim=0, tsign=1, max_step=100e-12, chunk=CHUNK,
-                 abstol=1e-9):
+                 abstol=1e-9, fold_units=True):
     """Settling run with transistor PFD, pump, bias and filter, and the fitted model oscillator.
 
     The filter starts preset_error (V) off the lock point and the first fb edge
@@ -620,6 +620,11 @@ def settling_run(header, netlist, folder, params, preset_error=PRESET_ERROR, pha
     vctrl_start = vlock + preset_error
     phase0 = start_phase(params, vctrl_start, first_ref + phase_error)
     osdi = compile_models()
+    if fold_units:
+        folded = fold.fold_trim(Path(netlist).read_text(), int(trim))
+        netlist = folder / f"cells_code{int(trim)}.sp"
+        netlist.write_text(folded.text)
+        print(f"settling: {folded.describe()}", flush=True)
     deck = settling_deck(header, netlist, params, osdi, vctrl_start, phase0, stop, first_ref,
                          trim=trim, tsign=tsign, max_step=max_step, chunk=chunk, abstol=abstol)
 

@@ -77,7 +77,7 @@ def deck_params(band, ratio, vstart, tstop, max_step, sign, reference=None, loop
         "band": band, "ratio": ratio, "sign": int(sign > 0), "vstart": vstart,
         "ringon": ring_start, "release": ring_start + RELEASE_DELAY, "period": TREF, "tstop": tstop,
         "maxstep": max_step, "refon": 0, "reffirst": TREF, "loopon": 0, "loopat": tstop + TREF,
-        "prerun": 0, "tstart": 0,
+        "prerun": 0, "tstart": 0, "tdconly": 0,
     }
     if reference is not None:
         values.update(refon=1, reffirst=reference)
@@ -88,12 +88,16 @@ def deck_params(band, ratio, vstart, tstop, max_step, sign, reference=None, loop
     return values
 
 
-def stage(folder, header, netlist, values, state):
-    """bench/core.sp with its parameters set, and its includes placed beside it."""
+def stage(folder, header, netlist, values, state, cells=None):
+    """bench/core.sp with its parameters set, and its includes placed beside it.
+
+    cells, when given, is the leaf cells' text to run in place of the netlist's.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.sp").write_text(Path(header).read_text())
-    cells = pump.with_bias(Path(netlist).read_text())
+    if cells is None:
+        cells = pump.with_bias(Path(netlist).read_text())
     (folder / "cells.sp").write_text(cells.rstrip("\n") + "\n\n" + (ROOT / "cells" / "core.sp").read_text())
     (folder / "core_state.sp").write_text(state)
     return pump.set_params(DECK.read_text(), values)
@@ -127,18 +131,51 @@ def start_lines(end_state, pump_ic):
     return "".join(f".ic v({name})={value:.6e}\n" for name, value in sorted(nodes.items()))
 
 
-def start_state(folder, header, netlist, band, ratio, vstart, max_step, sign, pump_ic):
+def start_state(folder, header, netlist, band, ratio, vstart, max_step, sign, pump_ic, cells=None):
     """Every node of the core at the end of a short run from uic with the ring off."""
     folder = Path(folder)
     values = deck_params(band, ratio, vstart, START_RUN, max_step, sign, ring_start=1.0)
     values.update(prerun=1, tstart=0.98 * START_RUN)
-    text = stage(folder, header, netlist, values, pump_ic)
+    text = stage(folder, header, netlist, values, pump_ic, cells)
     (folder / "start.txt").unlink(missing_ok=True)
     spice.run(text, folder, "start", timeout=600)
     data = spice.read_wrdata(folder / "start.txt")
     if data["time"][-1] < 0.999 * START_RUN:
         raise LockError(f"the start run stopped at {data['time'][-1] * 1e9:.3f} ns")
     return start_lines({name: float(column[-1]) for name, column in data.items()}, pump_ic)
+
+
+# TDC-alone run in reset, and the end of it that the supply current is averaged over
+TDC_RUN = 2e-9
+TDC_TAIL = 0.5e-9
+
+
+def tdc_reset_point(folder, header, cells, name):
+    """Supply current (A) drawn by the TDC alone in reset, and its node voltages, from
+    bench/core.sp with tdconly set: the mean over the end of a short run from uic."""
+    folder = Path(folder)
+    values = deck_params(3, 16, 0.35, TDC_RUN, 3e-12, 1)
+    values["tdconly"] = 1
+    text = stage(folder, header, None, values, "", cells)
+    (folder / "tdc_op.txt").unlink(missing_ok=True)
+    spice.run(text, folder, name, timeout=600)
+    data = spice.read_wrdata(folder / "tdc_op.txt")
+    if SUPPLY not in data:
+        raise LockError(f"{name}: the TDC's operating point has no supply current")
+    if data["time"][-1] < 0.999 * TDC_RUN or not np.all(np.isfinite(data[SUPPLY])):
+        raise LockError(f"{name}: the TDC's run ended at {data['time'][-1] * 1e9:.3f} ns or is not finite")
+    current = mean_supply(data, TDC_RUN - TDC_TAIL)
+    levels = {name: float(values[-1]) for name, values in data.items() if "#" not in name}
+    return current, levels
+
+
+def mean_supply(data, start):
+    """Mean current (A) drawn from the supply from start to the end of a core run."""
+    t = data["time"]
+    window = t >= start
+    if np.count_nonzero(window) < 2:
+        raise LockError("fewer than two supply points to average")
+    return float(-np.trapezoid(data[SUPPLY][window], t[window]) / (t[window][-1] - t[window][0]))
 
 
 def run_core(folder, name, text, needed):

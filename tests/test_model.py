@@ -443,7 +443,8 @@ def test_settling_run_retries_at_1pa(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice, "last_cpu", lambda: 10.0)
-    result = model.settling_run("header.spice", "cells.spice", tmp_path, params, phase_error=-300e-12, cycles=40)
+    result = model.settling_run("header.spice", "cells.spice", tmp_path, params, phase_error=-300e-12, cycles=40,
+                                fold_units=False)
     assert len(decks) == 2
     assert ".param abstol=1e-09" in decks[0].splitlines() and ".param abstol=1e-12" in decks[1].splitlines()
     assert result["settled"] and result["cycles"] == 40 and result["cpu_s"] == pytest.approx(20.0)
@@ -452,5 +453,6 @@ def test_settling_run_retries_at_1pa(tmp_path, monkeypatch):
     decks.clear()
     monkeypatch.setattr(model, "RETRY_ABSTOL", 1e-9)
     with pytest.raises(spice.SimError):
-        model.settling_run("header.spice", "cells.spice", tmp_path, params, phase_error=-300e-12, cycles=40)
+        model.settling_run("header.spice", "cells.spice", tmp_path, params, phase_error=-300e-12, cycles=40,
+                                fold_units=False)
     assert len(decks) == 1
