@@ -132,3 +132,35 @@ def test_model_agreement_without_a_baseline_fails(tmp_path):
     for name in ("open_frequency", "vctrl0", "icp0", "ref_edges"):
         with pytest.raises(model.ModelError):
             bench.model_agreement(params, {k: v for k, v in core.items() if k != name}, tmp_path / name)
+
+
+# Idle TDC stand-in
+
+def cells_file(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text("\n".join((ROOT / "cells" / f"{name}.sp").read_text()
+                              for name in ("pfd", "cp", "lpf", "bias", "tdc")))
+    return path
+
+
+def test_core_cells_draw_the_whole_tdc_less_its_front(tmp_path, monkeypatch):
+    currents = {"tdc_whole": 15.0e-6, "tdc_front": 0.4e-6}
+
+    def point(folder, header, cells, name):
+        assert ("Itdc_rest" in cells) == (name == "tdc_front")
+        return currents[name], {"xtdc.xfront.rst": 0.7, "xtdc.xfront.rstb": 0.0, "xtdc.xring.n0": 0.1}
+
+    monkeypatch.setattr(bench.tencycle, "tdc_reset_point", point)
+    monkeypatch.setattr(bench.spice, "last_cpu", lambda: 1.0)
+    text = bench.core_cells(tmp_path / "h.sp", cells_file(tmp_path), tmp_path, 0.7)
+    assert "Itdc_rest vdd vss 1.460000e-05" in text
+
+    # a front end that draws more than the whole cell is refused
+    currents["tdc_front"] = 16e-6
+    with pytest.raises(tencycle.LockError):
+        bench.core_cells(tmp_path / "h.sp", cells_file(tmp_path), tmp_path, 0.7)
+
+
+def test_core_cells_keep_the_whole_tdc_when_asked(tmp_path):
+    text = bench.core_cells(tmp_path / "h.sp", cells_file(tmp_path), tmp_path, 0.7, idle_tdc=False)
+    assert "Itdc_rest" not in text and "Xring en enb" in text

@@ -212,3 +212,42 @@ def test_start_lines_refuse_a_missing_or_broken_state():
         tencycle.start_lines({"xcore.xcp.vbp": 0.2, "xcore.p0": float("nan")}, pump_ic)
     with pytest.raises(tencycle.LockError):
         tencycle.start_lines({"xcore.xcp.vbp": 0.2}, ".ic v(xcore.xcp.vbp)=\n")
+
+
+def test_mean_supply_reads_the_load_after_start():
+    t = np.linspace(0.0, 4e-9, 401)
+    current = np.where(t < 1e-9, -9e-3, -6e-3)
+    assert tencycle.mean_supply({"time": t, tencycle.SUPPLY: current}, 1e-9) == pytest.approx(6e-3, rel=1e-9)
+    assert tencycle.mean_supply({"time": t, tencycle.SUPPLY: -current}, 2e-9) == pytest.approx(-6e-3, rel=1e-9)
+    with pytest.raises(tencycle.LockError):
+        tencycle.mean_supply({"time": t, tencycle.SUPPLY: current}, 4e-9)
+
+
+def tdc_rows(times, current):
+    names = ["time", tencycle.SUPPLY, "xtdc.xfront.rst", "xtdc.xfront.rstb"]
+    rows = [f"{t:.6e} {current:.6e} 0.7 0.0" for t in times]
+    return " ".join(names) + "\n" + "\n".join(rows) + "\n"
+
+
+def test_tdc_reset_point_averages_the_end_of_its_run(tmp_path, monkeypatch):
+    def run(text, folder, name, timeout=None):
+        assert ".param tdconly=1\n" in text
+        (tmp_path / "tdc_op.txt").write_text(tdc_rows(np.linspace(0, tencycle.TDC_RUN, 50), -15e-6))
+        return ""
+
+    (tmp_path / "h.sp").write_text("")
+    monkeypatch.setattr(tencycle.spice, "run", run)
+    current, levels = tencycle.tdc_reset_point(tmp_path, tmp_path / "h.sp", "* cells\n", "tdc_whole")
+    assert current == pytest.approx(15e-6, rel=1e-9)
+    assert levels["xtdc.xfront.rst"] == 0.7 and levels["xtdc.xfront.rstb"] == 0.0
+
+
+def test_tdc_reset_point_refuses_a_short_run(tmp_path, monkeypatch):
+    def run(text, folder, name, timeout=None):
+        (tmp_path / "tdc_op.txt").write_text(tdc_rows(np.linspace(0, 0.5 * tencycle.TDC_RUN, 50), -15e-6))
+        return ""
+
+    (tmp_path / "h.sp").write_text("")
+    monkeypatch.setattr(tencycle.spice, "run", run)
+    with pytest.raises(tencycle.LockError):
+        tencycle.tdc_reset_point(tmp_path, tmp_path / "h.sp", "* cells\n", "tdc_whole")
