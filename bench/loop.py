@@ -213,12 +213,14 @@ def ten_cycles(header, netlist, folder, params, cycles=10, fold_units=True, idle
     target = N * model.FREF
     open_vctrl = model.lock_vctrl(params)
 
-    # The pump bench's deck reads every unit's current, so it runs on the unfolded pump.
+    # The pump bench's deck reads every unit's current, so it runs on the unfolded pump. So
+    # does the balance: with the folded pump at ff its operating point failed gmin and source
+    # stepping, and the transient op that took over moved the offset by 0.36 ps.
     expected = pump_icp(header, netlist, folder / "icp", open_vctrl)
     say(f"loop: pump bench Icp {expected * 1e6:.2f} uA at {open_vctrl:.4f} V, code 0")
+    offset = static_offset(header, netlist, folder / "balance", open_vctrl, expected)
     if fold_units:
         netlist = folded_cells(netlist, folder, 0)
-    offset = static_offset(header, netlist, folder / "balance", open_vctrl, expected)
     cells = core_cells(header, netlist, folder / "tdc", vdd, idle_tdc)
     state = core_state(header, netlist, folder / "state", params.band, open_vctrl, cells)
 
