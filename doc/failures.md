@@ -413,3 +413,58 @@ The settling run took 1649 s of the 62.2 core-minutes. The open-loop run now sto
 **A start from a held operating point.** The fourth start removes the 26 ns wait. A short run of the core from uic with the ring off (0.5 ns, 11.2 s of CPU at tt) gives every node's voltage, the bias, pump and detector nodes are replaced by their own operating point, and the run proper starts without uic, with .ic on all 1,221 nodes. ngspice then solves the operating point with those nodes held, so the internal drain nodes start where they belong and nothing kicks the regulation. In the tt loop bench at commit 02dbfa8 (`signoff sim`, transistors, before the shorter settling run and the new comparison were merged) Icp read 112.65 uA at the open-loop run's ring start and at its end, and 112.65 and 112.76 uA at the ten-cycle run's first reference edge and end, against 112.64 uA in the pump bench. The ring now starts at 0.3 ns in both runs. The open-loop run took 135 s (1,461 points) against 254 s, and the ten-cycle run 1,298 s (14,661 points) against 1,612 s (23,237). The bench read count_error 0, power_mw 4.393, locked 1 and 56.4 core-minutes, 28.4 of them in the former settling run. At ff the open-loop run went through at 3 ps with Icp at 148.29 and 148.31 uA, but the ten-cycle run stopped on its time step at 2.59 ns, just after the first pump pulse, so the bench runs the open-loop run again at 2 ps and the closed run at the same step.
 
 **The step with the held start.** Against the open-loop run at 1 ps from the same start at tt (4,426 points), the ring runs 0.12% slow at 3 ps (1,495 points), 0.21% slow at 4 ps (1,127) and 0.31% slow at 5 ps (908), and the first fb edge comes 3.5, 5.9 and 8.4 ps late. At 6 ps the open-loop run stops. The ten-cycle run at 5 ps stopped at 2.0 ns. At 4 ps it went through (11,201 points against 14,696 at 3 ps), but with vctrl trimmed at 3 ps its errors drift 13.6 ps from the 3 ps run's over ten cycles, which the ring's slower frequency at 4 ps gives, so 4 ps would need its own open-loop trim and a hold against a 1 ps closed run (about 90 core-minutes), which was not run. The core runs stay at 3 ps.
+
+## Loop bench cost
+
+The loop bench's time goes into device evaluation, about 9.6 us per BSIM-CMG device per Newton iteration, so the two levers below cut the device count of its runs without changing a cell. In the whole signoff run of 7f6d2fd the bench took 36.4, 31.3 and 56.3 core-minutes at tt, ss and ff (124 in all) against the 45 that the architecture gives it.
+
+**Trim units folded.** In every loop-bench run the trim code is fixed and no device is seeded, so the units whose enables sit at one level are exact parallel copies. mesaclk/fold.py finds each unit from the netlist's structure (the elements reached from its trim port through nodes that no other unit reaches), checks that every unit is a copy of unit 0 with its index changed, and replaces each group of equal gate level by its first unit, with m= on each kit device and the unit's wire capacitors scaled by the group's size. It raises on a unit that differs (a seeded device, another size, another node), on a garbled netlist and on a code out of range, so a planted fault in the units cannot be folded away. At code 0 the pump's 506 devices become 206 instances, the settling deck's 707 become 407 and the core's 1,946 become 1,646. The pump state, settling and core runs use the folded pump, and the bench log says so. The pump_dc runs do not, because their deck prints every unit's current by name, and neither does the balance (the next note).
+
+Against the unfolded pump, in operating points of bench/pump_state.sp at tt and 0.34 V (tests/test_fold.py, transistors), every node voltage agreed within 10 uV and the supply current to 1e-7 of its value, at code 0 and at code 7 on either sign (supply 463.4197 uA at code 0, 471.1695 uA at code 7 up, 463.1111 uA at code 7 down, in both netlists). Ten uV is where Newton stops at the deck's tolerances; with reltol at 1e-5 or tighter the deck found no operating point in 150 s, so 1e-6 relative on every node could not be shown. The sum of the trim lines' gate currents agreed to 1e-6, since a folded group's gates all hang on its first trim line.
+
+**The idle TDC in the core runs.** In the open-loop and ten-cycle runs the TDC is held in reset (arm low, clr high). Only its front end toggles with ref and fb: the swap crossbar, the stop delay and the two window flip-flops (Xxbar, Xd1 to Xd8, Xfa and Xfb in tdc_front, 116 devices). fold.idle_tdc keeps these as transistors, found from the netlist as everything reached from ref and fb up to and including the flip-flops, ties the flip-flops' reset inputs to the rail at which the whole TDC holds them in reset (rst to vdd, rstb to vss), and puts a current source from vdd to vss in place of the other 648 devices. The bench measures that current in its own runs of bench/core.sp with tdconly set: the TDC alone in reset with ref and fb low, whole and then as its front end, each a 2 ns run from uic whose supply current is averaged over its last 0.5 ns (Newton finds no operating point of the whole TDC from scratch). At tt the whole TDC draws 15.074 uA and its front end 0.013 uA, so 15.061 uA stands in for the rest (13.5 s of CPU). The bench log lists the parts of the core runs that are transistors and the stand-in.
+
+The stand-in was held at tt against the whole TDC in the open-loop run, each from its own held start with the loop bench's fit of 7f6d2fd at 0.3409 V (driver runs of `core_cells`, `core_state` and `free_run` of bench/loop.py on that run's netlist, transistors, 3 ps maximum step):
+
+| open-loop run | unfolded pump, whole TDC (7f6d2fd) | folded pump, whole TDC | folded pump, TDC stand-in |
+|---|---|---|---|
+| ring period after its first nanosecond | 250.3456 ps | 250.3456 ps | 250.3456 ps |
+| first fb edge | 2.44561 ns | 2.44561 ns | 2.44561 ns |
+| Icp at the ring's start and at the end | 112.6458, 112.6451 uA | 112.6457, 112.6451 uA | 112.6457, 112.6451 uA |
+| mean supply current | 6.26961 mA | 6.26958 mA | 6.26962 mA |
+| points, CPU | 1,461, 109 s | 1,461, 100 s | 1,461, 51 s |
+
+The start run's state holds 1,221 nodes unfolded, 981 folded and 653 with the stand-in.
+
+**The tt loop bench with both levers.** `signoff sim signoff/mesaclk.toml loop --corner tt` at this branch took 17.8 core-minutes against 36.4 in the whole signoff run of 7f6d2fd. Every figure that the bench prints came out as before except the settling run's hold, which moved by 0.3 ps, within the spread that step-control changes gave in the notes above (1.3 ps in the phase errors).
+
+| run or figure (tt) | 7f6d2fd | this branch |
+|---|---|---|
+| balance | 47.3 s, offset -4.78 ps | 22.6 s, offset -4.79 ps |
+| TDC reset runs | none | 13.5 s |
+| pump state, start | 5.8 s, 9.4 s | 2.4 s, 4.7 s |
+| open-loop run | 109 s | 51 s, same ring, fb edge and Icp |
+| settling run | 583 s, 18,143 points | 272 s, 18,219 points |
+| settled at cycle, of cycles run | 20 of 50 | 20 of 50 |
+| hold_pp_ps | 2.68 | 3.00 |
+| ten-cycle run | 1241 s, 14,661 points | 544 s, 14,661 points |
+| phase errors (ps) | -58.0 -51.9 -43.4 -34.7 -27.0 -20.1 -14.5 -9.6 -5.8 -2.9 -0.4 | the same |
+| Icp at the start and end | 112.65, 112.76 uA | 112.65, 112.76 uA |
+| count_error, power_mw, locked, model_error_pct | 0, 4.393, 1, 8.0 | 0, 4.393, 1, 8.0 |
+| core-minutes | 36.4 | 17.8 |
+
+**The balance stays unfolded.** In the ff loop bench with the folded pump, the balance deck's operating point failed gmin and source stepping in both of its runs, and ngspice's transient op took over. The static offset came out at -3.91 ps against -4.27 ps unfolded (whole signoff run of 7f6d2fd), and the run took 93.6 s against 52.8 s. At tt and ss the folded balance found its operating point as before and gave -4.79 and -5.72 ps against -4.78 and -5.72 ps. The balance reads a charge difference of a few attocoulombs, so it runs on the unfolded pump again (47 s at tt). The tt and ss bench runs in the table below were made with the folded balance, so at this branch they take about 25 s and 6 s more.
+
+**The ff ten-cycle run at 3 ps still stops.** With both levers, the ff ten-cycle run stopped on its time step at 2.590 ns at 3 ps, as before (37 to 55 s of CPU), just after the first pump pulse, and the bench ran the open-loop and ten-cycle runs again at 2 ps. The same deck run by hand with its reference and loop enable 2 ps earlier, where the 2 ps open-loop run places them, went through at 3 ps, so the stop depends on where the edges fall and not on the device count. The fallback to 2 ps stays.
+
+**Three corners against 45 core-minutes.** The loop bench was run once at each corner at this branch (`signoff sim signoff/mesaclk.toml loop --corner tt`, then ss, then ff, two cores, transistors), the ff run after the balance went back to the unfolded pump. Every corner read locked 1 and count_error 0, with the same power and Icp checks as in the whole signoff run of 7f6d2fd.
+
+| corner | core-minutes, 7f6d2fd | core-minutes here | settling run | ten-cycle run | hold_pp_ps | model_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 36.4 | 17.8 (folded balance 22.6 s) | 272 s | 544 s at 3 ps | 3.00 (2.68) | 8.0 (8.0) |
+| ss | 31.3 | 17.6 (folded balance 29.4 s) | 221 s | 575 s at 3 ps | 2.71 (2.85) | 7.3 (7.3) |
+| ff | 56.3 | 35.3 | 41 s at 1 nA, then 565 s at 1 pA | 37 s stopped at 3 ps, then 984 s at 2 ps | 2.63 (2.28) | 3.9 (3.9) |
+
+The figures in parentheses are those of 7f6d2fd. The ss and ff phase errors of the ten-cycle run match that run's to the 0.1 ps printed, and power_mw is 4.393, 3.504 and 6.116 mW as before. The three corners take about 71 core-minutes with the balance unfolded, against 124 before and 45 in the budget, so the budget is still not met. At ff the settling run at 1 nA still gives up and runs again at 1 pA, and the ten-cycle run still runs at 2 ps, and these two retries take about 21 of ff's 35 core-minutes. In the ff run the model's block runs took 22 to 23 s a band against 16 to 19 s in the first ff run here (32.4 core-minutes, folded balance), because another bench shared the machine's cores at its start.
+
+**Not tried.** The model bench's block runs inside the loop bench (band search about 16 s a band, band tuning 57 to 92 s) and the settling run's 20 held cycles were left as they are, because no change to them could be held against the slower way in the time that was left.
