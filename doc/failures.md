@@ -465,6 +465,6 @@ The start run's state holds 1,221 nodes unfolded, 981 folded and 653 with the st
 | ss | 31.3 | 17.6 (folded balance 29.4 s) | 221 s | 575 s at 3 ps | 2.71 (2.85) | 7.3 (7.3) |
 | ff | 56.3 | 35.3 | 41 s at 1 nA, then 565 s at 1 pA | 37 s stopped at 3 ps, then 984 s at 2 ps | 2.63 (2.28) | 3.9 (3.9) |
 
-The figures in parentheses are those of 7f6d2fd. The ss and ff phase errors of the ten-cycle run match that run's to the 0.1 ps printed, and power_mw is 4.393, 3.504 and 6.116 mW as before. The three corners take about 71 core-minutes with the balance unfolded, against 124 before and 45 in the budget, so the budget is still not met. At ff the settling run at 1 nA still gives up and runs again at 1 pA, and the ten-cycle run still runs at 2 ps, and these two retries take about 21 of ff's 35 core-minutes. In the ff run the model's block runs took 22 to 23 s a band against 16 to 19 s in the first ff run here (32.4 core-minutes, folded balance), because another bench shared the machine's cores at its start.
+The figures in parentheses are those of 7f6d2fd. At every corner the ten-cycle run's phase errors match that run's to the 0.1 ps printed, and power_mw is 4.393, 3.504 and 6.116 mW as before. The three corners take about 71 core-minutes with the balance unfolded, against 124 before and 45 in the budget, so the budget is still not met. At ff the settling run at 1 nA still gives up and runs again at 1 pA, and the ten-cycle run still runs at 2 ps. Those two runs take 26 of ff's 35 core-minutes. In the ff run the model's block runs took 22 to 23 s a band against 16 to 19 s in the first ff run here (32.4 core-minutes, folded balance), because another bench shared the machine's cores at its start.
 
 **Not tried.** The model bench's block runs inside the loop bench (band search about 16 s a band, band tuning 57 to 92 s) and the settling run's 20 held cycles were left as they are, because no change to them could be held against the slower way in the time that was left.
