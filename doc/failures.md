@@ -420,7 +420,7 @@ The loop bench's time goes into device evaluation, about 9.6 us per BSIM-CMG dev
 
 **Trim units folded.** In every loop-bench run the trim code is fixed and no device is seeded, so the units whose enables sit at one level are exact parallel copies. mesaclk/fold.py finds each unit from the netlist's structure (the elements reached from its trim port through nodes that no other unit reaches), checks that every unit is a copy of unit 0 with its index changed, and replaces each group of equal gate level by its first unit, with m= on each kit device and the unit's wire capacitors scaled by the group's size. It raises on a unit that differs (a seeded device, another size, another node), on a garbled netlist and on a code out of range, so a planted fault in the units cannot be folded away. At code 0 the pump's 506 devices become 206 instances, the settling deck's 707 become 407 and the core's 1,946 become 1,646. The pump state, settling and core runs use the folded pump, and the bench log says so. The pump_dc runs do not, because their deck prints every unit's current by name, and neither does the balance (the next note).
 
-Against the unfolded pump, in operating points of bench/pump_state.sp at tt and 0.34 V (tests/test_fold.py, transistors), every node voltage agreed within 10 uV and the supply current to 1e-7 of its value, at code 0 and at code 7 on either sign (supply 463.4197 uA at code 0, 471.1695 uA at code 7 up, 463.1111 uA at code 7 down, in both netlists). Ten uV is where Newton stops at the deck's tolerances; with reltol at 1e-5 or tighter the deck found no operating point in 150 s, so 1e-6 relative on every node could not be shown. The sum of the trim lines' gate currents agreed to 1e-6, since a folded group's gates all hang on its first trim line.
+Against the unfolded pump, in operating points of bench/pump_state.sp at tt and 0.34 V (tests/test_fold.py, transistors), every node voltage agreed within 10 uV and the supply current to 1e-7 of its value, at code 0 and at code 7 on either sign (supply 463.4197 uA at code 0, 471.1695 uA at code 7 up, 463.1111 uA at code 7 down, in both netlists). Ten uV is where Newton stops at the deck's tolerances; with reltol at 1e-6 or tighter the deck found no operating point (about 160 s of CPU each), and at 1e-5 it had not finished after 120 s, so 1e-6 relative on every node could not be shown. The sum of the trim lines' gate currents agreed to 1e-6, since a folded group's gates all hang on its first trim line.
 
 **The idle TDC in the core runs.** In the open-loop and ten-cycle runs the TDC is held in reset (arm low, clr high). Only its front end toggles with ref and fb: the swap crossbar, the stop delay and the two window flip-flops (Xxbar, Xd1 to Xd8, Xfa and Xfb in tdc_front, 116 devices). fold.idle_tdc keeps these as transistors, found from the netlist as everything reached from ref and fb up to and including the flip-flops, ties the flip-flops' reset inputs to the rail at which the whole TDC holds them in reset (rst to vdd, rstb to vss), and puts a current source from vdd to vss in place of the other 648 devices. The bench measures that current in its own runs of bench/core.sp with tdconly set: the TDC alone in reset with ref and fb low, whole and then as its front end, each a 2 ns run from uic whose supply current is averaged over its last 0.5 ns (Newton finds no operating point of the whole TDC from scratch). At tt the whole TDC draws 15.074 uA and its front end 0.013 uA, so 15.061 uA stands in for the rest (13.5 s of CPU). The bench log lists the parts of the core runs that are transistors and the stand-in.
 
