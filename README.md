@@ -49,7 +49,7 @@ On a fresh machine, two commands cover the work:
 | `make` | compiles the Verilog-A model, runs the loop bench at the typical corner (`signoff sim signoff/mesaclk.toml loop --corner tt`) and draws `doc/lock_transient.png` and `doc/tuning.png` |
 | `make check` | runs the pytest tests and `signoff run signoff/mesaclk.toml`, and fails when either fails |
 
-`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run takes about 45 to 48 minutes on 8 cores and 322 to 342 core-minutes of CPU, more than the 240 that CI must fit (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks.
+`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run took 36 minutes on 8 cores and 250 core-minutes of CPU (commit e84670d), more than the 240 that CI must fit (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks.
 
 ## Layout
 

@@ -121,6 +121,8 @@ Rows that no bench measures yet (jitter, standby power, wake, phase spacing, rel
 
 User CPU of each bench a corner, in core-minutes, from the whole signoff run of commit 5769ed6 (.ci/run on a clean clone with an empty HOME, 8 cores). The run's wall time was 48 minutes, and its whole user CPU 342 core-minutes (20,523 s), against the 240 that CI must fit. Benches ran side by side, so a figure can include some slowing from sharing the cores. The whole run of commit 7f6d2fd, which changed only the pending list and the records, took 45 minutes and 322 core-minutes (19,303 s), with the loop bench at 36.4, 31.3 and 56.3, the offset bench at 31.9, 30.6 and 36.6 and the tdc bench at 12.7, 13.9 and 13.6 core-minutes at tt, ss and ff, and ended SIGNOFF OPEN.
 
+The whole signoff run of commit e84670d (.ci/run on a clean clone, empty HOME, 8 cores) took 36 minutes and 250 core-minutes (15,014 s) and ended SIGNOFF OPEN. Its benches, in core-minutes at tt, ss and ff, each bench's own count of its CPU: loop 19.9, 17.5 and 33.1 (the trim units folded and the idle TDC's static part standing as its measured supply current, transistors otherwise); offset 26.8, 26.4 and 30.3; tdc 13.1, 14.1 and 14.4; model 2.8, 2.8 and 3.6; range 3.5, 3.5 and 4.9 (crossings 2.6, 3.6 and 3.7); divider 2.2, 2.0 and 2.7 and pump 0.3, 0.2 and 0.3 (ngspice CPU). The faults took 170 s. The table below is the earlier run of 5769ed6.
+
 | Bench | tt | ss | ff | Share, three corners | Source of the figure |
 |---|---|---|---|---|---|
 | loop | 38.2 | 33.1 | 59.7 | 45 | bench's own count of its user CPU |
