@@ -216,7 +216,7 @@ def tuning(header, netlist, folder, band, points, report):
         return list(points), ring.tuning(header, netlist, folder, band, points)
     except spice.SimError:
         log = Path(folder) / f"band{band:02d}" / f"band{band:02d}.log"
-        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+        if not spice.stopped_on_step(log):
             raise
     moved = [vctrl + NUDGE for vctrl in points]
     report(f"band {band} stopped on its time step, run again {NUDGE * 1e3:.0f} mV higher")

@@ -77,7 +77,7 @@ def stepped(folder, levels, guesses, margin, vdd, cap, intervals=ring.INTERVALS,
             spice.run(text, folder, name)
         except spice.SimError:
             log = folder / f"{name}.log"
-            gave_up = log.is_file() and "timestep too small" in log.read_text().lower()
+            gave_up = spice.stopped_on_step(log)
             if not gave_up:
                 raise
         data = spice.read_wrdata(folder / "range.txt")
@@ -110,7 +110,7 @@ def restart_run(folder, values):
                          "ring_restart")
     except spice.SimError as error:
         log = folder / "ring_restart.log"
-        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+        if not spice.stopped_on_step(log):
             raise
         say(f"{folder.name}: ngspice gave up on its step at {RESTART_STEP * 1e12:g} ps ({error}), "
             f"run again at {RESTART_RETRY_STEP * 1e12:g} ps")

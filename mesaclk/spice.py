@@ -99,6 +99,12 @@ def run(deck, folder, name, timeout=1800):
     return log
 
 
+def stopped_on_step(log_path):
+    """True when a run's log shows that ngspice gave up on its time step."""
+    log_path = Path(log_path)
+    return log_path.is_file() and "timestep too small" in log_path.read_text().lower()
+
+
 def last_cpu():
     """CPU (s) of the latest run started from this thread."""
     return getattr(_this_thread, "cpu_s", last_cpu_s)

@@ -191,7 +191,7 @@ def run_core(folder, name, text, needed):
         spice.run(text, folder, name, timeout=3600)
     except spice.SimError as error:
         log = Path(folder) / f"{name}.log"
-        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+        if not spice.stopped_on_step(log):
             raise
         reached = _last_time(Path(folder) / "core.txt")
         if reached < needed:
