@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ("tb/cal_harness.sv", "tb/cal_tdc_model.sv", "rtl/cal.sv", "rtl/tdc_decode.sv")
+SOURCES = ("tb/cal_harness.sv", "tb/cal_tdc_model.sv", "rtl/cal.sv", "rtl/tdc_meas.sv", "rtl/tdc_decode.sv")
 CALK_RESET = 224
 WINDOWS = 64
 # A window that would close before it opens stays open for a whole period in

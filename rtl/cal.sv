@@ -34,19 +34,10 @@ module cal #(
     IDLE, ZERO, MEAS1, DIV1, SETTLING, MEAS2, DIV2, FIT, DONE, TRACK
   } state_t;
 
-  typedef enum logic [2:0] {
-    M_IDLE, M_SWAP, M_CLEAR, M_BASE, M_ARM, M_READ
-  } meas_t;
-
   state_t state;
-  meas_t  meas;
 
   logic        start_q, go, pending, request;
-  logic [12:0] timer;
-  logic        order;
   logic        meas_go, meas_done, meas_ovf;
-  logic        arm_d, clr_d, swap_d;
-  logic signed [10:0] base;
   logic signed [12:0] count_n, count_s;
   logic signed [12:0] d1;
   logic [10:0] mag1;
@@ -55,26 +46,6 @@ module cal #(
   logic [9:0]  unit16;
   logic [9:0]  k16;
 
-  // synchronise the TDC outputs
-  logic [6:0] cnt_m, cnt_s;
-  logic [7:0] ph_m, ph_s;
-  logic       ovf_m, ovf_s;
-  logic signed [10:0] reading;
-
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
-      cnt_m <= '0; cnt_s <= '0;
-      ph_m  <= '0; ph_s  <= '0;
-      ovf_m <= 1'b0; ovf_s <= 1'b0;
-    end else begin
-      cnt_m <= tdc_cnt; cnt_s <= cnt_m;
-      ph_m  <= tdc_ph; ph_s <= ph_m;
-      ovf_m <= tdc_ovf; ovf_s <= ovf_m;
-    end
-  end
-
-  tdc_decode decode (.cnt(cnt_s), .ph(ph_s), .count(reading));
-
   assign k16 = (calk == 10'd0) ? CALK_RESET : calk;
   assign go = start & ~start_q;
   assign request = go | pending;
@@ -82,6 +53,13 @@ module cal #(
   // abort on loss of lock or counter overflow
   logic abort;
   assign abort = (busy || state == TRACK) && (!locked || (meas_done && meas_ovf));
+
+  tdc_meas #(.WINDOWS(WINDOWS)) measure (
+    .clk(clk), .rst_n(rst_n), .go(meas_go), .cancel(abort),
+    .tdc_cnt(tdc_cnt), .tdc_ovf(tdc_ovf), .tdc_ph(tdc_ph),
+    .tdc_arm(tdc_arm), .tdc_clr(tdc_clr), .tdc_swap(tdc_swap),
+    .count_n(count_n), .count_s(count_s), .done(meas_done), .ovf(meas_ovf)
+  );
 
   // divider
   logic        div_start, div_done;
@@ -103,81 +81,6 @@ module cal #(
   logic [13:0] change_mag;
   assign change = sign1 ? 14'(d1) - 14'(diff) : 14'(diff) - 14'(d1);
   assign change_mag = change[13] ? 14'(-change) : change;
-
-  // measurement sequencer: normal then swapped, one window run each
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
-      meas <= M_IDLE;
-      order <= 1'b0;
-      timer <= '0;
-      arm_d <= 1'b0; clr_d <= 1'b0; swap_d <= 1'b0;
-      base <= '0;
-      count_n <= '0; count_s <= '0;
-      meas_done <= 1'b0; meas_ovf <= 1'b0;
-    end else begin
-      meas_done <= 1'b0;
-      if (abort) begin
-        meas <= M_IDLE;
-        arm_d <= 1'b0; clr_d <= 1'b0; swap_d <= 1'b0;
-      end else case (meas)
-        M_IDLE: if (meas_go) begin
-          meas <= M_SWAP;
-          order <= 1'b0;
-          swap_d <= 1'b0;
-          meas_ovf <= 1'b0;
-          timer <= 13'd2;
-        end
-        M_SWAP: if (timer == 0) begin
-          meas <= M_CLEAR;
-          clr_d <= 1'b1;
-          timer <= 13'd2;
-        end else timer <= timer - 1'b1;
-        M_CLEAR: if (timer == 0) begin
-          meas <= M_BASE;
-          clr_d <= 1'b0;
-          timer <= 13'd4;
-        end else timer <= timer - 1'b1;
-        M_BASE: if (timer == 0) begin
-          meas <= M_ARM;
-          base <= reading;
-          arm_d <= 1'b1;
-          timer <= 13'(WINDOWS - 1);
-        end else timer <= timer - 1'b1;
-        M_ARM: if (timer == 0) begin
-          meas <= M_READ;
-          arm_d <= 1'b0;
-          timer <= 13'd6;
-        end else timer <= timer - 1'b1;
-        M_READ: if (timer == 0) begin
-          if (order) count_s <= 13'(reading) - 13'(base);
-          else       count_n <= 13'(reading) - 13'(base);
-          if (ovf_s) meas_ovf <= 1'b1;
-          if (order) begin
-            meas <= M_IDLE;
-            swap_d <= 1'b0;
-            meas_done <= 1'b1;
-          end else begin
-            meas <= M_SWAP;
-            order <= 1'b1;
-            swap_d <= 1'b1;
-            timer <= 13'd2;
-          end
-        end else timer <= timer - 1'b1;
-        default: meas <= M_IDLE;
-      endcase
-    end
-  end
-
-  // Retime the TDC controls to the falling edge of the reference. In lock the
-  // ref and fb edges sit near the rising edge, so arm, clr and swap change
-  // half a period away from them and every run holds exactly WINDOWS windows.
-  always_ff @(negedge clk) begin
-    if (!rst_n) begin
-      tdc_arm <= 1'b0; tdc_clr <= 1'b0; tdc_swap <= 1'b0;
-    end else begin
-      tdc_arm <= arm_d; tdc_clr <= clr_d; tdc_swap <= swap_d;
-    end
-  end
 
   // step sequencer
   logic [12:0] track_timer;

@@ -259,7 +259,7 @@ module cal_tb;
   always @(posedge clk) if (tdc_arm) armed = armed + 1;
 
   always @(negedge tdc_arm) if (rst_n) begin
-    if (dut.meas == dut.M_READ) begin
+    if (dut.measure.meas == dut.measure.M_READ) begin
       runs = runs + 1;
       if (armed != 64) begin
         bad_runs = bad_runs + 1;
@@ -273,9 +273,9 @@ module cal_tb;
   int bad_readings = 0;
   int readings = 0;
   always @(posedge clk) begin
-    if (rst_n && dut.meas == dut.M_READ && dut.timer == 0 && !tdc_ovf) begin
+    if (rst_n && dut.measure.meas == dut.measure.M_READ && dut.measure.timer == 0 && !tdc_ovf) begin
       readings = readings + 1;
-      if (dut.reading != tdc.steps_total) bad_readings = bad_readings + 1;
+      if (dut.measure.reading != tdc.steps_total) bad_readings = bad_readings + 1;
     end
   end
 

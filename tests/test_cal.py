@@ -11,7 +11,7 @@ import pytest
 from mesaclk import cal, tdc
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ["rtl/cal.sv", "rtl/tdc_decode.sv"]
+RTL = ["rtl/cal.sv", "rtl/tdc_meas.sv", "rtl/tdc_decode.sv"]
 BENCH = ["tb/cal_tb.sv", "tb/cal_tdc_model.sv"] + RTL
 MISSES = ROOT / "tests/cases/cal_misses.toml"
 FAULT = ROOT / "tests/faults/cal_settle.patch"
