@@ -62,7 +62,8 @@ def say(text):
 def full_run(header, netlist, folder, seed, offset, swap):
     count, run = tdc.window_counts(header, netlist, folder / f"full{int(swap)}_seed{seed}", "full",
                                    offset, swap, WINDOWS, seed=seed)
-    say(f"full: seed {seed} offset {offset:+.3f} ps swap {int(swap)} count {count}, windows "
+    say(f"full: seed {seed} offset {offset:+.3f} ps swap {int(swap)} count {count} read window by "
+        f"window, ring count {run.count(run.end)} since the supply ramp, windows "
         f"{run.widths_ps().min():.2f} to {run.widths_ps().max():.2f} ps, {run.cpu:.0f} s CPU")
     return count, run.cpu
 
@@ -97,7 +98,9 @@ def sweep_case(header, netlist, folder, model):
     if len(windows) != SWEEP_WINDOWS:
         raise tdc.TdcError(f"sweep: {len(windows)} windows, expected {SWEEP_WINDOWS}")
 
-    # read each count just before the next window opens
+    # Read each count just before the next window opens. At the cut period the
+    # logic's end read of one window and start read of the next fall together,
+    # and this later instant gives the count more time to settle.
     ends = list(windows[1:, 0] - 5e-12) + [data["time"][-1] - 10e-12]
     reads = [tdc.read_cell(data, vdd, at) for at in ends]
     counts = [read.count for read in reads]
@@ -152,16 +155,21 @@ def hold_offset(model):
 
 
 def hold_case(header, netlist, folder, model, period, label=""):
-    """Loss of the same windows with the cut and with the full reference period."""
+    """Loss of the same windows with the cut and with the full reference period, as the logic reads them."""
     params = {"windows": HOLD_WINDOWS, "period": period, "offset": hold_offset(model) * 1e-12,
               "swap0": 0, "swap1": 0, "swapat": 1.0, "blank": 0, "first": tdc.FIRST}
     name = f"hold{label}{period * 1e9:.1f}"
     run = tdc.ring_run(header, netlist, folder / name, name, params, seed=SEED, expect=HOLD_WINDOWS)
     phases = tdc.phases_before(run.events, run.windows, model.stage_ps)
-    loss = tdc.losses(run.widths_ps()[1:], phases[1:], model.stage_ps)
+    ring_loss = tdc.losses(run.widths_ps()[1:], phases[1:], model.stage_ps)
+
+    # A step that the hold makes between the logic's two reads is not counted
+    # in any window, so it adds a whole stage to that window's loss.
+    gaps = run.gap_steps()[1:]
+    loss = ring_loss + model.stage_ps * gaps
     stages = tdc.end_stages(run)[1:]
-    say(f"hold{label}: period {period * 1e9:.1f} ns, losses {np.round(loss, 3)} ps, window ends "
-        f"at stages {stages}, {run.cpu:.0f} s CPU")
+    say(f"hold{label}: period {period * 1e9:.1f} ns, ring losses {np.round(ring_loss, 3)} ps, steps "
+        f"between the reads {list(gaps)}, window ends at stages {stages}, {run.cpu:.0f} s CPU")
     if sorted(set(stages)) != list(range(tdc.PHASES)):
         raise tdc.TdcError(f"hold{label}: the window ends fall on stages {stages}, not on each of "
                            f"the {tdc.PHASES}")
@@ -295,7 +303,8 @@ def main():
     print(f"beyond_reading_ps = {beyond['reading']:.2f} ({run}, reading at {BEYOND_PS:+.0f} ps from "
           f"the characterised seed with its windows measured there; {timing})")
     print(f"hold_ps = {change:.3f} ({run}, half the spread over {len(loss_cut)} windows ending on every "
-          f"stage of the change of a window's loss from the cut to the full 4 ns period; {timing})")
+          f"stage of the change of a window's loss from the cut to the full 4 ns period, each window "
+          f"read at the rising reference edge before it and the falling edge after it; {timing})")
     if hot is not None:
         print(f"hold_hot_ps = {tdc.period_change(hot_loss_cut, hot_loss_full):.3f} ({run} at "
               f"{HOT_TEMP} C, the same over {len(hot_loss_cut)} windows; {timing})")

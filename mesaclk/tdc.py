@@ -277,12 +277,17 @@ def simulate(header_path, netlist_path, folder, name, deck, params, seed=None):
 
 @dataclass
 class RingRun:
-    """Enable windows (open, close in s), ring steps (s) and CPU time of one run of the timing path."""
+    """Enable windows (open, close in s), ring steps (s) and CPU time of one run of the timing path.
+
+    starts holds the rising reference edge of each window, where the logic reads
+    the ring before the window opens; without it the open times stand in.
+    """
     windows: np.ndarray
     events: np.ndarray
     vdd: float
     cpu: float
     end: float
+    starts: np.ndarray = None
 
     def count(self, at):
         """Ring count since the clear at time at."""
@@ -290,6 +295,33 @@ class RingRun:
 
     def widths_ps(self):
         return (self.windows[:, 1] - self.windows[:, 0]) * 1e12
+
+    def reads(self):
+        """Times of the logic's two reads of each window, (starts, ends).
+
+        The end read is the falling reference edge half the full period after
+        the start read. A run at a cut period reaches the next start read first,
+        so there both reads fall together, as if the off-time were short.
+        """
+        starts = self.windows[:, 0] if self.starts is None else np.asarray(self.starts, dtype=float)
+        if starts.shape != (len(self.windows),):
+            raise TdcError(f"{starts.size} start reads for {len(self.windows)} windows")
+        following = np.append(starts[1:], self.end)
+        return starts, np.minimum(starts + PERIOD / 2, following)
+
+    def window_counts(self):
+        """Steps of each window as the logic reads them, from its start read to its end read."""
+        starts, ends = self.reads()
+        return np.array([self.count(end) - self.count(start) for start, end in zip(starts, ends)])
+
+    def logic_count(self):
+        """Count of the whole run as the logic adds it up, window by window."""
+        return int(np.sum(self.window_counts()))
+
+    def gap_steps(self):
+        """Steps between each window's end read and the next window's start read, which the logic leaves out."""
+        starts, ends = self.reads()
+        return np.array([self.count(after) - self.count(before) for before, after in zip(ends[:-1], starts[1:])])
 
 
 def ring_run(header_path, netlist_path, folder, name, params, seed=None, expect=None):
@@ -301,7 +333,23 @@ def ring_run(header_path, netlist_path, folder, name, params, seed=None, expect=
     if expect is not None and len(windows) != expect:
         raise TdcError(f"{name}: {len(windows)} windows, expected {expect}")
     events = ring_events(time, [data[f"v(xring.n{k})"] for k in range(PHASES // 2)], vdd)
-    return RingRun(windows, events, vdd, cpu, float(time[-1]))
+    starts = start_reads(windows, wave.crossings(time, data["v(ref)"], vdd / 2, +1))
+    return RingRun(windows, events, vdd, cpu, float(time[-1]), starts)
+
+
+def start_reads(windows, ref_edges, reach=200e-12):
+    """Rising reference edge nearest each window's opening, where the logic reads the ring before it.
+
+    In the swapped order fb opens the window, so the edge can fall a little after the opening.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size == 0:
+        raise TdcError("no reference edge to read the ring at")
+    index = np.abs(ref_edges[None, :] - windows[:, :1]).argmin(axis=1)
+    starts = ref_edges[index]
+    if np.any(np.abs(starts - windows[:, 0]) > reach) or np.any(np.diff(index) <= 0):
+        raise TdcError("a window has no reference edge of its own near its opening")
+    return starts
 
 
 def _window_params(windows, period, offset_ps, swap, **extra):
@@ -313,11 +361,11 @@ def _window_params(windows, period, offset_ps, swap, **extra):
 
 def window_counts(header_path, netlist_path, folder, name, offset_ps, swap, windows=64, period=None,
                   seed=None):
-    """Ring count after a run of windows in one order, and the run."""
+    """Count of a run of windows in one order as the logic reads it, and the run."""
     period = period or cut_period()
     run = ring_run(header_path, netlist_path, folder, name,
                    _window_params(windows, period, offset_ps, swap), seed=seed, expect=windows)
-    return run.count(run.end), run
+    return run.logic_count(), run
 
 
 # crossbar alone
@@ -464,12 +512,15 @@ def fit_seed(seed, run, sample_ps, settle=100e-12):
     steps = np.diff(phases[1:])
     loss = widths[1:4] - stage * steps
 
-    # gamma from the counts read once each window has settled
+    # gamma from the logic's count after each window, taken no sooner than settle after it closes
+    starts, ends = run.reads()
+    if np.any(ends[:4] < run.windows[:4, 1] + settle):
+        raise TdcError(f"seed {seed}: a window is read before its count settles")
+    counts = np.cumsum(run.window_counts())
     low, high = -np.inf, np.inf
     for index in range(4):
-        count = run.count(run.windows[index, 1] + settle)
-        low = max(low, count - phases[index + 1])
-        high = min(high, count + 1 - phases[index + 1])
+        low = max(low, counts[index] - phases[index + 1])
+        high = min(high, counts[index] + 1 - phases[index + 1])
     if not low < high:
         raise TdcError(f"seed {seed}: the counts after each window do not fit one offset")
     return SeedTdc(seed=seed, stage_ps=float(stage), sample_ps=float(sample_ps),
