@@ -169,7 +169,7 @@ def hold_case(header, netlist, folder, model, period, label=""):
     loss = ring_loss + model.stage_ps * gaps
     stages = tdc.end_stages(run)[1:]
     say(f"hold{label}: period {period * 1e9:.1f} ns, ring losses {np.round(ring_loss, 3)} ps, steps "
-        f"between the reads {list(gaps)}, window ends at stages {stages}, {run.cpu:.0f} s CPU")
+        f"between the reads {gaps.tolist()}, window ends at stages {stages}, {run.cpu:.0f} s CPU")
     if sorted(set(stages)) != list(range(tdc.PHASES)):
         raise tdc.TdcError(f"hold{label}: the window ends fall on stages {stages}, not on each of "
                            f"the {tdc.PHASES}")
