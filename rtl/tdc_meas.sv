@@ -20,7 +20,7 @@ module tdc_meas #(
 );
 
   typedef enum logic [2:0] {
-    M_IDLE, M_SWAP, M_CLEAR, M_BASE, M_ARM, M_READ
+    M_IDLE, M_SWAP, M_CLEAR, M_WAIT, M_ARM, M_READ
   } meas_t;
 
   meas_t meas;
@@ -28,13 +28,13 @@ module tdc_meas #(
   logic [12:0] timer;
   logic        order;
   logic        arm_d, clr_d, swap_d;
-  logic signed [10:0] base;
 
-  // synchronise the TDC outputs
+  // Sample the TDC on the rising edge that opens a window, before the ring
+  // moves. The cell's enable rises about 80 ps after ref at tt, so the capture
+  // flops must see the clock sooner than that.
   logic [6:0] cnt_m, cnt_s;
   logic [7:0] ph_m, ph_s;
   logic       ovf_m, ovf_s;
-  logic signed [10:0] reading;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -48,7 +48,51 @@ module tdc_meas #(
     end
   end
 
-  tdc_decode decode (.cnt(cnt_s), .ph(ph_s), .count(reading));
+  // Sample it again on the falling edge, half a period after the window,
+  // once the count has settled, and synchronise on the next rising edge.
+  logic [6:0] end_cnt_m, end_cnt_s;
+  logic [7:0] end_ph_m, end_ph_s;
+
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      end_cnt_m <= '0;
+      end_ph_m  <= '0;
+    end else begin
+      end_cnt_m <= tdc_cnt;
+      end_ph_m  <= tdc_ph;
+    end
+  end
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      end_cnt_s <= '0;
+      end_ph_s  <= '0;
+    end else begin
+      end_cnt_s <= end_cnt_m;
+      end_ph_s  <= end_ph_m;
+    end
+  end
+
+  logic signed [10:0] reading, ending;
+
+  tdc_decode decode_start (.cnt(cnt_s), .ph(ph_s), .count(reading));
+  tdc_decode decode_end (.cnt(end_cnt_s), .ph(end_ph_s), .count(ending));
+
+  // Each window adds its own steps, from the start read to the end read, so
+  // a step that the held ring makes between the two reads is left out. Both
+  // reads of the window at edge n are synchronised by edge n + 2.
+  logic               window_1, window_2;
+  logic signed [12:0] total;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n || cancel || meas == M_IDLE) begin
+      window_1 <= 1'b0;
+      window_2 <= 1'b0;
+    end else begin
+      window_1 <= arm_d;
+      window_2 <= window_1;
+    end
+  end
 
   // normal then swapped order, one window run each
   always_ff @(posedge clk) begin
@@ -57,11 +101,12 @@ module tdc_meas #(
       order <= 1'b0;
       timer <= '0;
       arm_d <= 1'b0; clr_d <= 1'b0; swap_d <= 1'b0;
-      base <= '0;
+      total <= '0;
       count_n <= '0; count_s <= '0;
       done <= 1'b0; ovf <= 1'b0;
     end else begin
       done <= 1'b0;
+      if (window_2) total <= total + 13'(ending) - 13'(reading);
       if (cancel) begin
         meas <= M_IDLE;
         arm_d <= 1'b0; clr_d <= 1'b0; swap_d <= 1'b0;
@@ -79,13 +124,13 @@ module tdc_meas #(
           timer <= 13'd2;
         end else timer <= timer - 1'b1;
         M_CLEAR: if (timer == 0) begin
-          meas <= M_BASE;
+          meas <= M_WAIT;
           clr_d <= 1'b0;
           timer <= 13'd4;
         end else timer <= timer - 1'b1;
-        M_BASE: if (timer == 0) begin
+        M_WAIT: if (timer == 0) begin
           meas <= M_ARM;
-          base <= reading;
+          total <= '0;
           arm_d <= 1'b1;
           timer <= 13'(WINDOWS - 1);
         end else timer <= timer - 1'b1;
@@ -95,8 +140,8 @@ module tdc_meas #(
           timer <= 13'd6;
         end else timer <= timer - 1'b1;
         M_READ: if (timer == 0) begin
-          if (order) count_s <= 13'(reading) - 13'(base);
-          else       count_n <= 13'(reading) - 13'(base);
+          if (order) count_s <= total;
+          else       count_n <= total;
           if (ovf_s) ovf <= 1'b1;
           if (order) begin
             meas <= M_IDLE;

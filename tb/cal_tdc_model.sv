@@ -28,6 +28,14 @@ module cal_tdc_model #(
   real dead = DEAD;
   bit  truncate = TRUNCATE;
 
+  // The ring starts latency (ps) after the reference edge and steps every
+  // stage through the window. Over the off-time the held part-stage moves by
+  // drift stages, drift_at (ps) after the reference edge, and a move past a
+  // whole stage steps the ring.
+  real latency = 80.0;
+  real drift = 0.0;
+  real drift_at = 3000.0;
+
   int  seed = SEED;
   real phase = 0.0;
   int  steps_total = 0;
@@ -65,14 +73,37 @@ module cal_tdc_model #(
   end
 
   // clear the ring and both counts
+  int  run = 0;
+
   always @(posedge clr) begin
+    run = run + 1;
     steps_total = 0;
     phase = 0.0;
   end
 
+  // step the ring, unless a clear has come since the window
+  task automatic step_ring(input int steps, input real delay, input real spacing, input int owner);
+    #(delay);
+    for (int k = 0; k < steps && owner == run; k++) begin
+      steps_total = steps_total + 1;
+      #(spacing);
+    end
+  endtask
+
+  task automatic hold_ring(input real delay, input int owner);
+    int moved;
+    #(delay);
+    if (owner == run) begin
+      moved = $rtoi($floor(phase + drift));
+      phase = phase + drift - moved;
+      steps_total = steps_total + moved;
+    end
+  endtask
+
   // run the ring through one window on every armed reference edge
   always @(posedge ref_clk) begin
     real width;
+    real first;
     int  steps;
     if (arm) begin
       width = swap ? window_swapped : window_normal;
@@ -86,14 +117,20 @@ module cal_tdc_model #(
 
       // The holding ring carries its part-stage into the next window, while
       // the first TDC's keepers drop it at every window end.
+      first = truncate ? latency + stage : latency + (1.0 - phase) * stage;
       if (truncate) begin
         steps = $rtoi($floor(width / stage));
       end else begin
         steps = $rtoi($floor(phase + width / stage));
         phase = phase + width / stage - steps;
       end
-      steps_total = steps_total + steps;
       windows = windows + 1;
+
+      // A window of a whole period runs into the next, and its count overflows.
+      fork
+        step_ring(steps, first, stage, run);
+        if (drift != 0.0 && !truncate) hold_ring(drift_at, run);
+      join_none
     end
   end
 

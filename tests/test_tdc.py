@@ -1,6 +1,10 @@
 """TDC decoding, waveform measurements and per-seed characterisation"""
 
 import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -252,7 +256,7 @@ def test_fit_seed_known_answer():
             width = model.window_ps(offset, swap)
             run = held_ring([width] * 64)
             # the quantisation offset is known to within the spread of four reads
-            assert abs(model.total(offset, swap) - run.count(run.end)) <= 1
+            assert abs(model.total(offset, swap) - run.logic_count()) <= 1
 
 
 def test_seed_counts_sign_order_and_saturation():
@@ -323,6 +327,73 @@ def test_period_change_counts_only_the_spread():
         tdc.period_change([2.0, 2.0], [2.0, 2.0, 2.0])
     with pytest.raises(tdc.TdcError):
         tdc.period_change([2.0, float("nan")], [2.0, 2.0])
+
+
+# the logic's two reads of each window
+
+def test_logic_reads_leave_out_steps_between_the_reads():
+    print("checking the count read window by window")
+    run = held_ring([520.0] + [112.0] * 6)
+    assert run.logic_count() == run.count(run.end)
+    assert list(run.gap_steps()) == [0] * 6
+
+    # at the full period the end read comes half a period after the start read
+    windows = np.array([[1.0, 1.1], [5.0, 5.1], [9.0, 9.1]]) * 1e-9
+    starts = windows[:, 0] - 80e-12
+    events = np.array([0.5, 0.95, 1.02, 1.05, 1.09, 3.5, 5.03, 5.06, 7.2, 9.04]) * 1e-9
+    full = tdc.RingRun(windows, events, VDD, 1.0, 9.5e-9, starts)
+    assert full.reads()[1] == pytest.approx(list(starts[:2] + tdc.PERIOD / 2) + [9.5e-9])
+    assert full.window_counts().tolist() == [4, 2, 1]
+    assert full.gap_steps().tolist() == [1, 1]
+    assert full.logic_count() == 7 and full.count(full.end) - full.count(starts[0]) == 9
+
+
+def test_start_reads_take_each_window_its_own_edge():
+    print("checking the reference edge of each window")
+    windows = np.array([[1.08, 1.2], [1.48, 1.6], [1.86, 2.0]]) * 1e-9
+    edges = np.array([0.6, 1.0, 1.4, 1.8, 2.2]) * 1e-9
+    assert tdc.start_reads(windows, edges) == pytest.approx(edges[1:4])
+    with pytest.raises(tdc.TdcError):
+        tdc.start_reads(windows, edges[:2])
+    with pytest.raises(tdc.TdcError):
+        tdc.start_reads(windows, [])
+
+
+ROOT = Path(__file__).resolve().parents[1]
+MEAS_BENCH = ["tb/tdc_meas_tb.sv", "tb/cal_tdc_model.sv", "rtl/tdc_meas.sv", "rtl/tdc_decode.sv"]
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def test_tdc_meas_lint():
+    proc = subprocess.run(
+        [tool("verilator"), "--lint-only", "-Wall", "--top-module", "tdc_meas",
+         str(ROOT / "rtl/tdc_meas.sv"), str(ROOT / "rtl/tdc_decode.sv")],
+        capture_output=True, text=True, timeout=120,
+    )
+    print(proc.stdout + proc.stderr)
+    assert proc.returncode == 0 and "%Warning" not in proc.stderr
+
+
+def test_tdc_meas_bench(tmp_path):
+    print("running the TDC measurement testbench")
+    binary = tmp_path / "tdc_meas_tb.vvp"
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary)] + [str(ROOT / path) for path in MEAS_BENCH],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr
+    proc = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True, timeout=300)
+    print(proc.stdout + proc.stderr)
+    assert proc.returncode == 0
+    results = re.findall(r"^(pass|FAIL): (.+) \(", proc.stdout, re.MULTILINE)
+    summary = re.search(r"^tdc_meas_tb: (\d+) cases, (\d+) passed, (\d+) failed$", proc.stdout, re.MULTILINE)
+    assert summary, "no summary line from the testbench"
+    total, passed, failed = (int(group) for group in summary.groups())
+    assert total == len(results) >= 6 and passed == total and failed == 0
 
 
 # reads of the whole cell
