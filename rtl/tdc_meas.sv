@@ -30,8 +30,9 @@ module tdc_meas #(
   logic        arm_d, clr_d, swap_d;
 
   // Sample the TDC on the rising edge that opens a window, before the ring
-  // moves. The cell's enable rises about 80 ps after ref at tt, so the capture
-  // flops must see the clock sooner than that.
+  // moves. The ring's first step comes 62 ps after ref at ff and 84 ps at tt,
+  // and fb can lead ref in the swapped order, so these flops must take their
+  // clock well inside that.
   logic [6:0] cnt_m, cnt_s;
   logic [7:0] ph_m, ph_s;
   logic       ovf_m, ovf_s;

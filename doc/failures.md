@@ -345,6 +345,36 @@ The "before" figures are those under TDC read-out and hold above.
 
 **The zero mode was undone.** It met neither cal_steps nor cal_failed_seeds, it took tdc_period_change from met to missed at tt and ff and tdc_hold from met to missed at ff, and it cost the offset and tdc benches 4 to 9 core-minutes a corner. The cell, the logic and the benches are as they were before it. cal_steps and cal_failed_seeds stay listed with the figures of the last whole signoff run and three recorded attempts: the crossbar sized for its mismatch, one balance at code 0, and this zero measurement.
 
+## TDC read at both ends of each window
+
+This is the fourth attempt at the hold rows, after the three changes to the cell under TDC read-out and hold. rtl/tdc_meas.sv now samples the TDC's pins twice for every window: on the rising reference edge that opens it, before the ring moves, and on the falling edge half a period later, once the count has settled. Each window adds the steps between its own two reads, so a step that the held ring makes between the falling edge and the next rising edge is left out of the count. The tdc bench reads its runs the same way from the ring's steps: at the rising reference edge nearest each window's opening and half the 4 ns period after it. At the cut period the next window comes first, so both reads fall together there, and a hold run's window gains a whole stage of loss for each step between the reads.
+
+**No step fell between the reads.** In the tdc bench at commits 480e155 (tt) and 916cc60 (ss and ff), every hold window at the full period read no step between the falling edge and the next rising edge, so every figure is the same as before the change (`signoff sim signoff/mesaclk.toml tdc --corner C`, transistors):
+
+| figure | tt | ss | ff | ff at 125 C |
+|---|---|---|---|---|
+| steps between the reads, twelve windows | 0 | 0 | 0 | 0 |
+| hold_ps, hold_hot_ps | 0.809 | 0.577 | 0.254 | 1.250 |
+| error_ps | -0.128 | +0.135 | -0.378 | |
+| fit_error_ps | +0.245 | +0.328 | +0.471 | |
+| period_error_bound_ps | 0.937 | 0.713 | 0.631 | |
+| sweep_misses | 0 | 0 | 0 | |
+| bench CPU, core-minutes (ngspice) | 10.66 | 9.34 | 10.19 | |
+
+The 64-window counts read window by window are 2 lower than the ring's count since the supply ramp, because two ring nodes are counted as they rise with the supply before the clear. Both orders and the characterisation lose the same 2, so no reading moves.
+
+**Why the logic cannot see the hold.** The logic reads whole stages through the Schmitt triggers. In the full-period hold run at tt (seed 1, transistors), the held nodes of ring nodes 4 to 7, which give ph0 to ph3, moved by 0 to 11 mV between the falling edge and the next rising edge. With about 35 mV/ps of slope on a running transition, that is up to 0.3 ps of ring phase, and in most windows the node crept back towards the level it came from. The trigger's hysteresis keeps a node that creeps back by a few millivolts from reading as a step back, and no node crept forward across a threshold. Most of the movement also comes before the falling edge (a held pair moved 38 mV in the first 1.85 ns and 6 mV more by 3 ns). What the off-time changes is the part-stage that the held pair and its floating rails carry into the next window, and a reading of whole stages leaves that in the count whenever it is taken.
+
+**What a reading at the reference edges can reach.** The falling edge is the earliest the logic can read after a window. Hold runs at a 2 ns period, whose windows open where the falling edge would read, stand for a reading that could see the part-stage there. Against the bench's cut-period runs they read 0.491 ps at tt, 1.282 ps at ss and 0.442 ps at ff and 125 C (hold runs by hand on the bench's decks and offsets at commit deac1cd, seed 1, transistors, 70, 57 and 53 s CPU). The figure does not fall steadily with the off-time. As the hold moves the ring, a window's end walks to another part of its stage (at ss two windows ended a stage earlier at 2 ns than at 0.5 ns), and the ring's loss changes by up to 3.1 ps over one ring period (the sweep's loss_spread_ps at ss), so a small walk can move a window's loss by a picosecond. Even a reading of the part-stage at the falling edge would therefore miss the row at ss.
+
+**A step between the reads costs resolution.** Once a step falls between the reads, the count no longer runs on from one window to the next, and the part-stage of that window is quantised on its own. In the measurement testbench (tb/tdc_meas_tb.sv), windows of 7.29 stages with a held phase that moves on by 0.11 stage after each falling edge read 461 in 64 windows against 466.6, and the ring itself moved on 473.
+
+**The start read is taken as the window opens.** The rising edge that opens a window also samples the pins, so the capture flops must take their clock before the ring's first step reaches ph0 to ph3. In the hold runs the first step came 83.8 ps after ref at tt, 118.4 ps at ss, 62.5 ps at ff and 74.4 ps at ff and 125 C (normal order, seed 1, transistors). In the swapped order fb opens the window and may lead ref by the offset, so at ff about 30 ps of that is left for the clock's latency and the flop's hold time. This was not checked in the flow here.
+
+**The offset bench on the new logic.** The offset bench hands the logic counts through the behavioural TDC, which now steps its ring through each window after a latency of 80 ps. At tt (`signoff sim` at commit ebaed6e, 20 seeds, detector and pump on transistors, logic in Icarus) it gives after_trim_ps +0.99, before_trim_ps -17.35, cal_steps 3 and failed_seeds 6 (seeds 2, 4, 6, 7, 9 and 17, the same six as in the whole signoff run of 5769ed6), tdc_zero_ps 0.36 and 20.5 core-minutes. That run was held to two cores with its four workers on a loaded machine, so its CPU time is not a fair measure of the bench's cost.
+
+**Outcome.** The hold rows stay missed with the figures above. The reading at both ends removes only a step that a trigger shows between the two reads, and none did at any corner. The next step lies in the cell, whose held part-stage must stay put over the off-time.
+
 ## Settling run
 
 **Where the time went.** The settling run of the whole signoff run of 076dc92 took 1715 s at tt for 106 cycles and 49,163 time points, about 460 a cycle. A 12-cycle run of that deck from its own start (tt, `rusage all`) took 6,042 accepted and 2,259 rejected points and 26,064 Newton iterations, about 4.3 a point, at 8.1 ms an iteration, 88% of it in the device load. The detector, pump and bias hold 707 BSIM-CMG devices, 506 of them in the pump. About 270 points a cycle fall in the 400 ps after the ref edge, where the reset chain and the pump switch at steps near 1 ps that the truncation error sets with chgtol at 1e-18, about 75 on the approach to the fb edge, where the oscillator model halves the step, and about 70 at the falling edges of ref and fb. Between the edges the step reaches its 100 ps maximum within a few points, so the quiet part of a cycle costs about 30 points.
