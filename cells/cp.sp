@@ -268,7 +268,16 @@ Ctg tg vss {2p*cspread} $ dominant pole, below the follower's pole at tdummy
 Nbks tdummy tg vss vss nmos_lvt nfin=12 $ bulk sink, 19 to 150 uA over the corners, sized to hold tg near mid-rail, where the servo's offset is least
 Nbhse bhe enb vdd vdd pmos_lvt nfin=32 $ standing source on only while enabled, because vbt drifts up to leakage level when off, no wider for its leakage then
 Nbhs tdummy vbt bhe vdd pmos_lvt nfin=96 $ 64 uA at tt mid-range, 45 uA at ss at vdd - 0.20 V, where 31 down units take 26 uA
+
+* wake catch of the trim servo
+* In standby tg is parked at vss. On wake the standing source comes up at once, and the
+* servo's tails alone take over 330 ns at ss and -40 C to raise Ctg. This pair passes part
+* of the source's surplus into Ctg while tdummy sits more than a threshold above vctrl, and
+* is off once tdummy follows vctrl.
+Ntgk1 tgk vctrl tdummy vdd pmos_lvt nfin=8 $ about 8 uA into Ctg on wake at ss and -40 C, no wider because its leakage into tg moves tdummy by up to 0.8 mV at 125 C
+Ntgk2 tgk tgk tg vss nmos_rvt nfin=8 $ diode, regular Vt so that little leaks from tg into tdummy when vctrl is low
 Cw_bhe bhe vss {cwire}
+Cw_tgk tgk vss {cwire}
 Cw_qla1 qla1 vss {cwire}
 Cw_qla2 qla2 vss {cwire}
 Cw_qla3 qla3 vss {cwire}
