@@ -16,15 +16,14 @@ RELEASE = 330e-9
 TAIL = 50e-9
 
 # Settings tried in turn: the largest time step and any option added to the deck's own. These
-# models cannot recover from a Newton failure, and the run can stop on its step at the wake
-# edge (the bias's enable inverter) with trap at tt or with gear at ss and -40 C.
+# models cannot recover from a Newton failure, and the run has stopped on its step at the wake
+# edge, in the bias's enable inverter, under trap at ss and -40 C and under gear at tt.
 ATTEMPTS = ((0.5e-9, ""), (0.5e-9, "method=gear"), (0.2e-9, "method=gear"), (0.2e-9, ""))
 
 CODE = 12
 SIGN = +1
 
-# A servo counts as settled once its dummy stays within this band of its level at the end
-# of the run, the band the wake of the main servo was first judged by.
+# settling band about the level at the end of the run
 BAND = 3e-3
 
 # The level at the end of the run is the mean of its last 10 ns, and the error may move by no

@@ -75,7 +75,8 @@ Xcp up upb dn dnb en tsign
 * standby levels
 * The operating point in standby does not solve, so the run starts from these levels with
 * uic. The plates sit at the hold divider's vdd/2, and the servo capacitors at their stored
-* levels. Every other node starts at 0 V and reaches its standby level before twake.
+* levels. Every other node starts at 0 V, and the driven ones reach their standby levels
+* well before twake.
 .ic v(vdd)={vdd} v(vctrl)={vdd/2} v(vc1)={vdd/2}
 .ic v(xcp.vbp)={vbp_stored} v(xcp.tg)={tg_stored}
 .ic v(xcp.enb)={vdd} v(xbias.enb)={vdd} v(xbias.vbp)={vdd} v(xbias.cpg)={vdd}
