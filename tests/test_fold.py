@@ -28,10 +28,10 @@ def cells_text(names=CELLS):
 def test_fold_groups_follow_the_code(code, groups):
     result = fold.fold_trim(cells_text(), code)
     assert [len(group) for group in result.groups] == groups
-    assert result.before == 506
-    assert result.after == 506 - 10 * 31 + 10 * len(groups)
+    assert result.before == 508
+    assert result.after == 508 - 10 * 31 + 10 * len(groups)
     lines = fold.logical_lines(result.text)
-    assert fold.count_devices(lines, "cp") == 506
+    assert fold.count_devices(lines, "cp") == 508
     assert f"m={groups[0]}" in result.text or groups[0] == 1
 
 
@@ -47,7 +47,7 @@ def test_fold_scales_wire_capacitors_and_keeps_the_rest():
 def test_fold_reads_the_signoff_form():
     # signoff joins the port lines and drops the comments
     text = "\n".join(line.split(" $")[0] for line in fold.logical_lines(cells_text()))
-    assert fold.fold_trim(text, 0).after == 206
+    assert fold.fold_trim(text, 0).after == 208
 
 
 def unit_line(text, name, change):
