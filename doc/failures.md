@@ -570,3 +570,65 @@ The start run's state holds 1,221 nodes unfolded, 981 folded and 653 with the st
 The figures in parentheses are those of 7f6d2fd. At every corner the ten-cycle run's phase errors match that run's to the 0.1 ps printed, and power_mw is 4.393, 3.504 and 6.116 mW as before. The three corners take about 71 core-minutes with the balance unfolded, against 124 before and 45 in the budget, so the budget is still not met. At ff the settling run at 1 nA still gives up and runs again at 1 pA, and the ten-cycle run still runs at 2 ps. Those two runs take 26 of ff's 35 core-minutes. In the ff run the model's block runs took 22 to 23 s a band against 16 to 19 s in the first ff run here (32.4 core-minutes, folded balance), because another bench shared the machine's cores at its start.
 
 **Not tried.** The model bench's block runs inside the loop bench (band search about 16 s a band, band tuning 57 to 92 s) and the settling run's 20 held cycles were left as they are, because no change to them could be held against the slower way in the time that was left.
+
+## Pump servos after standby
+
+The wake bench (bench/wake.sp, run by bench/wake.py) starts the bias, pump and filter in standby, with en low and hold high, and wakes them at 20 ns by raising en and preset and dropping hold. The trim code is 12 up and the detector stays in reset. Because the standby operating point does not solve, the run starts from uic with both plates at vdd/2, the hold divider's level, and with vbp and tg at the levels that standby leaves on Cservo and Ctg. The bench prints tdummy - vctrl and dummy - vctrl at the release, 330 ns after wake, and the time after wake from which each stays within 3 mV of its level at the end of the run. A servo counts as settled only if it settles before the release and its error moves by less than 1 mV over the 50 ns after it. You can run it with `signoff sim signoff/mesaclk.toml wake --corner tt`. Every figure below is from transistors, the bias, pump and filter at schematic level. Note that the ss corner runs at 125 C and the ff corner at -40 C.
+
+**Servos parked at the rails.** In standby Noffp parks vbp at vdd and Nofft parks tg at vss. On wake the main servo slews 1 pF of Cservo with its 1.8 uA tails, and the trim servo slews 2 pF of Ctg with its 1.8 uA tails while the 64 uA standing source (Nbhs) comes up at once. Until tg reaches its level the bulk sink takes none of that current, so tdummy sits near vdd, and the loop's pulses would carry that difference onto vctrl through the trim switches. At tt the dummy settled 79 ns after wake, and tdummy was still 282 mV above vctrl 180 ns after wake. At ss and -40 C tdummy was 127 mV above vctrl at the release. The runs below used the wake bench of commit e1372b1 on the pump of commit deac1cd.
+
+| condition | tdummy - vctrl at release | tdummy settled | dummy - vctrl at release | dummy settled | ngspice CPU |
+|---|---|---|---|---|---|
+| tt | +0.09 mV | 221 ns | +3.01 mV | 79 ns | 26.0 s |
+| ss | -3.66 mV | no (moves 3.5 mV after the release) | +3.59 mV | 100 ns | 19.5 s |
+| ff | +0.09 mV | 146 ns | +2.81 mV | 66 ns | 24.4 s |
+| ss, -40 C | +127.3 mV | no (moves 127 mV after the release) | +0.97 mV | 157 ns | 30.4 s |
+
+**Fix.** A catch path now raises tg from the standing source's own surplus. A PMOS (Ntgk1, 8 lvt fins) with its gate on vctrl and its source on tdummy feeds Ctg through a regular-Vt NMOS diode (Ntgk2, 8 fins). It conducts only while tdummy sits more than a threshold above vctrl, which happens on wake and not in operation, and it is off once tdummy follows vctrl. The diode stops current from flowing back from tg into tdummy when vctrl is below tg. The parking devices stay, so the wake starts from the same state after a standby of any length. With the pump off, the path also takes the standing source's leakage from tdummy into the parked tg, so the pump's off current at ss fell from 45.0 to 4.9 nA.
+
+**Isolated capacitors, not taken.** Isolating Ctg and Cservo in standby keeps their levels only as long as the isolating switch's leakage allows. An off lvt NMOS of one fin with 0.3 V across it passes 0.09 nA at tt and 25 C and 3.8 nA at ff and 125 C (single-device operating points, run by hand). Into 2 pF that is 0.045 mV/us and 1.9 mV/us, so a 0.35 V plate would reach the rail within about 8 ms at tt and 0.2 ms at ff and 125 C, and the wake would then start as it does now.
+
+**Catch sizes.** The first pair, a 16-fin lvt PMOS with an 8-fin super-low-Vt diode, settled tdummy 145 ns after wake at ss and -40 C, but in operation its leakage moved the idle tdummy by up to 1.8 mV at ss and 125 C (-1.07 to +0.75 mV at vctrl = 0.20 V with code 31 down). The sizes kept move it by at most 0.76 mV at ss and 0.81 mV at ff, 125 C and 0.665 V, at vdd - 0.20 V. An all regular-Vt pair settled 229 ns after wake at ss and -40 C, with less margin to the release. These figures come from operating points of the pump_dc deck and wake runs on copies of the cells, run by hand.
+
+**Main servo catch, not taken.** A matching pair for vbp (an 8-fin lvt NMOS from the dummy with its gate on vctrl, and an 8-fin super-low-Vt PMOS diode from vbp) settled the dummy 80 ns after wake at ss and -40 C, against 157 ns. Its leakage moved the dummy's idle tracking by 0.35 mV at ss and 125 C at vctrl = 0.20 V, and the main servo already settles before the release at every condition, so it was left out (runs on copies of the cells, by hand).
+
+**After the fix.** The runs below are the wake bench of commit e1372b1 (`signoff sim signoff/mesaclk.toml wake --corner tt`, then ss, ff and `--corner ss --at temp=-40`). At ss and -40 C the first attempt stopped on its time step at the wake edge and the bench ran it again with gear, as it did before the fix, and the CPU includes both attempts.
+
+| condition | tdummy - vctrl at release | tdummy settled | dummy - vctrl at release | dummy settled | ngspice CPU |
+|---|---|---|---|---|---|
+| tt | +0.09 mV | 88 ns | +3.01 mV | 79 ns | 24.7 s |
+| ss | -0.19 mV | 124 ns | +3.59 mV | 100 ns | 18.6 s |
+| ff | +0.09 mV | 65 ns | +2.81 mV | 66 ns | 24.6 s |
+| ss, -40 C | +0.38 mV | 188 ns | +0.97 mV | 157 ns | 29.1 s |
+
+At ss and -40 C tdummy starts to rise only about 45 ns after wake, because the bias takes that long to bring up the pump's tails, and that delay is part of each settling time there.
+
+The bench runs code 12 up. With code 31 up, where the up units add the most to the surplus, tdummy at ss and -40 C was 159.8 mV above vctrl at the release before the fix and 0.54 mV after it, settled 203 ns after wake (the same decks with code 31 and gear, run by hand, 25 and 32 core-seconds).
+
+**Rows with the fix.** The pump and bias benches were run at tt, ss and ff on commit deac1cd and on commit e1372b1 (`signoff sim signoff/mesaclk.toml pump --corner tt`, and so on), and the offset bench at tt on the pump of each commit. Every figure is from transistors. The pump's rows, currents and units agree to within one count of the last printed digit. The idle tdummy at code 31 moved by up to 0.76 mV at ss (-1.14 to -1.90 mV at vdd - 0.20 V), from the catch pair's leakage at 125 C. The bias bench's figures at tt and ss are the same on both commits, since the bias is unchanged. At ff it stops in its settling run on both commits, because Icp starts about 18 ns after en there and has not settled when that 20 ns run ends, so it gave no figures at ff.
+
+| row | limit | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|
+| reset_pulse | 120 to 230 ps | 163.2 | 163.2 | 200.7 | 200.7 | 133.7 | 133.7 |
+| pump_mismatch | -10 to 10% | 0.859 | 0.859 | 0.717 | 0.717 | 1.067 | 1.067 |
+| trim_unit | -30 to 30% | -6.495 | -6.494 | -11.63 | -11.62 | 9.625 | 9.624 |
+| offset_ps_low, reported | | -3.593 | -3.594 | -5.519 | -5.524 | -2.489 | -2.489 |
+| offset_ps_mid, reported | | -4.866 | -4.866 | -5.773 | -5.772 | -4.261 | -4.263 |
+| offset_ps_high, reported | | -5.466 | -5.466 | -6.802 | -6.754 | -4.629 | -4.631 |
+| off_na, reported | | 0.785 | 0.785 | 45.02 | 4.886 | 0.982 | 0.982 |
+
+The offset bench at tt (20 seeds, 4 workers on two cores) gave the rows below, in 20.5 core-minutes before the fix and 20.4 after it. cal_steps and cal_failed_seeds stay missed as before, for the reason given under Offset bench and TDC zero measurement above.
+
+| row | limit | tt before | tt after |
+|---|---|---|---|
+| offset_after_trim | -10 to 10 ps | +0.99 | +1.01 |
+| offset_before_trim, reported | | -17.35 | -17.35 |
+| offset_seeds | 20 or more | 20 | 20 |
+| cal_steps | 2 or fewer | 3 | 3 |
+| cal_failed_seeds | 0 | 6 | 6 |
+| ref_spur | -35 dBc or less | -76.2 | -76.2 |
+| icp_spread | 5% or less | 2.23 | 2.23 |
+| trim_sign_step | -0.2 to 0.2 ps | +0.02 | -0.01 |
+| tdc_zero | -1 to 1 ps | 0.36 | 0.36 |
+
+The pump bench took 102, 73 and 138 s of run time before the fix and 90, 67 and 109 core-seconds after it at tt, ss and ff. The bias bench's ngspice runs took 170 and 198 core-seconds at tt and ss before and 133 and 137 after. The loop, model, range and divider benches, which also hold the pump, were not run with the fix.
