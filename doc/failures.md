@@ -601,6 +601,8 @@ The wake bench (bench/wake.sp, run by bench/wake.py) starts the bias, pump and f
 | ff | +0.09 mV | 65 ns | +2.81 mV | 66 ns | 24.6 s |
 | ss, -40 C | +0.38 mV | 188 ns | +0.97 mV | 157 ns | 29.1 s |
 
+At the leakiest crossing, ff, 125 C and 0.665 V, the bench on commit 47f8457 (`signoff sim signoff/mesaclk.toml wake --corner ff --at temp=125 --at vdd=0.665`, 19.7 core-seconds, after the fix only) read tdummy 0.26 mV below vctrl at the release, settled 52 ns after wake, and the dummy 5.08 mV above it, settled 43 ns after wake. The same bench at tt on that commit repeated the figures above.
+
 At ss and -40 C tdummy starts to rise only about 45 ns after wake, because the bias takes that long to bring up the pump's tails, and that delay is part of each settling time there.
 
 The bench runs code 12 up. With code 31 up, where the up units add the most to the surplus, tdummy at ss and -40 C was 159.8 mV above vctrl at the release before the fix and 0.54 mV after it, settled 203 ns after wake (the same decks with code 31 and gear, run by hand, 25 and 32 core-seconds).
