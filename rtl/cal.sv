@@ -10,6 +10,7 @@ module cal #(
   input  logic        rst_n,
   input  logic        start,
   input  logic        locked,
+  input  logic        pause,
   input  logic        track_en,
   input  logic [9:0]  calk,
   input  logic [6:0]  tdc_cnt,
@@ -36,7 +37,8 @@ module cal #(
 
   state_t state;
 
-  logic        start_q, go, pending, request;
+  logic        start_q, go, pending, request, restart;
+  logic        stalled, resume;
   logic        meas_go, meas_done, meas_ovf;
   logic signed [12:0] count_n, count_s;
   logic signed [12:0] d1;
@@ -49,13 +51,17 @@ module cal #(
   assign k16 = (calk == 10'd0) ? CALK_RESET : calk;
   assign go = start & ~start_q;
   assign request = go | pending;
+  assign restart = request && locked && !pause;
+  assign resume = stalled && locked && !pause;
 
-  // abort on loss of lock or counter overflow
+  // Abort on loss of lock or counter overflow. A pause (standby or a forced
+  // trim) cancels the measurement in progress instead, and it is made again
+  // once the pause ends in lock.
   logic abort;
-  assign abort = (busy || state == TRACK) && (!locked || (meas_done && meas_ovf));
+  assign abort = (busy || state == TRACK) && ((!locked && !pause) || (meas_done && meas_ovf));
 
   tdc_meas #(.WINDOWS(WINDOWS)) measure (
-    .clk(clk), .rst_n(rst_n), .go(meas_go), .cancel(abort),
+    .clk(clk), .rst_n(rst_n), .go(meas_go), .cancel(abort || restart || pause),
     .tdc_cnt(tdc_cnt), .tdc_ovf(tdc_ovf), .tdc_ph(tdc_ph),
     .tdc_arm(tdc_arm), .tdc_clr(tdc_clr), .tdc_swap(tdc_swap),
     .count_n(count_n), .count_s(count_s), .done(meas_done), .ovf(meas_ovf)
@@ -90,6 +96,7 @@ module cal #(
       state <= IDLE;
       start_q <= 1'b0;
       pending <= 1'b0;
+      stalled <= 1'b0;
       code <= '0; tsign <= 1'b0;
       busy <= 1'b0;
       cal_done <= 1'b0; cal_fail <= 1'b0; cal_range <= 1'b0;
@@ -105,9 +112,9 @@ module cal #(
       meas_go <= 1'b0;
       div_start <= 1'b0;
 
-      // Hold a start until IDLE or DONE can take it in lock. The status
-      // register has no busy bit, so a start that arrives during FIT, a
-      // tracking run or a calibration must not be lost.
+      // Hold a start until it can be served in lock and out of a pause. A
+      // start in any state begins a new calibration, because the status
+      // register has no busy bit and a start must not be lost.
       if (go) pending <= 1'b1;
 
       if (meas_done) begin
@@ -119,29 +126,36 @@ module cal #(
         // A loss of lock only ends the tracking run, and the code and cal_done
         // stay. An overflow in lock also sets cal_fail, which stops tracking.
         state <= DONE;
+        stalled <= 1'b0;
         track_timer <= 13'(TRACK_PERIOD - 1);
+        cal_range <= 1'b0;
         if (locked) cal_fail <= 1'b1;
       end else if (abort) begin
         state <= IDLE;
+        stalled <= 1'b0;
         busy <= 1'b0;
         cal_fail <= 1'b1;
         cal_done <= 1'b0;
+        cal_range <= 1'b0;
         code <= '0;
         tsign <= 1'b0;
+      end else if (restart) begin
+        if (code != 0) state <= ZERO;
+        else state <= MEAS1;
+        pending <= 1'b0;
+        stalled <= 1'b0;
+        busy <= 1'b1;
+        cal_done <= 1'b0; cal_fail <= 1'b0; cal_range <= 1'b0;
+        cal_steps <= '0;
+        code <= '0; tsign <= 1'b0;
+        track_timer <= 13'(SETTLE - 1);
+        meas_go <= (code == 0);
       end else begin
         case (state)
-          IDLE, DONE: if (request && locked) begin
-            if (code != 0) state <= ZERO;
-            else state <= MEAS1;
-            pending <= 1'b0;
-            busy <= 1'b1;
-            cal_done <= 1'b0; cal_fail <= 1'b0; cal_range <= 1'b0;
-            cal_steps <= '0;
-            code <= '0; tsign <= 1'b0;
-            track_timer <= 13'(SETTLE - 1);
-            meas_go <= (code == 0);
-          end else if (state == DONE && track_en && !cal_fail) begin
-            // start a tracking run only in lock
+          IDLE: ;
+
+          // start a tracking run only in lock and out of a pause
+          DONE: if (track_en && !cal_fail && !pause) begin
             if (track_timer != 0) track_timer <= track_timer - 1'b1;
             else if (locked) begin
               state <= TRACK;
@@ -151,7 +165,11 @@ module cal #(
           end
 
           // settle after the old code is removed
-          ZERO: if (track_timer == 0) begin
+          ZERO: if (pause) stalled <= 1'b1;
+          else if (resume) begin
+            stalled <= 1'b0;
+            track_timer <= 13'(SETTLE - 1);
+          end else if (track_timer == 0) begin
             state <= MEAS1;
             meas_go <= 1'b1;
           end else track_timer <= track_timer - 1'b1;
@@ -165,6 +183,10 @@ module cal #(
             div_den <= 20'({k16, 1'b0});
             div_start <= 1'b1;
             state <= DIV1;
+          end else if (pause) stalled <= 1'b1;
+          else if (resume) begin
+            stalled <= 1'b0;
+            meas_go <= 1'b1;
           end
           DIV1: if (div_done) begin
             cal_steps <= 2'd1;
@@ -189,7 +211,11 @@ module cal #(
             end
           end
 
-          SETTLING: if (track_timer == 0) begin
+          SETTLING: if (pause) stalled <= 1'b1;
+          else if (resume) begin
+            stalled <= 1'b0;
+            track_timer <= 13'(SETTLE - 1);
+          end else if (track_timer == 0) begin
             state <= MEAS2;
             meas_go <= 1'b1;
           end else track_timer <= track_timer - 1'b1;
@@ -219,6 +245,10 @@ module cal #(
               div_start <= 1'b1;
               state <= DIV2;
             end
+          end else if (pause) stalled <= 1'b1;
+          else if (resume) begin
+            stalled <= 1'b0;
+            meas_go <= 1'b1;
           end
           // cal_range follows the final code, not the first step. Code 0 is
           // held on tsign low, the sign on which the offset was measured.
@@ -265,6 +295,11 @@ module cal #(
                 if (code == 1) tsign <= 1'b0;
               end
             end
+          end else if (pause) stalled <= 1'b1;
+          else if (resume) begin
+            stalled <= 1'b0;
+            meas_go <= 1'b1;
+            track_timer <= 13'(TRACK_PERIOD - 1);
           end else track_timer <= track_timer - 1'b1;
 
           default: state <= IDLE;

@@ -25,7 +25,7 @@ module cal_harness;
   always #(PERIOD / 2) clk = ~clk;
 
   cal dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .locked(1'b1), .track_en(1'b0),
+    .clk(clk), .rst_n(rst_n), .start(start), .locked(1'b1), .pause(1'b0), .track_en(1'b0),
     .calk(calk), .tdc_cnt(tdc_cnt), .tdc_ovf(tdc_ovf), .tdc_ph(tdc_ph),
     .tdc_arm(tdc_arm), .tdc_clr(tdc_clr), .tdc_swap(tdc_swap),
     .trim(trim), .tsign(tsign), .code(code), .busy(busy),

@@ -28,6 +28,7 @@ module cal_tb;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
   logic        locked = 1'b1;
+  logic        pause = 1'b0;
   logic        track_en = 1'b0;
   logic [9:0]  calk = K16;
   logic [6:0]  tdc_cnt;
@@ -44,7 +45,7 @@ module cal_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   cal #(.TRACK_PERIOD(TRACK_PERIOD)) dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .locked(locked), .track_en(track_en),
+    .clk(clk), .rst_n(rst_n), .start(start), .locked(locked), .pause(pause), .track_en(track_en),
     .calk(calk), .tdc_cnt(tdc_cnt), .tdc_ovf(tdc_ovf), .tdc_ph(tdc_ph),
     .tdc_arm(tdc_arm), .tdc_clr(tdc_clr), .tdc_swap(tdc_swap),
     .trim(trim), .tsign(tsign), .code(code), .busy(busy),
