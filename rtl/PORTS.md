@@ -29,7 +29,7 @@ mesaclk_ctrl is the logic's top. Every register runs on the rising edge of ref_c
 | tdc_swap, tdc_arm, tdc_clr | out | 1 each | 0 | TDC order, window enable, clear (falling edge of ref_clk) |
 | locked | out | 1 | 0 | STATUS.locked |
 
-Every output but bus_rdata and the TDC controls comes straight from a register on the rising edge of ref_clk. The reset values hold from the first rising edge of ref_clk with rst_n low, and the first state after reset is taken on the third rising edge after rst_n rises.
+Every output but bus_rdata and the TDC controls comes straight from a register on the rising edge of ref_clk. These registers reset as soon as rst_n falls. The calibration and the TDC measurement reset synchronously, so the TDC controls take their reset values on the first falling edge of ref_clk with rst_n low, and the calibration's fields of bus_rdata (STATUS bits 1 to 3, TDCN and TDCS) on the first rising edge. The first state after reset is taken on the third rising edge after rst_n rises.
 
 ## Registers
 
@@ -63,35 +63,38 @@ The core's band is BAND while band_force is set and the sequencer's band otherwi
 
 | State | bias_en | hold | preset | ring_en | div_rst_n | loop_en | Cycles | Next |
 |---|---|---|---|---|---|---|---|---|
-| OFF | 0 | 0 | 0 | 0 | 0 | 0 | while enable is low | BIAS |
+| OFF | 0 | 0 | 0 | 0 | 0 | 0 | while enable is low | BIAS, or STANDBY with standby set |
 | BIAS | 1 | 1 on wake, else 0 | 0 | 0 | 0 | 0 | 4 | PRESET |
 | PRESET | 1 | 0 | 1 | 0 | 0 | 0 | 8 | RING |
-| RING | 1 | 0 | 1 | 1 | 0 | 0 | 8 | SEARCH, or CHECK on wake |
-| SEARCH | 1 | 0 | 1 | 1 | 1 | 0 | 4 or 5 counts of 6 + 64 + 2 | RELEASE |
+| RING | 1 | 0 | 1 | 1 | 0 | 0 | 8, or 1 after REPRESET | SEARCH, CHECK on wake, or RELEASE with band_force |
+| SEARCH | 1 | 0 | 1 | 1 | 1 | 0 | 4 or 5 counts of 6 + 64 + 2 | PICK |
+| PICK | 1 | 0 | 1 | 1 | 1 | 0 | 1 | RELEASE |
 | CHECK | 1 | 0 | 1 | 1 | 1 | 0 | one count of 6 + 64 + 2 | RELEASE, or SEARCH |
 | RELEASE | 1 | 0 | 1 | 1 | 0 | 0 | 2 | ACQUIRE |
-| ACQUIRE | 1 | 0 | 0 | 1 | 1 | 1 | until lock, at most 500 | RUN, or RETRY, or PRESET with lol |
-| RETRY | 1 | 0 | 1 | 1 | 0 | 0 | 8 | RELEASE |
-| RUN | 1 | 0 | 0 | 1 | 1 | 1 | in lock | PRESET on a slip or an NSEL write |
+| ACQUIRE | 1 | 0 | 0 | 1 | 1 | 1 | until lock, at most 500 | RUN, or REPRESET |
+| REPRESET | 1 | 0 | 1 | 1 | 0 | 0 | 8 | RELEASE on the retry, else RING |
+| RUN | 1 | 0 | 0 | 1 | 1 | 1 | in lock | REPRESET on a slip or an NSEL write |
 | STANDBY | 0 | 1 | 0 | 0 | 0 | 0 | while standby is set | BIAS (wake) |
 
-From reset the sequencer enters OFF and, with enable set (its reset value), starts at once. A clear of enable sends every state to OFF, and a set of standby sends every state but OFF to STANDBY. The divider is released (div_rst_n rising) on the same rising edge of ref_clk on which loop_en rises and preset falls.
+The outputs follow the state one cycle later, because each is registered from it.
+
+From reset the sequencer enters OFF and, with enable set (its reset value), starts at once. A clear of enable sends every state to OFF, and a set of standby with enable set sends every state to STANDBY. REPRESET presets the filter with the ring running, either for the retry or ahead of a new band search. The divider is released (div_rst_n rising) on the same rising edge of ref_clk on which loop_en rises and preset falls.
 
 Each count of SEARCH and CHECK waits 6 cycles after the band is set, counts fb edges over 64 cycles and takes 2 cycles to decide. The target is 64. The search is a binary search from band 8 down to band 0: a trial band is kept when its count is 64 or more (it is at least as fast as the target). It ends with the slowest band r whose count is at least 64 and with r + 1, whose count is below, both already counted. When no trial was kept, band 0 gets a fifth count. The band picked is the one of r and r + 1 whose count is nearer 64 (r on a tie), and the band step kept for the wake check is the difference of their counts (4 when band 15 was picked with no slower band counted). The neighbouring band for the retry is the other one of the pair.
 
-ACQUIRE waits for the lock detector. If lock does not come in 500 cycles (2 us), the first time the band moves to the neighbour and the sequencer passes through RETRY. The second time lol is set and the sequencer goes back to PRESET for a new band search. With band_force set the search is skipped, BAND is applied and there is no retry.
+ACQUIRE waits for the lock detector. If lock does not come in 500 cycles (2 us), the first time the band moves to the neighbour and the sequencer passes through REPRESET to RELEASE. The second time lol is set and the sequencer passes through REPRESET to a new band search. With band_force set the search is skipped, BAND is applied and there is no retry.
 
 In RUN, a slip sets lol and starts a new band search. After each band search (or a skipped one) the calibration is started once lock is reached, if cal_en is set. A write of CTRL that sets cal_en from 0 also starts it in RUN.
 
-CHECK counts the kept band at vpre once. A count that differs from 64 by more than half the kept band step moves the band by one (up when the count is high, down when it is low), and by more than one band step starts a full band search and calibration in place of the release. An NSEL write made in standby, or a standby entered before any band search had finished, gives a full search on wake in place of the check.
+CHECK counts the kept band at vpre once. A count that differs from 64 by more than half the kept band step moves the band by one (up when the count is high, down when it is low), and by more than one band step starts a full band search and calibration in place of the release. An NSEL write made in standby, or a standby entered before any band search had finished, gives a full search on wake in place of the check. An NSEL write in OFF, BIAS, PRESET or RING is kept for the search that follows, and in any later state it sends the sequencer to REPRESET.
 
 ## Lock detector
 
-The fb counter is a 9-bit Gray counter clocked by fb, captured on the falling edge of ref_clk and synchronised by two registers on the rising edge. It runs in ACQUIRE and RUN only. The detector compares the fb count with 32 over consecutive 32-cycle windows. Four equal windows in a row give lock. In lock it adds each window's difference to a running sum, and a sum of 2 or -2 is a slip, which drops lock. The sequencer's counts use the same synchronised count, over 64 cycles.
+The fb counter is a 9-bit Gray counter clocked by fb, captured on the falling edge of ref_clk and synchronised by two registers on the rising edge. The detector runs in ACQUIRE and RUN only, and it compares the fb count with 32 over consecutive 32-cycle windows. Four equal windows in a row give lock. In lock it adds each window's difference to a running sum, and a sum of 2 or -2 is a slip, which drops lock. The sequencer's counts use the same synchronised count, over 64 cycles.
 
 ## Calibration in the top
 
-The calibration pauses while trim_force is set and from standby entry, or an NSEL write, until RUN is reached again. A pause cancels a TDC measurement in progress, which is made again after the pause, holds the settling waits and tracking, and keeps the code. A loss of lock outside a pause aborts a calibration (cal_fail set, code 0, cal_range cleared) and ends a tracking run with the code kept. TDC clear is held high in STANDBY.
+The calibration pauses while trim_force is set and from standby entry, or an NSEL write, until RUN is reached again. A pause cancels a TDC measurement in progress, which is made again after the pause, holds the settling waits and tracking, and keeps the code. A division that has already started finishes, and its code is applied. A loss of lock outside a pause aborts a calibration (cal_fail set, code 0, cal_range cleared) and ends a tracking run with the code kept. TDC clear is held high in STANDBY.
 
 ## Reset test
 
@@ -100,4 +103,6 @@ iverilog -g2012 -o build/reset_tb.vvp tb/reset_tb.sv rtl/*.sv
 vvp -n build/reset_tb.vvp
 ```
 
-It prints one line `logic.reset_unknowns = N`, the number of output bits that were ever x or z after reset, and exits non-zero when N is above 0 or the run fails.
+The test runs mesaclk_ctrl with fb at the reference rate through a power-on reset, power-up and calibration, writes of every register (NSEL of 7 and CALK of 0 among them), standby and wake, and a reset asserted in lock. From the second rising edge of ref_clk with rst_n low to the end it watches every output bit on both clock edges and on every change, and it checks the reset values above in both resets.
+
+It prints `logic.reset_unknowns = N` on stdout, where N is the number of output bits that were ever x or z, and on a pass that is its only line there. Progress and each unknown bit go to stderr. When N is above 0, a reset value is wrong, or lock or a calibration does not come within 3000 cycles, it ends with $fatal after the figure, which adds a FATAL message on stdout and exits with 1.
