@@ -16,7 +16,7 @@ module lockdet #(
   output logic       count_done
 );
 
-  // Gray counter on fb
+  // count fb edges in Gray code
   logic [8:0] fb_bin, fb_gray;
 
   always_ff @(posedge fb or negedge rst_n) begin
@@ -50,13 +50,13 @@ module lockdet #(
     end
   end
 
-  // Gray to binary
+  // convert the synchronised count to binary
   logic [8:0] fb_count;
   always_comb begin
     for (int i = 0; i < 9; i++) fb_count[i] = ^(sync_second >> i);
   end
 
-  // windows
+  // compare the fb count with each window
   localparam int TW = $clog2(COUNT);
 
   logic [TW-1:0] window_timer;
@@ -108,7 +108,7 @@ module lockdet #(
     end
   end
 
-  // fb count over COUNT cycles for the sequencer
+  // count fb over COUNT cycles for the sequencer
   logic [TW-1:0] count_timer;
   logic [8:0]    count_mark;
   logic          counting;

@@ -122,7 +122,7 @@ module mesaclk_ctrl (
 
   assign tdc_clr = meas_clr | clr_hold;
 
-  // forced band and trim, registered to the core
+  // apply the forced band and trim through registers
   logic [30:0] forced_trim;
 
   always_comb begin
@@ -145,7 +145,7 @@ module mesaclk_ctrl (
     end
   end
 
-  // status bits that no register shows
+  // drop status bits that no register shows
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused;
   assign unused = cal_busy ^ (^cal_steps);

@@ -59,7 +59,7 @@ module regs #(
     end else begin
       nsel_write <= 1'b0;
 
-      // sticky bits clear on a write of 1, and a new event wins
+      // clear sticky bits on a write of 1, but let a new event win
       if (we && addr == STATUS) begin
         if (wdata[4]) lol <= 1'b0;
         if (wdata[5]) reg_err <= 1'b0;

@@ -63,7 +63,7 @@ module seq #(
   logic [3:0] neighbour;
   logic [8:0] band_step;
 
-  // count in hand against the target
+  // compare the count in hand with the target
   logic       fast;
   logic [3:0] kept;
   logic [9:0] pair_sum;
@@ -187,9 +187,9 @@ module seq #(
             end
           end else timer <= timer - 1'b1;
 
-          // Binary search for the slowest band at or above the target. Its
-          // next slower band was the last trial refused, so both counts are
-          // in hand at the end.
+          // Search by halves for the slowest band at or above the target.
+          // Its next slower band was the last trial refused, so both counts
+          // are in hand at the end.
           SEARCH: if (!counting) begin
             if (timer == 0) begin
               count_go <= 1'b1;
@@ -207,7 +207,7 @@ module seq #(
               band <= kept | (4'd1 << (bit_index - 1'b1));
               bit_index <= bit_index - 1'b1;
             end else if (!extra && !kept_any && !fast) begin
-              // no band reached the target, so count band 0 as well
+              // count band 0 as well when no band reached the target
               band <= '0;
               extra <= 1'b1;
             end else begin
@@ -217,7 +217,7 @@ module seq #(
             end
           end
 
-          // nearer of the pair, and the band step for the wake check
+          // pick the nearer of the pair and keep the band step
           PICK: begin
             state <= RELEASE;
             timer <= 9'(RELEASE_WAIT - 1);
@@ -240,8 +240,8 @@ module seq #(
             end
           end
 
-          // One count at vpre moves the kept band by one when it is off by
-          // more than half a step, and searches when off by more than a step.
+          // Move the kept band by one when its count at vpre is off by more
+          // than half a step, and search again when off by more than a step.
           CHECK: if (!counting) begin
             if (timer == 0) begin
               count_go <= 1'b1;
@@ -326,7 +326,7 @@ module seq #(
     end
   end
 
-  // core controls, registered from the state
+  // register the core controls from the state
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bias_en <= 1'b0;
