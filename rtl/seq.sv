@@ -7,6 +7,7 @@ module seq #(
   parameter int COUNT_SETTLE = 6,
   parameter int RELEASE_WAIT = 2,
   parameter int LOCK_TIMEOUT = 500,
+  parameter int LOCK_SETTLE = 64,
   parameter logic [8:0] TARGET = 9'd64,
   parameter logic [8:0] DEFAULT_STEP = 9'd4
 ) (
@@ -279,8 +280,8 @@ module seq #(
           // wait for lock, then retry once on the neighbouring band
           ACQUIRE: if (det_locked) begin
             state <= RUN;
+            timer <= 9'(LOCK_SETTLE - 1);
             locked <= 1'b1;
-            cal_pause <= 1'b0;
           end else if (timer != 0) begin
             timer <= timer - 1'b1;
           end else if (!retried && !band_force) begin
@@ -315,9 +316,17 @@ module seq #(
             searched <= 1'b0;
             locked <= 1'b0;
             lol_set <= 1'b1;
-          end else if (need_cal && cal_en) begin
-            cal_start <= 1'b1;
-            need_cal <= 1'b0;
+
+          // Hand the loop to the calibration only after its phase has settled,
+          // because four equal counts allow a phase error of several ns.
+          end else if (timer != 0) begin
+            timer <= timer - 1'b1;
+          end else begin
+            cal_pause <= 1'b0;
+            if (need_cal && cal_en) begin
+              cal_start <= 1'b1;
+              need_cal <= 1'b0;
+            end
           end
 
           default: state <= OFF;

@@ -84,7 +84,7 @@ Each count of SEARCH and CHECK waits 6 cycles after the band is set, counts fb e
 
 ACQUIRE waits for the lock detector. If lock does not come in 500 cycles (2 us), the first time the band moves to the neighbour and the sequencer passes through REPRESET to RELEASE. The second time lol is set and the sequencer passes through REPRESET to a new band search. With band_force set the search is skipped, BAND is applied and there is no retry.
 
-In RUN, a slip sets lol and starts a new band search. After each band search (or a skipped one) the calibration is started once lock is reached, if cal_en is set. A write of CTRL that sets cal_en from 0 also starts it in RUN.
+In RUN, a slip sets lol and starts a new band search. After each band search (or a skipped one) the calibration is started 64 cycles after lock is reached, if cal_en is set. The wait lets the loop's phase settle, because four equal counts still allow a phase error of several ns. A write of CTRL that sets cal_en from 0 also starts it in RUN.
 
 CHECK counts the kept band at vpre once. A count that differs from 64 by more than half the kept band step moves the band by one (up when the count is high, down when it is low), and by more than one band step starts a full band search and calibration in place of the release. An NSEL write made in standby, or a standby entered before any band search had finished, gives a full search on wake in place of the check. An NSEL write in OFF, BIAS, PRESET or RING is kept for the search that follows, and in any later state it sends the sequencer to REPRESET.
 
@@ -94,7 +94,7 @@ The fb counter is a 9-bit Gray counter clocked by fb, captured on the falling ed
 
 ## Calibration in the top
 
-The calibration pauses while trim_force is set and from standby entry, or an NSEL write, until RUN is reached again. A pause cancels a TDC measurement in progress, which is made again after the pause, holds the settling waits and tracking, and keeps the code. A division that has already started finishes, and its code is applied. A loss of lock outside a pause aborts a calibration (cal_fail set, code 0, cal_range cleared) and ends a tracking run with the code kept. TDC clear is held high in STANDBY.
+The calibration pauses while trim_force is set and from standby entry, or an NSEL write, until 64 cycles after RUN is reached again. A pause cancels a TDC measurement in progress, which is made again after the pause, holds the settling waits and tracking, and keeps the code. A division that has already started finishes, and its code is applied. A loss of lock outside a pause aborts a calibration (cal_fail set, code 0, cal_range cleared) and ends a tracking run with the code kept. TDC clear is held high in STANDBY.
 
 ## Reset test
 
