@@ -322,6 +322,7 @@ module cal_tb;
     rst_n = 1'b0;
     start = 1'b0;
     locked = 1'b1;
+    pause = 1'b0;
     track_en = 1'b0;
     drift = 0.0;
     polarity = 1.0;
@@ -794,6 +795,104 @@ module cal_tb;
     case_tracking("tracking holds a drifting offset within one unit", 10.0, 20.0);
     case_tracking("tracking holds a falling offset within one unit", -10.0, -20.0);
     case_tracking("tracking back through code 0", 3.0, -6.0);
+
+    // Standby drops lock under a pause, and a forced trim pauses in lock.
+    begin_case("pause in step one keeps the code and measures again");
+    reset_dut(20.0);
+    pulse_start();
+    wait_state(dut.MEAS1, 10, reached);
+    repeat (60) @(posedge clk);
+    ok = reached && tdc_arm;
+    #1 pause = 1'b1;
+    locked = 1'b0;
+    repeat (2) @(posedge clk);
+    arms = 0;
+    repeat (400) begin
+      @(posedge clk);
+      if (tdc_arm) arms = arms + 1;
+    end
+    ok = ok && arms == 0 && busy && !cal_fail && code == 0;
+    #1 pause = 1'b0;
+    locked = 1'b1;
+    cycles = 0;
+    wait_idle(cycles);
+    check(ok && converged(1'b1), $sformatf("armed %0d cycles paused, %s", arms, result()));
+
+    begin_case("pause in the settling wait keeps the code");
+    reset_dut(-25.0);
+    pulse_start();
+    wait_state(dut.SETTLING, 300, reached);
+    first_code = code;
+    #1 pause = 1'b1;
+    locked = 1'b0;
+    repeat (400) @(posedge clk);
+    ok = reached && busy && !cal_fail && code == first_code && first_code != 0 && dut.state == dut.SETTLING;
+    #1 pause = 1'b0;
+    locked = 1'b1;
+    cycles = 0;
+    wait_idle(cycles);
+    check(ok && converged(1'b1), $sformatf("code %0d held, %s", first_code, result()));
+
+    begin_case("pause in step two keeps the code");
+    reset_dut(33.0);
+    pulse_start();
+    wait_state(dut.MEAS2, 400, reached);
+    repeat (40) @(posedge clk);
+    first_code = code;
+    #1 pause = 1'b1;
+    repeat (400) @(posedge clk);
+    ok = reached && busy && !cal_fail && code == first_code && first_code != 0 && !tdc_arm;
+    #1 pause = 1'b0;
+    cycles = 0;
+    wait_idle(cycles);
+    check(ok && converged(1'b1), $sformatf("code %0d held, %s", first_code, result()));
+
+    begin_case("start in a pause waits for its end");
+    reset_dut(15.0);
+    pause = 1'b1;
+    pulse_start();
+    repeat (50) @(posedge clk);
+    ok = !busy && !tdc_arm;
+    #1 pause = 1'b0;
+    cycles = 0;
+    while (!busy && cycles < 10) begin
+      @(posedge clk);
+      cycles = cycles + 1;
+    end
+    started = busy;
+    wait_idle(cycles);
+    check(ok && converged(started), $sformatf("idle while paused %0d, busy %0d, %s", ok, started, result()));
+
+    begin_case("pause holds tracking");
+    reset_dut(15.0);
+    track_en = 1'b1;
+    calibrate(cycles, started);
+    first_code = code;
+    #1 pause = 1'b1;
+    offset0 = offset0 + 6.0;
+    repeat (2) @(posedge clk);
+    arms = 0;
+    repeat (2 * TRACK_PERIOD) begin
+      @(posedge clk);
+      if (tdc_arm) arms = arms + 1;
+    end
+    ok = started && arms == 0 && code == first_code && cal_done && !cal_fail;
+    runs_before = track_runs;
+    #1 pause = 1'b0;
+    repeat (TRACK_PERIOD + 300) @(posedge clk);
+    check(ok && track_runs == runs_before + 1 && code != first_code,
+          $sformatf("armed %0d cycles paused, runs after %0d, code %0d to %0d", arms, track_runs - runs_before,
+                    first_code, code));
+
+    begin_case("abort clears cal_range");
+    reset_dut(60.0);
+    pulse_start();
+    wait_state(dut.SETTLING, 300, reached);
+    ok = reached && cal_range && code == 31;
+    #1 locked = 1'b0;
+    repeat (3) @(posedge clk);
+    check(ok && cal_fail && !cal_done && !busy && code == 0 && !cal_range,
+          $sformatf("range before %0d, %s", ok, result()));
 
     begin_case("64 windows a run");
     check(bad_runs == 0 && runs > 20, $sformatf("%0d runs, %0d wrong", runs, bad_runs));
