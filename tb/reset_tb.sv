@@ -97,12 +97,15 @@ module reset_tb;
   assign reset_outputs = {16'h0025, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0, 1'b0, 31'd0, 3'd4,
                           1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
 
-  task automatic check_reset(string phase);
-    if (outputs !== reset_outputs) begin
-      failures++;
-      $fdisplay(STDERR, "reset_tb: %s outputs %h, expected %h", phase, outputs, reset_outputs);
-    end
-  endtask
+  // the reset column of the register table
+  function automatic logic [15:0] reset_register(logic [2:0] address);
+    case (address)
+      CTRL: return 16'h0025;
+      NSEL: return 16'h0004;
+      CALK: return 16'd224;
+      default: return 16'h0000;
+    endcase
+  endfunction
 
   // bus cycles, driven on the falling edge
   task automatic write(logic [2:0] address, logic [15:0] data);
@@ -122,6 +125,22 @@ module reset_tb;
     #1 data = bus_rdata;
     @(negedge ref_clk);
     bus_addr = CTRL;
+  endtask
+
+  task automatic check_reset(string phase);
+    logic [15:0] data;
+    if (outputs !== reset_outputs) begin
+      failures++;
+      $fdisplay(STDERR, "reset_tb: %s outputs %h, expected %h", phase, outputs, reset_outputs);
+    end
+    for (int address = 0; address < 8; address++) begin
+      read(3'(address), data);
+      if (data !== reset_register(3'(address))) begin
+        failures++;
+        $fdisplay(STDERR, "reset_tb: %s register %0d reads %h, expected %h", phase, address, data,
+                  reset_register(3'(address)));
+      end
+    end
   endtask
 
   task automatic wait_lock(string phase);

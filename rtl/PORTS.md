@@ -103,6 +103,6 @@ iverilog -g2012 -o build/reset_tb.vvp tb/reset_tb.sv rtl/*.sv
 vvp -n build/reset_tb.vvp
 ```
 
-The test runs mesaclk_ctrl with fb at the reference rate through a power-on reset, power-up and calibration, writes of every register (NSEL of 7 and CALK of 0 among them), standby and wake, and a reset asserted in lock. From the second rising edge of ref_clk with rst_n low to the end it watches every output bit on both clock edges and on every change, and it checks the reset values above in both resets.
+The test runs mesaclk_ctrl with fb at the reference rate through a power-on reset, power-up and calibration, writes of every register (NSEL of 7 and CALK of 0 among them), standby and wake, and a reset asserted in lock. From the second rising edge of ref_clk with rst_n low to the end it watches every output bit on both clock edges and on every change, and in both resets it checks the outputs and a read of every register against the reset values above.
 
 It prints `logic.reset_unknowns = N` on stdout, where N is the number of output bits that were ever x or z, and on a pass that is its only line there. Progress and each unknown bit go to stderr. When N is above 0, a reset value is wrong, or lock or a calibration does not come within 3000 cycles, it ends with $fatal after the figure, which adds a FATAL message on stdout and exits with 1.
