@@ -37,14 +37,20 @@ def run(command, cwd, timeout, shell=False):
     return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout, shell=shell)
 
 
-def build(root, folder):
-    """Build the testbench from the sources under root into folder, and return the binary."""
+def build(root, folder, optimise=True):
+    """Build the testbench from the sources under root into folder, and return the binary.
+
+    Without optimisation the build takes about 40% less CPU and the cases about five times more, which
+    suits a run of one or two cases.
+    """
     root = Path(root)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sources = [str(root / path) for path in SOURCES] + sorted(str(path) for path in (root / "rtl").glob("*.sv"))
     command = ["verilator", "--binary", "--timing", "-O2", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--top-module", "logic_tb", "--Mdir", str(folder / "obj")] + sources
+    if not optimise:
+        command[4:4] = ["-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
     proc = run(command, folder, 900)
     (folder / "build.log").write_text(proc.stdout + proc.stderr)
     binary = folder / "obj" / "Vlogic_tb"
