@@ -98,6 +98,8 @@ The calibration pauses while trim_force is set and from standby entry, or an NSE
 
 ## Reset test
 
+You run the reset test from the repository's root with Icarus:
+
 ```
 iverilog -g2012 -o build/reset_tb.vvp tb/reset_tb.sv rtl/*.sv
 vvp -n build/reset_tb.vvp
