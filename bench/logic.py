@@ -13,7 +13,7 @@ SOURCES = ["tb/logic_tb.sv", "tb/logic_loop.sv", "tb/logic_tdc.sv"]
 MISSES = Path("tests/cases/logic_misses.toml")
 GROWTH = 1.10
 
-# Reset test, as rtl/PORTS.md gives it
+# reset test, as the logic's port description gives it
 RESET_BUILD = "iverilog -g2012 -o build/reset_tb.vvp tb/reset_tb.sv rtl/*.sv"
 RESET_RUN = "vvp -n build/reset_tb.vvp"
 RESET_FIGURE = re.compile(r"^logic\.reset_unknowns = (\d+)$")
@@ -188,6 +188,8 @@ def main():
     cases = names(binary)
     misses = listed_misses(ROOT / MISSES)
     say(f"{len(cases)} cases, {len(misses)} listed misses")
+    say("the plant is behavioural, with the tt figures of the model, range, tdc and offset benches, "
+        "and the logic is the RTL; nothing here runs on transistors")
 
     # every case in turn
     results = {}

@@ -615,7 +615,9 @@ module logic_tb;
     check_trimmed("at N = 14");
   endtask
 
-  // standby entered during one part of the calibration
+  // Standby entered during one part of the calibration: 0 step one, 1 the
+  // settling, 2 step two, 3 a tracking run, 4 the wait before step one, 5 the
+  // division of step one, which finishes and applies its code.
   task automatic case_standby_in(input int part);
     int taken;
     logic [5:0] kept;
@@ -632,15 +634,24 @@ module logic_tb;
         end
       end
       2: wait_arms(3, 2000, taken);
-      default: begin
+      3: begin
         wait_status(CAL_DONE, 1'b1, 2500, taken);
         loop.offset0 = loop.offset0 + unit_ps;
         wait_arms(1, 5000, taken);
       end
+      4: check(arms == 0, "a TDC run began before the wait after lock ended");
+      default: begin
+        wait_arms(2, 2000, taken);
+        wait (tdc_arm === 1'b0);
+      end
     endcase
-    wait_cycles(20);
+    wait_cycles(part == 5 ? 12 : 20);
     kept = applied();
-    standby_for(10);
+    standby_for(100);
+    if (part == 5) begin
+      check(applied() != kept && trim != '0, "the division of step one did not apply its code in standby");
+      kept = applied();
+    end
     moved = 1'b0;
     repeat (600) begin
       @(posedge ref_clk);
@@ -652,7 +663,7 @@ module logic_tb;
     wait_locked(2500, taken);
     check(locked === 1'b1, "no lock after the wake");
     check(applied() == kept, "code not kept through the wake");
-    if (part < 3) begin
+    if (part != 3) begin
       check(status()[CAL_DONE] === 1'b0 && status()[CAL_FAIL] === 1'b0, "calibration ended in standby");
       wait_status(CAL_DONE, 1'b1, 2500, taken);
     end else begin
@@ -870,6 +881,8 @@ module logic_tb;
       34: return "bad value in STATUS";
       35: return "bad value in TDCN and TDCS";
       36: return "forced band";
+      37: return "standby in the wait before step one";
+      38: return "standby during the division of step one";
       default: return "";
     endcase
   endfunction
@@ -926,6 +939,8 @@ module logic_tb;
       34: case_bad_status();
       35: case_bad_tdc_registers();
       36: case_forced_band();
+      37: case_standby_in(4);
+      38: case_standby_in(5);
       default: ;
     endcase
   endtask
