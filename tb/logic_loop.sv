@@ -352,15 +352,20 @@ module logic_loop (
   // its fb edges are scheduled at their own times.
   always @(ref_clk) begin
     real edge_s;
+    bit  enabled;
     #(0.001);
     edge_s = ($realtime - 0.001) * 1.0e-12;
     if (now < edge_s) run_to(edge_s);
     now = edge_s;
     offset0 = offset0 + offset_drift * PERIOD / 2.0;
+    enabled = in_loop;
     sample_inputs();
+
+    // The detector's flip-flops are held clear until loop_en arrives, clock
+    // to q after the edge that raises it, so that edge is not seen.
     if (ref_clk) begin
       last_ref = edge_s;
-      detector_edge(1'b1);
+      if (enabled) detector_edge(1'b1);
     end
     run_to(edge_s + PERIOD / 2.0);
   end

@@ -883,6 +883,7 @@ module logic_tb;
       36: return "forced band";
       37: return "standby in the wait before step one";
       38: return "standby during the division of step one";
+      39: return "cal_done shows with its code applied";
       default: return "";
     endcase
   endfunction
@@ -898,6 +899,28 @@ module logic_tb;
     check(count_cycles == 0, $sformatf("band search ran with the band forced (%0d counting cycles)", count_cycles));
     wait_status(CAL_DONE, 1'b1, 2500, taken);
     check_trimmed("on the forced band");
+  endtask
+
+  // cal_done read with its code already at the core
+  task automatic case_done_with_code();
+    int taken;
+    logic [5:0] at_done;
+    logic [15:0] readback;
+    start(-8.0);
+    wait_locked(3000, taken);
+    while (status()[CAL_DONE] !== 1'b1 && taken < 5000) begin
+      @(posedge ref_clk);
+      #1;
+      taken++;
+    end
+    at_done = applied();
+    read(TRIM, readback);
+    wait_cycles(5);
+    note($sformatf("code %0d %s at the core when STATUS shows cal_done, TRIM then reads %04h, %0d %s five cycles on",
+                   at_done[4:0], sign_name(at_done[5]), readback, units(trim), sign_name(tsign)));
+    check(status()[CAL_DONE] === 1'b1, "no cal_done");
+    check(at_done == applied(), "the core's code changed after STATUS showed cal_done");
+    check(readback[5:0] == applied(), "TRIM read next to cal_done is not the final code");
   endtask
 
   task automatic run_case(input int id);
@@ -941,6 +964,7 @@ module logic_tb;
       36: case_forced_band();
       37: case_standby_in(4);
       38: case_standby_in(5);
+      39: case_done_with_code();
       default: ;
     endcase
   endtask

@@ -17,3 +17,9 @@ figure = 3.777
 unit = "ps"
 reason = """The same limit as the rising case: at most one unit every 4096 cycles corrects less than \
 the 0.1 ps/us drift, so the offset reaches 2.64 units by the end of the run."""
+
+[[miss]]
+case = "cal_done shows with its code applied"
+figure = 2
+unit = "checks"
+reason = """STATUS.cal_done rises on the edge on which the calibration sets its final code, while the core's trim and the TRIM read-back pass through one more register in the top. For one cycle STATUS shows cal_done with the step-one code still at the core (5 down against the final 6 down), where the logic's port description says that cal_done means its code is applied."""
