@@ -272,6 +272,23 @@ module logic_tb;
     note($sformatf("%s: locked at %.2f us, cal_done at %.2f us, band %0d, code %0d %s", label,
                    to_lock * CYCLE_US, (cycle - begun) * CYCLE_US, band, units(trim), sign_name(tsign)));
     ok = locked === 1'b1 && status()[CAL_DONE] === 1'b1;
+    if (ok) check_readings(label);
+  endtask
+
+  // Hold the last counts in TDCN and TDCS to the ring steps of each run. A
+  // window end caught mid-edge may move a reading by one step.
+  task automatic check_readings(input string label);
+    logic [15:0] normal, swapped;
+    int allowed;
+    read(TDCN, normal);
+    read(TDCS, swapped);
+    allowed = tdc.mid_edge > 0.0 ? 1 : 0;
+    note($sformatf("%s: TDCN %0d and TDCS %0d against %0d and %0d ring steps", label, $signed(normal),
+                   $signed(swapped), tdc.run_steps[0], tdc.run_steps[1]));
+    check($signed(normal) - tdc.run_steps[0] <= allowed && tdc.run_steps[0] - $signed(normal) <= allowed,
+          $sformatf("%s: TDCN %0d, the ring stepped %0d times", label, $signed(normal), tdc.run_steps[0]));
+    check($signed(swapped) - tdc.run_steps[1] <= allowed && tdc.run_steps[1] - $signed(swapped) <= allowed,
+          $sformatf("%s: TDCS %0d, the ring stepped %0d times", label, $signed(swapped), tdc.run_steps[1]));
   endtask
 
   // the calibration's end against its bound
