@@ -13,7 +13,7 @@ The same plant holds a drift of 0.03 ps/us within 0.64 units."""
 
 [[miss]]
 case = "finding 6: offset falling 20 ps over 200 us"
-figure = 3.777
+figure = 3.772
 unit = "ps"
 reason = """The same limit as the rising case: at most one unit every 4096 cycles corrects less than \
 the 0.1 ps/us drift, so the offset reaches 2.64 units by the end of the run."""
