@@ -54,6 +54,7 @@ module mesaclk_ctrl (
   logic        lol_set;
   logic [4:0]  code_applied;
   logic        cal_done, cal_fail, cal_range;
+  logic        done_applied, fail_applied, range_applied;
   logic [15:0] tdcn, tdcs;
 
   regs registers (
@@ -63,7 +64,7 @@ module mesaclk_ctrl (
     .trim_force(trim_force), .track_en(track_en),
     .nsel(nsel), .nsel_write(nsel_write), .band_set(band_set), .trim_set(trim_set),
     .sign_set(sign_set), .calk(calk),
-    .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail), .cal_range(cal_range),
+    .locked(locked), .cal_done(done_applied), .cal_fail(fail_applied), .cal_range(range_applied),
     .lol_set(lol_set), .band_applied(band), .trim_applied(code_applied), .sign_applied(tsign),
     .tdcn(tdcn), .tdcs(tdcs)
   );
@@ -122,7 +123,9 @@ module mesaclk_ctrl (
 
   assign tdc_clr = meas_clr | clr_hold;
 
-  // apply the forced band and trim through registers
+  // Apply the forced band and trim through registers. The calibration's
+  // status bits are registered with its code, so STATUS never shows a result
+  // before the core has its code.
   logic [30:0] forced_trim;
 
   always_comb begin
@@ -135,12 +138,18 @@ module mesaclk_ctrl (
       trim <= '0;
       tsign <= 1'b0;
       code_applied <= '0;
+      done_applied <= 1'b0;
+      fail_applied <= 1'b0;
+      range_applied <= 1'b0;
       swallow <= 3'd4;
     end else begin
       band <= band_force ? band_set : band_found;
       trim <= trim_force ? forced_trim : cal_trim;
       tsign <= trim_force ? sign_set : cal_tsign;
       code_applied <= trim_force ? trim_set : cal_code;
+      done_applied <= cal_done;
+      fail_applied <= cal_fail;
+      range_applied <= cal_range;
       swallow <= nsel;
     end
   end

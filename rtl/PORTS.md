@@ -29,7 +29,7 @@ mesaclk_ctrl is the logic's top. Every register runs on the rising edge of ref_c
 | tdc_swap, tdc_arm, tdc_clr | out | 1 each | 0 | TDC order, window enable, clear (falling edge of ref_clk) |
 | locked | out | 1 | 0 | STATUS.locked |
 
-Every output but bus_rdata and the TDC controls comes straight from a register on the rising edge of ref_clk. These registers reset as soon as rst_n falls. The calibration and the TDC measurement reset synchronously, so the TDC controls take their reset values on the first falling edge of ref_clk with rst_n low, and the calibration's fields of bus_rdata (STATUS bits 1 to 3, TDCN and TDCS) on the first rising edge. The first state after reset is taken on the third rising edge after rst_n rises.
+Every output but bus_rdata and the TDC controls comes straight from a register on the rising edge of ref_clk. These registers reset as soon as rst_n falls. The calibration and the TDC measurement reset synchronously, so the TDC controls take their reset values on the first falling edge of ref_clk with rst_n low, and TDCN and TDCS on bus_rdata on the first rising edge. The first state after reset is taken on the third rising edge after rst_n rises.
 
 ## Registers
 
@@ -57,7 +57,7 @@ Writes of read-only registers and bits are ignored, and read-only and unused bit
 
 A write of STATUS with bit 4 or 5 set clears that bit. A set and a clear in the same cycle leave the bit set.
 
-The core's band is BAND while band_force is set and the sequencer's band otherwise. The core's trim and tsign are TRIM while trim_force is set and the calibration's code otherwise. Both pass through a register, so a change reaches the core one cycle after the write.
+The core's band is BAND while band_force is set and the sequencer's band otherwise. The core's trim and tsign are TRIM while trim_force is set and the calibration's code otherwise. Both pass through a register, so a change reaches the core one cycle after the write. STATUS bits 1 to 3 pass through a register beside the code, so cal_done and the final code reach STATUS, TRIM and the core on the same edge.
 
 ## Sequencer
 
