@@ -97,15 +97,11 @@ module logic_loop (
   // figures the bench reads
   real last_ref = 0.0;
   real fb_error = 0.0;
-  int  fb_edges = 0;
   int  early_pulses = 0;
   int  bad_trim = 0;
-  real v_at_release = 0.0;
-  real v1_at_release = 0.0;
-  int  releases = 0;
 
   // inputs sampled just after each reference edge
-  bit        in_bias, in_hold, in_preset, in_ring, in_loop, in_sign, in_div;
+  bit        in_bias, in_hold, in_preset, in_ring, in_loop, in_sign;
   int        in_band, in_units, in_n;
 
   function automatic int units_of(input logic [30:0] bits);
@@ -286,7 +282,6 @@ module logic_loop (
     when = at;
     if (value) begin
       if (fb_jitter > 0.0) when = when + fb_jitter * $dist_normal(seed, 0, 1000) / 1000.0 * 1.0e-12;
-      fb_edges++;
       fb_error = (when - last_ref - PERIOD * $floor((when - last_ref) / PERIOD + 0.5)) * 1.0e12;
       detector_edge(1'b0);
     end
@@ -328,9 +323,6 @@ module logic_loop (
       counting = 1'b1;
       divider_high = 1'b0;
       rise_at = $floor(phase) + in_n;
-      v_at_release = v;
-      v1_at_release = v1;
-      releases++;
     end
     if (!div_rst_n) begin
       counting = 1'b0;
@@ -338,7 +330,6 @@ module logic_loop (
       edge_value.delete();
       fb = 1'b0;
     end
-    in_div = div_rst_n;
     prev_div = div_rst_n;
     prev_ring = ring_en;
     prev_bias = bias_en;

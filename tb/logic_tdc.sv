@@ -33,7 +33,6 @@ module logic_tdc (
   real mark = 0.0;
   bit  open = 1'b0;
   int  window = 0;
-  int  windows = 0;
   bit  caught = 1'b0;
   bit  caught_ahead = 1'b0;
   int  caught_ends = 0;
@@ -43,7 +42,6 @@ module logic_tdc (
   // figures the bench reads: whole steps of the last run in each order
   int  run_start = 0;
   int  run_steps [0:1] = '{0, 0};
-  int  runs [0:1] = '{0, 0};
 
   // ring phases ph0..ph3 in states 0 to 7, as the cell's clear and stage wiring give them
   function automatic logic [3:0] state_phases(input int s);
@@ -100,7 +98,6 @@ module logic_tdc (
     if (clr || !arm || open) return;
     open = 1'b1;
     window++;
-    windows++;
     mark = $realtime;
     caught = 1'b0;
     fork
@@ -162,7 +159,6 @@ module logic_tdc (
   always @(negedge arm) begin
     #(500.0);
     run_steps[swap] = steps - run_start;
-    runs[swap]++;
   end
 
 endmodule
