@@ -4,7 +4,7 @@
 
 [[miss]]
 case = "finding 6: offset rising 20 ps over 200 us"
-figure = 3.475
+figure = 3.470
 unit = "ps"
 reason = """Tracking moves the code by at most one unit every 4096 cycles (16.4 us). One up unit of \
 1.50 ps corrects 0.092 ps/us and one down unit of 1.43 ps 0.087 ps/us, both below the drift of \
@@ -13,13 +13,7 @@ The same plant holds a drift of 0.03 ps/us within 0.64 units."""
 
 [[miss]]
 case = "finding 6: offset falling 20 ps over 200 us"
-figure = 3.772
+figure = 3.764
 unit = "ps"
 reason = """The same limit as the rising case: at most one unit every 4096 cycles corrects less than \
-the 0.1 ps/us drift, so the offset reaches 2.64 units by the end of the run."""
-
-[[miss]]
-case = "cal_done shows with its code applied"
-figure = 2
-unit = "checks"
-reason = """STATUS.cal_done rises on the edge on which the calibration sets its final code, while the core's trim and the TRIM read-back pass through one more register in the top. For one cycle STATUS shows cal_done with the step-one code still at the core (5 down against the final 6 down), where the logic's port description says that cal_done means its code is applied."""
+the 0.1 ps/us drift, so the offset reaches 2.63 units by the end of the run."""
