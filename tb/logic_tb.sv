@@ -55,7 +55,7 @@ module logic_tb;
     .cnt(tdc_cnt), .ovf(tdc_ovf), .ph(tdc_ph)
   );
 
-  // one trim unit and the calibration's bound, in ps
+  // trim units of either branch and two counts of the TDC, in ps
   real unit_up, unit_down, unit_ps, slack;
 
   initial begin
