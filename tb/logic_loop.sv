@@ -18,10 +18,10 @@ module logic_loop (
 );
 
   // Blocks at tt, 0.70 V and 25 C. Icp, Kvco of band 3, the reset pulse, the
-  // divider delay and the filter are the model bench's figures at tt from the
-  // whole signoff run of 5769ed6, as the datasheet gives them (transistors).
-  // vpre and each band's frequency at vpre are the range bench's table at tt
-  // (signoff sim of the range bench at 6192479, transistors). Kvco scales
+  // divider delay and the filter are the model bench's fit (signoff sim of
+  // the model bench at tt, commit 127ef32, from transistor block runs). vpre
+  // and each band's frequency at vpre are the range bench's table (signoff
+  // sim of the range bench at tt, commit 6192479, transistors). Kvco scales
   // with each band's frequency, as the ring's gain is a fixed share of f.
   localparam real VDD = 0.70;
   localparam real PERIOD = 4.0e-9;
