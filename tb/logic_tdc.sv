@@ -19,6 +19,13 @@ module logic_tdc (
   localparam real STAGE = 15.66;
   localparam real TD = 110.0;
 
+  // Both edges reach the ring through the same crossbar and window latch. In
+  // the tdc bench's hold runs at tt (seed 1, transistors, commit 4468221) the
+  // first step came 83.8 ps after ref, so the ring opens 68 ps after its start
+  // edge and its first step falls 68 to 84 ps after it. Readings of the ring
+  // state taken on the start edge therefore see it before it moves.
+  localparam real INSERTION = 68.0;
+
   // Knobs a case may set: rms jitter of each window (ps), and the share of a
   // stage before the next ring edge in which a window end leaves that edge's
   // node mid-transition, so that the ring state reads either side and a
@@ -135,14 +142,22 @@ module logic_tdc (
     join_none
   endtask
 
+  task automatic open_after(input real delay);
+    fork
+      begin
+        #(delay) open_window();
+      end
+    join_none
+  endtask
+
   always @(posedge ref_clk) begin
-    if (swap) stop_after(TD);
-    else open_window();
+    if (swap) stop_after(INSERTION + TD);
+    else open_after(INSERTION);
   end
 
   always @(posedge fb) begin
-    if (swap) open_window();
-    else stop_after(TD);
+    if (swap) open_after(INSERTION);
+    else stop_after(INSERTION + TD);
   end
 
   // clear the ring and both counts
