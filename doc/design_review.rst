@@ -6,7 +6,7 @@ concrete cases through it by hand and with short runs of kit devices, and report
 faults that they could show. The table holds the fifteen faults that remained after
 merging, then the cases of a second review of the plan, the faults of a review of the
 plan as changed after the first loop, and the findings of a review of the first loop
-itself (R1 to R19) and of a review of the calibration on the TDC as built (R20 to R32). Each row gives the failing case, its severity, the fix, and the test
+itself (R1 to R19), of a review of the calibration on the TDC as built (R20 to R32), and of a review of the repairs and the loop's cost (R33 to R38). Each row gives the failing case, its severity, the fix, and the test
 or run that covers it, marked as run (with its result) or not yet run. Results name
 their run and whether they come from the model, the schematic or transistors. The
 figures of R1 to R19 are the ones of the whole signoff run of commit 64e67ce, and those of
@@ -40,7 +40,9 @@ Faults of the first review
        windows read 31 to 33 and lock never asserts.
      - breaks lock and relock
      - Capture on the falling edge of ref, slip only at a running difference of two.
-     - Not yet run: the lock detector and its logic bench case are not built.
+     - Run: logic bench (`signoff sim` at 6fa8154, Verilator around a behavioural plant).
+       With fb within 5 ps of ref for 2000 cycles the lock holds and lol stays clear. Not
+       yet run: the model run that holds lock 2 us after cal_done.
    * - 3
      - The stated filter crosses over at 7.56 MHz, the phase margin left out the
        detector's sampling delay, and Icp R does not track over corners.
@@ -58,8 +60,10 @@ Faults of the first review
      - A band spans its widest step plus 8% of f, 64-cycle counts, one retry on the
        neighbouring band, a band check on wake.
      - Run: range bench (transistors), own row band_span_margin, at least 15.4% (ss at -40 C) over
-       the corners and crossings. Not yet run: model cold
-       start at every corner and the wake case of the logic bench (sequencer not built).
+       the corners and crossings. Run: logic bench at 6fa8154, a wake with the kept band
+       drifted by one band and by two, and a pick on which neither the band nor its
+       neighbour locks (lol set, new search), all pass. Not yet run: model cold start at
+       every corner.
    * - 5
      - The preset reached C1 only through R, and vctrl floated in standby, so the loop
        woke 11% off frequency.
@@ -68,17 +72,20 @@ Faults of the first review
        in standby.
      - Run: bias bench (transistors). Preset resistance 115, 146 and 88 Ohm at tt, ss and
        ff, the filter preset from a rail within 8.3, 13.3 and 4.9 ns with the first-cut
-       filter, and the held level 0.344 V after 3 us. Not yet run: the standby bench wake
-       from a pulled filter and the model relock.
+       filter, and the held level 0.344 V after 3 us. Run: logic bench at 6fa8154, a wake
+       with both plates at a rail locks and calibrates (behavioural plant). Not yet run:
+       the standby bench wake from a pulled filter on transistors and the model relock.
    * - 6
      - Pump offset follows gm/Id over temperature while a unit stays 1% of Icp, so a seed
        trimmed cold keeps 10 to 15 ps hot.
      - breaks offset_after_trim in use
      - Tracking after cal_done, one measurement in each order every 4096 cycles, one unit
        at most.
-     - Run: tb/cal_tb.sv (logic with a plant model), 20 ps of drift over 200 us. The worst
-       residual is 1.80 ps, 1.09 units, which passes the bench's bound of one unit plus
-       the TDC's error but not one unit taken strictly. Listed in the pending list.
+     - Run: logic bench at 6fa8154 (the whole logic around a behavioural plant), 20 ps of
+       drift over 200 us. The offset ends 3.470 ps (2.43 units) rising and 3.764 ps (2.63
+       units) falling, because one unit every 4096 cycles corrects 0.092 and 0.087 ps/us
+       against the 0.1 ps/us drift. Both are listed misses (logic_tracking in the pending
+       list). A drift of 0.03 ps/us is held within 0.64 of a unit (R27).
    * - 7
      - The TDC window goes negative at ff and the count wraps, so calibration ends on a
        wrong code without cal_fail.
@@ -124,7 +131,9 @@ Faults of the first review
      - breaks tdc_error
      - A second count on the opposite phase, chosen by the ring state.
      - Run: tdc bench window-end sweep across one ring period (transistors): no miss at
-       any corner (own row tdc_sweep_misses).
+       any corner (own row tdc_sweep_misses). Logic bench at 6fa8154: with 85 window ends
+       caught mid-edge (18 on a count's edge) in the behavioural TDC, the whole logic
+       calibrates to 0.501 ps against a bound of 0.995 ps.
    * - 13
      - The dummy-branch amplifier cannot follow vctrl over the matching range with
        regular-Vt or low-Vt complementary pairs.
@@ -144,8 +153,10 @@ Faults of the first review
      - NSEL = 7 gives S > P, and CALK = 0 divides by zero.
      - breaks bad-input handling
      - Clamp NSEL to 6, take CALK = 0 as its reset value, set reg_err.
-     - Run: tb/cal_tb.sv, CALK = 0 gives the reset value's result. Not yet run: the
-       register block and the NSEL clamp are not built.
+     - Run: tb/cal_tb.sv, CALK = 0 gives the reset value's result. Logic bench at
+       6fa8154: NSEL written with 7 in lock is stored as 6 with reg_err set, and the loop
+       locks at N = 18 and calibrates; CALK written with 0 reads back 224 with reg_err set;
+       every other register with a bad value passes.
 
 Cases of the second review
 --------------------------
@@ -566,14 +577,24 @@ Findings of the review of the calibration
      - blocks logic_bench
      - A tracking case at 0.03 ps/us within one unit, listed misses that fail when they
        grow 10% past their figure, the slew stated in the datasheet.
-     - Not yet run: the tracking cases are unchanged and stay listed (offset_tracking).
+     - Run: logic bench (`signoff sim` at 6fa8154, Verilator around a behavioural plant).
+       At 0.03 ps/us the offset is held within 0.911 ps rising and 0.965 ps falling (0.64 of
+       a unit). The 0.1 ps/us cases of finding 6 end at 3.470 and 3.764 ps and stay listed
+       misses, each failing the bench if it grows more than 10%. The slew, 0.092 ps/us up
+       and 0.087 ps/us down, is in the datasheet. With the tracker reversed in a copy
+       (tests/faults/reversed_tracker.patch) the rising case reads 21.5 ps and fails its
+       named case in pytest.
    * - R28
      - rtl/cal.sv loses the trim when standby is entered during a calibration, has no path
        for a forced TRIM, and keeps cal_range after an abort.
      - blocks standby and the register block
      - Pause on standby or a forced trim, a mux outside cal with read-back, a d_cosim
        wrapper, fb as a second clock in the constraints.
-     - Not yet run: the sequencer and register block are not built.
+     - Run: logic bench at 6fa8154. Standby during step one, its division, the settling,
+       step two, a tracking run, the band search and the wait before step one, a forced
+       trim and its release, a forced trim during step two, and an abort after a range step
+       that clears cal_range all pass. Not yet run: the d_cosim wrapper and the flow's
+       constraints, which belong to the model's logic and the logic's flow.
    * - R29
      - An XSPICE divider needs every ring edge as an event, about 15 ms of CPU a reference
        cycle, so a long temperature ramp costs about 19 core-minutes a corner.
@@ -614,3 +635,74 @@ Findings of the review of the calibration
      - degrades jitter and spurs in service
      - State the accepted supply noise and report the supply sensitivity at every corner.
      - Not yet run: the jitter bench is not written.
+
+Findings of the review of the repairs and the loop's cost
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R33
+     - After standby the pump's servos start from parked rails, and tdummy sits 250 mV
+       above vctrl 200 ns after wake, so the trim switches' common nodes swing into vctrl
+       at the loop's release.
+     - risks relock
+     - Keep the servos' levels through standby, or bring the standing source up behind tg,
+       and release the loop only after they settle.
+     - Run: wake bench (`signoff sim`, bias and pump from standby, transistors, no rows),
+       code 12 up, released 0.33 us after wake. A catch path from tdummy into the trim
+       servo's Ctg, off in operation, leaves tdummy 0.09, -0.19, 0.09 and 0.38 mV from
+       vctrl at tt, ss, ff and ss -40 C (127.3 mV at ss -40 C before), settled in 65 to
+       188 ns. The up/down dummy, whose servo was not changed, is within 3.6 mV. Pump and
+       offset rows unchanged at tt (see the failure notes). Not yet run: the row of the
+       standby bench.
+   * - R34
+     - The ten-cycle run called itself transistors while a 15.06 uA source stood for 648
+       devices of the TDC.
+     - untrue record
+     - Keep the whole TDC in the core runs and drop the stand-in.
+     - Run: loop bench (`signoff sim` at 85c6e72, transistors). The log lists every block
+       of the core with its device count, and the bench refuses a core with a source under
+       a block. The phase errors agree with the stand-in's within 0.2 ps and power_mw is
+       4.393, 3.504 and 6.116 mW as before. The bench took 24.1, 19.5 and 39.4
+       core-minutes at tt, ss and ff against 18.7 and 14.8 at tt and ss with the stand-in,
+       measured alike (see the failure notes).
+   * - R35
+     - cal_steps and cal_failed_seeds cannot be met by this TDC as they are defined.
+     - analysis
+     - None within the specification at these units. Both rows stay listed.
+     - Done: the analysis and every seed's figures of the offset bench at tt are in the
+       failure notes. Six of 20 seeds at tt (2, 4, 6, 7, 9 and 17) end on the worse code,
+       each 0.55 to 0.68 of its own unit from zero.
+   * - R36
+     - The TDC's hold over the off-time could be avoided by reading the ring state at both
+       ends of each window.
+     - closes tdc_hold
+     - Decode the ring state at both ends of each window in the logic.
+     - Run: tdc bench (`signoff sim` at 480e155 and 916cc60, transistors) with the logic's
+       reading at both ends. No hold window had a stage step between the two reads at any
+       corner, so hold_ps stays 0.809, 0.577 and 0.254 ps at tt, ss and ff and hold_hot_ps
+       1.250 ps at ff and 125 C. The held nodes move 0 to 11 mV, below the Schmitt
+       triggers' thresholds, so the part-stage that the off-time moves is not visible to a
+       whole-stage reading. Both rows stay listed.
+   * - R37
+     - The hold divider keeps vctrl at vdd/2, up to 24 mV from vpre.
+     - risks wake
+     - The preset drives both plates to vpre on wake.
+     - Not yet run: the standby bench is not written. On every wake the sequencer holds
+       the preset from 8 cycles before the ring starts until the loop's release, and a wake
+       with both plates at a rail locks in the logic bench at 6fa8154 (behavioural plant).
+   * - R38
+     - The loop bench stopped at N = 12 with nine ring edges in its open-loop run.
+     - loop shown at 4 GHz only
+     - Size the open-loop and ten-cycle runs from the periods, and take N from the command
+       line.
+     - Run: `make loop-ends` at 85c6e72 (loop bench at tt, transistors). N = 12 locks in
+       band 11 at 0.3457 V and N = 18 in band 1 at 0.3676 V, each with count_error 0,
+       settled by cycle 21, model_error_pct 6.6 and 8.3, and 24.0 and 24.3 core-minutes.

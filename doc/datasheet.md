@@ -10,7 +10,7 @@ After power-up the bias starts, presets both filter plates to vpre, and the ring
 
 Standby stops the pump, TDC, divider and ring and keeps every code, and the bias holds both filter plates near vpre with a low-power divider. Its power has not been measured on the present bias and core, because the standby bench is not written.
 
-Any write of NSEL, in lock or in standby, must start a full band search and calibration, and so must a wake count that is off by more than one band. These rules belong to the sequencer and register block, which are not built yet.
+Any write of NSEL, in lock or in standby, starts a full band search and calibration, and so does a wake count that is off by more than one band. The logic below carries out these rules.
 
 ## Core ports
 
@@ -29,6 +29,42 @@ Any write of NSEL, in lock or in standby, must start a full band search and cali
 | vctrl, vc1 | inout | filter plates |
 | ck0..ck7 | out | eight phases at the lane samplers |
 | vdd, vss | supply | 0.70 V nominal |
+
+## Logic
+
+The logic is synthesisable SystemVerilog (rtl/), clocked by the 250 MHz reference. Its top, mesaclk_ctrl, drives the core's digital ports and holds eight 16-bit registers on a simple synchronous bus. The lock detector's fb counter is the only register clocked by fb.
+
+| Address | Register | Bits | Access | Reset | Content |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 standby, 2 cal_en, 3 band_force, 4 trim_force, 5 track_en | rw | 0x0025 | |
+| 1 | NSEL | 2:0 | rw | 4 | N - 12. A value above 6 is stored as 6 and sets reg_err. Every write starts a full band search and calibration |
+| 2 | BAND | 3:0 | rw | 0 | band applied to the core, or the forced band while band_force is set |
+| 3 | TRIM | 4:0 code, 5 sign | rw | 0 | code and sign applied to the core, or the forced trim while trim_force is set |
+| 4 | CALK | 9:0 | rw | 224 | K in 1/16 count units. A write of 0 stores 224 and sets reg_err |
+| 5 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 cal_range, 4 lol, 5 reg_err | r, write 1 to clear bits 4 and 5 | 0 | lol and reg_err are sticky |
+| 6 | TDCN | 15:0 | r | 0 | last normal-order count |
+| 7 | TDCS | 15:0 | r | 0 | last swapped-order count |
+
+The sequencer takes the core through these states. Each output is registered, so it follows the state one cycle later.
+
+| State | Core | Length | Next |
+|---|---|---|---|
+| OFF | everything off | while enable is low | BIAS |
+| BIAS | bias on (hold kept on wake) | 4 cycles | PRESET |
+| PRESET | both plates driven to vpre | 8 cycles | RING |
+| RING | ring on, plates preset | 8 cycles | SEARCH, CHECK on wake, RELEASE with band_force |
+| SEARCH, PICK | binary search over the bands by 64-cycle fb counts at vpre | 4 or 5 counts of 72 cycles | RELEASE |
+| CHECK | one 64-cycle count of the kept band at vpre | 72 cycles | RELEASE (band stepped by one if the count is more than half a band step off), or SEARCH if it is more than one band step off |
+| RELEASE | divider held, plates preset | 2 cycles | ACQUIRE, releasing the divider on a reference edge |
+| ACQUIRE | loop closed | until lock, at most 500 cycles (2 us) | RUN, or REPRESET and a retry on the neighbouring band, then lol and a new search |
+| RUN | in lock, calibration started 64 cycles after lock | while locked | REPRESET on a slip (lol) or an NSEL write |
+| STANDBY | ring, divider, pump and TDC off, hold divider on the plates, every code kept | while standby is set | BIAS |
+
+The lock detector captures the fb Gray count on the falling edge of the reference, 2 ns away from the fb edges in lock, and compares it with 32 over 32-cycle windows. Four equal windows give lock, and a running difference of two counts is a slip. Standby, an NSEL write or a forced trim during a calibration pauses it and keeps its code. Only a loss of lock or a TDC overflow aborts it, which sets cal_fail, returns the code to 0 and clears cal_range. A forced trim passes through a mux outside the calibration, blocks tracking while it is forced, and TRIM reads back the code applied.
+
+After cal_done the tracker repeats one measurement in each order every 4096 reference cycles (16.4 us) and moves the code by at most one unit. Its largest slew is therefore one unit per 16.4 us, 0.092 ps/us up and 0.087 ps/us down with the units of 1.50 and 1.43 ps of the offset bench at tt. A drift of 0.03 ps/us is held within 0.64 of a unit, and the 0.1 ps/us drift of the design review's finding 6 is not (logic bench, below).
+
+The logic bench runs mesaclk_ctrl in Verilator around a behavioural plant: a ring with the 16 bands of the range bench at tt, the loop's filter, Icp, Kvco, reset pulse and divider delay of the model bench at tt, a TDC with the quantisation, swap and overflow of the TDC as built, and a pump offset with trim units of either sign. Nothing in it is transistors. It runs 40 named cases, and an Icarus test checks every output after reset.
 
 ## Blocks
 
@@ -105,7 +141,7 @@ All figures in this table come from the whole signoff run of commit 5769ed6 (.ci
 | TDC error, 64 windows in each order at a half-step offset, seeds 1 and 17 | +-1 ps | -0.128 ps | +0.135 ps | -0.378 ps | tdc bench, transistors |
 | TDC characterisation against full runs, seeds 1 and 17 | 1 ps | +0.245 ps | +0.328 ps | +0.471 ps | tdc bench, transistors |
 | Crossbar reading at zero offset, worst of seeds 1 to 20 | +-1 ps | +0.250 ps | +0.356 ps | +0.191 ps | tdc bench, crossbar and merge gates on transistors (sigma 0.115, 0.168 and 0.082 ps) |
-| TDC hold over the off-time, eight stages | 0.5 ps | 0.809 ps | 0.577 ps | 0.254 ps | tdc bench, transistors (1.250 ps at ff and 125 C), listed |
+| TDC hold over the off-time, twelve windows read at both ends | 0.5 ps | 0.809 ps | 0.577 ps | 0.254 ps | tdc bench, transistors (1.250 ps at ff and 125 C), listed |
 | TDC error bound over the full 4 ns period | 1 ps | 0.937 ps | 0.713 ps | 0.631 ps | tdc bench, transistors |
 | Window-end sweep misses, overflow saturated, ovf beyond -60 ps | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | tdc bench, transistors |
 | Shortest window at -60 ps | 10 ps | 64.3 ps | 115.6 ps | 31.7 ps | tdc bench, transistors |

@@ -375,6 +375,39 @@ The 64-window counts read window by window are 2 lower than the ring's count sin
 
 **Outcome.** The hold rows stay missed with the figures above. The reading at both ends removes only a step that a trigger shows between the two reads, and none did at any corner. The next step lies in the cell, whose held part-stage must stay put over the off-time.
 
+## Calibrations that end more than half a unit out: analysis
+
+cal_steps and cal_failed_seeds count a seed whose calibration ends more than half of its own unit from zero as a failed calibration. The three attempts on them are recorded above (the crossbar sized for its mismatch under TDC crossbar and hold, one balance at code 0 under Charge pump sign at code 0, and the zero measurement under TDC zero measurement), and both rows stay listed. This section gives the reason that no further attempt within the specification is expected to meet them with this TDC and these units.
+
+One unit is 1% of the reset pulse, about 1.63 ps at tt. After the best code the residual is spread evenly over plus and minus half a unit, so any reading error e in the logic's second step puts a seed on the worse code when its residual lies within e of the midpoint between two codes, which happens with a probability of about 2e/u. The TDC's reading error after the swap is its zero error (0.00 to 0.36 ps over the seeds below) plus up to one count (about 0.12 ps), so e is about 0.24 ps, or 0.15 u, and about 30% of the seeds are expected on the worse code: six of 20 at tt is that figure. For at most one seed in 20 with 90% confidence, e would have to be near 4 fs. The units also differ from their branch's mean by up to 28%, 21% and 36% at tt, ss and ff (unit_step_pct), so rounding with the fitted mean unit can leave a seed 0.7 of its own unit out even with a perfect reading. A second step over 128 windows in place of 64 halves only the count term, to about 4.5 expected misses, and adds 0.26 us to calibration.
+
+The figures below come from the offset bench at tt (`signoff sim signoff/mesaclk.toml offset --corner tt` at commit ebaed6e, with the logic's reading at both ends of each window). The pump's balance runs are transistors, each seed's TDC counts come from its own transistor characterisation, and the logic runs in Icarus. The unit is the seed's mean unit over its applied code, (after - before) / code. A seed fails when its offset after trim is more than half of that unit from zero.
+
+| Seed | vctrl (V) | Before (ps) | TDC at zero (ps) | Code | Unit (ps) | After (ps) | After (units) | Counted steps |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.200 | -7.21 | +0.12 | 4 down | 1.76 | -0.18 | -0.10 | 2 |
+| 2 | 0.350 | -14.01 | -0.24 | 10 down | 1.50 | +0.99 | +0.66 | 3 |
+| 3 | 0.500 | -1.14 | +0.00 | 1 down | 1.47 | +0.33 | +0.22 | 2 |
+| 4 | 0.200 | -17.35 | -0.35 | 11 down | 1.67 | +0.98 | +0.59 | 3 |
+| 5 | 0.350 | -8.95 | +0.00 | 6 down | 1.54 | +0.28 | +0.18 | 2 |
+| 6 | 0.500 | -8.99 | +0.24 | 5 down | 1.61 | -0.96 | -0.60 | 3 |
+| 7 | 0.200 | -8.85 | -0.36 | 6 down | 1.62 | +0.89 | +0.55 | 3 |
+| 8 | 0.350 | +13.93 | -0.12 | 9 up | 1.47 | +0.72 | +0.49 | 2 |
+| 9 | 0.500 | +2.12 | -0.25 | 1 up | 1.26 | +0.86 | +0.68 | 3 |
+| 10 | 0.200 | -11.50 | +0.12 | 8 down | 1.48 | +0.35 | +0.24 | 2 |
+| 11 | 0.350 | -6.85 | +0.00 | 4 down | 1.65 | -0.23 | -0.14 | 2 |
+| 12 | 0.500 | -3.41 | +0.00 | 2 down | 1.51 | -0.40 | -0.27 | 2 |
+| 13 | 0.200 | +4.12 | -0.12 | 3 up | 1.38 | -0.02 | -0.01 | 2 |
+| 14 | 0.350 | +1.75 | -0.12 | 1 up | 1.50 | +0.25 | +0.17 | 2 |
+| 15 | 0.500 | -9.25 | -0.12 | 6 down | 1.58 | +0.21 | +0.13 | 2 |
+| 16 | 0.200 | -2.42 | +0.12 | 1 down | 1.76 | -0.66 | -0.38 | 2 |
+| 17 | 0.350 | -8.26 | +0.36 | 5 down | 1.48 | -0.87 | -0.59 | 3 |
+| 18 | 0.500 | -8.97 | +0.00 | 6 down | 1.56 | +0.39 | +0.25 | 2 |
+| 19 | 0.200 | -3.53 | +0.12 | 3 down | 1.27 | +0.27 | +0.21 | 2 |
+| 20 | 0.350 | -4.76 | +0.00 | 3 down | 1.90 | +0.93 | +0.49 | 2 |
+
+Six seeds end on the worse code: 2, 4, 6, 7, 9 and 17, each 0.55 to 0.68 of its own unit from zero, so the other code would have left each 0.32 to 0.45 of its unit out on the other side. Each lies within 0.18 of a unit of the midpoint between two codes, as a reading error of about 0.15 of a unit predicts. These are the same six seeds as in the whole signoff run of 5769ed6, and the reading at both ends of each window left every seed's code and offset as before. The offset after trim is at most 0.99 ps at tt, which meets offset_after_trim's 10 ps and its tight 5 ps with a wide margin, and every seed ends in two steps of the logic, so the rows miss only by their definition of a failed calibration at half a seed's own unit.
+
 ## Settling run
 
 **Where the time went.** The settling run of the whole signoff run of 076dc92 took 1715 s at tt for 106 cycles and 49,163 time points, about 460 a cycle. A 12-cycle run of that deck from its own start (tt, `rusage all`) took 6,042 accepted and 2,259 rejected points and 26,064 Newton iterations, about 4.3 a point, at 8.1 ms an iteration, 88% of it in the device load. The detector, pump and bias hold 707 BSIM-CMG devices, 506 of them in the pump. About 270 points a cycle fall in the 400 ps after the ref edge, where the reset chain and the pump switch at steps near 1 ps that the truncation error sets with chgtol at 1e-18, about 75 on the approach to the fb edge, where the oscillator model halves the step, and about 70 at the falling edges of ref and fb. Between the edges the step reaches its 100 ps maximum within a few points, so the quiet part of a cycle costs about 30 points.
