@@ -8,7 +8,7 @@ mesaclk is the receive-clock PLL of a SoC with four serial lanes at 16 Gb/s. It 
        │               │                                      │  bias: preset, hold   ▼
        │               └────────── pulse-swallow counter ◄─── TSPC 2/3 prescaler ◄──┘
        └─► TDC (GRO, counters, swap) reads ref and fb at the PFD pins
- logic (ref clock): calibration now; sequencer, band search, lock detect, standby, registers planned
+ logic (ref clock): sequencer, band search, lock detector, calibration and tracking, standby, registers
 ```
 
 ## Results
@@ -48,8 +48,9 @@ On a fresh machine, two commands cover the work:
 |---|---|
 | `make` | compiles the Verilog-A model, runs the loop bench at the typical corner (`signoff sim signoff/mesaclk.toml loop --corner tt`) and draws `doc/lock_transient.png` and `doc/tuning.png` |
 | `make check` | runs the pytest tests and `signoff run signoff/mesaclk.toml`, and fails when either fails |
+| `make loop-ends` | runs the loop bench at tt at N = 12 and N = 18 (outside CI, about 24 core-minutes each) |
 
-`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run took 36 minutes on 8 cores and 250 core-minutes of CPU (commit e84670d), more than the 240 that CI must fit (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks.
+`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run took 36 minutes on 8 cores and 250 core-minutes of CPU (commit e84670d), more than the 240 that CI must fit (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks, and so can the wake bench of the pump's servos, which has no rows and is not run in CI. The logic bench (`signoff sim signoff/mesaclk.toml logic`) runs the whole logic in Verilator around a behavioural plant in about 2 core-minutes.
 
 ## Layout
 
@@ -59,7 +60,7 @@ On a fresh machine, two commands cover the work:
 | bench/ | the command benches that signoff runs |
 | mesaclk/ | measurement, fitting, mismatch and model code |
 | model/ | Verilog-A oscillator and filter of the behavioural model |
-| rtl/, tb/ | calibration logic and its testbench |
+| rtl/, tb/ | the logic (sequencer, lock detector, registers, calibration, TDC read-out) and its testbenches |
 | signoff/ | the configuration, the specification's limits and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
