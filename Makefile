@@ -6,7 +6,7 @@ export MPLBACKEND := Agg
 
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all build loop range plots test check clean
+.PHONY: all build loop loop-ends range plots test check clean
 
 all: build loop range plots
 
@@ -20,6 +20,17 @@ build/model/%.osdi: model/%.va
 # Run the loop bench at the typical corner
 loop: build
 	signoff sim signoff/mesaclk.toml loop --corner tt
+
+# Run the loop bench at the typical corner at both ends of N, one after the other. signoff
+# sim hands --at loop_n on to the bench as SIGNOFF_LOOP_N. Both ends run even when the
+# first fails, and the target fails if either did.
+LOOP_ENDS := 12 18
+
+loop-ends: build
+	@status=0; for n in $(LOOP_ENDS); do \
+		echo "loop-ends: N = $$n at tt"; \
+		signoff sim signoff/mesaclk.toml loop --corner tt --at loop_n=$$n --out build/loop-ends/n$$n || status=1; \
+	done; exit $$status
 
 # Run the range bench at the typical corner, for the tuning plot
 range:

@@ -14,7 +14,6 @@
 .param maxstep=3p
 .param prerun=0
 .param tstart=0
-.param tdconly=0
 
 * band and swallow count bits
 .param extra={ratio - 12}
@@ -99,15 +98,7 @@ Vloop_en loop_en 0 pwl(0 0 {loopat} 0 {loopat+20p} {vdd*loopon})
 Vrefsrc refsrc 0 pulse(0 {vdd*refon} {reffirst-15p} 30p 30p {period/2-30p} {period})
 Rref refsrc ref 200
 
-* TDC alone in reset
-* With tdconly=1 the deck holds the TDC alone in reset, with ref and fb low, for the supply
-* current of its static part (the whole cell, then its front end). Newton finds no operating
-* point of the cell from scratch, so the run is a short transient from uic, read at its end.
-.if (tdconly == 1)
-Vfb fb 0 0
-Xtdc ref fb swap arm clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ovf tph0 tph1 tph2 tph3 tph4 tph5 tph6 tph7 vdd vss tdc
-.ic v(vdd)={vdd} v(clr)={vdd}
-.else
+* core
 Xcore ref fb en loop_en bias_en preset hold band0 band1 band2 band3 tsign
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
 + trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30
@@ -127,9 +118,7 @@ Xcore ref fb en loop_en bias_en preset hold band0 band1 band2 band3 tsign
 .ic v(band0)={vdd*band_bit0} v(band1)={vdd*band_bit1} v(band2)={vdd*band_bit2} v(band3)={vdd*band_bit3}
 .ic v(s0)={vdd*count_bit0} v(s1)={vdd*count_bit1} v(s2)={vdd*count_bit2}
 .ic v(vctrl)={vstart} v(vc1)={vstart} v(xcore.ivco)={vdd}
-.endif
 .csparam prerun={prerun}
-.csparam tdconly={tdconly}
 .csparam tstop={tstop}
 .csparam tstart={tstart}
 .csparam maxstep={maxstep}
@@ -137,10 +126,6 @@ Xcore ref fb en loop_en bias_en preset hold band0 band1 band2 band3 tsign
 .control
 set wr_singlescale
 set wr_vecnames
-if tdconly
-  tran 1p $&tstop 0 $&maxstep uic
-  wrdata tdc_op.txt all
-else
 if prerun
   tran 1p $&tstop $&tstart $&maxstep uic
   wrdata start.txt all
@@ -148,7 +133,6 @@ else
   save v(xcore.p0) v(fb) v(ref) v(vctrl) v(vc1) vdd#branch @n.xcore.xcp.npsrc[ids] @n.xcore.xcp.nsk8[ids]
   tran 1p $&tstop 0 $&maxstep
   wrdata core.txt v(xcore.p0) v(fb) v(ref) v(vctrl) v(vc1) vdd#branch @n.xcore.xcp.npsrc[ids] @n.xcore.xcp.nsk8[ids]
-end
 end
 .endc
 .end

@@ -15,7 +15,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mesaclk import compare, fold, model, pump, ring, spice, tencycle, wave  # noqa: E402
 from mesaclk.cal import CODE0_SIGN  # noqa: E402
 
+# N of signoff's loop bench; another N comes from --n or, under signoff sim, from
+# --at loop_n=N, which signoff hands on as SIGNOFF_LOOP_N
 N = 16
+RATIOS = range(12, 19)
 STEP = 50e-12
 
 # Maximum steps of the core runs, longest first. A run that stops on its time step is run
@@ -26,10 +29,6 @@ MAX_STEPS = (3e-12, 2e-12)
 # The core runs code 0 on the up sign: the pump's state deck finds no operating point on the
 # down sign at ff and -40 C. The balance takes code 0 on the logic's sign, 0.1 ps or less away.
 CORE_SIGN = +1
-
-# open-loop run after the ring starts, and the part of it left out of the frequency
-OPEN_RUN = 4e-9
-RING_SETTLE = 1e-9
 
 # loop enable ahead of the first feedback edge, and Icp samples ahead of an edge or the end
 LOOP_LEAD = 1e-9
@@ -50,11 +49,11 @@ def band_search(header, netlist, folder, target, vctrl):
     return ring.band_search(frequency_of, target)
 
 
-def fit_corner(header, netlist, folder, vdd, rspread, cspread):
-    target = N * model.FREF
+def fit_corner(header, netlist, folder, vdd, rspread, cspread, ratio=N):
+    target = ratio * model.FREF
     points = ring.matching_points(vdd)
     band = band_search(header, netlist, folder / "search", target, (min(points) + max(points)) / 2)
-    blocks = model.blocks_from_benches(header, netlist, folder / "blocks", band, N, points, vdd,
+    blocks = model.blocks_from_benches(header, netlist, folder / "blocks", band, ratio, points, vdd,
                                        rspread=rspread, cspread=cspread)
     r, c1, c2 = spice.filter_values(Path(netlist).read_text(), 1.0, 1.0)
     params = replace(model.fit(blocks), r=r, c1=c1, c2=c2)
@@ -64,6 +63,11 @@ def fit_corner(header, netlist, folder, vdd, rspread, cspread):
         f"divider delay {params.divider_delay * 1e12:.0f} ps, filter {r / 1e3:.2f} kOhm "
         f"{c1 * 1e12:.1f} pF {c2 * 1e12:.2f} pF")
     return params
+
+
+def loop_start(first_fb):
+    """Loop enable a lead ahead of the first fb edge, and never before the ring starts."""
+    return max(first_fb - LOOP_LEAD, tencycle.RING_START)
 
 
 def first_reference(first_fb, offset, step=STEP):
@@ -109,41 +113,30 @@ def folded_cells(netlist, folder, code=0):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"cells_code{code}.sp"
     path.write_text(result.text)
-    say(f"loop: {result.describe()}")
-    return path
+    return path, result.describe()
 
 
-def core_cells(header, netlist, folder, vdd, idle_tdc=True):
-    """Cells of the core runs: the TDC's front end on transistors and a supply current for
-    the rest of it, which is static in reset, measured from two short runs of the TDC alone."""
+def core_cells(netlist, fold_text=""):
+    """Cells of the core runs, with every block of the core listed in the log as transistors."""
     cells = pump.with_bias(Path(netlist).read_text())
-    if not idle_tdc:
-        say("loop: the core runs hold the whole TDC on transistors")
-        return cells
-    whole, levels = tencycle.tdc_reset_point(Path(folder) / "whole", header, cells, "tdc_whole")
-    whole_cpu = spice.last_cpu()
-    front_levels = {name.rsplit(".", 1)[1]: value for name, value in levels.items()
-                    if name.startswith("xtdc.xfront.")}
-    front_only = fold.idle_tdc(cells, front_levels, vdd, 0.0)
-    front, _ = tencycle.tdc_reset_point(Path(folder) / "front", header, front_only.text, "tdc_front")
-    if front > whole:
-        raise tencycle.LockError(f"the TDC's front end draws {front * 1e6:.3f} uA in reset, more than "
-                                 f"the whole TDC's {whole * 1e6:.3f} uA")
-    result = fold.idle_tdc(cells, front_levels, vdd, whole - front)
-    say(f"loop: TDC in reset draws {whole * 1e6:.3f} uA whole and {front * 1e6:.3f} uA in its front end "
-        f"(end of a {tencycle.TDC_RUN * 1e9:.0f} ns run from uic, transistors, {whole_cpu + spice.last_cpu():.1f} s of CPU)")
-    say(f"loop: the core runs' transistors are the bias, filter, detector, pump, ring, phase buffers, "
-        f"samplers, taps, divider and the TDC's front end; {result.describe()}")
-    return result.text
+    core = cells.rstrip("\n") + "\n\n" + tencycle.CORE_CELL.read_text()
+    try:
+        blocks = fold.core_blocks(core)
+    except fold.FoldError as error:
+        raise tencycle.LockError(f"the core is not transistors alone: {error}") from None
+    say(f"loop: the core runs are transistors, {fold.describe_blocks(blocks)}")
+    if fold_text:
+        say(f"loop: in the core runs' pump, {fold_text}")
+    return cells
 
 
-def core_state(header, netlist, folder, band, vctrl, cells=None):
+def core_state(header, netlist, folder, band, ratio, vctrl, cells=None):
     """.ic lines of every node of the core: the bias, pump and detector from the pump-only
     state deck at vctrl, the rest from a short run of the core from uic with the ring off."""
     pump_ic = tencycle.core_state(pump.pump_state(header, netlist, folder / "pump", vctrl, 0, CORE_SIGN))
     for step in MAX_STEPS:
         try:
-            state = tencycle.start_state(folder / "start", header, netlist, band, N, vctrl, step,
+            state = tencycle.start_state(folder / "start", header, netlist, band, ratio, vctrl, step,
                                          CORE_SIGN, pump_ic, cells)
             say(f"loop: start state of {state.count(chr(10))} nodes at a {step * 1e12:.0f} ps maximum step, "
                 f"{spice.last_cpu():.1f} s of CPU")
@@ -178,23 +171,26 @@ def free_run(header, netlist, folder, params, vctrl, state, steps=MAX_STEPS, cel
     delay from the ring's start."""
     vdd = params.vdd
     ring_start = tencycle.RING_START
-    stop = ring_start + OPEN_RUN
+    run = tencycle.open_run(1 / float(params.frequency(vctrl)), params.n)
+    stop = ring_start + run
+    say(f"loop: open loop runs {run * 1e9:.3f} ns after the ring starts, sized for N = {params.n} at "
+        f"{params.frequency(vctrl) / 1e9:.3f} GHz")
 
     def stage(step):
-        values = tencycle.deck_params(params.band, N, vctrl, stop + tencycle.RUN_ON, step, CORE_SIGN,
+        values = tencycle.deck_params(params.band, params.n, vctrl, stop + tencycle.RUN_ON, step, CORE_SIGN,
                                       ring_start=ring_start)
         return tencycle.stage(folder, header, netlist, values, state, cells)
 
     data, cpu, step = run_stepped(folder, "open", steps, stage, stop)
     osc = tencycle.ring_edges(data, vdd)
-    frequency = tencycle.ring_frequency(osc, ring_start + RING_SETTLE)
+    frequency = tencycle.ring_frequency(osc, ring_start + tencycle.RING_SETTLE)
     fb = wave.crossings(data["time"], data["v(fb)"], vdd / 2, +1)
     fb = fb[fb > ring_start + tencycle.RELEASE_DELAY]
     if fb.size < 1:
         raise tencycle.LockError(f"open loop: the divider gave no edge by {stop * 1e9:.1f} ns")
     icp = tencycle.icp(data, [ring_start, stop - ICP_LEAD])
     residual = frequency / params.frequency(vctrl) - 1
-    supply = tencycle.mean_supply(data, ring_start + RING_SETTLE)
+    supply = tencycle.mean_supply(data, ring_start + tencycle.RING_SETTLE)
     say(f"loop: open loop at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz, {residual * 100:+.3f}% "
         f"off the model's tuning curve, first fb edge {(fb[0] - ring_start) * 1e9:.4f} ns after the "
         f"ring's start, Icp "
@@ -203,14 +199,15 @@ def free_run(header, netlist, folder, params, vctrl, state, steps=MAX_STEPS, cel
     return frequency, fb[0] - ring_start, step
 
 
-def ten_cycles(header, netlist, folder, params, cycles=10, fold_units=True, idle_tdc=True):
+def ten_cycles(header, netlist, folder, params, cycles=10, fold_units=True):
     """Whole transistor core in lock with a reference phase step.
 
     The reference lands where the nominal pump's static offset would hold it in lock, less
     the step, and vctrl starts where the open-loop run puts the ring at N fref.
     """
     vdd = params.vdd
-    target = N * model.FREF
+    ratio = params.n
+    target = ratio * model.FREF
     open_vctrl = model.lock_vctrl(params)
 
     # The pump bench's deck reads every unit's current, so it runs on the unfolded pump. So
@@ -219,10 +216,11 @@ def ten_cycles(header, netlist, folder, params, cycles=10, fold_units=True, idle
     expected = pump_icp(header, netlist, folder / "icp", open_vctrl)
     say(f"loop: pump bench Icp {expected * 1e6:.2f} uA at {open_vctrl:.4f} V, code 0")
     offset = static_offset(header, netlist, folder / "balance", open_vctrl, expected)
+    fold_text = "trim units not folded"
     if fold_units:
-        netlist = folded_cells(netlist, folder, 0)
-    cells = core_cells(header, netlist, folder / "tdc", vdd, idle_tdc)
-    state = core_state(header, netlist, folder / "state", params.band, open_vctrl, cells)
+        netlist, fold_text = folded_cells(netlist, folder, 0)
+    cells = core_cells(netlist, fold_text)
+    state = core_state(header, netlist, folder / "state", params.band, ratio, open_vctrl, cells)
 
     # Run the closed loop at the open-loop run's own step, because the ring's frequency moves
     # by 0.05 to 0.1% a picosecond of step and the open-loop run sets vctrl.
@@ -235,8 +233,8 @@ def ten_cycles(header, netlist, folder, params, cycles=10, fold_units=True, idle
         say(f"loop: ten cycles start at {vctrl:.4f} V, {(vctrl - open_vctrl) * 1e3:+.2f} mV from the open loop")
         first_ref = first_reference(first_fb, offset)
         stop = first_ref + (cycles + 0.25) * tencycle.TREF
-        values = tencycle.deck_params(params.band, N, vctrl, stop + tencycle.RUN_ON, step, CORE_SIGN,
-                                      reference=first_ref, loop_at=first_fb - LOOP_LEAD)
+        values = tencycle.deck_params(params.band, ratio, vctrl, stop + tencycle.RUN_ON, step, CORE_SIGN,
+                                      reference=first_ref, loop_at=loop_start(first_fb))
         try:
             data, cpu = tencycle.run_core(folder / "ten", "ten",
                                           tencycle.stage(folder / "ten", header, netlist, values, state, cells),
@@ -302,19 +300,42 @@ def cpu_minutes():
     return (own + children) / 60
 
 
-def main(mode):
+def ratio_from(argv, environ):
+    """N from --n on the command line, else from SIGNOFF_LOOP_N, else signoff's 16."""
+    words = list(argv)
+    text = None
+    if "--n" in words:
+        at = words.index("--n")
+        if at + 1 >= len(words):
+            raise SystemExit("loop: --n needs a division ratio")
+        text = words[at + 1]
+        del words[at:at + 2]
+    elif environ.get("SIGNOFF_LOOP_N"):
+        text = environ["SIGNOFF_LOOP_N"]
+    if text is None:
+        return N, words
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"loop: N = {text!r} is not a number") from None
+    if value != int(value) or int(value) not in RATIOS:
+        raise SystemExit(f"loop: N = {text} is outside {RATIOS.start} to {RATIOS.stop - 1}")
+    return int(value), words
+
+
+def main(mode, ratio=N):
     header, netlist, folder = spice.signoff_env()
     vdd = spice.vdd()
     corner = spice.corner()
     rspread = float(os.environ.get("SIGNOFF_RSPREAD", 1.0))
     cspread = float(os.environ.get("SIGNOFF_CSPREAD", 1.0))
-    say(f"{mode}: corner {corner}, vdd {vdd} V, N = {N}")
+    say(f"{mode}: corner {corner}, vdd {vdd} V, N = {ratio}")
 
     # Fit the model from the block benches
-    params = fit_corner(header, netlist, folder, vdd, rspread, cspread)
+    params = fit_corner(header, netlist, folder, vdd, rspread, cspread, ratio)
     figures = model.model_figures(params)
-    print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.3f} (model fitted at {corner}, N {N})")
-    print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f} (model fitted at {corner}, N {N})")
+    print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.3f} (model fitted at {corner}, N {ratio})")
+    print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f} (model fitted at {corner}, N {ratio})")
     if mode == "model":
         say(f"model: {cpu_minutes():.1f} core-minutes of user CPU")
         return 0
@@ -329,9 +350,9 @@ def main(mode):
     if settle["settled"]:
         print(f"hold_pp_ps = {settle['hold_pp_ps']:.2f} (settling run, transistor detector, pump and filter)")
 
-    miscount = count_error(core["counts"])
+    miscount = count_error(core["counts"], ratio)
     print(f"count_error = {miscount} (ten-cycle run, transistors)")
-    print(f"power_mw = {core['power_mw']:.3f} (ten-cycle run at {N * model.FREF / 1e9:.1f} GHz, transistors)")
+    print(f"power_mw = {core['power_mw']:.3f} (ten-cycle run at {ratio * model.FREF / 1e9:.1f} GHz, transistors)")
     locked = settle["settled"] and miscount == 0 and core["correction"]
     print(f"locked = {int(locked)} (settling run and ten-cycle run)")
 
@@ -347,4 +368,5 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "loop"))
+    chosen, rest = ratio_from(sys.argv[1:], os.environ)
+    sys.exit(main(rest[0] if rest else "loop", chosen))

@@ -8,13 +8,6 @@ from mesaclk.spice import spice_number
 
 RAILS = {"0", "gnd", "vdd", "vss"}
 
-# The TDC's front end kept as transistors in the core runs ends at its window flip-flops.
-# Their outputs drive only the window gate, which the idle TDC leaves static.
-FLIP_FLOP = "tdc_dff"
-FLIP_FLOP_OUTPUTS = ("q", "qn")
-RAIL_MARGIN = 0.1
-
-
 class FoldError(ValueError):
     pass
 
@@ -294,144 +287,63 @@ def fold_trim(text, code, cell="cp"):
     return Fold(result, groups, before, after)
 
 
-# idle TDC
+# blocks of the core
 
 @dataclass
-class IdleTdc:
-    text: str
-    kept: list
-    ties: dict
-    current: float
-    kept_devices: int
-    whole_devices: int
-
-    def describe(self):
-        ties = ", ".join(f"{node} to {rail}" for node, rail in sorted(self.ties.items()))
-        return (f"TDC in reset: its front end ({', '.join(self.kept)}; {self.kept_devices} kit devices) "
-                f"is transistors, and a {self.current * 1e6:.3f} uA supply current stands in for the "
-                f"other {self.whole_devices - self.kept_devices} devices, static in reset "
-                f"(flip-flop inputs tied: {ties})")
+class CoreBlock:
+    instance: str
+    cell: str
+    devices: int
+    instances: int
 
 
-def front_end(lines, front="tdc_front"):
-    """Instances of the front kept as transistors, its flip-flop inputs from the rest, and its block."""
-    block = find_block(lines, front)
-    for port in ("ref", "fb", "vdd", "vss"):
-        if port not in block.ports:
-            raise FoldError(f"{front} has no port {port}")
-    fixed = set(block.ports) | RAILS
-    elements = [element for _, element in block.body]
-    by_node = defaultdict(list)
-    for position, element in enumerate(elements):
-        for node in element.nodes:
-            by_node[node].append(position)
+def core_blocks(text, top="core"):
+    """Every instance of the core with its cell, its kit devices and its device instances.
 
-    # from ref and fb through the logic up to and including the first flip-flops
-    kept, queue, seen = set(), ["ref", "fb"], set()
-    while queue:
-        node = queue.pop()
-        for position in by_node.get(node, []):
-            element = elements[position]
-            if element.kind != "x" or position in kept:
-                continue
-            kept.add(position)
-            if element.cell == FLIP_FLOP:
-                continue
-            for other in element.nodes:
-                if other not in fixed and other not in seen:
-                    seen.add(other)
-                    queue.append(other)
-    for position in kept:
-        element = elements[position]
-        if len(element.nodes) != len(subckt_ports(lines, element.cell)):
-            raise FoldError(f"{element.name} does not match the ports of {element.cell}")
-    flops = [p for p in kept if elements[p].cell == FLIP_FLOP]
-    if len(flops) < 2 or len(kept) == len([e for e in elements if e.kind == "x"]):
-        raise FoldError(f"{front} has no window flip-flops behind ref and fb")
-
-    # flip-flop inputs that the rest drives
-    flop_ports = subckt_ports(lines, FLIP_FLOP)
-    inputs = set()
-    for position in flops:
-        element = elements[position]
-        if len(element.nodes) != len(flop_ports):
-            raise FoldError(f"{element.name} does not match {FLIP_FLOP}")
-        for port, node in zip(flop_ports, element.nodes):
-            if port in FLIP_FLOP_OUTPUTS or node in fixed:
-                continue
-            drivers = [p for p in by_node[node] if p not in kept and elements[p].kind in "nx"]
-            if drivers:
-                inputs.add(node)
-    return block, elements, sorted(kept), inputs
-
-
-def idle_tdc(text, levels, vdd, current, tdc="tdc", front="tdc_front"):
-    """The netlist with the TDC reduced to its front end and a supply current for the rest.
-
-    levels gives the voltage in reset of each flip-flop input that the rest drives (names as
-    in the front, for example 'rst'); each is tied to the rail it sits at. current (A) is
-    drawn from vdd to vss in place of the rest.
+    Raises on anything under the core, at any depth, that is not a kit device, a capacitor, a
+    resistor or an instance, so that no source can stand in for a block.
     """
     lines = logical_lines(text)
-    whole = instance_count(lines, tdc)
-    block, elements, kept, inputs = front_end(lines, front)
-    ties = {}
-    for node in sorted(inputs):
-        if node not in levels:
-            raise FoldError(f"no reset level for {front} node {node}")
-        level = levels[node] / vdd
-        if level < RAIL_MARGIN:
-            ties[node] = "vss"
-        elif level > 1 - RAIL_MARGIN:
-            ties[node] = "vdd"
+
+    def check(name, path, depth=0):
+        if depth > 10:
+            raise FoldError(f"subcircuit {name} nests too deep")
+        for _, element in find_block(lines, name).body:
+            if element.kind == "x":
+                check(element.cell, f"{path}.{element.name}", depth + 1)
+            elif element.kind not in "ncr":
+                raise FoldError(f"{path}.{element.name} is a source, not a transistor")
+
+    blocks = []
+    for _, element in find_block(lines, top).body:
+        if element.kind == "x":
+            check(element.cell, element.name)
+            blocks.append(CoreBlock(element.name, element.cell, count_devices(lines, element.cell),
+                                    instance_count(lines, element.cell)))
+        elif element.kind not in "cr":
+            raise FoldError(f"{top} holds {element.name}, which is not a block, a capacitor or a resistor")
+    if not blocks:
+        raise FoldError(f"{top} holds no block")
+    return blocks
+
+
+def describe_blocks(blocks):
+    """One line naming every block and its kit devices, repeated blocks together."""
+    by_cell = {}
+    for block in blocks:
+        by_cell.setdefault(block.cell, []).append(block)
+    parts = []
+    for cell, group in by_cell.items():
+        names = " ".join(block.instance for block in group)
+        each = group[0]
+        if each.devices == 0:
+            counts = "R and C only"
+        elif each.devices == each.instances:
+            counts = f"{each.devices} devices"
         else:
-            raise FoldError(f"{front} node {node} sits at {levels[node]:.3f} V in reset, off both rails")
-    if not (current >= 0 and current < 1e-3):
-        raise FoldError(f"a stand-in current of {current!r} A is not a leakage")
-
-    # front: the kept instances with their inputs tied, and the wires on their nodes
-    kept_nodes = {node for p in kept for node in elements[p].nodes}
-    front_lines = []
-    for position, element in enumerate(elements):
-        if position in kept:
-            nodes = [ties.get(node, node) for node in element.nodes]
-            front_lines.append(" ".join([element.name] + nodes + element.rest))
-        elif element.kind == "c" and all(n in kept_nodes or n in RAILS for n in element.nodes) \
-                and not any(n in ties for n in element.nodes):
-            front_lines.append(element.line)
-
-    # tdc: the front alone, and the current that stands in for the rest
-    top = find_block(lines, tdc)
-    fronts = [(index, element) for index, element in top.body if element.kind == "x" and element.cell == front]
-    if len(fronts) != 1:
-        raise FoldError(f"{tdc} holds {len(fronts)} instances of {front}")
-    _, instance = fronts[0]
-    if "vdd" not in top.ports or "vss" not in top.ports:
-        raise FoldError(f"{tdc} has no vdd and vss ports")
-    if len(instance.nodes) != len(block.ports):
-        raise FoldError(f"{instance.name} does not match the ports of {front}")
-    front_ports = dict(zip(block.ports, instance.nodes))
-    for port in ("ref", "fb", "vdd", "vss"):
-        if front_ports[port] != port or port not in top.ports:
-            raise FoldError(f"{front}'s {port} is not {tdc}'s {port}")
-    used = {front_ports[port] for port in block.ports if any(
-        port in elements[p].nodes for p in kept)} | set(RAILS)
-    top_lines = [instance.line, f"Itdc_rest vdd vss {current:.6e}"]
-    for _, element in top.body:
-        if element.kind == "c" and all(n in used for n in element.nodes):
-            top_lines.append(element.line)
-
-    replaced = {block.start: front_lines, top.start: top_lines}
-    out = []
-    skip = set()
-    for start, end in ((block.start, block.end), (top.start, top.end)):
-        skip.update(range(start + 1, end))
-    for index, line in enumerate(lines):
-        if index in skip:
-            continue
-        out.append(line)
-        if index in replaced:
-            out += replaced[index]
-    result = "\n".join(out) + "\n"
-    kept_names = [elements[p].name for p in kept]
-    return IdleTdc(result, kept_names, ties, current, instance_count(logical_lines(result), tdc), whole)
+            counts = f"{each.devices} devices as {each.instances} instances"
+        parts.append(f"{cell} {names} ({counts}{' each' if len(group) > 1 else ''})")
+    devices = sum(block.devices for block in blocks)
+    instances = sum(block.instances for block in blocks)
+    return (f"{len(blocks)} blocks, {devices} kit devices as {instances} instances, no source in any block: "
+            + ", ".join(parts))

@@ -9,6 +9,7 @@ from mesaclk import pump, spice, wave
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "core.sp"
+CORE_CELL = ROOT / "cells" / "core.sp"
 TREF = 4e-9
 ICP_TOLERANCE = 0.01
 
@@ -18,6 +19,13 @@ ICP_TOLERANCE = 0.01
 RING_START = 0.3e-9
 RELEASE_DELAY = 0.5e-9
 START_RUN = 0.5e-9
+
+# The open-loop run reads the ring's frequency from this many edges after its first
+# nanosecond, and must hold the divider's first fb edge, which comes within one divider
+# period of its release. Both are sized with two ring periods to spare.
+RING_SETTLE = 1e-9
+RING_EDGES = 10
+EDGE_MARGIN = 2
 
 # Nodes that the deck sets itself, left out of the start state
 DECK_NODES = {"vdd", "bias_en", "clr", "tsign", "band0", "band1", "band2", "band3",
@@ -77,7 +85,7 @@ def deck_params(band, ratio, vstart, tstop, max_step, sign, reference=None, loop
         "band": band, "ratio": ratio, "sign": int(sign > 0), "vstart": vstart,
         "ringon": ring_start, "release": ring_start + RELEASE_DELAY, "period": TREF, "tstop": tstop,
         "maxstep": max_step, "refon": 0, "reffirst": TREF, "loopon": 0, "loopat": tstop + TREF,
-        "prerun": 0, "tstart": 0, "tdconly": 0,
+        "prerun": 0, "tstart": 0,
     }
     if reference is not None:
         values.update(refon=1, reffirst=reference)
@@ -98,7 +106,7 @@ def stage(folder, header, netlist, values, state, cells=None):
     (folder / "header.sp").write_text(Path(header).read_text())
     if cells is None:
         cells = pump.with_bias(Path(netlist).read_text())
-    (folder / "cells.sp").write_text(cells.rstrip("\n") + "\n\n" + (ROOT / "cells" / "core.sp").read_text())
+    (folder / "cells.sp").write_text(cells.rstrip("\n") + "\n\n" + CORE_CELL.read_text())
     (folder / "core_state.sp").write_text(state)
     return pump.set_params(DECK.read_text(), values)
 
@@ -143,30 +151,6 @@ def start_state(folder, header, netlist, band, ratio, vstart, max_step, sign, pu
     if data["time"][-1] < 0.999 * START_RUN:
         raise LockError(f"the start run stopped at {data['time'][-1] * 1e9:.3f} ns")
     return start_lines({name: float(column[-1]) for name, column in data.items()}, pump_ic)
-
-
-# TDC-alone run in reset, and the end of it that the supply current is averaged over
-TDC_RUN = 2e-9
-TDC_TAIL = 0.5e-9
-
-
-def tdc_reset_point(folder, header, cells, name):
-    """Supply current (A) drawn by the TDC alone in reset, and its node voltages, from
-    bench/core.sp with tdconly set: the mean over the end of a short run from uic."""
-    folder = Path(folder)
-    values = deck_params(3, 16, 0.35, TDC_RUN, 3e-12, 1)
-    values["tdconly"] = 1
-    text = stage(folder, header, None, values, "", cells)
-    (folder / "tdc_op.txt").unlink(missing_ok=True)
-    spice.run(text, folder, name, timeout=600)
-    data = spice.read_wrdata(folder / "tdc_op.txt")
-    if SUPPLY not in data:
-        raise LockError(f"{name}: the TDC's operating point has no supply current")
-    if data["time"][-1] < 0.999 * TDC_RUN or not np.all(np.isfinite(data[SUPPLY])):
-        raise LockError(f"{name}: the TDC's run ended at {data['time'][-1] * 1e9:.3f} ns or is not finite")
-    current = mean_supply(data, TDC_RUN - TDC_TAIL)
-    levels = {name: float(values[-1]) for name, values in data.items() if "#" not in name}
-    return current, levels
 
 
 def mean_supply(data, start):
@@ -238,6 +222,17 @@ def icp_off(measured, expected, tolerance=ICP_TOLERANCE):
     return float(off)
 
 
+def open_run(ring_period, ratio):
+    """Length (s) of the open-loop run after the ring starts, from the ring's period and N."""
+    if not (np.isfinite(ring_period) and 0 < ring_period < TREF / 4):
+        raise LockError(f"a ring period of {ring_period!r} s is not one the loop can divide")
+    if not 12 <= ratio <= 19 or int(ratio) != ratio:
+        raise LockError(f"N = {ratio!r} is not a setting of the divider")
+    frequency = RING_SETTLE + (RING_EDGES + EDGE_MARGIN) * ring_period
+    divider = RELEASE_DELAY + (ratio + EDGE_MARGIN) * ring_period
+    return max(frequency, divider)
+
+
 def ring_edges(data, vdd, start=0.0):
     edges = wave.crossings(data["time"], data[OSC], vdd / 2, +1)
     return edges[edges >= start]
@@ -247,7 +242,7 @@ def ring_frequency(edges, start):
     """Mean frequency of the ring edges after start."""
     edges = np.asarray(edges, dtype=float)
     edges = edges[edges >= start]
-    if edges.size < 10:
+    if edges.size < RING_EDGES:
         raise LockError(f"only {edges.size} ring edges after {start * 1e9:.2f} ns")
     return (edges.size - 1) / (edges[-1] - edges[0])
 

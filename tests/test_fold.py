@@ -125,42 +125,37 @@ def test_folded_pump_matches_unfolded(tmp_path, code, sign):
           f"{folded['vout#branch'] * 1e9:.4f} nA")
 
 
-# idle TDC
+# blocks of the core
 
-def test_idle_tdc_keeps_the_front_end():
-    result = fold.idle_tdc(cells_text(), {"rst": 0.699, "rstb": 0.001}, 0.7, 2.5e-7)
-    assert result.whole_devices == 764
-    assert result.kept_devices == 116
-    assert result.kept == ["Xxbar", "Xd1", "Xd2", "Xd3", "Xd4", "Xd5", "Xd6", "Xd7", "Xd8", "Xfa", "Xfb"]
-    assert result.ties == {"rst": "vdd", "rstb": "vss"}
-    assert "Itdc_rest vdd vss 2.500000e-07" in result.text
-    assert "Xfa start arm vdd vss qa qna vdd vss tdc_dff" in result.text
-    assert not re.search(r"^Xring ", result.text, re.MULTILINE)
+def core_text():
+    names = ("pfd", "cp", "lpf", "vco", "phbuf", "sampler", "tap", "prescaler", "swallow", "bias", "tdc", "core")
+    return cells_text(names)
 
 
-def test_idle_tdc_ties_by_level():
-    # a reset held the other way round ties the other way round
-    result = fold.idle_tdc(cells_text(), {"rst": 0.0, "rstb": 0.7}, 0.7, 0.0)
-    assert result.ties == {"rst": "vss", "rstb": "vdd"}
+def test_core_blocks_count_every_device():
+    blocks = fold.core_blocks(core_text())
+    assert len(blocks) == 32
+    found = {block.instance: block for block in blocks}
+    assert found["Xtdc"].devices == 764 and found["Xcp"].devices == 506
+    assert found["Xlpf"].devices == 0
+    assert sum(block.devices for block in blocks) == 1946
 
-
-@pytest.mark.parametrize("levels, current", [
-    ({"rst": 0.35, "rstb": 0.0}, 1e-7),            # a level off both rails
-    ({"rst": 0.7}, 1e-7),                          # a level missing
-    ({"rst": 0.7, "rstb": 0.0}, -1e-7),            # a current out of the supply
-    ({"rst": 0.7, "rstb": 0.0}, float("nan")),
-])
-def test_idle_tdc_refuses_bad_levels(levels, current):
-    with pytest.raises(fold.FoldError):
-        fold.idle_tdc(cells_text(), levels, 0.7, current)
+    # the folded pump counts its devices by multiplier
+    folded = fold.core_blocks(fold.fold_trim(core_text(), 0).text)
+    assert sum(block.devices for block in folded) == 1946
+    assert sum(block.instances for block in folded) == 1646
+    assert "cp Xcp (506 devices as 206 instances)" in fold.describe_blocks(folded)
 
 
 @pytest.mark.parametrize("garble", [
-    lambda t: t.replace("tdc_dff\n", "tdc_dfq\n"),
-    lambda t: t.replace("Xfront ref fb", "Xfront ref0 fb0"),
-    lambda t: t.replace(".subckt tdc_front", ".subckt tdc_frnt"),
-    lambda t: t.replace("Xxbar ref fb swap start stop", "Xxbar ref fb swap start stop stop"),
+    lambda t: t.replace(".ends tdc_ring", "Ikeep n0 vss 1u\n.ends tdc_ring", 1),
+    lambda t: t.replace(".ends core", "Itdc_rest vdd vss 15u\n.ends core", 1),
+    lambda t: t.replace(".ends swallow\n", "Vkeep fb 0 0\n.ends swallow\n", 1),
+    lambda t: t.replace("Xtdc ref fb", "Xtdc ref fbx", 1).replace(".subckt tdc ", ".subckt tdcx ", 1),
+    lambda t: t.replace(".subckt core ", ".subckt corex ", 1),
 ])
-def test_idle_tdc_refuses_garbled_netlists(garble):
+def test_core_blocks_refuse_sources_and_garbled_netlists(garble):
+    text = garble(core_text())
+    assert text != core_text()
     with pytest.raises(fold.FoldError):
-        fold.idle_tdc(garble(cells_text()), {"rst": 0.7, "rstb": 0.0}, 0.7, 1e-7)
+        fold.core_blocks(text)

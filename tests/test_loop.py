@@ -134,33 +134,55 @@ def test_model_agreement_without_a_baseline_fails(tmp_path):
             bench.model_agreement(params, {k: v for k, v in core.items() if k != name}, tmp_path / name)
 
 
-# Idle TDC stand-in
+# N from the command line
 
-def cells_file(tmp_path):
+def test_ratio_from_the_command_line_and_signoff():
+    assert bench.ratio_from(["loop"], {}) == (16, ["loop"])
+    assert bench.ratio_from(["loop", "--n", "12"], {}) == (12, ["loop"])
+    assert bench.ratio_from(["--n", "18", "loop"], {"SIGNOFF_LOOP_N": "12"}) == (18, ["loop"])
+    assert bench.ratio_from(["loop"], {"SIGNOFF_LOOP_N": "12.0"}) == (12, ["loop"])
+    assert bench.ratio_from(["model"], {"SIGNOFF_LOOP_N": ""}) == (16, ["model"])
+
+
+@pytest.mark.parametrize("argv, environ", [
+    (["loop", "--n", "11"], {}), (["loop", "--n", "19"], {}), (["loop", "--n", "16.5"], {}),
+    (["loop", "--n", "twelve"], {}), (["loop", "--n"], {}), (["loop"], {"SIGNOFF_LOOP_N": "20"}),
+])
+def test_ratio_out_of_range_or_garbled_fails(argv, environ):
+    with pytest.raises(SystemExit):
+        bench.ratio_from(argv, environ)
+
+
+def test_loop_start_leads_the_first_fb_edge():
+    assert bench.loop_start(2.45e-9) == pytest.approx(1.45e-9)
+    assert bench.loop_start(1.1e-9) == pytest.approx(tencycle.RING_START)
+
+
+# Blocks of the core runs
+
+def cells_file(tmp_path, text=None):
     path = tmp_path / "cells.sp"
-    path.write_text("\n".join((ROOT / "cells" / f"{name}.sp").read_text()
-                              for name in ("pfd", "cp", "lpf", "bias", "tdc")))
+    names = ("pfd", "cp", "lpf", "vco", "phbuf", "sampler", "tap", "prescaler", "swallow", "bias", "tdc")
+    path.write_text(text or "\n".join((ROOT / "cells" / f"{name}.sp").read_text() for name in names))
     return path
 
 
-def test_core_cells_draw_the_whole_tdc_less_its_front(tmp_path, monkeypatch):
-    currents = {"tdc_whole": 15.0e-6, "tdc_front": 0.4e-6}
+def test_core_cells_list_every_block_as_transistors(tmp_path, capsys):
+    bench.core_cells(cells_file(tmp_path), "trim units folded")
+    log = capsys.readouterr().out
+    for name in ("Xbias", "Xlpf", "Xpfd", "Xcp", "Xvco", "Xbuf7", "Xsmp0", "Xtap3", "Xpre", "Xswl", "Xtdc"):
+        assert f" {name}" in log
+    assert "tdc Xtdc (764 devices)" in log and "1946 kit devices" in log
+    assert "trim units folded" in log
 
-    def point(folder, header, cells, name):
-        assert ("Itdc_rest" in cells) == (name == "tdc_front")
-        return currents[name], {"xtdc.xfront.rst": 0.7, "xtdc.xfront.rstb": 0.0, "xtdc.xring.n0": 0.1}
 
-    monkeypatch.setattr(bench.tencycle, "tdc_reset_point", point)
-    monkeypatch.setattr(bench.spice, "last_cpu", lambda: 1.0)
-    text = bench.core_cells(tmp_path / "h.sp", cells_file(tmp_path), tmp_path, 0.7)
-    assert "Itdc_rest vdd vss 1.460000e-05" in text
-
-    # a front end that draws more than the whole cell is refused
-    currents["tdc_front"] = 16e-6
+def test_core_cells_refuse_a_source_in_a_block(tmp_path):
+    text = cells_file(tmp_path).read_text()
+    standing = text.replace(".ends tdc\n", "Itdc_rest vdd vss 1.5e-05\n.ends tdc\n", 1)
+    assert standing != text
+    with pytest.raises(tencycle.LockError, match="Itdc_rest"):
+        bench.core_cells(cells_file(tmp_path, standing))
+    driven = text.replace(".ends tdc_front", "Vkeep rst 0 0\n.ends tdc_front", 1)
+    assert driven != text
     with pytest.raises(tencycle.LockError):
-        bench.core_cells(tmp_path / "h.sp", cells_file(tmp_path), tmp_path, 0.7)
-
-
-def test_core_cells_keep_the_whole_tdc_when_asked(tmp_path):
-    text = bench.core_cells(tmp_path / "h.sp", cells_file(tmp_path), tmp_path, 0.7, idle_tdc=False)
-    assert "Itdc_rest" not in text and "Xring en enb" in text
+        bench.core_cells(cells_file(tmp_path, driven))

@@ -144,8 +144,52 @@ def test_ring_frequency_skips_the_start():
     with pytest.raises(tencycle.LockError):
         tencycle.ring_frequency(edges, 8.0e-9)
 
-def core_rows(times):
-    return "".join(f" {t:.6e}" + " 0.1" * 8 + "\n" for t in times)
+
+# Open-loop run length
+
+@pytest.mark.parametrize("ratio, run", [(12, 5.16667e-9), (16, 5.0e-9), (18, 4.94444e-9)])
+def test_open_run_known_answers(ratio, run):
+    # the divider's period after its release sets the length at every N: 0.5 ns plus N + 2 ring
+    # periods, against 1 ns plus 12 periods for the frequency
+    period = 1 / (ratio * 250e6)
+    assert tencycle.open_run(period, ratio) == pytest.approx(run, rel=1e-5)
+    assert tencycle.open_run(period, ratio) >= tencycle.RING_SETTLE + 12 * period
+
+
+def ring_train(period, stop, start=tencycle.RING_START):
+    return start + np.arange(0.0, stop - start, period)
+
+
+@pytest.mark.parametrize("ratio", [12, 16, 18])
+def test_open_run_holds_ten_edges_and_a_divider_period(ratio):
+    period = 1 / (ratio * 250e6)
+    stop = tencycle.RING_START + tencycle.open_run(period, ratio)
+    edges = ring_train(period, stop)
+    assert tencycle.ring_frequency(edges, tencycle.RING_START + tencycle.RING_SETTLE) == pytest.approx(1 / period)
+    release = tencycle.RING_START + tencycle.RELEASE_DELAY
+    assert np.count_nonzero(edges > release) >= ratio + 1
+
+
+def test_fixed_four_nanoseconds_fail_at_3_ghz():
+    # the former run: 4 ns after the ring's start leaves nine edges of a 3 GHz ring after 1.3 ns
+    edges = ring_train(1 / 3.0e9, tencycle.RING_START + 4e-9)
+    with pytest.raises(tencycle.LockError, match="only 9 ring edges"):
+        tencycle.ring_frequency(edges, tencycle.RING_START + tencycle.RING_SETTLE)
+
+
+def test_a_run_sized_for_a_faster_ring_fails():
+    # sized for N = 18 at 4.5 GHz, a ring at 2.25 GHz gives too few edges
+    stop = tencycle.RING_START + tencycle.open_run(1 / 4.5e9, 18)
+    edges = ring_train(1 / 2.25e9, stop)
+    with pytest.raises(tencycle.LockError, match="ring edges"):
+        tencycle.ring_frequency(edges, tencycle.RING_START + tencycle.RING_SETTLE)
+
+
+@pytest.mark.parametrize("period, ratio", [(float("nan"), 16), (0.0, 16), (-250e-12, 16), (2e-9, 16),
+                                           (250e-12, 11), (250e-12, 20), (250e-12, 16.5)])
+def test_open_run_refuses_a_period_or_ratio_out_of_reach(period, ratio):
+    with pytest.raises(tencycle.LockError):
+        tencycle.open_run(period, ratio)
 
 
 COLUMN_HEADER = " time v(xcore.p0) v(fb) v(ref) v(vctrl) v(vc1) vdd#branch @n.xcore.xcp.npsrc[ids] @n.xcore.xcp.nsk8[ids]\n"
@@ -221,33 +265,3 @@ def test_mean_supply_reads_the_load_after_start():
     assert tencycle.mean_supply({"time": t, tencycle.SUPPLY: -current}, 2e-9) == pytest.approx(-6e-3, rel=1e-9)
     with pytest.raises(tencycle.LockError):
         tencycle.mean_supply({"time": t, tencycle.SUPPLY: current}, 4e-9)
-
-
-def tdc_rows(times, current):
-    names = ["time", tencycle.SUPPLY, "xtdc.xfront.rst", "xtdc.xfront.rstb"]
-    rows = [f"{t:.6e} {current:.6e} 0.7 0.0" for t in times]
-    return " ".join(names) + "\n" + "\n".join(rows) + "\n"
-
-
-def test_tdc_reset_point_averages_the_end_of_its_run(tmp_path, monkeypatch):
-    def run(text, folder, name, timeout=None):
-        assert ".param tdconly=1\n" in text
-        (tmp_path / "tdc_op.txt").write_text(tdc_rows(np.linspace(0, tencycle.TDC_RUN, 50), -15e-6))
-        return ""
-
-    (tmp_path / "h.sp").write_text("")
-    monkeypatch.setattr(tencycle.spice, "run", run)
-    current, levels = tencycle.tdc_reset_point(tmp_path, tmp_path / "h.sp", "* cells\n", "tdc_whole")
-    assert current == pytest.approx(15e-6, rel=1e-9)
-    assert levels["xtdc.xfront.rst"] == 0.7 and levels["xtdc.xfront.rstb"] == 0.0
-
-
-def test_tdc_reset_point_refuses_a_short_run(tmp_path, monkeypatch):
-    def run(text, folder, name, timeout=None):
-        (tmp_path / "tdc_op.txt").write_text(tdc_rows(np.linspace(0, 0.5 * tencycle.TDC_RUN, 50), -15e-6))
-        return ""
-
-    (tmp_path / "h.sp").write_text("")
-    monkeypatch.setattr(tencycle.spice, "run", run)
-    with pytest.raises(tencycle.LockError):
-        tencycle.tdc_reset_point(tmp_path, tmp_path / "h.sp", "* cells\n", "tdc_whole")
