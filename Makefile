@@ -21,9 +21,9 @@ build/model/%.osdi: model/%.va
 loop: build
 	signoff sim signoff/mesaclk.toml loop --corner tt
 
-# Run the loop bench at the typical corner at both ends of N, one after the other. signoff
-# sim hands --at loop_n on to the bench as SIGNOFF_LOOP_N. Both ends run even when the
-# first fails, and the target fails if either did.
+# Run the loop bench at tt at both ends of N
+# The two ends run one after the other, because each bench takes two cores at its peak.
+# Both run even when the first fails, and the target fails if either did.
 LOOP_ENDS := 12 18
 
 loop-ends: build

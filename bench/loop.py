@@ -15,8 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mesaclk import compare, fold, model, pump, ring, spice, tencycle, wave  # noqa: E402
 from mesaclk.cal import CODE0_SIGN  # noqa: E402
 
-# N of signoff's loop bench; another N comes from --n or, under signoff sim, from
-# --at loop_n=N, which signoff hands on as SIGNOFF_LOOP_N
+# Signoff's loop bench runs at N = 16. Another N comes from --n, or from --at loop_n=N
+# under signoff sim, which hands it on as SIGNOFF_LOOP_N.
 N = 16
 RATIOS = range(12, 19)
 STEP = 50e-12
