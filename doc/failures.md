@@ -570,3 +570,55 @@ The start run's state holds 1,221 nodes unfolded, 981 folded and 653 with the st
 The figures in parentheses are those of 7f6d2fd. At every corner the ten-cycle run's phase errors match that run's to the 0.1 ps printed, and power_mw is 4.393, 3.504 and 6.116 mW as before. The three corners take about 71 core-minutes with the balance unfolded, against 124 before and 45 in the budget, so the budget is still not met. At ff the settling run at 1 nA still gives up and runs again at 1 pA, and the ten-cycle run still runs at 2 ps. Those two runs take 26 of ff's 35 core-minutes. In the ff run the model's block runs took 22 to 23 s a band against 16 to 19 s in the first ff run here (32.4 core-minutes, folded balance), because another bench shared the machine's cores at its start.
 
 **Not tried.** The model bench's block runs inside the loop bench (band search about 16 s a band, band tuning 57 to 92 s) and the settling run's 20 held cycles were left as they are, because no change to them could be held against the slower way in the time that was left.
+
+## Loop bench with the whole TDC
+
+**The stand-in left the TDC unchecked in lock.** The core runs kept only the TDC's front end as transistors and drew a measured 15.061 uA from vdd in place of the other 648 devices. A fault in the reset or enable path that let the gated ring or its counters run during lock would then have moved neither the loop nor power_mw. The core runs now hold the whole TDC (764 devices), the stand-in and its two reset runs are gone, and the bench refuses a core in which any element under a block is a source. Its log lists every block of the core with its device count (32 blocks, 1,946 kit devices as 1,646 instances with the trim units folded).
+
+**The whole TDC costs about 5.4 core-minutes at tt.** In reset the TDC's devices barely move, but ngspice evaluates every BSIM-CMG instance at every Newton iteration, so the cost follows the instance count (1,646 against 998 with the stand-in) and not the activity. Both benches were run at tt at the same time with `signoff sim signoff/mesaclk.toml loop --corner tt`, the stand-in from a clean copy of deac1cd and the whole TDC at 85c6e72, together with the two runs at N = 12 and 18 below, all four sharing three cores (transistors, 3 ps maximum step).
+
+| run or figure (tt, N = 16) | stand-in (deac1cd) | whole TDC (85c6e72) |
+|---|---|---|
+| balance | 43.2 s | 43.4 s |
+| TDC reset runs | 13.4 s | none |
+| start run | 653 nodes, 5.1 s | 981 nodes, 8.3 s |
+| open-loop run | 4.0 ns, 1,461 points, 62 s | 5.0 ns, 1,794 points, 127 s |
+| settling run | 315 s | 308 s |
+| ten-cycle run | 14,661 points, 505 s | 14,661 points, 787 s |
+| phase errors (ps) | -58.0 -51.9 -43.4 -34.7 -27.0 -20.1 -14.5 -9.6 -5.8 -2.9 -0.4 | -58.0 -51.9 -43.3 -34.5 -26.9 -19.9 -14.3 -9.5 -5.7 -2.7 -0.3 |
+| Icp at the start and end | 112.65, 112.76 uA | 112.65, 112.77 uA |
+| hold_pp_ps, count_error, power_mw, locked | 3.00, 0, 4.393, 1 | 3.00, 0, 4.393, 1 |
+| model_error_pct | 8.0 | 7.7 |
+| bench | 18.7 core-minutes | 24.1 core-minutes |
+
+The power does not move, because the stand-in drew the TDC's own reset current. The open-loop run is longer at this branch (next note), so its cost is not a like-for-like figure. Each deck of the table was also run again by hand, one at a time with ngspice -b, while the ss and ff benches took the other cores. The stand-in's open-loop deck took 54.3 s, the whole TDC's 85.0 s, and the ten-cycle decks 493.5 s and 768.5 s (14,696 points each), so the ten-cycle run costs 56% more with the whole TDC. The same open-loop deck took 127 s inside the bench and 85 s alone, so CPU seconds taken on a loaded machine read up to half again high, and only figures from one table are compared.
+
+**No device bypass.** The open-loop deck of the whole TDC with `.options bypass=1` took 88.3 s against 85.0 s with bypass=0, on the same 1,829 points. The OSDI devices are evaluated at every iteration whatever the option says, so the static TDC cannot be skipped this way.
+
+**N = 12 stopped in the open-loop run.** The open-loop run lasted a fixed 4 ns after the ring's start and read the ring's frequency from at least ten edges after its first nanosecond. At N = 12 the ring runs at 3.0 GHz, so those 3 ns hold nine edges. Main's bench at deac1cd, set to N = 12 in a scratch copy and run with the same command at tt, stopped with "only 9 ring edges after 1.30 ns" before the ten-cycle run (496 s of CPU, the settling run included). The open-loop run is now sized from the model's ring period at the lock vctrl. It lasts the longer of 1 ns plus twelve ring periods, which the frequency needs, and the divider's release delay of 0.5 ns plus N + 2 ring periods, which holds the first fb edge. The divider's term is the longer at every N (5.17 ns at N = 12, 5.00 ns at 16 and 4.94 ns at 18). The ten-cycle run was already sized from the reference period, ten and a quarter periods after its first reference edge. The bench takes N from `--n` or from `--at loop_n=N` under signoff sim, and `make loop-ends` runs tt at N = 12 and then 18 with their output in build/loop-ends.
+
+**Both ends of N lock at tt.** The runs at N = 12 and 18 are those of the make target's two commands, run side by side at 85c6e72 (transistors, whole TDC, 3 ps maximum step).
+
+| figure (tt) | N = 12 | N = 16 | N = 18 |
+|---|---|---|---|
+| band, lock vctrl | 11, 0.3457 V | 3, 0.3409 V | 1, 0.3676 V |
+| bandwidth_mhz, phase_margin_deg (model) | 7.959, 56.98 | 7.917, 57.01 | 7.776, 57.09 |
+| open-loop ring, off the model's curve | 2.9982 GHz, -0.059% | 3.9945 GHz, -0.137% | 4.4964 GHz, -0.081% |
+| static offset at code 0 | -4.80 ps | -4.78 ps | -4.96 ps |
+| settled at cycle, hold_pp_ps | 21, 2.45 | 20, 3.00 | 21, 2.55 |
+| first and last phase error | -56.5, +0.1 ps | -58.0, -0.3 ps | -56.9, -1.1 ps |
+| count_error, locked | 0, 1 | 0, 1 | 0, 1 |
+| power_mw | 4.385 | 4.393 | 4.525 |
+| model_error_pct | 6.6 | 7.7 | 8.3 |
+| open-loop and ten-cycle runs | 127 s, 763 s | 127 s, 787 s | 121 s, 768 s |
+| bench | 24.0 core-minutes | 24.1 core-minutes | 24.3 core-minutes |
+
+**Three corners with the whole TDC.** The loop bench was run at N = 16 at ss and then at ff at 85c6e72 (`signoff sim signoff/mesaclk.toml loop --corner ss`, then ff, transistors), and the stand-in at deac1cd with the same commands, all on the same three cores beside other runs of this work. Every run read locked 1 and count_error 0. At each corner the whole TDC's phase errors agree with the stand-in's within 0.2 ps, and power_mw is 4.393, 3.504 and 6.116 mW in both.
+
+| corner | stand-in (deac1cd) | whole TDC (85c6e72) | ten-cycle run, stand-in and whole | hold_pp_ps | model_error_pct, stand-in and whole |
+|---|---|---|---|---|---|
+| tt | 18.7 core-minutes | 24.1 core-minutes | 505 s, 787 s at 3 ps | 3.00 | 8.0, 7.7 |
+| ss | 14.8 core-minutes | 19.5 core-minutes | 482 s, 755 s at 3 ps | 2.71 | 7.3, 7.2 |
+| ff | 26.4 core-minutes | 39.4 core-minutes | 660 s, 1,175 s at 2 ps | 2.63 | 3.9, 4.1 |
+
+At ff both ten-cycle runs stopped on their time step at 3 ps, the stand-in's at 2.590 ns after 38 s and the whole TDC's at 10.608 ns after 227 s, and each bench ran its open-loop run again at 2 ps (73 s and 157 s) and its ten-cycle run at 2 ps (21,874 points each). In both, the settling run gave up at 1 nA and ran again at 1 pA (484 s and 497 s in all). The three corners take 83.0 core-minutes with the whole TDC against 59.9 with the stand-in on the same machine, and 45 in the budget, so the budget is not met. Nearly all of the TDC's cost is in the ten-cycle run, which takes 56% more at tt and 57% more at ss at 3 ps, and 78% more at ff at 2 ps. The bypass option above is the only lever tried here that keeps every device of the core a transistor.
