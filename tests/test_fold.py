@@ -136,15 +136,15 @@ def test_core_blocks_count_every_device():
     blocks = fold.core_blocks(core_text())
     assert len(blocks) == 32
     found = {block.instance: block for block in blocks}
-    assert found["Xtdc"].devices == 764 and found["Xcp"].devices == 506
+    assert found["Xtdc"].devices == 764 and found["Xcp"].devices == 508
     assert found["Xlpf"].devices == 0
-    assert sum(block.devices for block in blocks) == 1946
+    assert sum(block.devices for block in blocks) == 1948
 
     # the folded pump counts its devices by multiplier
     folded = fold.core_blocks(fold.fold_trim(core_text(), 0).text)
-    assert sum(block.devices for block in folded) == 1946
-    assert sum(block.instances for block in folded) == 1646
-    assert "cp Xcp (506 devices as 206 instances)" in fold.describe_blocks(folded)
+    assert sum(block.devices for block in folded) == 1948
+    assert sum(block.instances for block in folded) == 1648
+    assert "cp Xcp (508 devices as 208 instances)" in fold.describe_blocks(folded)
 
 
 @pytest.mark.parametrize("garble", [
