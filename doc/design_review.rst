@@ -677,9 +677,10 @@ Findings of the review of the repairs and the loop's cost
      - cal_steps and cal_failed_seeds cannot be met by this TDC as they are defined.
      - analysis
      - None within the specification at these units. Both rows stay listed.
-     - Done: the analysis and every seed's figures of the offset bench at tt are in the
-       failure notes. Six of 20 seeds at tt (2, 4, 6, 7, 9 and 17) end on the worse code,
-       each 0.55 to 0.68 of its own unit from zero.
+     - Done: the analysis and every seed's figures of the offset bench at tt, ss and ff in
+       the whole signoff run of 61bffb4 are in the failure notes. Six of 20 seeds at tt
+       (2, 4, 6, 7, 9 and 17), one at ss (18) and two at ff (10 and 19) end 0.50 to 0.77
+       of their own units from zero, though every calibration ends in one or two steps.
    * - R36
      - The TDC's hold over the off-time could be avoided by reading the ring state at both
        ends of each window.

@@ -36,7 +36,7 @@ The figures come from `signoff run signoff/mesaclk.toml` of commit 5769ed6 on a 
 | ref_spur | -35 dBc | -75.3 dBc (ss) | transistors: 250 MHz ripple of vctrl in each seed's final balance run, with the bench's own Kvco |
 | tdc_error | +-1 ps | -0.378 ps (ff) | transistors: tdc bench, 64 windows in each order at a half-step offset, seed 1 and the worst crossbar seed (17) |
 
-The calibration ran at every corner on transistors with the logic. For 20 mismatch seeds a corner, spread over 0.20 V, vdd/2 and vdd - 0.20 V, the pump's balance runs gave offsets before trim of -17.35, -23.87 and +14.04 ps (worst at tt, ss and ff), each seed's own TDC gave the logic its whole counts, and the final balance runs left +0.99, -0.83 and -0.71 ps. Code 0 now balances alike on both trim signs (at most 0.09 ps apart, at ss) and the TDC reads at most 0.36 ps at zero offset over the seeds. Six seeds at tt and two at ff still end more than half a unit from zero, which counts as a failed calibration, so cal_steps and cal_failed_seeds are listed in `signoff/pending`. The TDC's hold over the off-time misses its own 0.5 ps row at tt, ss and at ff and 125 C, and is listed too. The rows for jitter, standby power, wake, relock, cold start, phase spacing and the logic's bench and flow have no bench yet and are listed, as are the planned faults not yet planted. `doc/datasheet.md` has every figure by corner and the time of each bench, and `doc/failures.md` has the design failures met.
+The calibration ran at every corner on transistors with the logic. For 20 mismatch seeds a corner, spread over 0.20 V, vdd/2 and vdd - 0.20 V, the pump's balance runs gave offsets before trim of -17.35, -23.87 and +14.04 ps (worst at tt, ss and ff), each seed's own TDC gave the logic its whole counts, and the final balance runs left +0.99, -0.83 and -0.71 ps. Code 0 now balances alike on both trim signs (at most 0.09 ps apart, at ss) and the TDC reads at most 0.36 ps at zero offset over the seeds. Six seeds at tt and two at ff still end more than half a unit from zero, which counts as a failed calibration, so cal_steps and cal_failed_seeds are listed in `signoff/pending`. The TDC's hold over the off-time misses its own 0.5 ps row at tt, ss and at ff and 125 C, and is listed too. The rows for jitter, standby power, wake, relock, cold start, phase spacing and the logic's flow have no bench yet and are listed, as is the layout fault not yet planted. The whole signoff run of commit 61bffb4 (.ci/run on a clean clone, 38.5 minutes on 8 cores) ended SIGNOFF OPEN: the logic bench ran its 40 cases with no failure beyond its two listed tracking misses (logic_bench met), the Icarus reset test left no output unknown (logic_reset met), the planted logic fault was caught, the figures above held except that 6, 1 and 2 seeds at tt, ss and ff end more than half a unit out (offset after trim at worst -1.42 ps at ss), and every open row is listed. `doc/datasheet.md` has every figure by corner and the time of each bench, and `doc/failures.md` has the design failures met.
 
 ## Using it
 
@@ -50,7 +50,7 @@ On a fresh machine, two commands cover the work:
 | `make check` | runs the pytest tests and `signoff run signoff/mesaclk.toml`, and fails when either fails |
 | `make loop-ends` | runs the loop bench at tt at N = 12 and N = 18 (outside CI, about 24 core-minutes each) |
 
-`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run took 36 minutes on 8 cores and 250 core-minutes of CPU (commit e84670d), more than the 240 that CI must fit (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks, and so can the wake bench of the pump's servos, which has no rows and is not run in CI. The logic bench (`signoff sim signoff/mesaclk.toml logic`) runs the whole logic in Verilator around a behavioural plant in about 2 core-minutes.
+`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run took 38.5 minutes on 8 cores and 237.8 core-minutes of CPU (commit 61bffb4), within the 240 that CI must fit, though the loop bench alone is over its share (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks, and so can the wake bench of the pump's servos, which has no rows and is not run in CI. The logic bench (`signoff sim signoff/mesaclk.toml logic`) runs the whole logic in Verilator around a behavioural plant in about 2 core-minutes.
 
 ## Layout
 

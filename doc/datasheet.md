@@ -94,6 +94,8 @@ Icp is a copy, four times larger, of half the supply over a resistor, so it foll
 
 ## Figures
 
+The whole signoff run of commit 61bffb4 (.ci/run on a clean clone with an empty HOME, 8 cores), with the whole logic, the TDC read at both ends of each window, the trim servo's catch path in the pump and the whole TDC in the loop bench's core runs, ended SIGNOFF OPEN and gave the figures of the table below to their last digit except these. The model agrees with the ten-cycle run within 7.7%, 7.2% and 4.0% at tt, ss and ff. The settling run holds 2.55, 2.25 and 2.87 ps peak to peak. The pump's off current at ss is 4.9 nA. The offset after trim is +1.01, -1.42 and -0.71 ps, 6, 1 and 2 seeds end more than half a unit out, and cal_steps reads 3 at every corner (ss had no such seed before). The logic bench ran 40 cases with no failure beyond its two listed misses, the reset test left no output unknown, and the planted logic fault (the sign of M1 taken from the swapped count) raised logic.failures to 10.
+
 All figures in this table come from the whole signoff run of commit 5769ed6 (.ci/run on a clean clone, 8 cores): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%), with the range rows also at the crossings ff at 125 C (0.665 and 0.735 V) and ss at -40 C (0.665 V).
 
 | Figure | Limit | tt | ss | ff | Run, source |
@@ -154,6 +156,21 @@ The spur is the 250 MHz component of vctrl over each seed's final one-cycle bala
 Rows that no bench measures yet (jitter, standby power, wake, phase spacing, relock, cold start and the logic's rows), the calibrations that end more than half a unit out, and the TDC's hold stand in `signoff/pending` with their reasons.
 
 ## Bench time
+
+The whole signoff run of commit 61bffb4 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running) took 38.5 minutes and 237.8 core-minutes of CPU (236.9 user and 0.9 system, 14,270 s), within the 240 that CI must fit, and ended SIGNOFF OPEN. The pytest tests took 2.5 minutes of it and the three planted faults 209 s. Each bench's CPU a corner, in core-minutes:
+
+| Bench | tt | ss | ff | Share, three corners | Source of the figure |
+|---|---|---|---|---|---|
+| loop, whole TDC as transistors | 24.3 | 21.3 | 39.3 | 45 | bench's own count of its user CPU |
+| offset, 20 seeds in 4 workers | 21.2 | 20.7 | 23.9 | 70 | bench's own count |
+| tdc, with the hold at 125 C at ff | 10.2 | 11.2 | 10.4 | 25 | ngspice CPU counted by the bench |
+| model | 2.8 | 2.4 | 2.7 | 20 | bench's own count |
+| range (crossings in parentheses) | 3.1 | 2.7 (3.1 at -40 C) | 4.6 (2.9 and 3.4 at 125 C) | 30 with the small benches | ngspice CPU counted by the bench |
+| divider | 2.4 | 2.2 | 3.0 | | ngspice CPU of its runs |
+| pump | 1.8 | 1.0 | 2.0 | | wall time of the run |
+| logic (Verilator build, 40 cases, reset test) | 1.5 | | | | bench's own count, one run for no corner |
+
+The loop bench takes 84.9 core-minutes for three corners against its share of 45, because its core runs now hold the whole TDC as transistors (the loop bench with the whole TDC, in the failure notes): with the stand-in the same bench took 18.7, 14.8 and 26.4 core-minutes at tt, ss and ff in `signoff sim` runs of deac1cd made alike beside it. The offset bench's 65.8 core-minutes are above the 41 of the run of 62d732f, because the benches shared the 8 cores at a load of up to 19. The wake and bias benches have no rows and are not run in CI. `make loop-ends` (outside CI) ran the loop bench at tt at N = 12 and 18 at commit 85c6e72 (transistors, whole TDC): both locked, N = 12 in band 11 at 0.3457 V and N = 18 in band 1 at 0.3676 V, with count_error 0, settled by cycle 21, power 4.385 and 4.525 mW, model_error_pct 6.6 and 8.3, and 24.0 and 24.3 core-minutes.
 
 User CPU of each bench a corner, in core-minutes, from the whole signoff run of commit 5769ed6 (.ci/run on a clean clone with an empty HOME, 8 cores). The run's wall time was 48 minutes, and its whole user CPU 342 core-minutes (20,523 s), against the 240 that CI must fit. Benches ran side by side, so a figure can include some slowing from sharing the cores. The whole run of commit 7f6d2fd, which changed only the pending list and the records, took 45 minutes and 322 core-minutes (19,303 s), with the loop bench at 36.4, 31.3 and 56.3, the offset bench at 31.9, 30.6 and 36.6 and the tdc bench at 12.7, 13.9 and 13.6 core-minutes at tt, ss and ff, and ended SIGNOFF OPEN.
 

@@ -381,32 +381,84 @@ cal_steps and cal_failed_seeds count a seed whose calibration ends more than hal
 
 One unit is 1% of the reset pulse, about 1.63 ps at tt. After the best code the residual is spread evenly over plus and minus half a unit, so any reading error e in the logic's second step puts a seed on the worse code when its residual lies within e of the midpoint between two codes, which happens with a probability of about 2e/u. The TDC's reading error after the swap is its zero error (0.00 to 0.36 ps over the seeds below) plus up to one count (about 0.12 ps), so e is about 0.24 ps, or 0.15 u, and about 30% of the seeds are expected on the worse code: six of 20 at tt is that figure. For at most one seed in 20 with 90% confidence, e would have to be near 4 fs. The units also differ from their branch's mean by up to 28%, 21% and 36% at tt, ss and ff (unit_step_pct), so rounding with the fitted mean unit can leave a seed 0.7 of its own unit out even with a perfect reading. A second step over 128 windows in place of 64 halves only the count term, to about 4.5 expected misses, and adds 0.26 us to calibration.
 
-The figures below come from the offset bench at tt (`signoff sim signoff/mesaclk.toml offset --corner tt` at commit ebaed6e, with the logic's reading at both ends of each window). The pump's balance runs are transistors, each seed's TDC counts come from its own transistor characterisation, and the logic runs in Icarus. The unit is the seed's mean unit over its applied code, (after - before) / code. A seed fails when its offset after trim is more than half of that unit from zero.
+The figures below come from the offset bench in the whole signoff run of commit 61bffb4 (`.ci/run` on a clean clone, with the logic's reading at both ends of each window). The pump's balance runs are transistors, each seed's TDC counts come from its own transistor characterisation, and the logic runs in Icarus. The unit is the seed's mean unit over its applied code, (after - before) / code, and 1% of the reset pulse for a seed left at code 0. A seed fails, and counts as 3 steps, when its offset after trim is more than half of that unit from zero.
+
+At tt (reset pulse 163.3 ps):
 
 | Seed | vctrl (V) | Before (ps) | TDC at zero (ps) | Code | Unit (ps) | After (ps) | After (units) | Counted steps |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.200 | -7.21 | +0.12 | 4 down | 1.76 | -0.18 | -0.10 | 2 |
-| 2 | 0.350 | -14.01 | -0.24 | 10 down | 1.50 | +0.99 | +0.66 | 3 |
+| 1 | 0.200 | -7.21 | +0.12 | 4 down | 1.76 | -0.17 | -0.10 | 2 |
+| 2 | 0.350 | -14.01 | -0.24 | 10 down | 1.50 | +1.01 | +0.67 | 3 |
 | 3 | 0.500 | -1.14 | +0.00 | 1 down | 1.47 | +0.33 | +0.22 | 2 |
 | 4 | 0.200 | -17.35 | -0.35 | 11 down | 1.67 | +0.98 | +0.59 | 3 |
 | 5 | 0.350 | -8.95 | +0.00 | 6 down | 1.54 | +0.28 | +0.18 | 2 |
-| 6 | 0.500 | -8.99 | +0.24 | 5 down | 1.61 | -0.96 | -0.60 | 3 |
-| 7 | 0.200 | -8.85 | -0.36 | 6 down | 1.62 | +0.89 | +0.55 | 3 |
-| 8 | 0.350 | +13.93 | -0.12 | 9 up | 1.47 | +0.72 | +0.49 | 2 |
+| 6 | 0.500 | -8.98 | +0.24 | 5 down | 1.61 | -0.95 | -0.59 | 3 |
+| 7 | 0.200 | -8.85 | -0.36 | 6 down | 1.62 | +0.88 | +0.54 | 3 |
+| 8 | 0.350 | +13.91 | -0.12 | 9 up | 1.47 | +0.71 | +0.48 | 2 |
 | 9 | 0.500 | +2.12 | -0.25 | 1 up | 1.26 | +0.86 | +0.68 | 3 |
-| 10 | 0.200 | -11.50 | +0.12 | 8 down | 1.48 | +0.35 | +0.24 | 2 |
+| 10 | 0.200 | -11.50 | +0.12 | 8 down | 1.48 | +0.36 | +0.24 | 2 |
 | 11 | 0.350 | -6.85 | +0.00 | 4 down | 1.65 | -0.23 | -0.14 | 2 |
-| 12 | 0.500 | -3.41 | +0.00 | 2 down | 1.51 | -0.40 | -0.27 | 2 |
+| 12 | 0.500 | -3.42 | +0.00 | 2 down | 1.50 | -0.41 | -0.27 | 2 |
 | 13 | 0.200 | +4.12 | -0.12 | 3 up | 1.38 | -0.02 | -0.01 | 2 |
 | 14 | 0.350 | +1.75 | -0.12 | 1 up | 1.50 | +0.25 | +0.17 | 2 |
-| 15 | 0.500 | -9.25 | -0.12 | 6 down | 1.58 | +0.21 | +0.13 | 2 |
+| 15 | 0.500 | -9.24 | -0.12 | 6 down | 1.57 | +0.20 | +0.13 | 2 |
 | 16 | 0.200 | -2.42 | +0.12 | 1 down | 1.76 | -0.66 | -0.38 | 2 |
-| 17 | 0.350 | -8.26 | +0.36 | 5 down | 1.48 | -0.87 | -0.59 | 3 |
+| 17 | 0.350 | -8.25 | +0.36 | 5 down | 1.47 | -0.91 | -0.62 | 3 |
 | 18 | 0.500 | -8.97 | +0.00 | 6 down | 1.56 | +0.39 | +0.25 | 2 |
 | 19 | 0.200 | -3.53 | +0.12 | 3 down | 1.27 | +0.27 | +0.21 | 2 |
 | 20 | 0.350 | -4.76 | +0.00 | 3 down | 1.90 | +0.93 | +0.49 | 2 |
 
-Six seeds end on the worse code: 2, 4, 6, 7, 9 and 17, each 0.55 to 0.68 of its own unit from zero, so the other code would have left each 0.32 to 0.45 of its unit out on the other side. Each lies within 0.18 of a unit of the midpoint between two codes, as a reading error of about 0.15 of a unit predicts. These are the same six seeds as in the whole signoff run of 5769ed6, and the reading at both ends of each window left every seed's code and offset as before. The offset after trim is at most 0.99 ps at tt, which meets offset_after_trim's 10 ps and its tight 5 ps with a wide margin, and every seed ends in two steps of the logic, so the rows miss only by their definition of a failed calibration at half a seed's own unit.
+At ss (reset pulse 200.8 ps):
+
+| Seed | vctrl (V) | Before (ps) | TDC at zero (ps) | Code | Unit (ps) | After (ps) | After (units) | Counted steps |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.200 | -9.18 | +0.17 | 4 down | 2.12 | -0.69 | -0.33 | 2 |
+| 2 | 0.333 | -15.62 | -0.33 | 9 down | 1.72 | -0.10 | -0.06 | 2 |
+| 3 | 0.465 | +0.33 | +0.17 | 0 down | 2.01 (1% of the reset pulse) | +0.33 | +0.16 | 1 |
+| 4 | 0.200 | -23.87 | -0.16 | 12 down | 1.97 | -0.27 | -0.14 | 2 |
+| 5 | 0.333 | -11.24 | -0.17 | 6 down | 1.80 | -0.45 | -0.25 | 2 |
+| 6 | 0.465 | -16.86 | +0.33 | 9 down | 1.83 | -0.39 | -0.21 | 2 |
+| 7 | 0.200 | -13.63 | -0.33 | 7 down | 1.98 | +0.20 | +0.10 | 2 |
+| 8 | 0.333 | +16.56 | -0.17 | 10 up | 1.63 | +0.28 | +0.17 | 2 |
+| 9 | 0.465 | +4.85 | -0.17 | 3 up | 1.44 | +0.53 | +0.37 | 2 |
+| 10 | 0.200 | -16.83 | +0.34 | 9 down | 1.84 | -0.29 | -0.16 | 2 |
+| 11 | 0.333 | -7.01 | -0.17 | 4 down | 1.85 | +0.40 | +0.22 | 2 |
+| 12 | 0.465 | -9.33 | -0.16 | 5 down | 1.74 | -0.61 | -0.35 | 2 |
+| 13 | 0.200 | +1.84 | +0.00 | 1 up | 1.72 | +0.12 | +0.07 | 2 |
+| 14 | 0.333 | -0.54 | -0.17 | 0 down | 2.01 (1% of the reset pulse) | -0.54 | -0.27 | 1 |
+| 15 | 0.465 | -9.81 | -0.33 | 5 down | 1.85 | -0.57 | -0.31 | 2 |
+| 16 | 0.200 | +7.11 | +0.17 | 4 up | 1.80 | -0.09 | -0.05 | 2 |
+| 17 | 0.333 | -9.55 | +0.33 | 5 down | 1.75 | -0.82 | -0.47 | 2 |
+| 18 | 0.465 | -14.31 | +0.00 | 7 down | 1.84 | -1.42 | -0.77 | 3 |
+| 19 | 0.200 | -6.97 | +0.16 | 4 down | 1.60 | -0.57 | -0.36 | 2 |
+| 20 | 0.333 | -5.80 | +0.00 | 3 down | 2.17 | +0.71 | +0.33 | 2 |
+
+At ff (reset pulse 133.7 ps):
+
+| Seed | vctrl (V) | Before (ps) | TDC at zero (ps) | Code | Unit (ps) | After (ps) | After (units) | Counted steps |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.200 | -6.28 | +0.09 | 4 down | 1.46 | -0.44 | -0.30 | 2 |
+| 2 | 0.367 | -12.92 | +0.00 | 10 down | 1.29 | -0.03 | -0.02 | 2 |
+| 3 | 0.535 | -0.86 | +0.09 | 1 down | 1.18 | +0.32 | +0.27 | 2 |
+| 4 | 0.200 | -13.96 | +0.00 | 10 down | 1.38 | -0.19 | -0.14 | 2 |
+| 5 | 0.367 | -7.72 | +0.09 | 6 down | 1.26 | -0.14 | -0.11 | 2 |
+| 6 | 0.535 | -4.42 | +0.19 | 3 down | 1.34 | -0.41 | -0.31 | 2 |
+| 7 | 0.200 | -7.17 | +0.00 | 5 down | 1.34 | -0.45 | -0.33 | 2 |
+| 8 | 0.367 | +14.04 | +0.10 | 11 up | 1.31 | -0.42 | -0.32 | 2 |
+| 9 | 0.535 | +1.11 | +0.10 | 1 up | 0.99 | +0.12 | +0.12 | 2 |
+| 10 | 0.200 | -9.26 | +0.19 | 7 down | 1.22 | -0.71 | -0.58 | 3 |
+| 11 | 0.367 | -6.42 | +0.09 | 5 down | 1.38 | +0.47 | +0.34 | 2 |
+| 12 | 0.535 | -1.42 | +0.09 | 1 down | 1.41 | -0.01 | -0.01 | 2 |
+| 13 | 0.200 | +3.87 | +0.00 | 3 up | 1.17 | +0.37 | +0.32 | 2 |
+| 14 | 0.367 | +3.67 | +0.00 | 3 up | 1.42 | -0.58 | -0.41 | 2 |
+| 15 | 0.535 | -8.28 | +0.09 | 6 down | 1.31 | -0.42 | -0.32 | 2 |
+| 16 | 0.200 | -3.23 | +0.09 | 2 down | 1.47 | -0.30 | -0.20 | 2 |
+| 17 | 0.367 | -7.05 | +0.18 | 6 down | 1.21 | +0.19 | +0.16 | 2 |
+| 18 | 0.535 | -7.44 | +0.09 | 6 down | 1.26 | +0.10 | +0.08 | 2 |
+| 19 | 0.200 | -2.56 | +0.09 | 2 down | 1.02 | -0.51 | -0.50 | 3 |
+| 20 | 0.367 | -3.97 | +0.00 | 2 down | 1.67 | -0.63 | -0.38 | 2 |
+
+Nine of the 60 seeds fail. At tt seeds 2, 4, 6, 7, 9 and 17 end 0.54 to 0.68 of their own units from zero, so the other code would have left each 0.32 to 0.46 of its unit out on the other side. Each lies within 0.18 of a unit of the midpoint between two codes, as a reading error of about 0.15 of a unit predicts, and they are the same six seeds as in the whole signoff run of 5769ed6. At ff seeds 10 and 19 end 0.58 and 0.50 of their units out, the same two as in that run. At ss seed 18 ends 0.77 of its unit out with code 7 down, where code 8 would have left about 0.23 of a unit, which is the spread of the units about their mean rather than the TDC's reading. No seed at ss failed in the run of 5769ed6, and this run differs from it in the pump's catch path for the trim servo and in the logic's reading at both ends of each window. The offset after trim is at most 1.42 ps (ss), which meets offset_after_trim's 10 ps and the tight 5 ps with a wide margin, and every calibration ends in one or two steps of the logic, so the rows miss only by their definition of a failed calibration at half a seed's own unit.
 
 ## Settling run
 
