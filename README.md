@@ -50,7 +50,7 @@ On a fresh machine, two commands cover the work:
 | `make check` | runs the pytest tests and `signoff run signoff/mesaclk.toml`, and fails when either fails |
 | `make loop-ends` | runs the loop bench at tt at N = 12 and N = 18 (outside CI, about 24 core-minutes each) |
 
-`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. A whole run took 38.5 minutes on 8 cores and 237.8 core-minutes of CPU (commit 61bffb4), within the 240 that CI must fit, though the loop bench alone is over its share (listed in `signoff/pending`). The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks, and so can the wake bench of the pump's servos, which has no rows and is not run in CI. The logic bench (`signoff sim signoff/mesaclk.toml logic`) runs the whole logic in Verilator around a behavioural plant in about 2 core-minutes.
+`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. Two whole runs of the same benches took 38.5 minutes and 237.8 core-minutes of CPU (commit 61bffb4) and 45.1 minutes and 277.4 core-minutes (commit 6b73e25) on 8 cores, against the 240 that CI must fit, so the CI time stays listed in `signoff/pending`, with the loop bench over its share. The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks, and so can the wake bench of the pump's servos, which has no rows and is not run in CI. The logic bench (`signoff sim signoff/mesaclk.toml logic`) runs the whole logic in Verilator around a behavioural plant in about 2 core-minutes.
 
 ## Layout
 

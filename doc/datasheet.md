@@ -157,7 +157,7 @@ Rows that no bench measures yet (jitter, standby power, wake, phase spacing, rel
 
 ## Bench time
 
-The whole signoff run of commit 61bffb4 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running) took 38.5 minutes and 237.8 core-minutes of CPU (236.9 user and 0.9 system, 14,270 s), within the 240 that CI must fit, and ended SIGNOFF OPEN. The pytest tests took 2.5 minutes of it and the three planted faults 209 s. Each bench's CPU a corner, in core-minutes:
+The whole signoff run of commit 61bffb4 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running) took 38.5 minutes and 237.8 core-minutes of CPU (236.9 user and 0.9 system, 14,270 s) and ended SIGNOFF OPEN. The whole run of commit 6b73e25, which changed only the records, took 45.1 minutes and 277.4 core-minutes (276.3 user and 1.1 system), over the 240 that CI must fit, with every bench 10 to 20% above the figures below (loop 27.8, 22.6 and 45.6, offset 24.0, 23.2 and 27.4, tdc 11.6, 12.9 and 14.9 core-minutes at tt, ss and ff), and ended SIGNOFF OPEN with the same figures. The pytest tests took 2.5 minutes of it and the three planted faults 209 s. Each bench's CPU a corner, in core-minutes:
 
 | Bench | tt | ss | ff | Share, three corners | Source of the figure |
 |---|---|---|---|---|---|
