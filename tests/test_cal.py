@@ -1,4 +1,3 @@
-import hashlib
 import re
 import resource
 import shutil
@@ -152,20 +151,9 @@ def test_cal_cases_pass_or_are_listed(clean):
     assert len(clean) >= 30
 
 
-def test_settle_fault_fails_a_case(clean, tmp_path):
-    lines = FAULT.read_text().splitlines()
-    assert lines[0].startswith("Deliberate test bug"), "the patch must say first that it is a deliberate test bug"
-    design = hashlib.sha256((ROOT / "rtl/cal.sv").read_bytes()).hexdigest()
-
-    # apply the patch to a copy
-    copy = tmp_path / "copy"
-    for folder in ("rtl", "tb"):
-        shutil.copytree(ROOT / folder, copy / folder)
-    proc = subprocess.run([tool("patch"), "-p1", "--batch", "--forward", "-i", str(FAULT)], cwd=copy,
-                          capture_output=True, text=True, timeout=60)
-    assert proc.returncode == 0, proc.stdout + proc.stderr
+def test_settle_fault_fails_a_case(clean, tmp_path, patched_copy):
+    copy = patched_copy(FAULT)
     assert re.search(r"SETTLE\s*=\s*1\b", (copy / "rtl/cal.sv").read_text())
-    assert hashlib.sha256((ROOT / "rtl/cal.sv").read_bytes()).hexdigest() == design
 
     (tmp_path / "run").mkdir()
     faulty = run_bench(copy, tmp_path / "run")

@@ -1,10 +1,8 @@
 """Logic testbench cases, listed misses and the reversed tracker"""
 
-import hashlib
 import importlib.util
 import resource
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -82,20 +80,8 @@ def test_tracking_holds_within_one_unit(clean):
         assert passed and unit == "ps", f"{name}: figure {figure} {unit}"
 
 
-def test_reversed_tracker_fails_the_tracking_case(clean, tmp_path):
-    lines = FAULT.read_text().splitlines()
-    assert lines[0].startswith("Deliberate test bug"), "the patch must say first that it is a deliberate test bug"
-    design = hashlib.sha256((ROOT / "rtl/cal.sv").read_bytes()).hexdigest()
-
-    # apply the patch to a copy
-    copy = tmp_path / "copy"
-    for folder in ("rtl", "tb"):
-        shutil.copytree(ROOT / folder, copy / folder)
-    proc = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULT)], cwd=copy,
-                          capture_output=True, text=True, timeout=60)
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    assert hashlib.sha256((ROOT / "rtl/cal.sv").read_bytes()).hexdigest() == design
-
+def test_reversed_tracker_fails_the_tracking_case(clean, tmp_path, patched_copy):
+    copy = patched_copy(FAULT)
     _, faulty = run_cases(copy, tmp_path / "run", only=TRACKING, optimise=False)
     _, results = clean
     assert set(faulty) == set(TRACKING)
