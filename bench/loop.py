@@ -26,6 +26,12 @@ STEP = 50e-12
 # -40 C the closed run stops on its time step at 3 ps just after the first pump pulse.
 MAX_STEPS = (3e-12, 2e-12)
 
+# First maximum step of the core runs by corner. At ff the closed run stopped on its time step
+# at 3 ps in every run of the bench with the whole TDC, 10.6 ns in and after about 230 s of CPU,
+# and an abstol of 0.1 nA or ten Newton iterations more a point stopped it at the same point,
+# so ff starts at 2 ps and spends nothing on the two 3 ps runs.
+FIRST_STEP = {"ff": 2e-12}
+
 # The core runs code 0 on the up sign: the pump's state deck finds no operating point on the
 # down sign at ff and -40 C. The balance takes code 0 on the logic's sign, 0.1 ps or less away.
 CORE_SIGN = +1
@@ -199,7 +205,13 @@ def free_run(header, netlist, folder, params, vctrl, state, steps=MAX_STEPS, cel
     return frequency, fb[0] - ring_start, step
 
 
-def ten_cycles(header, netlist, folder, params, cycles=10, fold_units=True):
+def first_steps(corner):
+    """Maximum steps the core runs try at a corner, longest first."""
+    first = FIRST_STEP.get(corner, MAX_STEPS[0])
+    return [step for step in MAX_STEPS if step <= first]
+
+
+def ten_cycles(header, netlist, folder, params, cycles=10, fold_units=True, corner="tt"):
     """Whole transistor core in lock with a reference phase step.
 
     The reference lands where the nominal pump's static offset would hold it in lock, less
@@ -224,7 +236,7 @@ def ten_cycles(header, netlist, folder, params, cycles=10, fold_units=True):
 
     # Run the closed loop at the open-loop run's own step, because the ring's frequency moves
     # by 0.05 to 0.1% a picosecond of step and the open-loop run sets vctrl.
-    steps = list(MAX_STEPS)
+    steps = first_steps(corner)
     while True:
         frequency, fb_delay, step = free_run(header, netlist, folder / "open", params, open_vctrl, state,
                                              steps, cells)
@@ -343,7 +355,7 @@ def main(mode, ratio=N):
     # Settle the loop beside the whole core's runs; the two share no result
     with ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(model.settling_run, header, netlist, folder / "settle", params)
-        core = ten_cycles(header, netlist, folder, params)
+        core = ten_cycles(header, netlist, folder, params, corner=corner)
         settle = settling.result()
     say(f"loop: settling run settled at cycle {settle['settled_cycle']} of {settle['cycles']}, "
         f"lock vctrl {settle['lock_vctrl']:.4f} V, {settle['cpu_s']:.0f} s of CPU")

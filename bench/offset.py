@@ -22,6 +22,12 @@ F_REF = 250e6
 N = 16
 SEEDS = 20
 WORKERS = 4
+
+# Two workers unless asked for more. In a whole signoff run the three corners' benches share
+# 8 cores with up to 19 processes, and the same work took more CPU there than alone (the tdc
+# bench at tt: 7.8 core-minutes alone at c8ff482, 10.2 and 11.6 in the whole runs of 61bffb4
+# and 6b73e25), so the bench keeps its own share of the processes small.
+DEFAULT_WORKERS = 2
 MATCHING_EDGE = 0.20
 
 # Kvco points about vdd/2, where the band nearest the target runs; the band step is
@@ -567,7 +573,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="static phase offset before and after calibration")
     parser.add_argument("--seeds", type=int, default=SEEDS)
     parser.add_argument("--first-seed", type=int, default=1)
-    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--workers", type=int, default=DEFAULT_WORKERS)
     parser.add_argument("--two-cycle-start", action="store_true",
                         help="balance each seed's first setting from two cycles, not with the nominal slope")
     parser.add_argument("--one-cycle-end", type=float, default=pump.ONE_CYCLE_END,
