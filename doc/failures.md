@@ -801,3 +801,9 @@ The power does not move, because the stand-in drew the TDC's own reset current. 
 | ff | 26.4 core-minutes | 39.4 core-minutes | 660 s, 1,175 s at 2 ps | 2.63 | 3.9, 4.1 |
 
 At ff both ten-cycle runs stopped on their time step at 3 ps, the stand-in's at 2.590 ns after 38 s and the whole TDC's at 10.608 ns after 227 s, and each bench ran its open-loop run again at 2 ps (73 s and 157 s) and its ten-cycle run at 2 ps (21,874 points each). In both, the settling run gave up at 1 nA and ran again at 1 pA (484 s and 497 s in all). The three corners take 83.0 core-minutes with the whole TDC against 59.9 with the stand-in on the same machine, and 45 in the budget, so the budget is not met. Nearly all of the TDC's cost is in the ten-cycle run, which takes 56% more at tt and 57% more at ss at 3 ps, and 78% more at ff at 2 ps. The bypass option above is the only lever tried here that keeps every device of the core a transistor.
+
+**The ff closed run at 3 ps stops wherever the options are set.** The ten-cycle deck of the ff loop bench run at c8ff482 (`signoff sim signoff/mesaclk.toml loop --corner ff`, transistors, whole TDC), copied and run by hand to 13 ns, stopped at 10.608 ns on a step of 3.75e-24 s with ngspice reporting trouble at node ref, 165 ps after the reference edge, with the bench's options, with `itl4=40` and with an abstol of 0.1 nA. The bench now starts the ff core runs at 2 ps, so it no longer spends about 330 s of CPU on an open-loop and a closed run at 3 ps that it cannot use. In that run the bench took 36.5 core-minutes at ff: 1,080 s in the ten-cycle run at 2 ps (21,873 points), 456 s in the settling run, 101 s and 227 s in the two 3 ps runs and 134 s in the 2 ps open-loop run.
+
+**Settling at ff with a middle abstol.** The ff settling run gave up on its step at 1 nA (26.77 ns in, on an fb edge, trouble at node ref, also with `itl4=40`) and the bench ran it again at 1 pA, 456 s in all. Run by hand from the same deck, it went through at 0.1 nA in 366 s and at 0.3 nA in 350 s and settled at cycle 30 and 29 against 30, but the hold moved from 2.87 ps to 2.58 and 2.54 ps. The saving is about 100 s at one corner for a figure that moves by 0.3 ps, so the retry stays at 1 pA.
+
+**CPU per run depends on the load.** Eight copies of the 47 s settling run above run together on the 8 cores took 50.6 to 54.9 s each, 12% more than one alone. The tdc bench at tt took 7.8 core-minutes in a `signoff sim` run at c8ff482 with about two other processes running, against 10.2 and 11.6 core-minutes in the whole signoff runs of 61bffb4 and 6b73e25, where up to 19 processes shared the cores. The offset bench therefore runs its seeds in two workers by default in place of four.
