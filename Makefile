@@ -6,16 +6,49 @@ export MPLBACKEND := Agg
 
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all build loop loop-ends range plots test check clean
+.PHONY: all build cosim loop loop-ends range plots test check clean
 
 all: build loop range plots
 
 # Compile the behavioural model
-build: $(MODELS)
+build: $(MODELS) cosim
 
 build/model/%.osdi: model/%.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# Build the logic, divider and TDC for d_cosim
+# vlnggen takes its C++ shim from the working folder when one is there, so a
+# mended copy of the installed shim is built in its place. The installed shim
+# tests output bits with (1 << i), which loses bits 32 to 47 of out_vec, and it
+# frees its VerilatedContext on return from setup, after which $realtime reads
+# 0 in this model.
+COSIM_SOURCES := model/mesaclk_model.v model/divider.sv tb/logic_tdc.sv $(sort $(wildcard rtl/*.sv))
+COSIM_DIR := build/model/cosim
+NGSPICE_SRC := $(abspath $(dir $(realpath $(shell command -v ngspice)))../share/ngspice/scripts/src)
+
+cosim: build/model/mesaclk_model.so
+
+build/model/mesaclk_model.so: $(COSIM_SOURCES) Makefile
+	@rm -rf $(COSIM_DIR) $@
+	@mkdir -p $(COSIM_DIR)
+	@test -f $(NGSPICE_SRC)/verilator_shim.cpp || { echo "cosim: no verilator_shim.cpp in $(NGSPICE_SRC)"; exit 1; }
+	cp -r $(NGSPICE_SRC)/verilator_shim.cpp $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/ngspice $(COSIM_DIR)/
+	sed -i -e 's/(1 << /(1ULL << /g' \
+		-e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp{new VerilatedContext};/' \
+		-e 's/contextp\.get()/contextp/' $(COSIM_DIR)/verilator_shim.cpp
+	@! grep -n '(1 << \|unique_ptr<VerilatedContext>\|contextp\.get' $(COSIM_DIR)/verilator_shim.cpp
+	cd $(COSIM_DIR) && /usr/bin/time -f "cosim: %U s user, %S s system" ngspice -- vlnggen --timing -sv \
+		-Wno-fatal -Wno-lint -Wno-style -j 2 --top-module mesaclk_model $(abspath $(COSIM_SOURCES)) \
+		> vlnggen.log 2>&1; grep "^cosim:" vlnggen.log
+	@if grep -q '%Error' $(COSIM_DIR)/vlnggen.log || test ! -f $(COSIM_DIR)/mesaclk_model.so; then \
+		grep -B2 -A8 '%Error\|rror' $(COSIM_DIR)/vlnggen.log | head -n 60; \
+		echo "cosim: build failed, see $(COSIM_DIR)/vlnggen.log"; exit 1; fi
+	@# Link again with every Verilator runtime object. vlnggen leaves out
+	@# verilated_probdist.o, which holds the TDC's $$dist_normal, and its library
+	@# then fails to load in ngspice.
+	cd $(COSIM_DIR)/mesaclk_model_obj_dir && g++ -shared -Wl,--no-undefined verilator_shim.o verilated*.o \
+		Vlng__ALL.a -pthread -latomic -o ../../mesaclk_model.so
 
 # Run the loop bench at the typical corner
 loop: build

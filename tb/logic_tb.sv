@@ -62,7 +62,7 @@ module logic_tb;
     unit_up = loop.UNIT_UP * loop.RESET_PULSE * 1.0e12;
     unit_down = loop.UNIT_DOWN * loop.RESET_PULSE * 1.0e12;
     unit_ps = unit_up < unit_down ? unit_up : unit_down;
-    slack = 2.0 * tdc.STAGE / 128.0;
+    slack = 2.0 * tdc.stage / 128.0;
   end
 
   // Bound the offset after trim by half the unit of the branch applied, or

@@ -13,18 +13,19 @@ module logic_tdc (
   output logic [7:0] ph
 );
 
-  // The GRO's stage delay is the tdc bench's at tt (seed 1, whole signoff run
-  // of 5769ed6, as the datasheet gives it); Td is the stop path's design
-  // delay. The window jitter is the calibration testbench's.
-  localparam real STAGE = 15.66;
-  localparam real TD = 110.0;
+  // Delays in ps. The defaults are the GRO's stage delay of the tdc bench at
+  // tt (seed 1, whole signoff run of 5769ed6, as the datasheet gives it) and
+  // the stop path's design Td. The model's cosim top sets its own fitted
+  // values at time 0. The window jitter is the calibration testbench's.
+  real stage = 15.66;
+  real td = 110.0;
 
   // Both edges reach the ring through the same crossbar and window latch. In
   // the tdc bench's hold runs at tt (seed 1, transistors, commit 4468221) the
   // first step came 83.8 ps after ref, so the ring opens 68 ps after its start
   // edge and its first step falls 68 to 84 ps after it. Readings of the ring
   // state taken on the start edge therefore see it before it moves.
-  localparam real INSERTION = 68.0;
+  real insertion = 68.0;
 
   // Knobs a case may set: rms jitter of each window (ps), and the share of a
   // stage before the next ring edge in which a window end leaves that edge's
@@ -92,7 +93,7 @@ module logic_tdc (
   // windows, so the first step of a window comes after the rest of a stage.
   task automatic run_ring(input int id);
     while (open && window == id) begin
-      #((1.0 - part) * STAGE);
+      #((1.0 - part) * stage);
       if (!open || window != id) break;
       steps++;
       part = 0.0;
@@ -115,7 +116,7 @@ module logic_tdc (
   task automatic close_window();
     if (!open) return;
     open = 1'b0;
-    part = part + ($realtime - mark) / STAGE;
+    part = part + ($realtime - mark) / stage;
     if (part >= 1.0) part = 0.999;
     if (part > 1.0 - mid_edge) begin
       caught = 1'b1;
@@ -151,13 +152,13 @@ module logic_tdc (
   endtask
 
   always @(posedge ref_clk) begin
-    if (swap) stop_after(INSERTION + TD);
-    else open_after(INSERTION);
+    if (swap) stop_after(insertion + td);
+    else open_after(insertion);
   end
 
   always @(posedge fb) begin
-    if (swap) open_after(INSERTION);
-    else stop_after(INSERTION + TD);
+    if (swap) open_after(insertion);
+    else stop_after(insertion + td);
   end
 
   // clear the ring and both counts
