@@ -1,6 +1,7 @@
 * logic, divider and TDC through d_cosim, with register writes from host.txt
-* Run it by hand in a folder that holds mesaclk_model.so (from make cosim) and a
-* host.txt, for example tests/cases/cosim_write_host.txt: ngspice -b cosim_write.sp
+* Run it by hand with ngspice -b in a folder that holds mesaclk_model.so from make
+* cosim and a host.txt, such as tests/cases/cosim_write_host.txt copied under that
+* name. Without a model.txt the cosim top takes its defaults.
 .param vdd=0.7
 .param fref=250meg
 .param fring=4g

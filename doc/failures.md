@@ -801,3 +801,19 @@ The power does not move, because the stand-in drew the TDC's own reset current. 
 | ff | 26.4 core-minutes | 39.4 core-minutes | 660 s, 1,175 s at 2 ps | 2.63 | 3.9, 4.1 |
 
 At ff both ten-cycle runs stopped on their time step at 3 ps, the stand-in's at 2.590 ns after 38 s and the whole TDC's at 10.608 ns after 227 s, and each bench ran its open-loop run again at 2 ps (73 s and 157 s) and its ten-cycle run at 2 ps (21,874 points each). In both, the settling run gave up at 1 nA and ran again at 1 pA (484 s and 497 s in all). The three corners take 83.0 core-minutes with the whole TDC against 59.9 with the stand-in on the same machine, and 45 in the budget, so the budget is not met. Nearly all of the TDC's cost is in the ten-cycle run, which takes 56% more at tt and 57% more at ss at 3 ps, and 78% more at ff at 2 ps. The bypass option above is the only lever tried here that keeps every device of the core a transistor.
+
+## Logic in the model through d_cosim
+
+**Output bits above 31 lost.** The Verilator shim of ngspice-45 tests each output bit with an int mask, (1 << i). With the 48-bit out_vec a probe module that toggled bits 47, 33, 15 and 0 showed bit 47 following bit 15 and bit 33 never moving (ngspice -b on a four-line deck). make cosim copies the installed shim into build/model/cosim, mends the masks to 1ULL, and vlnggen builds that copy, after which the probe showed all four bits.
+
+**Event times read 0.** The same shim keeps its VerilatedContext in a unique_ptr inside the setup function, so the context is freed as soon as the model is set up. The small probe still read the right time, but in mesaclk_model every event printed t=0 while the writes came on the right reference edges. The mended copy keeps the context for the whole run.
+
+**Library did not load.** vlnggen links verilated.o, verilated_threads.o and verilated_timing.o but leaves out verilated_probdist.o, which holds the $dist_normal of the TDC plant's window jitter. ngspice printed "undefined symbol: _Z14VL_DIST_NORMALRjjj", ran the deck without the logic and exited 0. make cosim links the library again with every runtime object and -Wl,--no-undefined, and mesaclk/cosim.py fails a log that shows a library that did not load or that holds no event.
+
+**Outputs 1 ns late.** d_cosim delays every output by its delay parameter, 1 ns by default. The decks set delay=1p, and the cosim top launches fb that much ahead (output_delay in model.txt), so fb reaches the detector the divider delay after the ring edge.
+
+**Host lines read as malformed.** Verilator 5.046's $sscanf returns -1 when a line ends before its format, so a good line such as `10 0 61` read against `%d %d %d %s` looked malformed. host.txt and model.txt are now split into words by hand and each word is checked.
+
+**Time rounded in a product.** In Verilator 5.046, `$realtime * 1.0` gave 1011.0 where `$realtime` itself printed 1011.500 (timescale 1ps/1fs), while `$realtime - 1000.0` gave 11.5. The cosim top prints `$realtime` in ps with an e-12 suffix, and the TDC plant uses only differences of `$realtime`.
+
+**Bridges skewed ref against the ring.** An adc_bridge takes an edge at the first time point past its threshold. At a threshold of vdd/2 and a 5 ps maximum step, the TDC plant read 271 and 627 for a -45 ps offset against 265 and 633 from its formula, about 1.5 ps of skew between the ref and ring inputs, while the +30 ps case agreed exactly. The write deck takes a threshold parameter, and set near vdd every rising edge is taken at the end of its source's ramp, where ngspice puts a time point. Both cases then agree with the formula to the count.
