@@ -807,3 +807,19 @@ At ff both ten-cycle runs stopped on their time step at 3 ps, the stand-in's at 
 **Settling at ff with a middle abstol.** The ff settling run gave up on its step at 1 nA (26.77 ns in, on an fb edge, trouble at node ref, also with `itl4=40`) and the bench ran it again at 1 pA, 456 s in all. Run by hand from the same deck, it went through at 0.1 nA in 366 s and at 0.3 nA in 350 s and settled at cycle 30 and 29 against 30, but the hold moved from 2.87 ps to 2.58 and 2.54 ps. The saving is about 100 s at one corner for a figure that moves by 0.3 ps, so the retry stays at 1 pA.
 
 **CPU per run depends on the load.** Eight copies of the 47 s settling run above run together on the 8 cores took 50.6 to 54.9 s each, 12% more than one alone. The tdc bench at tt took 7.8 core-minutes in a `signoff sim` run at c8ff482 with about two other processes running, against 10.2 and 11.6 core-minutes in the whole signoff runs of 61bffb4 and 6b73e25, where up to 19 processes shared the cores. The offset bench therefore runs its seeds in two workers by default in place of four.
+
+## Logic in the model through d_cosim
+
+**Output bits above 31 lost.** The Verilator shim of ngspice-45 tests each output bit with an int mask, (1 << i). With the 48-bit out_vec a probe module that toggled bits 47, 33, 15 and 0 showed bit 47 following bit 15 and bit 33 never moving (ngspice -b on a four-line deck). make cosim copies the installed shim into build/model/cosim, mends the masks to 1ULL, and vlnggen builds that copy, after which the probe showed all four bits.
+
+**Event times read 0.** The same shim keeps its VerilatedContext in a unique_ptr inside the setup function, so the context is freed as soon as the model is set up. The small probe still read the right time, but in mesaclk_model every event printed t=0 while the writes came on the right reference edges. The mended copy keeps the context for the whole run.
+
+**Library did not load.** vlnggen links verilated.o, verilated_threads.o and verilated_timing.o but leaves out verilated_probdist.o, which holds the $dist_normal of the TDC plant's window jitter. ngspice printed "undefined symbol: _Z14VL_DIST_NORMALRjjj", ran the deck without the logic and exited 0. make cosim links the library again with every runtime object and -Wl,--no-undefined, and mesaclk/cosim.py fails a log that shows a library that did not load or that holds no event.
+
+**Outputs 1 ns late.** d_cosim delays every output by its delay parameter, 1 ns by default. The decks set delay=1p, and the cosim top launches fb that much ahead (output_delay in model.txt), so fb reaches the detector the divider delay after the ring edge.
+
+**Host lines read as malformed.** Verilator 5.046's $sscanf returns -1 when a line ends before its format, so a good line such as `10 0 61` read against `%d %d %d %s` looked malformed. host.txt and model.txt are now split into words by hand and each word is checked.
+
+**Time rounded in a product.** In Verilator 5.046, `$realtime * 1.0` gave 1011.0 where `$realtime` itself printed 1011.500 (timescale 1ps/1fs), while `$realtime - 1000.0` gave 11.5. The cosim top prints `$realtime` in ps with an e-12 suffix, and the TDC plant uses only differences of `$realtime`.
+
+**Bridges skewed ref against the ring.** An adc_bridge takes an edge at the first time point past its threshold. At a threshold of vdd/2 and a 5 ps maximum step, the TDC plant read 271 and 627 for a -45 ps offset against 265 and 633 from its formula, about 1.5 ps of skew between the ref and ring inputs, while the +30 ps case agreed exactly. The write deck takes a threshold parameter, and set near vdd every rising edge is taken at the end of its source's ramp, where ngspice puts a time point. Both cases then agree with the formula to the count.
