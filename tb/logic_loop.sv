@@ -278,14 +278,16 @@ module logic_loop (
 
   // schedule an fb edge at its own time, with jitter on the rising edge
   task automatic emit(input real at, input bit value);
-    real when, wait_ps;
+    real when, wait_ps, now_ps;
     when = at;
     if (value) begin
       if (fb_jitter > 0.0) when = when + fb_jitter * $dist_normal(seed, 0, 1000) / 1000.0 * 1.0e-12;
       fb_error = (when - last_ref - PERIOD * $floor((when - last_ref) / PERIOD + 0.5)) * 1.0e12;
       detector_edge(1'b0);
     end
-    wait_ps = (when - $realtime * 1.0e-12) * 1.0e12;
+    // Copy the time first: Verilator rounds $realtime to whole units inside a product.
+    now_ps = $realtime;
+    wait_ps = when * 1.0e12 - now_ps;
     if (wait_ps < 0.0) wait_ps = 0.0;
     fork
       begin

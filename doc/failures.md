@@ -823,3 +823,5 @@ At ff both ten-cycle runs stopped on their time step at 3 ps, the stand-in's at 
 **Time rounded in a product.** In Verilator 5.046, `$realtime * 1.0` gave 1011.0 where `$realtime` itself printed 1011.500 (timescale 1ps/1fs), while `$realtime - 1000.0` gave 11.5. The cosim top prints `$realtime` in ps with an e-12 suffix, and the TDC plant uses only differences of `$realtime`.
 
 **Bridges skewed ref against the ring.** An adc_bridge takes an edge at the first time point past its threshold. At a threshold of vdd/2 and a 5 ps maximum step, the TDC plant read 271 and 627 for a -45 ps offset against 265 and 633 from its formula, about 1.5 ps of skew between the ref and ring inputs, while the +30 ps case agreed exactly. The write deck takes a threshold parameter, and set near vdd every rising edge is taken at the end of its source's ramp, where ngspice puts a time point. Both cases then agree with the formula to the count.
+
+**The logic bench's plant had the same rounding.** tb/logic_loop.sv placed each fb edge at a delay computed from $realtime inside a product, so an edge could land up to 1 ps off its time. It now copies the time first. `signoff sim signoff/mesaclk.toml logic` after the change gave 0 failures in 40 cases and the two listed tracking misses at 3.47 and 3.764 ps, as before (behavioural plant).
