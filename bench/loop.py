@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mesaclk import compare, fold, model, pump, ring, spice, tencycle, wave  # noqa: E402
+from mesaclk import compare, fold, model, modelfit, pump, ring, spice, tencycle, wave  # noqa: E402
 from mesaclk.cal import CODE0_SIGN  # noqa: E402
 
 # Signoff's loop bench runs at N = 16. Another N comes from --n, or from --at loop_n=N
@@ -293,6 +293,26 @@ def model_agreement(params, core, folder):
     return deviation
 
 
+def model_bench(header, netlist, folder, corner, ratio, rspread, cspread):
+    """Every band, the pump, bias, detector, divider and TDC fitted at the corner, and the loop's figures."""
+    values, extra = modelfit.fit_corner(header, netlist, folder / "fit", ratio, rspread, cspread)
+    written = modelfit.write_values(values, folder / "model_params.txt")
+    say(f"model: {len(values)} parameters written to {written}")
+    for name in modelfit.NAMES:
+        say(f"model: {name} {values[name]:.6g}")
+
+    # loop figures of the chosen band
+    figures = model.model_figures(extra["params"])
+    run = f"model fitted at {corner}, N {ratio}, band {extra['band']}"
+    print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.3f} ({run})")
+    print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f} ({run})")
+    print(f"fit_held_out_pct = {extra['held_out_pct']:.3f} (band {extra['band']} at a vctrl outside the fit, "
+          f"transistors against the fit)")
+    print(f"fit_core_minutes = {extra['ledger'].total() / 60:.2f} (ngspice CPU of the fit's runs at {corner})")
+    say(f"model: {cpu_minutes():.1f} core-minutes of user CPU")
+    return 0
+
+
 def cpu_minutes():
     """User CPU of this process and every finished ngspice run, in minutes."""
     own = resource.getrusage(resource.RUSAGE_SELF).ru_utime
@@ -331,14 +351,14 @@ def main(mode, ratio=N):
     cspread = float(os.environ.get("SIGNOFF_CSPREAD", 1.0))
     say(f"{mode}: corner {corner}, vdd {vdd} V, N = {ratio}")
 
-    # Fit the model from the block benches
+    if mode == "model":
+        return model_bench(header, netlist, folder, corner, ratio, rspread, cspread)
+
+    # Fit the loop's one band from the block benches
     params = fit_corner(header, netlist, folder, vdd, rspread, cspread, ratio)
     figures = model.model_figures(params)
     print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.3f} (model fitted at {corner}, N {ratio})")
     print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f} (model fitted at {corner}, N {ratio})")
-    if mode == "model":
-        say(f"model: {cpu_minutes():.1f} core-minutes of user CPU")
-        return 0
 
     # Settle the loop beside the whole core's runs; the two share no result
     with ThreadPoolExecutor(max_workers=1) as pool:

@@ -530,6 +530,14 @@ def fit_seed(seed, run, sample_ps, settle=100e-12):
                    loss_ps=float(np.mean(loss)), gamma=float((low + high) / 2), cpu_s=run.cpu)
 
 
+def characterisation_run(header_path, netlist_path, folder, name, seed=None, sample_ps=SAMPLE_PS, step=STEP):
+    """The timing path's characterisation run: one long window, then two in each order at sample_ps."""
+    period = cut_period()
+    params = _window_params(6, period, sample_ps, False, blank=1, swap1=1,
+                            swapat=FIRST + 3.75 * period, maxstep=step)
+    return ring_run(header_path, netlist_path, Path(folder), name, params, seed=seed, expect=5)
+
+
 def characterise_seed(header_path, netlist_path, folder, seed, report=print, sample_ps=SAMPLE_PS,
                       step=STEP):
     """Characterise one seed's TDC from one short transistor run of its timing path.
@@ -540,11 +548,8 @@ def characterise_seed(header_path, netlist_path, folder, seed, report=print, sam
     ring's loss in each window, and the counts read after each window fix the
     quantisation offset.
     """
-    period = cut_period()
-    params = _window_params(6, period, sample_ps, False, blank=1, swap1=1,
-                            swapat=FIRST + 3.75 * period, maxstep=step)
-    run = ring_run(header_path, netlist_path, Path(folder), f"characterise_seed{seed}", params,
-                   seed=seed, expect=5)
+    run = characterisation_run(header_path, netlist_path, folder, f"characterise_seed{seed}", seed,
+                               sample_ps, step)
     model = fit_seed(seed, run, sample_ps)
     report(f"characterise: seed {seed} stage {model.stage_ps:.3f} ps, windows "
            f"{model.window_normal_ps:.2f} and {model.window_swapped_ps:.2f} ps at "
