@@ -295,17 +295,19 @@ def model_agreement(params, core, folder):
 
 def model_bench(header, netlist, folder, corner, ratio, rspread, cspread):
     """Every band, the pump, bias, detector, divider and TDC fitted at the corner, and the loop's figures."""
-    values, extra = modelfit.fit_corner(header, netlist, folder / "fit", ratio, rspread, cspread)
+    # The loop's figures come out as soon as they are known, so that a later run that fails
+    # cannot hide a pump fault from them.
+    def loop_figures(params):
+        figures = model.model_figures(params)
+        run = f"model fitted at {corner}, N {ratio}, band {params.band}"
+        print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.3f} ({run})", flush=True)
+        print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f} ({run})", flush=True)
+
+    values, extra = modelfit.fit_corner(header, netlist, folder / "fit", ratio, rspread, cspread, loop_figures)
     written = modelfit.write_values(values, folder / "model_params.txt")
     say(f"model: {len(values)} parameters written to {written}")
     for name in modelfit.NAMES:
         say(f"model: {name} {values[name]:.6g}")
-
-    # loop figures of the chosen band
-    figures = model.model_figures(extra["params"])
-    run = f"model fitted at {corner}, N {ratio}, band {extra['band']}"
-    print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.3f} ({run})")
-    print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f} ({run})")
     print(f"fit_held_out_pct = {extra['held_out_pct']:.3f} (band {extra['band']} at a vctrl outside the fit, "
           f"transistors against the fit)")
     print(f"fit_core_minutes = {extra['ledger'].total() / 60:.2f} (ngspice CPU of the fit's runs at {corner})")

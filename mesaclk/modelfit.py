@@ -315,11 +315,13 @@ class Ledger:
         return sum(self.parts.values())
 
 
-def fit_corner(header, netlist, folder, ratio=16, rspread=1.0, cspread=1.0):
+def fit_corner(header, netlist, folder, ratio=16, rspread=1.0, cspread=1.0, on_loop=None):
     """Every figure of the model deck at the corner, keyed by its parameter name.
 
     Returns (values, extra): values holds NAMES, and extra the band, lock point, held-out
-    error, static offset, the loop's ModelParams and the ledger of core-seconds.
+    error, static offset, the loop's ModelParams and the ledger of core-seconds. on_loop, if
+    given, is called with the loop's ModelParams as soon as the pump, reset pulse and divider
+    are known, ahead of the longer runs.
     """
     folder = Path(folder)
     header_text = Path(header).read_text()
@@ -391,6 +393,8 @@ def fit_corner(header, netlist, folder, ratio=16, rspread=1.0, cspread=1.0):
         i_up=values["i_up"], i_down=values["i_down"], i_unit=values["i_unit_up"],
         reset_pulse=values["reset_pulse"], divider_delay=values["divider_delay"],
         r=r, c1=c1, c2=c2, rspread=rspread, cspread=cspread).check()
+    if on_loop is not None:
+        on_loop(extra["params"])
 
     # static offset at code 0, as a charge a cycle
     with ledger.part("offset"):
