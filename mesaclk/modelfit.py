@@ -192,7 +192,7 @@ def stepped(folder, levels, guesses, vdd, cap=None):
     raise FitError(f"{folder.name}: levels still missing after {ATTEMPTS} runs")
 
 
-def tuning_table(folder, header_text, netlist, points, vdd, bands=range(BANDS)):
+def tuning_table(folder, header_text, netlist, points, vdd, bands=range(BANDS), cap=None):
     """{band: (points, frequencies)} of every band, all from one stepped run.
 
     Bands alternate the direction of their vctrl walk, so that only band changes and small
@@ -202,19 +202,19 @@ def tuning_table(folder, header_text, netlist, points, vdd, bands=range(BANDS)):
     levels = []
     for band in bands:
         levels += [(band, vctrl) for vctrl in (points if band % 2 == 0 else points[::-1])]
-    frequencies = stepped(folder, levels, [guess(band, vctrl, vdd) for band, vctrl in levels], vdd)
+    frequencies = stepped(folder, levels, [guess(band, vctrl, vdd) for band, vctrl in levels], vdd, cap)
     measured = {}
     for (band, vctrl), frequency in zip(levels, frequencies):
         measured.setdefault(band, {})[vctrl] = frequency
     return {band: (list(points), [row[vctrl] for vctrl in points]) for band, row in measured.items()}
 
 
-def band_runs(folder, header_text, netlist, band, points, vdd, first):
+def band_runs(folder, header_text, netlist, band, points, vdd, first, cap=None):
     """One band at each point, in one stepped run, guessed from a frequency seen at the first point."""
     place(folder, header_text, netlist)
     levels = [(band, vctrl) for vctrl in points]
     guesses = [first * (vctrl + LAW_OFFSET) / (points[0] + LAW_OFFSET) for vctrl in points]
-    return stepped(folder, levels, guesses, vdd)
+    return stepped(folder, levels, guesses, vdd, cap)
 
 
 def write_values(values, path):
@@ -333,6 +333,10 @@ def fit_corner(header, netlist, folder, ratio=16, rspread=1.0, cspread=1.0, on_l
     ledger = Ledger()
     extra = {"ledger": ledger}
 
+    # A step cut where a ring run gave up holds for every later ring run of the fit, because
+    # the same ring at the same corner gives up again at the same step.
+    cap = [ring.STEP_CAP]
+
     # bias preset and hold
     with ledger.part("bias"):
         bias = preset_and_hold(header, netlist, folder / "bias")
@@ -343,7 +347,7 @@ def fit_corner(header, netlist, folder, ratio=16, rspread=1.0, cspread=1.0, on_l
 
     # every band over the matching range
     with ledger.part("tuning"):
-        table = tuning_table(folder / "bands", header_text, netlist, points, vdd)
+        table = tuning_table(folder / "bands", header_text, netlist, points, vdd, cap=cap)
         fits = table_fits(table, v0)
         values.update(tuning_params(fits))
         for band in range(BANDS):
@@ -357,7 +361,7 @@ def fit_corner(header, netlist, folder, ratio=16, rspread=1.0, cspread=1.0, on_l
     with ledger.part("held_out"):
         spare = held_out_point(points)
         predicted = float(curve(fits[band], spare, v0))
-        seen = band_runs(folder / "held_out", header_text, netlist, band, [spare], vdd, predicted)[0]
+        seen = band_runs(folder / "held_out", header_text, netlist, band, [spare], vdd, predicted, cap)[0]
         extra["held_out_pct"] = (predicted / seen - 1) * 100
         say(f"held-out point: band {band} at {spare:.4f} V runs {seen / 1e9:.4f} GHz, the fit gives "
             f"{predicted / 1e9:.4f} GHz, {extra['held_out_pct']:+.3f}%")
@@ -422,7 +426,7 @@ def fit_corner(header, netlist, folder, ratio=16, rspread=1.0, cspread=1.0, on_l
 
     # the chosen band at both ends of temperature and supply
     with ledger.part("drift"):
-        values.update(drift_fits(folder, header_text, netlist, band, fits[band], vdd, v0))
+        values.update(drift_fits(folder, header_text, netlist, band, fits[band], vdd, v0, cap))
 
     missing = [name for name in NAMES if name not in values]
     if missing:
@@ -434,16 +438,24 @@ def fit_corner(header, netlist, folder, ratio=16, rspread=1.0, cspread=1.0, on_l
     return values, extra
 
 
-def drift_fits(folder, header_text, netlist, band, fit, vdd, v0):
-    """f0, kv and k2 of one band at -40 and 125 C, and at both supply ends at 25 C."""
+def drift_fits(folder, header_text, netlist, band, fit, vdd, v0, cap=None):
+    """f0, kv and k2 of one band at -40 and 125 C, and at both supply ends at 25 C.
+
+    A case at the corner's own temperature and supply takes the band's fit from the table.
+    """
     values = {}
+    own = ring.header_temperature(header_text)
     cases = [(case, temperature, vdd) for case, temperature in TEMPERATURES.items()]
     cases += [(case, SUPPLY_TEMPERATURE, supply) for case, supply in SUPPLIES.items()]
     for case, temperature, supply in cases:
+        if temperature == own and abs(supply - vdd) < 1e-6:
+            values.update({f"f0_{case}": fit[0], f"kv_{case}": fit[1], f"k2_{case}": fit[2]})
+            say(f"band {band} {case} ({temperature:g} C, {supply:g} V) is the corner itself, from the table")
+            continue
         text = header_with(header_text, temperature=temperature, vdd=supply)
         points = fit_points(supply)
         first = float(curve(fit, points[0], v0))
-        measured = band_runs(Path(folder) / f"band_{case}", text, netlist, band, points, supply, first)
+        measured = band_runs(Path(folder) / f"band_{case}", text, netlist, band, points, supply, first, cap)
         try:
             f0, kv, k2, _ = band_fit(points, measured, v0)
         except FitError as error:

@@ -192,3 +192,24 @@ def test_names_hold_every_deck_parameter():
                  "i_leak", "stage", "insertion", "td", "f0_cold", "k2_hot"):
         assert name in modelfit.NAMES
     assert len(set(modelfit.NAMES)) == len(modelfit.NAMES)
+
+
+def test_drift_case_at_the_corner_takes_the_table(monkeypatch):
+    runs = []
+
+    def band_runs(folder, text, netlist, band, points, vdd, first, cap=None):
+        runs.append((ring_temperature(text), vdd))
+        return list(band_curve(band, points) * (1.01 if "125" in text else 1.0))
+
+    def ring_temperature(text):
+        return float(text.split(".temp ")[1].split()[0])
+
+    monkeypatch.setattr(modelfit, "band_runs", band_runs)
+    fit = modelfit.band_fit([0.2, 0.3, 0.4, 0.5], band_curve(3, [0.2, 0.3, 0.4, 0.5]), V0)
+    header = "* ff\n.temp -40\n.param vdd=0.735\n"
+    values = modelfit.drift_fits("unused", header, "cells", 3, fit, 0.735, V0)
+    print(f"drift runs {runs}")
+    assert (-40.0, 0.735) not in runs and len(runs) == 3
+    assert values["f0_cold"] == fit[0]
+    assert values["f0_hot"] == pytest.approx(1.01 * fit[0], rel=1e-6)
+    assert set(values) == set(modelfit.DRIFT_NAMES)
