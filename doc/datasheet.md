@@ -92,6 +92,30 @@ The loop parameters come from the model bench of the whole signoff run of commit
 
 Icp is a copy, four times larger, of half the supply over a resistor, so it follows the supply and the resistor's spread over the corners, and Icp times the filter's R stays nearly constant. The filter is R = 1.57 kOhm, C1 = 51.0 pF and C2 = 3.19 pF at tt, scaled by the corner's spread.
 
+## Model parameters
+
+The model bench fits every parameter of the behavioural model from its own block runs at the corner, and writes them into model_params.txt in its run folder, one `name value` line each in SI units. All 16 bands come from one stepped transient of the loaded ring (range bench deck) at four vctrl points over the matching range, each fitted as f0 + kv x + k2 x^2 with x = vctrl - v0 and v0 = vdd/2. The band for N is the one whose fit lies nearest N fref at vpre, as band search picks it. That band is run again at a vctrl outside the fit, at -40 C and 125 C, and at 0.665 V and 0.735 V at 25 C, each in its own stepped run with the temperature or supply set in the header.
+
+| Parameter | Names | tt | Run |
+|---|---|---|---|
+| Tuning of band 3 (N = 16), at v0 = 0.35 V | f0_3, kv_3, k2_3 | 4.042 GHz, 4.78 GHz/V, 1.29 GHz/V^2 | stepped ring run, transistors |
+| Fit error at a point outside the fit, band 3 at 0.25 V | | +0.35% | stepped ring run, transistors |
+| Band 3 at -40 C and 125 C, f0 against 25 C | f0_cold, f0_hot | +0.08%, -1.54% | stepped ring runs, transistors |
+| Band 3 at 0.665 V and 0.735 V, f0 against 0.70 V | f0_vlow, f0_vhigh | +2.12%, -2.17% | stepped ring runs, transistors |
+| Up and down currents at the lock point, 0.341 V | i_up, i_down | 112.81, 112.48 uA | pump operating point, transistors |
+| Trim unit, up and down branch | i_unit_up, i_unit_down | 1.102, 1.107 uA | pump operating point, transistors |
+| Static offset at code 0, as a charge a cycle | q_offset | -4.79 ps, -0.539 fC | one-cycle balance runs, transistors |
+| Reset pulse, divider delay | reset_pulse, divider_delay | 163.3 ps, 74.5 ps | pump reset and divider runs, transistors |
+| vpre, preset resistance | vpre, r_preset | 0.3438 V, 115 Ohm | bias operating points, transistors |
+| Hold divider, and the current that moves it off vdd/2 | r_hold, i_leak | 28.3 kOhm, -222 nA | bias and idle pump operating points, transistors |
+| TDC stage delay, insertion, Td | stage, insertion, td | 15.22 ps, 80.9 ps, 117.4 ps | TDC timing-path run, nominal part, transistors |
+
+The figures come from `signoff sim signoff/mesaclk.toml model --corner tt --out build/model-tt` at commits f961280 and 73dc86f, which gave the same figures. The model removes q_offset from vctrl in each reset overlap, so that it balances with fb lagging ref by q_offset / Icp as the pump does (a negative offset means fb leads). i_leak carries the hold divider's own level off vdd/2 (0.3437 V at tt) and the idle pump's leakage (-0.76 nA at tt) as one current through r_hold. Td is the mean of both orders' windows at zero offset less the ring's loss of 1.80 ps a window, and insertion is the delay from the rising reference edge to the opening of a normal-order window.
+
+The fit's runs at commit 73dc86f took 170.6 core-seconds at tt: 64.8 for the 16 bands, 26.0 for the balance, 24.6 for the four drift runs, 21.8 for the reset pulse and divider, 10.5 for the idle pump, 7.7 for the TDC, 5.6 for the bias, 5.5 for the pump and 4.0 for the point outside the fit. The whole bench took 2.9 core-minutes. The same runs at f961280 took 200.7 core-seconds while other runs shared the cores. The loop figures of band 3 were 7.905 MHz and 57.02 degrees.
+
+The bench has not been run at ss or ff through signoff. The fit alone, run by hand at commit c9cf03c on a header with the ff corner's models, -40 C, 0.735 V and passives at 0.8, chose band 7 and took 219.7 core-seconds, of which one stepped ring run stopped on its time step and was run again at 4.23 ps. Later fits keep that cut for every ring run, and a drift case at the corner's own temperature and supply is taken from the band table.
+
 ## Figures
 
 The whole signoff run of commit 61bffb4 (.ci/run on a clean clone with an empty HOME, 8 cores), with the whole logic, the TDC read at both ends of each window, the trim servo's catch path in the pump and the whole TDC in the loop bench's core runs, ended SIGNOFF OPEN and gave the figures of the table below to their last digit except these. The model agrees with the ten-cycle run within 7.7%, 7.2% and 4.0% at tt, ss and ff. The settling run holds 2.55, 2.25 and 2.87 ps peak to peak. The pump's off current at ss is 4.9 nA. The offset after trim is +1.01, -1.42 and -0.71 ps, 6, 1 and 2 seeds end more than half a unit out, and cal_steps reads 3 at every corner (ss had no such seed before). The logic bench ran 40 cases with no failure beyond its two listed misses, the reset test left no output unknown, and the planted logic fault (the sign of M1 taken from the swapped count) raised logic.failures to 10.
