@@ -101,7 +101,7 @@ Nirefn ref sref 0 0 nmos_rvt nfin=3 $ small inverter, a gate's edge into the det
 .model vcomodel vco_model (v0={v0} f0_0={f0} kv_0={kv} k2_0={k2} fnom={ratio*fref} n={ratio}
 + phase0={phase0} delay={delay} vhigh={vdd} vth={vdd/2} sharp={2.2/(2*3.14159265*25p*fref)} rout=3
 + polarity=-1)
-Nvco vctrl 0 0 0 0 out div 0 vcomodel
+Nvco vctrl en 0 0 0 0 0 out div 0 vcomodel
 Afbcross [div] [fbcross] fbthreshold
 .model fbthreshold adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
 Afbramp [fbcross] [fbramp] fbedge

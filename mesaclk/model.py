@@ -314,7 +314,8 @@ pre_osdi {osdi['lpf']}
 
 * oscillator and divider
 {vco_card(p, phase0, sharp=sharp, rout=rout)}
-Nvco vctrl band0 band1 band2 band3 out div 0 vcomodel
+Nvco vctrl en 0 band0 band1 band2 band3 out div 0 vcomodel
+Ven en 0 {p.vdd:.4f}
 {band_sources(p)}
 
 * filter

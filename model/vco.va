@@ -3,12 +3,12 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module vco_model(vctrl, band0, band1, band2, band3, out, div, vss);
-    input vctrl, band0, band1, band2, band3;
+module vco_model(vctrl, en, shift, band0, band1, band2, band3, out, div, vss);
+    input vctrl, en, shift, band0, band1, band2, band3;
     output out, div;
     inout vss;
-    electrical vctrl, band0, band1, band2, band3, out, div, vss;
-    electrical dph;
+    electrical vctrl, en, shift, band0, band1, band2, band3, out, div, vss;
+    electrical dph, ton;
 
     // tuning curve of each band: f = f0 + kv (vctrl - v0) + k2 (vctrl - v0)^2
     // Every band defaults to the 4 GHz point of the plan until the fit sets it.
@@ -46,8 +46,13 @@ module vco_model(vctrl, band0, band1, band2, band3, out, div, vss);
     parameter integer polarity = 1 from [-1:1] exclude 0;
     parameter real edge_step = 1e-12 from [0:inf);
 
-    real f0, kv, k2, x, f, vco_phase, div_phase, since_edge, to_edge;
-    integer code;
+    // time points at the ring's own edges
+    parameter integer ring_edges = 0 from [0:1];
+    parameter real edge_lag = 0.1e-12 from (0:inf);
+    parameter real max_step = 1e-9 from (0:inf);
+
+    real f0, kv, k2, x, f, vco_phase, div_phase, since_edge, to_edge, elapsed, half_phase, steps;
+    integer code, on;
 
     analog begin
         // decode the band
@@ -75,31 +80,62 @@ module vco_model(vctrl, band0, band1, band2, band3, out, div, vss);
             default: begin f0 = f0_15; kv = kv_15; k2 = k2_15; end
         endcase
 
-        // frequency from the tuning curve
+        // frequency from the tuning curve, moved by the fractional shift input
         x = V(vctrl, vss) - v0;
-        f = f0 + kv * x + k2 * x * x;
+        f = (f0 + kv * x + k2 * x * x) * (1 + V(shift, vss));
         if (f < fmin) f = fmin;
+        on = V(en, vss) > vth;
 
         // Integrate the deviation in cycles, scaled by 1 ns to keep the currents moderate.
         // The operating point pins dph to zero because ngspice reports every OSDI call of a
         // transient, its operating point too, as analysis("tran").
-        if ($abstime <= 0)
+        // While the ring is off, ton follows the time in ns and dph is drained, so the phase
+        // counts from the last start and never holds the cycles of a long off-time.
+        if ($abstime <= 0) begin
             I(dph) <+ V(dph);
+            I(ton) <+ V(ton);
+        end else begin
+            I(dph) <+ ddt(1e-9 * V(dph));
+            I(ton) <+ ddt(1e-9 * V(ton));
+            if (on)
+                I(dph) <+ -1e-9 * (f - fnom);
+            else begin
+                I(dph) <+ 1e3 * V(dph);
+                I(ton) <+ 1e3 * (V(ton) - 1e9 * $abstime);
+            end
+        end
+
+        elapsed = $abstime - 1e-9 * V(ton);
+        vco_phase = fnom * elapsed + V(dph);
+        div_phase = (fnom / n) * elapsed + (V(dph) - f * delay) / n + phase0;
+
+        // Rest the ring's output low while off and start it from there. It rises through
+        // vth at a quarter cycle and falls at three quarters.
+        if (on)
+            V(out, vss) <+ 0.5 * vhigh * (1 - tanh(sharp * cos(`M_TWO_PI * vco_phase)));
         else
-            I(dph) <+ ddt(1e-9 * V(dph)) - 1e-9 * (f - fnom);
+            V(out, vss) <+ 0.0;
 
-        vco_phase = fnom * $abstime + V(dph);
-        div_phase = (fnom / n) * $abstime + (V(dph) - f * delay) / n + phase0;
-
-        // smooth clocks, the divided one through rout and cdiv
-        V(out, vss) <+ 0.5 * vhigh * (1 + tanh(polarity * sharp * sin(`M_TWO_PI * vco_phase)));
+        // smooth divided clock through rout and cdiv
         I(div, vss) <+ (V(div, vss) - 0.5 * vhigh * (1 + tanh(polarity * sharp * sin(`M_TWO_PI * div_phase)))) / rout;
         I(div, vss) <+ ddt(cdiv * V(div, vss));
 
-        // Close in on every timing edge of div (whole cycles of div_phase) by halving the step,
-        // down to edge_step, so that a threshold on div is off by edge_step at most. Left to
-        // the truncation error, steps of 100 ps crossed the edge unseen.
-        if (edge_step > 0) begin
+        if (ring_edges) begin
+            // Land a time point edge_lag after every ring edge, so that a threshold on out
+            // changes edge_lag late at each edge, whatever the maximum step. The way to the
+            // edge is cut into equal steps of max_step or less: ngspice rejects a point whose
+            // bound is under 0.9 of the step that reached it, so a short last step would be
+            // taken twice.
+            if (on) begin
+                half_phase = 2 * vco_phase - 0.5;
+                to_edge = (floor(half_phase) + 1 - half_phase) / (2 * f) + edge_lag;
+                steps = floor(to_edge / max_step - 1e-6) + 1;
+                $bound_step(to_edge / max(steps, 1.0));
+            end
+        end else if (edge_step > 0) begin
+            // Close in on every timing edge of div (whole cycles of div_phase) by halving the
+            // step, down to edge_step, so that a threshold on div is off by edge_step at most.
+            // Left to the truncation error, steps of 100 ps crossed the edge unseen.
             since_edge = (div_phase - floor(div_phase)) * n / f;
             to_edge = n / f - since_edge;
             $bound_step(max(edge_step, 0.5 * min(since_edge, to_edge)));
