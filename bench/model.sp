@@ -8,7 +8,6 @@
 *                                                vctrl (C), positive where fb lags ref in
 *                                                the part's balance
 *   reset_pulse                                  detector's reset pulse (s)
-*   divider_delay                                ring edge to fb (s)
 *   r, c1, c2, rspread, cspread                  filter
 *   vpre, r_preset                               preset level (V) and resistance (Ohm)
 *   r_hold, i_leak                               standby divider to vdd/2 (Ohm) and the current
@@ -25,7 +24,8 @@
 * binary capacitor bank from band 0 at 5.445 GHz at 0.50 V to band 15 at 2.216 GHz at 0.20 V.
 *
 * Run it from a folder that holds vco.osdi, edges.osdi, lpf.osdi and mesaclk_model.so from
-* make build and make cosim, and the logic's host.txt and model.txt.
+* make build, and the logic's host.txt and model.txt. The divider delay and the TDC's figures
+* are in model.txt, whose output_delay must equal cosim_delay.
 
 * supply and run
 .param vdd=0.70
@@ -39,8 +39,8 @@
 
 * bridges and edge points
 * Every bridge event is placed bridge after a time point that lands lag after its edge.
-* Keep cosim_delay short. With 250 ps on the logic's outputs and on ref, the run slowed
-* down after about a microsecond and its memory grew without bound.
+* Keep cosim_delay short. With 250 ps on the logic's outputs, the run slowed down after
+* about a microsecond and its memory grew without bound.
 .param bridge=40p
 .param lag=0.1p
 .param cosim_delay=1p
@@ -103,7 +103,6 @@
 .param i_unit_down=1.05u
 .param q_offset=0
 .param reset_pulse=163.2p
-.param divider_delay=74.5p
 
 * filter
 .param r=1.57k
@@ -164,11 +163,7 @@ Nrefedges ref 0 refedges
 .model bridge adc_bridge (in_low={half} in_high={half} rise_delay={bridge} fall_delay={bridge})
 Arst [rst_n] [rst_nd] bridge
 Aref [ref] [refd] bridge
-Aring [ring] [ringb] bridge
-
-* divider delay, ahead of the logic so that its TDC sees fb as the detector does
-Adivider ringb ringd divider
-.model divider d_buffer (rise_delay={divider_delay} fall_delay={divider_delay})
+Aring [ring] [ringd] bridge
 
 * logic, divider and TDC
 Alogic [rst_nd refd ringd] [fb ring_en loop_en bias_en preset hold locked cal_done cal_fail
@@ -211,13 +206,11 @@ Bshift shift 0 v = (v(temp) < temp_room
 + : (v(supply) - vdd_nominal)/(vdd_high - vdd_nominal)*(tuning(f0_vhigh, kv_vhigh, k2_vhigh, v(vctrl))/tuning(f0_room, kv_room, k2_room, v(vctrl)) - 1))
 
 * detector
-* ref waits cosim_delay, as fb does inside the logic's output, so the TDC inside the logic
-* sees the same edges as the detector. loop_en low holds both flops in reset.
-Arefdelay refd refp wait
-.model wait d_buffer (rise_delay={cosim_delay} fall_delay={cosim_delay})
+* The logic launches fb ahead by its own output delay, so that the detector and the TDC
+* inside the logic see the same ref and fb edges. loop_en low holds both flops in reset.
 Aone one high
 .model high d_pullup (load=0)
-Aup one refp NULL clear up upn flop
+Aup one refd NULL clear up upn flop
 Adn one fb NULL clear dn dnn flop
 .model flop d_dff (clk_delay=20p set_delay=10p reset_delay={flop_reset} rise_delay=1p fall_delay=1p)
 Aboth [up dn] both gate
@@ -248,7 +241,7 @@ Bhold_vctrl 0 vctrl i = v(holda)*((half - v(vctrl))/r_hold + i_leak)
 Bhold_vc1 0 vc1 i = v(holda)*((half - v(vc1))/r_hold + i_leak)
 
 * probes
-Aprobe [refp fb loop_en locked] [refv fbv loop_env lockedv] unit
+Aprobe [refd fb loop_en locked] [refv fbv loop_env lockedv] unit
 
 .ic v(vctrl)={vstart} v(vc1)={vstart}
 .options method=trap

@@ -8,12 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from mesaclk import model, spice, wave
+from mesaclk import cosim, model, spice, wave
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "model.sp"
 BUILD = ROOT / "build" / "model"
-LOGIC = BUILD / "mesaclk_model.so"
 MODELS = ("vco", "edges", "lpf")
 
 # fitted figures, each a .param line of the deck, in the deck's own order
@@ -21,7 +20,7 @@ BANDS = tuple(f"{name}_{band}" for band in range(16) for name in ("f0", "kv", "k
 DRIFT = tuple(f"{name}_{end}" for end in ("cold", "hot", "vlow", "vhigh") for name in ("f0", "kv", "k2"))
 ROOM = ("f0_room", "kv_room", "k2_room")
 FITTED = ("v0",) + BANDS + (
-    "i_up", "i_down", "i_unit_up", "i_unit_down", "q_offset", "reset_pulse", "divider_delay",
+    "i_up", "i_down", "i_unit_up", "i_unit_down", "q_offset", "reset_pulse",
     "r", "c1", "c2", "rspread", "cspread",
     "vpre", "r_preset", "r_hold", "i_leak",
 ) + DRIFT
@@ -30,19 +29,20 @@ FITTED = ("v0",) + BANDS + (
 SETTINGS = ("vdd", "fref", "ratio", "first", "release", "tstop", "maxstep", "vstart") + ROOM + (
             "temp_start", "temp_end", "vdd_start", "vdd_end", "ramp_start", "ramp_time")
 
-# figures of the logic's model.txt, with the datasheet's tt TDC figures until the fits land
-MODEL_FILE = {"stage": 15.66e-12, "insertion": 0.0, "td": 110e-12, "jitter": 0.0, "seed": 1}
+# fitted figures that go to the logic's model.txt, under its own names
+MODEL_FILE = {"stage": "stage", "insertion": "insertion", "td": "td", "jitter": "jitter", "seed": "seed",
+              "divider_delay": "divider"}
 
 COLUMNS = ("time", "v(vctrl)", "v(vc1)", "v(refv)", "v(fbv)", "v(loop_env)", "v(lockedv)")
 
 CTRL, NSEL, BAND, TRIM, CALK, STATUS = range(6)
+FIRST = cosim.FIRST_WRITE_CYCLE
 ENABLE, STANDBY, CAL_EN, BAND_FORCE, TRIM_FORCE, TRACK_EN = (1 << bit for bit in range(6))
 CTRL_RESET = ENABLE | CAL_EN | TRACK_EN
 
 TOLERANCE = 10e-12
 HOLD_CYCLES = model.HOLD_CYCLES
 RUN_STEP = 1e-9
-EVENT = re.compile(r"^mesaclk_model: t=(\S+) (\w+)(?: (.*?))?\s*$")
 
 
 class DeckError(RuntimeError):
@@ -100,31 +100,26 @@ def set_params(text, values):
 
 def split_fitted(fitted):
     """Deck parameters and model.txt figures from one dict of fitted figures."""
-    deck, logic = {}, dict(MODEL_FILE)
+    deck, logic = {}, {}
     for name, value in fitted.items():
         if name in FITTED or name in SETTINGS:
             deck[name] = value
         elif name in MODEL_FILE:
-            logic[name] = value
+            logic[MODEL_FILE[name]] = value
         else:
             raise DeckError(f"{name} is neither a parameter of the model deck nor a figure of the logic's model")
     return deck, logic
 
 
-def point_paths(text, folder):
-    """Deck text with the compiled models and the logic's library given by absolute path."""
+def point_paths(text):
+    """Deck text with the compiled models given by absolute path."""
     compiled = compile_models()
     for name in MODELS:
         line = f"pre_osdi {name}.osdi"
         if text.count(f"\n{line}\n") != 1:
             raise DeckError(f"the model deck has no single line '{line}'")
         text = text.replace(f"\n{line}\n", f"\npre_osdi {compiled[name]}\n")
-    library = 'simulation="./mesaclk_model.so"'
-    if text.count(library) != 1:
-        raise DeckError(f"the model deck has no single {library}")
-    if not LOGIC.is_file():
-        raise DeckError(f"{LOGIC} is missing, run make cosim")
-    return text.replace(library, f'simulation="{LOGIC}"')
+    return text
 
 
 def compile_models(build=BUILD):
@@ -146,61 +141,6 @@ def compile_models(build=BUILD):
     return compiled
 
 
-# Logic's files
-
-def host_lines(writes):
-    """host.txt text: one bus write a line, cycle, address and data in decimal."""
-    lines = []
-    last = -1
-    for cycle, address, data in writes:
-        if not (isinstance(cycle, int) and isinstance(address, int) and isinstance(data, int)):
-            raise DeckError(f"host write {(cycle, address, data)!r} is not three integers")
-        if cycle <= last:
-            raise DeckError(f"host write at cycle {cycle} does not follow cycle {last}")
-        if not 0 <= address <= 7 or not 0 <= data <= 0xFFFF:
-            raise DeckError(f"host write of {data} to address {address} is out of range")
-        lines.append(f"{cycle} {address} {data}")
-        last = cycle
-    return "".join(line + "\n" for line in lines)
-
-
-def model_lines(figures):
-    """model.txt text: one figure a line, name and value in SI units."""
-    missing = set(MODEL_FILE) - set(figures)
-    if missing:
-        raise DeckError(f"the logic's model lacks {sorted(missing)}")
-    lines = []
-    for name, value in figures.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
-            raise DeckError(f"logic figure {name} = {value!r} is not a finite number")
-        lines.append(f"{name} {int(value)}" if name == "seed" else f"{name} {float(value):.9g}")
-    return "".join(line + "\n" for line in lines)
-
-
-def parse_events(log):
-    """The logic's events from a run's log, as (time, event, value) tuples."""
-    events = []
-    for line in log.splitlines():
-        if not line.startswith("mesaclk_model:"):
-            continue
-        match = EVENT.match(line)
-        if not match:
-            raise DeckError(f"unparsed line from the logic: {line!r}")
-        try:
-            time = float(match.group(1))
-        except ValueError:
-            raise DeckError(f"unparsed time in {line!r}") from None
-        events.append((time, match.group(2), match.group(3) or ""))
-    return events
-
-
-def check_log(log):
-    """Raise on a log that shows the logic's library failed."""
-    for text in ("d_cosim failed", "Cannot open shared library", "no entry function"):
-        if text in log:
-            raise DeckError(f"the logic did not load: '{text}' in the run's log")
-
-
 # Runs
 
 def run(folder, fitted=None, settings=None, writes=(), name="model", timeout=3600):
@@ -216,9 +156,14 @@ def run(folder, fitted=None, settings=None, writes=(), name="model", timeout=360
     values = deck_defaults(text)
 
     # write the logic's files and the deck
-    (folder / "host.txt").write_text(host_lines(writes))
-    (folder / "model.txt").write_text(model_lines(logic))
-    text = point_paths(text, folder)
+    logic["output_delay"] = values["cosim_delay"]
+    try:
+        cosim.write_host(folder, list(writes))
+        cosim.write_model(folder, logic)
+        cosim.place(folder)
+    except cosim.CosimError as error:
+        raise DeckError(str(error)) from None
+    text = point_paths(text)
     (folder / "model.dat").unlink(missing_ok=True)
 
     try:
@@ -226,15 +171,16 @@ def run(folder, fitted=None, settings=None, writes=(), name="model", timeout=360
     except spice.SimError as error:
         log_path = folder / f"{name}.log"
         if log_path.is_file():
-            check_log(log_path.read_text())
+            logic_events(log_path.read_text())
         raise DeckError(f"model run failed: {error}") from None
     cpu = spice.last_cpu()
-    check_log(log)
-    events = parse_events(log)
+    events = logic_events(log)
     data = read_columns(folder / "model.dat")
-    if data["time"][-1] < values["tstop"] * (1 - 1e-9):
-        raise DeckError(f"{name} stopped at {data['time'][-1]:.4e} s of {values['tstop']:.4e} s")
-    points = model.run_stats(log)  # raises when the log has no rusage report
+    check_complete(data, values["tstop"], name)
+    try:
+        points = model.run_stats(log)
+    except model.ModelError as error:
+        raise DeckError(str(error)) from None
     counted = re.findall(r"^Transient timepoints = (\d+)\s*$", log, re.MULTILINE)
     if len(counted) != 1:
         raise DeckError("the run's log has no single count of transient time points")
@@ -243,6 +189,20 @@ def run(folder, fitted=None, settings=None, writes=(), name="model", timeout=360
         f"({int(counted[0]) / cycles:.0f} a reference cycle, {points['rejected']} rejected), "
         f"{cpu:.1f} core-seconds ({cpu / cycles * 1e3:.2f} ms a cycle), {len(events)} logic events")
     return Run(data=data, events=events, cpu_s=cpu, points=int(counted[0]), values=values, log=log)
+
+
+def logic_events(log):
+    try:
+        return cosim.parse(log)
+    except cosim.CosimError as error:
+        raise DeckError(f"the logic failed: {error}") from None
+
+
+def check_complete(data, tstop, name="model"):
+    """Raise when a run ends short of its stop time, as ngspice can do with exit code 0."""
+    end = float(data["time"][-1])
+    if not end >= tstop * (1 - 1e-9):
+        raise DeckError(f"{name} stopped at {end:.4e} s of {tstop:.4e} s")
 
 
 def read_columns(path):
@@ -327,7 +287,8 @@ def cold_start(folder, fitted=None, n=16, span=8e-6, settings=None):
     release = values.get("release", defaults["release"])
     values.setdefault("tstop", release + span)
     say(f"modeldeck: cold start at N = {n}, {values['tstop'] * 1e6:.1f} us")
-    result = run(Path(folder), fitted, values, [(0, NSEL, n - 12), (1, CTRL, CTRL_RESET)], name="coldstart")
+    result = run(Path(folder), fitted, values, [(FIRST, NSEL, n - 12), (FIRST + 1, CTRL, CTRL_RESET)],
+                 name="coldstart")
     return cold_start_figures(result)
 
 
@@ -345,7 +306,7 @@ def cold_start_figures(result):
     figures = {
         "coldstart_us": (done[0][0] - start) * 1e6,
         "cal_steps": len(steps),
-        "band": int(bands[-1][1]),
+        "band": bands[-1][1],
         "cal_done_s": done[0][0],
         "core_s": result.cpu_s,
         "run": result,
@@ -371,13 +332,17 @@ def relock(folder, fitted=None, n=16, standby=2e-6, after=2.5e-6, start=None, se
     values = deck_defaults(set_params(DECK.read_text(), dict(settings or {}, ratio=n)))
     enter = cycle_at(values, start["cal_done_s"]) + 64
     leave = enter + int(round(standby * values["fref"]))
-    clear = ref_edge(values, leave)
-    run_values = dict(settings or {}, ratio=n, tstop=clear + after)
-    writes = [(0, NSEL, n - 12), (1, CTRL, CTRL_RESET), (enter, CTRL, CTRL_RESET | STANDBY),
+    run_values = dict(settings or {}, ratio=n, tstop=ref_edge(values, leave) + after)
+    writes = [(FIRST, NSEL, n - 12), (FIRST + 1, CTRL, CTRL_RESET), (enter, CTRL, CTRL_RESET | STANDBY),
               (leave, CTRL, CTRL_RESET)]
     say(f"modeldeck: relock at N = {n}, standby at cycle {enter} for {standby * 1e6:.2f} us")
     result = run(folder, fitted, run_values, writes, name="relock")
-    figures = relock_figures(result, clear)
+
+    # the clear's own write, as the logic took it
+    cleared = [time for time, value in events_named(result.events, "write") if value == (CTRL, CTRL_RESET)]
+    if len(cleared) < 2:
+        raise DeckError("the logic never took the standby clear")
+    figures = relock_figures(result, cleared[-1])
     figures["standby_s"] = standby
     return figures
 
@@ -440,7 +405,7 @@ def drift(folder, fitted, n=16, temperature=(25.0, 125.0), supply=(0.70, 0.70),
                       tstop=ramp_start + ramp + tail)
     say(f"modeldeck: drift at N = {n} from {temperature[0]:g} to {temperature[1]:g} C and "
         f"{supply[0]:g} to {supply[1]:g} V over {ramp * 1e6:.0f} us")
-    result = run(folder, fitted, run_values, [(0, NSEL, n - 12), (1, CTRL, CTRL_RESET)], name="drift")
+    result = run(folder, fitted, run_values, [(FIRST, NSEL, n - 12), (FIRST + 1, CTRL, CTRL_RESET)], name="drift")
     return drift_figures(result, ramp_start, ramp)
 
 
@@ -452,7 +417,7 @@ def drift_figures(result, ramp_start, ramp):
     if not before.any() or not after.any():
         raise DeckError("the drift run holds no lock on one side of its ramp")
     lost = events_named(result.events, "locked", after=ramp_start)
-    held = not any(value.strip() == "0" for _, value in lost) and \
+    held = not any(value == 0 for _, value in lost) and \
         not events_named(result.events, "lol", after=ramp_start)
     figures = {
         "vctrl_start": float(vctrl[before].mean()),
@@ -478,14 +443,14 @@ def hold(folder, fitted=None, band=3, n=16, max_step=50e-12, span=1.5e-6, settin
     values = dict(settings or {}, ratio=n, maxstep=max_step)
     defaults = deck_defaults()
     values.setdefault("tstop", values.get("release", defaults["release"]) + span)
-    writes = [(0, NSEL, n - 12), (1, BAND, band), (2, TRIM, 0),
-              (3, CTRL, ENABLE | BAND_FORCE | TRIM_FORCE)]
+    writes = [(FIRST, NSEL, n - 12), (FIRST + 1, BAND, band), (FIRST + 2, TRIM, 0),
+              (FIRST + 3, CTRL, ENABLE | BAND_FORCE | TRIM_FORCE)]
     say(f"modeldeck: hold in band {band} at N = {n}, {max_step * 1e12:g} ps maximum step")
     result = run(Path(folder), fitted, values, writes, name="hold")
     loop = edges(result, "v(loop_env)")
     if loop.size == 0:
         raise DeckError("the loop never started")
-    ref, errors = loop_errors(edges(result, "v(refv)"), edges(result, "v(fbv)"), loop[-1], 1 / values["fref"])
+    ref, errors = loop_errors(edges(result, "v(refv)"), edges(result, "v(fbv)"), loop[-1], 1 / result.values["fref"])
     if errors.size < 4 * HOLD_CYCLES:
         raise DeckError(f"only {errors.size} cycles after the loop starts")
     tail = errors[-HOLD_CYCLES:]

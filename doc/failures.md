@@ -817,3 +817,13 @@ At ff both ten-cycle runs stopped on their time step at 3 ps, the stand-in's at 
 **Time rounded in a product.** In Verilator 5.046, `$realtime * 1.0` gave 1011.0 where `$realtime` itself printed 1011.500 (timescale 1ps/1fs), while `$realtime - 1000.0` gave 11.5. The cosim top prints `$realtime` in ps with an e-12 suffix, and the TDC plant uses only differences of `$realtime`.
 
 **Bridges skewed ref against the ring.** An adc_bridge takes an edge at the first time point past its threshold. At a threshold of vdd/2 and a 5 ps maximum step, the TDC plant read 271 and 627 for a -45 ps offset against 265 and 633 from its formula, about 1.5 ps of skew between the ref and ring inputs, while the +30 ps case agreed exactly. The write deck takes a threshold parameter, and set near vdd every rising edge is taken at the end of its source's ramp, where ngspice puts a time point. Both cases then agree with the formula to the count.
+
+## Model deck
+
+**Edge bounds rejected their own steps.** The ring model first bounded the step to the exact time left to its next edge. ngspice rejects a point whose bound is under 0.9 of the step that reached it, so every step that a breakpoint or the maximum step cut short of an edge was thrown away and taken again, and one point in five was rejected. The ring model and the ref edge points now cut the way to each edge into equal steps of the maximum step or less, which halved the rejections at a 50 ps maximum step.
+
+**OpenVAF crashed on ceil.** openvaf panicked on `ceil()` in a bound expression. The models take `floor(x - 1e-6) + 1` instead.
+
+**A long output delay slowed the run.** With d_cosim's delay at 250 ps, and ref held back as much to match, a run slowed down after about 1.2 us and its memory grew (a d_fdiv divider in place of the logic showed the same, and ran to the end without the edge points, so d_cosim is not the cause). At 1 ps it ran to the end. The deck keeps 1 ps.
+
+**Cold start loses an fb edge (open).** In the cold start at N = 16 with the tt defaults the loop locked in band 3 at 1.914 us, but the fb edge due at that ref edge never reached the detector, on the edge at which locked rose. The phase error jumped by a reference period and the loop pulled back in 0.8 us. A like jump followed the first trim write at 2.93 us, and the lock detector took it as a slip (lol, cal_fail, a new band search). The log held 1,721 warnings from d_cosim that XSPICE's time was behind the co-simulation's. The edge is lost only where fb and another output of the logic change within the same time step. The cause inside d_cosim's handling of two outputs in one step is not found, and cold start, relock and drift stay unmeasured until it is (runs of the commit that adds this note, bench/model.sp through mesaclk/modeldeck.py, model at the deck's defaults).
