@@ -39,11 +39,12 @@
 
 * bridges and edge points
 * Every bridge event is placed bridge after a time point that lands lag after its edge.
-* Keep cosim_delay short. With 250 ps on the logic's outputs, the run slowed down after
-* about a microsecond and its memory grew without bound.
+* The logic's outputs wait cosim_delay. At 1 ps d_cosim lost an fb edge whenever another
+* output changed in the same time step, and at 250 ps the run slowed down after about a
+* microsecond, so 10 ps is used.
 .param bridge=40p
 .param lag=0.1p
-.param cosim_delay=1p
+.param cosim_delay=10p
 
 * ring
 .param v0=0.35
