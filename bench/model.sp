@@ -39,12 +39,13 @@
 
 * bridges and edge points
 * Every bridge event is placed bridge after a time point that lands lag after its edge.
-* The logic's outputs wait cosim_delay. At 1 ps d_cosim lost an fb edge whenever another
-* output changed in the same time step, and at 250 ps the run slowed down after about a
-* microsecond, so 10 ps is used.
+* The logic's outputs wait cosim_delay, which must exceed bridge. d_cosim drops an fb edge
+* that it posts in the same call as another output, and the logic launches fb cosim_delay
+* early, so that edge must be posted at the time point that lands on ref's edge, ahead of
+* the refd event at which the registered outputs change.
 .param bridge=40p
 .param lag=0.1p
-.param cosim_delay=10p
+.param cosim_delay=50p
 
 * ring
 .param v0=0.35

@@ -154,6 +154,8 @@ def run(folder, fitted=None, settings=None, writes=(), name="model", timeout=360
         deck_values[key] = value
     text = set_params(DECK.read_text(), deck_values)
     values = deck_defaults(text)
+    if not values["cosim_delay"] > values["bridge"]:
+        raise DeckError("the logic's output delay must exceed the bridge delay, or fb edges are lost")
 
     # write the logic's files and the deck
     logic["output_delay"] = values["cosim_delay"]
@@ -327,8 +329,10 @@ def relock(folder, fitted=None, n=16, standby=2e-6, after=2.5e-6, start=None, se
     at the same fits and N, or None to run one first.
     """
     folder = Path(folder)
+    start_core = 0.0
     if start is None:
         start = cold_start(folder / "coldstart", fitted, n, settings=settings)
+        start_core = start["core_s"]
     values = deck_defaults(set_params(DECK.read_text(), dict(settings or {}, ratio=n)))
     enter = cycle_at(values, start["cal_done_s"]) + 64
     leave = enter + int(round(standby * values["fref"]))
@@ -344,6 +348,7 @@ def relock(folder, fitted=None, n=16, standby=2e-6, after=2.5e-6, start=None, se
         raise DeckError("the logic never took the standby clear")
     figures = relock_figures(result, cleared[-1])
     figures["standby_s"] = standby
+    figures["start_core_s"] = start_core
     return figures
 
 
@@ -459,3 +464,34 @@ def hold(folder, fitted=None, band=3, n=16, max_step=50e-12, span=1.5e-6, settin
     say(f"modeldeck: held phase {figures['phase_ps']:+.4f} ps, spread {figures['spread_ps']:.4f} ps "
         f"over the last {HOLD_CYCLES} cycles, {result.cpu_s:.1f} core-seconds")
     return figures
+
+
+# Command line
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="model deck runs at the deck's own parameters")
+    parser.add_argument("run", choices=("coldstart", "relock", "hold"))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "modeldeck"))
+    parser.add_argument("--n", type=int, nargs="+", default=[16])
+    parser.add_argument("--standby", type=float, default=2e-6, help="standby time (s) of the relock")
+    parser.add_argument("--max-step", type=float, default=50e-12, help="maximum step (s) of the hold")
+    args = parser.parse_args(argv)
+
+    total = 0.0
+    for n in args.n:
+        folder = Path(args.folder) / f"{args.run}_n{n}"
+        if args.run == "coldstart":
+            found = cold_start(folder, n=n)
+        elif args.run == "relock":
+            found = relock(folder, n=n, standby=args.standby)
+            total += found.get("start_core_s", 0.0)
+        else:
+            found = hold(folder, n=n, max_step=args.max_step)
+        total += found["core_s"]
+    say(f"modeldeck: {total:.1f} core-seconds in all")
+
+
+if __name__ == "__main__":
+    main()
