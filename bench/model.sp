@@ -167,6 +167,12 @@ Arst [rst_n] [rst_nd] bridge
 Aref [ref] [refd] bridge
 Aring [ring] [ringd] bridge
 
+* time points at the logic's input events
+* d_cosim replays every input of a time step in one call, and a later output in that call
+* clears the changed flag of an earlier one, which lost fb edges and once held preset on
+* after a wake. A bridge on refd and ringd puts a time point at each of their events.
+Aevents [refd ringd] [refe ringe] unit
+
 * logic, divider and TDC
 Alogic [rst_nd refd ringd] [fb ring_en loop_en bias_en preset hold locked cal_done cal_fail
 + tsign trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0
