@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mesaclk import compare, fold, model, modelfit, pump, ring, spice, tencycle, wave  # noqa: E402
+from mesaclk import compare, fold, model, modeldeck, modelfit, pump, ring, spice, tencycle, wave  # noqa: E402
 from mesaclk.cal import CODE0_SIGN  # noqa: E402
 
 # Signoff's loop bench runs at N = 16. Another N comes from --n, or from --at loop_n=N
@@ -20,6 +20,7 @@ from mesaclk.cal import CODE0_SIGN  # noqa: E402
 N = 16
 RATIOS = range(12, 19)
 STEP = 50e-12
+MATCHING_EDGE = 0.20
 
 # Maximum steps of the core runs, longest first. A run that stops on its time step is run
 # again at the next step, and the closed run starts at the open-loop run's step. At ff and
@@ -323,8 +324,84 @@ def model_bench(header, netlist, folder, corner, ratio, rspread, cspread):
     print(f"fit_held_out_pct = {extra['held_out_pct']:.3f} (band {extra['band']} at a vctrl outside the fit, "
           f"transistors against the fit)")
     print(f"fit_core_minutes = {extra['ledger'].total() / 60:.2f} (ngspice CPU of the fit's runs at {corner})")
+    # A run that fails prints no figure, so its rows fail, but the bench ends well so that
+    # the rows it did measure stand.
+    if model_runs(values, folder, corner, ratio):
+        say("model: a model run failed, see above")
     say(f"model: {cpu_minutes():.1f} core-minutes of user CPU")
     return 0
+
+
+# Standby time of the relock run, as the datasheet states it, and the drift ramp
+STANDBY = 2e-6
+DRIFT_RAMP = 10e-6
+DRIFT_TEMPERATURE = (-40.0, 125.0)
+DRIFT_SUPPLY = (0.665, 0.735)
+
+
+def model_runs(values, folder, corner, ratio):
+    """Cold start at every N, relock from standby and the drift ramp, on the model with the logic.
+
+    A run that fails prints no figure, so that its rows fail, and the other runs go on.
+    """
+    status = 0
+    starts = {}
+
+    # cold start at every N at tt, and at the bench's own N elsewhere
+    # The seven cold starts take about 3 core-minutes a corner, which the whole signoff run
+    # cannot spend at three corners within its time.
+    ratios = RATIOS if corner == "tt" else range(ratio, ratio + 1)
+    for n in ratios:
+        try:
+            starts[n] = modeldeck.cold_start(folder / f"cold{n}", values, n)
+        except (modeldeck.DeckError, spice.SimError) as error:
+            say(f"model: cold start at N = {n} failed: {error}")
+            status = 1
+    if len(starts) == len(ratios):
+        worst = max(starts, key=lambda n: starts[n]["coldstart_us"])
+        steps = max(start["cal_steps"] for start in starts.values())
+        spent = sum(start["core_s"] for start in starts.values())
+        span = f"N = {ratios.start} to {ratios.stop - 1}" if len(ratios) > 1 else f"N = {ratio} only"
+        print(f"coldstart_us = {starts[worst]['coldstart_us']:.3f} (model with the logic, worst of {span} "
+              f"at N = {worst}, {spent:.0f} core-seconds)")
+        print(f"cal_steps_max = {steps} (model with the logic, most calibration steps of the cold starts "
+              f"at {span})")
+    for n, start in starts.items():
+        say(f"model: N = {n} band {start['band']}, calibration done at {start['coldstart_us']:.3f} us "
+            f"in {start['cal_steps']} steps")
+    if ratio not in starts:
+        return 1
+
+    # relock from standby
+    try:
+        relock = modeldeck.relock(folder / "relock", values, ratio, STANDBY, start=starts[ratio])
+        print(f"relock_us = {relock['relock_us']:.3f} (model with the logic, N = {ratio}, standby "
+              f"{STANDBY * 1e6:.1f} us, plates at {relock['vctrl_at_clear']:.4f} and "
+              f"{relock['vc1_at_clear']:.4f} V at wake, {relock['core_s']:.0f} core-seconds)")
+    except (modeldeck.DeckError, spice.SimError) as error:
+        say(f"model: relock failed: {error}")
+        status = 1
+
+    # temperature and supply ramp in lock, at tt only
+    # The supply ends are fitted at 25 C, so only at tt does the ramp's supply move start
+    # from the corner's own curve.
+    if corner != "tt":
+        say(f"model: no drift ramp at {corner}: the supply ends are fitted at 25 C and 0.70 V")
+        return status
+    try:
+        drift = modeldeck.drift(folder / "drift", values, ratio, DRIFT_TEMPERATURE, DRIFT_SUPPLY,
+                                DRIFT_RAMP, start=starts[ratio])
+        run = (f"model with the logic, N = {ratio}, {DRIFT_TEMPERATURE[0]:g} to {DRIFT_TEMPERATURE[1]:g} C "
+               f"and {DRIFT_SUPPLY[0]:g} to {DRIFT_SUPPLY[1]:g} V over {DRIFT_RAMP * 1e6:.0f} us")
+        low, high = drift["vctrl_range"]
+        margin = min(low - MATCHING_EDGE, spice.vdd() - MATCHING_EDGE - high)
+        print(f"drift_lock = {int(drift['lock_held'])} ({run})")
+        print(f"drift_margin_mv = {margin * 1e3:.1f} (vctrl from {low:.4f} to {high:.4f} V against the "
+              f"matching range, {run})")
+    except (modeldeck.DeckError, spice.SimError) as error:
+        say(f"model: drift failed: {error}")
+        status = 1
+    return status
 
 
 def cpu_minutes():

@@ -34,6 +34,7 @@
 .param first=2n
 .param release=10.5n
 .param tstop=2u
+.param stop_done=0
 .param maxstep=50p
 .param vstart=0
 
@@ -148,7 +149,8 @@
 .param gate_delay=10p
 .param clear_delay=1p
 .param flop_reset=10p
-.param reset_wait={reset_pulse - gate_delay - clear_delay - flop_reset}
+.param held_delay=1p
+.param reset_wait={reset_pulse - gate_delay - held_delay - clear_delay - flop_reset}
 .param temp_cold=-40
 .param temp_room=25
 .param temp_hot=125
@@ -227,7 +229,12 @@ Aline both late line
 .model line d_buffer (rise_delay={reset_wait} fall_delay=1p)
 Aloopoff loop_en loop_off invert
 .model invert d_inverter (rise_delay=1p fall_delay=1p)
-Aclear [late loop_off] clear either
+* The delayed reset counts only while both outputs are high. A loop disabled in the middle
+* of a reset pulse otherwise left the delay line's pending rise behind the pulse, and the
+* flops stayed in reset after the wake.
+Aheld [late both] late_held held
+.model held d_and (rise_delay={held_delay} fall_delay={held_delay})
+Aclear [late_held loop_off] clear either
 .model either d_or (rise_delay={clear_delay} fall_delay={clear_delay})
 
 * pump with its trim and static offset
@@ -249,11 +256,12 @@ Bhold_vctrl 0 vctrl i = v(holda)*((half - v(vctrl))/r_hold + i_leak)
 Bhold_vc1 0 vc1 i = v(holda)*((half - v(vc1))/r_hold + i_leak)
 
 * probes
-Aprobe [refd fb loop_en locked] [refv fbv loop_env lockedv] unit
+Aprobe [refd fb loop_en locked cal_done] [refv fbv loop_env lockedv caldonev] unit
 
 .ic v(vctrl)={vstart} v(vc1)={vstart}
 .options method=trap
 .tran 1p {tstop} 0 {maxstep}
+.csparam stop_done={stop_done}
 
 .control
 pre_osdi vco.osdi
@@ -263,8 +271,13 @@ pre_osdi lpf.osdi
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
+
+* end a cold start at cal_done when asked
+if stop_done
+  stop when v(caldonev) > 0.5
+end
 run
-wrdata model.dat v(vctrl) v(vc1) v(refv) v(fbv) v(loop_env) v(lockedv)
+wrdata model.dat v(vctrl) v(vc1) v(refv) v(fbv) v(loop_env) v(lockedv) v(caldonev)
 rusage all
 .endc
 .end

@@ -14,10 +14,10 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mesaclk import model, spice, wave  # noqa: E402
+from mesaclk import cosim, model, spice, wave  # noqa: E402
 
 RUNS = [ROOT / "build/signoff/mesaclk/spec", ROOT / "build/signoff/mesaclk.sim.loop/spec",
-        ROOT / "build/signoff/mesaclk.sim.range/spec"]
+        ROOT / "build/signoff/mesaclk.sim.range/spec", ROOT / "build/signoff/mesaclk.sim.model/spec"]
 
 
 def latest(pattern):
@@ -69,10 +69,48 @@ def tuning_curves(out):
     print(f"plots: wrote {out / 'tuning.png'}")
 
 
+def cold_start(out):
+    run = latest("model/tt/cold16/model.dat").parent
+    data = spice.read_wrdata(run / "model.dat")
+    events = cosim.parse((run / "coldstart.log").read_text())
+    t = data["time"] * 1e6
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    top.plot(t, data["v(vctrl)"], label="vctrl")
+    top.plot(t, data["v(vc1)"], label="vc1")
+    top.set_ylabel("V")
+    top.legend(loc="lower right")
+    top.set_title("Cold start at tt, N = 16: model with the logic through d_cosim", fontsize=10)
+
+    # band, lock and calibration steps from the logic's events
+    bands = [(time * 1e6, int(value)) for time, event, value in events if event == "band"]
+    if bands:
+        times, codes = zip(*bands)
+        bottom.step(list(times) + [t[-1]], list(codes) + [codes[-1]], where="post", label="band")
+    for time, event, value in events:
+        if event == "cal_step":
+            bottom.axvline(time * 1e6, color="C2", linestyle="--", linewidth=0.8)
+            bottom.text(time * 1e6, 15, f" step {value}", fontsize=7, color="C2", va="top")
+        elif event == "locked" and str(value).strip() == "1":
+            bottom.axvline(time * 1e6, color="C3", linewidth=0.8)
+            bottom.text(time * 1e6, 1, " locked", fontsize=7, color="C3")
+        elif event == "cal_done":
+            bottom.axvline(time * 1e6, color="k", linewidth=0.8)
+            bottom.text(time * 1e6, 8, " cal_done", fontsize=7)
+    bottom.set_ylim(-0.5, 15.5)
+    bottom.set_ylabel("band code")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(True)
+    figure.text(0.01, 0.005, f"doc/plots.py from {run.relative_to(ROOT)}", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "cold_start.png", dpi=110)
+    print(f"plots: wrote {out / 'cold_start.png'}")
+
+
 def main():
     out = ROOT / "doc"
     lock_transient(out)
     tuning_curves(out)
+    cold_start(out)
 
 
 if __name__ == "__main__":

@@ -26,14 +26,14 @@ FITTED = ("v0",) + BANDS + (
 ) + DRIFT
 
 # run settings, also .param lines
-SETTINGS = ("vdd", "fref", "ratio", "first", "release", "tstop", "maxstep", "vstart") + ROOM + (
+SETTINGS = ("vdd", "fref", "ratio", "first", "release", "tstop", "stop_done", "maxstep", "vstart") + ROOM + (
             "temp_start", "temp_end", "vdd_start", "vdd_end", "ramp_start", "ramp_time")
 
 # fitted figures that go to the logic's model.txt, under its own names
 MODEL_FILE = {"stage": "stage", "insertion": "insertion", "td": "td", "jitter": "jitter", "seed": "seed",
               "divider_delay": "divider"}
 
-COLUMNS = ("time", "v(vctrl)", "v(vc1)", "v(refv)", "v(fbv)", "v(loop_env)", "v(lockedv)")
+COLUMNS = ("time", "v(vctrl)", "v(vc1)", "v(refv)", "v(fbv)", "v(loop_env)", "v(lockedv)", "v(caldonev)")
 
 CTRL, NSEL, BAND, TRIM, CALK, STATUS = range(6)
 FIRST = cosim.FIRST_WRITE_CYCLE
@@ -178,7 +178,10 @@ def run(folder, fitted=None, settings=None, writes=(), name="model", timeout=360
     cpu = spice.last_cpu()
     events = logic_events(log)
     data = read_columns(folder / "model.dat")
-    check_complete(data, values["tstop"], name)
+    if values.get("stop_done") and np.any(data["v(caldonev)"] > 0.5):
+        say(f"modeldeck: {name} stopped at cal_done, {data['time'][-1] * 1e6:.3f} us")
+    else:
+        check_complete(data, values["tstop"], name)
     try:
         points = model.run_stats(log)
     except model.ModelError as error:
@@ -186,8 +189,8 @@ def run(folder, fitted=None, settings=None, writes=(), name="model", timeout=360
     counted = re.findall(r"^Transient timepoints = (\d+)\s*$", log, re.MULTILINE)
     if len(counted) != 1:
         raise DeckError("the run's log has no single count of transient time points")
-    cycles = (values["tstop"] - values["first"]) * values["fref"]
-    say(f"modeldeck: {name} ran {values['tstop'] * 1e6:.2f} us, {int(counted[0])} points "
+    cycles = (float(data["time"][-1]) - values["first"]) * values["fref"]
+    say(f"modeldeck: {name} ran {float(data['time'][-1]) * 1e6:.2f} us, {int(counted[0])} points "
         f"({int(counted[0]) / cycles:.0f} a reference cycle, {points['rejected']} rejected), "
         f"{cpu:.1f} core-seconds ({cpu / cycles * 1e3:.2f} ms a cycle), {len(events)} logic events")
     return Run(data=data, events=events, cpu_s=cpu, points=int(counted[0]), values=values, log=log)
@@ -275,7 +278,7 @@ def events_named(events, name, after=-np.inf, before=np.inf):
 
 # Cold start
 
-def cold_start(folder, fitted=None, n=16, span=8e-6, settings=None):
+def cold_start(folder, fitted=None, n=16, span=6e-6, settings=None):
     """rst_n rises with enable at its reset value, NSEL is written at cycle 0 and cal_en is set.
 
     Returns coldstart_us from rst_n rising to cal_done, the calibration steps taken, the
@@ -288,7 +291,8 @@ def cold_start(folder, fitted=None, n=16, span=8e-6, settings=None):
     defaults = deck_defaults()
     release = values.get("release", defaults["release"])
     values.setdefault("tstop", release + span)
-    say(f"modeldeck: cold start at N = {n}, {values['tstop'] * 1e6:.1f} us")
+    values.setdefault("stop_done", 1)
+    say(f"modeldeck: cold start at N = {n}, to cal_done or {values['tstop'] * 1e6:.1f} us")
     result = run(Path(folder), fitted, values, [(FIRST, NSEL, n - 12), (FIRST + 1, CTRL, CTRL_RESET)],
                  name="coldstart")
     return cold_start_figures(result)
@@ -432,6 +436,8 @@ def drift_figures(result, ramp_start, ramp):
         "run": result,
     }
     figures["vctrl_move_mv"] = (figures["vctrl_end"] - figures["vctrl_start"]) * 1e3
+    during = t >= ramp_start
+    figures["vctrl_range"] = (float(vctrl[during].min()), float(vctrl[during].max()))
     say(f"modeldeck: drift moved vctrl {figures['vctrl_move_mv']:+.1f} mV "
         f"({figures['vctrl_start']:.4f} to {figures['vctrl_end']:.4f} V), lock "
         f"{'held' if held else 'lost'}, {result.cpu_s:.1f} core-seconds")

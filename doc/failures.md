@@ -837,3 +837,5 @@ At ff both ten-cycle runs stopped on their time step at 3 ps, the stand-in's at 
 **Cold start lost an fb edge.** With d_cosim's delay at 1 ps, the cold start at N = 16 with the tt defaults locked in band 3 at 1.914 us, but the fb edge due at that ref edge never reached the detector, on the edge at which locked rose. The phase error jumped by a reference period and the loop pulled back in 0.8 us. A like jump followed the first trim write at 2.93 us, and the lock detector took it as a slip (lol, cal_fail, a new band search). The log held 1,721 warnings from d_cosim that XSPICE's time was behind the co-simulation's, and the TDC read 440 and 449 where the plant gives equal counts at zero offset. With the delay at 10 ps no edge was lost in that run and calibration ended at 2.920 us in one step, but with a static offset of 5 ps (q_offset of 0.56 fC) the fb edge on the first trim write was lost again and the calibration failed twice. d_cosim posts its outputs through one function that sets each bit's changed flag, and when it posts fb and then, in the same call, a registered output, the second posting clears fb's flag. The logic launches fb early by the output delay, and with that delay longer than the bridge's 40 ps the fb edge is posted at the time point that lands on ref's edge, a call ahead of the refd event at which the registered outputs change. With 50 ps both signs of the 5 ps offset calibrated in two steps by 3.928 us and the log held no warning (runs of the commit that adds this note, bench/model.sp through mesaclk/modeldeck.py, model at the deck's defaults).
 
 **Preset held on after a wake.** With the 50 ps delay the relock at N = 16 woke, counted its band and entered ACQUIRE, but vctrl stayed at 0.3500 V for the whole 2 us, as if preset were still driven, so lock never came and the sequencer went to REPRESET. d_cosim replays every input event of a time step in one call, and an output posted later in that call clears the changed flag of an output posted earlier. The deck now gives the logic's inputs (refd and ringd) a dac_bridge each, whose breakpoints put a time point at every input event. The relock then took 0.652 us, but a reference cycle costs 233 to 268 points and 20 to 25 ms of CPU, against 161 to 204 points and 11 to 17 ms without them (runs of the commit that adds this note).
+
+**The detector stayed in reset after a wake.** With the fitted figures at tt the relock at N = 16 woke, checked its band and reported lock 0.65 us after the standby clear, but the phase error then ran away at 12.8 ps a cycle (`signoff sim` of the model bench at tt, model with the logic). Probes of the run by hand showed preset, hold and the bias's enable right and loop_en high, but the detector's outputs never rose after the wake. Standby had cleared loop_en in the middle of a reset pulse, and the reset delay line's pending rise landed after both outputs had fallen, so the clear stayed high with nothing left to lower it. The delayed reset now counts only while both outputs are high (an AND of the delay line and both outputs, 1 ps, taken out of the line's delay so that the reset pulse keeps its fitted width). The relock then took 0.668 us, with the final phase at -0.37 ps (run by hand on the fitted figures of that run).
