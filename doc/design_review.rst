@@ -377,7 +377,12 @@ Findings of the review of the first loop
      - The model cannot cold start or relock.
      - blocks relock and cold start
      - All 16 bands fitted, an enable, an XSPICE divider with reset and N.
-     - Not yet run: the model is unchanged. relock stays listed.
+     - Run: model bench at tt (`signoff sim` on the work of c5a5d91, model with the logic
+       through d_cosim). All 16 bands are fitted from four points each (+0.35% at a point
+       outside the fit), the divider runs in the cosim top with reset and N, and cold
+       starts at N = 12 to 18 end calibration at 3.928 to 4.216 us in two steps. The relock
+       from 2 us of standby took 0.668 us after the detector's reset repair (run by hand).
+       relock stays listed until a whole signoff run prints it at every corner.
    * - R11
      - The divider bench counts at the tap output.
      - blocks divider_ratios at the top of band 0
@@ -553,7 +558,10 @@ Findings of the review of the calibration
      - blocks calibration in the model's cold start
      - Identical bridges on ref and fb, a fitted offset as a charge a cycle, a unit per
        branch, and the trim driven live by the logic.
-     - Not yet run: the model is unchanged.
+     - Run: tests/test_modeldeck.py holds the model within 0.01 ps of zero phase error with
+       the offset charge at 0, at 50 and 5 ps maximum steps (ref and fb through identical
+       40 ps bridges). The trim reaches the pump live from the logic, and the model bench's
+       cold starts at tt end in two steps (model with the logic).
    * - R26
      - cal_steps cannot exceed 2 and the spur follows the static residual by formula, so
        neither row can fail.
@@ -601,7 +609,11 @@ Findings of the review of the calibration
      - budget
      - A ramp of 50 us or less, the tracker's slew shown in the logic bench, the band's
        tuning fitted at -40 and 125 C in the model bench's own run.
-     - Not yet run: the model has no divider or ramp yet.
+     - Run: model bench at tt (`signoff sim` on the work of c5a5d91, model with the logic).
+       The cold starts cost 19 to 24 ms a reference cycle and 20 to 29 core-seconds each,
+       the drift ramp over -40 to 125 C and 0.665 to 0.735 V runs 10 us in 91 core-seconds
+       and holds lock with vctrl 89.7 mV inside the matching range (own rows drift_lock and
+       drift_margin at tt), and every model run prints its core-seconds.
    * - R30
      - Records that no run showed: the standby power reason, cold start said to be
        listed, the CI time reason, the README's TDC rows, the model agreement reason, an

@@ -116,6 +116,20 @@ The fit's runs at commit 73dc86f took 170.6 core-seconds at tt: 64.8 for the 16 
 
 The bench has not been run at ss or ff through signoff. The fit alone, run by hand at commit c9cf03c on a header with the ff corner's models, -40 C, 0.735 V and passives at 0.8, chose band 7 and took 219.7 core-seconds, of which one stepped ring run stopped on its time step and was run again at 4.23 ps. Later fits keep that cut for every ring run, and a drift case at the corner's own temperature and supply is taken from the band table.
 
+## Model with the logic
+
+The model runs the logic (mesaclk_ctrl) through d_cosim with Verilator, together with the divider (N = 12 + S, as the swallow counter counts) and a TDC that quantises its window to the fitted stage delay, holds its part-stage between windows, saturates with an overflow and swaps its order, as the cell does. The ring model has all 16 fitted bands and an enable, the pump takes the logic's trim live with a unit per branch and removes the fitted static offset as a charge in each reset overlap, and the bias presets both plates to vpre and holds them through its standby divider. ref and fb pass through identical 40 ps bridges. With the offset charge at 0 the model holds its phase within 0.01 ps at 50 and 5 ps steps (tests/test_modeldeck.py). You can run the model deck by hand from a run folder that holds the built models (bench/model.sp), or run its cases with `python3 -m mesaclk.modeldeck coldstart --n 12 13`.
+
+| Case at tt, N = 16 unless stated | Figure | Run |
+|---|---|---|
+| Cold start, rst_n to cal_done, N = 12 to 17 | 3.928 us, two calibration steps each | model bench, model |
+| Cold start at N = 18 | 4.216 us, two steps (stretch goal 4.0 us) | model bench, model |
+| Bands picked for N = 12 to 18 | 11, 8, 6, 5, 3, 1, 0 | model bench, model |
+| Relock from a standby of 2 us, to within 10 ps of the final phase | 0.668 us, final phase -0.37 ps | relock run by hand on the bench's fitted figures, after the detector's reset repair, model |
+| Drift, -40 to 125 C and 0.665 to 0.735 V over 10 us in lock | lock held, vctrl 0.3598 to 0.4100 V, 89.7 mV inside the matching range | model bench, model |
+
+The cold start and drift figures come from `signoff sim signoff/mesaclk.toml model --corner tt` on the work that became commit c5a5d91, which took 8.8 core-minutes: 2.9 for the fit, 175 s for the seven cold starts (20 to 29 s each, 19 to 24 ms a reference cycle), 91 s for the drift and about 60 s for a relock that failed there and was mended (the failure notes, Model deck). The standby time of the relock is 2 us, over which the hold divider moved both plates from 0.3411 to 0.3435 V. The whole signoff run makes the cold starts at N = 12 to 18 at tt and at N = 16 only at ss and ff, and the drift at tt only (both listed). doc/cold_start.png shows the band search, lock and both calibration steps of the cold start at N = 16.
+
 ## Figures
 
 The whole signoff run of commit 61bffb4 (.ci/run on a clean clone with an empty HOME, 8 cores), with the whole logic, the TDC read at both ends of each window, the trim servo's catch path in the pump and the whole TDC in the loop bench's core runs, ended SIGNOFF OPEN and gave the figures of the table below to their last digit except these. The model agrees with the ten-cycle run within 7.7%, 7.2% and 4.0% at tt, ss and ff. The settling run holds 2.55, 2.25 and 2.87 ps peak to peak. The pump's off current at ss is 4.9 nA. The offset after trim is +1.01, -1.42 and -0.71 ps, 6, 1 and 2 seeds end more than half a unit out, and cal_steps reads 3 at every corner (ss had no such seed before). The logic bench ran 40 cases with no failure beyond its two listed misses, the reset test left no output unknown, and the planted logic fault (the sign of M1 taken from the swapped count) raised logic.failures to 10.
