@@ -76,8 +76,12 @@ plots:
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# Give signoff half the cores, because the loop, offset and tdc benches run two processes
+# each. At a load of 12 on 8 cores every bench took 25 to 55% more CPU than alone.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$((n / 2)); [ $$j -lt 2 ] && j=2; echo $$j)
+
 check: test
-	signoff run signoff/mesaclk.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/mesaclk.toml
 
 clean:
 	rm -rf build
