@@ -195,6 +195,8 @@ Rows that no bench measures yet (jitter, standby power, wake, phase spacing, rel
 
 ## Bench time
 
+The whole signoff run of commit 3104976 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running) took 49.8 minutes and 300.9 core-minutes (298.9 user and 1.9 system), over the 240 that CI must fit, and ended SIGNOFF FAIL only because two rows met at every corner (relock and model_cal_steps) were still on the pending list. Its benches, in core-minutes at tt, ss and ff, each bench's own count of its CPU: loop 29.9, 26.2 and 41.5 (whole TDC as transistors, the ff core runs at 2 ps from the start); offset 24.3, 23.9 and 26.7 in two workers; tdc 12.1, 13.4 and 14.3 (ngspice CPU); model 8.9, 4.7 and 5.9 (with the logic through d_cosim: seven cold starts, the relock and the drift at tt, one cold start and the relock at ss and ff); range 3.9, 3.8 and 6.0 with the crossings at 3.8 (ss, -40 C), 4.2 and 4.4 (ff, 125 C) (ngspice CPU); pytest 4.4 minutes of wall time and the three faults 487 s. The load stood near 12 on the 8 cores, because signoff ran eight bench runs at once and the loop, offset and tdc benches run two processes each, and the same benches took 25 to 55% less CPU run alone (the ff loop bench 36.5 core-minutes at c8ff482 with its two 3 ps runs, 5.5 core-minutes of which are now dropped; the tdc bench 7.8 at tt). Eight copies of one run side by side took 12% more CPU each than one alone. `make check` now gives signoff half the cores (4 here), so that the processes stay within the cores; no whole run has measured that yet, and the CI time stays listed.
+
 The whole signoff run of commit 61bffb4 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running) took 38.5 minutes and 237.8 core-minutes of CPU (236.9 user and 0.9 system, 14,270 s) and ended SIGNOFF OPEN. The whole run of commit 6b73e25, which changed only the records, took 45.1 minutes and 277.4 core-minutes (276.3 user and 1.1 system), over the 240 that CI must fit, with every bench 10 to 20% above the figures below (loop 27.8, 22.6 and 45.6, offset 24.0, 23.2 and 27.4, tdc 11.6, 12.9 and 14.9 core-minutes at tt, ss and ff), and ended SIGNOFF OPEN with the same figures. The pytest tests took 2.5 minutes of it and the three planted faults 209 s. Each bench's CPU a corner, in core-minutes:
 
 | Bench | tt | ss | ff | Share, three corners | Source of the figure |

@@ -839,3 +839,7 @@ At ff both ten-cycle runs stopped on their time step at 3 ps, the stand-in's at 
 **Preset held on after a wake.** With the 50 ps delay the relock at N = 16 woke, counted its band and entered ACQUIRE, but vctrl stayed at 0.3500 V for the whole 2 us, as if preset were still driven, so lock never came and the sequencer went to REPRESET. d_cosim replays every input event of a time step in one call, and an output posted later in that call clears the changed flag of an output posted earlier. The deck now gives the logic's inputs (refd and ringd) a dac_bridge each, whose breakpoints put a time point at every input event. The relock then took 0.652 us, but a reference cycle costs 233 to 268 points and 20 to 25 ms of CPU, against 161 to 204 points and 11 to 17 ms without them (runs of the commit that adds this note).
 
 **The detector stayed in reset after a wake.** With the fitted figures at tt the relock at N = 16 woke, checked its band and reported lock 0.65 us after the standby clear, but the phase error then ran away at 12.8 ps a cycle (`signoff sim` of the model bench at tt, model with the logic). Probes of the run by hand showed preset, hold and the bias's enable right and loop_en high, but the detector's outputs never rose after the wake. Standby had cleared loop_en in the middle of a reset pulse, and the reset delay line's pending rise landed after both outputs had fallen, so the clear stayed high with nothing left to lower it. The delayed reset now counts only while both outputs are high (an AND of the delay line and both outputs, 1 ps, taken out of the line's delay so that the reset pulse keeps its fitted width). The relock then took 0.668 us, with the final phase at -0.37 ps (run by hand on the fitted figures of that run).
+
+## Whole run over its time
+
+**300.9 core-minutes with the model's logic.** The whole signoff run of 3104976 took 300.9 core-minutes against 240 (the datasheet, Bench time). The model bench added about 12 core-minutes and its planted pump fault reran it at tt, but most of the rise came from the load: signoff ran eight bench runs at once on 8 cores, the loop, offset and tdc benches run two processes each, and every bench then took 25 to 55% more CPU than alone. `make check` now runs signoff on half the cores. The same run failed on two pending rows (relock and model_cal_steps) that every corner met, because signoff fails a pending row under which nothing fails, so those rows came off the list.
