@@ -20,7 +20,6 @@ from mesaclk.cal import CODE0_SIGN  # noqa: E402
 N = 16
 RATIOS = range(12, 19)
 STEP = 50e-12
-MATCHING_EDGE = 0.20
 
 # Maximum steps of the core runs, longest first. A run that stops on its time step is run
 # again at the next step, and the closed run starts at the open-loop run's step. At ff and
@@ -394,7 +393,7 @@ def model_runs(values, folder, corner, ratio):
         run = (f"model with the logic, N = {ratio}, {DRIFT_TEMPERATURE[0]:g} to {DRIFT_TEMPERATURE[1]:g} C "
                f"and {DRIFT_SUPPLY[0]:g} to {DRIFT_SUPPLY[1]:g} V over {DRIFT_RAMP * 1e6:.0f} us")
         low, high = drift["vctrl_range"]
-        margin = min(low - MATCHING_EDGE, spice.vdd() - MATCHING_EDGE - high)
+        margin = min(low - ring.MARGIN, spice.vdd() - ring.MARGIN - high)
         print(f"drift_lock = {int(drift['lock_held'])} ({run})")
         print(f"drift_margin_mv = {margin * 1e3:.1f} (vctrl from {low:.4f} to {high:.4f} V against the "
               f"matching range, {run})")
