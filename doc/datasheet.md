@@ -182,10 +182,12 @@ All figures in this table come from the whole signoff run of commit 5769ed6 (.ci
 | TDC characterisation against full runs, seeds 1 and 17 | 1 ps | +0.245 ps | +0.328 ps | +0.471 ps | tdc bench, transistors |
 | Crossbar reading at zero offset, worst of seeds 1 to 20 | +-1 ps | +0.250 ps | +0.356 ps | +0.191 ps | tdc bench, crossbar and merge gates on transistors (sigma 0.115, 0.168 and 0.082 ps) |
 | TDC hold over the off-time, twelve windows read at both ends | 0.5 ps | 0.809 ps | 0.577 ps | 0.254 ps | tdc bench, transistors (1.250 ps at ff and 125 C), listed |
-| TDC error bound over the full 4 ns period | 1 ps | 0.937 ps | 0.713 ps | 0.631 ps | tdc bench, transistors |
+| TDC error of the 64-window reading near -30 ps, windows 4 ns apart | 1 ps | 0.937 ps | 0.713 ps | 0.631 ps | tdc bench, transistors |
 | Window-end sweep misses, overflow saturated, ovf beyond -60 ps | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | tdc bench, transistors |
 | Shortest window at -60 ps | 10 ps | 64.3 ps | 115.6 ps | 31.7 ps | tdc bench, transistors |
 | GRO stage delay | | 15.66 ps | 21.48 ps | 12.07 ps | tdc bench, transistors, seed 1 |
+
+The count is checked only for windows of a few ring periods, as calibration makes them. A single window several ring periods long read one count high at tt.
 
 The offset rows cover seeds 1 to 20 at each corner, spread over vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, with delvtrand of 25 mV over the root of the fin count on every device. For each seed the detector and pump balance on transistors at code 0 on the down sign, which the logic drives there, and at each code the logic asks for. The seed's TDC is characterised from one short transistor run and gives the logic whole counts a window with its held part-stage and overflow, and rtl/cal.sv runs in Icarus. A seed that ends in cal_fail or cal_range, or whose final balance lies more than half its own unit from zero (1% of the reset pulse where it stays at code 0), counts as 3 steps. No seed ended with cal_fail or cal_range. Seeds 2, 4, 6, 7, 9 and 17 at tt and 10 and 19 at ff ended 0.51 to 0.99 ps from zero, 0.50 to 0.70 of their units, because the logic's second step reads the residual through the TDC, whose zero error (up to 0.36 ps) and one count of about 0.12 ps move a residual near half a unit onto the worse code.
 
