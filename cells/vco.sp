@@ -12,7 +12,7 @@ Nvi psum vctrl vs vss nmos_slvt nfin=104 $ about 150 uA at vpre at tt, 1.5 uA a 
 Rs vs vsw {826*rspread} $ degeneration, sets the gain near 1/Rs
 Nvsw vsw en vss vss nmos_lvt nfin=120 $ enable, about 20 Ohm in series with Rs
 Npd psum psum vdd vdd pmos_slvt nfin=80 $ low Vsg leaves the input drain headroom at the top of the range
-Npm vn psum vdd vdd pmos_slvt nfin=80 $ 1:1 copy of the tuning current into the starving reference
+Npm vn psum vdd vdd pmos_slvt nfin=90 $ copies the tuning current 9:8 into the starving reference, see the band capacitors
 
 * threshold share
 * The input's current at a fixed vctrl rises with temperature as its Vgs falls. This share is
@@ -22,11 +22,11 @@ Npm vn psum vdd vdd pmos_slvt nfin=80 $ 1:1 copy of the tuning current into the 
 * tuning is offset from zero, and so Kvco (near 1.2 times f per volt).
 Ncr cy cx vss vss nmos_slvt nfin=50 $ its Vgs sits across Rc, 1.3 uA a fin
 Ncf cpc cy cx vss nmos_slvt nfin=20 $ follower that holds Rc at the Vgs of Ncr
-Rc cx csw {3410*rspread} $ about 60 uA at tt, one eighth of the share
+Rc cx csw {3410*rspread} $ about 60 uA at tt, one ninth of the share
 Ncsw csw en vss vss nmos_lvt nfin=40 $ enable, scaled like Nvsw
 Ncd cpc cpc vdd vdd pmos_slvt nfin=40 $ share mirror diode, 40 fins for matching
 Ncm cy cpc vdd vdd pmos_slvt nfin=40 $ 1:1 return into Ncr, closing the loop
-Ncv vn cpc vdd vdd pmos_slvt nfin=320 $ eight times into the starving reference
+Ncv vn cpc vdd vdd pmos_slvt nfin=360 $ nine times into the starving reference, 9:8 like the tuning copy
 Ncoff cpc en vdd vdd pmos_lvt nfin=2 $ holds the share mirror off when disabled
 Ncyoff cy enb vss vss nmos_lvt nfin=2 $ holds the follower off when disabled
 
@@ -166,101 +166,105 @@ Cw_fk7 fk7 vss {cwire}
 * band capacitors
 * Binary bank on every node, band3 the MSB. A switched-in capacitor slows the ring, so
 * code 0 is the fastest band. Regular-Vt switches keep the off leakage low.
-Cb0_0 p0 c0_0 {4.5f*cspread}
-Nsw0_0 c0_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
+* The starving current goes as 1/R, so band 15 must reach 3.0 GHz with slow devices and
+* passives at -20%, and band 0 4.5 GHz with fast devices and passives at +20%. The units and
+* the 9:8 copy into the reference are sized for those two ends. Wider switches would slow
+* band 0 about as much as band 15, so they stay near 1.7 fins a fF.
+Cb0_0 p0 c0_0 {8f*cspread}
+Nsw0_0 c0_0 band0 vss vss nmos_rvt nfin=14 $ binary like the capacitor
 Cw_c0_0 c0_0 vss {cwire}
-Cb0_1 p0 c0_1 {9f*cspread}
-Nsw0_1 c0_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
+Cb0_1 p0 c0_1 {16f*cspread}
+Nsw0_1 c0_1 band1 vss vss nmos_rvt nfin=27 $ binary like the capacitor
 Cw_c0_1 c0_1 vss {cwire}
-Cb0_2 p0 c0_2 {18f*cspread}
-Nsw0_2 c0_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
+Cb0_2 p0 c0_2 {32f*cspread}
+Nsw0_2 c0_2 band2 vss vss nmos_rvt nfin=54 $ binary like the capacitor
 Cw_c0_2 c0_2 vss {cwire}
-Cb0_3 p0 c0_3 {36f*cspread}
-Nsw0_3 c0_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
+Cb0_3 p0 c0_3 {64f*cspread}
+Nsw0_3 c0_3 band3 vss vss nmos_rvt nfin=108 $ binary like the capacitor
 Cw_c0_3 c0_3 vss {cwire}
-Cb1_0 p1 c1_0 {4.5f*cspread}
-Nsw1_0 c1_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
+Cb1_0 p1 c1_0 {8f*cspread}
+Nsw1_0 c1_0 band0 vss vss nmos_rvt nfin=14 $ binary like the capacitor
 Cw_c1_0 c1_0 vss {cwire}
-Cb1_1 p1 c1_1 {9f*cspread}
-Nsw1_1 c1_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
+Cb1_1 p1 c1_1 {16f*cspread}
+Nsw1_1 c1_1 band1 vss vss nmos_rvt nfin=27 $ binary like the capacitor
 Cw_c1_1 c1_1 vss {cwire}
-Cb1_2 p1 c1_2 {18f*cspread}
-Nsw1_2 c1_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
+Cb1_2 p1 c1_2 {32f*cspread}
+Nsw1_2 c1_2 band2 vss vss nmos_rvt nfin=54 $ binary like the capacitor
 Cw_c1_2 c1_2 vss {cwire}
-Cb1_3 p1 c1_3 {36f*cspread}
-Nsw1_3 c1_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
+Cb1_3 p1 c1_3 {64f*cspread}
+Nsw1_3 c1_3 band3 vss vss nmos_rvt nfin=108 $ binary like the capacitor
 Cw_c1_3 c1_3 vss {cwire}
-Cb2_0 p2 c2_0 {4.5f*cspread}
-Nsw2_0 c2_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
+Cb2_0 p2 c2_0 {8f*cspread}
+Nsw2_0 c2_0 band0 vss vss nmos_rvt nfin=14 $ binary like the capacitor
 Cw_c2_0 c2_0 vss {cwire}
-Cb2_1 p2 c2_1 {9f*cspread}
-Nsw2_1 c2_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
+Cb2_1 p2 c2_1 {16f*cspread}
+Nsw2_1 c2_1 band1 vss vss nmos_rvt nfin=27 $ binary like the capacitor
 Cw_c2_1 c2_1 vss {cwire}
-Cb2_2 p2 c2_2 {18f*cspread}
-Nsw2_2 c2_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
+Cb2_2 p2 c2_2 {32f*cspread}
+Nsw2_2 c2_2 band2 vss vss nmos_rvt nfin=54 $ binary like the capacitor
 Cw_c2_2 c2_2 vss {cwire}
-Cb2_3 p2 c2_3 {36f*cspread}
-Nsw2_3 c2_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
+Cb2_3 p2 c2_3 {64f*cspread}
+Nsw2_3 c2_3 band3 vss vss nmos_rvt nfin=108 $ binary like the capacitor
 Cw_c2_3 c2_3 vss {cwire}
-Cb3_0 p3 c3_0 {4.5f*cspread}
-Nsw3_0 c3_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
+Cb3_0 p3 c3_0 {8f*cspread}
+Nsw3_0 c3_0 band0 vss vss nmos_rvt nfin=14 $ binary like the capacitor
 Cw_c3_0 c3_0 vss {cwire}
-Cb3_1 p3 c3_1 {9f*cspread}
-Nsw3_1 c3_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
+Cb3_1 p3 c3_1 {16f*cspread}
+Nsw3_1 c3_1 band1 vss vss nmos_rvt nfin=27 $ binary like the capacitor
 Cw_c3_1 c3_1 vss {cwire}
-Cb3_2 p3 c3_2 {18f*cspread}
-Nsw3_2 c3_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
+Cb3_2 p3 c3_2 {32f*cspread}
+Nsw3_2 c3_2 band2 vss vss nmos_rvt nfin=54 $ binary like the capacitor
 Cw_c3_2 c3_2 vss {cwire}
-Cb3_3 p3 c3_3 {36f*cspread}
-Nsw3_3 c3_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
+Cb3_3 p3 c3_3 {64f*cspread}
+Nsw3_3 c3_3 band3 vss vss nmos_rvt nfin=108 $ binary like the capacitor
 Cw_c3_3 c3_3 vss {cwire}
-Cb4_0 p4 c4_0 {4.5f*cspread}
-Nsw4_0 c4_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
+Cb4_0 p4 c4_0 {8f*cspread}
+Nsw4_0 c4_0 band0 vss vss nmos_rvt nfin=14 $ binary like the capacitor
 Cw_c4_0 c4_0 vss {cwire}
-Cb4_1 p4 c4_1 {9f*cspread}
-Nsw4_1 c4_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
+Cb4_1 p4 c4_1 {16f*cspread}
+Nsw4_1 c4_1 band1 vss vss nmos_rvt nfin=27 $ binary like the capacitor
 Cw_c4_1 c4_1 vss {cwire}
-Cb4_2 p4 c4_2 {18f*cspread}
-Nsw4_2 c4_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
+Cb4_2 p4 c4_2 {32f*cspread}
+Nsw4_2 c4_2 band2 vss vss nmos_rvt nfin=54 $ binary like the capacitor
 Cw_c4_2 c4_2 vss {cwire}
-Cb4_3 p4 c4_3 {36f*cspread}
-Nsw4_3 c4_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
+Cb4_3 p4 c4_3 {64f*cspread}
+Nsw4_3 c4_3 band3 vss vss nmos_rvt nfin=108 $ binary like the capacitor
 Cw_c4_3 c4_3 vss {cwire}
-Cb5_0 p5 c5_0 {4.5f*cspread}
-Nsw5_0 c5_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
+Cb5_0 p5 c5_0 {8f*cspread}
+Nsw5_0 c5_0 band0 vss vss nmos_rvt nfin=14 $ binary like the capacitor
 Cw_c5_0 c5_0 vss {cwire}
-Cb5_1 p5 c5_1 {9f*cspread}
-Nsw5_1 c5_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
+Cb5_1 p5 c5_1 {16f*cspread}
+Nsw5_1 c5_1 band1 vss vss nmos_rvt nfin=27 $ binary like the capacitor
 Cw_c5_1 c5_1 vss {cwire}
-Cb5_2 p5 c5_2 {18f*cspread}
-Nsw5_2 c5_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
+Cb5_2 p5 c5_2 {32f*cspread}
+Nsw5_2 c5_2 band2 vss vss nmos_rvt nfin=54 $ binary like the capacitor
 Cw_c5_2 c5_2 vss {cwire}
-Cb5_3 p5 c5_3 {36f*cspread}
-Nsw5_3 c5_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
+Cb5_3 p5 c5_3 {64f*cspread}
+Nsw5_3 c5_3 band3 vss vss nmos_rvt nfin=108 $ binary like the capacitor
 Cw_c5_3 c5_3 vss {cwire}
-Cb6_0 p6 c6_0 {4.5f*cspread}
-Nsw6_0 c6_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
+Cb6_0 p6 c6_0 {8f*cspread}
+Nsw6_0 c6_0 band0 vss vss nmos_rvt nfin=14 $ binary like the capacitor
 Cw_c6_0 c6_0 vss {cwire}
-Cb6_1 p6 c6_1 {9f*cspread}
-Nsw6_1 c6_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
+Cb6_1 p6 c6_1 {16f*cspread}
+Nsw6_1 c6_1 band1 vss vss nmos_rvt nfin=27 $ binary like the capacitor
 Cw_c6_1 c6_1 vss {cwire}
-Cb6_2 p6 c6_2 {18f*cspread}
-Nsw6_2 c6_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
+Cb6_2 p6 c6_2 {32f*cspread}
+Nsw6_2 c6_2 band2 vss vss nmos_rvt nfin=54 $ binary like the capacitor
 Cw_c6_2 c6_2 vss {cwire}
-Cb6_3 p6 c6_3 {36f*cspread}
-Nsw6_3 c6_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
+Cb6_3 p6 c6_3 {64f*cspread}
+Nsw6_3 c6_3 band3 vss vss nmos_rvt nfin=108 $ binary like the capacitor
 Cw_c6_3 c6_3 vss {cwire}
-Cb7_0 p7 c7_0 {4.5f*cspread}
-Nsw7_0 c7_0 band0 vss vss nmos_rvt nfin=14 $ fins scale with the capacitor
+Cb7_0 p7 c7_0 {8f*cspread}
+Nsw7_0 c7_0 band0 vss vss nmos_rvt nfin=14 $ binary like the capacitor
 Cw_c7_0 c7_0 vss {cwire}
-Cb7_1 p7 c7_1 {9f*cspread}
-Nsw7_1 c7_1 band1 vss vss nmos_rvt nfin=27 $ fins scale with the capacitor
+Cb7_1 p7 c7_1 {16f*cspread}
+Nsw7_1 c7_1 band1 vss vss nmos_rvt nfin=27 $ binary like the capacitor
 Cw_c7_1 c7_1 vss {cwire}
-Cb7_2 p7 c7_2 {18f*cspread}
-Nsw7_2 c7_2 band2 vss vss nmos_rvt nfin=54 $ fins scale with the capacitor
+Cb7_2 p7 c7_2 {32f*cspread}
+Nsw7_2 c7_2 band2 vss vss nmos_rvt nfin=54 $ binary like the capacitor
 Cw_c7_2 c7_2 vss {cwire}
-Cb7_3 p7 c7_3 {36f*cspread}
-Nsw7_3 c7_3 band3 vss vss nmos_rvt nfin=108 $ fins scale with the capacitor
+Cb7_3 p7 c7_3 {64f*cspread}
+Nsw7_3 c7_3 band3 vss vss nmos_rvt nfin=108 $ binary like the capacitor
 Cw_c7_3 c7_3 vss {cwire}
 
 * restart from a latched ring
