@@ -17,26 +17,27 @@ module logic_loop (
   output logic        fb
 );
 
-  // Blocks at tt, 0.70 V and 25 C. Icp, Kvco of band 3, the reset pulse, the
-  // divider delay and the filter are the model bench's fit (signoff sim of
-  // the model bench at tt, commit 127ef32, from transistor block runs). vpre
-  // and each band's frequency at vpre are the range bench's table (signoff
-  // sim of the range bench at tt, commit 6192479, transistors). Kvco scales
-  // with each band's frequency, as the ring's gain is a fixed share of f.
+  // Blocks at tt, 0.70 V and 25 C. Icp and Kvco of band 3 are the model
+  // bench's fit (signoff sim of the model bench at tt, commit f61539e, from
+  // transistor block runs), and the reset pulse, the divider delay and the
+  // filter that of commit 127ef32. vpre and each band's frequency at vpre are
+  // the range bench's table (signoff sim of the range bench at tt, commit
+  // f61539e, transistors). Kvco scales with each band's frequency, as the
+  // ring's gain is a fixed share of f.
   localparam real VDD = 0.70;
   localparam real PERIOD = 4.0e-9;
-  localparam real ICP_UP = 112.8e-6;
-  localparam real ICP_DOWN = 112.5e-6;
+  localparam real ICP_UP = 112.6e-6;
+  localparam real ICP_DOWN = 112.4e-6;
   localparam real RESET_PULSE = 163.0e-12;
   localparam real DIVIDER_DELAY = 75.0e-12;
   localparam real R = 1.57e3;
   localparam real C1 = 51.0e-12;
   localparam real C2 = 3.19e-12;
-  localparam real KVCO = 4.79e9;
+  localparam real KVCO = 4.855e9;
   localparam real VPRE = 0.3438;
   localparam real BAND_VPRE [0:15] = '{
-    4.567e9, 4.374e9, 4.178e9, 4.013e9, 3.843e9, 3.698e9, 3.556e9, 3.432e9,
-    3.299e9, 3.191e9, 3.087e9, 2.990e9, 2.895e9, 2.810e9, 2.728e9, 2.652e9
+    5.088e9, 4.728e9, 4.390e9, 4.109e9, 3.842e9, 3.616e9, 3.408e9, 3.226e9,
+    3.047e9, 2.899e9, 2.762e9, 2.639e9, 2.523e9, 2.420e9, 2.321e9, 2.233e9
   };
 
   // Trim units of each branch as a share of that branch's Icp: 1.50 ps up and

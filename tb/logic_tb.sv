@@ -946,8 +946,9 @@ module logic_tb;
       1: case_cold_start(16, -7.0);
       2: case_cold_start(18, -9.0);
       3: case_fb_on_ref();
-      4: case_wake_drift(-0.03, 1'b0);
-      5: case_wake_drift(-0.085, 1'b1);
+      // about one and two band steps at N = 16 in the plant's table
+      4: case_wake_drift(-0.075, 1'b0);
+      5: case_wake_drift(-0.14, 1'b1);
       6: case_no_lock();
       7: case_plates_at_rail();
       8: case_tracking(-10.0, 0.1, 200.0);
