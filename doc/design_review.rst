@@ -719,3 +719,9 @@ Findings of the review of the repairs and the loop's cost
      - Run: `make loop-ends` at 85c6e72 (loop bench at tt, transistors). N = 12 locks in
        band 11 at 0.3457 V and N = 18 in band 1 at 0.3676 V, each with count_error 0,
        settled by cycle 21, model_error_pct 6.6 and 8.3, and 24.0 and 24.3 core-minutes.
+   * - R39
+     - The range missed with the passives against the devices: 3.266 GHz (ss, 0.8),
+       4.226 GHz (ff, 1.2).
+     - misses range
+     - Bank units 8 to 64 fF, starving copy 9:8.
+     - Run: range bench at f61539e (transistors), 2.792 and 4.703 GHz.

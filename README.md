@@ -13,22 +13,23 @@ mesaclk is the receive-clock PLL of a SoC with four serial lanes at 16 Gb/s. It 
 
 ## Results
 
-The figures come from `signoff run signoff/mesaclk.toml` of commit 5769ed6 on a clean clone (`.ci/run` with an empty HOME, 48 minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner. That run ended SIGNOFF FAIL only because two rows still on the pending list, lock and model_agreement, were met at every corner. With those rows taken off the list, the whole run of commit 7f6d2fd (`.ci/run` on a clean clone, 45 minutes on 8 cores, 322 core-minutes) ended SIGNOFF OPEN with the same figures: every item that failed is listed in `signoff/pending`, and both planted faults were caught. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
+The figures come from `signoff run signoff/mesaclk.toml` of commit 5769ed6 on a clean clone (`.ci/run` with an empty HOME, 48 minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner. That run ended SIGNOFF FAIL only because two rows still on the pending list, lock and model_agreement, were met at every corner. With those rows taken off the list, the whole run of commit 7f6d2fd (`.ci/run` on a clean clone, 45 minutes on 8 cores, 322 core-minutes) ended SIGNOFF OPEN with the same figures: every item that failed is listed in `signoff/pending`, and both planted faults were caught. The rows of the loop, range, divider and model benches come instead from `signoff sim` of those benches at commit f61539e. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
 | lock_typical | 1 at tt | 1 (tt) | transistors: loop bench, settling run and ten-cycle run |
 | lock | 1 | 1 at tt, ss and ff | transistors: loop bench |
-| model_agreement | 20% | 8.0% (tt), 7.3% (ss), 3.9% (ff) | model against the ten-cycle run, started from its state, Icp and open-loop frequency |
-| range_low, range_high | 3.0 GHz, 4.5 GHz | 2.735 GHz (ff), 4.954 GHz (ss) | transistors: range bench |
-| range_low_hot, range_high_cold | 3.0 GHz, 4.5 GHz | 2.781 GHz (ff, 125 C, 0.665 V), 5.063 GHz (ss, -40 C) | transistors: range bench at the crossings |
-| band_overlap | 20% | 79.85% (ss), and 77.12% at ss and -40 C | transistors: range bench |
-| ring_restart (own row) | 2 ns | 0.870 ns (ss), and 0.984 ns at ss and -40 C | transistors: range bench, bands 0 and 15 from either latched state |
+| model_agreement | 20% | 7.6% (tt), 7.6% (ss), 3.8% (ff) | model against the ten-cycle run, started from its state, Icp and open-loop frequency |
+| range_low, range_high | 3.0 GHz, 4.5 GHz | 2.413 GHz (ff), 5.493 GHz (ss) | transistors: range bench |
+| range_low_hot, range_high_cold | 3.0 GHz, 4.5 GHz | 2.460 GHz (ff, 125 C, 0.665 V), 5.632 GHz (ss, -40 C) | transistors: range bench at the crossings |
+| range_low_rc_low, range_high_rc_high (own rows) | 3.0 GHz, 4.5 GHz | 2.792 GHz (ss, passives at 0.8), 4.703 GHz (ff, passives at 1.2) | transistors: range bench at the crossings |
+| band_overlap | 20% | 68.91% (ss), and 64.60% at ss and -40 C | transistors: range bench |
+| ring_restart (own row) | 2 ns | 0.975 ns (ss), and 1.057 ns at ss and -40 C; 2.5 ns (no restart) at ss with passives at 0.8, listed | transistors: range bench, bands 0 and 15 from either latched state |
 | divider_ratios | 0 | 0 | transistors: divider bench, ring edges counted, N = 12 and 18 also at the top of band 0 |
-| bandwidth_typical | 7.2 to 8.8 MHz | 7.917 MHz (tt) | model: model bench |
-| bandwidth | 20 MHz | 8.345 MHz (ff) | model: model bench |
-| phase_margin | 45 degrees | 54.59 degrees (ff) | model: model bench, with the detector's sampling delay |
-| active_power | 35 mW | 4.393 mW (tt) | transistors: loop bench, ten-cycle run at 4 GHz |
+| bandwidth_typical | 7.2 to 8.8 MHz | 8.043 MHz (tt) | model: model bench |
+| bandwidth | 20 MHz | 8.529 MHz (ff) | model: model bench |
+| phase_margin | 45 degrees | 54.67 degrees (ff) | model: model bench, with the detector's sampling delay |
+| active_power | 35 mW | 4.986 mW (tt) | transistors: loop bench, ten-cycle run at 4 GHz |
 | offset_after_trim | +-10 ps | +0.99 ps (tt) | transistors with the logic: offset bench, 20 seeds a corner |
 | offset_before_trim | reported | -23.87 ps (ss) | transistors: offset bench |
 | offset_seeds | 20 | 20 | offset bench |

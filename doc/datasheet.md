@@ -72,23 +72,23 @@ The logic bench runs mesaclk_ctrl in Verilator around a behavioural plant: a rin
 |---|---|
 | Detector | two own static flip-flops with asynchronous reset, a reset delay of inverters and resistor-loaded gates |
 | Pump | Icp from an amplifier that holds vdd/2 across a resistor, sourced into a twelve-high NMOS diode with a regular-Vt cascode top; 31 trim units a sign, each a four-high stack of 32-fin devices, the unused sign's reference cut; both signs' steering switches toggle on every pulse, so code 0 balances alike on either sign; servos that hold the dummy nodes on vctrl, the trim dummy's through one standing source of about 64 uA and one bulk sink for both signs |
-| Ring | four pseudo-differential current-starved stages, a degenerated super-low-Vt V-to-I (826 Ohm) with a Vgs/R share for temperature, a 16-band bank of 4.5, 9, 18 and 36 fF units, and a detector that restarts the ring from either latched state of its eight-inverter loop by letting the keepers of p0 and p4 win for about 150 ps |
+| Ring | four pseudo-differential current-starved stages, a degenerated super-low-Vt V-to-I (826 Ohm) with a Vgs/R share for temperature, both copied 9:8 into the starving reference, a 16-band bank of 8, 16, 32 and 64 fF units, and a detector that restarts the ring from either latched state of its eight-inverter loop by letting the keepers of p0 and p4 win for about 150 ps |
 | Divider | TSPC 2/3 prescaler and a swallow counter of own static flip-flops (158 devices) |
 | TDC | gated ring whose every half-stage has its own rail switches and a keeper on the gated rails, so it holds its phase between windows; 7-bit count with overflow whose two select lines come from one Schmitt trigger; a swap crossbar and merge gates of 16 fins, which add 1.44 fF to each detector input |
 | Filter | R 1.57 kOhm, C1 51.0 pF, C2 3.19 pF at tt, scaled from the plan's filter by the measured loop gain |
 
 ## Loop parameters
 
-The loop parameters come from the model bench of the whole signoff run of commit 5769ed6, which fits the behavioural loop to block runs at each corner.
+The loop parameters come from `signoff sim` of the model bench at tt, ss and ff at commit f61539e, which fits the behavioural loop to block runs at each corner.
 
 | Parameter | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Icp (up, down) at the lock point | 112.8, 112.5 uA | 89.2, 88.9 uA | 148.6, 147.9 uA | transistors, model bench's pump run |
-| Kvco of the band nearest 4 GHz | 4.79 GHz/V (band 3) | 4.89 GHz/V (band 1) | 4.52 GHz/V (band 8) | transistors, model bench's tuning run |
+| Icp (up, down) at the lock point | 112.6, 112.4 uA | 89.3, 89.0 uA | 148.1, 147.6 uA | transistors, model bench's pump run |
+| Kvco of the band nearest 4 GHz | 4.86 GHz/V (band 3) | 4.85 GHz/V (band 2) | 4.67 GHz/V (band 6) | transistors, model bench's tuning run |
 | Reset pulse | 163 ps | 201 ps | 134 ps | transistors, model bench's reset run |
 | Divider delay, N = 16 | 75 ps | 101 ps | 56 ps | transistors, model bench |
-| Bandwidth at 4 GHz | 7.917 MHz | 7.424 MHz | 8.345 MHz | model fitted at the corner |
-| Phase margin with the sampling delay | 57.01 degrees | 56.55 degrees | 54.59 degrees | model fitted at the corner |
+| Bandwidth at 4 GHz | 8.043 MHz | 7.393 MHz | 8.529 MHz | model fitted at the corner |
+| Phase margin with the sampling delay | 56.93 degrees | 56.60 degrees | 54.67 degrees | model fitted at the corner |
 
 Icp is a copy, four times larger, of half the supply over a resistor, so it follows the supply and the resistor's spread over the corners, and Icp times the filter's R stays nearly constant. The filter is R = 1.57 kOhm, C1 = 51.0 pF and C2 = 3.19 pF at tt, scaled by the corner's spread.
 
@@ -98,23 +98,21 @@ The model bench fits every parameter of the behavioural model from its own block
 
 | Parameter | Names | tt | Run |
 |---|---|---|---|
-| Tuning of band 3 (N = 16), at v0 = 0.35 V | f0_3, kv_3, k2_3 | 4.042 GHz, 4.78 GHz/V, 1.29 GHz/V^2 | stepped ring run, transistors |
-| Fit error at a point outside the fit, band 3 at 0.25 V | | +0.35% | stepped ring run, transistors |
-| Band 3 at -40 C and 125 C, f0 against 25 C | f0_cold, f0_hot | +0.08%, -1.54% | stepped ring runs, transistors |
-| Band 3 at 0.665 V and 0.735 V, f0 against 0.70 V | f0_vlow, f0_vhigh | +2.12%, -2.17% | stepped ring runs, transistors |
-| Up and down currents at the lock point, 0.341 V | i_up, i_down | 112.81, 112.48 uA | pump operating point, transistors |
-| Trim unit, up and down branch | i_unit_up, i_unit_down | 1.102, 1.107 uA | pump operating point, transistors |
-| Static offset at code 0, as a charge a cycle | q_offset | -4.79 ps, -0.539 fC | one-cycle balance runs, transistors |
+| Tuning of band 3 (N = 16), at v0 = 0.35 V | f0_3, kv_3, k2_3 | 4.137 GHz, 4.93 GHz/V, 1.34 GHz/V^2 | stepped ring run, transistors |
+| Fit error at a point outside the fit, band 3 at 0.25 V | | +0.39% | stepped ring run, transistors |
+| Band 3 at -40 C and 125 C, f0 against 25 C | f0_cold, f0_hot | -0.19%, -1.23% | stepped ring runs, transistors |
+| Band 3 at 0.665 V and 0.735 V, f0 against 0.70 V | f0_vlow, f0_vhigh | +2.11%, -2.10% | stepped ring runs, transistors |
+| Up and down currents at the lock point, 0.322 V | i_up, i_down | 112.61, 112.37 uA | pump operating point, transistors |
+| Trim unit, up and down branch | i_unit_up, i_unit_down | 1.106, 1.104 uA | pump operating point, transistors |
+| Static offset at code 0, as a charge a cycle | q_offset | -4.63 ps, -0.521 fC | one-cycle balance runs, transistors |
 | Reset pulse, divider delay | reset_pulse, divider_delay | 163.3 ps, 74.5 ps | pump reset and divider runs, transistors |
 | vpre, preset resistance | vpre, r_preset | 0.3438 V, 115 Ohm | bias operating points, transistors |
 | Hold divider, and the current that moves it off vdd/2 | r_hold, i_leak | 28.3 kOhm, -222 nA | bias and idle pump operating points, transistors |
 | TDC stage delay, insertion, Td | stage, insertion, td | 15.22 ps, 80.9 ps, 117.4 ps | TDC timing-path run, nominal part, transistors |
 
-The figures come from `signoff sim signoff/mesaclk.toml model --corner tt --out build/model-tt` at commits f961280 and 73dc86f, which gave the same figures. The model removes q_offset from vctrl in each reset overlap, so that it balances with fb lagging ref by q_offset / Icp as the pump does (a negative offset means fb leads). i_leak carries the hold divider's own level off vdd/2 (0.3437 V at tt) and the idle pump's leakage (-0.76 nA at tt) as one current through r_hold. Td is the mean of both orders' windows at zero offset less the ring's loss of 1.80 ps a window, and insertion is the delay from the rising reference edge to the opening of a normal-order window.
+The figures come from `signoff sim signoff/mesaclk.toml model` at commit f61539e. The model removes q_offset from vctrl in each reset overlap, so that it balances with fb lagging ref by q_offset / Icp as the pump does (a negative offset means fb leads). i_leak carries the hold divider's own level off vdd/2 (0.3437 V at tt) and the idle pump's leakage (-0.76 nA at tt) as one current through r_hold. Td is the mean of both orders' windows at zero offset less the ring's loss of 1.80 ps a window, and insertion is the delay from the rising reference edge to the opening of a normal-order window.
 
-The fit's runs at commit 73dc86f took 170.6 core-seconds at tt: 64.8 for the 16 bands, 26.0 for the balance, 24.6 for the four drift runs, 21.8 for the reset pulse and divider, 10.5 for the idle pump, 7.7 for the TDC, 5.6 for the bias, 5.5 for the pump and 4.0 for the point outside the fit. The whole bench took 2.9 core-minutes. The same runs at f961280 took 200.7 core-seconds while other runs shared the cores. The loop figures of band 3 were 7.905 MHz and 57.02 degrees.
-
-The bench has not been run at ss or ff through signoff. The fit alone, run by hand at commit c9cf03c on a header with the ff corner's models, -40 C, 0.735 V and passives at 0.8, chose band 7 and took 219.7 core-seconds, of which one stepped ring run stopped on its time step and was run again at 4.23 ps. Later fits keep that cut for every ring run, and a drift case at the corner's own temperature and supply is taken from the band table.
+The fit's runs in that run took 143.9 core-seconds at tt: 50.5 for the 16 bands, 21.9 for the balance, 18.7 for the reset pulse and divider, 18.2 for the four drift runs, 11.9 for the idle pump, 9.1 for the pump, 5.5 for the bias, 5.4 for the TDC and 2.6 for the point outside the fit. At ss and ff the fit picked bands 2 and 6 for N = 16 and took 132.5 and 168.2 core-seconds, and a drift case at the corner's own temperature and supply is taken from the band table. The whole bench took 5.0, 2.8 and 3.4 core-minutes at tt, ss and ff.
 
 ## Model with the logic
 
@@ -122,44 +120,45 @@ The model runs the logic (mesaclk_ctrl) through d_cosim with Verilator, together
 
 | Case at tt, N = 16 unless stated | Figure | Run |
 |---|---|---|
-| Cold start, rst_n to cal_done, N = 12 to 17 | 3.928 us, two calibration steps each | model bench, model |
-| Cold start at N = 18 | 4.216 us, two steps (stretch goal 4.0 us) | model bench, model |
-| Bands picked for N = 12 to 18 | 11, 8, 6, 5, 3, 1, 0 | model bench, model |
-| Relock from a standby of 2 us, to within 10 ps of the final phase | 0.668 us, final phase -0.37 ps | relock run by hand on the bench's fitted figures, after the detector's reset repair, model |
-| Drift, -40 to 125 C and 0.665 to 0.735 V over 10 us in lock | lock held, vctrl 0.3598 to 0.4100 V, 89.7 mV inside the matching range | model bench, model |
+| Cold start, rst_n to cal_done, N = 12 to 18 | 3.928 us, two calibration steps each | model bench, model |
+| Bands picked for N = 12 to 18 | 8, 7, 6, 4, 3, 2, 2 | model bench, model |
+| Relock from a standby of 2 us, to within 10 ps of the final phase | 0.620 us, final phase -0.17 ps | model bench, model |
+| Drift, -40 to 125 C and 0.665 to 0.735 V over 10 us in lock | lock held, vctrl 0.3623 to 0.4069 V, 93.1 mV inside the matching range | model bench, model |
 
-The cold start and drift figures come from `signoff sim signoff/mesaclk.toml model --corner tt` on the work that became commit c5a5d91, which took 8.8 core-minutes: 2.9 for the fit, 175 s for the seven cold starts (20 to 29 s each, 19 to 24 ms a reference cycle), 91 s for the drift and about 60 s for a relock that failed there and was mended (the failure notes, Model deck). The standby time of the relock is 2 us, over which the hold divider moved both plates from 0.3411 to 0.3435 V. The whole signoff run makes the cold starts at N = 12 to 18 at tt and at N = 16 only at ss and ff, and the drift at tt only (both listed). doc/cold_start.png shows the band search, lock and both calibration steps of the cold start at N = 16.
+These figures come from `signoff sim signoff/mesaclk.toml model --corner tt` at commit f61539e, which took 5.0 core-minutes: 2.4 for the fit, 101 s for the seven cold starts (12.3 to 17.3 s each, 12.5 to 17.6 ms a reference cycle), 51 s for the drift and 23 s for the relock. The standby time of the relock is 2 us, after which the hold divider had moved both plates to 0.3421 and 0.3420 V. At ss and ff the cold start at N = 16 ends in two steps at 3.928 us in bands 2 and 6, and the relock takes 0.792 and 0.564 us. The whole signoff run makes the cold starts at N = 12 to 18 at tt and at N = 16 only at ss and ff, and the drift at tt only (both listed). doc/cold_start.png shows the band search, lock and both calibration steps of the cold start at N = 16 in that run.
 
 ## Figures
 
 The whole signoff run of commit 61bffb4 (.ci/run on a clean clone with an empty HOME, 8 cores), with the whole logic, the TDC read at both ends of each window, the trim servo's catch path in the pump and the whole TDC in the loop bench's core runs, ended SIGNOFF OPEN and gave the figures of the table below to their last digit except these. The model agrees with the ten-cycle run within 7.7%, 7.2% and 4.0% at tt, ss and ff. The settling run holds 2.55, 2.25 and 2.87 ps peak to peak. The pump's off current at ss is 4.9 nA. The offset after trim is +1.01, -1.42 and -0.71 ps, 6, 1 and 2 seeds end more than half a unit out, and cal_steps reads 3 at every corner (ss had no such seed before). The logic bench ran 40 cases with no failure beyond its two listed misses, the reset test left no output unknown, and the planted logic fault (the sign of M1 taken from the swapped count) raised logic.failures to 10.
 
-All figures in this table come from the whole signoff run of commit 5769ed6 (.ci/run on a clean clone, 8 cores): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%), with the range rows also at the crossings ff at 125 C (0.665 and 0.735 V) and ss at -40 C (0.665 V).
+The figures in this table come from the whole signoff run of commit 5769ed6 (.ci/run on a clean clone, 8 cores): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%). The rows of the loop, range and divider benches come instead from `signoff sim` of those benches at commit f61539e, the range rows also at the crossings ff at 125 C (0.665 and 0.735 V), ss at -40 C (0.665 V), and ss and ff with the passives at the other end of their spread (0.8 at ss, 1.2 at ff).
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
 | Lock (settling run and ten cycles) | 1 | 1 | 1 | 1 | loop bench, transistors (the ff core runs at a 2 ps step) |
-| Settling, cycle settled of cycles run | | 20 of 50 | 15 of 40 | 30 of 55 | loop bench settling run, transistor detector, pump and filter, from 5 mV and -324 ps (tt), -556 ps (ss), 12.6 mV and -200 ps (ff) off lock |
-| Hold after settling, peak to peak | | 2.68 ps | 2.85 ps | 2.28 ps | loop bench settling run |
+| Settling, cycle settled of cycles run | | 21 of 50 | 15 of 40 | 30 of 55 | loop bench settling run, transistor detector, pump and filter, from 5 mV and -320 ps (tt), -554 ps (ss), 13.2 mV and -200 ps (ff) off lock |
+| Hold after settling, peak to peak | | 2.85 ps | 2.18 ps | 2.81 ps | loop bench settling run |
 | Oscillator cycles per reference cycle, error | 0 | 0 | 0 | 0 | loop bench ten-cycle run, transistors |
-| Icp at the ten-cycle run's start and end, against the pump bench | 1% | 112.65, 112.76 uA (112.64) | 89.04, 89.09 uA (89.03) | 148.26, 148.83 uA (148.29) | loop bench, transistors |
-| Model against transistors, phase step | 20% | 8.0% | 7.3% | 3.9% | loop bench, model started from the ten-cycle run's state, Icp and open-loop frequency |
-| Active power at 4 GHz, all phases loaded | 35 mW | 4.393 mW | 3.504 mW | 6.116 mW | loop bench ten-cycle run, transistors (the row is judged at tt) |
-| Lowest frequency, band 15 at 0.20 V | 3.0 GHz | 2.216 GHz | 1.837 GHz | 2.735 GHz | range bench, transistors |
-| Lowest frequency at ff, 125 C (0.665 V, 0.735 V) | 3.0 GHz | | | 2.781, 2.660 GHz | range bench, transistors |
-| Highest frequency, band 0 at vdd - 0.20 V | 4.5 GHz | 5.445 GHz | 4.954 GHz | 5.999 GHz | range bench, transistors |
-| Highest frequency at ss, -40 C | 4.5 GHz | | 5.063 GHz | | range bench, transistors |
-| Least band overlap | 20% | 85.1% | 79.9% | 89.1% | range bench, transistors (77.1% at ss and -40 C) |
-| Band span less widest step and 8% | 0% | 22.0% | 17.0% | 25.7% | range bench, transistors (15.4% at ss and -40 C) |
-| Restart from a latched ring, bands 0 and 15, either state | 2 ns | 0.792 ns | 0.870 ns | 0.559 ns | range bench, transistors (0.984 ns at ss and -40 C, 0.620 ns at ff, 125 C, 0.735 V) |
-| Movement of a band over -40 to 125 C at a fixed vctrl | 5% | 2.14% | 2.38% | 2.36% | range bench, transistors, vctrl held at the run temperature's vpre (1.36% to 2.25% at the crossings) |
-| Room below vpre, least | 0% | 10.0% | 8.9% | 9.8% | range bench, transistors (7.3% at ss and -40 C) |
-| Room above vpre, least | 0% | 13.1% | 7.8% | 17.4% | range bench, transistors (10.0% at ss and -40 C, 10.5% at ff, 125 C, 0.665 V) |
-| Kvco at the ends against mid range, least | 0.5 | 0.76 | 0.75 | 0.73 | range bench, transistors (0.61 at ss and -40 C) |
-| Kvco of the band nearest 4 GHz | 2.75 GHz/V | 4.75 GHz/V | 4.86 GHz/V | 4.49 GHz/V | range bench, transistors |
-| Ring power near 4 GHz | | 3.93 mW | 3.10 mW | 5.44 mW | range bench, transistors |
+| Icp at the ten-cycle run's start and end, against the pump bench | 1% | 112.88, 113.02 uA (112.90) | 89.14, 89.20 uA (89.14) | 148.24, 148.81 uA (148.27) | loop bench, transistors |
+| Model against transistors, phase step | 20% | 7.6% | 7.6% | 3.8% | loop bench, model started from the ten-cycle run's state, Icp and open-loop frequency |
+| Active power at 4 GHz, all phases loaded | 35 mW | 4.986 mW | 3.882 mW | 6.671 mW | loop bench ten-cycle run, transistors (the row is judged at tt) |
+| Lowest frequency, band 15 at 0.20 V | 3.0 GHz | 1.863 GHz | 1.491 GHz | 2.413 GHz | range bench, transistors |
+| Lowest frequency at ff, 125 C (0.665 V, 0.735 V) | 3.0 GHz | | | 2.460, 2.365 GHz | range bench, transistors |
+| Lowest frequency at ss, passives at 0.8 | 3.0 GHz | | 2.792 GHz | | range bench, transistors |
+| Highest frequency, band 0 at vdd - 0.20 V | 4.5 GHz | 6.051 GHz | 5.493 GHz | 6.673 GHz | range bench, transistors |
+| Highest frequency at ss, -40 C | 4.5 GHz | | 5.632 GHz | | range bench, transistors |
+| Highest frequency at ff, passives at 1.2 | 4.5 GHz | | | 4.703 GHz | range bench, transistors |
+| Least band overlap | 20% | 76.5% | 68.9% | 83.7% | range bench, transistors (64.6% at ss and -40 C, 73.4% at ss with passives at 0.8, 77.1% at ff with passives at 1.2) |
+| Band span less widest step and 8% | 0% | 18.3% | 12.4% | 23.6% | range bench, transistors (11.0% at ss and -40 C) |
+| Restart from a latched ring, bands 0 and 15, either state | 2 ns | 0.835 ns | 0.975 ns | 0.634 ns | range bench, transistors (1.057 ns at ss and -40 C, 0.635 ns at ff, 125 C, 0.735 V, 0.910 ns at ff with passives at 1.2; at ss with passives at 0.8 band 0 stays in the odd-high latch, listed) |
+| Movement of a band over -40 to 125 C at a fixed vctrl | 5% | 2.19% | 2.52% | 2.33% | range bench, transistors, vctrl held at the run temperature's vpre (1.61% to 2.44% at the crossings) |
+| Room below vpre, least | 0% | 8.1% | 6.3% | 8.7% | range bench, transistors (4.5% at ss and -40 C) |
+| Room above vpre, least | 0% | 11.1% | 5.7% | 16.5% | range bench, transistors (7.2% at ss and -40 C, 8.9% at ff, 125 C, 0.665 V) |
+| Kvco at the ends against mid range, least | 0.5 | 0.77 | 0.67 | 0.73 | range bench, transistors (0.65 at ss and -40 C) |
+| Kvco of the band nearest 4 GHz | 2.75 GHz/V | 4.61 GHz/V | 4.81 GHz/V | 4.54 GHz/V | range bench, transistors |
+| Ring power near 4 GHz | | 4.36 mW | 3.42 mW | 6.01 mW | range bench, transistors |
 | Wrong divider ratios | 0 | 0 | 0 | 0 | divider bench, transistors |
-| Band 0 at the top of vctrl, divider clocked there | 4.5 GHz | 5.720 GHz | 5.214 GHz | 6.276 GHz | divider bench, transistors |
+| Band 0 at the top of vctrl, divider clocked there | 4.5 GHz | 6.353 GHz | 5.772 GHz | 6.978 GHz | divider bench, transistors (7.876 GHz at ss with passives at 0.8, counted right) |
 | Divider delay, N = 16 at 4 GHz | | 74.5 ps | 101.4 ps | 56.4 ps | divider bench, transistors |
 | Reset pulse | 120 to 230 ps | 163.2 ps | 200.7 ps | 133.7 ps | pump bench, transistors |
 | Up/down mismatch over the matching range, worst | 10% | 0.86% | 0.72% | 1.07% | pump bench, transistors |
@@ -191,7 +190,7 @@ The offset rows cover seeds 1 to 20 at each corner, spread over vctrl = 0.20 V, 
 
 The spur is the 250 MHz component of vctrl over each seed's final one-cycle balance run, its net charge interpolated to zero, times the Kvco of the bench's own tuning run. It includes the switches' charge and the unit transients, so it lies about 20 dB above the static formula of the residual offset.
 
-Rows that no bench measures yet (jitter, standby power, wake, phase spacing, relock, cold start and the logic's rows), the calibrations that end more than half a unit out, and the TDC's hold stand in `signoff/pending` with their reasons.
+Rows that no bench measures yet (jitter, standby power, wake, phase spacing, relock, cold start and the logic's rows), the calibrations that end more than half a unit out, the TDC's hold, and the ring's restart from the odd-high latch in band 0 at ss with the passives at 0.8 stand in `signoff/pending` with their reasons.
 
 ## Bench time
 
@@ -236,4 +235,4 @@ The bias bench has no row of its own, so signoff does not run it in CI. Its figu
 
 ## Plots
 
-`doc/tuning.png` and `doc/lock_transient.png` are drawn by `doc/plots.py` from the range bench and the loop bench at tt of the whole signoff run of commit 5769ed6 (.ci/run on a clean clone, 8 cores).
+`doc/tuning.png`, `doc/lock_transient.png` and `doc/cold_start.png` are drawn by `doc/plots.py` from `signoff sim` of the range, loop and model benches at tt at commit f61539e.

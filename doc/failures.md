@@ -843,3 +843,15 @@ At ff both ten-cycle runs stopped on their time step at 3 ps, the stand-in's at 
 ## Whole run over its time
 
 **300.9 core-minutes with the model's logic.** The whole signoff run of 3104976 took 300.9 core-minutes against 240 (the datasheet, Bench time). The model bench added about 12 core-minutes and its planted pump fault reran it at tt, but most of the rise came from the load: signoff ran eight bench runs at once on 8 cores, the loop, offset and tdc benches run two processes each, and every bench then took 25 to 55% more CPU than alone. `make check` now runs signoff on half the cores. The same run failed on two pending rows (relock and model_cal_steps) that every corner met, because signoff fails a pending row under which nothing fails, so those rows came off the list.
+
+## Range with the passives against the devices
+
+**The range missed at the reversed crossings (the original fault).** The corners put R and C at +20% with ss and at -20% with ff, and the range benches ran only those and the temperature crossings. The ring's starving current is set by resistors (the V-to-I's 826 Ohm Rs and the threshold share's 3410 Ohm Rc), so at a fixed vctrl f goes nearly as 1/R, and band 15's capacitors follow cspread. Band 0 ran only 1.6 to 1.8 times as fast as band 15 at the same vctrl, and the threshold share makes the ring run about 18% faster with ss devices than with ff devices at the same passives, so the spreads add when the passives go the other way. On the ring of f8efb6e band 15 at 0.20 V ran at 3.266 GHz at ss with R and C at 0.8, and band 0 at 0.535 V at 4.226 GHz at ff with both at 1.2, against 3.0 and 4.5 GHz, so no band reached N = 12 and 13 or N = 17 and 18 (`signoff sim` of the range bench at both crossings, transistors). The range, overlap and restart rows now also run there.
+
+**Sizing runs.** Runs of the range bench's deck made outside signoff, with headers like signoff's, stepped bands 0 and 15 over both ends of vctrl at both crossings (about 10 core-seconds each, transistors). 1/f follows a + b x code within 0.6% over the 16 codes, with a fixed node capacitance of 20 to 24 bank units. A bank 1.6 times larger took band 15 at 0.20 V at ss to 2.651 GHz and left band 0 where it was. Switches 1.6 times wider as well slowed band 0 by 1.5% and band 15 by 1.4%, so they add nothing to the span. A tenth more current copied into the starving reference raised band 0 at the top at ff to 4.609 GHz (+9.2%) and every other band about as much.
+
+**Fix: a wider bank and a 9:8 starving copy (attempt 1).** The bank units are 8, 16, 32 and 64 fF on the former switches, and Npm and Ncv copy the tuning current and the threshold share 9:8 into the starving reference (90 and 360 fins). Kvco stays the same share of f, and the V-to-I and its replica in the bias are unchanged, so vpre is too. In `signoff sim` of the range bench at f61539e (transistors) band 15 at 0.20 V runs at 2.792 GHz at ss with the passives at 0.8 and band 0 at 0.535 V at 4.703 GHz at ff with the passives at 1.2, with least overlaps of 73.4% and 77.1%. Every range row holds at tt, ss, ff, ss at -40 C and ff at 125 C. The price is a wider step after band 0 or 1 (5.1% before, up to 8.6% at ff with the passives at 1.2), which takes 1 to 3 points from the room on either side of vpre (least 4.5%, below vpre at ss and -40 C), about 11% more ring power near 4 GHz (4.36 mW at tt), and a faster band 0, which the divider counts right at 6.978 GHz at ff and 7.876 GHz at ss with the passives at 0.8 (divider bench, transistors). The loop bandwidth at tt is 8.043 MHz (model bench), and the loop bench locks at tt, ss and ff with 4.986, 3.882 and 6.671 mW of active power, against 4.393, 3.504 and 6.116 mW before (`signoff sim` at f61539e, transistors).
+
+**The logic bench's wake cases moved with the bands.** With the plant's band table taken from the new range run, the wake cases that drift the kept band by one and by two steps failed: a drift of -3% left band 3 where it was, and -8.5% moved it by one step in place of a new search. They drift the bands by -7.5% and -14% now, about one and two of the wider steps at N = 16, and the logic bench passes (`signoff sim` of the logic bench at 0643e63, behavioural plant).
+
+**Restart from the odd-high latch at ss with the passives at 0.8 (open).** Band 0 at 0.465 V stays in the odd-high latch at ss with the passives at 0.8, so restart_ns reads the run's 2.5 ns, on the ring of f8efb6e and at f61539e alike. The other three restart runs there take 0.35 to 0.71 ns. It is the case of the keeper bypass's first attempt (Ring restart and movement), now at the largest starving current of any crossing, where p4's main footer holds against the keeper. It is listed.
