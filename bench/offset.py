@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from mesaclk import cal, model, pump, ring, spice, tdc, wave  # noqa: E402
+from mesaclk import cal, mismatch, model, pump, ring, spice, tdc, wave  # noqa: E402
 from mesaclk.spice import filter_values  # noqa: E402
 
 F_REF = 250e6
@@ -43,6 +43,15 @@ BAND_STEP = 1.04
 NUDGE = 0.01
 
 PARTS = "detector and pump balances on transistors, TDC counts from each seed's transistor characterisation, logic in Icarus"
+
+# The fixed part runs at the slow corner only, at the top of the matching range, where the
+# servo's offset moves the up source furthest.
+SERVO_PART = Path(__file__).resolve().parent / "servo_part.toml"
+SERVO_CELL = Path(__file__).resolve().parents[1] / "cells" / "cp.sp"
+SERVO_PART_CORNERS = ("ss",)
+SERVO_PART_PARTS = ("detector and pump balances on transistors with the up/down servo's offsets of the fixed "
+                    "part and every other device nominal, TDC counts from the nominal TDC's transistor "
+                    "characterisation, logic in Icarus")
 
 
 def spur_dbc(offset_s, icp, kvco, r, c1, c2, reset_s, f_ref=F_REF):
@@ -441,21 +450,27 @@ def cpu_seconds():
             + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 
-def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None, slope=None, one_cycle_end=None):
+def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None, slope=None, one_cycle_end=None,
+             part=None):
     """Offset before trim, TDC characterisation, calibration, offset after trim and pump figures of one seed.
 
     With slope, the nominal part's, the seed's first balance takes one-cycle runs; without it, two cycles.
+    With part, a mismatch.FixedPart, the detector and pump carry its offsets in place of the seed's
+    and the TDC is nominal; seed then only names the result.
     """
     start = time.time()
     begin = cpu_seconds()
-    folder = Path(folder) / f"seed{seed}"
+    folder = Path(folder) / (part.name if part else f"seed{seed}")
+    label = part.name if part else f"seed {seed}"
+    pump_part = part or seed
+    tdc_seed = None if part else seed
 
     def report(line):
-        print(f"seed {seed}: {line}", flush=True)
+        print(f"{label}: {line}", flush=True)
 
     try:
         # balances at code 0 and at every code the logic asks for, one ngspice process
-        with pump.BalanceSession(header, netlist, folder / "balance", vctrl, seed, starts, slope,
+        with pump.BalanceSession(header, netlist, folder / "balance", vctrl, pump_part, starts, slope,
                                  one_cycle_end) as session:
             history = record_runs(session)
             before = session.offset(0, pump.CODE0_SIGN)
@@ -469,12 +484,12 @@ def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None, slope=
             report(f"sign step at code 0, down less up, {sign_step * 1e12:+.2f} ps in {session.runs - runs} "
                    f"one-cycle run, {session.cpu_seconds() - used:.1f} s CPU")
 
-            part = tdc.characterise_seed(header, netlist, folder / "tdc", seed, report=report)
-            tdc_zero = tdc_zero_ps(part)
+            converter = tdc.characterise_seed(header, netlist, folder / "tdc", tdc_seed, report=report)
+            tdc_zero = tdc_zero_ps(converter)
             report(f"TDC reads {tdc_zero:+.2f} ps at zero offset")
 
             def counts(offset_s):
-                return part.counts(offset_s * 1e12, cal.WINDOWS)
+                return converter.counts(offset_s * 1e12, cal.WINDOWS)
 
             result = cal.calibrate(counts, session.offset, folder / "cal", report=report)
             after = session.offset(result.code, result.sign)
@@ -496,7 +511,7 @@ def run_seed(seed, vctrl, header, netlist, folder, nodesets, starts=None, slope=
                    f"{session.cpu_seconds() - used:.1f} s CPU")
             balances = len(session.known)
             runs = session.runs
-        figures = seed_pump_figures(header, netlist, folder / "pump", vctrl, seed, nodesets)
+        figures = seed_pump_figures(header, netlist, folder / "pump", vctrl, pump_part, nodesets)
     except Exception as error:
         report(f"failed, {type(error).__name__}: {error}")
         return {"seed": seed, "vctrl": vctrl, "error": f"{type(error).__name__}: {error}",
@@ -552,6 +567,27 @@ def summarise(results, reset_s):
     }
 
 
+def part_lines(result, corner):
+    """Figures of the fixed part as (name, value, label), with its code and flags in the label."""
+    for name in ("before", "after", "vctrl"):
+        if not (isinstance(result.get(name), float) and math.isfinite(result[name])):
+            raise ValueError(f"fixed part: {name} is missing or not finite")
+    for name in ("code", "steps"):
+        if isinstance(result.get(name), bool) or not isinstance(result.get(name), int):
+            raise ValueError(f"fixed part: {name} {result.get(name)!r} is not a whole number")
+    if result.get("sign") not in (-1, +1) or not all(result.get(name) in (0, 1, False, True)
+                                                      for name in ("fail", "out_of_range")):
+        raise ValueError("fixed part: its sign or calibration flags are garbled")
+    run = (f"offset bench at {corner}, fixed part {result['seed']} at {result['vctrl']:.3f} V; "
+           f"{SERVO_PART_PARTS}")
+    trim = (f"code {result['code']} sign {result['sign']:+d}, {result['steps']} steps, cal_fail "
+            f"{int(result['fail'])}, cal_range {int(result['out_of_range'])}")
+    return [
+        ("servo_part_before_ps", f"{result['before'] * 1e12:.2f}", f"{run}, balance at code 0"),
+        ("servo_part_after_ps", f"{result['after'] * 1e12:.2f}", f"{run}, final balance at {trim}"),
+    ]
+
+
 def worst_seed(results, name):
     """Seed whose figure has the largest magnitude."""
     return max(results, key=lambda r: abs(r[name]))["seed"]
@@ -594,6 +630,17 @@ def main(argv=None):
     params = pump.header_params(header)
     vdd = params["vdd"]
     jobs = plan(args.seeds, vdd, args.first_seed)
+    part = None
+    if corner in SERVO_PART_CORNERS:
+        try:
+            part = mismatch.load_part(SERVO_PART, netlist.read_text(), SERVO_CELL.read_text())
+        except mismatch.MismatchError as error:
+            print(f"offset: {error}", file=sys.stderr)
+            return 1
+        part_vctrl = vdd - MATCHING_EDGE
+        print(f"offset: fixed part {part.name} at {part_vctrl:.3f} V, delvtrand "
+              + ", ".join(f"{device} {value * 1e3:+.1f}" for device, value in part.offsets.items())
+              + " mV", flush=True)
     print(f"offset: corner {corner}, seeds {jobs[0][0]} to {jobs[-1][0]}, {args.workers} workers, vctrl "
           f"{' '.join(f'{v:.3f}' for v in vctrl_points(vdd))} V, first balance "
           f"{'from two cycles' if args.two_cycle_start else 'one cycle with the nominal slope'}, one-cycle "
@@ -603,7 +650,8 @@ def main(argv=None):
     with ProcessPoolExecutor(max_workers=min(args.workers, len(jobs) + 1)) as pool:
         # idle operating points of the part without mismatch, at each vctrl, code 0 and 31 and sign
         try:
-            logs = nominal_points(pool, header, netlist, folder / "nominal", {vctrl for _, vctrl in jobs})
+            vctrls = {vctrl for _, vctrl in jobs} | ({part_vctrl} if part else set())
+            logs = nominal_points(pool, header, netlist, folder / "nominal", vctrls)
             nodesets, starts = starting_points(logs)
             slopes = nominal_slopes(logs)
         except Exception as error:
@@ -619,9 +667,13 @@ def main(argv=None):
         futures = {pool.submit(run_seed, seed, vctrl, header, netlist, folder, nodesets, starts[vctrl],
                                slopes[vctrl], args.one_cycle_end): seed
                    for seed, vctrl in jobs}
+        if part:
+            futures[pool.submit(run_seed, part.name, part_vctrl, header, netlist, folder, nodesets,
+                                starts[part_vctrl], slopes[part_vctrl], args.one_cycle_end, part)] = part.name
         for future in as_completed(futures):
             results[futures[future]] = future.result()
         corner_figures = corner_job.result()
+    part_result = results.pop(part.name) if part else None
     results = [results[seed] for seed, _ in jobs]
     elapsed = time.time() - started
     cpu = cpu_seconds()
@@ -631,7 +683,9 @@ def main(argv=None):
         print(f"offset: seed {r['seed']} failed\n{r['trace']}", file=sys.stderr)
     if "error" in corner_figures:
         print(f"offset: the corner run failed\n{corner_figures['trace']}", file=sys.stderr)
-    if failed or "error" in corner_figures:
+    if part_result and "error" in part_result:
+        print(f"offset: the fixed part failed\n{part_result['trace']}", file=sys.stderr)
+    if failed or "error" in corner_figures or (part_result and "error" in part_result):
         print(f"offset: {len(failed)} of {len(results)} seeds failed", file=sys.stderr)
         return 1
 
@@ -698,6 +752,12 @@ def main(argv=None):
         ("core_minutes", f"{cpu / 60:.1f}", f"{run}, user CPU of the bench and its simulators"),
         ("seed_core_minutes", f"{np.mean(seed_cpu) / 60:.2f}", f"{run}, mean user CPU a seed"),
     ]
+    if part_result:
+        try:
+            lines += part_lines(part_result, corner)
+        except ValueError as error:
+            print(f"offset: {error}", file=sys.stderr)
+            return 1
     for name, value, label in lines:
         print(f"{name} = {value} ({label})", flush=True)
     return 0

@@ -3,6 +3,8 @@
 import hashlib
 import math
 import re
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
@@ -244,3 +246,156 @@ def seeded(netlist_text, cell, path, seed, sigma_mv=SIGMA_MV):
     netlist += f"\n\n* mismatch copies, seed {int(seed)}, {cell} as {path}\n"
     netlist += "\n\n".join(list(copies.values()) + ["\n".join(top)]) + "\n"
     return netlist
+
+
+# fixed parts
+
+class FixedPart:
+    """One cell with set offsets (V) on some of its devices, every other device nominal.
+
+    It takes a seed's place in the benches that stage a netlist: apply() gives the netlist with
+    the offsets written as delvtrand.
+    """
+
+    def __init__(self, name, cell, offsets):
+        if not offsets:
+            raise MismatchError(f"part {name} sets no offsets")
+        for device, value in offsets.items():
+            if not (isinstance(value, float) and math.isfinite(value)):
+                raise MismatchError(f"part {name}: {device} has an offset of {value!r}")
+        if len({device.lower() for device in offsets}) != len(offsets):
+            raise MismatchError(f"part {name}: a device is named twice")
+        self.name = name
+        self.cell = cell.lower()
+        self.offsets = dict(offsets)
+
+    def __repr__(self):
+        return f"FixedPart({self.name!r}, {self.cell!r}, {len(self.offsets)} devices)"
+
+    def apply(self, netlist_text):
+        """The netlist with each device's offset added to its line in the cell."""
+        devices = cell_devices(netlist_text, self.cell)
+        offsets = {device.lower(): value for device, value in self.offsets.items()}
+        missing = sorted(set(offsets) - set(devices))
+        if missing:
+            raise MismatchError(f"part {self.name}: {', '.join(missing)} not in subcircuit {self.cell}")
+        lines = []
+        inside = False
+        done = set()
+        written = False
+        for line in netlist_text.splitlines():
+            tokens = line.split()
+            if written and line.lstrip().startswith("+"):
+                raise MismatchError(f"part {self.name}: a device line is continued: {line!r}")
+            written = False
+            if SUBCKT.match(line) and len(tokens) > 1:
+                inside = tokens[1].lower() == self.cell
+            elif ENDS.match(line):
+                inside = False
+            elif inside and tokens and tokens[0].lower() in offsets:
+                device = tokens[0].lower()
+                match = COMMENT.search(line)
+                code, comment = (line[:match.start()], line[match.start():]) if match else (line, "")
+                line = f"{code.rstrip()} delvtrand={offsets[device]:.6e}{comment}"
+                done.add(device)
+                written = True
+            lines.append(line)
+        if done != set(offsets):
+            raise MismatchError(f"part {self.name}: {', '.join(sorted(set(offsets) - done))} "
+                                f"not written")
+        return "\n".join(lines) + "\n"
+
+
+def cell_devices(netlist_text, cell):
+    """Fin count of each device of a subcircuit, by lower-case device name."""
+    blocks = _parse(netlist_text)
+    if cell.lower() not in blocks:
+        raise MismatchError(f"unknown subcircuit {cell}")
+    devices = {}
+    for code, _ in blocks[cell.lower()][1]:
+        if code is None or code[0].lower() != "n":
+            continue
+        tokens = code.split()
+        devices[tokens[0].lower()] = _nfin(tokens)
+    return devices
+
+
+def section_devices(netlist_text, cell, heading):
+    """Devices of a subcircuit from a comment line '* heading' to the next blank line, lower case."""
+    blocks = _parse(netlist_text)
+    if cell.lower() not in blocks:
+        raise MismatchError(f"unknown subcircuit {cell}")
+    found = None
+    for code, comment in blocks[cell.lower()][1]:
+        if code is None:
+            if comment.strip().lstrip("*").strip().lower() == heading.lower():
+                if found is not None:
+                    raise MismatchError(f"subcircuit {cell} has two sections '{heading}'")
+                found = []
+            elif found and not comment.strip():
+                break
+            continue
+        if found is not None and code[0].lower() == "n":
+            found.append(code.split()[0].lower())
+    if not found:
+        raise MismatchError(f"subcircuit {cell} has no devices under '* {heading}'")
+    return found
+
+
+def part_offsets(sigmas, parts, nfins, sigma_mv=SIGMA_MV):
+    """Offset (V) of each device from figures in sigma units, each part of a split device with its figure.
+
+    sigmas maps a device to its figure, parts a device to the devices that take its place, and
+    nfins a device to its fin count. A device's sigma is sigma_mv over the root of its own fins.
+    """
+    offsets = {}
+    taken = set()
+    for device, figure in sigmas.items():
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+            raise MismatchError(f"{device}: {figure!r} is not a figure in sigma units")
+        names = parts.get(device, [device])
+        if not names or not all(isinstance(name, str) for name in names):
+            raise MismatchError(f"{device}: its parts {names!r} are not a list of device names")
+        for name in names:
+            key = name.lower()
+            if key in taken:
+                raise MismatchError(f"{name} is given twice")
+            if key not in nfins:
+                raise MismatchError(f"{name} is not a device of the cell")
+            taken.add(key)
+            offsets[name] = float(figure) * sigma_mv * 1e-3 / math.sqrt(nfins[key])
+    unknown = sorted(set(parts) - set(sigmas))
+    if unknown:
+        raise MismatchError(f"parts given for {', '.join(unknown)}, which have no figure")
+    return offsets
+
+
+def load_part(path, netlist_text, source_text):
+    """FixedPart from a TOML file of figures in sigma units, checked against the netlist's cell.
+
+    Every device under the file's section heading in the cell's source, which keeps its comments
+    where the netlist that signoff writes does not, must carry a figure.
+    """
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MismatchError(f"{path}: {error}") from None
+    for key, kind in (("name", str), ("cell", str), ("section", str), ("sigma", dict)):
+        if not isinstance(data.get(key), kind):
+            raise MismatchError(f"{path}: {key} is missing or not a {kind.__name__}")
+    unknown = sorted(set(data) - {"name", "cell", "section", "sigma", "parts"})
+    if unknown:
+        raise MismatchError(f"{path}: unknown keys {', '.join(unknown)}")
+    parts = data.get("parts", {})
+    if not isinstance(parts, dict):
+        raise MismatchError(f"{path}: parts is not a table")
+    nfins = cell_devices(netlist_text, data["cell"])
+    offsets = part_offsets(data["sigma"], parts, nfins)
+    section = section_devices(source_text, data["cell"], data["section"])
+    given = {device.lower() for device in offsets}
+    bare = sorted(set(section) - given)
+    outside = sorted(given - set(section))
+    if bare or outside:
+        raise MismatchError(f"{path}: devices under '{data['section']}' without a figure: {bare}, "
+                            f"figures outside it: {outside}")
+    return FixedPart(data["name"], data["cell"], offsets)

@@ -277,7 +277,10 @@ def with_bias(netlist_text):
 
 
 def stage(deck, folder, header, netlist, params=None, seed=None):
-    """Deck text with its parameters set, and header.sp and cells.sp placed beside it."""
+    """Deck text with its parameters set, and header.sp and cells.sp placed beside it.
+
+    seed is a mismatch seed, or a mismatch.FixedPart whose offsets the cells take.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = (DECKS / deck).read_text()
@@ -285,7 +288,9 @@ def stage(deck, folder, header, netlist, params=None, seed=None):
         text = set_params(text, params)
     (folder / "header.sp").write_text(Path(header).read_text())
     cells = with_bias(Path(netlist).read_text())
-    if seed is not None:
+    if isinstance(seed, mismatch.FixedPart):
+        cells = seed.apply(cells)
+    elif seed is not None:
         cells = seeded_cells(cells, text, seed)
     (folder / "cells.sp").write_text(cells)
     return text

@@ -137,3 +137,104 @@ def test_garbled_input_raises(netlist, top, reason):
     print(f"apply: garbled input, {reason}")
     with pytest.raises(MismatchError):
         mismatch.apply(netlist, top, seed=1)
+
+
+# fixed part
+
+ROOT = Path(__file__).resolve().parents[1]
+PUMP = (ROOT / "cells/cp.sp").read_text()
+SERVO_PART = (ROOT / "bench/servo_part.toml").read_text()
+SMALL = (CASES / "servo_part_cell.sp").read_text()
+SPLIT = (CASES / "servo_part_split.toml").read_text()
+
+# delvtrand (mV) of the servo's devices in the fixed part at the present sizes
+SERVO_MV = {"Nsna": -8.9, "Nsnb": -7.8, "Nst1": 14.7, "Nst2": -15.4, "Nst3": 29.8, "Nst4": -19.7,
+            "Nsla": -16.2, "Nslb": -41.9, "Nsoa": -13.5, "Nsob": 0.5, "Nsmd": -36.2, "Nsmo": -6.8,
+            "Nspa": -1.1, "Nspb": -1.3, "Nspt": 15.8, "Nsqa": -15.5, "Nsqb": 15.8, "Nsra": 18.2,
+            "Nsrb": -17.2, "Nspd": -11.7, "Nspo": -0.2}
+
+
+def load(tmp_path, text, netlist=SMALL):
+    path = tmp_path / "part.toml"
+    path.write_text(text)
+    return mismatch.load_part(path, netlist, netlist)
+
+
+def written(netlist):
+    """delvtrand of each device line that carries one, by lower-case device name."""
+    return {match.group(1).lower(): float(match.group(2))
+            for match in re.finditer(r"^(N\S+)\s.*\sdelvtrand=(\S+)", netlist, re.MULTILINE)}
+
+
+def test_servo_part_gives_its_offsets_in_mv(tmp_path):
+    print("fixed part: the servo's figures in sigma units against their mV at the present sizes")
+    part = load(tmp_path, SERVO_PART, PUMP)
+    if set(part.offsets) != set(SERVO_MV):
+        pytest.skip("the servo has been resized, so its mV differ from the table")
+    for name, value in SERVO_MV.items():
+        assert round(part.offsets[name] * 1e3, 1) == value, name
+
+
+def test_servo_part_reaches_the_servo_alone(tmp_path):
+    print("fixed part: delvtrand on the servo's devices, none elsewhere")
+    part = load(tmp_path, SERVO_PART, PUMP)
+    netlist = part.apply(PUMP)
+    assert written(netlist) == pytest.approx({name.lower(): value for name, value in part.offsets.items()}, abs=1e-8)
+    assert len(written(netlist)) == len(part.offsets)
+    assert netlist.count("\n") == PUMP.count("\n")
+
+
+def test_split_device_keeps_its_sigma_units_on_each_part(tmp_path):
+    print("fixed part: a load split into a stack, a 1-fin tail and a pair")
+    part = load(tmp_path, SPLIT)
+    assert part.offsets == pytest.approx({"Nsa": -1.5 * 6.25e-3, "Nsb": 0.5 * 6.25e-3, "Nla": 2.0 * 6.25e-3,
+                                          "Nla2": 2.0 * 6.25e-3, "Nt": -25e-3})
+    lines = part.apply(SMALL).splitlines()
+    assert "Nsa a in t vss nmos_slvt nfin=16 delvtrand=-9.375000e-03 $ pair" in lines
+    assert "Nt t in vss vss nmos_lvt nfin=1 delvtrand=-2.500000e-02 $ tail" in lines
+    assert "Nsrc out in vdd vdd pmos_lvt nfin=100 $ source" in lines
+
+
+def test_swapped_sign_is_written_as_it_is(tmp_path):
+    print("fixed part: a figure with its sign swapped moves the offset the other way")
+    part = load(tmp_path, SPLIT.replace("Nsa = -1.5", "Nsa = 1.5"))
+    assert written(part.apply(SMALL))["nsa"] == pytest.approx(+9.375e-3)
+    servo = load(tmp_path, SERVO_PART.replace("Nslb = -2.370", "Nslb = 2.370"), PUMP)
+    assert round(servo.offsets["Nslb"] * 1e3, 1) == -SERVO_MV["Nslb"]
+
+
+@pytest.mark.parametrize("text, reason", [
+    (SPLIT.replace("Nt = -1.0\n", ""), "a servo device without a figure"),
+    (SPLIT.replace("Nt = -1.0", "Nt = -1.0\nNsk = 0.3"), "a figure outside the servo"),
+    (SPLIT.replace("Nt = -1.0", "Nt = -1.0\nNghost = 0.3"), "a device not in the cell"),
+    (SPLIT.replace("Nt = -1.0", 'Nt = "-1.0"'), "a figure that is not a number"),
+    (SPLIT.replace("Nt = -1.0", "Nt = nan"), "a figure that is not finite"),
+    (SPLIT.replace("Nt = -1.0", "Nt = -1.0 -"), "garbled TOML"),
+    (SPLIT.replace('Nla = ["Nla", "Nla2"]', 'Nla = ["Nla"]'), "a stacked part left out"),
+    (SPLIT.replace('Nla = ["Nla", "Nla2"]', 'Nla = ["Nla", "Nla2", "Nla"]'), "a part given twice"),
+    (SPLIT.replace('Nla = ["Nla", "Nla2"]', 'Nla = ["Nla", "Nla2"]\nNzz = ["Nsa"]'), "parts of no figure"),
+    (SPLIT.replace('cell = "cpx"', 'cell = "cpy"'), "an unknown cell"),
+    (SPLIT.replace('section = "up/down servo"', 'section = "trim servo"'), "an unknown section"),
+    (SPLIT.replace('name = "small_part"\n', ""), "no name"),
+    (SPLIT + "\n[extra]\nkey = 1\n", "an unknown table"),
+])
+def test_garbled_part_raises(tmp_path, text, reason):
+    print(f"fixed part: garbled input, {reason}")
+    with pytest.raises(MismatchError):
+        load(tmp_path, text)
+
+
+def test_missing_part_file_raises(tmp_path):
+    with pytest.raises(MismatchError):
+        mismatch.load_part(tmp_path / "none.toml", SMALL, SMALL)
+
+
+def test_part_refuses_a_netlist_without_its_devices(tmp_path):
+    print("fixed part: applied to a netlist whose cell lost a device")
+    part = load(tmp_path, SPLIT)
+    with pytest.raises(MismatchError):
+        part.apply(SMALL.replace("Nla2 la1 a vdd vdd pmos_lvt nfin=16 $ stack\n", ""))
+    with pytest.raises(MismatchError):
+        part.apply(SMALL.replace("Nsb b out t vss nmos_slvt nfin=16", "Nsb b out t vss\n+ nmos_slvt nfin=16"))
+    with pytest.raises(MismatchError):
+        part.apply(SMALL.replace("nfin=1 $ tail", "nfin=1 delvtrand=0.01 $ tail"))

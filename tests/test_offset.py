@@ -775,11 +775,11 @@ def test_dedupe_refuses_differing_repeats():
 # whole bench on stand-ins for the transistor runs
 
 UNIT = 1.8e-12
-START = {1: 22e-12, 2: -13e-12, 3: 4e-12}
+START = {1: 22e-12, 2: -13e-12, 3: 4e-12, "small_part": -79.8e-12}
 ICP = {1: 104e-6, 2: 110e-6, 3: 116e-6}
-SIGN_STEP = {1: 0.3e-12, 2: -0.7e-12, 3: 0.5e-12}
+SIGN_STEP = {1: 0.3e-12, 2: -0.7e-12, 3: 0.5e-12, "small_part": 0.1e-12}
 # ripple amplitudes (V) before the bump's width takes its small share
-RIPPLE = {1: 20e-6, 2: 40e-6, 3: 10e-6}
+RIPPLE = {1: 20e-6, 2: 40e-6, 3: 10e-6, "small_part": 15e-6}
 
 
 class StandinSession:
@@ -791,6 +791,9 @@ class StandinSession:
         assert starts.startswith("* nodesets")
         assert slope == pytest.approx(108e-6)
         assert one_cycle_end == bench.pump.ONE_CYCLE_END
+        if isinstance(seed, bench.mismatch.FixedPart):
+            assert vctrl == pytest.approx(0.5)
+            seed = seed.name
         if seed == self.fail_seed:
             raise bench.spice.SimError("balance: 'timestep too small' in balance.log")
         self.seed = seed
@@ -851,18 +854,26 @@ def standin_point(header, netlist, folder, vctrl, code, sign, nodesets=None):
 
 
 def standin_figures(header, netlist, folder, vctrl, seed, nodesets):
+    if isinstance(seed, bench.mismatch.FixedPart):
+        return {"icp": 100e-6, "unit_step": 0.05, "tdummy": 0.001}
     return {"icp": ICP[seed], "unit_step": 0.1 * seed, "tdummy": -0.002 * seed}
 
 
-def bench_env(tmp_path, monkeypatch, figures=None):
+SMALL_CELL = ROOT / "tests/cases/servo_part_cell.sp"
+
+
+def bench_env(tmp_path, monkeypatch, figures=None, corner="tt"):
     header = tmp_path / "header.sp"
     header.write_text(".param vdd=0.7\n.param rspread=1.0\n.param cspread=1.0\n.param cwire=0.15f\n")
     netlist = tmp_path / "cells.sp"
-    netlist.write_text(".subckt inv a y vdd vss\nNp y a vdd vdd pmos_rvt nfin=1\n.ends inv\n" + LPF)
+    netlist.write_text(".subckt inv a y vdd vss\nNp y a vdd vdd pmos_rvt nfin=1\n.ends inv\n" + LPF
+                       + SMALL_CELL.read_text())
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setattr(bench, "SERVO_PART", ROOT / "tests/cases/servo_part_split.toml")
+    monkeypatch.setattr(bench, "SERVO_CELL", SMALL_CELL)
     monkeypatch.setattr(bench.pump, "BalanceSession", StandinSession)
     monkeypatch.setattr(bench.tdc, "characterise_seed", standin_characterise)
     monkeypatch.setattr(bench.ring, "tuning", lambda header, netlist, folder, band, vctrl_list:
@@ -901,6 +912,61 @@ def test_bench_on_standins(tmp_path, monkeypatch, capsys):
     assert found["sign_step_ps"] == pytest.approx(-0.7)
     assert found["tdc_zero_ps"] == pytest.approx(bench.tdc_zero_ps(standin_characterise(0, 0, 0, 1)), abs=0.005)
     assert found["failed_seeds"] == 0
+
+
+def test_bench_runs_the_fixed_part_at_ss_alone(tmp_path, monkeypatch, capsys):
+    bench_env(tmp_path, monkeypatch, corner="ss")
+    assert bench.main(["--seeds", "3", "--workers", "2"]) == 0
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert found["servo_part_before_ps"] == pytest.approx(-79.8)
+    # 31 down units reach -79.8 + 55.8 + 9.61 ps of bow, and the logic flags the range
+    assert found["servo_part_after_ps"] == pytest.approx(-14.39)
+    assert "code 31 sign -1, 2 steps, cal_fail 0, cal_range 1" in out
+    assert "delvtrand Nsa -9.4, Nsb +3.1, Nla +12.5, Nla2 +12.5, Nt -25.0 mV" in out
+    assert found["before_trim_ps"] == pytest.approx(22.0)
+    assert found["seeds"] == 3
+
+    bench_env(tmp_path, monkeypatch, corner="tt")
+    assert bench.main(["--seeds", "3", "--workers", "2"]) == 0
+    assert "servo_part_after_ps" not in figures(capsys.readouterr().out)
+
+
+def test_bench_fails_when_the_fixed_part_fails(tmp_path, monkeypatch, capsys):
+    bench_env(tmp_path, monkeypatch, corner="ss")
+    monkeypatch.setattr(StandinSession, "fail_seed", "small_part")
+    assert bench.main(["--seeds", "3", "--workers", "1"]) == 1
+    assert "servo_part_after_ps" not in figures(capsys.readouterr().out)
+
+
+def test_bench_fails_on_a_garbled_part_file(tmp_path, monkeypatch, capsys):
+    bench_env(tmp_path, monkeypatch, corner="ss")
+    garbled = tmp_path / "part.toml"
+    garbled.write_text((ROOT / "tests/cases/servo_part_split.toml").read_text().replace("Nt = -1.0\n", ""))
+    monkeypatch.setattr(bench, "SERVO_PART", garbled)
+    assert bench.main(["--seeds", "3", "--workers", "1"]) == 1
+    assert "after_trim_ps" not in figures(capsys.readouterr().out)
+
+
+PART_RESULT = {"seed": "servo_part", "vctrl": 0.465, "before": -79.8e-12, "after": -28.4e-12, "code": 31,
+               "sign": -1, "steps": 2, "fail": False, "out_of_range": True}
+
+
+def test_part_lines_keep_sign_code_and_flags():
+    lines = {name: (value, label) for name, value, label in bench.part_lines(PART_RESULT, "ss")}
+    assert lines["servo_part_before_ps"][0] == "-79.80"
+    assert lines["servo_part_after_ps"][0] == "-28.40"
+    assert "code 31 sign -1, 2 steps, cal_fail 0, cal_range 1" in lines["servo_part_after_ps"][1]
+    assert "0.465 V" in lines["servo_part_before_ps"][1]
+    flipped = {name: value for name, value, _ in bench.part_lines(dict(PART_RESULT, after=28.4e-12), "ss")}
+    assert flipped["servo_part_after_ps"] == "28.40"
+
+
+@pytest.mark.parametrize("change", [{"before": math.nan}, {"after": None}, {"code": 31.0}, {"sign": 0},
+                                    {"out_of_range": 2}, {"steps": "2"}])
+def test_part_lines_refuse_garbled(change):
+    with pytest.raises(ValueError):
+        bench.part_lines(dict(PART_RESULT, **change), "ss")
 
 
 def test_bench_fails_when_a_seed_fails(tmp_path, monkeypatch, capsys):
