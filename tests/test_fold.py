@@ -28,10 +28,10 @@ def cells_text(names=CELLS):
 def test_fold_groups_follow_the_code(code, groups):
     result = fold.fold_trim(cells_text(), code)
     assert [len(group) for group in result.groups] == groups
-    assert result.before == 508
-    assert result.after == 508 - 10 * 31 + 10 * len(groups)
+    assert result.before == 544
+    assert result.after == 544 - 10 * 31 + 10 * len(groups)
     lines = fold.logical_lines(result.text)
-    assert fold.count_devices(lines, "cp") == 508
+    assert fold.count_devices(lines, "cp") == 544
     assert f"m={groups[0]}" in result.text or groups[0] == 1
 
 
@@ -47,7 +47,7 @@ def test_fold_scales_wire_capacitors_and_keeps_the_rest():
 def test_fold_reads_the_signoff_form():
     # signoff joins the port lines and drops the comments
     text = "\n".join(line.split(" $")[0] for line in fold.logical_lines(cells_text()))
-    assert fold.fold_trim(text, 0).after == 208
+    assert fold.fold_trim(text, 0).after == 244
 
 
 def unit_line(text, name, change):
@@ -94,6 +94,13 @@ def pump_point(folder, cells, code, sign):
     (folder / "cells.sp").write_text(cells)
     deck = pump.set_params((ROOT / "bench" / "pump_state.sp").read_text(),
                            {"vset": 0.34, "code": code, "sign": sign})
+
+    # Tighten reltol, because a unit's inner node that two off devices hold by leakage alone
+    # otherwise stops anywhere within 0.7 mV.
+    options = ".options abstol=1e-9\n"
+    if options not in deck:
+        pytest.fail("pump_state.sp has no options line to tighten")
+    deck = deck.replace(options, ".options abstol=1e-9 reltol=1e-4\n")
     spice.run(deck, folder, "pump_state", timeout=300)
     data = spice.read_wrdata(folder / "state.txt")
     return {name: float(values[0]) for name, values in data.items() if name != "time"}
@@ -108,7 +115,7 @@ def test_folded_pump_matches_unfolded(tmp_path, code, sign):
     shared = sorted(set(plain) & set(folded))
     assert len(shared) > 150 and len(plain) > len(folded)
 
-    # Newton stops within reltol of a node's voltage, and tighter tolerances leave the deck
+    # Newton stops within reltol of a node's voltage, and reltol below 1e-4 leaves the deck
     # without an operating point, so voltages are held to 10 uV, about 1e-5 of vdd
     voltages = [name for name in shared if "#" not in name]
     for name in voltages:
@@ -136,15 +143,15 @@ def test_core_blocks_count_every_device():
     blocks = fold.core_blocks(core_text())
     assert len(blocks) == 32
     found = {block.instance: block for block in blocks}
-    assert found["Xtdc"].devices == 764 and found["Xcp"].devices == 508
+    assert found["Xtdc"].devices == 764 and found["Xcp"].devices == 544
     assert found["Xlpf"].devices == 0
-    assert sum(block.devices for block in blocks) == 1948
+    assert sum(block.devices for block in blocks) == 1984
 
     # the folded pump counts its devices by multiplier
     folded = fold.core_blocks(fold.fold_trim(core_text(), 0).text)
-    assert sum(block.devices for block in folded) == 1948
-    assert sum(block.instances for block in folded) == 1648
-    assert "cp Xcp (508 devices as 208 instances)" in fold.describe_blocks(folded)
+    assert sum(block.devices for block in folded) == 1984
+    assert sum(block.instances for block in folded) == 1684
+    assert "cp Xcp (544 devices as 244 instances)" in fold.describe_blocks(folded)
 
 
 @pytest.mark.parametrize("garble", [

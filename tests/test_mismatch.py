@@ -2,6 +2,7 @@
 
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -147,11 +148,14 @@ SERVO_PART = (ROOT / "bench/servo_part.toml").read_text()
 SMALL = (CASES / "servo_part_cell.sp").read_text()
 SPLIT = (CASES / "servo_part_split.toml").read_text()
 
-# delvtrand (mV) of the servo's devices in the fixed part at the present sizes
+# delvtrand (mV) of the servo's devices in the fixed part at the sizes where it was drawn: pairs of
+# 16 fins, mirrors of 2 and a tail stack of 1
 SERVO_MV = {"Nsna": -8.9, "Nsnb": -7.8, "Nst1": 14.7, "Nst2": -15.4, "Nst3": 29.8, "Nst4": -19.7,
             "Nsla": -16.2, "Nslb": -41.9, "Nsoa": -13.5, "Nsob": 0.5, "Nsmd": -36.2, "Nsmo": -6.8,
             "Nspa": -1.1, "Nspb": -1.3, "Nspt": 15.8, "Nsqa": -15.5, "Nsqb": 15.8, "Nsra": 18.2,
             "Nsrb": -17.2, "Nspd": -11.7, "Nspo": -0.2}
+DRAWN_FINS = {name: 16 if name in ("Nsna", "Nsnb", "Nspa", "Nspb") else 1 if name.startswith("Nst") else 2
+              for name in SERVO_MV}
 
 
 def load(tmp_path, text, netlist=SMALL):
@@ -166,13 +170,24 @@ def written(netlist):
             for match in re.finditer(r"^(N\S+)\s.*\sdelvtrand=(\S+)", netlist, re.MULTILINE)}
 
 
-def test_servo_part_gives_its_offsets_in_mv(tmp_path):
-    print("fixed part: the servo's figures in sigma units against their mV at the present sizes")
-    part = load(tmp_path, SERVO_PART, PUMP)
-    if set(part.offsets) != set(SERVO_MV):
-        pytest.skip("the servo has been resized, so its mV differ from the table")
+def test_servo_part_gives_its_offsets_in_mv():
+    print("fixed part: the servo's figures in sigma units against their mV at the sizes where it was drawn")
+    sigmas = tomllib.loads(SERVO_PART)["sigma"]
+    offsets = mismatch.part_offsets(sigmas, {}, {name.lower(): fins for name, fins in DRAWN_FINS.items()})
+    assert set(offsets) == set(SERVO_MV)
     for name, value in SERVO_MV.items():
-        assert round(part.offsets[name] * 1e3, 1) == value, name
+        assert round(offsets[name] * 1e3, 1) == value, name
+
+
+def test_servo_part_keeps_its_sigma_units_on_the_stacks(tmp_path):
+    print("fixed part: each device of a stack that replaced a servo device carries its figure")
+    part = load(tmp_path, SERVO_PART, PUMP)
+    data = tomllib.loads(SERVO_PART)
+    owner = {name: device for device, names in data["parts"].items() for name in names}
+    fins = mismatch.cell_devices(PUMP, "cp")
+    for name, value in part.offsets.items():
+        figure = data["sigma"][owner.get(name, name)]
+        assert value == pytest.approx(figure * 25e-3 / math.sqrt(fins[name.lower()])), name
 
 
 def test_servo_part_reaches_the_servo_alone(tmp_path):
@@ -199,8 +214,11 @@ def test_swapped_sign_is_written_as_it_is(tmp_path):
     print("fixed part: a figure with its sign swapped moves the offset the other way")
     part = load(tmp_path, SPLIT.replace("Nsa = -1.5", "Nsa = 1.5"))
     assert written(part.apply(SMALL))["nsa"] == pytest.approx(+9.375e-3)
-    servo = load(tmp_path, SERVO_PART.replace("Nslb = -2.370", "Nslb = 2.370"), PUMP)
-    assert round(servo.offsets["Nslb"] * 1e3, 1) == -SERVO_MV["Nslb"]
+    servo = load(tmp_path, SERVO_PART, PUMP)
+    swapped = load(tmp_path, SERVO_PART.replace("Nslb = -2.370", "Nslb = 2.370"), PUMP)
+    assert servo.offsets["Nslb"] < 0
+    assert swapped.offsets["Nslb"] == pytest.approx(-servo.offsets["Nslb"])
+    assert swapped.offsets["Nsmd"] == servo.offsets["Nsmd"]
 
 
 @pytest.mark.parametrize("text, reason", [
