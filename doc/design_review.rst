@@ -6,7 +6,7 @@ concrete cases through it by hand and with short runs of kit devices, and report
 faults that they could show. The table holds the fifteen faults that remained after
 merging, then the cases of a second review of the plan, the faults of a review of the
 plan as changed after the first loop, and the findings of a review of the first loop
-itself (R1 to R19), of a review of the calibration on the TDC as built (R20 to R32), and of a review of the repairs and the loop's cost (R33 to R38). Each row gives the failing case, its severity, the fix, and the test
+itself (R1 to R19), of a review of the calibration on the TDC as built (R20 to R32), of a review of the repairs and the loop's cost (R33 to R38), and a fault of the pump's servo found on a fixed part (R39). Each row gives the failing case, its severity, the fix, and the test
 or run that covers it, marked as run (with its result) or not yet run. Results name
 their run and whether they come from the model, the schematic or transistors. The
 figures of R1 to R19 are the ones of the whole signoff run of commit 64e67ce, and those of
@@ -719,3 +719,9 @@ Findings of the review of the repairs and the loop's cost
      - Run: `make loop-ends` at 85c6e72 (loop bench at tt, transistors). N = 12 locks in
        band 11 at 0.3457 V and N = 18 in band 1 at 0.3676 V, each with count_error 0,
        settled by cycle 21, model_error_pct 6.6 and 8.3, and 24.0 and 24.3 core-minutes.
+   * - R39
+     - The up/down servo's offsets held the dummy 73.5 mV above vctrl, leaving -26.16 ps
+       after trim.
+     - breaks offset_after_trim
+     - Four-high 16-fin mirror stacks, 2 pF Cservo.
+     - Run: offset bench at ss, 81d8a1e, -0.67 ps (transistors with the logic).

@@ -172,7 +172,7 @@ def test_core_cells_list_every_block_as_transistors(tmp_path, capsys):
     log = capsys.readouterr().out
     for name in ("Xbias", "Xlpf", "Xpfd", "Xcp", "Xvco", "Xbuf7", "Xsmp0", "Xtap3", "Xpre", "Xswl", "Xtdc"):
         assert f" {name}" in log
-    assert "tdc Xtdc (764 devices)" in log and "1948 kit devices" in log
+    assert "tdc Xtdc (764 devices)" in log and "1984 kit devices" in log
     assert "trim units folded" in log
 
 

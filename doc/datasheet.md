@@ -71,7 +71,7 @@ The logic bench runs mesaclk_ctrl in Verilator around a behavioural plant: a rin
 | Block | Design |
 |---|---|
 | Detector | two own static flip-flops with asynchronous reset, a reset delay of inverters and resistor-loaded gates |
-| Pump | Icp from an amplifier that holds vdd/2 across a resistor, sourced into a twelve-high NMOS diode with a regular-Vt cascode top; 31 trim units a sign, each a four-high stack of 32-fin devices, the unused sign's reference cut; both signs' steering switches toggle on every pulse, so code 0 balances alike on either sign; servos that hold the dummy nodes on vctrl, the trim dummy's through one standing source of about 64 uA and one bulk sink for both signs |
+| Pump | Icp from an amplifier that holds vdd/2 across a resistor, sourced into a twelve-high NMOS diode with a regular-Vt cascode top; 31 trim units a sign, each a four-high stack of 32-fin devices, the unused sign's reference cut; both signs' steering switches toggle on every pulse, so code 0 balances alike on either sign; servos that hold the dummy nodes on vctrl, each with mirrors of four-high 16-fin stacks so that its own offset stays small, the trim dummy's through one standing source of about 64 uA and one bulk sink for both signs |
 | Ring | four pseudo-differential current-starved stages, a degenerated super-low-Vt V-to-I (826 Ohm) with a Vgs/R share for temperature, a 16-band bank of 4.5, 9, 18 and 36 fF units, and a detector that restarts the ring from either latched state of its eight-inverter loop by letting the keepers of p0 and p4 win for about 150 ps |
 | Divider | TSPC 2/3 prescaler and a swallow counter of own static flip-flops (158 devices) |
 | TDC | gated ring whose every half-stage has its own rail switches and a keeper on the gated rails, so it holds its phase between windows; 7-bit count with overflow whose two select lines come from one Schmitt trigger; a swap crossbar and merge gates of 16 fins, which add 1.44 fF to each detector input |
@@ -79,16 +79,16 @@ The logic bench runs mesaclk_ctrl in Verilator around a behavioural plant: a rin
 
 ## Loop parameters
 
-The loop parameters come from the model bench of the whole signoff run of commit 5769ed6, which fits the behavioural loop to block runs at each corner.
+The loop parameters come from `signoff sim` of the model bench at tt, ss and ff on the work that became commit 81d8a1e, which fits the behavioural loop to block runs at each corner.
 
 | Parameter | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Icp (up, down) at the lock point | 112.8, 112.5 uA | 89.2, 88.9 uA | 148.6, 147.9 uA | transistors, model bench's pump run |
-| Kvco of the band nearest 4 GHz | 4.79 GHz/V (band 3) | 4.89 GHz/V (band 1) | 4.52 GHz/V (band 8) | transistors, model bench's tuning run |
+| Icp (up, down) at the lock point | 112.5, 112.5 uA | 88.9, 88.9 uA | 147.8, 147.7 uA | transistors, model bench's pump run |
+| Kvco of the band nearest 4 GHz, at the lock point | 4.76 GHz/V (band 3) | 4.85 GHz/V (band 1) | 4.61 GHz/V (band 7) | transistors, model bench's tuning run |
 | Reset pulse | 163 ps | 201 ps | 134 ps | transistors, model bench's reset run |
 | Divider delay, N = 16 | 75 ps | 101 ps | 56 ps | transistors, model bench |
-| Bandwidth at 4 GHz | 7.917 MHz | 7.424 MHz | 8.345 MHz | model fitted at the corner |
-| Phase margin with the sampling delay | 57.01 degrees | 56.55 degrees | 54.59 degrees | model fitted at the corner |
+| Bandwidth at 4 GHz | 7.896 MHz | 7.378 MHz | 8.424 MHz | model fitted at the corner |
+| Phase margin with the sampling delay | 57.02 degrees | 56.62 degrees | 54.62 degrees | model fitted at the corner |
 
 Icp is a copy, four times larger, of half the supply over a resistor, so it follows the supply and the resistor's spread over the corners, and Icp times the filter's R stays nearly constant. The filter is R = 1.57 kOhm, C1 = 51.0 pF and C2 = 3.19 pF at tt, scaled by the corner's spread.
 
@@ -102,15 +102,15 @@ The model bench fits every parameter of the behavioural model from its own block
 | Fit error at a point outside the fit, band 3 at 0.25 V | | +0.35% | stepped ring run, transistors |
 | Band 3 at -40 C and 125 C, f0 against 25 C | f0_cold, f0_hot | +0.08%, -1.54% | stepped ring runs, transistors |
 | Band 3 at 0.665 V and 0.735 V, f0 against 0.70 V | f0_vlow, f0_vhigh | +2.12%, -2.17% | stepped ring runs, transistors |
-| Up and down currents at the lock point, 0.341 V | i_up, i_down | 112.81, 112.48 uA | pump operating point, transistors |
+| Up and down currents at the lock point, 0.341 V | i_up, i_down | 112.54, 112.47 uA | pump operating point, transistors |
 | Trim unit, up and down branch | i_unit_up, i_unit_down | 1.102, 1.107 uA | pump operating point, transistors |
-| Static offset at code 0, as a charge a cycle | q_offset | -4.79 ps, -0.539 fC | one-cycle balance runs, transistors |
+| Static offset at code 0, as a charge a cycle | q_offset | -4.16 ps, -0.468 fC | one-cycle balance runs, transistors |
 | Reset pulse, divider delay | reset_pulse, divider_delay | 163.3 ps, 74.5 ps | pump reset and divider runs, transistors |
 | vpre, preset resistance | vpre, r_preset | 0.3438 V, 115 Ohm | bias operating points, transistors |
 | Hold divider, and the current that moves it off vdd/2 | r_hold, i_leak | 28.3 kOhm, -222 nA | bias and idle pump operating points, transistors |
 | TDC stage delay, insertion, Td | stage, insertion, td | 15.22 ps, 80.9 ps, 117.4 ps | TDC timing-path run, nominal part, transistors |
 
-The figures come from `signoff sim signoff/mesaclk.toml model --corner tt --out build/model-tt` at commits f961280 and 73dc86f, which gave the same figures. The model removes q_offset from vctrl in each reset overlap, so that it balances with fb lagging ref by q_offset / Icp as the pump does (a negative offset means fb leads). i_leak carries the hold divider's own level off vdd/2 (0.3437 V at tt) and the idle pump's leakage (-0.76 nA at tt) as one current through r_hold. Td is the mean of both orders' windows at zero offset less the ring's loss of 1.80 ps a window, and insertion is the delay from the rising reference edge to the opening of a normal-order window.
+The figures come from `signoff sim signoff/mesaclk.toml model --corner tt --out build/model-tt` at commits f961280 and 73dc86f, which gave the same figures, and the pump's (i_up, i_down, q_offset) from the same run on the work that became commit 81d8a1e, after the up/down servo's mirrors were stacked. The model removes q_offset from vctrl in each reset overlap, so that it balances with fb lagging ref by q_offset / Icp as the pump does (a negative offset means fb leads). i_leak carries the hold divider's own level off vdd/2 (0.3437 V at tt) and the idle pump's leakage (-0.76 nA at tt) as one current through r_hold. Td is the mean of both orders' windows at zero offset less the ring's loss of 1.80 ps a window, and insertion is the delay from the rising reference edge to the opening of a normal-order window.
 
 The fit's runs at commit 73dc86f took 170.6 core-seconds at tt: 64.8 for the 16 bands, 26.0 for the balance, 24.6 for the four drift runs, 21.8 for the reset pulse and divider, 10.5 for the idle pump, 7.7 for the TDC, 5.6 for the bias, 5.5 for the pump and 4.0 for the point outside the fit. The whole bench took 2.9 core-minutes. The same runs at f961280 took 200.7 core-seconds while other runs shared the cores. The loop figures of band 3 were 7.905 MHz and 57.02 degrees.
 
@@ -161,22 +161,23 @@ All figures in this table come from the whole signoff run of commit 5769ed6 (.ci
 | Wrong divider ratios | 0 | 0 | 0 | 0 | divider bench, transistors |
 | Band 0 at the top of vctrl, divider clocked there | 4.5 GHz | 5.720 GHz | 5.214 GHz | 6.276 GHz | divider bench, transistors |
 | Divider delay, N = 16 at 4 GHz | | 74.5 ps | 101.4 ps | 56.4 ps | divider bench, transistors |
-| Reset pulse | 120 to 230 ps | 163.2 ps | 200.7 ps | 133.7 ps | pump bench, transistors |
-| Up/down mismatch over the matching range, worst | 10% | 0.86% | 0.72% | 1.07% | pump bench, transistors |
-| Mean trim unit against 1% of Icp, worst | 30% | -6.5% | -11.6% | 9.6% | pump bench, transistors |
-| Dummy-node tracking error, worst | | 3.1 mV | 4.3 mV | 3.1 mV | pump bench, transistors |
-| Pump off current | | 0.79 nA | 45.0 nA | 0.98 nA | pump bench, transistors |
-| Offset before trim, worst of 20 seeds | reported | -17.35 ps | -23.87 ps | +14.04 ps | offset bench, detector and pump on transistors |
-| Offset after trim, worst of 20 seeds | +-10 ps | +0.99 ps | -0.83 ps | -0.71 ps | offset bench, transistors with each seed's TDC counts and the logic |
-| Calibration steps, most, a failed seed counted as 3 | 2 | 3 | 2 | 3 | offset bench, logic in Icarus |
-| Seeds ending in cal_fail, cal_range or more than half a unit out | 0 | 6 | 0 | 2 | offset bench, transistors with the logic |
-| Code-0 balance, down sign less up sign, worst | +-0.2 ps | +0.03 ps | +0.09 ps | -0.03 ps | offset bench, detector and pump on transistors |
-| TDC reading at zero offset, worst of 20 seeds | +-1 ps | +0.36 ps | +0.34 ps | +0.19 ps | offset bench, each seed's TDC characterised on transistors |
-| Reference spur after trim, worst seed | -35 dBc | -76.2 dBc | -75.3 dBc | -76.2 dBc | offset bench, 250 MHz ripple of vctrl in each seed's final balance run on transistors, with the bench's own Kvco |
-| Reference spur by the static formula, worst seed | | -96.9 dBc | -100.3 dBc | -97.8 dBc | offset bench, each seed's offset after trim and Icp, cross-check |
-| Spread of Icp over 20 seeds | 5% | 2.23% | 2.59% | 2.45% | offset bench, transistors |
-| Trim unit step against its branch's mean, worst | | +28.0% | +20.8% | +35.5% | offset bench, transistors |
-| tdummy excursion at code 31, worst | | -12.6 mV | -14.3 mV | -12.0 mV | offset bench, transistors |
+| Reset pulse | 120 to 230 ps | 163.3 ps | 200.8 ps | 133.7 ps | pump bench, transistors, signoff sim at 81d8a1e |
+| Up/down mismatch over the matching range, worst | 10% | 0.66% | -0.63% | 0.84% | pump bench, transistors, signoff sim at 81d8a1e |
+| Mean trim unit against 1% of Icp, worst | 30% | -6.4% | -11.5% | 9.8% | pump bench, transistors, signoff sim at 81d8a1e |
+| Dummy-node tracking error, worst | | 0.79 mV | 0.63 mV | 0.75 mV | pump bench, transistors, signoff sim at 81d8a1e |
+| Pump off current | | 0.78 nA | 4.9 nA | 0.98 nA | pump bench, transistors, signoff sim at 81d8a1e |
+| Offset before trim, worst of 20 seeds | reported | -11.71 ps | -13.85 ps | -10.25 ps | offset bench, detector and pump on transistors, signoff sim at 81d8a1e |
+| Offset after trim, worst of 20 seeds | +-10 ps | -0.88 ps | +0.99 ps | -0.81 ps | offset bench, transistors with each seed's TDC counts and the logic, signoff sim at 81d8a1e |
+| Fixed part with the up/down servo's offsets at vdd - 0.20 V, before and after trim | +-10 ps after | | -19.66, -0.67 ps (code 10 down) | | offset bench, transistors with the nominal TDC's counts and the logic, signoff sim at 81d8a1e |
+| Calibration steps, most, a failed seed counted as 3 | 2 | 3 | 3 | 3 | offset bench, logic in Icarus, signoff sim at 81d8a1e |
+| Seeds ending in cal_fail, cal_range or more than half a unit out | 0 | 1 | 1 | 1 | offset bench, transistors with the logic, signoff sim at 81d8a1e |
+| Code-0 balance, down sign less up sign, worst | +-0.2 ps | +0.01 ps | +0.09 ps | -0.01 ps | offset bench, detector and pump on transistors, signoff sim at 81d8a1e |
+| TDC reading at zero offset, worst of 20 seeds | +-1 ps | +0.36 ps | +0.34 ps | +0.19 ps | offset bench, each seed's TDC characterised on transistors, signoff sim at 81d8a1e |
+| Reference spur after trim, worst seed | -35 dBc | -76.6 dBc | -75.3 dBc | -76.9 dBc | offset bench, 250 MHz ripple of vctrl in each seed's final balance run on transistors, with the bench's own Kvco, signoff sim at 81d8a1e |
+| Reference spur by the static formula, worst seed | | -98.2 dBc | -98.7 dBc | -97.1 dBc | offset bench, each seed's offset after trim and Icp, cross-check, signoff sim at 81d8a1e |
+| Spread of Icp over 20 seeds | 5% | 1.78% | 2.33% | 1.94% | offset bench, transistors, signoff sim at 81d8a1e |
+| Trim unit step against its branch's mean, worst | | +28.0% | +20.8% | +35.5% | offset bench, transistors, signoff sim at 81d8a1e |
+| tdummy excursion at code 31, worst | | -12.6 mV | -14.2 mV | -12.0 mV | offset bench, transistors, signoff sim at 81d8a1e |
 | Kvco at the lock point, offset bench | | 4.894 GHz/V | 4.976 GHz/V | 4.668 GHz/V | offset bench's tuning run, transistors |
 | TDC error, 64 windows in each order at a half-step offset, seeds 1 and 17 | +-1 ps | -0.128 ps | +0.135 ps | -0.378 ps | tdc bench, transistors |
 | TDC characterisation against full runs, seeds 1 and 17 | 1 ps | +0.245 ps | +0.328 ps | +0.471 ps | tdc bench, transistors |
@@ -187,7 +188,9 @@ All figures in this table come from the whole signoff run of commit 5769ed6 (.ci
 | Shortest window at -60 ps | 10 ps | 64.3 ps | 115.6 ps | 31.7 ps | tdc bench, transistors |
 | GRO stage delay | | 15.66 ps | 21.48 ps | 12.07 ps | tdc bench, transistors, seed 1 |
 
-The offset rows cover seeds 1 to 20 at each corner, spread over vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, with delvtrand of 25 mV over the root of the fin count on every device. For each seed the detector and pump balance on transistors at code 0 on the down sign, which the logic drives there, and at each code the logic asks for. The seed's TDC is characterised from one short transistor run and gives the logic whole counts a window with its held part-stage and overflow, and rtl/cal.sv runs in Icarus. A seed that ends in cal_fail or cal_range, or whose final balance lies more than half its own unit from zero (1% of the reset pulse where it stays at code 0), counts as 3 steps. No seed ended with cal_fail or cal_range. Seeds 2, 4, 6, 7, 9 and 17 at tt and 10 and 19 at ff ended 0.51 to 0.99 ps from zero, 0.50 to 0.70 of their units, because the logic's second step reads the residual through the TDC, whose zero error (up to 0.36 ps) and one count of about 0.12 ps move a residual near half a unit onto the worse code.
+The offset rows cover seeds 1 to 20 at each corner, spread over vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, with delvtrand of 25 mV over the root of the fin count on every device. For each seed the detector and pump balance on transistors at code 0 on the down sign, which the logic drives there, and at each code the logic asks for. The seed's TDC is characterised from one short transistor run and gives the logic whole counts a window with its held part-stage and overflow, and rtl/cal.sv runs in Icarus. A seed that ends in cal_fail or cal_range, or whose final balance lies more than half its own unit from zero (1% of the reset pulse where it stays at code 0), counts as 3 steps. No seed ended with cal_fail or cal_range. Seed 10 at tt, seed 2 at ss and seed 20 at ff ended -0.88, +0.99 and -0.81 ps from zero, 0.58, 0.56 and 0.60 of their units, because the logic's second step reads the residual through the TDC, whose zero error (up to 0.36 ps) and one count of about 0.12 ps move a residual near half a unit onto the worse code (offset bench, signoff sim at 81d8a1e).
+
+At ss the bench also calibrates one fixed part whose up/down servo carries an ordinary draw of offsets, each device in units of its own sigma (bench/servo_part.toml), with every other device and the TDC nominal, at vdd - 0.20 V, where the up source has the least headroom. It balances at -19.66 ps at code 0, the logic takes code 10 on the down sign, and it ends at -0.67 ps.
 
 The spur is the 250 MHz component of vctrl over each seed's final one-cycle balance run, its net charge interpolated to zero, times the Kvco of the bench's own tuning run. It includes the switches' charge and the unit transients, so it lies about 20 dB above the static formula of the residual offset.
 

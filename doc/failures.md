@@ -843,3 +843,17 @@ At ff both ten-cycle runs stopped on their time step at 3 ps, the stand-in's at 
 ## Whole run over its time
 
 **300.9 core-minutes with the model's logic.** The whole signoff run of 3104976 took 300.9 core-minutes against 240 (the datasheet, Bench time). The model bench added about 12 core-minutes and its planted pump fault reran it at tt, but most of the rise came from the load: signoff ran eight bench runs at once on 8 cores, the loop, offset and tdc benches run two processes each, and every bench then took 25 to 55% more CPU than alone. `make check` now runs signoff on half the cores. The same run failed on two pending rows (relock and model_cal_steps) that every corner met, because signoff fails a pending row under which nothing fails, so those rows came off the list.
+
+## Up/down servo offset
+
+A fixed part carries offsets on the up/down servo's 21 devices alone, each in units of its own sigma (bench/servo_part.toml), and the offset bench calibrates it beside its seeds at ss and vctrl = vdd - 0.20 V (own row offset_servo_part). Its largest offsets are 2.4 and 2.0 sigma, on the diode Nslb and the mirror diode Nsmd, both in the NMOS pair's path, so it is an ordinary draw.
+
+**The servo's offset moved the up source out of saturation.** On the pump of commit f8efb6e the part balanced at -93.25 ps at code 0, the logic took code 31 on the down sign in both steps and set cal_range, and the part ended at -26.16 ps against 10 ps (`signoff sim` of the offset bench at ss, commit 5323c29, transistors with the logic). The servo's loads and mirrors were two-fin devices in weak inversion (17.7 mV sigma), whose offsets refer to the servo's input almost one to one, and they held the dummy node 73.5 mV above vctrl, against 3.4 mV on the nominal part. The up source's drain rose with the dummy to 0.616 V, 49 mV from vdd, so the servo pulled vbp from 0.430 to 0.387 V to match the currents there, and at vctrl the up source then gave more than the sink (operating points of bench/offset_dc.sp at ss, 0.465 V and code 0, transistors). At 0.20 V the same part balanced at -29.91 ps (balance run of the pump alone at ss, transistors).
+
+**Stacked mirrors.** Each of the servo's mirror devices is now a four-high stack of 16-fin devices, as in the trim servo, and the input pairs have 32 fins. Each device of a stack carries the figure of the device that it replaced, so the part's offsets in volts fell by the root of the fin ratio and not by the stack's averaging. The part holds the dummy 22.8 mV above vctrl and balances at -19.66 ps at code 0, the logic takes code 10 on the down sign, and the part ends at -0.67 ps (offset bench at ss on the work that became commit 81d8a1e). At 0.20 V it balances at -14.53 ps. Over the bench's 20 seeds the worst offset before trim fell from -17.35, -23.87 and +14.04 ps to -11.71, -13.85 and -10.25 ps at tt, ss and ff, and the seeds that end more than half a unit from zero from 6, 1 and 2 to 1, 1 and 1 (offset bench at each corner, commits f8efb6e and 81d8a1e).
+
+Balance runs of the pump alone on the part at ss and 0.465 V (transistors) compared other sizes. Stacks of 32-fin devices held the dummy 16.6 mV above vctrl and balanced at -15.13 ps, and stacks of 64-fin devices with 64-fin pairs 11.8 mV and -11.83 ps, but each doubling of the mirrors' gate load cost phase margin at ff. Output switches of 32 fins in place of 16 gave the up source 40 mV more headroom and moved the 16-fin stacks' -19.65 ps to -16.20 ps. They were left out, because the switches' charge sets the code-0 balance of both signs.
+
+**Servo loop margin.** The loop gain was measured in AC runs of the pump alone with the loop broken at the up source's gate (transistors, code 0, at 0.20 V, vdd/2 and vdd - 0.20 V, and at 0.15 V at ff). Before the change it crossed over at 19 to 271 MHz with the least phase margin, 48.1 degrees, at ff and 0.20 V. The stacks with Cservo at 1.5 pF left 46.7 degrees there. With Cservo at 2 pF the loop crosses over at 10 to 164 MHz with 54.3 degrees at ff and 0.20 V and 66 to 87 degrees elsewhere. In the wake bench the dummy node now settles 277 ns after wake at ss and -40 C (157 ns before), within the 330 ns to the release, and sits 0.25 to 0.75 mV from vctrl at the release at tt, ss, ff and ss at -40 C (`signoff sim` of the wake bench, commit 81d8a1e, transistors).
+
+**Rows after the change.** On the work that became commit 81d8a1e (`signoff sim`, transistors unless the model is named) the pump bench gave an up/down mismatch of 0.66%, -0.63% and 0.84% and a dummy tracking error of 0.79, 0.63 and 0.75 mV at tt, ss and ff, against 3.1, 4.3 and 3.1 mV before. The model bench gave 7.896, 7.378 and 8.424 MHz with 57.02, 56.62 and 54.62 degrees (model), and the loop bench at tt locked with the model within 6.3% of the ten-cycle run and 4.393 mW, its pump folded to 244 instances of 544 devices. The planted trim fault still failed trim_unit at every corner (-99.88%, -97.95% and -99.96%), and the planted model fault took bandwidth_typical to 4.309 MHz at tt.
