@@ -6,7 +6,7 @@ concrete cases through it by hand and with short runs of kit devices, and report
 faults that they could show. The table holds the fifteen faults that remained after
 merging, then the cases of a second review of the plan, the faults of a review of the
 plan as changed after the first loop, and the findings of a review of the first loop
-itself (R1 to R19), of a review of the calibration on the TDC as built (R20 to R32), and of a review of the repairs and the loop's cost (R33 to R38). Each row gives the failing case, its severity, the fix, and the test
+itself (R1 to R19), of a review of the calibration on the TDC as built (R20 to R32), of a review of the repairs and the loop's cost (R33 to R38), and two faults found at a crossing and on a fixed part, the ring's range with the passives against the devices (R39) and the pump's servo (R40). Each row gives the failing case, its severity, the fix, and the test
 or run that covers it, marked as run (with its result) or not yet run. Results name
 their run and whether they come from the model, the schematic or transistors. The
 figures of R1 to R19 are the ones of the whole signoff run of commit 64e67ce, and those of
@@ -725,3 +725,9 @@ Findings of the review of the repairs and the loop's cost
      - misses range
      - Bank units 8 to 64 fF, starving copy 9:8.
      - Run: range bench at f61539e (transistors), 2.792 and 4.703 GHz.
+   * - R40
+     - The up/down servo's offsets held the dummy 73.5 mV above vctrl, leaving -26.16 ps
+       after trim.
+     - breaks offset_after_trim
+     - Four-high 16-fin mirror stacks, 2 pF Cservo.
+     - Run: offset bench at ss, 81d8a1e, -0.67 ps (transistors with the logic).

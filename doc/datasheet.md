@@ -71,7 +71,7 @@ The logic bench runs mesaclk_ctrl in Verilator around a behavioural plant: a rin
 | Block | Design |
 |---|---|
 | Detector | two own static flip-flops with asynchronous reset, a reset delay of inverters and resistor-loaded gates |
-| Pump | Icp from an amplifier that holds vdd/2 across a resistor, sourced into a twelve-high NMOS diode with a regular-Vt cascode top; 31 trim units a sign, each a four-high stack of 32-fin devices, the unused sign's reference cut; both signs' steering switches toggle on every pulse, so code 0 balances alike on either sign; servos that hold the dummy nodes on vctrl, the trim dummy's through one standing source of about 64 uA and one bulk sink for both signs |
+| Pump | Icp from an amplifier that holds vdd/2 across a resistor, sourced into a twelve-high NMOS diode with a regular-Vt cascode top; 31 trim units a sign, each a four-high stack of 32-fin devices, the unused sign's reference cut; both signs' steering switches toggle on every pulse, so code 0 balances alike on either sign; servos that hold the dummy nodes on vctrl, each with mirrors of four-high 16-fin stacks so that its own offset stays small, the trim dummy's through one standing source of about 64 uA and one bulk sink for both signs |
 | Ring | four pseudo-differential current-starved stages, a degenerated super-low-Vt V-to-I (826 Ohm) with a Vgs/R share for temperature, both copied 9:8 into the starving reference, a 16-band bank of 8, 16, 32 and 64 fF units, and a detector that restarts the ring from either latched state of its eight-inverter loop by letting the keepers of p0 and p4 win for about 150 ps |
 | Divider | TSPC 2/3 prescaler and a swallow counter of own static flip-flops (158 devices) |
 | TDC | gated ring whose every half-stage has its own rail switches and a keeper on the gated rails, so it holds its phase between windows; 7-bit count with overflow whose two select lines come from one Schmitt trigger; a swap crossbar and merge gates of 16 fins, which add 1.44 fF to each detector input |
@@ -160,22 +160,23 @@ The figures in this table come from the whole signoff run of commit 5769ed6 (.ci
 | Wrong divider ratios | 0 | 0 | 0 | 0 | divider bench, transistors |
 | Band 0 at the top of vctrl, divider clocked there | 4.5 GHz | 6.353 GHz | 5.772 GHz | 6.978 GHz | divider bench, transistors (7.876 GHz at ss with passives at 0.8, counted right) |
 | Divider delay, N = 16 at 4 GHz | | 74.5 ps | 101.4 ps | 56.4 ps | divider bench, transistors |
-| Reset pulse | 120 to 230 ps | 163.2 ps | 200.7 ps | 133.7 ps | pump bench, transistors |
-| Up/down mismatch over the matching range, worst | 10% | 0.86% | 0.72% | 1.07% | pump bench, transistors |
-| Mean trim unit against 1% of Icp, worst | 30% | -6.5% | -11.6% | 9.6% | pump bench, transistors |
-| Dummy-node tracking error, worst | | 3.1 mV | 4.3 mV | 3.1 mV | pump bench, transistors |
-| Pump off current | | 0.79 nA | 45.0 nA | 0.98 nA | pump bench, transistors |
-| Offset before trim, worst of 20 seeds | reported | -17.35 ps | -23.87 ps | +14.04 ps | offset bench, detector and pump on transistors |
-| Offset after trim, worst of 20 seeds | +-10 ps | +0.99 ps | -0.83 ps | -0.71 ps | offset bench, transistors with each seed's TDC counts and the logic |
-| Calibration steps, most, a failed seed counted as 3 | 2 | 3 | 2 | 3 | offset bench, logic in Icarus |
-| Seeds ending in cal_fail, cal_range or more than half a unit out | 0 | 6 | 0 | 2 | offset bench, transistors with the logic |
-| Code-0 balance, down sign less up sign, worst | +-0.2 ps | +0.03 ps | +0.09 ps | -0.03 ps | offset bench, detector and pump on transistors |
-| TDC reading at zero offset, worst of 20 seeds | +-1 ps | +0.36 ps | +0.34 ps | +0.19 ps | offset bench, each seed's TDC characterised on transistors |
-| Reference spur after trim, worst seed | -35 dBc | -76.2 dBc | -75.3 dBc | -76.2 dBc | offset bench, 250 MHz ripple of vctrl in each seed's final balance run on transistors, with the bench's own Kvco |
-| Reference spur by the static formula, worst seed | | -96.9 dBc | -100.3 dBc | -97.8 dBc | offset bench, each seed's offset after trim and Icp, cross-check |
-| Spread of Icp over 20 seeds | 5% | 2.23% | 2.59% | 2.45% | offset bench, transistors |
-| Trim unit step against its branch's mean, worst | | +28.0% | +20.8% | +35.5% | offset bench, transistors |
-| tdummy excursion at code 31, worst | | -12.6 mV | -14.3 mV | -12.0 mV | offset bench, transistors |
+| Reset pulse | 120 to 230 ps | 163.3 ps | 200.8 ps | 133.7 ps | pump bench, transistors, signoff sim at 81d8a1e |
+| Up/down mismatch over the matching range, worst | 10% | 0.66% | -0.63% | 0.84% | pump bench, transistors, signoff sim at 81d8a1e |
+| Mean trim unit against 1% of Icp, worst | 30% | -6.4% | -11.5% | 9.8% | pump bench, transistors, signoff sim at 81d8a1e |
+| Dummy-node tracking error, worst | | 0.79 mV | 0.63 mV | 0.75 mV | pump bench, transistors, signoff sim at 81d8a1e |
+| Pump off current | | 0.78 nA | 4.9 nA | 0.98 nA | pump bench, transistors, signoff sim at 81d8a1e |
+| Offset before trim, worst of 20 seeds | reported | -11.71 ps | -13.85 ps | -10.25 ps | offset bench, detector and pump on transistors, signoff sim at 81d8a1e |
+| Offset after trim, worst of 20 seeds | +-10 ps | -0.88 ps | +0.99 ps | -0.81 ps | offset bench, transistors with each seed's TDC counts and the logic, signoff sim at 81d8a1e |
+| Fixed part with the up/down servo's offsets at vdd - 0.20 V, before and after trim | +-10 ps after | | -19.66, -0.67 ps (code 10 down) | | offset bench, transistors with the nominal TDC's counts and the logic, signoff sim at 81d8a1e |
+| Calibration steps, most, a failed seed counted as 3 | 2 | 3 | 3 | 3 | offset bench, logic in Icarus, signoff sim at 81d8a1e |
+| Seeds ending in cal_fail, cal_range or more than half a unit out | 0 | 1 | 1 | 1 | offset bench, transistors with the logic, signoff sim at 81d8a1e |
+| Code-0 balance, down sign less up sign, worst | +-0.2 ps | +0.01 ps | +0.09 ps | -0.01 ps | offset bench, detector and pump on transistors, signoff sim at 81d8a1e |
+| TDC reading at zero offset, worst of 20 seeds | +-1 ps | +0.36 ps | +0.34 ps | +0.19 ps | offset bench, each seed's TDC characterised on transistors, signoff sim at 81d8a1e |
+| Reference spur after trim, worst seed | -35 dBc | -76.6 dBc | -75.3 dBc | -76.9 dBc | offset bench, 250 MHz ripple of vctrl in each seed's final balance run on transistors, with the bench's own Kvco, signoff sim at 81d8a1e |
+| Reference spur by the static formula, worst seed | | -98.2 dBc | -98.7 dBc | -97.1 dBc | offset bench, each seed's offset after trim and Icp, cross-check, signoff sim at 81d8a1e |
+| Spread of Icp over 20 seeds | 5% | 1.78% | 2.33% | 1.94% | offset bench, transistors, signoff sim at 81d8a1e |
+| Trim unit step against its branch's mean, worst | | +28.0% | +20.8% | +35.5% | offset bench, transistors, signoff sim at 81d8a1e |
+| tdummy excursion at code 31, worst | | -12.6 mV | -14.2 mV | -12.0 mV | offset bench, transistors, signoff sim at 81d8a1e |
 | Kvco at the lock point, offset bench | | 4.894 GHz/V | 4.976 GHz/V | 4.668 GHz/V | offset bench's tuning run, transistors |
 | TDC error, 64 windows in each order at a half-step offset, seeds 1 and 17 | +-1 ps | -0.128 ps | +0.135 ps | -0.378 ps | tdc bench, transistors |
 | TDC characterisation against full runs, seeds 1 and 17 | 1 ps | +0.245 ps | +0.328 ps | +0.471 ps | tdc bench, transistors |
@@ -189,6 +190,8 @@ The figures in this table come from the whole signoff run of commit 5769ed6 (.ci
 The count is checked only for windows of a few ring periods, as calibration makes them. A single window several ring periods long read one count high at tt.
 
 The offset rows cover seeds 1 to 20 at each corner, spread over vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, with delvtrand of 25 mV over the root of the fin count on every device. For each seed the detector and pump balance on transistors at code 0 on the down sign, which the logic drives there, and at each code the logic asks for. The seed's TDC is characterised from one short transistor run and gives the logic whole counts a window with its held part-stage and overflow, and rtl/cal.sv runs in Icarus. A seed that ends in cal_fail or cal_range, or whose final balance lies more than half its own unit from zero (1% of the reset pulse where it stays at code 0), counts as 3 steps. No seed ended with cal_fail or cal_range. Seeds 2, 4, 6, 7, 9 and 17 at tt and 10 and 19 at ff ended 0.51 to 0.99 ps from zero, 0.50 to 0.70 of their units, because the logic's second step reads the residual through the TDC, whose zero error (up to 0.36 ps) and one count of about 0.12 ps move a residual near half a unit onto the worse code.
+
+At ss the bench also calibrates one fixed part whose up/down servo carries an ordinary draw of offsets, each device in units of its own sigma (bench/servo_part.toml), with every other device and the TDC nominal, at vdd - 0.20 V, where the up source has the least headroom. It balances at -19.66 ps at code 0, the logic takes code 10 on the down sign, and it ends at -0.67 ps.
 
 The spur is the 250 MHz component of vctrl over each seed's final one-cycle balance run, its net charge interpolated to zero, times the Kvco of the bench's own tuning run. It includes the switches' charge and the unit transients, so it lies about 20 dB above the static formula of the residual offset.
 
