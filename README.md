@@ -13,32 +13,32 @@ mesaclk is the receive-clock PLL of a SoC with four serial lanes at 16 Gb/s. It 
 
 ## Results
 
-The figures come from `signoff run signoff/mesaclk.toml` of commit 5769ed6 on a clean clone (`.ci/run` with an empty HOME, 48 minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner. That run ended SIGNOFF FAIL only because two rows still on the pending list, lock and model_agreement, were met at every corner. With those rows taken off the list, the whole run of commit 7f6d2fd (`.ci/run` on a clean clone, 45 minutes on 8 cores, 322 core-minutes) ended SIGNOFF OPEN with the same figures: every item that failed is listed in `signoff/pending`, and both planted faults were caught. The rows of the loop, range, divider and model benches come instead from `signoff sim` of those benches at commit f61539e. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
+The figures come from `signoff run signoff/mesaclk.toml` of commit 5191516 on a clean clone (`.ci/run` with an empty HOME, 43 minutes and 189 core-minutes on 8 cores), the worst of tt, ss and ff unless a row names a corner or crossing. That run ended SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and the three planted faults were caught. Figures of the model come from the behavioural loop fitted to the block benches at the same corner; every other figure is transistors at schematic level.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
 | lock_typical | 1 at tt | 1 (tt) | transistors: loop bench, settling run and ten-cycle run |
 | lock | 1 | 1 at tt, ss and ff | transistors: loop bench |
-| model_agreement | 20% | 7.6% (tt), 7.6% (ss), 3.8% (ff) | model against the ten-cycle run, started from its state, Icp and open-loop frequency |
+| model_agreement | 20% | 6.4% (tt), 5.7% (ss), 4.8% (ff) | model against the ten-cycle run, started from its state, Icp and open-loop frequency |
 | range_low, range_high | 3.0 GHz, 4.5 GHz | 2.413 GHz (ff), 5.493 GHz (ss) | transistors: range bench |
 | range_low_hot, range_high_cold | 3.0 GHz, 4.5 GHz | 2.460 GHz (ff, 125 C, 0.665 V), 5.632 GHz (ss, -40 C) | transistors: range bench at the crossings |
 | range_low_rc_low, range_high_rc_high (own rows) | 3.0 GHz, 4.5 GHz | 2.792 GHz (ss, passives at 0.8), 4.703 GHz (ff, passives at 1.2) | transistors: range bench at the crossings |
 | band_overlap | 20% | 68.91% (ss), and 64.60% at ss and -40 C | transistors: range bench |
 | ring_restart (own row) | 2 ns | 0.975 ns (ss), and 1.057 ns at ss and -40 C; 2.5 ns (no restart) at ss with passives at 0.8, listed | transistors: range bench, bands 0 and 15 from either latched state |
 | divider_ratios | 0 | 0 | transistors: divider bench, ring edges counted, N = 12 and 18 also at the top of band 0 |
-| bandwidth_typical | 7.2 to 8.8 MHz | 8.043 MHz (tt) | model: model bench |
-| bandwidth | 20 MHz | 8.529 MHz (ff) | model: model bench |
-| phase_margin | 45 degrees | 54.67 degrees (ff) | model: model bench, with the detector's sampling delay |
-| active_power | 35 mW | 4.986 mW (tt) | transistors: loop bench, ten-cycle run at 4 GHz |
-| offset_after_trim | +-10 ps | +0.99 ps (ss) | transistors with the logic: offset bench, 20 seeds a corner, signoff sim at 81d8a1e |
-| offset_servo_part (own row) | +-10 ps at ss | -0.67 ps, from -19.66 ps at code 0 | transistors with the logic: offset bench, the up/down servo's fixed part at vdd - 0.20 V, signoff sim at 81d8a1e |
-| offset_before_trim | reported | -13.85 ps (ss) | transistors: offset bench, signoff sim at 81d8a1e |
+| bandwidth_typical | 7.2 to 8.8 MHz | 8.034 MHz (tt) | model: model bench |
+| bandwidth | 20 MHz | 8.518 MHz (ff) | model: model bench |
+| phase_margin | 45 degrees | 54.66 degrees (ff) | model: model bench, with the detector's sampling delay |
+| active_power | 35 mW | 4.985 mW (tt) | transistors: loop bench, ten-cycle run at 4 GHz |
+| offset_after_trim | +-10 ps | +0.99 ps (ss) | transistors with the logic: offset bench, 20 seeds a corner |
+| offset_servo_part (own row) | +-10 ps at ss | -0.67 ps, from -19.66 ps at code 0 | transistors with the logic: offset bench, the up/down servo's fixed part at vdd - 0.20 V |
+| offset_before_trim | reported | -13.85 ps (ss) | transistors: offset bench |
 | offset_seeds | 20 | 20 | offset bench |
-| cal_steps | 2 | 3 at tt, ss and ff (listed) | logic on transistor offsets and each seed's TDC counts: offset bench, a failed calibration counted as 3, signoff sim at 81d8a1e |
-| ref_spur | -35 dBc | -75.3 dBc (ss) | transistors: 250 MHz ripple of vctrl in each seed's final balance run, with the bench's own Kvco |
+| cal_steps | 2 | 3 at tt, ss and ff (listed) | logic on transistor offsets and each seed's TDC counts: offset bench, a failed calibration counted as 3 |
+| ref_spur | -35 dBc | -75.2 dBc (ss) | transistors: 250 MHz ripple of vctrl in each seed's final balance run, with the bench's own Kvco |
 | tdc_error | +-1 ps | -0.378 ps (ff) | transistors: tdc bench, 64 windows in each order at a half-step offset, seed 1 and the worst crossbar seed (17) |
 
-The calibration ran at every corner on transistors with the logic. For 20 mismatch seeds a corner, spread over 0.20 V, vdd/2 and vdd - 0.20 V, the pump's balance runs gave offsets before trim of -11.71, -13.85 and -10.25 ps (worst at tt, ss and ff), each seed's own TDC gave the logic its whole counts, and the final balance runs left -0.88, +0.99 and -0.81 ps (`signoff sim` of the offset bench at each corner, commit 81d8a1e). At ss the bench also calibrates a fixed part whose up/down servo alone carries an ordinary draw of offsets, at vdd - 0.20 V, and it ends at -0.67 ps. Code 0 balances alike on both trim signs (at most 0.09 ps apart, at ss) and the TDC reads at most 0.36 ps at zero offset over the seeds. One seed at each corner still ends more than half a unit from zero, which counts as a failed calibration, so cal_steps and cal_failed_seeds are listed in `signoff/pending`. The TDC's hold over the off-time misses its own 0.5 ps row at tt, ss and at ff and 125 C, and is listed too. The rows for jitter, standby power, wake, relock, cold start, phase spacing and the logic's flow have no bench yet and are listed, as is the layout fault not yet planted. The whole signoff run of commit 61bffb4 (.ci/run on a clean clone, 38.5 minutes on 8 cores) ended SIGNOFF OPEN: the logic bench ran its 40 cases with no failure beyond its two listed tracking misses (logic_bench met), the Icarus reset test left no output unknown (logic_reset met), the planted logic fault was caught, the figures above held except that 6, 1 and 2 seeds at tt, ss and ff end more than half a unit out (offset after trim at worst -1.42 ps at ss), and every open row is listed. `doc/datasheet.md` has every figure by corner and the time of each bench, and `doc/failures.md` has the design failures met.
+The calibration ran at every corner on transistors with the logic. For 20 mismatch seeds a corner, spread over 0.20 V, vdd/2 and vdd - 0.20 V, the pump's balance runs gave offsets before trim of -11.71, -13.85 and -10.25 ps (worst at tt, ss and ff), each seed's own TDC gave the logic its whole counts, and the final balance runs left -0.88, +0.99 and -0.81 ps. At ss the bench also calibrates a fixed part whose up/down servo alone carries an ordinary draw of offsets, at vdd - 0.20 V, and it ends at -0.67 ps. Code 0 balances alike on both trim signs (at most 0.09 ps apart, at ss) and the TDC reads at most 0.36 ps at zero offset over the seeds. One seed at each corner still ends more than half a unit from zero, which counts as a failed calibration, so cal_steps and cal_failed_seeds are listed in `signoff/pending`. The TDC's hold over the off-time misses its own 0.5 ps row at tt, ss and at ff and 125 C, and is listed too. The ring does not restart from its odd-high latch in band 0 at ss with the passives at 0.8 (ring_restart_rc_low), which is listed. The rows for jitter, standby power, wake, phase spacing and the logic's flow have no bench yet and are listed, as is the layout fault not yet planted. In the same run the logic bench ran its 40 cases with no failure beyond its two listed tracking misses (logic_bench met), the Icarus reset test left no output unknown (logic_reset met), and the planted logic fault was caught. `doc/datasheet.md` has every figure by corner and the time of each bench, and `doc/failures.md` has the design failures met.
 
 ## Using it
 
@@ -52,7 +52,7 @@ On a fresh machine, two commands cover the work:
 | `make check` | runs the pytest tests and `signoff run signoff/mesaclk.toml`, and fails when either fails |
 | `make loop-ends` | runs the loop bench at tt at N = 12 and N = 18 (outside CI, about 24 core-minutes each) |
 
-`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. Two whole runs of the same benches took 38.5 minutes and 237.8 core-minutes of CPU (commit 61bffb4) and 45.1 minutes and 277.4 core-minutes (commit 6b73e25) on 8 cores, against the 240 that CI must fit, so the CI time stays listed in `signoff/pending`, with the loop bench over its share. The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks, and so can the wake bench of the pump's servos, which has no rows and is not run in CI. The logic bench (`signoff sim signoff/mesaclk.toml logic`) runs the whole logic in Verilator around a behavioural plant in about 2 core-minutes.
+`make check` is the test command of this project, and `.ci/run` installs what it needs and calls it. The whole run of commit 5191516 took 42.9 minutes and 188.9 core-minutes on 8 cores, with signoff on 4 of them, within the 240 that CI must fit. The loop bench alone stays over its share and is listed in `signoff/pending`. The Python packages are in `requirements.txt`. The bias and pump benches (`signoff sim signoff/mesaclk.toml bias`) can be run alone at any corner while you work on those blocks, and so can the wake bench of the pump's servos, which has no rows and is not run in CI. The logic bench (`signoff sim signoff/mesaclk.toml logic`) runs the whole logic in Verilator around a behavioural plant in about 2 core-minutes.
 
 ## Layout
 

@@ -79,16 +79,16 @@ The logic bench runs mesaclk_ctrl in Verilator around a behavioural plant: a rin
 
 ## Loop parameters
 
-The loop parameters come from `signoff sim` of the model bench at tt, ss and ff at commit f61539e, which fits the behavioural loop to block runs at each corner.
+The loop parameters come from the model bench at tt, ss and ff in the whole signoff run of commit 5191516, which fits the behavioural loop to block runs at each corner.
 
 | Parameter | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Icp (up, down) at the lock point | 112.6, 112.4 uA | 89.3, 89.0 uA | 148.1, 147.6 uA | transistors, model bench's pump run |
+| Icp (up, down) at the lock point | 112.3, 112.4 uA | 89.1, 89.0 uA | 147.6, 147.6 uA | transistors, model bench's pump run |
 | Kvco of the band nearest 4 GHz | 4.86 GHz/V (band 3) | 4.85 GHz/V (band 2) | 4.67 GHz/V (band 6) | transistors, model bench's tuning run |
 | Reset pulse | 163 ps | 201 ps | 134 ps | transistors, model bench's reset run |
 | Divider delay, N = 16 | 75 ps | 101 ps | 56 ps | transistors, model bench |
-| Bandwidth at 4 GHz | 8.043 MHz | 7.393 MHz | 8.529 MHz | model fitted at the corner |
-| Phase margin with the sampling delay | 56.93 degrees | 56.60 degrees | 54.67 degrees | model fitted at the corner |
+| Bandwidth at 4 GHz | 8.034 MHz | 7.384 MHz | 8.518 MHz | model fitted at the corner |
+| Phase margin with the sampling delay | 56.94 degrees | 56.62 degrees | 54.66 degrees | model fitted at the corner |
 
 Icp is a copy, four times larger, of half the supply over a resistor, so it follows the supply and the resistor's spread over the corners, and Icp times the filter's R stays nearly constant. The filter is R = 1.57 kOhm, C1 = 51.0 pF and C2 = 3.19 pF at tt, scaled by the corner's spread.
 
@@ -102,17 +102,17 @@ The model bench fits every parameter of the behavioural model from its own block
 | Fit error at a point outside the fit, band 3 at 0.25 V | | +0.39% | stepped ring run, transistors |
 | Band 3 at -40 C and 125 C, f0 against 25 C | f0_cold, f0_hot | -0.19%, -1.23% | stepped ring runs, transistors |
 | Band 3 at 0.665 V and 0.735 V, f0 against 0.70 V | f0_vlow, f0_vhigh | +2.11%, -2.10% | stepped ring runs, transistors |
-| Up and down currents at the lock point, 0.322 V | i_up, i_down | 112.61, 112.37 uA | pump operating point, transistors |
+| Up and down currents at the lock point, 0.322 V | i_up, i_down | 112.33, 112.35 uA | pump operating point, transistors |
 | Trim unit, up and down branch | i_unit_up, i_unit_down | 1.106, 1.104 uA | pump operating point, transistors |
-| Static offset at code 0, as a charge a cycle | q_offset | -4.63 ps, -0.521 fC | one-cycle balance runs, transistors |
+| Static offset at code 0, as a charge a cycle | q_offset | -4.02 ps, -0.452 fC | one-cycle balance runs, transistors |
 | Reset pulse, divider delay | reset_pulse, divider_delay | 163.3 ps, 74.5 ps | pump reset and divider runs, transistors |
 | vpre, preset resistance | vpre, r_preset | 0.3438 V, 115 Ohm | bias operating points, transistors |
 | Hold divider, and the current that moves it off vdd/2 | r_hold, i_leak | 28.3 kOhm, -222 nA | bias and idle pump operating points, transistors |
 | TDC stage delay, insertion, Td | stage, insertion, td | 15.22 ps, 80.9 ps, 117.4 ps | TDC timing-path run, nominal part, transistors |
 
-The figures come from `signoff sim signoff/mesaclk.toml model` at commit f61539e. The model removes q_offset from vctrl in each reset overlap, so that it balances with fb lagging ref by q_offset / Icp as the pump does (a negative offset means fb leads). i_leak carries the hold divider's own level off vdd/2 (0.3437 V at tt) and the idle pump's leakage (-0.76 nA at tt) as one current through r_hold. Td is the mean of both orders' windows at zero offset less the ring's loss of 1.80 ps a window, and insertion is the delay from the rising reference edge to the opening of a normal-order window.
+The figures come from the model bench at tt in the whole signoff run of commit 5191516. The model removes q_offset from vctrl in each reset overlap, so that it balances with fb lagging ref by q_offset / Icp as the pump does (a negative offset means fb leads). i_leak carries the hold divider's own level off vdd/2 (0.3437 V at tt) and the idle pump's leakage (-0.76 nA at tt) as one current through r_hold. Td is the mean of both orders' windows at zero offset less the ring's loss of 1.80 ps a window, and insertion is the delay from the rising reference edge to the opening of a normal-order window.
 
-The fit's runs in that run took 143.9 core-seconds at tt: 50.5 for the 16 bands, 21.9 for the balance, 18.7 for the reset pulse and divider, 18.2 for the four drift runs, 11.9 for the idle pump, 9.1 for the pump, 5.5 for the bias, 5.4 for the TDC and 2.6 for the point outside the fit. At ss and ff the fit picked bands 2 and 6 for N = 16 and took 132.5 and 168.2 core-seconds, and a drift case at the corner's own temperature and supply is taken from the band table. The whole bench took 5.0, 2.8 and 3.4 core-minutes at tt, ss and ff.
+In `signoff sim` of the model bench at commit f61539e the fit's runs took 143.9 core-seconds at tt: 50.5 for the 16 bands, 21.9 for the balance, 18.7 for the reset pulse and divider, 18.2 for the four drift runs, 11.9 for the idle pump, 9.1 for the pump, 5.5 for the bias, 5.4 for the TDC and 2.6 for the point outside the fit. At ss and ff the fit picked bands 2 and 6 for N = 16 and took 132.5 and 168.2 core-seconds, and a drift case at the corner's own temperature and supply is taken from the band table. The whole bench took 5.0, 2.8 and 3.4 core-minutes at tt, ss and ff. In the whole signoff run of commit 5191516 the fit took 2.62, 2.21 and 3.06 core-minutes and the bench 5.7, 2.9 and 3.8.
 
 ## Model with the logic
 
@@ -129,19 +129,19 @@ These figures come from `signoff sim signoff/mesaclk.toml model --corner tt` at 
 
 ## Figures
 
-The whole signoff run of commit 61bffb4 (.ci/run on a clean clone with an empty HOME, 8 cores), with the whole logic, the TDC read at both ends of each window, the trim servo's catch path in the pump and the whole TDC in the loop bench's core runs, ended SIGNOFF OPEN and gave the figures of the table below to their last digit except these. The model agrees with the ten-cycle run within 7.7%, 7.2% and 4.0% at tt, ss and ff. The settling run holds 2.55, 2.25 and 2.87 ps peak to peak. The pump's off current at ss is 4.9 nA. The offset after trim is +1.01, -1.42 and -0.71 ps, 6, 1 and 2 seeds end more than half a unit out, and cal_steps reads 3 at every corner (ss had no such seed before). The logic bench ran 40 cases with no failure beyond its two listed misses, the reset test left no output unknown, and the planted logic fault (the sign of M1 taken from the swapped count) raised logic.failures to 10.
+The whole signoff run of commit 5191516 ended SIGNOFF OPEN. The logic bench ran 40 cases with no failure beyond its two listed misses, the reset test left no output unknown, and the planted faults were caught: the logic fault (the sign of M1 taken from the swapped count), the trim fault on trim_unit at every corner and the halved sink on bandwidth_typical at tt.
 
-The figures in this table come from the whole signoff run of commit 5769ed6 (.ci/run on a clean clone, 8 cores): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%). The rows of the loop, range and divider benches come instead from `signoff sim` of those benches at commit f61539e, the range rows also at the crossings ff at 125 C (0.665 and 0.735 V), ss at -40 C (0.665 V), and ss and ff with the passives at the other end of their spread (0.8 at ss, 1.2 at ff).
+The figures in this table come from the whole signoff run of commit 5191516 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running): tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%), the range rows also at the crossings ff at 125 C (0.665 and 0.735 V), ss at -40 C (0.665 V), and ss and ff with the passives at the other end of their spread (0.8 at ss, 1.2 at ff). The divider bench's run at ss with the passives at 0.8 is a `signoff sim` of commit f61539e.
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
 | Lock (settling run and ten cycles) | 1 | 1 | 1 | 1 | loop bench, transistors (the ff core runs at a 2 ps step) |
-| Settling, cycle settled of cycles run | | 21 of 50 | 15 of 40 | 30 of 55 | loop bench settling run, transistor detector, pump and filter, from 5 mV and -320 ps (tt), -554 ps (ss), 13.2 mV and -200 ps (ff) off lock |
-| Hold after settling, peak to peak | | 2.85 ps | 2.18 ps | 2.81 ps | loop bench settling run |
+| Settling, cycle settled of cycles run | | 20 of 55 | 15 of 40 | 29 of 55 | loop bench settling run, transistor detector, pump and filter, from 5 mV and -321 ps (tt), -564 ps (ss), 10.8 mV and -200 ps (ff) off lock |
+| Hold after settling, peak to peak | | 2.31 ps | 3.68 ps | 2.55 ps | loop bench settling run |
 | Oscillator cycles per reference cycle, error | 0 | 0 | 0 | 0 | loop bench ten-cycle run, transistors |
-| Icp at the ten-cycle run's start and end, against the pump bench | 1% | 112.88, 113.02 uA (112.90) | 89.14, 89.20 uA (89.14) | 148.24, 148.81 uA (148.27) | loop bench, transistors |
-| Model against transistors, phase step | 20% | 7.6% | 7.6% | 3.8% | loop bench, model started from the ten-cycle run's state, Icp and open-loop frequency |
-| Active power at 4 GHz, all phases loaded | 35 mW | 4.986 mW | 3.882 mW | 6.671 mW | loop bench ten-cycle run, transistors (the row is judged at tt) |
+| Icp at the ten-cycle run's start and end, against the pump bench | 1% | 112.75, 112.84 uA (112.76) | 89.01, 89.06 uA (89.02) | 148.02, 148.40 uA (148.04) | loop bench, transistors |
+| Model against transistors, phase step | 20% | 6.4% | 5.7% | 4.8% | loop bench, model started from the ten-cycle run's state, Icp and open-loop frequency |
+| Active power at 4 GHz, all phases loaded | 35 mW | 4.985 mW | 3.882 mW | 6.670 mW | loop bench ten-cycle run, transistors (the row is judged at tt) |
 | Lowest frequency, band 15 at 0.20 V | 3.0 GHz | 1.863 GHz | 1.491 GHz | 2.413 GHz | range bench, transistors |
 | Lowest frequency at ff, 125 C (0.665 V, 0.735 V) | 3.0 GHz | | | 2.460, 2.365 GHz | range bench, transistors |
 | Lowest frequency at ss, passives at 0.8 | 3.0 GHz | | 2.792 GHz | | range bench, transistors |
@@ -160,24 +160,24 @@ The figures in this table come from the whole signoff run of commit 5769ed6 (.ci
 | Wrong divider ratios | 0 | 0 | 0 | 0 | divider bench, transistors |
 | Band 0 at the top of vctrl, divider clocked there | 4.5 GHz | 6.353 GHz | 5.772 GHz | 6.978 GHz | divider bench, transistors (7.876 GHz at ss with passives at 0.8, counted right) |
 | Divider delay, N = 16 at 4 GHz | | 74.5 ps | 101.4 ps | 56.4 ps | divider bench, transistors |
-| Reset pulse | 120 to 230 ps | 163.3 ps | 200.8 ps | 133.7 ps | pump bench, transistors, signoff sim at 81d8a1e |
-| Up/down mismatch over the matching range, worst | 10% | 0.66% | -0.63% | 0.84% | pump bench, transistors, signoff sim at 81d8a1e |
-| Mean trim unit against 1% of Icp, worst | 30% | -6.4% | -11.5% | 9.8% | pump bench, transistors, signoff sim at 81d8a1e |
-| Dummy-node tracking error, worst | | 0.79 mV | 0.63 mV | 0.75 mV | pump bench, transistors, signoff sim at 81d8a1e |
-| Pump off current | | 0.78 nA | 4.9 nA | 0.98 nA | pump bench, transistors, signoff sim at 81d8a1e |
-| Offset before trim, worst of 20 seeds | reported | -11.71 ps | -13.85 ps | -10.25 ps | offset bench, detector and pump on transistors, signoff sim at 81d8a1e |
-| Offset after trim, worst of 20 seeds | +-10 ps | -0.88 ps | +0.99 ps | -0.81 ps | offset bench, transistors with each seed's TDC counts and the logic, signoff sim at 81d8a1e |
-| Fixed part with the up/down servo's offsets at vdd - 0.20 V, before and after trim | +-10 ps after | | -19.66, -0.67 ps (code 10 down) | | offset bench, transistors with the nominal TDC's counts and the logic, signoff sim at 81d8a1e |
-| Calibration steps, most, a failed seed counted as 3 | 2 | 3 | 3 | 3 | offset bench, logic in Icarus, signoff sim at 81d8a1e |
-| Seeds ending in cal_fail, cal_range or more than half a unit out | 0 | 1 | 1 | 1 | offset bench, transistors with the logic, signoff sim at 81d8a1e |
-| Code-0 balance, down sign less up sign, worst | +-0.2 ps | +0.01 ps | +0.09 ps | -0.01 ps | offset bench, detector and pump on transistors, signoff sim at 81d8a1e |
-| TDC reading at zero offset, worst of 20 seeds | +-1 ps | +0.36 ps | +0.34 ps | +0.19 ps | offset bench, each seed's TDC characterised on transistors, signoff sim at 81d8a1e |
-| Reference spur after trim, worst seed | -35 dBc | -76.6 dBc | -75.3 dBc | -76.9 dBc | offset bench, 250 MHz ripple of vctrl in each seed's final balance run on transistors, with the bench's own Kvco, signoff sim at 81d8a1e |
-| Reference spur by the static formula, worst seed | | -98.2 dBc | -98.7 dBc | -97.1 dBc | offset bench, each seed's offset after trim and Icp, cross-check, signoff sim at 81d8a1e |
-| Spread of Icp over 20 seeds | 5% | 1.78% | 2.33% | 1.94% | offset bench, transistors, signoff sim at 81d8a1e |
-| Trim unit step against its branch's mean, worst | | +28.0% | +20.8% | +35.5% | offset bench, transistors, signoff sim at 81d8a1e |
-| tdummy excursion at code 31, worst | | -12.6 mV | -14.2 mV | -12.0 mV | offset bench, transistors, signoff sim at 81d8a1e |
-| Kvco at the lock point, offset bench | | 4.894 GHz/V | 4.976 GHz/V | 4.668 GHz/V | offset bench's tuning run, transistors |
+| Reset pulse | 120 to 230 ps | 163.3 ps | 200.8 ps | 133.7 ps | pump bench, transistors |
+| Up/down mismatch over the matching range, worst | 10% | 0.66% | -0.63% | 0.84% | pump bench, transistors |
+| Mean trim unit against 1% of Icp, worst | 30% | -6.4% | -11.5% | 9.8% | pump bench, transistors |
+| Dummy-node tracking error, worst | | 0.79 mV | 0.63 mV | 0.75 mV | pump bench, transistors |
+| Pump off current | | 0.78 nA | 4.9 nA | 0.98 nA | pump bench, transistors |
+| Offset before trim, worst of 20 seeds | reported | -11.71 ps | -13.85 ps | -10.25 ps | offset bench, detector and pump on transistors |
+| Offset after trim, worst of 20 seeds | +-10 ps | -0.88 ps | +0.99 ps | -0.81 ps | offset bench, transistors with each seed's TDC counts and the logic |
+| Fixed part with the up/down servo's offsets at vdd - 0.20 V, before and after trim | +-10 ps after | | -19.66, -0.67 ps (code 10 down) | | offset bench, transistors with the nominal TDC's counts and the logic |
+| Calibration steps, most, a failed seed counted as 3 | 2 | 3 | 3 | 3 | offset bench, logic in Icarus |
+| Seeds ending in cal_fail, cal_range or more than half a unit out | 0 | 1 | 1 | 1 | offset bench, transistors with the logic |
+| Code-0 balance, down sign less up sign, worst | +-0.2 ps | +0.01 ps | +0.09 ps | -0.01 ps | offset bench, detector and pump on transistors |
+| TDC reading at zero offset, worst of 20 seeds | +-1 ps | +0.36 ps | +0.34 ps | +0.19 ps | offset bench, each seed's TDC characterised on transistors |
+| Reference spur after trim, worst seed | -35 dBc | -76.7 dBc | -75.2 dBc | -76.8 dBc | offset bench, 250 MHz ripple of vctrl in each seed's final balance run on transistors, with the bench's own Kvco |
+| Reference spur by the static formula, worst seed | | -98.3 dBc | -98.7 dBc | -97.0 dBc | offset bench, each seed's offset after trim and Icp, cross-check |
+| Spread of Icp over 20 seeds | 5% | 1.78% | 2.33% | 1.94% | offset bench, transistors |
+| Trim unit step against its branch's mean, worst | | +28.0% | +20.8% | +35.5% | offset bench, transistors |
+| tdummy excursion at code 31, worst | | -12.6 mV | -14.2 mV | -12.0 mV | offset bench, transistors |
+| Kvco at the lock point, offset bench | | 4.831 GHz/V (band 4) | 4.982 GHz/V (band 2) | 4.712 GHz/V (band 7) | offset bench's tuning run, transistors |
 | TDC error, 64 windows in each order at a half-step offset, seeds 1 and 17 | +-1 ps | -0.128 ps | +0.135 ps | -0.378 ps | tdc bench, transistors |
 | TDC characterisation against full runs, seeds 1 and 17 | 1 ps | +0.245 ps | +0.328 ps | +0.471 ps | tdc bench, transistors |
 | Crossbar reading at zero offset, worst of seeds 1 to 20 | +-1 ps | +0.250 ps | +0.356 ps | +0.191 ps | tdc bench, crossbar and merge gates on transistors (sigma 0.115, 0.168 and 0.082 ps) |
@@ -199,7 +199,20 @@ Rows that no bench measures yet (jitter, standby power, wake, phase spacing, rel
 
 ## Bench time
 
-The whole signoff run of commit 3104976 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running) took 49.8 minutes and 300.9 core-minutes (298.9 user and 1.9 system), over the 240 that CI must fit, and ended SIGNOFF FAIL only because two rows met at every corner (relock and model_cal_steps) were still on the pending list. Its benches, in core-minutes at tt, ss and ff, each bench's own count of its CPU: loop 29.9, 26.2 and 41.5 (whole TDC as transistors, the ff core runs at 2 ps from the start); offset 24.3, 23.9 and 26.7 in two workers; tdc 12.1, 13.4 and 14.3 (ngspice CPU); model 8.9, 4.7 and 5.9 (with the logic through d_cosim: seven cold starts, the relock and the drift at tt, one cold start and the relock at ss and ff); range 3.9, 3.8 and 6.0 with the crossings at 3.8 (ss, -40 C), 4.2 and 4.4 (ff, 125 C) (ngspice CPU); pytest 4.4 minutes of wall time and the three faults 487 s. The load stood near 12 on the 8 cores, because signoff ran eight bench runs at once and the loop, offset and tdc benches run two processes each, and the same benches took 25 to 55% less CPU run alone (the ff loop bench 36.5 core-minutes at c8ff482 with its two 3 ps runs, 5.5 core-minutes of which are now dropped; the tdc bench 7.8 at tt). Eight copies of one run side by side took 12% more CPU each than one alone. `make check` now gives signoff half the cores (4 here), so that the processes stay within the cores; no whole run has measured that yet, and the CI time stays listed.
+The whole signoff run of commit 5191516 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running, signoff on 4 of them) took 42.9 minutes and 188.9 core-minutes (186.8 user and 2.1 system), within the 240 that CI must fit, and ended SIGNOFF OPEN with every failed item listed in `signoff/pending`. The pytest tests took 3.1 minutes of wall time and the three planted faults 361 s. Each bench's CPU a corner, in core-minutes:
+
+| Bench | tt | ss | ff | Share, three corners | Source of the figure |
+|---|---|---|---|---|---|
+| loop, whole TDC as transistors | 17.8 | 16.3 | 26.1 | 45 | bench's own count of its user CPU |
+| offset, 20 seeds in 2 workers (and the servo part at ss) | 15.6 | 15.6 | 16.7 | 70 | bench's own count |
+| tdc, with the hold at 125 C at ff | 7.2 | 7.3 | 8.6 | 25 | ngspice CPU counted by the bench |
+| model, with the logic | 5.7 | 2.9 | 3.8 | 20 | bench's own count |
+| range (crossings in parentheses) | 2.2 | 1.9 (2.4 at -40 C, 1.6 with passives at 0.8) | 2.7 (1.9 and 1.8 at 125 C, 2.9 with passives at 1.2) | 30 with the small benches | ngspice CPU counted by the bench |
+| divider | 1.8 | 1.6 | 1.9 | | ngspice CPU of its runs |
+| pump | 0.2 | 0.1 | 0.2 | | ngspice CPU of its runs |
+| logic (Verilator build, 40 cases, reset test) | 1.2 | | | | bench's own count, one run for no corner |
+
+The loop bench's 60.2 core-minutes for three corners stay above its share of 45, and it is listed. A machine of 2 cores would need about 95 minutes for the same CPU, within CI's 120.
 
 The whole signoff run of commit 61bffb4 (.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running) took 38.5 minutes and 237.8 core-minutes of CPU (236.9 user and 0.9 system, 14,270 s) and ended SIGNOFF OPEN. The whole run of commit 6b73e25, which changed only the records, took 45.1 minutes and 277.4 core-minutes (276.3 user and 1.1 system), over the 240 that CI must fit, with every bench 10 to 20% above the figures below (loop 27.8, 22.6 and 45.6, offset 24.0, 23.2 and 27.4, tdc 11.6, 12.9 and 14.9 core-minutes at tt, ss and ff), and ended SIGNOFF OPEN with the same figures. The pytest tests took 2.5 minutes of it and the three planted faults 209 s. Each bench's CPU a corner, in core-minutes:
 
